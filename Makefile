@@ -1,0 +1,60 @@
+# OTREX - 5-6 GHz receive front end on IHP SG13G2.  `make help` lists the flow.
+SHELL      := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+PYTHON_SYS ?= python3
+VENV       := .venv
+PY         := $(VENV)/bin/python
+export PDK_ROOT ?= /opt/pdk
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+STAMP      := $(VENV)/.installed
+
+.DEFAULT_GOAL := all
+.PHONY: all help setup guard sizing spirals benches corners mc spec milestone1 test test-long clean
+
+all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
+
+help: ## list the flow targets
+	@grep -E '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | awk -F'\t' '{printf "  %-12s %s\n", $$1, $$2}'
+
+$(STAMP): pyproject.toml
+	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info >= (3, 11), "OTREX needs Python >= 3.11 (tomllib)"' \
+	  || { echo "error: $(PYTHON_SYS) is older than 3.11; run make PYTHON_SYS=python3.11"; exit 1; }
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e '.[test]'
+	@touch $@
+
+setup: $(STAMP) ## create .venv and install the Python packages OTREX imports
+
+guard: setup ## stop with a clear message when the kit or a tool is missing
+	@test -f $(KIT)/libs.tech/ngspice/.spiceinit || { echo "error: IHP SG13G2 kit not found in $(KIT); set PDK_ROOT"; exit 1; }
+	@command -v ngspice >/dev/null || { echo "error: ngspice (45) is not on PATH"; exit 1; }
+	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH (DRC/LVS need it)"; exit 1; }
+	@$(PY) -c 'import numpy, scipy, skrf, gdstk, klayout.db' || { echo "error: Python packages missing; rm -rf $(VENV) && make setup"; exit 1; }
+
+sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> reports/sizing.{md,json}
+	$(PY) -m otrex.sizing
+
+spirals: guard ## generate the spirals, their models, DRC/LVS -> reports/spirals.md
+	@if $(PY) -c 'import otrex.spiral.flow' 2>/dev/null; then $(PY) -m otrex.spiral.flow; \
+	 else echo "spirals: not built yet (issue 3) - nothing run"; fi
+
+benches: guard ## block benches at typical
+	@if $(PY) -c 'import otrex.benches' 2>/dev/null; then $(PY) -m otrex.benches --corners typ; \
+	 else echo "benches: no block benches yet (issue 4) - nothing run"; fi
+
+corners: guard ## block benches at every corner of the long set
+	@if $(PY) -c 'import otrex.benches' 2>/dev/null; then $(PY) -m otrex.benches --corners long; \
+	 else echo "corners: no block benches yet (issue 4) - nothing run"; fi
+
+spec: guard ## spec table check: measured / limit / brief / margin per row and corner
+	$(PY) -m otrex.spec
+
+test: guard ## the whole short test suite (what CI runs)
+	$(PY) -m pytest -q -m "not slow"
+
+test-long: guard ## long forms (datasheet sweeps)
+	$(PY) -m pytest -q
+
+clean: ## remove generated files (build/)
+	rm -rf build

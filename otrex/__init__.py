@@ -1,0 +1,8 @@
+"""OTREX: a 5-6 GHz receive front end on IHP SG13G2 - sizing, benches and checks driving ngspice/KLayout."""
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+SPEC_DIR = ROOT / "spec"
+REPORTS = ROOT / "reports"
+BLOCKS = ROOT / "blocks"

@@ -1,0 +1,86 @@
+"""Corners of OTREX, read from spec/corners.toml (the one source of truth)."""
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+
+from . import SPEC_DIR
+
+CORNER_FILE = SPEC_DIR / "corners.toml"
+
+#: kit library file for each device family
+LIBFILE = {"hbt": "cornerHBT.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib", "mos": "cornerMOSlv.lib"}
+
+
+class UnknownCorner(KeyError):
+    def __str__(self):
+        return self.args[0]
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    hbt: str
+    res: str
+    cap: str
+    mos: str
+    vdd: float
+    temp: float
+
+    def lib_lines(self, mismatch: bool = False) -> list[str]:
+        """`.lib` lines of the kit corner sections; with mismatch, the *_mismatch sections (local MC)."""
+        suffix = "_mismatch" if mismatch else ""
+        return [f".lib {LIBFILE[f]} {getattr(self, f)}{suffix}" for f in ("hbt", "res", "cap", "mos")]
+
+
+@lru_cache(maxsize=None)
+def _table(path: str = str(CORNER_FILE)) -> dict:
+    with open(path, "rb") as fh:
+        return tomllib.load(fh)
+
+
+def _make(name: str, process: str, vdd: float, temp: float) -> Corner:
+    t = _table()
+    if process not in t["process"]:
+        raise UnknownCorner(f"unknown process '{process}' in corner '{name}'; known: {sorted(t['process'])} "
+                            f"(edit {CORNER_FILE})")
+    p = t["process"][process]
+    return Corner(name, process, p["hbt"], p["res"], p["cap"], p["mos"], float(vdd), float(temp))
+
+
+def long_set() -> list[Corner]:
+    t = _table()
+    out = []
+    for proc in t["process"]:
+        for v in t["sets"]["long_vdd"]:
+            for temp in t["sets"]["long_temp"]:
+                out.append(_make(f"{proc}_{v:.1f}V_{temp}C", proc, v, temp))
+    return out
+
+
+def get(name: str) -> Corner:
+    """A corner by name: a named corner of corners.toml, or a long-set name such as 'wcs_1.6V_125C'."""
+    t = _table()
+    if name in t["corner"]:
+        c = t["corner"][name]
+        return _make(name, c["process"], c["vdd"], c["temp"])
+    for c in long_set():
+        if c.name == name:
+            return c
+    raise UnknownCorner(f"unknown corner '{name}'; known corners: {', '.join(t['corner'])} "
+                        f"or long-set names like 'wcs_1.6V_125C' (see {CORNER_FILE})")
+
+
+def corner_set(which: str) -> list[Corner]:
+    """'short' (CI), 'long' (datasheet) or 'typ'."""
+    if which == "typ":
+        return [get("typ")]
+    if which == "short":
+        return [get(n) for n in _table()["sets"]["short"]]
+    if which == "long":
+        names = {c.name for c in long_set()}
+        extra = [get(n) for n in _table()["sets"]["short"] if n not in names]
+        return extra + long_set()
+    raise UnknownCorner(f"unknown corner set '{which}'; use typ, short or long")

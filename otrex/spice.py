@@ -1,0 +1,147 @@
+"""The one way OTREX runs ngspice.
+
+`run()` writes a deck into build/spice/<name>/, puts the kit's .spiceinit beside it (ngspice reads the one in
+the deck's folder), runs ngspice 45 in batch with PDK=ihp-sg13g2 and returns the vectors that the deck's control
+block wrote with `write <file>.raw ...` (ASCII raw, parsed here). Any ngspice error, a failed convergence, a
+missing vector or a NaN raises SpiceError naming the deck: never a silent number.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import BUILD, kit
+from .corners import Corner, get as get_corner
+
+
+class SpiceError(RuntimeError):
+    """ngspice failed, did not converge, or produced a missing / non-finite result."""
+
+
+# Lines of ngspice output that mean the result cannot be trusted.
+_FATAL = [
+    re.compile(p, re.I) for p in (
+        r"^\s*error\b", r"\berror:", r"timestep too small", r"singular matrix", r"gmin stepping failed",
+        r"source stepping failed", r"no convergence", r"simulation\(s\) aborted", r"could not find",
+        r"not found", r"unknown (?:subckt|model|parameter|device)", r"can't find", r"cannot open",
+        r"fatal", r"aborted", r"iteration limit reached", r"doanalyses: .*failed", r"unable to find",
+    )
+]
+# Kit SOA warnings printed with `.option warn=1` (e.g. "|Vce|=1.7 has exceeded Vce_max=1.6").
+SOA_WARNING = re.compile(r"has exceeded", re.I)
+# Benign lines that would otherwise match a fatal pattern.
+_BENIGN = [re.compile(p, re.I) for p in (r"^\s*$", r"warning: output of command 'listing' will be truncated")]
+
+
+@dataclass
+class Result:
+    deck: Path
+    stdout: str
+    plots: dict = field(default_factory=dict)  # raw-file stem -> {vector name (lower case): ndarray}
+    soa_warnings: list = field(default_factory=list)
+
+    def vec(self, raw: str, name: str) -> np.ndarray:
+        """A vector written to <raw>.raw; SpiceError if missing."""
+        try:
+            return self.plots[raw][name.lower()]
+        except KeyError:
+            have = sorted(self.plots.get(raw, {}))
+            raise SpiceError(f"{self.deck}: vector '{name}' missing from {raw}.raw (have: {have[:20]})") from None
+
+
+def parse_raw(path: Path) -> dict:
+    """Parse an ngspice ASCII raw file; all plots are merged (a later plot's vectors override)."""
+    text = Path(path).read_text()
+    out: dict = {}
+    for block in re.split(r"(?m)^Title:", text)[1:]:
+        head, _, values = block.partition("\nValues:\n")
+        flags = re.search(r"(?m)^Flags:\s*(.*)$", head).group(1)
+        nvar = int(re.search(r"(?m)^No\. Variables:\s*(\d+)", head).group(1))
+        npts = int(re.search(r"(?m)^No\. Points:\s*(\d+)", head).group(1))
+        vars_txt = head.split("Variables:\n", 1)[1].strip().splitlines()[:nvar]
+        names = [ln.split()[1].lower() for ln in vars_txt]
+        cplx = "complex" in flags
+        toks = values.split()
+        # each point: index, then nvar values
+        data = np.zeros((npts, nvar), dtype=complex if cplx else float)
+        k = 0
+        for p in range(npts):
+            k += 1  # point index
+            for v in range(nvar):
+                t = toks[k]
+                k += 1
+                if cplx:
+                    re_, im_ = t.split(",")
+                    data[p, v] = complex(float(re_), float(im_))
+                else:
+                    data[p, v] = float(t)
+        for i, n in enumerate(names):
+            out[n] = data[:, i]
+    return out
+
+
+def deck_text(title: str, netlist: str, control: str, corner: Corner, mismatch: bool = False,
+              extra_lines: tuple = ()) -> str:
+    lines = [f"* {title}", f"* corner {corner.name}: {corner.process} vdd={corner.vdd} temp={corner.temp}"]
+    lines += corner.lib_lines(mismatch)
+    lines += [f".param vdd={corner.vdd}", f".temp {corner.temp}", ".option warn=1", *extra_lines, netlist.strip(),
+              ".control", "set filetype=ascii", "set wr_singlescale", control.strip(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, mismatch: bool = False,
+        expect: dict | None = None, allow_soa_warnings: bool = False, timeout: float = 600,
+        workdir: Path | None = None, extra_lines: tuple = ()) -> Result:
+    """Run one deck. `expect` maps raw-file stem -> vector names that must be there and finite."""
+    if isinstance(corner, str):
+        corner = get_corner(corner)
+    ng = kit.tool("ngspice")
+    d = Path(workdir) if workdir else BUILD / "spice" / name
+    d.mkdir(parents=True, exist_ok=True)
+    for old in d.glob("*.raw"):
+        old.unlink()
+    shutil.copy(kit.spiceinit(), d / ".spiceinit")
+    deck = d / f"{name}.spice"
+    deck.write_text(deck_text(name, netlist, control, corner, mismatch, extra_lines))
+    try:
+        p = subprocess.run([ng, "-b", deck.name], cwd=d, env=kit.spice_env(), capture_output=True, text=True,
+                           timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck}: ngspice did not finish in {timeout} s") from None
+    out = p.stdout + "\n" + p.stderr
+    (d / f"{name}.log").write_text(out)
+    bad = [ln for ln in out.splitlines()
+           if any(f.search(ln) for f in _FATAL) and not any(b.search(ln) for b in _BENIGN)]
+    if p.returncode != 0 or bad:
+        raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): " + " | ".join(bad[:5] or out.splitlines()[-5:]))
+    soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]
+    if soa and not allow_soa_warnings:
+        raise SpiceError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
+    plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
+    res = Result(deck, out, plots, soa)
+    for raw, names in (expect or {}).items():
+        if raw not in plots:
+            raise SpiceError(f"{deck}: expected {raw}.raw was not written (check the deck's write commands)")
+        for n in names:
+            v = res.vec(raw, n)
+            if v.size == 0 or not np.all(np.isfinite(v)):
+                raise SpiceError(f"{deck}: vector '{n}' in {raw}.raw is empty or holds NaN/inf")
+    for raw, vecs in plots.items():
+        for n, v in vecs.items():
+            if not np.all(np.isfinite(v)):
+                raise SpiceError(f"{deck}: vector '{n}' in {raw}.raw holds NaN/inf")
+    return res
+
+
+def run_many(jobs: list[dict], workers: int | None = None) -> list[Result]:
+    """Run several decks in parallel (each job: keyword arguments of run())."""
+    import os
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as ex:
+        return list(ex.map(lambda j: run(**j), jobs))

@@ -1,0 +1,1 @@
+"""Octagonal spiral inductors: geometry, inductance, lumped model (see issue 3)."""
