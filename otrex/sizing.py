@@ -10,6 +10,7 @@
 from __future__ import annotations
 
 import argparse
+import sys
 import json
 import math
 import re
@@ -80,15 +81,13 @@ def r_be(nx: int, card: dict | None = None) -> float:
 
 def _job(nx: int, ie: float, tag: str) -> dict:
     tb = TB_NOISE.read_text().format(nx=nx, ie=f"{ie:.6e}", vce=VCE)
-    fl = " ".join(f"{f:.4e}" for f in FREQS)
     ctl = (f"op\nwrite op.raw i(vic) i(vbb)\n"
            f"sp lin 3 {FREQS[0]:.4e} {FREQS[-1]:.4e} 1\nwrite sp.raw all\n")
-    del fl
     return dict(name=f"npn_{tag}", netlist=tb, control=ctl,
                 expect={"op": ["i(vic)", "i(vbb)"], "sp": ["nfmin", "rn", "sopt", "nf", "y_1_1", "y_2_1", "y_1_2"]})
 
 
-def sweep(nxs=(1, 2, 4, 6, 8, 10), n_per_decade: int = 8, i_lo=20e-6, i_hi=3e-3) -> list[Point]:
+def sweep(nxs=(1, 2, 4, 6, 8, 10), n_per_decade: int = 8, i_lo=10e-6, i_hi=3e-3) -> list[Point]:
     """I_C per emitter from i_lo to i_hi (log), i.e. J_C over > 2 decades, for every Nx."""
     ndec = math.log10(i_hi / i_lo)
     iu = np.logspace(math.log10(i_lo), math.log10(i_hi), int(round(ndec * n_per_decade)) + 1)
@@ -124,3 +123,299 @@ def eq31_db(pts: list[Point], f0: float = F0, temp: float = 300.15, card: dict |
                            n=card["nf"], temp=temp)
         out.append(float(db))
     return np.array(out)
+
+
+# ----------------------------------------------------------------------------------- input device sizing
+TB_STAGE = BLOCKS / "npn_char" / "tb_input_stage.spice"
+R_S = 50.0
+
+
+def char_point(nx: int, m: int, i_c: float, tag: str) -> dict:
+    """Noise and y-parameters at 5.5 GHz of m parallel npn13G2 (Nx each) at collector current i_c."""
+    tb = TB_NOISE.read_text().format(nx=nx, ie=f"{i_c * 1.0015:.6e}", vce=VCE).replace(
+        f"npn13G2 Nx={nx}", f"npn13G2 Nx={nx} m={m}")
+    r = spice.run(f"char_{tag}", tb, f"op\nwrite op.raw i(vic)\nsp lin 1 {F0:.4e} {F0:.4e} 1\nwrite sp.raw all\n",
+                  expect={"op": ["i(vic)"], "sp": ["nfmin", "rn", "sopt", "y_1_1", "y_1_2", "y_2_1"]})
+    w = 2 * np.pi * F0
+    y11, y12, y21 = (complex(r.vec("sp", n)[0]) for n in ("y_1_1", "y_1_2", "y_2_1"))
+    g = complex(r.vec("sp", "sopt")[0])
+    yopt = 1 / (R_S * (1 + g) / (1 - g))
+    return dict(nx=nx, m=m, i_c=float(r.vec("op", "i(vic)")[0]), nfmin_db=float(r.vec("sp", "nfmin")[0].real),
+                rn=float(r.vec("sp", "rn")[0].real), gamma_opt=g, y_opt=yopt, c_pi=(y11 + y12).imag / w,
+                g_m=y21.real, w=w)
+
+
+def hand_design(c: dict, q_lg: float = 10.0) -> dict:
+    """Simultaneous noise and power match with an added base-emitter capacitance C_x (thesis sec. 3.3.3).
+
+    A lossless shunt C_x at the input moves Y_opt by -j w C_x and leaves NFmin, Rn and G_opt alone; choose it so
+    that R_opt = R_s. Then L_e from eq. (3.5) and L_g from eq. (3.6) with C_pi -> C_pi + C_x.
+    Also a figure of merit: NF with L_g of quality q_lg (its series loss added to R_s), to compare candidates.
+    """
+    G, B, w = c["y_opt"].real, c["y_opt"].imag, c["w"]
+    if G >= 1 / R_S:
+        return {**c, "feasible": False, "why": "G_opt >= 1/R_s: device too large for R_opt = 50 ohm"}
+    b_new = -math.sqrt(G / R_S - G * G)
+    c_x = (B - b_new) / w
+    if c_x < 0:
+        return {**c, "feasible": False, "why": "would need a negative C_x"}
+    c_tot = c["c_pi"] + c_x
+    l_e = R_S * c_tot / c["g_m"]                       # eq. (3.5): R_s = g_m L_e / C_pi
+    l_g = 1 / (c_tot * w * w) - l_e                    # eq. (3.6)
+    r_lg = w * l_g / q_lg
+    f_est = 10 ** (c["nfmin_db"] / 10) + r_lg / R_S
+    return {**c, "feasible": l_g > 0, "c_x": c_x, "c_tot": c_tot, "l_e": l_e, "l_g": l_g,
+            "nf_est_db": 10 * math.log10(f_est), "q_lg": q_lg}
+
+
+def choose(i_c_max: float, j_grid, nxs=(4, 6, 8, 10), ms=(1, 2, 3, 4)) -> tuple[dict, list[dict]]:
+    """Every (Nx, m, J_C) with I_C <= i_c_max, hand-designed; the one with the lowest estimated NF wins."""
+    cands = []
+    jobs = [(nx, m, j) for nx in nxs for m in ms for j in j_grid if j * nx * m * A_E_UNIT <= i_c_max]
+    for nx, m, j in jobs:
+        c = char_point(nx, m, j * nx * m * A_E_UNIT, f"nx{nx}_m{m}_j{j * 1e-9:.2f}")
+        d = hand_design(c)
+        d["j_c"] = j
+        cands.append(d)
+    ok = [d for d in cands if d.get("feasible")]
+    if not ok:
+        raise RuntimeError("no feasible input device within the current budget")
+    return min(ok, key=lambda d: d["nf_est_db"]), cands
+
+
+def bias_for(nx: int, m: int, i_c: float, vcc: float, vcas: float) -> float:
+    """V_BB that sets I_C of the input stage (DC sweep, interpolated)."""
+    tb = TB_STAGE.read_text().format(nx=nx, m=m, l_e="100p", l_g="1n", c_x="100f", vbb="VBBSWEEP", vcc=vcc,
+                                     vcas=vcas).replace("dc VBBSWEEP", "dc 0.8")
+    r = spice.run("stage_bias", tb, "dc VBB 0.70 1.00 0.001\nwrite dc.raw i(vic) v(bb)\n",
+                  expect={"dc": ["i(vic)"]})
+    v, i = r.vec("dc", "v(bb)"), r.vec("dc", "i(vic)")
+    if not (i.min() < i_c < i.max()):
+        raise spice.SpiceError(f"{r.deck}: target I_C {i_c} A outside the swept range {i.min()}..{i.max()} A")
+    return float(np.interp(i_c, i, v))
+
+
+def verify_stage(d: dict, vcc: float = 1.8, vcas: float = 1.8, name: str = "stage", vbb: float | None = None) -> dict:
+    """S11 over 5.2-5.8 GHz and NF, NFmin at 5.5 GHz of the input stage with ideal L_e, L_g, C_x."""
+    if vbb is None:
+        vbb = bias_for(d["nx"], d["m"], d["i_c"], vcc, vcas)
+    tb = TB_STAGE.read_text().format(nx=d["nx"], m=d["m"], l_e=f"{d['l_e']:.6e}", l_g=f"{d['l_g']:.6e}",
+                                     c_x=f"{d['c_x']:.6e}", vbb=f"{vbb:.6f}", vcc=vcc, vcas=vcas)
+    r = spice.run(name, tb, "op\nwrite op.raw i(vic)\nsp lin 25 5.0e9 6.0e9 1\nwrite sp.raw all\n",
+                  expect={"op": ["i(vic)"], "sp": ["s_1_1", "s_2_1", "y_2_2", "nf", "nfmin", "rn", "sopt"]})
+    f = r.vec("sp", "frequency").real
+    s11 = 20 * np.log10(np.abs(r.vec("sp", "s_1_1")))
+    band = (f >= 5.2e9 - 1) & (f <= 5.8e9 + 1)
+    i0 = int(np.argmin(abs(f - F0)))
+    return dict(vbb=vbb, i_c=float(r.vec("op", "i(vic)")[0]), f=f.tolist(), s11_db=s11.tolist(),
+                s11_max_band_db=float(s11[band].max()), s21_db_f0=float(20 * np.log10(abs(r.vec("sp", "s_2_1")[i0]))),
+                nf_db_f0=float(r.vec("sp", "nf")[i0].real), y22_f0=complex(r.vec("sp", "y_2_2")[i0]), nfmin_db_f0=float(r.vec("sp", "nfmin")[i0].real),
+                rn_f0=float(r.vec("sp", "rn")[i0].real), gamma_opt_f0=complex(r.vec("sp", "sopt")[i0]))
+
+
+def refine(d: dict, s11_target_db: float = -14.0, vcc: float = 1.8, vcas: float = 1.8) -> tuple[dict, dict]:
+    """Bench-tune L_e, L_g, C_x from the hand values (eqs. 3.5/3.6 leave out C_mu, r_pi and the cascode).
+
+    Cost: the in-band S11 above s11_target_db (a 4 dB guard on the -10 dB limit for spiral and corner spread),
+    plus NF - NFmin at 5.5 GHz. Nelder-Mead on log scale factors of the three values.
+    """
+    from scipy.optimize import minimize
+
+    def design(x):
+        return {**d, "l_e": d["l_e"] * math.exp(x[0]), "l_g": d["l_g"] * math.exp(x[1]),
+                "c_x": d["c_x"] * math.exp(x[2])}
+
+    vbb = bias_for(d["nx"], d["m"], d["i_c"], vcc, vcas)
+
+    def cost(x):
+        v = verify_stage(design(x), vcc, vcas, name="stage_refine", vbb=vbb)
+        return 4 * max(v["s11_max_band_db"] - s11_target_db, 0) + (v["nf_db_f0"] - v["nfmin_db_f0"])
+
+    res = minimize(cost, np.zeros(3), method="Nelder-Mead",
+                   options={"xatol": 5e-3, "fatol": 2e-3, "maxfev": 120, "initial_simplex":
+                            np.array([[0, 0, 0], [0.2, 0, 0], [0, -0.2, 0], [0, 0, 0.2]])})
+    best = design(res.x)
+    return best, verify_stage(best, vcc, vcas, name="stage_final", vbb=vbb)
+
+
+# ------------------------------------------------------------------------------------------ eq. 3.1 check
+def eq31_stats(pts: list[Point]) -> dict:
+    """How well eq. (3.1) tracks ngspice's NFmin at 5.5 GHz over one Nx sweep."""
+    pts = sorted(pts, key=lambda p: p.j_c)
+    ng = np.array([p.at("nfmin_db") for p in pts])
+    eq = eq31_db(pts)
+    i_ng, i_eq = int(np.argmin(ng)), int(np.argmin(eq))
+    d = eq - ng
+    return dict(nx=pts[0].nx, n_points=len(pts), n_below_min=i_ng,
+                j_min_ngspice=pts[i_ng].j_c_ma_um2, j_min_eq31=pts[i_eq].j_c_ma_um2,
+                nfmin_ngspice_min_db=float(ng[i_ng]), nfmin_eq31_min_db=float(eq[i_eq]),
+                ngspice_at_eq31_min_minus_min_db=float(ng[i_eq] - ng[i_ng]),
+                eq31_min_minus_ngspice_min_db=float(eq[i_eq] - ng[i_ng]),
+                rms_db=float(np.sqrt(np.mean(d**2))), max_abs_db=float(np.max(np.abs(d))))
+
+
+#: pass marks of the eq. (3.1) check (issue 2): tracking of the minimum and of the whole curve
+EQ31_LIMITS = dict(ngspice_at_eq31_min_minus_min_db=0.05, eq31_min_minus_ngspice_min_db=0.1, rms_db=0.1,
+                   max_abs_db=0.3, n_below_min=5)
+
+
+def eq31_verdict(s: dict) -> list[str]:
+    """Failures of one Nx's eq. (3.1) statistics (empty list = pass)."""
+    bad = []
+    for k in ("ngspice_at_eq31_min_minus_min_db", "rms_db", "max_abs_db"):
+        if not s[k] <= EQ31_LIMITS[k]:
+            bad.append(f"{k} = {s[k]:.3f} > {EQ31_LIMITS[k]}")
+    if not abs(s["eq31_min_minus_ngspice_min_db"]) <= EQ31_LIMITS["eq31_min_minus_ngspice_min_db"]:
+        bad.append(f"|eq31 min - ngspice min| = {abs(s['eq31_min_minus_ngspice_min_db']):.3f} dB > 0.1 dB")
+    if s["n_below_min"] < EQ31_LIMITS["n_below_min"]:
+        bad.append(f"only {s['n_below_min']} points below the minimum (need >= 5)")
+    return bad
+
+
+def plot_nfmin(pts: list[Point], path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
+    for nx in sorted({p.nx for p in pts}):
+        P = sorted((p for p in pts if p.nx == nx), key=lambda p: p.j_c)
+        j = [p.j_c_ma_um2 for p in P]
+        (ln,) = ax.semilogx(j, [p.at("nfmin_db") for p in P], "o-", ms=3, label=f"Nx={nx} ngspice")
+        ax.semilogx(j, eq31_db(P), "--", color=ln.get_color(), lw=1)
+    ax.set_xlabel("J_C (mA/um^2)")
+    ax.set_ylabel("NFmin at 5.5 GHz (dB)")
+    ax.set_title("npn13G2 NFmin vs J_C, Vce = 1 V (dashed: eq. 3.1)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+
+
+# ------------------------------------------------------------------------------------------------- main
+def lna_current_limit() -> float:
+    """The LNA supply-current limit (A) from the spec table."""
+    with open(SPEC_DIR / "spec.toml", "rb") as fh:
+        rows = tomllib.load(fh)["row"]
+    return next(r["limit"] for r in rows if r["block"] == "lna" and r["name"] == "idd") * 1e-3
+
+
+#: current kept out of the input device's share of the LNA budget: bias replica and reference share (~0.3 mA)
+#: plus the rise of I_C at the fast/hot corners that the bias cell's +-10 % drift allows.
+I_BIAS_ALLOWANCE = 1.0e-3
+#: output match: the cascode collector sees R_p = 200 ohm through an L-section (shunt L_d, series C_o1) to 50 ohm:
+#: high enough for gain, low against the L_d tank's own parallel loss (Q ~ 10 at ~1.5 nH: ~500 ohm).
+R_P_OUT = 200.0
+
+
+def output_match(c_out: float, w: float = 2 * np.pi * F0) -> dict:
+    q = math.sqrt(R_P_OUT / R_S - 1)
+    c_o1 = 1 / (w * R_S * q)
+    c_par = c_o1 * q * q / (1 + q * q)
+    return dict(c_out=c_out, c_o1=c_o1, l_d=1 / (w * w * (c_out + c_par)), r_p=R_P_OUT)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="npn13G2 sweep, eq. 3.1 check and LNA input sizing")
+    ap.add_argument("--short", action="store_true", help="CI form: fewer Nx, J_C points and candidates")
+    ap.add_argument("--out", type=Path, default=REPORTS, help="where sizing.md/.json and the plot go")
+    a = ap.parse_args(argv)
+    if a.short:
+        pts = sweep(nxs=(1, 4, 10), n_per_decade=6)
+        cand_kw = dict(nxs=(8, 10), ms=(2, 3))
+    else:
+        pts = sweep()
+        cand_kw = {}
+    stats = [eq31_stats([p for p in pts if p.nx == nx]) for nx in sorted({p.nx for p in pts})]
+    # J_C candidates: the flat bottom of NFmin(J_C) of the largest Nx swept, within 0.05 dB of its minimum
+    big = sorted((p for p in pts if p.nx == max(p.nx for p in pts)), key=lambda p: p.j_c)
+    nmin = min(p.at("nfmin_db") for p in big)
+    j_grid = [p.j_c for p in big if p.at("nfmin_db") <= nmin + 0.05]
+    i_c_max = lna_current_limit() - I_BIAS_ALLOWANCE
+    best, cands = choose(i_c_max, j_grid, **cand_kw)
+    tuned, ver = refine(best)
+    om = output_match(ver["y22_f0"].imag / (2 * np.pi * F0))
+    go = tuned["gamma_opt"]
+    out = dict(
+        nx=best["nx"], m=best["m"], n_emitters=best["nx"] * best["m"], j_c=best["j_c"] * 1e-9,
+        j_c_unit="mA/um^2", i_c=ver["i_c"], i_c_max=i_c_max, vce=VCE, f0=F0,
+        nfmin_db=best["nfmin_db"], rn=best["rn"], gamma_opt=[go.real, go.imag],
+        c_pi=best["c_pi"], g_m=best["g_m"],
+        hand=dict(l_e=best["l_e"], l_g=best["l_g"], c_x=best["c_x"], nf_est_db=best["nf_est_db"]),
+        l_e=tuned["l_e"], l_g=tuned["l_g"], c_x=tuned["c_x"], l_d=om["l_d"], c_o1=om["c_o1"], r_p=om["r_p"],
+        verify=dict(s11_max_band_db=ver["s11_max_band_db"], nf_db=ver["nf_db_f0"], nfmin_db=ver["nfmin_db_f0"],
+                    nf_minus_nfmin_db=ver["nf_db_f0"] - ver["nfmin_db_f0"], s21_db=ver["s21_db_f0"],
+                    vbb=ver["vbb"], c_out=om["c_out"]),
+        eq31=stats, form="short" if a.short else "long")
+    a.out.mkdir(parents=True, exist_ok=True)
+    (a.out / "sizing.json").write_text(json.dumps(out, indent=1))
+    plot_nfmin(pts, a.out / "sizing_nfmin.png")
+    (BUILD / "sizing").mkdir(parents=True, exist_ok=True)
+    (BUILD / "sizing" / "sweep.json").write_text(json.dumps([asdict(p) for p in pts]))
+    (BUILD / "sizing" / "candidates.json").write_text(json.dumps(
+        [{k: (v if not isinstance(v, complex) else [v.real, v.imag]) for k, v in c.items()} for c in cands]))
+    (a.out / "sizing.md").write_text(sizing_md(out, cands))
+    bad = [f"Nx={s['nx']}: {b}" for s in stats for b in eq31_verdict(s)]
+    if ver["s11_max_band_db"] > -10:
+        bad.append(f"input stage S11 {ver['s11_max_band_db']:.2f} dB > -10 dB in 5.2-5.8 GHz")
+    if ver["nf_db_f0"] - ver["nfmin_db_f0"] > 0.5:
+        bad.append(f"input stage NF - NFmin = {ver['nf_db_f0'] - ver['nfmin_db_f0']:.3f} dB > 0.5 dB")
+    print((a.out / "sizing.md").read_text())
+    for b in bad:
+        print("sizing: FAIL", b, file=sys.stderr)
+    return 1 if bad else 0
+
+
+def sizing_md(o: dict, cands: list[dict]) -> str:
+    v = o["verify"]
+    L = ["# LNA input-device sizing (generated by `make sizing`)", "",
+         f"Form: {o['form']}. Device model: kit npn13G2 (hbt_typ, 27 C), Vce = {o['vce']} V, f0 = 5.5 GHz.", "",
+         "## Eq. (3.1) against ngspice", "",
+         "Eq. (3.1) of the LNA thesis (shared/seeds/000_6bebed5b41f6d95b.txt, near line 390) in the form "
+         "F = 1 + n/beta + sqrt(2 I_C/V_T (r_b+r_e)(f0^2/f_T^2 + 1/beta) + n^2/beta), I_C = J_C A_E, with "
+         "(r_b + r_e) = (rbx + rbi)(4/Nx)^0.95 + re (4/Nx) of the kit model card (sg13g2_hbt_mod.lib; the card "
+         "scales base resistance with (4/Nx)^0.95, not 1/Nx), n = the card's nf, f_T = f |h21| at 5.5 GHz and "
+         "beta = I_C/I_B from the same ngspice runs. A_E = 0.07 x 0.9 um^2 per emitter (process spec).", "",
+         "| Nx | points (below min) | J_C min ngspice | J_C min eq.3.1 | NFmin ngspice min | eq.3.1 min | "
+         "ngspice at eq.3.1 min - min | RMS diff | max diff | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for s in o["eq31"]:
+        bad = eq31_verdict(s)
+        L.append(f"| {s['nx']} | {s['n_points']} ({s['n_below_min']}) | {s['j_min_ngspice']:.2f} | "
+                 f"{s['j_min_eq31']:.2f} | {s['nfmin_ngspice_min_db']:.3f} | {s['nfmin_eq31_min_db']:.3f} | "
+                 f"{s['ngspice_at_eq31_min_minus_min_db']:.3f} | {s['rms_db']:.3f} | {s['max_abs_db']:.3f} | "
+                 f"{'pass' if not bad else 'FAIL: ' + '; '.join(bad)} |")
+    L += ["", "J_C in mA/um^2, NF in dB. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB (issue 2).", "",
+          "![NFmin vs J_C](sizing_nfmin.png)", "",
+          "## Input device", "",
+          "The minimum of NFmin(J_C) is flat; J_C candidates are the sweep points within 0.05 dB of it. Every "
+          f"(Nx, m, J_C) with I_C <= {o['i_c_max'] * 1e3:.1f} mA (LNA limit minus 1 mA for bias and corner "
+          "spread) is hand-designed: a base-emitter C_x (the thesis' added C_be, sec. 3.3.3) moves Y_opt by "
+          "-j w C_x until R_opt = 50 ohm (a lossless shunt C leaves NFmin, Rn and G_opt alone), then L_e from "
+          "eq. (3.5) and L_g from eq. (3.6) with C_pi + C_x. The candidate with the lowest NF estimate (L_g of "
+          "Q = 10 in series with the source) wins.", "",
+          f"- chosen: **{o['m']} x npn13G2 Nx={o['nx']}** ({o['n_emitters']} emitters), J_C = {o['j_c']:.2f} mA/um^2,"
+          f" I_C = {o['i_c'] * 1e3:.2f} mA",
+          f"- at 5.5 GHz: NFmin = {o['nfmin_db']:.3f} dB, Rn = {o['rn']:.1f} ohm, Gamma_opt = "
+          f"{o['gamma_opt'][0]:.3f} {o['gamma_opt'][1]:+.3f}j (device alone, 50-ohm reference), "
+          f"C_pi = {o['c_pi'] * 1e15:.0f} fF, g_m = {o['g_m'] * 1e3:.1f} mS",
+          f"- hand values: L_e = {o['hand']['l_e'] * 1e12:.0f} pH (eq. 3.5), L_g = {o['hand']['l_g'] * 1e9:.3f} nH "
+          f"(eq. 3.6), C_x = {o['hand']['c_x'] * 1e15:.0f} fF",
+          f"- bench-tuned (eqs. 3.5/3.6 omit C_mu, r_pi and the cascode; Nelder-Mead on the ideal-L bench for "
+          f"S11 <= -14 dB and NF = NFmin): **L_e = {o['l_e'] * 1e12:.0f} pH, L_g = {o['l_g'] * 1e9:.3f} nH, "
+          f"C_x = {o['c_x'] * 1e15:.0f} fF**",
+          f"- output (first cut for the LNA block): C_out = {v['c_out'] * 1e15:.1f} fF, R_p = {o['r_p']:.0f} ohm, "
+          f"L_d = {o['l_d'] * 1e9:.3f} nH, C_o1 = {o['c_o1'] * 1e15:.0f} fF", "",
+          "## Verification on the degenerated cascode input stage (blocks/npn_char/tb_input_stage.spice)", "",
+          "| quantity | measured | limit | verdict |", "|---|---|---|---|",
+          f"| S11 max over 5.2-5.8 GHz | {v['s11_max_band_db']:.2f} dB | <= -10 dB | "
+          f"{'pass' if v['s11_max_band_db'] <= -10 else 'FAIL'} |",
+          f"| NF - NFmin at 5.5 GHz | {v['nf_minus_nfmin_db']:.3f} dB (NF {v['nf_db']:.3f}, NFmin "
+          f"{v['nfmin_db']:.3f}) | <= 0.5 dB | {'pass' if v['nf_minus_nfmin_db'] <= 0.5 else 'FAIL'} |",
+          f"| S21 at 5.5 GHz (50-ohm load, information) | {v['s21_db']:.2f} dB | - | - |", "",
+          f"{len(cands)} candidates were evaluated (build/sizing/candidates.json)."]
+    return "\n".join(L) + "\n"
+
+
+if __name__ == "__main__":
+    sys.exit(main())
