@@ -6,3 +6,7 @@ BUILD = ROOT / "build"
 SPEC_DIR = ROOT / "spec"
 REPORTS = ROOT / "reports"
 BLOCKS = ROOT / "blocks"
+#: the project's reference documents (shared/seeds beside the checkout); OTREX_SEEDS overrides
+import os as _os
+
+SEEDS = Path(_os.environ.get("OTREX_SEEDS", ROOT.parent / "shared" / "seeds"))

@@ -40,3 +40,15 @@ def spice_env() -> dict:
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = "ihp-sg13g2"
     return env
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout, pandas, yaml, docopt).
+
+    $OTREX_KIT_PYTHON, else $PYTHON_EXE (set on the EDA machines), else /opt/eda/bin/python.
+    """
+    for cand in (os.environ.get("OTREX_KIT_PYTHON"), os.environ.get("PYTHON_EXE"), "/opt/eda/bin/python"):
+        if cand and Path(cand).is_file() and os.access(cand, os.X_OK):
+            return cand
+    raise ToolMissing("no Python for the kit's DRC/LVS scripts: set OTREX_KIT_PYTHON to a python3 that has "
+                      "klayout, pandas, pyyaml and docopt (pip install klayout pandas pyyaml docopt)")

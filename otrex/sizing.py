@@ -347,7 +347,7 @@ def main(argv=None) -> int:
         verify=dict(s11_max_band_db=ver["s11_max_band_db"], nf_db=ver["nf_db_f0"], nfmin_db=ver["nfmin_db_f0"],
                     nf_minus_nfmin_db=ver["nf_db_f0"] - ver["nfmin_db_f0"], s21_db=ver["s21_db_f0"],
                     vbb=ver["vbb"], c_out=om["c_out"]),
-        eq31=stats, form="short" if a.short else "long")
+        eq31=stats, nf_crosscheck=nf_crosscheck(), form="short" if a.short else "long")
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / "sizing.json").write_text(json.dumps(out, indent=1))
     plot_nfmin(pts, a.out / "sizing_nfmin.png")
@@ -359,6 +359,9 @@ def main(argv=None) -> int:
     bad = [f"Nx={s['nx']}: {b}" for s in stats for b in eq31_verdict(s)]
     if ver["s11_max_band_db"] > -10:
         bad.append(f"input stage S11 {ver['s11_max_band_db']:.2f} dB > -10 dB in 5.2-5.8 GHz")
+    for r in out["nf_crosscheck"]:
+        if not (abs(r["nf_ieee_db"] - r["nf_ngspice_db"]) < 1e-3 and abs(r["nf_x_db"] - r["nf_ngspice_db"]) < 1e-3):
+            bad.append(f"X-parameter cross-check off at Z_s = {r['z_s']} ohm: {r}")
     if ver["nf_db_f0"] - ver["nfmin_db_f0"] > 0.5:
         bad.append(f"input stage NF - NFmin = {ver['nf_db_f0'] - ver['nfmin_db_f0']:.3f} dB > 0.5 dB")
     print((a.out / "sizing.md").read_text())
@@ -413,9 +416,45 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
           f"| NF - NFmin at 5.5 GHz | {v['nf_minus_nfmin_db']:.3f} dB (NF {v['nf_db']:.3f}, NFmin "
           f"{v['nfmin_db']:.3f}) | <= 0.5 dB | {'pass' if v['nf_minus_nfmin_db'] <= 0.5 else 'FAIL'} |",
           f"| S21 at 5.5 GHz (50-ohm load, information) | {v['s21_db']:.2f} dB | - | - |", "",
-          f"{len(cands)} candidates were evaluated (build/sizing/candidates.json)."]
+          f"{len(cands)} candidates were evaluated (build/sizing/candidates.json).", "",
+          "## X-parameter cross-check against ngspice (npn13G2 Nx=4, I_C = 2 mA, 5.5 GHz)", "",
+          "NF at real source impedances: ngspice's own NF (port z0 = Z_s), NF rebuilt from ngspice's NFmin, Rn, "
+          "SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)); "
+          "T0 = 300.15 K because ngspice's noise is at the circuit temperature.", "",
+          "| Z_s (ohm) | NF ngspice (dB) | from NFmin/Rn/SOpt (dB) | via X-parameters (dB) |", "|---|---|---|---|"]
+    L += [f"| {r['z_s']:.0f} | {r['nf_ngspice_db']:.6f} | {r['nf_ieee_db']:.6f} | {r['nf_x_db']:.6f} |"
+          for r in o["nf_crosscheck"]]
+    L += [""]
     return "\n".join(L) + "\n"
 
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ------------------------------------------------------------------------ X-parameter cross-check (ngspice)
+def nf_crosscheck(nx: int = 4, i_c: float = 2e-3, z_sources=(25.0, 50.0, 100.0), temp_k: float = 300.15) -> list[dict]:
+    """NF of one device at several real source impedances: ngspice's own NF against NF rebuilt from ngspice's
+    NFmin, Rn, SOpt (eq. 3.3 in reflection form) and through the X-parameters of seed 004 (IEEE -> X -> T_e(Gs)).
+
+    ngspice computes noise at the circuit temperature (27 C), so T0 = temp_k here.
+    """
+    from .noise import db_to_f, f_of_source, f_to_te, ieee_to_x, rn_to_t, te_of_source_x, z_to_gamma
+    base = TB_NOISE.read_text().format(nx=nx, ie=f"{i_c:.6e}", vce=VCE)
+    ctl = f"sp lin 1 {F0:.4e} {F0:.4e} 1\nwrite sp.raw all\n"
+    ref = spice.run("xcheck_z50", base, ctl, expect={"sp": ["nfmin", "rn", "sopt", "s_1_1", "nf"]})
+    fmin = float(db_to_f(ref.vec("sp", "nfmin")[0].real))
+    rn = float(ref.vec("sp", "rn")[0].real)
+    gopt = complex(ref.vec("sp", "sopt")[0])
+    s11 = complex(ref.vec("sp", "s_1_1")[0])
+    x = ieee_to_x(f_to_te(fmin, temp_k), rn_to_t(rn, 50.0, temp_k), gopt, s11)
+    rows = []
+    for z in z_sources:
+        tb = base.replace("portnum 1 z0 50", f"portnum 1 z0 {z}")
+        r = spice.run(f"xcheck_z{int(z)}", tb, ctl, expect={"sp": ["nf"]})
+        gs = z_to_gamma(z)
+        f_ieee = float(f_of_source(fmin, rn, gopt, gs))
+        f_x = 1 + float(te_of_source_x(*x, s11, gs)) / temp_k
+        rows.append(dict(z_s=z, nf_ngspice_db=float(r.vec("sp", "nf")[0].real), nf_ieee_db=10 * math.log10(f_ieee),
+                         nf_x_db=10 * math.log10(f_x)))
+    return rows

@@ -108,7 +108,7 @@ class Plan:
     x_end: int  # half-turn end x (top) for the last ring
 
 
-def plan(g: Geometry, unchecked: bool = False) -> Plan:
+def plan(g: Geometry, unchecked: bool = False, fit_check: bool = True) -> Plan:
     validate(g, unchecked)
     w, s = _nm(g.w), _nm(g.s)
     p = w + s
@@ -139,11 +139,11 @@ def plan(g: Geometry, unchecked: bool = False) -> Plan:
     if ai <= 0 or K_i[-1] - ai <= 0:
         raise GeometryError(f"spiral parameter 'n'={g.n}: {npieces} turns of w={g.w}, s={g.s} do not fit "
                             f"d_out={g.d_out} um (no inner hole)")
-    flat = K_i[-1] - ai - w  # keep a width of margin from the 45-degree corner
+    flat = K_i[-1] - ai  # bridge landings must stay on the straight bottom side of the innermost ring
     lo, hi = gL[-1] - w, gR[0] + w
     if half:
         hi = max(hi, pl.x_end + w)
-    if max(abs(lo), abs(hi)) > flat or A_i[-1] < 2 * w:
+    if fit_check and (max(abs(lo), abs(hi)) > flat or A_i[-1] < 2 * w):
         raise GeometryError(f"spiral parameter 'n'={g.n}: the turn-to-turn bridges ({npieces} turns, w={g.w}, "
                             f"s={g.s}) do not fit the inner diameter of d_out={g.d_out} um; raise d_out or lower n")
     return pl
@@ -306,7 +306,10 @@ def _guard_ring(c: gdstk.Cell, r_in: int, ind_box, broken: bool):
     pts = set()
     for i in range(n):
         t = start + i * CONT_PITCH
+        if abs(t) > m - CONT_PITCH:  # keep the corner region to the four corner contacts (Cnt.b)
+            continue
         pts |= {(t, -m), (t, m), (-m, t), (m, t)}
+    pts |= {(-m, -m), (-m, m), (m, -m), (m, m)}
     for (x, y) in sorted(pts):
         if broken and x > 0 and abs(y) < 1000 + CONT:
             continue

@@ -13,18 +13,13 @@ from pathlib import Path
 
 from .. import kit as _kit
 
-EDA_PY = "/opt/eda/bin/python"
-
 
 class VerifyError(RuntimeError):
     """A DRC/LVS run could not produce a readable verdict."""
 
 
 def _py() -> str:
-    if Path(EDA_PY).is_file():
-        return EDA_PY
-    raise _kit.ToolMissing(f"{EDA_PY} (python with klayout, pandas, yaml, docopt for the kit's DRC/LVS "
-                           "runners) not found; install it or edit otrex/spiral/verify.py EDA_PY")
+    return _kit.kit_python()
 
 
 @dataclass

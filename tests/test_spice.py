@@ -1,0 +1,61 @@
+"""The ngspice runner: a good deck returns vectors; every kind of failure raises SpiceError naming the deck."""
+import numpy as np
+import pytest
+
+from otrex import corners, spice
+
+GOOD = "V1 a 0 1\nR1 a b 1k\nR2 b 0 3k"
+
+
+def test_good_deck_returns_named_vectors():
+    r = spice.run("t_good", GOOD, "op\nwrite op.raw v(b) i(v1)", expect={"op": ["v(b)"]})
+    assert r.vec("op", "v(b)")[0] == pytest.approx(0.75, rel=1e-9)
+    assert r.vec("op", "i(v1)")[0] == pytest.approx(-0.25e-3, rel=1e-9)
+    assert (r.deck.parent / ".spiceinit").is_file()
+
+
+@pytest.mark.parametrize("name,net,ctl,needle", [
+    ("unknown_model", "X1 c b 0 0 npn13G9 Nx=2\nV1 c 0 1\nV2 b 0 0.8", "op\nwrite op.raw all", "unknown subckt"),
+    ("singular", "R1 a b 1k\nR2 b a 1k\nV1 c 0 1\nR3 c 0 1k", "op\nwrite op.raw all", "singular matrix"),
+    ("voltage_loop", "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k", "op\nwrite op.raw all", "singular"),
+    ("nan", "V1 a 0 1\nR1 a 0 1k", "op\nlet y = ln(0)\nwrite op.raw all y", "NaN"),
+    ("missing_vector", GOOD, "op\nwrite op.raw v(a)", "missing"),
+    ("no_raw", GOOD, "op", "was not written"),
+])
+def test_failures_raise_naming_the_deck(name, net, ctl, needle):
+    with pytest.raises(spice.SpiceError) as e:
+        spice.run(f"t_{name}", net, ctl, expect={"op": ["v(b)"]})
+    assert f"t_{name}.spice" in str(e.value)
+    assert needle.lower() in str(e.value).lower()
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-22: "
+                                  "trouble with node \"b\"", "Error: no such vector v(x)",
+                                  "tran simulation(s) aborted"])
+def test_fatal_log_lines_are_recognised(line):
+    assert any(p.search(line) for p in spice._FATAL)
+
+
+def test_kit_soa_warning_fails_unless_asked_for():
+    net = "VC c 0 1.75\nVB b 0 0.85\nX1 c b 0 0 npn13G2 Nx=1"
+    with pytest.raises(spice.SpiceError, match="safe-operating-area"):
+        spice.run("t_soa_warn", net, "op\nwrite op.raw all")
+    r = spice.run("t_soa_warn2", net, "op\nwrite op.raw all", allow_soa_warnings=True)
+    assert r.soa_warnings and "Vce" in r.soa_warnings[0]
+
+
+def test_corner_libs_and_conditions_reach_the_deck():
+    c = corners.get("wcs_lv_hot")
+    r = spice.run("t_corner", GOOD, "op\nwrite op.raw v(b)", c)
+    txt = r.deck.read_text()
+    for lib in c.lib_lines():
+        assert lib in txt
+    assert f".temp {c.temp}" in txt and f".param vdd={c.vdd}" in txt
+    assert "TEMP = 125" in r.stdout
+
+
+def test_parse_raw_complex(tmp_path):
+    r = spice.run("t_ac", "V1 a 0 dc 0 ac 1\nR1 a b 1k\nC1 b 0 1n", "ac lin 3 1e5 3e5\nwrite ac.raw v(b)")
+    f, vb = r.vec("ac", "frequency").real, r.vec("ac", "v(b)")
+    expect = 1 / (1 + 2j * np.pi * f * 1e3 * 1e-9)
+    assert np.allclose(vb, expect, rtol=1e-6)

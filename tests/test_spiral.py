@@ -1,0 +1,128 @@
+"""Spiral inductors: generator errors, calculator, model via ngspice, DRC/LVS/guard-ring verdicts with planted
+faults. Short form: one small spiral, DRC without density, one good and one bad LVS."""
+import dataclasses
+import math
+
+import pytest
+
+from otrex import BUILD
+from otrex.spiral import Geometry, GeometryError, draw, write_gds, model_subckt
+from otrex.spiral import calc, model, verify
+from otrex.spiral.flow import lvs_netlist, read_targets, FlowError
+
+OUT = BUILD / "spirals" / "tests"
+SMALL = Geometry(120.0, 6.0, 2.0, 2)  # 2 turns, ~0.7 nH, fast to check
+
+
+def _gds(g, name, **kw):
+    d = draw(g, name, **kw)
+    p = OUT / f"{name}.gds"
+    write_gds(d, p)
+    return d, p
+
+
+# ------------------------------------------------------------------------------------------------- generator
+@pytest.mark.parametrize("field,value,word", [("w", 1.5, "'w'"), ("s", 1.9, "'s'"), ("d_out", -10.0, "'d_out'"),
+                                              ("n", 0.0, "'n'"), ("n", 1.3, "'n'"), ("n", 6, "'n'")])
+def test_bad_geometry_names_parameter(field, value, word):
+    with pytest.raises(GeometryError) as e:
+        draw(dataclasses.replace(SMALL, **{field: value}), "BAD")
+    assert word in str(e.value)
+
+
+def test_grid_and_angles():
+    d = draw(SMALL, "GRID")
+    for p in d.cell.polygons:
+        for (x0, y0), (x1, y1) in zip(p.points, list(p.points[1:]) + [p.points[0]]):
+            for v in (x0, y0):
+                assert abs(v * 1000 / 5 - round(v * 1000 / 5)) < 1e-6, (p.layer, v)
+            dx, dy = abs(x1 - x0), abs(y1 - y0)
+            assert dx < 1e-9 or dy < 1e-9 or abs(dx - dy) < 1e-6, (p.layer, p.points)
+
+
+def test_fault_switch_allows_rule_violation():
+    g = dataclasses.replace(SMALL, s=1.5)
+    with pytest.raises(GeometryError):
+        draw(g, "X")
+    draw(g, "X", unchecked=True)  # fault planting only
+
+
+# ------------------------------------------------------------------------------------------------ calculator
+def test_greenhouse_single_bar_and_pair():
+    # a single straight bar equals eq. 2.1; two antiparallel bars reduce it by 2M
+    one = calc.greenhouse([(0, 0, 100, 0)], 5)["L"]
+    assert one == pytest.approx(calc.self_l(100e-6, 5e-6, calc.T_TM2))
+    two = calc.greenhouse([(0, 0, 100, 0), (100, 20, 0, 20)], 5)
+    assert two["M"] < 0
+
+
+def test_calculator_tracks_current_sheet():
+    d = draw(SMALL, "CS", ring=False)
+    L = model.values(d.plan, d.tm1_pieces).L
+    d_in = SMALL.d_out - 2 * SMALL.n * SMALL.w - 2 * (SMALL.n - 1) * SMALL.s
+    cs = calc.current_sheet(SMALL.d_out, d_in, SMALL.n)
+    assert 0.6 < L / cs < 1.1, (L, cs)  # octagon path vs square-coefficient current sheet
+
+
+def test_model_q_and_srf_from_ngspice():
+    d = draw(dataclasses.replace(SMALL, n=3, d_out=200.0, w=8.0), "QM", ring=False)
+    m = model.values(d.plan, d.tm1_pieces)
+    sim = model.simulate("test_qm", model.subckt("test_qm", m), fmax=200e9)
+    assert math.isfinite(sim["Q_f0"]) and 1 < sim["Q_f0"] < 60
+    assert sim["srf"] is not None and sim["srf"] > 5.5e9
+    # the simulated Im(Z11)/w at f0 stays near the calculated L (checks the subckt is what ngspice ran)
+    assert sim["L_eff_f0"] == pytest.approx(m.L, rel=0.2)
+
+
+def test_model_subckt_text():
+    t = model_subckt("LX", SMALL)
+    assert t.count(".subckt LX a b sub") == 1 and ".ends LX" in t
+    for el in ("Rs ", "Ls ", "Cp1 ", "Cp2 ", "Rp1 ", "Rp2 "):
+        assert el in t
+
+
+def test_flow_requires_sizing(tmp_path):
+    with pytest.raises(FlowError, match="make sizing"):
+        read_targets(tmp_path / "sizing.json")
+
+
+# ---------------------------------------------------------------------------------------- DRC / LVS / ring
+@pytest.fixture(scope="module")
+def small_gds():
+    return _gds(SMALL, "SP_SMALL")
+
+
+def test_drc_clean(small_gds):
+    _, p = small_gds
+    r = verify.drc(p, "SP_SMALL", OUT / "drc_small")
+    assert r.passed and r.count == 0, r.by_rule
+
+
+def test_drc_catches_spacing_fault():
+    _, p = _gds(dataclasses.replace(SMALL, s=1.5), "SP_BADS", unchecked=True)
+    r = verify.drc(p, "SP_BADS", OUT / "drc_bads")
+    assert not r.passed and r.by_rule.get("TM2.b", 0) > 0, r.by_rule
+
+
+def test_guard_ring_check(small_gds):
+    _, p = small_gds
+    assert verify.check_guard_rings(p, "SP_SMALL").passed
+    _, p_nr = _gds(SMALL, "SP_NORING", ring=False)
+    assert not verify.check_guard_rings(p_nr, "SP_NORING").passed
+    _, p_br = _gds(SMALL, "SP_BROKEN", break_ring=True)
+    assert not verify.check_guard_rings(p_br, "SP_BROKEN").passed
+
+
+def test_lvs_pass_and_turns_fault(small_gds):
+    _, p = small_gds
+    net = OUT / "SP_SMALL.cdl"
+    net.write_text(lvs_netlist("SP_SMALL", SMALL))
+    r = verify.lvs(p, net, "SP_SMALL", OUT / "lvs_small")
+    assert r.passed, r.detail
+    # planted fault: the layout gets one turn more than the netlist says (same outer diameter)
+    g3 = dataclasses.replace(SMALL, n=3, d_out=160.0)
+    _, p3 = _gds(g3, "SP_SMALL3")
+    net3 = OUT / "SP_SMALL3.cdl"
+    net3.write_text(lvs_netlist("SP_SMALL3", dataclasses.replace(g3, n=2)))
+    r3 = verify.lvs(p3, net3, "SP_SMALL3", OUT / "lvs_small3")
+    assert not r3.passed

@@ -1,0 +1,55 @@
+# OTREX — 5–6 GHz receive front end on IHP SG13G2
+
+Reusable RF IP for a lab: a PTAT/bandgap-referenced bias cell, a cascode npn13G2 LNA with inductive emitter
+degeneration, a Gilbert-cell mixer on an npn13G2 quad, a CMOS LO buffer, and our own octagonal spirals. It must
+hold its figures from 1.6 to 2.0 V and −40 to 125 °C. Sizing, generators, benches and checks are Python driving
+ngspice, KLayout and Magic.
+
+## Set-up and use — two commands
+
+```
+make          # installs what is missing (.venv with the Python packages), then sizing, spirals, benches at typical, spec report
+make test     # the whole short test suite (what CI runs: .ci/run calls exactly this)
+```
+
+Needs on the machine: the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`),
+ngspice 45, KLayout, Python ≥ 3.11, and a Python with klayout, pandas, pyyaml, docopt for the kit's DRC/LVS
+scripts (`$PYTHON_EXE`, `/opt/eda/bin/python`, or set `OTREX_KIT_PYTHON`). `make guard` stops with a message
+naming what is missing. The reference documents are read from `../shared/seeds` (override: `OTREX_SEEDS`).
+
+Python packages (installed by `make` into `.venv` from PyPI): numpy, scipy, scikit-rf, gdstk, klayout,
+matplotlib, pytest — all served under their own names; nothing is substituted.
+
+## The flow (`make help`)
+
+| target | what it does |
+|---|---|
+| `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
+| `spirals` | octagonal TopMetal2 spirals from `sizing.json`: geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
+| `benches` / `corners` | block benches at typical / at every corner (issue 4) |
+| `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
+| `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
+
+Generated files (decks, raw files, GDS, DRC/LVS databases) go to the ignored `build/`; only sources, small
+reports and PNGs are committed.
+
+## Layout of the repository
+
+```
+Makefile            the flow; `make help`
+otrex/              Python package: kit (tool guard), spice (ngspice runner), corners, soa, noise, sizing, spec, spiral/
+spec/corners.toml   the one source of truth for corners (typ, four extremes, SOA stress, long set)
+spec/spec.toml      the one source of truth for the spec table (brief figure beside every limit)
+blocks/<block>/     netlists (one block per file) and tb_*.spice benches; blocks/npn_char: device benches
+reports/            generated short reports: sizing, spirals, milestone1, spec
+tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
+```
+
+## Rules the checks enforce
+
+- The ngspice runner raises on any ngspice error, non-convergence, missing vector or NaN, naming the deck; the kit's
+  own SOA warnings (`.option warn=1`) fail a run unless the SOA check asked for them.
+- SOA (`otrex.soa`): every npn13G2 V_CE < 1.6 V (BVCEO margin printed), every sg13_lv terminal pair ≤ 1.65 V, at
+  every corner; devices are read from ngspice's expanded listing, so subcircuits at any depth are covered.
+- The spec checker lists a row whose bench does not exist yet as `missing (no bench yet)`; once the bench exists,
+  a missing, NaN or unreadable result fails.
