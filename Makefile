@@ -9,7 +9,7 @@ KIT        := $(PDK_ROOT)/ihp-sg13g2
 STAMP      := $(VENV)/.installed
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners mc spec milestone1 test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners spec test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -36,16 +36,16 @@ sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> repor
 	$(PY) -m otrex.sizing
 
 spirals: guard ## generate the spirals, their models, DRC/LVS -> reports/spirals.md
-	@if $(PY) -c 'import otrex.spiral.flow' 2>/dev/null; then $(PY) -m otrex.spiral.flow; \
-	 else echo "spirals: not built yet (issue 3) - nothing run"; fi
+	$(PY) -m otrex.spiral.flow
 
-benches: guard ## block benches at typical
-	@if $(PY) -c 'import otrex.benches' 2>/dev/null; then $(PY) -m otrex.benches --corners typ; \
-	 else echo "benches: no block benches yet (issue 4) - nothing run"; fi
+benches: guard ## block benches at typical (short forms) -> build/results/*.json
+	$(PY) -m otrex.benches --corners typ
 
-corners: guard ## block benches at every corner of the long set
-	@if $(PY) -c 'import otrex.benches' 2>/dev/null; then $(PY) -m otrex.benches --corners long; \
-	 else echo "corners: no block benches yet (issue 4) - nothing run"; fi
+corners-short: guard ## block benches at typical and the four extremes + SOA stress corners (CI form)
+	$(PY) -m otrex.benches --corners short --short
+
+corners: guard ## block benches at every corner of the long set, long Monte Carlo (datasheet form)
+	$(PY) -m otrex.benches --corners long
 
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec

@@ -1,0 +1,61 @@
+"""Block benches over corners. Each block module here has
+
+    run(corners: list[Corner], short: bool) -> dict(rows=[{name, corner, value}], soa=[{corner, pass, worst}],
+                                                    extra={...})
+
+and `python -m otrex.benches --corners typ|short|long [--only lna,mixer]` writes build/results/<bench>.json for
+the spec checker (otrex.spec). A bench that raises is recorded as failed: its rows are absent, so the spec check
+fails them (a run that failed proves nothing).
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from .. import BLOCKS, BUILD
+from ..corners import Corner
+from .. import soa as _soa
+
+RESULTS = BUILD / "results"
+#: bench name -> module name under otrex.benches (in the order the flow runs them)
+BENCHES = ["bias", "lna", "lobuf", "mixer", "chain"]
+
+
+def block_file(block: str) -> Path:
+    p = BLOCKS / block / f"{block}.spice"
+    if not p.is_file():
+        raise FileNotFoundError(f"block netlist {p} missing")
+    return p
+
+
+def include(*blocks: str) -> str:
+    """`.include` lines of block netlists (absolute paths, so decks in build/ find them)."""
+    return "\n".join(f".include {block_file(b)}" for b in blocks)
+
+
+def soa_entry(name: str, netlist: str, corner: Corner) -> dict:
+    """Run the SOA check of a bench netlist (sources included) at a corner -> {corner, pass, worst, rows}."""
+    rows, warns = _soa.check(f"{name}_{corner.name}", netlist, corner)
+    ok = _soa.verdict(rows, warns)
+    vce = [r for r in rows if r.quantity == "Vce"]
+    mos = [r for r in rows if r.kind == "sg13_lv"]
+    parts = []
+    if vce:
+        w = max(vce, key=lambda r: abs(r.value))
+        parts.append(f"Vce {w.value:.3f} V ({w.device})")
+    if mos:
+        w = max(mos, key=lambda r: abs(r.value))
+        parts.append(f"lv {w.quantity} {w.value:.3f} V ({w.device})")
+    if warns:
+        parts.append(f"kit warning: {warns[0]}")
+    return {"corner": corner.name, "pass": ok, "worst": "; ".join(parts),
+            "failures": [f"{r.device} {r.quantity}={r.value:.3f} V (limit {r.limit})" for r in rows if not r.ok]}
+
+
+def write_results(bench: str, corner_set: str, corners: list[Corner], data: dict, out: Path = RESULTS) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    doc = {"bench": bench, "corner_set": corner_set, "corners": [c.name for c in corners],
+           "rows": data.get("rows", []), "soa": data.get("soa", []), "extra": data.get("extra", {})}
+    p = out / f"{bench}.json"
+    p.write_text(json.dumps(doc, indent=1, default=str))
+    return p

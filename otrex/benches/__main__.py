@@ -1,0 +1,44 @@
+"""python -m otrex.benches --corners typ|short|long [--only lna,mixer] [--short]"""
+import argparse
+import importlib
+import sys
+import traceback
+
+from . import BENCHES, RESULTS, write_results
+from .. import corners as _corners
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="OTREX block benches over corners")
+    ap.add_argument("--corners", default="typ", help="typ, short or long (spec/corners.toml)")
+    ap.add_argument("--only", default="", help="comma-separated benches (default: all that exist)")
+    ap.add_argument("--short", action="store_true", help="CI forms (fewer points, fewer Monte Carlo runs)")
+    a = ap.parse_args(argv)
+    cs = _corners.corner_set(a.corners)
+    names = [n for n in (a.only.split(",") if a.only else BENCHES) if n]
+    failed = []
+    for n in names:
+        try:
+            mod = importlib.import_module(f"otrex.benches.{n}")
+        except ModuleNotFoundError as e:
+            if e.name == f"otrex.benches.{n}":
+                print(f"benches: {n}: no bench module yet (its spec rows stay 'missing')")
+                continue
+            raise
+        try:
+            data = mod.run(cs, short=a.short or a.corners != "long")
+        except Exception:  # a failed bench proves nothing: record it and fail
+            traceback.print_exc()
+            failed.append(n)
+            (RESULTS / f"{n}.json").unlink(missing_ok=True)
+            continue
+        p = write_results(n, a.corners, cs, data)
+        print(f"benches: {n}: {len(data.get('rows', []))} results -> {p}")
+    if failed:
+        print(f"benches: FAILED to run: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
