@@ -24,13 +24,16 @@ class SpiceError(RuntimeError):
     """ngspice failed, did not converge, or produced a missing / non-finite result."""
 
 
-# Lines of ngspice output that mean the result cannot be trusted.
+# Lines of ngspice output that mean the result cannot be trusted. A "singular matrix" warning alone is not one:
+# ngspice prints it during Newton iterations that gmin stepping then completes; when it does not recover, the
+# "gmin stepping failed" / "source stepping failed" lines below follow (and a transient-op fallback is not trusted).
 _FATAL = [
     re.compile(p, re.I) for p in (
-        r"^\s*error\b", r"\berror:", r"timestep too small", r"singular matrix", r"gmin stepping failed",
+        r"^\s*error\b", r"\berror:", r"timestep too small", r"gmin stepping failed",
         r"source stepping failed", r"no convergence", r"simulation\(s\) aborted", r"could not find",
         r"not found", r"unknown (?:subckt|model|parameter|device)", r"can't find", r"cannot open",
         r"fatal", r"aborted", r"iteration limit reached", r"doanalyses: .*failed", r"unable to find",
+        r"transient op started",
     )
 ]
 # Kit SOA warnings printed with `.option warn=1` (e.g. "|Vce|=1.7 has exceeded Vce_max=1.6").
@@ -90,7 +93,7 @@ def deck_text(title: str, netlist: str, control: str, corner: Corner, mismatch: 
               extra_lines: tuple = ()) -> str:
     lines = [f"* {title}", f"* corner {corner.name}: {corner.process} vdd={corner.vdd} temp={corner.temp}"]
     lines += corner.lib_lines(mismatch)
-    lines += [f".param vdd={corner.vdd}", f".temp {corner.temp}", ".option warn=1", *extra_lines, netlist.strip(),
+    lines += [f".param vdd={corner.vdd}", f".temp {corner.temp}", ".option warn=1 itl1=500", *extra_lines, netlist.strip(),
               ".control", "set filetype=ascii", "set wr_singlescale", control.strip(), ".endc", ".end", ""]
     return "\n".join(lines)
 

@@ -16,8 +16,8 @@ def test_good_deck_returns_named_vectors():
 
 @pytest.mark.parametrize("name,net,ctl,needle", [
     ("unknown_model", "X1 c b 0 0 npn13G9 Nx=2\nV1 c 0 1\nV2 b 0 0.8", "op\nwrite op.raw all", "unknown subckt"),
-    ("singular", "R1 a b 1k\nR2 b a 1k\nV1 c 0 1\nR3 c 0 1k", "op\nwrite op.raw all", "singular matrix"),
-    ("voltage_loop", "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k", "op\nwrite op.raw all", "singular"),
+    ("singular", "R1 a b 1k\nR2 b a 1k\nV1 c 0 1\nR3 c 0 1k", "op\nwrite op.raw all", "stepping failed"),
+    ("voltage_loop", "V1 a 0 1\nV2 a 0 2\nR1 a 0 1k", "op\nwrite op.raw all", "exit 1"),
     ("nan", "V1 a 0 1\nR1 a 0 1k", "op\nlet y = ln(0)\nwrite op.raw all y", "NaN"),
     ("missing_vector", GOOD, "op\nwrite op.raw v(a)", "missing"),
     ("no_raw", GOOD, "op", "was not written"),

@@ -193,9 +193,15 @@ def main(argv=None) -> int:
                     help="extra inductor (mixer / LO-buffer loads)")
     ap.add_argument("--max-d", type=float, default=MAX_D, help="outer-diameter limit per spiral, um")
     ap.add_argument("--sizing", type=Path, default=REPORTS / "sizing.json")
+    ap.add_argument("--overrides", type=Path, default=ROOT / "blocks" / "lna" / "inductors.json",
+                    help="block-level values that replace the sizing first cut (JSON NAME: henries, '_why' text)")
     a = ap.parse_args(argv)
     try:
-        targets = read_targets(a.sizing, a.inductor)
+        extra = list(a.inductor)
+        if a.overrides.is_file():
+            ov = json.loads(a.overrides.read_text())
+            extra = [f"{k}={v}" for k, v in ov.items() if not k.startswith("_")] + extra
+        targets = read_targets(a.sizing, extra)
     except FlowError as e:
         print(f"spirals: error: {e}", file=sys.stderr)
         return 2

@@ -1,0 +1,40 @@
+* otrex_lna - cascode npn13G2 LNA with inductive emitter degeneration, 5.2-5.8 GHz
+* Topology after the 802.11a LNA thesis (shared/seeds/000_6bebed5b41f6d95b.txt, Fig. 3-1, sec. 3.3.1).
+* Sizes from reports/sizing.json (make sizing): Q1 = 4 x npn13G2 Nx=10 at I_C ~ 3.9 mA, C_x (added C_be,
+* sec. 3.3.3), L_e, L_g; the output: L_d (3.46 nH, blocks/lna/inductors.json) with a ~290-ohm rppd shunt and
+* C_o1 in an L-match to 50 ohm. C_x, C_o1 and the shunt were re-centred over the five short corners on
+* tb_lna (S11, S22 <= -12 dB everywhere; blocks/lna/README.md). Spirals L_G, L_E, L_D are
+* our octagonal spirals; their models come from `make spirals` (build/spirals/models/L_*.spice, pins a b sub).
+* Only kit devices and spiral models here: DC blocks and bypasses are cap_cmim, bias feeds are rppd.
+*
+* Ports: rfin (50-ohm RF in), rfout (50-ohm RF out), vdd, vss,
+*        vbl  (DC base voltage of the input device from the bias cell's replica),
+*        vcas (cascode base voltage from the bias cell)
+.subckt otrex_lna rfin rfout vdd vss vbl vcas cxw=7.45e-6 cow=13.6e-6 rshl=2.03e-6
+* on-chip DC block at the input, 4.9 pF (X = 5.9 ohm at 5.5 GHz)
+XCIN rfin g1 cap_cmim w=57e-6 l=57e-6 mm_ok=1
+* L_g in series with the base
+XLG g1 b vss L_G
+* base bias from the replica through 5.2 kohm rppd (1 um x 20 um): far above |Z_in| ~ 50 ohm
+XRB vbl b vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+* input device: 4 x npn13G2 Nx=10 (40 emitters)
+XQ1A c1 b e vss npn13G2 Nx=10 mm_ok=1
+XQ1B c1 b e vss npn13G2 Nx=10 mm_ok=1
+XQ1C c1 b e vss npn13G2 Nx=10 mm_ok=1
+XQ1D c1 b e vss npn13G2 Nx=10 mm_ok=1
+* added base-emitter capacitance C_x for the simultaneous noise and power match
+XCX b e cap_cmim w={cxw} l={cxw} mm_ok=1
+* emitter degeneration L_e
+XLE e vss vss L_E
+* cascode, base bypassed to vss (3.4 pF), fed from vcas through 1.1 kohm rppd
+XQ2 c2 bc c1 vss npn13G2 Nx=10 mm_ok=1
+XRC vcas bc vss rppd w=1e-6 l=4e-6 b=0 m=1 mm_ok=1
+XCBC bc vss cap_cmim w=47e-6 l=47e-6 mm_ok=1
+* load L_d to vdd with a ~290-ohm rppd shunt that sets the tank resistance the output match transforms to 50 ohm
+* (and de-Qs the load for a band-wide S22 over corners); output series C_o1 to rfout
+XLD vdd c2 vss L_D
+XRSH vdd c2 vss rppd w=2e-6 l={rshl} b=0 m=1 mm_ok=1
+XCO c2 rfout cap_cmim w={cow} l={cow} mm_ok=1
+* supply decoupling on the LNA's own vdd, 10 pF
+XCDD vdd vss cap_cmim w=80e-6 l=80e-6 mm_ok=1
+.ends otrex_lna

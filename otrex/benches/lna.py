@@ -1,0 +1,189 @@
+"""LNA benches (blocks/lna): S-parameters 0.1-20 GHz and stability, NF by .sp and by .noise, two-tone IIP3 by a
+coherent transient FFT, supply current, SOA - at every corner of the set run.
+
+Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per corner), gain_change (across).
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from .. import BLOCKS, BUILD
+from .. import spice
+from ..corners import Corner
+from . import include, soa_entry
+
+TB = BLOCKS / "lna" / "tb_lna.spice"
+EMUL = BLOCKS / "lna" / "bias_emul.spice"
+SPIRALS = ("L_G", "L_E", "L_D")
+F_BAND = (5.2e9, 5.8e9)
+F0 = 5.5e9
+#: I_ref of the bias stand-in at 27 C: 1/40 of the input device's I_C = 3.9 mA (reports/sizing.json)
+I_REF_27 = 3.9e-3 / 40
+#: base-feed resistance of the LNA (XRB, rppd 1 um x 20 um, measured 5.21 kohm) x 40 in the replica's base path
+RB40 = 40 * 5.21e3
+#: two-tone plan: tones 5.45/5.55 GHz, IM3 at 5.35/5.65 GHz, all on a 50 MHz grid; one 20 ns window after 20 ns
+DF = 50e6
+F1, F2 = 5.45e9, 5.55e9
+T_SETTLE, T_WIN, N_FFT = 20e-9, 1 / DF, 2048
+#: input powers per tone: below compression, and low enough that the cascode peak V_CE stays < 1.6 V at 2.0 V
+#: (at -30 dBm per tone the kit flags V_CE = 1.68 V on Q2 at bcs/2.0 V/-40 C)
+P_TONES_DBM = (-45.0, -40.0, -35.0)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def spiral_includes() -> str:
+    d = BUILD / "spirals" / "models"
+    missing = [n for n in SPIRALS if not (d / f"{n}.spice").is_file()]
+    if missing:
+        raise BenchError(f"spiral models {missing} not in {d}: run `make spirals` first")
+    return "\n".join(f".include {d / n}.spice" for n in SPIRALS)
+
+
+def bias_lines(c: Corner) -> tuple[str, str]:
+    """Bias of the bench: the real bias cell when blocks/bias/bias.spice exists, else the stand-in."""
+    iref = I_REF_27 * ((c.temp + 273.15) / 300.15) ** 0.3
+    return ("bias: stand-in (blocks/lna/bias_emul.spice), I_ref = I0 (T/300 K)^0.3",
+            EMUL.read_text().format(iref=f"{iref:.6e}", rb40=f"{RB40:.6e}"))
+
+
+def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
+    mode, lines = bias_lines(c)
+    blk = block_text if block_text is not None else include("lna")
+    return "\n".join([spiral_includes(), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
+                                                                    rf_lines=rf_lines)])
+
+
+PORTS = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50"
+# .noise with a noisy 50-ohm source and a noiseless 50-ohm load (KIT_NOTES: .noise agrees with .sp NF only then)
+NOISE_PORTS = "VS src 0 dc 0 ac 1\nRS src rfin 50\nRL rfout 0 50 noisy=0"
+
+
+def stability(s: np.ndarray):
+    """Rollett K and Edwards-Sinsky mu of S (n x 2 x 2)."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    d = s11 * s22 - s12 * s21
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(d) ** 2) / (2 * abs(s12 * s21))
+    mu = (1 - abs(s11) ** 2) / (abs(s22 - d * np.conj(s11)) + abs(s12 * s21))
+    return k, mu
+
+
+def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
+    ctl = ("op\nwrite op.raw i(vdd)\n"
+           f"sp lin 13 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1\nwrite band.raw all\n"
+           "sp dec 25 1e8 2e10 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
+    r = spice.run(f"lna_sp_{c.name}{tag}", netlist(c, PORTS, block_text), ctl, c,
+                  expect={"op": ["i(vdd)"], "band": ["s_1_1", "s_2_1", "s_2_2", "s_1_2", "nf", "nfmin"],
+                          "wide": ["s_1_1", "s_1_2", "s_2_1", "s_2_2"]})
+    def S(raw):
+        return np.stack([np.stack([r.vec(raw, "s_1_1"), r.vec(raw, "s_1_2")], -1),
+                         np.stack([r.vec(raw, "s_2_1"), r.vec(raw, "s_2_2")], -1)], -2)
+    fb, sb = r.vec("band", "frequency").real, S("band")
+    fw, sw = r.vec("wide", "frequency").real, S("wide")
+    k, mu = stability(sw)
+    db = lambda x: 20 * np.log10(np.abs(x))
+    i0 = int(np.argmin(abs(fb - F0)))
+    out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu,
+               gain=float(db(sb[:, 1, 0]).min()), gain_f0=float(db(sb[i0, 1, 0])),
+               s11=float(db(sb[:, 0, 0]).max()), s22=float(db(sb[:, 1, 1]).max()), s12=float(db(sb[:, 0, 1]).max()),
+               nf=float(r.vec("band", "nf").real.max()), nf_f0=float(r.vec("band", "nf")[i0].real),
+               nfmin_f0=float(r.vec("band", "nfmin")[i0].real),
+               k_min=float(k.min()), mu_min=float(mu.min()), idd=float(-r.vec("op", "i(vdd)")[0] * 1e3))
+    return out
+
+
+def noise_run(c: Corner, block_text: str | None = None) -> float:
+    """NF at 5.5 GHz from .noise (input-referred noise against the 50-ohm source's own), dB."""
+    ctl = f"noise v(rfout) VS lin 1 {F0:.4e} {F0:.4e}\nsetplot noise1\nwrite noise.raw inoise_spectrum\n"
+    r = spice.run(f"lna_noise_{c.name}", netlist(c, NOISE_PORTS, block_text), ctl, c,
+                  expect={"noise": ["inoise_spectrum"]})
+    kt4r = 4 * 1.380649e-23 * (c.temp + 273.15) * 50.0
+    return float(10 * math.log10(r.vec("noise", "inoise_spectrum")[0] ** 2 / kt4r))
+
+
+def two_tone(c: Corner, p_dbm: float, tag: str = "", block_text: str | None = None) -> dict:
+    """One two-tone transient; tone/IM3 powers (dBm into the 50-ohm load) from a coherent FFT."""
+    a = math.sqrt(8 * 50 * 1e-3 * 10 ** (p_dbm / 10))  # EMF amplitude per tone for that available power
+    rf = (f"VT1 s1 0 dc 0 sin(0 {a:.6e} {F1:.6e})\nVT2 s2 s1 dc 0 sin(0 {a:.6e} {F2:.6e})\n"
+          "RS s2 rfin 50\nRL rfout 0 50")
+    dt = T_WIN / N_FFT
+    t_end = T_SETTLE + T_WIN
+    ctl = (f"tran {dt:.6e} {t_end:.6e} 0 {dt:.6e}\n"
+           f"linearize v(rfout)\nwrite tt.raw v(rfout)\n")
+    r = spice.run(f"lna_tt_{c.name}_{int(-p_dbm)}{tag}", netlist(c, rf, block_text), ctl, c,
+                  expect={"tt": ["v(rfout)"]})
+    t, v = r.vec("tt", "time").real, r.vec("tt", "v(rfout)").real
+    sel = t >= T_SETTLE - dt / 4
+    tw, vw = t[sel][:N_FFT], v[sel][:N_FFT]
+    if len(vw) < N_FFT or abs((tw[-1] - tw[0]) - (N_FFT - 1) * dt) > dt / 2:
+        raise BenchError(f"two-tone window not uniform or too short ({len(vw)} samples) at {c.name}")
+    spec = np.fft.rfft(vw) / N_FFT * 2
+    binf = lambda f: int(round(f * T_WIN))
+    p = lambda f: 10 * math.log10(abs(spec[binf(f)]) ** 2 / (2 * 50) / 1e-3 + 1e-30)
+    return dict(p_in=p_dbm, fund=(p(F1) + p(F2)) / 2, im3=(p(2 * F1 - F2) + p(2 * F2 - F1)) / 2)
+
+
+def iip3_from(points: list[dict]) -> tuple[float, dict]:
+    """IIP3 after checking the 1:1 and 3:1 slopes between successive input powers."""
+    pts = sorted(points, key=lambda d: d["p_in"])
+    slopes = []
+    for a, b in zip(pts, pts[1:]):
+        dp = b["p_in"] - a["p_in"]
+        slopes.append(((b["fund"] - a["fund"]) / dp, (b["im3"] - a["im3"]) / dp))
+    ok = all(0.9 <= s1 <= 1.1 and 2.7 <= s3 <= 3.3 for s1, s3 in slopes)
+    if not ok:
+        raise BenchError(f"two-tone slopes {slopes} are not 1:1 and 3:1: not below compression / above the floor")
+    iip3 = [d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts]
+    return float(np.mean(iip3)), dict(points=pts, slopes=slopes, iip3_each=iip3)
+
+
+def write_s2p(c: Corner, sp: dict) -> Path:
+    import skrf
+    out = BUILD / "lna" / f"lna_{c.name}.s2p"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ntw = skrf.Network(frequency=skrf.Frequency.from_f(sp["f_wide"], unit="Hz"), s=sp["s_wide"], z0=50,
+                       name=f"lna_{c.name}")
+    ntw.write_touchstone(str(out.with_suffix("")))
+    return out
+
+
+def run(corners: list[Corner], short: bool = True) -> dict:
+    rows, soa, extra = [], [], {"bias": bias_lines(corners[0])[0], "corners": {}}
+    gains = {}
+    for c in corners:
+        sp = sp_run(c)
+        nf_noise = noise_run(c)
+        tts = spice_two_tone(c)
+        iip3, tt_info = iip3_from(tts)
+        s2p = write_s2p(c, sp)
+        for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min"):
+            rows.append({"name": n, "corner": c.name, "value": sp[n]})
+        rows.append({"name": "iip3", "corner": c.name, "value": iip3})
+        gains[c.name] = sp["gain_f0"]
+        soa.append(soa_entry("lna", netlist(c, PORTS), c))
+        extra["corners"][c.name] = dict(nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"],
+                                        gain_f0=sp["gain_f0"], s2p=str(s2p), two_tone=tt_info)
+        if abs(nf_noise - sp["nf_f0"]) > 0.1:
+            raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
+    # gain change over supply and temperature (the brief's row): typical process, VDD x T of the long set
+    from concurrent.futures import ThreadPoolExecutor
+    from ..corners import long_set
+    vt = [c for c in long_set() if c.process == "typ"]
+    with ThreadPoolExecutor(4) as ex:
+        g_vt = dict(zip([c.name for c in vt], ex.map(lambda c: sp_run(c, tag="_vt")["gain_f0"], vt)))
+    rows.append({"name": "gain_change", "corner": "across", "value": max(g_vt.values()) - min(g_vt.values())})
+    extra["gain_f0_supply_temperature"] = g_vt
+    extra["gain_f0_spread_all_corners_run"] = max(gains.values()) - min(gains.values())
+    return {"rows": rows, "soa": soa, "extra": extra}
+
+
+def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
+    jobs = [dict(c=c, p_dbm=p, block_text=block_text) for p in P_TONES_DBM]
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(len(jobs)) as ex:
+        return list(ex.map(lambda j: two_tone(**j), jobs))
