@@ -74,6 +74,8 @@ def stability(s: np.ndarray):
 
 
 def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
+    if block_text is not None and not tag:
+        tag = f"_m{abs(hash(block_text)) % 10**6}"
     ctl = ("op\nwrite op.raw i(vdd)\n"
            f"sp lin 13 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1\nwrite band.raw all\n"
            "sp dec 25 1e8 2e10 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
@@ -100,7 +102,8 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
 def noise_run(c: Corner, block_text: str | None = None) -> float:
     """NF at 5.5 GHz from .noise (input-referred noise against the 50-ohm source's own), dB."""
     ctl = f"noise v(rfout) VS lin 1 {F0:.4e} {F0:.4e}\nsetplot noise1\nwrite noise.raw inoise_spectrum\n"
-    r = spice.run(f"lna_noise_{c.name}", netlist(c, NOISE_PORTS, block_text), ctl, c,
+    tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
+    r = spice.run(f"lna_noise_{c.name}{tag}", netlist(c, NOISE_PORTS, block_text), ctl, c,
                   expect={"noise": ["inoise_spectrum"]})
     kt4r = 4 * 1.380649e-23 * (c.temp + 273.15) * 50.0
     return float(10 * math.log10(r.vec("noise", "inoise_spectrum")[0] ** 2 / kt4r))
@@ -152,24 +155,32 @@ def write_s2p(c: Corner, sp: dict) -> Path:
     return out
 
 
+def measure(c: Corner, block_text: str | None = None) -> tuple[list[dict], dict]:
+    """Every per-corner row of the LNA at one corner (optionally for a modified block netlist)."""
+    sp = sp_run(c, block_text=block_text)
+    nf_noise = noise_run(c, block_text=block_text)
+    if abs(nf_noise - sp["nf_f0"]) > 0.1:
+        raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
+    iip3, tt_info = iip3_from(spice_two_tone(c, block_text=block_text))
+    rows = [{"name": n, "corner": c.name, "value": sp[n]}
+            for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
+    rows.append({"name": "iip3", "corner": c.name, "value": iip3})
+    info = dict(nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"], gain_f0=sp["gain_f0"],
+                two_tone=tt_info, sp=sp)
+    return rows, info
+
+
 def run(corners: list[Corner], short: bool = True) -> dict:
     rows, soa, extra = [], [], {"bias": bias_lines(corners[0])[0], "corners": {}}
     gains = {}
     for c in corners:
-        sp = sp_run(c)
-        nf_noise = noise_run(c)
-        tts = spice_two_tone(c)
-        iip3, tt_info = iip3_from(tts)
-        s2p = write_s2p(c, sp)
-        for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min"):
-            rows.append({"name": n, "corner": c.name, "value": sp[n]})
-        rows.append({"name": "iip3", "corner": c.name, "value": iip3})
-        gains[c.name] = sp["gain_f0"]
+        r, info = measure(c)
+        rows += r
+        sp = info.pop("sp")
+        info["s2p"] = str(write_s2p(c, sp))
+        gains[c.name] = info["gain_f0"]
         soa.append(soa_entry("lna", netlist(c, PORTS), c))
-        extra["corners"][c.name] = dict(nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"],
-                                        gain_f0=sp["gain_f0"], s2p=str(s2p), two_tone=tt_info)
-        if abs(nf_noise - sp["nf_f0"]) > 0.1:
-            raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
+        extra["corners"][c.name] = info
     # gain change over supply and temperature (the brief's row): typical process, VDD x T of the long set
     from concurrent.futures import ThreadPoolExecutor
     from ..corners import long_set
@@ -183,7 +194,8 @@ def run(corners: list[Corner], short: bool = True) -> dict:
 
 
 def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
-    jobs = [dict(c=c, p_dbm=p, block_text=block_text) for p in P_TONES_DBM]
+    tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
+    jobs = [dict(c=c, p_dbm=p, block_text=block_text, tag=tag) for p in P_TONES_DBM]
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(len(jobs)) as ex:
         return list(ex.map(lambda j: two_tone(**j), jobs))
