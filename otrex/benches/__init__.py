@@ -42,7 +42,7 @@ def soa_entry(name: str, netlist: str, corner: Corner) -> dict:
     parts = []
     if vce:
         w = max(vce, key=lambda r: abs(r.value))
-        parts.append(f"Vce {w.value:.3f} V ({w.device})")
+        parts.append(f"Vce {w.value:.3f} V ({w.device}; {w.note})")
     if mos:
         w = max(mos, key=lambda r: abs(r.value))
         parts.append(f"lv {w.quantity} {w.value:.3f} V ({w.device})")

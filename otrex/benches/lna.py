@@ -90,7 +90,7 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
     k, mu = stability(sw)
     db = lambda x: 20 * np.log10(np.abs(x))
     i0 = int(np.argmin(abs(fb - F0)))
-    out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu,
+    out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu, nf_band=r.vec("band", "nf").real,
                gain=float(db(sb[:, 1, 0]).min()), gain_f0=float(db(sb[i0, 1, 0])),
                s11=float(db(sb[:, 0, 0]).max()), s22=float(db(sb[:, 1, 1]).max()), s12=float(db(sb[:, 0, 1]).max()),
                nf=float(r.vec("band", "nf").real.max()), nf_f0=float(r.vec("band", "nf")[i0].real),
