@@ -126,3 +126,28 @@ def test_lvs_pass_and_turns_fault(small_gds):
     net3.write_text(lvs_netlist("SP_SMALL3", dataclasses.replace(g3, n=2)))
     r3 = verify.lvs(p3, net3, "SP_SMALL3", OUT / "lvs_small3")
     assert not r3.passed
+
+
+def test_guard_ring_check_flags_an_unguarded_lna_cell(tmp_path):
+    """An LNA cell must sit inside a closed ring too: flagged bare, passes inside a ring."""
+    import gdstk
+    from otrex.spiral import geometry as geo
+    core = gdstk.Cell("LNA_CORE")
+    core.add(gdstk.rectangle((-20, -20), (20, 20), layer=8, datatype=0))
+    for ringed in (False, True):
+        top = gdstk.Cell("TOP_RING" if ringed else "TOP_BARE")
+        top.add(gdstk.Reference(core))
+        if ringed:
+            geo._guard_ring(top, 40_000, (-20_000, -20_000, 20_000, 20_000), broken=False)
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(top, core)
+        p = tmp_path / f"{top.name}.gds"
+        lib.write_gds(str(p))
+        r = verify.check_guard_rings(p, top.name)
+        assert r.passed == ringed, r
+
+
+def test_shield_flag_is_refused_until_drawn():
+    from otrex.spiral import GeometryError
+    with pytest.raises(GeometryError, match="shield"):
+        draw(dataclasses.replace(SMALL, shield=True))

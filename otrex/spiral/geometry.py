@@ -46,7 +46,7 @@ class Geometry:
     s: float      # turn-to-turn spacing, um
     n: float      # turns: integer or half-integer
     ring_clear_w: float = 4.0  # guard-ring clearance from the coil in line widths (3..5, seed 000 sec. 3.5)
-    shield: bool = False  # patterned ground shield (Metal1 fingers under the coil, tied to the ring)
+    shield: bool = False  # patterned ground shield: not drawn yet - validate() refuses True
 
     def as_dict(self):
         return asdict(self)
@@ -67,6 +67,8 @@ def _round_grid(v: float) -> int:
 def validate(g: Geometry, unchecked: bool = False) -> None:
     """Raise GeometryError naming the offending parameter. `unchecked` (fault planting for tests) skips the
     rule minimums only; non-positive or non-grid values are always refused."""
+    if g.shield:
+        raise GeometryError("shield=True: the patterned ground shield is not implemented yet; draw without it")
     for name in ("d_out", "w", "s", "n"):
         v = getattr(g, name)
         if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
