@@ -26,7 +26,9 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 |---|---|
 | `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
 | `spirals` | octagonal TopMetal2 spirals from `sizing.json`: geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
-| `benches` / `corners` | block benches at typical / at every corner (issue 4) |
+| `benches` | block benches at typical (bias, LNA, LO buffer, mixer, chain) → `build/results/<block>.json` |
+| `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
+| `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), long Monte Carlo |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
 
@@ -44,6 +46,21 @@ blocks/<block>/     netlists (one block per file) and tb_*.spice benches; blocks
 reports/            generated short reports: sizing, spirals, milestone1, spec
 tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
 ```
+
+## Blocks
+
+| block | netlist | bench | notes |
+|---|---|---|---|
+| bias | `blocks/bias/bias.spice` | `otrex/benches/bias.py` | PTAT/bandgap-referenced cell with start-up |
+| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3 |
+| lobuf | `blocks/lobuf/lobuf.spice` | `otrex/benches/lobuf.py` | CMOS LO buffer on its own regulated 1.2 V rail (hv PMOS pass device) |
+| mixer | `blocks/mixer/mixer.spice` | `otrex/benches/mixer.py` | Gilbert cell on an npn13G2 quad; LO feedthrough under Monte Carlo; frozen-LO noise figure |
+| chain | `blocks/chain/chain.spice` | `otrex/benches/chain.py` | RF-to-IF conversion gain (coherent transient), NF by Friis over LNA `.sp` and the mixer's frozen-LO NF |
+
+Mixer noise: ngspice has no periodic noise analysis. The mixer's SSB NF is the phase average of `.noise` runs with
+the LO frozen at K points of its cycle (white device noise, LPTV approximation), validated on an ideal commutator
+whose SSB NF is π²/4 (3.92 dB) analytically (`otrex/mixnoise.py`, `tests/test_mixnoise.py`, and the mixer's own
+validation in `tests/test_mixer.py`).
 
 ## Rules the checks enforce
 
