@@ -10,7 +10,8 @@ from . import SPEC_DIR
 CORNER_FILE = SPEC_DIR / "corners.toml"
 
 #: kit library file for each device family
-LIBFILE = {"hbt": "cornerHBT.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib", "mos": "cornerMOSlv.lib"}
+LIBFILE = {"hbt": "cornerHBT.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib", "mos": "cornerMOSlv.lib",
+           "mos_hv": "cornerMOShv.lib"}
 
 
 class UnknownCorner(KeyError):
@@ -28,11 +29,12 @@ class Corner:
     mos: str
     vdd: float
     temp: float
+    mos_hv: str = "mos_tt"   # cornerMOShv section (sg13_hv devices); same names as cornerMOSlv
 
     def lib_lines(self, mismatch: bool = False) -> list[str]:
         """`.lib` lines of the kit corner sections; with mismatch, the *_mismatch sections (local MC)."""
         suffix = "_mismatch" if mismatch else ""
-        return [f".lib {LIBFILE[f]} {getattr(self, f)}{suffix}" for f in ("hbt", "res", "cap", "mos")]
+        return [f".lib {LIBFILE[f]} {getattr(self, f)}{suffix}" for f in ("hbt", "res", "cap", "mos", "mos_hv")]
 
 
 @lru_cache(maxsize=None)
@@ -47,7 +49,8 @@ def _make(name: str, process: str, vdd: float, temp: float) -> Corner:
         raise UnknownCorner(f"unknown process '{process}' in corner '{name}'; known: {sorted(t['process'])} "
                             f"(edit {CORNER_FILE})")
     p = t["process"][process]
-    return Corner(name, process, p["hbt"], p["res"], p["cap"], p["mos"], float(vdd), float(temp))
+    return Corner(name, process, p["hbt"], p["res"], p["cap"], p["mos"], float(vdd), float(temp),
+                  p.get("mos_hv", p["mos"]))
 
 
 def long_set() -> list[Corner]:

@@ -16,7 +16,9 @@ def test_short_set_has_typ_and_the_four_extremes():
 def test_wcs_uses_slow_sections():
     c = corners.get("wcs_lv_hot")
     assert c.lib_lines() == [".lib cornerHBT.lib hbt_wcs", ".lib cornerRES.lib res_wcs",
-                             ".lib cornerCAP.lib cap_wcs", ".lib cornerMOSlv.lib mos_ss"]
+                             ".lib cornerCAP.lib cap_wcs", ".lib cornerMOSlv.lib mos_ss",
+                             ".lib cornerMOShv.lib mos_ss"]
+    assert c.lib_lines(mismatch=True)[-1] == ".lib cornerMOShv.lib mos_ss_mismatch"
     assert c.lib_lines(mismatch=True)[0] == ".lib cornerHBT.lib hbt_wcs_mismatch"
 
 

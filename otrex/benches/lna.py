@@ -16,7 +16,7 @@ from ..corners import Corner
 from . import include, soa_entry
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
-EMUL = BLOCKS / "lna" / "bias_emul.spice"
+EMUL = BLOCKS / "lna" / "tb_bias_emul.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
 F_BAND = (5.2e9, 5.8e9)
 F0 = 5.5e9
@@ -48,7 +48,7 @@ def spiral_includes() -> str:
 def bias_lines(c: Corner) -> tuple[str, str]:
     """Bias of the bench: the real bias cell when blocks/bias/bias.spice exists, else the stand-in."""
     iref = I_REF_27 * ((c.temp + 273.15) / 300.15) ** 0.3
-    return ("bias: stand-in (blocks/lna/bias_emul.spice), I_ref = I0 (T/300 K)^0.3",
+    return ("bias: stand-in (blocks/lna/tb_bias_emul.spice), I_ref = I0 (T/300 K)^0.3",
             EMUL.read_text().format(iref=f"{iref:.6e}", rb40=f"{RB40:.6e}"))
 
 

@@ -1,0 +1,111 @@
+* otrex_bias - OTREX bias cell (IHP SG13G2): PTAT/bandgap-referenced bias for LNA, cascode, mixer, LO regulator.
+* Ports: vdd vss | vbl  LNA input-device base bias (replica of 4 x npn13G2 Nx=10, ratio 1:40, low-impedance follower)
+*                | vcas LNA cascode base (V_BE + ~0.4 VDD)      | vbm mixer RF-pair base bias (replica, see README)
+*                | vref bandgap reference ~1.20 V (high-impedance load < 1 uA)
+* Kit devices only (npn13G2, sg13_lv_nmos/pmos, rppd, cap_cmim); mm_ok=1 on every instance for Monte Carlo.
+* Every PMOS is one unit (w=80u l=4u ng=8, ~20 uA); ratios are made by counting units, never by m=.
+* Design notes and measured results: blocks/bias/README.md.
+.subckt otrex_bias vdd vss vbl vcas vbm vref
+* PTAT core: Q1 (2 x Nx=1, diode) and Q2 (4 x Nx=4, n=8) with R1: I_P = V_T ln(8)/R1 ~ 20 uA.
+* Every npn collector that a PMOS pulls up (Q2, QC, QR, QM) sits under an NMOS cascode gated by vcas, so its V_CE
+* stays below vcas - V_GS (< 1.3 V at VDD = 2.0 V) also while the loops start up.
+XMA_0 na na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMB_0 n1 na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XCNA vdd na cap_cmim w=2.5e-05 l=2.5e-05 mm_ok=1
+XQ1_0 n1 n1 vss vss npn13G2 Nx=1 mm_ok=1
+XQ1_1 n1 n1 vss vss npn13G2 Nx=1 mm_ok=1
+XQ1_2 n1 n1 vss vss npn13G2 Nx=1 mm_ok=1
+XQ1_3 n1 n1 vss vss npn13G2 Nx=1 mm_ok=1
+XQ2_0 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_1 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_2 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_3 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_4 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_5 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_6 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XQ2_7 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
+XR1 e2 vss vss rppd w=1e-06 l=1.074e-05 b=0 m=1 mm_ok=1
+XMK2 na vcas c2 vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
+* start-up: su is high (0.75 VDD via XRS1/XRS2) while the core is off; XMS then pulls the PMOS gate na down and
+* pushes current into n1. Once n1 reaches V_BE, XQK1/2 pull su to ~20 mV and XMS is reverse-biased (off).
+XRS1 vdd su vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
+XRS2 su vss vss rppd w=5e-07 l=0.00117 b=0 m=1 mm_ok=1
+XMSE sg na vdd vdd sg13_lv_pmos w=2e-05 l=4e-06 ng=2 m=1 mm_ok=1
+XRSG sg vss vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
+XCSU su vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
+XCSG sg vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
+XMK su sg vss vss sg13_lv_nmos w=2e-6 l=1e-6 ng=1 m=1 mm_ok=1
+XMS na su vss vss sg13_lv_nmos w=5e-07 l=8e-06 ng=1 m=1 mm_ok=1
+* CTAT current I_C = V_BE(QC)/Rc ~ 29 uA: QC, fed with a PTAT copy, is held at its V_BE by the follower XMC
+* (local loop); XMC's drain current = V_BE/Rc is mirrored by the diode XMPC (node pc).
+XMX_0 xc na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XQC qcc xb vss vss npn13G2 Nx=1 mm_ok=1
+XMKC xc vcas qcc vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
+XCXC xc vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
+XRC xb vss vss rppd w=5e-07 l=5.06e-05 b=0 m=1 mm_ok=1
+XMC pc xc xb vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
+XMPC_0 pc pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+* bandgap: vref = V_BE(QG)*(1 + RX/RY) + I_P*R2 ~ 1.20 V (V_BE multiplier, this kit's V_BE has a ~1.1 V
+* extrapolated gap).
+XMV_0 vref na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XR2 vref dg vss rppd w=5e-07 l=3.375e-05 b=0 m=1 mm_ok=1
+XQG dg gb vss vss npn13G2 Nx=1 mm_ok=1
+XRX dg gb vss rppd w=1e-06 l=5.34e-05 b=0 m=1 mm_ok=1
+XCVR vref vss cap_cmim w=2.5e-05 l=2.5e-05 mm_ok=1
+XRY gb vss vss rppd w=5e-07 l=0.000144 b=0 m=1 mm_ok=1
+* LNA replica: I_ref = 2 I_P + 2 I_C ~ 98 uA into QR (npn13G2 Nx=1 = 1:40 of the 4 x Nx=10 input device).
+* QR's base is fed from vbl through 40 x the LNA's base resistor unit (rppd w=1u l=19.2u, 5.0 kOhm each, 200 kOhm),
+* so the replica sees the same base-current drop as the LNA. XMF follows cr and drives vbl (low impedance);
+* XCC makes cr the dominant pole, XCB bypasses the 200 kOhm so the base adds no pole inside the loop.
+XMRP_0 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRP_1 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRP_2 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRP_3 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRC_0 cr pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRC_1 cr pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRC_2 cr pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMRC_3 cr pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XQR_0 qrc br vss vss npn13G2 Nx=1 mm_ok=1
+XQR_1 qrc br vss vss npn13G2 Nx=1 mm_ok=1
+XMKR cr vcas qrc vss sg13_lv_nmos w=8e-6 l=1e-6 ng=1 m=1 mm_ok=1
+XRR0 vbl rr1 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR1 rr1 rr2 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR2 rr2 rr3 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR3 rr3 rr4 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR4 rr4 rr5 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR5 rr5 rr6 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR6 rr6 rr7 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR7 rr7 rr8 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR8 rr8 rr9 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR9 rr9 rr10 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR10 rr10 rr11 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR11 rr11 rr12 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR12 rr12 rr13 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR13 rr13 rr14 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR14 rr14 rr15 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR15 rr15 rr16 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR16 rr16 rr17 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR17 rr17 rr18 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR18 rr18 rr19 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR19 rr19 br vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XCB vbl br cap_cmim w=1.8e-05 l=1.8e-05 mm_ok=1
+XCC cr vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
+XMF vdd cr vbl vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
+XRPD vbl vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
+* mixer replica: I_m = I_P + I_C ~ 49 uA into QM (Nx=1) with RM ~ 2.95 kOhm; the mixer RF device (Nx=4, 60 Ohm,
+* 1.5 mA) runs at 7.7x the replica's current density (1.5 mA = 30.6 I_m on 4x the area): RM ~ 30.6*60 Ohm
+* + V_T ln(7.7)/I_m gives the same base voltage.
+XMMP_0 cm na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMMC_0 cm pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XQM qmc vbm em vss npn13G2 Nx=1 mm_ok=1
+XMKM cm vcas qmc vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
+XRM em vss vss rppd w=1e-06 l=1.165e-05 b=0 m=1 mm_ok=1
+XCM cm vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
+XMFM vdd cm vbm vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
+XRPDM vbm vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
+* cascode base: vcas = V_BE(QD) + V(xd), divider XRA/XRB from vdd, QD fed by XRT: V_CE1 ~ 0.38-0.44 VDD.
+XRT vdd vcas vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1
+XQD vcas vcas xd vss npn13G2 Nx=1 mm_ok=1
+XRA vdd xd vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1
+XRB xd vss vss rppd w=1e-06 l=2.5e-05 b=0 m=1 mm_ok=1
+.ends otrex_bias

@@ -1,0 +1,112 @@
+"""Bias block (blocks/bias, otrex/benches/bias.py): conventions, the unfaulted block at typ, and planted faults.
+
+Each planted fault is applied to the netlist text (the repository file is never touched) and must be caught:
+  - start-up circuit removed          -> startup = 0 (the cell stays in its zero-current state)
+  - one PMOS mirror unit doubled      -> LNA bias current out of +-10 % of the design value
+"""
+import re
+
+import pytest
+
+from otrex import BLOCKS, corners, spec
+from otrex.benches import bias
+
+BLOCK = (BLOCKS / "bias" / "bias.spice").read_text()
+STARTUP_DEVICES = ("XRS1", "XRS2", "XCSU", "XCSG", "XMSE", "XRSG", "XMK", "XMS")
+
+
+def limits() -> dict:
+    return {r.name: r for r in spec.load_table() if r.block == "bias"}
+
+
+def without(text: str, names) -> str:
+    out, n = re.subn(rf"(?m)^({'|'.join(names)})\s.*\n", "", text)
+    assert n == len(names), f"expected to delete {len(names)} lines, deleted {n}"
+    return out
+
+
+# ------------------------------------------------------------------------------------------------ conventions
+def test_block_is_one_subckt_with_the_agreed_ports():
+    subs = re.findall(r"(?mi)^\.subckt\s+(\S+)\s+(.*)$", BLOCK)
+    assert subs == [("otrex_bias", "vdd vss vbl vcas vbm vref")]
+    assert re.search(r"(?mi)^\.ends\b", BLOCK)
+
+
+def test_block_holds_only_kit_devices_with_mismatch_enabled():
+    body = [ln for ln in BLOCK.splitlines() if ln.strip() and not ln.startswith(("*", ".", "+"))]
+    ideal = [ln for ln in body if ln[0].upper() in "RLCVIEGFHB"]
+    assert not ideal, f"ideal elements in the block: {ideal}"
+    kit = re.compile(r"\s(npn13G2|rppd|cap_cmim|sg13_lv_nmos|sg13_lv_pmos)\s")
+    for ln in body:
+        assert ln[0].upper() == "X" and kit.search(ln), f"not a kit device: {ln}"
+        assert "mm_ok=1" in ln, f"no mm_ok=1 (no Monte Carlo mismatch): {ln}"
+
+
+def test_pmos_ratios_are_unit_counts():
+    """Every PMOS is the same unit (ratios by counting units), so a ratio cannot hide in a size."""
+    pm = [ln for ln in BLOCK.splitlines() if "sg13_lv_pmos" in ln and not ln.startswith("XMSE")]
+    assert pm and all(re.search(r"w=8e-05 l=4e-06 ng=8 m=1 ", ln) for ln in pm)
+    assert len([ln for ln in pm if re.match(r"XMR[PC]_", ln)]) == 8      # LNA replica: 4 PTAT + 4 CTAT units
+
+
+# ------------------------------------------------------------------------------------------------ unfaulted
+@pytest.fixture(scope="module")
+def typ_run():
+    return bias.run(corners.corner_set("typ"), short=True)
+
+
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_unfaulted_block_passes_its_rows_at_typ(typ_run):
+    lim = limits()
+    rows = {(r["name"], r["corner"]): r["value"] for r in typ_run["rows"]}
+    assert set(rows) == {("drift", "across"), ("startup", "typ"), ("idd", "typ")}
+    for (name, _), v in rows.items():
+        assert lim[name].ok(v), f"bias.{name} = {v} fails {lim[name].kind} {lim[name].limit}"
+    assert all(s["pass"] for s in typ_run["soa"]), typ_run["soa"]
+
+
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_lna_current_is_the_design_value_with_a_positive_tc(typ_run):
+    ex = typ_run["extra"]
+    assert abs(ex["ilna_error_vs_target_pct"]) < 5
+    g = ex["drift_grid"]
+    assert g["typ_1.8V_-40C"] < g["typ_1.8V_27C"] < g["typ_1.8V_125C"]   # partly PTAT (milestone 1, sec. 4)
+    assert 1.15 < ex["dc"]["typ"]["vref"] < 1.25
+
+
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_startup_proves_the_zero_state_was_forced_and_left(typ_run):
+    z = typ_run["extra"]["startup"]["typ"]["zero"]
+    assert z["zero_forced"] and z["pass"] and abs(z["err_ilna_pct"]) < 5
+
+
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_monte_carlo_has_a_spread_and_is_reproducible(typ_run):
+    mc = typ_run["extra"]["monte_carlo"]
+    assert mc["n"] >= 20 and mc["ilna_sigma_pct"] > 0.5 and mc["vref_sigma_mv"] > 0.5
+    again = bias.monte_carlo(3)
+    assert again["ilna_ma"] == pytest.approx(bias.monte_carlo(3)["ilna_ma"], rel=1e-6)
+    assert len(set(round(x, 6) for x in again["ilna_ma"])) == 3
+
+
+# ------------------------------------------------------------------------------------------------ planted faults
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_fault_startup_removed_is_caught():
+    faulty = without(BLOCK, STARTUP_DEVICES)
+    c = corners.get("typ")
+    ok_dc = bias.dc_points([c])                        # the reference point of the unfaulted cell
+    st = bias.startup([c], ok_dc, faulty)["typ"]
+    assert st["pass"] == 0
+    z = st["zero"]
+    assert z.get("zero_forced", True) and z.get("ilna_end_ma", 0.0) < 0.05 * ok_dc["typ"]["ilna_ma"], z
+
+
+@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
+def test_fault_mirror_unit_doubled_is_caught():
+    faulty, n = re.subn(r"(?m)^(XMRP_0 .* m=)1( .*)$", r"\g<1>2\2", BLOCK)
+    assert n == 1
+    target = bias.target_ilna_ma()
+    good = bias.dc_points([corners.get("typ")])["typ"]["ilna_ma"]
+    bad = bias.dc_points([corners.get("typ")], faulty)["typ"]["ilna_ma"]
+    assert abs(good / target - 1) < 0.10
+    assert abs(bad / target - 1) > 0.10, f"doubled mirror unit gives {bad:.3f} mA vs {target:.3f} mA"

@@ -1,7 +1,7 @@
 # otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz
 
 Netlist `lna.spice` (one subcircuit, kit devices and our spiral models only), bench deck `tb_lna.spice`, bias
-stand-in `bias_emul.spice` (bench only), bench driver `otrex/benches/lna.py`, tests `tests/test_lna.py`.
+stand-in `tb_bias_emul.spice` (bench only), bench driver `otrex/benches/lna.py`, tests `tests/test_lna.py`.
 
 ## Topology and sizing
 
@@ -21,7 +21,7 @@ After the thesis' cascode LNA (shared/seeds/000_6bebed5b41f6d95b.txt, Fig. 3-1, 
 
 ## Bias in the bench
 
-Until the bias cell (`blocks/bias`) is wired into this bench, `bias_emul.spice` stands in for it: a 1:40 replica
+Until the bias cell (`blocks/bias`) is wired into this bench, `tb_bias_emul.spice` stands in for it: a 1:40 replica
 (npn13G2 Nx=1) at I_ref = 97.5 µA·(T/300 K)^0.3 with 40 × 5.21 kΩ in its own base path, so that its V_BE + I_B·R
 equals the input device's; vcas = V_BE + 0.4·VDD (milestone 1 §3–4). Ideal sources there are bench sources.
 
