@@ -22,6 +22,15 @@ def _verdict(rows, tmp_path, name):
     return {r["name"]: r for r in spec.check(ROWS, d) if r["corner"] == "typ"}
 
 
+@pytest.fixture(scope="module", autouse=True)
+def spiral_models():
+    """The LNA's spiral models come from `make spirals`; a fresh checkout builds them here (short flow)."""
+    if not all((BUILD / "spirals" / "models" / f"{n}.spice").is_file() for n in lna.SPIRALS) or \
+            not (BUILD / "spirals" / "spirals.json").is_file():
+        from otrex.spiral import flow
+        assert flow.main(["--short"]) == 0
+
+
 @pytest.fixture(scope="module")
 def typ_rows():
     return lna.measure(TYP)

@@ -68,26 +68,26 @@ XMRC_3 cr pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XQR_0 qrc br vss vss npn13G2 Nx=1 mm_ok=1
 XQR_1 qrc br vss vss npn13G2 Nx=1 mm_ok=1
 XMKR cr vcas qrc vss sg13_lv_nmos w=8e-6 l=1e-6 ng=1 m=1 mm_ok=1
-XRR0 vbl rr1 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR1 rr1 rr2 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR2 rr2 rr3 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR3 rr3 rr4 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR4 rr4 rr5 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR5 rr5 rr6 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR6 rr6 rr7 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR7 rr7 rr8 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR8 rr8 rr9 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR9 rr9 rr10 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR10 rr10 rr11 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR11 rr11 rr12 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR12 rr12 rr13 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR13 rr13 rr14 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR14 rr14 rr15 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR15 rr15 rr16 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR16 rr16 rr17 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR17 rr17 rr18 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR18 rr18 rr19 vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
-XRR19 rr19 br vss rppd w=1e-6 l=19.2e-6 b=0 m=1 mm_ok=1
+XRR0 vbl rr1 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR1 rr1 rr2 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR2 rr2 rr3 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR3 rr3 rr4 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR4 rr4 rr5 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR5 rr5 rr6 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR6 rr6 rr7 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR7 rr7 rr8 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR8 rr8 rr9 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR9 rr9 rr10 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR10 rr10 rr11 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR11 rr11 rr12 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR12 rr12 rr13 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR13 rr13 rr14 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR14 rr14 rr15 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR15 rr15 rr16 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR16 rr16 rr17 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR17 rr17 rr18 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR18 rr18 rr19 vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
+XRR19 rr19 br vss rppd w=1e-6 l=20e-6 b=0 m=1 mm_ok=1
 XCB vbl br cap_cmim w=1.8e-05 l=1.8e-05 mm_ok=1
 XCC cr vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
 XMF vdd cr vbl vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
@@ -96,10 +96,11 @@ XRPD vbl vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
 * 1.5 mA) runs at 7.7x the replica's current density (1.5 mA = 30.6 I_m on 4x the area): RM ~ 30.6*60 Ohm
 * + V_T ln(7.7)/I_m gives the same base voltage.
 XMMP_0 cm na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
+XMMP_1 cm na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XMMC_0 cm pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XQM qmc vbm em vss npn13G2 Nx=1 mm_ok=1
 XMKM cm vcas qmc vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
-XRM em vss vss rppd w=1e-06 l=1.165e-05 b=0 m=1 mm_ok=1
+XRM em vss vss rppd w=1e-06 l=9.8e-06 b=0 m=1 mm_ok=1
 XCM cm vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
 XMFM vdd cm vbm vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
 XRPDM vbm vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
@@ -107,5 +108,5 @@ XRPDM vbm vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
 XRT vdd vcas vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1
 XQD vcas vcas xd vss npn13G2 Nx=1 mm_ok=1
 XRA vdd xd vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1
-XRB xd vss vss rppd w=1e-06 l=2.5e-05 b=0 m=1 mm_ok=1
+XRB xd vss vss rppd w=1e-06 l=2.75e-05 b=0 m=1 mm_ok=1
 .ends otrex_bias

@@ -131,17 +131,17 @@ def _startup_job(corner: Corner, kind: str, block: str | None, idx: int, attempt
     net = netlist(block, selfheat)
     vdd = corner.vdd
     if kind == "slow":
-        net = _with_supply(net, f"pwl(0 0 1m {vdd})")
+        net = _with_supply(net, f"dc {vdd} pwl(0 0 1m {vdd})")
         tran = f"tran {1 / fine:g}u 1.2m 0 {5 / fine:g}u"
     elif kind == "fast":
-        net = _with_supply(net, f"pwl(0 0 10n {vdd})")
+        net = _with_supply(net, f"dc {vdd} pwl(0 0 10n {vdd})")
         tran = f"tran {20 / fine:g}n 6u"
     else:  # supply already up, every self-biased node forced to the zero-current state
         net += "\n.ic " + " ".join(f"v({n})={vdd if v == 'vdd' else v}" for n, v in ZERO_STATE.items())
         tran = f"tran {20 / fine:g}n 6u"
     vecs = "i(vcl) v(vref)"
     return dict(name=f"bias_st_{corner.name}_{idx}_{kind}_{label}{_tag(block)}", netlist=net + "\n" + opt,
-                control=f"op\nwrite dc.raw {vecs}\n{tran}\nwrite st.raw {vecs} v(vdd)", corner=corner,
+                control=f"op\nwrite dc.raw {vecs} v(vdd)\n{tran}\nwrite st.raw {vecs} v(vdd)", corner=corner,
                 expect={"dc": ["i(vcl)", "v(vref)"], "st": ["i(vcl)", "v(vref)"]}, allow_soa_warnings=True)
 
 
