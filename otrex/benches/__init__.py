@@ -33,6 +33,19 @@ def include(*blocks: str) -> str:
     return "\n".join(f".include {block_file(b)}" for b in blocks)
 
 
+def include_variant(block: str, text: str | None, tag: str | None = None) -> str:
+    """`.include` of a block, or of a modified copy of it (planted faults) written to build/<block>_variants/
+    under `tag` (default: a hash of the text)."""
+    if text is None:
+        return include(block)
+    import hashlib
+    d = BUILD / f"{block}_variants"
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / f"{tag or block + '_' + hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
+    p.write_text(text)
+    return f".include {p}"
+
+
 def soa_entry(name: str, netlist: str, corner: Corner) -> dict:
     """Run the SOA check of a bench netlist (sources included) at a corner -> {corner, pass, worst, rows}."""
     rows, warns = _soa.check(f"{name}_{corner.name}", netlist, corner)

@@ -19,7 +19,6 @@ Definitions (blocks/lobuf/README.md):
 """
 from __future__ import annotations
 
-import hashlib
 import re
 
 import numpy as np
@@ -28,7 +27,7 @@ from .. import BLOCKS, BUILD
 from .. import soa as _soa
 from .. import spice
 from ..corners import Corner, get as get_corner
-from . import include, soa_entry
+from . import include, include_variant, soa_entry
 
 BLOCK = BLOCKS / "lobuf" / "lobuf.spice"
 TB = BLOCKS / "lobuf" / "tb_lobuf.spice"
@@ -59,13 +58,7 @@ def block_text() -> str:
 
 def block_include(text: str | None) -> str:
     """`.include` of the block; a modified block (planted faults) is written to build/ under its hash."""
-    if text is None:
-        return include("lobuf")
-    d = BUILD / "lobuf_variants"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"lobuf_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
-    p.write_text(text)
-    return f".include {p}"
+    return include_variant("lobuf", text)
 
 
 def tb_netlist(text: str | None = None, flo: float = F_LO, vemf: float = VEMF_0DBM) -> str:

@@ -27,7 +27,7 @@ import numpy as np
 from .. import BLOCKS, BUILD
 from .. import spice
 from ..corners import Corner, get as get_corner
-from . import include, soa_entry
+from . import include, include_variant, soa_entry
 
 TB = BLOCKS / "mixer" / "tb_mixer.spice"
 F_RF, F_LO, F_IF = 5.5e9, 4.5e9, 1.0e9
@@ -54,13 +54,7 @@ def i_ref(corner: Corner) -> float:
 
 def block_include(block_text: str | None, tag: str) -> str:
     """`.include` of the block netlist; a modified block (planted faults) is written to build/ and included."""
-    if block_text is None:
-        return include("mixer")
-    d = BUILD / "mixer_variants"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{tag}.spice"
-    p.write_text(block_text)
-    return f".include {p}"
+    return include_variant("mixer", block_text, tag)
 
 
 def netlist(corner: Corner, *, rf_emf: float = RF_EMF, lo_vpp: float = LO_VPP, block_text: str | None = None,
