@@ -25,12 +25,13 @@ class SpiceError(RuntimeError):
 
 
 # Lines of ngspice output that mean the result cannot be trusted. A "singular matrix" warning alone is not one:
-# ngspice prints it during Newton iterations that gmin stepping then completes; when it does not recover, the
-# "gmin stepping failed" / "source stepping failed" lines below follow (and a transient-op fallback is not trusted).
+# ngspice prints it during Newton iterations that gmin stepping then completes. ngspice's operating-point search is a
+# chain: direct Newton, dynamic gmin stepping, true gmin stepping, source stepping, transient op. A "... stepping
+# failed" line is forgiven only when a later step of the same search prints "... stepping completed" (see
+# _unrecovered); a search that reaches the transient-op fallback is not trusted.
 _FATAL = [
     re.compile(p, re.I) for p in (
-        r"^\s*error\b", r"\berror:", r"timestep too small", r"gmin stepping failed",
-        r"source stepping failed", r"no convergence", r"simulation\(s\) aborted", r"could not find",
+        r"^\s*error\b", r"\berror:", r"timestep too small", r"no convergence", r"simulation\(s\) aborted", r"could not find",
         r"not found", r"unknown (?:subckt|model|parameter|device)", r"can't find", r"cannot open",
         r"fatal", r"aborted", r"iteration limit reached", r"doanalyses: .*failed", r"unable to find",
         r"transient op started",
@@ -40,6 +41,25 @@ _FATAL = [
 SOA_WARNING = re.compile(r"has exceeded", re.I)
 # Benign lines that would otherwise match a fatal pattern.
 _BENIGN = [re.compile(p, re.I) for p in (r"^\s*$", r"warning: output of command 'listing' will be truncated")]
+
+
+_STEP_FAILED = re.compile(r"(gmin|source) stepping failed", re.I)
+_STEP_DONE = re.compile(r"(gmin|source) stepping completed", re.I)
+_STEP_START = re.compile(r"starting dynamic gmin stepping|^\s*doing analysis|initial transient solution", re.I)
+
+
+def _unrecovered(lines: list[str]) -> list[str]:
+    """Stepping failures that no later step of the same operating-point search completed."""
+    bad, pending = [], []
+    for ln in lines:
+        if _STEP_FAILED.search(ln):
+            pending.append(ln)
+        elif _STEP_DONE.search(ln):
+            pending = []
+        elif _STEP_START.search(ln) and pending:
+            bad += pending
+            pending = []
+    return bad + pending
 
 
 @dataclass
@@ -121,6 +141,7 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
     (d / f"{name}.log").write_text(out)
     bad = [ln for ln in out.splitlines()
            if any(f.search(ln) for f in _FATAL) and not any(b.search(ln) for b in _BENIGN)]
+    bad += _unrecovered(out.splitlines())
     if p.returncode != 0 or bad:
         raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): " + " | ".join(bad[:5] or out.splitlines()[-5:]))
     soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]

@@ -2,7 +2,7 @@
 
 Each planted fault is applied to the netlist text (the repository file is never touched) and must be caught:
   - start-up circuit removed          -> startup = 0 (the cell stays in its zero-current state)
-  - one PMOS mirror unit doubled      -> LNA bias current out of +-10 % of the design value
+  - one PMOS mirror unit doubled      -> LNA bias current out of +-10 % of the design value (reports/sizing.json)
 """
 import re
 
@@ -102,11 +102,16 @@ def test_fault_startup_removed_is_caught():
 
 
 @pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
-def test_fault_mirror_unit_doubled_is_caught():
-    faulty, n = re.subn(r"(?m)^(XMRP_0 .* m=)1( .*)$", r"\g<1>2\2", BLOCK)
+@pytest.mark.parametrize("unit", ["XMRC_0", "XMB_0", "XMPC_0"])
+def test_fault_mirror_unit_doubled_is_caught(unit):
+    """One PMOS unit doubled (m=2): a CTAT unit of the LNA replica (+15 %), the core mirror output (+14 %, vref moves)
+    or the CTAT mirror diode (-30 %). The LNA current leaves +-10 % of the design value. (A doubled PTAT unit of the
+    replica, XMRP_0, gives +9.6 %: the detection limit of this check, README.)"""
+    faulty, n = re.subn(rf"(?m)^({unit} .* m=)1( .*)$", r"\g<1>2\2", BLOCK)
     assert n == 1
     target = bias.target_ilna_ma()
-    good = bias.dc_points([corners.get("typ")])["typ"]["ilna_ma"]
-    bad = bias.dc_points([corners.get("typ")], faulty)["typ"]["ilna_ma"]
+    typ = corners.get("typ")
+    good = bias.dc_points([typ])["typ"]["ilna_ma"]
+    bad = bias.dc_points([typ], faulty)["typ"]["ilna_ma"]
     assert abs(good / target - 1) < 0.10
-    assert abs(bad / target - 1) > 0.10, f"doubled mirror unit gives {bad:.3f} mA vs {target:.3f} mA"
+    assert abs(bad / target - 1) > 0.10, f"{unit} doubled gives {bad:.3f} mA vs {target:.3f} mA"

@@ -59,3 +59,15 @@ def test_parse_raw_complex(tmp_path):
     f, vb = r.vec("ac", "frequency").real, r.vec("ac", "v(b)")
     expect = 1 / (1 + 2j * np.pi * f * 1e3 * 1e-9)
     assert np.allclose(vb, expect, rtol=1e-6)
+
+
+def test_a_stepping_failure_counts_only_when_no_later_step_completes():
+    recovered = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                 "Note: Starting true gmin stepping", "Note: True gmin stepping completed"]
+    assert spice._unrecovered(recovered) == []
+    lost = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Warning: True gmin stepping failed", "Warning: source stepping failed"]
+    assert len(spice._unrecovered(lost)) == 3
+    # a failure of one search is not forgiven by a later, separate search completing
+    two = lost + ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
+    assert len(spice._unrecovered(two)) == 3

@@ -1,12 +1,15 @@
 * otrex_bias - OTREX bias cell (IHP SG13G2): PTAT/bandgap-referenced bias for LNA, cascode, mixer, LO regulator.
-* Ports: vdd vss | vbl  LNA input-device base bias (replica of 4 x npn13G2 Nx=10, ratio 1:40, low-impedance follower)
-*                | vcas LNA cascode base (V_BE + ~0.4 VDD)      | vbm mixer RF-pair base bias (replica, see README)
-*                | vref bandgap reference ~1.20 V (high-impedance load < 1 uA)
+* Ports: vdd vss | vbl  LNA input-device base bias: replica 2 x npn13G2 Nx=1 = 1:20 of the 4 x Nx=10 input device,
+*                |      driven by a follower (low impedance, sources the LNA base current)
+*                | vcas LNA cascode base, V_BE + ~0.4 VDD (resistive, ~8 kOhm)
+*                | vbm  mixer RF-pair base bias: replica npn13G2 Nx=1 for the mixer's Nx=4 / 80 Ohm half, follower
+*                | vref bandgap reference 1.20 V (high-impedance load < 1 uA)
 * Kit devices only (npn13G2, sg13_lv_nmos/pmos, rppd, cap_cmim); mm_ok=1 on every instance for Monte Carlo.
-* Every PMOS is one unit (w=80u l=4u ng=8, ~20 uA); ratios are made by counting units, never by m=.
+* Every mirror PMOS is one unit (w=80u l=4u ng=8, 20-29 uA); ratios are made by counting units, never by m=.
 * Design notes and measured results: blocks/bias/README.md.
 .subckt otrex_bias vdd vss vbl vcas vbm vref
-* PTAT core: Q1 (2 x Nx=1, diode) and Q2 (4 x Nx=4, n=8) with R1: I_P = V_T ln(8)/R1 ~ 20 uA.
+* PTAT core: Q1 (4 x Nx=1, diode) and Q2 (8 x Nx=4, n = 8) with R1 (2.83 kOhm): I_P = V_T ln(8)/R1 ~ 20 uA.
+* XCNA holds the PMOS gates at vdd on a fast supply ramp (no overshoot); the start-up circuit then opens them.
 * Every npn collector that a PMOS pulls up (Q2, QC, QR, QM) sits under an NMOS cascode gated by vcas, so its V_CE
 * stays below vcas - V_GS (< 1.3 V at VDD = 2.0 V) also while the loops start up.
 XMA_0 na na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
@@ -26,8 +29,11 @@ XQ2_6 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
 XQ2_7 c2 n1 e2 vss npn13G2 Nx=4 mm_ok=1
 XR1 e2 vss vss rppd w=1e-06 l=1.074e-05 b=0 m=1 mm_ok=1
 XMK2 na vcas c2 vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
-* start-up: su is high (0.75 VDD via XRS1/XRS2) while the core is off; XMS then pulls the PMOS gate na down and
-* pushes current into n1. Once n1 reaches V_BE, XQK1/2 pull su to ~20 mV and XMS is reverse-biased (off).
+* start-up: the sense PMOS XMSE copies the core current (1/4 unit) into XRSG (200 kOhm). Core off: sg = 0, XMK off,
+* su = 0.75 VDD (XRS1/XRS2), the weak XMS (0.5u/8u, < 10 uA) pulls current from the PMOS gate na into n1
+* (the Q1 diode) until the core conducts; drain-source <= na - n1 ~ 1 V in operation.
+* Core on: sg ~ 0.77 V, XMK pulls su to ~20 mV and XMS is off (V_GS ~ 20 mV). It senses current, not a node voltage,
+* so a node left charged by a fast ramp cannot fool it. Steady cost ~10 uA (XRS1) + 5 uA (XMSE).
 XRS1 vdd su vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
 XRS2 su vss vss rppd w=5e-07 l=0.00117 b=0 m=1 mm_ok=1
 XMSE sg na vdd vdd sg13_lv_pmos w=2e-05 l=4e-06 ng=2 m=1 mm_ok=1
@@ -35,9 +41,9 @@ XRSG sg vss vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
 XCSU su vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
 XCSG sg vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
 XMK su sg vss vss sg13_lv_nmos w=2e-6 l=1e-6 ng=1 m=1 mm_ok=1
-XMS na su vss vss sg13_lv_nmos w=5e-07 l=8e-06 ng=1 m=1 mm_ok=1
-* CTAT current I_C = V_BE(QC)/Rc ~ 29 uA: QC, fed with a PTAT copy, is held at its V_BE by the follower XMC
-* (local loop); XMC's drain current = V_BE/Rc is mirrored by the diode XMPC (node pc).
+XMS na su n1 vss sg13_lv_nmos w=5e-07 l=8e-06 ng=1 m=1 mm_ok=1
+* CTAT current I_C = V_BE(QC)/RC ~ 29 uA: QC, fed with a PTAT copy, is held at its V_BE by the follower XMC
+* (local loop); XMC's drain current V_BE/RC is mirrored by the diode XMPC (node pc). No zero state of its own.
 XMX_0 xc na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XQC qcc xb vss vss npn13G2 Nx=1 mm_ok=1
 XMKC xc vcas qcc vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
@@ -53,10 +59,10 @@ XQG dg gb vss vss npn13G2 Nx=1 mm_ok=1
 XRX dg gb vss rppd w=1e-06 l=5.34e-05 b=0 m=1 mm_ok=1
 XCVR vref vss cap_cmim w=2.5e-05 l=2.5e-05 mm_ok=1
 XRY gb vss vss rppd w=5e-07 l=0.000144 b=0 m=1 mm_ok=1
-* LNA replica: I_ref = 2 I_P + 2 I_C ~ 98 uA into QR (npn13G2 Nx=1 = 1:40 of the 4 x Nx=10 input device).
-* QR's base is fed from vbl through 40 x the LNA's base resistor unit (rppd w=1u l=19.2u, 5.0 kOhm each, 200 kOhm),
-* so the replica sees the same base-current drop as the LNA. XMF follows cr and drives vbl (low impedance);
-* XCC makes cr the dominant pole, XCB bypasses the 200 kOhm so the base adds no pole inside the loop.
+* LNA replica: I_ref = 4 I_P + 4 I_C ~ 196 uA into QR_0/QR_1 (2 x npn13G2 Nx=1 = 1:20 of the 4 x Nx=10 input device;
+* two instances halve the kit's per-instance area mismatch). QR's base is fed from vbl through 20 x the LNA's own
+* base resistor (rppd w=1u l=20u, 5.2 kOhm; 104 kOhm), so the replica sees the LNA's base-current drop. XMF follows
+* cr and drives vbl (low impedance); XCC makes cr the dominant pole, XCB bypasses the 104 kOhm.
 XMRP_0 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XMRP_1 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XMRP_2 cr na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
@@ -92,9 +98,9 @@ XCB vbl br cap_cmim w=1.8e-05 l=1.8e-05 mm_ok=1
 XCC cr vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
 XMF vdd cr vbl vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
 XRPD vbl vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
-* mixer replica: I_m = I_P + I_C ~ 49 uA into QM (Nx=1) with RM ~ 2.95 kOhm; the mixer RF device (Nx=4, 60 Ohm,
-* 1.5 mA) runs at 7.7x the replica's current density (1.5 mA = 30.6 I_m on 4x the area): RM ~ 30.6*60 Ohm
-* + V_T ln(7.7)/I_m gives the same base voltage.
+* mixer replica: I_m = 2 I_P + I_C ~ 69 uA into QM (Nx=1) with RM (2.59 kOhm). The mixer half (Nx=4, 80 Ohm, 1.5 mA)
+* runs at 5.4x QM's current density: RM ~ 21.7 x 80 Ohm + V_T ln(5.4)/I_m + base-feed drop gives its base voltage;
+* the extra PTAT share of I_m tracks the V_T ln(5.4) term (mixer current -5 %/+7 % over -40..125 C).
 XMMP_0 cm na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XMMP_1 cm na vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
 XMMC_0 cm pc vdd vdd sg13_lv_pmos w=8e-05 l=4e-06 ng=8 m=1 mm_ok=1
@@ -104,7 +110,7 @@ XRM em vss vss rppd w=1e-06 l=9.8e-06 b=0 m=1 mm_ok=1
 XCM cm vss cap_cmim w=3.6e-05 l=3.6e-05 mm_ok=1
 XMFM vdd cm vbm vss sg13_lv_nmos w=1e-05 l=1e-6 ng=1 m=1 mm_ok=1
 XRPDM vbm vss vss rppd w=5e-07 l=7.7e-05 b=0 m=1 mm_ok=1
-* cascode base: vcas = V_BE(QD) + V(xd), divider XRA/XRB from vdd, QD fed by XRT: V_CE1 ~ 0.38-0.44 VDD.
+* cascode base: vcas = V_BE(QD) + V(xd), divider XRA/XRB from vdd, QD fed by XRT: LNA V_CE1 = 0.36-0.43 VDD.
 XRT vdd vcas vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1
 XQD vcas vcas xd vss npn13G2 Nx=1 mm_ok=1
 XRA vdd xd vss rppd w=1e-06 l=4e-05 b=0 m=1 mm_ok=1

@@ -10,7 +10,7 @@
 * Ports: rfin (50-ohm RF in), rfout (50-ohm RF out), vdd, vss,
 *        vbl  (DC base voltage of the input device from the bias cell's replica),
 *        vcas (cascode base voltage from the bias cell)
-.subckt otrex_lna rfin rfout vdd vss vbl vcas cxw=7.45e-6 cow=13.6e-6 rshl=2.03e-6
+.subckt otrex_lna rfin rfout vdd vss vbl vcas cxw=7.45e-6 cow=13.6e-6 rshl=1.2e-6
 * on-chip DC block at the input, 4.9 pF (X = 5.9 ohm at 5.5 GHz)
 XCIN rfin g1 cap_cmim w=57e-6 l=57e-6 mm_ok=1
 * L_g in series with the base
@@ -30,10 +30,14 @@ XLE e vss vss L_E
 XQ2 c2 bc c1 vss npn13G2 Nx=10 mm_ok=1
 XRC vcas bc vss rppd w=1e-6 l=4e-6 b=0 m=1 mm_ok=1
 XCBC bc vss cap_cmim w=47e-6 l=47e-6 mm_ok=1
-* load L_d to vdd with a ~290-ohm rppd shunt that sets the tank resistance the output match transforms to 50 ohm
-* (and de-Qs the load for a band-wide S22 over corners); output series C_o1 to rfout
+* load L_d to vdd with a ~290-ohm shunt that sets the tank resistance the output match transforms to 50 ohm
+* (and de-Qs the load for a band-wide S22 over corners); output series C_o1 to rfout. The shunt is rppd (flat in
+* temperature) in series with 12 squares of rsil (+0.3 %/K): the tank resistance rises with temperature and
+* offsets the input stage's transconductance loss as f_T falls (350 -> 294 GHz), gain change over -40..125 C
+* 2.1 -> 1.5 dB at 1.8 V (blocks/lna/README.md).
 XLD vdd c2 vss L_D
-XRSH vdd c2 vss rppd w=2e-6 l={rshl} b=0 m=1 mm_ok=1
+XRSH vdd rsh vss rppd w=2e-6 l={rshl} b=0 m=1 mm_ok=1
+XRSL rsh c2 vss rsil w=2e-6 l=24e-6 b=0 m=1 mm_ok=1
 XCO c2 rfout cap_cmim w={cow} l={cow} mm_ok=1
 * supply decoupling on the LNA's own vdd, 10 pF
 XCDD vdd vss cap_cmim w=80e-6 l=80e-6 mm_ok=1

@@ -34,6 +34,8 @@ from . import include, soa_entry
 
 BLOCK_DIR = BLOCKS / "bias"
 TB = BLOCK_DIR / "tb_bias.spice"
+#: the mixer RF pair on vbm (shared with the LNA bench)
+TB_VBM = BLOCK_DIR / "tb_load_vbm.spice"
 FAULT_DIR = BUILD / "bias_blocks"
 
 #: LNA input-device current the replica is designed for (reports/sizing.json i_c), mA
@@ -67,7 +69,7 @@ def no_selfheat(text: str) -> str:
 def netlist(block: str | None = None, selfheat: bool = True) -> str:
     """Bench netlist: the block (the repository file, or `block` text written to build/) and tb_bias.spice.
     selfheat=False switches the npn13G2 self-heating off everywhere (start-up retries only, see startup_jobs)."""
-    tb = TB.read_text()
+    tb = TB.read_text() + "\n" + TB_VBM.read_text()
     if block is None and selfheat:
         return include("bias") + "\n" + tb
     text = BLOCK_DIR.joinpath("bias.spice").read_text() if block is None else block
@@ -208,6 +210,32 @@ def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
     return out
 
 
+# ---------------------------------------------------------------------------------------------- port loading
+#: extra DC loads (A, drawn from the port to ground) for the output-impedance check at typ
+LOADS = {"vref_1uA": ("vref", 1e-6), "vbl_10uA": ("vbl", 10e-6), "vcas_src_20uA": ("vcas", 20e-6),
+         "vcas_sink_20uA": ("vcas", -20e-6), "vbm_10uA": ("vbm", 10e-6)}
+
+
+def port_loading(corner: Corner | None = None, block: str | None = None) -> dict:
+    """Change of each port voltage (mV) and of the LNA current (%) under an extra DC load on that port."""
+    corner = corner or _corners.get("typ")
+    vec = "v(vref) v(vbl) v(vcas) v(vbm) i(vcl)"
+    net = netlist(block) + "\n" + "\n".join(f"IL_{k} {port} 0 dc 0" for k, (port, _) in LOADS.items())
+    ctl = [f"op\nwrite l_nom.raw {vec}"]
+    for k, (_, amp) in LOADS.items():
+        ctl.append(f"alter il_{k.lower()} dc={amp:g}\nop\nwrite l_{k.lower()}.raw {vec}\nalter il_{k.lower()} dc=0")
+    r = spice.run(f"bias_loads_{corner.name}{_tag(block)}", net, "\n".join(ctl), corner,
+                  expect={"l_nom": ["v(vref)"], **{f"l_{k.lower()}": ["v(vref)"] for k in LOADS}})
+    g = lambda raw, n: float(r.vec(raw, n)[0])  # noqa: E731
+    out = {}
+    for k, (port, amp) in LOADS.items():
+        raw = f"l_{k.lower()}"
+        out[k] = {"dv_mv": 1e3 * (g(raw, f"v({port})") - g("l_nom", f"v({port})")),
+                  "r_out_ohm": (g("l_nom", f"v({port})") - g(raw, f"v({port})")) / amp,
+                  "d_ilna_pct": 100 * (g(raw, "i(vcl)") / g("l_nom", "i(vcl)") - 1)}
+    return out
+
+
 # ---------------------------------------------------------------------------------------------- Monte Carlo
 def monte_carlo(n: int, corner: Corner | None = None, block: str | None = None, seed0: int = 1) -> dict:
     """n mismatch draws (seeds seed0 .. seed0+n-1) at one corner: LNA current and vref of every run."""
@@ -285,5 +313,27 @@ def run(corners: list[Corner], short: bool, block: str | None = None, monte_carl
         "dc": pts,
         "startup": st,
         "monte_carlo": mc,
+        "port_loading_typ": port_loading(typ, block),
     }
     return {"rows": rows, "soa": soa, "extra": extra}
+
+
+# ---------------------------------------------------------------------------------------------- nodesets
+def nodeset(corner: Corner, inst: str) -> str:
+    """`.nodeset` of every node of the bias cell (instance name `inst` in the caller's bench) and of its ports, from
+    the cell's own operating point on tb_bias at that corner. A self-biased cell inside a larger bench (LNA, chain)
+    can fail ngspice's operating-point search (gmin and source stepping both fail at 2.0 V / 125 C); a start from
+    the cell's own solution removes that. It sets the start only: the final point is the bench's own solution."""
+    j = dc_job(corner, idx=99)
+    j.update(name=f"bias_nodeset_{corner.name}", control="op\nwrite op.raw all", expect={"op": ["v(vbl)"]})
+    r = spice.run(**j)
+    sets = []
+    for k, v in r.plots["op"].items():
+        m = re.fullmatch(r"v\(xb\.([a-z0-9_]+)\)", k)
+        if m:
+            sets.append(f"v({inst}.{m.group(1)})={float(v[0].real):.6g}")
+    for port in ("vbl", "vcas", "vbm", "vref"):
+        sets.append(f"v({port})={float(r.vec('op', f'v({port})')[0].real):.6g}")
+    if len(sets) < 10:
+        raise spice.SpiceError(f"{r.deck}: only {len(sets)} bias-cell nodes found for the nodeset")
+    return ".nodeset " + " ".join(sets)

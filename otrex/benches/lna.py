@@ -16,14 +16,9 @@ from ..corners import Corner
 from . import include, soa_entry
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
-EMUL = BLOCKS / "lna" / "tb_bias_emul.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
 F_BAND = (5.2e9, 5.8e9)
 F0 = 5.5e9
-#: I_ref of the bias stand-in at 27 C: 1/40 of the input device's I_C = 3.9 mA (reports/sizing.json)
-I_REF_27 = 3.9e-3 / 40
-#: base-feed resistance of the LNA (XRB, rppd 1 um x 20 um, measured 5.21 kohm) x 40 in the replica's base path
-RB40 = 40 * 5.21e3
 #: two-tone plan: tones 5.45/5.55 GHz, IM3 at 5.35/5.65 GHz, all on a 50 MHz grid; one 20 ns window after 20 ns
 DF = 50e6
 F1, F2 = 5.45e9, 5.55e9
@@ -46,10 +41,34 @@ def spiral_includes() -> str:
 
 
 def bias_lines(c: Corner) -> tuple[str, str]:
-    """Bias of the bench: the real bias cell when blocks/bias/bias.spice exists, else the stand-in."""
-    iref = I_REF_27 * ((c.temp + 273.15) / 300.15) ** 0.3
-    return ("bias: stand-in (blocks/lna/tb_bias_emul.spice), I_ref = I0 (T/300 K)^0.3",
-            EMUL.read_text().format(iref=f"{iref:.6e}", rb40=f"{RB40:.6e}"))
+    """Bias of the bench: the real bias cell (blocks/bias/bias.spice) on its own supply source VDDB at the same
+    voltage, so that the LNA's current and the bias cell's are measured apart. vbm carries the mixer's RF pair
+    (blocks/bias/tb_load_vbm.spice) as in the chain; vref is unloaded (< 1 uA in the chain)."""
+    from . import bias as _bias
+    return ("bias: the real bias cell otrex_bias (blocks/bias/bias.spice) on VDDB",
+            include("bias") + "\nVDDB vddb 0 dc {vdd}\nXBIAS vddb 0 vbl vcas vbm vref otrex_bias\n"
+            + _bias.TB_VBM.read_text() + "\n" + _nodeset(c))
+
+
+#: The bias cell's branches that serve the LNA alone, summed into lna.idd ("the LNA including its bias replica"):
+#: the replica's eight PMOS mirror units and its follower XMF (drain on vdd), and the cascode reference XRT (vdd to
+#: vcas) and divider XRA (vdd to xd). The shared PTAT/CTAT core, the mixer replica and vref are the bias cell's own
+#: row (bias.idd). Device currents are read from the kit models' operating-point outputs (ids; v / r_dc of rppd).
+_PM = "@n.xbias.{}.nsg13_lv_pmos[ids]"
+LNA_BIAS_BRANCHES = " + ".join(
+    [f"abs({_PM.format(u)})" for u in ("xmrp_0", "xmrp_1", "xmrp_2", "xmrp_3", "xmrc_0", "xmrc_1", "xmrc_2", "xmrc_3")]
+    + ["abs(@n.xbias.xmf.nsg13_lv_nmos[ids])"]
+    + [f"abs(@n.xbias.{r}.nr1[v] / @n.xbias.{r}.nr1[r_dc])" for r in ("xrt", "xra")])
+
+_NODESETS: dict = {}
+
+
+def _nodeset(c: Corner) -> str:
+    """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached."""
+    if c not in _NODESETS:
+        from . import bias as _bias
+        _NODESETS[c] = _bias.nodeset(c, "xbias")
+    return _NODESETS[c]
 
 
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
@@ -76,11 +95,11 @@ def stability(s: np.ndarray):
 def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
     if block_text is not None and not tag:
         tag = f"_m{abs(hash(block_text)) % 10**6}"
-    ctl = ("op\nwrite op.raw i(vdd)\n"
+    ctl = (f"op\nlet i_lnabias = {LNA_BIAS_BRANCHES}\nwrite op.raw i(vdd) i(vddb) i_lnabias\n"
            f"sp lin 13 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1\nwrite band.raw all\n"
            "sp dec 25 1e8 2e10 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
     r = spice.run(f"lna_sp_{c.name}{tag}", netlist(c, PORTS, block_text), ctl, c,
-                  expect={"op": ["i(vdd)"], "band": ["s_1_1", "s_2_1", "s_2_2", "s_1_2", "nf", "nfmin"],
+                  expect={"op": ["i(vdd)", "i(vddb)", "i_lnabias"], "band": ["s_1_1", "s_2_1", "s_2_2", "s_1_2", "nf", "nfmin"],
                           "wide": ["s_1_1", "s_1_2", "s_2_1", "s_2_2"]})
     def S(raw):
         return np.stack([np.stack([r.vec(raw, "s_1_1"), r.vec(raw, "s_1_2")], -1),
@@ -95,7 +114,10 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
                s11=float(db(sb[:, 0, 0]).max()), s22=float(db(sb[:, 1, 1]).max()), s12=float(db(sb[:, 0, 1]).max()),
                nf=float(r.vec("band", "nf").real.max()), nf_f0=float(r.vec("band", "nf")[i0].real),
                nfmin_f0=float(r.vec("band", "nfmin")[i0].real),
-               k_min=float(k.min()), mu_min=float(mu.min()), idd=float(-r.vec("op", "i(vdd)")[0] * 1e3))
+               k_min=float(k.min()), mu_min=float(mu.min()), idd=float((-r.vec("op", "i(vdd)")[0] + abs(r.vec("op", "i_lnabias")[0])) * 1e3),
+               idd_lna=float(-r.vec("op", "i(vdd)")[0] * 1e3),
+               idd_lna_branches_of_bias=float(abs(r.vec("op", "i_lnabias")[0]) * 1e3),
+               idd_bias_cell=float(-r.vec("op", "i(vddb)")[0] * 1e3))
     return out
 
 

@@ -1,0 +1,160 @@
+# otrex_lobuf — LO buffer with its own regulated 1.2 V rail
+
+Files: `lobuf.spice` (the `.subckt`s, kit devices only), `tb_lobuf.spice` (transient bench body),
+`tb_lobuf_loop.spice` (regulator loop-gain bench body), bench code `otrex/benches/lobuf.py`, tests
+`tests/test_lobuf.py`.
+
+```
+.subckt otrex_lobuf loin lop lon vdd vss vref
+.subckt otrex_lobuf_ldo vdd vss vref vlo fb      (used by otrex_lobuf with fb = vlo)
+```
+
+| port | what |
+|---|---|
+| loin | single-ended LO from a 50 Ω lab source, 0 dBm, 4.2–4.8 GHz. On-chip 53 Ω rsil termination to vss, then MIM AC coupling: no DC is imposed on it (DC path to vss through 53 Ω). |
+| lop / lon | differential CMOS LO, swinging between vss and VDD_LO (≈ rail to rail), DC level ≈ 0.6 V. The mixer AC-couples them (its own 1 pF MIMs). lop is in phase with the inverted LO input (three inversions). |
+| vdd / vss | chip supply 1.6–2.0 V / ground. Only the regulator (sg13_hv devices) touches vdd. |
+| vref | ≈ 1.2 V bandgap voltage from the bias block. High impedance is fine: it only drives the gate of one sg13_hv_nmos. |
+
+## Circuit
+
+```
+ REGULATOR (otrex_lobuf_ldo), all sg13_hv (3.3 V thick oxide):
+   vdd ─┬─ M3 (diode) ─ da ─┐              ┌─ M4 ─ gp ───────── XMP gate (600 µm / 0.45 µm hv pmos, source vdd)
+        │   20/1 µm         │              │   20/1 µm         XMP drain = VDD_LO (vlo)
+        │              M1 (fb = vlo)   M2 (vref)   16/1 µm hv nmos pair
+        │              sa ─ RS1 3.15 k ─ tail ─ RS2 3.15 k ─ sb           RT 0.88 k: tail to vss
+   Miller compensation XCC 387 fF from gp to vlo;  decoupling XCD1+XCD2 2 × 1.35 pF from vlo to vss
+
+ BUFFER, all sg13_lv on VDD_LO (W in µm, L = 0.13 µm, PMOS = 2 × NMOS):
+   loin ─ RTERM 53 Ω ─ vss
+   loin ─ C1 603 fF ─ i1 ─[INV1 6/12]─ s1 ─ C2 152 fF ─ i2 ─[INV2 4/8]─ s2 ─ C3 152 fF ─ i3 ─[INV3 4/8]─ x
+          (RF1, RF2, RF3 = 20.8 kΩ rppd from each inverter output back to its input: self-bias at the trip point)
+   x ─[INV4 4/8]─ y                                        (y = complement of x, one inverter later)
+   x ─[P1 4/8]─ p1       y ─[N1 4/8]─ n1                   p1, n1 complementary; weak cross-coupled pair
+   p1 ⇄ n1 : XA/XB 0.75/1.5                                (pulls the one-inverter skew out: 9–24 ps left)
+   p1 ─ CDP 152 fF ─ dpi ─[DRV 8/16, ng 4]─ lop ;  RFP 20.8 kΩ lop → dpi (self-biased driver)
+   n1 ─ CDN 152 fF ─ dni ─[DRV 8/16, ng 4]─ lon ;  RFN 20.8 kΩ lon → dni
+```
+
+(typical values of the rppd / rsil / cap_cmim geometries in `lobuf.spice`, measured in ngspice.)
+
+### Why this topology
+
+- **Duty cycle by construction.** Every AC-coupled, resistively self-biased inverter switches at the *mean* of its
+  input. A waveform whose high time is too long has its mean moved up, so the next stage trips later on its rising
+  edge and earlier on its falling edge: each such stage pulls the duty cycle back towards 50 % (for edges with
+  rise time t_r out of a period T the error is multiplied by ≈ 1 − 2 t_r/T; at 4.5 GHz the edges are slow and the
+  stages are nearly sinusoidal, so the restoring is strong). Stages 1–3 do this on the single-ended path; the two
+  output drivers do it again on each output, after the split, so the split and the drivers' own rise/fall
+  asymmetry are corrected at the outputs themselves.
+- **Single-to-differential.** A CML pair (tried first) needs a high-impedance tail at 4.5 GHz and gain stages
+  after it; with 0.36/0.58 Vpp imbalanced outputs at wcs it never regenerated. An inverter + transmission-gate
+  split was too slow at ss/125 °C (the TG path lagged by a quarter period). The chosen split takes x and its
+  complement y one inverter later, runs them through equal inverters and couples them with a weak
+  cross-coupled pair (¼–⅕ of the chain inverters: stronger couplers made the split bistable at ss/−40 °C).
+  The remaining skew (9–24 ps of 222 ps) does not move the differential duty cycle: a delay of lop relative to the
+  ideal complement of lon shifts both differential zero crossings by the same half-skew.
+- **Rail.** VDD_LO = vref = 1.2 V (milestone 1). The thin-oxide devices then see ≤ 1.2 V DC; their transient
+  peaks (including the start-up of the LO) are checked below.
+- **Regulator compensation.** A gate-dominant pole (cap from gate to vdd, as first built) gave PM ≈ 20° at 1 mA
+  load: the output pole of an LDO moves with the load. Miller compensation (XCC gate → VDD_LO) splits the poles so
+  the unity-gain frequency is ≈ g_m,eff / (2π C_C), independent of the load; measured PM 58–80° from 1 to 3 mA at
+  every short corner. The small output decoupling (2.7 pF) is enough: the 4.5 GHz ripple on VDD_LO is 9–14 mVpp.
+
+### Hand analysis (typ)
+
+| quantity | estimate | simulated |
+|---|---|---|
+| input voltage at loin | 0 dBm available into 53 Ω ≈ 0.32 V amplitude (0.63 Vpp) | 0.60 Vpp at i1 |
+| inverter gain at 4.5 GHz, self-biased at the trip point (Vgs ≈ 0.6 V, near threshold), fanout ≈ 1 | g_m/(ωC) ≈ 1.3–2 | x: 1.0 Vpp at typ, 0.85 Vpp at ss/−40 °C before the stage-1 up-sizing (now 1.05) |
+| dynamic current of the outputs | per side C·V·f ≈ (100 fF load + 60 fF driver) × 1.2 V × 4.5 GHz ≈ 0.9 mA; two sides 1.7 mA | — |
+| chain (stages 1–4, split, latch) | ≈ 1 mA (mid-biased small stages) | total 2.94 mA |
+| regulator | tail ≈ 0.1 V / 0.88 kΩ ≈ 0.11 mA, mirror included | included in idd |
+| pass device | I = 3 mA at V_SD = 0.4 V (1.6 V supply): sg13_hv_pmos ≈ 8 µA/µm at V_SG 1.1 V (ss, 125 °C) → ≥ 400 µm in saturation, more in triode → 600 µm | gate at 0.64 V (wcs_lv_hot) … 1.15 V (bcs_hv_hot): the error amplifier's output (low limit ≈ 0.35 V) keeps margin |
+| loop | UGF ≈ g_m,eff/(2π C_C) with g_m,eff ≈ 1/(R_S + 1/g_m) ≈ 0.2 mS, C_C 0.39 pF → ≈ 80 MHz (halved by the pass stage's loading of the Miller node) | UGF 18–47 MHz, PM 58–80° |
+| dropout | 1.6 V − 1.2 V = 0.4 V across XMP at 3 mA | VDD_LO 1.205 V at wcs_lv_hot |
+
+## Bench and definitions (otrex/benches/lobuf.py)
+
+- LO: 4.5 GHz sine, 50 Ω source, EMF 0.632 V amplitude (0 dBm available). vref: ideal 1.2 V.
+- Mixer load emulated per output: 2 × (cap_cmim 14 × 14 µm ≈ 0.30 pF in series into 60 fF ‖ 2 kΩ to an ideal
+  1.5 V) — the brief's model of the two quad bases each output drives through the mixer's coupling capacitors.
+- Transient from the DC operating point with the LO on from t = 0, 70 ns, maximum step 5 ps (2 ps gives the same
+  figures within 5 mV / 0.01 %); measurements over the last 5 ns (22 LO periods, whole periods only).
+  VDD_LO steps from the buffer's DC current (~1 mA) to its running current and settles in ≈ 25 ns (typ) to
+  ≈ 55 ns (wcs_lv_hot); the bench checks that VDD_LO moved < 5 mV between [55, 60] ns and the window and raises
+  otherwise.
+- `swing` = mean over the periods of (max − min) of v(lop) − v(lon), at the block outputs with the load attached.
+- `duty_error` = |mean high time / mean period − 50 %| of v(lop) − v(lon) from its interpolated zero crossings.
+  An output that does not switch cleanly at the LO rate (swing < 50 mV, too few crossings or more than two per
+  period) reports duty_error = 50 % rather than a number that means nothing.
+- `idd` = mean vdd current over whole LO periods (buffer and regulator: everything in the block draws from vdd).
+- SOA per corner: `otrex.soa` DC check of the bench, plus the transient peak of |Vgs|, |Vds|, |Vgd| of every
+  sg13_lv device over the whole 70 ns (start-up of the LO included) against 1.65 V; a peak above it fails the
+  corner's SOA entry. The sg13_hv devices (regulator) are outside `otrex.soa`; their worst terminal-pair
+  transient peak is reported (`hv_peak`) against their 3.3 V rating.
+- Monte Carlo: typ corner, kit `*_mismatch` sections (every device carries mm_ok=1), seeds 4500… (20 runs short,
+  200 long), 40 ns each, duty error spread and yield in `extra.monte_carlo`.
+- Regulator loop gain: `tb_lobuf_loop.spice`, loop broken at fb (1 H / 1 F), resistive load for 1 mA and 3 mA,
+  every corner → `extra.regulator_loop` (DC gain, UGF, PM).
+- Long runs only: LO band edges 4.2 / 4.8 GHz and input 3 dB below 0 dBm at typ → `extra.band_typ`.
+
+## Results (short set, `python -m otrex.benches --corners short --short --only lobuf`)
+
+| corner | swing (Vpp diff) | duty (%) | idd (mA) | VDD_LO (V) | ripple (mVpp) | XMP gate (V) | lv peak (V) | hv peak (V) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 2.03 | 49.69 | 2.94 | 1.202 | 10 | 0.83 | 1.27 | 1.21 |
+| wcs_lv_hot | 1.64 | 49.69 | 2.57 | 1.205 | 9 | 0.64 | 1.25 | 1.21 |
+| wcs_hv_cold | 1.79 | 49.57 | 2.57 | 1.200 | 11 | 0.95 | 1.33 | 1.26 |
+| bcs_lv_hot | 2.14 | 49.92 | 3.31 | 1.211 | 14 | 0.73 | 1.45 | 1.24 |
+| bcs_hv_cold | 2.21 | 49.78 | 3.21 | 1.202 | 14 | 1.06 | 1.43 | 1.21 |
+| typ_hv_hot | 1.95 | 49.82 | 2.95 | 1.202 | 9 | 1.10 | 1.44 | 1.21 |
+| bcs_hv_hot | 2.12 | 49.92 | 3.28 | 1.203 | 14 | 1.15 | 1.28 | 1.23 |
+
+Limits: swing ≥ 0.6 Vpp, duty error ≤ 5 %, idd ≤ 4 mA — all pass; SOA passes at every corner (DC and transient;
+the largest lv peak, 1.45 V, is the drivers' gate at the LO start-up, 0.2 V below 1.65 V).
+
+Monte Carlo (typ, 20 runs, seeds 4500–4519): duty 49.66 % mean, σ 0.25 %, worst duty error 0.80 %, yield 100 %
+against 5 %; swing ≥ 1.99 Vpp, idd ≤ 2.98 mA.
+
+Regulator loop: DC gain 34–57 dB, UGF 18–47 MHz, PM 58–80° (1 mA and 3 mA, all seven short corners).
+
+Into the real mixer (`blocks/mixer/mixer.spice`, 1 pF MIM + 1 kΩ quad-base bias per side, one-off check, not part of
+the bench): lop − lon 2.05–2.17 Vpp, quad-base differential 2.03–2.14 Vpp, duty 49.3–49.7 % (typ, wcs_lv_hot,
+bcs_hv_cold), no kit SOA warning. The mixer's README states it is designed for 0.6–1.2 Vpp: see "Open points".
+
+## Planted faults (tests/test_lobuf.py)
+
+| fault | effect (typ unless stated) | caught by |
+|---|---|---|
+| none | swing 2.03 Vpp, duty error 0.31 %, idd 2.94 mA, VDD_LO 1.202 V, lv peak 1.27 V | passes every row and SOA |
+| lop driver PMOS 16 → 4 µm | duty error 7.2 % (swing 1.68 Vpp) | duty_error > 5 % |
+| pass-device gate tied to vdd | VDD_LO 0.002 V, no switching | swing 0, duty error 50 % |
+| pass device removed | VDD_LO ≈ 0 V, no switching | swing 0, duty error 50 % |
+| pass-device gate tied to vss (typ_hv_hot, 2.0 V) | VDD_LO 1.90 V, lv peaks 2.0 V, idd 6.1 mA | SOA fails (DC and transient) |
+
+The Monte Carlo test also checks that a seed repeats exactly and that two seeds give different draws (mismatch
+really reaches the devices).
+
+## Cost
+
+One 70 ns corner transient ≈ 7 s on one free core; a 40 ns Monte Carlo run ≈ 4.5 s; the short bench (7 corners,
+20 MC runs, 14 loop ACs, 7 SOA operating points) ≈ 1.5–2 min on 2 free cores. The shared machine here is often
+loaded 4–5× its cores, and then the same run takes 10–15 min: `TIMEOUT` in the bench is 1800 s per transient.
+
+## Open points
+
+- Swing into the mixer: the buffer drives rail to rail (≈ 2 Vpp differential at the quad bases) where the mixer
+  README says 0.6–1.2 Vpp. Either the mixer accepts it (no SOA warning in the one-off check; its conversion gain
+  and LO feedthrough at 2 Vpp are the mixer's to confirm) or its coupling MIMs form a divider with a shunt cap.
+  A smaller buffer swing from a CMOS driver means a lower VDD_LO, i.e. a slower chain (ss/−40 °C is already the
+  limiting corner).
+- The emulated load (brief) is lighter than the real one at the output (0.3 pF series caps vs 1 pF + 1 kΩ): the
+  real load gives *more* swing at wcs_lv_hot (2.05 vs 1.64 Vpp) because the 2 kΩ-to-1.5 V branches of the
+  emulation pull on the outputs.
+- Start-up: when the LO is switched on, VDD_LO dips to ≈ 1.05–1.10 V for ≈ 10 ns before the loop catches the
+  current step; the outputs keep switching through it.
+- Area (estimate, devices only): MIMs ≈ 3 300 µm² (2 × 30 × 30 decoupling, 20 × 20 input, 16 × 16 Miller, 5 ×
+  10 × 10), pass device ≈ 600 µm × 0.45 µm in 60 × 2 fingers ≈ 1 500 µm², the rest < 500 µm²: ≈ 0.006 mm² before
+  routing (budget 0.02 mm²).
