@@ -7,9 +7,10 @@ PY         := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 STAMP      := $(VENV)/.installed
+MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners spec test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc spec test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -46,6 +47,9 @@ corners-short: guard ## block benches at typical and the four extremes + SOA str
 
 corners: guard ## block benches at every corner of the long set, long Monte Carlo (datasheet form)
 	$(PY) -m otrex.benches --corners long
+
+mc: guard ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
+	$(PY) -m otrex.montecarlo --runs $(MC_RUNS)
 
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec

@@ -204,3 +204,11 @@ def main(argv=None) -> int:
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def limit(block: str, name: str, path: Path = SPEC_FILE) -> float:
+    """The limit in force for one row (benches use it for yields; the spec table stays the one source)."""
+    for r in load_table(path):
+        if r.block == block and r.name == name:
+            return r.limit
+    raise SpecError(f"{path}: no row {block}.{name}")

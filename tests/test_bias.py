@@ -55,7 +55,6 @@ def typ_run():
     return bias.run(corners.corner_set("typ"), short=True)
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_unfaulted_block_passes_its_rows_at_typ(typ_run):
     lim = limits()
     rows = {(r["name"], r["corner"]): r["value"] for r in typ_run["rows"]}
@@ -65,7 +64,6 @@ def test_unfaulted_block_passes_its_rows_at_typ(typ_run):
     assert all(s["pass"] for s in typ_run["soa"]), typ_run["soa"]
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_lna_current_is_the_design_value_with_a_positive_tc(typ_run):
     ex = typ_run["extra"]
     assert abs(ex["ilna_error_vs_target_pct"]) < 5
@@ -74,13 +72,11 @@ def test_lna_current_is_the_design_value_with_a_positive_tc(typ_run):
     assert 1.15 < ex["dc"]["typ"]["vref"] < 1.25
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_startup_proves_the_zero_state_was_forced_and_left(typ_run):
     z = typ_run["extra"]["startup"]["typ"]["zero"]
     assert z["zero_forced"] and z["pass"] and abs(z["err_ilna_pct"]) < 5
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_monte_carlo_has_a_spread_and_is_reproducible(typ_run):
     mc = typ_run["extra"]["monte_carlo"]
     assert mc["n"] >= 20 and mc["ilna_sigma_pct"] > 0.5 and mc["vref_sigma_mv"] > 0.5
@@ -90,7 +86,6 @@ def test_monte_carlo_has_a_spread_and_is_reproducible(typ_run):
 
 
 # ------------------------------------------------------------------------------------------------ planted faults
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_fault_startup_removed_is_caught():
     faulty = without(BLOCK, STARTUP_DEVICES)
     c = corners.get("typ")
@@ -101,7 +96,6 @@ def test_fault_startup_removed_is_caught():
     assert z.get("zero_forced", True) and z.get("ilna_end_ma", 0.0) < 0.05 * ok_dc["typ"]["ilna_ma"], z
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 @pytest.mark.parametrize("unit", ["XMRC_0", "XMB_0", "XMPC_0"])
 def test_fault_mirror_unit_doubled_is_caught(unit):
     """One PMOS unit doubled (m=2): a CTAT unit of the LNA replica (+15 %), the core mirror output (+14 %, vref moves)

@@ -95,7 +95,6 @@ def _passes(m: dict) -> dict:
             "idd": LIMITS["idd"].ok(m["idd"] * 1e3)}
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_unfaulted_block_passes_its_rows_and_soa_at_typ(sims):
     m = sims["typ"]
     assert m["switching"]
@@ -106,7 +105,6 @@ def test_unfaulted_block_passes_its_rows_and_soa_at_typ(sims):
     assert e["pass"], e
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_monte_carlo_draws_mismatch_and_repeats_with_the_seed(sims):
     a7, a8 = sims["mc_a"]
     (b7,) = sims["mc_b"]
@@ -116,26 +114,22 @@ def test_monte_carlo_draws_mismatch_and_repeats_with_the_seed(sims):
     assert abs(a7["duty"] - sims["typ"]["duty"]) > 1e-4               # mismatch really reaches the devices
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_fault_weak_output_pmos_breaks_duty(sims):
     m = sims["weak_pmos"]
     assert not _passes(m)["duty_error"], m["duty_error"]
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_fault_pass_gate_tied_off_kills_the_swing(sims):
     m = sims["pass_off"]
     assert m["vdd_lo"] < 0.5 and not m["switching"]
     assert not _passes(m)["swing"], m["swing"]
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_fault_pass_device_removed_kills_the_swing(sims):
     m = sims["pass_gone"]
     assert not _passes(m)["swing"], m["swing"]
 
 
-@pytest.mark.slow  # simulation-heavy: make test-long (not yet timed for the 2-core CI)
 def test_fault_pass_gate_grounded_fails_soa_at_2v(sims):
     m = sims["pass_on_hot"]
     assert m["vdd_lo"] > 1.8                                           # the rail follows vdd = 2.0 V

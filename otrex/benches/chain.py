@@ -13,6 +13,8 @@ in tests/test_mixnoise.py and tests/test_mixer.py) on the mixer in its 50-ohm be
 from __future__ import annotations
 
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -20,7 +22,7 @@ from .. import BLOCKS
 from .. import spice
 from ..corners import Corner
 from ..mixnoise import coherent_amplitude
-from . import include, soa_entry
+from . import include, include_variant, soa_entry
 from . import lna as _lna
 
 TB = BLOCKS / "chain" / "tb_chain.spice"
@@ -30,17 +32,20 @@ LO_EMF = 0.632         # V: 0 dBm available from 50 ohm
 WINDOW, SETTLE, N = 10e-9, 10e-9, 2500   # 100 MHz grid: 5.2/4.2, 5.5/4.5, 5.8/4.8 GHz and 1 GHz all on it
 
 
-def netlist(c: Corner, f_rf: float, rf_emf: float = RF_EMF) -> str:
-    return "\n".join([_lna.spiral_includes(), include("bias", "lna", "lobuf", "mixer", "chain"),
+def netlist(c: Corner, f_rf: float, rf_emf: float = RF_EMF, top_text: str | None = None) -> str:
+    """Bench netlist; `top_text` replaces blocks/chain/chain.spice (planted faults; the file is never touched)."""
+    return "\n".join([_lna.spiral_includes(), include("bias", "lna", "lobuf", "mixer"),
+                      include_variant("chain", top_text),
                       TB.read_text().format(rf_a=f"{rf_emf:.6g}", f_rf=f"{f_rf:.6e}", lo_a=f"{LO_EMF:.6g}",
                                             f_lo=f"{f_rf - F_IF:.6e}")])
 
 
-def conversion(c: Corner, f_rf: float) -> dict:
+def conversion(c: Corner, f_rf: float, top_text: str | None = None) -> dict:
     dt = WINDOW / N
     ctl = (f"tran {dt:.4e} {SETTLE + WINDOW:.4e} 0 {dt:.4e}\n"
            "linearize v(ifp) v(ifn) i(vdd)\nwrite tt.raw v(ifp) v(ifn) i(vdd)\n")
-    r = spice.run(f"chain_{c.name}_{f_rf / 1e8:.0f}", netlist(c, f_rf), ctl, c,
+    tag = "" if top_text is None else f"_v{abs(hash(top_text)) % 10**6}"
+    r = spice.run(f"chain_{c.name}_{f_rf / 1e8:.0f}{tag}", netlist(c, f_rf, top_text=top_text), ctl, c,
                   expect={"tt": ["v(ifp)", "v(ifn)", "i(vdd)"]})
     t = r.vec("tt", "time").real
     vif = r.vec("tt", "v(ifp)").real - r.vec("tt", "v(ifn)").real
@@ -49,8 +54,8 @@ def conversion(c: Corner, f_rf: float) -> dict:
     return dict(gain_db=20 * math.log10(a / (RF_EMF / 2)), idd_ma=float(-np.mean(r.vec("tt", "i(vdd)").real[sel]) * 1e3))
 
 
-def noise_figure(c: Corner, f_rf: float, f_mix_ssb: float) -> float:
-    sp = _lna.sp_run(c, tag="_chain")
+def noise_figure(sp: dict, f_rf: float, f_mix_ssb: float) -> float:
+    """Friis over the LNA's .sp result `sp` (otrex.benches.lna.sp_run) and the mixer's SSB noise factor."""
     i = int(np.argmin(abs(sp["f_band"] - f_rf)))
     s = sp["s_band"][i]
     g_a = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
@@ -58,18 +63,30 @@ def noise_figure(c: Corner, f_rf: float, f_mix_ssb: float) -> float:
     return 10 * math.log10(f)
 
 
-def run(corners: list[Corner], short: bool = True) -> dict:
+def measure(c: Corner) -> dict:
+    """Conversion gain at 5.2/5.5/5.8 GHz, NF by Friis at the same frequencies, supply current - one corner."""
     from . import mixer as _mixer
-    rows, soa, extra = [], [], {"corners": {}}
-    for c in corners:
-        freqs = (5.2e9, 5.5e9, 5.8e9)
-        conv = {f: conversion(c, f) for f in freqs}
-        mix_nf = _mixer.mixer_nf(c, tag="chain_mixnf")
-        f_mix = 10 ** (mix_nf["nf_ssb_db"] / 10)
-        nfs = {f: noise_figure(c, f, f_mix) for f in freqs}
-        rows += [{"name": "gain", "corner": c.name, "value": min(v["gain_db"] for v in conv.values())},
-                 {"name": "nf", "corner": c.name, "value": max(nfs.values())},
-                 {"name": "idd", "corner": c.name, "value": conv[5.5e9]["idd_ma"]}]
-        soa.append(soa_entry("chain", netlist(c, 5.5e9), c))
-        extra["corners"][c.name] = dict(conversion=conv, nf=nfs, f_mix_ssb_db=10 * math.log10(f_mix))
+    freqs = (5.2e9, 5.5e9, 5.8e9)
+    with ThreadPoolExecutor(len(freqs) + 1) as ex:
+        conv_f = {f: ex.submit(conversion, c, f) for f in freqs}
+        mix_f = ex.submit(_mixer.mixer_nf, c, tag="chain_mixnf")
+        conv = {f: conv_f[f].result() for f in freqs}
+        mix_nf = mix_f.result()
+    f_mix = 10 ** (mix_nf["nf_ssb_db"] / 10)
+    sp = _lna.sp_run(c, tag="_chain")
+    nfs = {f: noise_figure(sp, f, f_mix) for f in freqs}
+    return dict(conversion=conv, nf=nfs, f_mix_ssb_db=mix_nf["nf_ssb_db"],
+                gain=min(v["gain_db"] for v in conv.values()), nf_max=max(nfs.values()), idd=conv[5.5e9]["idd_ma"])
+
+
+def run(corners: list[Corner], short: bool = True) -> dict:
+    rows, extra = [], {"corners": {}}
+    with ThreadPoolExecutor(max(1, min(len(corners), (os.cpu_count() or 2) // 2))) as ex:
+        ms = list(ex.map(measure, corners))
+        soa = list(ex.map(lambda c: soa_entry("chain", netlist(c, 5.5e9), c), corners))
+    for c, m in zip(corners, ms):
+        rows += [{"name": "gain", "corner": c.name, "value": m["gain"]},
+                 {"name": "nf", "corner": c.name, "value": m["nf_max"]},
+                 {"name": "idd", "corner": c.name, "value": m["idd"]}]
+        extra["corners"][c.name] = {k: m[k] for k in ("conversion", "nf", "f_mix_ssb_db")}
     return {"rows": rows, "soa": soa, "extra": extra}

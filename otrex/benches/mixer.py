@@ -40,7 +40,9 @@ LO_VPP = 1.0           # differential LO, peak-to-peak (bench default; LO buffer
 I_REF0 = 1.5e-3        # bias-block model current at 27 C (per RF-pair half)
 MC_SHORT, MC_LONG = 20, 200
 SEED0 = 1000
-LIMIT_LO_RF, LIMIT_LO_IF = -40.0, -30.0   # for the yield in extra only; the spec check reads spec/spec.toml
+from ..spec import limit as _limit
+#: the feedthrough limits in force, from spec/spec.toml (the yield in extra counts runs against them)
+LIMIT_LO_RF, LIMIT_LO_IF = _limit("mixer", "lo_to_rf"), _limit("mixer", "lo_to_if")
 
 TRAN_VECS = ["v(rfs)", "v(rfin)", "v(ifp)", "v(ifn)", "v(xmix.c1)", "v(xmix.c2)", "v(xmix.e1)", "v(xmix.e2)", "v(xmix.qp)",
              "v(xmix.qn)", "v(xmix.b1)", "i(vdd)"]

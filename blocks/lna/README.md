@@ -1,7 +1,7 @@
 # otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz
 
-Netlist `lna.spice` (one subcircuit, kit devices and our spiral models only), bench deck `tb_lna.spice`, bias
-stand-in `tb_bias_emul.spice` (bench only), bench driver `otrex/benches/lna.py`, tests `tests/test_lna.py`.
+Netlist `lna.spice` (one subcircuit, kit devices and our spiral models only), bench deck `tb_lna.spice` with the
+real bias cell (`blocks/bias`), bench driver `otrex/benches/lna.py`, tests `tests/test_lna.py`.
 
 ## Topology and sizing
 
@@ -21,9 +21,21 @@ After the thesis' cascode LNA (shared/seeds/000_6bebed5b41f6d95b.txt, Fig. 3-1, 
 
 ## Bias in the bench
 
-Until the bias cell (`blocks/bias`) is wired into this bench, `tb_bias_emul.spice` stands in for it: a 1:40 replica
-(npn13G2 Nx=1) at I_ref = 97.5 µA·(T/300 K)^0.3 with 40 × 5.21 kΩ in its own base path, so that its V_BE + I_B·R
-equals the input device's; vcas = V_BE + 0.4·VDD (milestone 1 §3–4). Ideal sources there are bench sources.
+The bench drives the LNA from the real bias cell `otrex_bias` on its own supply source VDDB (same voltage), with
+the mixer's RF pair on `vbm` (`blocks/bias/tb_load_vbm.spice`) as in the chain. `lna.idd` is the LNA's own supply
+current plus the bias cell's branches that serve the LNA alone (the replica's eight PMOS units and follower, the
+cascode reference XRT/XRA), read from the kit models' operating-point outputs; the shared core is the bias cell's
+own row. The operating point of LNA plus bias cell is started from the bias cell's own solution (`.nodeset`,
+`otrex.benches.bias.nodeset`): without it, ngspice's search fails at 2.0 V / 125 °C.
+
+## Output shunt and gain change over temperature
+
+With the real bias cell (LNA current +9 % from −40 to 125 °C) and a plain rppd shunt, S21 at 5.5 GHz fell 2.1 dB
+from −40 to 125 °C (1.8 V): f_T drops from ≈ 350 to ≈ 294 GHz and the inductively degenerated stage's
+transconductance follows ω_T. The shunt is now rppd (flat) in series with 12 squares of rsil (≈ +0.3 %/K): the tank
+resistance rises with temperature and the gain change over supply and temperature is 1.7 dB (limit 2 dB).
+Measured with `otrex.benches.lna.sp_run` at typ 1.8 V, −40 and 125 °C: plain rppd 2.08 dB, 7 squares
+of rsil 1.76 dB, 12 squares 1.52 dB; S22 moved by < 1 dB.
 
 ## Measurements (`make corners-short`, short corner set) — see build/results/lna.json
 
@@ -35,13 +47,15 @@ npn13G2 V_CE rating, not compression.
 NF is taken from `.sp` (donoise) and cross-checked with `.noise` (noiseless 50 Ω load, KIT_NOTES): they agree to
 < 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB.
 
-Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): 1.9 dB with the
-stand-in bias law (limit 2 dB): little margin, set by the bias cell's temperature law.
+Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): 1.68 dB on the real
+bias cell (limit 2 dB). Every LNA row passes at the seven short corners (reports/spec.md); thinnest: lna.idd
+4.77 mA of 5 at bcs/2.0 V/125 °C, S22 −11.0 dB at bcs/2.0 V/−40 °C, gain 16.9 dB at wcs/1.6 V/125 °C.
 
 ## Planted faults (tests/test_lna.py)
 
 - L_e cut by one turn: L_E is a one-turn spiral, so one turn less is no coil — the emitter is tied to ground: S11
   −2.6 dB, the spec check fails (s11).
-- Input device halved (2 × Nx=10): the spec check fails on S11 (−6.4 dB). NF (1.45 dB) and IIP3 (−6.9 dBm) get
-  worse than the unfaulted design (1.29 dB, −4.3 dBm) but stay inside their limits (3 dB, −8 dBm): this design's
-  margins are larger than the fault; issue 4 expected NF and IIP3 to fail, they do not.
+- Input device halved (2 × Nx=10), measured on the real bias cell: the replica keeps V_BE, so the current halves
+  (2.9 mA with the bias branches). The spec check fails on S11 (−6.3 dB). NF (1.39 dB) and IIP3 (−6.9 dBm) get worse
+  than the unfaulted design (1.23 dB, −4.3 dBm) but stay inside their limits (3 dB, −8 dBm): issue 4 expected NF and
+  IIP3 to fail; in this design they do not, and no limit was moved to make them.
