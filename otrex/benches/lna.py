@@ -6,6 +6,7 @@ Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per cor
 from __future__ import annotations
 
 import math
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -61,14 +62,16 @@ LNA_BIAS_BRANCHES = " + ".join(
     + [f"abs(@n.xbias.{r}.nr1[v] / @n.xbias.{r}.nr1[r_dc])" for r in ("xrt", "xra")])
 
 _NODESETS: dict = {}
+_NODESET_LOCK = threading.Lock()
 
 
 def _nodeset(c: Corner) -> str:
     """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached."""
-    if c not in _NODESETS:
-        from . import bias as _bias
-        _NODESETS[c] = _bias.nodeset(c, "xbias")
-    return _NODESETS[c]
+    with _NODESET_LOCK:   # benches run decks from threads; one deck per corner, computed once
+        if c not in _NODESETS:
+            from . import bias as _bias
+            _NODESETS[c] = _bias.nodeset(c, "xbias")
+        return _NODESETS[c]
 
 
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
