@@ -45,8 +45,8 @@ benches: guard ## block benches at typical (short forms) -> build/results/*.json
 corners-short: guard ## block benches at typical and the four extremes + SOA stress corners (CI form)
 	$(PY) -m otrex.benches --corners short --short
 
-corners: guard ## block benches at every corner of the long set, long Monte Carlo (datasheet form)
-	$(PY) -m otrex.benches --corners long
+corners: guard ## block benches at every corner of the long set, 20-run Monte Carlo per corner (datasheet form; 200 runs: make mc)
+	$(PY) -m otrex.benches --corners long --short
 
 mc: guard ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
 	$(PY) -m otrex.montecarlo --runs $(MC_RUNS)

@@ -169,3 +169,28 @@ def run_many(jobs: list[dict], workers: int | None = None) -> list[Result]:
     workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda j: run(**j), jobs))
+
+
+# ---------------------------------------------------------------------------------------------- Monte Carlo
+def mc_control(n: int, seed0: int, body: str, after: str) -> str:
+    """Control text of an in-deck Monte Carlo loop: for seeds seed0 .. seed0+n-1, `setseed`, `reset` (new draws of the
+    kit's *_mismatch parameters) and `body` (which echoes its results as `TAG $&k value ...`), then `after` (the
+    nominal analysis and its `write`). The deck must be run with mismatch=True."""
+    ind = "\n".join("  " + ln for ln in body.strip().splitlines())
+    return (f"let k = 0\nwhile k < {n}\n  let sd = {seed0} + k\n  setseed $&sd\n  reset\n{ind}\n  destroy all\n"
+            f"  let k = k + 1\nend\n{after.strip()}\n")
+
+
+def mc_echoes(res: Result, tag: str, n: int) -> np.ndarray:
+    """The values echoed as `tag k v1 v2 ...` by an mc_control loop: an n x m array. Fewer or more than n lines, or a
+    value that is not a finite number, raise SpiceError naming the deck."""
+    rows = [ln.split()[2:] for ln in res.stdout.splitlines() if ln.split()[:1] == [tag]]
+    if len(rows) != n:
+        raise SpiceError(f"{res.deck}: Monte Carlo printed {len(rows)} of {n} '{tag}' lines")
+    try:
+        a = np.array([[float(x) for x in r] for r in rows])
+    except ValueError as e:
+        raise SpiceError(f"{res.deck}: Monte Carlo line unreadable ({e})") from None
+    if a.ndim != 2 or not np.all(np.isfinite(a)):
+        raise SpiceError(f"{res.deck}: Monte Carlo result holds NaN or ragged lines")
+    return a

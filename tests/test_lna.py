@@ -91,3 +91,16 @@ def test_stability_factors_of_a_known_network():
     # an active unilateral-ish network with |S22| > 1 is not
     s = np.array([[[0.2, 0.1], [3.0, 1.1]]], dtype=complex)
     assert lna.stability(s)[1][0] < 1
+
+
+def test_lna_current_counts_its_own_bias_branches(typ_rows):
+    """lna.idd = the LNA's supply + the bias cell's LNA-only branches (replica units, follower, cascode reference):
+    more than the LNA alone, less than the LNA plus the whole bias cell."""
+    sp = typ_rows[1]["sp"]
+    assert 0.15 < sp["idd_lna_branches_of_bias"] < sp["idd_bias_cell"]
+    assert sp["idd"] == pytest.approx(sp["idd_lna"] + sp["idd_lna_branches_of_bias"], rel=1e-9)
+
+
+def test_bench_biases_from_the_real_cell_with_a_nodeset():
+    net = lna.netlist(TYP, lna.PORTS)
+    assert "otrex_bias" in net and ".nodeset" in net and "v(xbias.na)=" in net

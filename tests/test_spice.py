@@ -71,3 +71,17 @@ def test_a_stepping_failure_counts_only_when_no_later_step_completes():
     # a failure of one search is not forgiven by a later, separate search completing
     two = lost + ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"]
     assert len(spice._unrecovered(two)) == 3
+
+
+def test_monte_carlo_loop_redraws_and_a_short_or_nan_loop_fails():
+    net = "V1 a 0 1\nXR1 a b 0 rppd w=1e-6 l=10e-6 b=0 m=1 mm_ok=1\nXR2 b 0 0 rppd w=1e-6 l=10e-6 b=0 m=1 mm_ok=1"
+    body = "op\nlet vb = v(b)\necho MCV $&k $&vb"
+    r = spice.run("t_mc", net, spice.mc_control(3, 1, body, "op\nwrite nom.raw v(b)"), mismatch=True,
+                  expect={"nom": ["v(b)"]})
+    a = spice.mc_echoes(r, "MCV", 3)
+    assert a.shape == (3, 1) and len(set(np.round(a[:, 0], 9))) == 3      # three different draws
+    with pytest.raises(spice.SpiceError, match="printed 3 of 4"):
+        spice.mc_echoes(r, "MCV", 4)
+    r.stdout += "\nMCV 3 nan"
+    with pytest.raises(spice.SpiceError, match="NaN"):
+        spice.mc_echoes(r, "MCV", 4)

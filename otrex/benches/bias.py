@@ -240,29 +240,12 @@ def port_loading(corner: Corner | None = None, block: str | None = None) -> dict
 def monte_carlo(n: int, corner: Corner | None = None, block: str | None = None, seed0: int = 1) -> dict:
     """n mismatch draws (seeds seed0 .. seed0+n-1) at one corner: LNA current and vref of every run."""
     corner = corner or _corners.get("typ")
-    ctl = f"""
-let k = 0
-while k < {n}
-  let sd = {seed0} + k
-  setseed $&sd
-  reset
-  op
-  let mc_il = -i(vcl)
-  let mc_vr = v(vref)
-  echo MCROW $&k $&mc_il $&mc_vr
-  destroy all
-  let k = k + 1
-end
-op
-write mcnom.raw i(vcl)
-"""
+    body = "op\nlet mc_il = -i(vcl)\nlet mc_vr = v(vref)\necho MCROW $&k $&mc_il $&mc_vr"
+    ctl = spice.mc_control(n, seed0, body, "op\nwrite mcnom.raw i(vcl)")
     r = spice.run(f"bias_mc_{corner.name}_{n}{_tag(block)}", netlist(block), ctl, corner, mismatch=True,
                   expect={"mcnom": ["i(vcl)"]})
-    rows = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("MCROW")]
-    if len(rows) != n:
-        raise spice.SpiceError(f"{r.deck}: Monte Carlo printed {len(rows)} of {n} runs")
-    il = np.array([1e3 * float(x[1]) for x in rows])
-    vr = np.array([float(x[2]) for x in rows])
+    a = spice.mc_echoes(r, "MCROW", n)
+    il, vr = 1e3 * a[:, 0], a[:, 1]
     return {"n": n, "seeds": [seed0, seed0 + n - 1], "ilna_ma": il.tolist(), "vref": vr.tolist()}
 
 

@@ -229,36 +229,19 @@ def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
 def monte_carlo(n: int, c: Corner, seed0: int = 1, block_text: str | None = None) -> dict:
     """n mismatch draws (kit *_mismatch sections, LNA and bias cell together; seeds seed0 .. seed0+n-1) of the
     in-band rows: minimum gain, maximum NF, maximum |S11| and |S22| over 5.2-5.8 GHz, LNA current."""
-    ctl = f"""
-let k = 0
-while k < {n}
-  let sd = {seed0} + k
-  setseed $&sd
-  reset
-  op
-  let mc_i = -i(vdd)
-  echo MCI $&k $&mc_i
-  sp lin 7 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1
-  let mc_g = minimum(db(s_2_1))
-  let mc_nf = maximum(real(nf))
-  let mc_s11 = maximum(db(s_1_1))
-  let mc_s22 = maximum(db(s_2_2))
-  echo MCROW $&k $&mc_g $&mc_nf $&mc_s11 $&mc_s22
-  destroy all
-  let k = k + 1
-end
-op
-write mcnom.raw i(vdd)
-"""
+    body = f"""op
+let mc_i = -i(vdd)
+echo MCI $&k $&mc_i
+sp lin 7 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1
+let mc_g = minimum(db(s_2_1))
+let mc_nf = maximum(real(nf))
+let mc_s11 = maximum(db(s_1_1))
+let mc_s22 = maximum(db(s_2_2))
+echo MCROW $&k $&mc_g $&mc_nf $&mc_s11 $&mc_s22"""
+    ctl = spice.mc_control(n, seed0, body, "op\nwrite mcnom.raw i(vdd)")
     tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
     r = spice.run(f"lna_mc_{c.name}_{seed0}_{n}{tag}", netlist(c, PORTS, block_text), ctl, c, mismatch=True,
                   expect={"mcnom": ["i(vdd)"]})
-    rows = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("MCROW")]
-    cur = [ln.split()[1:] for ln in r.stdout.splitlines() if ln.startswith("MCI")]
-    if len(rows) != n or len(cur) != n:
-        raise spice.SpiceError(f"{r.deck}: Monte Carlo printed {len(rows)} of {n} runs")
-    a = np.array([[float(x) for x in row[1:]] + [float(ci[1])] for row, ci in zip(rows, cur)])
-    if not np.all(np.isfinite(a)):
-        raise spice.SpiceError(f"{r.deck}: Monte Carlo result holds NaN")
+    a = np.column_stack([spice.mc_echoes(r, "MCROW", n), spice.mc_echoes(r, "MCI", n)])
     return {"n": n, "seeds": [seed0, seed0 + n - 1], "gain": a[:, 0].tolist(), "nf": a[:, 1].tolist(),
             "s11": a[:, 2].tolist(), "s22": a[:, 3].tolist(), "i_lna_ma": (1e3 * a[:, 4]).tolist()}

@@ -28,7 +28,8 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `spirals` | octagonal TopMetal2 spirals from `sizing.json`: geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
 | `benches` | block benches at typical (bias, LNA, LO buffer, mixer, chain) → `build/results/<block>.json` |
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
-| `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), long Monte Carlo |
+| `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
+| `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
 
@@ -43,7 +44,7 @@ otrex/              Python package: kit (tool guard), spice (ngspice runner), co
 spec/corners.toml   the one source of truth for corners (typ, four extremes, SOA stress, long set)
 spec/spec.toml      the one source of truth for the spec table (brief figure beside every limit)
 blocks/<block>/     netlists (one block per file) and tb_*.spice benches; blocks/npn_char: device benches
-reports/            generated short reports: sizing, spirals, milestone1, spec
+reports/            generated short reports: sizing, spirals, milestone1, spec, montecarlo
 tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
 ```
 
@@ -52,7 +53,7 @@ tests/              pytest; tests/cases (inputs we write), tests/fixtures (input
 | block | netlist | bench | notes |
 |---|---|---|---|
 | bias | `blocks/bias/bias.spice` | `otrex/benches/bias.py` | PTAT/bandgap-referenced cell with start-up |
-| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3 |
+| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals, biased by the real bias cell; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3, Monte Carlo |
 | lobuf | `blocks/lobuf/lobuf.spice` | `otrex/benches/lobuf.py` | CMOS LO buffer on its own regulated 1.2 V rail (hv PMOS pass device) |
 | mixer | `blocks/mixer/mixer.spice` | `otrex/benches/mixer.py` | Gilbert cell on an npn13G2 quad; LO feedthrough under Monte Carlo; frozen-LO noise figure |
 | chain | `blocks/chain/chain.spice` | `otrex/benches/chain.py` | RF-to-IF conversion gain (coherent transient), NF by Friis over LNA `.sp` and the mixer's frozen-LO NF |
@@ -65,7 +66,11 @@ validation in `tests/test_mixer.py`).
 ## Rules the checks enforce
 
 - The ngspice runner raises on any ngspice error, non-convergence, missing vector or NaN, naming the deck; the kit's
-  own SOA warnings (`.option warn=1`) fail a run unless the SOA check asked for them.
+  own SOA warnings (`.option warn=1`) fail a run unless the SOA check asked for them. A "gmin/source stepping failed"
+  line counts as a failure unless a later step of the same operating-point search completes; a search that falls back
+  to a transient operating point is never trusted.
+- Benches that hold the self-biased bias cell start its operating point from the cell's own solution (`.nodeset`)
+  and load every bias port as the chain does (see blocks/lna/README.md).
 - SOA (`otrex.soa`): every npn13G2 V_CE < 1.6 V (BVCEO margin printed), every sg13_lv terminal pair ≤ 1.65 V, at
   every corner; devices are read from ngspice's expanded listing, so subcircuits at any depth are covered.
 - The spec checker lists a row whose bench does not exist yet as `missing (no bench yet)`; once the bench exists,
