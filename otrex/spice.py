@@ -8,7 +8,6 @@ missing vector or a NaN raises SpiceError naming the deck: never a silent number
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -60,6 +59,13 @@ def _unrecovered(lines: list[str]) -> list[str]:
             bad += pending
             pending = []
     return bad + pending
+
+
+#: Appended to the deck folder's copy of the kit's .spiceinit (the kit file itself is untouched). ngspice 45 is built
+#: with OpenMP and evaluates devices in num_threads threads (2 when unset) that busy-wait for each other. The benches
+#: already run one deck per core; with more deck threads than cores the waiting threads spin on descheduled partners
+#: (measured here: 4 LO-buffer decks on 2 cores took 3.5 CPU-minutes each instead of 11 s). One thread per deck.
+SPICEINIT_EXTRA = "\n* OTREX (otrex/spice.py): one device-evaluation thread per deck; decks run in parallel\nset num_threads=1\n"
 
 
 @dataclass
@@ -129,7 +135,7 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
     d.mkdir(parents=True, exist_ok=True)
     for old in d.glob("*.raw"):
         old.unlink()
-    shutil.copy(kit.spiceinit(), d / ".spiceinit")
+    (d / ".spiceinit").write_text(kit.spiceinit().read_text() + SPICEINIT_EXTRA)
     deck = d / f"{name}.spice"
     deck.write_text(deck_text(name, netlist, control, corner, mismatch, extra_lines))
     try:

@@ -2,6 +2,8 @@
 
 Planted fault: the mixer's LO inputs tied to one phase of the LO buffer (lop on both quad inputs) - the quad no
 longer commutates, so the conversion gain collapses and chain.gain fails."""
+import math
+
 import pytest
 
 from otrex import BLOCKS, BUILD, corners, spec
@@ -28,11 +30,11 @@ def test_chain_gain_current_and_nf_at_typical(typ55):
     assert LIM["gain"].ok(typ55["gain_db"]), typ55
     assert LIM["idd"].ok(typ55["idd_ma"]), typ55
     f_mix = 10 ** (mixer.mixer_nf(TYP, tag="t_chain_mixnf")["nf_ssb_db"] / 10)
-    nf = chain.noise_figure(lna.sp_run(TYP, tag="_t_chain"), 5.5e9, f_mix)
+    sp = lna.sp_run(TYP, tag="_t_chain")
+    nf = chain.noise_figure(sp, 5.5e9, f_mix)
     assert LIM["nf"].ok(nf), nf
     # Friis: the chain NF lies between the LNA's own NF and the LNA's NF plus the mixer's full NF
-    sp = lna.sp_run(TYP, tag="_t_chain")
-    assert sp["nf_f0"] < nf < sp["nf_f0"] + 10 * __import__("math").log10(f_mix)
+    assert sp["nf_f0"] < nf < sp["nf_f0"] + 10 * math.log10(f_mix)
 
 
 def test_planted_fault_lo_on_one_phase_fails_chain_gain(typ55):

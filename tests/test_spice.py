@@ -85,3 +85,10 @@ def test_monte_carlo_loop_redraws_and_a_short_or_nan_loop_fails():
     r.stdout += "\nMCV 3 nan"
     with pytest.raises(spice.SpiceError, match="NaN"):
         spice.mc_echoes(r, "MCV", 4)
+
+
+def test_deck_folder_spiceinit_is_the_kits_plus_one_thread_per_deck():
+    from otrex import kit
+    r = spice.run("t_init", GOOD, "op\nwrite op.raw v(b)")
+    text = (r.deck.parent / ".spiceinit").read_text()
+    assert text.startswith(kit.spiceinit().read_text()) and text.rstrip().endswith("set num_threads=1")

@@ -14,6 +14,7 @@ import numpy as np
 from .. import BLOCKS, BUILD
 from .. import spice
 from ..corners import Corner
+from . import bias as _bias
 from . import include, soa_entry
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
@@ -45,7 +46,6 @@ def bias_lines(c: Corner) -> tuple[str, str]:
     """Bias of the bench: the real bias cell (blocks/bias/bias.spice) on its own supply source VDDB at the same
     voltage, so that the LNA's current and the bias cell's are measured apart. vbm carries the mixer's RF pair
     (blocks/bias/tb_load_vbm.spice) as in the chain; vref is unloaded (< 1 uA in the chain)."""
-    from . import bias as _bias
     return ("bias: the real bias cell otrex_bias (blocks/bias/bias.spice) on VDDB",
             include("bias") + "\nVDDB vddb 0 dc {vdd}\nXBIAS vddb 0 vbl vcas vbm vref otrex_bias\n"
             + _bias.TB_VBM.read_text() + "\n" + _nodeset(c))
@@ -69,7 +69,6 @@ def _nodeset(c: Corner) -> str:
     """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached."""
     with _NODESET_LOCK:   # benches run decks from threads; one deck per corner, computed once
         if c not in _NODESETS:
-            from . import bias as _bias
             _NODESETS[c] = _bias.nodeset(c, "xbias")
         return _NODESETS[c]
 
