@@ -23,7 +23,8 @@ the drift row (≤ 10 %) and the LNA gain-change row (≤ 2 dB) hold together.
 
 ## Measured (`make corners-short`; build/results/bias.json, reports/spec.md)
 
-- Drift of the LNA current over 1.6–2.0 V × −40/27/125 °C at typical process: 4.5 % (limit 10 %). Within the wcs
+- Drift of the LNA current over 1.6–2.0 V × −40/27/125 °C at typical process: 4.5 % (limit 10 %). Start-up and
+  current pass at all 34 corners of the long set as well. Within the wcs
   and bcs process corners the same grid gives 4.8 % and 4.6 % about their own centre; the process itself moves the
   current −13 % (wcs) / +16 % (bcs): rppd sets both current shares, so the cell follows the sheet resistance. The
   LNA rows are measured on this cell at every corner and hold (lna.idd at bcs, 2.0 V, 125 °C: 4.77 mA of 5).

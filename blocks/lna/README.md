@@ -48,7 +48,8 @@ NF is taken from `.sp` (donoise) and cross-checked with `.noise` (noiseless 50 �
 < 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB.
 
 Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): 1.68 dB on the real
-bias cell (limit 2 dB). Every LNA row passes at the seven short corners (reports/spec.md); thinnest: lna.idd
+bias cell (limit 2 dB). Every LNA row passes at the seven short corners and at the 34 corners of the long set
+(`make corners`, reports/spec.md); thinnest: lna.idd
 4.77 mA of 5 at bcs/2.0 V/125 °C, S22 −11.0 dB at bcs/2.0 V/−40 °C, gain 16.9 dB at wcs/1.6 V/125 °C.
 
 ## Planted faults (tests/test_lna.py)
