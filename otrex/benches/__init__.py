@@ -72,3 +72,8 @@ def write_results(bench: str, corner_set: str, corners: list[Corner], data: dict
     p = out / f"{bench}.json"
     p.write_text(json.dumps(doc, indent=1, default=str))
     return p
+
+
+def variant_tag(text: str | None, prefix: str = "_m") -> str:
+    """Deck-name suffix for a modified netlist (planted faults): '' for the repository's own, else prefix + a hash."""
+    return "" if text is None else f"{prefix}{abs(hash(text)) % 10**6}"

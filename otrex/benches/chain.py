@@ -22,7 +22,7 @@ from .. import BLOCKS
 from .. import spice
 from ..corners import Corner
 from ..mixnoise import coherent_amplitude
-from . import include, include_variant, soa_entry
+from . import include, include_variant, soa_entry, variant_tag
 from . import lna as _lna
 
 TB = BLOCKS / "chain" / "tb_chain.spice"
@@ -44,7 +44,7 @@ def conversion(c: Corner, f_rf: float, top_text: str | None = None) -> dict:
     dt = WINDOW / N
     ctl = (f"tran {dt:.4e} {SETTLE + WINDOW:.4e} 0 {dt:.4e}\n"
            "linearize v(ifp) v(ifn) i(vdd)\nwrite tt.raw v(ifp) v(ifn) i(vdd)\n")
-    tag = "" if top_text is None else f"_v{abs(hash(top_text)) % 10**6}"
+    tag = variant_tag(top_text, "_v")
     r = spice.run(f"chain_{c.name}_{f_rf / 1e8:.0f}{tag}", netlist(c, f_rf, top_text=top_text), ctl, c,
                   expect={"tt": ["v(ifp)", "v(ifn)", "i(vdd)"]})
     t = r.vec("tt", "time").real

@@ -15,7 +15,7 @@ from .. import BLOCKS, BUILD
 from .. import spice
 from ..corners import Corner
 from . import bias as _bias
-from . import include, soa_entry
+from . import include, soa_entry, variant_tag
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
@@ -96,7 +96,7 @@ def stability(s: np.ndarray):
 
 def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
     if block_text is not None and not tag:
-        tag = f"_m{abs(hash(block_text)) % 10**6}"
+        tag = variant_tag(block_text)
     ctl = (f"op\nlet i_lnabias = {LNA_BIAS_BRANCHES}\nwrite op.raw i(vdd) i(vddb) i_lnabias\n"
            f"sp lin 13 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1\nwrite band.raw all\n"
            "sp dec 25 1e8 2e10 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
@@ -126,7 +126,7 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
 def noise_run(c: Corner, block_text: str | None = None) -> float:
     """NF at 5.5 GHz from .noise (input-referred noise against the 50-ohm source's own), dB."""
     ctl = f"noise v(rfout) VS lin 1 {F0:.4e} {F0:.4e}\nsetplot noise1\nwrite noise.raw inoise_spectrum\n"
-    tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
+    tag = variant_tag(block_text)
     r = spice.run(f"lna_noise_{c.name}{tag}", netlist(c, NOISE_PORTS, block_text), ctl, c,
                   expect={"noise": ["inoise_spectrum"]})
     kt4r = 4 * 1.380649e-23 * (c.temp + 273.15) * 50.0
@@ -218,7 +218,7 @@ def run(corners: list[Corner], short: bool = True) -> dict:
 
 
 def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
-    tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
+    tag = variant_tag(block_text)
     jobs = [dict(c=c, p_dbm=p, block_text=block_text, tag=tag) for p in P_TONES_DBM]
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(len(jobs)) as ex:
@@ -238,7 +238,7 @@ let mc_s11 = maximum(db(s_1_1))
 let mc_s22 = maximum(db(s_2_2))
 echo MCROW $&k $&mc_g $&mc_nf $&mc_s11 $&mc_s22"""
     ctl = spice.mc_control(n, seed0, body, "op\nwrite mcnom.raw i(vdd)")
-    tag = "" if block_text is None else f"_m{abs(hash(block_text)) % 10**6}"
+    tag = variant_tag(block_text)
     r = spice.run(f"lna_mc_{c.name}_{seed0}_{n}{tag}", netlist(c, PORTS, block_text), ctl, c, mismatch=True,
                   expect={"mcnom": ["i(vdd)"]})
     a = np.column_stack([spice.mc_echoes(r, "MCROW", n), spice.mc_echoes(r, "MCI", n)])
