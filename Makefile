@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc spec test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -50,6 +50,9 @@ corners: guard ## block benches at every corner of the long set, 20-run Monte Ca
 
 mc: guard ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
 	$(PY) -m otrex.montecarlo --runs $(MC_RUNS)
+
+faults: guard ## planted LNA faults (input device halved, L_e one turn less) over the long corner set -> reports/faults.md
+	$(PY) -m otrex.faults --corners long
 
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec

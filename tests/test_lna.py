@@ -1,25 +1,19 @@
 """LNA block at typical against the spec table, and the planted faults of issue 4:
-L_e cut by one turn -> S11 out of spec; input-device emitter count halved -> the spec check fails."""
-import json
+L_e cut by one turn -> S11 out of spec; input-device emitter count halved -> S11 and IIP3 out of spec (NF worse, inside its limit)."""
 import math
 
 import pytest
 
-from otrex import BUILD, corners, spec
+from otrex import BUILD, corners, faults, spec
 from otrex.benches import lna
-from otrex.spiral import Geometry, model_subckt
 
 TYP = corners.get("typ")
 ROWS = [r for r in spec.load_table() if r.block == "lna"]
 BLOCK = (lna.BLOCKS / "lna" / "lna.spice").read_text()
 
 
-def _verdict(rows, tmp_path, name):
-    d = tmp_path / name
-    d.mkdir()
-    (d / "lna.json").write_text(json.dumps({"bench": "lna", "corners": ["typ"], "rows": rows,
-                                            "soa": [{"corner": "typ", "pass": True}]}))
-    return {r["name"]: r for r in spec.check(ROWS, d) if r["corner"] == "typ"}
+def _verdict(rows, tmp_path, name, corner="typ"):
+    return faults.verdicts(rows, corner)
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -44,36 +38,33 @@ def test_lna_meets_its_rows_at_typical(typ_rows, tmp_path):
     assert abs(info["nf_noise_f0"] - info["nf_sp_f0"]) < 0.1
 
 
-def _l_e_one_turn_less() -> str:
-    rec = {r["name"]: r for r in json.loads((BUILD / "spirals" / "spirals.json").read_text())["spirals"]}["L_E"]
-    g = Geometry(**rec["geometry"])
-    if g.n - 1 >= 1:
-        fault = model_subckt("L_E_CUT", Geometry(**{**rec["geometry"], "n": g.n - 1}))
-        return fault + BLOCK.replace("XLE e vss vss L_E", "XLE e vss vss L_E_CUT")
-    # a one-turn L_e cut by one turn is no coil at all: the emitter goes straight to the ground ring
-    return BLOCK.replace("XLE e vss vss L_E", "XLE e vss vss rppd w=20e-6 l=0.4e-6 b=0 m=4")
-
-
 def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
-    rows, _ = lna.measure(TYP, block_text=_l_e_one_turn_less())
+    rows, _ = lna.measure(TYP, block_text=faults.lna_le_one_turn_less(BLOCK))
     v = _verdict(rows, tmp_path, "le")
     assert v["s11"]["status"] == "FAIL"
     good = _verdict(typ_rows[0], tmp_path, "le_ref")
     assert good["s11"]["pass"]
 
 
-def test_planted_fault_half_the_emitters_fails_the_spec_check(typ_rows, tmp_path):
-    half = BLOCK.replace("XQ1C c1 b e vss npn13G2 Nx=10 mm_ok=1\n", "").replace(
-        "XQ1D c1 b e vss npn13G2 Nx=10 mm_ok=1\n", "")
-    assert half != BLOCK
-    rows, info = lna.measure(TYP, block_text=half)
-    v = _verdict(rows, tmp_path, "half")
-    failing = {k for k, r in v.items() if not r["pass"]}
-    assert failing, "halving the input device must fail the spec check"
-    # NF and IIP3 both get worse than the unfaulted design (whether past their limits is reported, not assumed)
-    ok = {r["name"]: r["value"] for r in typ_rows[0]}
-    bad = {r["name"]: r["value"] for r in rows}
-    assert bad["iip3"] < ok["iip3"] and bad["nf"] > ok["nf"]
+# The corner where the half-size input device shows both failures: its IIP3 is the lowest of the long set there
+# (rppd-fast, HBT-fast: the most gain ahead of the same output swing). Found by running the fault over all 34
+# long-set corners (make faults -> reports/faults.md); NF stays inside its limit at every one of them.
+HALF_CORNER = "bcs_1.6V_27C"
+
+
+def test_planted_fault_half_the_emitters_fails_s11_and_iip3(tmp_path):
+    half = faults.lna_half_input(BLOCK)
+    assert half.count("npn13G2 Nx=10") == BLOCK.count("npn13G2 Nx=10") - 2
+    c = corners.get(HALF_CORNER)
+    good_rows, _ = lna.measure(c)
+    bad_rows, _ = lna.measure(c, block_text=half)
+    good = _verdict(good_rows, tmp_path, "half_ref", c.name)
+    bad = _verdict(bad_rows, tmp_path, "half", c.name)
+    assert all(r["pass"] for r in good.values()), {k: (r["value"], r["status"]) for k, r in good.items()}
+    assert bad["s11"]["status"] == "FAIL" and bad["iip3"]["status"] == "FAIL", \
+        {k: (r["value"], r["status"]) for k, r in bad.items()}
+    # NF gets worse but does not cross 3 dB (the design's NF margin is ~1.5 dB; reported, not assumed)
+    assert bad["nf"]["value"] > good["nf"]["value"]
 
 
 def test_iip3_slope_check_rejects_compressed_points():
@@ -104,3 +95,14 @@ def test_lna_current_counts_its_own_bias_branches(typ_rows):
 def test_bench_biases_from_the_real_cell_with_a_nodeset():
     net = lna.netlist(TYP, lna.PORTS)
     assert "otrex_bias" in net and ".nodeset" in net and "v(xbias.na)=" in net
+
+
+def test_a_fault_that_no_longer_fits_the_block_says_so():
+    with pytest.raises(faults.FaultError, match="input device was resized"):
+        faults.lna_half_input(BLOCK.replace("XQ1C c1 b e vss npn13G2 Nx=10", "XQ1C c1 b e vss npn13G2 Nx=8"))
+
+
+def test_unmeasurable_iip3_is_a_failure_not_a_pass():
+    rows = [{"name": "iip3", "corner": "typ", "value": float("nan")}, {"name": "s11", "corner": "typ", "value": -20.0}]
+    v = faults.verdicts(rows, "typ")
+    assert v["iip3"]["status"] == "not a number" and not v["iip3"]["pass"] and v["s11"]["pass"]

@@ -34,6 +34,10 @@ class BenchError(RuntimeError):
     pass
 
 
+class SlopeError(BenchError):
+    """The two-tone points are not on 1:1 / 3:1 lines: no IIP3 can be extrapolated from them."""
+
+
 def spiral_includes() -> str:
     d = BUILD / "spirals" / "models"
     missing = [n for n in SPIRALS if not (d / f"{n}.spice").is_file()]
@@ -164,7 +168,7 @@ def iip3_from(points: list[dict]) -> tuple[float, dict]:
         slopes.append(((b["fund"] - a["fund"]) / dp, (b["im3"] - a["im3"]) / dp))
     ok = all(0.9 <= s1 <= 1.1 and 2.7 <= s3 <= 3.3 for s1, s3 in slopes)
     if not ok:
-        raise BenchError(f"two-tone slopes {slopes} are not 1:1 and 3:1: not below compression / above the floor")
+        raise SlopeError(f"two-tone slopes {slopes} are not 1:1 and 3:1: not below compression / above the floor")
     iip3 = [d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts]
     return float(np.mean(iip3)), dict(points=pts, slopes=slopes, iip3_each=iip3)
 
@@ -179,18 +183,26 @@ def write_s2p(c: Corner, sp: dict) -> Path:
     return out
 
 
-def measure(c: Corner, block_text: str | None = None) -> tuple[list[dict], dict]:
-    """Every per-corner row of the LNA at one corner (optionally for a modified block netlist)."""
+def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) -> tuple[list[dict], dict]:
+    """Every per-corner row of the LNA at one corner (optionally for a modified block netlist).
+    iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines give iip3 = NaN - which the spec
+    check fails as 'not a number' - and the reason in info['iip3_error'], instead of stopping the bench."""
     sp = sp_run(c, block_text=block_text)
     nf_noise = noise_run(c, block_text=block_text)
     if abs(nf_noise - sp["nf_f0"]) > 0.1:
         raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
-    iip3, tt_info = iip3_from(spice_two_tone(c, block_text=block_text))
+    pts = spice_two_tone(c, block_text=block_text)
+    try:
+        iip3, tt_info = iip3_from(pts)
+    except SlopeError as e:
+        if iip3_strict:
+            raise
+        iip3, tt_info = float("nan"), dict(points=pts, iip3_error=str(e))
     rows = [{"name": n, "corner": c.name, "value": sp[n]}
             for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
     rows.append({"name": "iip3", "corner": c.name, "value": iip3})
     info = dict(nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"], gain_f0=sp["gain_f0"],
-                two_tone=tt_info, sp=sp)
+                two_tone=tt_info, sp=sp, iip3_error=tt_info.get("iip3_error"))
     return rows, info
 
 

@@ -30,6 +30,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
+| `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
 
@@ -40,11 +41,12 @@ reports and PNGs are committed.
 
 ```
 Makefile            the flow; `make help`
-otrex/              Python package: kit (tool guard), spice (ngspice runner), corners, soa, noise, sizing, spec, spiral/
+otrex/              Python package: kit (tool guard), spice (ngspice runner), corners, soa, noise, sizing, spec, spiral/,
+                    benches/, montecarlo, faults (planted faults), mixnoise
 spec/corners.toml   the one source of truth for corners (typ, four extremes, SOA stress, long set)
 spec/spec.toml      the one source of truth for the spec table (brief figure beside every limit)
 blocks/<block>/     netlists (one block per file) and tb_*.spice benches; blocks/npn_char: device benches
-reports/            generated short reports: sizing, spirals, milestone1, spec, montecarlo
+reports/            generated short reports: sizing, spirals, milestone1, spec, montecarlo, faults
 tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
 ```
 

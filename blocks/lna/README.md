@@ -52,11 +52,16 @@ bias cell (limit 2 dB). Every LNA row passes at the seven short corners and at t
 (`make corners`, reports/spec.md); thinnest: lna.idd
 4.77 mA of 5 at bcs/2.0 V/125 °C, S22 −11.0 dB at bcs/2.0 V/−40 °C, gain 16.9 dB at wcs/1.6 V/125 °C.
 
-## Planted faults (tests/test_lna.py)
+## Planted faults (otrex/faults.py, tests/test_lna.py, `make faults` -> reports/faults.md)
+
+Both faults are run through the same bench and spec check as the design at all 34 corners of the long set.
 
 - L_e cut by one turn: L_E is a one-turn spiral, so one turn less is no coil — the emitter is tied to ground: S11
-  −2.6 dB, the spec check fails (s11).
-- Input device halved (2 × Nx=10), measured on the real bias cell: the replica keeps V_BE, so the current halves
-  (2.9 mA with the bias branches). The spec check fails on S11 (−6.3 dB). NF (1.39 dB) and IIP3 (−6.9 dBm) get worse
-  than the unfaulted design (1.23 dB, −4.3 dBm) but stay inside their limits (3 dB, −8 dBm): issue 4 expected NF and
-  IIP3 to fail; in this design they do not, and no limit was moved to make them.
+  fails at 34/34 corners (−2.6 dB at typ). Without degeneration IIP3 also fails at 16 corners (12 measured below
+  −8 dBm, 4 where the two-tone points leave the 3:1 line so no IIP3 can be extrapolated; the spec check fails those).
+- Input device halved (2 × Nx=10), on the real bias cell: the replica sets V_BE, so the current drops (3.75 → 2.52 mA at typ). S11 fails
+  at 34/34 corners (−6.3 dB at typ); IIP3 fails at 5 corners, all bcs, worst −8.37 dBm at bcs/1.6 V/27 °C, which is the corner tests/test_lna.py checks (with the unfaulted
+  design passing every row there). NF gets worse (worst 1.56 dB against 1.50 dB) but never reaches 3 dB: issue 4
+  expected the NF limit to fail. Measured at typ, 5.5 GHz: LNA supply 3.75 → 2.52 mA, NF_min 1.11 → 1.22 dB, NF
+  1.19 → 1.38 dB — the fault costs ~0.2 dB of NF against a 1.8 dB margin (the 3 dB limit is the brief's figure).
+  No limit was moved to make this fault fail.
