@@ -101,9 +101,9 @@ def run(corner_set: str, faults=tuple(FAULTS), jobs: int = 8) -> dict:
         for r in v.values():
             # iip3 alone may be unmeasurable (two-tone slopes off 1:1/3:1, measure(iip3_strict=False)); any
             # other non-numeric row is a broken run
-            if r["status"] not in ("pass", "FAIL") and not (r["name"] == "iip3" and r["status"] == "not a number"):
+            if not (r["pass"] or r["status"] == "FAIL") and not (r["name"] == "iip3" and r["status"] == "not a number"):
                 raise FaultError(f"{name} at {c.name}: row {r['name']} is '{r['status']}'")
-        if name == "design" and not all(r["status"] in ("pass", "FAIL") for r in v.values()):
+        if name == "design" and not all(r["pass"] or r["status"] == "FAIL" for r in v.values()):
             raise FaultError(f"unfaulted design at {c.name}: a row is not measurable - fix the bench first")
         out["variants"].setdefault(name, {})[c.name] = {k: {"value": r["value"], "pass": r["pass"],
                                                             "status": r["status"]} for k, r in v.items()}

@@ -40,6 +40,9 @@ class Row:
     corners: str
     reason: str = ""
     added: bool = False
+    #: "extracted": the row's figure is defined after parasitic extraction; a result measured on the schematic
+    #: netlist is judged against the limit but reported as schematic-only until a bench writes stage "extracted"
+    stage: str = "schematic"
 
     def ok(self, value: float) -> bool:
         return value >= self.limit if self.kind == "min" else value <= self.limit
@@ -63,11 +66,14 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
         try:
             row = Row(block=r["block"], name=r["name"], what=r["what"], unit=r["unit"], kind=r["kind"],
                       limit=float(r["limit"]), brief=r["brief"], bench=r["bench"], corners=r["corners"],
-                      reason=r.get("reason", ""), added=bool(r.get("added", False)))
+                      reason=r.get("reason", ""), added=bool(r.get("added", False)),
+                      stage=r.get("stage", "schematic"))
         except (KeyError, TypeError, ValueError) as e:
             raise SpecError(f"{path}: row {r.get('block')}.{r.get('name')} is malformed ({e})") from None
         if row.kind not in ("min", "max"):
             raise SpecError(f"{path}: {row.key}: kind must be 'min' or 'max', not {row.kind!r}")
+        if row.stage not in ("schematic", "extracted"):
+            raise SpecError(f"{path}: {row.key}: stage must be 'schematic' or 'extracted', not {row.stage!r}")
         if row.corners not in ("each", "across"):
             raise SpecError(f"{path}: {row.key}: corners must be 'each' or 'across'")
         if not row.added and isinstance(row.brief, (int, float)) and float(row.brief) != row.limit and not row.reason:
@@ -131,8 +137,12 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
                             "counts": True})
                 continue
             ok = row.ok(v)
+            stage = data.get("stage", "schematic")
+            status = "pass" if ok else "FAIL"
+            if ok and row.stage == "extracted" and stage != "extracted":
+                status = "pass (schematic; extracted pending)"
             out.append({**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
-                        "status": "pass" if ok else "FAIL", "counts": True})
+                        "status": status, "counts": True, "stage": stage})
     # safe operating area, per bench and corner
     for bench, data in sorted(cache.items(), key=lambda kv: kv[0]):
         if not isinstance(data, dict):
@@ -165,6 +175,10 @@ def report(results: list[dict], rows: list[Row]) -> str:
         kind = {"min": ">=", "max": "<="}.get(r["kind"], "")
         lines.append(f"| {r['block']} | {r['name']} | {r['corner']} | {_fmt(r['value'])} | {r['unit']} | "
                      f"{kind} {_fmt(r['limit'])} | {_fmt(r['brief'])} | {_fmt(r.get('margin'))} | {r['status']} |")
+    pending = sorted({f"{r['block']}.{r['name']}" for r in results if r["status"].startswith("pass (schematic")})
+    if pending:
+        lines += ["", "Measured on the schematic netlist only (the row is defined after extraction; no extracted "
+                  "netlist of the block yet): " + ", ".join(pending) + "."]
     revised = [row for row in rows if row.reason]
     lines += ["", "Revised limits: " + (", ".join(f"{r.key} ({r.reason})" for r in revised) if revised
                                          else "none (milestone 1 confirmed every brief figure).")]
@@ -197,8 +211,9 @@ def main(argv=None) -> int:
               f"{_fmt(r.get('margin')):>8}  {r['status']}")
     failing = [r for r in res if r["counts"] and not r["pass"]]
     pending = [r for r in res if not r["counts"]]
-    print(f"\nspec: {sum(r['pass'] for r in res)} pass, {len(failing)} failing, "
-          f"{len(pending)} missing with no bench yet  ->  {a.out}")
+    schematic = [r for r in res if r["status"].startswith("pass (schematic")]
+    print(f"\nspec: {sum(r['pass'] for r in res)} pass ({len(schematic)} of them on the schematic only, the row "
+          f"asks for after-extraction), {len(failing)} failing, {len(pending)} missing with no bench yet  ->  {a.out}")
     return 1 if failing else 0
 
 

@@ -132,3 +132,33 @@ def test_revised_limit_needs_a_reason(tmp_path):
         spec.load_table(t)
     with pytest.raises(spec.SpecError, match="cannot read"):
         spec.load_table(tmp_path / "nope.toml")
+
+
+def test_after_extraction_row_is_marked_schematic_until_an_extracted_result(tmp_path):
+    """lna.nf is defined after extraction: a schematic result is judged (a FAIL still fails) but labelled
+    schematic-only; a result written with stage 'extracted' is a plain pass."""
+    assert next(r for r in ROWS if r.key == "lna.nf").stage == "extracted"
+    for sub in ("s", "x", "f"):
+        (tmp_path / sub).mkdir()
+    res = [r for r in _verdicts(_results(tmp_path / "s")) if r["block"] == "lna" and r["name"] == "nf"]
+    assert res and all(r["pass"] and r["status"] == "pass (schematic; extracted pending)" for r in res)
+    assert "schematic netlist only" in spec.report(res, ROWS) and "lna.nf" in spec.report(res, ROWS)
+
+    def extracted(b, data):
+        data["stage"] = "extracted"
+    res = [r for r in _verdicts(_results(tmp_path / "x", extracted)) if r["block"] == "lna" and r["name"] == "nf"]
+    assert all(r["status"] == "pass" for r in res)
+
+    def bad_nf(b, data):
+        for r in data["rows"]:
+            if r["name"] == "nf":
+                r["value"] = 3.5
+    res = [r for r in _verdicts(_results(tmp_path / "f", bad_nf)) if r["block"] == "lna" and r["name"] == "nf"]
+    assert res and all(r["status"] == "FAIL" and r["counts"] for r in res)
+
+
+def test_unknown_stage_is_rejected(tmp_path):
+    t = tmp_path / "spec.toml"
+    t.write_text(spec.SPEC_FILE.read_text().replace('stage = "extracted"', 'stage = "post-layout"'))
+    with pytest.raises(spec.SpecError, match="stage must be"):
+        spec.load_table(t)
