@@ -52,10 +52,15 @@ def read_targets(path: Path = REPORTS / "sizing.json", extra: list | None = None
     return out
 
 
+def lvs_inner_diameter(g: Geometry) -> float:
+    """Inner diameter across flats as the kit's LVS measures it: outer extent - 2(n-1)s - 2nw (um)."""
+    return g.d_out - 2 * (math.ceil(g.n) - 1) * g.s - 2 * math.ceil(g.n) * g.w
+
+
 def lvs_netlist(name: str, g: Geometry) -> str:
     """Schematic of the spiral + ring cell: the kit's `inductor` device; d is the inner diameter across flats
-    as the kit's LVS measures it (outer extent - 2(n-1)s - 2nw), nr_r the turn count."""
-    d_in = g.d_out - 2 * (math.ceil(g.n) - 1) * g.s - 2 * math.ceil(g.n) * g.w
+    (lvs_inner_diameter), nr_r the turn count."""
+    d_in = lvs_inner_diameter(g)
     return (f"* LVS schematic of spiral {name}\n.SUBCKT {name} LA LB SUB\n"
             f"L1 LA LB SUB inductor w={g.w}u s={g.s}u d={d_in:.3f}u nr_r={int(math.ceil(g.n))}\n.ENDS\n")
 

@@ -1,0 +1,648 @@
+"""Parasitic extraction of a block layout: kit devices from KLayout LVS, wire R from KLayout's R-network
+extractor, wire C from Magic - merged by position.
+
+    python -m otrex.pex GDS TOPCELL LVSDB OUT.spice [--subckt NAME]
+
+Why this route (../shared/KIT_NOTES.md, "RC extraction"): Magic 8.3.629 extracts the npn13G2 wrongly (emitter
+floating, le/we swapped, Nx dropped) and crashes in extresist on multi-port nets, and klayout-pex refuses RC mode on
+this kit. So each tool does only what it does right:
+
+- Devices and their connectivity: the kit's KLayout LVS run (deep mode) of the same GDS - the LVS authority. The
+  extracted devices keep their extracted parameters; spirals (extracted as `inductor`) are replaced by our own
+  spiral model subcircuit whose drawn geometry (w, s, d, turns) matches (`spiral_models`).
+- Wires: a flat, wires-only copy of the layout (Metal1..TopMetal2 and the vias between them; metal inside IND
+  markers removed - the spiral model carries it; TopMetal1 over MIM removed - the cap_cmim model carries the
+  plate-to-plate capacitance). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
+  (by overlap of its metal with that net's metal).
+- Wire R: `klayout.pex.RNetExtractor` per wire net, with a polygon port where each device terminal meets the
+  lowest metal of its net, and a vertex port at each top-level pin label. Sheet and via resistances are read from
+  the kit's Magic tech file (typical variant), not typed in here.
+- Wire C: Magic's extraction of the wires-only copy (kit extract style ngspice(): area, perimeter, overlap and
+  sidewall coupling) - every wire net labelled so Magic's node names are ours. A net's C to substrate is split
+  evenly over its port nodes and returned to the block's substrate net; coupling C sits between the first port
+  nodes of the two nets.
+
+The result is one ngspice subcircuit with the block's pins. `prove` helpers live in tests/test_pex.py: devices-only
+extraction reproduces the schematic; R and C of a straight wire match hand calculation.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit as _kit
+
+#: conductor stack (name, GDS layer) bottom to top, and the vias (name, GDS layer, lower index, upper index)
+METALS = [("Metal1", (8, 0)), ("Metal2", (10, 0)), ("Metal3", (30, 0)), ("Metal4", (50, 0)),
+          ("Metal5", (67, 0)), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))]
+VIAS = [("Via1", (19, 0), 0, 1), ("Via2", (29, 0), 1, 2), ("Via3", (49, 0), 2, 3), ("Via4", (66, 0), 3, 4),
+        ("TopVia1", (125, 0), 4, 5), ("TopVia2", (133, 0), 5, 6)]
+#: Magic tech names of the same layers (for the sheet/contact resistance lines of the kit's tech file)
+MAGIC_METAL = ["metal1", "metal2", "metal3", "metal4", "metal5", "metal6", "metal7"]
+MAGIC_VIA = ["via1", "via2", "via3", "via4", "via5", "via6"]
+IND, MIM = (27, 0), (36, 0)
+LABEL_DT = 25
+VIA_BASE = 100  # layer ids of vias in the R extractor (metals are 0..6)
+
+
+class PexError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------------------------ kit values
+def kit_resistances(tech: Path | None = None) -> tuple[list[float], list[float]]:
+    """(sheet resistance of each metal in ohm/sq, resistance of one cut of each via in ohm) from the kit's Magic
+    extract tech file, first (typical) variant block."""
+    tech = tech or _kit.kit() / "libs.tech/magic/ihp-sg13g2-extract.tech"
+    try:
+        text = tech.read_text()
+    except OSError as e:
+        raise PexError(f"cannot read the kit's Magic extract tech {tech}: {e}") from None
+    # the typical block: from 'variants (),(lvs)' to the next 'variants'
+    m = re.search(r"variants \(\),\(lvs\)\s*\n(.*?)\n\s*variants ", text, re.S)
+    if not m:
+        raise PexError(f"{tech}: no 'variants (),(lvs)' resistance block")
+    block = m.group(1)
+    sheet, cut = [], []
+    for name in MAGIC_METAL:
+        mm = re.search(rf"^\s*resist\s+\(all\w+\)/{name}\s+([0-9.]+)", block, re.M)
+        if not mm:
+            raise PexError(f"{tech}: no sheet resistance for {name}")
+        sheet.append(float(mm.group(1)) * 1e-3)  # milliohm/sq -> ohm/sq
+    for name in MAGIC_VIA:
+        mm = re.search(rf"^\s*contact\s+{name}\s+([0-9.]+)", block, re.M)
+        if not mm:
+            raise PexError(f"{tech}: no contact resistance for {name}")
+        cut.append(float(mm.group(1)) * 1e-3)
+    return sheet, cut
+
+
+# ------------------------------------------------------------------------------------------------ wires-only copy
+@dataclass
+class WireNet:
+    name: str
+    layers: dict  # metal index -> Region ; VIA_BASE + via index -> Region
+    lvs_net: str | None = None
+    ports: list = field(default_factory=list)  # (node name, kind 'poly'|'vertex', layer id, Polygon|Point)
+
+
+def _region(ly, cell, lt):
+    import klayout.db as kdb
+    li = ly.find_layer(*lt)
+    return kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+
+
+def wires_only(gds: Path, top: str):
+    """Flat Regions of the wiring: {metal index: Region}, {via index: Region}, dbu, labels [(text, layer, Point)]."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise PexError(f"top cell '{top}' not in {gds}")
+    ind = _region(ly, cell, IND).merged()
+    mim = _region(ly, cell, MIM).merged()
+    metals = {}
+    for i, (_, lt) in enumerate(METALS):
+        r = _region(ly, cell, lt).merged() - ind
+        if METALS[i][0] == "TopMetal1":
+            r = r - mim
+        metals[i] = r
+    vias = {j: _region(ly, cell, lt).merged() - ind for j, (_, lt, _, _) in enumerate(VIAS)}
+    labels = []
+    for i, (_, (l, _)) in enumerate(METALS):
+        li = ly.find_layer(l, LABEL_DT)
+        if li is None:
+            continue
+        it = cell.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                labels.append((t.string, i, kdb.Point(t.x, t.y)))
+            it.next()
+    return metals, vias, ly.dbu, labels
+
+
+def wire_nets(metals: dict, vias: dict) -> list[WireNet]:
+    """Connected pieces of metal (through vias) as WireNets."""
+    import klayout.db as kdb
+    l2n = kdb.LayoutToNetlist("WIRES", 0.001)
+    ml, vl = {}, {}
+    for i, r in metals.items():
+        ml[i] = r.dup()
+        l2n.register(ml[i], f"m{i}")
+    for j, r in vias.items():
+        vl[j] = r.dup()
+        l2n.register(vl[j], f"v{j}")
+    for i in ml:
+        l2n.connect(ml[i])
+    for j, (_, _, lo, hi) in enumerate(VIAS):
+        l2n.connect(vl[j])
+        l2n.connect(ml[lo], vl[j])
+        l2n.connect(vl[j], ml[hi])
+    l2n.extract_netlist()
+    c = l2n.netlist().circuit_by_name("WIRES")
+    out = []
+    for k, n in enumerate(c.each_net()):
+        layers = {}
+        for i, lay in ml.items():
+            r = l2n.shapes_of_net(n, lay, True)
+            if not r.is_empty():
+                layers[i] = r.merged()
+        for j, lay in vl.items():
+            r = l2n.shapes_of_net(n, lay, True)
+            if not r.is_empty():
+                layers[VIA_BASE + j] = r.merged()
+        if any(i < VIA_BASE for i in layers):
+            out.append(WireNet(f"w{k}", layers))
+    return out
+
+
+# ------------------------------------------------------------------------------------------------ LVS side
+@dataclass
+class LvsView:
+    lvs: object            # klayout.db.LayoutVsSchematic
+    circuit: object        # the layout-side top circuit
+    metal_layer: dict      # metal index -> l2n layer index
+
+
+def lvs_view(lvsdb: Path, gds: Path, top: str) -> LvsView:
+    """The layout side of a kit LVS run, with the LVS deck's layer for each of our metals found by geometry (the
+    deck's derived layers carry no names): the l2n layer that covers the drawn metal best (>= 95 % both ways)."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(lvsdb))
+    except Exception as e:  # noqa: BLE001
+        raise PexError(f"LVS database {lvsdb} unreadable: {e}") from None
+    c = lvs.netlist().circuit_by_name(top) if lvs.netlist() else None
+    if c is None:
+        raise PexError(f"{lvsdb}: no layout circuit '{top}'")
+    if any(True for _ in c.each_subcircuit()):
+        raise PexError(f"{lvsdb}: '{top}' still holds subcircuits; extract from a flattened GDS (otrex.pex.flatten)")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    layers = {}
+    l2n_regions = {n: lvs.layer_by_index(lvs.layer_index(n)) for n in lvs.layer_names()}
+    for i, (name, lt) in enumerate(METALS):
+        drawn = _region(ly, cell, lt).merged()
+        if drawn.is_empty():
+            continue
+        best, score = None, 0.0
+        a = drawn.area()
+        for n, r in l2n_regions.items():
+            if r.is_empty():
+                continue
+            both = (r & drawn).area()
+            s = min(both / a, both / max(r.area(), 1))
+            if s > score:
+                best, score = n, s
+        if best is None or score < 0.95:
+            raise PexError(f"{lvsdb}: no LVS layer matches drawn {name} {lt} (best overlap {score:.2f}); "
+                           "the kit deck changed - update otrex/pex.py")
+        layers[i] = lvs.layer_index(best)
+    return LvsView(lvs, c, layers)
+
+
+def assign_lvs_nets(view: LvsView, wires: list[WireNet]) -> None:
+    """Each wire net joins the LVS net its metal overlaps most (every wire net must overlap one)."""
+    nets = list(view.circuit.each_net())
+    shapes = {}
+    for n in nets:
+        for i, li in view.metal_layer.items():
+            shapes[(n.expanded_name(), i)] = view.lvs.shapes_of_net(n, view.lvs.layer_by_index(li), True).merged()
+    for w in wires:
+        best, area = None, 0
+        for n in nets:
+            a = sum((w.layers[i] & shapes[(n.expanded_name(), i)]).area()
+                    for i in w.layers if i < VIA_BASE and (n.expanded_name(), i) in shapes)
+            if a > area:
+                best, area = n.expanded_name(), a
+        w.lvs_net = best  # None: a metal piece no device or pin touches (fill, floating plate) - C only
+
+
+def _node(net: str, suffix: str) -> str:
+    return re.sub(r"[^A-Za-z0-9_]", "_", f"{net}__{suffix}")
+
+
+def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> dict:
+    """{(device name, terminal name): node}. A terminal's port is where the device's terminal region (grown by
+    grow_um) meets the lowest metal of a wire net of the terminal's LVS net; pieces of one terminal share one node.
+    A terminal whose net has no metal there gets the net's hub node (the net name)."""
+    import klayout.db as kdb
+    by_net = {}
+    for w in wires:
+        by_net.setdefault(w.lvs_net, []).append(w)
+    grow = int(round(grow_um * 1000))
+    out = {}
+    for d in view.circuit.each_device():
+        for t in d.device_class().terminal_definitions():
+            n = d.net_for_terminal(t.id())
+            if n is None:
+                continue
+            ref = next((r for r in n.each_terminal() if r.device().id() == d.id() and r.terminal_id() == t.id()),
+                       None)
+            reg = kdb.Region()
+            if ref is not None:
+                for r in view.lvs.shapes_of_terminal(ref).values():
+                    for p in r.each():
+                        reg.insert(p.bbox())
+            reg = reg.sized(grow)
+            node = _node(n.expanded_name(), f"{d.expanded_name()}_{t.name}")
+            placed = False
+            for i in range(len(METALS)):
+                hits = [(w, w.layers[i] & reg) for w in by_net.get(n.expanded_name(), []) if i in w.layers]
+                hits = [(w, h) for w, h in hits if not h.is_empty()]
+                if hits:
+                    for w, h in hits:
+                        for piece in h.decompose_convex():
+                            poly = piece if isinstance(piece, kdb.Polygon) else piece.polygon
+                            w.ports.append((node, "poly", i, poly))
+                    placed = True
+                    break
+            out[(d.expanded_name(), t.name)] = node if placed else _node(n.expanded_name(), "hub")
+    return out
+
+
+def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
+    """{pin name: node}: a vertex port at the pin's label on the wire net under it."""
+    import klayout.db as kdb
+    out = {}
+    for p in view.circuit.each_pin():
+        name = p.name()
+        n = view.circuit.net_for_pin(p)
+        node = name
+        hits = [(i, pt) for (s, i, pt) in labels if s == name]
+        placed = False
+        for i, pt in hits:
+            probe = kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+            for w in wires:
+                if w.lvs_net == n.expanded_name() and i in w.layers and not (w.layers[i] & probe).is_empty():
+                    w.ports.append((node, "vertex", i, pt))
+                    placed = True
+                    break
+            if placed:
+                break
+        out[name] = node if placed else _node(n.expanded_name(), "hub")
+    return out
+
+
+# ------------------------------------------------------------------------------------------------ wire R
+def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict) -> list:
+    """[(node a, node b, ohm)] of every wire net (RNetExtractor between its ports); a net with fewer than two port
+    nodes needs none."""
+    import klayout.pex as kpex
+    tech = kpex.RExtractorTech()
+    for i, rs in enumerate(sheet):
+        c = kpex.RExtractorTechConductor()
+        c.layer, c.resistance = i, rs
+        tech.add_conductor(c)
+    for j, (_, _, lo, hi) in enumerate(VIAS):
+        v = kpex.RExtractorTechVia()
+        v.cut_layer, v.bottom_conductor, v.top_conductor = VIA_BASE + j, lo, hi
+        v.resistance = cut[j] * via_area_um2.get(j, 0.0)  # ohm x um2 (one cut's R times one cut's area)
+        v.merge_distance = 0.0
+        tech.add_via(v)
+    out = []
+    for w in wires:
+        nodes = {p[0] for p in w.ports}
+        if len(nodes) < 2:
+            continue
+        vports, pports, names = {}, {}, {}
+        for node, kind, i, shape in w.ports:
+            if kind == "vertex":
+                vports.setdefault(i, []).append(shape)
+                names[("v", i, len(vports[i]) - 1)] = node
+            else:
+                pports.setdefault(i, []).append(shape)
+                names[("p", i, len(pports[i]) - 1)] = node
+        geo = {i: r for i, r in w.layers.items()}
+        net = kpex.RNetExtractor(0.001).extract(tech, geo, vports, pports)
+        nodename = {}
+        for k, nd in enumerate(net.each_node()):
+            t = nd.type()
+            if t == kpex.RNodeType.VertexPort:
+                nodename[nd.object_id()] = names[("v", nd.layer(), nd.port_index())]
+            elif t == kpex.RNodeType.PolygonPort:
+                nodename[nd.object_id()] = names[("p", nd.layer(), nd.port_index())]
+            else:
+                nodename[nd.object_id()] = _node(w.lvs_net or w.name, f"{w.name}_i{k}")
+        for e in net.each_element():
+            a, b = nodename[e.a().object_id()], nodename[e.b().object_id()]
+            if a != b:
+                out.append((a, b, e.resistance()))
+            # a == b: two pieces of one terminal - the same node by definition
+    return out
+
+
+def via_cut_areas(vias: dict) -> dict:
+    """Area of one cut (um2) per via layer: the most common cut size drawn (a via array is many such cuts)."""
+    from collections import Counter
+    out = {}
+    for j, r in vias.items():
+        sizes = Counter()
+        for p in r.each():
+            b = p.bbox()
+            sizes[(b.width(), b.height())] += 1
+        if sizes:
+            (wd, ht), _ = sizes.most_common(1)[0]
+            out[j] = wd * ht * 1e-6
+    return out
+
+
+# ------------------------------------------------------------------------------------------------ wire C (Magic)
+def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: float = 0.001,
+               timeout: float = 900) -> tuple[dict, list]:
+    """Write the labelled wires-only copy, extract it with Magic (kit tech, style ngspice()), and return
+    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)])."""
+    import klayout.db as kdb
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    ly = kdb.Layout()
+    ly.dbu = dbu
+    top = ly.create_cell("WIRES")
+    for i, (_, lt) in enumerate(METALS):
+        top.shapes(ly.layer(*lt)).insert(metals[i])
+    for j, (_, lt, _, _) in enumerate(VIAS):
+        top.shapes(ly.layer(*lt)).insert(vias[j])
+    for w in wires:
+        i = min(k for k in w.layers if k < VIA_BASE)
+        polys = list(w.layers[i].each())
+        pieces = kdb.Region(polys[0]).decompose_convex()
+        first = next(iter(pieces))
+        box = (first if isinstance(first, kdb.Polygon) else first.polygon).bbox()
+        top.shapes(ly.layer(METALS[i][1][0], LABEL_DT)).insert(kdb.Text(w.name.upper(), kdb.Trans(box.center())))
+    gds = work / "wires.gds"
+    ly.write(str(gds))
+    tcl = work / "extract_c.tcl"
+    tcl.write_text(f"gds read {gds}\nload WIRES\nselect top cell\nextract style ngspice()\n"
+                   "extract all\nquit -noprompt\n")
+    rc = _kit.kit() / "libs.tech/magic/ihp-sg13g2.magicrc"
+    cmd = [_kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)]
+    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=timeout, env=_kit.spice_env())
+    (work / "magic.log").write_text(p.stdout + p.stderr)
+    ext = work / "WIRES.ext"
+    if p.returncode != 0 or not ext.is_file():
+        raise PexError(f"Magic extraction of {gds} failed (exit {p.returncode}, no {ext.name}); see {work}/magic.log")
+    return parse_ext(ext.read_text(), {w.name.upper(): w.name for w in wires})
+
+
+def parse_ext(text: str, names: dict) -> tuple[dict, list]:
+    """Node C (aF -> F) and coupling caps of a Magic .ext; node names mapped through `names` (label -> wire net).
+    An unlabelled node with metal on it means a wire net was missed: an error, not a silent drop."""
+    m = re.search(r"^scale\s+(\S+)\s+(\S+)\s+(\S+)", text, re.M)
+    if not m:
+        raise PexError("Magic .ext without a scale line")
+    cscale = float(m.group(2)) * 1e-18
+    csub, coup = {}, []
+    for line in text.splitlines():
+        if line.startswith("node "):
+            f = line.split()
+            label, c = f[1].strip('"'), float(f[3]) * cscale
+            if label not in names:
+                raise PexError(f"Magic node {label} is no labelled wire net (C {c * 1e15:.3f} fF)")
+            csub[names[label]] = csub.get(names[label], 0.0) + c
+        elif line.startswith("cap "):
+            f = line.split()
+            a, b = f[1].strip('"'), f[2].strip('"')
+            if a not in names or b not in names:
+                raise PexError(f"Magic coupling cap between unlabelled nodes {a} / {b}")
+            coup.append((names[a], names[b], float(f[3]) * cscale))
+    if not csub:
+        raise PexError("Magic .ext holds no nodes")
+    return csub, coup
+
+
+# ------------------------------------------------------------------------------------------------ assembly
+#: kit device classes as KLayout's LVS extracts them -> (terminal order of the ngspice model, parameter text)
+DEVICE_FORMS = {
+    "npn13G2": (("C", "B", "E", "S"), lambda p: f"npn13G2 Nx={int(round(p['Nx']))}"),
+    "rppd": (("rppd_1", "rppd_2", "rppd_sub"),
+             lambda p: f"rppd w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))}"),
+    "rsil": (("rsil_1", "rsil_2", "rsil_sub"),
+             lambda p: f"rsil w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))}"),
+    "cap_cmim": (("mim_top", "mim_btm"), lambda p: f"cap_cmim w={p['w']:.4g}e-6 l={p['l']:.4g}e-6"),
+    "sg13_lv_nmos": (("D", "G", "S", "B"),
+                     lambda p: f"sg13_lv_nmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))}"),
+    "sg13_lv_pmos": (("D", "G", "S", "B"),
+                     lambda p: f"sg13_lv_pmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))}"),
+}
+
+
+class _Alias:
+    def __init__(self):
+        self.p = {}
+
+    def find(self, a):
+        while self.p.get(a, a) != a:
+            a = self.p[a]
+        return a
+
+    def join(self, a, b, keep=None):
+        ra, rb = self.find(a), self.find(b)
+        if ra != rb:
+            if keep == rb:
+                self.p[ra] = rb
+            else:
+                self.p[rb] = ra
+
+
+def spiral_match(params: dict, spirals: dict, tol: float = 0.01) -> str:
+    """The spiral model whose drawn geometry (w, s, inner d, turns) is that of an extracted `inductor`."""
+    for name, (w, s, d, n) in spirals.items():
+        if int(round(params.get("nr_r", -1))) == int(n) and all(
+                abs(params.get(k, -1) - v) <= tol * max(abs(v), 1e-9) for k, v in (("w", w), ("s", s), ("d", d))):
+            return name
+    raise PexError(f"extracted inductor {params} matches no spiral model {sorted(spirals)}; "
+                   "run `make spirals` for the geometries drawn")
+
+
+@dataclass
+class Extraction:
+    text: str
+    n_res: int
+    n_cap: int
+    c_total: float
+    wires: int
+    notes: list
+
+
+def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work: Path,
+            spirals: dict | None = None, substrate: str = "vss", with_r: bool = True, with_c: bool = True) -> Extraction:
+    """The extracted subcircuit `subckt` (pins in the schematic's order). with_r/with_c=False leave the wire R
+    (nodes of one net joined) or C out: the devices-only form that must reproduce the schematic."""
+    view = lvs_view(lvsdb, gds, top)
+    metals, vias, dbu, labels = wires_only(gds, top)
+    wires = wire_nets(metals, vias)
+    assign_lvs_nets(view, wires)
+    tports = terminal_ports(view, wires)
+    pports = pin_ports(view, wires, labels)
+    missing = [p for p in pins if p not in pports]
+    if missing:
+        raise PexError(f"{lvsdb}: pins {missing} are not pins of the layout circuit {top}")
+    notes = []
+    al = _Alias()
+    for p, node in pports.items():
+        if node != p:
+            notes.append(f"pin {p}: no label on metal of its net - tied to the net's hub")
+            al.join(p, node, keep=p)
+    # one main node per LVS net: its pin if it has one, else its first port node; every port node of a net is
+    # joined to it when wire R is off, and a hub node (terminal with no metal) always
+    main = {}
+    for w in wires:
+        if w.lvs_net is None or not w.ports:
+            continue
+        pin = next((p for p in pports if view.circuit.net_for_pin(
+            next(x for x in view.circuit.each_pin() if x.name() == p)).expanded_name() == w.lvs_net), None)
+        main.setdefault(w.lvs_net, pin or w.ports[0][0])
+    nets_multi = {}
+    for w in wires:
+        if w.lvs_net and w.ports:
+            nets_multi.setdefault(w.lvs_net, []).append(w)
+    for net, ws in nets_multi.items():
+        if len(ws) > 1:
+            notes.append(f"net {net}: {len(ws)} metal pieces joined through non-metal layers - tied at one node")
+            for w in ws:
+                al.join(main[net], w.ports[0][0], keep=main[net])
+    for (dev, term), node in tports.items():
+        if node.endswith("__hub"):
+            net = node[:-len("__hub")]
+            if net in main:
+                al.join(main[net], node, keep=main[net])
+    res = []
+    if with_r:
+        sheet, cut = kit_resistances()
+        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias))
+    else:
+        for w in wires:
+            for node, *_ in w.ports:
+                al.join(w.ports[0][0], node, keep=main.get(w.lvs_net, w.ports[0][0]))
+    # devices
+    lines = []
+    for d in view.circuit.each_device():
+        cls = d.device_class().name
+        params = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
+        nodes = {t.name: tports.get((d.expanded_name(), t.name)) for t in d.device_class().terminal_definitions()}
+        nm = re.sub(r"[^A-Za-z0-9_]", "_", d.expanded_name())
+        if cls == "inductor":
+            if not spirals:
+                raise PexError("the layout holds an inductor but no spiral models were given")
+            model = spiral_match(params, spirals)
+            order = [n for n in nodes if n.upper().startswith("LA")] + [n for n in nodes if n.upper().startswith("LB")]
+            sub = [n for n in nodes if n not in order]
+            if len(order) != 2 or len(sub) != 1:
+                raise PexError(f"inductor {nm}: terminals {list(nodes)} not LA/LB/SUB")
+            lines.append(f"XL{nm} {al.find(nodes[order[0]])} {al.find(nodes[order[1]])} {al.find(nodes[sub[0]])} {model}")
+            continue
+        if cls not in DEVICE_FORMS:
+            raise PexError(f"device class {cls} has no ngspice form in otrex.pex.DEVICE_FORMS")
+        order, form = DEVICE_FORMS[cls]
+        if any(nodes.get(t) is None for t in order):
+            raise PexError(f"{cls} {nm}: terminal(s) {[t for t in order if nodes.get(t) is None]} unconnected")
+        m = params.get("m", 1) or 1
+        lines.append(f"X{cls[0].upper()}{nm} {' '.join(al.find(nodes[t]) for t in order)} {form(params)}"
+                     + (f" m={int(round(m))}" if int(round(m)) != 1 else ""))
+    rlines = []
+    for k, (a, b, r) in enumerate(res):
+        a, b = al.find(a), al.find(b)
+        if a == b:
+            continue
+        rlines.append(f"RP{k} {a} {b} {max(r, 1e-4):.6g}")
+    clines, c_total = [], 0.0
+    if with_c:
+        csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu)
+        if substrate not in pports:
+            raise PexError(f"substrate pin '{substrate}' not among the pins {sorted(pports)}")
+        sub_node = al.find(substrate)
+        for w in wires:
+            c = csub.get(w.name, 0.0)
+            nodes = sorted({al.find(p[0]) for p in w.ports})
+            if not nodes:
+                if c > 0:
+                    notes.append(f"{w.name}: {c * 1e15:.2f} fF of metal that no device or pin touches - left out")
+                continue
+            c_total += c
+            for node in nodes:
+                if node != sub_node:
+                    clines.append(f"CP{len(clines)} {node} {sub_node} {c / len(nodes):.6g}")
+        first = {w.name: al.find(w.ports[0][0]) for w in wires if w.ports}
+        for a, b, c in coup:
+            if a in first and b in first and first[a] != first[b]:
+                c_total += c
+                clines.append(f"CP{len(clines)} {first[a]} {first[b]} {c:.6g}")
+    head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
+            "* wire R from klayout.pex.RNetExtractor, wire C from Magic (kit tech, style ngspice()).",
+            f"* {len(lines)} devices, {len(rlines)} wire resistors, {len(clines)} wire capacitors "
+            f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
+                                                   f"; devices-only form (R {with_r}, C {with_c})"),
+            *[f"* note: {n}" for n in notes],
+            f".subckt {subckt} {' '.join(pins)}"]
+    text = "\n".join(head + lines + rlines + clines + [f".ends {subckt}", ""])
+    return Extraction(text, len(rlines), len(clines), c_total, len(wires), notes)
+
+
+# ------------------------------------------------------------------------------------------------ block flow
+def flatten(gds: Path, top: str, out: Path) -> Path:
+    """A flat copy of `top` (the kit LVS then extracts every device into one circuit with its terminal shapes)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise PexError(f"top cell '{top}' not in {gds}")
+    cell.flatten(-1, True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def subckt_pins(netlist_text: str, name: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist_text, re.M | re.I)
+    if not m:
+        raise PexError(f"no .subckt {name} in the block netlist")
+    return [t for t in m.group(1).split() if "=" not in t]
+
+
+def spiral_geometries() -> dict:
+    """{spiral name: (w, s, inner d, turns)} of the geometries in force (build/spirals/spirals.json), as the LVS
+    schematic writes them (otrex.spiral.flow.lvs_netlist)."""
+    import json
+    from . import BUILD
+    from .spiral import Geometry
+    from .spiral.flow import lvs_inner_diameter
+    f = BUILD / "spirals" / "spirals.json"
+    if not f.is_file():
+        raise PexError(f"{f} missing: run `make spirals` first")
+    out = {}
+    for r in json.loads(f.read_text())["spirals"]:
+        g = Geometry(**r["geometry"])
+        out[r["name"]] = (g.w, g.s, lvs_inner_diameter(g), int(math.ceil(g.n)))
+    return out
+
+
+def run_block(block: str, top: str, gds: Path, cdl: Path, out_dir: Path, with_r: bool = True,
+              with_c: bool = True) -> tuple[Path, Extraction]:
+    """Flatten, kit LVS on the flat copy (must match - an extraction of a layout that fails LVS proves nothing),
+    extract, write out_dir/<top>_pex.spice (subcircuit named like the schematic's, pins in its order)."""
+    from . import BLOCKS
+    from .spiral import verify
+    out_dir.mkdir(parents=True, exist_ok=True)
+    flat = flatten(gds, top, out_dir / f"{top}_flat.gds")
+    r = verify.lvs(flat, cdl, top, out_dir / "lvs_flat")
+    if not r.passed:
+        raise PexError(f"LVS of the flattened {block} layout fails ({'; '.join(r.detail[:4])}): fix the layout "
+                       f"before extracting (see {out_dir / 'lvs_flat'})")
+    lvsdb = sorted((out_dir / "lvs_flat").glob("*.lvsdb"))[0]
+    pins = subckt_pins((BLOCKS / block / f"{block}.spice").read_text(), top)
+    e = extract(flat, top, lvsdb, pins, top, out_dir, spirals=spiral_geometries(), with_r=with_r, with_c=with_c)
+    tag = "" if with_r and with_c else "_devices_only"
+    out = out_dir / f"{top}_pex{tag}.spice"
+    out.write_text(e.text)
+    return out, e

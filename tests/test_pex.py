@@ -1,0 +1,144 @@
+"""Parasitic extraction (otrex.pex) proven on structures whose R and C are known by hand, and on a small cell of
+kit devices (tests/cases/pex_cell.py) whose extraction must give back its schematic's devices; planted faults."""
+import re
+
+import pytest
+
+from otrex import kit, pex
+from tests.conftest import CASES
+
+import sys
+sys.path.insert(0, str(CASES))
+import pex_cell  # noqa: E402
+
+
+def _box_region(x0, y0, x1, y1):
+    import klayout.db as kdb
+    return kdb.Region(kdb.Box(*(int(round(v * 1000)) for v in (x0, y0, x1, y1))))
+
+
+def _rtotal(res, a, b):
+    """Two-terminal resistance between nodes a and b of a resistor list (nodal analysis)."""
+    import numpy as np
+    reach, grow = {a}, True
+    while grow:   # only the resistors of a's connected piece
+        new = {n for x, y, _ in res for n in (x, y) if x in reach or y in reach}
+        grow = len(new | reach) > len(reach)
+        reach |= new
+    assert b in reach, f"{a} and {b} are not connected by wire resistors"
+    res = [r for r in res if r[0] in reach]
+    nodes = sorted({n for r in res for n in r[:2]})
+    ix = {n: k for k, n in enumerate(nodes)}
+    G = np.zeros((len(nodes), len(nodes)))
+    for x, y, r in res:
+        i, j = ix[x], ix[y]
+        G[i, i] += 1 / r
+        G[j, j] += 1 / r
+        G[i, j] -= 1 / r
+        G[j, i] -= 1 / r
+    keep = [k for k in range(len(nodes)) if k != ix[b]]
+    Gr = G[np.ix_(keep, keep)]
+    I = np.zeros(len(keep))
+    I[keep.index(ix[a])] = 1.0
+    v = np.linalg.solve(Gr, I)
+    return v[keep.index(ix[a])]
+
+
+def test_kit_sheet_and_via_resistances_come_from_the_kit():
+    sheet, cut = pex.kit_resistances()
+    assert len(sheet) == 7 and len(cut) == 6 and all(v > 0 for v in sheet + cut)
+    assert sheet[6] < sheet[5] < sheet[0]   # thick top metals are the low-ohmic ones
+
+
+def test_straight_wire_resistance_is_squares_times_sheet():
+    import klayout.db as kdb
+    sheet, cut = pex.kit_resistances()
+    w = pex.WireNet("w0", {1: _box_region(0, 0, 100, 2)})
+    w.ports = [("A", "vertex", 1, kdb.Point(0, 1000)), ("B", "vertex", 1, kdb.Point(100000, 1000))]
+    res = pex.wire_resistors([w], sheet, cut, {})
+    assert _rtotal(res, "A", "B") == pytest.approx(50 * sheet[1], rel=0.03)
+    # planted fault: half the width must double R
+    w2 = pex.WireNet("w1", {1: _box_region(0, 0, 100, 1)})
+    w2.ports = [("A", "vertex", 1, kdb.Point(0, 500)), ("B", "vertex", 1, kdb.Point(100000, 500))]
+    assert _rtotal(pex.wire_resistors([w2], sheet, cut, {}), "A", "B") == pytest.approx(100 * sheet[1], rel=0.03)
+
+
+def test_one_via_cut_adds_its_kit_resistance():
+    sheet, cut = pex.kit_resistances()
+    w = pex.WireNet("w0", {0: _box_region(0, 0, 1, 1), 1: _box_region(0, 0, 1, 1),
+                           pex.VIA_BASE: _box_region(0.405, 0.405, 0.595, 0.595)})
+    w.ports = [("A", "poly", 0, _box_region(0, 0, 1, 1)[0]), ("B", "poly", 1, _box_region(0, 0, 1, 1)[0])]
+    areas = pex.via_cut_areas({0: w.layers[pex.VIA_BASE]})
+    assert areas[0] == pytest.approx(0.19 * 0.19)
+    assert _rtotal(pex.wire_resistors([w], sheet, cut, areas), "A", "B") == pytest.approx(cut[0], rel=0.05)
+
+
+def _kit_cap(layer: str):
+    text = (kit.kit() / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    area = float(re.search(rf"defaultareacap\s+all\w+\s+{layer}\s+([0-9.]+)", text).group(1))
+    perim = float(re.search(rf"defaultperimeter\s+all\w+\s+{layer}\s+([0-9.]+)", text).group(1))
+    return area * 1e-18, perim * 1e-18
+
+
+def test_magic_plate_capacitance_is_area_plus_fringe(tmp_path):
+    """A lone 50 x 50 um Metal2 plate: C = A * c_area + P * c_perimeter with the kit's own coefficients."""
+    metals = {i: _box_region(0, 0, 0, 0) - _box_region(0, 0, 0, 0) for i in range(7)}
+    metals[1] = _box_region(0, 0, 50, 50)
+    vias = {j: _box_region(0, 0, 0, 0) - _box_region(0, 0, 0, 0) for j in range(6)}
+    wires = pex.wire_nets(metals, vias)
+    assert len(wires) == 1
+    csub, coup = pex.magic_caps(metals, vias, wires, tmp_path)
+    ca, cp = _kit_cap("metal2")
+    assert csub[wires[0].name] == pytest.approx(2500 * ca + 200 * cp, rel=0.05)
+    assert coup == []
+
+
+def test_unlabelled_magic_node_is_an_error_not_a_drop():
+    ext = 'scale 1000 1 0.5\nnode "W0" 0 100 0 0 m1\nnode "a_1_2#" 0 50 0 0 m1\n'
+    with pytest.raises(pex.PexError, match="no labelled wire net"):
+        pex.parse_ext(ext, {"W0": "w0"})
+    assert pex.parse_ext(ext.splitlines()[0] + "\n" + ext.splitlines()[1], {"W0": "w0"})[0]["w0"] == pytest.approx(100e-18)
+
+
+@pytest.fixture(scope="module")
+def cell(tmp_path_factory):
+    from otrex.spiral import verify
+    d = tmp_path_factory.mktemp("pexcell")
+    gds = pex_cell.draw(d / "PEXT.gds", kit.kit())
+    r = verify.lvs(gds, d / "PEXT.cdl", "PEXT", d / "lvs")
+    assert r.passed, r.detail
+    return gds, sorted((d / "lvs").glob("*.lvsdb"))[0], d
+
+
+def test_extracted_cell_has_the_schematic_devices_and_hand_checked_wire_r(cell):
+    gds, lvsdb, d = cell
+    e = pex.extract(gds, "PEXT", lvsdb, ["B", "E", "R", "CB", "CT"], "PEXT_PEX", d / "work", substrate="B")
+    dev = [l for l in e.text.splitlines() if l.startswith("X")]
+    models = sorted(next(t for t in l.split() if t in ("npn13G2", "rppd", "cap_cmim")) for l in dev)
+    assert models == ["cap_cmim", "npn13G2", "rppd"]
+    assert any("npn13G2 Nx=2" in l for l in dev) and any("rppd w=1e-6 l=10e-6" in l for l in dev)
+    res = [(l.split()[1], l.split()[2], float(l.split()[3])) for l in e.text.splitlines() if l.startswith("RP")]
+    emitter_node = next(l.split()[3] for l in dev if "npn13G2" in l)
+    sheet, cut = pex.kit_resistances()
+    w = pex_cell.E_WIRE
+    # emitter Metal1 stripes -> six Via1 cuts in parallel -> Metal2 bar -> the wire's squares of Metal2 to the label
+    assert pex.wires_only(gds, "PEXT")[1][0].count() == pex_cell.E_VIA1_CUTS   # the only Via1 in the cell
+    r_hand = (w["label_x"] - w["x0"]) / w["w"] * sheet[1] + cut[0] / pex_cell.E_VIA1_CUTS
+    assert _rtotal(res, emitter_node, "E") == pytest.approx(r_hand, rel=0.05)
+    assert e.c_total > 0 and e.n_cap > 0
+
+
+def test_devices_only_form_has_no_parasitics(cell):
+    gds, lvsdb, d = cell
+    e = pex.extract(gds, "PEXT", lvsdb, ["B", "E", "R", "CB", "CT"], "PEXT_PEX", d / "work0", substrate="B",
+                    with_r=False, with_c=False)
+    assert e.n_res == 0 and e.n_cap == 0
+    dev = [l for l in e.text.splitlines() if l.startswith("X")]
+    npn = next(l for l in dev if "npn13G2" in l).split()
+    assert npn[2] == "B" and npn[3] == "E"   # base and emitter land on the pins themselves
+
+
+def test_inductor_that_matches_no_spiral_model_is_refused():
+    with pytest.raises(pex.PexError, match="matches no spiral model"):
+        pex.spiral_match({"w": 9.0, "s": 2.0, "d": 100.0, "nr_r": 2}, {"L_G": (12.0, 2.0, 240.42, 2)})
+    assert pex.spiral_match({"w": 12.0, "s": 2.0, "d": 240.42, "nr_r": 2}, {"L_G": (12.0, 2.0, 240.42, 2)}) == "L_G"
