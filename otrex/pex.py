@@ -14,8 +14,9 @@ this kit. So each tool does only what it does right:
   markers removed - the spiral model carries it; TopMetal1 over MIM removed - the cap_cmim model carries the
   plate-to-plate capacitance). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
   (by overlap of its metal with that net's metal).
-- Wire R: `klayout.pex.RNetExtractor` per wire net, with a polygon port where each device terminal meets the
-  lowest metal of its net, and a vertex port at each top-level pin label. Sheet and via resistances are read from
+- Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
+  infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
+  lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances are read from
   the kit's Magic tech file (typical variant), not typed in here.
 - Wire C: Magic's extraction of the wires-only copy (kit extract style ngspice(): area, perimeter, overlap and
   sidewall coupling) - every wire net labelled so Magic's node names are ours. A net's C to substrate is split
@@ -48,6 +49,7 @@ MAGIC_VIA = ["via1", "via2", "via3", "via4", "via5", "via6"]
 IND, MIM = (27, 0), (36, 0)
 LABEL_DT = 25
 VIA_BASE = 100  # layer ids of vias in the R extractor (metals are 0..6)
+PIN_HALF_UM = 1.0  # a top-level pin contacts its net's metal within +-1 um of its label
 
 
 class PexError(RuntimeError):
@@ -98,7 +100,8 @@ def _region(ly, cell, lt):
 
 
 def wires_only(gds: Path, top: str):
-    """Flat Regions of the wiring: {metal index: Region}, {via index: Region}, dbu, labels [(text, layer, Point)]."""
+    """Flat Regions of the wiring: {metal index: Region}, {via index: Region}, dbu, labels [(text, layer, Point)],
+    and the MIM region (TopMetal1 over it is the cap's top plate: kept for R, left out of C)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -107,12 +110,7 @@ def wires_only(gds: Path, top: str):
         raise PexError(f"top cell '{top}' not in {gds}")
     ind = _region(ly, cell, IND).merged()
     mim = _region(ly, cell, MIM).merged()
-    metals = {}
-    for i, (_, lt) in enumerate(METALS):
-        r = _region(ly, cell, lt).merged() - ind
-        if METALS[i][0] == "TopMetal1":
-            r = r - mim
-        metals[i] = r
+    metals = {i: _region(ly, cell, lt).merged() - ind for i, (_, lt) in enumerate(METALS)}
     vias = {j: _region(ly, cell, lt).merged() - ind for j, (_, lt, _, _) in enumerate(VIAS)}
     labels = []
     for i, (_, (l, _)) in enumerate(METALS):
@@ -126,7 +124,7 @@ def wires_only(gds: Path, top: str):
                 t = sh.text.transformed(it.trans())
                 labels.append((t.string, i, kdb.Point(t.x, t.y)))
             it.next()
-    return metals, vias, ly.dbu, labels
+    return metals, vias, ly.dbu, labels, mim
 
 
 def wire_nets(metals: dict, vias: dict) -> list[WireNet]:
@@ -232,10 +230,25 @@ def _node(net: str, suffix: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", f"{net}__{suffix}")
 
 
+def device_box(view: LvsView, d):
+    """The device's extent in the layout (its abstract's bounding box, placed), in database units."""
+    import klayout.db as kdb
+    ly = view.lvs.internal_layout()
+    dbu = ly.dbu
+    reg = kdb.Region()
+    for cell_index, tr in [(d.device_abstract.cell_index(), d.trans)] + \
+            [(a.abstract.cell_index(), d.trans * a.trans) for a in d.each_combined_abstract()]:
+        b = ly.cell(cell_index).bbox()
+        db_ = kdb.DBox(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu).transformed(tr)
+        reg.insert(kdb.Box(*(int(round(v / 0.001)) for v in (db_.left, db_.bottom, db_.right, db_.top))))
+    return reg
+
+
 def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> dict:
-    """{(device name, terminal name): node}. A terminal's port is where the device's terminal region (grown by
-    grow_um) meets the lowest metal of a wire net of the terminal's LVS net; pieces of one terminal share one node.
-    A terminal whose net has no metal there gets the net's hub node (the net name)."""
+    """{(device name, terminal name): node}. A terminal's port is where the device's extent (grown by grow_um, so
+    that contact heads at a body's edge are inside) meets the lowest metal of a wire net of the terminal's own LVS
+    net; all pieces of one terminal share one node (e.g. both emitter stripes of an Nx=2 npn13G2). A terminal whose
+    net has no metal there gets the net's hub node."""
     import klayout.db as kdb
     by_net = {}
     for w in wires:
@@ -243,18 +256,11 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) ->
     grow = int(round(grow_um * 1000))
     out = {}
     for d in view.circuit.each_device():
+        reg = device_box(view, d).sized(grow)
         for t in d.device_class().terminal_definitions():
             n = d.net_for_terminal(t.id())
             if n is None:
                 continue
-            ref = next((r for r in n.each_terminal() if r.device().id() == d.id() and r.terminal_id() == t.id()),
-                       None)
-            reg = kdb.Region()
-            if ref is not None:
-                for r in view.lvs.shapes_of_terminal(ref).values():
-                    for p in r.each():
-                        reg.insert(p.bbox())
-            reg = reg.sized(grow)
             node = _node(n.expanded_name(), f"{d.expanded_name()}_{t.name}")
             placed = False
             for i in range(len(METALS)):
@@ -272,7 +278,7 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) ->
 
 
 def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
-    """{pin name: node}: a vertex port at the pin's label on the wire net under it."""
+    """{pin name: node}: an area port on the wire net under the pin's label."""
     import klayout.db as kdb
     out = {}
     for p in view.circuit.each_pin():
@@ -283,9 +289,15 @@ def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
         placed = False
         for i, pt in hits:
             probe = kdb.Region(kdb.Box(pt.x - 1, pt.y - 1, pt.x + 1, pt.y + 1))
+            # a pin is an area contact (a point contact has a spreading resistance that grows without bound as the
+            # mesh refines): the metal of the pin's net within PIN_HALF_UM of the label
+            h = int(round(PIN_HALF_UM * 1000))
+            pad = kdb.Region(kdb.Box(pt.x - h, pt.y - h, pt.x + h, pt.y + h))
             for w in wires:
                 if w.lvs_net == n.expanded_name() and i in w.layers and not (w.layers[i] & probe).is_empty():
-                    w.ports.append((node, "vertex", i, pt))
+                    for piece in (w.layers[i] & pad).decompose_convex():
+                        poly = piece if isinstance(piece, kdb.Polygon) else piece.polygon
+                        w.ports.append((node, "poly", i, poly))
                     placed = True
                     break
             if placed:
@@ -295,50 +307,170 @@ def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ wire R
+def _raster(region, x0: int, y0: int, nx: int, ny: int, h: int):
+    """Boolean nx x ny mask of the grid cells (pitch h, origin x0/y0, database units) whose centre lies in region."""
+    import numpy as np
+    import klayout.db as kdb
+    mask = np.zeros((ny, nx), dtype=bool)
+    yc = y0 + h * (np.arange(ny) + 0.5)
+    xc = x0 + h * (np.arange(nx) + 0.5)
+    for tz in region.decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+        pts = [(p.x, p.y) for p in (tz if isinstance(tz, kdb.Polygon) else tz.polygon).each_point_hull()]
+        ys = [q[1] for q in pts]
+        lo, hi = min(ys), max(ys)
+        rows = np.nonzero((yc > lo) & (yc < hi))[0]
+        if not len(rows):
+            continue
+        # left and right edges of the trapezoid as functions of y
+        edges = []
+        for k in range(len(pts)):
+            (xa, ya), (xb, yb) = pts[k], pts[(k + 1) % len(pts)]
+            if ya != yb:
+                edges.append((xa, ya, xb, yb))
+        for r in rows:
+            y = yc[r]
+            xs = sorted(xa + (xb - xa) * (y - ya) / (yb - ya) for xa, ya, xb, yb in edges
+                        if min(ya, yb) <= y <= max(ya, yb))
+            if len(xs) >= 2:
+                mask[r, (xc > xs[0]) & (xc < xs[-1])] = True
+    return mask
+
+
+def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict, pitch_um: float = 0.25,
+                   max_cells: int = 600_000) -> list:
+    """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells (cell-to-
+    cell conductance 1/R_sheet), each via cut a conductance 1/R_cut between the cells above and below it, each port
+    the set of its cells at one potential; the grid is reduced onto the port nodes exactly (Kron reduction) and the
+    reduced conductance matrix written as resistors between port nodes. The pitch grows (never past 1 um) to keep
+    the grid under max_cells; a port or via that falls off the raster, or ports the grid does not connect, are
+    errors naming the net."""
+    import numpy as np
+    import scipy.sparse as sp
+    import scipy.sparse.linalg as spl
+    nodes = []
+    for node, *_ in w.ports:
+        if node not in nodes:
+            nodes.append(node)
+    if len(nodes) < 2:
+        return []
+    bb = None
+    for i, r in w.layers.items():
+        if i < VIA_BASE:
+            bb = r.bbox() if bb is None else bb + r.bbox()
+    nmetal = sum(1 for i in w.layers if i < VIA_BASE)
+    h_um = pitch_um
+    while (bb.width() / (h_um * 1000)) * (bb.height() / (h_um * 1000)) * nmetal > max_cells and h_um < 1.0:
+        h_um = min(1.0, h_um * 1.5)
+    h = int(round(h_um * 1000))
+    nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
+    x0, y0 = bb.left, bb.bottom
+    masks = {i: _raster(r, x0, y0, nx, ny, h) for i, r in w.layers.items() if i < VIA_BASE}
+    index, n = {}, 0
+    for i, m in masks.items():
+        idx = -np.ones(m.shape, dtype=np.int64)
+        idx[m] = np.arange(n, n + int(m.sum()))
+        n += int(m.sum())
+        index[i] = idx
+    rows, cols, vals = [], [], []
+
+    def add(a, b, g):
+        rows.extend([a, b, a, b])
+        cols.extend([a, b, b, a])
+        vals.extend([g, g, -g, -g])
+
+    for i, idx in index.items():
+        g = 1.0 / sheet[i]
+        for sl_a, sl_b in (((slice(None), slice(0, -1)), (slice(None), slice(1, None))),
+                           ((slice(0, -1), slice(None)), (slice(1, None), slice(None)))):
+            a, b = idx[sl_a], idx[sl_b]
+            ok = (a >= 0) & (b >= 0)
+            rows.extend(np.concatenate([a[ok], b[ok], a[ok], b[ok]]).tolist())
+            cols.extend(np.concatenate([a[ok], b[ok], b[ok], a[ok]]).tolist())
+            k = int(ok.sum())
+            vals.extend([g] * (2 * k) + [-g] * (2 * k))
+
+    def cell(i, x, y):
+        c, r = min(int((x - x0) // h), nx - 1), min(int((y - y0) // h), ny - 1)
+        if i not in index or not (0 <= r < ny and 0 <= c < nx) or index[i][r, c] < 0:
+            return -1
+        return int(index[i][r, c])
+
+    for j, (vname, _, lo, hi) in enumerate(VIAS):
+        reg = w.layers.get(VIA_BASE + j)
+        if reg is None:
+            continue
+        area1 = via_area_um2.get(j)
+        for p in reg.each():
+            b = p.bbox()
+            cx, cy = b.center().x, b.center().y
+            a, c = cell(lo, cx, cy), cell(hi, cx, cy)
+            if a < 0 or c < 0:
+                raise PexError(f"{w.name} ({w.lvs_net}): {vname} cut at ({cx / 1000:.2f}, {cy / 1000:.2f}) um "
+                               f"lands on no metal cell at pitch {h_um:.2f} um")
+            area = p.area() * 1e-6
+            add(a, c, area / (cut[j] * (area1 or area)))
+    # ports: every cell of a port polygon belongs to the port node
+    port_of = -np.ones(n, dtype=np.int64)
+    for node, kind, i, shape in w.ports:
+        k = nodes.index(node)
+        if kind == "vertex":
+            c = cell(i, shape.x, shape.y)
+            if c < 0:
+                raise PexError(f"{w.name} ({w.lvs_net}): port {node} at a point with no metal")
+            port_of[c] = k
+            continue
+        b = shape.bbox()
+        c0, c1 = max(0, int((b.left - x0) // h)), min(nx - 1, int((b.right - x0) // h))
+        r0, r1 = max(0, int((b.bottom - y0) // h)), min(ny - 1, int((b.top - y0) // h))
+        sub = _raster(__import__("klayout.db", fromlist=["Region"]).Region(shape), x0 + c0 * h, y0 + r0 * h,
+                      c1 - c0 + 1, r1 - r0 + 1, h)
+        ids = index[i][r0:r1 + 1, c0:c1 + 1][sub]
+        ids = ids[ids >= 0]
+        if not len(ids):   # a port smaller than one cell: the cell under its centre
+            cc = cell(i, b.center().x, b.center().y)
+            if cc < 0:
+                raise PexError(f"{w.name} ({w.lvs_net}): port {node} covers no metal cell at pitch {h_um:.2f} um")
+            ids = np.array([cc])
+        port_of[ids] = k
+    G = sp.csr_matrix((vals, (rows, cols)), shape=(n, n))
+    P = len(nodes)
+    # map cells -> reduced unknowns: interior cells keep their own, port cells collapse onto their port
+    interior = np.nonzero(port_of < 0)[0]
+    m = len(interior)
+    col_map = np.empty(n, dtype=np.int64)
+    col_map[interior] = np.arange(m)
+    col_map[port_of >= 0] = m + port_of[port_of >= 0]
+    Mmap = sp.csr_matrix((np.ones(n), (np.arange(n), col_map)), shape=(n, m + P))
+    Gr = (Mmap.T @ G @ Mmap).tocsc()
+    Gii, Gip = Gr[:m, :m], Gr[:m, m:]
+    Gpi, Gpp = Gr[m:, :m], Gr[m:, m:].toarray()
+    if m:
+        # isolated interior islands (metal not reached from any port) make Gii singular: drop them
+        ncomp, lab = sp.csgraph.connected_components(Gr, directed=False)
+        port_comp = set(lab[m:].tolist())
+        if len(port_comp) > 1:
+            raise PexError(f"{w.name} ({w.lvs_net}): the ports are not connected on the grid at pitch {h_um:.2f} um "
+                           "(a feature narrower than the pitch?)")
+        keep = np.nonzero(np.isin(lab[:m], list(port_comp)))[0]
+        Gii, Gip, Gpi = Gii[keep][:, keep], Gip[keep], Gpi[:, keep]
+        X = spl.splu(Gii.tocsc()).solve(Gip.toarray())
+        Y = Gpp - (Gpi @ X)
+    else:
+        Y = Gpp
+    out = []
+    for a in range(P):
+        for b in range(a + 1, P):
+            if Y[a, b] < -1e-12 * abs(Y[a, a]):
+                out.append((nodes[a], nodes[b], -1.0 / Y[a, b]))
+    return out
+
+
 def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict) -> list:
-    """[(node a, node b, ohm)] of every wire net (RNetExtractor between its ports); a net with fewer than two port
-    nodes needs none."""
-    import klayout.pex as kpex
-    tech = kpex.RExtractorTech()
-    for i, rs in enumerate(sheet):
-        c = kpex.RExtractorTechConductor()
-        c.layer, c.resistance = i, rs
-        tech.add_conductor(c)
-    for j, (_, _, lo, hi) in enumerate(VIAS):
-        v = kpex.RExtractorTechVia()
-        v.cut_layer, v.bottom_conductor, v.top_conductor = VIA_BASE + j, lo, hi
-        v.resistance = cut[j] * via_area_um2.get(j, 0.0)  # ohm x um2 (one cut's R times one cut's area)
-        v.merge_distance = 0.0
-        tech.add_via(v)
+    """[(node a, node b, ohm)] of every wire net (grid_resistors between its ports); a net with fewer than two
+    port nodes needs none."""
     out = []
     for w in wires:
-        nodes = {p[0] for p in w.ports}
-        if len(nodes) < 2:
-            continue
-        vports, pports, names = {}, {}, {}
-        for node, kind, i, shape in w.ports:
-            if kind == "vertex":
-                vports.setdefault(i, []).append(shape)
-                names[("v", i, len(vports[i]) - 1)] = node
-            else:
-                pports.setdefault(i, []).append(shape)
-                names[("p", i, len(pports[i]) - 1)] = node
-        geo = {i: r for i, r in w.layers.items()}
-        net = kpex.RNetExtractor(0.001).extract(tech, geo, vports, pports)
-        nodename = {}
-        for k, nd in enumerate(net.each_node()):
-            t = nd.type()
-            if t == kpex.RNodeType.VertexPort:
-                nodename[nd.object_id()] = names[("v", nd.layer(), nd.port_index())]
-            elif t == kpex.RNodeType.PolygonPort:
-                nodename[nd.object_id()] = names[("p", nd.layer(), nd.port_index())]
-            else:
-                nodename[nd.object_id()] = _node(w.lvs_net or w.name, f"{w.name}_i{k}")
-        for e in net.each_element():
-            a, b = nodename[e.a().object_id()], nodename[e.b().object_id()]
-            if a != b:
-                out.append((a, b, e.resistance()))
-            # a == b: two pieces of one terminal - the same node by definition
+        out += grid_resistors(w, sheet, cut, via_area_um2)
     return out
 
 
@@ -359,22 +491,28 @@ def via_cut_areas(vias: dict) -> dict:
 
 # ------------------------------------------------------------------------------------------------ wire C (Magic)
 def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: float = 0.001,
-               timeout: float = 900) -> tuple[dict, list]:
+               timeout: float = 900, mim=None) -> tuple[dict, list]:
     """Write the labelled wires-only copy, extract it with Magic (kit tech, style ngspice()), and return
-    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)])."""
+    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). TopMetal1 over `mim` is left out: the
+    cap_cmim model carries the plate-to-plate capacitance."""
     import klayout.db as kdb
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = dbu
     top = ly.create_cell("WIRES")
+    tm1 = [k for k, (n, _) in enumerate(METALS) if n == "TopMetal1"][0]
+    cut = mim if mim is not None else kdb.Region()
     for i, (_, lt) in enumerate(METALS):
-        top.shapes(ly.layer(*lt)).insert(metals[i])
+        top.shapes(ly.layer(*lt)).insert(metals[i] - cut if i == tm1 else metals[i])
     for j, (_, lt, _, _) in enumerate(VIAS):
         top.shapes(ly.layer(*lt)).insert(vias[j])
     for w in wires:
         i = min(k for k in w.layers if k < VIA_BASE)
-        polys = list(w.layers[i].each())
+        lay = w.layers[i] - cut if i == tm1 else w.layers[i]
+        if lay.is_empty():
+            continue   # a top plate and nothing else: no wire C of its own
+        polys = list(lay.each())
         pieces = kdb.Region(polys[0]).decompose_convex()
         first = next(iter(pieces))
         box = (first if isinstance(first, kdb.Polygon) else first.polygon).bbox()
@@ -479,7 +617,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     """The extracted subcircuit `subckt` (pins in the schematic's order). with_r/with_c=False leave the wire R
     (nodes of one net joined) or C out: the devices-only form that must reproduce the schematic."""
     view = lvs_view(lvsdb, gds, top)
-    metals, vias, dbu, labels = wires_only(gds, top)
+    metals, vias, dbu, labels, mim = wires_only(gds, top)
     wires = wire_nets(metals, vias)
     assign_lvs_nets(view, wires)
     tports = terminal_ports(view, wires)
@@ -557,7 +695,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
         rlines.append(f"RP{k} {a} {b} {max(r, 1e-4):.6g}")
     clines, c_total = [], 0.0
     if with_c:
-        csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu)
+        csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu, mim=mim)
         if substrate not in pports:
             raise PexError(f"substrate pin '{substrate}' not among the pins {sorted(pports)}")
         sub_node = al.find(substrate)
@@ -578,7 +716,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
                 c_total += c
                 clines.append(f"CP{len(clines)} {first[a]} {first[b]} {c:.6g}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
-            "* wire R from klayout.pex.RNetExtractor, wire C from Magic (kit tech, style ngspice()).",
+            "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
             f"* {len(lines)} devices, {len(rlines)} wire resistors, {len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),

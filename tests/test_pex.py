@@ -121,9 +121,10 @@ def test_extracted_cell_has_the_schematic_devices_and_hand_checked_wire_r(cell):
     emitter_node = next(l.split()[3] for l in dev if "npn13G2" in l)
     sheet, cut = pex.kit_resistances()
     w = pex_cell.E_WIRE
-    # emitter Metal1 stripes -> six Via1 cuts in parallel -> Metal2 bar -> the wire's squares of Metal2 to the label
+    # both emitter stripes (Metal1) -> all Via1 cuts in parallel -> Metal2 bar -> the wire's squares of Metal2 to the label
     assert pex.wires_only(gds, "PEXT")[1][0].count() == pex_cell.E_VIA1_CUTS   # the only Via1 in the cell
-    r_hand = (w["label_x"] - w["x0"]) / w["w"] * sheet[1] + cut[0] / pex_cell.E_VIA1_CUTS
+    # (the pin is an area contact reaching PIN_HALF_UM short of the label)
+    r_hand = (w["label_x"] - pex.PIN_HALF_UM - w["x0"]) / w["w"] * sheet[1] + cut[0] / pex_cell.E_VIA1_CUTS
     assert _rtotal(res, emitter_node, "E") == pytest.approx(r_hand, rel=0.05)
     assert e.c_total > 0 and e.n_cap > 0
 

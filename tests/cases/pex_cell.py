@@ -18,8 +18,8 @@ C1 CT CB cap_cmim w=10u l=10u
 """
 #: the emitter wire: Metal2 from x = 2 to 52 um, 2 um wide; label E at x = 51.5 um
 E_WIRE = dict(x0=2.0, x1=52.0, w=2.0, label_x=51.5)
-#: Via1 cuts between the npn13G2 Nx=2 PCell's emitter stripes (Metal1) and its Metal2 bar: 3 per emitter
-E_VIA1_CUTS = 6
+#: Via1 cuts between the npn13G2 Nx=2 PCell's emitter stripes (Metal1) and its Metal2 bar: 4 rows x 2 per emitter
+E_VIA1_CUTS = 16
 
 
 def draw(out: Path, kit: Path) -> Path:
