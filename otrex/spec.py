@@ -99,19 +99,25 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
     cache: dict = {}
     for row in rows:
         base = dict(block=row.block, name=row.name, unit=row.unit, limit=row.limit, brief=row.brief, kind=row.kind)
-        f = results_dir / f"{row.bench}.json"
-        if row.bench not in cache:
+        # a row defined after extraction reads the extracted bench's results (<bench>_pex.json) once they exist
+        src = row.bench
+        if row.stage == "extracted" and (results_dir / f"{row.bench}_pex.json").exists():
+            src = f"{row.bench}_pex"
+        f = results_dir / f"{src}.json"
+        if src not in cache:
             if not f.exists():
-                cache[row.bench] = None
+                cache[src] = None
             else:
                 try:
                     data = json.loads(f.read_text())
                     if not isinstance(data.get("rows"), list) or not isinstance(data.get("corners"), list):
                         raise ValueError("no 'rows' or 'corners' list")
-                    cache[row.bench] = data
+                    if src != row.bench and data.get("stage") != "extracted":
+                        raise ValueError("an extracted bench's results must say stage 'extracted'")
+                    cache[src] = data
                 except (OSError, ValueError) as e:
-                    cache[row.bench] = e
-        data = cache[row.bench]
+                    cache[src] = e
+        data = cache[src]
         if data is None:
             has = exists(row.bench)
             out.append({**base, "corner": "-", "value": None, "pass": False,

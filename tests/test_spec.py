@@ -162,3 +162,20 @@ def test_unknown_stage_is_rejected(tmp_path):
     t.write_text(spec.SPEC_FILE.read_text().replace('stage = "extracted"', 'stage = "post-layout"'))
     with pytest.raises(spec.SpecError, match="stage must be"):
         spec.load_table(t)
+
+
+def test_after_extraction_row_reads_the_extracted_bench_once_it_exists(tmp_path):
+    d = _results(tmp_path)
+
+    def pex_nf(value, stage="extracted"):
+        (d / "lna_pex.json").write_text(json.dumps({
+            "bench": "lna_pex", "stage": stage, "corners": CORNERS,
+            "rows": [{"name": "nf", "corner": c, "value": value} for c in CORNERS],
+            "soa": [{"corner": c, "pass": True, "worst": "Vce 1.2 V"} for c in CORNERS]}))
+        return [r for r in _verdicts(d) if r["block"] == "lna" and r["name"] == "nf"]
+
+    assert all(r["status"] == "pass" and r["value"] == 1.5 for r in pex_nf(1.5))   # (schematic rows hold 2.0)
+    # planted fault: the extracted NF past the limit fails although the schematic NF passes
+    assert all(r["status"] == "FAIL" and r["counts"] for r in pex_nf(3.4))
+    # a file that does not say it is extracted is unreadable, not a pass
+    assert all(not r["pass"] and r["status"].startswith("unreadable") for r in pex_nf(2.0, stage="schematic"))
