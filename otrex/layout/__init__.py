@@ -1,0 +1,1 @@
+"""Physical layout of OTREX blocks: kit PCells, routing helpers, LVS schematics, the LNA flow."""
