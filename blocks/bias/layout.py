@@ -1,0 +1,520 @@
+"""Layout of otrex_bias (blocks/bias/bias.spice): placement and routing, KLayout Python.
+
+Floorplan (um, origin at the lower left; rows bottom to top, a routing channel above each row):
+  * trunk column on the left (x < X0): one vertical Metal4 trunk per net that spans channels or is a pin;
+  * row 0: XRS2 (rppd 0.5 x 1170 um, one straight PCell as netlisted, b=0);
+  * row 1: XRS1, XRSG, XRY, XRPD, XRPDM (long rppd, horizontal);
+  * row 2: the LNA-replica chain XRR0..19 end to end (Metal1 links between neighbours), XRX, XRT, XRA, XR2,
+           XRB, XRC, XR1, XRM;
+  * row 3: NMOS (cascodes, followers, start-up), the npn array (Q1/Q2 in a 1-D common-centroid order
+           Q2 Q2 Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 Q2 Q2, then QR_0/QR_1 flanking QC/QG/QM/QD), the cap_cmim row;
+  * row 4: the 16 PMOS mirror units (w=80u l=4u ng=8) in a mirror-symmetric order about the row centre
+           (RP RC MP X RC RP A PC MC B RP RC V MP RC RP: each ratioed group has its centroid on the centre),
+           then XMSE; one NWell over the row, each unit with its own n+ well tap (otrex.layout.mos).
+Rows 0..3 carry a p+ substrate-tap strip along their bottom edge, tied to vss.
+Routing: device terminals leave upward on Metal2 or downward on Metal4 to horizontal Metal3 tracks (one per net)
+in the channel above / below the row; tracks of one net in different channels meet on its Metal4 trunk.
+Pins vdd vss vbl vcas vbm vref: Metal4 pin shapes (10/2 style <metal>/2) with <metal>/25 labels on the top edge.
+
+`build()` writes the GDS and the CDL; `fault=` plants a known defect for the tests. `python blocks/bias/layout.py`
+builds, runs the kit DRC and LVS and writes build/layout/bias/verdict.json (exit 1 on any failure).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+import klayout.db as kdb  # noqa: E402
+
+from otrex.layout import pcells as P  # noqa: E402
+from otrex.layout import mos as M  # noqa: E402
+from otrex.layout.cdl import read_subckt  # noqa: E402
+from otrex.layout.route import Drawer  # noqa: E402
+
+TOP = "otrex_bias"
+SPICE = ROOT / "blocks/bias/bias.spice"
+OUT = ROOT / "build/layout/bias"
+PINS = ("vdd", "vss", "vbl", "vcas", "vbm", "vref")
+POWER = ("vdd", "vss")
+FAULTS = ("none", "gate_open", "m2_space")
+FAULT_GATE = "XMRC_2"          # the mirror unit whose gate is left open by fault 'gate_open'
+
+# routing constants (um)
+STRAP_W = 0.4                  # Metal2 / Metal4 straps and via pads
+STRAP_SP = 0.25                # min gap between straps of different nets (Metal2/4 space 0.21)
+TRK_W, TRK_SP = 0.6, 0.6       # Metal3 signal tracks
+PWR_TRK_W = 2.0                # vdd/vss tracks
+TRUNK_W, PWR_TRUNK_W, TRUNK_SP = 0.6, 4.0, 0.8
+CH_MARGIN = 1.2                # channel edge -> first/last track
+GAP = 2.5                      # between neighbouring devices in a row
+TAP_H = 0.6                    # substrate strip height
+ROW_DEV_Y = 1.6                # strip bottom -> device bbox bottom
+
+
+class LayoutError(RuntimeError):
+    """The layout cannot be built from the inputs; the message names the fix."""
+
+
+@dataclass
+class Term:
+    net: str
+    x: float
+    y: float
+    up: bool                   # True: Metal2 strap upward; False: Metal4 strap downward
+    inst: str
+
+
+@dataclass
+class Row:
+    name: str
+    y0: float = 0.0
+    height: float = 0.0
+    terms: list = field(default_factory=list)
+    tap: bool = True
+
+
+# ------------------------------------------------------------------------------------------------ netlist
+def netlist():
+    pins, _, inst = read_subckt(SPICE, TOP)
+    if list(pins) != list(PINS):
+        raise LayoutError(f"{SPICE}: ports {pins} differ from {PINS}; update PINS in blocks/bias/layout.py")
+    return {i[0]: (i[1], i[2], i[3]) for i in inst}
+
+
+# ------------------------------------------------------------------------------------------------ pads
+def pad_up(d, x, y, frm="m1"):
+    """Via pad at (x, y) from `frm` (m1 or m2) to Metal2: the start of an upward Metal2 strap."""
+    h = STRAP_W / 2
+    if frm == "m1":
+        d.rect("m1", x - h, y - h, x + h, y + h)
+        d.rect("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    d.rect("m2", x - h, y - h, x + h, y + h)
+
+
+def pad_down(d, x, y, frm="m1"):
+    """Via stack at (x, y) from `frm` (m1, m2 or m4) up to Metal4: the start of a downward Metal4 strap."""
+    h = STRAP_W / 2
+    seq = ["m1", "m2", "m3", "m4"]
+    i0 = seq.index(frm)
+    for k in range(i0, 4):
+        d.rect(seq[k], x - h, y - h, x + h, y + h)
+        if k < 3:
+            d.rect(("via1", "via2", "via3")[k], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# ------------------------------------------------------------------------------------------------ devices
+def place_mos(ly, top, d, name, nodes, model, p, x, y, fault):
+    """MOS from otrex.layout.mos at (x, y) = lower left of its bbox. Terminals: g up, d up, s/b down."""
+    w, l, ng = p["w"] * 1e6, p["l"] * 1e6, int(p.get("ng", 1))
+    mc = M.mos_cell(ly, model, w, l, ng)
+    bb = mc.cell.dbbox()
+    ox, oy = x - bb.left, y - bb.bottom
+    top.insert(kdb.DCellInstArray(mc.cell.cell_index(), kdb.DTrans(kdb.DVector(ox, oy))))
+    dn, gn, sn, bn = nodes
+    wf = w / ng
+    polys = sorted({(b.left, b.right) for b in _rec_boxes(ly, mc.cell, 5) if b.height() > wf})
+    strips = sorted({(b.left, b.right) for b in _rec_boxes(ly, mc.cell, 8)
+                     if abs(b.bottom) < 1e-6 and abs(b.height() - wf) < 1e-6})
+    if len(polys) != ng or len(strips) != ng + 1:
+        raise LayoutError(f"{name}: {len(polys)} gates / {len(strips)} S/D strips in the MOS cell (mos.py changed?)")
+    terms = []
+    # gate: Via1 pad on the gate bar above the first finger
+    gx = ox + (polys[0][0] + polys[0][1]) / 2
+    gy = oy + mc.g.center().y
+    if not (fault == "gate_open" and name == FAULT_GATE):
+        pad_up(d, gx, gy)
+        terms.append(Term(gn, gx, gy, True, name))
+    # drain: upward from the Metal2 drain bar over the first drain strip
+    dx = ox + (strips[1][0] + strips[1][1]) / 2
+    terms.append(Term(dn, dx, oy + mc.d.center().y, True, name))
+    # source: downward from the source bar under the first strip
+    sx = ox + (strips[0][0] + strips[0][1]) / 2
+    sy = oy + mc.s.center().y
+    tb = mc.b.moved(kdb.DVector(ox, oy))
+    if sn == bn:   # source and bulk on one net: Metal1 between the source bar and the tap
+        sb = mc.s.moved(kdb.DVector(ox, oy))
+        d.rect("m1", sb.left, tb.top - 0.01, min(sb.right, tb.right), sb.bottom + 0.01)
+        pad_down(d, sx, sy)
+        terms.append(Term(sn, sx, sy, False, name))
+    else:
+        pad_down(d, sx, sy)
+        terms.append(Term(sn, sx, sy, False, name))
+        bx = tb.right - 0.35
+        if bx - sx < STRAP_W + STRAP_SP:
+            raise LayoutError(f"{name}: tap too short for a separate bulk strap")
+        pad_down(d, bx, tb.center().y)
+        terms.append(Term(bn, bx, tb.center().y, False, name))
+    return terms, kdb.DBox(x, y, x + bb.width(), y + bb.height())
+
+
+def _rec_boxes(ly, cell, layer, dt=0):
+    """Boxes of layer/dt in `cell` and below, in the cell's coordinates."""
+    li = ly.find_layer(layer, dt)
+    if li is None:
+        return []
+    return [it.shape().dbbox().transformed(it.dtrans()) for it in cell.begin_shapes_rec(li).each()
+            if not it.shape().is_text()]
+
+
+def place_npn(ly, top, d, name, nodes, nx, x, y):
+    """npn13G2 with its bbox lower left at (x, y). C up (Metal1 pad above the collector bar), B down (below the
+    base bar), E down from the Metal2 emitter bar through Via2/Via3."""
+    c = P.npn13g2(ly, nx)
+    bb = c.dbbox()
+    ox, oy = x - bb.left, y - bb.bottom
+    top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(kdb.DVector(ox, oy))))
+    cn, bn, en, _sub = nodes
+    em = [s.dbbox() for s in c.shapes(ly.layer(10, 0)).each()][0]
+    cx = ox + (em.left + em.right) / 2
+    # collector: Metal1 pad from the collector bar (y 1.01..1.25 / 1.02..1.46) up to 1.6
+    d.rect("m1", cx - 0.2, oy + 1.1, cx + 0.2, oy + 1.6)
+    pad_up(d, cx, oy + 1.4)
+    # base: Metal1 pad from the base bar (-1.26..-1.02) down
+    d.rect("m1", cx - 0.7, oy - 1.65, cx - 0.3, oy - 1.1)
+    pad_down(d, cx - 0.5, oy - 1.45)
+    # emitter
+    pad_down(d, cx + 0.5, oy, frm="m2")
+    terms = [Term(cn, cx, oy + 1.4, True, name), Term(bn, cx - 0.5, oy - 1.45, False, name),
+             Term(en, cx + 0.5, oy, False, name)]
+    return terms, kdb.DBox(x, y, x + bb.width(), y + bb.height())
+
+
+def place_rppd(ly, top, d, name, nodes, w, l, x, y, dirs=("down", "up")):
+    """Horizontal rppd (PCell turned by 90 deg), bbox lower left at (x, y). Returns terminals at the left and
+    right ends (Metal1 extension beyond each end with a via pad) and the two end pads for local links."""
+    c = P.rppd(ly, w, l)
+    t0 = kdb.DTrans(1, False, kdb.DVector(0, 0))
+    bb = c.dbbox().transformed(t0)
+    t = kdb.DTrans(1, False, kdb.DVector(x - bb.left, y - bb.bottom))
+    top.insert(kdb.DCellInstArray(c.cell_index(), t))
+    pins = sorted((s.dbbox().transformed(t) for s in c.shapes(ly.layer(8, 2)).each()), key=lambda b: b.left)
+    if len(pins) != 2:
+        raise LayoutError(f"rppd PCell for {name}: expected two Metal1 pins, got {len(pins)}")
+    left, right = pins
+    yc = left.center().y
+    # the node order of an rppd does not matter to LVS (symmetric device); node 0 at the left end
+    el = d.rect("m1", left.left - 0.45, yc - 0.2, left.right, yc + 0.2)
+    er = d.rect("m1", right.left, yc - 0.2, right.right + 0.45, yc + 0.2)
+    terms = []
+    for net, e, dr, px in ((nodes[0], el, dirs[0], left.left - 0.25), (nodes[1], er, dirs[1], right.right + 0.25)):
+        if dr is None:
+            continue
+        if dr == "up":
+            pad_up(d, px, yc)
+        else:
+            pad_down(d, px, yc)
+        terms.append(Term(net, px, yc, dr == "up", name))
+    full = c.dbbox().transformed(t) + el + er
+    return terms, full, (el, er)
+
+
+def place_cmim(ly, top, d, name, nodes, w, l, x, y):
+    """cap_cmim with its Metal5 plate lower left at (x, y + 4): tabs below carry both plates down to Metal4
+    pads (top plate: TopMetal1 tab -> TopVia1 -> Metal5 island -> Via4; bottom plate: Metal5 tab -> Via4)."""
+    c = P.cmim(ly, w, l)
+    bb = c.dbbox()
+    ox, oy = x - bb.left, y + 4.0 - bb.bottom
+    top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(kdb.DVector(ox, oy))))
+    pn, mn = nodes
+    # bottom plate (Metal5) tab at the left
+    bx0 = ox + 0.5
+    d.rect("m5", bx0, oy - 3.6, bx0 + 2.0, oy - 0.3)
+    d.stack("m4", "m5", bx0, oy - 3.6, bx0 + 2.0, oy - 1.6)
+    # top plate (TopMetal1) tab at the right
+    tx1 = ox + w - 0.5
+    d.rect("tm1", tx1 - 2.0, oy - 3.6, tx1, oy + 1.0)
+    d.stack("m4", "tm1", tx1 - 2.0, oy - 3.6, tx1, oy - 1.6)
+    if tx1 - 2.0 - (bx0 + 2.0) < 1.0:
+        raise LayoutError(f"{name}: cap_cmim {w} um too narrow for both tabs (needs >= 6 um)")
+    terms = [Term(mn, bx0 + 1.0, oy - 2.6, False, name), Term(pn, tx1 - 1.0, oy - 2.6, False, name)]
+    return terms, kdb.DBox(x, y, x + bb.width(), oy + bb.top)
+
+
+# ------------------------------------------------------------------------------------------------ orders
+PMOS_ORDER = ["XMRP_0", "XMRC_0", "XMMP_0", "XMX_0", "XMRC_1", "XMRP_1", "XMA_0", "XMPC_0", "XMMC_0", "XMB_0",
+              "XMRP_2", "XMRC_2", "XMV_0", "XMMP_1", "XMRC_3", "XMRP_3", "XMSE"]
+NPN_CORE = ["XQ2_0", "XQ2_1", "XQ1_0", "XQ2_2", "XQ2_3", "XQ1_1", "XQ1_2", "XQ2_4", "XQ2_5", "XQ1_3", "XQ2_6",
+            "XQ2_7"]
+NPN_OTHER = ["XQR_0", "XQC", "XQG", "XQM", "XQD", "XQR_1"]
+NMOS_ORDER = ["XMK2", "XMS", "XMK", "XMKC", "XMC", "XMKR", "XMF", "XMKM", "XMFM"]
+CAPS = ["XCNA", "XCSU", "XCSG", "XCXC", "XCVR", "XCB", "XCC", "XCM"]
+ROW1_RES = ["XRS1", "XRSG", "XRY", "XRPD", "XRPDM"]
+ROW2_RES = ["XRX", "XRT", "XRA", "XR2", "XRB", "XRC", "XR1", "XRM"]
+CHAIN = [f"XRR{i}" for i in range(20)]
+
+
+def _check_all_placed(nl):
+    placed = set(PMOS_ORDER + NPN_CORE + NPN_OTHER + NMOS_ORDER + CAPS + ROW1_RES + ROW2_RES + CHAIN + ["XRS2"])
+    missing, extra = set(nl) - placed, placed - set(nl)
+    if missing or extra:
+        raise LayoutError(f"floorplan and {SPICE.name} disagree: not placed {sorted(missing)}, "
+                          f"not in the netlist {sorted(extra)}; update the orders in blocks/bias/layout.py")
+
+
+# ------------------------------------------------------------------------------------------------ build
+def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = "none") -> dict:
+    if fault not in FAULTS:
+        raise LayoutError(f"unknown fault '{fault}' (one of {FAULTS})")
+    gds = Path(gds)
+    cdl = Path(cdl) if cdl else gds.with_suffix(".cdl")
+    nl = netlist()
+    _check_all_placed(nl)
+    ly = P.new_layout()
+    top = ly.create_cell(TOP)
+    # each row is drawn into its own cell at local y (row bottom = 0), then placed and flattened
+    rows = []
+
+    def new_row(name, tap=True):
+        c = ly.create_cell(f"{TOP}_{name}")
+        r = Row(name, tap=tap)
+        rows.append((r, c, Drawer(ly, c)))
+        return r, c, rows[-1][2]
+
+    X0 = 0.0   # row-local x; the trunk column is added later on the left
+    yd = ROW_DEV_Y
+
+    # row 0: XRS2
+    r, c, d = new_row("r0")
+    nodes, _, p = nl["XRS2"]
+    t, bb, _ = place_rppd(ly, c, d, "XRS2", nodes, p["w"] * 1e6, p["l"] * 1e6, X0 + GAP, yd, ("up", "up"))
+    r.terms += t
+    # row 1
+    r, c, d = new_row("r1")
+    x = X0 + GAP
+    for n in ROW1_RES:
+        nodes, _, p = nl[n]
+        t, bb, _ = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
+        r.terms += t
+        x = bb.right + GAP
+    # row 2: chain, then the rest
+    r, c, d = new_row("r2")
+    x = X0 + GAP
+    prev = None
+    for i, n in enumerate(CHAIN):
+        nodes, _, p = nl[n]
+        dirs = ("down" if i == 0 else None, "up" if i == len(CHAIN) - 1 else None)
+        t, bb, (el, er) = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd, dirs)
+        r.terms += t
+        if prev is not None:
+            pn_, per = prev
+            if pn_[1] != nodes[0]:
+                raise LayoutError(f"{n}: chain order broken ({pn_[1]} vs {nodes[0]})")
+            d.rect("m1", per.left, el.bottom, el.right, el.top)
+        prev = (nodes, er)
+        x = bb.right + 1.0
+    x += GAP
+    for n in ROW2_RES:
+        nodes, _, p = nl[n]
+        t, bb, _ = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
+        r.terms += t
+        x = bb.right + GAP
+    # row 3: NMOS, npn, caps
+    r, c, d = new_row("r3")
+    x = X0 + GAP
+    for n in NMOS_ORDER:
+        nodes, model, p = nl[n]
+        t, bb = place_mos(ly, c, d, n, nodes, model, p, x, yd, fault)
+        r.terms += t
+        x = bb.right + GAP
+    for n in NPN_OTHER[:1] + NPN_CORE + NPN_OTHER[1:]:
+        nodes, _, p = nl[n]
+        t, bb = place_npn(ly, c, d, n, nodes, int(p.get("Nx", 1)), x, yd + 0.5)
+        r.terms += t
+        x = bb.right + 1.0
+    x += GAP
+    for n in CAPS:
+        nodes, _, p = nl[n]
+        t, bb = place_cmim(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
+        r.terms += t
+        x = bb.right + GAP + 1.0
+    # row 4: PMOS
+    r, c, d = new_row("r4", tap=False)
+    x = X0 + GAP
+    boxes = []
+    for n in PMOS_ORDER:
+        nodes, model, p = nl[n]
+        t, bb = place_mos(ly, c, d, n, nodes, model, p, x, 1.0, fault)
+        r.terms += t
+        boxes.append(bb)
+        x = bb.right + GAP
+    nw = boxes[0] + boxes[-1]
+    for b in boxes:
+        nw += b
+    c.shapes(ly.layer(31, 0)).insert(kdb.DBox(nw.left, nw.bottom + 0.0, nw.right, nw.top))
+
+    # -------------------------------------------------------------- row extents
+    xmax = 0.0
+    for r, c, d in rows:
+        bb = c.dbbox()
+        xmax = max(xmax, bb.right)
+        r.height = bb.top + 0.5
+    XR = xmax + GAP   # right end of the rows (local)
+
+    # -------------------------------------------------------------- channels: nets per channel
+    nrow = len(rows)
+    ch_nets = [dict() for _ in range(nrow)]     # channel k above row k: net -> list of terms
+    for k, (r, c, d) in enumerate(rows):
+        for t in r.terms:
+            ch = k if t.up else k - 1
+            if ch < 0:
+                raise LayoutError(f"{t.inst}: terminal {t.net} points down out of the bottom row")
+            ch_nets[ch].setdefault(t.net, []).append(t)
+    # trunks: nets in more than one channel, and every pin
+    chans_of = {}
+    for k, cn in enumerate(ch_nets):
+        for n in cn:
+            chans_of.setdefault(n, set()).add(k)
+    for pn in PINS:
+        if pn not in chans_of:
+            raise LayoutError(f"pin {pn} reaches no channel")
+    trunk_nets = sorted([n for n, s in chans_of.items() if len(s) > 1 or n in PINS],
+                        key=lambda n: (n not in POWER, n not in PINS, n))
+    tx, trunk_x = 1.0, {}
+    for n in trunk_nets:
+        w = PWR_TRUNK_W if n in POWER else TRUNK_W
+        trunk_x[n] = (tx, tx + w)
+        tx += w + TRUNK_SP
+    XOFF = tx + 3.0          # rows start right of the trunk column
+
+    # -------------------------------------------------------------- vertical placement
+    y = 0.0
+    track_y = [dict() for _ in range(nrow)]
+    ch_box = []
+    for k, (r, c, d) in enumerate(rows):
+        r.y0 = y
+        y += r.height
+        y0 = y
+        y += CH_MARGIN
+        for n in sorted(ch_nets[k], key=lambda n: (n not in POWER, n)):
+            w = PWR_TRK_W if n in POWER else TRK_W
+            track_y[k][n] = (y, y + w)
+            y += w + TRK_SP
+        y += CH_MARGIN - TRK_SP
+        ch_box.append((y0, y))
+    ytop = y
+
+    # place the rows and flatten them
+    for r, c, d in rows:
+        inst = top.insert(kdb.DCellInstArray(c.cell_index(), kdb.DTrans(kdb.DVector(XOFF, r.y0))))
+        inst.flatten(1)
+    for r, c, d in rows:
+        ly.delete_cell(c.cell_index()) if c.parent_cells() == 0 else None
+    D = Drawer(ly, top)
+
+    # substrate strips (rows with tap) tied to the vss trunk
+    vss_t = trunk_x["vss"]
+    for r, c, d in rows:
+        if not r.tap:
+            continue
+        ya, yb = r.y0, r.y0 + TAP_H
+        D.ptap(XOFF + 0.5, ya, XOFF + XR - 0.5, yb)
+        D.rect("m1", vss_t[0], ya, XOFF + 1.0, yb)
+        D.stack("m1", "m4", vss_t[0], ya, vss_t[1], yb + 0.2)
+
+    # straps and tracks
+    for k, (r, c, d) in enumerate(rows):
+        for up in (True, False):
+            ts = [t for t in r.terms if t.up == up]
+            _check_straps(ts, r.name, up)
+    for k in range(nrow):
+        for n, ts in ch_nets[k].items():
+            ya, yb = track_y[k][n]
+            xs = [XOFF + t.x for t in ts]
+            xa, xb = min(xs) - 0.4, max(xs) + 0.4
+            if n in trunk_x:
+                xa = min(xa, trunk_x[n][0])
+                xb = max(xb, trunk_x[n][1])
+            D.rect("m3", xa, ya, xb, yb)
+            for t in ts:
+                X, Y = XOFF + t.x, rows[k + (0 if t.up else 1)][0].y0 + t.y
+                h = STRAP_W / 2
+                if t.up:
+                    D.rect("m2", X - h, Y - h, X + h, yb)
+                    D.via_array("via2", X - h, ya, X + h, yb, 0.19, 0.29, 0.05)
+                else:
+                    D.rect("m4", X - h, ya, X + h, Y + h)
+                    D.via_array("via3", X - h, ya, X + h, yb, 0.19, 0.29, 0.05)
+            if n in trunk_x:
+                D.via_array("via3", trunk_x[n][0], ya, trunk_x[n][1], yb, 0.19, 0.29, 0.05)
+    # trunks
+    cell_top = max(ytop, top.dbbox().top)
+    for n, (xa, xb) in trunk_x.items():
+        ys = [track_y[k][n] for k in range(nrow) if n in track_y[k]]
+        y_lo = min(a for a, b in ys)
+        y_hi = cell_top if n in PINS else max(b for a, b in ys)
+        if n == "vss":
+            y_lo = 0.0
+        D.rect("m4", xa, y_lo, xb, y_hi)
+        if n in PINS:
+            D.pin("m4", n, xa, cell_top - 2.0, xb, cell_top)
+
+    if fault == "m2_space":   # a Metal2 box 0.1 um beside the first upward strap of row 3 (M2.b needs 0.21)
+        t = next(t for t in rows[3][0].terms if t.up)
+        X, Y = XOFF + t.x, rows[3][0].y0 + t.y
+        D.rect("m2", X + 0.3, Y + 0.5, X + 1.0, Y + 1.5)
+
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(gds))
+    M.write_cdl(SPICE, TOP, cdl)
+    bb = top.dbbox()
+    return {"gds": str(gds), "cdl": str(cdl), "topcell": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
+            "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
+            "area_mm2": round(bb.width() * bb.height() * 1e-6, 4), "fault": fault}
+
+
+def _check_straps(ts, row, up):
+    """Straps of one row and direction run over each other's y range: different nets need distinct x."""
+    ts = sorted(ts, key=lambda t: t.x)
+    for a, b in zip(ts[:-1], ts[1:]):
+        if a.net != b.net and b.x - a.x < STRAP_W + STRAP_SP - 1e-6:
+            raise LayoutError(f"row {row}: {'up' if up else 'down'} straps of {a.inst}.{a.net} and {b.inst}.{b.net} "
+                              f"at x {a.x:.3f}/{b.x:.3f} closer than {STRAP_W + STRAP_SP} um")
+
+
+# ------------------------------------------------------------------------------------------------ verify
+def verify(out_dir: Path = OUT, fault: str = "none", drc: bool = True, lvs: bool = True) -> dict:
+    """Build, then the kit DRC and LVS; returns the verdict (raises VerifyError when a run gives no report)."""
+    from otrex.spiral import verify as V
+    out_dir = Path(out_dir)
+    info = build(out_dir / f"{TOP}.gds", fault=fault)
+    v = {"topcell": TOP, "fault": fault, "cell_um": [info["width_um"], info["height_um"]],
+         "area_mm2": info["area_mm2"]}
+    if drc:
+        r = V.drc(Path(info["gds"]), TOP, out_dir / "drc")
+        v["drc_count"], v["drc_by_rule"] = r.count, r.by_rule
+    if lvs:
+        r = V.lvs(Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs")
+        v["lvs_pass"], v["lvs_detail"] = r.passed, r.detail[:40]
+    return v
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="otrex_bias layout: build, kit DRC and LVS, verdict.json")
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--fault", default="none", choices=FAULTS)
+    ap.add_argument("--build-only", action="store_true")
+    a = ap.parse_args(argv)
+    if a.build_only:
+        print(json.dumps(build(a.out / f"{TOP}.gds", fault=a.fault), indent=1))
+        return 0
+    try:
+        v = verify(a.out, a.fault)
+    except Exception as e:  # noqa: BLE001 - a failed tool run is a failure, with its reason
+        v = {"topcell": TOP, "fault": a.fault, "error": f"{type(e).__name__}: {e}"}
+    ok = "error" not in v and v.get("drc_count") == 0 and v.get("lvs_pass") is True
+    v["pass"] = ok
+    a.out.mkdir(parents=True, exist_ok=True)
+    (a.out / "verdict.json").write_text(json.dumps(v, indent=1))
+    print(json.dumps({k: v[k] for k in v if k != "lvs_detail"}, indent=1))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
