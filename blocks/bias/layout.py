@@ -43,7 +43,7 @@ SPICE = ROOT / "blocks/bias/bias.spice"
 OUT = ROOT / "build/layout/bias"
 PINS = ("vdd", "vss", "vbl", "vcas", "vbm", "vref")
 POWER = ("vdd", "vss")
-FAULTS = ("none", "gate_open", "m2_space")
+FAULTS = ("none", "gate_open", "m2_space", "ring_open")
 FAULT_GATE = "XMRC_2"          # the mirror unit whose gate is left open by fault 'gate_open'
 
 # routing constants (um)
@@ -56,6 +56,7 @@ CH_MARGIN = 1.2                # channel edge -> first/last track
 GAP = 2.5                      # between neighbouring devices in a row
 TAP_H = 0.6                    # substrate strip height
 ROW_DEV_Y = 1.6                # strip bottom -> device bbox bottom
+RING_W, RING_GAP = 0.6, 1.5    # npn guard ring width, ring -> npn bbox (pSD) gap
 
 
 class LayoutError(RuntimeError):
@@ -323,12 +324,23 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         t, bb = place_mos(ly, c, d, n, nodes, model, p, x, yd, fault)
         r.terms += t
         x = bb.right + GAP
+    x += RING_GAP + RING_W
+    group = None
     for n in NPN_OTHER[:1] + NPN_CORE + NPN_OTHER[1:]:
         nodes, _, p = nl[n]
-        t, bb = place_npn(ly, c, d, n, nodes, int(p.get("Nx", 1)), x, yd + 0.5)
+        t, bb = place_npn(ly, c, d, n, nodes, int(p.get("Nx", 1)), x, yd + 1.5)
         r.terms += t
+        group = bb if group is None else group + bb
         x = bb.right + 1.0
-    x += GAP
+    # p+ guard ring around the npn array (its bottom side merges with the row's substrate strip)
+    ga = group.enlarged(RING_GAP, RING_GAP)
+    if fault != "ring_open":
+        d.ptap(ga.left - RING_W, TAP_H - 0.1, ga.left, ga.top + RING_W)
+    d.ptap(ga.right, TAP_H - 0.1, ga.right + RING_W, ga.top + RING_W)
+    d.ptap(ga.left - RING_W, ga.top, ga.right + RING_W, ga.top + RING_W)
+    if ga.bottom - TAP_H < 0.6:
+        raise LayoutError("npn guard ring: no room between the array and the substrate strip")
+    x = ga.right + RING_W + GAP
     for n in CAPS:
         nodes, _, p = nl[n]
         t, bb = place_cmim(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
@@ -459,6 +471,9 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         t = next(t for t in rows[3][0].terms if t.up)
         X, Y = XOFF + t.x, rows[3][0].y0 + t.y
         D.rect("m2", X + 0.3, Y + 0.5, X + 1.0, Y + 1.5)
+        fault_xy = [round(X, 3), round(Y, 3)]
+    else:
+        fault_xy = None
 
     gds.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(gds))
@@ -466,7 +481,7 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
     bb = top.dbbox()
     return {"gds": str(gds), "cdl": str(cdl), "topcell": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
             "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
-            "area_mm2": round(bb.width() * bb.height() * 1e-6, 4), "fault": fault}
+            "area_mm2": round(bb.width() * bb.height() * 1e-6, 4), "fault": fault, "fault_xy": fault_xy}
 
 
 def _check_straps(ts, row, up):
@@ -479,19 +494,27 @@ def _check_straps(ts, row, up):
 
 
 # ------------------------------------------------------------------------------------------------ verify
-def verify(out_dir: Path = OUT, fault: str = "none", drc: bool = True, lvs: bool = True) -> dict:
-    """Build, then the kit DRC and LVS; returns the verdict (raises VerifyError when a run gives no report)."""
+def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> dict:
+    """Build, then the kit DRC and LVS (in parallel, two jobs); returns the verdict. A run that gives no readable
+    report raises otrex.spiral.verify.VerifyError."""
+    from concurrent.futures import ThreadPoolExecutor
     from otrex.spiral import verify as V
+    bad = set(checks) - {"drc", "lvs"}
+    if bad or not checks:
+        raise LayoutError(f"checks {checks}: choose from drc, lvs")
     out_dir = Path(out_dir)
     info = build(out_dir / f"{TOP}.gds", fault=fault)
-    v = {"topcell": TOP, "fault": fault, "cell_um": [info["width_um"], info["height_um"]],
+    v = {"topcell": TOP, "fault": fault, "checks": list(checks), "cell_um": [info["width_um"], info["height_um"]],
          "area_mm2": info["area_mm2"]}
-    if drc:
-        r = V.drc(Path(info["gds"]), TOP, out_dir / "drc")
-        v["drc_count"], v["drc_by_rule"] = r.count, r.by_rule
-    if lvs:
-        r = V.lvs(Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs")
-        v["lvs_pass"], v["lvs_detail"] = r.passed, r.detail[:40]
+    with ThreadPoolExecutor(2) as ex:
+        fd = ex.submit(V.drc, Path(info["gds"]), TOP, out_dir / "drc") if "drc" in checks else None
+        fl = ex.submit(V.lvs, Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs") if "lvs" in checks else None
+        if fd is not None:
+            r = fd.result()
+            v["drc_count"], v["drc_by_rule"] = r.count, r.by_rule
+        if fl is not None:
+            r = fl.result()
+            v["lvs_pass"], v["lvs_detail"] = r.passed, r.detail[:40]
     return v
 
 
@@ -499,16 +522,22 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="otrex_bias layout: build, kit DRC and LVS, verdict.json")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
+    ap.add_argument("--only", choices=("drc", "lvs"), help="run one check (the verdict then covers only it)")
     ap.add_argument("--build-only", action="store_true")
     a = ap.parse_args(argv)
+    checks = (a.only,) if a.only else ("drc", "lvs")
     if a.build_only:
         print(json.dumps(build(a.out / f"{TOP}.gds", fault=a.fault), indent=1))
         return 0
     try:
-        v = verify(a.out, a.fault)
+        v = verify(a.out, a.fault, checks)
     except Exception as e:  # noqa: BLE001 - a failed tool run is a failure, with its reason
-        v = {"topcell": TOP, "fault": a.fault, "error": f"{type(e).__name__}: {e}"}
-    ok = "error" not in v and v.get("drc_count") == 0 and v.get("lvs_pass") is True
+        v = {"topcell": TOP, "fault": a.fault, "checks": list(checks), "error": f"{type(e).__name__}: {e}"}
+    ok = "error" not in v
+    if "drc" in checks:
+        ok = ok and v.get("drc_count") == 0
+    if "lvs" in checks:
+        ok = ok and v.get("lvs_pass") is True
     v["pass"] = ok
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / "verdict.json").write_text(json.dumps(v, indent=1))
