@@ -1,0 +1,90 @@
+"""otrex_mixer layout (blocks/mixer/layout.py): the real cell is DRC- and LVS-clean with the kit decks, and the
+planted faults are caught (Q4 base open -> LVS fails; Metal1 spacing -> DRC items).
+
+Four kit runs (DRC + LVS of the real cell, LVS of the open, DRC of the spacing fault) on two workers:
+about 1.5-2 min on two idle cores.
+"""
+import importlib.util
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from otrex.spiral import verify as V
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def _layout_module():
+    spec = importlib.util.spec_from_file_location("mixer_layout", ROOT / "blocks/mixer/layout.py")
+    m = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(m)
+    return m
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    L = _layout_module()
+    base = tmp_path_factory.mktemp("mixer_layout")
+    real = L.build(base / "real")
+    opn = L.build(base / "q4_base_open", "q4_base_open")
+    spc = L.build(base / "m1_space", "m1_space")
+    top = L.TOP
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {
+            "drc": ex.submit(V.drc, Path(real["gds"]), top, base / "real/drc"),
+            "lvs": ex.submit(V.lvs, Path(real["gds"]), Path(real["cdl"]), top, base / "real/lvs"),
+            "open_lvs": ex.submit(V.lvs, Path(opn["gds"]), Path(opn["cdl"]), top, base / "q4_base_open/lvs"),
+            "space_drc": ex.submit(V.drc, Path(spc["gds"]), top, base / "m1_space/drc"),
+        }
+        out = {k: f.result() for k, f in jobs.items()}
+    out["info"] = real
+    return out
+
+
+def test_real_layout_drc_clean(runs):
+    r = runs["drc"]
+    assert r.count == 0 and r.passed, f"DRC items: {r.by_rule}"
+
+
+def test_real_layout_lvs_clean(runs):
+    r = runs["lvs"]
+    assert r.passed, "\n".join(r.detail)
+    # every schematic device extracted: 6 npn13G2, 10 rppd (the parallel cap_cmim pairs merge to m=2)
+    lines = [ln for ln in r.extracted.splitlines() if ln[:1] in "QRC"]
+    assert sum(" npn13G2 " in ln for ln in lines) == 6
+    assert sum(" rppd " in ln for ln in lines) == 10
+
+
+def test_cell_size_and_pins(runs):
+    info = runs["info"]
+    assert info["width_um"] == pytest.approx(292.0) and info["height_um"] == pytest.approx(160.0)
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(info["gds"])
+    top = ly.cell(info["topcell"])
+    bb = top.dbbox()
+    labels = {}
+    for li in ly.layer_indexes():
+        if ly.get_info(li).datatype != 25:
+            continue
+        for sh in top.shapes(li).each():
+            if sh.is_text():
+                labels[sh.text.string] = sh.text.trans.disp * ly.dbu
+    assert set(labels) == {"rfin", "lop", "lon", "ifp", "ifn", "vdd", "vss", "vbm"}
+    tol = 3.0
+    assert labels["rfin"].x - bb.left < tol                               # RF in from the left
+    assert labels["ifp"].x > bb.right - tol and labels["ifn"].x > bb.right - tol   # IF out on the right
+    assert labels["lop"].y - bb.bottom < tol and labels["lon"].y - bb.bottom < tol  # LO from the bottom
+    assert labels["lop"].x == pytest.approx(-labels["lon"].x)             # LO pins mirror-symmetric
+    assert labels["vdd"].y > bb.top - tol and labels["vss"].y - bb.bottom < tol
+
+
+def test_fault_quad_base_open_fails_lvs(runs):
+    r = runs["open_lvs"]
+    assert not r.passed, "LVS passed with Q4's base disconnected"
+
+
+def test_fault_m1_space_fails_drc(runs):
+    r = runs["space_drc"]
+    assert r.count > 0 and r.by_rule.get("M1.b", 0) > 0, r.by_rule
