@@ -9,7 +9,8 @@ Stable API (other blocks import it; new arguments only with defaults):
         * gate: every poly finger joined above the Activ by a poly bar with contacts and a Metal1 bar   -> Mos.g
         * source: the even S/D strips (0, 2, ...) joined below the Activ by a Metal1 bar                -> Mos.s
         * drain: the odd strips (1, 3, ...) through Via1 pads onto a Metal2 bar across the device       -> Mos.d
-        * tie under the source bar: NMOS a p+ substrate tap (Activ+pSD, Cont, Metal1); PMOS an n+ well tap in an
+        * tie under the source bar (PMOS fingers longer than LU_REACH also get a strip along the left side,
+          within the 20 um latch-up reach of LU.a): NMOS a p+ substrate tap (Activ+pSD, Cont, Metal1); PMOS an n+ well tap in an
           NWell that covers the device and the tap (the bulk net of the PMOS is this NWell)           -> Mos.b
       Terminal boxes are kdb.DBox in cell coordinates (um); Mos.layer names their metal. The cell origin is
       the lower left corner of the device Activ. Nothing of the tie is connected: the caller wires b.
@@ -51,6 +52,8 @@ SRC_EXT = 0.45       # source strips run this far below the Activ to the source 
 SRC_H = 0.30         # Metal1 source bar height
 TAP_GAP = 0.60       # source bar bottom -> tap Activ top
 TAP_H = 0.50         # tap Activ height
+LU_REACH = 18.5      # farthest Activ from the tie strip before a side strip is added (LU.a/LU.b: 20 um)
+SIDE_GAP = 1.00      # device Activ -> side tap Activ (clears the hv ThickGateOx by 0.38 um, TGO.b 0.27)
 NW_ENC_TAP = {False: 0.31, True: 0.62}   # NWell enclosure of the n+ tap Activ (lv / hv)
 
 
@@ -148,9 +151,21 @@ def mos_cell(ly, model: str, w: float, l: float, ng: int = 1) -> Mos:
     d.rect("activ", xt0, yt0, xt1, yt1)
     d.via_array("cont", xt0, yt0, xt1, yt1, 0.16, 0.2, 0.07)
     b = d.rect("m1", xt0, yt0, xt1, yt1)
+    side = wf + SRC_EXT + SRC_H + TAP_GAP > LU_REACH
+    if side and pol == "n":
+        raise MosError(f"{model} finger width {wf} um: the Activ top is beyond {LU_REACH} um of the tie "
+                       "(latch-up rules LU.a/LU.b); use more fingers")
     if pol == "n":
         d.rect("psd", xt0 - 0.03, yt0 - 0.03, xt1 + 0.03, yt1 + 0.03)
     else:
+        if side:   # a second n+ strip along the left of the device, joined to the bottom tap
+            sx0, sx1 = act.left - SIDE_GAP - TAP_H, act.left - SIDE_GAP
+            d.rect("activ", sx0, yt0, sx1, wf)
+            d.via_array("cont", sx0, yt1, sx1, wf, 0.16, 0.2, 0.07)
+            d.rect("m1", sx0, yt0, sx1, wf)
+            d.rect("activ", sx0, yt0, xt1, yt1)
+            d.rect("m1", sx0, yt0, xt1, yt1)
+            xt0 = sx0
         nw = _shapes(ly, dev, 31)
         if not nw:
             raise MosError(f"{pc_name} PCell draws no NWell (kit PCell changed?)")
