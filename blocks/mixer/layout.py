@@ -124,7 +124,9 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
     ring(d, -17, Yq - 8.2, 17, Yq + 8.2, 1.0)              # quad guard ring
     ring(d, -36, 55, 36, Yp + 8.2, 1.0)                    # RF-pair guard ring
     d.rect("m1", -1, Yp + 8.0, 1, Yq - 8.0)                # quad ring -> pair ring
-    d.rect("m1", -1, e + 1, 1, 55.5)                       # pair ring -> outer ring (between CEA and CEB)
+    # RE1/RE2 return: pair-ring bottom side and the strap down to the outer ring on Metal1..Metal3
+    d.stack("m1", "m3", -36, 55, 36, 56)
+    d.stack("m1", "m3", -2, e + 1, 2, 55.5)                # pair ring -> outer ring (between CEA and CEB)
 
     # ------------------------------------------------------------------ switching quad
     q1x = P.npn13g2(ly, 1)
@@ -325,7 +327,7 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
 
     # ------------------------------------------------------------------ planted faults (tests only)
     if fault == "m1_space":    # a Metal1 island 0.1 um inside the outer ring (M1.b needs 0.18 um)
-        d.rect("m1", -5.0, e + RING + 0.1, 5.0, e + RING + 1.0)
+        d.rect("m1", 10.0, e + RING + 0.1, 20.0, e + RING + 1.0)
 
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{TOP}.gds"
