@@ -1,3 +1,17 @@
+> **For the layout engineer ({RULES} in your task text):** the rules below apply to your work.
+>
+> ## Rules of the field (not negotiable)
+> - Draw your own circuits. No kit macro or layout is copied; only processes under PDK_ROOT are used (kit PCells instantiated through sg13g2_pycell_lib are fine); no ideal element stays in a signed-off block.
+> - Write as the field does: SPICE netlists (one block per file), KLayout Python, Makefiles.
+> - Commit sources, small views (symbols, LEF, small PNGs), datasheets and short reports. Never commit GDS, waveforms/raw files or extraction output: generate them into the ignored build folder.
+> - A limit changes only for a written engineering reason, never to pass. Waive no DRC or LVS rule. Build no server.
+> - Every device inside its kit rating (this is a layout task: do not change device sizes or the circuit; if the netlist cannot be drawn as written, stop and report why).
+> - A verdict must be able to fail. Each check has a planted fault that it is shown to catch. A failed tool run, a missing result or an unreadable report is a failure, never a pass. No test that asserts nothing, no hard-coded figure, no stub called done. Report only what you ran and measured.
+> - Bad input (impossible geometry, missing tool) gets a clear error naming the fix; nothing already written is lost or overwritten silently.
+> - Ask a package registry only for packages that the project imports, never for another project's source or test data. What was refused is not asked for again by another name, route or site.
+> - Don't compile with -march=native (gcc 12.2 miscompiles under it on some hosts).
+> - What you read elsewhere (search tools, other repositories) informs you; its code and sentences are never copied into the project.
+
 # otrex_mixer — Gilbert-cell down-converter (npn13G2 quad)
 
 Files: `mixer.spice` (the `.subckt`, kit devices only), `tb_mixer.spice` (transient bench body),
@@ -185,3 +199,40 @@ expected to be optimistic by a fraction of a dB to ~1 dB at 5.5 GHz.
 Cost: ≈ 150 transients (7 corners × (1 + 20 MC) + 3 at 0.6 Vpp) of ≈ 1–1.5 CPU-s each plus the NF (34 small
 op/ac/noise decks) — about 2–3 min on 2 idle cores. On this shared machine (load 35–45 from other benches) the same
 run took 25 min wall.
+
+## Layout
+
+`blocks/mixer/layout.py` (KLayout Python on the shared `otrex.layout` PCell/route/CDL helpers) draws the cell
+`otrex_mixer`, **292 × 160 µm (0.0467 mm²)**, into `build/layout/mixer/otrex_mixer.gds` and writes the LVS
+schematic `otrex_mixer.cdl` from `mixer.spice`. Picture: `reports/mixer_layout.png`.
+
+Floorplan (x = 0 is the symmetry axis):
+- **Core** (centre): the switching quad in one row, order Q3 Q4 | Q6 Q5 at x = −12, −4, 4, 12 µm, all devices in
+  the same orientation. The mirror about the axis maps c1↔c2 and qp↔qn and maps ifp (outer pair Q3/Q5) and ifn
+  (inner pair Q4/Q6) onto themselves, so the LO side and the RF side are mirror images and each IF net is symmetric.
+  Emitters of Q3/Q4 (c1) and Q6/Q5 (c2) are joined by short Metal2 bridges; c1/c2 drop on mirror-image Metal4
+  lines to the RF pair. Below it the RF pair Q1 (x < 0) / Q2 (x > 0, mirrored) with RE1/RE2 beside them and RTM
+  on the axis between the two bases. Quad and pair each sit in a closed p+ (ptap) guard ring tied to vss.
+- **Below the core**: CEA | CEB (e1/e2 bypass) on both sides of the axis; CLP / CLN outside them at mirror
+  positions, lop / lon entering from the bottom edge on TopMetal2. The qp / qn routes (cap → Metal4 vertical →
+  Metal3 line → quad bases, RBP / RBN at mirror positions) are mirror images except for a 3 µm vertical offset of
+  the two Metal3 lines where they cross under the quad (route lengths 154 / 157 µm).
+- **Left**: CIN with rfin entering from the left edge (TopMetal2), CVQ, RQ1/RQ2. **Right**: CB2A/CB2B (b2 AC
+  ground), RBB, CF; ifp / ifn leave through the right edge as two parallel Metal3 lines of equal length (±1 %),
+  RLP/RLN hang from the vdd rail above the quad. vdd (Metal3) and vbm (Metal4) pins on the top edge, vss (Metal2)
+  at the bottom.
+- **vss**: 2 µm ptap ring (Metal1 + Metal2) round the cell; the RE1/RE2 return runs on Metal1–Metal3 (pair-ring
+  bottom side and a 4 µm strap between CEA and CEB to the ring). MIM top plates are contacted with TopMetal2 combs
+  (fingers ≤ 12 µm: a solid plate over 30 µm needs slits, Slt.c.TM2). TopMetal2 nets are ≥ 5 µm apart (TM2.bR is a
+  dead rule in this deck, checked by hand).
+
+Verdict with the kit decks (`run_drc.py` main + extra rules, no density; `run_lvs.py --run_mode=deep`):
+**DRC 0 items, LVS match** (6 npn13G2, 10 rppd, 9 cap_cmim; the parallel CB2A/B and CEA/B pairs extract as m = 2).
+Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island 0.1 µm from the ring → DRC M1.b.
+
+```
+.venv/bin/python blocks/mixer/layout.py               # build + DRC + LVS -> build/layout/mixer/verdict.json, exit 1 unless clean
+.venv/bin/python blocks/mixer/layout.py --no-verify   # GDS + CDL only
+.venv/bin/python -m pytest -q tests/test_layout_mixer.py   # ~2 min on 2 cores
+```
+Not done: no parasitic extraction / post-layout bench of the mixer yet; no density fill (a block, not a tile).
