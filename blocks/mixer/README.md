@@ -218,12 +218,12 @@ Floorplan (x = 0 is the symmetry axis):
   Metal3 line → quad bases, RBP / RBN at mirror positions) are mirror images except for a 3 µm vertical offset of
   the two Metal3 lines where they cross under the quad (route lengths 154 / 157 µm).
 - **Left**: CIN with rfin entering from the left edge (TopMetal2), CVQ, RQ1/RQ2. **Right**: CB2A/CB2B (b2 AC
-  ground), RBB, CF; ifp / ifn leave through the right edge as two parallel Metal3 lines of equal length (±1 %),
+  ground), RBB, CF; ifp / ifn leave through the right edge as two parallel Metal3 lines (ifp 160 µm, ifn 162 µm from the quad),
   RLP/RLN hang from the vdd rail above the quad. vdd (Metal3) and vbm (Metal4) pins on the top edge, vss (Metal2)
   at the bottom.
 - **vss**: 2 µm ptap ring (Metal1 + Metal2) round the cell; the RE1/RE2 return runs on Metal1–Metal3 (pair-ring
   bottom side and a 4 µm strap between CEA and CEB to the ring). MIM top plates are contacted with TopMetal2 combs
-  (fingers ≤ 12 µm: a solid plate over 30 µm needs slits, Slt.c.TM2). TopMetal2 nets are ≥ 5 µm apart (TM2.bR is a
+  (fingers ≤ 12 µm: a solid plate over 30 µm needs slits, Slt.c.TM2). TopMetal2 nets are ≥ 6 µm apart (TM2.bR is a
   dead rule in this deck, checked by hand).
 
 Verdict with the kit decks (`run_drc.py` main + extra rules, no density; `run_lvs.py --run_mode=deep`):
