@@ -62,6 +62,7 @@ class Router:
         self.d = d
         self.risers = []   # dicts net, x, y, side ('below': goes up from y; 'above': goes down from y)
         self.edge = {}     # net -> 'left' | 'right': the track runs to that cell edge (pin)
+        self.match = []    # groups of nets drawn with equal track spans
 
     def escape(self, net, box, layer, xe, width=0.5):
         """Extend terminal `box` (on `layer`) horizontally to x = xe, stack to Metal3 there, add a riser."""
@@ -121,11 +122,19 @@ class Router:
                 raise LayoutError(f"net {n} has a single terminal in the channel: a missing connection")
             spans[n] = (xa if self.edge.get(n) == "left" else xa - RISER_W,
                         xb if self.edge.get(n) == "right" else xb + RISER_W)
+        for grp in self.match:   # matched nets: same track span (equal length and load)
+            xa = min(spans[n][0] for n in grp)
+            xb = max(spans[n][1] for n in grp)
+            for n in grp:
+                spans[n] = (xa, xb)
         tracks = []   # [width, [(xa, xb, net)]]
-        for n in sorted(spans, key=lambda k: spans[k][0]):
+        matched = [n for grp in self.match for n in grp]
+        for n in matched:        # matched nets first, on adjacent tracks of their own
+            tracks.append([TRACK_W.get(n, TRACK_W["default"]), [(spans[n][0], spans[n][1], n)]])
+        for n in sorted((k for k in spans if k not in matched), key=lambda k: spans[k][0]):
             xa, xb = spans[n]
             wn = TRACK_W.get(n, TRACK_W["default"])
-            for t in tracks:
+            for t in tracks[len(matched):]:
                 if t[0] == wn and all(xb + 0.6 < a or xa - 0.6 > b for a, b, _ in t[1]):
                     t[1].append((xa, xb, n))
                     break
@@ -151,6 +160,9 @@ class Router:
             self.d.rect("m3", x - RISER_W / 2, ya, x + RISER_W / 2, yb)
             self.d.rect("via3", x - 0.095, (t0 + t1) / 2 - 0.095, x + 0.095, (t0 + t1) / 2 + 0.095)
             segs.append((x, ya, yb, r["net"]))
+        self.length = {n: dict(track_um=round(spans[n][1] - spans[n][0], 2),
+                               riser_um=round(sum(yb - ya for (_, ya, yb, nn) in segs if nn == n), 2))
+                       for n in spans}
         for i, (x, ya, yb, n) in enumerate(segs):
             for (x2, ya2, yb2, n2) in segs[i + 1:]:
                 if n != n2 and abs(x - x2) < RISER_SP - 1e-6 and ya < yb2 and ya2 < yb:
@@ -352,6 +364,7 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
         x += 2.33 + 3.0
     vlo_x1 = x - 1.5
     r.edge["lop"] = r.edge["lon"] = "right"
+    r.match.append(("lop", "lon"))
     # vlo band up into the channel (left end of the Metal3 rail)
     d.rect("m3", vlo_x0, BAND - 0.5, vlo_x0 + 0.6, YD)
     r.up("vlo", vlo_x0 + 0.3, YD)
@@ -405,7 +418,8 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
     bb = B.top.dbbox()
     return {"gds": str(gds), "cdl": str(cdl), "topcell": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
             "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
-            "area_mm2": round(bb.width() * bb.height() * 1e-6, 5), "fault": fault}
+            "area_mm2": round(bb.width() * bb.height() * 1e-6, 5), "fault": fault,
+            "routes": {n: r.length[n] for n in ("lop", "lon")}}
 
 
 def verify(info: dict, run_dir: Path) -> dict:
@@ -441,6 +455,7 @@ def main(argv=None) -> int:
     v = verify(info, out / f"run{tag}")
     verdict = {"drc_count": v.get("drc_count"), "drc_by_rule": v.get("drc_by_rule"), "lvs_pass": v["lvs_pass"],
                "cell_um": [v["width_um"], v["height_um"]], "area_mm2": v["area_mm2"], "fault": a.fault,
+               "routes": v["routes"],
                "pass": v["pass"], "errors": {k: v[k] for k in ("drc_error", "lvs_error") if k in v},
                "lvs_detail": v.get("lvs_detail", [])[:30]}
     (out / f"verdict{tag}.json").write_text(json.dumps(verdict, indent=1))
