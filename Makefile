@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -56,6 +56,15 @@ faults: guard ## planted LNA faults (input device halved, L_e one turn less) ove
 
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec
+
+layout: guard ## LNA layout: GDS + LVS schematic (build/layout/lna), reports/lna_layout.png, kit DRC + LVS -> verdict.json
+	$(PY) -m otrex.layout.lna
+
+drc: guard ## LNA layout: kit DRC only (main + extra rules, no density); fails on any item
+	$(PY) -m otrex.layout.lna --only drc
+
+lvs: guard ## LNA layout: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
+	$(PY) -m otrex.layout.lna --only lvs
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"

@@ -74,13 +74,16 @@ class Drawer:
         ox, oy = snap(x0 + (x1 - x0 - wx) / 2), snap(y0 + (y1 - y0 - wy) / 2)
         # vias already drawn here (an overlapping stack) are kept; new ones closer than `space` are skipped
         shapes = self.cell.shapes(self.li(vname))
+        old = [sh.dbbox() for sh in shapes.each_overlapping(dbox(x0 - space, y0 - space, x1 + space, y1 + space))]
         n = 0
         for i in range(nx):
             for j in range(ny):
                 vx, vy = ox + i * pitch, oy + j * pitch
-                probe = dbox(vx - space + 0.001, vy - space + 0.001, vx + size + space - 0.001, vy + size + space - 0.001)
-                if any(True for _ in shapes.each_overlapping(probe)):
-                    continue
+                if old:
+                    probe = dbox(vx - space + 0.001, vy - space + 0.001, vx + size + space - 0.001,
+                                 vy + size + space - 0.001)
+                    if any(probe.overlaps(b) for b in old):
+                        continue
                 self.rect(vname, vx, vy, vx + size, vy + size)
                 n += 1
         return n

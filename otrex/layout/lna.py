@@ -1,0 +1,173 @@
+"""`python -m otrex.layout.lna`: LNA layout -> GDS + CDL, kit DRC and LVS, verdict.json, PNG.
+
+Writes into build/layout/lna/ (git-ignored): otrex_lna.gds, otrex_lna.cdl, drc/, lvs/, verdict.json; and the
+small picture reports/lna_layout.png. Exit status 0 only when DRC has zero items AND LVS matches; a tool
+run without a readable report is a failure (exit 2), never a pass.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+from .. import kit as _kit
+from ..spiral import verify
+from .cdl import write_cdl
+
+ROOT = Path(__file__).resolve().parents[2]
+OUT = ROOT / "build/layout/lna"
+PNG = ROOT / "reports/lna_layout.png"
+
+
+def load_block():
+    """blocks/lna/layout.py as a module (it is a script in the block folder, not part of the package)."""
+    f = ROOT / "blocks/lna/layout.py"
+    spec = importlib.util.spec_from_file_location("otrex_lna_layout", f)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def generate(out_dir: Path = OUT, fault: str = "none") -> dict:
+    """GDS + CDL; returns the layout info. The CDL is always the real schematic (faults are layout-only)."""
+    blk = load_block()
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{blk.TOP}.gds"
+    cdl = out_dir / f"{blk.TOP}.cdl"
+    info = blk.build(gds, fault=fault)
+    write_cdl(blk.SPICE, blk.TOP, blk.spiral_geometries(), cdl)
+    info["cdl"] = str(cdl)
+    return info
+
+
+def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
+    """Run the kit DRC (main + extra rules, no density) and LVS (deep); verdict dict (never raises on a
+    mismatch; a tool failure is recorded as an error and fails the verdict)."""
+    out_dir = Path(out_dir)
+    gds, cdl, top = Path(info["gds"]), Path(info["cdl"]), info["topcell"]
+    v = {"topcell": top, "gds": str(gds), "cdl": str(cdl), "fault": info.get("fault", "none"),
+         "cell_um": [info["width_um"], info["height_um"]], "tile_area_mm2": info["area_mm2"],
+         "tile_area_note": "bounding box of the LNA cell only (spec row tile.area is the whole front end)"}
+    errors = []
+    from concurrent.futures import ThreadPoolExecutor
+    pool = ThreadPoolExecutor(max_workers=2)   # DRC and LVS side by side (two kit runs at most)
+    fd = pool.submit(verify.drc, gds, top, out_dir / "drc") if do_drc else None
+    fl = pool.submit(verify.lvs, gds, cdl, top, out_dir / "lvs") if do_lvs else None
+    if do_drc:
+        try:
+            r = fd.result()
+            v["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule, "run_dir": str(r.run_dir)}
+        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
+            v["drc"] = {"passed": False, "error": str(e)}
+            errors.append(f"DRC: {e}")
+    if do_lvs:
+        try:
+            r = fl.result()
+            v["lvs"] = {"passed": r.passed, "detail": r.detail[:60], "run_dir": str(r.run_dir)}
+        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
+            v["lvs"] = {"passed": False, "error": str(e)}
+            errors.append(f"LVS: {e}")
+    pool.shutdown()
+    v["errors"] = errors
+    v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"])
+    return v
+
+
+def png(gds: Path, top: str, path: Path = PNG) -> None:
+    """Small overview picture of the main metal layers (<= 200 kB)."""
+    import klayout.db as kdb
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    layers = [((1, 0), "#8fbf8f", "Activ / guard rings"), ((36, 0), "#c080c0", "MIM"),
+              ((126, 0), "#4060c0", "TopMetal1"), ((134, 0), "#d4a017", "TopMetal2"),
+              ((8, 0), "#30a030", "Metal1"), ((30, 0), "#a03030", "Metal3"), ((27, 0), "none", "IND")]
+    fig, ax = plt.subplots(figsize=(7.5, 4.6), dpi=100)
+    for (l, dt), col, lab in layers:
+        li = ly.find_layer(l, dt)
+        if li is None:
+            continue
+        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
+        polys = [[(p.x * ly.dbu, p.y * ly.dbu) for p in poly.to_simple_polygon().each_point()] for poly in reg.each()]
+        if not polys:
+            continue
+        if col == "none":
+            pc = PolyCollection(polys, facecolors="none", edgecolors="r", linewidths=0.5, linestyles="--", label=lab)
+        else:
+            pc = PolyCollection(polys, facecolors=col, edgecolors="none", alpha=0.75, label=lab)
+        ax.add_collection(pc)
+    bb = cell.dbbox()
+    for t in ("rfin", "rfout", "vdd", "vss", "vbl", "vcas"):
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype != 25:
+                continue
+            for it in cell.begin_shapes_rec(li).each():
+                if it.shape().is_text() and it.shape().text_string == t:
+                    p = it.shape().dtext.trans.disp
+                    low = p.y < bb.center().y
+                    ax.annotate(t, (p.x, p.y), fontsize=6, ha="center", va="top" if low else "bottom",
+                                xytext=(0, -4 if low else 4), textcoords="offset points")
+    ax.set_xlim(bb.left - 5, bb.right + 5)
+    ax.set_ylim(bb.bottom - 15, bb.top + 15)
+    ax.set_aspect("equal")
+    ax.set_title(f"{top}: {bb.width():.0f} x {bb.height():.0f} um", fontsize=9)
+    ax.set_xlabel("um", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)
+    if path.stat().st_size > 200_000:
+        raise RuntimeError(f"{path} is {path.stat().st_size} bytes (> 200 kB); lower the dpi")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs"), default="all",
+                    help="layout: GDS+CDL+PNG only; drc / lvs: one check (the verdict then says not passed)")
+    ap.add_argument("--fault", default="none", help="plant a layout fault (tests): see blocks/lna/layout.py FAULTS")
+    a = ap.parse_args(argv)
+    try:
+        info = generate(a.out, a.fault)
+    except Exception as e:  # noqa: BLE001 - any build failure is reported with its message
+        print(f"error: layout generation failed: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {info['gds']} and {info['cdl']}: {info['width_um']} x {info['height_um']} um "
+          f"= {info['area_mm2']} mm2")
+    if a.fault == "none" and a.out == OUT:
+        png(Path(info["gds"]), info["topcell"])
+        print(f"wrote {PNG}")
+    if a.only == "layout":
+        return 0
+    v = check(info, a.out, do_drc=a.only in ("all", "drc"), do_lvs=a.only in ("all", "lvs"))
+    vf = Path(a.out) / "verdict.json"
+    vf.write_text(json.dumps(v, indent=1))
+    if "drc" in v:
+        d = v["drc"]
+        print("DRC:", "error: " + d["error"] if "error" in d else f"{d['count']} items {d['by_rule']}")
+    if "lvs" in v:
+        lv = v["lvs"]
+        print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
+        for ln in lv.get("detail", [])[:20]:
+            print("   ", ln)
+    print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
+    if v["errors"]:
+        return 2
+    if a.only == "drc":
+        return 0 if v["drc"]["passed"] else 1
+    if a.only == "lvs":
+        return 0 if v["lvs"]["passed"] else 1
+    return 0 if v["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

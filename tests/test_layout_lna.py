@@ -1,0 +1,95 @@
+"""LNA layout: the real cell passes the kit DRC and LVS; planted faults are caught.
+
+Runtime on 2 cores: full-cell DRC ~90 s (LVS alongside), two LVS faults ~12 s each, two clipped DRC runs ~15 s.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import pytest
+
+from otrex.layout import lna
+from otrex.spiral import verify
+
+pytestmark = pytest.mark.skipif(not (lna.ROOT / "build/spirals/spirals.json").is_file(),
+                                reason="build/spirals/spirals.json missing: run `make spirals` first")
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lna_real")
+    info = lna.generate(out)
+    return info, lna.check(info, out)
+
+
+def test_real_layout_passes_drc_and_lvs(real):
+    info, v = real
+    assert v["errors"] == []
+    assert v["drc"]["count"] == 0, v["drc"]["by_rule"]
+    assert v["lvs"]["passed"], v["lvs"]["detail"]
+    assert v["passed"] is True
+    # the cell holds the three spirals and the drawn size is what the verdict reports
+    assert 0.2 < v["tile_area_mm2"] < 1.0
+    assert abs(v["tile_area_mm2"] - info["width_um"] * info["height_um"] * 1e-6) < 1e-3
+    cdl = Path(info["cdl"]).read_text()
+    for dev in ("inductor w=12.0u s=2.0u", "npn13G2", "rppd", "rsil", "cap_cmim"):
+        assert dev in cdl
+
+
+@pytest.mark.parametrize("fault", ["q1a_base_open", "short_b_e"])
+def test_lvs_catches_planted_fault(tmp_path, fault):
+    info = lna.generate(tmp_path, fault=fault)
+    v = lna.check(info, tmp_path, do_drc=False, do_lvs=True)
+    assert v["errors"] == []
+    assert v["lvs"]["passed"] is False
+    assert v["passed"] is False
+    assert any("Mismatch" in ln or "NoMatch" in ln for ln in v["lvs"]["detail"]), v["lvs"]["detail"]
+
+
+def _clip(gds: Path, top: str, box_um, out: Path) -> str:
+    """The layout inside box_um, as its own top cell (keeps the DRC of the fault test short)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    ci = ly.clip(ly.cell(top).cell_index(), kdb.DBox(*box_um))
+    c = ly.cell(ci)
+    c.name = "lna_clip"
+    c.flatten(True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(ci)
+    ly.write(str(out), opt)
+    return c.name
+
+
+def test_drc_catches_planted_spacing_fault(tmp_path):
+    box = (398.0, 20.0, 432.0, 50.0)   # left of the rfin line, where the fault box is drawn
+    counts = {}
+    for fault in ("none", "tm2_space"):
+        d = tmp_path / fault
+        info = lna.generate(d, fault=fault)
+        top = _clip(Path(info["gds"]), info["topcell"], box, d / "clip.gds")
+        r = verify.drc(d / "clip.gds", top, d / "drc")
+        counts[fault] = (r.count, r.by_rule)
+    assert counts["none"][0] == 0, counts["none"]
+    assert counts["tm2_space"][0] > 0
+    assert "TM2.b" in counts["tm2_space"][1], counts["tm2_space"]
+
+
+def test_cli_exit_code_and_verdict_on_fault(tmp_path):
+    """The command exits non-zero on an LVS mismatch and writes a verdict saying so."""
+    rc = lna.main(["--out", str(tmp_path), "--only", "lvs", "--fault", "q1a_base_open"])
+    assert rc == 1
+    v = json.loads((tmp_path / "verdict.json").read_text())
+    assert v["passed"] is False and v["lvs"]["passed"] is False
+
+
+def test_missing_report_is_a_failure(tmp_path, monkeypatch):
+    """A DRC run that leaves no report is an error in the verdict, not a pass."""
+    info = lna.generate(tmp_path)
+
+    def broken(*a, **k):
+        raise verify.VerifyError("no .lyrdb (planted)")
+    monkeypatch.setattr(verify, "drc", broken)
+    v = lna.check(info, tmp_path, do_drc=True, do_lvs=False)
+    assert v["passed"] is False and v["errors"]
