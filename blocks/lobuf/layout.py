@@ -49,6 +49,7 @@ RISER_W = 0.3       # Metal3 riser width
 RISER_SP = 0.6      # minimum centre distance of two risers of different nets (Metal3 0.21 space + margin)
 TRACK_W = {"default": 0.4, "vlo": 1.0, "gp": 0.6, "vss": 1.0}
 TRACK_SP = 0.45
+CAP_DROP = 3.8      # channel top -> MIM row origin (the plates' Metal3..TopMetal1 drop stacks sit in between)
 
 
 class LayoutError(RuntimeError):
@@ -286,6 +287,25 @@ class Builder:
 def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None = None) -> dict:
     if fault not in FAULTS:
         raise LayoutError(f"unknown fault '{fault}' (one of {FAULTS})")
+    # first pass with a generous MIM row height, second pass with the MIM row right above the routed channel
+    _, ch_top, _ = _draw(fault, None)
+    B, ch_top2, y_cap = _draw(fault, ch_top + CAP_DROP)
+    if ch_top2 > ch_top + 1e-6:
+        raise LayoutError("the channel grew between the two passes; check the track assignment")
+    gds = Path(gds)
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    B.ly.write(str(gds))
+    cdl = Path(cdl) if cdl else gds.with_suffix(".cdl")
+    M.write_cdl(SPICE, TOP, cdl)
+    bb = B.top.dbbox()
+    return {"gds": str(gds), "cdl": str(cdl), "topcell": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
+            "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
+            "area_mm2": round(bb.width() * bb.height() * 1e-6, 5), "fault": fault,
+            "channel_um": [round(B.y_ch, 2), round(ch_top2, 2)], "mim_row_y": round(y_cap, 2),
+            "routes": {n: B.r.length[n] for n in ("lop", "lon")}}
+
+
+def _draw(fault, y_cap):
     B = Builder(fault)
     d, r = B.d, B.r
     lv_n, lv_p, hv_n, hv_p = "sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"
@@ -376,8 +396,10 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
     y_ch = row_top + 1.0
     # MIM row: positions first need the channel height; place caps at a provisional y and move later is
     # messy, so estimate the channel height from the net count (checked after routing)
-    n_nets = len({q["net"] for q in r.risers}) + 6
-    y_cap = y_ch + n_nets * 0.9 + 4.5
+    B.y_ch = y_ch
+    if y_cap is None:
+        n_nets = len({q["net"] for q in r.risers}) + 6
+        y_cap = y_ch + n_nets * 0.9 + 4.5
     xc = 3.0
     for nm, w, p, mi in (("XCD1", 30, "vlo", "vss"), ("XCD2", 30, "vlo", "vss"), ("XCC", 16, "vlo", "gp")):
         B.cap(nm, w, xc, y_cap, p, mi)
@@ -389,7 +411,7 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
         xc += w + 4.0
     W = max(x_row_end, xc) + 1.0
     ch_top = r.route(y_ch, 0.0, W)
-    if ch_top > y_cap - 3.2 - 0.5:
+    if ch_top > y_cap - CAP_DROP + 1e-6:
         raise LayoutError(f"channel top {ch_top:.2f} runs into the MIM drop zone at {y_cap - 3.7:.2f}: "
                           "raise the estimate of the channel height")
     # band
@@ -410,16 +432,7 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
     if fault == "m1_space":   # a Metal1 box 0.1 um from the vss band (M1.b needs 0.18 um)
         d.rect("m1", 10, BAND + 0.1, 12, BAND + 0.5)
 
-    gds = Path(gds)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    B.ly.write(str(gds))
-    cdl = Path(cdl) if cdl else gds.with_suffix(".cdl")
-    M.write_cdl(SPICE, TOP, cdl)
-    bb = B.top.dbbox()
-    return {"gds": str(gds), "cdl": str(cdl), "topcell": TOP, "bbox_um": [bb.left, bb.bottom, bb.right, bb.top],
-            "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
-            "area_mm2": round(bb.width() * bb.height() * 1e-6, 5), "fault": fault,
-            "routes": {n: r.length[n] for n in ("lop", "lon")}}
+    return B, ch_top, y_cap
 
 
 def verify(info: dict, run_dir: Path) -> dict:

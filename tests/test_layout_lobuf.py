@@ -1,0 +1,112 @@
+"""LO buffer layout (blocks/lobuf/layout.py) and the MOS layer (otrex/layout/mos.py): the real cell passes the
+kit DRC and LVS; planted faults are caught (a gate left unconnected -> LVS mismatch; a Metal1 spacing error
+-> DRC items); the CDL writer maps MOS ng/m and bent resistors; a tool run without a report is a failure."""
+from __future__ import annotations
+
+import importlib.util
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from otrex.layout import mos as M
+from otrex.spiral import verify as V
+
+ROOT = Path(__file__).resolve().parents[1]
+SPICE = ROOT / "blocks/lobuf/lobuf.spice"
+
+
+def _layout_module():
+    spec = importlib.util.spec_from_file_location("lobuf_layout", ROOT / "blocks/lobuf/layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.fixture(scope="module")
+def L():
+    return _layout_module()
+
+
+# ------------------------------------------------------------------------------------------------- CDL (fast)
+def test_cdl_mos_lines(tmp_path):
+    txt = M.write_cdl(SPICE, "otrex_lobuf", tmp_path / "x.cdl")
+    lines = txt.splitlines()
+    assert lines.count(".ENDS otrex_lobuf_ldo") == 1 and lines.count(".ENDS otrex_lobuf") == 1
+    # subckt defined before its use
+    assert txt.index(".SUBCKT otrex_lobuf_ldo") < txt.index("XLDO vdd vss vref vlo vlo otrex_lobuf_ldo")
+    assert "MMP vlo gp vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 m=60" in lines
+    assert "MNDP lop dpi vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1" in lines
+    assert sum(ln.startswith("M") for ln in lines) == 5 + 20
+    # the netlist's m=3 survives (cdl.py writes m=1); a bent rppd in the extractor's convention
+    assert "RRT tail vss vss rppd w=1u l=10u b=0 m=3" in lines
+    assert "RRF1 i1 s1 vss rppd w=0.5u l=20.5u ps=0.18u b=1 m=1" in lines
+
+
+def test_cdl_line_rejects_bad_input():
+    with pytest.raises(M.MosError):
+        M.cdl_line("XM1", ["d", "g", "s"], "sg13_lv_nmos", {"w": 1e-6, "l": 1.3e-7})
+    with pytest.raises(M.MosError):
+        M.cdl_line("XM1", ["d", "g", "s", "b"], "nmos_foo", {"w": 1e-6, "l": 1.3e-7})
+    with pytest.raises(M.MosError):
+        M.cdl_line("XM1", ["d", "g", "s", "b"], "sg13_lv_nmos", {"w": 1e-6, "l": 1.3e-7, "ng": 1.5})
+
+
+def test_mos_cell_terminals():
+    from otrex.layout import pcells as P
+    ly = P.new_layout()
+    m = M.mos_cell(ly, "sg13_hv_pmos", 150, 0.45, 30)
+    assert m.g.bottom > 5.0 > m.d.top > m.d.bottom > 0 > m.s.top > m.b.top    # gate top, drain mid, source, tie
+    again = M.mos_cell(ly, "sg13_hv_pmos", 150, 0.45, 30)
+    assert again.cell.cell_index() == m.cell.cell_index() and again.g == m.g and again.d == m.d
+    with pytest.raises(M.MosError):
+        M.mos_cell(ly, "sg13_lv_nmos", 1.0, 0.13, 4)    # 0.25 um fingers
+
+
+def test_missing_report_is_a_failure(L, tmp_path, monkeypatch):
+    def boom(*a, **k):
+        raise V.VerifyError("no .lyrdb")
+    monkeypatch.setattr(V, "drc", boom)
+    monkeypatch.setattr(V, "lvs", boom)
+    v = L.verify({"gds": str(tmp_path / "x.gds"), "cdl": str(tmp_path / "x.cdl")}, tmp_path)
+    assert v["pass"] is False and v["drc_pass"] is False and v["lvs_pass"] is False
+
+
+# ------------------------------------------------------------------------------------------ kit DRC / LVS
+@pytest.fixture(scope="module")
+def built(L, tmp_path_factory):
+    out = tmp_path_factory.mktemp("lobuf_layout")
+    return L, out, {f: L.build(out / f"lobuf_{f}.gds", f) for f in L.FAULTS}
+
+
+def test_real_layout_drc_and_lvs(built):
+    L, out, info = built
+    i = info["none"]
+    with ThreadPoolExecutor(2) as ex:
+        fd = ex.submit(V.drc, Path(i["gds"]), L.TOP, out / "drc_none")
+        fl = ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), L.TOP, out / "lvs_none")
+        d, lv = fd.result(), fl.result()
+    assert d.count == 0 and d.passed, d.by_rule
+    assert lv.passed, lv.detail
+    assert i["width_um"] > 50 and i["height_um"] > 50     # a drawn cell, not an empty one
+    r = i["routes"]
+    assert r["lop"]["track_um"] == r["lon"]["track_um"]
+
+
+def test_planted_faults_caught(built):
+    L, out, info = built
+    with ThreadPoolExecutor(2) as ex:
+        fl = ex.submit(V.lvs, Path(info["gate_open"]["gds"]), Path(info["gate_open"]["cdl"]), L.TOP,
+                       out / "lvs_gate_open")
+        fd = ex.submit(V.drc, Path(info["m1_space"]["gds"]), L.TOP, out / "drc_m1_space")
+        lv, d = fl.result(), fd.result()
+    assert not lv.passed, "XN2 gate left open but LVS matched"
+    assert any("N2" in s for s in lv.detail)
+    assert d.count > 0 and "M1.b" in d.by_rule
+
+
+@pytest.mark.slow
+def test_cli_exit_codes(L, tmp_path):
+    assert L.main(["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "verdict.json").is_file()
+    assert L.main(["--out", str(tmp_path), "--fault", "m1_space"]) == 1
