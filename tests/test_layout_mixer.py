@@ -88,3 +88,18 @@ def test_fault_quad_base_open_fails_lvs(runs):
 def test_fault_m1_space_fails_drc(runs):
     r = runs["space_drc"]
     assert r.count > 0 and r.by_rule.get("M1.b", 0) > 0, r.by_rule
+
+
+def test_unreadable_report_fails_the_verdict(monkeypatch, tmp_path):
+    """A kit run that leaves no readable report is an error (exit 2), never a pass."""
+    L = _layout_module()
+    info = L.build(tmp_path)
+
+    def broken(*a, **k):
+        raise V.VerifyError("no .lyrdb")
+    monkeypatch.setattr(V, "drc", broken)
+    monkeypatch.setattr(V, "lvs", broken)
+    v = L.verify(info, tmp_path)
+    assert not v["pass"] and len(v["errors"]) == 2
+    monkeypatch.setattr(L, "OUT", tmp_path)
+    assert L.main(["--out", str(tmp_path)]) == 2

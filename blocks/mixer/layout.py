@@ -20,8 +20,8 @@ rfin / lop / lon leads. Pins: rfin (TopMetal2, left), lop / lon (TopMetal2, bott
 vdd (Metal3, top), vbm (Metal4, top), vss (Metal2, bottom).
 
 `build()` writes the GDS and the CDL; `fault=` plants a known defect for the tests.
-CLI: `python blocks/mixer/layout.py [--out DIR] [--fault F] [--no-verify]` builds, runs the kit DRC and LVS,
-writes verdict.json and exits non-zero unless both pass.
+CLI: `python blocks/mixer/layout.py` or `python -m otrex.layout.mixer` [--out DIR] [--fault F] [--only all|layout|drc|lvs]
+builds, runs the kit DRC and LVS, writes verdict.json; exit 0 clean, 1 DRC items / LVS mismatch, 2 no readable report.
 """
 from __future__ import annotations
 
@@ -340,41 +340,74 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
             "area_mm2": round(bb.width() * bb.height() * 1e-6, 4), "fault": fault}
 
 
-def verify(info: dict, out_dir: Path) -> dict:
-    """Kit DRC and LVS (two jobs in parallel) -> verdict dict; VerifyError propagates when a run gives no report."""
+def verify(info: dict, out_dir: Path, do_drc: bool = True, do_lvs: bool = True) -> dict:
+    """Kit DRC (main + extra rules, no density) and LVS (deep), side by side (two kit runs at most) -> verdict.
+    A run without a readable report (VerifyError, missing tool) is recorded under "errors" and fails the verdict."""
+    from otrex import kit as K
     from otrex.spiral import verify as V
     out_dir = Path(out_dir)
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
+    v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
+         "cell_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"]}
+    errors = []
     with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(V.drc, gds, TOP, out_dir / "drc")
-        fl = ex.submit(V.lvs, gds, cdl, TOP, out_dir / "lvs")
-        dr, lv = fd.result(), fl.result()
-    return {"topcell": TOP, "fault": info["fault"], "drc_count": dr.count, "drc_by_rule": dr.by_rule,
-            "drc_pass": dr.passed, "lvs_pass": lv.passed, "lvs_detail": lv.detail[:40],
-            "cell_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"],
-            "pass": bool(dr.passed and lv.passed)}
+        fd = ex.submit(V.drc, gds, TOP, out_dir / "drc") if do_drc else None
+        fl = ex.submit(V.lvs, gds, cdl, TOP, out_dir / "lvs") if do_lvs else None
+        if fd is not None:
+            try:
+                r = fd.result()
+                v.update(drc_count=r.count, drc_by_rule=r.by_rule, drc_pass=r.passed)
+            except (V.VerifyError, K.ToolMissing, OSError) as e:
+                v.update(drc_count=None, drc_pass=False)
+                errors.append(f"DRC: {e}")
+        if fl is not None:
+            try:
+                r = fl.result()
+                v.update(lvs_pass=r.passed, lvs_detail=r.detail[:40])
+            except (V.VerifyError, K.ToolMissing, OSError) as e:
+                v.update(lvs_pass=False)
+                errors.append(f"LVS: {e}")
+    v["errors"] = errors
+    v["pass"] = bool(do_drc and do_lvs and not errors and v["drc_pass"] and v["lvs_pass"])
+    return v
 
 
 def main(argv=None) -> int:
+    """Exit 0: checks clean; 1: DRC items or LVS mismatch; 2: a tool run gave no readable report / build failed."""
     ap = argparse.ArgumentParser(description="Build the otrex_mixer layout, run the kit DRC and LVS.")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
-    ap.add_argument("--no-verify", action="store_true", help="build the GDS and CDL only")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs"), default="all",
+                    help="layout: GDS + CDL only; drc / lvs: one check (verdict.json then has pass = false)")
+    ap.add_argument("--no-verify", action="store_true", help="same as --only layout")
     a = ap.parse_args(argv)
-    info = build(a.out, a.fault)
-    if a.no_verify:
-        print(json.dumps(info, indent=1))
-        return 0
-    from otrex.spiral.verify import VerifyError
+    only = "layout" if a.no_verify else a.only
     try:
-        v = verify(info, a.out)
-    except VerifyError as ex:
-        v = {"topcell": TOP, "fault": a.fault, "error": str(ex), "pass": False,
-             "cell_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"]}
-    (Path(a.out) / "verdict.json").write_text(json.dumps(v, indent=1) + "\n")
-    print(json.dumps({k: v[k] for k in v if k != "lvs_detail"}, indent=1))
-    if not v.get("lvs_pass", True):
-        print("\n".join(v["lvs_detail"]))
+        info = build(a.out, a.fault)
+    except Exception as e:  # noqa: BLE001 - any build failure is reported with its message
+        print(f"error: layout generation failed: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {info['gds']} and {info['cdl']}: {info['width_um']} x {info['height_um']} um = {info['area_mm2']} mm2")
+    if only == "layout":
+        return 0
+    v = verify(info, a.out, do_drc=only in ("all", "drc"), do_lvs=only in ("all", "lvs"))
+    vf = Path(a.out) / "verdict.json"
+    vf.write_text(json.dumps(v, indent=1) + "\n")
+    if "drc_pass" in v:
+        print("DRC:", f"{v['drc_count']} items {v.get('drc_by_rule', {})}" if v["drc_count"] is not None else "no report")
+    if "lvs_pass" in v:
+        print("LVS:", "match" if v["lvs_pass"] else "MISMATCH")
+        for ln in v.get("lvs_detail", [])[:20]:
+            print("   ", ln)
+    for e in v["errors"]:
+        print("error:", e, file=sys.stderr)
+    print(f"verdict {'PASS' if v['pass'] else 'FAIL'} -> {vf}")
+    if v["errors"]:
+        return 2
+    if only == "drc":
+        return 0 if v["drc_pass"] else 1
+    if only == "lvs":
+        return 0 if v["lvs_pass"] else 1
     return 0 if v["pass"] else 1
 
 

@@ -1,0 +1,27 @@
+"""`python -m otrex.layout.mixer [--only all|layout|drc|lvs] [--fault F]`: the otrex_mixer layout
+(blocks/mixer/layout.py) -> build/layout/mixer/{otrex_mixer.gds, otrex_mixer.cdl, drc/, lvs/, verdict.json}.
+Exit 0 clean, 1 DRC items or LVS mismatch, 2 a tool run gave no readable report (same command shape as
+otrex.layout.lna, so the Makefile layout/drc/lvs targets can call both)."""
+from __future__ import annotations
+
+import importlib.util
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def load_block():
+    """blocks/mixer/layout.py as a module (a script in the block folder, not part of the package)."""
+    spec = importlib.util.spec_from_file_location("otrex_mixer_layout", ROOT / "blocks/mixer/layout.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def main(argv=None) -> int:
+    return load_block().main(argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
