@@ -231,8 +231,9 @@ Verdict with the kit decks (`run_drc.py` main + extra rules, no density; `run_lv
 Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island 0.1 µm from the ring → DRC M1.b.
 
 ```
-.venv/bin/python blocks/mixer/layout.py               # build + DRC + LVS -> build/layout/mixer/verdict.json, exit 1 unless clean
-.venv/bin/python blocks/mixer/layout.py --no-verify   # GDS + CDL only
-.venv/bin/python -m pytest -q tests/test_layout_mixer.py   # ~2 min on 2 cores
+.venv/bin/python -m otrex.layout.mixer               # build + DRC + LVS -> build/layout/mixer/verdict.json
+.venv/bin/python -m otrex.layout.mixer --only drc    # or lvs / layout (GDS + CDL only); same as blocks/mixer/layout.py
+.venv/bin/python -m pytest -q tests/test_layout_mixer.py   # 4 kit runs on 2 workers: ~2 min idle, ~3 min loaded
 ```
+Exit status: 0 clean, 1 DRC items or LVS mismatch, 2 a kit run left no readable report (never a pass).
 Not done: no parasitic extraction / post-layout bench of the mixer yet; no density fill (a block, not a tile).
