@@ -79,14 +79,14 @@ Picture: `reports/lna_layout.png`.
   backbone (Metal1/Metal2) on its left edge, XCIN under the g1 lead, the Q1 group (4 x npn13G2 Nx=10 stacked,
   every other one mirrored so neighbours share Metal1 base/collector rails; emitters on a Metal3..TopMetal2
   plate), XCX and XRB below it, Q2 above it, XCBC/XRC, the XRSL/XRSH shunt, XCO, and XCDD at the top; L_E (bottom)
-  and L_D (top) on the right, leads turned left. Guard rings >= 60 um apart coil to coil.
+  and L_D (top) on the right, leads turned left. Coils >= 85 um apart edge to edge (guard rings 5 um apart).
 - **Routing:** RF path and emitter return on TopMetal2, 10-12 um wide (c1 on a Metal2-Metal4 column, bc on
   TopMetal1 under the base route); vbl and vcas on Metal3 to the bottom edge. Pins: rfin, vss (TopMetal2), vbl,
   vcas (Metal3) on the bottom edge; vdd, rfout (TopMetal2) on the top edge.
 - **Verdict (kit decks, run here):** DRC main + extra rules, no density: **0 items**; LVS (deep): **match**.
 - **Written deviations:** XCDD (80 x 80 um = 6400 um2) is above the kit's maximum single-MIM area (MIM.g,
   5625 um2, checked by the deck), so it is drawn as two 40 x 80 um cap_cmim in parallel, and the CDL writer applies
-  the same split (`pcells.cmim_parts`); same area, 50 % more perimeter (about +1 % C). `lna.spice` should carry the
+  the same split (`pcells.cmim_parts`); same area, perimeter 480 um instead of 320 um (the model's perimeter term makes C slightly larger; not simulated here). `lna.spice` should carry the
   split too. The kit's LVS orders inductor terminals by position (lowest x, then y), so each spiral is turned to
   put lead A (pin a) first.
 - **For extraction:** the base route from the L_G lead to Q1 is ~260 um of 12 um TopMetal2 (adds to L_G), the
