@@ -1,0 +1,153 @@
+"""otrex_bias layout (blocks/bias/layout.py): the real cell passes the kit DRC and LVS; planted faults are caught.
+
+Short form (make test): the CLI on the real layout (DRC + LVS in parallel, ~1.5 min), the gate-open fault through
+the CLI (LVS only), the spacing fault by the kit DRC on a 40 um window around it (and the same window of the
+real layout clean), and a broken tool run that must fail.
+Long form (slow, ~35 s and ~80 s): the npn guard ring check with a planted open side; the spacing fault through
+the DRC of the whole cell.
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "blocks/bias/layout.py"
+sys.path.insert(0, str(ROOT / "blocks/bias"))
+
+import layout as L  # noqa: E402
+
+from otrex.spiral import verify as V  # noqa: E402
+
+
+def _cli(out: Path, *args, env=None):
+    p = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out), *args], capture_output=True, text=True,
+                       timeout=900, env=env)
+    f = out / "verdict.json"
+    assert f.is_file(), f"no verdict.json (exit {p.returncode}): {p.stderr[-2000:]}"
+    return p.returncode, json.loads(f.read_text())
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bias_real")
+    rc, v = _cli(out)
+    return out, rc, v
+
+
+def test_real_layout_drc_lvs_clean(real):
+    out, rc, v = real
+    assert "error" not in v, v.get("error")
+    assert v["checks"] == ["drc", "lvs"]
+    assert v["drc_count"] == 0, v["drc_by_rule"]
+    assert v["lvs_pass"] is True, v.get("lvs_detail")
+    assert rc == 0 and v["pass"] is True
+    w, h = v["cell_um"]
+    assert w > 1170 and h > 50          # XRS2 alone is 1170 um long: a cell narrower than that lost it
+    assert abs(v["area_mm2"] - w * h * 1e-6) < 1e-3
+    # the pins are labelled on Metal4 (50/25) with pin shapes (50/2) on the top edge
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(out / "otrex_bias.gds"))
+    top = ly.cell(L.TOP)
+    texts = {s.text_string for s in top.shapes(ly.find_layer(50, 25)).each() if s.is_text()}
+    assert texts == set(L.PINS)
+    pins = [s.dbbox() for s in top.shapes(ly.find_layer(50, 2)).each()]
+    assert len(pins) == len(L.PINS) and all(abs(b.top - top.dbbox().top) < 1e-3 for b in pins)
+
+
+def test_gate_open_fails_lvs(tmp_path):
+    rc, v = _cli(tmp_path, "--fault", "gate_open", "--only", "lvs")
+    assert "error" not in v, v.get("error")
+    assert v["lvs_pass"] is False
+    assert rc != 0 and v["pass"] is False
+
+
+def _window(src: Path, dst: Path, cx: float, cy: float, half: float = 20.0):
+    """A flat copy of the layout clipped to a (2 half) um square round (cx, cy), named like the top cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(L.TOP)
+    ci = ly.clip(top.cell_index(), kdb.DBox(cx - half, cy - half, cx + half, cy + half))
+    ly.cell(ci).flatten(True)
+    ly.prune_cell(top.cell_index(), -1)
+    ly.cell(ci).name = L.TOP
+    ly.write(str(dst))
+
+
+def _items_near(run_dir: Path, cx: float, cy: float, half: float) -> dict:
+    """DRC items (per rule) whose marker lies inside the square of half-size `half` round (cx, cy)."""
+    import klayout.db as kdb
+    import klayout.rdb as rdb
+    box = kdb.DBox(cx - half, cy - half, cx + half, cy + half)
+    found = {}
+    dbs = sorted(Path(run_dir).glob("*.lyrdb"))
+    assert dbs, f"no DRC report in {run_dir}"
+    for f in dbs:
+        db = rdb.ReportDatabase("")
+        db.load(str(f))
+        for it in db.each_item():
+            for val in it.each_value():
+                g = str(val)
+                try:
+                    bb = (val.polygon() if val.is_polygon() else val.edge_pair() if val.is_edge_pair()
+                          else val.edge() if val.is_edge() else val.box()).bbox()
+                except Exception:  # noqa: BLE001
+                    raise AssertionError(f"DRC marker of unknown kind: {g}") from None
+                if box.contains(bb.center()):
+                    name = db.category_by_id(it.category_id()).name()
+                    found[name] = found.get(name, 0) + 1
+    return found
+
+
+def test_spacing_fault_caught_by_drc_window(real, tmp_path):
+    """The kit DRC on a 40 um window round the planted Metal2 box: with the fault, M2.b items in the inner
+    24 um; the same window of the real layout has no item there (the window's cut edges make their own items
+    outside the inner square, which this test does not judge)."""
+    res = {}
+    info = L.build(tmp_path / "m2_space" / "full.gds", fault="m2_space")
+    xy = info["fault_xy"]
+    for fault, gds in (("m2_space", Path(info["gds"])), ("none", real[0] / "otrex_bias.gds")):
+        d = tmp_path / fault
+        d.mkdir(exist_ok=True)
+        _window(gds, d / "win.gds", *xy)
+        r = V.drc(d / "win.gds", L.TOP, d / "drc")
+        res[fault] = _items_near(r.run_dir, *xy, 12.0)
+    assert res["m2_space"].get("M2.b", 0) > 0, res["m2_space"]
+    assert res["none"] == {}, res["none"]
+
+
+@pytest.mark.slow
+def test_spacing_fault_caught_by_full_drc(tmp_path):
+    rc, v = _cli(tmp_path, "--fault", "m2_space", "--only", "drc")
+    assert "error" not in v, v.get("error")
+    assert v["drc_count"] > 0 and "M2.b" in v["drc_by_rule"]
+    assert rc != 0 and v["pass"] is False
+
+
+@pytest.mark.slow
+def test_npn_guard_ring(real, tmp_path):
+    out = real[0]
+    r = V.check_guard_rings(out / "otrex_bias.gds", L.TOP, ("npn13G2",))
+    assert r.passed, r.flagged[:3]
+    info = L.build(tmp_path / "b.gds", fault="ring_open")
+    r = V.check_guard_rings(Path(info["gds"]), L.TOP, ("npn13G2",))
+    assert not r.passed and len(r.flagged) == 18      # every npn of the array loses its ring
+
+
+def test_broken_tool_run_is_a_failure(tmp_path):
+    """A DRC/LVS run that writes no report gives a non-zero exit and an error in the verdict, never a pass."""
+    env = dict(os.environ, OTREX_KIT_PYTHON="/bin/false")
+    rc, v = _cli(tmp_path, "--only", "lvs", env=env)
+    assert rc != 0 and v["pass"] is False and "VerifyError" in v.get("error", ""), v
+
+
+def test_bad_fault_name_is_refused(tmp_path):
+    with pytest.raises(L.LayoutError, match="unknown fault"):
+        L.build(tmp_path / "x.gds", fault="nonsense")
