@@ -59,12 +59,15 @@ spec: guard ## spec table check: measured / limit / brief / margin per row and c
 
 layout: guard ## LNA layout: GDS + LVS schematic (build/layout/lna), reports/lna_layout.png, kit DRC + LVS -> verdict.json
 	$(PY) -m otrex.layout.lna
+	$(PY) blocks/bias/layout.py
 
 drc: guard ## LNA layout: kit DRC only (main + extra rules, no density); fails on any item
 	$(PY) -m otrex.layout.lna --only drc
+	$(PY) blocks/bias/layout.py --only drc
 
 lvs: guard ## LNA layout: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
 	$(PY) -m otrex.layout.lna --only lvs
+	$(PY) blocks/bias/layout.py --only lvs
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"
