@@ -41,6 +41,7 @@ from otrex.layout.route import Drawer  # noqa: E402
 TOP = "otrex_bias"
 SPICE = ROOT / "blocks/bias/bias.spice"
 OUT = ROOT / "build/layout/bias"
+PNG = ROOT / "reports/bias_layout.png"
 PINS = ("vdd", "vss", "vbl", "vcas", "vbm", "vref")
 POWER = ("vdd", "vss")
 FAULTS = ("none", "gate_open", "m2_space", "ring_open")
@@ -518,12 +519,50 @@ def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> d
     return v
 
 
+def picture(gds: Path, path: Path = PNG) -> int:
+    """Overview picture (Activ, NWell, rppd, MIM, Metal3 tracks, Metal4 trunks/straps); returns its size in bytes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(TOP)
+    bb = cell.dbbox()
+    fig, ax = plt.subplots(figsize=(12, 2.6), dpi=90)
+    for (lay, dt), col, lab in (((31, 0), "#f0e0a0", "NWell"), ((1, 0), "#70b070", "Activ"),
+                                ((128, 0), "#b05050", "rppd"), ((36, 0), "#a070c0", "MIM"),
+                                ((30, 0), "#4070d0", "Metal3"), ((50, 0), "#d09020", "Metal4")):
+        li = ly.find_layer(lay, dt)
+        if li is None:
+            continue
+        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
+        polys = [[(q.x * ly.dbu, q.y * ly.dbu) for q in pg.to_simple_polygon().each_point()] for pg in reg.each()]
+        ax.add_collection(PolyCollection(polys, facecolors=col, edgecolors="none", alpha=0.7, label=lab))
+    li = ly.find_layer(50, 25)
+    for s in cell.shapes(li).each():
+        if s.is_text():
+            ax.annotate(s.text_string, (s.text_dpos.x, s.text_dpos.y), fontsize=6, rotation=90, va="bottom")
+    ax.set_xlim(bb.left - 5, bb.right + 5)
+    ax.set_ylim(bb.bottom - 5, bb.top + 25)
+    ax.set_aspect("equal")
+    ax.set_xlabel("um")
+    ax.legend(loc="upper right", fontsize=6, ncol=6)
+    ax.set_title(f"otrex_bias {bb.width():.0f} x {bb.height():.0f} um", fontsize=8)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=90)
+    plt.close(fig)
+    return path.stat().st_size
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="otrex_bias layout: build, kit DRC and LVS, verdict.json")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
     ap.add_argument("--only", choices=("drc", "lvs"), help="run one check (the verdict then covers only it)")
     ap.add_argument("--build-only", action="store_true")
+    ap.add_argument("--png", action="store_true", help=f"after a pass, draw {PNG.relative_to(ROOT)}")
     a = ap.parse_args(argv)
     checks = (a.only,) if a.only else ("drc", "lvs")
     if a.build_only:
@@ -542,6 +581,8 @@ def main(argv=None) -> int:
     a.out.mkdir(parents=True, exist_ok=True)
     (a.out / "verdict.json").write_text(json.dumps(v, indent=1))
     print(json.dumps({k: v[k] for k in v if k != "lvs_detail"}, indent=1))
+    if ok and a.png:
+        print(f"{PNG}: {picture(a.out / f'{TOP}.gds') // 1024} kB")
     return 0 if ok else 1
 
 
