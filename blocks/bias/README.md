@@ -61,10 +61,10 @@ does not match or a tool run left no readable report. Tests: `tests/test_layout_
   the neighbouring channel; a net in several channels joins on its Metal4 trunk in the column on the left. vdd/vss:
   2 µm tracks, 4 µm trunks. Pins vdd vss vbl vcas vbm vref: Metal4 pin shapes (50/2) and labels (50/25) on the top
   edge.
-- Matching: the 16 w=80u mirror units in one row in a mirror-symmetric order about the row centre
-  (RP RC MP X RC RP A PC MC B RP RC V MP RC RP, then XMSE): XMRP (4), XMRC (4), XMMP (2) and the pair XMA/XMB each
+- Matching: the 16 w=80u mirror units in one row in a mirror-symmetric order about the centre
+  of the 16 units (RP RC MP X RC RP A PC MC B RP RC V MP RC RP; XMSE after them): XMRP (4), XMRC (4), XMMP (2), XMA/XMB each
   have their centroid on the centre. Q1/Q2 in a 1-D common-centroid row Q2 Q2 Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 Q2 Q2, with
-  QR_0 and QR_1 at the two ends of the array. No dummies (none in the netlist).
+  QR_0 left of the array and QR_1 at the right end after QC, QG, QM, QD (not symmetric). No dummies (none in the netlist).
 - Cell 1219.7 × 163.1 µm = 0.199 mm². Kit DRC (main + extra rules, no density): 0 items. Kit LVS (deep): match.
   Planted faults caught: XMRC_2 gate left open → LVS mismatch; a Metal2 box 0.1 µm beside a strap → M2.b; one side
   of the npn guard ring removed → ring check fails.
