@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs pex test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -57,17 +57,24 @@ faults: guard ## planted LNA faults (input device halved, L_e one turn less) ove
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec
 
-layout: guard ## LNA layout: GDS + LVS schematic (build/layout/lna), reports/lna_layout.png, kit DRC + LVS -> verdict.json
+layout: guard ## block layouts (LNA, bias, mixer): GDS + LVS schematic (build/layout/lna), reports/lna_layout.png, kit DRC + LVS -> verdict.json
 	$(PY) -m otrex.layout.lna
 	$(PY) blocks/bias/layout.py
+	$(PY) -m otrex.layout.mixer
 
-drc: guard ## LNA layout: kit DRC only (main + extra rules, no density); fails on any item
+drc: guard ## block layouts: kit DRC only (main + extra rules, no density); fails on any item
 	$(PY) -m otrex.layout.lna --only drc
 	$(PY) blocks/bias/layout.py --only drc
+	$(PY) -m otrex.layout.mixer --only drc
 
-lvs: guard ## LNA layout: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
+lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
 	$(PY) -m otrex.layout.lna --only lvs
 	$(PY) blocks/bias/layout.py --only lvs
+	$(PY) -m otrex.layout.mixer --only lvs
+
+pex: guard ## LNA after extraction: layout -> kit LVS (flat) -> devices + wire R (grid) + wire C (Magic); devices-only proof, then the LNA benches on the extracted netlist (short corners) -> build/results/lna_pex.json
+	$(PY) -m otrex.layout.lna --only layout
+	$(PY) -m otrex.benches --corners short --only lna_pex
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"

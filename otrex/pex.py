@@ -188,9 +188,10 @@ def lvs_view(lvsdb: Path, gds: Path, top: str) -> LvsView:
     ly.read(str(gds))
     cell = ly.cell(top)
     layers = {}
+    ind = _region(ly, cell, IND).merged()   # the deck cuts metal inside IND markers out of its connectivity
     l2n_regions = {n: lvs.layer_by_index(lvs.layer_index(n)) for n in lvs.layer_names()}
     for i, (name, lt) in enumerate(METALS):
-        drawn = _region(ly, cell, lt).merged()
+        drawn = _region(ly, cell, lt).merged() - ind
         if drawn.is_empty():
             continue
         best, score = None, 0.0
@@ -215,15 +216,21 @@ def assign_lvs_nets(view: LvsView, wires: list[WireNet]) -> None:
     shapes = {}
     for n in nets:
         for i, li in view.metal_layer.items():
-            shapes[(n.expanded_name(), i)] = view.lvs.shapes_of_net(n, view.lvs.layer_by_index(li), True).merged()
+            shapes[(net_key(n), i)] = view.lvs.shapes_of_net(n, view.lvs.layer_by_index(li), True).merged()
     for w in wires:
         best, area = None, 0
         for n in nets:
-            a = sum((w.layers[i] & shapes[(n.expanded_name(), i)]).area()
-                    for i in w.layers if i < VIA_BASE and (n.expanded_name(), i) in shapes)
+            a = sum((w.layers[i] & shapes[(net_key(n), i)]).area()
+                    for i in w.layers if i < VIA_BASE and (net_key(n), i) in shapes)
             if a > area:
-                best, area = n.expanded_name(), a
+                best, area = net_key(n), a
         w.lvs_net = best  # None: a metal piece no device or pin touches (fill, floating plate) - C only
+
+
+def net_key(n) -> str:
+    """A unique name for a layout net: KLayout's name is not unique once flat (every spiral's IND labels name its
+    ends LA/LB), so the net's cluster id is appended."""
+    return f"{n.expanded_name()}_n{n.cluster_id}"
 
 
 def _node(net: str, suffix: str) -> str:
@@ -237,53 +244,89 @@ def device_box(view: LvsView, d):
     dbu = ly.dbu
     reg = kdb.Region()
     for cell_index, tr in [(d.device_abstract.cell_index(), d.trans)] + \
-            [(a.abstract.cell_index(), d.trans * a.trans) for a in d.each_combined_abstract()]:
+            [(a.device_abstract.cell_index(), d.trans * a.trans) for a in d.each_combined_abstract()]:
         b = ly.cell(cell_index).bbox()
         db_ = kdb.DBox(b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu).transformed(tr)
         reg.insert(kdb.Box(*(int(round(v / 0.001)) for v in (db_.left, db_.bottom, db_.right, db_.top))))
     return reg
 
 
-def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> dict:
-    """{(device name, terminal name): node}. A terminal's port is where the device's extent (grown by grow_um, so
-    that contact heads at a body's edge are inside) meets the lowest metal of a wire net of the terminal's own LVS
-    net; all pieces of one terminal share one node (e.g. both emitter stripes of an Nx=2 npn13G2). A terminal whose
-    net has no metal there gets the net's hub node."""
+def _terminal_shapes(view: LvsView, d, t):
+    """Bounding boxes of the shapes by which device d's terminal t touches its net (KLayout's own record)."""
+    import klayout.db as kdb
+    n = d.net_for_terminal(t.id())
+    ref = next((r for r in n.each_terminal() if r.device().id() == d.id() and r.terminal_id() == t.id()), None)
+    reg = kdb.Region()
+    if ref is not None:
+        for r in view.lvs.shapes_of_terminal(ref).values():
+            for p in r.each():
+                reg.insert(p.bbox())
+    return reg
+
+
+def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> tuple[dict, list]:
+    """({(device name, terminal name): node}, [(node, node it is merged into)]).
+
+    A terminal's port is where its region meets the lowest metal of a wire net of the terminal's own LVS net. The
+    region is the device's extent grown by grow_um (contact heads at a body's edge inside; all emitter stripes of
+    an npn13G2 one node) - except a spiral's two ends, whose region is KLayout's own terminal shape at the IND marker
+    edge (the spiral's extent also holds its guard ring, on another terminal). Port pieces of two terminals that
+    overlap on the same metal are one node (the second is merged into the first). A terminal whose net has no metal
+    there gets the net's hub node."""
     import klayout.db as kdb
     by_net = {}
     for w in wires:
         by_net.setdefault(w.lvs_net, []).append(w)
     grow = int(round(grow_um * 1000))
-    out = {}
+    out, merged = {}, []
+    claimed = {}   # (wire name, layer) -> [(node, Region)]
     for d in view.circuit.each_device():
-        reg = device_box(view, d).sized(grow)
+        box = device_box(view, d).sized(grow)
         for t in d.device_class().terminal_definitions():
             n = d.net_for_terminal(t.id())
             if n is None:
                 continue
-            node = _node(n.expanded_name(), f"{d.expanded_name()}_{t.name}")
+            reg = box
+            if d.device_class().name == "inductor" and not t.name.lower().endswith("sub"):
+                reg = _terminal_shapes(view, d, t).sized(1000)
+            node = _node(net_key(n), f"{d.expanded_name()}_{t.name}")
             placed = False
             for i in range(len(METALS)):
-                hits = [(w, w.layers[i] & reg) for w in by_net.get(n.expanded_name(), []) if i in w.layers]
+                hits = [(w, w.layers[i] & reg) for w in by_net.get(net_key(n), []) if i in w.layers]
                 hits = [(w, h) for w, h in hits if not h.is_empty()]
-                if hits:
-                    for w, h in hits:
-                        for piece in h.decompose_convex():
-                            poly = piece if isinstance(piece, kdb.Polygon) else piece.polygon
-                            w.ports.append((node, "poly", i, poly))
-                    placed = True
-                    break
-            out[(d.expanded_name(), t.name)] = node if placed else _node(n.expanded_name(), "hub")
-    return out
+                if not hits:
+                    continue
+                for w, h in hits:
+                    for other, oreg in claimed.get((w.name, i), []):
+                        if other != node and not (oreg & h).is_empty():
+                            merged.append((node, other))
+                    claimed.setdefault((w.name, i), []).append((node, h))
+                    for piece in h.decompose_convex():
+                        poly = piece if isinstance(piece, kdb.Polygon) else piece.polygon
+                        w.ports.append((node, "poly", i, poly))
+                placed = True
+                break
+            out[(d.expanded_name(), t.name)] = node if placed else _node(net_key(n), "hub")
+    return out, merged
 
 
-def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
+def _pin_net(view: LvsView, name: str):
+    """The layout net of pin `name`. Flattening keeps the spirals' IND labels (LA/LB, needed to extract them as
+    inductors), so KLayout may name a pin 'LA,vdd': the pin is found by any of its comma-separated names."""
+    for p in view.circuit.each_pin():
+        if name in p.name().split(","):
+            return view.circuit.net_for_pin(p)
+    return None
+
+
+def pin_ports(view: LvsView, wires: list[WireNet], labels: list, pins: list[str]) -> dict:
     """{pin name: node}: an area port on the wire net under the pin's label."""
     import klayout.db as kdb
     out = {}
-    for p in view.circuit.each_pin():
-        name = p.name()
-        n = view.circuit.net_for_pin(p)
+    for name in pins:
+        n = _pin_net(view, name)
+        if n is None:
+            continue
         node = name
         hits = [(i, pt) for (s, i, pt) in labels if s == name]
         placed = False
@@ -294,7 +337,7 @@ def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
             h = int(round(PIN_HALF_UM * 1000))
             pad = kdb.Region(kdb.Box(pt.x - h, pt.y - h, pt.x + h, pt.y + h))
             for w in wires:
-                if w.lvs_net == n.expanded_name() and i in w.layers and not (w.layers[i] & probe).is_empty():
+                if w.lvs_net == net_key(n) and i in w.layers and not (w.layers[i] & probe).is_empty():
                     for piece in (w.layers[i] & pad).decompose_convex():
                         poly = piece if isinstance(piece, kdb.Polygon) else piece.polygon
                         w.ports.append((node, "poly", i, poly))
@@ -302,7 +345,7 @@ def pin_ports(view: LvsView, wires: list[WireNet], labels: list) -> dict:
                     break
             if placed:
                 break
-        out[name] = node if placed else _node(n.expanded_name(), "hub")
+        out[name] = node if placed else _node(net_key(n), "hub")
     return out
 
 
@@ -336,41 +379,68 @@ def _raster(region, x0: int, y0: int, nx: int, ny: int, h: int):
     return mask
 
 
-def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict, pitch_um: float = 0.25,
-                   max_cells: int = 600_000) -> list:
-    """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells (cell-to-
-    cell conductance 1/R_sheet), each via cut a conductance 1/R_cut between the cells above and below it, each port
-    the set of its cells at one potential; the grid is reduced onto the port nodes exactly (Kron reduction) and the
-    reduced conductance matrix written as resistors between port nodes. The pitch grows (never past 1 um) to keep
-    the grid under max_cells; a port or via that falls off the raster, or ports the grid does not connect, are
-    errors naming the net."""
+def min_width_um(region, lo: float = 0.02, hi: float = 50.0) -> float:
+    """Narrowest width of a region (um), by bisection on KLayout's width check."""
+    if region.is_empty():
+        return hi
+    lo_n, hi_n = int(lo * 1000), int(hi * 1000)
+    if region.width_check(hi_n).is_empty():
+        return hi
+    while hi_n - lo_n > max(5, lo_n // 20):
+        mid = (lo_n + hi_n) // 2
+        if region.width_check(mid).is_empty():
+            lo_n = mid
+        else:
+            hi_n = mid
+    return lo_n / 1000
+
+
+#: cells across the narrowest current-carrying wire of a layer (raster error ~ 1 / CELLS_ACROSS), pitch limits,
+#: and the cell budget per layer of one net (a supply plane is coarser than a signal line)
+CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_000
+
+
+def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict) -> list:
+    """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
+    own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
+    via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
+    port the set of its cells at one potential; the grid is reduced onto the port nodes exactly (Kron reduction) and
+    the reduced conductance matrix written as resistors between port nodes. A via with no metal under it, a port on
+    no metal, or ports the grid does not connect are errors naming the net."""
     import numpy as np
     import scipy.sparse as sp
+    import scipy.sparse.csgraph as csg
     import scipy.sparse.linalg as spl
+    import klayout.db as kdb
     nodes = []
     for node, *_ in w.ports:
         if node not in nodes:
             nodes.append(node)
     if len(nodes) < 2:
         return []
-    bb = None
+    P = len(nodes)
+    port_regions = {}
+    for node, kind, i, shape in w.ports:
+        if kind == "poly":
+            port_regions.setdefault(i, []).append((nodes.index(node), kdb.Region(shape)))
+    grids, n = {}, 0
     for i, r in w.layers.items():
-        if i < VIA_BASE:
-            bb = r.bbox() if bb is None else bb + r.bbox()
-    nmetal = sum(1 for i in w.layers if i < VIA_BASE)
-    h_um = pitch_um
-    while (bb.width() / (h_um * 1000)) * (bb.height() / (h_um * 1000)) * nmetal > max_cells and h_um < 1.0:
-        h_um = min(1.0, h_um * 1.5)
-    h = int(round(h_um * 1000))
-    nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
-    x0, y0 = bb.left, bb.bottom
-    masks = {i: _raster(r, x0, y0, nx, ny, h) for i, r in w.layers.items() if i < VIA_BASE}
-    index, n = {}, 0
-    for i, m in masks.items():
+        if i >= VIA_BASE:
+            continue
+        free = r.dup()
+        for _, pr in port_regions.get(i, []):
+            free -= pr
+        h_um = min(PITCH_MAX_UM, max(PITCH_MIN_UM, min_width_um(free if not free.is_empty() else r) / CELLS_ACROSS))
+        h_um = max(h_um, math.sqrt(r.area() * 1e-6 / CELLS_PER_LAYER))
+        h = max(5, int(round(h_um * 1000 / 5)) * 5)
+        bb = r.bbox()
+        nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
+        m = _raster(r, bb.left, bb.bottom, nx, ny, h)
         idx = -np.ones(m.shape, dtype=np.int64)
         idx[m] = np.arange(n, n + int(m.sum()))
         n += int(m.sum())
-        index[i] = idx
+        grids[i] = dict(h=h, x0=bb.left, y0=bb.bottom, nx=nx, ny=ny, idx=idx)
+    N = n + P   # unknowns: metal cells, then one per port node
     rows, cols, vals = [], [], []
 
     def add(a, b, g):
@@ -378,22 +448,36 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         cols.extend([a, b, b, a])
         vals.extend([g, g, -g, -g])
 
-    for i, idx in index.items():
+    for i, gr in grids.items():
         g = 1.0 / sheet[i]
+        idx = gr["idx"]
         for sl_a, sl_b in (((slice(None), slice(0, -1)), (slice(None), slice(1, None))),
                            ((slice(0, -1), slice(None)), (slice(1, None), slice(None)))):
             a, b = idx[sl_a], idx[sl_b]
             ok = (a >= 0) & (b >= 0)
+            k = int(ok.sum())
             rows.extend(np.concatenate([a[ok], b[ok], a[ok], b[ok]]).tolist())
             cols.extend(np.concatenate([a[ok], b[ok], b[ok], a[ok]]).tolist())
-            k = int(ok.sum())
             vals.extend([g] * (2 * k) + [-g] * (2 * k))
 
-    def cell(i, x, y):
-        c, r = min(int((x - x0) // h), nx - 1), min(int((y - y0) // h), ny - 1)
-        if i not in index or not (0 <= r < ny and 0 <= c < nx) or index[i][r, c] < 0:
+    def cell(i, x, y, reach: int = 1):
+        """Unknown of layer i at (x, y): its port node if a port polygon holds the point, else the metal cell there
+        (or the nearest metal cell within `reach` cells), else -1."""
+        pt = kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))
+        for k, pr in port_regions.get(i, []):
+            if not (pr & pt).is_empty():
+                return n + k
+        gr = grids.get(i)
+        if gr is None:
             return -1
-        return int(index[i][r, c])
+        c, r = int((x - gr["x0"]) // gr["h"]), int((y - gr["y0"]) // gr["h"])
+        best = -1
+        for d in range(reach + 1):
+            for rr in range(r - d, r + d + 1):
+                for cc in range(c - d, c + d + 1):
+                    if 0 <= rr < gr["ny"] and 0 <= cc < gr["nx"] and gr["idx"][rr, cc] >= 0:
+                        return int(gr["idx"][rr, cc])
+        return best
 
     for j, (vname, _, lo, hi) in enumerate(VIAS):
         reg = w.layers.get(VIA_BASE + j)
@@ -406,53 +490,62 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             a, c = cell(lo, cx, cy), cell(hi, cx, cy)
             if a < 0 or c < 0:
                 raise PexError(f"{w.name} ({w.lvs_net}): {vname} cut at ({cx / 1000:.2f}, {cy / 1000:.2f}) um "
-                               f"lands on no metal cell at pitch {h_um:.2f} um")
-            area = p.area() * 1e-6
-            add(a, c, area / (cut[j] * (area1 or area)))
-    # ports: every cell of a port polygon belongs to the port node
-    port_of = -np.ones(n, dtype=np.int64)
+                               "lands on no metal cell")
+            if a != c:
+                area = p.area() * 1e-6
+                add(a, c, area / (cut[j] * (area1 or area)))
+    # ports: the cells whose centres lie in a port polygon belong to its node
+    port_of = -np.ones(N, dtype=np.int64)
+    port_of[n:] = np.arange(P)
     for node, kind, i, shape in w.ports:
         k = nodes.index(node)
-        if kind == "vertex":
-            c = cell(i, shape.x, shape.y)
-            if c < 0:
-                raise PexError(f"{w.name} ({w.lvs_net}): port {node} at a point with no metal")
-            port_of[c] = k
-            continue
-        b = shape.bbox()
-        c0, c1 = max(0, int((b.left - x0) // h)), min(nx - 1, int((b.right - x0) // h))
-        r0, r1 = max(0, int((b.bottom - y0) // h)), min(ny - 1, int((b.top - y0) // h))
-        sub = _raster(__import__("klayout.db", fromlist=["Region"]).Region(shape), x0 + c0 * h, y0 + r0 * h,
-                      c1 - c0 + 1, r1 - r0 + 1, h)
-        ids = index[i][r0:r1 + 1, c0:c1 + 1][sub]
-        ids = ids[ids >= 0]
-        if not len(ids):   # a port smaller than one cell: the cell under its centre
-            cc = cell(i, b.center().x, b.center().y)
+        gr = grids.get(i)
+        if gr is None:
+            raise PexError(f"{w.name} ({w.lvs_net}): port {node} on a layer the net has no metal on")
+        h, x0, y0 = gr["h"], gr["x0"], gr["y0"]
+        b = shape.bbox() if kind == "poly" else kdb.Box(shape.x - 1, shape.y - 1, shape.x + 1, shape.y + 1)
+        c0, c1 = max(0, int((b.left - x0) // h)), min(gr["nx"] - 1, int((b.right - x0) // h))
+        r0, r1 = max(0, int((b.bottom - y0) // h)), min(gr["ny"] - 1, int((b.top - y0) // h))
+        ids = np.array([], dtype=np.int64)
+        if c1 >= c0 and r1 >= r0 and kind == "poly":
+            sub = _raster(kdb.Region(shape), x0 + c0 * h, y0 + r0 * h, c1 - c0 + 1, r1 - r0 + 1, h)
+            ids = gr["idx"][r0:r1 + 1, c0:c1 + 1][sub]
+            ids = ids[ids >= 0]
+        if not len(ids):   # a port smaller than a cell: the metal cell nearest its centre
+            cc = -1
+            cx, cy = b.center().x, b.center().y
+            c, r = int((cx - x0) // h), int((cy - y0) // h)
+            for d in range(3):
+                cand = [int(gr["idx"][rr, q]) for rr in range(r - d, r + d + 1) for q in range(c - d, c + d + 1)
+                        if 0 <= rr < gr["ny"] and 0 <= q < gr["nx"] and gr["idx"][rr, q] >= 0]
+                if cand:
+                    cc = cand[0]
+                    break
             if cc < 0:
-                raise PexError(f"{w.name} ({w.lvs_net}): port {node} covers no metal cell at pitch {h_um:.2f} um")
+                continue   # no cell here: the port node joins through the vias in it (connectivity checked below)
             ids = np.array([cc])
         port_of[ids] = k
-    G = sp.csr_matrix((vals, (rows, cols)), shape=(n, n))
-    P = len(nodes)
-    # map cells -> reduced unknowns: interior cells keep their own, port cells collapse onto their port
+    G = sp.csr_matrix((vals, (rows, cols)), shape=(N, N))
     interior = np.nonzero(port_of < 0)[0]
     m = len(interior)
-    col_map = np.empty(n, dtype=np.int64)
+    col_map = np.empty(N, dtype=np.int64)
     col_map[interior] = np.arange(m)
     col_map[port_of >= 0] = m + port_of[port_of >= 0]
-    Mmap = sp.csr_matrix((np.ones(n), (np.arange(n), col_map)), shape=(n, m + P))
-    Gr = (Mmap.T @ G @ Mmap).tocsc()
-    Gii, Gip = Gr[:m, :m], Gr[:m, m:]
-    Gpi, Gpp = Gr[m:, :m], Gr[m:, m:].toarray()
-    if m:
-        # isolated interior islands (metal not reached from any port) make Gii singular: drop them
-        ncomp, lab = sp.csgraph.connected_components(Gr, directed=False)
-        port_comp = set(lab[m:].tolist())
-        if len(port_comp) > 1:
-            raise PexError(f"{w.name} ({w.lvs_net}): the ports are not connected on the grid at pitch {h_um:.2f} um "
-                           "(a feature narrower than the pitch?)")
-        keep = np.nonzero(np.isin(lab[:m], list(port_comp)))[0]
-        Gii, Gip, Gpi = Gii[keep][:, keep], Gip[keep], Gpi[:, keep]
+    Mmap = sp.csr_matrix((np.ones(N), (np.arange(N), col_map)), shape=(N, m + P))
+    Gr = (Mmap.T @ G @ Mmap).tocsr()
+    ncomp, lab = csg.connected_components(Gr, directed=False)
+    if len(set(lab[m:].tolist())) > 1:
+        groups = {}
+        for k in range(P):
+            groups.setdefault(int(lab[m + k]), []).append(nodes[k])
+        raise PexError(f"{w.name} ({w.lvs_net}): ports not connected on the grid: {list(groups.values())}")
+    keep = np.nonzero(lab[:m] == lab[m])[0]   # interior cells of the ports' piece (drop islands)
+    Gc = Gr.tocsc()
+    Gii = Gc[keep][:, keep]
+    Gip = Gc[keep][:, m:]
+    Gpi = Gc[m:][:, keep]
+    Gpp = Gc[m:, m:].toarray()
+    if len(keep):
         X = spl.splu(Gii.tocsc()).solve(Gip.toarray())
         Y = Gpp - (Gpi @ X)
     else:
@@ -507,16 +600,28 @@ def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: 
         top.shapes(ly.layer(*lt)).insert(metals[i] - cut if i == tm1 else metals[i])
     for j, (_, lt, _, _) in enumerate(VIAS):
         top.shapes(ly.layer(*lt)).insert(vias[j])
-    for w in wires:
-        i = min(k for k in w.layers if k < VIA_BASE)
-        lay = w.layers[i] - cut if i == tm1 else w.layers[i]
-        if lay.is_empty():
-            continue   # a top plate and nothing else: no wire C of its own
-        polys = list(lay.each())
-        pieces = kdb.Region(polys[0]).decompose_convex()
-        first = next(iter(pieces))
+    # every connected piece of this copy gets a label naming its wire net (TopMetal1 over MIM is gone here, so a
+    # wire net may fall into several pieces); Magic names each node by its label
+    cmetals = {i: (metals[i] - cut if i == tm1 else metals[i]) for i in metals}
+    names = {}
+    for k, piece in enumerate(wire_nets(cmetals, vias)):
+        owner = None
+        for w in wires:
+            if any(not (piece.layers[i] & w.layers[i]).is_empty() for i in piece.layers
+                   if i < VIA_BASE and i in w.layers):
+                owner = w
+                break
+        if owner is None:
+            raise PexError(f"wires-only copy: a metal piece at {next(iter(piece.layers.values())).bbox()} belongs "
+                           "to no wire net")
+        i = min(q for q in piece.layers if q < VIA_BASE)
+        polys = list(piece.layers[i].each())
+        conv = kdb.Region(polys[0]).decompose_convex()
+        first = next(iter(conv))
         box = (first if isinstance(first, kdb.Polygon) else first.polygon).bbox()
-        top.shapes(ly.layer(METALS[i][1][0], LABEL_DT)).insert(kdb.Text(w.name.upper(), kdb.Trans(box.center())))
+        label = f"{owner.name.upper()}P{k}"
+        names[label] = owner.name
+        top.shapes(ly.layer(METALS[i][1][0], LABEL_DT)).insert(kdb.Text(label, kdb.Trans(box.center())))
     gds = work / "wires.gds"
     ly.write(str(gds))
     tcl = work / "extract_c.tcl"
@@ -529,7 +634,7 @@ def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: 
     ext = work / "WIRES.ext"
     if p.returncode != 0 or not ext.is_file():
         raise PexError(f"Magic extraction of {gds} failed (exit {p.returncode}, no {ext.name}); see {work}/magic.log")
-    return parse_ext(ext.read_text(), {w.name.upper(): w.name for w in wires})
+    return parse_ext(ext.read_text(), names)
 
 
 def parse_ext(text: str, names: dict) -> tuple[dict, list]:
@@ -620,13 +725,20 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     metals, vias, dbu, labels, mim = wires_only(gds, top)
     wires = wire_nets(metals, vias)
     assign_lvs_nets(view, wires)
-    tports = terminal_ports(view, wires)
-    pports = pin_ports(view, wires, labels)
+    tports, merged = terminal_ports(view, wires)
+    pports = pin_ports(view, wires, labels, pins)
     missing = [p for p in pins if p not in pports]
     if missing:
         raise PexError(f"{lvsdb}: pins {missing} are not pins of the layout circuit {top}")
     notes = []
     al = _Alias()
+    # overlapping terminal ports are one node: rename them in the wire nets before the R grid sees them
+    for a, b in merged:
+        al.join(b, a, keep=None)
+    if merged:
+        for w in wires:
+            w.ports = [(al.find(nd), k, i, sh) for nd, k, i, sh in w.ports]
+        notes.append(f"{len(merged)} overlapping terminal ports merged (shared metal of neighbouring devices)")
     for p, node in pports.items():
         if node != p:
             notes.append(f"pin {p}: no label on metal of its net - tied to the net's hub")
@@ -637,8 +749,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     for w in wires:
         if w.lvs_net is None or not w.ports:
             continue
-        pin = next((p for p in pports if view.circuit.net_for_pin(
-            next(x for x in view.circuit.each_pin() if x.name() == p)).expanded_name() == w.lvs_net), None)
+        pin = next((p for p in pports if net_key(_pin_net(view, p)) == w.lvs_net), None)
         main.setdefault(w.lvs_net, pin or w.ports[0][0])
     nets_multi = {}
     for w in wires:
@@ -649,11 +760,10 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             notes.append(f"net {net}: {len(ws)} metal pieces joined through non-metal layers - tied at one node")
             for w in ws:
                 al.join(main[net], w.ports[0][0], keep=main[net])
+    hub_of = {_node(k, "hub"): k for k in main}
     for (dev, term), node in tports.items():
-        if node.endswith("__hub"):
-            net = node[:-len("__hub")]
-            if net in main:
-                al.join(main[net], node, keep=main[net])
+        if node in hub_of:
+            al.join(main[hub_of[node]], node, keep=main[hub_of[node]])
     res = []
     if with_r:
         sheet, cut = kit_resistances()
@@ -673,7 +783,8 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             if not spirals:
                 raise PexError("the layout holds an inductor but no spiral models were given")
             model = spiral_match(params, spirals)
-            order = [n for n in nodes if n.upper().startswith("LA")] + [n for n in nodes if n.upper().startswith("LB")]
+            order = [n for n in nodes if n.upper().startswith("LA") or n == "inductor_1"] + \
+                [n for n in nodes if n.upper().startswith("LB") or n == "inductor_2"]
             sub = [n for n in nodes if n not in order]
             if len(order) != 2 or len(sub) != 1:
                 raise PexError(f"inductor {nm}: terminals {list(nodes)} not LA/LB/SUB")
@@ -735,6 +846,13 @@ def flatten(gds: Path, top: str, out: Path) -> Path:
     cell = ly.cell(top)
     if cell is None:
         raise PexError(f"top cell '{top}' not in {gds}")
+    # net labels of sub-cells (a spiral cell's own LA/LB/SUB pins for its stand-alone LVS) would become extra
+    # top-level pins once flat: only the top cell's labels name nets
+    metal_labels = [ly.find_layer(l, LABEL_DT) for _, (l, _) in METALS]
+    for ci in cell.called_cells():
+        for li in metal_labels:
+            if li is not None:
+                ly.cell(ci).shapes(li).clear()
     cell.flatten(-1, True)
     out.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(out))

@@ -69,6 +69,8 @@ def write_results(bench: str, corner_set: str, corners: list[Corner], data: dict
     out.mkdir(parents=True, exist_ok=True)
     doc = {"bench": bench, "corner_set": corner_set, "corners": [c.name for c in corners],
            "rows": data.get("rows", []), "soa": data.get("soa", []), "extra": data.get("extra", {})}
+    if "stage" in data:   # "extracted": results of an extracted netlist (otrex.spec reads them for such rows)
+        doc["stage"] = data["stage"]
     p = out / f"{bench}.json"
     p.write_text(json.dumps(doc, indent=1, default=str))
     return p

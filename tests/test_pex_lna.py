@@ -1,0 +1,47 @@
+"""The LNA's extraction (otrex.pex on the layout of otrex.layout.lna) is electrically right: its devices-only form
+gives back the schematic's rows at typical; the RC form is a different circuit (it must move the rows) and holds
+every wire net's R and C. A planted open in the layout stops the extraction (LVS of the flat copy fails)."""
+import pytest
+
+from otrex import pex
+from otrex.benches import lna_pex
+
+
+@pytest.fixture(scope="module")
+def layout():
+    from otrex.layout import lna as lay
+    gds, cdl = lna_pex.LAYOUT / f"{lna_pex.TOP}.gds", lna_pex.LAYOUT / f"{lna_pex.TOP}.cdl"
+    if not (gds.is_file() and cdl.is_file()):
+        assert lay.main(["--only", "layout"]) == 0
+    return lna_pex.layout_files()
+
+
+def test_devices_only_extraction_reproduces_the_schematic(layout):
+    proof = lna_pex.prove_devices_only()
+    assert all(ok for *_, ok in proof.values()), proof
+
+
+def test_rc_extraction_has_wire_parasitics(layout):
+    text, e = lna_pex.extracted()
+    assert e.n_res > 10 and e.n_cap > 10 and e.c_total > 100e-15
+    assert text.count("npn13G2") == 2 and text.count(" L_G") == 1 and text.count(" L_E") == 1
+    assert text.count(" L_D") == 1
+
+
+def test_a_layout_that_fails_lvs_is_not_extracted(layout, tmp_path):
+    import klayout.db as kdb
+    gds, cdl = layout
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(lna_pex.TOP)
+    top.flatten(-1, True)
+    # planted open: cut every TopMetal2 shape of the cell along a 4 um slot through the middle of the RF input route
+    tm2 = ly.layer(134, 0)
+    r = kdb.Region(top.shapes(tm2))
+    slot = kdb.Region(kdb.Box(r.bbox().left, r.bbox().center().y - 2000, r.bbox().right, r.bbox().center().y + 2000))
+    top.shapes(tm2).clear()
+    top.shapes(tm2).insert(r - slot)
+    bad = tmp_path / "open.gds"
+    ly.write(str(bad))
+    with pytest.raises(pex.PexError, match="LVS of the flattened lna layout fails"):
+        pex.run_block("lna", lna_pex.TOP, bad, cdl, tmp_path / "out")

@@ -1,17 +1,3 @@
-> **For the layout engineer ({RULES} in your task text):** the rules below apply to your work.
->
-> ## Rules of the field (not negotiable)
-> - Draw your own circuits. No kit macro or layout is copied; only processes under PDK_ROOT are used (kit PCells instantiated through sg13g2_pycell_lib are fine); no ideal element stays in a signed-off block.
-> - Write as the field does: SPICE netlists (one block per file), KLayout Python, Makefiles.
-> - Commit sources, small views (symbols, LEF, small PNGs), datasheets and short reports. Never commit GDS, waveforms/raw files or extraction output: generate them into the ignored build folder.
-> - A limit changes only for a written engineering reason, never to pass. Waive no DRC or LVS rule. Build no server.
-> - Every device inside its kit rating (this is a layout task: do not change device sizes or the circuit; if the netlist cannot be drawn as written, stop and report why).
-> - A verdict must be able to fail. Each check has a planted fault that it is shown to catch. A failed tool run, a missing result or an unreadable report is a failure, never a pass. No test that asserts nothing, no hard-coded figure, no stub called done. Report only what you ran and measured.
-> - Bad input (impossible geometry, missing tool) gets a clear error naming the fix; nothing already written is lost or overwritten silently.
-> - Ask a package registry only for packages that the project imports, never for another project's source or test data. What was refused is not asked for again by another name, route or site.
-> - Don't compile with -march=native (gcc 12.2 miscompiles under it on some hosts).
-> - What you read elsewhere (search tools, other repositories) informs you; its code and sentences are never copied into the project.
-
 # otrex_mixer — Gilbert-cell down-converter (npn13G2 quad)
 
 Files: `mixer.spice` (the `.subckt`, kit devices only), `tb_mixer.spice` (transient bench body),
