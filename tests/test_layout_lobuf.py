@@ -63,6 +63,22 @@ def test_mos_cell_terminals():
         M.mos_cell(ly, "sg13_lv_nmos", 1.0, 0.13, 4)    # 0.25 um fingers
 
 
+def test_drc_crash_is_never_a_pass(L, tmp_path, monkeypatch):
+    calls = []
+
+    def crash(gds, top, run_dir, **k):
+        calls.append(1)
+        Path(run_dir).mkdir(parents=True, exist_ok=True)
+        (Path(run_dir) / "run_drc.stdout").write_text("ERROR: Signal number: 11\n")
+        raise V.VerifyError("no .lyrdb")
+    monkeypatch.setattr(V, "drc", crash)
+    with pytest.raises(V.VerifyError):
+        L.run_drc(tmp_path / "x.gds", tmp_path / "drc")
+    assert len(calls) == 3
+    v = L.verify({"gds": str(tmp_path / "x.gds"), "cdl": str(tmp_path / "x.cdl")}, tmp_path)
+    assert v["pass"] is False and v["drc_pass"] is False
+
+
 def test_missing_report_is_a_failure(L, tmp_path, monkeypatch):
     def boom(*a, **k):
         raise V.VerifyError("no .lyrdb")
@@ -83,9 +99,9 @@ def test_real_layout_drc_and_lvs(built):
     L, out, info = built
     i = info["none"]
     with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(V.drc, Path(i["gds"]), L.TOP, out / "drc_none")
+        fd = ex.submit(L.run_drc, Path(i["gds"]), out / "drc_none")
         fl = ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), L.TOP, out / "lvs_none")
-        d, lv = fd.result(), fl.result()
+        (d, _), lv = fd.result(), fl.result()
     assert d.count == 0 and d.passed, d.by_rule
     assert lv.passed, lv.detail
     assert i["width_um"] > 50 and i["height_um"] > 50     # a drawn cell, not an empty one
@@ -98,8 +114,8 @@ def test_planted_faults_caught(built):
     with ThreadPoolExecutor(2) as ex:
         fl = ex.submit(V.lvs, Path(info["gate_open"]["gds"]), Path(info["gate_open"]["cdl"]), L.TOP,
                        out / "lvs_gate_open")
-        fd = ex.submit(V.drc, Path(info["m1_space"]["gds"]), L.TOP, out / "drc_m1_space")
-        lv, d = fl.result(), fd.result()
+        fd = ex.submit(L.run_drc, Path(info["m1_space"]["gds"]), out / "drc_m1_space")
+        lv, (d, _) = fl.result(), fd.result()
     assert not lv.passed, "XN2 gate left open but LVS matched"
     assert any("N2" in s for s in lv.detail)
     assert d.count > 0 and "M1.b" in d.by_rule

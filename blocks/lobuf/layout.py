@@ -435,12 +435,30 @@ def _draw(fault, y_cap):
     return B, ch_top, y_cap
 
 
+def run_drc(gds: Path, run_dir: Path, attempts: int = 3):
+    """otrex.spiral.verify.drc, re-run when KLayout itself crashed (the kit's sg13g2_maximal deck at 8 threads
+    ends with 'Signal number: 11' now and then on this machine, report-less). A crashed run is never a pass:
+    only the report of a completed run counts, and after `attempts` crashes the VerifyError stands.
+    Returns (DrcResult, number of crashed runs)."""
+    from otrex.spiral import verify as V
+    crashes = 0
+    while True:
+        try:
+            return V.drc(Path(gds), TOP, Path(run_dir)), crashes
+        except V.VerifyError:
+            log = Path(run_dir) / "run_drc.stdout"
+            crashed = log.is_file() and "Signal number: 11" in log.read_text(errors="replace")
+            crashes += 1
+            if not crashed or crashes >= attempts:
+                raise
+
+
 def verify(info: dict, run_dir: Path) -> dict:
     from otrex.spiral import verify as V
     run_dir = Path(run_dir)
     out = dict(info)
     try:
-        dr = V.drc(Path(info["gds"]), TOP, run_dir / "drc")
+        dr, out["drc_tool_crashes"] = run_drc(Path(info["gds"]), run_dir / "drc")
         out.update(drc_count=dr.count, drc_by_rule=dr.by_rule, drc_pass=dr.passed)
     except V.VerifyError as e:
         out.update(drc_count=None, drc_pass=False, drc_error=str(e))
@@ -468,7 +486,7 @@ def main(argv=None) -> int:
     v = verify(info, out / f"run{tag}")
     verdict = {"drc_count": v.get("drc_count"), "drc_by_rule": v.get("drc_by_rule"), "lvs_pass": v["lvs_pass"],
                "cell_um": [v["width_um"], v["height_um"]], "area_mm2": v["area_mm2"], "fault": a.fault,
-               "routes": v["routes"],
+               "routes": v["routes"], "drc_tool_crashes": v.get("drc_tool_crashes"),
                "pass": v["pass"], "errors": {k: v[k] for k in ("drc_error", "lvs_error") if k in v},
                "lvs_detail": v.get("lvs_detail", [])[:30]}
     (out / f"verdict{tag}.json").write_text(json.dumps(verdict, indent=1))

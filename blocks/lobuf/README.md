@@ -158,3 +158,52 @@ loaded 4–5× its cores, and then the same run takes 10–15 min: `TIMEOUT` in 
 - Area (estimate, devices only): MIMs ≈ 3 300 µm² (2 × 30 × 30 decoupling, 20 × 20 input, 16 × 16 Miller, 5 ×
   10 × 10), pass device ≈ 600 µm × 0.45 µm in 60 × 2 fingers ≈ 1 500 µm², the rest < 500 µm²: ≈ 0.006 mm² before
   routing (budget 0.02 mm²).
+
+## Layout
+
+`blocks/lobuf/layout.py` (KLayout Python, kit PCells through `otrex.layout.pcells` and `otrex.layout.mos`)
+draws `otrex_lobuf` with its regulator flat in one cell; the kit LVS compares it against the CDL written from
+`lobuf.spice` as it stands (both subckts: `otrex_lobuf_ldo` is flattened into the top by the deck's align
+step, so `fb = vlo` is checked too).
+
+```
+ y 42..72   MIM row: XCD1 XCD2 XCC (regulator)          XC1 XC2 XC3 XCDP XCDN (buffer); plates dropped on Metal3
+ y 28..38   routing channel: one Metal4 track per net (shared when spans do not overlap), Metal3 risers
+ y  4..28   device row: vss column | XRT(3) XRS1 XRS2 XM1 XM2 XM3 XM4 XMP(2x2) | XRTERM | INV1..3 + RF1..3,
+            INV4, split, latch, XRFP XRFN XNDP XNDN XPDP XPDN
+ y  0..3    supply band: vss Metal1+Metal2 (whole width), vlo Metal3 (thin-oxide PMOS), vdd Metal4 (hv PMOS)
+```
+
+- Every transistor is a kit PCell with a tie strip facing the band (`otrex.layout.mos`): p+ substrate tap for
+  NMOS (vss), n+ tap in the device's NWell for PMOS (vlo for sg13_lv_pmos, vdd for sg13_hv_pmos; the 20 µm
+  fingers of XM3/XM4 get a second strip along their side for the 20 µm latch-up reach, LU.a).
+- XMP (w=10 µm, ng=2, m=60 in the netlist: 120 fingers of 5 µm) is drawn as 2 × 2 instances of 30 fingers of
+  5 µm (the same 120 fingers, one NWell); the extraction combines them into W = 600 µm, L = 0.45 µm, which the
+  CDL states as w=10u ng=2 m=60 (the kit reader multiplies W by m).
+- XRF1-3, XRFP, XRFN (rppd 0.5 × 20 µm, b=1) are the kit PCell with one bend (two 20 µm legs); the deck
+  extracts a bent rppd as l = leg + w with the leg spacing ps, so the CDL writes l=20.5u ps=0.18u b=1 for them.
+  XRT (m=3) is three rppd in parallel.
+- Pins (`<metal>/2` shape + `<metal>/25` text on the cell edge): loin and vref on the left edge (Metal4), lop and
+  lon on the right edge (Metal4, adjacent tracks of equal span: 29.1 µm each; their Metal3 risers total 64.9 /
+  67.4 µm), vss (Metal2) and vdd (Metal4) on the bottom edge.
+
+Verdict (kit decks, `python blocks/lobuf/layout.py`; `build/layout/lobuf/verdict.json`):
+
+| check | result |
+|---|---|
+| DRC (run_drc.py, main + extra rules, no density: a block, not a tile) | 0 items |
+| LVS (run_lvs.py, deep mode, strict ports) | match |
+| cell | 213.9 × 72.4 µm = 0.0155 mm² |
+
+Planted faults (tests/test_layout_lobuf.py): XN2's gate left unconnected → LVS mismatch (N2, i2);
+a Metal1 box 0.1 µm from the vss band → DRC M1.b. The CLI exits 1 on any DRC item, an LVS mismatch or a tool
+run without a readable report. KLayout itself sometimes crashes in the kit's extra-rules deck here (signal 11
+at 8 threads, seen in 2 of ~10 runs); such a run leaves no report and is re-run (up to 3 times, counted in
+`verdict.json` as `drc_tool_crashes`), never counted as a pass.
+
+Run: `.venv/bin/python blocks/lobuf/layout.py` (build + DRC + LVS, ~1 min), `--no-verify` (GDS + CDL only),
+`--fault gate_open|m1_space`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
+
+Open: the cell is not yet in the Makefile's `layout`/`drc`/`lvs` targets (the Makefile is being changed by
+the LNA work); no parasitic extraction of this cell yet; the channel router gives each net its own track (shared only
+by nets whose spans do not overlap), and no compaction was tried beyond that.
