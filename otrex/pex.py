@@ -84,6 +84,30 @@ def kit_resistances(tech: Path | None = None) -> tuple[list[float], list[float]]
     return sheet, cut
 
 
+def kit_stack(itf: Path | None = None) -> dict:
+    """{metal index: (z of its bottom, thickness) in um} from the kit's ITF layer stack (layers listed top down;
+    heights summed from the bottom). Used only for the partial-inductance estimate (distances between layers)."""
+    itf = itf or _kit.kit() / "libs.tech/parasitics/itf/sg13g2_typ.itf"
+    try:
+        lines = itf.read_text().splitlines()
+    except OSError as e:
+        raise PexError(f"cannot read the kit's layer stack {itf}: {e}") from None
+    layers = []
+    for ln in lines:
+        m = re.match(r"\s*(CONDUCTOR|DIELECTRIC)\s+(\S+)\s*\{[^}]*THICKNESS=([0-9.]+)", ln)
+        if m:
+            layers.append((m.group(1), m.group(2), float(m.group(3))))
+    z, out = 0.0, {}
+    names = [n for n, _ in METALS]
+    for kind, name, t in reversed(layers):
+        if kind == "CONDUCTOR" and name in names:
+            out[names.index(name)] = (z, t)
+        z += t
+    if len(out) != len(METALS):
+        raise PexError(f"{itf}: conductors {sorted(set(names) - {names[i] for i in out})} missing")
+    return out
+
+
 # ------------------------------------------------------------------------------------------------ wires-only copy
 @dataclass
 class WireNet:
@@ -400,13 +424,17 @@ def min_width_um(region, lo: float = 0.02, hi: float = 50.0) -> float:
 CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_000
 
 
-def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict) -> list:
+def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict,
+                   stack: dict | None = None) -> list:
     """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
     own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
     via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
     port the set of its cells at one potential; the grid is reduced onto the port nodes exactly (Kron reduction) and
     the reduced conductance matrix written as resistors between port nodes. A via with no metal under it, a port on
-    no metal, or ports the grid does not connect are errors naming the net."""
+    no metal, or ports the grid does not connect are errors naming the net.
+
+    With `stack` (kit_stack()), each element also gets the partial self-inductance of the current path between its
+    two ports (partial_inductance): returned as (a, b, R, L); without, (a, b, R, 0.0)."""
     import numpy as np
     import scipy.sparse as sp
     import scipy.sparse.csgraph as csg
@@ -448,14 +476,16 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         cols.extend([a, b, b, a])
         vals.extend([g, g, -g, -g])
 
+    edges = []   # (layer, cells a, cells b, direction 0 = +x / 1 = +y)
     for i, gr in grids.items():
         g = 1.0 / sheet[i]
         idx = gr["idx"]
-        for sl_a, sl_b in (((slice(None), slice(0, -1)), (slice(None), slice(1, None))),
-                           ((slice(0, -1), slice(None)), (slice(1, None), slice(None)))):
+        for direction, (sl_a, sl_b) in enumerate((((slice(None), slice(0, -1)), (slice(None), slice(1, None))),
+                                                  ((slice(0, -1), slice(None)), (slice(1, None), slice(None))))):
             a, b = idx[sl_a], idx[sl_b]
             ok = (a >= 0) & (b >= 0)
             k = int(ok.sum())
+            edges.append((i, a[ok], b[ok], direction))
             rows.extend(np.concatenate([a[ok], b[ok], a[ok], b[ok]]).tolist())
             cols.extend(np.concatenate([a[ok], b[ok], b[ok], a[ok]]).tolist())
             vals.extend([g] * (2 * k) + [-g] * (2 * k))
@@ -550,20 +580,104 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         Y = Gpp - (Gpi @ X)
     else:
         Y = Gpp
+    pairs = [(a, b) for a in range(P) for b in range(a + 1, P) if Y[a, b] < -1e-12 * abs(Y[a, a])]
+    if stack is None:
+        return [(nodes[a], nodes[b], -1.0 / Y[a, b], 0.0) for a, b in pairs]
+    # cell centres (um) for the current field
+    cx = np.zeros(N)
+    cy = np.zeros(N)
+    cl = np.zeros(N, dtype=np.int64)
+    for i, gr in grids.items():
+        rr, cc = np.nonzero(gr["idx"] >= 0)
+        ids = gr["idx"][rr, cc]
+        cx[ids] = (gr["x0"] + (cc + 0.5) * gr["h"]) * 1e-3
+        cy[ids] = (gr["y0"] + (rr + 0.5) * gr["h"]) * 1e-3
+        cl[ids] = i
+    lu = spl.splu(Gii.tocsc()) if len(keep) else None
     out = []
-    for a in range(P):
-        for b in range(a + 1, P):
-            if Y[a, b] < -1e-12 * abs(Y[a, a]):
-                out.append((nodes[a], nodes[b], -1.0 / Y[a, b]))
+    for a, b in pairs:
+        # 1 A in at port a, out at port b, the other ports open: port potentials from the reduced matrix
+        others = [k for k in range(P) if k != b]
+        Yr = Y[np.ix_(others, others)]
+        I = np.zeros(len(others))
+        I[others.index(a)] = 1.0
+        vp = np.zeros(P)
+        vp[others] = np.linalg.solve(Yr, I)
+        phi = np.zeros(N)
+        pc = port_of >= 0
+        phi[pc] = vp[port_of[pc]]
+        if lu is not None:
+            phi[interior[keep]] = -lu.solve(Gip @ vp)
+        out.append((nodes[a], nodes[b], -1.0 / Y[a, b],
+                    partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack)))
     return out
 
 
-def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict) -> list:
-    """[(node a, node b, ohm)] of every wire net (grid_resistors between its ports); a net with fewer than two
-    port nodes needs none."""
+#: coarse block (um) over which the grid's edge currents are summed for the inductance double sum
+L_BLOCK_UM = 4.0
+MU0 = 4e-7 * math.pi
+
+
+def bar_inductance(length_um: float, width_um: float, thick_um: float) -> float:
+    """Partial self-inductance (H) of a straight rectangular bar (Grover's formula)."""
+    l, wt = length_um * 1e-6, (width_um + thick_um) * 1e-6
+    return MU0 * l / (2 * math.pi) * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
+
+
+def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
+    """Partial inductance (H) of a unit current's path through a wire net: the grid's edge currents are summed
+    into L_BLOCK_UM blocks per layer as current moments (A m); L = sum_ij mu0/(4 pi) m_i . m_j / d_ij between
+    blocks (Neumann) plus each block's own bar inductance. Vias (vertical, short) carry no inductance here; the
+    return path is not part of it (partial, not loop, inductance; mutual coupling between nets is not extracted)."""
+    import numpy as np
+    B = L_BLOCK_UM
+    keys, mx, my, px, py, pz, tk = {}, [], [], [], [], [], []
+    for (i, A, Bc, direction) in edges:
+        if not len(A):
+            continue
+        h_um = grids[i]["h"] * 1e-3
+        cur = (phi[A] - phi[Bc]) / sheet[i]            # A, flowing from cell A to its +x/+y neighbour
+        mom = cur * h_um * 1e-6                          # current moment of the edge (A m)
+        ex, ey = 0.5 * (cx[A] + cx[Bc]), 0.5 * (cy[A] + cy[Bc])
+        bx, by = np.floor(ex / B).astype(np.int64), np.floor(ey / B).astype(np.int64)
+        for kx, ky, mm in zip(bx, by, mom):
+            if mm == 0.0:
+                continue
+            key = (i, int(kx), int(ky))
+            if key not in keys:
+                keys[key] = len(mx)
+                mx.append(0.0), my.append(0.0)
+                px.append((kx + 0.5) * B), py.append((ky + 0.5) * B)
+                z, t = stack[i]
+                pz.append(z + t / 2), tk.append(t)
+            j = keys[key]
+            if direction == 0:
+                mx[j] += mm
+            else:
+                my[j] += mm
+    if not mx:
+        return 0.0
+    mx, my = np.array(mx), np.array(my)
+    px, py, pz, tk = np.array(px), np.array(py), np.array(pz), np.array(tk)
+    keep = np.hypot(mx, my) > 1e-6 * np.abs(np.hypot(mx, my)).max()
+    mx, my, px, py, pz, tk = mx[keep], my[keep], px[keep], py[keep], pz[keep], tk[keep]
+    d = np.sqrt((px[:, None] - px[None, :]) ** 2 + (py[:, None] - py[None, :]) ** 2
+                + (pz[:, None] - pz[None, :]) ** 2) * 1e-6
+    np.fill_diagonal(d, np.inf)
+    mutual = MU0 / (4 * math.pi) * ((mx[:, None] * mx[None, :] + my[:, None] * my[None, :]) / d).sum()
+    # self term: a block carrying current I over length B is a bar B long, B wide: L_bar * I^2, I = |m| / B
+    cur = np.hypot(mx, my) / (B * 1e-6)
+    selfs = sum(bar_inductance(B, B, t) * c * c for t, c in zip(tk, cur))
+    return float(mutual + selfs)
+
+
+def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict,
+                   stack: dict | None = None) -> list:
+    """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
+    two port nodes needs none."""
     out = []
     for w in wires:
-        out += grid_resistors(w, sheet, cut, via_area_um2)
+        out += grid_resistors(w, sheet, cut, via_area_um2, stack)
     return out
 
 
@@ -715,10 +829,12 @@ class Extraction:
     c_total: float
     wires: int
     notes: list
+    n_ind: int = 0
 
 
 def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work: Path,
-            spirals: dict | None = None, substrate: str = "vss", with_r: bool = True, with_c: bool = True) -> Extraction:
+            spirals: dict | None = None, substrate: str = "vss", with_r: bool = True, with_c: bool = True,
+            with_l: bool = True) -> Extraction:
     """The extracted subcircuit `subckt` (pins in the schematic's order). with_r/with_c=False leave the wire R
     (nodes of one net joined) or C out: the devices-only form that must reproduce the schematic."""
     view = lvs_view(lvsdb, gds, top)
@@ -767,7 +883,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     res = []
     if with_r:
         sheet, cut = kit_resistances()
-        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias))
+        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None)
     else:
         for w in wires:
             for node, *_ in w.ports:
@@ -798,12 +914,17 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
         m = params.get("m", 1) or 1
         lines.append(f"X{cls[0].upper()}{nm} {' '.join(al.find(nodes[t]) for t in order)} {form(params)}"
                      + (f" m={int(round(m))}" if int(round(m)) != 1 else ""))
-    rlines = []
-    for k, (a, b, r) in enumerate(res):
+    rlines, n_l = [], 0
+    for k, (a, b, r, ind) in enumerate(res):
         a, b = al.find(a), al.find(b)
         if a == b:
             continue
-        rlines.append(f"RP{k} {a} {b} {max(r, 1e-4):.6g}")
+        if ind > 1e-15:   # the path's partial inductance in series with its resistance
+            rlines.append(f"RP{k} {a} lp{k} {max(r, 1e-4):.6g}")
+            rlines.append(f"LP{k} lp{k} {b} {ind:.6g}")
+            n_l += 1
+        else:
+            rlines.append(f"RP{k} {a} {b} {max(r, 1e-4):.6g}")
     clines, c_total = [], 0.0
     if with_c:
         csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu, mim=mim)
@@ -828,13 +949,14 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
                 clines.append(f"CP{len(clines)} {first[a]} {first[b]} {c:.6g}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
             "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
-            f"* {len(lines)} devices, {len(rlines)} wire resistors, {len(clines)} wire capacitors "
+            f"* {len(lines)} devices, {len(res)} wire resistors ({n_l} with their partial inductance), "
+            f"{len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),
             *[f"* note: {n}" for n in notes],
             f".subckt {subckt} {' '.join(pins)}"]
     text = "\n".join(head + lines + rlines + clines + [f".ends {subckt}", ""])
-    return Extraction(text, len(rlines), len(clines), c_total, len(wires), notes)
+    return Extraction(text, len(res), len(clines), c_total, len(wires), notes, n_l)
 
 
 # ------------------------------------------------------------------------------------------------ block flow

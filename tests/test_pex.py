@@ -22,11 +22,11 @@ def _rtotal(res, a, b):
     import numpy as np
     reach, grow = {a}, True
     while grow:   # only the resistors of a's connected piece
-        new = {n for x, y, _ in res for n in (x, y) if x in reach or y in reach}
+        new = {n for x, y, *_ in res for n in (x, y) if x in reach or y in reach}
         grow = len(new | reach) > len(reach)
         reach |= new
     assert b in reach, f"{a} and {b} are not connected by wire resistors"
-    res = [r for r in res if r[0] in reach]
+    res = [r[:3] for r in res if r[0] in reach]
     nodes = sorted({n for r in res for n in r[:2]})
     ix = {n: k for k, n in enumerate(nodes)}
     G = np.zeros((len(nodes), len(nodes)))
@@ -118,6 +118,7 @@ def test_extracted_cell_has_the_schematic_devices_and_hand_checked_wire_r(cell):
     assert models == ["cap_cmim", "npn13G2", "rppd"]
     assert any("npn13G2 Nx=2" in l for l in dev) and any("rppd w=1e-6 l=10e-6" in l for l in dev)
     res = [(l.split()[1], l.split()[2], float(l.split()[3])) for l in e.text.splitlines() if l.startswith("RP")]
+    res += [(l.split()[1], l.split()[2], 1e-9) for l in e.text.splitlines() if l.startswith("LP")]  # DC: shorts
     emitter_node = next(l.split()[3] for l in dev if "npn13G2" in l)
     sheet, cut = pex.kit_resistances()
     w = pex_cell.E_WIRE
@@ -143,3 +144,35 @@ def test_inductor_that_matches_no_spiral_model_is_refused():
     with pytest.raises(pex.PexError, match="matches no spiral model"):
         pex.spiral_match({"w": 9.0, "s": 2.0, "d": 100.0, "nr_r": 2}, {"L_G": (12.0, 2.0, 240.42, 2)})
     assert pex.spiral_match({"w": 12.0, "s": 2.0, "d": 240.42, "nr_r": 2}, {"L_G": (12.0, 2.0, 240.42, 2)}) == "L_G"
+
+
+def _two_port_l(region_by_layer, a_box, b_box, layer):
+    sheet, cut = pex.kit_resistances()
+    w = pex.WireNet("w", region_by_layer)
+    w.ports = [("A", "poly", layer, _box_region(*a_box)[0]), ("B", "poly", layer, _box_region(*b_box)[0])]
+    (_, _, r, ind), = pex.grid_resistors(w, sheet, cut, {}, pex.kit_stack())
+    return r, ind
+
+
+def test_partial_inductance_of_a_straight_bar_is_grovers():
+    """A 200 x 10 um TopMetal2 bar (fed across its whole end faces): L from the grid's current field against
+    Grover's closed form for the same bar."""
+    stack = pex.kit_stack()
+    r, ind = _two_port_l({6: _box_region(0, 0, 200, 10)}, (0, 0, 0.5, 10), (199.5, 0, 200, 10), 6)
+    assert ind == pytest.approx(pex.bar_inductance(199, 10, stack[6][1]), rel=0.10)
+    assert 0.1e-9 < ind < 0.3e-9
+
+
+def test_partial_inductance_sees_the_path_shape():
+    """An L-shaped route has about the sum of its two legs' inductance (orthogonal legs do not couple); a hairpin
+    (current out and back 14 um apart) has less than its two legs alone (antiparallel legs cancel): planted
+    geometry changes the inductance the right way."""
+    stack = pex.kit_stack()
+    t = stack[6][1]
+    ell = (_box_region(0, 0, 200, 10) + _box_region(190, 0, 200, 200)).merged()
+    _, l_ell = _two_port_l({6: ell}, (0, 0, 0.5, 10), (190, 199.5, 200, 200), 6)
+    legs = 2 * pex.bar_inductance(195, 10, t)
+    assert l_ell == pytest.approx(legs, rel=0.15)
+    hair = (_box_region(0, 0, 200, 10) + _box_region(0, 24, 200, 34) + _box_region(190, 0, 200, 34)).merged()
+    _, l_hair = _two_port_l({6: hair}, (0, 0, 0.5, 10), (0, 24, 0.5, 34), 6)
+    assert l_hair < 0.8 * legs
