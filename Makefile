@@ -61,16 +61,19 @@ layout: guard ## block layouts (LNA, bias, mixer): GDS + LVS schematic (build/la
 	$(PY) -m otrex.layout.lna
 	$(PY) blocks/bias/layout.py
 	$(PY) -m otrex.layout.mixer
+	$(PY) blocks/lobuf/layout.py
 
 drc: guard ## block layouts: kit DRC only (main + extra rules, no density); fails on any item
 	$(PY) -m otrex.layout.lna --only drc
 	$(PY) blocks/bias/layout.py --only drc
 	$(PY) -m otrex.layout.mixer --only drc
+	$(PY) blocks/lobuf/layout.py --only drc
 
 lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
 	$(PY) -m otrex.layout.lna --only lvs
 	$(PY) blocks/bias/layout.py --only lvs
 	$(PY) -m otrex.layout.mixer --only lvs
+	$(PY) blocks/lobuf/layout.py --only lvs
 
 pex: guard ## LNA after extraction: layout -> kit LVS (flat) -> devices + wire R (grid) + wire C (Magic); devices-only proof, then the LNA benches on the extracted netlist (short corners) -> build/results/lna_pex.json
 	$(PY) -m otrex.layout.lna --only layout

@@ -453,21 +453,28 @@ def run_drc(gds: Path, run_dir: Path, attempts: int = 3):
                 raise
 
 
-def verify(info: dict, run_dir: Path) -> dict:
+def verify(info: dict, run_dir: Path, only: str | None = None) -> dict:
+    """DRC and LVS (or one of them: only='drc'|'lvs'); pass needs every check that was asked for."""
     from otrex.spiral import verify as V
     run_dir = Path(run_dir)
     out = dict(info)
-    try:
-        dr, out["drc_tool_crashes"] = run_drc(Path(info["gds"]), run_dir / "drc")
-        out.update(drc_count=dr.count, drc_by_rule=dr.by_rule, drc_pass=dr.passed)
-    except V.VerifyError as e:
-        out.update(drc_count=None, drc_pass=False, drc_error=str(e))
-    try:
-        lv = V.lvs(Path(info["gds"]), Path(info["cdl"]), TOP, run_dir / "lvs")
-        out.update(lvs_pass=lv.passed, lvs_detail=lv.detail[:80])
-    except V.VerifyError as e:
-        out.update(lvs_pass=False, lvs_error=str(e))
-    out["pass"] = bool(out.get("drc_pass") and out.get("lvs_pass"))
+    if only == "lvs":
+        out.update(drc_count=None, drc_pass=True)
+    else:
+        try:
+            dr, out["drc_tool_crashes"] = run_drc(Path(info["gds"]), run_dir / "drc")
+            out.update(drc_count=dr.count, drc_by_rule=dr.by_rule, drc_pass=dr.passed)
+        except V.VerifyError as e:
+            out.update(drc_count=None, drc_pass=False, drc_error=str(e))
+    if only == "drc":
+        out.update(lvs_pass=None)
+    else:
+        try:
+            lv = V.lvs(Path(info["gds"]), Path(info["cdl"]), TOP, run_dir / "lvs")
+            out.update(lvs_pass=lv.passed, lvs_detail=lv.detail[:80])
+        except V.VerifyError as e:
+            out.update(lvs_pass=False, lvs_error=str(e))
+    out["pass"] = bool(out.get("drc_pass") and (only == "drc" or out.get("lvs_pass")))
     return out
 
 
@@ -476,6 +483,7 @@ def main(argv=None) -> int:
     ap.add_argument("--fault", default="none", choices=FAULTS)
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--no-verify", action="store_true")
+    ap.add_argument("--only", choices=("drc", "lvs"), help="run one check only (verdict_<check>.json)")
     a = ap.parse_args(argv)
     out = Path(a.out)
     tag = "" if a.fault == "none" else f"_{a.fault}"
@@ -483,11 +491,13 @@ def main(argv=None) -> int:
     if a.no_verify:
         print(json.dumps(info, indent=1))
         return 0
-    v = verify(info, out / f"run{tag}")
+    v = verify(info, out / f"run{tag}", a.only)
+    if a.only:
+        tag += f"_{a.only}"
     verdict = {"drc_count": v.get("drc_count"), "drc_by_rule": v.get("drc_by_rule"), "lvs_pass": v["lvs_pass"],
                "cell_um": [v["width_um"], v["height_um"]], "area_mm2": v["area_mm2"], "fault": a.fault,
                "routes": v["routes"], "drc_tool_crashes": v.get("drc_tool_crashes"),
-               "pass": v["pass"], "errors": {k: v[k] for k in ("drc_error", "lvs_error") if k in v},
+               "checks": a.only or "drc+lvs", "pass": v["pass"], "errors": {k: v[k] for k in ("drc_error", "lvs_error") if k in v},
                "lvs_detail": v.get("lvs_detail", [])[:30]}
     (out / f"verdict{tag}.json").write_text(json.dumps(verdict, indent=1))
     print(json.dumps(verdict, indent=1))

@@ -204,6 +204,8 @@ at 8 threads, seen in 2 of ~10 runs); such a run leaves no report and is re-run 
 Run: `.venv/bin/python blocks/lobuf/layout.py` (build + DRC + LVS, ~1 min), `--no-verify` (GDS + CDL only),
 `--fault gate_open|m1_space`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
 
-Open: the cell is not yet in the Makefile's `layout`/`drc`/`lvs` targets (the Makefile is being changed by
-the LNA work); no parasitic extraction of this cell yet; the channel router gives each net its own track (shared only
+Also in `make layout` / `make drc` / `make lvs` (`--only drc|lvs` writes `verdict_drc.json` /
+`verdict_lvs.json`).
+
+Open: no parasitic extraction of this cell yet; the channel router gives each net its own track (shared only
 by nets whose spans do not overlap), and no compaction was tried beyond that.
