@@ -149,6 +149,47 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
                 status = "pass (schematic; extracted pending)"
             out.append({**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
                         "status": status, "counts": True, "stage": stage})
+    # after extraction: once a bench's extracted results exist (<bench>_pex.json), every other per-corner row of
+    # that bench is judged on them too, as block '<block> (extracted)' - a block counts only if it still meets its
+    # specification after extraction
+    for row in rows:
+        if row.stage == "extracted" or row.corners != "each":
+            continue
+        src = f"{row.bench}_pex"
+        if src not in cache:
+            f = results_dir / f"{src}.json"
+            if not f.exists():
+                cache[src] = None
+            else:
+                try:
+                    data = json.loads(f.read_text())
+                    if data.get("stage") != "extracted" or not isinstance(data.get("rows"), list):
+                        raise ValueError("an extracted bench's results must say stage 'extracted' and hold rows")
+                    cache[src] = data
+                except (OSError, ValueError) as e:
+                    cache[src] = e
+        data = cache[src]
+        if data is None:
+            continue
+        base = dict(block=f"{row.block} (extracted)", name=row.name, unit=row.unit, limit=row.limit,
+                    brief=row.brief, kind=row.kind)
+        if isinstance(data, Exception):
+            out.append({**base, "corner": "-", "value": None, "pass": False, "status": f"unreadable: {data}",
+                        "counts": True})
+            continue
+        for c in data.get("corners", []):
+            hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c]
+            try:
+                v = float(hits[-1].get("value")) if hits else float("nan")
+            except (TypeError, ValueError):
+                v = float("nan")
+            if not math.isfinite(v):
+                out.append({**base, "corner": c, "value": None, "pass": False,
+                            "status": "missing" if not hits else "not a number", "counts": True})
+                continue
+            ok = row.ok(v)
+            out.append({**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
+                        "status": "pass" if ok else "FAIL", "counts": True, "stage": "extracted"})
     # safe operating area, per bench and corner
     for bench, data in sorted(cache.items(), key=lambda kv: kv[0]):
         if not isinstance(data, dict):

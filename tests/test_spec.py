@@ -179,3 +179,18 @@ def test_after_extraction_row_reads_the_extracted_bench_once_it_exists(tmp_path)
     assert all(r["status"] == "FAIL" and r["counts"] for r in pex_nf(3.4))
     # a file that does not say it is extracted is unreadable, not a pass
     assert all(not r["pass"] and r["status"].startswith("unreadable") for r in pex_nf(2.0, stage="schematic"))
+
+
+def test_every_per_corner_row_is_judged_again_after_extraction(tmp_path):
+    d = _results(tmp_path)
+    rows = [{"name": r.name, "corner": c, "value": (r.limit + 1.0 if r.kind == "min" else r.limit - 1.0)}
+            for r in ROWS if r.bench == "lna" and r.corners == "each" for c in CORNERS]
+    for r in rows:   # planted fault: the extracted gain is 2 dB below its limit at one corner
+        if r["name"] == "gain" and r["corner"] == "typ":
+            r["value"] -= 3.0
+    (d / "lna_pex.json").write_text(json.dumps({"bench": "lna_pex", "stage": "extracted", "corners": CORNERS,
+                                                 "rows": rows, "soa": []}))
+    res = [r for r in _verdicts(d) if r["block"] == "lna (extracted)"]
+    assert {r["name"] for r in res} == {r.name for r in ROWS if r.block == "lna" and r.corners == "each"} - {"nf"}
+    bad = [(r["name"], r["corner"]) for r in res if not r["pass"]]
+    assert bad == [("gain", "typ")]
