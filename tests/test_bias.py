@@ -12,7 +12,7 @@ from otrex import BLOCKS, corners, spec
 from otrex.benches import bias
 
 BLOCK = (BLOCKS / "bias" / "bias.spice").read_text()
-STARTUP_DEVICES = ("XRS1", "XRS2", "XCSU", "XCSG", "XMSE", "XRSG", "XMK", "XMS")
+STARTUP_DEVICES = ("XRS1", "XRS2A", "XRS2B", "XRS2C", "XCSU", "XCSG", "XMSE", "XRSG", "XMK", "XMS")
 
 
 def limits() -> dict:

@@ -35,7 +35,10 @@ XMK2 na vcas c2 vss sg13_lv_nmos w=4e-6 l=1e-6 ng=1 m=1 mm_ok=1
 * Core on: sg ~ 0.77 V, XMK pulls su to ~20 mV and XMS is off (V_GS ~ 20 mV). It senses current, not a node voltage,
 * so a node left charged by a fast ramp cannot fool it. Steady cost ~10 uA (XRS1) + 5 uA (XMSE).
 XRS1 vdd su vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
-XRS2 su vss vss rppd w=5e-07 l=0.00117 b=0 m=1 mm_ok=1
+* XRS2 (0.5 x 1170 um, 3 x XRS1) is drawn as three series 390 um segments so the layout folds into XRS1's length
+XRS2A su rs2a vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
+XRS2B rs2a rs2b vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
+XRS2C rs2b vss vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
 XMSE sg na vdd vdd sg13_lv_pmos w=2e-05 l=4e-06 ng=2 m=1 mm_ok=1
 XRSG sg vss vss rppd w=5e-07 l=0.00039 b=0 m=1 mm_ok=1
 XCSU su vss cap_cmim w=1e-05 l=1e-05 mm_ok=1
