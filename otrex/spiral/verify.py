@@ -18,6 +18,9 @@ class VerifyError(RuntimeError):
     """A DRC/LVS run could not produce a readable verdict."""
 
 
+CRASH_RETRIES = 2
+
+
 def _py() -> str:
     return _kit.kit_python()
 
@@ -40,8 +43,15 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
     cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
     if not density:
         cmd.append("--no_density")
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
-    (run_dir / "run_drc.stdout").write_text(p.stdout + "\n" + p.stderr)
+    # the kit's extra-rules deck crashes KLayout now and then (signal 11, no report): such a run proves nothing
+    # and is run again, at most CRASH_RETRIES times; the crashes are counted in the log
+    for attempt in range(CRASH_RETRIES + 1):
+        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+        with open(run_dir / "run_drc.stdout", "a") as fh:
+            fh.write(f"--- attempt {attempt + 1}: exit {p.returncode}\n{p.stdout}\n{p.stderr}\n")
+        crashed = p.returncode < 0 or "Segmentation fault" in p.stderr or "signal 11" in (p.stdout + p.stderr)
+        if not (crashed and not sorted(run_dir.glob("*.lyrdb"))):
+            break
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise VerifyError(f"DRC of {gds}: no .lyrdb in {run_dir} (exit {p.returncode}); see run_drc.stdout")
