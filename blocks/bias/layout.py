@@ -1,17 +1,20 @@
 """Layout of otrex_bias (blocks/bias/bias.spice): placement and routing, KLayout Python.
 
-Floorplan (um, origin at the lower left; rows bottom to top, a routing channel above each row):
+Floorplan (um, origin at the lower left; rows bottom to top, a routing channel above each row; ~430 um wide):
   * trunk column on the left (x < X0): one vertical Metal4 trunk per net that spans channels or is a pin;
-  * row 0: XRS2 (rppd 0.5 x 1170 um, one straight PCell as netlisted, b=0);
-  * row 1: XRS1, XRSG, XRY, XRPD, XRPDM (long rppd, horizontal);
-  * row 2: the LNA-replica chain XRR0..19 end to end (Metal1 links between neighbours), XRX, XRT, XRA, XR2,
-           XRB, XRC, XR1, XRM;
-  * row 3: NMOS (cascodes, followers, start-up), the npn array (Q1/Q2 in a 1-D common-centroid order
-           Q2 Q2 Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 Q2 Q2, then QR_0/QR_1 flanking QC/QG/QM/QD), the cap_cmim row;
-  * row 4: the 16 PMOS mirror units (w=80u l=4u ng=8) in a mirror-symmetric order about the row centre
-           (RP RC MP X RC RP A PC MC B RP RC V MP RC RP: each ratioed group has its centroid on the centre),
-           then XMSE; one NWell over the row, each unit with its own n+ well tap (otrex.layout.mos).
-Rows 0..3 carry a p+ substrate-tap strip along their bottom edge, tied to vss.
+  * row 0: eight horizontal rppd lines stacked at LINE_PITCH (LINES): XRY/XRPD/XRPDM/XR1/XRM end to end; XRSG;
+           the series string XRS2C-XRS2B-XRS2A-XRS1 (390 um each) folded as a serpentine with Metal1 bars at
+           alternate ends; the LNA-replica chain XRR0..9 and XRR19..10 in two lines joined at their right ends,
+           followed by the short rppd (XRC XRX XRT / XRA XRB XR2). Every free end leaves upward on a Metal2
+           strap that crosses the lines above over their bodies; line offsets and slides keep those straps
+           apart;
+  * row 1: the npn array in its p+ guard ring (Q1/Q2 in a 1-D common-centroid order
+           Q2 Q2 Q1 Q2 Q2 Q1 Q1 Q2 Q2 Q1 Q2 Q2, QR_0/QR_1 flanking QC/QG/QM/QD), then the eight cap_cmim;
+  * rows 2 and 3: the 16 PMOS mirror units (w=80u l=4u ng=8) as a 2 x 8 array, columns aligned, point-
+           symmetric about its centre (PMOS_TOP / PMOS_BOT); row 2 continues with the NMOS (cascodes,
+           followers, start-up; each with its own p+ tap), row 3 with XMSE. One NWell per row over the units,
+           each unit with its own n+ well tap (otrex.layout.mos).
+Rows 0 and 1 carry a p+ substrate-tap strip along their bottom edge, tied to vss.
 Routing: device terminals leave upward on Metal2 or downward on Metal4 to horizontal Metal3 tracks (one per net)
 in the channel above / below the row; tracks of one net in different channels meet on its Metal4 trunk.
 Pins vdd vss vbl vcas vbm vref: Metal4 pin shapes (10/2 style <metal>/2) with <metal>/25 labels on the top edge.
@@ -58,6 +61,12 @@ GAP = 2.5                      # between neighbouring devices in a row
 TAP_H = 0.6                    # substrate strip height
 ROW_DEV_Y = 1.6                # strip bottom -> device bbox bottom
 RING_W, RING_GAP = 0.6, 1.5    # npn guard ring width, ring -> npn bbox (pSD) gap
+# Size budget of the cell (a floorplan limit, judged in verdict.json): the front-end tile has 0.6 mm2 (spec row
+# tile.area), the LNA alone takes ~0.35 mm2, and the mixer, LO buffer and tile routing share the rest, so the bias
+# cell gets <= 0.08 mm2; <= 450 um wide so that it lines up with the ~400-450 um blocks beside it.
+AREA_MAX_MM2 = 0.08
+WIDTH_MAX_UM = 450.0
+NW_NMOS_GAP = 4.0              # PMOS NWell edge -> first NMOS (row 2), beyond the NWell/Activ spacings
 
 
 class LayoutError(RuntimeError):
@@ -240,24 +249,169 @@ def place_cmim(ly, top, d, name, nodes, w, l, x, y):
 
 
 # ------------------------------------------------------------------------------------------------ orders
-PMOS_ORDER = ["XMRP_0", "XMRC_0", "XMMP_0", "XMX_0", "XMRC_1", "XMRP_1", "XMA_0", "XMPC_0", "XMMC_0", "XMB_0",
-              "XMRP_2", "XMRC_2", "XMV_0", "XMMP_1", "XMRC_3", "XMRP_3", "XMSE"]
+# PMOS mirror units: a 2 x 8 array (row 3 above row 2, columns aligned), point-symmetric about its centre: unit
+# (row, col) pairs with (other row, 7 - col). XMRP (4), XMRC (4) and XMMP (2) each have their centroid on the
+# centre; XMA/XMB (PTAT core pair) sit on partner positions, as do XMX/XMV and XMPC/XMMC.
+PMOS_TOP = ["XMRP_0", "XMRC_0", "XMA_0", "XMMP_0", "XMX_0", "XMPC_0", "XMRC_1", "XMRP_1"]
+PMOS_BOT = ["XMRP_2", "XMRC_2", "XMMC_0", "XMV_0", "XMMP_1", "XMB_0", "XMRC_3", "XMRP_3"]
+PMOS_EXTRA = ["XMSE"]                                    # after the array in row 3
 NPN_CORE = ["XQ2_0", "XQ2_1", "XQ1_0", "XQ2_2", "XQ2_3", "XQ1_1", "XQ1_2", "XQ2_4", "XQ2_5", "XQ1_3", "XQ2_6",
             "XQ2_7"]
 NPN_OTHER = ["XQR_0", "XQC", "XQG", "XQM", "XQD", "XQR_1"]
 NMOS_ORDER = ["XMK2", "XMS", "XMK", "XMKC", "XMC", "XMKR", "XMF", "XMKM", "XMFM"]
-CAPS = ["XCNA", "XCSU", "XCSG", "XCXC", "XCVR", "XCB", "XCC", "XCM"]
-ROW1_RES = ["XRS1", "XRSG", "XRY", "XRPD", "XRPDM"]
-ROW2_RES = ["XRX", "XRT", "XRA", "XR2", "XRB", "XRC", "XR1", "XRM"]
+CAPS = ["XCC", "XCM", "XCNA", "XCVR", "XCB", "XCSU", "XCSG", "XCXC"]
 CHAIN = [f"XRR{i}" for i in range(20)]
+# Row 0: horizontal rppd lines, bottom to top. Each entry: (x offset of the line, [(instance, flipped), ...]).
+# Neighbours in a line that share a node are joined by a Metal1 link (no strap); LINE_LINKS joins the ends of
+# two lines with a vertical Metal1 bar. Every other end gets an upward strap to channel 0. The offsets stagger
+# the ends of the 390 um lines so that no two straps of different nets share an x.
+LINES = [
+    (5.0, [("XRY", False), ("XRPD", False), ("XRPDM", False), ("XR1", False), ("XRM", False)]),
+    (0.0, [("XRSG", False)]),
+    (1.0, [("XRS2C", True)]),                      # vss | rs2b
+    (1.0, [("XRS2B", False)]),                     # rs2a | rs2b
+    (2.0, [("XRS2A", True)]),                      # rs2a | su
+    (2.0, [("XRS1", False)]),                      # vdd | su
+    (3.0, [(n, False) for n in CHAIN[:10]] + [("XRC", False), ("XRX", False), ("XRT", False)]),
+    (4.0, [(n, True) for n in reversed(CHAIN[10:])] + [("XRA", False), ("XRB", False), ("XR2", False)]),
+]
+LINE_PITCH = 2.2                                   # rppd line pitch (SalBlock 0.9 / 1.4 um wide)
+LINK_GAP = 1.0                                     # bbox gap between two linked rppd in a line
+# (lower line, upper line, end): ends of neighbouring lines joined in Metal1 (series resistors)
+LINE_LINKS = [(2, 3, "right"), (3, 4, "left"), (4, 5, "right"), (6, 7, "chain")]
+
+
+def _line_insts():
+    return [n for _, items in LINES for n, _f in items]
 
 
 def _check_all_placed(nl):
-    placed = set(PMOS_ORDER + NPN_CORE + NPN_OTHER + NMOS_ORDER + CAPS + ROW1_RES + ROW2_RES + CHAIN + ["XRS2"])
+    lists = PMOS_TOP + PMOS_BOT + PMOS_EXTRA + NPN_CORE + NPN_OTHER + NMOS_ORDER + CAPS + _line_insts()
+    dup = sorted({n for n in lists if lists.count(n) > 1})
+    placed = set(lists)
     missing, extra = set(nl) - placed, placed - set(nl)
-    if missing or extra:
+    if missing or extra or dup:
         raise LayoutError(f"floorplan and {SPICE.name} disagree: not placed {sorted(missing)}, "
-                          f"not in the netlist {sorted(extra)}; update the orders in blocks/bias/layout.py")
+                          f"not in the netlist {sorted(extra)}, placed twice {dup}; "
+                          f"update the orders in blocks/bias/layout.py")
+
+
+def _vlink(d, ea, eb, name):
+    """Vertical Metal1 bar joining two rppd end extensions on neighbouring lines (their x ranges united)."""
+    if ea.top >= eb.bottom:
+        raise LayoutError(f"{name}: line link with overlapping ends")
+    d.rect("m1", min(ea.left, eb.left), ea.bottom, max(ea.right, eb.right), eb.top)
+
+
+def _place_lines(ly, c, d, nl, y0):
+    """Row 0: the rppd lines of LINES; returns the terminals (all upward)."""
+    terms, ends = [], []      # ends[i] = list of (inst, left net, right net, el, er)
+    # nets joined locally: (line a, line b, end) -> no strap on those ends
+    linked = set()
+    # a node that reaches more than the two joined resistor ends keeps one strap (on the upper line's end)
+    deg = {}
+    for nodes, _m, _p in nl.values():
+        for k, nn in enumerate(nodes):
+            if not (_m == "rppd" and k == 2):      # the rppd substrate terminal is not a link end
+                deg[nn] = deg.get(nn, 0) + 1
+
+    def internal(line, k, side):
+        n, flip = LINES[line][1][k]
+        nodes = nl[n][0]
+        net = (nodes[1] if flip else nodes[0]) if side == "l" else (nodes[0] if flip else nodes[1])
+        return deg.get(net, 0) <= 2 and net not in PINS
+
+    for la, lb, end in LINE_LINKS:
+        if end == "chain":
+            ka, kb, side = _chain_end(la), _chain_end(lb), "r"
+        else:
+            side = end[0]
+            ka = 0 if end == "left" else len(LINES[la][1]) - 1
+            kb = 0 if end == "left" else len(LINES[lb][1]) - 1
+        linked.add((la, ka, side))
+        if internal(lb, kb, side):
+            linked.add((lb, kb, side))
+    for li_, (off, items) in enumerate(LINES):
+        y = y0 + li_ * LINE_PITCH
+        x = GAP + off
+        row_ends = []
+        for k, (n, flip) in enumerate(items):
+            nodes, _, p = nl[n]
+            ln, rn = (nodes[1], nodes[0]) if flip else (nodes[0], nodes[1])
+            link_l = k > 0 and row_ends[-1][2] == ln and _joinable(items, k - 1)
+            link_r = k + 1 < len(items) and _joinable(items, k) and _next_left(nl, items[k + 1]) == rn
+            dl = None if (link_l or (li_, k, "l") in linked) else "up"
+            dr = None if (link_r or (li_, k, "r") in linked) else "up"
+            if not link_l:   # slide right until its straps clear those of the lines below (other nets)
+                x = _clear_x(ly, p["w"] * 1e6, p["l"] * 1e6, x, ((ln, dl), (rn, dr)), terms, n)
+            t, bb, (el, er) = place_rppd(ly, c, d, n, (ln, rn), p["w"] * 1e6, p["l"] * 1e6, x, y, (dl, dr))
+            if link_l and (deg.get(ln, 0) > 2 or ln in PINS):
+                raise LayoutError(f"{n}: node {ln} between chain neighbours reaches other devices; give it a "
+                                  f"line end in LINES")
+            if link_l:
+                pe = row_ends[-1][4]
+                d.rect("m1", pe.left, el.bottom, el.right, el.top)
+            terms += t
+            row_ends.append((n, ln, rn, el, er))
+            x = bb.right + (LINK_GAP if link_r else GAP)
+        ends.append(row_ends)
+    for la, lb, end in LINE_LINKS:
+        if end == "chain":
+            ka = _chain_end(la)
+            ea, eb, na, nb = ends[la][ka][4], ends[lb][ka][4], ends[la][ka][2], ends[lb][ka][2]
+        elif end == "left":
+            ea, eb, na, nb = ends[la][0][3], ends[lb][0][3], ends[la][0][1], ends[lb][0][1]
+        else:
+            ea, eb, na, nb = ends[la][-1][4], ends[lb][-1][4], ends[la][-1][2], ends[lb][-1][2]
+        if na != nb:
+            raise LayoutError(f"line link {la}-{lb} ({end}) joins {na} and {nb}: LINES order broken")
+        _vlink(d, ea, eb, f"lines {la}/{lb}")
+    return terms
+
+
+def _rppd_pad_dx(ly, w, l):
+    """x of the left and right strap pads of place_rppd relative to its x argument."""
+    c = P.rppd(ly, w, l)
+    t0 = kdb.DTrans(1, False, kdb.DVector(0, 0))
+    bb = c.dbbox().transformed(t0)
+    pins = sorted((s.dbbox().transformed(t0) for s in c.shapes(ly.layer(8, 2)).each()), key=lambda b: b.left)
+    return pins[0].left - 0.25 - bb.left, pins[1].right + 0.25 - bb.left
+
+
+def _clear_x(ly, w, l, x, ends, terms, name, step=0.25, reach=20.0):
+    """Smallest x' >= x at which the strap pads of this rppd keep STRAP_W + STRAP_SP from every terminal of
+    another net already in `terms` (the straps of lower lines run up past this line)."""
+    dxl, dxr = _rppd_pad_dx(ly, w, l)
+    need = STRAP_W + STRAP_SP + 0.01
+    x1 = x
+    while x1 <= x + reach:
+        ok = True
+        for (net, dr), dx in zip(ends, (dxl, dxr)):
+            px = x1 + dx
+            for t in terms:
+                # a new pad must clear the strap of a lower terminal; a new strap must clear lower pads too
+                if t.net != net and abs(t.x - px) < need:
+                    ok = False
+        if ok:
+            return x1
+        x1 += step
+    raise LayoutError(f"{name}: no strap position within {reach} um of x {x:.2f}; change LINES")
+
+
+def _chain_end(line):
+    """Index of the last chain resistor (XRR*) in a line."""
+    items = LINES[line][1]
+    return max(k for k, (n, _f) in enumerate(items) if n in CHAIN)
+
+
+def _joinable(items, k):
+    return items[k][0] in CHAIN and items[k + 1][0] in CHAIN
+
+
+def _next_left(nl, item):
+    n, flip = item
+    nodes = nl[n][0]
+    return nodes[1] if flip else nodes[0]
 
 
 # ------------------------------------------------------------------------------------------------ build
@@ -282,50 +436,12 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
     X0 = 0.0   # row-local x; the trunk column is added later on the left
     yd = ROW_DEV_Y
 
-    # row 0: XRS2
+    # row 0: the rppd lines (long resistors stacked, short ones and the replica chain end to end)
     r, c, d = new_row("r0")
-    nodes, _, p = nl["XRS2"]
-    t, bb, _ = place_rppd(ly, c, d, "XRS2", nodes, p["w"] * 1e6, p["l"] * 1e6, X0 + GAP, yd, ("up", "up"))
-    r.terms += t
-    # row 1
+    r.terms += _place_lines(ly, c, d, nl, yd)
+    # row 1: npn array in its guard ring, then the cap_cmim
     r, c, d = new_row("r1")
-    x = X0 + GAP
-    for n in ROW1_RES:
-        nodes, _, p = nl[n]
-        t, bb, _ = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
-        r.terms += t
-        x = bb.right + GAP
-    # row 2: chain, then the rest
-    r, c, d = new_row("r2")
-    x = X0 + GAP
-    prev = None
-    for i, n in enumerate(CHAIN):
-        nodes, _, p = nl[n]
-        dirs = ("down" if i == 0 else None, "up" if i == len(CHAIN) - 1 else None)
-        t, bb, (el, er) = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd, dirs)
-        r.terms += t
-        if prev is not None:
-            pn_, per = prev
-            if pn_[1] != nodes[0]:
-                raise LayoutError(f"{n}: chain order broken ({pn_[1]} vs {nodes[0]})")
-            d.rect("m1", per.left, el.bottom, el.right, el.top)
-        prev = (nodes, er)
-        x = bb.right + 1.0
-    x += GAP
-    for n in ROW2_RES:
-        nodes, _, p = nl[n]
-        t, bb, _ = place_rppd(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
-        r.terms += t
-        x = bb.right + GAP
-    # row 3: NMOS, npn, caps
-    r, c, d = new_row("r3")
-    x = X0 + GAP
-    for n in NMOS_ORDER:
-        nodes, model, p = nl[n]
-        t, bb = place_mos(ly, c, d, n, nodes, model, p, x, yd, fault)
-        r.terms += t
-        x = bb.right + GAP
-    x += RING_GAP + RING_W
+    x = X0 + GAP + RING_GAP + RING_W
     group = None
     for n in NPN_OTHER[:1] + NPN_CORE + NPN_OTHER[1:]:
         nodes, _, p = nl[n]
@@ -347,20 +463,28 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         t, bb = place_cmim(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
         r.terms += t
         x = bb.right + GAP + 1.0
-    # row 4: PMOS
-    r, c, d = new_row("r4", tap=False)
-    x = X0 + GAP
-    boxes = []
-    for n in PMOS_ORDER:
-        nodes, model, p = nl[n]
-        t, bb = place_mos(ly, c, d, n, nodes, model, p, x, 1.0, fault)
-        r.terms += t
-        boxes.append(bb)
-        x = bb.right + GAP
-    nw = boxes[0] + boxes[-1]
-    for b in boxes:
-        nw += b
-    c.shapes(ly.layer(31, 0)).insert(kdb.DBox(nw.left, nw.bottom + 0.0, nw.right, nw.top))
+    # rows 2 and 3: the PMOS array (columns aligned), NMOS after row 2's units, XMSE after row 3's
+    for rname, units, extra in (("r2", PMOS_BOT, []), ("r3", PMOS_TOP, PMOS_EXTRA)):
+        r, c, d = new_row(rname, tap=False)
+        x = X0 + GAP
+        boxes = []
+        for n in units + extra:
+            nodes, model, p = nl[n]
+            t, bb = place_mos(ly, c, d, n, nodes, model, p, x, 1.0, fault)
+            r.terms += t
+            boxes.append(bb)
+            x = bb.right + GAP
+        nw = boxes[0]
+        for b in boxes:
+            nw += b
+        c.shapes(ly.layer(31, 0)).insert(kdb.DBox(nw.left, nw.bottom, nw.right, nw.top))
+        if rname == "r2":
+            x += NW_NMOS_GAP
+            for n in NMOS_ORDER:
+                nodes, model, p = nl[n]
+                t, bb = place_mos(ly, c, d, n, nodes, model, p, x, 1.0, fault)
+                r.terms += t
+                x = bb.right + GAP
 
     # -------------------------------------------------------------- row extents
     xmax = 0.0
@@ -468,9 +592,9 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         if n in PINS:
             D.pin("m4", n, xa, cell_top - 2.0, xb, cell_top)
 
-    if fault == "m2_space":   # a Metal2 box 0.1 um beside the first upward strap of row 3 (M2.b needs 0.21)
-        t = next(t for t in rows[3][0].terms if t.up)
-        X, Y = XOFF + t.x, rows[3][0].y0 + t.y
+    if fault == "m2_space":   # a Metal2 box 0.1 um beside the first upward strap of row 1 (M2.b needs 0.21)
+        t = next(t for t in rows[1][0].terms if t.up)
+        X, Y = XOFF + t.x, rows[1][0].y0 + t.y
         D.rect("m2", X + 0.3, Y + 0.5, X + 1.0, Y + 1.5)
         fault_xy = [round(X, 3), round(Y, 3)]
     else:
@@ -506,7 +630,7 @@ def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> d
     out_dir = Path(out_dir)
     info = build(out_dir / f"{TOP}.gds", fault=fault)
     v = {"topcell": TOP, "fault": fault, "checks": list(checks), "cell_um": [info["width_um"], info["height_um"]],
-         "area_mm2": info["area_mm2"]}
+         "area_mm2": info["area_mm2"], **size_check(info["width_um"], info["height_um"])}
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(V.drc, Path(info["gds"]), TOP, out_dir / "drc") if "drc" in checks else None
         fl = ex.submit(V.lvs, Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs") if "lvs" in checks else None
@@ -519,6 +643,13 @@ def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> d
     return v
 
 
+def size_check(width_um: float, height_um: float) -> dict:
+    """The cell against the size budget (AREA_MAX_MM2, WIDTH_MAX_UM)."""
+    area = width_um * height_um * 1e-6
+    return {"area_max_mm2": AREA_MAX_MM2, "width_max_um": WIDTH_MAX_UM,
+            "size_ok": bool(area <= AREA_MAX_MM2 and width_um <= WIDTH_MAX_UM)}
+
+
 def picture(gds: Path, path: Path = PNG) -> int:
     """Overview picture (Activ, NWell, rppd, MIM, Metal3 tracks, Metal4 trunks/straps); returns its size in bytes."""
     import matplotlib
@@ -529,7 +660,7 @@ def picture(gds: Path, path: Path = PNG) -> int:
     ly.read(str(gds))
     cell = ly.cell(TOP)
     bb = cell.dbbox()
-    fig, ax = plt.subplots(figsize=(12, 2.6), dpi=90)
+    fig, ax = plt.subplots(figsize=(10, 10 * (bb.height() + 30) / (bb.width() + 10) + 0.6), dpi=90)
     for (lay, dt), col, lab in (((31, 0), "#f0e0a0", "NWell"), ((1, 0), "#70b070", "Activ"),
                                 ((128, 0), "#b05050", "rppd"), ((36, 0), "#a070c0", "MIM"),
                                 ((30, 0), "#4070d0", "Metal3"), ((50, 0), "#d09020", "Metal4")):
@@ -572,7 +703,7 @@ def main(argv=None) -> int:
         v = verify(a.out, a.fault, checks)
     except Exception as e:  # noqa: BLE001 - a failed tool run is a failure, with its reason
         v = {"topcell": TOP, "fault": a.fault, "checks": list(checks), "error": f"{type(e).__name__}: {e}"}
-    ok = "error" not in v
+    ok = "error" not in v and v.get("size_ok") is True
     if "drc" in checks:
         ok = ok and v.get("drc_count") == 0
     if "lvs" in checks:
