@@ -2,7 +2,8 @@
 
 Short form (make test): the CLI on the real layout (DRC + LVS in parallel, ~1.5 min), the gate-open fault through
 the CLI (LVS only), the spacing fault by the kit DRC on a 40 um window around it (and the same window of the
-real layout clean), and a broken tool run that must fail.
+real layout clean), the size budget (AREA_MAX_MM2 / WIDTH_MAX_UM: met by the real cell, failed by a cell over it),
+a floorplan that loses a device, and a broken tool run that must fail.
 Long form (slow, ~35 s and ~80 s): the npn guard ring check with a planted open side; the spacing fault through
 the DRC of the whole cell.
 """
@@ -48,17 +49,43 @@ def test_real_layout_drc_lvs_clean(real):
     assert v["lvs_pass"] is True, v.get("lvs_detail")
     assert rc == 0 and v["pass"] is True
     w, h = v["cell_um"]
-    assert w > 1170 and h > 50          # XRS2 alone is 1170 um long: a cell narrower than that lost it
+    # the cell meets the size budget of the floorplan (limits in layout.py, judged again here from cell_um)
+    assert v["size_ok"] is True
+    assert v["area_max_mm2"] == L.AREA_MAX_MM2 and v["width_max_um"] == L.WIDTH_MAX_UM
+    assert w * h * 1e-6 <= L.AREA_MAX_MM2 and w <= L.WIDTH_MAX_UM
     assert abs(v["area_mm2"] - w * h * 1e-6) < 1e-3
-    # the pins are labelled on Metal4 (50/25) with pin shapes (50/2) on the top edge
+    # the GDS itself has that size, and the longest rppd (390 um lines) still fits in it
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(out / "otrex_bias.gds"))
+    bb = ly.cell(L.TOP).dbbox()
+    assert abs(bb.width() - w) < 1e-2 and abs(bb.height() - h) < 1e-2
+    longest = max(p["l"] for _n, (nodes, m, p) in L.netlist().items() if m == "rppd") * 1e6
+    assert w > longest
+    # the pins are labelled on Metal4 (50/25) with pin shapes (50/2) on the top edge
     top = ly.cell(L.TOP)
     texts = {s.text_string for s in top.shapes(ly.find_layer(50, 25)).each() if s.is_text()}
     assert texts == set(L.PINS)
     pins = [s.dbbox() for s in top.shapes(ly.find_layer(50, 2)).each()]
     assert len(pins) == len(L.PINS) and all(abs(b.top - top.dbbox().top) < 1e-3 for b in pins)
+
+
+def test_size_check_fails_over_budget(real):
+    """The size check is able to fail: the real cell drawn wider (the old one-line floorplan was ~2.8 x as wide)
+    or taller than the budget allows."""
+    w, h = real[2]["cell_um"]
+    assert L.size_check(w, h)["size_ok"] is True
+    assert L.size_check(L.WIDTH_MAX_UM + 1.0, h)["size_ok"] is False
+    assert L.size_check(w, L.AREA_MAX_MM2 / (w * 1e-6) * 1.01)["size_ok"] is False
+
+
+def test_lines_floorplan_error_is_clear(monkeypatch, tmp_path):
+    """A floorplan that loses a device is refused with a message naming the fix, and nothing is written."""
+    lines = [(off, [it for it in items if it[0] != "XRS2B"]) for off, items in L.LINES]
+    monkeypatch.setattr(L, "LINES", lines)
+    with pytest.raises(L.LayoutError, match="not placed.*XRS2B"):
+        L.build(tmp_path / "x.gds")
+    assert not (tmp_path / "x.gds").exists()
 
 
 def test_gate_open_fails_lvs(tmp_path):
