@@ -84,6 +84,6 @@ budget or a tool run left no readable report. Tests: `tests/test_layout_bias.py`
   - a Metal2 box 0.1 µm beside the first npn collector strap → M2.b;
   - one side of the npn guard ring removed → ring check fails;
   - a cell over the size budget → size_ok false.
-- Open: row 1 leaves ~40 µm × 220 µm empty above the npn array (the caps set the row height). The NMOS or the
+- Open: row 1 leaves ~35 µm × 190 µm empty above the npn array (the caps set the row height). The NMOS or the
   small caps could go there if the budget tightens. Metal2 straps cross the long rppd bodies in row 0 (no
   contact; the coupling is not extracted here).
