@@ -63,7 +63,7 @@ def _clip(gds: Path, top: str, box_um, out: Path) -> str:
 
 
 def test_drc_catches_planted_spacing_fault(tmp_path):
-    box = (398.0, 20.0, 432.0, 50.0)   # left of the rfin line, where the fault box is drawn
+    box = (404.0, 30.0, 440.0, 60.0)   # around the rfin line above the vss band, where the fault box is drawn
     counts = {}
     for fault in ("none", "tm2_space"):
         d = tmp_path / fault
@@ -74,6 +74,25 @@ def test_drc_catches_planted_spacing_fault(tmp_path):
     assert counts["none"][0] == 0, counts["none"]
     assert counts["tm2_space"][0] > 0
     assert "TM2.b" in counts["tm2_space"][1], counts["tm2_space"]
+
+
+def test_own_tm2_wide_space_check_catches_planted_fault(tmp_path):
+    """TM2.bR (5 um beside a > 5 um wide line over > 50 um) is checked by otrex.layout.lna itself, as the kit deck's
+    version never fires: clean on the real cell (fixture), one violation for a 6 um line 3 um from rfin over 60 um."""
+    info = lna.generate(tmp_path, fault="tm2_wide_space")
+    bad = lna.tm2_wide_space(Path(info["gds"]), info["topcell"])
+    assert len(bad) >= 1, bad
+    v = lna.check(info, tmp_path, do_drc=True, do_lvs=False)
+    assert v["tm2_bR"]["count"] >= 1 and v["drc"]["passed"] is False and v["passed"] is False
+
+
+def test_rf_routes_meet_the_floorplan_limits(real):
+    """Q1 emitter plate -> L_E lead <= 30 um and L_G lead -> Q1 base bar <= 60 um, as drawn (blocks/lna/README.md)."""
+    info, v = real
+    r = info["routes_um"]
+    assert 0 < r["e (Q1 emitter plate -> L_E lead)"] <= 30.0, r
+    assert 0 < r["b (L_G lead -> Q1 base bar)"] <= 60.0, r
+    assert v["tm2_bR"] == {"passed": True, "count": 0, "where_um": []}
 
 
 def test_cli_exit_code_and_verdict_on_fault(tmp_path):
