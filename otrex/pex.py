@@ -234,6 +234,22 @@ def lvs_view(lvsdb: Path, gds: Path, top: str) -> LvsView:
     return LvsView(lvs, c, layers)
 
 
+def schematic_names(view: LvsView) -> dict:
+    """{layout net key: the schematic net's name} from the LVS cross-reference of the top circuit."""
+    xref = view.lvs.xref()
+    out = {}
+    if xref is None:
+        return out
+    for cp in xref.each_circuit_pair():
+        if cp.first() is None or cp.first().name != view.circuit.name:
+            continue
+        for npair in xref.each_net_pair(cp):
+            a, b = npair.first(), npair.second()
+            if a is not None and b is not None:
+                out[net_key(a)] = b.name
+    return out
+
+
 def assign_lvs_nets(view: LvsView, wires: list[WireNet]) -> None:
     """Each wire net joins the LVS net its metal overlaps most (every wire net must overlap one)."""
     nets = list(view.circuit.each_net())
@@ -439,6 +455,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     import scipy.sparse as sp
     import scipy.sparse.csgraph as csg
     import scipy.sparse.linalg as spl
+    from scipy import ndimage
     import klayout.db as kdb
     nodes = []
     for node, *_ in w.ports:
@@ -460,10 +477,16 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             free -= pr
         h_um = min(PITCH_MAX_UM, max(PITCH_MIN_UM, min_width_um(free if not free.is_empty() else r) / CELLS_ACROSS))
         h_um = max(h_um, math.sqrt(r.area() * 1e-6 / CELLS_PER_LAYER))
-        h = max(5, int(round(h_um * 1000 / 5)) * 5)
         bb = r.bbox()
-        nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
-        m = _raster(r, bb.left, bb.bottom, nx, ny, h)
+        npoly = r.count()
+        for _refine in range(4):
+            h = max(5, int(round(h_um * 1000 / 5)) * 5)
+            nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
+            m = _raster(r, bb.left, bb.bottom, nx, ny, h)
+            # a raster that splits a polygon (a neck narrower than the pitch) would cut the net: refine
+            if ndimage.label(m)[1] <= npoly or h <= 10:
+                break
+            h_um /= 2
         idx = -np.ones(m.shape, dtype=np.int64)
         idx[m] = np.arange(n, n + int(m.sum()))
         n += int(m.sum())
@@ -615,6 +638,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
 
 #: coarse block (um) over which the grid's edge currents are summed for the inductance double sum
 L_BLOCK_UM = 4.0
+L_MAX_BLOCKS = 3000
 MU0 = 4e-7 * math.pi
 
 
@@ -630,35 +654,34 @@ def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
     blocks (Neumann) plus each block's own bar inductance. Vias (vertical, short) carry no inductance here; the
     return path is not part of it (partial, not loop, inductance; mutual coupling between nets is not extracted)."""
     import numpy as np
-    B = L_BLOCK_UM
-    keys, mx, my, px, py, pz, tk = {}, [], [], [], [], [], []
+    L_, EX, EY, MX, MY = [], [], [], [], []
     for (i, A, Bc, direction) in edges:
         if not len(A):
             continue
         h_um = grids[i]["h"] * 1e-3
-        cur = (phi[A] - phi[Bc]) / sheet[i]            # A, flowing from cell A to its +x/+y neighbour
-        mom = cur * h_um * 1e-6                          # current moment of the edge (A m)
-        ex, ey = 0.5 * (cx[A] + cx[Bc]), 0.5 * (cy[A] + cy[Bc])
-        bx, by = np.floor(ex / B).astype(np.int64), np.floor(ey / B).astype(np.int64)
-        for kx, ky, mm in zip(bx, by, mom):
-            if mm == 0.0:
-                continue
-            key = (i, int(kx), int(ky))
-            if key not in keys:
-                keys[key] = len(mx)
-                mx.append(0.0), my.append(0.0)
-                px.append((kx + 0.5) * B), py.append((ky + 0.5) * B)
-                z, t = stack[i]
-                pz.append(z + t / 2), tk.append(t)
-            j = keys[key]
-            if direction == 0:
-                mx[j] += mm
-            else:
-                my[j] += mm
-    if not mx:
+        mom = (phi[A] - phi[Bc]) / sheet[i] * h_um * 1e-6   # current moment of each edge (A m), +x / +y
+        L_.append(np.full(len(A), i))
+        EX.append(0.5 * (cx[A] + cx[Bc]))
+        EY.append(0.5 * (cy[A] + cy[Bc]))
+        MX.append(mom if direction == 0 else np.zeros(len(A)))
+        MY.append(mom if direction == 1 else np.zeros(len(A)))
+    if not L_:
         return 0.0
-    mx, my = np.array(mx), np.array(my)
-    px, py, pz, tk = np.array(px), np.array(py), np.array(pz), np.array(tk)
+    L_, EX, EY = np.concatenate(L_), np.concatenate(EX), np.concatenate(EY)
+    MX, MY = np.concatenate(MX), np.concatenate(MY)
+    B = L_BLOCK_UM
+    while True:   # coarser blocks for a large net: the double sum is O(blocks^2)
+        keys, inv = np.unique(np.stack([L_, np.floor(EX / B).astype(np.int64), np.floor(EY / B).astype(np.int64)],
+                                       axis=1), axis=0, return_inverse=True)
+        if len(keys) <= L_MAX_BLOCKS:
+            break
+        B *= 1.5
+    inv = inv.ravel()
+    mx = np.bincount(inv, weights=MX, minlength=len(keys))
+    my = np.bincount(inv, weights=MY, minlength=len(keys))
+    px, py = (keys[:, 1] + 0.5) * B, (keys[:, 2] + 0.5) * B
+    pz = np.array([stack[int(i)][0] + stack[int(i)][1] / 2 for i in keys[:, 0]])
+    tk = np.array([stack[int(i)][1] for i in keys[:, 0]])
     keep = np.hypot(mx, my) > 1e-6 * np.abs(np.hypot(mx, my)).max()
     mx, my, px, py, pz, tk = mx[keep], my[keep], px[keep], py[keep], pz[keep], tk[keep]
     d = np.sqrt((px[:, None] - px[None, :]) ** 2 + (py[:, None] - py[None, :]) ** 2
@@ -780,16 +803,16 @@ def parse_ext(text: str, names: dict) -> tuple[dict, list]:
 # ------------------------------------------------------------------------------------------------ assembly
 #: kit device classes as KLayout's LVS extracts them -> (terminal order of the ngspice model, parameter text)
 DEVICE_FORMS = {
-    "npn13G2": (("C", "B", "E", "S"), lambda p: f"npn13G2 Nx={int(round(p['Nx']))}"),
+    "npn13G2": (("C", "B", "E", "S"), lambda p: f"npn13G2 Nx={int(round(p['Nx']))} mm_ok=1"),
     "rppd": (("rppd_1", "rppd_2", "rppd_sub"),
-             lambda p: f"rppd w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))}"),
+             lambda p: f"rppd w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))} mm_ok=1"),
     "rsil": (("rsil_1", "rsil_2", "rsil_sub"),
-             lambda p: f"rsil w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))}"),
-    "cap_cmim": (("mim_top", "mim_btm"), lambda p: f"cap_cmim w={p['w']:.4g}e-6 l={p['l']:.4g}e-6"),
+             lambda p: f"rsil w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 b={int(round(p.get('b', 0)))} mm_ok=1"),
+    "cap_cmim": (("mim_top", "mim_btm"), lambda p: f"cap_cmim w={p['w']:.4g}e-6 l={p['l']:.4g}e-6 mm_ok=1"),
     "sg13_lv_nmos": (("D", "G", "S", "B"),
-                     lambda p: f"sg13_lv_nmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))}"),
+                     lambda p: f"sg13_lv_nmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))} mm_ok=1"),
     "sg13_lv_pmos": (("D", "G", "S", "B"),
-                     lambda p: f"sg13_lv_pmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))}"),
+                     lambda p: f"sg13_lv_pmos w={p['W']:.4g}e-6 l={p['L']:.4g}e-6 ng={int(round(p.get('ng', 1) or 1))} mm_ok=1"),
 }
 
 
@@ -876,6 +899,12 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             notes.append(f"net {net}: {len(ws)} metal pieces joined through non-metal layers - tied at one node")
             for w in ws:
                 al.join(main[net], w.ports[0][0], keep=main[net])
+    # each net's main node carries the schematic's name of the net (from the LVS cross-reference), so benches that
+    # probe internal nodes (e.g. v(xmix.c1)) find them in the extracted netlist too
+    for net, sname in schematic_names(view).items():
+        if net in main and sname and main[net] not in pports and not re.match(r"^\$", sname):
+            al.join(sname, main[net], keep=sname)
+            main[net] = sname
     hub_of = {_node(k, "hub"): k for k in main}
     for (dev, term), node in tports.items():
         if node in hub_of:
