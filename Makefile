@@ -75,9 +75,10 @@ lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written fr
 	$(PY) -m otrex.layout.mixer --only lvs
 	$(PY) blocks/lobuf/layout.py --only lvs
 
-pex: guard ## LNA after extraction: layout -> kit LVS (flat) -> devices + wire R (grid) + wire C (Magic); devices-only proof, then the LNA benches on the extracted netlist (short corners) -> build/results/lna_pex.json
+pex: guard ## LNA and mixer after extraction: layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/*_pex.json
 	$(PY) -m otrex.layout.lna --only layout
-	$(PY) -m otrex.benches --corners short --only lna_pex
+	$(PY) -m otrex.layout.mixer --only layout
+	$(PY) -m otrex.benches --corners short --short --only lna_pex,mixer_pex
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"

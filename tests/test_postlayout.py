@@ -1,4 +1,6 @@
-"""The LNA's extraction (otrex.pex on the layout of otrex.layout.lna) is electrically right: its devices-only form
+"""Post-layout: the LNA's and the mixer's extractions.
+
+The LNA's extraction (otrex.pex on the layout of otrex.layout.lna) is electrically right: its devices-only form
 gives back the schematic's rows at typical; the RC form is a different circuit (it must move the rows) and holds
 every wire net's R and C. A planted open in the layout stops the extraction (LVS of the flat copy fails)."""
 import pytest
@@ -45,3 +47,25 @@ def test_a_layout_that_fails_lvs_is_not_extracted(layout, tmp_path):
     ly.write(str(bad))
     with pytest.raises(pex.PexError, match="LVS of the flattened lna layout fails"):
         pex.run_block("lna", lna_pex.TOP, bad, cdl, tmp_path / "out")
+
+
+@pytest.fixture(scope="module")
+def mixer_layout():
+    from otrex.benches import mixer_pex
+    gds, cdl = mixer_pex.PL.layout_dir / f"{mixer_pex.TOP}.gds", mixer_pex.PL.layout_dir / f"{mixer_pex.TOP}.cdl"
+    if not (gds.is_file() and cdl.is_file()):
+        from otrex.layout import mixer as lay
+        assert lay.main(["--only", "layout"]) == 0
+    return mixer_pex.PL
+
+
+def test_mixer_devices_only_extraction_reproduces_the_schematic(mixer_layout):
+    proof = mixer_layout.prove_devices_only()
+    assert all(ok for *_, ok in proof.values()), proof
+
+
+def test_mixer_extraction_keeps_schematic_node_names(mixer_layout):
+    text, e = mixer_layout.extracted(devices_only=True)
+    npn = [l for l in text.splitlines() if "npn13G2" in l]
+    # the quad's emitters sit on the RF pair's collectors c1/c2, named as in blocks/mixer/mixer.spice
+    assert sum(1 for l in npn if l.split()[3].lower() in ("c1", "c2")) == 4
