@@ -31,6 +31,9 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
+| `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
+| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists → `build/results/*_pex.json` |
+| `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
 
@@ -42,10 +45,11 @@ reports and PNGs are committed.
 ```
 Makefile            the flow; `make help`
 otrex/              Python package: kit (tool guard), spice (ngspice runner), corners, soa, noise, sizing, spec, spiral/,
-                    benches/, montecarlo, faults (planted faults), mixnoise
+                    benches/ (incl. postlayout, lna_pex, mixer_pex), montecarlo, faults (planted faults), mixnoise,
+                    layout/ (kit PCells, routing, CDL writer, block and tile commands), pex (parasitic extraction)
 spec/corners.toml   the one source of truth for corners (typ, four extremes, SOA stress, long set)
 spec/spec.toml      the one source of truth for the spec table (brief figure beside every limit)
-blocks/<block>/     netlists (one block per file) and tb_*.spice benches; blocks/npn_char: device benches
+blocks/<block>/     netlists (one block per file), tb_*.spice benches, layout.py (the block's layout); blocks/npn_char: device benches
 reports/            generated short reports: sizing, spirals, milestone1, spec, montecarlo, faults
 tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
 ```
@@ -65,6 +69,26 @@ the LO frozen at K points of its cycle (white device noise, LPTV approximation),
 whose SSB NF is π²/4 (3.92 dB) analytically (`otrex/mixnoise.py`, `tests/test_mixnoise.py`, and the mixer's own
 validation in `tests/test_mixer.py`).
 
+## Parasitic extraction (`otrex/pex.py`)
+
+Magic 8.3.629 extracts the npn13G2 wrongly and crashes in `extresist` on multi-port nets, and klayout-pex refuses RC
+mode on this kit (../shared/KIT_NOTES.md, "RC extraction"), so each tool does only what it does right, merged by
+position:
+- devices and connectivity from the kit's KLayout LVS of the flattened layout (it must match first); spirals
+  extracted as `inductor` are replaced by our spiral model with the same drawn geometry;
+- wire R: our finite-volume grid on each wire net (per-layer pitch, CELLS_ACROSS cells across the narrowest wire,
+  via cuts at the kit's per-cut resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
+  `RNetExtractor` was tried first: its tesselation gave negative and infinite elements and square counting +14 %
+  on a simple T junction (tests/test_pex.py holds the cases);
+- wire partial inductance: the grid's current field for each port pair, summed in 4 µm blocks (Neumann) with
+  Grover's bar formula for the self terms, layer heights from the kit's ITF stack - in series with the path's R
+  (mutual coupling between nets is not extracted);
+- wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (TopMetal1 over MIM left out - the
+  cap_cmim model carries it).
+The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
+(`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
+Sheet and via resistances are read from the kit's Magic tech file, the stack from its ITF file.
+
 ## Rules the checks enforce
 
 - The ngspice runner raises on any ngspice error, non-convergence, missing vector or NaN, naming the deck; the kit's
@@ -77,3 +101,8 @@ validation in `tests/test_mixer.py`).
   every corner; devices are read from ngspice's expanded listing, so subcircuits at any depth are covered.
 - The spec checker lists a row whose bench does not exist yet as `missing (no bench yet)`; once the bench exists,
   a missing, NaN or unreadable result fails.
+- A row defined after extraction (`stage = "extracted"`, e.g. lna.nf) is labelled `pass (schematic; extracted
+  pending)` until the block's extracted results exist; once `<bench>_pex.json` exists, that row and every other
+  per-corner row of the block is judged on the extracted netlist as `<block> (extracted)`.
+- DRC/LVS: a tool run that wrote no readable report is a failure; KLayout crashes in the kit's extra-rules deck are
+  re-run (at most twice) and logged, never passed.
