@@ -1,13 +1,20 @@
 """Layout of otrex_lna (blocks/lna/lna.spice): placement and routing, KLayout Python.
 
-Floorplan (um, origin at the lower left of the cell):
-  * left:   L_G (guard ring 390 x 390), leads turned right (R90): g1 above, b below;
-  * middle: column x 392..545: vss backbone (Metal1/Metal2) on its left edge, XCIN on the g1 lead, XCBC, XRC,
-            the Q1 group (4 x npn13G2 Nx=10 stacked, alternately mirrored so neighbours share the base and
-            collector rails), XCX, XRB under it, Q2 above Q1, then c2 up to L_D with XRSL/XRSH and XCO, XCDD on top;
-  * right:  L_E (bottom, leads left: e below, vss above) and L_D (top, leads left: c2 below, vdd above).
-RF path and emitter return on TopMetal2, 8-12 um wide; DC feeds on Metal3 to the bottom edge.
-Pins: rfin, vdd, rfout on the top edge (TopMetal2); vss (TopMetal2), vbl, vcas (Metal3) on the bottom edge.
+Floorplan (um, origin at the lower left of the cell; three columns, guard rings 2 um apart):
+  * left:    L_G (guard ring 390 x 390), leads turned right (lead A = g1 below, B = b above);
+  * middle:  L_E (guard ring 199 x 199), leads turned left (A = e below, B = vss above). Q1 (4 x npn13G2 Nx=10
+             stacked, alternately mirrored so neighbours share base/collector rails, emitters on a Metal3..TopMetal2
+             plate) sits in the clear band between L_E's coil and its ring, between the two coils' leads: b runs
+             straight from L_G's lead across both rings to the base bar (~56 um), the emitter plate meets L_E's e
+             lead (~7 um). XCX under Q1. Under L_E: XCIN (g1 comes down L_G's clear band), XCBC, XRC, the c1 line;
+  * right:   L_D (bottom, leads left: vdd below, c2 above) with Q2 in its clear band right at the c2 lead (c2 is the
+             tank node: its wire is a few um; the long line is c1, the low-impedance cascode node); XRSL/XRSH and
+             XCO just left of L_D's ring; XCDD (two 40 x 80 um halves, turned) under L_D.
+vss: L_E's ground lead goes straight up on its own TopMetal2/TopMetal1 strap (26 um wide) to the vss pin on the top
+edge; a second strap between the coils (over and tied to both guard rings) brings the bottom band (TopMetal1 +
+TopMetal2: XCBC and XCDD bottom plates, L_D ring) up and meets the first only at the pin.
+Pins: vss (TopMetal2) on the top edge; rfin, rfout, vdd (TopMetal2), vbl, vcas (Metal3) on the bottom edge.
+TopMetal2 wider than 5 um keeps 5 um to its neighbours over runs > 50 um (TM2.bR, checked by otrex.layout.lna).
 
 `build()` writes the GDS (and returns the cell size); `fault=` plants a known defect for the tests.
 """
@@ -72,7 +79,8 @@ def _spiral_cells(ly, geoms: dict) -> dict:
             lead_a = (pl.gR[0] / 1000, ym / 1000, (pl.gR[0] + pl.w) / 1000, ym / 1000 + 2)
             lead_b = ((pl.gL[-1] - pl.w) / 1000, ym / 1000, pl.gL[-1] / 1000, ym / 1000 + 2)
             out[name] = dict(cell=c, drawn=dr, lead_a=kdb.DBox(*lead_a), lead_b=kdb.DBox(*lead_b),
-                             half=dr.cell.bounding_box()[1][0], ring=dr.ring_outer[2] / 1000)
+                             half=dr.cell.bounding_box()[1][0], ring=dr.ring_outer[2] / 1000,
+                             ind=c.dbbox_per_layer(ly.layer(27, 0)))
     return out
 
 
@@ -86,6 +94,7 @@ def _place_spiral(top, sp, cx, cy, want_left_or_right: str, a_below: bool):
             side_ok = (a.center().x > cx) if want_left_or_right == "right" else (a.center().x < cx)
             if abs(a.center().y - cy) < abs(a.center().x - cx) and side_ok and ((a.center().y < b.center().y) == a_below):
                 top.insert(kdb.DCellInstArray(sp["cell"].cell_index(), t))
+                sp["ind_placed"] = sp["ind"].transformed(t)
                 return a, b
     raise LayoutError("no orientation gives the requested lead side")
 
@@ -94,6 +103,22 @@ def _inst(top, cell, x, y, rot=0, mirror=False):
     t = kdb.DTrans(rot, mirror, kdb.DVector(x, y))
     top.insert(kdb.DCellInstArray(cell.cell_index(), t))
     return t
+
+
+def _lead_tm1(d, lead, ind):
+    """TopMetal1 under a spiral lead from its outer end to the IND marker edge, TopVia2 to the lead's TopMetal2.
+    The spiral's own underpass (TopMetal1) reaches out of the IND marker under lead B; outside the marker it would
+    be a loose piece of metal (the marker cuts it off), so it is joined to the route here for every lead alike."""
+    if lead.right <= ind.left + 1e-6:
+        box = (lead.left, lead.bottom, ind.left, lead.top)
+    elif lead.left >= ind.right - 1e-6:
+        box = (ind.right, lead.bottom, lead.right, lead.top)
+    elif lead.top <= ind.bottom + 1e-6:
+        box = (lead.left, lead.bottom, lead.right, ind.bottom)
+    else:
+        box = (lead.left, ind.top, lead.right, lead.top)
+    d.rect("tm1", *box)
+    d.via_array("topvia2", *box, 0.9, 1.06, 0.5)
 
 
 def _plate_finger(d, x0, y0, x1, y1):
@@ -163,34 +188,34 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     hG, hE, hD = sp["L_G"]["half"], sp["L_E"]["half"], sp["L_D"]["half"]
     GAP = 2.0                                   # pSD edge to pSD edge between neighbouring guard rings
     XCDD_BAND = 52.0                            # under L_D: the two XCDD halves (40 um tall each, turned)
-    cG_x = hG
-    cE_x = 2 * hG + GAP + hE
-    cD = (cE_x + hE + GAP + hD, XCDD_BAND + hD)
+    cD = (2 * hG + GAP + 2 * hE + GAP + hD, XCDD_BAND + hD)
     # The kit's LVS orders the two inductor terminals by position (lowest x, then lowest y first), so each
     # spiral is turned so that its lead A (outer turn, schematic pin a) comes first: leads left/right, A below.
     vdd_lead, c2_lead = _place_spiral(top, sp["L_D"], *cD, "left", a_below=True)
-    # L_E sits above the c2 route (which runs from L_D's c2 lead left under L_E) with 5.5 um to its pSD
-    cE = (cE_x, float(math.ceil(c2_lead.top + 5.5 + hE)))
-    # L_G is centred 35 um below L_E: its b lead (upper) then meets the Q1 base bar straight
-    cG = (cG_x, cE[1] - 35.0)
+    # L_E above the c1/c2/XCO level (XCO top + 5 um to its pSD); L_G centred 35 um below L_E so that its b lead
+    # (upper) meets the Q1 base bar straight
+    Q2y = c2_lead.bottom - 6.8
+    cE = (2 * hG + GAP + hE, float(math.ceil(Q2y + 33.6 + 5.5 + hE)))
+    cG = (hG, cE[1] - 35.0)
     g1_lead, b_lead = _place_spiral(top, sp["L_G"], *cG, "right", a_below=True)
     e_lead, vssE_lead = _place_spiral(top, sp["L_E"], *cE, "left", a_below=True)
+    indG, indE, indD = (sp[k]["ind_placed"] for k in ("L_G", "L_E", "L_D"))
+    for lead, ind in ((g1_lead, indG), (b_lead, indG), (e_lead, indE), (vssE_lead, indE), (vdd_lead, indD),
+                      (c2_lead, indD)):
+        _lead_tm1(d, lead, ind)
     ringG_r = cG[0] + sp["L_G"]["ring"]          # outer edge of the L_G ring (right side)
-    ringE_l = cE[0] - sp["L_E"]["ring"]          # outer edge of the L_E ring (left side)
     ringE_b = cE[1] - sp["L_E"]["ring"]
     ringD_l, ringD_b = cD[0] - sp["L_D"]["ring"], cD[1] - sp["L_D"]["ring"]
-    indE_l = cE[0] - (geoms["L_E"].d_out / 2 + 1.0)      # IND marker of L_E (1 um outside its metal)
-    ytop = max(cG[1] + hG, cE[1] + hE, cD[1] + hD)
 
     # ------------------------------------------------------------------ Q1: 4 x npn13G2 Nx=10 inside the L_E ring
     # Q1 sits in the clear band between L_E's coil and its guard ring, left of L_E's leads: emitter plate -> e lead
     # is a few um, base bar <- L_G's b lead crosses only the two rings.
     q = P.npn13g2(ly, 10)
-    X = round(b_lead.right + 57.66 + 6.0, 2)      # base bar left edge 57.66 um from the b lead end
+    X = round(b_lead.right + 55.66 + 6.0, 2)      # base bar left edge 55.66 um from the b lead end
     Y0, pitch = cE[1] - 34.5, 9.0
     rows = [Y0 + k * pitch for k in range(4)]
-    if X + 22.6 > indE_l - 0.5:
-        raise LayoutError(f"Q1 collector bar (x {X + 22.6:.2f}) runs into the L_E IND marker (x {indE_l:.2f})")
+    if X + 22.6 > indE.left - 0.5:
+        raise LayoutError(f"Q1 collector bar (x {X + 22.6:.2f}) runs into the L_E IND marker (x {indE.left:.2f})")
     for k, y in enumerate(rows):
         _inst(top, q, X, y, 0, bool(k % 2))   # odd rows mirrored about the x axis: collector down, base up
     base_rails = [(Y0 - 4.5, Y0 - 1.02), (rows[1] + 1.02, rows[2] - 1.02), (rows[3] + 1.02, rows[3] + 4.5)]
@@ -208,7 +233,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
         d.via_array("via2", X + 0.5, y - 0.7, X + 17, y + 0.7, 0.19, 0.29, 0.05)
     ep = (X + 0.5, Y0 - 2.5, X + 17, rows[3] + 2.5)          # emitter plate Metal3..TopMetal2
     d.stack("m3", "tm2", *ep)
-    if not (e_lead.bottom >= ep[1] and e_lead.top - 4 <= ep[3] + 4):
+    if not (ep[1] <= e_lead.bottom and e_lead.top <= ep[3] + 5.0):
         raise LayoutError("Q1 emitter plate does not face the L_E e lead")
     d.rect("tm2", ep[2] - 1, e_lead.bottom, e_lead.right, e_lead.top)   # emitter -> e lead, straight
     e_route = e_lead.left - ep[2]
@@ -216,7 +241,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     # b: L_G lead B -> base bar, straight across the two guard rings
     d.rect("tm2", b_lead.right - 1, b_lead.bottom, X - 1.7, b_lead.top)
 
-    # ------------------------------------------------------------------ XCX (b-e) between Q1 and Q2
+    # ------------------------------------------------------------------ XCX (b-e) under Q1
     cx = P.cmim(ly, 7.45, 7.45)
     cxo = (X + 0.5, Y0 - 17.5)
     _inst(top, cx, *cxo)
@@ -226,35 +251,41 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.rect("tm2", X - 6, cxo[1] + 0.5, X - 1.7, yq1)
     d.rect("m5", cxo[0] + 7.0, cxo[1] - 0.6, ep[2], ep[1] + 1)            # Metal5 plate (e) up to the emitter plate
 
-    # ------------------------------------------------------------------ Q2 (cascode) under Q1, mirrored: c2 down, bc up
-    Q2y = Y0 - 30.5
-    _inst(top, q, X, Q2y, 0, True)
-    # c1: Q1 collector bar -> Metal2..Metal4 column down -> Q2 emitter bar
-    d.stack("m2", "m4", X + 18.3, Q2y - 1.0, X + 22.6, rows[0] + 1.02)
-    d.rect("m2", X + 17.0, Q2y - 0.785, X + 22.6, Q2y + 0.77)
-    d.stack("m2", "m3", X + 0.5, Q2y - 0.7, X + 17, Q2y + 0.7)
-    d.rect("m3", X + 16, Q2y - 0.7, X + 19, Q2y + 0.7)
-    # bc rail (above Q2) -> Metal1 right under the c1 column -> bc column Metal2..TopMetal1 (no Metal1: it crosses
-    # the L_E ring) down under L_E
-    bcr = (Q2y + 1.02, Q2y + 8.0)
-    d.rect("m1", X - 0.975, bcr[0], X + 17.625, bcr[1])
-    bcx = (X + 23.5, X + 27.5)
-    if bcx[1] > indE_l - 0.5:
-        raise LayoutError("bc column runs into the L_E IND marker")
-    d.rect("m1", X + 17, bcr[0], bcx[1], bcr[1])
-    d.stack("m1", "m2", bcx[0], bcr[0], bcx[1], bcr[1])
-    # c2 rail (below Q2) -> TopMetal2 column down to the c2 route
-    c2r = (Q2y - 8.0, Q2y - 1.02)
-    d.rect("m1", X - 0.925, c2r[0], X + 17.575, c2r[1])
-    d.stack("m1", "tm2", X, c2r[0] + 0.5, X + 16, c2r[1] - 0.5)
-    yc2 = (c2_lead.bottom, c2_lead.top)               # c2 route height = L_D's c2 lead
-    d.rect("tm2", X, yc2[0], X + 16, c2r[1] - 0.5)
-    d.rect("tm2", X, yc2[0], c2_lead.right, yc2[1])
-    ybc = (yc2[0] - 12.0, yc2[0] - 4.0)               # bc runs on TopMetal1 just under the c2 route
-    d.stack("m2", "tm1", bcx[0], ybc[0], bcx[1], bcr[1])
+    # ------------------------------------------------------------------ c1: Q1 collector -> Q2 by L_D
+    # Q2 sits at L_D's c2 lead (c2 is the high-impedance tank node: its wire is kept to a few um); the long
+    # route is c1, the low-impedance cascode node (1/gm ~ 6 ohm), on TopMetal2.
+    c1y = (Q2y - 4.0, Q2y + 4.0)
+    d.stack("m2", "m5", X + 18.3, Y0 - 22.0, X + 22.6, rows[0] + 1.02)
+    c1x = (X + 12.0, X + 24.0)
+    d.stack("m2", "tm2", c1x[0], Y0 - 34.0, c1x[1], Y0 - 22.0)
+    d.rect("tm2", c1x[0], c1y[0], c1x[1], Y0 - 22.0)
+    X2 = ringD_l + 5.0
+    if X2 + 20.0 > indD.left - 1.0:
+        raise LayoutError("Q2 does not fit between L_D's ring and its IND marker")
+    d.rect("tm2", c1x[0], c1y[0], X2 - 5.0, c1y[1])
+    d.rect("tm2", c1x[1] + 6.0, c1y[0] - 10.0, X2 - 5.0, c1y[1])           # wider where nothing else runs
+    d.stack("m2", "tm2", X2 - 13.0, c1y[0], X2 - 5.0, c1y[1])
+    d.rect("m2", X2 - 6.0, Q2y - 0.77, X2 + 0.5, Q2y + 0.77)
+    c1_route = (Y0 - 22.0 - c1y[0]) + (X2 - c1x[0])
+
+    # ------------------------------------------------------------------ Q2 (cascode) in L_D's clear band, by its c2 lead
+    _inst(top, q, X2, Q2y)                 # base rail below, collector rail above
+    d.stack("m2", "m3", X2 + 0.5, Q2y - 0.7, X2 + 17, Q2y + 0.7)
+    d.rect("m2", X2 - 0.5, Q2y - 0.7, X2 + 1.0, Q2y + 0.7)
+    # c2: collector rail -> TopMetal2 -> L_D lead B (c2)
+    d.rect("m1", X2 - 0.925, Q2y + 1.02, X2 + 17.575, Q2y + 3.0)       # thin rail: Metal1 area on c2 is C
+    d.rect("m1", X2 + 10.0, Q2y + 1.02, X2 + 17.575, Q2y + 8.0)
+    d.stack("m1", "tm2", X2 + 10.0, Q2y + 2.5, X2 + 16, Q2y + 8.0)    # small: c2 wire C loads the tank
+    d.rect("tm2", X2 + 10.0, Q2y + 2.5, c2_lead.right, c2_lead.top)
+    c2_route = c2_lead.left - (X2 + 16)
+    # bc: base rail -> TopMetal1 -> left to XCBC
+    d.rect("m1", X2 - 0.975, Q2y - 8.0, X2 + 17.625, Q2y - 1.02)
+    d.stack("m1", "tm1", X2, Q2y - 7.5, X2 + 16, Q2y - 1.5)
+    ybc = (Q2y - 15.0, Q2y - 9.0)
+    d.rect("tm1", X2, ybc[0], X2 + 16, Q2y - 1.5)
 
     # ------------------------------------------------------------------ g1: L_G lead A -> down -> XCIN (under L_E)
-    yg1 = (ybc[0] - 14.0, ybc[0] - 2.0)
+    yg1 = (c1y[0] - 16.0, c1y[0] - 4.0)
     gx = (b_lead.right + 2.0, b_lead.right + 14.0)     # vertical g1 line in the L_G clear band
     d.rect("tm2", g1_lead.right - 1, g1_lead.bottom, gx[1], g1_lead.top)
     d.rect("tm2", gx[0], yg1[0], gx[1], g1_lead.top)
@@ -265,16 +296,16 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.stack("m5", "tm2", cio[0], yg1[0], cio[0] + 22, yg1[1])
     d.rect("tm2", gx[0], yg1[0], cio[0] + 22, yg1[1])
     g1_route = (g1_lead.center().y - yg1[0]) + (cio[0] - g1_lead.right)
-    cin_f = _cap_top(d, *cio, 57, 57)                                     # top plate (rfin) fingers
+    _cap_top(d, *cio, 57, 57)                                            # top plate (rfin) fingers
     rfx = (cio[0] + 2.0, cio[0] + 14.0)
     d.rect("tm2", rfx[0], 0, rfx[1], cio[1] + 2)
     d.pin("tm2", "rfin", rfx[0], 0, rfx[1], 2)
 
     # ------------------------------------------------------------------ XCBC (bc-vss) and XRC (vcas-bc)
     cbc = P.cmim(ly, 47, 47)
-    cbo = (cio[0] + 57 + 7.0, ybc[0] - 14.0 - 47)
+    cbo = (cio[0] + 57 + 7.0, ybc[0] - 10.0 - 47)
     _inst(top, cbc, *cbo)
-    d.rect("tm1", bcx[0], ybc[0], cbo[0] + 57, ybc[1])                   # bc TopMetal1 route
+    d.rect("tm1", cbo[0], ybc[0], X2 + 16, ybc[1])                       # bc TopMetal1 route
     d.rect("tm1", cbo[0] + 1, cbo[1] + 40, cbo[0] + 9, ybc[1])            # down onto the XCBC top plate
     rc = P.rppd(ly, 1, 4)
     rco = (cbo[0] + 53.0, ybc[0] - 14.0)
@@ -297,35 +328,40 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.rect("m3", rbo[0] - 0.5, 0, rbo[0] + 1.5, rbo[1] - 3)
     d.pin("m3", "vbl", rbo[0] - 0.5, 0, rbo[0] + 1.5, 2)
 
-    # ------------------------------------------------------------------ c2 side: XCO, shunt, rfout
-    co = P.cmim(ly, 13.6, 13.6)
-    coo = (ringD_l - 32.0, yc2[0] - 6.0 - 13.6)
-    _inst(top, co, *coo)
-    d.stack("tm1", "tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, coo[1] + 13.1, metals=False)
-    d.rect("tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, yc2[1])      # top plate (c2) up to the c2 route
-    d.rect("m5", coo[0] - 0.6, coo[1] - 9, coo[0] + 14.2, coo[1])        # bottom plate (rfout) tab
-    d.stack("m5", "tm2", coo[0], coo[1] - 9, coo[0] + 13.6, coo[1] - 3)
-    rox = (coo[0] + 1.0, coo[0] + 12.6)
-    d.rect("tm2", rox[0], 0, rox[1], coo[1] - 3)
-    d.pin("tm2", "rfout", rox[0], 0, rox[1], 2)
-    # shunt: XRSL (rsil 2x24) from c2 down, XRSH (rppd 2x1.2) under it, to the vdd route
+    # ------------------------------------------------------------------ c2 side: shunt, XCO, rfout (left of L_D)
+    rsx = ringD_l - 20.0
+    yce = (Q2y + 9.0, Q2y + 16.0)                # c2 out of L_D's ring to the shunt and XCO (3 um line)
+    d.rect("tm2", rsx - 2, yce[1] - 3.0, X2 + 12.0, yce[1])
     rs = P.rsil(ly, 2, 24)
-    rsx = ringD_l - 11.0
-    rsy = yc2[0] - 4.0 - 24.0
+    rsy = yce[0] - 4.0 - 24.0
     _inst(top, rs, rsx, rsy)
-    d.rect("m1", rsx + 0.02, rsy + 24.33, rsx + 1.98, yc2[0] + 2)
-    d.stack("m1", "tm2", rsx - 2, yc2[0], rsx + 4, yc2[0] + 6)
+    d.rect("m1", rsx + 0.02, rsy + 24.33, rsx + 1.98, yce[0] + 2)
+    d.stack("m1", "tm2", rsx - 2, yce[0] + 0.5, rsx + 4, yce[1] - 1.0)
     rh = P.rppd(ly, 2, 1.2)
     rhy = rsy - 3.0
     _inst(top, rh, rsx, rhy)
     d.rect("m1", rsx + 0.02, rhy + 1.63, rsx + 1.98, rsy - 0.33)          # rsh
     yvd = (vdd_lead.bottom, vdd_lead.top)
-    d.rect("m1", rsx + 0.02, yvd[0] - 6, rsx + 1.98, rhy - 0.43)
-    d.stack("m1", "tm2", rsx - 2, yvd[0] - 8, rsx + 4, yvd[0] - 2)
+    d.rect("m1", rsx + 0.02, yvd[0], rsx + 1.98, rhy - 0.43)
+    d.stack("m1", "tm2", rsx - 2, yvd[0] + 0.5, rsx + 4, yvd[1] - 1.5)
+    co = P.cmim(ly, 13.6, 13.6)
+    coo = (rsx + 1.0, yce[1] + 4.0)
+    _inst(top, co, *coo)
+    d.stack("tm1", "tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, coo[1] + 13.1, metals=False)
+    d.rect("tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, coo[1] + 13.1)
+    d.rect("tm2", coo[0] + 5.0, yce[1] - 3.0, coo[0] + 8.0, coo[1] + 1.0)  # top plate (c2) down onto the c2 line
+    # rfout: Metal5 plate tab left, Metal5 down under the c1/bc lines, TopMetal2 to the bottom edge
+    rox = (coo[0] - 14.0, coo[0] - 6.0)
+    d.rect("m5", rox[0], coo[1] - 0.6, coo[0] + 1, coo[1] + 14.2)
+    yro = ybc[0] - 12.0
+    d.rect("m5", rox[0], yro, rox[1], coo[1] + 14.2)
+    d.stack("m5", "tm2", rox[0], yro, rox[1], yro + 6.0)
+    d.rect("tm2", rox[0], 0, rox[1], yro + 6.0)
+    d.pin("tm2", "rfout", rox[0], 0, rox[1], 2)
 
     # ------------------------------------------------------------------ vdd: L_D lead A -> down -> XCDD under L_D
     vx = (ringD_l + 6.0, ringD_l + 18.0)
-    d.rect("tm2", rsx - 2, yvd[0] - 8, vdd_lead.right, yvd[1])
+    d.rect("tm2", rsx - 2, yvd[0], vdd_lead.right, yvd[1])
     d.rect("tm2", vx[0], 0, vx[1], yvd[1])
     n, wp, lp = P.cmim_parts(*SIZES["XCDD"])     # 80 x 80 > MIM.g: two 40 x 80 parts in parallel, turned 90 deg
     cdd = P.cmim(ly, wp, lp)
@@ -344,18 +380,23 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.pin("tm2", "vdd", vx[0], 0, vx[1], 2)
 
     # ------------------------------------------------------------------ vss
-    # L_E lead B -> TopMetal2/TopMetal1 strap left over Q1 -> wide strap down between the coils (over both guard
-    # rings, tied to them) -> bottom band (TopMetal1 + TopMetal2) with the vss pin next to rfin; XCBC and XCDD
-    # bottom plates and the L_D ring join the band.
-    sx = (ringG_r - 10.0, X - 8.0)                # vertical strap
-    ys_top = vssE_lead.top
+    # The vss pin is on the top edge right above L_E's ground lead. L_E's return runs on its own strap (TopMetal2 +
+    # TopMetal1, 26 um wide) straight up from the lead to the pin (~150 um); the bottom band (XCBC, XCDD bottom plates,
+    # the L_D ring) comes up a second strap between the coils (over both guard rings, tied to them) and meets the
+    # first only at the pin, so no other return current shares L_E's path.
+    ytop = cG[1] + hG
+    sx = (ringG_r - 10.0, X - 8.0)                # band strap (left)
+    ex = (X, vssE_lead.right)                     # L_E strap (right)
     BAND = 28.0
-    d.rect("tm2", sx[0], vssE_lead.bottom, vssE_lead.right, ys_top)
-    d.rect("tm1", sx[0], vssE_lead.bottom, vssE_lead.left - 2, ys_top)
-    d.via_array("topvia2", sx[0], vssE_lead.bottom, vssE_lead.left - 2, ys_top, 0.9, 1.06, 0.5)
-    d.rect("tm1", sx[0], 0, sx[1], ys_top)
+    d.rect("tm2", ex[0], vssE_lead.bottom, ex[1], ytop)
+    d.rect("tm1", ex[0], vssE_lead.bottom, vssE_lead.left, ytop)
+    d.via_array("topvia2", ex[0], vssE_lead.bottom, vssE_lead.left, ytop, 0.9, 1.06, 0.5)
+    d.rect("tm1", sx[0], 0, sx[1], ytop)
     win = [(b_lead.bottom - 2.0, b_lead.top + 2.0), (yg1[0] - 2.0, yg1[1] + 2.0)]
-    _tm2_strap(d, sx[0], sx[1] - 1.0, 0, vssE_lead.bottom, win)
+    _tm2_strap(d, sx[0], sx[1] - 1.0, 0, ytop, win)
+    d.stack("tm1", "tm2", sx[0], ytop - 14.0, ex[1], ytop)        # the two straps meet at the pin
+    d.pin("tm2", "vss", sx[1] - 4.0, ytop - 2.0, ex[0] + 4.0, ytop)
+    vss_route = ytop - vssE_lead.center().y
     # ties onto the two guard rings (Metal1 box over both ring sides, stacked up to the strap)
     for yt in (ringE_b + 6.0, cG[1] - hG + 20.0):
         d.stack("m1", "tm1", sx[0], yt, sx[1] - 1.0, yt + 12.0)
@@ -367,7 +408,6 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     for xa, xb in zip(xs[0::2], xs[1::2]):
         d.rect("tm2", xa, 0, xb, BAND)
         d.via_array("topvia2", xa, 0, xb, BAND, 0.9, 1.06, 0.5)
-    d.pin("tm2", "vss", sx[0] + 2, 0, sx[1] - 3, 2)
     # XCBC bottom plate: Metal5 tab under it -> stack -> strap down to the band
     vb = (cbo[0] + 8.0, cbo[0] + 38.0)
     d.rect("m5", cbo[0] - 0.6, cbo[1] - 8, cbo[0] + 47.6, cbo[1])
@@ -401,7 +441,10 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
             "area_mm2": round(bb.width() * bb.height() * 1e-6, 4), "spirals": {k: v.as_dict() for k, v in geoms.items()},
             "routes_um": {"b (L_G lead -> Q1 base bar)": round(b_route, 2),
                           "e (Q1 emitter plate -> L_E lead)": round(e_route, 2),
-                          "g1 (L_G lead -> XCIN plate, centre line)": round(g1_route, 2)},
+                          "g1 (L_G lead -> XCIN plate, centre line)": round(g1_route, 2),
+                          "c1 (Q1 collector -> Q2 emitter, centre line)": round(c1_route, 2),
+                          "c2 (Q2 collector stack -> L_D lead)": round(c2_route, 2),
+                          "vss (L_E ground lead -> vss pin, centre line)": round(vss_route, 2)},
             "fault": fault}
 
 
