@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs pex test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -74,6 +74,9 @@ lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written fr
 	$(PY) blocks/bias/layout.py --only lvs
 	$(PY) -m otrex.layout.mixer --only lvs
 	$(PY) blocks/lobuf/layout.py --only lvs
+
+tile: guard ## front-end tile otrex_frontend: the four block layouts placed and wired, kit DRC (no density) + LVS, area -> build/layout/tile/verdict.json, build/results/layout.json
+	$(PY) -m otrex.layout.tile --png
 
 pex: guard ## LNA and mixer after extraction: layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/*_pex.json
 	$(PY) -m otrex.layout.lna --only layout

@@ -81,15 +81,21 @@ class LvsResult:
     run_dir: Path
 
 
-def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: float = 900) -> LvsResult:
+def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: float = 900,
+        run_mode: str = "deep") -> LvsResult:
+    """Kit LVS; run_mode "deep" (hierarchical, the default) or "flat" (whole layout flattened: for a top cell whose
+    sub-blocks hold spirals - the kit deck derives the inductor's substrate from the top cell's extent and so
+    extracts the spirals in the top cell, not in their block; the schematic's subcircuits are then flattened too)."""
     import klayout.db as kdb
+    if run_mode not in ("deep", "flat"):
+        raise ValueError(f"run_mode {run_mode!r}: 'deep' or 'flat'")
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     script = _kit.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [_py(), str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
-           "--run_mode=deep", f"--run_dir={run_dir}"]
+           f"--run_mode={run_mode}", f"--run_dir={run_dir}"]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
     (run_dir / "run_lvs.stdout").write_text(p.stdout + "\n" + p.stderr)
     dbs = sorted(run_dir.glob("*.lvsdb"))

@@ -1,0 +1,157 @@
+"""Front-end tile otrex_frontend (otrex.layout.tile): the four blocks placed as instances and wired.
+
+Fast: the floorplan (blocks clear of the coils' guard rings and IND markers, tile pins on the tile edge, blocks
+as instances), the area read from the GDS against spec row tile.area, the hierarchical CDL.
+Slow (kit DRC + LVS of the whole tile and two planted wiring faults, ~5-10 min on two cores): the tile is
+DRC-clean and LVS-clean; rf1 left unrouted -> LVS fails; lop/lon swapped at the mixer -> LVS fails.
+"""
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from otrex import spec
+from otrex.layout import tile as T
+
+TILE_PINS = {"rfin": "tm2", "loin": "m4", "ifp": "m3", "ifn": "m3", "vdd": "tm1", "vss": "tm2"}
+
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    return T.build(tmp_path_factory.mktemp("tile") / "real")
+
+
+def _layout(gds):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    return ly, ly.cell(T.TOP)
+
+
+def test_blocks_are_instances(real):
+    ly, top = _layout(real["gds"])
+    names = sorted(i.cell.name for i in top.each_inst())
+    assert names == sorted(t for t, _ in T.BLOCKS.values())
+    # the top cell itself holds only wiring: no device layers (Activ, GatPoly, MIM, IND) were copied into it
+    for lay in ((1, 0), (5, 0), (36, 0), (27, 0)):
+        li = ly.find_layer(*lay)
+        assert li is None or top.shapes(li).is_empty(), f"layer {lay} drawn in the top cell"
+
+
+def test_blocks_clear_of_coils(real):
+    import klayout.db as kdb
+    ly, top = _layout(real["gds"])
+    lna = next(i for i in top.each_inst() if i.cell.name == "otrex_lna")
+    rings = T.coil_rings(ly, lna.cell)
+    assert len(rings) == 3, rings             # L_G, L_E, L_D
+    for inst in top.each_inst():
+        if inst.cell.name == "otrex_lna":
+            continue
+        b = inst.dbbox()
+        for ring, ind in rings:
+            ring, ind = lna.dcplx_trans * ring, lna.dcplx_trans * ind
+            assert T.box_gap(b, ring) >= T.KEEP - 0.01, f"{inst.cell.name} {b} within {T.KEEP} um of ring {ring}"
+            assert not b.overlaps(ind)
+    # the LO buffer is far from the LNA input (L_G and the rfin pin)
+    lob = next(i for i in top.each_inst() if i.cell.name == "otrex_lobuf").dbbox()
+    lg = min(rings, key=lambda r: r[0].left)[0]
+    assert T.box_gap(lob, lg) > 400
+    assert isinstance(lob, kdb.DBox)
+
+
+def test_tile_pins_on_edge(real):
+    ly, top = _layout(real["gds"])
+    tb = top.dbbox()
+    found = {}
+    for li in ly.layer_indexes():
+        inf = ly.get_info(li)
+        if inf.datatype != 25:
+            continue
+        for s in top.shapes(li).each():
+            if s.is_text():
+                found[s.text_string] = (inf.layer, s.dtext.trans.disp)
+    assert set(found) == set(TILE_PINS)
+    pins = T.read_pins(ly, top)
+    for name, metal in TILE_PINS.items():
+        m, b = pins[name]
+        assert m == metal
+        on_edge = (abs(b.left - tb.left) < 1e-3 or abs(b.right - tb.right) < 1e-3 or
+                   abs(b.bottom - tb.bottom) < 1e-3 or abs(b.top - tb.top) < 1e-3)
+        assert on_edge, f"pin {name} {b} not on the tile edge {tb}"
+
+
+def test_area_within_spec(real):
+    _, top = _layout(real["gds"])
+    bb = top.dbbox()
+    area = bb.width() * bb.height() * 1e-6
+    assert area == pytest.approx(real["area_mm2"], abs=1e-4)
+    lim = spec.limit("tile", "area")
+    assert area <= lim, f"tile {bb.width():.1f} x {bb.height():.1f} um = {area:.4f} mm2 > {lim} mm2"
+
+
+def test_cdl_is_hierarchical(real):
+    txt = Path(real["cdl"]).read_text()
+    for sub in ("otrex_lna", "otrex_bias", "otrex_mixer", "otrex_lobuf", "otrex_frontend"):
+        assert sum(1 for ln in txt.splitlines() if ln.upper().startswith(f".SUBCKT {sub.upper()} ")) == 1, sub
+    assert "XMIX rf1 lop lon ifp ifn vdd vss vbm otrex_mixer" in txt
+
+
+def test_results_written_only_for_clean_tile(tmp_path):
+    out = tmp_path / "layout.json"
+    out.write_text("stale")
+    assert not T.write_results({"passed": False, "fault": "none", "area_mm2": 0.5}, out)
+    assert not out.exists()
+    assert T.write_results({"passed": True, "fault": "none", "area_mm2": 0.5}, out)
+    import json
+    r = json.loads(out.read_text())
+    assert r["rows"] == [{"name": "area", "corner": "across", "value": 0.5}] and r["bench"] == "layout"
+
+
+def test_bad_fault_is_refused(tmp_path):
+    with pytest.raises(T.TileError):
+        T.build(tmp_path, fault="nonsense")
+
+
+# ------------------------------------------------------------------------------------------------ slow
+@pytest.fixture(scope="module")
+def runs(real, tmp_path_factory):
+    from otrex.spiral import verify as V
+    base = tmp_path_factory.mktemp("tile_faults")
+    no_rf1 = T.build(base / "no_rf1", "no_rf1")
+    swap = T.build(base / "lo_swap", "lo_swap")
+    g, c = Path(real["gds"]), Path(real["cdl"])
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {"drc": ex.submit(T._drc_retry, g, g.parent / "drc"),
+                "lvs": ex.submit(V.lvs, g, c, T.TOP, g.parent / "lvs", run_mode=T.LVS_MODE),
+                "no_rf1": ex.submit(V.lvs, Path(no_rf1["gds"]), Path(no_rf1["cdl"]), T.TOP, base / "no_rf1/lvs",
+                                   run_mode=T.LVS_MODE),
+                "lo_swap": ex.submit(V.lvs, Path(swap["gds"]), Path(swap["cdl"]), T.TOP, base / "lo_swap/lvs",
+                                    run_mode=T.LVS_MODE)}
+        return {k: f.result() for k, f in jobs.items()}
+
+
+@pytest.mark.slow
+def test_tile_drc_clean(runs, real):
+    from otrex.layout.lna import tm2_wide_space
+    r = runs["drc"]
+    assert r.passed and r.count == 0, r.by_rule
+    assert tm2_wide_space(Path(real["gds"]), T.TOP) == []
+
+
+@pytest.mark.slow
+def test_tile_lvs_clean(runs):
+    r = runs["lvs"]
+    assert r.passed, "\n".join(r.detail)
+    assert any(ln.startswith("circuit otrex_frontend/OTREX_FRONTEND") for ln in r.detail)
+
+
+@pytest.mark.slow
+def test_missing_rf1_fails_lvs(runs):
+    r = runs["no_rf1"]
+    assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
+
+
+@pytest.mark.slow
+def test_lo_swap_fails_lvs(runs):
+    r = runs["lo_swap"]
+    assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
