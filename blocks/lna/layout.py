@@ -259,6 +259,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     c1x = (X + 12.0, X + 24.0)
     d.stack("m2", "tm2", c1x[0], Y0 - 34.0, c1x[1], Y0 - 22.0)
     d.rect("tm2", c1x[0], c1y[0], c1x[1], Y0 - 22.0)
+    d.rect("tm2", X - 4.0, c1y[0], min(X + 26.0, indE.left - 2.0), Y0 - 34.0)   # 30 um wide under Q1
     X2 = ringD_l + 5.0
     if X2 + 20.0 > indD.left - 1.0:
         raise LayoutError("Q2 does not fit between L_D's ring and its IND marker")
@@ -329,7 +330,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.pin("m3", "vbl", rbo[0] - 0.5, 0, rbo[0] + 1.5, 2)
 
     # ------------------------------------------------------------------ c2 side: shunt, XCO, rfout (left of L_D)
-    rsx = ringD_l - 20.0
+    rsx = ringD_l - 17.0
     yce = (Q2y + 9.0, Q2y + 16.0)                # c2 out of L_D's ring to the shunt and XCO (3 um line)
     d.rect("tm2", rsx - 2, yce[1] - 3.0, X2 + 12.0, yce[1])
     rs = P.rsil(ly, 2, 24)
@@ -347,9 +348,10 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     co = P.cmim(ly, 13.6, 13.6)
     coo = (rsx + 1.0, yce[1] + 4.0)
     _inst(top, co, *coo)
-    d.stack("tm1", "tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, coo[1] + 13.1, metals=False)
-    d.rect("tm2", coo[0] + 0.5, coo[1] + 0.5, coo[0] + 13.1, coo[1] + 13.1)
-    d.rect("tm2", coo[0] + 5.0, yce[1] - 3.0, coo[0] + 8.0, coo[1] + 1.0)  # top plate (c2) down onto the c2 line
+    # top plate (c2): TopVia2 on a small patch only and a 3 um TopMetal2 link down to the c2 line (less c2 C)
+    d.rect("tm2", coo[0] + 3.5, coo[1] + 0.5, coo[0] + 9.5, coo[1] + 6.5)
+    d.via_array("topvia2", coo[0] + 3.5, coo[1] + 0.5, coo[0] + 9.5, coo[1] + 6.5, 0.9, 1.06, 0.5)
+    d.rect("tm2", coo[0] + 5.0, yce[1] - 3.0, coo[0] + 8.0, coo[1] + 1.0)
     # rfout: Metal5 plate tab left, Metal5 down under the c1/bc lines, TopMetal2 to the bottom edge
     rox = (coo[0] - 14.0, coo[0] - 6.0)
     d.rect("m5", rox[0], coo[1] - 0.6, coo[0] + 1, coo[1] + 14.2)
@@ -360,7 +362,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.pin("tm2", "rfout", rox[0], 0, rox[1], 2)
 
     # ------------------------------------------------------------------ vdd: L_D lead A -> down -> XCDD under L_D
-    vx = (ringD_l + 6.0, ringD_l + 18.0)
+    vx = (ringD_l + 3.0, vdd_lead.right - 1.0)    # vdd line down L_D's clear band, as wide as the band allows
     d.rect("tm2", rsx - 2, yvd[0], vdd_lead.right, yvd[1])
     d.rect("tm2", vx[0], 0, vx[1], yvd[1])
     n, wp, lp = P.cmim_parts(*SIZES["XCDD"])     # 80 x 80 > MIM.g: two 40 x 80 parts in parallel, turned 90 deg
