@@ -93,21 +93,23 @@ Picture: `reports/lna_layout.png`.
 - **Verdict (kit decks, run here):** DRC main + extra rules, no density: **0 items**; LVS (deep): **match**;
   TM2.bR (5 um beside > 5 um wide TopMetal2 over > 50 um; the kit deck's version never fires because it measures
   TopMetal2 against its own overlapping wide part) checked by `otrex.layout.lna.tm2_wide_space`: **0**.
-- **Extracted (make pex route, typical, R + C + wire L), schematic -> before rework -> now:**
+- **Extracted (`otrex.benches.lna_pex`, typical; devices-only proof equals the schematic), schematic / old layout /
+  this layout with wire R + C + L / this layout with the wire L taken out of the netlist (RC only):**
 
-  | row | schematic | old layout | this layout |
-  |---|---|---|---|
-  | gain (dB) | 19.04 | 10.26 | 17.5 (see below) |
-  | NF (dB) | 1.23 | 2.32 | 1.38 |
-  | S11 (dB) | -15.66 | -5.84 | -13.1 |
-  | S22 (dB) | -14.64 | -7.60 | -10.0 |
-  | idd (mA) | 4.09 | 2.26 | 4.03 |
-  | IIP3 (dBm) | -4.27 | -6.66 | -4.5 |
+  | row | schematic | old layout | this layout | this, RC only |
+  |---|---|---|---|---|
+  | gain (dB) | 19.04 | 10.26 | 17.58 | 17.83 |
+  | NF (dB) | 1.23 | 2.32 | 1.38 | 1.33 |
+  | S11 (dB) | -15.66 | -5.84 | -13.10 | -13.10 |
+  | S22 (dB) | -14.64 | -7.60 | -10.43 | -11.31 |
+  | idd (mA) | 4.09 | 2.26 | 4.03 | 4.03 |
+  | IIP3 (dBm) | -4.27 | -6.66 | -4.50 | - |
 
-  What is left (found by removing one parasitic at a time from the extracted netlist): S22 is set by ~20 fF of
-  wire and via-stack C on c2 (removing it gives -13.2 dB) and the ~0.1 nH each of the vdd and rfout lines;
-  S11 by the c1 line inductance (~0.2 nH; with 60 % of it S11 is -14.5 dB) and the ~0.09 nH of the L_E ground
-  strap, which add to L_E. Next steps: shorter c1 (L_D nearer Q1), XCO/shunt fed from fewer via stacks.
+  All spec rows are met after extraction, S22 only just (-10.4 dB against <= -10). Not yet within 1 dB of the
+  schematic: S22, S11, gain. Found by taking one parasitic out of the extracted netlist at a time: S22 is set by
+  ~20 fF of wire and via-stack C on c2 (without it, RC only: -14.5 dB) and the ~0.1 nH each of the vdd and rfout
+  lines; S11 and gain by many small C on b, e, c1 and rfin and by the c1 line inductance (~0.2 nH) and the ~0.09 nH
+  of the L_E ground strap, which adds to L_E. Next steps: a shorter c1 (L_D nearer Q1) and fewer via stacks on c2.
 - **Written deviations:** XCDD (80 x 80 um = 6400 um2) is above the kit's maximum single-MIM area (MIM.g,
   5625 um2, checked by the deck), so it is drawn as two 40 x 80 um cap_cmim in parallel, and the CDL writer applies
   the same split (`pcells.cmim_parts`). The kit's LVS orders inductor terminals by position (lowest x, then y), so
