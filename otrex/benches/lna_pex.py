@@ -4,6 +4,7 @@ from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
 
+from .. import spice
 from ..corners import Corner
 from . import lna as _lna
 from . import soa_entry
@@ -12,15 +13,42 @@ from .postlayout import PostLayout
 TOP = "otrex_lna"
 
 
+def _one(c: Corner, block_text: str | None):
+    """All LNA rows at one corner; if only the two-tone transient cannot find its operating point, the other rows
+    stand and iip3 is NaN with the reason (the spec check fails it: not simulated is not a pass); if no operating
+    point is found at all, every row is NaN."""
+    try:
+        return _lna.measure(c, block_text=block_text)
+    except spice.SpiceError as e:
+        if block_text is None:
+            raise
+        if "lna_tt_" not in str(e):
+            # no operating point for the extracted netlist at this corner: every row is NaN with the reason - the
+            # spec check fails them ('not a number'): a failed convergence is a failure, never a pass
+            names = ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min", "iip3")
+            return ([{"name": n, "corner": c.name, "value": float("nan")} for n in names],
+                    {"nf_sp_f0": float("nan"), "gain_f0": float("nan"), "iip3_error": str(e)[:300]})
+        sp = _lna.sp_run(c, block_text=block_text)
+        rows = [{"name": n, "corner": c.name, "value": sp[n]}
+                for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
+        rows.append({"name": "iip3", "corner": c.name, "value": float("nan")})
+        return rows, {"nf_sp_f0": sp["nf_f0"], "gain_f0": sp["gain_f0"], "iip3_error": str(e)[:300]}
+
+
 def _measure(corners: list[Corner], block_text: str | None, with_soa: bool):
     with ThreadPoolExecutor(min(4, len(corners))) as ex:
-        measured = list(ex.map(lambda c: _lna.measure(c, block_text=block_text), corners))
+        measured = list(ex.map(lambda c: _one(c, block_text), corners))
     rows, soa, per = [], [], {}
     for c, (r, info) in zip(corners, measured):
         rows += r
         per[c.name] = {"nf_f0": info["nf_sp_f0"], "gain_f0": info["gain_f0"]}
+        if info.get("iip3_error"):
+            per[c.name]["iip3_error"] = info["iip3_error"]
         if with_soa:
-            soa.append(soa_entry("lna_pex", _lna.netlist(c, _lna.PORTS, block_text), c))
+            try:
+                soa.append(soa_entry("lna_pex", _lna.netlist(c, _lna.PORTS, block_text), c))
+            except spice.SpiceError as e:   # not simulated: the SOA verdict fails
+                soa.append({"corner": c.name, "pass": False, "worst": f"not simulated: {str(e)[:200]}"})
     return rows, soa, {"corners": per}
 
 

@@ -22,12 +22,9 @@ PNG = ROOT / "reports/lna_layout.png"
 
 
 def load_block():
-    """blocks/lna/layout.py as a module (it is a script in the block folder, not part of the package)."""
-    f = ROOT / "blocks/lna/layout.py"
-    spec = importlib.util.spec_from_file_location("otrex_lna_layout", f)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """blocks/lna/layout.py as a module."""
+    from . import load_block_script
+    return load_block_script("lna")
 
 
 def generate(out_dir: Path = OUT, fault: str = "none") -> dict:

@@ -12,11 +12,9 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def load_block():
-    """blocks/mixer/layout.py as a module (a script in the block folder, not part of the package)."""
-    spec = importlib.util.spec_from_file_location("otrex_mixer_layout", ROOT / "blocks/mixer/layout.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    """blocks/mixer/layout.py as a module."""
+    from . import load_block_script
+    return load_block_script("mixer")
 
 
 def main(argv=None) -> int:

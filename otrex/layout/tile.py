@@ -61,10 +61,8 @@ class TileError(RuntimeError):
 
 # ------------------------------------------------------------------------------------------------ blocks
 def _load(path: Path, name: str):
-    spec = importlib.util.spec_from_file_location(name, path)
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    from . import load_block_script
+    return load_block_script(path.parent.name)
 
 
 def block_files(key: str) -> tuple[Path, Path]:
