@@ -121,3 +121,19 @@ Picture: `reports/lna_layout.png`.
   cell clean, RF route limits met; planted Q1A base open and b-e short fail LVS; a 1 um TopMetal2 gap fails DRC
   with TM2.b; a 6 um line 3 um from rfin over 60 um fails the own TM2.bR check).
 
+## After extraction over the short corners (`make pex`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
+
+The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
+2e-4 dB / mA). On the full extraction (wire R, partial L and C), seven short corners:
+- **Met:** gain >= 15.3 dB, NF <= 1.72 dB, idd <= 4.70 mA, IIP3 >= -5.66 dBm, S12, K, mu at every corner that
+  simulated; SOA clean.
+- **Not met:** S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C) against <= -10; S11 -9.49 dB at
+  wcs/1.6 V/125 C against <= -10 (the brief's figure). The output match is detuned by ~20 fF of wire and via C on
+  c2 and ~0.1 nH on the vdd and rfout lines (see the table above) - the next step is a post-layout re-centring of
+  C_o1 / L_D (and a shorter c1), re-verified on the schematic and the extraction at every corner.
+- **Not simulated:** typ/2.0 V/125 C - ngspice finds no operating point for the extracted netlist there (gmin and
+  source stepping and the transient op all fail, "trouble with xn_1" = Q1); with the wire inductors below ~50 pH
+  shorted it converges, so it is numerical (many small series L in the DC solution), not a circuit state. Reported
+  as NaN rows, which the spec check fails; not hidden.
+- The extraction keeps the schematic's 80 x 80 um XCDD as two 40 x 80 um MIM caps (kit rule MIM.g); lna.spice
+  still says one 80 x 80 um cap - the schematic should follow the layout there.

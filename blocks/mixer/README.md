@@ -223,3 +223,12 @@ Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island
 ```
 Exit status: 0 clean, 1 DRC items or LVS mismatch, 2 a kit run left no readable report (never a pass).
 Not done: no parasitic extraction / post-layout bench of the mixer yet; no density fill (a block, not a tile).
+
+## After extraction over the short corners (`make pex`, `otrex/benches/mixer_pex.py`)
+
+Devices-only extraction = schematic at typical (conversion gain, LO feedthrough, current within 1e-8). On the full
+extraction (wire R, partial L, C; quad mismatch Monte Carlo, 20 fixed-seed runs per corner) every mixer row holds
+at the seven short corners: conversion gain 7.5-10.0 dB (schematic 8.8-11.3; >= 6), worst LO->RF -63.6 dBm
+(schematic -66.3; <= -40), worst LO->IF -43.4 dBm (<= -30), 2.87-3.39 mA; SOA clean. The layout costs ~1.3 dB of
+conversion gain and 3-7 dB of LO->RF isolation (the LO lines' coupling to the RF side is not extracted: mutual
+C between nets is, mutual L is not).
