@@ -12,8 +12,15 @@ import pytest
 from otrex.layout import lna
 from otrex.spiral import verify
 
-pytestmark = pytest.mark.skipif(not (lna.ROOT / "build/spirals/spirals.json").is_file(),
-                                reason="build/spirals/spirals.json missing: run `make spirals` first")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def spirals():
+    """The LNA is drawn with the spirals of `make spirals`; a fresh checkout builds them here (short flow) - a
+    missing input is built, never a reason to skip the layout's checks."""
+    if not (lna.ROOT / "build/spirals/spirals.json").is_file():
+        from otrex.spiral import flow
+        assert flow.main(["--short"]) == 0
 
 
 @pytest.fixture(scope="module")
