@@ -104,7 +104,7 @@ def test_unlabelled_magic_node_is_an_error_not_a_drop():
 def cell(tmp_path_factory):
     from otrex.spiral import verify
     d = tmp_path_factory.mktemp("pexcell")
-    gds = pex_cell.draw(d / "PEXT.gds", kit.kit())
+    gds = pex_cell.draw(d / "PEXT.gds")
     r = verify.lvs(gds, d / "PEXT.cdl", "PEXT", d / "lvs")
     assert r.passed, r.detail
     return gds, sorted((d / "lvs").glob("*.lvsdb"))[0], d

@@ -5,9 +5,6 @@ Nets: E - the emitter bar and a 50 x 2 um Metal2 wire to the label E (R = 25 squ
 B - the base bar and a 10 x 2 um Metal1 wire; C - collector to the rppd's top head (Metal1); R - rppd bottom head;
 CB / CT - the MIM plates. PEXT.cdl is its schematic.
 """
-import contextlib
-import io
-import sys
 from pathlib import Path
 
 CDL = """.SUBCKT PEXT B E R CB CT
@@ -22,17 +19,10 @@ E_WIRE = dict(x0=2.0, x1=52.0, w=2.0, label_x=51.5)
 E_VIA1_CUTS = 16
 
 
-def draw(out: Path, kit: Path) -> Path:
-    py = kit / "libs.tech/klayout/python"
-    for p in (py, py / "pycell4klayout-api/source/python"):
-        if str(p) not in sys.path:
-            sys.path.insert(0, str(p))
+def draw(out: Path) -> Path:
     import klayout.db as db
-    with contextlib.redirect_stdout(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401
-    ly = db.Layout()
-    ly.technology_name = "sg13g2"
-    ly.dbu = 0.001
+    from otrex.layout.pcells import new_layout
+    ly = new_layout()   # the kit's SG13_dev PCells registered, technology sg13g2, dbu 1 nm
     top = ly.create_cell("PEXT")
     q = ly.create_cell("npn13G2", "SG13_dev", {"Nx": 2})
     r = ly.create_cell("rppd", "SG13_dev", {"w": "1u", "l": "10u"})
