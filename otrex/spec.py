@@ -89,6 +89,10 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
     return rows
 
 
+#: benches whose results come from a flow target that `make` does not run (layout and extraction take minutes)
+FLOW_TARGETS = {"layout": "make tile"}
+
+
 def bench_exists(bench: str) -> bool:
     """A bench exists once its block folder holds a tb_*.spice."""
     return any((BLOCKS / bench).glob("tb_*.spice")) if (BLOCKS / bench).is_dir() else False
@@ -120,6 +124,12 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
         data = cache[src]
         if data is None:
             has = exists(row.bench)
+            # results written by a flow target outside `make` (layout/extraction): not yet run is listed, with the
+            # target that fills it, and does not count until that target has run
+            if not has and row.bench in FLOW_TARGETS:
+                out.append({**base, "corner": "-", "value": None, "pass": False,
+                            "status": f"missing (run `{FLOW_TARGETS[row.bench]}`)", "counts": False})
+                continue
             out.append({**base, "corner": "-", "value": None, "pass": False,
                         "status": "missing" if has else "missing (no bench yet)", "counts": has})
             continue
