@@ -270,7 +270,7 @@ def main(argv=None) -> int:
     pending = [r for r in res if not r["counts"]]
     schematic = [r for r in res if r["status"].startswith("pass (schematic")]
     print(f"\nspec: {sum(r['pass'] for r in res)} pass ({len(schematic)} of them on the schematic only, the row "
-          f"asks for after-extraction), {len(failing)} failing, {len(pending)} missing with no bench yet  ->  {a.out}")
+          f"asks for after-extraction), {len(failing)} failing, {len(pending)} missing (no bench yet, or a flow target not run)  ->  {a.out}")
     return 1 if failing else 0
 
 

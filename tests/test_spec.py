@@ -194,3 +194,15 @@ def test_every_per_corner_row_is_judged_again_after_extraction(tmp_path):
     assert {r["name"] for r in res} == {r.name for r in ROWS if r.block == "lna" and r.corners == "each"} - {"nf"}
     bad = [(r["name"], r["corner"]) for r in res if not r["pass"]]
     assert bad == [("gain", "typ")]
+
+
+def test_tile_area_is_listed_with_its_target_until_make_tile_ran(tmp_path):
+    d = _results(tmp_path)
+    tile = [r for r in _verdicts(d, exists=spec.bench_exists) if r["block"] == "tile"]
+    assert [(r["status"], r["counts"], r["pass"]) for r in tile] == [("missing (run `make tile`)", False, False)]
+    # once the tile flow wrote its result, the area is judged (planted: one over the limit fails)
+    lim = spec.limit("tile", "area")
+    (d / "layout.json").write_text(json.dumps({"bench": "layout", "corners": ["across"], "soa": [],
+                                               "rows": [{"name": "area", "corner": "across", "value": lim * 1.01}]}))
+    tile = [r for r in _verdicts(d, exists=spec.bench_exists) if r["block"] == "tile"]
+    assert [(r["status"], r["counts"]) for r in tile] == [("FAIL", True)]
