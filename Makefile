@@ -57,7 +57,7 @@ faults: guard ## planted LNA faults (input device halved, L_e one turn less) ove
 spec: guard ## spec table check: measured / limit / brief / margin per row and corner
 	$(PY) -m otrex.spec
 
-layout: guard ## block layouts (LNA, bias, mixer): GDS + LVS schematic (build/layout/lna), reports/lna_layout.png, kit DRC + LVS -> verdict.json
+layout: guard ## block layouts (LNA, bias, mixer, LO buffer): GDS + LVS schematic -> build/layout/<block>/, kit DRC + LVS -> verdict.json
 	$(PY) -m otrex.layout.lna
 	$(PY) blocks/bias/layout.py
 	$(PY) -m otrex.layout.mixer
@@ -69,7 +69,7 @@ drc: guard ## block layouts: kit DRC only (main + extra rules, no density); fail
 	$(PY) -m otrex.layout.mixer --only drc
 	$(PY) blocks/lobuf/layout.py --only drc
 
-lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written from blocks/lna/lna.spice
+lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written from each block's netlist
 	$(PY) -m otrex.layout.lna --only lvs
 	$(PY) blocks/bias/layout.py --only lvs
 	$(PY) -m otrex.layout.mixer --only lvs
