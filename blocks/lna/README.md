@@ -130,7 +130,9 @@ The devices-only extraction of this layout reproduces the schematic at typical (
 - **Not met:** S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C) against <= -10; S11 -9.49 dB at
   wcs/1.6 V/125 C against <= -10 (the brief's figure). The output match is detuned by ~20 fF of wire and via C on
   c2 and ~0.1 nH on the vdd and rfout lines (see the table above) - the next step is a post-layout re-centring of
-  C_o1 / L_D (and a shorter c1), re-verified on the schematic and the extraction at every corner.
+  C_o1 / L_D (and a shorter c1), re-verified on the schematic and the extraction at every corner. C_o1 alone does
+  not do it (measured on the extracted netlist: 12.5 um square gives S22 -10.2 dB at wcs/1.6 V/125 C but -8.9 dB at
+  bcs/2.0 V/-40 C): the tank Q (shunt) has to come down with it; S11 at wcs/1.6 V/125 C does not move with C_o1.
 - **Not simulated:** typ/2.0 V/125 C - ngspice finds no operating point for the extracted netlist there (gmin and
   source stepping and the transient op all fail, "trouble with xn_1" = Q1); with the wire inductors below ~50 pH
   shorted it converges, so it is numerical (many small series L in the DC solution), not a circuit state. Reported
