@@ -3,7 +3,6 @@ kit DRC and LVS; planted faults are caught (a gate left unconnected -> LVS misma
 -> DRC items); the CDL writer maps MOS ng/m and bent resistors; a tool run without a report is a failure."""
 from __future__ import annotations
 
-import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,10 +16,8 @@ SPICE = ROOT / "blocks/lobuf/lobuf.spice"
 
 
 def _layout_module():
-    spec = importlib.util.spec_from_file_location("lobuf_layout", ROOT / "blocks/lobuf/layout.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    from otrex.layout import load_block_script
+    return load_block_script("lobuf")
 
 
 @pytest.fixture(scope="module")

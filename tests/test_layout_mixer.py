@@ -4,7 +4,6 @@ planted faults are caught (Q4 base open -> LVS fails; Metal1 spacing -> DRC item
 Four kit runs (DRC + LVS of the real cell, LVS of the open, DRC of the spacing fault) on two workers:
 about 1.5-2 min on two idle cores.
 """
-import importlib.util
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -16,10 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def _layout_module():
-    spec = importlib.util.spec_from_file_location("mixer_layout", ROOT / "blocks/mixer/layout.py")
-    m = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(m)
-    return m
+    from otrex.layout import load_block_script
+    return load_block_script("mixer")
 
 
 @pytest.fixture(scope="module")

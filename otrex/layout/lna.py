@@ -7,7 +7,6 @@ run without a readable report is a failure (exit 2), never a pass.
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import json
 import sys
 from pathlib import Path

@@ -4,7 +4,6 @@ Exit 0 clean, 1 DRC items or LVS mismatch, 2 a tool run gave no readable report 
 otrex.layout.lna, so the Makefile layout/drc/lvs targets can call both)."""
 from __future__ import annotations
 
-import importlib.util
 import sys
 from pathlib import Path
 

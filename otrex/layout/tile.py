@@ -26,11 +26,12 @@ in deep mode the deck extracts the LNA's spirals in the tile's top cell), verdic
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import json
 import re
 import sys
 from pathlib import Path
+
+from . import load_block_script
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build/layout/tile"
@@ -60,11 +61,6 @@ class TileError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------------------------ blocks
-def _load(path: Path, name: str):
-    from . import load_block_script
-    return load_block_script(path.parent.name)
-
-
 def block_files(key: str) -> tuple[Path, Path]:
     top, folder = BLOCKS[key]
     return LAYOUT / folder / f"{top}.gds", LAYOUT / folder / f"{top}.cdl"
@@ -80,9 +76,9 @@ def build_block(key: str) -> None:
         from . import mixer
         mixer.load_block().build(gds.parent)
     elif key == "bias":
-        _load(ROOT / "blocks/bias/layout.py", "otrex_bias_layout").build(gds)
+        load_block_script("bias").build(gds)
     elif key == "lobuf":
-        _load(ROOT / "blocks/lobuf/layout.py", "otrex_lobuf_layout").build(gds)
+        load_block_script("lobuf").build(gds)
 
 
 def ensure_blocks(rebuild: bool = False) -> list:
