@@ -98,6 +98,42 @@ def bench_exists(bench: str) -> bool:
     return any((BLOCKS / bench).glob("tb_*.spice")) if (BLOCKS / bench).is_dir() else False
 
 
+def _results(cache: dict, results_dir: Path, src: str, extracted: bool):
+    """The results file `src`.json, read once: its dict, None when it does not exist, or the exception that makes it
+    unreadable (no rows/corners list; an extracted bench's file that does not say stage 'extracted')."""
+    if src not in cache:
+        f = results_dir / f"{src}.json"
+        if not f.exists():
+            cache[src] = None
+        else:
+            try:
+                data = json.loads(f.read_text())
+                if not isinstance(data.get("rows"), list) or not isinstance(data.get("corners"), list):
+                    raise ValueError("no 'rows' or 'corners' list")
+                if extracted and data.get("stage") != "extracted":
+                    raise ValueError("an extracted bench's results must say stage 'extracted'")
+                cache[src] = data
+            except (OSError, ValueError) as e:
+                cache[src] = ValueError(f"{f}: {e}")
+    return cache[src]
+
+
+def _judge(row: Row, base: dict, data: dict, c: str) -> dict:
+    """One row at one corner against its limit: missing, not a number, FAIL or pass."""
+    hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c]
+    if not hits:
+        return {**base, "corner": c, "value": None, "pass": False, "status": "missing", "counts": True}
+    try:
+        v = float(hits[-1].get("value"))
+    except (TypeError, ValueError):
+        v = float("nan")
+    if not math.isfinite(v):
+        return {**base, "corner": c, "value": None, "pass": False, "status": "not a number", "counts": True}
+    ok = row.ok(v)
+    return {**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
+            "status": "pass" if ok else "FAIL", "counts": True, "stage": data.get("stage", "schematic")}
+
+
 def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists) -> list[dict]:
     out = []
     cache: dict = {}
@@ -107,21 +143,7 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
         src = row.bench
         if row.stage == "extracted" and (results_dir / f"{row.bench}_pex.json").exists():
             src = f"{row.bench}_pex"
-        f = results_dir / f"{src}.json"
-        if src not in cache:
-            if not f.exists():
-                cache[src] = None
-            else:
-                try:
-                    data = json.loads(f.read_text())
-                    if not isinstance(data.get("rows"), list) or not isinstance(data.get("corners"), list):
-                        raise ValueError("no 'rows' or 'corners' list")
-                    if src != row.bench and data.get("stage") != "extracted":
-                        raise ValueError("an extracted bench's results must say stage 'extracted'")
-                    cache[src] = data
-                except (OSError, ValueError) as e:
-                    cache[src] = e
-        data = cache[src]
+        data = _results(cache, results_dir, src, extracted=src != row.bench)
         if data is None:
             has = exists(row.bench)
             # results written by a flow target outside `make` (layout/extraction): not yet run is listed, with the
@@ -135,50 +157,20 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
             continue
         if isinstance(data, Exception):
             out.append({**base, "corner": "-", "value": None, "pass": False,
-                        "status": f"unreadable: {f}: {data}", "counts": True})
+                        "status": f"unreadable: {data}", "counts": True})
             continue
-        corners = data["corners"] if row.corners == "each" else ["across"]
-        for c in corners:
-            hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c]
-            if not hits:
-                out.append({**base, "corner": c, "value": None, "pass": False, "status": "missing", "counts": True})
-                continue
-            v = hits[-1].get("value")
-            try:
-                v = float(v)
-            except (TypeError, ValueError):
-                v = float("nan")
-            if not math.isfinite(v):
-                out.append({**base, "corner": c, "value": None, "pass": False, "status": "not a number",
-                            "counts": True})
-                continue
-            ok = row.ok(v)
-            stage = data.get("stage", "schematic")
-            status = "pass" if ok else "FAIL"
-            if ok and row.stage == "extracted" and stage != "extracted":
-                status = "pass (schematic; extracted pending)"
-            out.append({**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
-                        "status": status, "counts": True, "stage": stage})
+        for c in (data["corners"] if row.corners == "each" else ["across"]):
+            r = _judge(row, base, data, c)
+            if r["pass"] and row.stage == "extracted" and r["stage"] != "extracted":
+                r["status"] = "pass (schematic; extracted pending)"
+            out.append(r)
     # after extraction: once a bench's extracted results exist (<bench>_pex.json), every other per-corner row of
     # that bench is judged on them too, as block '<block> (extracted)' - a block counts only if it still meets its
     # specification after extraction
     for row in rows:
         if row.stage == "extracted" or row.corners != "each":
             continue
-        src = f"{row.bench}_pex"
-        if src not in cache:
-            f = results_dir / f"{src}.json"
-            if not f.exists():
-                cache[src] = None
-            else:
-                try:
-                    data = json.loads(f.read_text())
-                    if data.get("stage") != "extracted" or not isinstance(data.get("rows"), list):
-                        raise ValueError("an extracted bench's results must say stage 'extracted' and hold rows")
-                    cache[src] = data
-                except (OSError, ValueError) as e:
-                    cache[src] = e
-        data = cache[src]
+        data = _results(cache, results_dir, f"{row.bench}_pex", extracted=True)
         if data is None:
             continue
         base = dict(block=f"{row.block} (extracted)", name=row.name, unit=row.unit, limit=row.limit,
@@ -187,19 +179,7 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists)
             out.append({**base, "corner": "-", "value": None, "pass": False, "status": f"unreadable: {data}",
                         "counts": True})
             continue
-        for c in data.get("corners", []):
-            hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c]
-            try:
-                v = float(hits[-1].get("value")) if hits else float("nan")
-            except (TypeError, ValueError):
-                v = float("nan")
-            if not math.isfinite(v):
-                out.append({**base, "corner": c, "value": None, "pass": False,
-                            "status": "missing" if not hits else "not a number", "counts": True})
-                continue
-            ok = row.ok(v)
-            out.append({**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
-                        "status": "pass" if ok else "FAIL", "counts": True, "stage": "extracted"})
+        out += [_judge(row, base, data, c) for c in data["corners"]]
     # safe operating area, per bench and corner
     for bench, data in sorted(cache.items(), key=lambda kv: kv[0]):
         if not isinstance(data, dict):
