@@ -940,9 +940,15 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
         order, form = DEVICE_FORMS[cls]
         if any(nodes.get(t) is None for t in order):
             raise PexError(f"{cls} {nm}: terminal(s) {[t for t in order if nodes.get(t) is None]} unconnected")
-        m = params.get("m", 1) or 1
-        lines.append(f"X{cls[0].upper()}{nm} {' '.join(al.find(nodes[t]) for t in order)} {form(params)}"
-                     + (f" m={int(round(m))}" if int(round(m)) != 1 else ""))
+        m = int(round(params.get("m", 1) or 1))
+        conn = ' '.join(al.find(nodes[t]) for t in order)
+        if cls.startswith("npn") and m > 1:
+            # LVS merges parallel HBTs into one device with m; written back as m separate instances, as drawn
+            # and as in the schematic: with m=4 on the VBIC (self-heating node) ngspice found no operating point
+            # for the extracted LNA at typ/2.0 V/125 C, with four instances it converges at all 34 corners
+            lines += [f"X{cls[0].upper()}{nm}_{i} {conn} {form(params)}" for i in range(m)]
+            continue
+        lines.append(f"X{cls[0].upper()}{nm} {conn} {form(params)}" + (f" m={m}" if m != 1 else ""))
     rlines, n_l = [], 0
     for k, (a, b, r, ind) in enumerate(res):
         a, b = al.find(a), al.find(b)

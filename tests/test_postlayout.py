@@ -26,7 +26,10 @@ def test_devices_only_extraction_reproduces_the_schematic(layout):
 def test_rc_extraction_has_wire_parasitics(layout):
     text, e = lna_pex.extracted()
     assert e.n_res > 10 and e.n_cap > 10 and e.c_total > 100e-15
-    assert text.count("npn13G2") == 2 and text.count(" L_G") == 1 and text.count(" L_E") == 1
+    # Q1 (4 x Nx=10, merged to m=4 by LVS) written back as four instances, as in the schematic; Q2 one
+    npn = [l for l in text.splitlines() if "npn13G2" in l]
+    assert len(npn) == 5 and not any(" m=" in l for l in npn)
+    assert text.count(" L_G") == 1 and text.count(" L_E") == 1
     assert text.count(" L_D") == 1
 
 

@@ -6,7 +6,6 @@ Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per cor
 from __future__ import annotations
 
 import math
-import re
 import threading
 from pathlib import Path
 
@@ -67,7 +66,7 @@ LNA_BIAS_BRANCHES = " + ".join(
     + [f"abs(@n.xbias.{r}.nr1[v] / @n.xbias.{r}.nr1[r_dc])" for r in ("xrt", "xra")])
 
 _NODESETS: dict = {}
-_NODESET_LOCK = threading.RLock()   # re-entrant: lna_nodeset builds a netlist that takes the bias nodeset
+_NODESET_LOCK = threading.Lock()
 
 
 def _nodeset(c: Corner) -> str:
@@ -78,49 +77,8 @@ def _nodeset(c: Corner) -> str:
         return _NODESETS[c]
 
 
-_LNA_NODESETS: dict = {}
-#: the LNA's internal nodes (blocks/lna/lna.spice), started from the schematic's operating point in modified netlists
-LNA_NODES = ("g1", "b", "e", "c1", "c2", "bc", "rsh")
-
-
-def lna_nodeset(c: Corner, block_text: str) -> str:
-    """`.nodeset` of every internal node of a modified LNA netlist (an extraction, a planted fault): first the
-    schematic's own operating point at the corner on the nodes the variant shares with it (an extraction keeps the
-    schematic's node names), then the variant's own operating point in the S-parameter bench on all of its nodes.
-    A nodeset is a start only: each bench's final point is its own."""
-    import hashlib
-    key = (c, hashlib.sha1(block_text.encode()).hexdigest())
-    with _NODESET_LOCK:
-        if key in _LNA_NODESETS:
-            return _LNA_NODESETS[key]
-        if c not in _LNA_NODESETS:
-            r = spice.run(f"lna_nodeset_{c.name}", netlist(c, PORTS), "op\nwrite op.raw all", c,
-                          expect={"op": ["v(xlna.b)"]})
-            _LNA_NODESETS[c] = {n: float(r.vec("op", f"v(xlna.{n})")[0].real) for n in LNA_NODES}
-        vals = _LNA_NODESETS[c]
-        present = [n for n in LNA_NODES if re.search(rf"(?<![\w.]){n}(?![\w])", block_text, re.I)]
-        first = (".nodeset " + " ".join(f"v(xlna.{n})={vals[n]:.6g}" for n in present)) if present else ""
-        mode, lines = bias_lines(c)
-        deck = "\n".join([spiral_includes(), block_text, TB.read_text().format(
-            bias_mode=mode, bias_lines=lines + "\n" + first, rf_lines=PORTS)])
-        try:
-            r = spice.run(f"lna_nodeset_{c.name}{variant_tag(block_text)}", deck, "op\nwrite op.raw all", c,
-                          expect={"op": ["v(xlna.b)"]})
-        except spice.SpiceError:
-            # the variant's own op search failed here too: the start is the schematic's point alone (the benches
-            # that use it then succeed or fail on their own)
-            _LNA_NODESETS[key] = first
-            return first
-        own = {k: float(v[0].real) for k, v in r.plots["op"].items()
-               if re.fullmatch(r"v\(xlna\.[a-z0-9_#]+\)", k)}
-        _LNA_NODESETS[key] = ".nodeset " + " ".join(f"{k}={v:.6g}" for k, v in sorted(own.items()))
-        return _LNA_NODESETS[key]
-
-
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
     mode, lines = bias_lines(c)
-    if block_text is not None:
-        lines = lines + "\n" + lna_nodeset(c, block_text)
     blk = block_text if block_text is not None else include("lna")
     return "\n".join([spiral_includes(), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
                                                                     rf_lines=rf_lines)])

@@ -124,18 +124,36 @@ Picture: `reports/lna_layout.png`.
 ## After extraction over the short corners (`make pex`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
 
 The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
-2e-4 dB / mA). On the full extraction (wire R, partial L and C), seven short corners:
-- **Met:** gain >= 15.3 dB, NF <= 1.72 dB, idd <= 4.70 mA, IIP3 >= -5.66 dBm, S12, K, mu at every corner that
-  simulated; SOA clean.
+2e-9 dB / mA). On the full extraction (wire R, partial L and C), seven short corners:
+- **Met:** gain >= 15.3 dB, NF <= 1.72 dB, idd <= 4.70 mA, IIP3 >= -5.66 dBm, S12, K, mu at every corner; SOA clean.
 - **Not met:** S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C) against <= -10; S11 -9.49 dB at
-  wcs/1.6 V/125 C against <= -10 (the brief's figure). The output match is detuned by ~20 fF of wire and via C on
-  c2 and ~0.1 nH on the vdd and rfout lines (see the table above) - the next step is a post-layout re-centring of
-  C_o1 / L_D (and a shorter c1), re-verified on the schematic and the extraction at every corner. C_o1 alone does
-  not do it (measured on the extracted netlist: 12.5 um square gives S22 -10.2 dB at wcs/1.6 V/125 C but -8.9 dB at
-  bcs/2.0 V/-40 C): the tank Q (shunt) has to come down with it; S11 at wcs/1.6 V/125 C does not move with C_o1.
-- **Not simulated:** typ/2.0 V/125 C - ngspice finds no operating point for the extracted netlist there (gmin and
-  source stepping and the transient op all fail, "trouble with xn_1" = Q1); with the wire inductors below ~50 pH
-  shorted it converges, so it is numerical (many small series L in the DC solution), not a circuit state. Reported
-  as NaN rows, which the spec check fails; not hidden.
-- The extraction keeps the schematic's 80 x 80 um XCDD as two 40 x 80 um MIM caps (kit rule MIM.g); lna.spice
-  still says one 80 x 80 um cap - the schematic should follow the layout there.
+  wcs/1.6 V/125 C against <= -10 (the brief's figure). typ/2.0 V/125 C: S22 -10.07 dB, every row met.
+- **Operating point:** the kit LVS merges Q1's four npn13G2 into one device with m=4. Written back so, ngspice found
+  no operating point at typ/2.0 V/125 C (gmin, source stepping and the transient op all failed on that device).
+  `otrex.pex` now writes a merged HBT back as m separate instances, as drawn and as in the schematic: every one of
+  the 34 long-set corners converges (S-parameter and noise decks), with no `.nodeset` for the LNA; the
+  devices-only proof tightened from 2e-4 dB to 2e-9 dB.
+
+### Post-layout re-centring study (2026-12-16, measured on the extracted netlist; not applied)
+
+Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unless said):
+- c1 line inductance (0.18 nH, Q1 collector -> Q2 emitter, ~265 um): without it worst S11 -9.49 -> **-11.63 dB**,
+  but gain -0.8 dB (typ 17.58 -> 16.79, here 15.30 -> 14.65 dB): it is the S11 cause, and it also props up the gain.
+- c2 wire and via-stack C (19 fF, mostly Metal1 at Q2's collector): without it worst S22 -8.43 -> -9.91 dB;
+  rfout line (0.18 nH) -8.43 -> -9.03 dB.
+- Gain lost from schematic to extraction at typ (1.46 dB): wire C 0.75, wire R 0.45, wire L 0.25 dB.
+- Schematic at typical with one kit corner library moved at a time: S22 follows **cornerCAP** (cap_wcs: worst at the
+  upper band edge -13.2 dB, cap_bcs: at the lower edge -13.1 dB), S11 follows cornerHBT. C_o1 carries about
+  Q^2/(1+Q^2) ~ 0.8 of the tank's capacitance (L-match from ~230 ohm, Q ~ 1.9), so the output resonance moves
+  with the MIM corner; the 19 fF of c2 wire C then shifts it further down.
+- Joint re-centring of C_o1, the shunt length, C_x and L_D (scaled model), Nelder-Mead over the schematic and the
+  extraction at the seven short corners (15 evaluations): the best point (C_o1 13.6 um, shunt 1.2 um, C_x 6.65 um,
+  L_D x 0.92) reaches S22 -9.95 dB (schematic) / -9.86 dB (extracted) and S11 -10.99 / -9.92 dB - no point meets
+  both stages; each knob that re-centres the extraction de-centres the schematic by as much.
+- Q2 moved next to Q1 (c1 ~0.04 nH; c2 line 0.15 nH and 8-12 fF instead), predicted on the extracted netlist:
+  S11 -11.2 dB at every short corner, but gain 14.7 dB at wcs/1.6 V/125 C (< 15) and S22 -7.6 dB.
+
+Conclusion: with this output topology the MIM spread and the layout's c2 C together use up the S22 window, and the
+gain has ~0.3 dB to spare at wcs/1.6 V/125 C, so the extracted S11/S22 cannot be re-centred by component values.
+The next design step is a topology one: take C_o1 out of the resonance (tapped L_D, C_o1 a plain DC block) or a
+two-section output match (a fourth coil: the tile has 0.008 mm2 left), then Q2 beside Q1 for S11.
