@@ -35,7 +35,7 @@ def test_cdl_mos_lines(tmp_path):
     assert "MMP vlo gp vdd vdd sg13_hv_pmos w=10u l=0.45u ng=2 m=60" in lines
     assert "MNDP lop dpi vss vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1" in lines
     assert sum(ln.startswith("M") for ln in lines) == 5 + 20
-    # the netlist's m=3 survives (cdl.py writes m=1); a bent rppd in the extractor's convention
+    # the netlist's m=3 survives; a bent rppd in the extractor's convention
     assert "RRT tail vss vss rppd w=1u l=10u b=0 m=3" in lines
     assert "RRF1 i1 s1 vss rppd w=0.5u l=20.5u ps=0.18u b=1 m=1" in lines
 

@@ -1,14 +1,17 @@
 """LVS schematic (CDL for the kit's KLayout LVS) written from a block's SPICE netlist.
 
 Mapping (names and parameters the kit deck extracts, libs.tech/klayout/tech/lvs/rule_decks):
-  X.. c b e s npn13G2 Nx=N      -> Q.. c b e s npn13G2 we=0.07u le=0.9u Nx=N m=1
-  X.. a b s rppd|rsil w= l= b=  -> R.. a b s rppd|rsil w=..u l=..u b=0 m=1
-  X.. p m cap_cmim w= l=        -> C.. p m cap_cmim w=..u l=..u m=1   (p = TopMetal1 plate, m = Metal5 plate);
+  X.. c b e s npn13G2 Nx=N m=   -> Q.. c b e s npn13G2 we=0.07u le=0.9u Nx=N m=M
+  X.. a b s rppd|rsil w= l= b= m= -> R.. a b s rppd|rsil w=..u l=..u b=0 m=M; a bent resistor (b>0) as the deck
+                                   extracts it: l = leg + w and the leg spacing ps (custom_extractor.lvs,
+                                   calc_res_params; the SPICE/PCell l is one leg)
+  X.. p m cap_cmim w= l= m=     -> C.. p m cap_cmim w=..u l=..u m=M   (p = TopMetal1 plate, m = Metal5 plate);
                                    a cap above the kit's max. MIM area (MIM.g, 5625 um2) becomes n equal
                                    parallel parts split along w (pcells.cmim_parts), drawn so in the layout
   X.. a b s L_X (our spiral)    -> X.. a b s L_X, with .SUBCKT L_X LA LB SUB holding the kit `inductor` device
                                    with the drawn w, s, d (inner diameter), nr_r (otrex.spiral.flow.lvs_netlist)
-Parameters given as {expr} are taken from the subckt's defaults.
+The netlist's m (and b) are carried over, never replaced. Parameters given as {expr} are taken from the
+subckt's defaults.
 """
 from __future__ import annotations
 
@@ -16,6 +19,10 @@ import re
 from pathlib import Path
 
 from .pcells import cmim_parts
+
+
+#: um: poly space between the legs of a bent kit rppd/rsil as the PCell draws it (its default ps)
+RES_PS = 0.18
 
 
 class CdlError(ValueError):
@@ -86,6 +93,13 @@ def read_subckt(spice: Path, name: str):
     return pins, defaults, inst
 
 
+def _mult(p: dict, iname: str) -> int:
+    m = p.get("m", 1)
+    if m < 1 or abs(m - round(m)) > 1e-9:
+        raise CdlError(f"{iname}: m={m} is not a whole number >= 1")
+    return int(round(m))
+
+
 def write_cdl(spice: Path, name: str, spirals: dict, out: Path) -> str:
     """spirals: {cell name: otrex.spiral.geometry.Geometry} of the drawn spirals."""
     from ..spiral.flow import lvs_netlist
@@ -95,14 +109,20 @@ def write_cdl(spice: Path, name: str, spirals: dict, out: Path) -> str:
         base = iname[1:]
         if model == "npn13G2":
             nx = int(p.get("Nx", 1))
-            body.append(f"Q{base} {' '.join(nodes)} npn13G2 we=0.07u le=0.9u Nx={nx} m=1")
+            body.append(f"Q{base} {' '.join(nodes)} npn13G2 we=0.07u le=0.9u Nx={nx} m={_mult(p, iname)}")
         elif model in ("rppd", "rsil"):
-            body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(p['l'])} b=0 m=1")
+            b, m = int(p.get("b", 0)), _mult(p, iname)
+            if b > 0:   # bent: the deck reports l = leg + w and the leg spacing
+                body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(p['l'] + p['w'])} "
+                            f"ps={_um(RES_PS * 1e-6)} b={b} m={m}")
+            else:
+                body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(p['l'])} b=0 m={m}")
         elif model == "cap_cmim":
             n, wp, lp = cmim_parts(p["w"] * 1e6, p["l"] * 1e6)
             for k in range(n):   # above MIM.g: n equal parallel parts, as the layout draws them
                 tag = f"{base}_{k + 1}" if n > 1 else base
-                body.append(f"C{tag} {' '.join(nodes)} cap_cmim w={_um(wp * 1e-6)} l={_um(lp * 1e-6)} m=1")
+                body.append(f"C{tag} {' '.join(nodes)} cap_cmim w={_um(wp * 1e-6)} l={_um(lp * 1e-6)} "
+                            f"m={_mult(p, iname)}")
         elif model in spirals:
             body.append(f"{iname} {' '.join(nodes)} {model}")
             used.append(model)

@@ -24,8 +24,7 @@ Stable API (other blocks import it; new arguments only with defaults):
       CDL of subckt `top` and of every subckt of the same SPICE file that it instantiates (hierarchical
       LVS). MOS lines by cdl_line; kit passives and spirals by otrex.layout.cdl (cdl.py offers no hook for
       other device types, so this wraps it: it is called on a copy of each subckt without the MOS and
-      subckt instances); rppd/rsil bends b= and R/C multipliers m= are carried over from the netlist (cdl.py
-      writes b=0, m=1); a bent resistor (b>0) is written as the deck extracts it (l = leg + w, ps).
+      subckt instances; it carries the netlist's m= and resistor bends b= over).
 """
 from __future__ import annotations
 
@@ -231,19 +230,6 @@ def _block_text(spice: Path, name: str) -> list:
     return out
 
 
-RES_PS = 0.18  # um: poly space between the legs of a bent kit rppd/rsil as the PCell draws it (its default ps)
-
-
-def _bent_res(ln: str, p: dict) -> str:
-    """A bent poly resistor in the deck's terms: the SPICE/PCell l is the length of one leg (b=1 draws two legs
-    of l), the kit LVS extractor reports l = leg + w and the leg spacing ps (custom_extractor.lvs,
-    calc_res_params). Same device, written in the extractor's convention."""
-    b = int(p["b"])
-    ln = re.sub(r"\bl=\S+", f"l={_um(p['l'] + p['w'])}", ln)
-    ln = re.sub(r"\bb=\d+", f"ps={_um(RES_PS * 1e-6)} b={b}", ln)
-    return ln
-
-
 def write_cdl(spice: Path, top: str, out: Path, spirals: dict | None = None) -> str:
     spice = Path(spice)
     spirals = spirals or {}
@@ -280,16 +266,7 @@ def write_cdl(spice: Path, top: str, out: Path, spirals: dict | None = None) -> 
             head = [ln for ln in lines_out[1:i0]]
             if head:
                 txt += "\n".join(head) + "\n"
-            pbody = lines_out[i0 + 1:-1]
-            # cdl.py writes b=0 and m=1 whatever the netlist says: carry both over from the netlist
-            given = {i[0][1:]: i[3] for i in passive}
-            for ln in pbody:
-                p = given.get(ln.split()[0][1:], {})
-                if ln[0] in "RC" and "m" in p:
-                    ln = re.sub(r"\bm=\d+", f"m={int(p['m'])}", ln)
-                if ln[0] == "R" and int(p.get("b", 0)) > 0:
-                    ln = _bent_res(ln, p)
-                body.append(ln)
+            body += lines_out[i0 + 1:-1]
         for iname, nodes, model, p in inst:
             if model in MODELS:
                 body.append(cdl_line(iname, nodes, model, p))
