@@ -25,3 +25,28 @@ def load_block_script(block: str):
         del sys.modules[name]
         raise
     return mod
+
+
+def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
+    """Print a DRC/LVS verdict (the LNA's and the tile's `check()` form) and give the exit code: 2 when a tool run
+    gave no readable report, 1 on DRC items (kit deck or our TM2.bR check), an LVS mismatch, or a partial run
+    (`only` drc/lvs) whose one check failed; 0 when clean."""
+    if "drc" in v:
+        d = v["drc"]
+        print("DRC:", "error: " + d["error"] if "error" in d else f"{d['count']} items {d['by_rule']}")
+        if "tm2_bR" in v:
+            t = v["tm2_bR"]
+            print("TM2.bR (own check):", "error: " + t["error"] if "error" in t else f"{t['count']} violations")
+    if "lvs" in v:
+        lv = v["lvs"]
+        print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
+        for ln in lv.get("detail", [])[:detail_lines]:
+            print("   ", ln)
+    print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
+    if v["errors"]:
+        return 2
+    if only == "drc":
+        return 0 if v["drc"]["passed"] and v.get("tm2_bR", {"passed": True})["passed"] else 1
+    if only == "lvs":
+        return 0 if v["lvs"]["passed"] else 1
+    return 0 if v["passed"] else 1

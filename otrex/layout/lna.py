@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import kit as _kit
 from ..spiral import verify
+from . import report_verdict
 from .cdl import write_cdl
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -192,25 +193,7 @@ def main(argv=None) -> int:
     v = check(info, a.out, do_drc=a.only in ("all", "drc"), do_lvs=a.only in ("all", "lvs"))
     vf = Path(a.out) / "verdict.json"
     vf.write_text(json.dumps(v, indent=1))
-    if "drc" in v:
-        d = v["drc"]
-        print("DRC:", "error: " + d["error"] if "error" in d else f"{d['count']} items {d['by_rule']}")
-        if "tm2_bR" in v:
-            t = v["tm2_bR"]
-            print("TM2.bR (own check):", "error: " + t["error"] if "error" in t else f"{t['count']} violations")
-    if "lvs" in v:
-        lv = v["lvs"]
-        print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
-        for ln in lv.get("detail", [])[:20]:
-            print("   ", ln)
-    print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
-    if v["errors"]:
-        return 2
-    if a.only == "drc":
-        return 0 if v["drc"]["passed"] else 1
-    if a.only == "lvs":
-        return 0 if v["lvs"]["passed"] else 1
-    return 0 if v["passed"] else 1
+    return report_verdict(v, a.only, vf, 20)
 
 
 if __name__ == "__main__":

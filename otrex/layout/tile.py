@@ -31,7 +31,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import load_block_script
+from . import load_block_script, report_verdict
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build/layout/tile"
@@ -577,24 +577,7 @@ def main(argv=None) -> int:
     vf.write_text(json.dumps(v, indent=1) + "\n")
     if a.out == OUT:
         print("results:", "wrote " + str(RESULTS) if write_results(v) else "none (tile not clean; stale file removed)")
-    if "drc" in v:
-        dd = v["drc"]
-        print("DRC:", "error: " + dd["error"] if "error" in dd else f"{dd['count']} items {dd['by_rule']}")
-        t = v.get("tm2_bR", {})
-        print("TM2.bR (own check):", t.get("error") or f"{t.get('count')} violations")
-    if "lvs" in v:
-        lv = v["lvs"]
-        print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
-        for ln in lv.get("detail", [])[:25]:
-            print("   ", ln)
-    print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
-    if v["errors"]:
-        return 2
-    if a.only == "drc":
-        return 0 if v["drc"]["passed"] and v["tm2_bR"]["passed"] else 1
-    if a.only == "lvs":
-        return 0 if v["lvs"]["passed"] else 1
-    return 0 if v["passed"] else 1
+    return report_verdict(v, a.only, vf, 25)
 
 
 if __name__ == "__main__":
