@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex pex-long test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -82,6 +82,11 @@ pex: guard ## LNA and mixer after extraction: layout -> kit LVS (flat) -> device
 	$(PY) -m otrex.layout.lna --only layout
 	$(PY) -m otrex.layout.mixer --only layout
 	$(PY) -m otrex.benches --corners short --short --only lna_pex,mixer_pex
+
+pex-long: guard ## as pex, over the 34 corners of the long set (datasheet form, ~35 min here)
+	$(PY) -m otrex.layout.lna --only layout
+	$(PY) -m otrex.layout.mixer --only layout
+	$(PY) -m otrex.benches --corners long --short --only lna_pex,mixer_pex
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"

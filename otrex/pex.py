@@ -483,8 +483,11 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             h = max(5, int(round(h_um * 1000 / 5)) * 5)
             nx, ny = max(1, -(-bb.width() // h)), max(1, -(-bb.height() // h))
             m = _raster(r, bb.left, bb.bottom, nx, ny, h)
-            # a raster that splits a polygon (a neck narrower than the pitch) would cut the net: refine
-            if ndimage.label(m)[1] <= npoly or h <= 10:
+            # a raster that splits a polygon (a neck narrower than the pitch) would cut the net: refine, within
+            # the cell budget (the mixer's vss Metal1 - guard rings and ties over 290 x 160 um - went from 0.4 to 6.2
+            # million cells and ~20 GB in the sparse LU). A cut that still matters is caught below: ports the grid
+            # does not connect are an error naming the net; islands without a port are dropped.
+            if ndimage.label(m)[1] <= npoly or h <= 10 or 4 * int(m.sum()) > CELLS_PER_LAYER:
                 break
             h_um /= 2
         idx = -np.ones(m.shape, dtype=np.int64)

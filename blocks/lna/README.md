@@ -150,8 +150,12 @@ Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unl
   extraction at the seven short corners (15 evaluations): the best point (C_o1 13.6 um, shunt 1.2 um, C_x 6.65 um,
   L_D x 0.92) reaches S22 -9.95 dB (schematic) / -9.86 dB (extracted) and S11 -10.99 / -9.92 dB - no point meets
   both stages; each knob that re-centres the extraction de-centres the schematic by as much.
-- Q2 moved next to Q1 (c1 ~0.04 nH; c2 line 0.15 nH and 8-12 fF instead), predicted on the extracted netlist:
-  S11 -11.2 dB at every short corner, but gain 14.7 dB at wcs/1.6 V/125 C (< 15) and S22 -7.6 dB.
+- Q2 moved next to Q1, built and extracted (layout DRC 0 / LVS match; Q2 in L_E's clear band right of Q1, c1
+  25 um of Metal2..Metal5 = 0.87 ohm + 27 pH, c2 a 4 um TopMetal2 line of ~230 um to L_D): S11 <= -11.4 dB at all
+  seven short corners, but gain 14.70 dB at wcs/1.6 V/125 C (< 15: the c1 inductance had been propping it up) and
+  S22 -7.4 dB (the c2 line raised c2's wire C from 19 to 35 fF). A joint re-centring on that layout (C_o1, shunt,
+  C_x, L_D; 23 evaluations) got no better than S22 -9.1 dB over both stages. Not kept: it trades a failing brief
+  row (S11) for another (gain). The script of that variant is not committed; the move is described here.
 
 Conclusion: with this output topology the MIM spread and the layout's c2 C together use up the S22 window, and the
 gain has ~0.3 dB to spare at wcs/1.6 V/125 C, so the extracted S11/S22 cannot be re-centred by component values.
