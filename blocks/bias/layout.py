@@ -656,6 +656,7 @@ def picture(gds: Path, path: Path = PNG) -> int:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
+    from otrex.layout.picture import layer_polygons, save
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(TOP)
@@ -664,11 +665,9 @@ def picture(gds: Path, path: Path = PNG) -> int:
     for (lay, dt), col, lab in (((31, 0), "#f0e0a0", "NWell"), ((1, 0), "#70b070", "Activ"),
                                 ((128, 0), "#b05050", "rppd"), ((36, 0), "#a070c0", "MIM"),
                                 ((30, 0), "#4070d0", "Metal3"), ((50, 0), "#d09020", "Metal4")):
-        li = ly.find_layer(lay, dt)
-        if li is None:
+        polys = layer_polygons(ly, cell, (lay, dt))
+        if polys is None:
             continue
-        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
-        polys = [[(q.x * ly.dbu, q.y * ly.dbu) for q in pg.to_simple_polygon().each_point()] for pg in reg.each()]
         ax.add_collection(PolyCollection(polys, facecolors=col, edgecolors="none", alpha=0.7, label=lab))
     li = ly.find_layer(50, 25)
     for s in cell.shapes(li).each():
@@ -680,11 +679,7 @@ def picture(gds: Path, path: Path = PNG) -> int:
     ax.set_xlabel("um")
     ax.legend(loc="upper right", fontsize=6, ncol=6)
     ax.set_title(f"otrex_bias {bb.width():.0f} x {bb.height():.0f} um", fontsize=8)
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=90)
-    plt.close(fig)
-    return path.stat().st_size
+    return save(fig, path, dpi=90)
 
 
 def main(argv=None) -> int:

@@ -125,6 +125,7 @@ def png(gds: Path, top: str, path: Path = PNG) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
+    from .picture import layer_polygons, save
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
@@ -133,11 +134,7 @@ def png(gds: Path, top: str, path: Path = PNG) -> None:
               ((8, 0), "#30a030", "Metal1"), ((30, 0), "#a03030", "Metal3"), ((27, 0), "none", "IND")]
     fig, ax = plt.subplots(figsize=(7.5, 4.6), dpi=100)
     for (l, dt), col, lab in layers:
-        li = ly.find_layer(l, dt)
-        if li is None:
-            continue
-        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
-        polys = [[(p.x * ly.dbu, p.y * ly.dbu) for p in poly.to_simple_polygon().each_point()] for poly in reg.each()]
+        polys = layer_polygons(ly, cell, (l, dt))
         if not polys:
             continue
         if col == "none":
@@ -163,12 +160,7 @@ def png(gds: Path, top: str, path: Path = PNG) -> None:
     ax.set_xlabel("um", fontsize=8)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    if path.stat().st_size > 200_000:
-        raise RuntimeError(f"{path} is {path.stat().st_size} bytes (> 200 kB); lower the dpi")
+    save(fig, path)
 
 
 def main(argv=None) -> int:

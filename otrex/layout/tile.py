@@ -507,6 +507,7 @@ def png(gds: Path, path: Path = PNG) -> int:
     import matplotlib.pyplot as plt
     from matplotlib.collections import PolyCollection
     from matplotlib.patches import Rectangle
+    from .picture import layer_polygons, save
     ly = kdb.Layout()
     ly.read(str(gds))
     cell = ly.cell(TOP)
@@ -514,11 +515,9 @@ def png(gds: Path, path: Path = PNG) -> int:
     fig, ax = plt.subplots(figsize=(8.5, 4.4), dpi=90)
     for (l, dt), col, lab in (((126, 0), "#4060c0", "TopMetal1"), ((134, 0), "#d4a017", "TopMetal2"),
                               ((30, 0), "#a03030", "Metal3"), ((50, 0), "#30a0a0", "Metal4")):
-        li = ly.find_layer(l, dt)
-        if li is None:
+        polys = layer_polygons(ly, cell, (l, dt))
+        if polys is None:
             continue
-        reg = kdb.Region(cell.begin_shapes_rec(li)).merged()
-        polys = [[(p.x * ly.dbu, p.y * ly.dbu) for p in poly.to_simple_polygon().each_point()] for poly in reg.each()]
         ax.add_collection(PolyCollection(polys, facecolors=col, edgecolors="none", alpha=0.6, label=lab))
     li = ly.find_layer(27, 0)
     if li is not None:
@@ -543,13 +542,7 @@ def png(gds: Path, path: Path = PNG) -> int:
                  fontsize=9)
     ax.tick_params(labelsize=7)
     ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
-    fig.tight_layout()
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
-    plt.close(fig)
-    if path.stat().st_size > 200_000:
-        raise TileError(f"{path} is {path.stat().st_size} bytes (> 200 kB)")
-    return path.stat().st_size
+    return save(fig, path)
 
 
 def main(argv=None) -> int:

@@ -32,7 +32,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
 | `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
-| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists → `build/results/*_pex.json` |
+| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json` |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
@@ -75,9 +75,11 @@ Magic 8.3.629 extracts the npn13G2 wrongly and crashes in `extresist` on multi-p
 mode on this kit (../shared/KIT_NOTES.md, "RC extraction"), so each tool does only what it does right, merged by
 position:
 - devices and connectivity from the kit's KLayout LVS of the flattened layout (it must match first); spirals
-  extracted as `inductor` are replaced by our spiral model with the same drawn geometry;
+  extracted as `inductor` are replaced by our spiral model with the same drawn geometry; HBTs that LVS merged into
+  one device with m are written back as m instances (with m on the VBIC ngspice lost the LNA's operating point);
 - wire R: our finite-volume grid on each wire net (per-layer pitch, CELLS_ACROSS cells across the narrowest wire,
-  via cuts at the kit's per-cut resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
+  refined where the raster would cut a polygon, within a per-layer cell budget; via cuts at the kit's per-cut
+  resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
   `RNetExtractor` was tried first: its tesselation gave negative and infinite elements and square counting +14 %
   on a simple T junction (tests/test_pex.py holds the cases);
 - wire partial inductance: the grid's current field for each port pair, summed in 4 µm blocks (Neumann) with
