@@ -128,6 +128,9 @@ The devices-only extraction of this layout reproduces the schematic at typical (
 - **Met:** gain >= 15.3 dB, NF <= 1.72 dB, idd <= 4.70 mA, IIP3 >= -5.66 dBm, S12, K, mu at every corner; SOA clean.
 - **Not met:** S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C) against <= -10; S11 -9.49 dB at
   wcs/1.6 V/125 C against <= -10 (the brief's figure). typ/2.0 V/125 C: S22 -10.07 dB, every row met.
+- **Long set (`make pex-long`, 34 corners):** S22 fails at every wcs corner (-8.43 to -9.34 dB), S11 at wcs/1.6 V
+  and 1.8 V/125 C (-9.49, -9.95 dB); everything else holds (gain >= 15.30 dB, NF <= 1.72 dB, IIP3 >= -6.03 dBm,
+  idd <= 4.70 mA, K >= 7.25, SOA clean).
 - **Operating point:** the kit LVS merges Q1's four npn13G2 into one device with m=4. Written back so, ngspice found
   no operating point at typ/2.0 V/125 C (gmin, source stepping and the transient op all failed on that device).
   `otrex.pex` now writes a merged HBT back as m separate instances, as drawn and as in the schematic: every one of

@@ -222,9 +222,9 @@ Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island
 .venv/bin/python -m pytest -q tests/test_layout_mixer.py   # 4 kit runs on 2 workers: ~2 min idle, ~3 min loaded
 ```
 Exit status: 0 clean, 1 DRC items or LVS mismatch, 2 a kit run left no readable report (never a pass).
-Not done: no parasitic extraction / post-layout bench of the mixer yet; no density fill (a block, not a tile).
+Not done: no density fill (a block, not a tile). Extraction: next section.
 
-## After extraction over the short corners (`make pex`, `otrex/benches/mixer_pex.py`)
+## After extraction (`make pex`: short corners; `make pex-long`: all 34; `otrex/benches/mixer_pex.py`)
 
 Devices-only extraction = schematic at typical (conversion gain, LO feedthrough, current within 1e-8). On the full
 extraction (wire R, partial L, C; quad mismatch Monte Carlo, 20 fixed-seed runs per corner) every mixer row holds
@@ -232,3 +232,7 @@ at the seven short corners: conversion gain 7.5-10.0 dB (schematic 8.8-11.3; >= 
 (schematic -66.3; <= -40), worst LO->IF -43.4 dBm (<= -30), 2.87-3.39 mA; SOA clean. The layout costs ~1.3 dB of
 conversion gain and 3-7 dB of LO->RF isolation (the LO lines' coupling to the RF side is not extracted: mutual
 C between nets is, mutual L is not).
+Over the 34 corners of the long set (`make pex-long`, 2026-12-16) every row still holds: conversion gain
+7.53 dB (bcs/1.6 V/125 C) to 10.1 dB, LO->RF <= -63.5 dBm, LO->IF <= -43.4 dBm, 2.81-3.39 mA, SOA clean. The wire
+R grid of vss (guard rings and ties on Metal1) once refined to 6.2 million cells (~20 GB); the refinement now keeps
+within its cell budget and the extraction takes ~4 min.
