@@ -200,3 +200,60 @@ def mc_echoes(res: Result, tag: str, n: int) -> np.ndarray:
     if a.ndim != 2 or not np.all(np.isfinite(a)):
         raise SpiceError(f"{res.deck}: Monte Carlo result holds NaN or ragged lines")
     return a
+
+
+
+
+#: kit devices with a self-heating node inside their subcircuit: npn13G2 (VBIC, node t) and the poly resistors (dt)
+THERMAL_NODE = {"npn13g2": "t", "rppd": "dt", "rsil": "dt", "rhigh": "dt"}
+
+
+def thermal_nodeset(netlist: str) -> str:
+    """`.nodeset` of every kit device's thermal node (`<instance path>.t` of an npn13G2, `.dt` of an rppd/rsil/rhigh:
+    the self-heating temperature rise) at 0 K: the operating-point search starts the devices at ambient. Without it
+    ngspice's first Newton steps can drive a thermal node to NaN ("The temperature limiting function received NaN")
+    and lose the op near 2.0 V / 125 C (measured on the LNA with the bias cell: its own schematic, variants of it,
+    its extraction). A nodeset is a start only; the converged point is ngspice's own. Instances are found through
+    the netlist's X lines and subcircuits, following `.include` files (kit `.lib` sections are not read: the kit
+    devices are the leaves looked for)."""
+    subckts: dict[str, list[tuple[str, str]]] = {}   # name -> [(instance, model)]
+    top: list[tuple[str, str]] = []
+
+    def scan(text: str, seen: set):
+        cur = None
+        for raw in text.splitlines():
+            s = raw.strip()
+            if not s or s[0] in "*+":
+                continue
+            low = s.lower()
+            if low.startswith(".include"):
+                p = Path(s.split(None, 1)[1].strip().strip("'\""))
+                if p.is_file() and p not in seen:
+                    seen.add(p)
+                    scan(p.read_text(), seen)
+                continue
+            if low.startswith(".subckt"):
+                cur = low.split()[1]
+                subckts[cur] = []
+                continue
+            if low.startswith(".ends"):
+                cur = None
+                continue
+            if low[0] == "x":
+                toks = [t for t in low.split() if "=" not in t]
+                (subckts[cur] if cur else top).append((toks[0], toks[-1]))
+
+    scan(netlist, set())
+    paths: list[str] = []
+
+    def walk(insts, prefix, depth):
+        if depth > 20:
+            raise SpiceError("subcircuit nesting deeper than 20: recursive .subckt?")
+        for inst, model in insts:
+            if model in THERMAL_NODE:
+                paths.append(f"{prefix}{inst}.{THERMAL_NODE[model]}")
+            elif model in subckts:
+                walk(subckts[model], f"{prefix}{inst}.", depth + 1)
+
+    walk(top, "", 0)
+    return (".nodeset " + " ".join(f"v({p})=0" for p in paths)) if paths else ""

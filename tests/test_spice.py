@@ -92,3 +92,20 @@ def test_deck_folder_spiceinit_is_the_kits_plus_one_thread_per_deck():
     r = spice.run("t_init", GOOD, "op\nwrite op.raw v(b)")
     text = (r.deck.parent / ".spiceinit").read_text()
     assert text.startswith(kit.spiceinit().read_text()) and text.rstrip().endswith("set num_threads=1")
+
+
+def test_thermal_nodeset_names_every_self_heating_node_ngspice_has(tmp_path):
+    """The nodeset reaches devices inside nested subcircuits and included files, and each name it writes is a node
+    ngspice knows (its operating point prints it); a netlist without kit devices gets none."""
+    inc = tmp_path / "inner.spice"
+    inc.write_text(".subckt inner c b e\nXQ c b e 0 npn13G2 Nx=1\nXR b e 0 rppd w=1e-6 l=2e-6 b=0 m=1\n.ends inner\n")
+    net = (f".include {inc}\n.subckt outer c b\nXI c b e inner\nXRE e 0 0 rsil w=1e-6 l=2e-6 b=0 m=1\n.ends outer\n"
+           "XO c b outer\nXQTOP c b 0 0 npn13G2 Nx=1\nV1 c 0 1.2\nV2 b 0 0.8")
+    ns = spice.thermal_nodeset(net)
+    names = sorted(x.split("(")[1].split(")")[0] for x in ns.split()[1:])
+    assert names == ["xo.xi.xq.t", "xo.xi.xr.dt", "xo.xre.dt", "xqtop.t"]
+    r = spice.run("t_thermal", net + "\n" + ns, "op\nwrite op.raw " + " ".join(f"v({n})" for n in names),
+                  expect={"op": [f"v({n})" for n in names]})
+    # a device that dissipates has a temperature rise: the node is the real thermal node, not a stray name
+    assert r.vec("op", "v(xqtop.t)")[0].real > 0
+    assert spice.thermal_nodeset(GOOD) == ""

@@ -80,8 +80,10 @@ def _nodeset(c: Corner) -> str:
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
     mode, lines = bias_lines(c)
     blk = block_text if block_text is not None else include("lna")
-    return "\n".join([spiral_includes(), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
+    deck = "\n".join([spiral_includes(), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
                                                                     rf_lines=rf_lines)])
+    # every self-heating kit device starts at ambient (its thermal node): without it the op was lost near 2.0 V / 125 C
+    return deck + "\n" + spice.thermal_nodeset(deck)
 
 
 PORTS = "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nV2 rfout 0 dc 0 ac 1 portnum 2 z0 50"

@@ -98,7 +98,9 @@ Sheet and via resistances are read from the kit's Magic tech file, the stack fro
   line counts as a failure unless a later step of the same operating-point search completes; a search that falls back
   to a transient operating point is never trusted.
 - Benches that hold the self-biased bias cell start its operating point from the cell's own solution (`.nodeset`)
-  and load every bias port as the chain does (see blocks/lna/README.md).
+  and load every bias port as the chain does (see blocks/lna/README.md). The LNA bench also starts every
+  self-heating kit device at ambient (`otrex.spice.thermal_nodeset`: the npn13G2 node `t`, the poly resistors'
+  `dt`); without it the first Newton steps could drive a thermal node to NaN and lose the op near 2.0 V / 125 C.
 - SOA (`otrex.soa`): every npn13G2 V_CE < 1.6 V (BVCEO margin printed), every sg13_lv terminal pair ≤ 1.65 V, at
   every corner; devices are read from ngspice's expanded listing, so subcircuits at any depth are covered.
 - The spec checker lists a row whose bench does not exist yet as `missing (no bench yet)`; once the bench exists,

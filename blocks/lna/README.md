@@ -134,8 +134,11 @@ The devices-only extraction of this layout reproduces the schematic at typical (
 - **Operating point:** the kit LVS merges Q1's four npn13G2 into one device with m=4. Written back so, ngspice found
   no operating point at typ/2.0 V/125 C (gmin, source stepping and the transient op all failed on that device).
   `otrex.pex` now writes a merged HBT back as m separate instances, as drawn and as in the schematic: every one of
-  the 34 long-set corners converges (S-parameter and noise decks), with no `.nodeset` for the LNA; the
-  devices-only proof tightened from 2e-4 dB to 2e-9 dB.
+  the 34 long-set corners converges (S-parameter and noise decks); the devices-only proof tightened from 2e-4 dB
+  to 2e-9 dB. The bench starts every self-heating device at ambient (`.nodeset` of the thermal nodes,
+  `otrex.spice.thermal_nodeset`): in the re-centring runs below, the schematic with other component values lost
+  its op at bcs/2.0 V/125 C ("temperature limiting function received NaN"); with the nodeset the schematic, three
+  such variants and the extraction converge at all 34 corners (170 of 170 S-parameter + noise runs).
 
 ### Post-layout re-centring study (2026-12-16, measured on the extracted netlist; not applied)
 
