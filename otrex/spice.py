@@ -202,8 +202,6 @@ def mc_echoes(res: Result, tag: str, n: int) -> np.ndarray:
     return a
 
 
-
-
 #: kit devices with a self-heating node inside their subcircuit: npn13G2 (VBIC, node t) and the poly resistors (dt)
 THERMAL_NODE = {"npn13g2": "t", "rppd": "dt", "rsil": "dt", "rhigh": "dt"}
 

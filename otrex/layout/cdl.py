@@ -111,18 +111,17 @@ def write_cdl(spice: Path, name: str, spirals: dict, out: Path) -> str:
             nx = int(p.get("Nx", 1))
             body.append(f"Q{base} {' '.join(nodes)} npn13G2 we=0.07u le=0.9u Nx={nx} m={_mult(p, iname)}")
         elif model in ("rppd", "rsil"):
-            b, m = int(p.get("b", 0)), _mult(p, iname)
-            if b > 0:   # bent: the deck reports l = leg + w and the leg spacing
-                body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(p['l'] + p['w'])} "
-                            f"ps={_um(RES_PS * 1e-6)} b={b} m={m}")
-            else:
-                body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(p['l'])} b=0 m={m}")
+            b = int(p.get("b", 0))
+            # bent (b > 0): the deck reports l = leg + w and the leg spacing ps
+            l, ps = (p["l"] + p["w"], f"ps={_um(RES_PS * 1e-6)} ") if b > 0 else (p["l"], "")
+            body.append(f"R{base} {' '.join(nodes)} {model} w={_um(p['w'])} l={_um(l)} {ps}b={b} "
+                        f"m={_mult(p, iname)}")
         elif model == "cap_cmim":
             n, wp, lp = cmim_parts(p["w"] * 1e6, p["l"] * 1e6)
+            m = _mult(p, iname)
             for k in range(n):   # above MIM.g: n equal parallel parts, as the layout draws them
                 tag = f"{base}_{k + 1}" if n > 1 else base
-                body.append(f"C{tag} {' '.join(nodes)} cap_cmim w={_um(wp * 1e-6)} l={_um(lp * 1e-6)} "
-                            f"m={_mult(p, iname)}")
+                body.append(f"C{tag} {' '.join(nodes)} cap_cmim w={_um(wp * 1e-6)} l={_um(lp * 1e-6)} m={m}")
         elif model in spirals:
             body.append(f"{iname} {' '.join(nodes)} {model}")
             used.append(model)

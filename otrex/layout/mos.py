@@ -28,7 +28,6 @@ Stable API (other blocks import it; new arguments only with defaults):
 """
 from __future__ import annotations
 
-import re
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
