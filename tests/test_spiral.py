@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from otrex import BUILD
+from otrex import BUILD, ROOT
 from otrex.spiral import Geometry, GeometryError, draw, write_gds, model_subckt
 from otrex.spiral import calc, model, verify
 from otrex.spiral.flow import lvs_netlist, read_targets, FlowError
@@ -151,3 +151,37 @@ def test_shield_flag_is_refused_until_drawn():
     from otrex.spiral import GeometryError
     with pytest.raises(GeometryError, match="shield"):
         draw(dataclasses.replace(SMALL, shield=True))
+
+
+# ------------------------------------------------------------------------------------------- locked geometries
+def test_lna_spirals_are_locked_and_give_their_targets():
+    """blocks/lna/inductors.json locks the three drawn LNA geometries; each still gives its target inductance."""
+    from otrex import REPORTS
+    from otrex.spiral.flow import read_overrides, locked_model
+    extra, locks = read_overrides(ROOT / "blocks" / "lna" / "inductors.json")
+    assert set(locks) == {"L_G", "L_E", "L_D"}
+    targets = read_targets(REPORTS / "sizing.json", extra)
+    for name, g in locks.items():
+        m = locked_model(name, targets[name], g)
+        assert abs(m.L / targets[name] - 1) <= 0.02
+
+
+def test_a_lock_that_misses_its_target_stops_the_flow():
+    """Planted: L_D's locked geometry with one turn fewer no longer gives 3.46 nH - the flow refuses it and names
+    the fix, instead of silently drawing another coil."""
+    from otrex.spiral.flow import read_overrides, locked_model
+    _, locks = read_overrides(ROOT / "blocks" / "lna" / "inductors.json")
+    g = Geometry(**{**locks["L_D"].as_dict(), "n": locks["L_D"].n - 1})
+    with pytest.raises(FlowError, match="--search"):
+        locked_model("L_D", 3.46e-9, g)
+
+
+def test_an_undrawable_lock_is_refused(tmp_path):
+    from otrex.spiral.flow import read_overrides
+    p = tmp_path / "inductors.json"
+    p.write_text('{"geometry": {"L_D": {"d_out": 193.8, "w": 8.0, "s": 0.5, "n": 4}}}')
+    with pytest.raises(FlowError, match="L_D"):
+        read_overrides(p)
+    p.write_text('{"geometry": {"L_D": {"d_out": 193.8, "width": 8.0, "s": 2, "n": 4}}}')
+    with pytest.raises(FlowError, match="not drawable"):
+        read_overrides(p)

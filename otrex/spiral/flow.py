@@ -1,10 +1,17 @@
 """`make spirals`: the spirals OTREX needs, from reports/sizing.json, with model, DRC, LVS and guard-ring checks.
 
-    python -m otrex.spiral.flow [--short] [--inductor NAME=HENRIES ...] [--max-d UM]
+    python -m otrex.spiral.flow [--short] [--search] [--inductor NAME=HENRIES ...] [--max-d UM]
+
+The LNA's spirals are drawn with the geometries locked in blocks/lna/inductors.json ("geometry"): the LNA was tuned,
+laid out and extracted with exactly these, so every form of the flow (make, CI's --short) builds the same coils. The
+locked geometry must still give its target inductance (within LOCK_TOL) or the flow stops naming the fix.
+A spiral without a locked geometry (an --inductor extra) is chosen by the design search (otrex.spiral.design).
 
 Writes build/spirals/<name>.gds (+ .cdl, drc_/lvs_ run folders), build/spirals/models/<name>.spice,
 build/spirals/spirals.json, and the committed reports/spirals.md + reports/spirals/<name>.png.
---short (CI): coarser design search, DRC without density on each spiral, LVS of the first one only.
+--short (CI): DRC without density on each spiral, LVS of the first one only (searches, if any, coarser).
+--search: run the design search for every spiral, locked or not, into build/spirals/search/ - a proposal to compare
+with the lock; it writes no model the benches use and no report.
 """
 from __future__ import annotations
 
@@ -23,6 +30,8 @@ OUT = BUILD / "spirals"
 SEED003 = SEEDS / "003_0b06d9f2336e5954.txt"
 MAX_D = 300.0  # um: outer-diameter limit per spiral (area budget 300 x 300 um of coil per inductor)
 SIZING_KEYS = ("l_g", "l_e", "l_d")
+#: a locked geometry's calculated L may differ from its target by at most this (the design search's own fit is 2 %)
+LOCK_TOL = 0.02
 
 
 class FlowError(RuntimeError):
@@ -50,6 +59,30 @@ def read_targets(path: Path = REPORTS / "sizing.json", extra: list | None = None
             raise FlowError(f"--inductor {item!r}: use NAME=HENRIES, e.g. L_MIX=1.2e-9")
         out[m.group(1).upper()] = float(m.group(2))
     return out
+
+
+def read_overrides(path: Path) -> tuple[list, dict]:
+    """blocks/lna/inductors.json: NAME: henries (values that replace the sizing first cut), "geometry": {NAME:
+    {d_out, w, s, n[, ring_clear_w]}} (the locked drawn geometries), keys starting with '_' are comments.
+    Returns (["NAME=henries", ...], {NAME: Geometry})."""
+    if not path.is_file():
+        return [], {}
+    try:
+        ov = json.loads(path.read_text())
+    except json.JSONDecodeError as e:
+        raise FlowError(f"{path} is not valid JSON ({e})") from None
+    locks = {}
+    for name, gd in ov.get("geometry", {}).items():
+        try:
+            g = Geometry(**gd)
+            from .geometry import validate
+            validate(g)
+        except (TypeError, ValueError) as e:
+            raise FlowError(f"{path}: locked geometry of {name} {gd!r} is not drawable ({e}); "
+                            "fix it or take the proposal of `python -m otrex.spiral.flow --search`") from None
+        locks[name.upper()] = g
+    extra = [f"{k}={v}" for k, v in ov.items() if not k.startswith("_") and k != "geometry"]
+    return extra, locks
 
 
 def lvs_inner_diameter(g: Geometry) -> float:
@@ -118,18 +151,35 @@ def compare_seed003() -> list:
     return out
 
 
-def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc: bool, do_lvs: bool) -> dict:
-    from .design import design
-    g, m, sim = design(L, f0, max_d, simulate_top=2 if quick else 4, name=name.lower(), quick=quick)
+def locked_model(name: str, L: float, g: Geometry):
+    """Model of a locked geometry; FlowError when it no longer gives the target inductance."""
+    from .design import _L
+    m, _ = _L(g)
+    if abs(m.L / L - 1) > LOCK_TOL:
+        raise FlowError(f"{name}: the locked geometry {g.as_dict()} gives {m.L * 1e9:.3f} nH, target "
+                        f"{L * 1e9:.3f} nH (> {LOCK_TOL:.0%} apart): run `python -m otrex.spiral.flow --search`, "
+                        "put the proposed geometry in blocks/lna/inductors.json and re-tune/re-lay out the LNA")
+    return m
+
+
+def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc: bool, do_lvs: bool,
+              locked: Geometry | None = None, out: Path = OUT) -> dict:
+    if locked is not None:
+        g, m = locked, locked_model(name, L, locked)
+        sim = _model.simulate(name.lower(), _model.subckt(name.lower(), m), f0)
+    else:
+        from .design import design
+        g, m, sim = design(L, f0, max_d, simulate_top=2 if quick else 4, name=name.lower(), quick=quick)
     d = draw(g, name)
-    gds = OUT / f"{name}.gds"
+    gds = out / f"{name}.gds"
     write_gds(d, gds)
     sub = _model.subckt(name, m, meta=f"d_out={g.d_out} w={g.w} s={g.s} n={g.n} um")
-    (OUT / "models").mkdir(parents=True, exist_ok=True)
-    (OUT / "models" / f"{name}.spice").write_text(sub)
-    cdl = OUT / f"{name}.cdl"
+    (out / "models").mkdir(parents=True, exist_ok=True)
+    (out / "models" / f"{name}.spice").write_text(sub)
+    cdl = out / f"{name}.cdl"
     cdl.write_text(lvs_netlist(name, g))
-    rec = {"name": name, "L_target": L, "geometry": g.as_dict(), "model": m.as_dict(),
+    rec = {"name": name, "L_target": L, "geometry": g.as_dict(), "locked": locked is not None,
+           "model": m.as_dict(),
            "Q_f0": sim["Q_f0"], "L_eff_f0": sim["L_eff_f0"], "srf": sim["srf"], "fmax_sim": sim["fmax"],
            "Q_peak": sim["Q_peak"], "f_Q_peak": sim["f_Q_peak"]}
     d_in = g.d_out - 2 * (g.n - 1) * g.s - 2 * g.n * g.w
@@ -141,12 +191,13 @@ def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc:
     ring = verify.check_guard_rings(gds, name)
     rec["ring"] = {"passed": ring.passed, "flagged": ring.flagged}
     if do_drc:
-        r = verify.drc(gds, name, OUT / f"drc_{name}")
+        r = verify.drc(gds, name, out / f"drc_{name}")
         rec["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule}
     if do_lvs:
-        r = verify.lvs(gds, cdl, name, OUT / f"lvs_{name}")
+        r = verify.lvs(gds, cdl, name, out / f"lvs_{name}")
         rec["lvs"] = {"passed": r.passed, "detail": r.detail[:10]}
-    png(d, REPORTS / "spirals" / f"{name}.png")
+    if out == OUT:
+        png(d, REPORTS / "spirals" / f"{name}.png")
     return rec
 
 
@@ -158,17 +209,19 @@ def report(recs: list, cmp: list, short: bool) -> str:
          "`shared/seeds/000_6bebed5b41f6d95b.txt` line 515). Layer-stack values from "
          "`$PDK_ROOT/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf` lines 25-45 (TopMetal2 3.0 um, "
          "0.011 ohm/sq; TopMetal1 2.0 um, 0.018 ohm/sq; TopVia2 1.1 ohm; dielectrics below TopMetal2 12.26 um "
-         "in total); substrate 50 ohm*cm (process spec). Each spiral is chosen for the highest ngspice Q at "
-         f"5.5 GHz with an outer diameter of at most {MAX_D:.0f} um.", "",
-         "| spiral | target nH | d_out um | w um | s um | turns | L calc nH | L eq.3.7 nH | Rs ohm | Cp1=Cp2 fF | "
+         "in total); substrate 50 ohm*cm (process spec). Each geometry was chosen by the design search for the highest "
+         f"ngspice Q at 5.5 GHz with an outer diameter of at most {MAX_D:.0f} um; the LNA's three are locked in "
+         "`blocks/lna/inductors.json` (the LNA was tuned, laid out and extracted with them), so every form of the flow "
+         "draws the same coils (`python -m otrex.spiral.flow --search` proposes new ones into build/).", "",
+         "| spiral | locked | target nH | d_out um | w um | s um | turns | L calc nH | L eq.3.7 nH | Rs ohm | Cp1=Cp2 fF | "
          "Cf fF | Rp ohm | Q(5.5 GHz) | SRF GHz | DRC items | LVS | ring |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in recs:
         g, m = r["geometry"], r["model"]
         srf = f"{r['srf'] / 1e9:.1f}" if r["srf"] else f"> {r['fmax_sim'] / 1e9:.0f}"
         drc = str(r["drc"]["count"]) if "drc" in r else "not run"
         lvs = ("pass" if r["lvs"]["passed"] else "FAIL") if "lvs" in r else "not run"
-        L.append(f"| {r['name']} | {r['L_target'] * 1e9:.3f} | {g['d_out']} | {g['w']} | {g['s']} | {g['n']} | "
+        L.append(f"| {r['name']} | {'yes' if r.get('locked') else 'no'} | {r['L_target'] * 1e9:.3f} | {g['d_out']} | {g['w']} | {g['s']} | {g['n']} | "
                  f"{m['L'] * 1e9:.3f} | {r['L_current_sheet'] * 1e9:.3f} | {m['Rs']:.2f} | {m['Cp1'] * 1e15:.1f} | "
                  f"{m['Cf'] * 1e15:.2f} | {m['Rp1']:.0f} | {r['Q_f0']:.1f} | {srf} | {drc} | {lvs} | "
                  f"{'closed' if r['ring']['passed'] else 'FLAGGED'} |")
@@ -200,21 +253,35 @@ def main(argv=None) -> int:
     ap.add_argument("--sizing", type=Path, default=REPORTS / "sizing.json")
     ap.add_argument("--overrides", type=Path, default=ROOT / "blocks" / "lna" / "inductors.json",
                     help="block-level values that replace the sizing first cut (JSON NAME: henries, '_why' text)")
+    ap.add_argument("--search", action="store_true",
+                    help="design search for every spiral into build/spirals/search/ (a proposal; the lock stays)")
     a = ap.parse_args(argv)
     try:
-        extra = list(a.inductor)
-        if a.overrides.is_file():
-            ov = json.loads(a.overrides.read_text())
-            extra = [f"{k}={v}" for k, v in ov.items() if not k.startswith("_")] + extra
-        targets = read_targets(a.sizing, extra)
+        extra, locks = read_overrides(a.overrides)
+        targets = read_targets(a.sizing, extra + list(a.inductor))
     except FlowError as e:
         print(f"spirals: error: {e}", file=sys.stderr)
         return 2
-    OUT.mkdir(parents=True, exist_ok=True)
+    out = OUT / "search" if a.search else OUT
+    out.mkdir(parents=True, exist_ok=True)
     recs = []
     for i, (name, L) in enumerate(targets.items()):
-        print(f"spirals: {name} = {L * 1e9:.3f} nH ...", flush=True)
-        recs.append(build_one(name, L, 5.5e9, a.max_d, a.short, True, (i == 0) or not a.short))
+        lock = None if a.search else locks.get(name)
+        print(f"spirals: {name} = {L * 1e9:.3f} nH " + ("(locked geometry)" if lock else "(design search)") + " ...",
+              flush=True)
+        try:
+            recs.append(build_one(name, L, 5.5e9, a.max_d, a.short, True, (i == 0) or not a.short, lock, out))
+        except FlowError as e:
+            print(f"spirals: error: {e}", file=sys.stderr)
+            return 2
+    if a.search:
+        (out / "spirals.json").write_text(json.dumps({"spirals": recs}, indent=1, default=str))
+        for r in recs:
+            lk = locks.get(r["name"])
+            print(f"  {r['name']}: search proposes {r['geometry']} Q(5.5GHz)={r['Q_f0']:.2f}; locked: "
+                  f"{lk.as_dict() if lk else 'none'}")
+        print(f"spirals: search written to {out} (the locked models in {OUT} are untouched)")
+        return 0
     cmp = compare_seed003()
     (OUT / "spirals.json").write_text(json.dumps({"spirals": recs, "seed003": cmp}, indent=1, default=str))
     (REPORTS / "spirals.md").write_text(report(recs, cmp, a.short))
