@@ -128,8 +128,8 @@ def _plate_finger(d, x0, y0, x1, y1):
 
 
 # floorplan made for these sizes (um); checked against blocks/lna/lna.spice at build time
-SIZES = {"XCIN": (57, 57), "XCX": (7.45, 7.45), "XCBC": (47, 47), "XCO": (13.6, 13.6), "XCDD": (80, 80),
-         "XRB": (1, 20), "XRC": (1, 4), "XRSH": (2, 1.2), "XRSL": (2, 24)}
+SIZES = {"XCIN": (57, 57), "XCX": (6.1, 6.1), "XCBC": (47, 47), "XCO": (13.9, 13.9), "XCDD": (80, 80),
+         "XRB": (1, 20), "XRC": (1, 4), "XRSH": (2, 2.56), "XRSL": (2, 24), "XRO": (2, 1.32)}
 
 
 def check_netlist(spice: Path = SPICE) -> None:
@@ -195,7 +195,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     # L_E above the c1/c2/XCO level (XCO top + 5 um to its pSD); L_G centred 35 um below L_E so that its b lead
     # (upper) meets the Q1 base bar straight
     Q2y = c2_lead.bottom - 6.8
-    cE = (2 * hG + GAP + hE, float(math.ceil(Q2y + 33.6 + 5.5 + hE)))
+    cE = (2 * hG + GAP + hE, float(math.ceil(Q2y + 20.0 + SIZES["XCO"][1] + 5.5 + hE)))
     cG = (hG, cE[1] - 35.0)
     g1_lead, b_lead = _place_spiral(top, sp["L_G"], *cG, "right", a_below=True)
     e_lead, vssE_lead = _place_spiral(top, sp["L_E"], *cE, "left", a_below=True)
@@ -242,14 +242,15 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.rect("tm2", b_lead.right - 1, b_lead.bottom, X - 1.7, b_lead.top)
 
     # ------------------------------------------------------------------ XCX (b-e) under Q1
-    cx = P.cmim(ly, 7.45, 7.45)
+    cxw = SIZES["XCX"][0]
+    cx = P.cmim(ly, cxw, cxw)
     cxo = (X + 0.5, Y0 - 17.5)
     _inst(top, cx, *cxo)
-    d.stack("tm1", "tm2", cxo[0] + 0.5, cxo[1] + 0.5, cxo[0] + 6.95, cxo[1] + 6.95, metals=False)
-    d.rect("tm2", cxo[0] + 0.5, cxo[1] + 0.5, cxo[0] + 6.95, cxo[1] + 6.95)
-    d.rect("tm2", X - 6, cxo[1] + 0.5, cxo[0] + 1, cxo[1] + 6.95)        # top plate (b) to the base bar
+    d.stack("tm1", "tm2", cxo[0] + 0.5, cxo[1] + 0.5, cxo[0] + cxw - 0.5, cxo[1] + cxw - 0.5, metals=False)
+    d.rect("tm2", cxo[0] + 0.5, cxo[1] + 0.5, cxo[0] + cxw - 0.5, cxo[1] + cxw - 0.5)
+    d.rect("tm2", X - 6, cxo[1] + 0.5, cxo[0] + 1, cxo[1] + cxw - 0.5)    # top plate (b) to the base bar
     d.rect("tm2", X - 6, cxo[1] + 0.5, X - 1.7, yq1)
-    d.rect("m5", cxo[0] + 7.0, cxo[1] - 0.6, ep[2], ep[1] + 1)            # Metal5 plate (e) up to the emitter plate
+    d.rect("m5", cxo[0] + cxw - 0.45, cxo[1] - 0.6, ep[2], ep[1] + 1)     # Metal5 plate (e) up to the emitter plate
 
     # ------------------------------------------------------------------ c1: Q1 collector -> Q2 by L_D
     # Q2 sits at L_D's c2 lead (c2 is the high-impedance tank node: its wire is kept to a few um); the long
@@ -338,14 +339,18 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     _inst(top, rs, rsx, rsy)
     d.rect("m1", rsx + 0.02, rsy + 24.33, rsx + 1.98, yce[0] + 2)
     d.stack("m1", "tm2", rsx - 2, yce[0] + 0.5, rsx + 4, yce[1] - 1.0)
-    rh = P.rppd(ly, 2, 1.2)
-    rhy = rsy - 3.0
+    lsh = SIZES["XRSH"][1]
+    rh = P.rppd(ly, 2, lsh)
+    rhy = rsy - 1.8 - lsh
     _inst(top, rh, rsx, rhy)
-    d.rect("m1", rsx + 0.02, rhy + 1.63, rsx + 1.98, rsy - 0.33)          # rsh
+    d.rect("m1", rsx + 0.02, rhy + lsh + 0.43, rsx + 1.98, rsy - 0.33)    # rsh
     yvd = (vdd_lead.bottom, vdd_lead.top)
+    if rhy - 0.61 < yvd[1] + 0.5:
+        raise LayoutError(f"tank shunt XRSH (l = {lsh} um) reaches down into the vdd lead; re-place it")
     d.rect("m1", rsx + 0.02, yvd[0], rsx + 1.98, rhy - 0.43)
     d.stack("m1", "tm2", rsx - 2, yvd[0] + 0.5, rsx + 4, yvd[1] - 1.5)
-    co = P.cmim(ly, 13.6, 13.6)
+    cow = SIZES["XCO"][0]
+    co = P.cmim(ly, cow, cow)
     coo = (rsx + 1.0, yce[1] + 4.0)
     _inst(top, co, *coo)
     # top plate (c2): TopVia2 on a small patch only and a 3 um TopMetal2 link down to the c2 line (less c2 C)
@@ -354,9 +359,9 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.rect("tm2", coo[0] + 5.0, yce[1] - 3.0, coo[0] + 8.0, coo[1] + 1.0)
     # rfout: Metal5 plate tab left, Metal5 down under the c1/bc lines, TopMetal2 to the bottom edge
     rox = (coo[0] - 14.0, coo[0] - 6.0)
-    d.rect("m5", rox[0], coo[1] - 0.6, coo[0] + 1, coo[1] + 14.2)
+    d.rect("m5", rox[0], coo[1] - 0.6, coo[0] + 1, coo[1] + cow + 0.6)
     yro = ybc[0] - 12.0
-    d.rect("m5", rox[0], yro, rox[1], coo[1] + 14.2)
+    d.rect("m5", rox[0], yro, rox[1], coo[1] + cow + 0.6)
     d.stack("m5", "tm2", rox[0], yro, rox[1], yro + 6.0)
     d.rect("tm2", rox[0], 0, rox[1], yro + 6.0)
     d.pin("tm2", "rfout", rox[0], 0, rox[1], 2)
@@ -410,6 +415,17 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     for xa, xb in zip(xs[0::2], xs[1::2]):
         d.rect("tm2", xa, 0, xb, BAND)
         d.via_array("topvia2", xa, 0, xb, BAND, 0.9, 1.06, 0.5)
+    # XRO (R_o, rfout -> vss): beside the rfout line just above the band; bottom end into the band (Metal1 ->
+    # TopMetal1), top end onto the rfout line (Metal1 -> TopMetal2)
+    lro = SIZES["XRO"][1]
+    rro = (rox[1] + 5.0, BAND + 5.0)
+    _inst(top, P.rppd(ly, 2, lro), *rro)
+    d.rect("m1", rro[0] + 0.02, BAND - 7.0, rro[0] + 1.98, rro[1] - 0.13)
+    d.stack("m1", "tm1", rro[0] - 1.0, BAND - 7.0, rro[0] + 5.0, BAND - 1.0)
+    yt = rro[1] + lro + 0.13
+    d.rect("m1", rro[0] + 0.02, yt, rro[0] + 1.98, yt + 6.0)
+    d.rect("m1", rox[0] + 1.0, yt + 2.0, rro[0] + 1.98, yt + 6.0)
+    d.stack("m1", "tm2", rox[0] + 1.0, yt + 1.5, rox[1] - 1.0, yt + 6.5)
     # XCBC bottom plate: Metal5 tab under it -> stack -> strap down to the band
     vb = (cbo[0] + 8.0, cbo[0] + 38.0)
     d.rect("m5", cbo[0] - 0.6, cbo[1] - 8, cbo[0] + 47.6, cbo[1])
