@@ -136,7 +136,8 @@ def report(res: dict) -> str:
         lines.append("")
     bad_design = sorted({c for c, v in design.items() for r in v.values() if not r["pass"]})
     lines.append("Unmeasurable = the two-tone points are off the 1:1 / 3:1 lines (higher-order distortion), so no "
-                 "IIP3 can be extrapolated; the spec check fails such a row ('not a number'), it is never a pass.")
+                 "IIP3 can be extrapolated, or the two-tone drive takes a device past its kit rating (the kit's SOA "
+                 "warning); the spec check fails such a row ('not a number'), it is never a pass.")
     lines.append("")
     lines.append(f"Unfaulted design: {'fails at ' + ', '.join(bad_design) if bad_design else 'every row passes at every corner'}.")
     return "\n".join(lines) + "\n"

@@ -23,6 +23,10 @@ class SpiceError(RuntimeError):
     """ngspice failed, did not converge, or produced a missing / non-finite result."""
 
 
+class SOAError(SpiceError):
+    """The kit models warned that a device left its safe operating area (`.option warn=1`) during the run."""
+
+
 # Lines of ngspice output that mean the result cannot be trusted. A "singular matrix" warning alone is not one:
 # ngspice prints it during Newton iterations that gmin stepping then completes. ngspice's operating-point search is a
 # chain: direct Newton, dynamic gmin stepping, true gmin stepping, source stepping, transient op. A "... stepping
@@ -152,7 +156,7 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
         raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): " + " | ".join(bad[:5] or out.splitlines()[-5:]))
     soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]
     if soa and not allow_soa_warnings:
-        raise SpiceError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
+        raise SOAError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
     plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
     res = Result(deck, out, plots, soa)
     for raw, names in (expect or {}).items():

@@ -106,3 +106,24 @@ def test_unmeasurable_iip3_is_a_failure_not_a_pass():
     rows = [{"name": "iip3", "corner": "typ", "value": float("nan")}, {"name": "s11", "corner": "typ", "value": -20.0}]
     v = faults.verdicts(rows, "typ")
     assert v["iip3"]["status"] == "not a number" and not v["iip3"]["pass"] and v["s11"]["pass"]
+
+
+def test_two_tone_past_the_kit_rating_fails_iip3_in_a_fault_run(monkeypatch):
+    """Planted: the two-tone decks raise the kit's SOA warning (as the L_e-less fault does at bcs/2.0 V/-40 C).
+    The design's bench stops on it; a fault run reports iip3 as NaN with the warning - the spec check fails it."""
+    from otrex import spice
+    sp = dict(gain=20.0, nf=1.2, s11=-12.0, idd=4.0, s22=-12.0, s12=-50.0, k_min=5.0, mu_min=1.5, nf_f0=1.2,
+              nfmin_f0=1.1, gain_f0=20.0)
+    monkeypatch.setattr(lna, "sp_run", lambda c, block_text=None: sp)
+    monkeypatch.setattr(lna, "noise_run", lambda c, block_text=None: 1.2)
+
+    def over(c, block_text=None):
+        raise spice.SOAError("deck: kit safe-operating-area warning: |Vce|=1.603 has exceeded Vce_max=1.6")
+    monkeypatch.setattr(lna, "spice_two_tone", over)
+    with pytest.raises(spice.SOAError):
+        lna.measure(TYP)
+    rows, info = lna.measure(TYP, iip3_strict=False)
+    iip3 = [r for r in rows if r["name"] == "iip3"][0]
+    assert math.isnan(iip3["value"]) and "kit rating" in info["iip3_error"]
+    v = faults.verdicts(rows, "typ")
+    assert not v["iip3"]["pass"] and v["iip3"]["status"] == "not a number"

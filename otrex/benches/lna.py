@@ -187,19 +187,26 @@ def write_s2p(c: Corner, sp: dict) -> Path:
 
 def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) -> tuple[list[dict], dict]:
     """Every per-corner row of the LNA at one corner (optionally for a modified block netlist).
-    iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines give iip3 = NaN - which the spec
-    check fails as 'not a number' - and the reason in info['iip3_error'], instead of stopping the bench."""
+    iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines, or a two-tone drive that takes a device
+    past its kit rating (the kit's SOA warning), give iip3 = NaN - which the spec check fails as 'not a number' - and
+    the reason in info['iip3_error'], instead of stopping the bench."""
     sp = sp_run(c, block_text=block_text)
     nf_noise = noise_run(c, block_text=block_text)
     if abs(nf_noise - sp["nf_f0"]) > 0.1:
         raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
-    pts = spice_two_tone(c, block_text=block_text)
     try:
+        pts = spice_two_tone(c, block_text=block_text)
         iip3, tt_info = iip3_from(pts)
     except SlopeError as e:
         if iip3_strict:
             raise
         iip3, tt_info = float("nan"), dict(points=pts, iip3_error=str(e))
+    except spice.SOAError as e:
+        # a faulted block whose two-tone drive takes a device past its kit rating has no IIP3 to report: the row
+        # fails ('not a number') with the kit's warning as the reason
+        if iip3_strict:
+            raise
+        iip3, tt_info = float("nan"), dict(points=[], iip3_error=f"two-tone drive exceeds a kit rating: {e}")
     rows = [{"name": n, "corner": c.name, "value": sp[n]}
             for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
     rows.append({"name": "iip3", "corner": c.name, "value": iip3})
