@@ -10,7 +10,7 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex pex-long test test-long clean
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex pex-long recentre test test-long clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
 
@@ -87,6 +87,9 @@ pex-long: guard ## as pex, over the 34 corners of the long set (datasheet form, 
 	$(PY) -m otrex.layout.lna --only layout
 	$(PY) -m otrex.layout.mixer --only layout
 	$(PY) -m otrex.benches --corners long --short --only lna_pex,mixer_pex
+
+recentre: guard ## LNA matching sizes (C_x, C_o1, tank shunt, R_o) re-centred on schematic + extraction at the short corners: a proposal, changes no file (needs make pex)
+	$(PY) -m otrex.recentre
 
 test: guard ## the whole short test suite (what CI runs)
 	$(PY) -m pytest -q -m "not slow"

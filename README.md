@@ -25,7 +25,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | target | what it does |
 |---|---|
 | `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
-| `spirals` | octagonal TopMetal2 spirals from `sizing.json`: geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
+| `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
 | `benches` | block benches at typical (bias, LNA, LO buffer, mixer, chain) → `build/results/<block>.json` |
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
@@ -33,6 +33,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
 | `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
 | `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json` |
+| `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
 | `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
 | `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
