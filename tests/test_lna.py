@@ -1,5 +1,6 @@
 """LNA block at typical against the spec table, and the planted faults of issue 4:
-L_e cut by one turn -> S11 out of spec; input-device emitter count halved -> S11 and IIP3 out of spec (NF worse, inside its limit)."""
+L_e cut by one turn -> S11 out of spec; input-device emitter count halved -> S11 out of spec (NF and IIP3 worse, inside
+their limits)."""
 import math
 
 import pytest
@@ -46,13 +47,15 @@ def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
     assert good["s11"]["pass"]
 
 
-# The corner where the half-size input device shows both failures: its IIP3 is the lowest of the long set there
-# (rppd-fast, HBT-fast: the most gain ahead of the same output swing). Found by running the fault over all 34
-# long-set corners (make faults -> reports/faults.md); NF stays inside its limit at every one of them.
+# The corner where the half-size input device comes nearest to the IIP3 limit (rppd-fast, HBT-fast: the most gain
+# ahead of the same output swing). Found by running the fault over all 34 long-set corners (make faults ->
+# reports/faults.md). With the R_o output match the fault's IIP3 there is -7.6 dBm, inside -8 dBm: the fault fails the
+# spec check through S11 (a brief row) at every corner; NF and IIP3 get worse but stay inside their limits - issue 4
+# expected NF and IIP3 to fail, this design's margins are wider than the fault (reported, no limit moved).
 HALF_CORNER = "bcs_1.6V_27C"
 
 
-def test_planted_fault_half_the_emitters_fails_s11_and_iip3(tmp_path):
+def test_planted_fault_half_the_emitters_fails_the_spec_check(tmp_path):
     half = faults.lna_half_input(BLOCK)
     assert half.count("npn13G2 Nx=10") == BLOCK.count("npn13G2 Nx=10") - 2
     c = corners.get(HALF_CORNER)
@@ -61,10 +64,10 @@ def test_planted_fault_half_the_emitters_fails_s11_and_iip3(tmp_path):
     good = _verdict(good_rows, tmp_path, "half_ref", c.name)
     bad = _verdict(bad_rows, tmp_path, "half", c.name)
     assert all(r["pass"] for r in good.values()), {k: (r["value"], r["status"]) for k, r in good.items()}
-    assert bad["s11"]["status"] == "FAIL" and bad["iip3"]["status"] == "FAIL", \
-        {k: (r["value"], r["status"]) for k, r in bad.items()}
-    # NF gets worse but does not cross 3 dB (the design's NF margin is ~1.5 dB; reported, not assumed)
+    assert bad["s11"]["status"] == "FAIL", {k: (r["value"], r["status"]) for k, r in bad.items()}
+    # NF and IIP3 get worse with half the input device (measured, not assumed)
     assert bad["nf"]["value"] > good["nf"]["value"]
+    assert bad["iip3"]["value"] < good["iip3"]["value"] - 1.0
 
 
 def test_iip3_slope_check_rejects_compressed_points():

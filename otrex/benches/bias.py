@@ -302,11 +302,12 @@ def run(corners: list[Corner], short: bool, block: str | None = None, monte_carl
 
 
 # ---------------------------------------------------------------------------------------------- nodesets
-def nodeset(corner: Corner, inst: str) -> str:
+def nodeset(corner: Corner, inst: str, ports: str = "") -> str:
     """`.nodeset` of every node of the bias cell (instance name `inst` in the caller's bench) and of its ports, from
     the cell's own operating point on tb_bias at that corner. A self-biased cell inside a larger bench (LNA, chain)
     can fail ngspice's operating-point search (gmin and source stepping both fail at 2.0 V / 125 C); a start from
-    the cell's own solution removes that. It sets the start only: the final point is the bench's own solution."""
+    the cell's own solution removes that. It sets the start only: the final point is the bench's own solution.
+    `ports` is the path prefix of the nets on the cell's ports (e.g. "xfe." when the cell sits in the front end)."""
     j = dc_job(corner, idx=99)
     j.update(name=f"bias_nodeset_{corner.name}", control="op\nwrite op.raw all", expect={"op": ["v(vbl)"]})
     r = spice.run(**j)
@@ -316,7 +317,7 @@ def nodeset(corner: Corner, inst: str) -> str:
         if m:
             sets.append(f"v({inst}.{m.group(1)})={float(v[0].real):.6g}")
     for port in ("vbl", "vcas", "vbm", "vref"):
-        sets.append(f"v({port})={float(r.vec('op', f'v({port})')[0].real):.6g}")
+        sets.append(f"v({ports}{port})={float(r.vec('op', f'v({port})')[0].real):.6g}")
     if len(sets) < 10:
         raise spice.SpiceError(f"{r.deck}: only {len(sets)} bias-cell nodes found for the nodeset")
     return ".nodeset " + " ".join(sets)

@@ -52,7 +52,7 @@ def bias_lines(c: Corner) -> tuple[str, str]:
     (blocks/bias/tb_load_vbm.spice) as in the chain; vref is unloaded (< 1 uA in the chain)."""
     return ("bias: the real bias cell otrex_bias (blocks/bias/bias.spice) on VDDB",
             include("bias") + "\nVDDB vddb 0 dc {vdd}\nXBIAS vddb 0 vbl vcas vbm vref otrex_bias\n"
-            + _bias.TB_VBM.read_text() + "\n" + _nodeset(c))
+            + _bias.TB_VBM.read_text() + "\n" + bias_nodeset(c))
 
 
 #: The bias cell's branches that serve the LNA alone, summed into lna.idd ("the LNA including its bias replica"):
@@ -69,12 +69,14 @@ _NODESETS: dict = {}
 _NODESET_LOCK = threading.Lock()
 
 
-def _nodeset(c: Corner) -> str:
-    """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached."""
+def bias_nodeset(c: Corner, inst: str = "xbias", ports: str = "") -> str:
+    """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached per
+    corner and instance path (the LNA bench: xbias; the chain: xfe.xbias)."""
     with _NODESET_LOCK:   # benches run decks from threads; one deck per corner, computed once
-        if c not in _NODESETS:
-            _NODESETS[c] = _bias.nodeset(c, "xbias")
-        return _NODESETS[c]
+        key = (c, inst, ports)
+        if key not in _NODESETS:
+            _NODESETS[key] = _bias.nodeset(c, inst, ports)
+        return _NODESETS[key]
 
 
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
