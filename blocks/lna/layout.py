@@ -9,7 +9,8 @@ Floorplan (um, origin at the lower left of the cell; three columns, guard rings 
              lead (~7 um). XCX under Q1. Under L_E: XCIN (g1 comes down L_G's clear band), XCBC, XRC, the c1 line;
   * right:   L_D (bottom, leads left: vdd below, c2 above) with Q2 in its clear band right at the c2 lead (c2 is the
              tank node: its wire is a few um; the long line is c1, the low-impedance cascode node); XRSL/XRSH and
-             XCO just left of L_D's ring; XCDD (two 40 x 80 um halves, turned) under L_D.
+             XCO just left of L_D's ring; XCDD (two 40 x 80 um halves, turned) under L_D; XRO (R_o, rfout to vss)
+             beside the rfout line just above the bottom vss band.
 vss: L_E's ground lead goes straight up on its own TopMetal2/TopMetal1 strap (26 um wide) to the vss pin on the top
 edge; a second strap between the coils (over and tied to both guard rings) brings the bottom band (TopMetal1 +
 TopMetal2: XCBC and XCDD bottom plates, L_D ring) up and meets the first only at the pin.
@@ -334,10 +335,11 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     rsx = ringD_l - 17.0
     yce = (Q2y + 9.0, Q2y + 16.0)                # c2 out of L_D's ring to the shunt and XCO (3 um line)
     d.rect("tm2", rsx - 2, yce[1] - 3.0, X2 + 12.0, yce[1])
-    rs = P.rsil(ly, 2, 24)
-    rsy = yce[0] - 4.0 - 24.0
+    lsl = SIZES["XRSL"][1]
+    rs = P.rsil(ly, 2, lsl)
+    rsy = yce[0] - 4.0 - lsl
     _inst(top, rs, rsx, rsy)
-    d.rect("m1", rsx + 0.02, rsy + 24.33, rsx + 1.98, yce[0] + 2)
+    d.rect("m1", rsx + 0.02, rsy + lsl + 0.33, rsx + 1.98, yce[0] + 2)
     d.stack("m1", "tm2", rsx - 2, yce[0] + 0.5, rsx + 4, yce[1] - 1.0)
     lsh = SIZES["XRSH"][1]
     rh = P.rppd(ly, 2, lsh)

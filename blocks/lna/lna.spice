@@ -43,7 +43,7 @@ XCO c2 rfout cap_cmim w={cow} l={cow} mm_ok=1
 * R_o: ~220-ohm rppd from rfout to vss (no DC: C_o1 blocks it). With the de-Q split between the tank shunt and the
 * port, the port sees a real part near 50 ohm off the tank resonance too, so S22 no longer rests on the L-match's
 * resonance alone, which moves +-5 % with the MIM corner (cap_bcs/wcs: C x 0.9/1.1) and ~8 % down with the
-* layout's c2 wire C and the rfout/vdd line inductance. Its noise enters after the gain (NF +0.0x dB).
+* layout's c2 wire C and the rfout/vdd line inductance. Its noise enters after the gain (NF at typ 1.225 -> 1.232 dB).
 XRO rfout vss vss rppd w=2e-6 l=1.32e-6 b=0 m=1 mm_ok=1
 * supply decoupling on the LNA's own vdd, 10 pF
 XCDD vdd vss cap_cmim w=80e-6 l=80e-6 mm_ok=1

@@ -8,11 +8,11 @@ Input device with half its emitters: two of the four npn13G2 Nx=10 removed (40 -
 
 | row | limit | brief | fails at | of which unmeasurable | worst measured (fault) | worst (design) | failing corners |
 |---|---|---|---|---|---|---|---|
-| s11 | <= -10 dB | -10.0 | 34/34 | 0 | -5.03 | -11.59 | typ, wcs_lv_hot, wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, typ_hv_hot (+28) |
-| nf | <= 3 dB | 3.0 | 0/34 | 0 | 1.56 | 1.50 | - |
-| iip3 | >= -8 dBm | -8.0 | 5/34 | 0 | -8.37 | -4.78 | bcs_1.6V_-40C, bcs_1.6V_27C, bcs_1.8V_-40C, bcs_1.8V_27C, bcs_2.0V_27C |
-| gain | >= 15 dB | 15.0 | 0/34 | 0 | 17.25 | 16.86 | - |
-| s22 | <= -10 dB | none | 0/34 | 0 | -11.05 | -11.00 | - |
+| s11 | <= -10 dB | -10.0 | 34/34 | 0 | -4.25 | -10.63 | typ, wcs_lv_hot, wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, typ_hv_hot (+28) |
+| nf | <= 3 dB | 3.0 | 0/34 | 0 | 1.62 | 1.50 | - |
+| iip3 | >= -8 dBm | -8.0 | 4/34 | 4 | -7.58 | -4.75 | wcs_hv_cold, wcs_1.6V_-40C, wcs_1.8V_-40C, wcs_2.0V_-40C |
+| gain | >= 15 dB | 15.0 | 0/34 | 0 | 17.38 | 17.16 | - |
+| s22 | <= -10 dB | none | 0/34 | 0 | -10.73 | -10.88 | - |
 | idd | <= 5 mA | 5.0 | 0/34 | 0 | 3.19 | 4.77 | - |
 
 ## lna_le_one_turn_less
@@ -21,13 +21,13 @@ L_e drawn with one turn fewer (its model regenerated from the spiral record of `
 
 | row | limit | brief | fails at | of which unmeasurable | worst measured (fault) | worst (design) | failing corners |
 |---|---|---|---|---|---|---|---|
-| s11 | <= -10 dB | -10.0 | 34/34 | 0 | -2.50 | -11.59 | typ, wcs_lv_hot, wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, typ_hv_hot (+28) |
+| s11 | <= -10 dB | -10.0 | 34/34 | 0 | -2.42 | -10.63 | typ, wcs_lv_hot, wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, typ_hv_hot (+28) |
 | nf | <= 3 dB | 3.0 | 0/34 | 0 | 1.57 | 1.50 | - |
-| iip3 | >= -8 dBm | -8.0 | 16/34 | 4 | -9.45 | -4.78 | wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, bcs_hv_hot, wcs_1.6V_-40C, wcs_1.8V_-40C (+10) |
-| gain | >= 15 dB | 15.0 | 0/34 | 0 | 18.94 | 16.86 | - |
-| s22 | <= -10 dB | none | 0/34 | 0 | -11.21 | -11.00 | - |
+| iip3 | >= -8 dBm | -8.0 | 17/34 | 9 | -8.87 | -4.75 | wcs_hv_cold, bcs_lv_hot, bcs_hv_cold, bcs_hv_hot, typ_1.6V_-40C, typ_1.8V_-40C (+11) |
+| gain | >= 15 dB | 15.0 | 0/34 | 0 | 19.26 | 17.16 | - |
+| s22 | <= -10 dB | none | 0/34 | 0 | -10.78 | -10.88 | - |
 | idd | <= 5 mA | 5.0 | 0/34 | 0 | 4.39 | 4.77 | - |
 
-Unmeasurable = the two-tone points are off the 1:1 / 3:1 lines (higher-order distortion), so no IIP3 can be extrapolated; the spec check fails such a row ('not a number'), it is never a pass.
+Unmeasurable = the two-tone points are off the 1:1 / 3:1 lines (higher-order distortion), so no IIP3 can be extrapolated, or the two-tone drive takes a device past its kit rating (the kit's SOA warning); the spec check fails such a row ('not a number'), it is never a pass.
 
 Unfaulted design: every row passes at every corner.

@@ -16,7 +16,7 @@ Floorplan (um, LNA at the origin):
 
 | block | box (x0, y0 – x1, y1) | orientation | why there |
 |---|---|---|---|
-| LNA | 0, 0 – 853, 490 | as drawn | — |
+| LNA | 0, 0 – 853, 491 | as drawn | — |
 | mixer | 873, 0 – 1165, 160 | mirrored (LO pins up) | 20 um right of L_D's guard ring, rfin faces the gap that carries rf1 |
 | LO buffer | 951, 188 – 1165, 260 | turned 180° | straight above the mixer's LO pins; loin on the tile's right edge, > 400 um from L_G and rfin |
 | bias | 735, 331 – 1165, 496 | mirrored (pins at its lower left) | over L_D's corner, 20 um above L_D's ring |

@@ -12,12 +12,13 @@ After the thesis' cascode LNA (shared/seeds/000_6bebed5b41f6d95b.txt, Fig. 3-1, 
   L_g (eq. 3.6, line 460) from `make sizing`, bench-tuned on the ideal-L input stage.
 - L_G, L_E, L_D: octagonal TopMetal2 spirals (`make spirals`); L_D = 3.46 nH comes from
   `inductors.json` (reason inside), replacing the sizing first cut.
-- Output: L_D to vdd with an rppd shunt (~290 Ω) that sets the tank resistance, series C_o1 to rfout: an
-  L-match to 50 Ω. The shunt trades ≈ 2 dB of gain for a band-wide S22 at every corner.
+- Output: L_D to vdd with a shunt (rppd + rsil, ~360 Ω) that sets the tank resistance, series C_o1 to rfout (an
+  L-match to 50 Ω) and R_o, a ~220 Ω rppd from rfout to vss: the de-Q is split between the tank and the port so
+  that S22 holds over the MIM corner and after layout (section "Output match with R_o").
 - DC blocks (cap_cmim 4.9 pF in, C_o1 out), cascode base bypass 3.3 pF, 10 pF on vdd; base feed 5.2 kΩ rppd from
   the bias cell's replica (`vbl`), cascode base from `vcas` through 1.1 kΩ.
-- C_x, C_o1 and the shunt were re-centred with Nelder-Mead over the five short corners on `tb_lna` (worst S11 and
-  S22 over corners −12.2 dB), spirals fixed.
+- C_x, C_o1, the tank shunt and R_o were re-centred with Nelder-Mead jointly on the schematic and on the extracted
+  layout at the seven short corners (spirals fixed, locked in `inductors.json`).
 
 ## Bias in the bench
 
@@ -37,7 +38,7 @@ resistance rises with temperature and the gain change over supply and temperatur
 Measured with `otrex.benches.lna.sp_run` at typ 1.8 V, −40 and 125 °C: plain rppd 2.08 dB, 7 squares
 of rsil 1.76 dB, 12 squares 1.52 dB; S22 moved by < 1 dB.
 
-## Measurements (`make corners-short`, short corner set) — see build/results/lna.json
+## Measurements (`make corners`, schematic, 34 corners of the long set) — see build/results/lna.json
 
 Two-tone IIP3: tones 5.45/5.55 GHz on a 50 MHz grid, 20 ns settling then a 20 ns coherent window of 2048 samples
 (`linearize`), −45/−40/−35 dBm per tone, slopes checked 1:1 and 3:1 before the intercept is taken. At −30 dBm per
@@ -47,24 +48,30 @@ npn13G2 V_CE rating, not compression.
 NF is taken from `.sp` (donoise) and cross-checked with `.noise` (noiseless 50 Ω load, KIT_NOTES): they agree to
 < 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB.
 
-Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): 1.68 dB on the real
-bias cell (limit 2 dB). Every LNA row passes at the seven short corners and at the 34 corners of the long set
-(`make corners`, reports/spec.md); thinnest: lna.idd
-4.77 mA of 5 at bcs/2.0 V/125 °C, S22 −11.0 dB at bcs/2.0 V/−40 °C, gain 16.9 dB at wcs/1.6 V/125 °C.
+Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): **1.94 dB** on the real
+bias cell (limit 2 dB; 1.68 dB before R_o). Every LNA row passes at the 34 corners of the long set (reports/spec.md);
+thinnest after the gain change: lna.idd 4.77 mA of 5 at bcs/2.0 V/125 °C, S11 −10.63 dB at bcs/2.0 V/−40 °C,
+S22 −10.88 dB at wcs/2.0 V/125 °C; gain ≥ 17.16 dB, NF ≤ 1.50 dB, IIP3 ≥ −4.75 dBm, mu ≥ 1.57.
+Measured, not applied: more of the tank shunt in rsil restores the gain-change margin (schematic, typical: rsil
+36 µm with the rppd 2.24 µm: 1.83 dB; 48 µm / 1.92 µm: 1.71 dB; S22 within 0.3 dB) - a longer XRSL than the
+floorplan holds now, so it needs a re-placement and a new extraction.
 
 ## Planted faults (otrex/faults.py, tests/test_lna.py, `make faults` -> reports/faults.md)
 
 Both faults are run through the same bench and spec check as the design at all 34 corners of the long set.
 
+Measured on the design with R_o (reports/faults.md):
 - L_e cut by one turn: L_E is a one-turn spiral, so one turn less is no coil — the emitter is tied to ground: S11
-  fails at 34/34 corners (−2.6 dB at typ). Without degeneration IIP3 also fails at 16 corners (12 measured below
-  −8 dBm, 4 where the two-tone points leave the 3:1 line so no IIP3 can be extrapolated; the spec check fails those).
-- Input device halved (2 × Nx=10), on the real bias cell: the replica sets V_BE, so the current drops (3.75 → 2.52 mA at typ). S11 fails
-  at 34/34 corners (−6.3 dB at typ); IIP3 fails at 5 corners, all bcs, worst −8.37 dBm at bcs/1.6 V/27 °C, which is the corner tests/test_lna.py checks (with the unfaulted
-  design passing every row there). NF gets worse (worst 1.56 dB against 1.50 dB) but never reaches 3 dB: issue 4
-  expected the NF limit to fail. Measured at typ, 5.5 GHz: LNA supply 3.75 → 2.52 mA, NF_min 1.11 → 1.22 dB, NF
-  1.19 → 1.38 dB — the fault costs ~0.2 dB of NF against a 1.8 dB margin (the 3 dB limit is the brief's figure).
-  No limit was moved to make this fault fail.
+  fails at 34/34 corners (−3.07 dB at typ). Without degeneration IIP3 also fails at 17 corners (8 measured below
+  −8 dBm, worst −8.87 dBm; 9 unmeasurable: the two-tone points leave the 3:1 line, or - at bcs/2.0 V/−40 °C - the
+  −35 dBm drive takes Q2 to V_CE 1.603 V, past the kit's 1.6 V; the spec check fails those).
+- Input device halved (2 × Nx=10), on the real bias cell: the replica sets V_BE, so the current drops (lna.idd
+  4.09 → 2.86 mA at typ). S11 fails at 34/34 corners (−5.28 dB at typ). NF and IIP3 get worse but stay inside
+  their limits where they can be measured: NF ≤ 1.62 dB (design 1.50), IIP3 worst −7.58 dBm at bcs/1.6 V/27 °C
+  (design −4.31 there; the corner tests/test_lna.py checks); IIP3 fails only at 4 wcs −40 °C corners where the
+  points leave the 3:1 line (unmeasurable, not a measured IIP3 below −8 dBm). Issue 4 expected NF and IIP3 to fail:
+  this design's margins are wider than the fault (with the L-match-only design IIP3 did fail at 5 bcs corners,
+  worst −8.37 dBm; R_o's design has ~0.8 dB more IIP3 there). No limit was moved to make this fault fail.
 
 ## Layout (`make layout`; `blocks/lna/layout.py`, `otrex/layout/`)
 
@@ -73,7 +80,7 @@ Generated by KLayout Python (kit PCells from `SG13_dev`, our spirals from `otrex
 `lna.spice` (spirals as the kit's `inductor` device inside `.SUBCKT L_G/L_E/L_D` with the drawn w, s, d, nr_r).
 Picture: `reports/lna_layout.png`.
 
-- **Cell:** 853.3 um x 490.1 um = **0.418 mm2** (bounding box of the LNA alone, in `verdict.json`; the spec row
+- **Cell:** 853.3 um x 491.1 um = **0.419 mm2** (bounding box of the LNA alone, in `verdict.json`; the spec row
   tile.area is for the whole front end). Larger than the first floorplan (0.376 mm2): the coils now sit side by
   side around the transistors and XCDD has its own band under L_D.
 - **Floorplan (reworked after extraction):** three columns with guard rings 2 um apart: L_G (leads right), L_E
@@ -88,6 +95,8 @@ Picture: `reports/lna_layout.png`.
   brings a bottom TopMetal1/TopMetal2 band up (XCBC and XCDD bottom plates on Metal5 -> TopVia1 arrays, L_D ring),
   and meets the first only at the pin, so no other return current shares L_E's path. Extracted
   **R(L_E ground lead -> vss pin) = 0.063 ohm** (was 16.4 ohm).
+- **R_o (XRO):** a 2 x 1.32 um rppd beside the rfout line just above the bottom vss band: its lower end goes into
+  the band (Metal1 -> TopMetal1), its upper end onto the rfout line (Metal1 -> TopMetal2).
 - **Pins:** vss (TopMetal2) top edge; rfin (input side, left of the cell's middle), rfout, vdd (TopMetal2), vbl,
   vcas (Metal3) on the bottom edge.
 - **Verdict (kit decks, run here):** DRC main + extra rules, no density: **0 items**; LVS (deep): **match**;
@@ -121,26 +130,54 @@ Picture: `reports/lna_layout.png`.
   cell clean, RF route limits met; planted Q1A base open and b-e short fail LVS; a 1 um TopMetal2 gap fails DRC
   with TM2.b; a 6 um line 3 um from rfin over 60 um fails the own TM2.bR check).
 
-## After extraction over the short corners (`make pex`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
+## Output match with R_o (2026-12-16; the design in force)
+
+The L-match alone (tank shunt ~290 ohm, series C_o1) left S22 resting on one resonance: it moves +-5 % with the MIM
+corner (cornerCAP C x 0.9/1.1), and the layout moved it ~8 % down (19 fF of c2 wire C, 0.18 nH rfout and 0.1 nH
+vdd line): extracted S22 failed at every wcs corner and no component values met both the schematic and the
+extraction (study below). The output now splits the de-Q between the tank and the port: the tank shunt is larger
+(rppd 2 x 2.56 um + 12 squares rsil, ~360 ohm) and **R_o**, an rppd of ~220 ohm (2 x 1.32 um) from rfout to vss,
+gives the port a real part near 50 ohm also off the tank's resonance. rfout carries no DC (C_o1), so R_o draws no
+current; its noise enters after the gain.
+
+- Why (a model first, ideal elements, Python, not committed): current source into L_D (Q 11) || shunt || 40 fF, series
+  C_o1, 50-ohm port; worst S22 over 5.2-5.8 GHz and C x 0.9/1.0/1.1, L_D fixed at 3.46 nH. At equal output power
+  the best L-match reached -12.8 dB, the L-match with a port shunt -16.7 dB (shunt ~380 ohm, C_o1 ~270 fF,
+  R_o ~220 ohm).
+- Sizing (measured, ngspice, the real bench with the bias cell): C_x, C_o1, the tank-shunt length and R_o by
+  Nelder-Mead, maximising the smallest margin of S11, S22 (<= -10 dB) and gain (>= 15 dB) over the seven short
+  corners on the schematic and on the extracted netlist together (~50 evaluations, extraction held fixed, sizes
+  then drawn and the layout extracted again). Result: C_x 6.1 um (was 7.45), C_o1 13.9 um (13.6), shunt rppd l
+  2.56 um (1.2), R_o 2 x 1.32 um.
+- Extracted, seven short corners (`make pex`): every LNA row passes - S11 <= -10.12 dB (bcs/2.0 V/125 C), S22
+  <= -10.63 dB (wcs/1.6 V/125 C; was -8.43), gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, idd <= 4.70 mA,
+  IIP3 >= -6.18 dBm, mu_min >= 1.56 (was 1.0000 at 0.1 GHz: R_o makes the output port lossy there), K >= 4.7.
+  Schematic, the same corners: S11 <= -10.63, S22 <= -10.90 dB, gain >= 17.16 dB, NF <= 1.50 dB.
+- Other figures: gain at typ 19.04 -> 19.63 dB (schematic), 17.58 -> 17.77 dB (extracted); NF at typ unchanged
+  (1.23 dB schematic); chain conversion gain (R_o also loads the mixer's RF input) worst 24.0 -> 23.0 dB; gain change over supply and temperature 1.68 -> 1.94 dB (limit 2.0: the shunt's rsil now carries a
+  smaller part of the tank resistance, so its temperature compensation is weaker - the thinnest LNA margin).
+- The margins are thin: S11 0.12 dB, gain 0.26 dB, S22 0.63 dB after extraction at the worst short corners. The
+  S11 window is now the limit (wcs hot: real part low; bcs: input resonance high).
+
+## After extraction (`make pex`, `make pex-long`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
 
 The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
-2e-9 dB / mA). On the full extraction (wire R, partial L and C), seven short corners:
-- **Met:** gain >= 15.3 dB, NF <= 1.72 dB, idd <= 4.70 mA, IIP3 >= -5.66 dBm, S12, K, mu at every corner; SOA clean.
-- **Not met:** S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C) against <= -10; S11 -9.49 dB at
-  wcs/1.6 V/125 C against <= -10 (the brief's figure). typ/2.0 V/125 C: S22 -10.07 dB, every row met.
-- **Long set (`make pex-long`, 34 corners):** S22 fails at every wcs corner (-8.43 to -9.34 dB), S11 at wcs/1.6 V
-  and 1.8 V/125 C (-9.49, -9.95 dB); everything else holds (gain >= 15.30 dB, NF <= 1.72 dB, IIP3 >= -6.03 dBm,
-  idd <= 4.70 mA, K >= 7.25, SOA clean).
+1e-7 dB / mA). The full extraction (wire R, partial L and C) meets every LNA row at the seven short corners (figures
+in the section above); the long set (`make pex-long`, 34 corners) too:
+gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, S11 <= -10.12 dB (bcs/2.0 V/125 C), S22 <= -10.62 dB
+(wcs/2.0 V/125 C), idd <= 4.70 mA, IIP3 >= -6.56 dBm, K >= 4.71, mu >= 1.56, SOA clean - reports/spec.md, "lna
+(extracted)": every row passes.
 - **Operating point:** the kit LVS merges Q1's four npn13G2 into one device with m=4. Written back so, ngspice found
   no operating point at typ/2.0 V/125 C (gmin, source stepping and the transient op all failed on that device).
-  `otrex.pex` now writes a merged HBT back as m separate instances, as drawn and as in the schematic: every one of
-  the 34 long-set corners converges (S-parameter and noise decks); the devices-only proof tightened from 2e-4 dB
-  to 2e-9 dB. The bench starts every self-heating device at ambient (`.nodeset` of the thermal nodes,
-  `otrex.spice.thermal_nodeset`): in the re-centring runs below, the schematic with other component values lost
-  its op at bcs/2.0 V/125 C ("temperature limiting function received NaN"); with the nodeset the schematic, three
-  such variants and the extraction converge at all 34 corners (170 of 170 S-parameter + noise runs).
+  `otrex.pex` writes a merged HBT back as m separate instances, as drawn and as in the schematic, and the bench
+  starts every self-heating device at ambient (`.nodeset` of the thermal nodes, `otrex.spice.thermal_nodeset`).
 
-### Post-layout re-centring study (2026-12-16, measured on the extracted netlist; not applied)
+### Before R_o: extracted figures of the previous design (L-match only; superseded)
+
+Seven short corners: S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C), S11 -9.49 dB (wcs/1.6 V/125 C);
+long set: S22 failed at every wcs corner, S11 at wcs/1.6 V and 1.8 V/125 C; everything else held.
+
+### Post-layout re-centring study of the previous design (measured on its extracted netlist; led to R_o)
 
 Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unless said):
 - c1 line inductance (0.18 nH, Q1 collector -> Q2 emitter, ~265 um): without it worst S11 -9.49 -> **-11.63 dB**,
@@ -163,7 +200,6 @@ Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unl
   C_x, L_D; 23 evaluations) got no better than S22 -9.1 dB over both stages. Not kept: it trades a failing brief
   row (S11) for another (gain). The script of that variant is not committed; the move is described here.
 
-Conclusion: with this output topology the MIM spread and the layout's c2 C together use up the S22 window, and the
-gain has ~0.3 dB to spare at wcs/1.6 V/125 C, so the extracted S11/S22 cannot be re-centred by component values.
-The next design step is a topology one: take C_o1 out of the resonance (tapped L_D, C_o1 a plain DC block) or a
-two-section output match (a fourth coil: the tile has 0.008 mm2 left), then Q2 beside Q1 for S11.
+Conclusion then: with the L-match alone the MIM spread and the layout's c2 C together used up the S22 window, so the
+extracted S11/S22 could not be re-centred by component values. The topology step taken is R_o (section "Output match
+with R_o"), which needs neither a fourth coil nor more area.
