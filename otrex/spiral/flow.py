@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 from .. import BUILD, REPORTS, ROOT, SEEDS
-from .geometry import Geometry, draw, plan, write_gds
+from .geometry import Geometry, draw, plan, validate, write_gds
 from . import model as _model, calc, verify
 
 OUT = BUILD / "spirals"
@@ -75,7 +75,6 @@ def read_overrides(path: Path) -> tuple[list, dict]:
     for name, gd in ov.get("geometry", {}).items():
         try:
             g = Geometry(**gd)
-            from .geometry import validate
             validate(g)
         except (TypeError, ValueError) as e:
             raise FlowError(f"{path}: locked geometry of {name} {gd!r} is not drawable ({e}); "
