@@ -60,7 +60,7 @@ tests/              pytest; tests/cases (inputs we write), tests/fixtures (input
 | block | netlist | bench | notes |
 |---|---|---|---|
 | bias | `blocks/bias/bias.spice` | `otrex/benches/bias.py` | PTAT/bandgap-referenced cell with start-up |
-| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals, biased by the real bias cell; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3, Monte Carlo |
+| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals, output L-match with the de-Q split between the tank shunt and R_o at rfout (holds S22 over the MIM corner and after layout), biased by the real bias cell; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3, Monte Carlo |
 | lobuf | `blocks/lobuf/lobuf.spice` | `otrex/benches/lobuf.py` | CMOS LO buffer on its own regulated 1.2 V rail (hv PMOS pass device) |
 | mixer | `blocks/mixer/mixer.spice` | `otrex/benches/mixer.py` | Gilbert cell on an npn13G2 quad; LO feedthrough under Monte Carlo; frozen-LO noise figure |
 | chain | `blocks/chain/chain.spice` | `otrex/benches/chain.py` | RF-to-IF conversion gain (coherent transient), NF by Friis over LNA `.sp` and the mixer's frozen-LO NF |
