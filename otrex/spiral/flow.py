@@ -9,7 +9,8 @@ A spiral without a locked geometry (an --inductor extra) is chosen by the design
 
 Writes build/spirals/<name>.gds (+ .cdl, drc_/lvs_ run folders), build/spirals/models/<name>.spice,
 build/spirals/spirals.json, and the committed reports/spirals.md + reports/spirals/<name>.png.
---short (CI): DRC without density on each spiral, LVS of the first one only (searches, if any, coarser).
+--short (CI): DRC without density on each spiral, LVS of the first one only (searches, if any, coarser); its report
+goes to build/spirals/spirals_short.md - the committed report and pictures are the full form's.
 --search: run the design search for every spiral, locked or not, into build/spirals/search/ - a proposal to compare
 with the lock; it writes no model the benches use and no report.
 """
@@ -162,7 +163,7 @@ def locked_model(name: str, L: float, g: Geometry):
 
 
 def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc: bool, do_lvs: bool,
-              locked: Geometry | None = None, out: Path = OUT) -> dict:
+              locked: Geometry | None = None, out: Path = OUT, pictures: bool = True) -> dict:
     if locked is not None:
         g, m = locked, locked_model(name, L, locked)
         sim = _model.simulate(name.lower(), _model.subckt(name.lower(), m), f0)
@@ -195,7 +196,7 @@ def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc:
     if do_lvs:
         r = verify.lvs(gds, cdl, name, out / f"lvs_{name}")
         rec["lvs"] = {"passed": r.passed, "detail": r.detail[:10]}
-    if out == OUT:
+    if pictures:
         png(d, REPORTS / "spirals" / f"{name}.png")
     return rec
 
@@ -262,6 +263,8 @@ def main(argv=None) -> int:
         print(f"spirals: error: {e}", file=sys.stderr)
         return 2
     out = OUT / "search" if a.search else OUT
+    # only the full form writes the committed report and pictures; the short (CI) form reports into build/
+    committed = not (a.short or a.search)
     out.mkdir(parents=True, exist_ok=True)
     recs = []
     for i, (name, L) in enumerate(targets.items()):
@@ -269,7 +272,8 @@ def main(argv=None) -> int:
         print(f"spirals: {name} = {L * 1e9:.3f} nH " + ("(locked geometry)" if lock else "(design search)") + " ...",
               flush=True)
         try:
-            recs.append(build_one(name, L, 5.5e9, a.max_d, a.short, True, (i == 0) or not a.short, lock, out))
+            recs.append(build_one(name, L, 5.5e9, a.max_d, a.short, True, (i == 0) or not a.short, lock, out,
+                                  pictures=committed))
         except FlowError as e:
             print(f"spirals: error: {e}", file=sys.stderr)
             return 2
@@ -283,7 +287,8 @@ def main(argv=None) -> int:
         return 0
     cmp = compare_seed003()
     (OUT / "spirals.json").write_text(json.dumps({"spirals": recs, "seed003": cmp}, indent=1, default=str))
-    (REPORTS / "spirals.md").write_text(report(recs, cmp, a.short))
+    rep_path = REPORTS / "spirals.md" if committed else OUT / "spirals_short.md"
+    rep_path.write_text(report(recs, cmp, a.short))
     bad = [r["name"] for r in recs if not r["ring"]["passed"] or not r.get("drc", {}).get("passed", True)
            or not r.get("lvs", {}).get("passed", True)]
     for r in recs:
@@ -292,7 +297,7 @@ def main(argv=None) -> int:
     if bad:
         print(f"spirals: FAILED checks for {bad}", file=sys.stderr)
         return 1
-    print("spirals: all checks passed; reports/spirals.md written")
+    print(f"spirals: all checks passed; {rep_path} written")
     return 0
 
 
