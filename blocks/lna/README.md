@@ -140,22 +140,23 @@ extraction (study below). The output now splits the de-Q between the tank and th
 gives the port a real part near 50 ohm also off the tank's resonance. rfout carries no DC (C_o1), so R_o draws no
 current; its noise enters after the gain.
 
-- Why (a model first, ideal elements, Python, not committed): current source into L_D (Q 11) || shunt || 40 fF, series
-  C_o1, 50-ohm port; worst S22 over 5.2-5.8 GHz and C x 0.9/1.0/1.1, L_D fixed at 3.46 nH. At equal output power
-  the best L-match reached -12.8 dB, the L-match with a port shunt -16.7 dB (shunt ~380 ohm, C_o1 ~270 fF,
-  R_o ~220 ohm).
+- Why (a first-order model, `blocks/lna/output_match_model.py`: a study in Python, no kit device): current source into
+  L_D (Q 11) || shunt || 40 fF, series C_o1, 50-ohm port; worst S22 over 5.2-5.8 GHz and C x 0.9/1.0/1.1, L_D fixed
+  at 3.46 nH. At equal output power (17.0 dB in its units) the best L-match reaches -12.8 dB, the L-match with a
+  port shunt -16.7 dB (shunt ~380 ohm, C_o1 ~270 fF, R_o ~220 ohm).
 - Sizing (measured, ngspice, the real bench with the bias cell): C_x, C_o1, the tank-shunt length and R_o by
   Nelder-Mead, maximising the smallest margin of S11, S22 (<= -10 dB) and gain (>= 15 dB) over the seven short
   corners on the schematic and on the extracted netlist together (~50 evaluations, extraction held fixed, sizes
-  then drawn and the layout extracted again). Result: C_x 6.1 um (was 7.45), C_o1 13.9 um (13.6), shunt rppd l
+  then drawn and the layout extracted again; the tool: `make recentre`, `otrex/recentre.py`). Result: C_x 6.1 um (was 7.45), C_o1 13.9 um (13.6), shunt rppd l
   2.56 um (1.2), R_o 2 x 1.32 um.
 - Extracted, seven short corners (`make pex`): every LNA row passes - S11 <= -10.12 dB (bcs/2.0 V/125 C), S22
   <= -10.63 dB (wcs/1.6 V/125 C; was -8.43), gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, idd <= 4.70 mA,
   IIP3 >= -6.18 dBm, mu_min >= 1.56 (was 1.0000 at 0.1 GHz: R_o makes the output port lossy there), K >= 4.7.
   Schematic, the same corners: S11 <= -10.63, S22 <= -10.90 dB, gain >= 17.16 dB, NF <= 1.50 dB.
 - Other figures: gain at typ 19.04 -> 19.63 dB (schematic), 17.58 -> 17.77 dB (extracted); NF at typ unchanged
-  (1.23 dB schematic); chain conversion gain (R_o also loads the mixer's RF input) worst 24.0 -> 23.0 dB; gain change over supply and temperature 1.68 -> 1.94 dB (limit 2.0: the shunt's rsil now carries a
-  smaller part of the tank resistance, so its temperature compensation is weaker - the thinnest LNA margin).
+  (1.23 dB schematic); chain conversion gain (R_o also loads the mixer's RF input) worst 24.0 -> 23.0 dB; gain
+  change over supply and temperature 1.68 -> 1.94 dB (limit 2.0: the shunt's rsil now carries a smaller part of the
+  tank resistance, so its temperature compensation is weaker - the thinnest LNA margin).
 - The margins are thin: S11 0.12 dB, gain 0.26 dB, S22 0.63 dB after extraction at the worst short corners. The
   S11 window is now the limit (wcs hot: real part low; bcs: input resonance high).
 
