@@ -54,7 +54,10 @@ thinnest after the gain change: lna.idd 4.77 mA of 5 at bcs/2.0 V/125 °C, S11 �
 S22 −10.88 dB at wcs/2.0 V/125 °C; gain ≥ 17.16 dB, NF ≤ 1.50 dB, IIP3 ≥ −4.75 dBm, mu ≥ 1.57.
 Measured, not applied: more of the tank shunt in rsil restores the gain-change margin (schematic, typical: rsil
 36 µm with the rppd 2.24 µm: 1.83 dB; 48 µm / 1.92 µm: 1.71 dB; S22 within 0.3 dB) - a longer XRSL than the
-floorplan holds now, so it needs a re-placement and a new extraction.
+floorplan holds now, so it needs a re-placement and a new extraction. A second lever, measured the same way and not applied: R_o in rsil
+(2 x 62 µm, same resistance at 27 °C) - gain change 1.47 dB, but S22 at wcs/1.6 V/125 °C −10.9 → −10.1 dB on the
+schematic (R_o rises with temperature), which the extraction's ~0.3 dB would take past −10: it needs a re-centring
+with R_o partly in rsil (`make recentre`) and a new layout.
 
 ## Planted faults (otrex/faults.py, tests/test_lna.py, `make faults` -> reports/faults.md)
 
