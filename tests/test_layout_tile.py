@@ -121,7 +121,7 @@ def runs(real, tmp_path_factory):
     swap = T.build(base / "lo_swap", "lo_swap")
     g, c = Path(real["gds"]), Path(real["cdl"])
     with ThreadPoolExecutor(2) as ex:
-        jobs = {"drc": ex.submit(T._drc_retry, g, g.parent / "drc"),
+        jobs = {"drc": ex.submit(V.drc, g, T.TOP, g.parent / "drc"),
                 "lvs": ex.submit(V.lvs, g, c, T.TOP, g.parent / "lvs", run_mode=T.LVS_MODE),
                 "no_rf1": ex.submit(V.lvs, Path(no_rf1["gds"]), Path(no_rf1["cdl"]), T.TOP, base / "no_rf1/lvs",
                                    run_mode=T.LVS_MODE),

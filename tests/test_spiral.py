@@ -185,3 +185,14 @@ def test_an_undrawable_lock_is_refused(tmp_path):
     p.write_text('{"geometry": {"L_D": {"d_out": 193.8, "width": 8.0, "s": 2, "n": 4}}}')
     with pytest.raises(FlowError, match="not drawable"):
         read_overrides(p)
+
+
+def test_a_klayout_crash_is_told_from_a_drc_finding():
+    """A KLayout segfault in the kit's extra-rules deck (after the main deck wrote its report) is a crash to run again;
+    an ordinary exit 1 of a run with violations is not."""
+    seg = ("ERROR: Signal number: 11\n... subprocess.CalledProcessError: Command 'klayout -b -r sg13g2_maximal.drc' "
+           "returned non-zero exit status 11.")
+    assert verify.crashed(1, seg)
+    assert verify.crashed(-11, "")
+    assert not verify.crashed(1, "ERROR : Klayout DRC run found 3 violations")
+    assert not verify.crashed(0, "")

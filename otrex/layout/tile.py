@@ -424,24 +424,6 @@ def write_cdl(path: Path) -> None:
 
 
 # ------------------------------------------------------------------------------------------------ checks
-DRC_ATTEMPTS = 3
-
-
-def _drc_retry(gds: Path, run_dir: Path):
-    """otrex.spiral.verify.drc, run again when KLayout itself crashed in the extra-rules deck ('Signal number: 11'
-    in the log, the main deck's report written, exit 11): a crashed run is never a pass; after DRC_ATTEMPTS
-    crashes the VerifyError stands."""
-    from ..spiral import verify as V
-    for k in range(DRC_ATTEMPTS):
-        try:
-            return V.drc(Path(gds), TOP, Path(run_dir))
-        except V.VerifyError:
-            log = Path(run_dir) / "run_drc.stdout"
-            crashed = log.is_file() and "Signal number: 11" in log.read_text(errors="replace")
-            if not crashed or k == DRC_ATTEMPTS - 1:
-                raise
-
-
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
     """Kit DRC (main + extra, no density) and LVS (deep) side by side, TM2.bR own check -> verdict."""
     from concurrent.futures import ThreadPoolExecutor
@@ -456,7 +438,7 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
          "drc_note": "kit DRC main + extra rules without density: the tile has no metal fill yet"}
     errors = []
     with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(_drc_retry, gds, out_dir / "drc") if do_drc else None
+        fd = ex.submit(V.drc, Path(gds), TOP, out_dir / "drc") if do_drc else None
         fl = ex.submit(V.lvs, gds, cdl, TOP, out_dir / "lvs", run_mode=LVS_MODE) if do_lvs else None
         if fd is not None:
             try:

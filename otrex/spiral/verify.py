@@ -33,6 +33,12 @@ class DrcResult:
     run_dir: Path | None = None
 
 
+def crashed(returncode: int, output: str) -> bool:
+    """KLayout itself died (segmentation fault, signal 11) - as opposed to a DRC run that found violations."""
+    return (returncode < 0 or "Segmentation fault" in output or "Signal number: 11" in output
+            or "signal 11" in output or "exit status 11" in output)
+
+
 def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeout: float = 900) -> DrcResult:
     import klayout.rdb as rdb
     run_dir = Path(run_dir)
@@ -43,14 +49,16 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
     cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
     if not density:
         cmd.append("--no_density")
-    # the kit's extra-rules deck crashes KLayout now and then (signal 11, no report): such a run proves nothing
-    # and is run again, at most CRASH_RETRIES times; the crashes are counted in the log
+    # the kit's extra-rules deck crashes KLayout now and then (signal 11): the main deck's report may already be
+    # written, the extra rules' is not - such a run proves nothing and is run again from scratch, at most
+    # CRASH_RETRIES times; every attempt is logged in run_drc.stdout. After the last crash the error below stands.
     for attempt in range(CRASH_RETRIES + 1):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
         with open(run_dir / "run_drc.stdout", "a") as fh:
             fh.write(f"--- attempt {attempt + 1}: exit {p.returncode}\n{p.stdout}\n{p.stderr}\n")
-        crashed = p.returncode < 0 or "Segmentation fault" in p.stderr or "signal 11" in (p.stdout + p.stderr)
-        if not (crashed and not sorted(run_dir.glob("*.lyrdb"))):
+        if not crashed(p.returncode, p.stdout + p.stderr):
             break
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
