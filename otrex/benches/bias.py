@@ -21,6 +21,7 @@ from __future__ import annotations
 import json
 import os
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -302,7 +303,21 @@ def run(corners: list[Corner], short: bool, block: str | None = None, monte_carl
 
 
 # ---------------------------------------------------------------------------------------------- nodesets
+_NODESETS: dict = {}
+_NODESET_LOCK = threading.Lock()
+
+
 def nodeset(corner: Corner, inst: str, ports: str = "") -> str:
+    """`_nodeset` cached per corner and instance path (the LNA bench: xbias; the chain: xfe.xbias with ports "xfe."):
+    benches run decks from threads, and each corner's start is computed once."""
+    with _NODESET_LOCK:
+        key = (corner, inst, ports)
+        if key not in _NODESETS:
+            _NODESETS[key] = _nodeset(corner, inst, ports)
+        return _NODESETS[key]
+
+
+def _nodeset(corner: Corner, inst: str, ports: str = "") -> str:
     """`.nodeset` of every node of the bias cell (instance name `inst` in the caller's bench) and of its ports, from
     the cell's own operating point on tb_bias at that corner. A self-biased cell inside a larger bench (LNA, chain)
     can fail ngspice's operating-point search (gmin and source stepping both fail at 2.0 V / 125 C); a start from

@@ -23,6 +23,7 @@ from .. import spice
 from ..corners import Corner
 from ..mixnoise import coherent_amplitude
 from . import include, include_variant, soa_entry, variant_tag
+from . import bias as _bias
 from . import lna as _lna
 
 TB = BLOCKS / "chain" / "tb_chain.spice"
@@ -41,7 +42,7 @@ def netlist(c: Corner, f_rf: float, rf_emf: float = RF_EMF, top_text: str | None
                       include_variant("chain", top_text),
                       TB.read_text().format(rf_a=f"{rf_emf:.6g}", f_rf=f"{f_rf:.6e}", lo_a=f"{LO_EMF:.6g}",
                                             f_lo=f"{f_rf - F_IF:.6e}")])
-    return "\n".join([deck, _lna.bias_nodeset(c, "xfe.xbias", "xfe."), spice.thermal_nodeset(deck)])
+    return "\n".join([deck, _bias.nodeset(c, "xfe.xbias", "xfe."), spice.thermal_nodeset(deck)])
 
 
 def conversion(c: Corner, f_rf: float, top_text: str | None = None) -> dict:

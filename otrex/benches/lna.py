@@ -6,7 +6,6 @@ Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per cor
 from __future__ import annotations
 
 import math
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -52,7 +51,7 @@ def bias_lines(c: Corner) -> tuple[str, str]:
     (blocks/bias/tb_load_vbm.spice) as in the chain; vref is unloaded (< 1 uA in the chain)."""
     return ("bias: the real bias cell otrex_bias (blocks/bias/bias.spice) on VDDB",
             include("bias") + "\nVDDB vddb 0 dc {vdd}\nXBIAS vddb 0 vbl vcas vbm vref otrex_bias\n"
-            + _bias.TB_VBM.read_text() + "\n" + bias_nodeset(c))
+            + _bias.TB_VBM.read_text() + "\n" + _bias.nodeset(c, "xbias"))
 
 
 #: The bias cell's branches that serve the LNA alone, summed into lna.idd ("the LNA including its bias replica"):
@@ -64,19 +63,6 @@ LNA_BIAS_BRANCHES = " + ".join(
     [f"abs({_PM.format(u)})" for u in ("xmrp_0", "xmrp_1", "xmrp_2", "xmrp_3", "xmrc_0", "xmrc_1", "xmrc_2", "xmrc_3")]
     + ["abs(@n.xbias.xmf.nsg13_lv_nmos[ids])"]
     + [f"abs(@n.xbias.{r}.nr1[v] / @n.xbias.{r}.nr1[r_dc])" for r in ("xrt", "xra")])
-
-_NODESETS: dict = {}
-_NODESET_LOCK = threading.Lock()
-
-
-def bias_nodeset(c: Corner, inst: str = "xbias", ports: str = "") -> str:
-    """The bias cell's own operating point at the corner as a start (otrex.benches.bias.nodeset), cached per
-    corner and instance path (the LNA bench: xbias; the chain: xfe.xbias)."""
-    with _NODESET_LOCK:   # benches run decks from threads; one deck per corner, computed once
-        key = (c, inst, ports)
-        if key not in _NODESETS:
-            _NODESETS[key] = _bias.nodeset(c, inst, ports)
-        return _NODESETS[key]
 
 
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
