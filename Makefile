@@ -10,12 +10,18 @@ STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc faults spec layout drc lvs tile pex pex-long recentre test test-long clean
+SPIRAL_MODELS := build/spirals/spirals.json
+BENCH_NAMES   := bias lna lobuf mixer chain
+BENCH_RESULTS := $(foreach b,$(BENCH_NAMES),build/results/$(b).json)
+LNA_LAYOUT    := build/layout/lna/otrex_lna.gds
 
-all: setup guard sizing spirals benches spec ## the main job: install, size, benches at typical, spec report
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff \
+        release-check layout drc lvs tile pex pex-long recentre test clean
+
+all: setup guard sizing spirals benches spec ## the main job: install, size, spirals, benches at typical, spec check
 
 help: ## list the flow targets
-	@grep -E '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | awk -F'\t' '{printf "  %-12s %s\n", $$1, $$2}'
+	@grep -E '^[a-zA-Z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | awk -F'\t' '{printf "  %-14s %s\n", $$1, $$2}'
 
 $(STAMP): pyproject.toml
 	@$(PYTHON_SYS) -c 'import sys; assert sys.version_info >= (3, 11), "OTREX needs Python >= 3.11 (tomllib)"' \
@@ -39,63 +45,87 @@ sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> repor
 spirals: guard ## generate the spirals, their models, DRC/LVS -> reports/spirals.md
 	$(PY) -m otrex.spiral.flow
 
-benches: guard ## block benches at typical (short forms) -> build/results/*.json
+# the spiral models every LNA bench and layout includes: built once by the full spiral flow when missing
+$(SPIRAL_MODELS): | guard
+	$(PY) -m otrex.spiral.flow
+
+# a bench's results at typical, when none exist yet (make corners / signoff write other sets into the same files)
+build/results/%.json: | guard $(SPIRAL_MODELS)
+	$(PY) -m otrex.benches --corners typ --only $*
+
+$(LNA_LAYOUT): | guard $(SPIRAL_MODELS)
+	$(PY) -m otrex.layout.lna --only layout
+
+benches: guard $(SPIRAL_MODELS) ## block benches at typical (short forms) -> build/results/*.json
 	$(PY) -m otrex.benches --corners typ
 
-corners-short: guard ## block benches at typical and the four extremes + SOA stress corners (CI form)
+corners-short: guard $(SPIRAL_MODELS) ## block benches at typical and the four extremes + SOA stress corners (CI form)
 	$(PY) -m otrex.benches --corners short --short
 
-corners: guard ## block benches at every corner of the long set, 20-run Monte Carlo per corner (datasheet form; 200 runs: make mc)
+corners: guard $(SPIRAL_MODELS) ## block benches at every corner of the long set, 20-run Monte Carlo per corner (datasheet form; 200 runs: make mc)
 	$(PY) -m otrex.benches --corners long --short
 
-mc: guard ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
-	$(PY) -m otrex.montecarlo --runs $(MC_RUNS)
+mc: guard $(SPIRAL_MODELS) ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
+	$(PY) -m otrex.montecarlo --runs $(MC_RUNS) --report reports/montecarlo.md
 
-faults: guard ## planted LNA faults (input device halved, L_e one turn less) over the long corner set -> reports/faults.md
+mc-short: guard $(SPIRAL_MODELS) ## CI Monte Carlo (20 fixed-seed runs at typ) -> build/results/montecarlo.json (yield rows)
+	$(PY) -m otrex.montecarlo --runs 20
+
+faults: guard $(SPIRAL_MODELS) ## planted LNA faults (input device halved, L_e one turn less) over the long corner set -> reports/faults.md
 	$(PY) -m otrex.faults --corners long
 
-spec: guard ## spec table check: measured / limit / brief / margin per row and corner
+spec: guard $(BENCH_RESULTS) ## spec table check of the results in build/results: measured / limit / brief / margin per row and corner -> build/spec/spec.md
 	$(PY) -m otrex.spec
 
-layout: guard ## block layouts (LNA, bias, mixer, LO buffer): GDS + LVS schematic -> build/layout/<block>/, kit DRC + LVS -> verdict.json
+spec-report: guard ## the committed reports/spec.md from the results in build/results (after make corners, pex-long, mc, tile)
+	$(PY) -m otrex.spec --report reports/spec.md
+
+signoff: guard $(SPIRAL_MODELS) ## CI sign-off: benches at typ + extremes + SOA corners, Monte Carlo, extracted LNA/mixer, tile; every row judged, not-yet-met list printed
+	$(PY) -m otrex.signoff
+
+release-check: guard ## refuses while spec/not_yet_met.toml holds an entry (no release until every figure is met)
+	$(PY) -m otrex.spec --release-check
+
+layout: guard $(SPIRAL_MODELS) ## block layouts (LNA, bias, mixer, LO buffer): GDS + LVS schematic -> build/layout/<block>/, kit DRC + LVS -> verdict.json
 	$(PY) -m otrex.layout.lna
 	$(PY) blocks/bias/layout.py
 	$(PY) -m otrex.layout.mixer
 	$(PY) blocks/lobuf/layout.py
 
-drc: guard ## block layouts: kit DRC only (main + extra rules, no density); fails on any item
+drc: guard $(SPIRAL_MODELS) ## block layouts: kit DRC only (main + extra rules, no density); fails on any item
 	$(PY) -m otrex.layout.lna --only drc
 	$(PY) blocks/bias/layout.py --only drc
 	$(PY) -m otrex.layout.mixer --only drc
 	$(PY) blocks/lobuf/layout.py --only drc
 
-lvs: guard ## block layouts: kit LVS only (deep mode) against the CDL written from each block's netlist
+lvs: guard $(SPIRAL_MODELS) ## block layouts: kit LVS only (deep mode) against the CDL written from each block's netlist
 	$(PY) -m otrex.layout.lna --only lvs
 	$(PY) blocks/bias/layout.py --only lvs
 	$(PY) -m otrex.layout.mixer --only lvs
 	$(PY) blocks/lobuf/layout.py --only lvs
 
-tile: guard ## front-end tile otrex_frontend: the four block layouts placed and wired, kit DRC (no density) + LVS, area -> build/layout/tile/verdict.json, build/results/layout.json
+tile: guard $(SPIRAL_MODELS) ## front-end tile otrex_frontend: the four block layouts placed and wired, kit DRC (no density) + LVS, area -> build/layout/tile/verdict.json, build/results/layout.json
 	$(PY) -m otrex.layout.tile --png
 
-pex: guard ## LNA and mixer after extraction: layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/*_pex.json
+pex: guard $(SPIRAL_MODELS) ## LNA and mixer after extraction: layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/*_pex.json
 	$(PY) -m otrex.layout.lna --only layout
 	$(PY) -m otrex.layout.mixer --only layout
 	$(PY) -m otrex.benches --corners short --short --only lna_pex,mixer_pex
 
-pex-long: guard ## as pex, over the 34 corners of the long set (datasheet form, ~35 min here)
+pex-long: guard $(SPIRAL_MODELS) ## as pex, over the 34 corners of the long set (datasheet form, ~35 min here)
 	$(PY) -m otrex.layout.lna --only layout
 	$(PY) -m otrex.layout.mixer --only layout
 	$(PY) -m otrex.benches --corners long --short --only lna_pex,mixer_pex
 
-recentre: guard ## LNA matching sizes (C_x, C_o1, tank shunt, R_o) re-centred on schematic + extraction at the short corners: a proposal, changes no file (needs make pex)
+recentre: guard $(SPIRAL_MODELS) $(LNA_LAYOUT) ## LNA matching sizes (C_x, C_o1, tank shunt, R_o) re-centred on schematic + extraction at the short corners: a proposal, changes no file (extracts the LNA layout itself)
 	$(PY) -m otrex.recentre
 
-test: guard ## the whole short test suite (what CI runs)
-	$(PY) -m pytest -q -m "not slow"
-
-test-long: guard ## long forms (datasheet sweeps)
-	$(PY) -m pytest -q
+test: all ## what CI runs: the main job (make), the sign-off (make signoff), every test (pytest), the not-yet-met list
+	@rc=0; \
+	$(MAKE) --no-print-directory signoff || rc=1; \
+	$(PY) -m pytest -q || rc=1; \
+	$(PY) -m otrex.spec --list-pending || rc=1; \
+	exit $$rc
 
 clean: ## remove generated files (build/)
 	rm -rf build

@@ -77,13 +77,34 @@ def get(name: str) -> Corner:
 
 
 def corner_set(which: str) -> list[Corner]:
-    """'short' (CI), 'long' (datasheet) or 'typ'."""
+    """'typ', 'signoff' (CI), 'short' (make corners-short), 'long' (datasheet), or a comma-separated list of corner
+    names (e.g. 'typ,wcs_lv_hot')."""
+    t = _table()
     if which == "typ":
         return [get("typ")]
-    if which == "short":
-        return [get(n) for n in _table()["sets"]["short"]]
     if which == "long":
         names = {c.name for c in long_set()}
-        extra = [get(n) for n in _table()["sets"]["short"] if n not in names]
+        extra = [get(n) for n in t["sets"]["short"] if n not in names]
         return extra + long_set()
-    raise UnknownCorner(f"unknown corner set '{which}'; use typ, short or long")
+    if which in t["sets"] and isinstance(t["sets"][which], list) and which not in ("long_vdd", "long_temp"):
+        return [get(n) for n in t["sets"][which]]
+    if "," in which or which in t["corner"]:
+        return [get(n.strip()) for n in which.split(",") if n.strip()]
+    named = [k for k, v in t["sets"].items() if isinstance(v, list) and k not in ("long_vdd", "long_temp")]
+    raise UnknownCorner(f"unknown corner set '{which}'; use typ, {', '.join(named)}, long, or corner names "
+                        f"separated by commas (see {CORNER_FILE})")
+
+
+def signoff_plan() -> dict:
+    """spec/corners.toml [signoff]: bench -> corners, for the benches whose sign-off corners differ from sets.signoff."""
+    return dict(_table().get("signoff", {}))
+
+
+def signoff_corners(bench: str) -> list[str]:
+    """The corners that `bench`'s results must hold for the CI sign-off (spec/corners.toml [signoff]; benches not
+    named there: every corner of sets.signoff). Each name is checked against the corner table."""
+    t = _table()
+    names = signoff_plan().get(bench, t["sets"]["signoff"])
+    for n in names:
+        get(n)
+    return list(names)

@@ -428,9 +428,6 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
     return "\n".join(L) + "\n"
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
 
 # ------------------------------------------------------------------------ X-parameter cross-check (ngspice)
 def nf_crosscheck(nx: int = 4, i_c: float = 2e-3, z_sources=(25.0, 50.0, 100.0), temp_k: float = 300.15) -> list[dict]:
@@ -458,3 +455,7 @@ def nf_crosscheck(nx: int = 4, i_c: float = 2e-3, z_sources=(25.0, 50.0, 100.0),
         rows.append(dict(z_s=z, nf_ngspice_db=float(r.vec("sp", "nf")[0].real), nf_ieee_db=10 * math.log10(f_ieee),
                          nf_x_db=10 * math.log10(f_x)))
     return rows
+
+
+if __name__ == "__main__":
+    sys.exit(main())

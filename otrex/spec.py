@@ -90,7 +90,7 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
 
 
 #: benches whose results come from a flow target that `make` does not run (layout and extraction take minutes)
-FLOW_TARGETS = {"layout": "make tile"}
+FLOW_TARGETS = {"layout": "make tile", "montecarlo": "make mc-short"}
 
 
 def bench_exists(bench: str) -> bool:
@@ -120,78 +120,205 @@ def _results(cache: dict, results_dir: Path, src: str, extracted: bool):
 
 def _judge(row: Row, base: dict, data: dict, c: str) -> dict:
     """One row at one corner against its limit: missing, not a number, FAIL or pass."""
-    hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c]
+    netlist = _netlist(data.get("stage", "schematic"))
+    # a results file that fills rows of several blocks (the Monte Carlo yields) names the block of each result
+    hits = [r for r in data["rows"] if r.get("name") == row.name and r.get("corner") == c
+            and r.get("block", row.block) == row.block]
     if not hits:
-        return {**base, "corner": c, "value": None, "pass": False, "status": "missing", "counts": True}
+        return {**base, "corner": c, "value": None, "pass": False, "status": "missing", "counts": True,
+                "netlist": netlist}
     try:
         v = float(hits[-1].get("value"))
     except (TypeError, ValueError):
         v = float("nan")
     if not math.isfinite(v):
-        return {**base, "corner": c, "value": None, "pass": False, "status": "not a number", "counts": True}
+        return {**base, "corner": c, "value": None, "pass": False, "status": "not a number", "counts": True,
+                "netlist": netlist}
     ok = row.ok(v)
+    stage = data.get("stage", "schematic")
     return {**base, "corner": c, "value": v, "margin": row.margin(v), "pass": ok,
-            "status": "pass" if ok else "FAIL", "counts": True, "stage": data.get("stage", "schematic")}
+            "status": "pass" if ok else "FAIL", "counts": True, "stage": stage, "netlist": _netlist(stage)}
 
 
-def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists) -> list[dict]:
+def _netlist(stage: str) -> str:
+    return "extracted" if stage == "extracted" else "schematic"
+
+
+def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists, required=None) -> list[dict]:
+    """Every row at every corner against its limit. `required` (the CI sign-off, otrex.corners.signoff_corners):
+    bench -> the corners its results must hold; then a results file that does not exist, or a corner it does not
+    hold, is a missing result that fails - for flow targets and extracted benches too. Without it, each file's own
+    corners are judged. Every record says which netlist it was measured on ('schematic' or 'extracted')."""
     out = []
     cache: dict = {}
+
+    def corners_of(src: str, data: dict) -> list[str]:
+        return list(required(src)) if required else data["corners"]
+
     for row in rows:
         base = dict(block=row.block, name=row.name, unit=row.unit, limit=row.limit, brief=row.brief, kind=row.kind)
-        # a row defined after extraction reads the extracted bench's results (<bench>_pex.json) once they exist
+        # a row defined after extraction reads the extracted bench's results (<bench>_pex.json) once they exist, and
+        # in the sign-off always
         src = row.bench
-        if row.stage == "extracted" and (results_dir / f"{row.bench}_pex.json").exists():
+        if row.stage == "extracted" and (required or (results_dir / f"{row.bench}_pex.json").exists()):
             src = f"{row.bench}_pex"
         data = _results(cache, results_dir, src, extracted=src != row.bench)
         if data is None:
             has = exists(row.bench)
+            netlist = _netlist("extracted" if src != row.bench else "schematic")
+            if required:
+                out.append({**base, "corner": "-", "value": None, "pass": False, "netlist": netlist,
+                            "status": f"missing ({src}.json not written: run its bench)", "counts": True})
+                continue
             # results written by a flow target outside `make` (layout/extraction): not yet run is listed, with the
             # target that fills it, and does not count until that target has run
             if not has and row.bench in FLOW_TARGETS:
-                out.append({**base, "corner": "-", "value": None, "pass": False,
+                out.append({**base, "corner": "-", "value": None, "pass": False, "netlist": netlist,
                             "status": f"missing (run `{FLOW_TARGETS[row.bench]}`)", "counts": False})
                 continue
-            out.append({**base, "corner": "-", "value": None, "pass": False,
+            out.append({**base, "corner": "-", "value": None, "pass": False, "netlist": netlist,
                         "status": "missing" if has else "missing (no bench yet)", "counts": has})
             continue
         if isinstance(data, Exception):
-            out.append({**base, "corner": "-", "value": None, "pass": False,
+            out.append({**base, "corner": "-", "value": None, "pass": False, "netlist": _netlist(
+                        "extracted" if src != row.bench else "schematic"),
                         "status": f"unreadable: {data}", "counts": True})
             continue
-        for c in (data["corners"] if row.corners == "each" else ["across"]):
+        for c in (corners_of(src, data) if row.corners == "each" else ["across"]):
             r = _judge(row, base, data, c)
             if r["pass"] and row.stage == "extracted" and r["stage"] != "extracted":
                 r["status"] = "pass (schematic; extracted pending)"
             out.append(r)
-    # after extraction: once a bench's extracted results exist (<bench>_pex.json), every other per-corner row of
-    # that bench is judged on them too, as block '<block> (extracted)' - a block counts only if it still meets its
-    # specification after extraction
+    # after extraction: once a bench's extracted results exist (<bench>_pex.json), every other row of that bench is
+    # judged on them too, as block '<block> (extracted)' - a block counts only if it still meets its specification
+    # after extraction. In the sign-off, a bench named in its extracted plan must have them.
     for row in rows:
-        if row.stage == "extracted" or row.corners != "each":
+        if row.stage == "extracted":
             continue
-        data = _results(cache, results_dir, f"{row.bench}_pex", extracted=True)
-        if data is None:
-            continue
+        src = f"{row.bench}_pex"
+        data = _results(cache, results_dir, src, extracted=True)
         base = dict(block=f"{row.block} (extracted)", name=row.name, unit=row.unit, limit=row.limit,
                     brief=row.brief, kind=row.kind)
+        if data is None:
+            if required and src in _planned_pex():
+                out.append({**base, "corner": "-", "value": None, "pass": False, "netlist": "extracted",
+                            "status": f"missing ({src}.json not written: run its bench)", "counts": True})
+            continue
         if isinstance(data, Exception):
             out.append({**base, "corner": "-", "value": None, "pass": False, "status": f"unreadable: {data}",
-                        "counts": True})
+                        "counts": True, "netlist": "extracted"})
             continue
-        out += [_judge(row, base, data, c) for c in data["corners"]]
+        if row.corners == "across" and not any(r.get("name") == row.name for r in data["rows"]):
+            continue   # an across row the extracted bench does not measure stays with the schematic's verdict
+        out += [_judge(row, base, data, c)
+                for c in (corners_of(src, data) if row.corners == "each" else ["across"])]
     # safe operating area, per bench and corner
     for bench, data in sorted(cache.items(), key=lambda kv: kv[0]):
         if not isinstance(data, dict):
             continue
+        if isinstance(data.get("soa"), str):
+            continue   # a results file that makes no SOA claim says why (the Monte Carlo: each bench checks it)
         soa = {s.get("corner"): s for s in data.get("soa", [])}
-        for c in data["corners"]:
+        for c in corners_of(bench, data):
             s = soa.get(c)
             ok = bool(s and s.get("pass") is True)
             out.append(dict(block=bench, name="soa", unit="", limit="Vce<1.6 V, lv MOS<=1.65 V", brief="brief",
                             kind="soa", corner=c, value=(s or {}).get("worst"), **{"pass": ok},
+                            netlist=_netlist(data.get("stage", "schematic")),
                             status="pass" if ok else ("missing" if s is None else "FAIL"), counts=True))
     return out
+
+
+def _planned_pex() -> set[str]:
+    """The extracted benches (<bench>_pex) that the sign-off plan (spec/corners.toml [signoff]) names."""
+    from .corners import signoff_plan
+    return {b for b in signoff_plan() if b.endswith("_pex")}
+
+
+# ------------------------------------------------------------------------------------- not yet met
+NOT_YET_MET = SPEC_DIR / "not_yet_met.toml"
+
+
+@dataclass(frozen=True)
+class Pending:
+    """One entry of spec/not_yet_met.toml: a spec row (block.name, or block.soa) on one netlist at some corners
+    that does not meet its limit yet, with its measured value, reason and the work that closes it."""
+    row: str
+    netlist: str
+    corners: tuple
+    measured: str
+    reason: str
+    closes: str
+
+    def matches(self, r: dict) -> bool:
+        block = r["block"].replace(" (extracted)", "")
+        return (f"{block}.{r['name']}" == self.row and r.get("netlist", "schematic") == self.netlist
+                and ("*" in self.corners or r["corner"] in self.corners))
+
+
+def load_pending(path: Path = NOT_YET_MET, rows: list[Row] | None = None) -> list[Pending]:
+    """The not-yet-met list; every entry must name an existing row, a netlist and known corners (a typo never hides
+    a failure)."""
+    from .corners import get as get_corner, UnknownCorner
+    if not path.exists():
+        raise SpecError(f"{path} missing: the not-yet-met list must exist (it may hold no entry)")
+    try:
+        with open(path, "rb") as fh:
+            t = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SpecError(f"cannot read the not-yet-met list {path}: {e}") from None
+    rows = rows if rows is not None else load_table()
+    keys = {r.key for r in rows} | {f"{b}.soa" for b in {r.bench for r in rows} | {r.block for r in rows}}
+    out = []
+    for e in t.get("item", []):
+        try:
+            p = Pending(row=e["row"], netlist=e["netlist"], corners=tuple(e["corners"]), measured=str(e["measured"]),
+                        reason=e["reason"], closes=e["closes"])
+        except KeyError as k:
+            raise SpecError(f"{path}: entry {e.get('row')} lacks {k} (row, netlist, corners, measured, reason, "
+                            "closes)") from None
+        if p.row not in keys:
+            raise SpecError(f"{path}: entry {p.row!r} names no row of spec/spec.toml")
+        if p.netlist not in ("schematic", "extracted"):
+            raise SpecError(f"{path}: entry {p.row}: netlist must be 'schematic' or 'extracted', not {p.netlist!r}")
+        if not p.corners or not p.reason.strip() or not p.closes.strip():
+            raise SpecError(f"{path}: entry {p.row}: corners, reason and closes must not be empty")
+        for c in p.corners:
+            if c not in ("*", "across", "-"):
+                try:
+                    get_corner(c)
+                except UnknownCorner as err:
+                    raise SpecError(f"{path}: entry {p.row}: {err}") from None
+        out.append(p)
+    return out
+
+
+def apply_pending(results: list[dict], pending: list[Pending]) -> list[dict]:
+    """Marks each failing record that an entry covers as 'not yet met' (it no longer fails the check, and is printed
+    with the list). Returns one status per entry: 'still failing' (it covers a failing record), 'passes now' (every
+    record it covers passes: the entry must be removed - this fails the check) or 'not judged in this run'."""
+    status = []
+    for p in pending:
+        hit = [r for r in results if r.get("counts") and p.matches(r)]
+        failing = [r for r in hit if not r["pass"]]
+        for r in failing:
+            r["listed"] = True
+            r["status"] += " (not yet met: listed)"
+        status.append({"entry": p, "covers": len(hit), "failing": len(failing),
+                       "state": ("still failing" if failing else "passes now" if hit else "not judged in this run")})
+    return status
+
+
+def pending_text(status: list[dict], path: Path = NOT_YET_MET) -> str:
+    lines = [f"Not yet met ({path.name}): {len(status)} entr{'y' if len(status) == 1 else 'ies'}"
+             + ("; no release while it holds one." if status else ".")]
+    for s in status:
+        p = s["entry"]
+        judged = "" if s["state"] == "listed" else \
+            f"  [{s['state']}: {s['failing']} of {s['covers']} results fail in this run]"
+        lines.append(f"  - {p.row} [{p.netlist}] at {', '.join(p.corners)}: measured {p.measured}; {p.reason} "
+                     f"-> {p.closes}{judged}")
+    return "\n".join(lines)
 
 
 def _fmt(v, unit=""):
@@ -202,60 +329,96 @@ def _fmt(v, unit=""):
     return str(v)
 
 
-def report(results: list[dict], rows: list[Row]) -> str:
+def report(results: list[dict], rows: list[Row], pending: list[dict] | None = None) -> str:
     lines = ["# OTREX spec check", "",
              "Generated by `make spec` from spec/spec.toml and build/results/*.json. Brief = the brief's figure; "
-             "'none' = a row the brief does not have (added for the datasheet).", "",
-             "| block | row | corner | measured | unit | limit | brief | margin | verdict |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "'none' = a row the brief does not have (added for the datasheet). Netlist = what was simulated: the "
+             "schematic, or the netlist extracted from the layout.", "",
+             "| block | row | corner | netlist | measured | unit | limit | brief | margin | verdict |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         kind = {"min": ">=", "max": "<="}.get(r["kind"], "")
-        lines.append(f"| {r['block']} | {r['name']} | {r['corner']} | {_fmt(r['value'])} | {r['unit']} | "
-                     f"{kind} {_fmt(r['limit'])} | {_fmt(r['brief'])} | {_fmt(r.get('margin'))} | {r['status']} |")
-    pending = sorted({f"{r['block']}.{r['name']}" for r in results if r["status"].startswith("pass (schematic")})
-    if pending:
+        lines.append(f"| {r['block']} | {r['name']} | {r['corner']} | {r.get('netlist', '-')} | {_fmt(r['value'])} | "
+                     f"{r['unit']} | {kind} {_fmt(r['limit'])} | {_fmt(r['brief'])} | {_fmt(r.get('margin'))} | "
+                     f"{r['status']} |")
+    schem = sorted({f"{r['block']}.{r['name']}" for r in results if r["status"].startswith("pass (schematic")})
+    if schem:
         lines += ["", "Measured on the schematic netlist only (the row is defined after extraction; no extracted "
-                  "netlist of the block yet): " + ", ".join(pending) + "."]
+                  "netlist of the block yet): " + ", ".join(schem) + "."]
     revised = [row for row in rows if row.reason]
     lines += ["", "Revised limits: " + (", ".join(f"{r.key} ({r.reason})" for r in revised) if revised
                                          else "none (milestone 1 confirmed every brief figure).")]
+    if pending is not None:
+        lines += ["", pending_text(pending)]
     return "\n".join(lines) + "\n"
+
+
+def verdict(res: list[dict], status: list[dict]) -> tuple[list[dict], list[dict]]:
+    """(failing records not on the not-yet-met list, list entries that pass now): either fails the check."""
+    failing = [r for r in res if r["counts"] and not r["pass"] and not r.get("listed")]
+    stale = [s for s in status if s["state"] == "passes now"]
+    return failing, stale
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--results", type=Path, default=RESULTS_DIR)
     ap.add_argument("--table", type=Path, default=SPEC_FILE)
+    ap.add_argument("--pending", type=Path, default=NOT_YET_MET, help="the not-yet-met list")
     ap.add_argument("--out", type=Path, default=BUILD / "spec" / "results.json")
-    ap.add_argument("--report", type=Path, default=REPORTS / "spec.md")
+    ap.add_argument("--report", type=Path, default=BUILD / "spec" / "spec.md",
+                    help="markdown report (the committed reports/spec.md is written by make spec-report)")
+    ap.add_argument("--signoff", action="store_true",
+                    help="CI sign-off: every bench must hold the corners of spec/corners.toml [signoff] / "
+                         "sets.signoff, extracted benches included; a result not run is missing and fails")
+    ap.add_argument("--list-pending", action="store_true", help="print the not-yet-met list and exit")
+    ap.add_argument("--release-check", action="store_true",
+                    help="print the not-yet-met list; exit 1 while it holds an entry (no release)")
     a = ap.parse_args(argv)
     try:
         rows = load_table(a.table)
+        pend = load_pending(a.pending, rows)
+        if a.list_pending or a.release_check:
+            print(pending_text([{"entry": p, "state": "listed", "covers": "-", "failing": "-"} for p in pend],
+                               a.pending))
+            if a.release_check and pend:
+                print(f"release-check: {len(pend)} figure(s) not yet met: no release", file=sys.stderr)
+                return 1
+            return 0
+        required = None
+        if a.signoff:
+            from .corners import signoff_corners
+            required = signoff_corners
+        res = check(rows, a.results, required=required)
     except SpecError as e:
         print(f"spec: {e}", file=sys.stderr)
         return 2
-    res = check(rows, a.results)
+    status = apply_pending(res, pend)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(json.dumps(res, indent=1))
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(res, rows))
+    a.report.write_text(report(res, rows, status))
     w = max(len(f"{r['block']}.{r['name']}") for r in res)
-    print(f"{'row':{w}}  {'corner':14} {'measured':>10} {'limit':>12} {'brief':>8} {'margin':>8}  verdict")
+    print(f"{'row':{w}}  {'corner':14} {'netlist':10} {'measured':>10} {'limit':>12} {'brief':>8} {'margin':>8}  "
+          "verdict")
     for r in res:
         kind = {"min": ">=", "max": "<="}.get(r["kind"], "")
-        print(f"{r['block'] + '.' + r['name']:{w}}  {r['corner']:14} {_fmt(r['value']):>10} "
-              f"{kind + ' ' + _fmt(r['limit']) + ' ' + r['unit']:>12} {_fmt(r['brief']):>8} "
+        print(f"{r['block'] + '.' + r['name']:{w}}  {r['corner']:14} {r.get('netlist', '-'):10} "
+              f"{_fmt(r['value']):>10} {kind + ' ' + _fmt(r['limit']) + ' ' + r['unit']:>12} {_fmt(r['brief']):>8} "
               f"{_fmt(r.get('margin')):>8}  {r['status']}")
-    failing = [r for r in res if r["counts"] and not r["pass"]]
-    pending = [r for r in res if not r["counts"]]
+    failing, stale = verdict(res, status)
+    listed = [r for r in res if r.get("listed")]
+    waiting = [r for r in res if not r["counts"]]
     schematic = [r for r in res if r["status"].startswith("pass (schematic")]
-    print(f"\nspec: {sum(r['pass'] for r in res)} pass ({len(schematic)} of them on the schematic only, the row "
-          f"asks for after-extraction), {len(failing)} failing, {len(pending)} missing (no bench yet, or a flow target not run)  ->  {a.out}")
-    return 1 if failing else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    print(f"\nspec{' (sign-off)' if a.signoff else ''}: {sum(r['pass'] for r in res)} pass ({len(schematic)} of "
+          f"them on the schematic only, the row asks for after-extraction), {len(failing)} failing, {len(listed)} "
+          f"failing and on the not-yet-met list, {len(waiting)} missing (no bench yet, or a flow target not run)  ->  "
+          f"{a.out}")
+    print(pending_text(status, a.pending))
+    for s in stale:
+        print(f"spec: {a.pending}: entry {s['entry'].row} [{s['entry'].netlist}] at {', '.join(s['entry'].corners)} "
+              "passes now: remove it from the list", file=sys.stderr)
+    return 1 if failing or stale else 0
 
 
 def limit(block: str, name: str, path: Path = SPEC_FILE) -> float:
@@ -264,3 +427,7 @@ def limit(block: str, name: str, path: Path = SPEC_FILE) -> float:
         if r.block == block and r.name == name:
             return r.limit
     raise SpecError(f"{path}: no row {block}.{name}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

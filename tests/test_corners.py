@@ -34,5 +34,7 @@ def test_unknown_corner_is_a_clear_error(bad):
 
 
 def test_unknown_set():
-    with pytest.raises(corners.UnknownCorner, match="use typ, short or long"):
+    with pytest.raises(corners.UnknownCorner, match="use typ, short, signoff, long, or corner names"):
         corners.corner_set("medium")
+    with pytest.raises(corners.UnknownCorner, match="unknown corner 'nokit'"):
+        corners.corner_set("typ,nokit")

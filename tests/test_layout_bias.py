@@ -1,11 +1,10 @@
 """otrex_bias layout (blocks/bias/layout.py): the real cell passes the kit DRC and LVS; planted faults are caught.
 
-Short form (make test): the CLI on the real layout (DRC + LVS in parallel, ~1.5 min), the gate-open fault through
+All in make test: the CLI on the real layout (DRC + LVS in parallel, ~1.5 min), the gate-open fault through
 the CLI (LVS only), the spacing fault by the kit DRC on a 40 um window around it (and the same window of the
 real layout clean), the size budget (AREA_MAX_MM2 / WIDTH_MAX_UM: met by the real cell, failed by a cell over it),
-a floorplan that loses a device, and a broken tool run that must fail.
-Long form (slow, ~35 s and ~80 s): the npn guard ring check with a planted open side; the spacing fault through
-the DRC of the whole cell.
+a floorplan that loses a device, a broken tool run that must fail, the npn guard ring check with a planted open
+side, and the spacing fault through the DRC of the whole cell (~35 s and ~80 s).
 """
 from __future__ import annotations
 
@@ -150,7 +149,6 @@ def test_spacing_fault_caught_by_drc_window(real, tmp_path):
     assert res["none"] == {}, res["none"]
 
 
-@pytest.mark.slow
 def test_spacing_fault_caught_by_full_drc(tmp_path):
     rc, v = _cli(tmp_path, "--fault", "m2_space", "--only", "drc")
     assert "error" not in v, v.get("error")
@@ -158,7 +156,6 @@ def test_spacing_fault_caught_by_full_drc(tmp_path):
     assert rc != 0 and v["pass"] is False
 
 
-@pytest.mark.slow
 def test_npn_guard_ring(real, tmp_path):
     out = real[0]
     r = V.check_guard_rings(out / "otrex_bias.gds", L.TOP, ("npn13G2",))

@@ -118,7 +118,6 @@ def test_planted_faults_caught(built):
     assert d.count > 0 and "M1.b" in d.by_rule
 
 
-@pytest.mark.slow
 def test_cli_exit_codes(L, tmp_path):
     assert L.main(["--out", str(tmp_path)]) == 0
     assert (tmp_path / "verdict.json").is_file()

@@ -112,7 +112,7 @@ def test_bad_fault_is_refused(tmp_path):
         T.build(tmp_path, fault="nonsense")
 
 
-# ------------------------------------------------------------------------------------------------ slow
+# ----------------------------------------------------------------------------- full-tile DRC, LVS and wiring faults
 @pytest.fixture(scope="module")
 def runs(real, tmp_path_factory):
     from otrex.spiral import verify as V
@@ -130,7 +130,6 @@ def runs(real, tmp_path_factory):
         return {k: f.result() for k, f in jobs.items()}
 
 
-@pytest.mark.slow
 def test_tile_drc_clean(runs, real):
     from otrex.layout.lna import tm2_wide_space
     r = runs["drc"]
@@ -138,20 +137,17 @@ def test_tile_drc_clean(runs, real):
     assert tm2_wide_space(Path(real["gds"]), T.TOP) == []
 
 
-@pytest.mark.slow
 def test_tile_lvs_clean(runs):
     r = runs["lvs"]
     assert r.passed, "\n".join(r.detail)
     assert any(ln.startswith("circuit otrex_frontend/OTREX_FRONTEND") for ln in r.detail)
 
 
-@pytest.mark.slow
 def test_missing_rf1_fails_lvs(runs):
     r = runs["no_rf1"]
     assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
 
 
-@pytest.mark.slow
 def test_lo_swap_fails_lvs(runs):
     r = runs["lo_swap"]
     assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)

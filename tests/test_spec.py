@@ -34,8 +34,13 @@ def _verdicts(d, exists=lambda b: True):
     return spec.check(ROWS, d, exists=exists)
 
 
+#: the rows the LNA bench fills (lna.yield comes from the Monte Carlo, a results file of its own)
+LNA_BENCH = {r.name for r in ROWS if r.bench == "lna"} | {"soa"}
+
+
 def _lna_failures(d):
-    return [r for r in _verdicts(d) if r["block"] == "lna" and not r["pass"] and r["counts"]]
+    return [r for r in _verdicts(d) if r["block"] == "lna" and r["name"] in LNA_BENCH and not r["pass"]
+            and r["counts"]]
 
 
 def test_table_has_every_brief_row_with_its_figure():
@@ -49,7 +54,7 @@ def test_table_has_every_brief_row_with_its_figure():
 
 def test_all_good_results_pass(tmp_path):
     res = _verdicts(_results(tmp_path))
-    lna = [r for r in res if r["block"] == "lna"]
+    lna = [r for r in res if r["block"] == "lna" and r["name"] in LNA_BENCH]
     assert lna and all(r["pass"] for r in lna)
     assert {r["corner"] for r in lna if r["name"] == "gain"} == set(CORNERS)
 
@@ -88,19 +93,19 @@ def test_soa_failure_fails(tmp_path):
 def test_unreadable_results_fail(tmp_path):
     d = _results(tmp_path)
     (d / "lna.json").write_text("{ not json")
-    bad = [r for r in _verdicts(d) if r["block"] == "lna"]
+    bad = [r for r in _verdicts(d) if r["block"] == "lna" and r["name"] in LNA_BENCH]
     assert bad and all(not r["pass"] and r["counts"] and r["status"].startswith("unreadable") for r in bad)
 
 
 def test_missing_bench_is_listed_never_dropped(tmp_path):
     d = _results(tmp_path)
     res = _verdicts(d, exists=lambda b: False)
-    mixer = [r for r in res if r["block"] == "mixer"]
-    assert len(mixer) == sum(1 for r in ROWS if r.block == "mixer")
+    mixer = [r for r in res if r["block"] == "mixer" and r["name"] != "yield"]
+    assert len(mixer) == sum(1 for r in ROWS if r.block == "mixer" and r.bench == "mixer")
     assert all(r["status"] == "missing (no bench yet)" and not r["counts"] for r in mixer)
     # once the bench exists, missing counts as failing
     res = _verdicts(d, exists=lambda b: True)
-    assert all(r["counts"] and not r["pass"] for r in res if r["block"] == "mixer")
+    assert all(r["counts"] and not r["pass"] for r in res if r["block"] == "mixer" and r["name"] != "yield")
 
 
 def test_main_exit_code_and_outputs(tmp_path):
@@ -191,7 +196,7 @@ def test_every_per_corner_row_is_judged_again_after_extraction(tmp_path):
     (d / "lna_pex.json").write_text(json.dumps({"bench": "lna_pex", "stage": "extracted", "corners": CORNERS,
                                                  "rows": rows, "soa": []}))
     res = [r for r in _verdicts(d) if r["block"] == "lna (extracted)"]
-    assert {r["name"] for r in res} == {r.name for r in ROWS if r.block == "lna" and r.corners == "each"} - {"nf"}
+    assert {r["name"] for r in res} == {r.name for r in ROWS if r.bench == "lna" and r.corners == "each"} - {"nf"}
     bad = [(r["name"], r["corner"]) for r in res if not r["pass"]]
     assert bad == [("gain", "typ")]
 

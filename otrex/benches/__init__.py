@@ -78,4 +78,5 @@ def write_results(bench: str, corner_set: str, corners: list[Corner], data: dict
 
 def variant_tag(text: str | None, prefix: str = "_m") -> str:
     """Deck-name suffix for a modified netlist (planted faults): '' for the repository's own, else prefix + a hash."""
-    return "" if text is None else f"{prefix}{abs(hash(text)) % 10**6}"
+    import hashlib
+    return "" if text is None else f"{prefix}{hashlib.sha1(text.encode()).hexdigest()[:8]}"

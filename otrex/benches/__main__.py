@@ -1,4 +1,4 @@
-"""python -m otrex.benches --corners typ|short|long [--only lna,mixer] [--short]"""
+"""python -m otrex.benches --corners typ|signoff|short|long|<name,name> [--only lna,mixer] [--short]"""
 import argparse
 import importlib
 import sys
@@ -10,12 +10,20 @@ from .. import corners as _corners
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="OTREX block benches over corners")
-    ap.add_argument("--corners", default="typ", help="typ, short or long (spec/corners.toml)")
+    ap.add_argument("--corners", default="typ", help="typ, signoff (CI: each bench at its sign-off corners), short, long, or corner "
+                    "names separated by commas (spec/corners.toml)")
     ap.add_argument("--only", default="", help="comma-separated benches (default: all that exist)")
     ap.add_argument("--short", action="store_true", help="CI forms (fewer points, fewer Monte Carlo runs)")
     a = ap.parse_args(argv)
-    cs = _corners.corner_set(a.corners)
-    names = [n for n in (a.only.split(",") if a.only else BENCHES) if n]
+    try:
+        cs_all = _corners.corner_set(a.corners)
+        names = [n for n in (a.only.split(",") if a.only else BENCHES) if n]
+        # the sign-off set: each bench at its own sign-off corners (spec/corners.toml [signoff], else sets.signoff)
+        sets = {n: ([_corners.get(c) for c in _corners.signoff_corners(n)] if a.corners == "signoff" else cs_all)
+                for n in names}
+    except _corners.UnknownCorner as e:
+        print(f"benches: {e}", file=sys.stderr)
+        return 2
     failed = []
     for n in names:
         try:
@@ -26,6 +34,7 @@ def main(argv=None) -> int:
                 continue
             raise
         try:
+            cs = sets[n]
             data = mod.run(cs, short=a.short or a.corners != "long")
         except Exception:  # a failed bench proves nothing: record it and fail
             traceback.print_exc()

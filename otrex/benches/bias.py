@@ -31,7 +31,7 @@ from .. import BLOCKS, BUILD, REPORTS
 from .. import corners as _corners
 from .. import spice
 from ..corners import Corner
-from . import include, soa_entry
+from . import include, soa_entry, variant_tag
 
 BLOCK_DIR = BLOCKS / "bias"
 TB = BLOCK_DIR / "tb_bias.spice"
@@ -59,7 +59,7 @@ OP_VECTORS = ["i(vcl)", "i(vdd)", "v(vref)", "v(vbl)", "v(vcas)", "v(vbm)", "v(e
 
 
 def _tag(text: str | None) -> str:
-    return "" if text is None else f"_f{abs(hash(text)) % 10**8:08d}"
+    return variant_tag(text, "_f")
 
 
 def no_selfheat(text: str) -> str:

@@ -214,16 +214,24 @@ def run(corners: list[Corner], short: bool = True) -> dict:
         gains[c.name] = info["gain_f0"]
         soa.append(soa_entry("lna", netlist(c, PORTS), c))
         extra["corners"][c.name] = info
-    # gain change over supply and temperature (the brief's row): typical process, VDD x T of the long set
-    from concurrent.futures import ThreadPoolExecutor
-    from ..corners import long_set
-    vt = [c for c in long_set() if c.process == "typ"]
-    with ThreadPoolExecutor(4) as ex:
-        g_vt = dict(zip([c.name for c in vt], ex.map(lambda c: sp_run(c, tag="_vt")["gain_f0"], vt)))
-    rows.append({"name": "gain_change", "corner": "across", "value": max(g_vt.values()) - min(g_vt.values())})
+    row, g_vt = gain_change()
+    rows.append(row)
     extra["gain_f0_supply_temperature"] = g_vt
     extra["gain_f0_spread_all_corners_run"] = max(gains.values()) - min(gains.values())
     return {"rows": rows, "soa": soa, "extra": extra}
+
+
+def gain_change(block_text: str | None = None) -> tuple[dict, dict]:
+    """The brief's gain-change row: S21 at 5.5 GHz, max - min over the supply and temperature points of the long set
+    at typical process, on the schematic or on `block_text` (e.g. the extracted netlist). -> (row, {corner: dB})."""
+    from concurrent.futures import ThreadPoolExecutor
+    from ..corners import long_set
+    vt = [c for c in long_set() if c.process == "typ"]
+    tag = "_vt" + variant_tag(block_text)
+    with ThreadPoolExecutor(4) as ex:
+        g = dict(zip([c.name for c in vt],
+                     ex.map(lambda c: sp_run(c, tag=tag, block_text=block_text)["gain_f0"], vt)))
+    return {"name": "gain_change", "corner": "across", "value": max(g.values()) - min(g.values())}, g
 
 
 def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:

@@ -54,7 +54,13 @@ def _measure(corners: list[Corner], block_text: str | None, with_soa: bool):
 
 #: devices-only vs schematic at typical (dB, mA): the devices-only form differs from the schematic only in device
 #: parameters as drawn (e.g. XCDD drawn as two 40 x 80 um MIM caps: the kit's MIM.g area limit)
-PL = PostLayout("lna", TOP, _measure, {"gain": 0.1, "nf": 0.05, "s11": 0.5, "s22": 0.5, "idd": 0.05})
+def _across(text: str):
+    """The gain change over supply and temperature (typical process) on the extracted netlist."""
+    row, g = _lna.gain_change(text)
+    return [row], {"gain_f0_supply_temperature": g}
+
+
+PL = PostLayout("lna", TOP, _measure, {"gain": 0.1, "nf": 0.05, "s11": 0.5, "s22": 0.5, "idd": 0.05}, _across)
 LAYOUT = PL.layout_dir
 
 

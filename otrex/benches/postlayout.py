@@ -29,6 +29,8 @@ class PostLayout:
     measure: Callable
     #: devices-only vs schematic at typical: |difference| allowed per row
     tolerance: dict
+    #: across-corner rows on the extracted netlist: across(text) -> (rows, extra), or None
+    across: Callable | None = None
 
     @property
     def layout_dir(self):
@@ -68,6 +70,9 @@ class PostLayout:
                                   "- the extraction is wrong (otrex/pex.py); no post-layout figure is reported")
         text, e = self.extracted()
         rows, soa, extra = self.measure(corners, text, True)
+        if self.across is not None:
+            a_rows, a_extra = self.across(text)
+            rows, extra = rows + a_rows, {**extra, **a_extra}
         return {"rows": rows, "soa": soa, "stage": "extracted",
                 "extra": {**extra, "devices_only_proof": {k: list(v) for k, v in proof.items()},
                           "extraction": {"wire_resistors": e.n_res, "with_inductance": e.n_ind,

@@ -473,7 +473,7 @@ def write_results(v: dict, path: Path = RESULTS) -> bool:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps({"bench": "layout", "corner_set": "layout", "corners": ["across"],
                                     "rows": [{"name": "area", "corner": "across", "value": v["area_mm2"]}],
-                                    "soa": [{"corner": "across", "pass": True, "worst": "layout: no SOA"}]},
+                                    "soa": "not judged here: a layout has no operating point"},
                                    indent=1) + "\n")
         return True
     if path.exists():

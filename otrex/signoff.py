@@ -1,0 +1,70 @@
+"""The CI sign-off (make signoff, run by make test): every spec row judged at the sign-off corners and after
+extraction, with the not-yet-met list printed.
+
+    python -m otrex.signoff [--list]
+
+Steps (each a flow command of its own, run in this order; the corners come from spec/corners.toml):
+  benches     every block bench at sets.signoff (typical, wcs 1.6 V 125 C, bcs 2.0 V -40 C, the SOA stress corners)
+  montecarlo  short fixed-seed Monte Carlo (20 runs at typical): the yield rows
+  layout      the LNA and mixer layouts (inputs of the extraction)
+  extracted   the LNA and the mixer on their extracted netlists at the corners of [signoff] (lna_pex, mixer_pex)
+  tile        the front-end tile: kit DRC + LVS, the area row
+  spec        the spec check with --signoff: a row missing at a sign-off corner fails; the not-yet-met list is printed
+
+A step that fails does not stop the others (its results are missing, so the spec check fails them), and the spec
+check always runs last, so that CI prints every verdict. The exit code is non-zero when any step failed.
+Each step's wall time is printed (the README records the measured CI time).
+"""
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+import time
+
+from . import ROOT
+
+MC_RUNS = 20
+
+STEPS = [
+    ("benches", ["-m", "otrex.benches", "--corners", "signoff", "--short"]),
+    ("montecarlo", ["-m", "otrex.montecarlo", "--runs", str(MC_RUNS)]),
+    ("layout", ["-m", "otrex.layout.lna", "--only", "layout"]),
+    ("layout", ["-m", "otrex.layout.mixer", "--only", "layout"]),
+    ("extracted", ["-m", "otrex.benches", "--corners", "signoff", "--only", "lna_pex,mixer_pex"]),
+    ("tile", ["-m", "otrex.layout.tile"]),
+]
+SPEC = ("spec", ["-m", "otrex.spec", "--signoff"])
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--list", action="store_true", help="print the steps and exit")
+    a = ap.parse_args(argv)
+    steps = STEPS + [SPEC]
+    if a.list:
+        for name, args in steps:
+            print(f"{name:11} python {' '.join(args)}")
+        return 0
+    failed, times = [], []
+    t_all = time.monotonic()
+    for name, args in steps:
+        print(f"\n== signoff: {name}: python {' '.join(args)}", flush=True)
+        t0 = time.monotonic()
+        rc = subprocess.run([sys.executable, *args], cwd=ROOT).returncode
+        times.append((name, " ".join(args[1:3]), time.monotonic() - t0, rc))
+        if rc != 0:
+            failed.append(f"{name} ({' '.join(args[1:])}: exit {rc})")
+    print("\n== signoff: steps (wall time)")
+    for name, what, dt, rc in times:
+        print(f"  {name:11} {what:32} {dt:7.1f} s  {'ok' if rc == 0 else f'exit {rc}'}")
+    print(f"  {'total':11} {'':32} {time.monotonic() - t_all:7.1f} s")
+    if failed:
+        print("signoff: FAILED: " + "; ".join(failed), file=sys.stderr)
+        return 1
+    print("signoff: every spec row met at the sign-off corners and after extraction, or on the not-yet-met list")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

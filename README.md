@@ -8,8 +8,8 @@ ngspice, KLayout and Magic.
 ## Set-up and use — two commands
 
 ```
-make          # installs what is missing (.venv with the Python packages), then sizing, spirals, benches at typical, spec report
-make test     # the whole short test suite (what CI runs: .ci/run calls exactly this)
+make          # installs what is missing (.venv with the Python packages), then sizing, spirals, benches at typical, spec check
+make test     # what CI runs (.ci/run calls exactly this): make, the sign-off, every test, the not-yet-met list
 ```
 
 Needs on the machine: the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`),
@@ -35,8 +35,12 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
-| `spec` | spec table against measured results, per row and corner → `build/spec/results.json`, `reports/spec.md`; exits non-zero on any failure |
-| `test` | pytest, short forms of every bench (CI: 60 min on 2 cores) |
+| `mc-short` | the CI Monte Carlo: 20 fixed-seed runs at typical → `build/results/montecarlo.json` (rows `lna.yield`, `mixer.yield`, `bias.yield`) |
+| `spec` | spec table against the results in `build/results` (benches at typical are run first when none exist), per row, corner and netlist → `build/spec/{results.json,spec.md}`; exits non-zero on any failure not on the not-yet-met list |
+| `spec-report` | the same, written to the committed `reports/spec.md` (after `make corners`, `pex-long`, `mc`, `tile`) |
+| `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
+| `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
+| `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), then the not-yet-met list again |
 
 Generated files (decks, raw files, GDS, DRC/LVS databases) go to the ignored `build/`; only sources, small
 reports and PNGs are committed.
@@ -91,6 +95,32 @@ position:
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
 Sheet and via resistances are read from the kit's Magic tech file, the stack from its ITF file.
+
+## Sign-off in CI and the not-yet-met list
+
+`make test` (and so `.ci/run`) signs the blocks off rather than sampling them:
+- **Corners** (`spec/corners.toml`, the one source): `sets.signoff` = typical, the four extremes (wcs/bcs ×
+  1.6 V 125 °C / 2.0 V −40 °C) and the SOA stress corners typ/bcs 2.0 V 125 °C; `[signoff]` names the benches that sign off at other corners (the
+  extracted LNA and mixer at typical and the two extremes, the Monte Carlo at typical, the tile's area across).
+  `python -m otrex.benches --corners signoff` runs each bench at its own sign-off corners.
+- **Every row**: `python -m otrex.spec --signoff` judges every row of `spec/spec.toml` at every sign-off corner of its
+  bench; a results file not written or a corner not run is `missing` and fails. The chain's gain and NF are the
+  worst of 5.2, 5.5 and 5.8 GHz; `lna.gain_change` is measured at its own supply/temperature points (typical process,
+  1.6–2.0 V × −40/27/125 °C), on the schematic and again on the extracted netlist.
+- **After extraction**: the LNA and mixer are laid out, extracted (`otrex/pex.py`) and benched again; every per-corner
+  row of the block is judged on the extracted netlist as `<block> (extracted)`, rows defined after extraction
+  (`lna.nf`) only there. Each verdict line says which netlist it was measured on.
+- **Mismatch**: 20 fixed-seed Monte Carlo draws (kit `*_mismatch` sections) of the LNA with its bias cell, the mixer
+  quad and RF pair, and the bias mirrors, judged as yield rows (≥ 95 % of the draws meet the block's rows; the limit
+  and reason are in `spec/spec.toml`).
+- **The list**: `spec/not_yet_met.toml` is the one list of figures not met yet. Each entry names the row, the netlist,
+  the corners, the measured value, the reason and the work that closes it; a failing result that an entry covers
+  does not fail CI and is printed with the list at the end of every run. An entry that passes again fails the check
+  until it is removed; an entry that names an unknown row, netlist or corner is refused. `make release-check`
+  refuses while the list holds an entry. Nothing else is skipped: pytest runs every test.
+
+CI time, measured on a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`, `HOME=$(mktemp -d) bash .ci/run`):
+see "Measured CI time" below.
 
 ## Rules the checks enforce
 

@@ -38,3 +38,14 @@ The minimum of NFmin(J_C) is flat; J_C candidates are the sweep points within 0.
 | S21 at 5.5 GHz (50-ohm load, information) | 19.50 dB | - | - |
 
 105 candidates were evaluated (build/sizing/candidates.json).
+
+## X-parameter cross-check against ngspice (npn13G2 Nx=4, I_C = 2 mA, 5.5 GHz)
+
+NF at real source impedances: ngspice's own NF (port z0 = Z_s), NF rebuilt from ngspice's NFmin, Rn, SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)); T0 = 300.15 K because ngspice's noise is at the circuit temperature.
+
+| Z_s (ohm) | NF ngspice (dB) | from NFmin/Rn/SOpt (dB) | via X-parameters (dB) |
+|---|---|---|---|
+| 25 | 4.701926 | 4.701926 | 4.701926 |
+| 50 | 2.969982 | 2.969982 | 2.969982 |
+| 100 | 1.756811 | 1.756811 | 1.756811 |
+
