@@ -243,3 +243,33 @@ def test_the_monte_carlo_yield_rows_gate_at_their_limit(tmp_path, value, rc):
                 if r["block"] == "mixer":
                     r["value"] = value
     assert _main(tmp_path, _signoff_results(tmp_path / "res", m)) == rc
+
+
+def _just(r, side):
+    """A value 0.01 (of the row's unit) just inside or just past the row's limit."""
+    step = 0.01 if side == "inside" else -0.01
+    return r.limit + step if r.kind == "min" else r.limit - step
+
+
+#: every row on the netlist it is judged on, plus every per-corner row of an extracted block again on its extraction
+JUDGED = [(r.key, r.bench + ("_pex" if r.stage == "extracted" else "")) for r in ROWS] + \
+    [(r.key, f"{r.bench}_pex") for r in ROWS if f"{r.bench}_pex" in PEX and r.stage != "extracted"]
+
+
+@pytest.mark.parametrize("key, bench", JUDGED)
+def test_every_row_fails_just_past_its_limit_and_passes_just_inside(tmp_path, key, bench):
+    """Each row of spec/spec.toml (min and max, per corner and across corners, schematic and after extraction) at
+    limit -/+ 0.01 of its unit: just past fails the sign-off, just inside passes."""
+    row = next(r for r in ROWS if r.key == key)
+    corner = corners.signoff_corners(bench)[-1] if row.corners == "each" else "across"
+
+    def plant(value):
+        def m(b, data):
+            if b == bench:
+                for r in data["rows"]:
+                    if r["name"] == row.name and r["corner"] == corner and r.get("block", row.block) == row.block:
+                        r["value"] = value
+        return m
+    for side, rc in (("inside", 0), ("past", 1)):
+        d = _signoff_results(tmp_path / side, plant(_just(row, side)))
+        assert _main(tmp_path, d) == rc, (key, side, _just(row, side))
