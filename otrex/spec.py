@@ -222,11 +222,19 @@ def check(rows: list[Row], results_dir: Path = RESULTS_DIR, exists=bench_exists,
         for c in corners_of(bench, data):
             s = soa.get(c)
             ok = bool(s and s.get("pass") is True)
-            out.append(dict(block=bench, name="soa", unit="", limit="Vce<1.6 V, lv MOS<=1.65 V", brief="brief",
+            block = f"{bench[:-4]} (extracted)" if bench.endswith("_pex") else bench
+            out.append(dict(block=block, name="soa", unit="", limit=_soa_label(), brief="brief",
                             kind="soa", corner=c, value=(s or {}).get("worst"), **{"pass": ok},
                             netlist=_netlist(data.get("stage", "schematic")),
                             status="pass" if ok else ("missing" if s is None else "FAIL"), counts=True))
     return out
+
+
+def _soa_label() -> str:
+    """The SOA limits in force, from spec/spec.toml [soa]."""
+    from .soa import limits
+    lim = limits()
+    return f"Vce<{lim['npn_vce_max']:g} V, lv MOS<={lim['mos_lv_vmax']:g} V"
 
 
 def _planned_pex() -> set[str]:

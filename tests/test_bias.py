@@ -107,5 +107,6 @@ def test_fault_mirror_unit_doubled_is_caught(unit):
     typ = corners.get("typ")
     good = bias.dc_points([typ])["typ"]["ilna_ma"]
     bad = bias.dc_points([typ], faulty)["typ"]["ilna_ma"]
-    assert abs(good / target - 1) < 0.10
-    assert abs(bad / target - 1) > 0.10, f"{unit} doubled gives {bad:.3f} mA vs {target:.3f} mA"
+    band = limits()["drift"].limit / 100          # the drift row's limit, read from spec/spec.toml
+    assert abs(good / target - 1) < band
+    assert abs(bad / target - 1) > band, f"{unit} doubled gives {bad:.3f} mA vs {target:.3f} mA"

@@ -273,3 +273,16 @@ def test_every_row_fails_just_past_its_limit_and_passes_just_inside(tmp_path, ke
     for side, rc in (("inside", 0), ("past", 1)):
         d = _signoff_results(tmp_path / side, plant(_just(row, side)))
         assert _main(tmp_path, d) == rc, (key, side, _just(row, side))
+
+
+def test_an_extracted_soa_failure_fails_and_is_named_after_its_block(tmp_path):
+    def m(b, data):
+        if b == "lna_pex":
+            data["soa"][0]["pass"] = False
+    d = _signoff_results(tmp_path / "res", m)
+    assert _main(tmp_path, d) == 1
+    bad = [r for r in json.loads((tmp_path / "r.json").read_text()) if r["counts"] and not r["pass"]]
+    assert [(r["block"], r["name"], r["netlist"]) for r in bad] == [("lna (extracted)", "soa", "extracted")]
+    c = corners.signoff_corners("lna_pex")[0]
+    entry = dict(ENTRY, row="lna.soa", netlist="extracted", corners=[c])
+    assert _main(tmp_path, d, [entry]) == 0

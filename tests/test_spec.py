@@ -195,7 +195,7 @@ def test_every_per_corner_row_is_judged_again_after_extraction(tmp_path):
             r["value"] -= 3.0
     (d / "lna_pex.json").write_text(json.dumps({"bench": "lna_pex", "stage": "extracted", "corners": CORNERS,
                                                  "rows": rows, "soa": []}))
-    res = [r for r in _verdicts(d) if r["block"] == "lna (extracted)"]
+    res = [r for r in _verdicts(d) if r["block"] == "lna (extracted)" and r["name"] != "soa"]
     assert {r["name"] for r in res} == {r.name for r in ROWS if r.bench == "lna" and r.corners == "each"} - {"nf"}
     bad = [(r["name"], r["corner"]) for r in res if not r["pass"]]
     assert bad == [("gain", "typ")]

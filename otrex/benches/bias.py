@@ -250,15 +250,21 @@ def monte_carlo(n: int, corner: Corner | None = None, block: str | None = None, 
     return {"n": n, "seeds": [seed0, seed0 + n - 1], "ilna_ma": il.tolist(), "vref": vr.tolist()}
 
 
+def _drift_limit() -> float:
+    """The bias drift row's limit in % (spec/spec.toml)."""
+    from ..spec import limit
+    return limit("bias", "drift")
+
+
 def mc_summary(mc: dict, ilna_nom: float, vref_nom: float) -> dict:
     il, vr = np.array(mc["ilna_ma"]), np.array(mc["vref"])
     return {"n": mc["n"], "seeds": mc["seeds"],
             "ilna_mean_ma": float(il.mean()), "ilna_sigma_pct": float(100 * il.std(ddof=1) / il.mean()),
             "ilna_min_ma": float(il.min()), "ilna_max_ma": float(il.max()),
-            "ilna_yield_10pct": float(np.mean(np.abs(il / ilna_nom - 1) <= 0.10)),
+            "ilna_yield_drift_limit": float(np.mean(np.abs(il / ilna_nom - 1) <= _drift_limit() / 100)),
             "vref_mean": float(vr.mean()), "vref_sigma_mv": float(1e3 * vr.std(ddof=1)),
             "vref_min": float(vr.min()), "vref_max": float(vr.max()),
-            "vref_yield_10pct": float(np.mean(np.abs(vr / vref_nom - 1) <= 0.10)),
+            "vref_yield_drift_limit": float(np.mean(np.abs(vr / vref_nom - 1) <= _drift_limit() / 100)),
             "vref_yield_1pct": float(np.mean(np.abs(vr / vref_nom - 1) <= 0.01)),
             "nominal": {"ilna_ma": ilna_nom, "vref": vref_nom}}
 

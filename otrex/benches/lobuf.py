@@ -25,6 +25,7 @@ import numpy as np
 
 from .. import BLOCKS, BUILD
 from .. import soa as _soa
+from ..spec import limit as _spec_limit
 from .. import spice
 from ..corners import Corner, get as get_corner
 from . import include, include_variant, soa_entry
@@ -44,7 +45,8 @@ SETTLE_TOL = 5e-3          # V: VDD_LO drift between [T-15n, T-10n] and the wind
 MC_SHORT, MC_LONG = 20, 200
 SEED0 = 4500
 TIMEOUT = 1800             # s per transient: ~25 s alone, but the machine is shared
-LIMIT_DUTY = 5.0           # for the yield in extra only; the spec check reads spec/spec.toml
+#: the duty-error limit in force (spec/spec.toml), for the Monte Carlo yield in extra; the spec check reads the same row
+LIMIT_DUTY = _spec_limit("lobuf", "duty_error")
 LV_VMAX = _soa.limits()["mos_lv_vmax"]
 HV_VMAX = 3.3              # sg13_hv nominal (thick oxide): stated in extra, not part of otrex.soa
 
