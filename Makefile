@@ -77,8 +77,14 @@ faults: guard $(SPIRAL_MODELS) ## planted LNA faults (input device halved, L_e o
 spec: guard $(BENCH_RESULTS) ## spec table check of the results in build/results: measured / limit / brief / margin per row and corner -> build/spec/spec.md
 	$(PY) -m otrex.spec
 
-spec-report: guard ## the committed reports/spec.md from the results in build/results (after make corners, pex-long, mc, tile)
-	$(PY) -m otrex.spec --report reports/spec.md
+# the datasheet run (~1.5 h on 8 cores): every bench over the long set, both extractions, 200-run Monte Carlo, tile
+DATASHEET_STAMP := build/results/datasheet.stamp
+$(DATASHEET_STAMP): | guard $(SPIRAL_MODELS)
+	$(MAKE) --no-print-directory corners pex-long mc tile
+	@touch $@
+
+spec-report: guard $(DATASHEET_STAMP) ## the committed reports/spec.md: every row at every corner of the long set, after extraction too (runs make corners pex-long mc tile once when their results are missing)
+	$(PY) -m otrex.spec --datasheet --report reports/spec.md
 
 signoff: guard $(SPIRAL_MODELS) ## CI sign-off: benches at typ + extremes + SOA corners, Monte Carlo, extracted LNA/mixer, tile; every row judged, not-yet-met list printed
 	$(PY) -m otrex.signoff

@@ -100,6 +100,17 @@ def signoff_plan() -> dict:
     return dict(_table().get("signoff", {}))
 
 
+def required_corners(which: str, bench: str) -> list[str]:
+    """The corners `bench`'s results must hold for a check of corner set `which`: 'signoff' (CI) or 'long'
+    (the datasheet report; spec/corners.toml [datasheet] names the benches with other corners)."""
+    if which == "signoff":
+        return signoff_corners(bench)
+    if which == "long":
+        over = _table().get("datasheet", {})
+        return list(over[bench]) if bench in over else [c.name for c in corner_set("long")]
+    raise UnknownCorner(f"unknown required corner set '{which}'; use signoff or long")
+
+
 def signoff_corners(bench: str) -> list[str]:
     """The corners that `bench`'s results must hold for the CI sign-off (spec/corners.toml [signoff]; benches not
     named there: every corner of sets.signoff). Each name is checked against the corner table."""

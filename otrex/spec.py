@@ -379,6 +379,9 @@ def main(argv=None) -> int:
     ap.add_argument("--signoff", action="store_true",
                     help="CI sign-off: every bench must hold the corners of spec/corners.toml [signoff] / "
                          "sets.signoff, extracted benches included; a result not run is missing and fails")
+    ap.add_argument("--datasheet", action="store_true",
+                    help="the datasheet check: every bench must hold every corner of the long set (spec/corners.toml "
+                         "[datasheet] for the exceptions), extracted benches included")
     ap.add_argument("--list-pending", action="store_true", help="print the not-yet-met list and exit")
     ap.add_argument("--release-check", action="store_true",
                     help="print the not-yet-met list; exit 1 while it holds an entry (no release)")
@@ -394,9 +397,10 @@ def main(argv=None) -> int:
                 return 1
             return 0
         required = None
-        if a.signoff:
-            from .corners import signoff_corners
-            required = signoff_corners
+        if a.signoff or a.datasheet:
+            from .corners import required_corners
+            which = "signoff" if a.signoff else "long"
+            required = lambda bench: required_corners(which, bench)   # noqa: E731
         res = check(rows, a.results, required=required)
     except SpecError as e:
         print(f"spec: {e}", file=sys.stderr)
@@ -404,6 +408,13 @@ def main(argv=None) -> int:
     status = apply_pending(res, pend)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text(json.dumps(res, indent=1))
+    gaps = [r for r in res if r["status"].startswith(("missing", "unreadable"))]
+    if gaps and a.report.resolve().is_relative_to(REPORTS.resolve()):
+        # a committed report is never replaced by one with holes in it
+        print(f"spec: {a.report} NOT written: {len(gaps)} results missing or unreadable (first: "
+              f"{gaps[0]['block']}.{gaps[0]['name']} {gaps[0]['corner']}: {gaps[0]['status']}); run the benches that "
+              "fill them (make corners pex-long mc tile for the datasheet form)", file=sys.stderr)
+        return 2
     a.report.parent.mkdir(parents=True, exist_ok=True)
     a.report.write_text(report(res, rows, status))
     w = max(len(f"{r['block']}.{r['name']}") for r in res)

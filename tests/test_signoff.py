@@ -286,3 +286,33 @@ def test_an_extracted_soa_failure_fails_and_is_named_after_its_block(tmp_path):
     c = corners.signoff_corners("lna_pex")[0]
     entry = dict(ENTRY, row="lna.soa", netlist="extracted", corners=[c])
     assert _main(tmp_path, d, [entry]) == 0
+
+
+def test_a_committed_report_is_never_replaced_by_one_with_holes(tmp_path, capsys):
+    """make spec-report writes reports/spec.md; with results missing it must refuse and leave the file alone."""
+    from otrex import REPORTS
+    target = REPORTS / "spec_refusal_test.md"
+    d = _signoff_results(tmp_path / "res")
+    (d / "chain.json").unlink()
+    pend = _pending(tmp_path / "nym.toml", [])
+    try:
+        rc = spec.main(["--results", str(d), "--pending", str(pend), "--out", str(tmp_path / "r.json"),
+                        "--report", str(target), "--signoff"])
+        assert rc == 2 and not target.exists()
+        assert "NOT written" in capsys.readouterr().err
+    finally:
+        target.unlink(missing_ok=True)
+
+
+def test_the_datasheet_check_requires_the_long_set(tmp_path):
+    long_names = [c.name for c in corners.corner_set("long")]
+    assert corners.required_corners("long", "lna") == long_names
+    assert corners.required_corners("long", "lna_pex") == long_names
+    assert corners.required_corners("long", "montecarlo") == ["typ"]
+    # sign-off results (7 corners) are not a datasheet: the long corners are missing
+    d = _signoff_results(tmp_path / "res")
+    pend = _pending(tmp_path / "nym.toml", [])
+    assert spec.main(["--results", str(d), "--pending", str(pend), "--out", str(tmp_path / "r.json"),
+                      "--report", str(tmp_path / "s.md"), "--datasheet"]) == 1
+    with pytest.raises(corners.UnknownCorner):
+        corners.required_corners("nokit", "lna")
