@@ -1,8 +1,9 @@
 """Safe-operating-area check, usable by every bench.
 
 From the DC operating point of a netlist at a corner: Vce of every npn13G2 (brief: below 1.6 V at 2.0 V / 125 C;
-margin against the kit's BVCEO printed) and the terminal voltages of every sg13_lv MOS against the thin-oxide
-rating of the kit's process spec. ngspice's own vce_max/vbe_max warnings (`.option warn=1`) are failures too.
+margin against the kit's BVCEO printed) and every terminal pair of every sg13_lv MOS that the kit's model card
+rates (gate-source, gate-drain, gate-bulk, drain-source, drain-bulk, bulk-source) against the thin-oxide rating of
+the kit's process spec. ngspice's own vce_max/vbe_max warnings (`.option warn=1`) are failures too.
 
 The devices and their nodes are read from ngspice's own expanded listing (`listing e`), so subcircuits at any depth
 are covered without a parser of ours.
@@ -53,6 +54,12 @@ def devices_from_listing(stdout: str) -> list[tuple[str, str, list[str]]]:
     return out
 
 
+def mos_pairs(d, g, s, b):
+    """Every terminal pair of a MOS that the kit's model card rates (sg13g2_moslv_parm.lib: VGS_MAX, VGD_MAX,
+    VGB_MAX, VDS_MAX, VDB_MAX, VSB_MAX): [(name, value)], values or arrays of d, g, s, b."""
+    return [("Vgs", g - s), ("Vgd", g - d), ("Vgb", g - b), ("Vds", d - s), ("Vdb", d - b), ("Vbs", b - s)]
+
+
 def check(name: str, netlist: str, corner="typ", *, mismatch=False) -> tuple[list[SoaRow], list[str]]:
     """Operating point of `netlist` at `corner`: (rows, kit warnings). Raises SpiceError when the run fails."""
     res = spice.run(f"{name}_soa", netlist, "op\nwrite op.raw all\nlisting e", corner, mismatch=mismatch,
@@ -74,8 +81,7 @@ def check(name: str, netlist: str, corner="typ", *, mismatch=False) -> tuple[lis
             rows.append(SoaRow(inst, kind, "Vce", c - e, lim["npn_vce_max"],
                                f"BVCEO min {lim['npn_bvceo_min']} V: margin {lim['npn_bvceo_min'] - abs(c - e):+.3f} V"))
         else:
-            d, g, s, b = (v(n) for n in nodes)
-            for q, val in (("Vgs", g - s), ("Vds", d - s), ("Vgd", g - d)):
+            for q, val in mos_pairs(*(v(n) for n in nodes)):
                 rows.append(SoaRow(inst, kind, q, val, lim["mos_lv_vmax"]))
     return rows, res.soa_warnings
 

@@ -301,6 +301,13 @@ def load_pending(path: Path = NOT_YET_MET, rows: list[Row] | None = None) -> lis
     return out
 
 
+def listed(block: str, name: str, corner: str, netlist: str = "schematic") -> Pending | None:
+    """The entry of the committed not-yet-met list that covers a failing result, or None (tests judge a failing
+    verdict through the list, as the sign-off does)."""
+    r = {"block": block, "name": name, "corner": corner, "netlist": netlist}
+    return next((p for p in load_pending() if p.matches(r)), None)
+
+
 def apply_pending(results: list[dict], pending: list[Pending]) -> list[dict]:
     """Marks each failing record that an entry covers as 'not yet met' (it no longer fails the check, and is printed
     with the list). Returns one status per entry: 'still failing' (it covers a failing record), 'passes now' (every

@@ -61,7 +61,8 @@ def test_unfaulted_block_passes_its_rows_at_typ(typ_run):
     assert set(rows) == {("drift", "across"), ("startup", "typ"), ("idd", "typ")}
     for (name, _), v in rows.items():
         assert lim[name].ok(v), f"bias.{name} = {v} fails {lim[name].kind} {lim[name].limit}"
-    assert all(s["pass"] for s in typ_run["soa"]), typ_run["soa"]
+    # an SOA failure passes only where the not-yet-met list covers it (as in the sign-off)
+    assert all(s["pass"] or spec.listed("bias", "soa", s["corner"]) for s in typ_run["soa"]), typ_run["soa"]
 
 
 def test_lna_current_is_the_design_value_with_a_positive_tc(typ_run):

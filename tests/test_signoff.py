@@ -316,3 +316,14 @@ def test_the_datasheet_check_requires_the_long_set(tmp_path):
                       "--report", str(tmp_path / "s.md"), "--datasheet"]) == 1
     with pytest.raises(corners.UnknownCorner):
         corners.required_corners("nokit", "lna")
+
+
+def test_listed_finds_only_what_an_entry_covers():
+    for p in spec.load_pending():
+        block, name = p.row.split(".")
+        c = next(c for c in p.corners if c != "*")
+        assert spec.listed(block, name, c, p.netlist) == p
+        other = "extracted" if p.netlist == "schematic" else "schematic"
+        assert spec.listed(block, name, c, other) in (None, *[q for q in spec.load_pending()
+                                                               if q.row == p.row and q.netlist == other])
+    assert spec.listed("mixer", "conv_gain", "typ") is None

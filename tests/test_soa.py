@@ -38,3 +38,47 @@ def test_planted_mos_overvoltage_fails():
     bad = [r for r in rows if not r.ok]
     assert bad and all(r.kind == "sg13_lv" for r in bad)
     assert not soa.verdict(rows, warns)
+
+
+# ------------------------------------------------------------------------------- just past and just inside (issue 13)
+import pytest  # noqa: E402
+
+LIM = soa.limits()
+STEP = 0.01   # V: 10 mV past / inside each limit
+
+
+@pytest.mark.parametrize("side, ok", [("inside", True), ("past", False)])
+def test_npn_vce_just_past_the_limit_fails_and_just_inside_passes(side, ok):
+    vce = LIM["npn_vce_max"] + (STEP if side == "past" else -STEP)
+    rows, warns = soa.check(f"t_soa_vce_{side}", NPN_OK.replace("VC c 0 1.2", f"VC c 0 {vce:.4f}"))
+    r = [r for r in rows if r.quantity == "Vce"][0]
+    assert r.value == pytest.approx(vce, abs=1e-6) and r.ok is ok
+    assert soa.verdict(rows, warns) is ok
+
+
+# one bias per terminal pair that puts exactly that pair (and no other) at +/- v, the others at 0.5 V or less:
+# d, g, s, b for the NMOS; the PMOS the same with its bulk where the pair needs it
+def _mos_case(kind, pair, v):
+    base = {"d": 0.5, "g": 0.5, "s": 0.5, "b": 0.5}
+    a, b = {"Vgs": ("g", "s"), "Vgd": ("g", "d"), "Vgb": ("g", "b"), "Vds": ("d", "s"), "Vdb": ("d", "b"),
+            "Vbs": ("b", "s")}[pair]
+    base[a], base[b] = 0.5 + v / 2, 0.5 - v / 2
+    model = "sg13_lv_nmos" if kind == "nmos" else "sg13_lv_pmos"
+    return (f"XM1 d g s b {model} w=1u l=0.13u\n"
+            + "\n".join(f"V{n.upper()} {n} 0 {x:.4f}" for n, x in base.items()) + "\n"), base
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+@pytest.mark.parametrize("pair", ["Vgs", "Vgd", "Vgb", "Vds", "Vdb", "Vbs"])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_every_mos_pair_just_past_the_limit_fails_and_just_inside_passes(kind, pair, sign):
+    lim = LIM["mos_lv_vmax"]
+    for side, ok in (("inside", True), ("past", False)):
+        v = sign * (lim + (STEP if side == "past" else -STEP))
+        net, _ = _mos_case(kind, pair, v)
+        rows, warns = soa.check(f"t_soa_{kind}_{pair}_{sign:+d}_{side}", net)
+        hit = [r for r in rows if r.quantity == pair]
+        assert len(hit) == 1 and hit[0].value == pytest.approx(v, abs=1e-6)
+        others = [r for r in rows if r.quantity != pair]
+        assert all(abs(r.value) <= lim - STEP + 1e-9 for r in others), others
+        assert soa.verdict(rows, warns) is ok, (kind, pair, side, [(r.quantity, r.value) for r in rows])

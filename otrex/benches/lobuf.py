@@ -91,7 +91,7 @@ def _vec(node: str, prefix: str = "xdut") -> str:
 
 
 def lv_devices(text: str) -> list[tuple[str, list[str]]]:
-    """(instance, [d, g, s] vector names) of every sg13_lv MOS of otrex_lobuf (the regulator has none)."""
+    """(instance, [d, g, s, b] vector names) of every sg13_lv MOS of otrex_lobuf (the regulator has none)."""
     out = []
     for name in ("otrex_lobuf", "otrex_lobuf_ldo"):
         for ln in _subckt(text, name):
@@ -100,7 +100,7 @@ def lv_devices(text: str) -> list[tuple[str, list[str]]]:
                 pre = "xdut" if name == "otrex_lobuf" else "xdut.xldo"
                 if name == "otrex_lobuf_ldo":
                     raise ValueError("sg13_lv device inside the regulator: it would see vdd")
-                out.append((tok[0], [_vec(t, pre) for t in tok[1:4]]))
+                out.append((tok[0], [_vec(t, pre) for t in tok[1:5]]))
     return out
 
 
@@ -166,9 +166,9 @@ def measure_window(t: np.ndarray, d: np.ndarray, idd: np.ndarray | None = None) 
 
 def _peak_pairs(res: spice.Result, raw: str, devices, vmax: float) -> dict:
     worst = {"value": 0.0, "device": "", "quantity": "", "failures": []}
-    for inst, (d, g, s) in devices:
-        vd, vg, vs = (res.vec(raw, n) for n in (d, g, s))
-        for q, x in (("Vgs", vg - vs), ("Vds", vd - vs), ("Vgd", vg - vd)):
+    for inst, (d, g, s, b) in devices:
+        vd, vg, vs, vb = (res.vec(raw, n) for n in (d, g, s, b))
+        for q, x in _soa.mos_pairs(vd, vg, vs, vb):
             pk = float(np.max(np.abs(x)))
             if pk > worst["value"]:
                 worst.update(value=pk, device=inst, quantity=q)
