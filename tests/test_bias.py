@@ -16,7 +16,7 @@ STARTUP_DEVICES = ("XRS1", "XRS2A", "XRS2B", "XRS2C", "XCSU", "XCSG", "XMSE", "X
 
 
 def limits() -> dict:
-    return {r.name: r for r in spec.load_table() if r.block == "bias"}
+    return {r.name: r for r in spec.load_table() if r.bench == "bias"}
 
 
 def without(text: str, names) -> str:

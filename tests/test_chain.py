@@ -10,7 +10,7 @@ from otrex import BLOCKS, BUILD, corners, spec
 from otrex.benches import chain, lna, mixer
 
 TYP = corners.get("typ")
-LIM = {r.name: r for r in spec.load_table() if r.block == "chain"}
+LIM = {r.name: r for r in spec.load_table() if r.bench == "chain"}
 TOP = (BLOCKS / "chain" / "chain.spice").read_text()
 
 

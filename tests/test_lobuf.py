@@ -13,7 +13,7 @@ from otrex import spice
 from otrex.benches import lobuf
 from otrex.corners import get
 
-LIMITS = {r.name: r for r in _spec.load_table() if r.block == "lobuf"}
+LIMITS = {r.name: r for r in _spec.load_table() if r.bench == "lobuf"}
 IDEAL = re.compile(r"^\s*[RLCVIEGFHB]\S*\s", re.I)
 
 

@@ -19,7 +19,7 @@ BLOCK = BLOCKS / "mixer" / "mixer.spice"
 
 
 def limits() -> dict:
-    return {r.name: r for r in load_table() if r.block == "mixer"}
+    return {r.name: r for r in load_table() if r.bench == "mixer"}
 
 
 def failing(rows) -> set:
