@@ -122,6 +122,18 @@ Sheet and via resistances are read from the kit's Magic tech file, the stack fro
 CI time, measured on a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`, `HOME=$(mktemp -d) bash .ci/run`):
 see "Measured CI time" below.
 
+## Kit LVS tolerances (what a size check can see)
+
+Measured with `tests/test_lvs_gates.py` against the kit's LVS (`run_lvs.py --run_mode=deep`): a schematic one
+5 nm grid step off in cap_cmim w or l, rppd w or l, sg13_lv MOS w or l, or one emitter off in npn13G2 Nx, fails
+LVS; the exact sizes match. The kit compares other devices with tolerances (its `custom_devices.lvs`):
+- spirals (device class `inductor`): w, s and d within **5 %** - a coil one turn short is caught (the turn count
+  `nr_r` is compared exactly), a diameter 4 % off is not; the spiral flow checks the drawn geometry against the
+  locked one itself (`blocks/lna/inductors.json`);
+- diodes: area and perimeter within **1 %**;
+- MOS fingers: the deck combines parallel fingers of equal L into one device of the summed W, so `ng` and `m`
+  compare as the total width w·m (`otrex/layout/mos.py`).
+
 ## Rules the checks enforce
 
 - The ngspice runner raises on any ngspice error, non-convergence, missing vector or NaN, naming the deck; the kit's
