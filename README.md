@@ -127,9 +127,10 @@ see "Measured CI time" below.
 Measured with `tests/test_lvs_gates.py` against the kit's LVS (`run_lvs.py --run_mode=deep`): a schematic one
 5 nm grid step off in cap_cmim w or l, rppd w or l, sg13_lv MOS w or l, or one emitter off in npn13G2 Nx, fails
 LVS; the exact sizes match. The kit compares other devices with tolerances (its `custom_devices.lvs`):
-- spirals (device class `inductor`): w, s and d within **5 %** - a coil one turn short is caught (the turn count
-  `nr_r` is compared exactly), a diameter 4 % off is not; the spiral flow checks the drawn geometry against the
-  locked one itself (`blocks/lna/inductors.json`);
+- spirals (device class `inductor`): w, s and d within **5 %**; the turn count `nr_r` is extracted but not in the
+  compare. A coil drawn one turn short still fails (`tests/test_spiral.py`, the turns fault), a width or diameter
+  less than 5 % off would not: the spiral flow checks the drawn geometry against the locked one itself
+  (`blocks/lna/inductors.json`);
 - diodes: area and perimeter within **1 %**;
 - MOS fingers: the deck combines parallel fingers of equal L into one device of the summed W, so `ng` and `m`
   compare as the total width w·m (`otrex/layout/mos.py`).
