@@ -15,7 +15,7 @@ BENCH_NAMES   := bias lna lobuf mixer chain
 BENCH_RESULTS := $(foreach b,$(BENCH_NAMES),build/results/$(b).json)
 LNA_LAYOUT    := build/layout/lna/otrex_lna.gds
 
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff \
+.PHONY: all help setup guard sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff gates \
         release-check layout drc lvs tile pex pex-long recentre test clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, spirals, benches at typical, spec check
@@ -88,6 +88,10 @@ spec-report: guard $(DATASHEET_STAMP) ## the committed reports/spec.md: every ro
 
 signoff: guard $(SPIRAL_MODELS) ## CI sign-off: benches at typ + extremes + SOA corners, Monte Carlo, extracted LNA/mixer, tile; every row judged, not-yet-met list printed
 	$(PY) -m otrex.signoff
+
+gates: guard $(SPIRAL_MODELS) ## every gate just inside (passes) and just past (fails) its limit -> reports/gates.md (the same tests run in make test)
+	$(PY) -m pytest -q tests/test_signoff.py tests/test_gates.py tests/test_soa.py tests/test_drc_gates.py tests/test_lvs_gates.py
+	cp build/gates/gates.md reports/gates.md
 
 release-check: guard ## refuses while spec/not_yet_met.toml holds an entry (no release until every figure is met)
 	$(PY) -m otrex.spec --release-check

@@ -25,12 +25,14 @@ def test_exactly_at_every_rule_passes(results):
 
 
 @pytest.mark.parametrize("layer", sorted(drc_gates.LAYERS))
-def test_one_grid_step_under_the_width_and_the_space_fails(results, layer):
-    *_, width_rule, space_rule = drc_gates.LAYERS[layer]
-    r = results[True]
-    assert not r.passed
-    assert r.by_rule.get(space_rule, 0) >= 1, (layer, r.by_rule)
-    assert r.by_rule.get(width_rule, 0) >= 1, (layer, r.by_rule)
+def test_one_grid_step_under_the_width_and_the_space_fails(results, layer, gate):
+    _, wa, sb, width_rule, space_rule = drc_gates.LAYERS[layer]
+    val = drc_gates.rules(kit.kit())
+    at, under = results[False], results[True]
+    assert not under.passed
+    for rule, key, what in ((space_rule, sb, "space"), (width_rule, wa, "width")):
+        gate(f"DRC {layer} {what} ({rule}, um)", val[key], f"{val[key]:g}", at.by_rule.get(rule, 0) == 0,
+             f"{val[key] - drc_gates.GRID:g}", under.by_rule.get(rule, 0) == 0)
 
 
 def test_rule_values_come_from_the_kit():

@@ -53,6 +53,7 @@ def test_the_exact_sizes_match(runs, cell):
 
 
 @pytest.mark.parametrize("fault", sorted(FAULTS))
-def test_one_step_off_fails(runs, fault):
-    r = runs[fault]
-    assert not r.passed, (fault, r.detail)
+def test_one_step_off_fails(runs, fault, gate):
+    cell, old, new = FAULTS[fault]
+    gate(f"LVS {fault.replace('_', ' ')}", "the drawn size", "exact", runs[f"{cell}_exact"].passed,
+         new if isinstance(new, str) else ", ".join(f"{k}={v:g}u" for k, v in new.items()), runs[fault].passed)

@@ -257,7 +257,7 @@ JUDGED = [(r.key, r.bench + ("_pex" if r.stage == "extracted" else "")) for r in
 
 
 @pytest.mark.parametrize("key, bench", JUDGED)
-def test_every_row_fails_just_past_its_limit_and_passes_just_inside(tmp_path, key, bench):
+def test_every_row_fails_just_past_its_limit_and_passes_just_inside(tmp_path, key, bench, gate):
     """Each row of spec/spec.toml (min and max, per corner and across corners, schematic and after extraction) at
     limit -/+ 0.01 of its unit: just past fails the sign-off, just inside passes."""
     row = next(r for r in ROWS if r.key == key)
@@ -270,9 +270,15 @@ def test_every_row_fails_just_past_its_limit_and_passes_just_inside(tmp_path, ke
                     if r["name"] == row.name and r["corner"] == corner and r.get("block", row.block) == row.block:
                         r["value"] = value
         return m
-    for side, rc in (("inside", 0), ("past", 1)):
+    ok = {}
+    for side in ("inside", "past"):
         d = _signoff_results(tmp_path / side, plant(_just(row, side)))
-        assert _main(tmp_path, d) == rc, (key, side, _just(row, side))
+        rc = _main(tmp_path, d)
+        assert rc in (0, 1)
+        ok[side] = rc == 0
+    net = "extracted" if bench.endswith("_pex") else "schematic"
+    gate(f"spec row {key} ({row.kind}, {net}, {corner})", f"{row.limit:g} {row.unit}", f"{_just(row, 'inside'):.4g}",
+         ok["inside"], f"{_just(row, 'past'):.4g}", ok["past"])
 
 
 def test_an_extracted_soa_failure_fails_and_is_named_after_its_block(tmp_path):

@@ -47,13 +47,16 @@ LIM = soa.limits()
 STEP = 0.01   # V: 10 mV past / inside each limit
 
 
-@pytest.mark.parametrize("side, ok", [("inside", True), ("past", False)])
-def test_npn_vce_just_past_the_limit_fails_and_just_inside_passes(side, ok):
-    vce = LIM["npn_vce_max"] + (STEP if side == "past" else -STEP)
-    rows, warns = soa.check(f"t_soa_vce_{side}", NPN_OK.replace("VC c 0 1.2", f"VC c 0 {vce:.4f}"))
-    r = [r for r in rows if r.quantity == "Vce"][0]
-    assert r.value == pytest.approx(vce, abs=1e-6) and r.ok is ok
-    assert soa.verdict(rows, warns) is ok
+def test_npn_vce_just_past_the_limit_fails_and_just_inside_passes(gate):
+    ok = {}
+    for side in ("inside", "past"):
+        vce = LIM["npn_vce_max"] + (STEP if side == "past" else -STEP)
+        rows, warns = soa.check(f"t_soa_vce_{side}", NPN_OK.replace("VC c 0 1.2", f"VC c 0 {vce:.4f}"))
+        r = [r for r in rows if r.quantity == "Vce"][0]
+        assert r.value == pytest.approx(vce, abs=1e-6)
+        ok[side] = soa.verdict(rows, warns)
+    gate("SOA npn13G2 V_CE (V)", LIM["npn_vce_max"], LIM["npn_vce_max"] - STEP, ok["inside"],
+         LIM["npn_vce_max"] + STEP, ok["past"])
 
 
 # one bias per terminal pair that puts exactly that pair (and no other) at +/- v, the others at 0.5 V or less:
@@ -71,9 +74,10 @@ def _mos_case(kind, pair, v):
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 @pytest.mark.parametrize("pair", ["Vgs", "Vgd", "Vgb", "Vds", "Vdb", "Vbs"])
 @pytest.mark.parametrize("sign", [+1, -1])
-def test_every_mos_pair_just_past_the_limit_fails_and_just_inside_passes(kind, pair, sign):
+def test_every_mos_pair_just_past_the_limit_fails_and_just_inside_passes(kind, pair, sign, gate):
     lim = LIM["mos_lv_vmax"]
-    for side, ok in (("inside", True), ("past", False)):
+    verdicts = {}
+    for side in ("inside", "past"):
         v = sign * (lim + (STEP if side == "past" else -STEP))
         net, _ = _mos_case(kind, pair, v)
         rows, warns = soa.check(f"t_soa_{kind}_{pair}_{sign:+d}_{side}", net)
@@ -81,4 +85,6 @@ def test_every_mos_pair_just_past_the_limit_fails_and_just_inside_passes(kind, p
         assert len(hit) == 1 and hit[0].value == pytest.approx(v, abs=1e-6)
         others = [r for r in rows if r.quantity != pair]
         assert all(abs(r.value) <= lim - STEP + 1e-9 for r in others), others
-        assert soa.verdict(rows, warns) is ok, (kind, pair, side, [(r.quantity, r.value) for r in rows])
+        verdicts[side] = soa.verdict(rows, warns)
+    gate(f"SOA sg13_lv {kind} {pair} (V)", lim, f"{sign * (lim - STEP):+.2f}", verdicts["inside"],
+         f"{sign * (lim + STEP):+.2f}", verdicts["past"])

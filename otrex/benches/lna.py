@@ -173,6 +173,15 @@ def write_s2p(c: Corner, sp: dict) -> Path:
     return out
 
 
+#: .sp and .noise compute the same NF (the load noiseless, KIT_NOTES): they agree to ~0.01 dB on this bench; 0.1 dB
+#: catches a wrong port, a noisy load or a source at the wrong temperature, and is 1/30 of the NF limit
+NF_AGREE_DB = 0.1
+
+
+def nf_methods_agree(nf_noise: float, nf_sp: float) -> bool:
+    return abs(nf_noise - nf_sp) <= NF_AGREE_DB
+
+
 def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) -> tuple[list[dict], dict]:
     """Every per-corner row of the LNA at one corner (optionally for a modified block netlist).
     iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines, or a two-tone drive that takes a device
@@ -180,8 +189,9 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) 
     the reason in info['iip3_error'], instead of stopping the bench."""
     sp = sp_run(c, block_text=block_text)
     nf_noise = noise_run(c, block_text=block_text)
-    if abs(nf_noise - sp["nf_f0"]) > 0.1:
-        raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree")
+    if not nf_methods_agree(nf_noise, sp["nf_f0"]):
+        raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree "
+                         f"(more than {NF_AGREE_DB} dB)")
     try:
         pts = spice_two_tone(c, block_text=block_text)
         iip3, tt_info = iip3_from(pts)

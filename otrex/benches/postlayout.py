@@ -60,7 +60,15 @@ class PostLayout:
         text, _ = self.extracted(devices_only=True)
         a = {r["name"]: r["value"] for r in self.measure([c], None, False)[0]}
         b = {r["name"]: r["value"] for r in self.measure([c], text, False)[0]}
-        return {k: (a[k], b[k], abs(a[k] - b[k]), abs(a[k] - b[k]) <= tol) for k, tol in self.tolerance.items()}
+        return self.compare(a, b)
+
+    def compare(self, schematic: dict, devices_only: dict) -> dict:
+        """{row: (schematic, devices-only, |diff|, within the block's tolerance)}; a NaN is never within."""
+        out = {}
+        for k, tol in self.tolerance.items():
+            a, b = schematic[k], devices_only[k]
+            out[k] = (a, b, abs(a - b), bool(abs(a - b) <= tol))
+        return out
 
     def run(self, corners: list[Corner]) -> dict:
         proof = self.prove_devices_only()

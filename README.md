@@ -39,6 +39,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `spec` | spec table against the results in `build/results` (benches at typical are run first when none exist), per row, corner and netlist → `build/spec/{results.json,spec.md}`; exits non-zero on any failure not on the not-yet-met list |
 | `spec-report` | the datasheet check, written to the committed `reports/spec.md`: every row at every corner of the long set, after extraction too (runs `make corners pex-long mc tile` once when their results are missing, ~1.5 h on 8 cores); a report with a missing or unreadable result is never written over the committed one |
 | `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
+| `gates` | every gate (spec rows, Monte Carlo yield, SOA, DRC width/space, LVS sizes, size budgets, NF agreement, extraction proof, tile area) just inside its limit (passes) and just past (fails) → `reports/gates.md` (the same tests run in `make test`) |
 | `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
 | `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), then the not-yet-met list again |
 
