@@ -294,6 +294,12 @@ def plot_nfmin(pts: list[Point], path: Path) -> None:
 
 
 # ------------------------------------------------------------------------------------------------- main
+def s11_limit() -> float:
+    """The LNA input-match limit (dB) from the spec table: the sized input stage must meet it."""
+    from .spec import limit
+    return limit("lna", "s11")
+
+
 def lna_current_limit() -> float:
     """The LNA supply-current limit (A) from the spec table."""
     with open(SPEC_DIR / "spec.toml", "rb") as fh:
@@ -357,8 +363,9 @@ def main(argv=None) -> int:
         [{k: (v if not isinstance(v, complex) else [v.real, v.imag]) for k, v in c.items()} for c in cands]))
     (a.out / "sizing.md").write_text(sizing_md(out, cands))
     bad = [f"Nx={s['nx']}: {b}" for s in stats for b in eq31_verdict(s)]
-    if ver["s11_max_band_db"] > -10:
-        bad.append(f"input stage S11 {ver['s11_max_band_db']:.2f} dB > -10 dB in 5.2-5.8 GHz")
+    s11 = s11_limit()
+    if ver["s11_max_band_db"] > s11:
+        bad.append(f"input stage S11 {ver['s11_max_band_db']:.2f} dB > {s11:g} dB in 5.2-5.8 GHz")
     for r in out["nf_crosscheck"]:
         if not (abs(r["nf_ieee_db"] - r["nf_ngspice_db"]) < 1e-3 and abs(r["nf_x_db"] - r["nf_ngspice_db"]) < 1e-3):
             bad.append(f"X-parameter cross-check off at Z_s = {r['z_s']} ohm: {r}")
@@ -411,8 +418,8 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
           f"L_d = {o['l_d'] * 1e9:.3f} nH, C_o1 = {o['c_o1'] * 1e15:.0f} fF", "",
           "## Verification on the degenerated cascode input stage (blocks/npn_char/tb_input_stage.spice)", "",
           "| quantity | measured | limit | verdict |", "|---|---|---|---|",
-          f"| S11 max over 5.2-5.8 GHz | {v['s11_max_band_db']:.2f} dB | <= -10 dB | "
-          f"{'pass' if v['s11_max_band_db'] <= -10 else 'FAIL'} |",
+          f"| S11 max over 5.2-5.8 GHz | {v['s11_max_band_db']:.2f} dB | <= {s11_limit():g} dB | "
+          f"{'pass' if v['s11_max_band_db'] <= s11_limit() else 'FAIL'} |",
           f"| NF - NFmin at 5.5 GHz | {v['nf_minus_nfmin_db']:.3f} dB (NF {v['nf_db']:.3f}, NFmin "
           f"{v['nfmin_db']:.3f}) | <= 0.5 dB | {'pass' if v['nf_minus_nfmin_db'] <= 0.5 else 'FAIL'} |",
           f"| S21 at 5.5 GHz (50-ohm load, information) | {v['s21_db']:.2f} dB | - | - |", "",

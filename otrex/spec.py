@@ -43,6 +43,12 @@ class Row:
     #: "extracted": the row's figure is defined after parasitic extraction; a result measured on the schematic
     #: netlist is judged against the limit but reported as schematic-only until a bench writes stage "extracted"
     stage: str = "schematic"
+    #: frequency condition in GHz: (f_lo, f_hi) band or (f,) spot; () when the row has none
+    f_ghz: tuple = ()
+
+    @property
+    def f_hz(self) -> tuple:
+        return tuple(f * 1e9 for f in self.f_ghz)
 
     def ok(self, value: float) -> bool:
         return value >= self.limit if self.kind == "min" else value <= self.limit
@@ -67,13 +73,15 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
             row = Row(block=r["block"], name=r["name"], what=r["what"], unit=r["unit"], kind=r["kind"],
                       limit=float(r["limit"]), brief=r["brief"], bench=r["bench"], corners=r["corners"],
                       reason=r.get("reason", ""), added=bool(r.get("added", False)),
-                      stage=r.get("stage", "schematic"))
+                      stage=r.get("stage", "schematic"), f_ghz=tuple(float(f) for f in r.get("f_ghz", ())))
         except (KeyError, TypeError, ValueError) as e:
             raise SpecError(f"{path}: row {r.get('block')}.{r.get('name')} is malformed ({e})") from None
         if row.kind not in ("min", "max"):
             raise SpecError(f"{path}: {row.key}: kind must be 'min' or 'max', not {row.kind!r}")
         if row.stage not in ("schematic", "extracted"):
             raise SpecError(f"{path}: {row.key}: stage must be 'schematic' or 'extracted', not {row.stage!r}")
+        if len(row.f_ghz) > 2 or (len(row.f_ghz) == 2 and not 0 < row.f_ghz[0] < row.f_ghz[1]):
+            raise SpecError(f"{path}: {row.key}: f_ghz must be [f] or [f_lo, f_hi] with 0 < f_lo < f_hi")
         if row.corners not in ("each", "across"):
             raise SpecError(f"{path}: {row.key}: corners must be 'each' or 'across'")
         if not row.added and isinstance(row.brief, (int, float)) and float(row.brief) != row.limit and not row.reason:
@@ -445,6 +453,16 @@ def main(argv=None) -> int:
         print(f"spec: {a.pending}: entry {s['entry'].row} [{s['entry'].netlist}] at {', '.join(s['entry'].corners)} "
               "passes now: remove it from the list", file=sys.stderr)
     return 1 if failing or stale else 0
+
+
+def frequencies(block: str, name: str, path: Path = SPEC_FILE) -> tuple:
+    """A row's frequency condition in Hz (spec.toml f_ghz): (f_lo, f_hi) or (f,); SpecError when it has none."""
+    for r in load_table(path):
+        if r.block == block and r.name == name:
+            if not r.f_ghz:
+                raise SpecError(f"{path}: row {block}.{name} has no f_ghz")
+            return r.f_hz
+    raise SpecError(f"{path}: no row {block}.{name}")
 
 
 def limit(block: str, name: str, path: Path = SPEC_FILE) -> float:

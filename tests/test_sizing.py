@@ -53,7 +53,7 @@ def test_make_sizing_short_writes_verified_design(tmp_path):
     for k in ("nx", "j_c", "i_c", "l_e", "l_g", "nfmin_db", "rn", "gamma_opt", "c_x", "l_d"):
         assert k in o
     assert o["i_c"] <= sizing.lna_current_limit()
-    assert o["verify"]["s11_max_band_db"] <= -10
+    assert o["verify"]["s11_max_band_db"] <= sizing.s11_limit()
     assert o["verify"]["nf_minus_nfmin_db"] <= 0.5
     assert 0 < o["l_e"] < 1e-9 and 0 < o["l_g"] < 10e-9
     assert (tmp_path / "sizing_nfmin.png").stat().st_size > 1000
@@ -65,4 +65,4 @@ def test_verification_bench_catches_a_wrong_l_g(tmp_path):
     c = sizing.char_point(o["nx"], o["m"], o["i_c"], "fault")
     d = {**c, "l_e": o["l_e"], "l_g": 2 * o["l_g"], "c_x": o["c_x"]}
     v = sizing.verify_stage(d, name="stage_fault")
-    assert v["s11_max_band_db"] > -10
+    assert v["s11_max_band_db"] > sizing.s11_limit()

@@ -19,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from .. import BLOCKS
+from .. import spec as _spec
 from .. import spice
 from ..corners import Corner
 from ..mixnoise import coherent_amplitude
@@ -27,6 +28,8 @@ from . import bias as _bias
 from . import lna as _lna
 
 TB = BLOCKS / "chain" / "tb_chain.spice"
+#: the RF band of the chain rows (spec/spec.toml f_ghz): gain and NF are the worst of both edges and the centre
+FREQS_BAND = _spec.frequencies("chain", "gain")
 F_IF = 1.0e9
 RF_EMF = 2e-3          # V: -50 dBm available, well below the chain's compression
 LO_EMF = 0.632         # V: 0 dBm available from 50 ohm
@@ -71,7 +74,8 @@ def noise_figure(sp: dict, f_rf: float, f_mix_ssb: float) -> float:
 def measure(c: Corner) -> dict:
     """Conversion gain at 5.2/5.5/5.8 GHz, NF by Friis at the same frequencies, supply current - one corner."""
     from . import mixer as _mixer
-    freqs = (5.2e9, 5.5e9, 5.8e9)
+    f_lo, f_hi = FREQS_BAND
+    freqs = (f_lo, (f_lo + f_hi) / 2, f_hi)       # both band edges and the centre
     with ThreadPoolExecutor(len(freqs) + 1) as ex:
         conv_f = {f: ex.submit(conversion, c, f) for f in freqs}
         mix_f = ex.submit(_mixer.mixer_nf, c, tag="chain_mixnf")
@@ -81,14 +85,14 @@ def measure(c: Corner) -> dict:
     sp = _lna.sp_run(c, tag="_chain")
     nfs = {f: noise_figure(sp, f, f_mix) for f in freqs}
     return dict(conversion=conv, nf=nfs, f_mix_ssb_db=mix_nf["nf_ssb_db"],
-                gain=min(v["gain_db"] for v in conv.values()), nf_max=max(nfs.values()), idd=conv[5.5e9]["idd_ma"])
+                gain=min(v["gain_db"] for v in conv.values()), nf_max=max(nfs.values()), idd=conv[freqs[1]]["idd_ma"])
 
 
 def run(corners: list[Corner], short: bool = True) -> dict:
     rows, extra = [], {"corners": {}}
     with ThreadPoolExecutor(max(1, min(len(corners), (os.cpu_count() or 2) // 2))) as ex:
         ms = list(ex.map(measure, corners))
-        soa = list(ex.map(lambda c: soa_entry("chain", netlist(c, 5.5e9), c), corners))
+        soa = list(ex.map(lambda c: soa_entry("chain", netlist(c, sum(FREQS_BAND) / 2), c), corners))
     for c, m in zip(corners, ms):
         rows += [{"name": "gain", "corner": c.name, "value": m["gain"]},
                  {"name": "nf", "corner": c.name, "value": m["nf_max"]},

@@ -18,8 +18,12 @@ from . import include, soa_entry, variant_tag
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
-F_BAND = (5.2e9, 5.8e9)
-F0 = 5.5e9
+from ..spec import frequencies as _freq
+#: the band of the in-band rows, the spot frequency of gain_change (and of NF by .noise, two-tone centre), and the
+#: stability sweep - read from spec/spec.toml (f_ghz), the one source
+F_BAND = _freq("lna", "gain")
+(F0,) = _freq("lna", "gain_change")
+F_STAB = _freq("lna", "k_min")
 #: two-tone plan: tones 5.45/5.55 GHz, IM3 at 5.35/5.65 GHz, all on a 50 MHz grid; one 20 ns window after 20 ns
 DF = 50e6
 F1, F2 = 5.45e9, 5.55e9
@@ -93,7 +97,7 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
         tag = variant_tag(block_text)
     ctl = (f"op\nlet i_lnabias = {LNA_BIAS_BRANCHES}\nwrite op.raw i(vdd) i(vddb) i_lnabias\n"
            f"sp lin 13 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1\nwrite band.raw all\n"
-           "sp dec 25 1e8 2e10 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
+           f"sp dec 25 {F_STAB[0]:.4e} {F_STAB[1]:.4e} 0\nwrite wide.raw s_1_1 s_1_2 s_2_1 s_2_2\n")
     r = spice.run(f"lna_sp_{c.name}{tag}", netlist(c, PORTS, block_text), ctl, c,
                   expect={"op": ["i(vdd)", "i(vddb)", "i_lnabias"], "band": ["s_1_1", "s_2_1", "s_2_2", "s_1_2", "nf", "nfmin"],
                           "wide": ["s_1_1", "s_1_2", "s_2_1", "s_2_2"]})
@@ -113,7 +117,7 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
                k_min=float(k.min()), mu_min=float(mu.min()), idd=float((-r.vec("op", "i(vdd)")[0] + abs(r.vec("op", "i_lnabias")[0])) * 1e3),
                idd_lna=float(-r.vec("op", "i(vdd)")[0] * 1e3),
                idd_lna_branches_of_bias=float(abs(r.vec("op", "i_lnabias")[0]) * 1e3),
-               idd_bias_cell=float(-r.vec("op", "i(vddb)")[0] * 1e3))
+               idd_bias_cell=float(-r.vec("op", "i(vddb)")[0] * 1e3), deck=str(r.deck))
     return out
 
 

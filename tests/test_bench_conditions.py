@@ -1,0 +1,83 @@
+"""The benches simulate what the spec files say (issue 13): the corner sections, supply and temperature written
+into the decks are those of spec/corners.toml, and the frequencies the LNA and chain benches use are the f_ghz of
+their rows in spec/spec.toml. Both files are read here with tomllib directly (not through otrex), so a bench that
+kept its own copy of a corner or a band fails."""
+import re
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from otrex import BUILD, ROOT, corners
+from otrex.benches import chain, lna
+
+SPEC = tomllib.loads((ROOT / "spec" / "spec.toml").read_text())
+CORN = tomllib.loads((ROOT / "spec" / "corners.toml").read_text())
+LIBS = {"hbt": "cornerHBT.lib", "res": "cornerRES.lib", "cap": "cornerCAP.lib", "mos": "cornerMOSlv.lib",
+        "mos_hv": "cornerMOShv.lib"}
+
+
+def f_of(block, name):
+    return [f * 1e9 for f in next(r for r in SPEC["row"] if r["block"] == block and r["name"] == name)["f_ghz"]]
+
+
+@pytest.fixture(scope="module", autouse=True)
+def spiral_models():
+    if not all((BUILD / "spirals" / "models" / f"{n}.spice").is_file() for n in lna.SPIRALS):
+        from otrex.spiral import flow
+        assert flow.main(["--short"]) == 0
+
+
+@pytest.mark.parametrize("name", ["wcs_lv_hot", "bcs_hv_cold"])
+def test_lna_deck_holds_the_corner_and_the_bands_of_the_spec_files(name):
+    sp = lna.sp_run(corners.get(name), tag="_t_conditions")
+    deck = Path(sp["deck"]).read_text()
+    c = CORN["corner"][name]
+    proc = CORN["process"][c["process"]]
+    for fam, lib in LIBS.items():
+        assert re.search(rf"(?m)^\.lib {re.escape(lib)} {proc.get(fam, proc['mos'])}$", deck), (fam, lib)
+    assert re.search(rf"(?m)^\.param vdd={float(c['vdd'])}$", deck)
+    assert re.search(rf"(?m)^\.temp {float(c['temp'])}$", deck)
+    band = re.search(r"(?m)^sp lin \d+ (\S+) (\S+) 1$", deck)
+    assert band and [float(band.group(1)), float(band.group(2))] == pytest.approx(f_of("lna", "gain"))
+    wide = re.search(r"(?m)^sp dec \d+ (\S+) (\S+) 0$", deck)
+    assert wide and [float(wide.group(1)), float(wide.group(2))] == pytest.approx(f_of("lna", "k_min"))
+    # the in-band rows the bench reports are taken over exactly that band
+    assert sp["f_band"][0] == pytest.approx(f_of("lna", "s11")[0]) and sp["f_band"][-1] == pytest.approx(
+        f_of("lna", "s11")[1])
+
+
+def test_lna_spot_frequency_is_the_gain_change_row_s():
+    assert [lna.F0] == pytest.approx(f_of("lna", "gain_change"))
+
+
+def test_chain_measures_both_band_edges_and_the_centre_of_its_rows(monkeypatch):
+    seen = []
+
+    def conv(c, f, top_text=None):
+        seen.append(f)
+        return {"gain_db": 25.0, "idd_ma": 10.0}
+    fb = np.linspace(*f_of("chain", "gain"), 13)
+    sp = {"f_band": fb, "s_band": np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], dtype=complex), (13, 1, 1)),
+          "nf_band": np.full(13, 1.5)}
+    from otrex.benches import mixer
+    monkeypatch.setattr(chain, "conversion", conv)
+    monkeypatch.setattr(mixer, "mixer_nf", lambda c, tag=None: {"nf_ssb_db": 10.0})
+    monkeypatch.setattr(lna, "sp_run", lambda c, tag="": sp)
+    m = chain.measure(corners.get("typ"))
+    lo, hi = f_of("chain", "gain")
+    assert sorted(seen) == pytest.approx([lo, (lo + hi) / 2, hi])
+    assert sorted(m["nf"]) == pytest.approx([lo, (lo + hi) / 2, hi])
+    assert f_of("chain", "nf") == f_of("chain", "gain")
+
+
+def test_every_named_and_long_set_corner_is_the_table_s():
+    for name, c in CORN["corner"].items():
+        k = corners.get(name)
+        p = CORN["process"][c["process"]]
+        assert (k.vdd, k.temp, k.hbt, k.res, k.cap, k.mos) == (c["vdd"], c["temp"], p["hbt"], p["res"], p["cap"],
+                                                               p["mos"])
+    longs = {(c.process, c.vdd, c.temp) for c in corners.long_set()}
+    assert longs == {(p, float(v), float(t)) for p in CORN["process"] for v in CORN["sets"]["long_vdd"]
+                     for t in CORN["sets"]["long_temp"]}
