@@ -441,11 +441,11 @@ def main(argv=None) -> int:
               f"{_fmt(r['value']):>10} {kind + ' ' + _fmt(r['limit']) + ' ' + r['unit']:>12} {_fmt(r['brief']):>8} "
               f"{_fmt(r.get('margin')):>8}  {r['status']}")
     failing, stale = verdict(res, status)
-    listed = [r for r in res if r.get("listed")]
+    on_list = [r for r in res if r.get("listed")]
     waiting = [r for r in res if not r["counts"]]
     schematic = [r for r in res if r["status"].startswith("pass (schematic")]
     print(f"\nspec{' (sign-off)' if a.signoff else ''}: {sum(r['pass'] for r in res)} pass ({len(schematic)} of "
-          f"them on the schematic only, the row asks for after-extraction), {len(failing)} failing, {len(listed)} "
+          f"them on the schematic only, the row asks for after-extraction), {len(failing)} failing, {len(on_list)} "
           f"failing and on the not-yet-met list, {len(waiting)} missing (no bench yet, or a flow target not run)  ->  "
           f"{a.out}")
     print(pending_text(status, a.pending))
