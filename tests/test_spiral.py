@@ -95,7 +95,7 @@ def small_gds():
 def test_drc_clean(small_gds):
     _, p = small_gds
     r = verify.drc(p, "SP_SMALL", OUT / "drc_small")
-    assert r.passed and r.count == 0, r.by_rule
+    assert r.passed and r.count == 0 and r.antenna_count == 0, r.by_rule
 
 
 def test_drc_catches_spacing_fault():
@@ -196,3 +196,20 @@ def test_a_klayout_crash_is_told_from_a_drc_finding():
     assert verify.crashed(-11, "")
     assert not verify.crashed(1, "ERROR : Klayout DRC run found 3 violations")
     assert not verify.crashed(0, "")
+
+
+def test_drc_without_antenna_report_fails(small_gds, monkeypatch):
+    """Every DRC runs the kit's antenna deck: a run whose reports hold no antenna rule (run_drc.py called without
+    --antenna, here by stripping the switch from the real kit run) is a failure, not a pass."""
+    import subprocess
+    _, p = small_gds
+    real = subprocess.run
+    seen = []
+
+    def no_antenna(cmd, *a, **k):
+        seen.append("--antenna" in cmd)
+        return real([c for c in cmd if c != "--antenna"], *a, **k)
+    monkeypatch.setattr(subprocess, "run", no_antenna)
+    with pytest.raises(verify.VerifyError, match="antenna"):
+        verify.drc(p, "SP_SMALL", OUT / "drc_small_noant")
+    assert seen and all(seen)

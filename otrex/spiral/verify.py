@@ -1,7 +1,8 @@
 """Kit DRC and LVS of a spiral cell, and the guard-ring check.
 
-DRC: the kit's run_drc.py (main + extra rules; --no_density unless the cell is a finished tile); verdict is the
-number of items in the .lyrdb files (zero is the pass; a missing/unreadable lyrdb is a failure).
+DRC: the kit's run_drc.py (main + extra + antenna rules; --no_density unless the cell is a finished tile); verdict is
+the number of items in the .lyrdb files, antenna items included (zero is the pass; a missing/unreadable lyrdb, or a
+report without the antenna deck's rules, is a failure).
 LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from the .lvsdb.
 """
 from __future__ import annotations
@@ -31,6 +32,16 @@ class DrcResult:
     count: int
     by_rule: dict = field(default_factory=dict)
     run_dir: Path | None = None
+    antenna_count: int = 0   # items of the antenna deck (Ant.*), also counted in `count`
+
+
+#: rules the kit's antenna deck (rule_decks/antenna.drc, run by run_drc.py --antenna) writes to its report, each
+#: as a category even when it holds no item: a report without one of them means the antenna deck did not run.
+ANTENNA_RULES = (("Ant.a", "Ant.c")
+                 + tuple(f"Ant.{r}_{m}" for m in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1",
+                                                  "TopMetal2") for r in "be")
+                 + tuple(f"Ant.{r}_{v}" for v in ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2") for r in "df")
+                 + ("Ant.g", "Ant.h", "Ant.i"))
 
 
 def crashed(returncode: int, output: str) -> bool:
@@ -46,7 +57,8 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     script = _kit.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
-    cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
+    # --antenna: the antenna rules (Ant.a-i) are off in the kit's default run; every DRC here runs them
+    cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--antenna"]
     if not density:
         cmd.append("--no_density")
     # the kit's extra-rules deck crashes KLayout now and then (signal 11): the main deck's report may already be
@@ -63,7 +75,7 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise VerifyError(f"DRC of {gds}: no .lyrdb in {run_dir} (exit {p.returncode}); see run_drc.stdout")
-    count, by_rule = 0, {}
+    count, by_rule, cats = 0, {}, set()
     for f in dbs:
         db = rdb.ReportDatabase("")
         try:
@@ -71,14 +83,21 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
         except Exception as e:  # noqa: BLE001
             raise VerifyError(f"DRC report {f} unreadable: {e}") from None
         for cat in db.each_category():
+            cats.add(cat.name())
             n = cat.num_items()
             if n and not any(True for _ in cat.each_sub_category()):
                 by_rule[cat.name()] = by_rule.get(cat.name(), 0) + n
         count += db.num_items()
+    missing = [r for r in ANTENNA_RULES if r not in cats]
+    if missing:
+        raise VerifyError(f"DRC of {gds}: the antenna deck's report is missing from {run_dir} (no category "
+                          f"{', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}); see run_drc.stdout - "
+                          "run_drc.py must be called with --antenna")
+    antenna = sum(n for r, n in by_rule.items() if r.startswith("Ant."))
     passed = count == 0 and p.returncode == 0
     if count == 0 and p.returncode != 0:
         raise VerifyError(f"DRC of {gds}: exit {p.returncode} with zero items - see {run_dir}/run_drc.stdout")
-    return DrcResult(passed, count, by_rule, run_dir)
+    return DrcResult(passed, count, by_rule, run_dir, antenna)
 
 
 @dataclass

@@ -31,7 +31,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
-| `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
+| `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
 | `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
