@@ -122,3 +122,28 @@ def test_cli_exit_codes(L, tmp_path):
     assert L.main(["--out", str(tmp_path)]) == 0
     assert (tmp_path / "verdict.json").is_file()
     assert L.main(["--out", str(tmp_path), "--fault", "m1_space"]) == 1
+
+
+def test_antenna_violation_fails_drc(built):
+    """The LO buffer drawn without the TopMetal1 jumper on XC1's Metal5 plate (fault no_jumper, the layout before
+    the fix): the kit's antenna deck, run in every DRC, flags Ant.b at XN1/XP1's gate (net i1) on Metal5,
+    TopMetal1 and TopMetal2 - and nothing else is wrong with that layout."""
+    L, out, info = built
+    d, _ = L.run_drc(Path(info["no_jumper"]["gds"]), out / "drc_no_jumper")
+    assert not d.passed
+    assert d.by_rule == {"Ant.b_Metal5": 1, "Ant.b_TopMetal1": 1, "Ant.b_TopMetal2": 1}, d.by_rule
+    assert d.antenna_count == 3 == d.count
+
+
+def test_layout_faults_fail_lvs(built):
+    """A device mis-sized (XN1 drawn 5 um wide, netlist 6 um) and a net shorted (lop-lon bridge on Metal4) each fail
+    the kit LVS; the open (XN2 gate) is test_planted_faults_caught."""
+    L, out, info = built
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {f: ex.submit(V.lvs, Path(info[f]["gds"]), Path(info[f]["cdl"]), L.TOP, out / f"lvs_{f}")
+                for f in ("xn1_w", "lop_lon_short")}
+        r = {f: j.result() for f, j in jobs.items()}
+    assert not r["xn1_w"].passed
+    assert any("N1: MatchWithWarning" in s for s in r["xn1_w"].detail), r["xn1_w"].detail
+    assert not r["lop_lon_short"].passed
+    assert any("lon,lop" in s or "lop,lon" in s for s in r["lop_lon_short"].detail), r["lop_lon_short"].detail

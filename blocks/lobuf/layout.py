@@ -13,7 +13,8 @@ Floorplan (um, origin at the lower left corner of the cell):
   * above the row, the routing channel: one Metal4 track per net (tracks shared by nets that do not overlap
     in x), Metal3 risers from every terminal (unique x by construction, checked).
   * above the channel, the MIM row: XCD1, XCD2, XCC over the regulator, XC1, XC2, XC3, XCDP, XCDN over the
-    buffer; both plates dropped on Metal3 into the channel.
+    buffer; both plates dropped on Metal3 into the channel. XC1's Metal5 plate (net i1, the XN1/XP1 gates) joins
+    its riser only through a TopMetal1 jumper under the cap (antenna rule Ant.b; blocks/lobuf/README.md).
   * pins (<metal>/2 shape + <metal>/25 text): loin, vref on the left edge (Metal4 tracks), lop, lon on the
     right edge (Metal4 tracks), vss (Metal2) and vdd (Metal4) on the bottom edge.
 
@@ -41,7 +42,7 @@ from otrex.layout.route import Drawer  # noqa: E402
 TOP = "otrex_lobuf"
 SPICE = ROOT / "blocks/lobuf/lobuf.spice"
 OUT = ROOT / "build/layout/lobuf"
-FAULTS = ("none", "gate_open", "m1_space")
+FAULTS = ("none", "gate_open", "m1_space", "no_jumper", "xn1_w", "lop_lon_short")
 
 BAND = 3.0          # supply band height
 YD = 6.0            # device row baseline (Activ bottom of the MOS, terminal bottom of the resistors)
@@ -50,6 +51,11 @@ RISER_SP = 0.6      # minimum centre distance of two risers of different nets (M
 TRACK_W = {"default": 0.4, "vlo": 1.0, "gp": 0.6, "vss": 1.0}
 TRACK_SP = 0.45
 CAP_DROP = 3.8      # channel top -> MIM row origin (the plates' Metal3..TopMetal1 drop stacks sit in between)
+# antenna jumper of XC1's Metal5 plate (net i1, XN1/XP1 gates): TopMetal1 bridge between two Metal5 islands
+JUMPER_TM1_SPACE = 1.64   # TM1.b, TopMetal1 space
+JUMPER_TM1_H = 1.7        # bridge height (TM1.a 1.64 um minimum width)
+JUMPER_TV1_HALF = 0.63    # half the TopMetal1 pad around one TopVia1: 0.42 / 2 + 0.42 enclosure (TV1.d)
+JUMPER_PITCH = 1.6        # TopVia1 centre distance: the two 1 um Metal5 islands 0.6 um apart (M5.b 0.21 um)
 
 
 class LayoutError(RuntimeError):
@@ -263,9 +269,10 @@ class Builder:
         return c
 
     # ---------------------------------------------------------------- MIM caps
-    def cap(self, name, w, x, y, plus, minus):
+    def cap(self, name, w, x, y, plus, minus, jumper=False):
         """cap_cmim w x w with its lower left at (x, y); plus = TopMetal1 plate, minus = Metal5 plate; both
-        dropped as Metal3 risers into the channel below."""
+        dropped as Metal3 risers into the channel below. jumper: the Metal5 plate reaches its riser only through a
+        TopMetal1 bridge (antenna jumper, see JUMPER_* below)."""
         c = P.cmim(self.ly, w, w)
         _inst(self.top, c, x, y)
         d = self.d
@@ -276,9 +283,31 @@ class Builder:
         d.via_array("topvia1", xa - 0.4, yb, xa + 0.4, yb + 0.8, 0.42, 0.42, 0.1)
         d.stack("m3", "m5", xa - 0.4, yb, xa + 0.4, yb + 0.8)
         self.r.down(plus, xa, yb + 0.4)
-        # Metal5 plate: a 1 um Metal5 stub down, Via4/Via3 to Metal3
-        xb = self.r.free_x(max(x + w / 2 + 0.3, xa + 1.3), x + w - 0.5, RISER_W)
-        d.rect("m5", xb - 0.5, yb, xb + 0.5, y - 0.59)
+        if not jumper:
+            # Metal5 plate: a 1 um Metal5 stub down, Via4/Via3 to Metal3
+            xb = self.r.free_x(max(x + w / 2 + 0.3, xa + 1.3), x + w - 0.5, RISER_W)
+            d.rect("m5", xb - 0.5, yb, xb + 0.5, y - 0.59)
+            d.stack("m3", "m5", xb - 0.5, yb, xb + 0.5, yb + 1.0)
+            self.r.down(minus, xb, yb + 0.5)
+            return c
+        # Metal5 plate through a TopMetal1 jumper: the plate's stub (xp) and the riser's Metal5 pad (xb) are two
+        # Metal5 islands, bridged by TopMetal1 below the cap. Until TopMetal1 is etched the gate behind the riser
+        # sees only its own route, not the plate (blocks/lobuf/README.md, "Antenna").
+        # TopMetal1 keeps TM1.b (1.64 um) from the plus strip (xa +- 1.0) and from the cap's TopMetal1 plate
+        # (0.55 um inside the MIM edge, i.e. y + 0.55).
+        jl = xa + 1.0 + JUMPER_TM1_SPACE + JUMPER_TV1_HALF      # leftmost centre of the plate-side TopVia1
+        xb = self.r.free_x(jl + JUMPER_PITCH - 0.5, x + w - 0.5, RISER_W)
+        xp = xb - JUMPER_PITCH
+        if xp < jl - 1e-6:
+            raise LayoutError(f"{name}: no room for the antenna jumper below the cap (w={w} um): widen the cap")
+        yt = y + 0.55 - JUMPER_TM1_SPACE - 0.01                 # jumper top: TM1.b below the cap's TopMetal1 plate
+        yj = yt - JUMPER_TM1_H
+        yv = (yj + yt) / 2                                       # TopVia1 row centre
+        d.rect("m5", xp - 0.5, yv - 0.31, xp + 0.5, y - 0.59)   # plate stub down to the jumper's TopVia1
+        d.rect("m5", xb - 0.5, yb, xb + 0.5, yv + 0.31)         # riser pad: Via4/Via3 stack below, TopVia1 above
+        d.via_array("topvia1", xp - 0.31, yv - 0.31, xp + 0.31, yv + 0.31, 0.42, 0.42, 0.1)
+        d.via_array("topvia1", xb - 0.31, yv - 0.31, xb + 0.31, yv + 0.31, 0.42, 0.42, 0.1)
+        d.rect("tm1", xp - JUMPER_TV1_HALF, yj, xb + JUMPER_TV1_HALF, yt)
         d.stack("m3", "m5", xb - 0.5, yb, xb + 0.5, yb + 1.0)
         self.r.down(minus, xb, yb + 0.5)
         return c
@@ -359,6 +388,8 @@ def _draw(fault, y_cap):
     vlo_x0 = x - 2.1
     inv = [("1", 6, 12, "i1", "s1"), ("2", 4, 8, "i2", "s2"), ("3", 4, 8, "i3", "x")]
     for k, wn, wp, a, z in inv:
+        if fault == "xn1_w" and k == "1":   # planted mis-size: XN1 drawn 5 um wide (netlist 6 um)
+            wn = 5
         B.mos(f"XN{k}", lv_n, wn, 0.13, 1, x, dict(d=z, g=a, s="vss"))
         x += 0.81 + 3.0
         B.mos(f"XP{k}", lv_p, wp, 0.13, 1, x, dict(d=z, g=a, s="vlo"))
@@ -407,7 +438,9 @@ def _draw(fault, y_cap):
     xc = max(xc, vlo_x0)
     for nm, w, p, mi in (("XC1", 20, "loin", "i1"), ("XC2", 10, "s1", "i2"), ("XC3", 10, "s2", "i3"),
                          ("XCDP", 10, "p1", "dpi"), ("XCDN", 10, "n1", "dni")):
-        B.cap(nm, w, xc, y_cap, p, mi)
+        # XC1's Metal5 plate (~450 um2) feeds XN1/XP1's gates (2.3 um2): without the jumper the kit's antenna deck
+        # flags Ant.b (ratio > 200) on Metal5, TopMetal1, TopMetal2 - the no_jumper fault draws it so
+        B.cap(nm, w, xc, y_cap, p, mi, jumper=(nm == "XC1" and fault != "no_jumper"))
         xc += w + 4.0
     W = max(x_row_end, xc) + 1.0
     ch_top = r.route(y_ch, 0.0, W)
@@ -431,6 +464,9 @@ def _draw(fault, y_cap):
 
     if fault == "m1_space":   # a Metal1 box 0.1 um from the vss band (M1.b needs 0.18 um)
         d.rect("m1", 10, BAND + 0.1, 12, BAND + 0.5)
+    if fault == "lop_lon_short":   # planted short: a Metal4 bridge across the adjacent lop / lon tracks
+        (a0, a1), (b0, b1) = r.ytrack["lop"], r.ytrack["lon"]
+        d.rect("m4", W - 3.0, min(a0, b0), W - 2.0, max(a1, b1))
 
     return B, ch_top, y_cap
 

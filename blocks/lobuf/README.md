@@ -191,21 +191,55 @@ Verdict (kit decks, `python blocks/lobuf/layout.py`; `build/layout/lobuf/verdict
 
 | check | result |
 |---|---|
-| DRC (run_drc.py, main + extra rules, no density: a block, not a tile) | 0 items |
+| DRC (run_drc.py, main + extra + antenna rules, no density: a block, not a tile) | 0 items (antenna included) |
 | LVS (run_lvs.py, deep mode, strict ports) | match |
 | cell | 213.9 × 72.4 µm = 0.0155 mm² |
 
-Planted faults (tests/test_layout_lobuf.py): XN2's gate left unconnected → LVS mismatch (N2, i2);
-a Metal1 box 0.1 µm from the vss band → DRC M1.b. The CLI exits 1 on any DRC item, an LVS mismatch or a tool
+Planted faults (tests/test_layout_lobuf.py, `--fault`): XN2's gate left unconnected (`gate_open`, a net opened)
+→ LVS mismatch (N2, i2); XN1 drawn 5 µm wide against 6 µm in the netlist (`xn1_w`, a device mis-sized) → LVS
+`N1: MatchWithWarning`, circuit NoMatch; a Metal4 bridge across the lop/lon tracks (`lop_lon_short`, a net
+shorted) → LVS net `lon,lop` mismatch; a Metal1 box 0.1 µm from the vss band (`m1_space`) → DRC M1.b; XC1 drawn
+without its antenna jumper (`no_jumper`, the layout before the fix) → DRC Ant.b_Metal5, Ant.b_TopMetal1,
+Ant.b_TopMetal2 (3 items, nothing else). The CLI exits 1 on any DRC item, an LVS mismatch or a tool
 run without a readable report. KLayout itself sometimes crashes in the kit's extra-rules deck here (signal 11
 at 8 threads, seen in 2 of ~10 runs); such a run leaves no report and is re-run (up to 3 times, counted in
 `verdict.json` as `drc_tool_crashes`), never counted as a pass.
 
 Run: `.venv/bin/python blocks/lobuf/layout.py` (build + DRC + LVS, ~1 min), `--no-verify` (GDS + CDL only),
-`--fault gate_open|m1_space`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
+`--fault gate_open|m1_space|no_jumper|xn1_w|lop_lon_short`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
 
 Also in `make layout` / `make drc` / `make lvs` (`--only drc|lvs` writes `verdict_drc.json` /
 `verdict_lvs.json`).
+
+### Antenna: XC1's plate reaches XN1/XP1 through a TopMetal1 jumper
+
+Every DRC runs the kit's antenna deck (`run_drc.py --antenna`, otrex/spiral/verify.py). Before this fix it flagged
+Ant.b on Metal5, TopMetal1 and TopMetal2 at XN1's gate: net i1 joins the gates of XN1 and XP1 (2.34 µm² of gate)
+to the Metal5 bottom plate of the input coupling cap XC1 (20 × 20 µm MIM, 21.2 × 21.2 µm of Metal5: 449 µm²).
+i1 reaches no diffusion (its bias comes through the poly resistor XRF1), so the limit is Ant.b, 200 × the gate area;
+the deck measured a cumulative ratio of 204.1 (Metal5 alone 193.2).
+
+Fix: the Metal5 stub from XC1's plate and the Metal5 pad on top of i1's riser stack are two islands, bridged by a
+1.7 µm TopMetal1 strap with one TopVia1 at each end, just below the cap (`Builder.cap(..., jumper=True)`). While
+Metal1-Metal5 are etched, the gates see only their own route; the plate joins when TopMetal1 is made, and only the
+strap's TopMetal1 counts at that step. Measured with the kit deck (Ant.b lowered to probe the ratio): i1's
+cumulative ratio is 11.5 through Metal5 and 13.6 through TopMetal1/TopMetal2 (limit 200; was 204.1). DRC 0 items,
+LVS match; cell size unchanged (213.9 × 72.4 µm).
+
+Why a jumper and not a protection diode: both are what the field does, and electrically both are harmless here -
+a minimum kit `dantenna` (0.78 × 0.78 µm n+/p-sub, model cj0 ≈ 0.94 fF/µm² plus perimeter) adds ≈ 0.6 fF at i1,
+and i1 sits at XN1/XP1's trip point (≈ 0.6 V on the 1.2 V rail) with 0.60 Vpp, above vss, so the diode would stay
+reverse-biased. The choice is about what each fix touches:
+- the jumper changes only the drawing of one cap's plate connection: netlist, bench, CDL and LVS stay as they
+  are (no new device), and the antenna deck in every DRC guards the geometry (a later re-route that loses the
+  bridge fails DRC, tested with `no_jumper`);
+- a diode is a new device in `lobuf.spice` and therefore in every flow that reads it: the CDL writer has no diode
+  mapping yet (otrex/layout/cdl.py), `cornerDIO.lib` is not among the corner libraries every bench loads
+  (otrex/corners.py), and the chain bench and the tile CDL would carry it too;
+- the large area sits at one place (the plate), not along a long run, so the break belongs between the plate and
+  the route. Putting it nearer the gate would gain nothing (the route up to the bridge gives ratio 11.5 of 200)
+  and would need TopMetal1 over the device row; under the cap there is room for the strap with its 1.64 µm
+  spacings (XC1's TopMetal1 plate, the loin strap).
 
 Open: no parasitic extraction of this cell yet; the channel router gives each net its own track (shared only
 by nets whose spans do not overlap), and no compaction was tried beyond that.
