@@ -92,7 +92,7 @@ layout: guard $(SPIRAL_MODELS) ## block layouts (LNA, bias, mixer, LO buffer): G
 	$(PY) -m otrex.layout.mixer
 	$(PY) blocks/lobuf/layout.py
 
-drc: guard $(SPIRAL_MODELS) ## block layouts: kit DRC only (main + extra rules, no density); fails on any item
+drc: guard $(SPIRAL_MODELS) ## block layouts: kit DRC only (main + extra + antenna rules, no density); fails on any item
 	$(PY) -m otrex.layout.lna --only drc
 	$(PY) blocks/bias/layout.py --only drc
 	$(PY) -m otrex.layout.mixer --only drc

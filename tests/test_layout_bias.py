@@ -175,3 +175,19 @@ def test_broken_tool_run_is_a_failure(tmp_path):
 def test_bad_fault_name_is_refused(tmp_path):
     with pytest.raises(L.LayoutError, match="unknown fault"):
         L.build(tmp_path / "x.gds", fault="nonsense")
+
+
+def test_missize_and_short_fail_lvs(tmp_path):
+    """A device mis-sized (XCSU drawn 8 um wide against 10 um in the netlist: cap_cmim w is compared) and a net
+    shorted (a Metal4 bar across the vbl and vbm pin trunks) each fail the kit LVS; the open is gate_open above."""
+    from concurrent.futures import ThreadPoolExecutor
+    faults = ("xcsu_w", "vbl_vbm_short")
+    info = {f: L.build(tmp_path / f / "otrex_bias.gds", fault=f) for f in faults}
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {f: ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), L.TOP, tmp_path / f / "lvs")
+                for f, i in info.items()}
+        r = {f: j.result() for f, j in jobs.items()}
+    assert not r["xcsu_w"].passed
+    assert any("CSU: MatchWithWarning" in s for s in r["xcsu_w"].detail), r["xcsu_w"].detail
+    assert not r["vbl_vbm_short"].passed
+    assert any("vbl,vbm" in s for s in r["vbl_vbm_short"].detail), r["vbl_vbm_short"].detail

@@ -119,3 +119,13 @@ def test_missing_report_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(verify, "drc", broken)
     v = lna.check(info, tmp_path, do_drc=True, do_lvs=False)
     assert v["passed"] is False and v["errors"]
+
+
+def test_lvs_catches_missized_device(tmp_path):
+    """A device mis-sized: XCX (b-e, the input match) drawn 2 um smaller each way than the netlist's cap_cmim - the
+    kit LVS compares w and l and fails the cell on that device (q1a_base_open / short_b_e are the open and short)."""
+    info = lna.generate(tmp_path, fault="xcx_w")
+    v = lna.check(info, tmp_path, do_drc=False, do_lvs=True)
+    assert v["errors"] == []
+    assert v["lvs"]["passed"] is False and v["passed"] is False
+    assert any("CX: MatchWithWarning" in ln for ln in v["lvs"]["detail"]), v["lvs"]["detail"]

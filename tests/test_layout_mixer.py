@@ -100,3 +100,19 @@ def test_unreadable_report_fails_the_verdict(monkeypatch, tmp_path):
     assert not v["pass"] and len(v["errors"]) == 2
     monkeypatch.setattr(L, "OUT", tmp_path)
     assert L.main(["--out", str(tmp_path)]) == 2
+
+
+def test_missize_and_short_fail_lvs(tmp_path):
+    """A device mis-sized (RE1 drawn 9 um wide against 10 um in the netlist: rppd w is compared) and a net shorted
+    (a Metal3 bar across the ifp and ifn lines) each fail the kit LVS; the open is q4_base_open above."""
+    L = _layout_module()
+    faults = ("re1_w", "if_short")
+    info = {f: L.build(tmp_path / f, f) for f in faults}
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {f: ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), L.TOP, tmp_path / f / "lvs")
+                for f, i in info.items()}
+        r = {f: j.result() for f, j in jobs.items()}
+    assert not r["re1_w"].passed
+    assert any("RE1: MatchWithWarning" in s for s in r["re1_w"].detail), r["re1_w"].detail
+    assert not r["if_short"].passed
+    assert any("ifn,ifp" in s or "ifp,ifn" in s for s in r["if_short"].detail), r["if_short"].detail

@@ -2,8 +2,10 @@
 
 Fast: the floorplan (blocks clear of the coils' guard rings and IND markers, tile pins on the tile edge, blocks
 as instances), the area read from the GDS against spec row tile.area, the hierarchical CDL.
-Slow (kit DRC + LVS of the whole tile and two planted wiring faults, ~5-10 min on two cores): the tile is
-DRC-clean and LVS-clean; rf1 left unrouted -> LVS fails; lop/lon swapped at the mixer -> LVS fails.
+Slow (kit DRC + LVS of the whole tile and four planted faults, one shared fixture on two workers): the tile is
+DRC-clean (antenna rules included) and LVS-clean; rf1 left unrouted (a net opened) -> LVS fails; lop/lon swapped
+at the mixer -> LVS fails; vbl and vcas bridged in the channel (a net shorted) -> LVS fails; the mixer drawn with
+RE1 9 um wide against 10 um (a device mis-sized) -> LVS fails on that device.
 """
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -119,6 +121,7 @@ def runs(real, tmp_path_factory):
     base = tmp_path_factory.mktemp("tile_faults")
     no_rf1 = T.build(base / "no_rf1", "no_rf1")
     swap = T.build(base / "lo_swap", "lo_swap")
+    faults = {f: T.build(base / f, f) for f in ("vbl_vcas_short", "mixer_re1_w")}
     g, c = Path(real["gds"]), Path(real["cdl"])
     with ThreadPoolExecutor(2) as ex:
         jobs = {"drc": ex.submit(V.drc, g, T.TOP, g.parent / "drc"),
@@ -127,6 +130,8 @@ def runs(real, tmp_path_factory):
                                    run_mode=T.LVS_MODE),
                 "lo_swap": ex.submit(V.lvs, Path(swap["gds"]), Path(swap["cdl"]), T.TOP, base / "lo_swap/lvs",
                                     run_mode=T.LVS_MODE)}
+        for f, i in faults.items():
+            jobs[f] = ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), T.TOP, base / f / "lvs", run_mode=T.LVS_MODE)
         return {k: f.result() for k, f in jobs.items()}
 
 
@@ -151,3 +156,13 @@ def test_missing_rf1_fails_lvs(runs):
 def test_lo_swap_fails_lvs(runs):
     r = runs["lo_swap"]
     assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
+
+
+def test_vbl_vcas_short_fails_lvs(runs):
+    r = runs["vbl_vcas_short"]
+    assert not r.passed and any("vbl,vcas" in ln or "vcas,vbl" in ln for ln in r.detail), r.detail
+
+
+def test_missized_mixer_device_fails_lvs(runs):
+    r = runs["mixer_re1_w"]
+    assert not r.passed and any("RE1" in ln and "MatchWithWarning" in ln for ln in r.detail), r.detail

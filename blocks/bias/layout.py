@@ -47,7 +47,7 @@ OUT = ROOT / "build/layout/bias"
 PNG = ROOT / "reports/bias_layout.png"
 PINS = ("vdd", "vss", "vbl", "vcas", "vbm", "vref")
 POWER = ("vdd", "vss")
-FAULTS = ("none", "gate_open", "m2_space", "ring_open")
+FAULTS = ("none", "gate_open", "m2_space", "ring_open", "xcsu_w", "vbl_vbm_short")
 FAULT_GATE = "XMRC_2"          # the mirror unit whose gate is left open by fault 'gate_open'
 
 # routing constants (um)
@@ -460,7 +460,9 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
     x = ga.right + RING_W + GAP
     for n in CAPS:
         nodes, _, p = nl[n]
-        t, bb = place_cmim(ly, c, d, n, nodes, p["w"] * 1e6, p["l"] * 1e6, x, yd)
+        # planted mis-size (fault xcsu_w): XCSU drawn 8 um wide against 10 um in the netlist
+        wc = 8.0 if (fault == "xcsu_w" and n == "XCSU") else p["w"] * 1e6
+        t, bb = place_cmim(ly, c, d, n, nodes, wc, p["l"] * 1e6, x, yd)
         r.terms += t
         x = bb.right + GAP + 1.0
     # rows 2 and 3: the PMOS array (columns aligned), NMOS after row 2's units, XMSE after row 3's
@@ -597,6 +599,10 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         X, Y = XOFF + t.x, rows[1][0].y0 + t.y
         D.rect("m2", X + 0.3, Y + 0.5, X + 1.0, Y + 1.5)
         fault_xy = [round(X, 3), round(Y, 3)]
+    elif fault == "vbl_vbm_short":   # planted short: a Metal4 bar across the adjacent vbl and vbm pin trunks
+        (a0, a1), (b0, b1) = trunk_x["vbl"], trunk_x["vbm"]
+        D.rect("m4", min(a0, b0), cell_top - 4.0, max(a1, b1), cell_top - 3.0)
+        fault_xy = [round(min(a0, b0), 3), round(cell_top - 4.0, 3)]
     else:
         fault_xy = None
 

@@ -40,7 +40,7 @@ from otrex.spiral.geometry import Geometry, draw, write_gds  # noqa: E402
 TOP = "otrex_lna"
 SPICE = ROOT / "blocks/lna/lna.spice"
 SPIRALS_JSON = ROOT / "build/spirals/spirals.json"
-FAULTS = ("none", "q1a_base_open", "short_b_e", "tm2_space", "tm2_wide_space")
+FAULTS = ("none", "q1a_base_open", "short_b_e", "tm2_space", "tm2_wide_space", "xcx_w")
 
 
 class LayoutError(RuntimeError):
@@ -243,7 +243,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.rect("tm2", b_lead.right - 1, b_lead.bottom, X - 1.7, b_lead.top)
 
     # ------------------------------------------------------------------ XCX (b-e) under Q1
-    cxw = SIZES["XCX"][0]
+    cxw = SIZES["XCX"][0] - (2.0 if fault == "xcx_w" else 0.0)   # planted mis-size: XCX 2 um smaller each way
     cx = P.cmim(ly, cxw, cxw)
     cxo = (X + 0.5, Y0 - 17.5)
     _inst(top, cx, *cxo)

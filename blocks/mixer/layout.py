@@ -44,7 +44,7 @@ from otrex.layout.route import Drawer  # noqa: E402
 TOP = "otrex_mixer"
 SPICE = ROOT / "blocks/mixer/mixer.spice"
 OUT = ROOT / "build/layout/mixer"
-FAULTS = ("none", "q4_base_open", "m1_space")
+FAULTS = ("none", "q4_base_open", "m1_space", "re1_w", "if_short")
 W, H = 292.0, 160.0          # cell size (um)
 XL, XR = -W / 2, W / 2
 RING = 2.0                   # outer ptap ring width (Activ), inset 0.3 um from the cell edge (pSD margin)
@@ -201,7 +201,8 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
         es = (-32.0, -24.0) if s < 0 else (24.0, 32.0)
         d.stack("m1", "tm2" if s < 0 else "m5", es[0], Yp - 3, es[1], Yp + 3)
         # RE1 / RE2 (rppd 10 x 2.8) below the stack: top bar -> e, bottom bar -> pair ring (vss)
-        re = P.rppd(ly, 10, 2.8)
+        # planted mis-size (fault re1_w): RE1 drawn 9 um wide against 10 um in the netlist
+        re = P.rppd(ly, 9 if (fault == "re1_w" and s < 0) else 10, 2.8)
         rx = -33.0 if s < 0 else 23.0
         _inst(top, re, rx, 58.0)
         d.rect("m1", rx + 0.02, 58.0 + 2.93, rx + 9.98, Yp - 3)
@@ -328,6 +329,8 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
     # ------------------------------------------------------------------ planted faults (tests only)
     if fault == "m1_space":    # a Metal1 island 0.1 um inside the outer ring (M1.b needs 0.18 um)
         d.rect("m1", 10.0, e + RING + 0.1, 20.0, e + RING + 1.0)
+    if fault == "if_short":    # planted short: a Metal3 bar across the ifn and ifp output lines near the right edge
+        d.rect("m3", XR - 8.0, IFN_L[0], XR - 7.0, IFP_L[1])
 
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{TOP}.gds"
@@ -341,7 +344,7 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
 
 
 def verify(info: dict, out_dir: Path, do_drc: bool = True, do_lvs: bool = True) -> dict:
-    """Kit DRC (main + extra rules, no density) and LVS (deep), side by side (two kit runs at most) -> verdict.
+    """Kit DRC (main + extra + antenna rules, no density) and LVS (deep), side by side (two kit runs at most) -> verdict.
     A run without a readable report (VerifyError, missing tool) is recorded under "errors" and fails the verdict."""
     from otrex import kit as K
     from otrex.spiral import verify as V

@@ -77,7 +77,7 @@ def tm2_wide_space(gds: Path, top: str) -> list:
 
 
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
-    """Run the kit DRC (main + extra rules, no density) and LVS (deep); verdict dict (never raises on a
+    """Run the kit DRC (main + extra + antenna rules, no density) and LVS (deep); verdict dict (never raises on a
     mismatch; a tool failure is recorded as an error and fails the verdict)."""
     out_dir = Path(out_dir)
     gds, cdl, top = Path(info["gds"]), Path(info["cdl"]), info["topcell"]

@@ -20,7 +20,7 @@ Tile pins (<metal>/2 + <metal>/25 on the tile edge): rfin (TopMetal2, bottom, st
 
 Writes build/layout/tile/{otrex_frontend.gds, otrex_frontend.cdl, drc/, lvs/, verdict.json} and, only when DRC is
 clean and LVS matches, build/results/layout.json for the spec row tile.area (a stale one is removed otherwise).
-DRC: kit deck, main + extra rules, no density (the tile has no metal fill yet). LVS: kit deck, flat mode (LVS_MODE:
+DRC: kit deck, main + extra + antenna rules, no density (the tile has no metal fill yet). LVS: kit deck, flat mode (LVS_MODE:
 in deep mode the deck extracts the LNA's spirals in the tile's top cell), verdict read from the .lvsdb. Exit 0 clean, 1 DRC items / LVS mismatch, 2 a run without readable report or a build error.
 """
 from __future__ import annotations
@@ -40,7 +40,7 @@ PNG = ROOT / "reports/tile_layout.png"
 CHAIN = ROOT / "blocks/chain/chain.spice"
 TOP = "otrex_frontend"
 KEEP = 20.0            # block bbox -> coil guard ring (um), brief: >= ~20 um
-FAULTS = ("none", "no_rf1", "lo_swap")
+FAULTS = ("none", "no_rf1", "lo_swap", "vbl_vcas_short", "mixer_re1_w")
 #: the kit deck extracts the LNA spirals in the top cell when the LNA is a sub-block (their substrate is derived
 #: from the top cell extent), so the tile is compared flat: every device and net of the four blocks and the wiring
 LVS_MODE = "flat"
@@ -153,11 +153,15 @@ def build(out_dir: Path = OUT, fault: str = "none", rebuild: bool = False) -> di
     if fault not in FAULTS:
         raise TileError(f"unknown fault '{fault}' (one of {FAULTS})")
     ensure_blocks(rebuild)
+    block_gds = {key: block_files(key)[0] for key in BLOCKS}
+    if fault == "mixer_re1_w":   # planted mis-size: the mixer drawn with its fault re1_w (RE1 9 um wide, CDL 10 um)
+        from . import mixer
+        block_gds["mixer"] = Path(mixer.load_block().build(Path(out_dir) / "mixer_re1_w", "re1_w")["gds"])
     ly = new_layout()
     top = ly.create_cell(TOP)
     src, cells, pins, bbox = {}, {}, {}, {}
     for key, (tname, _) in BLOCKS.items():
-        gds, _ = block_files(key)
+        gds = block_gds[key]
         s = kdb.Layout()
         s.read(str(gds))
         sc = s.cell(tname)
@@ -291,6 +295,8 @@ def build(out_dir: Path = OUT, fault: str = "none", rebuild: bool = False) -> di
         p = lnap[net][1]
         d.rect("m3", p.left, ch[net] - h, p.right, p.top)              # drop out of the LNA pin
         d.rect("m3", p.left, ch[net] - h, gx[net] + h, ch[net] + h)     # channel track
+    if fault == "vbl_vcas_short":   # planted short: a Metal3 bar across the vbl and vcas channel tracks
+        d.rect("m3", gx["vbl"] - 2.0, ch["vbl"] - h, gx["vbl"] - 1.0, ch["vcas"] + h)
     mb_ = mixp["vbm"][1]
     d.rect("m4", mb_.left, ch["vbm"] - h, mb_.right, mb_.top)
     via34(mb_.center().x, ch["vbm"])
@@ -425,7 +431,7 @@ def write_cdl(path: Path) -> None:
 
 # ------------------------------------------------------------------------------------------------ checks
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
-    """Kit DRC (main + extra, no density) and LVS (deep) side by side, TM2.bR own check -> verdict."""
+    """Kit DRC (main + extra + antenna, no density) and LVS (deep) side by side, TM2.bR own check -> verdict."""
     from concurrent.futures import ThreadPoolExecutor
     from .. import kit as K
     from ..spiral import verify as V
@@ -435,7 +441,7 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
          "tile_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"],
          "blocks": info["blocks"], "routes_um": info["routes_um"],
-         "drc_note": "kit DRC main + extra rules without density: the tile has no metal fill yet"}
+         "drc_note": "kit DRC main + extra + antenna rules without density: the tile has no metal fill yet"}
     errors = []
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(V.drc, Path(gds), TOP, out_dir / "drc") if do_drc else None

@@ -79,8 +79,11 @@ budget or a tool run left no readable report. Tests: `tests/test_layout_bias.py`
   QD (not symmetric). The four 390 µm XRS lines are neighbours with the same length and direction. There are no
   dummies (none in the netlist).
 - Cell 430.5 × 164.2 µm = 0.071 mm² (was 1219.7 × 163.1 µm = 0.199 mm² before XRS2 was split). Kit DRC (main
-  + extra rules, no density): 0 items. Kit LVS (deep): match. Planted faults caught:
-  - XMRC_2 gate left open → LVS mismatch;
+  + extra + antenna rules, no density): 0 items. Kit LVS (deep): match. Planted faults caught
+  (tests/test_layout_bias.py, `--fault`):
+  - XMRC_2 gate left open (`gate_open`) → LVS mismatch;
+  - XCSU drawn 8 µm wide against 10 µm (`xcsu_w`) → LVS `CSU: MatchWithWarning`;
+  - a Metal4 bar across the vbl and vbm pin trunks (`vbl_vbm_short`) → LVS net `vbl,vbm`;
   - a Metal2 box 0.1 µm beside the first npn collector strap → M2.b;
   - one side of the npn guard ring removed → ring check fails;
   - a cell over the size budget → size_ok false.

@@ -48,7 +48,7 @@ Measured (`python -m otrex.layout.tile --png`, LNA layout of commit 677c739; tes
 |---|---|
 | tile box | 1167.0 x 507.56 um |
 | **tile.area** | **0.5923 mm2** (limit 0.6; margin 1.3 %) -> `build/results/layout.json` |
-| kit DRC (main + extra rules) | 0 items — **without density**: the tile has no metal fill yet |
+| kit DRC (main + extra + antenna rules) | 0 items — **without density**: the tile has no metal fill yet (antenna: 0 since the LO buffer's jumper; before it, the LO buffer's 3 Ant.b items) |
 | TM2.bR (own check, the deck's rule never fires) | 0 |
 | kit LVS | `otrex_frontend`: Match (flat, see below) |
 
@@ -58,12 +58,15 @@ deep (hierarchical) comparison reports the LNA circuit as missing its inductors 
 every device and net of the four blocks and of the wiring is compared against the hierarchical CDL
 (`build/layout/tile/otrex_frontend.cdl` = the four block CDLs + the top subckt from `chain.spice`).
 
-Planted faults (slow tests): rf1 left unrouted -> LVS fails; lop/lon swapped at the mixer (lon crosses under on
-Metal5) -> LVS fails. Fast tests: blocks are instances, each block >= 20 um from every coil ring and off every IND
+Planted faults (tests/test_layout_tile.py, one shared fixture): rf1 left unrouted (`no_rf1`, a net opened) -> LVS
+fails; lop/lon swapped at the mixer (`lo_swap`, lon crosses under on Metal5) -> LVS fails; a Metal3 bar across the
+vbl and vcas channel tracks (`vbl_vcas_short`, a net shorted) -> LVS net `vbl,vcas`; the mixer placed as drawn with
+its fault `re1_w` (`mixer_re1_w`, RE1 9 um wide against 10 um in the CDL: a device mis-sized) -> LVS RE1
+MatchWithWarning. Measured: tests/test_layout_tile.py 13 passed in 99 s (cores 4,5; DRC + LVS + 4 fault LVS). Fast tests: blocks are instances, each block >= 20 um from every coil ring and off every IND
 marker, the LO buffer > 400 um from L_G, the six tile pins on the tile edge, the area read from the GDS against
 `spec.limit("tile", "area")`, results written only for a clean tile.
 
-Run: `make tile` (or `.venv/bin/python -m otrex.layout.tile [--only layout|drc|lvs] [--fault no_rf1|lo_swap]
+Run: `make tile` (or `.venv/bin/python -m otrex.layout.tile [--only layout|drc|lvs] [--fault no_rf1|lo_swap|vbl_vcas_short|mixer_re1_w]
 [--rebuild] [--png]`): exit 0 clean, 1 DRC items / LVS mismatch, 2 a run without a readable report or a build
 error. The kit's extra-rules DRC deck crashes now and then (signal 11, no report): such a run is re-run, at most
 three times, and never counts as a pass. `build/results/layout.json` is written only when DRC is clean and LVS

@@ -102,7 +102,7 @@ Picture: `reports/lna_layout.png`.
   the band (Metal1 -> TopMetal1), its upper end onto the rfout line (Metal1 -> TopMetal2).
 - **Pins:** vss (TopMetal2) top edge; rfin (input side, left of the cell's middle), rfout, vdd (TopMetal2), vbl,
   vcas (Metal3) on the bottom edge.
-- **Verdict (kit decks, run here):** DRC main + extra rules, no density: **0 items**; LVS (deep): **match**;
+- **Verdict (kit decks, run here):** DRC main + extra + antenna rules, no density: **0 items**; LVS (deep): **match**;
   TM2.bR (5 um beside > 5 um wide TopMetal2 over > 50 um; the kit deck's version never fires because it measures
   TopMetal2 against its own overlapping wide part) checked by `otrex.layout.lna.tm2_wide_space`: **0**.
 - **Extracted (`otrex.benches.lna_pex`, typical; devices-only proof equals the schematic), schematic / old layout /
@@ -130,7 +130,8 @@ Picture: `reports/lna_layout.png`.
   TopVia2 patch up to its IND edge, so the spiral's own underpass stub outside the marker is not a loose piece.
 - **Run:** `make layout` (all: GDS, CDL, PNG, DRC, TM2.bR, LVS, `build/layout/lna/verdict.json`, exits non-zero on
   any DRC item, LVS mismatch or missing report), `make drc`, `make lvs`. Tests: `tests/test_layout_lna.py` (real
-  cell clean, RF route limits met; planted Q1A base open and b-e short fail LVS; a 1 um TopMetal2 gap fails DRC
+  cell clean, RF route limits met; planted Q1A base open, b-e short and XCX drawn 2 um smaller each way
+  (`xcx_w`: LVS `CX: MatchWithWarning`) fail LVS; a 1 um TopMetal2 gap fails DRC
   with TM2.b; a 6 um line 3 um from rfin over 60 um fails the own TM2.bR check).
 
 ## Output match with R_o (2026-12-16; the design in force)

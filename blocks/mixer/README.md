@@ -212,9 +212,11 @@ Floorplan (x = 0 is the symmetry axis):
   (fingers ≤ 12 µm: a solid plate over 30 µm needs slits, Slt.c.TM2). TopMetal2 nets are ≥ 6 µm apart (TM2.bR is a
   dead rule in this deck, checked by hand).
 
-Verdict with the kit decks (`run_drc.py` main + extra rules, no density; `run_lvs.py --run_mode=deep`):
+Verdict with the kit decks (`run_drc.py` main + extra + antenna rules, no density; `run_lvs.py --run_mode=deep`):
 **DRC 0 items, LVS match** (6 npn13G2, 10 rppd, 9 cap_cmim; the parallel CB2A/B and CEA/B pairs extract as m = 2).
-Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island 0.1 µm from the ring → DRC M1.b.
+Planted faults (tests/test_layout_mixer.py, `--fault`): Q4's base stub removed (`q4_base_open`) → LVS mismatch;
+RE1 drawn 9 µm wide against 10 µm (`re1_w`) → LVS `RE1: MatchWithWarning`; a Metal3 bar across the ifp and ifn
+lines (`if_short`) → LVS net `ifn,ifp`; a Metal1 island 0.1 µm from the ring (`m1_space`) → DRC M1.b.
 
 ```
 .venv/bin/python -m otrex.layout.mixer               # build + DRC + LVS -> build/layout/mixer/verdict.json
