@@ -106,11 +106,11 @@ def test_drc_catches_spacing_fault():
 
 def test_guard_ring_check(small_gds):
     _, p = small_gds
-    assert verify.check_guard_rings(p, "SP_SMALL").passed
+    assert verify.check_guard_rings(p, "SP_SMALL", ()).passed
     _, p_nr = _gds(SMALL, "SP_NORING", ring=False)
-    assert not verify.check_guard_rings(p_nr, "SP_NORING").passed
+    assert not verify.check_guard_rings(p_nr, "SP_NORING", ()).passed
     _, p_br = _gds(SMALL, "SP_BROKEN", break_ring=True)
-    assert not verify.check_guard_rings(p_br, "SP_BROKEN").passed
+    assert not verify.check_guard_rings(p_br, "SP_BROKEN", ()).passed
 
 
 def test_lvs_pass_and_turns_fault(small_gds):
@@ -129,10 +129,12 @@ def test_lvs_pass_and_turns_fault(small_gds):
 
 
 def test_guard_ring_check_flags_an_unguarded_lna_cell(tmp_path):
-    """An LNA cell must sit inside a closed ring too: flagged bare, passes inside a ring."""
+    """The LNA cell (by its real name, the check's default) must sit inside a closed ring too: flagged bare, passes
+    inside a ring. A guarded name that matches no cell is flagged, not passed (the old default 'LNA' matched
+    nothing in the real layouts and so checked nothing)."""
     import gdstk
     from otrex.spiral import geometry as geo
-    core = gdstk.Cell("LNA_CORE")
+    core = gdstk.Cell(verify.LNA_CELL)
     core.add(gdstk.rectangle((-20, -20), (20, 20), layer=8, datatype=0))
     for ringed in (False, True):
         top = gdstk.Cell("TOP_RING" if ringed else "TOP_BARE")
@@ -145,6 +147,62 @@ def test_guard_ring_check_flags_an_unguarded_lna_cell(tmp_path):
         lib.write_gds(str(p))
         r = verify.check_guard_rings(p, top.name)
         assert r.passed == ringed, r
+        assert any(verify.LNA_CELL in c for c in r.checked), r.checked
+    r = verify.check_guard_rings(p, "TOP_RING", ("LNA",))
+    assert not r.passed and any("'LNA'" in f for f in r.flagged), r.flagged
+
+
+def _ring_gds(path, item_name, item_x, drop_right=0):
+    """A square p+ ring (Activ + pSD + Metal1, inner edge at +-60 um, 0.62 um wide, Cont 0.16 um every 0.5 um) and
+    one 2 x 2 um item cell `item_name` with its left edge at x = item_x, y centred; drop_right: that many
+    consecutive contacts left out in the middle of the right side (a stretch without contacts)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("TOP")
+    item = ly.create_cell(item_name)
+    item.shapes(ly.layer(8, 0)).insert(kdb.DBox(0, -1, 2, 1))
+    top.insert(kdb.DCellInstArray(item.cell_index(), kdb.DTrans(kdb.DVector(item_x, 0))))
+    h, w = 60.0, 0.62
+    ring = kdb.Region(kdb.DBox(-h - w, -h - w, h + w, h + w).to_itype(ly.dbu)) - \
+        kdb.Region(kdb.DBox(-h, -h, h, h).to_itype(ly.dbu))
+    for lay in ((1, 0), (8, 0)):
+        top.shapes(ly.layer(*lay)).insert(ring)
+    top.shapes(ly.layer(14, 0)).insert(ring.sized(300))
+    m, n = h + w / 2, int(2 * (h + w / 2) / 0.5)
+    ts = [-m + 0.5 * k for k in range(n + 1)]
+    k0 = (n - drop_right) // 2
+    gone = set(ts[k0:k0 + drop_right])
+    pts = {(t, y) for t in ts for y in (-m, m)} | {(-m, t) for t in ts} | {(m, t) for t in ts if t not in gone}
+    for (x, y) in pts:
+        top.shapes(ly.layer(6, 0)).insert(kdb.DBox(x - 0.08, y - 0.08, x + 0.08, y + 0.08))
+    ly.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("drop, ok", [(19, True), (20, False)])
+def test_ring_contact_reach_gate(tmp_path, drop, ok):
+    """A ring stretch without contacts: up to 2 x RING_CONT_REACH (10 um) between contact edges passes (19 contacts
+    left out: 9.84 um), just past it (20 left out: 10.34 um) the ring is open - a floating stretch of p+."""
+    assert verify.RING_CONT_REACH == 5000
+    gap = (drop + 1) * 0.5 - 0.16
+    assert (gap <= 10.0) == ok
+    r = verify.check_guard_rings(_ring_gds(tmp_path / "r.gds", "DEV", -10.0, drop), "TOP", ("DEV",))
+    assert r.passed == ok, (gap, r.flagged)
+    if not ok:
+        assert "without contacts" in r.flagged[0]
+
+
+@pytest.mark.parametrize("dist_um, ok", [(19.5, True), (20.5, False)])
+def test_hbt_ring_reach_gate(tmp_path, dist_um, ok):
+    """An HBT (cell named npn13G2...) must have its ring within RING_REACH_UM (20 um): just inside passes, just
+    past fails; any other device may sit anywhere inside the ring."""
+    assert verify.RING_REACH_UM["npn13G2"] == 20.0
+    p = _ring_gds(tmp_path / "q.gds", "npn13G2_Nx1", -60.0 + dist_um)
+    r = verify.check_guard_rings(p, "TOP", ("npn13G2",))
+    assert r.passed == ok, r.flagged
+    p = _ring_gds(tmp_path / "c.gds", "cmim_x", -60.0 + dist_um)
+    assert verify.check_guard_rings(p, "TOP", ("cmim",)).passed
 
 
 def test_shield_flag_is_refused_until_drawn():

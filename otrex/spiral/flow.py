@@ -188,7 +188,7 @@ def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc:
         rec["kit_pcell"] = calc.kit_pcell_estimate(g.w, g.s, d_in, int(g.n))
     except Exception as e:  # noqa: BLE001 - informative cross-check only, reported as such
         rec["kit_pcell"] = {"error": str(e)}
-    ring = verify.check_guard_rings(gds, name)
+    ring = verify.check_guard_rings(gds, name, guarded_cells=())   # a lone spiral: its IND marker only
     rec["ring"] = {"passed": ring.passed, "flagged": ring.flagged}
     if do_drc:
         r = verify.drc(gds, name, out / f"drc_{name}")

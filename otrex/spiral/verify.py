@@ -141,52 +141,117 @@ def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: float = 
 
 
 # ---------------------------------------------------------------------------------------------------- guard ring
+#: the LNA's cell: guarded by default (the brief: a ring around the LNA and around each spiral)
+LNA_CELL = "otrex_lna"
+#: contact reach along a ring: every point of a ring lies within this distance (nm) of one of its own contacts,
+#: so a ring side of more than ~10 um without contacts (a floating stretch of p+) is an open ring
+RING_CONT_REACH = 5000
+#: an HBT's own ring must pass within this distance (um) of it: the npn13G2 model's substrate terminal is taken at
+#: vss, which holds only with a substrate contact close by (a far ring leaves substrate resistance the model does not
+#: have, and lets the switching quad's substrate current spread to its neighbours). The drawn HBTs have their rings
+#: within ~14 um (LNA Q1 in L_E's ring), 1.5 um (bias array), ~4 um (mixer quad and pair).
+RING_REACH_UM = {"npn13G2": 20.0}
+
+
 @dataclass
 class RingCheck:
     passed: bool
     flagged: list  # descriptions of unguarded items
+    checked: list = field(default_factory=list)  # descriptions of every item checked
 
 
-def check_guard_rings(gds: Path, topcell: str, guarded_cells: tuple = ("LNA",)) -> RingCheck:
-    """Every IND marker, and every instance of a cell whose name starts with one of `guarded_cells`, must sit
-    inside the hole of a closed p+ substrate-contact ring: a merged Activ&pSD&Metal1 polygon with a hole that
-    contains the item, and Cont along the ring (no ring side without contacts)."""
+def check_guard_rings(gds: Path, topcell: str, guarded_cells: tuple = (LNA_CELL,),
+                      reach: dict | None = None) -> RingCheck:
+    """Every item must sit inside a hole of a closed, contacted p+ substrate ring: a merged Activ&pSD&Metal1 polygon
+    with a hole that contains the item, and Cont on the ring within RING_CONT_REACH of every point of it (no ring
+    side without contacts). Rings that touch merge into one polygon with several holes (the LNA's core ring shares
+    sides with the coil rings); an item in any of its holes is enclosed.
+
+    Items: every IND marker (each spiral), anywhere in the hierarchy; and every occurrence, the top cell included
+    and at any depth below it, of a cell whose name starts with one of `guarded_cells`. A guarded cell that holds
+    a closed ring of its own (a block such as otrex_lna: its rings are part of the cell) is judged by its parts -
+    each child instance that is not a spiral (those are the IND items) must sit in a ring; a guarded cell without
+    a ring of its own (a device such as npn13G2) must itself sit inside one. A guarded name that matches no cell is
+    flagged too (a misspelt name would otherwise check nothing). An item whose cell name starts with a key of
+    `reach` (default RING_REACH_UM: HBTs) must also have its ring within that many um (its own ring, not only a
+    block's outer one)."""
     import klayout.db as kdb
     ly = kdb.Layout()
     ly.read(str(gds))
     top = ly.cell(topcell)
     if top is None:
         raise VerifyError(f"guard-ring check: top cell '{topcell}' not in {gds}")
+    lis = {k: ly.find_layer(*k) for k in ((1, 0), (14, 0), (8, 0), (6, 0), (27, 0))}
 
-    def reg(layer, dt):
-        li = ly.find_layer(layer, dt)
-        return kdb.Region(top.begin_shapes_rec(li)) if li is not None else kdb.Region()
+    def reg(cell, layer):
+        li = lis[layer]
+        return kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
 
-    ring = (reg(1, 0) & reg(14, 0) & reg(8, 0)).merged()
-    cont = reg(6, 0)
-    items = [("IND marker", p) for p in reg(27, 0).merged().each()]
-    for inst in top.each_inst():
-        nm = inst.cell.name
-        if any(nm.startswith(g) for g in guarded_cells):
-            items.append((f"cell {nm}", kdb.Polygon(inst.bbox())))
-    flagged = []
-    for what, poly in items:
-        target = kdb.Region(poly)
-        ok = False
-        for rp in ring.each():
-            if rp.holes() == 0:
-                continue
-            hull = kdb.Region(kdb.Polygon(list(rp.each_point_hull())))
-            body = kdb.Region(rp)
-            inside = hull - body  # the hole(s)
-            if (target - inside).is_empty():
-                # contacts must be present all around: every 10 um stretch of the ring has a contact
-                uncovered = body - cont.sized(5000)
-                ok = uncovered.is_empty()
-                if ok:
-                    break
-        if not ok:
-            flagged.append(f"{what} at {poly.bbox()} not enclosed by a closed, contacted p+ guard ring")
+    def ring_of(cell):
+        return (reg(cell, (1, 0)) & reg(cell, (14, 0)) & reg(cell, (8, 0))).merged()
+
+    ring = ring_of(top)
+    ring_cont = reg(top, (6, 0)) & ring
+    closed = []  # (inside: the holes, contacted, bbox) per ring polygon with a hole
+    for rp in ring.each():
+        if rp.holes() == 0:
+            continue
+        body = kdb.Region(rp)
+        inside = kdb.Region(kdb.Polygon(list(rp.each_point_hull()))) - body
+        contacted = (body - ring_cont.sized(RING_CONT_REACH)).is_empty()
+        closed.append((inside, contacted, rp.bbox(), body))
+
+    reach = RING_REACH_UM if reach is None else reach
+    items = [("IND marker", "", p.bbox()) for p in reg(top, (27, 0)).merged().each()]
+    own_ring, has_ind = {}, {}
+
+    def holds_ring(cell):
+        if cell.cell_index() not in own_ring:
+            own_ring[cell.cell_index()] = any(p.holes() > 0 for p in ring_of(cell).each())
+        return own_ring[cell.cell_index()]
+
+    def holds_ind(cell):
+        if cell.cell_index() not in has_ind:
+            has_ind[cell.cell_index()] = lis[(27, 0)] is not None and not reg(cell, (27, 0)).is_empty()
+        return has_ind[cell.cell_index()]
+
+    occ = [(top, kdb.ICplxTrans())]
+    it = top.begin_instances_rec()
+    while not it.at_end():
+        occ.append((it.inst_cell(), it.trans() * it.inst_trans()))
+        it.next()
+    matched, seen = set(), set()
+    for cell, t in occ:
+        g = next((g for g in guarded_cells if cell.name.startswith(g)), None)
+        if g is None:
+            continue
+        matched.add(g)
+        if holds_ring(cell):
+            parts = [(f"{inst.cell.name} in {cell.name}", inst.cell.name, (t * inst.bbox()))
+                     for inst in cell.each_inst() if not holds_ind(inst.cell)]
+        else:
+            parts = [(f"cell {cell.name}", cell.name, t * cell.bbox())]
+        for what, name, box in parts:
+            key = (box.left, box.bottom, box.right, box.top)
+            if key not in seen:
+                seen.add(key)
+                items.append((what, name, box))
+    flagged = [f"guarded cell name '{g}': no cell of that name in {topcell} - nothing of it was checked"
+               for g in guarded_cells if g not in matched]
+    um = ly.dbu
+    for what, name, box in items:
+        target = kdb.Region(box)
+        inside = [c for c in closed if (target - c[0]).is_empty()]
+        lim = next((r for k, r in reach.items() if name.startswith(k)), None)
+        near = inside if lim is None else [c for c in inside if not (c[3] & target.sized(int(lim / um))).is_empty()]
+        if not inside:
+            flagged.append(f"{what} at {box.to_dtype(um)} not enclosed by a closed p+ guard ring")
+        elif not near:
+            flagged.append(f"{what} at {box.to_dtype(um)}: no closed ring within {lim:g} um of it (its nearest "
+                           f"enclosing ring is {inside[0][2].to_dtype(um)})")
+        elif not any(c[1] for c in near):
+            flagged.append(f"{what} at {box.to_dtype(um)}: its ring ({near[0][2].to_dtype(um)}) has a stretch "
+                           f"without contacts (> {2 * RING_CONT_REACH / 1000:g} um)")
     if not items:
         flagged.append("no IND marker and no guarded cell found: nothing to check is a failure")
-    return RingCheck(not flagged, flagged)
+    return RingCheck(not flagged, flagged, [f"{w} at {b.to_dtype(um)}" for w, _, b in items])
