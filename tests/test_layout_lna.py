@@ -35,6 +35,7 @@ def test_real_layout_passes_drc_and_lvs(real):
     assert v["errors"] == []
     assert v["drc"]["count"] == 0, v["drc"]["by_rule"]
     assert v["lvs"]["passed"], v["lvs"]["detail"]
+    assert v["rings"]["passed"], v["rings"]["flagged"]
     assert v["passed"] is True
     # the cell holds the three spirals and the drawn size is what the verdict reports
     assert 0.2 < v["tile_area_mm2"] < 1.0
@@ -119,3 +120,42 @@ def test_missing_report_is_a_failure(tmp_path, monkeypatch):
     monkeypatch.setattr(verify, "drc", broken)
     v = lna.check(info, tmp_path, do_drc=True, do_lvs=False)
     assert v["passed"] is False and v["errors"]
+
+
+# ----------------------------------------------------------------------------- guard rings (geometry only: seconds)
+def _ring_cli(out, fault):
+    rc = lna.main(["--out", str(out), "--only", "rings", "--fault", fault])
+    return rc, json.loads((out / "verdict.json").read_text())["rings"]
+
+
+def test_real_layout_rings_cover_every_device(tmp_path):
+    """Every spiral (its IND marker) and every other instance of otrex_lna is an item of the ring check, and each
+    sits in a closed, contacted ring (the coil rings and the core ring that joins them); exit 0."""
+    import klayout.db as kdb
+    rc, r = _ring_cli(tmp_path, "none")
+    assert rc == 0 and r["passed"], r["flagged"]
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "otrex_lna.gds"))
+    insts = [i.cell.name for i in ly.cell("otrex_lna").each_inst()]
+    spirals = [n for n in insts if n.startswith("L_")]
+    assert len(spirals) == 3
+    assert r["checked"] == len(insts), r["items"]
+    assert sum(it.startswith("IND marker") for it in r["items"]) == len(spirals)
+    assert r["guarded"] == ["otrex_lna"]
+
+
+@pytest.mark.parametrize("fault", ["ring_le_removed", "core_ring_gap", "core_ring_nocont"])
+def test_ring_fault_fails_the_verdict(tmp_path, fault):
+    """L_E's ring deleted (Q1 sits in it), a gap cut in the core ring, a core-ring side without contacts: each fails
+    the LNA verdict with exit 1, naming the items left unguarded."""
+    rc, r = _ring_cli(tmp_path, fault)
+    assert rc == 1 and r["passed"] is False
+    fl = r["flagged"]
+    assert any(f.startswith("cmim_l57u_w57u in otrex_lna") for f in fl), fl        # XCIN, in the core ring
+    if fault == "ring_le_removed":
+        assert any(f.startswith("IND marker") for f in fl), fl                     # L_E itself
+        assert sum(f.startswith("npn13G2_Nx10 in otrex_lna") for f in fl) == 4, fl  # Q1: its four parts
+    if fault == "core_ring_gap":
+        assert not any(f.startswith("IND marker") or "npn13G2" in f for f in fl), fl  # coil rings still closed
+    if fault == "core_ring_nocont":
+        assert all("without contacts" in f for f in fl), fl

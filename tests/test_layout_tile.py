@@ -151,3 +151,28 @@ def test_missing_rf1_fails_lvs(runs):
 def test_lo_swap_fails_lvs(runs):
     r = runs["lo_swap"]
     assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
+
+
+# ----------------------------------------------------------------------------- guard rings (geometry only: seconds)
+def test_tile_rings_cover_spirals_and_the_lna(real, tmp_path):
+    """The tile's verdict checks every spiral (IND marker) and every device of the LNA instance (the check's former
+    default 'LNA' matched no cell), plus what each block's RINGS names; the real tile passes."""
+    v = T.check(real, tmp_path, do_drc=False, do_lvs=False)
+    r = v["rings"]
+    assert r["passed"], r["flagged"]
+    assert "otrex_lna" in r["guarded"]
+    assert sum(it.startswith("IND marker") for it in r["items"]) == 3
+    lna_items = [it for it in r["items"] if " in otrex_lna " in it]
+    assert len(lna_items) >= 10, r["items"]
+    assert v["passed"] is False          # a rings-only run never passes the whole verdict
+
+
+def test_lna_without_le_ring_fails_tile(tmp_path):
+    """L_E's guard ring deleted in the tile's LNA (it also encloses Q1): the tile command exits 1, L_E and Q1
+    are named."""
+    import json
+    rc = T.main(["--out", str(tmp_path), "--only", "rings", "--fault", "lna_ring_le_removed"])
+    r = json.loads((tmp_path / "verdict.json").read_text())["rings"]
+    assert rc == 1 and r["passed"] is False
+    assert any(f.startswith("IND marker") for f in r["flagged"]), r["flagged"]
+    assert sum(f.startswith("npn13G2_Nx10 in otrex_lna") for f in r["flagged"]) == 4, r["flagged"]

@@ -175,6 +175,63 @@ def _cap_top(d, x0, y0, w, l, width=20.0, gap=5.0):
     return out
 
 
+# ------------------------------------------------------------------ guard rings
+#: What the ring check (otrex.spiral.verify.check_guard_rings) demands of this block, and why; every IND marker (each
+#: spiral) is checked always. otrex_lna: every device of the cell must sit in a closed p+ substrate ring tied to vss.
+#: Q1 (with XCX) sits in L_E's ring and Q2 in L_D's, XRB in L_G's; the core ring joins the three coil rings and
+#: closes round the rest (XCIN, XCBC, XRC, the tank shunt XRSL/XRSH, XCO, XCDD, XRO). Substrate current that the
+#: mixer and the LO buffer beside the LNA inject (and the spirals' own displacement current into the substrate) is
+#: collected at vss before it reaches the input (g1, b, e) and tank (c2) nodes.
+RINGS = {TOP: "every LNA device in a closed vss ring: Q1/XCX in L_E's, Q2 in L_D's, XRB in L_G's, the rest in the "
+              "core ring that joins the coil rings (substrate current from the mixer/LO buffer and the coils)"}
+#: planted ring faults (tests): L_E's ring deleted (Q1 loses its ring too), a 4 um gap cut in the core ring's bottom
+#: side, the core ring's right side drawn without contacts (a floating stretch of p+)
+RING_FAULTS = ("ring_le_removed", "core_ring_gap", "core_ring_nocont")
+FAULTS = FAULTS + RING_FAULTS
+CORE_RING_Y0 = 0.3        # core ring Activ above the cell's bottom edge: its pSD (0.3 um enclosure) ends on the edge
+
+
+def _core_ring(d, ly, sp, cG, cE, cD, fault):
+    """The LNA's own guard ring: p+ ring segments (Activ + pSD + Metal1 + Cont, the coil rings' width) that join
+    the three coil rings into one vss ring structure. Its hole is bounded by the bottom side (along the cell's bottom
+    edge, under the vss band and the pins, which leave on Metal3/TopMetal2), a left side down from L_G's ring, a
+    right side down from L_D's ring, and the coil rings themselves with two bridges across the 2 um gaps
+    L_G|L_E and L_E|L_D at the height of L_E's bottom side. It lies inside the cell's outline: the cell does not grow.
+    Returns the segment boxes (um)."""
+    from otrex.spiral.geometry import RING_W
+    w = RING_W / 1000
+    box = {k: (c[0] - sp[k]["ring"], c[1] - sp[k]["ring"], c[0] + sp[k]["ring"], c[1] + sp[k]["ring"])
+           for k, c in (("L_G", cG), ("L_E", cE), ("L_D", cD))}
+    gL, gB, gR, gT = box["L_G"]
+    eL, eB, eR, eT = box["L_E"]
+    dL, dB, dR, dT = box["L_D"]
+    y0 = CORE_RING_Y0
+    if not (gR < eL and eR < dL and gB < eB and eB + w < min(gT, dT) and dB < eB and y0 + w < min(gB, dB)):
+        raise LayoutError(f"core guard ring: the coil rings L_G {box['L_G']}, L_E {box['L_E']}, L_D {box['L_D']} are "
+                          "no longer side by side with L_E's bottom inside the L_G and L_D ring heights; re-plan the "
+                          "ring in _core_ring")
+    segs = {"bottom": (gR - w, y0, dR, y0 + w), "left": (gR - w, y0 + w, gR, gB),
+            "right": (dR - w, y0 + w, dR, dB), "bridge_GE": (gR, eB, eL, eB + w), "bridge_ED": (eR, eB, dL, eB + w)}
+    for name, b in segs.items():
+        if fault == "core_ring_gap" and name == "bottom":    # a 4 um gap under XCBC
+            xm = (eL + eR) / 2
+            d.ptap(b[0], b[1], xm - 2.0, b[3])
+            d.ptap(xm + 2.0, b[1], b[2], b[3])
+        elif fault == "core_ring_nocont" and name == "right":
+            d.rect("activ", *b)
+            d.rect("m1", *b)
+            d.rect("psd", b[0] - 0.3, b[1] - 0.3, b[2] + 0.3, b[3] + 0.3)
+        else:
+            d.ptap(*b)
+    if fault == "ring_le_removed":         # L_E's whole ring (Activ, pSD, Metal1 with its pin and label, Cont)
+        c = sp["L_E"]["cell"]
+        for lay in ((1, 0), (14, 0), (8, 0), (8, 2), (8, 25), (6, 0)):
+            li = ly.find_layer(*lay)
+            if li is not None:
+                c.shapes(li).clear()
+    return segs
+
+
 def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> dict:
     if fault not in FAULTS:
         raise LayoutError(f"unknown fault '{fault}' (one of {FAULTS})")
@@ -443,6 +500,9 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     d.stack("m1", "tm1", bx1 - 6.0, 8.0, bx1, BAND)
     d.rect("m1", bx1 - 6.0, 8.0, ringD_l + 2.0, ringD_b + 10.0)
 
+    # ------------------------------------------------------------------ the LNA's own guard ring (core)
+    ring_segs = _core_ring(d, ly, sp, cG, cE, cD, fault)
+
     # ------------------------------------------------------------------ planted faults (tests only)
     if fault == "short_b_e":   # Metal5 bridge from the XCX e-plate (Metal5) up into the base bar stack (b)
         d.rect("m5", X - 5, cxo[1] + 2, cxo[0] + 1, cxo[1] + 4)
@@ -465,6 +525,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
                           "c1 (Q1 collector -> Q2 emitter, centre line)": round(c1_route, 2),
                           "c2 (Q2 collector stack -> L_D lead)": round(c2_route, 2),
                           "vss (L_E ground lead -> vss pin, centre line)": round(vss_route, 2)},
+            "core_ring_um": {k: [round(v, 3) for v in b] for k, b in ring_segs.items()},
             "fault": fault}
 
 

@@ -29,14 +29,20 @@ def load_block_script(block: str):
 
 def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     """Print a DRC/LVS verdict (the LNA's and the tile's `check()` form) and give the exit code: 2 when a tool run
-    gave no readable report, 1 on DRC items (kit deck or our TM2.bR check), an LVS mismatch, or a partial run
-    (`only` drc/lvs) whose one check failed; 0 when clean."""
+    gave no readable report, 1 on DRC items (kit deck or our TM2.bR check), an LVS mismatch, a guard ring missing
+    or open (checked in every mode), or a partial run (`only` drc/lvs/rings) whose one check failed; 0 when clean."""
     if "drc" in v:
         d = v["drc"]
         print("DRC:", "error: " + d["error"] if "error" in d else f"{d['count']} items {d['by_rule']}")
         if "tm2_bR" in v:
             t = v["tm2_bR"]
             print("TM2.bR (own check):", "error: " + t["error"] if "error" in t else f"{t['count']} violations")
+    if "rings" in v:
+        rg = v["rings"]
+        print("guard rings:", "error: " + rg["error"] if "error" in rg else
+              f"{rg['checked']} items checked, {len(rg['flagged'])} without a closed, contacted ring")
+        for ln in rg.get("flagged", [])[:detail_lines]:
+            print("   ", ln)
     if "lvs" in v:
         lv = v["lvs"]
         print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
@@ -45,8 +51,24 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
     if v["errors"]:
         return 2
+    if not v.get("rings", {"passed": True})["passed"]:   # the ring check runs in every mode (geometry, seconds)
+        return 1
+    if only == "rings":
+        return 0
     if only == "drc":
         return 0 if v["drc"]["passed"] and v.get("tm2_bR", {"passed": True})["passed"] else 1
     if only == "lvs":
         return 0 if v["lvs"]["passed"] else 1
     return 0 if v["passed"] else 1
+
+
+def ring_verdict(gds: Path, top: str, guarded: tuple) -> dict:
+    """The guard-ring check (otrex.spiral.verify.check_guard_rings) as a verdict entry: every IND marker and every
+    device of the `guarded` cells inside a closed, contacted p+ ring. A GDS that cannot be read is an error."""
+    from ..spiral import verify
+    try:
+        r = verify.check_guard_rings(Path(gds), top, tuple(guarded))
+    except (verify.VerifyError, OSError, RuntimeError) as e:
+        return {"passed": False, "guarded": list(guarded), "error": str(e)}
+    return {"passed": r.passed, "guarded": list(guarded), "checked": len(r.checked), "flagged": r.flagged[:60],
+            "items": r.checked[:200]}

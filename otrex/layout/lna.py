@@ -1,8 +1,9 @@
 """`python -m otrex.layout.lna`: LNA layout -> GDS + CDL, kit DRC and LVS, verdict.json, PNG.
 
 Writes into build/layout/lna/ (git-ignored): otrex_lna.gds, otrex_lna.cdl, drc/, lvs/, verdict.json; and the
-small picture reports/lna_layout.png. Exit status 0 only when DRC has zero items AND LVS matches; a tool
-run without a readable report is a failure (exit 2), never a pass.
+small picture reports/lna_layout.png. Exit status 0 only when DRC has zero items AND LVS matches AND every spiral
+and LNA device sits in a closed, contacted guard ring (blocks/lna/layout.py RINGS); a tool run without a readable
+report is a failure (exit 2), never a pass.
 """
 from __future__ import annotations
 
@@ -13,7 +14,7 @@ from pathlib import Path
 
 from .. import kit as _kit
 from ..spiral import verify
-from . import report_verdict
+from . import report_verdict, ring_verdict
 from .cdl import write_cdl
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -113,8 +114,13 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
         except (RuntimeError, OSError) as e:
             v["tm2_bR"] = {"passed": False, "error": str(e)}
             errors.append(f"TM2.bR: {e}")
+    # guard rings (every mode: pure geometry, seconds): each spiral and every LNA device in a closed, contacted ring
+    v["rings"] = ring_verdict(gds, top, tuple(load_block().RINGS))
+    if "error" in v["rings"]:
+        errors.append(f"guard rings: {v['rings']['error']}")
     v["errors"] = errors
-    v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"])
+    v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"]
+                       and v["rings"]["passed"])
     return v
 
 
@@ -166,8 +172,9 @@ def png(gds: Path, top: str, path: Path = PNG) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=OUT)
-    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs"), default="all",
-                    help="layout: GDS+CDL+PNG only; drc / lvs: one check (the verdict then says not passed)")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS+CDL+PNG only; drc / lvs / rings: one check (the verdict then says not passed; "
+                         "the guard-ring check runs in every mode)")
     ap.add_argument("--fault", default="none", help="plant a layout fault (tests): see blocks/lna/layout.py FAULTS")
     a = ap.parse_args(argv)
     try:

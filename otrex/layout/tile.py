@@ -21,7 +21,10 @@ Tile pins (<metal>/2 + <metal>/25 on the tile edge): rfin (TopMetal2, bottom, st
 Writes build/layout/tile/{otrex_frontend.gds, otrex_frontend.cdl, drc/, lvs/, verdict.json} and, only when DRC is
 clean and LVS matches, build/results/layout.json for the spec row tile.area (a stale one is removed otherwise).
 DRC: kit deck, main + extra rules, no density (the tile has no metal fill yet). LVS: kit deck, flat mode (LVS_MODE:
-in deep mode the deck extracts the LNA's spirals in the tile's top cell), verdict read from the .lvsdb. Exit 0 clean, 1 DRC items / LVS mismatch, 2 a run without readable report or a build error.
+in deep mode the deck extracts the LNA's spirals in the tile's top cell), verdict read from the .lvsdb. Guard rings
+(otrex.spiral.verify.check_guard_rings): every spiral (IND marker) and every device of the LNA instance, and what
+each block's RINGS names, inside a closed, contacted p+ ring. Exit 0 clean, 1 DRC items / LVS mismatch / a ring
+missing or open, 2 a run without readable report or a build error.
 """
 from __future__ import annotations
 
@@ -31,7 +34,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import load_block_script, report_verdict
+from . import load_block_script, report_verdict, ring_verdict
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build/layout/tile"
@@ -119,22 +122,53 @@ def read_pins(ly, cell) -> dict:
     return pins
 
 
+#: planted ring fault (tests): the LNA's L_E guard ring deleted in the tile's copy of the LNA (Q1 sits in it too)
+RING_FAULTS = ("lna_ring_le_removed",)
+FAULTS = FAULTS + RING_FAULTS
+
+
+def ring_guarded() -> tuple:
+    """Cells the tile's ring check covers besides every IND marker: the union of the blocks' own statements
+    (RINGS in blocks/<block>/layout.py: which items need a ring and why)."""
+    out = []
+    for key in BLOCKS:
+        for g in getattr(load_block_script(key), "RINGS", {}):
+            if g not in out:
+                out.append(g)
+    return tuple(out)
+
+
+def _remove_ring(ly, cell_name: str) -> None:
+    """Delete a spiral's whole guard ring (Activ, pSD, Metal1 with its pin and label, Cont) from its cell."""
+    c = ly.cell(cell_name)
+    if c is None:
+        raise TileError(f"no cell {cell_name} in the tile to remove its ring from")
+    for lay in ((1, 0), (14, 0), (8, 0), (8, 2), (8, 25), (6, 0)):
+        li = ly.find_layer(*lay)
+        if li is not None:
+            c.shapes(li).clear()
+
+
 def coil_rings(ly, cell) -> list:
-    """[(ring DBox, IND DBox)]: closed Activ&pSD&Metal1 rings whose hole holds an IND marker (the spirals)."""
+    """[(ring DBox, IND DBox)]: each spiral instance of the cell (a child holding an IND marker) with the closed
+    Activ&pSD&Metal1 ring drawn in the spiral's own cell. Read per spiral: the LNA's core ring joins the three coil
+    rings into one merged polygon, whose box is the whole LNA, not a coil's keep-out."""
     import klayout.db as kdb
 
-    def reg(l):
+    def reg(c, l):
         li = ly.find_layer(l, 0)
-        return kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
-    ring = (reg(1) & reg(14) & reg(8)).merged()
-    inds = [p.bbox() for p in reg(27).merged().each()]
+        return kdb.Region(c.begin_shapes_rec(li)) if li is not None else kdb.Region()
     out = []
-    for rp in ring.each():
-        if rp.holes() == 0:
+    for inst in cell.each_inst():
+        sc = inst.cell
+        ind = reg(sc, 27)
+        if ind.is_empty():
             continue
-        for ib in inds:
-            if rp.bbox().contains(ib.p1) and rp.bbox().contains(ib.p2):
-                out.append((rp.bbox().to_dtype(ly.dbu), ib.to_dtype(ly.dbu)))
+        ring = (reg(sc, 1) & reg(sc, 14) & reg(sc, 8)).merged()
+        for rp in ring.each():
+            if rp.holes() and rp.bbox().contains(ind.bbox().p1) and rp.bbox().contains(ind.bbox().p2):
+                t = inst.dcplx_trans
+                out.append((t * rp.bbox().to_dtype(ly.dbu), t * ind.bbox().to_dtype(ly.dbu)))
     return out
 
 
@@ -172,6 +206,8 @@ def build(out_dir: Path = OUT, fault: str = "none", rebuild: bool = False) -> di
         c = ly.create_cell(tname)
         c.copy_tree(sc)
         cells[key] = c
+    if fault == "lna_ring_le_removed":
+        _remove_ring(ly, "L_E")
     rings = coil_rings(src["lna"], src["lna"].cell(BLOCKS["lna"][0]))
     if not rings:
         raise TileError("no coil guard ring found in the LNA layout (Activ&pSD&Metal1 ring around an IND marker)")
@@ -425,7 +461,7 @@ def write_cdl(path: Path) -> None:
 
 # ------------------------------------------------------------------------------------------------ checks
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
-    """Kit DRC (main + extra, no density) and LVS (deep) side by side, TM2.bR own check -> verdict."""
+    """Kit DRC (main + extra, no density) and LVS (flat) side by side, TM2.bR own check, guard rings -> verdict."""
     from concurrent.futures import ThreadPoolExecutor
     from .. import kit as K
     from ..spiral import verify as V
@@ -461,9 +497,13 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
         except (RuntimeError, OSError) as e:
             v["tm2_bR"] = {"passed": False, "error": str(e)}
             errors.append(f"TM2.bR: {e}")
+    # guard rings (every mode: geometry, seconds): every spiral, every LNA device and what the other blocks name
+    v["rings"] = ring_verdict(gds, TOP, ring_guarded())
+    if "error" in v["rings"]:
+        errors.append(f"guard rings: {v['rings']['error']}")
     v["errors"] = errors
     v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["tm2_bR"]["passed"]
-                       and v["lvs"]["passed"])
+                       and v["lvs"]["passed"] and v["rings"]["passed"])
     return v
 
 
@@ -530,8 +570,9 @@ def png(gds: Path, path: Path = PNG) -> int:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--out", type=Path, default=OUT)
-    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs"), default="all",
-                    help="layout: GDS + CDL only; drc / lvs: one check (the verdict then does not pass)")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS + CDL only; drc / lvs / rings: one check (the verdict then does not pass; the "
+                         "guard-ring check runs in every mode)")
     ap.add_argument("--fault", default="none", choices=FAULTS, help="plant a wiring fault (tests)")
     ap.add_argument("--rebuild", action="store_true", help="regenerate the four block layouts first")
     ap.add_argument("--png", action="store_true", help=f"draw {PNG.relative_to(ROOT)}")
