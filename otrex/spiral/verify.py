@@ -221,6 +221,8 @@ def check_guard_rings(gds: Path, topcell: str, guarded_cells: tuple = (LNA_CELL,
         occ.append((it.inst_cell(), it.trans() * it.inst_trans()))
         it.next()
     matched, seen = set(), set()
+    # blocks first: a device that is both a block's part and a guarded cell itself is named as the block's part
+    occ.sort(key=lambda ct: not holds_ring(ct[0]))
     for cell, t in occ:
         g = next((g for g in guarded_cells if cell.name.startswith(g)), None)
         if g is None:
