@@ -100,3 +100,22 @@ def test_unreadable_report_fails_the_verdict(monkeypatch, tmp_path):
     assert not v["pass"] and len(v["errors"]) == 2
     monkeypatch.setattr(L, "OUT", tmp_path)
     assert L.main(["--out", str(tmp_path)]) == 2
+
+
+def test_guard_rings_in_the_verdict(tmp_path):
+    """The mixer's verdict checks its rings (RINGS: every device inside the outer ring, each HBT in its own ring
+    within 20 um): the real cell passes; a 2 um gap in the quad ring leaves the four quad HBTs with only the outer
+    ring (~40 um away) and the command exits 1, naming them."""
+    import json
+    L = _layout_module()
+    assert L.main(["--out", str(tmp_path / "real"), "--only", "rings"]) == 0
+    r = json.loads((tmp_path / "real/verdict.json").read_text())["rings"]
+    assert r["passed"] and r["guarded"] == list(L.RINGS), r
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / "real" / f"{L.TOP}.gds"))
+    assert r["checked"] == sum(1 for _ in ly.cell(L.TOP).each_inst())   # every device of the cell is an item
+    assert L.main(["--out", str(tmp_path / "open"), "--only", "rings", "--fault", "quad_ring_open"]) == 1
+    r = json.loads((tmp_path / "open/verdict.json").read_text())["rings"]
+    assert r["passed"] is False and len(r["flagged"]) == 4, r["flagged"]
+    assert all(f.startswith("npn13G2_Nx1 ") and "within 20 um" in f for f in r["flagged"]), r["flagged"]

@@ -21,7 +21,8 @@ vdd (Metal3, top), vbm (Metal4, top), vss (Metal2, bottom).
 
 `build()` writes the GDS and the CDL; `fault=` plants a known defect for the tests.
 CLI: `python blocks/mixer/layout.py` or `python -m otrex.layout.mixer` [--out DIR] [--fault F] [--only all|layout|drc|lvs]
-builds, runs the kit DRC and LVS, writes verdict.json; exit 0 clean, 1 DRC items / LVS mismatch, 2 no readable report.
+builds, runs the kit DRC and LVS and the guard-ring check (RINGS), writes verdict.json; exit 0 clean, 1 DRC items /
+LVS mismatch / a ring missing or open, 2 no readable report.
 """
 from __future__ import annotations
 
@@ -77,6 +78,32 @@ def ring(d: Drawer, x0, y0, x1, y1, w):
     d.via_array("cont", x0 + c, y1 - w, x1 - c, y1, 0.16, 0.2, 0.07)
     d.via_array("cont", x0, y0 + w + c, x0 + w, y1 - w - c, 0.16, 0.2, 0.07)
     d.via_array("cont", x1 - w, y0 + w + c, x1, y1 - w - c, 0.16, 0.2, 0.07)
+
+
+#: What the ring check (otrex.spiral.verify.check_guard_rings) demands of this block, and why. The switching quad is
+#: the mixer's substrate aggressor (LO-rate edges on its collectors and emitters couple into the substrate through
+#: the junction capacitances); the RF pair is the victim beside it. Each HBT has its own ring (the check wants it
+#: within RING_REACH_UM: the quad ring and the pair ring), and the outer ring fences the whole cell, so the LO-rate
+#: substrate current is collected at vss before it reaches the LNA's rf1 line and output beside the mixer in the tile.
+RINGS = {TOP: "every mixer device inside the outer vss ring: it fences the LO-rate substrate current of the quad "
+              "from the LNA beside the mixer in the tile",
+         "npn13G2": "each HBT in its own ring: the quad (the aggressor) in the quad ring, the RF pair in the pair ring"}
+#: planted ring fault (tests): a 2 um gap cut in the quad ring's top side (Activ, pSD, Metal1, Cont)
+RING_FAULTS = ("quad_ring_open",)
+FAULTS = FAULTS + RING_FAULTS
+QUAD_RING_GAP = (-16.0, 116.5, -14.0, 118.9)     # the cut of 'quad_ring_open' (um): top side of the quad ring
+
+
+def _cut(ly, cell, box, layers=((1, 0), (14, 0), (8, 0), (6, 0))) -> None:
+    """Remove everything of the cell's own shapes on `layers` inside box (um): a planted open in a ring."""
+    cut = kdb.Region(kdb.DBox(*box).to_itype(ly.dbu))
+    for lay in layers:
+        li = ly.find_layer(*lay)
+        if li is None:
+            continue
+        keep = kdb.Region(cell.shapes(li)) - cut
+        cell.shapes(li).clear()
+        cell.shapes(li).insert(keep)
 
 
 def comb_tm2(d: Drawer, x0, y0, x1, y1, spine: str, wmax=12.0, gap=3.0, spine_w=4.0):
@@ -329,6 +356,9 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
     if fault == "m1_space":    # a Metal1 island 0.1 um inside the outer ring (M1.b needs 0.18 um)
         d.rect("m1", 10.0, e + RING + 0.1, 20.0, e + RING + 1.0)
 
+    if fault == "quad_ring_open":
+        _cut(ly, top, QUAD_RING_GAP)
+
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{TOP}.gds"
     ly.write(str(gds))
@@ -367,8 +397,13 @@ def verify(info: dict, out_dir: Path, do_drc: bool = True, do_lvs: bool = True) 
             except (V.VerifyError, K.ToolMissing, OSError) as e:
                 v.update(lvs_pass=False)
                 errors.append(f"LVS: {e}")
+    # guard rings (every mode: geometry, seconds)
+    from otrex.layout import ring_verdict
+    v["rings"] = ring_verdict(gds, TOP, tuple(RINGS))
+    if "error" in v["rings"]:
+        errors.append(f"guard rings: {v['rings']['error']}")
     v["errors"] = errors
-    v["pass"] = bool(do_drc and do_lvs and not errors and v["drc_pass"] and v["lvs_pass"])
+    v["pass"] = bool(do_drc and do_lvs and not errors and v["drc_pass"] and v["lvs_pass"] and v["rings"]["passed"])
     return v
 
 
@@ -377,8 +412,9 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="Build the otrex_mixer layout, run the kit DRC and LVS.")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
-    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs"), default="all",
-                    help="layout: GDS + CDL only; drc / lvs: one check (verdict.json then has pass = false)")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS + CDL only; drc / lvs / rings: one check (verdict.json then has pass = false; "
+                         "the guard-ring check runs in every mode)")
     ap.add_argument("--no-verify", action="store_true", help="same as --only layout")
     a = ap.parse_args(argv)
     only = "layout" if a.no_verify else a.only
@@ -399,11 +435,19 @@ def main(argv=None) -> int:
         print("LVS:", "match" if v["lvs_pass"] else "MISMATCH")
         for ln in v.get("lvs_detail", [])[:20]:
             print("   ", ln)
+    rg = v["rings"]
+    print("guard rings:", f"{rg.get('checked')} items checked, {len(rg.get('flagged', []))} flagged")
+    for ln in rg.get("flagged", [])[:20]:
+        print("   ", ln)
     for e in v["errors"]:
         print("error:", e, file=sys.stderr)
     print(f"verdict {'PASS' if v['pass'] else 'FAIL'} -> {vf}")
     if v["errors"]:
         return 2
+    if not rg["passed"]:
+        return 1
+    if only == "rings":
+        return 0
     if only == "drc":
         return 0 if v["drc_pass"] else 1
     if only == "lvs":

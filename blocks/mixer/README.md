@@ -216,12 +216,19 @@ Verdict with the kit decks (`run_drc.py` main + extra rules, no density; `run_lv
 **DRC 0 items, LVS match** (6 npn13G2, 10 rppd, 9 cap_cmim; the parallel CB2A/B and CEA/B pairs extract as m = 2).
 Planted faults (tests): Q4's base stub removed → LVS mismatch; a Metal1 island 0.1 µm from the ring → DRC M1.b.
 
+Guard rings (`RINGS` in layout.py, checked in every verdict by `otrex.spiral.verify.check_guard_rings`): every
+device inside the outer ring (it fences the quad's LO-rate substrate current from the LNA beside the mixer in the
+tile), and each HBT in a ring of its own within 20 µm (the quad in the quad ring, the pair in the pair ring; the
+npn13G2 model takes its substrate at vss). Real cell: 25 items, 0 flagged. A 2 µm gap in the quad ring
+(`--fault quad_ring_open`) leaves the quad with only the outer ring ~40 µm away: 4 HBTs flagged, exit 1.
+
 ```
 .venv/bin/python -m otrex.layout.mixer               # build + DRC + LVS -> build/layout/mixer/verdict.json
-.venv/bin/python -m otrex.layout.mixer --only drc    # or lvs / layout (GDS + CDL only); same as blocks/mixer/layout.py
+.venv/bin/python -m otrex.layout.mixer --only drc    # or lvs / rings / layout (GDS + CDL only); same as blocks/mixer/layout.py
 .venv/bin/python -m pytest -q tests/test_layout_mixer.py   # 4 kit runs on 2 workers: ~2 min idle, ~3 min loaded
 ```
-Exit status: 0 clean, 1 DRC items or LVS mismatch, 2 a kit run left no readable report (never a pass).
+Exit status: 0 clean, 1 DRC items, LVS mismatch or a ring missing/open, 2 a kit run left no readable report (never
+a pass).
 Not done: no density fill (a block, not a tile). Extraction: next section.
 
 ## After extraction (`make pex`: short corners; `make pex-long`: all 34; `otrex/benches/mixer_pex.py`)
