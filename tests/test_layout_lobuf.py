@@ -122,3 +122,19 @@ def test_cli_exit_codes(L, tmp_path):
     assert L.main(["--out", str(tmp_path)]) == 0
     assert (tmp_path / "verdict.json").is_file()
     assert L.main(["--out", str(tmp_path), "--fault", "m1_space"]) == 1
+
+
+def test_guard_ring_in_the_verdict(L, tmp_path):
+    """The LO buffer (the tile's substrate aggressor) sits in a closed vss ring round the cell: every device is
+    an item and passes; a 2 um gap in the ring fails the command (exit 1)."""
+    import json
+    assert L.main(["--out", str(tmp_path), "--only", "rings"]) == 0
+    r = json.loads((tmp_path / "verdict_rings.json").read_text())["rings"]
+    assert r["passed"] and r["guarded"] == list(L.RINGS), r
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(tmp_path / f"{L.TOP}.gds"))
+    assert r["checked"] == sum(1 for _ in ly.cell(L.TOP).each_inst())
+    assert L.main(["--out", str(tmp_path), "--only", "rings", "--fault", "ring_open"]) == 1
+    r = json.loads((tmp_path / "verdict_ring_open_rings.json").read_text())["rings"]
+    assert r["passed"] is False and r["flagged"], r

@@ -284,6 +284,39 @@ class Builder:
         return c
 
 
+# ------------------------------------------------------------------ guard ring
+#: What the ring check (otrex.spiral.verify.check_guard_rings) demands of this block, and why. The LO buffer is the
+#: tile's strongest substrate aggressor: rail-to-rail CMOS edges at 5-6 GHz drive the drain junctions and bounce the
+#: NMOS ties. Each transistor's own tie strip holds its body (latch-up); the closed ring round the whole cell collects
+#: the current that spreads sideways, on the LO buffer's own vss band, before it reaches the mixer and the LNA.
+RINGS = {TOP: "every LO buffer device inside a closed vss ring round the cell: the buffer's 5-6 GHz rail-to-rail "
+              "edges are the tile's strongest substrate aggressor"}
+#: planted ring fault (tests): a 2 um gap in the ring's top side
+RING_FAULTS = ("ring_open",)
+FAULTS = FAULTS + RING_FAULTS
+RING_W, RING_GAP = 0.62, 1.5   # ring Activ width (one row of Cont, as the coil rings); cell content -> ring Activ
+
+
+def _guard_ring(B, fault) -> kdb.DBox:
+    """Closed p+ ring (Activ + pSD + Metal1 + Cont) round everything drawn so far, RING_GAP clear of it; the bottom
+    side is joined to the vss band by Metal1 along the whole width (its tie to vss). Sides abut, never overlap (a
+    contact row of one side and the next stay Cont-spaced). Returns the ring's Activ outline."""
+    bb = B.top.dbbox()
+    w, g = RING_W, RING_GAP
+    x0, y0, x1, y1 = bb.left - g - w, bb.bottom - g - w, bb.right + g + w, bb.top + g + w
+    sides = {"bottom": (x0, y0, x1, y0 + w), "top": (x0, y1 - w, x1, y1),
+             "left": (x0, y0 + w, x0 + w, y1 - w), "right": (x1 - w, y0 + w, x1, y1 - w)}
+    for name, b in sides.items():
+        if fault == "ring_open" and name == "top":
+            xm = (x0 + x1) / 2
+            B.d.ptap(b[0], b[1], xm - 1.0, b[3])
+            B.d.ptap(xm + 1.0, b[1], b[2], b[3])
+        else:
+            B.d.ptap(*b)
+    B.d.rect("m1", x0, y0, x1, bb.bottom + 0.5)       # bottom side -> vss band (Metal1, 0..BAND)
+    return kdb.DBox(x0, y0, x1, y1)
+
+
 def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None = None) -> dict:
     if fault not in FAULTS:
         raise LayoutError(f"unknown fault '{fault}' (one of {FAULTS})")
@@ -292,6 +325,7 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
     B, ch_top2, y_cap = _draw(fault, ch_top + CAP_DROP)
     if ch_top2 > ch_top + 1e-6:
         raise LayoutError("the channel grew between the two passes; check the track assignment")
+    ring = _guard_ring(B, fault)
     gds = Path(gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
     B.ly.write(str(gds))
@@ -302,7 +336,8 @@ def build(gds: Path = OUT / f"{TOP}.gds", fault: str = "none", cdl: Path | None 
             "width_um": round(bb.width(), 3), "height_um": round(bb.height(), 3),
             "area_mm2": round(bb.width() * bb.height() * 1e-6, 5), "fault": fault,
             "channel_um": [round(B.y_ch, 2), round(ch_top2, 2)], "mim_row_y": round(y_cap, 2),
-            "routes": {n: B.r.length[n] for n in ("lop", "lon")}}
+            "routes": {n: B.r.length[n] for n in ("lop", "lon")},
+            "ring_um": [round(v, 3) for v in (ring.left, ring.bottom, ring.right, ring.top)]}
 
 
 def _draw(fault, y_cap):
@@ -454,10 +489,17 @@ def run_drc(gds: Path, run_dir: Path, attempts: int = 3):
 
 
 def verify(info: dict, run_dir: Path, only: str | None = None) -> dict:
-    """DRC and LVS (or one of them: only='drc'|'lvs'); pass needs every check that was asked for."""
+    """DRC and LVS (or one of them: only='drc'|'lvs'|'rings'); pass needs every check that was asked for and the
+    guard-ring check, which runs in every mode (geometry, seconds)."""
+    from otrex.layout import ring_verdict
     from otrex.spiral import verify as V
     run_dir = Path(run_dir)
     out = dict(info)
+    out["rings"] = ring_verdict(Path(info["gds"]), TOP, tuple(RINGS))
+    if only == "rings":
+        out.update(drc_count=None, drc_pass=None, lvs_pass=None)
+        out["pass"] = bool(out["rings"]["passed"])
+        return out
     if only == "lvs":
         out.update(drc_count=None, drc_pass=True)
     else:
@@ -474,7 +516,7 @@ def verify(info: dict, run_dir: Path, only: str | None = None) -> dict:
             out.update(lvs_pass=lv.passed, lvs_detail=lv.detail[:80])
         except V.VerifyError as e:
             out.update(lvs_pass=False, lvs_error=str(e))
-    out["pass"] = bool(out.get("drc_pass") and (only == "drc" or out.get("lvs_pass")))
+    out["pass"] = bool(out.get("drc_pass") and (only == "drc" or out.get("lvs_pass")) and out["rings"]["passed"])
     return out
 
 
@@ -483,7 +525,8 @@ def main(argv=None) -> int:
     ap.add_argument("--fault", default="none", choices=FAULTS)
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--no-verify", action="store_true")
-    ap.add_argument("--only", choices=("drc", "lvs"), help="run one check only (verdict_<check>.json)")
+    ap.add_argument("--only", choices=("drc", "lvs", "rings"),
+                    help="run one check only (verdict_<check>.json; the guard-ring check runs in every mode)")
     a = ap.parse_args(argv)
     out = Path(a.out)
     tag = "" if a.fault == "none" else f"_{a.fault}"
@@ -498,7 +541,7 @@ def main(argv=None) -> int:
                "cell_um": [v["width_um"], v["height_um"]], "area_mm2": v["area_mm2"], "fault": a.fault,
                "routes": v["routes"], "drc_tool_crashes": v.get("drc_tool_crashes"),
                "checks": a.only or "drc+lvs", "pass": v["pass"], "errors": {k: v[k] for k in ("drc_error", "lvs_error") if k in v},
-               "lvs_detail": v.get("lvs_detail", [])[:30]}
+               "lvs_detail": v.get("lvs_detail", [])[:30], "rings": v["rings"]}
     (out / f"verdict{tag}.json").write_text(json.dumps(verdict, indent=1))
     print(json.dumps(verdict, indent=1))
     return 0 if v["pass"] else 1

@@ -18,7 +18,7 @@ Floorplan (um, LNA at the origin):
 |---|---|---|---|
 | LNA | 0, 0 – 853, 491 | as drawn | — |
 | mixer | 873, 0 – 1165, 160 | mirrored (LO pins up) | 20 um right of L_D's guard ring, rfin faces the gap that carries rf1 |
-| LO buffer | 951, 188 – 1165, 260 | turned 180° | straight above the mixer's LO pins; loin on the tile's right edge, > 400 um from L_G and rfin |
+| LO buffer | 946, 188 – 1165, 265 | turned 180° | straight above the mixer's LO pins; loin on the tile's right edge, > 400 um from L_G and rfin |
 | bias | 735, 331 – 1165, 496 | mirrored (pins at its lower left) | over L_D's corner, 20 um above L_D's ring |
 
 Why a column and not the LNA's empty corners: the LNA cell has two empty areas that clear the coil rings by
@@ -58,14 +58,20 @@ deep (hierarchical) comparison reports the LNA circuit as missing its inductors 
 every device and net of the four blocks and of the wiring is compared against the hierarchical CDL
 (`build/layout/tile/otrex_frontend.cdl` = the four block CDLs + the top subckt from `chain.spice`).
 
+Guard rings (in the verdict, every mode; `otrex.spiral.verify.check_guard_rings`): every spiral (IND marker), every
+device of the LNA instance, and what each block's `RINGS` names (each HBT in its own ring within 20 um, every
+mixer and LO buffer device inside its block's ring): 109 items, 0 flagged. The coil keep-outs above are read per
+spiral cell, since the LNA's core ring merges the three coil rings into one polygon.
+
 Planted faults (slow tests): rf1 left unrouted -> LVS fails; lop/lon swapped at the mixer (lon crosses under on
-Metal5) -> LVS fails. Fast tests: blocks are instances, each block >= 20 um from every coil ring and off every IND
+Metal5) -> LVS fails. Fast: L_E's ring deleted in the tile's LNA (`--fault lna_ring_le_removed`) -> the ring check
+flags L_E and Q1, exit 1. Fast tests: blocks are instances, each block >= 20 um from every coil ring and off every IND
 marker, the LO buffer > 400 um from L_G, the six tile pins on the tile edge, the area read from the GDS against
 `spec.limit("tile", "area")`, results written only for a clean tile.
 
-Run: `make tile` (or `.venv/bin/python -m otrex.layout.tile [--only layout|drc|lvs] [--fault no_rf1|lo_swap]
-[--rebuild] [--png]`): exit 0 clean, 1 DRC items / LVS mismatch, 2 a run without a readable report or a build
-error. The kit's extra-rules DRC deck crashes now and then (signal 11, no report): such a run is re-run, at most
+Run: `make tile` (or `.venv/bin/python -m otrex.layout.tile [--only layout|drc|lvs|rings] [--fault
+no_rf1|lo_swap|lna_ring_le_removed] [--rebuild] [--png]`): exit 0 clean, 1 DRC items / LVS mismatch / a ring
+missing or open, 2 a run without a readable report or a build error. The kit's extra-rules DRC deck crashes now and then (signal 11, no report): such a run is re-run, at most
 three times, and never counts as a pass. `build/results/layout.json` is written only when DRC is clean and LVS
 matches; otherwise a stale one is removed.
 

@@ -172,7 +172,16 @@ step, so `fb = vlo` is checked too).
  y  4..28   device row: vss column | XRT(3) XRS1 XRS2 XM1 XM2 XM3 XM4 XMP(2x2) | XRTERM | INV1..3 + RF1..3,
             INV4, split, latch, XRFP XRFN XNDP XNDN XPDP XPDN
  y  0..3    supply band: vss Metal1+Metal2 (whole width), vlo Metal3 (thin-oxide PMOS), vdd Metal4 (hv PMOS)
+ round      p+ guard ring (0.62 um Activ + pSD + Metal1 + Cont), 1.5 um clear of everything; its bottom side is
+            joined to the vss band by Metal1 along the whole width
 ```
+
+- Guard ring (`RINGS` in layout.py): the LO buffer is the tile's strongest substrate aggressor (rail-to-rail CMOS
+  edges at 5-6 GHz on the drain junctions, bouncing NMOS ties). Each transistor's tie strip holds its body; the
+  closed ring round the cell collects the current that spreads sideways, on the buffer's own vss band, before it
+  reaches the mixer and the LNA. The verdict checks it (every device inside a closed, contacted ring: 47 items);
+  a 2 um gap (`--fault ring_open`) fails with exit 1. The ring makes the cell 4.8 um wider and taller; the pins
+  stay where they were, 2.4 um inside the new cell edge, and the tile routes to them as before.
 
 - Every transistor is a kit PCell with a tie strip facing the band (`otrex.layout.mos`): p+ substrate tap for
   NMOS (vss), n+ tap in the device's NWell for PMOS (vlo for sg13_lv_pmos, vdd for sg13_hv_pmos; the 20 µm
@@ -183,7 +192,7 @@ step, so `fb = vlo` is checked too).
 - XRF1-3, XRFP, XRFN (rppd 0.5 × 20 µm, b=1) are the kit PCell with one bend (two 20 µm legs); the deck
   extracts a bent rppd as l = leg + w with the leg spacing ps, so the CDL writes l=20.5u ps=0.18u b=1 for them.
   XRT (m=3) is three rppd in parallel.
-- Pins (`<metal>/2` shape + `<metal>/25` text on the cell edge): loin and vref on the left edge (Metal4), lop and
+- Pins (`<metal>/2` shape + `<metal>/25` text at the edge inside the ring): loin and vref on the left edge (Metal4), lop and
   lon on the right edge (Metal4, adjacent tracks of equal span: 29.1 µm each; their Metal3 risers total 64.9 /
   67.4 µm), vss (Metal2) and vdd (Metal4) on the bottom edge.
 
@@ -193,7 +202,8 @@ Verdict (kit decks, `python blocks/lobuf/layout.py`; `build/layout/lobuf/verdict
 |---|---|
 | DRC (run_drc.py, main + extra rules, no density: a block, not a tile) | 0 items |
 | LVS (run_lvs.py, deep mode, strict ports) | match |
-| cell | 213.9 × 72.4 µm = 0.0155 mm² |
+| guard ring | 47 devices inside a closed, contacted ring |
+| cell | 218.7 × 77.3 µm = 0.0169 mm² (213.9 × 72.4 before the ring) |
 
 Planted faults (tests/test_layout_lobuf.py): XN2's gate left unconnected → LVS mismatch (N2, i2);
 a Metal1 box 0.1 µm from the vss band → DRC M1.b. The CLI exits 1 on any DRC item, an LVS mismatch or a tool
@@ -202,7 +212,7 @@ at 8 threads, seen in 2 of ~10 runs); such a run leaves no report and is re-run 
 `verdict.json` as `drc_tool_crashes`), never counted as a pass.
 
 Run: `.venv/bin/python blocks/lobuf/layout.py` (build + DRC + LVS, ~1 min), `--no-verify` (GDS + CDL only),
-`--fault gate_open|m1_space`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
+`--fault gate_open|m1_space|ring_open`, `--only drc|lvs|rings`; tests: `.venv/bin/python -m pytest tests/test_layout_lobuf.py` (~2 min).
 
 Also in `make layout` / `make drc` / `make lvs` (`--only drc|lvs` writes `verdict_drc.json` /
 `verdict_lvs.json`).
