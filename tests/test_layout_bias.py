@@ -46,6 +46,7 @@ def test_real_layout_drc_lvs_clean(real):
     assert v["checks"] == ["drc", "lvs"]
     assert v["drc_count"] == 0, v["drc_by_rule"]
     assert v["lvs_pass"] is True, v.get("lvs_detail")
+    assert v["rings"]["passed"] is True and v["rings"]["guarded"] == list(L.RINGS), v["rings"]
     assert rc == 0 and v["pass"] is True
     w, h = v["cell_um"]
     # the cell meets the size budget of the floorplan (limits in layout.py, judged again here from cell_um)
@@ -163,6 +164,9 @@ def test_npn_guard_ring(real, tmp_path):
     info = L.build(tmp_path / "b.gds", fault="ring_open")
     r = V.check_guard_rings(Path(info["gds"]), L.TOP, ("npn13G2",))
     assert not r.passed and len(r.flagged) == 18      # every npn of the array loses its ring
+    # ... and the block's verdict says so with a non-zero exit (the ring check runs in every mode)
+    rc, v = _cli(tmp_path / "cli", "--fault", "ring_open", "--only", "rings")
+    assert rc == 1 and v["pass"] is False and len(v["rings"]["flagged"]) == 18, v["rings"]
 
 
 def test_broken_tool_run_is_a_failure(tmp_path):

@@ -20,7 +20,8 @@ in the channel above / below the row; tracks of one net in different channels me
 Pins vdd vss vbl vcas vbm vref: Metal4 pin shapes (10/2 style <metal>/2) with <metal>/25 labels on the top edge.
 
 `build()` writes the GDS and the CDL; `fault=` plants a known defect for the tests. `python blocks/bias/layout.py`
-builds, runs the kit DRC and LVS and writes build/layout/bias/verdict.json (exit 1 on any failure).
+builds, runs the kit DRC and LVS and the guard-ring check (RINGS) and writes build/layout/bias/verdict.json (exit 1 on
+any failure).
 """
 from __future__ import annotations
 
@@ -67,6 +68,14 @@ RING_W, RING_GAP = 0.6, 1.5    # npn guard ring width, ring -> npn bbox (pSD) ga
 AREA_MAX_MM2 = 0.08
 WIDTH_MAX_UM = 450.0
 NW_NMOS_GAP = 4.0              # PMOS NWell edge -> first NMOS (row 2), beyond the NWell/Activ spacings
+
+
+#: What the ring check (otrex.spiral.verify.check_guard_rings) demands of this block, and why: each npn13G2 inside a
+#: closed p+ ring within RING_REACH_UM (the ring round the npn array). The PTAT core's output is the V_BE difference
+#: of Q1/Q2 at their current-density ratio; the npn13G2 model takes the substrate at vss, which holds only with a
+#: substrate contact close by, and substrate current from the tile's neighbours under the array would shift it. The
+#: MOS carry DC only and each has its own tie (row substrate strips and well taps): no ring is asked of them.
+RINGS = {"npn13G2": "each HBT of the PTAT core and its replicas inside the ring round the npn array"}
 
 
 class LayoutError(RuntimeError):
@@ -624,13 +633,15 @@ def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> d
     report raises otrex.spiral.verify.VerifyError."""
     from concurrent.futures import ThreadPoolExecutor
     from otrex.spiral import verify as V
-    bad = set(checks) - {"drc", "lvs"}
+    from otrex.layout import ring_verdict
+    bad = set(checks) - {"drc", "lvs", "rings"}
     if bad or not checks:
-        raise LayoutError(f"checks {checks}: choose from drc, lvs")
+        raise LayoutError(f"checks {checks}: choose from drc, lvs, rings")
     out_dir = Path(out_dir)
     info = build(out_dir / f"{TOP}.gds", fault=fault)
     v = {"topcell": TOP, "fault": fault, "checks": list(checks), "cell_um": [info["width_um"], info["height_um"]],
          "area_mm2": info["area_mm2"], **size_check(info["width_um"], info["height_um"])}
+    v["rings"] = ring_verdict(Path(info["gds"]), TOP, tuple(RINGS))    # every mode: geometry, seconds
     with ThreadPoolExecutor(2) as ex:
         fd = ex.submit(V.drc, Path(info["gds"]), TOP, out_dir / "drc") if "drc" in checks else None
         fl = ex.submit(V.lvs, Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs") if "lvs" in checks else None
@@ -686,7 +697,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="otrex_bias layout: build, kit DRC and LVS, verdict.json")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
-    ap.add_argument("--only", choices=("drc", "lvs"), help="run one check (the verdict then covers only it)")
+    ap.add_argument("--only", choices=("drc", "lvs", "rings"),
+                    help="run one check (the verdict then covers only it; the guard-ring check runs in every mode)")
     ap.add_argument("--build-only", action="store_true")
     ap.add_argument("--png", action="store_true", help=f"after a pass, draw {PNG.relative_to(ROOT)}")
     a = ap.parse_args(argv)
@@ -699,6 +711,7 @@ def main(argv=None) -> int:
     except Exception as e:  # noqa: BLE001 - a failed tool run is a failure, with its reason
         v = {"topcell": TOP, "fault": a.fault, "checks": list(checks), "error": f"{type(e).__name__}: {e}"}
     ok = "error" not in v and v.get("size_ok") is True
+    ok = ok and v.get("rings", {}).get("passed") is True
     if "drc" in checks:
         ok = ok and v.get("drc_count") == 0
     if "lvs" in checks:

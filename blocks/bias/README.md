@@ -82,7 +82,9 @@ budget or a tool run left no readable report. Tests: `tests/test_layout_bias.py`
   + extra rules, no density): 0 items. Kit LVS (deep): match. Planted faults caught:
   - XMRC_2 gate left open → LVS mismatch;
   - a Metal2 box 0.1 µm beside the first npn collector strap → M2.b;
-  - one side of the npn guard ring removed → ring check fails;
+  - one side of the npn guard ring removed → ring check fails (all 18 HBTs), in the verdict too: exit 1
+    (`--only rings`). The ring check (`RINGS`: each npn13G2 in a closed ring within 20 µm) runs in every verdict;
+    the MOS carry DC only and have their own ties, so no ring is asked of them;
   - a cell over the size budget → size_ok false.
 - Open: row 1 leaves ~35 µm × 190 µm empty above the npn array (the caps set the row height). The NMOS or the
   small caps could go there if the budget tightens. Metal2 straps cross the long rppd bodies in row 0 (no
