@@ -102,6 +102,21 @@ Picture: `reports/lna_layout.png`.
   the band (Metal1 -> TopMetal1), its upper end onto the rfout line (Metal1 -> TopMetal2).
 - **Pins:** vss (TopMetal2) top edge; rfin (input side, left of the cell's middle), rfout, vdd (TopMetal2), vbl,
   vcas (Metal3) on the bottom edge.
+- **Guard rings:** every spiral has its own (Q1 and XCX sit in L_E's, Q2 in L_D's, XRB in L_G's). The LNA's own
+  ring (the core ring: 0.62 um p+ Activ + pSD + Metal1 with a Cont row, as the coil rings) joins the three coil
+  rings into one vss ring structure: its bottom side runs along the cell's bottom edge (under the vss band and the
+  pins, which leave on Metal3/TopMetal2), its sides come down from L_G's and L_D's rings, and two bridges close the
+  2 um gaps L_G|L_E and L_E|L_D at L_E's bottom side. Every other device (XCIN, XCBC, XRC, XRSL/XRSH, XCO, XCDD,
+  XRO) sits in its hole; it lies inside the old outline, so the cell did not grow. Why: substrate current from the
+  mixer and the LO buffer beside the LNA, and the coils' own displacement current into the substrate, is collected
+  at vss before it reaches the input (g1, b, e) and tank (c2) nodes. `RINGS` in `layout.py` states this; the
+  verdict checks it (`otrex.spiral.verify.check_guard_rings`: every IND marker and every device of `otrex_lna` in a
+  closed ring with contacts within 5 um of every point, each HBT's ring within 20 um of it): **19 items, 0
+  flagged**. Planted: L_E's ring deleted (L_E, Q1 and the core devices flagged), a 4 um gap in the core ring, a
+  core-ring side without contacts - each fails the verdict with exit 1 (`--only rings`, seconds). Extracted at
+  typical without / with the core ring (its Metal1 under the pins and the vss band adds 61 fF of wire C, to vss):
+  gain 17.771 / 17.771 dB, NF 1.395 / 1.395 dB, S11 -12.414 / -12.411 dB, S22 -13.539 / -13.538 dB, IIP3 -4.94 /
+  -4.94 dBm, gain change 1.949 / 1.949 dB; the devices-only proof equals the schematic.
 - **Verdict (kit decks, run here):** DRC main + extra rules, no density: **0 items**; LVS (deep): **match**;
   TM2.bR (5 um beside > 5 um wide TopMetal2 over > 50 um; the kit deck's version never fires because it measures
   TopMetal2 against its own overlapping wide part) checked by `otrex.layout.lna.tm2_wide_space`: **0**.
@@ -128,8 +143,9 @@ Picture: `reports/lna_layout.png`.
   each spiral is turned to put lead A (pin a) first. Q1 and Q2 stand inside guard rings (L_E's, L_D's clear band,
   >= 13 um from the coil metal): the spiral models were fitted without them. Each spiral lead gets a TopMetal1 +
   TopVia2 patch up to its IND edge, so the spiral's own underpass stub outside the marker is not a loose piece.
-- **Run:** `make layout` (all: GDS, CDL, PNG, DRC, TM2.bR, LVS, `build/layout/lna/verdict.json`, exits non-zero on
-  any DRC item, LVS mismatch or missing report), `make drc`, `make lvs`. Tests: `tests/test_layout_lna.py` (real
+- **Run:** `make layout` (all: GDS, CDL, PNG, DRC, TM2.bR, LVS, guard rings, `build/layout/lna/verdict.json`, exits
+  non-zero on any DRC item, LVS mismatch, missing or open ring, or missing report), `make drc`, `make lvs`
+  (`python -m otrex.layout.lna --only rings`: the ring check alone). Tests: `tests/test_layout_lna.py` (real
   cell clean, RF route limits met; planted Q1A base open and b-e short fail LVS; a 1 um TopMetal2 gap fails DRC
   with TM2.b; a 6 um line 3 um from rfin over 60 um fails the own TM2.bR check).
 
