@@ -191,3 +191,22 @@ def test_lna_without_le_ring_fails_tile(tmp_path):
     assert rc == 1 and r["passed"] is False
     assert any(f.startswith("IND marker") for f in r["flagged"]), r["flagged"]
     assert sum(f.startswith("npn13G2_Nx10 in otrex_lna") for f in r["flagged"]) == 4, r["flagged"]
+
+
+def test_a_block_older_than_its_sources_is_rebuilt(tmp_path, monkeypatch):
+    """The tile is never assembled from a block drawn by an older script: a GDS older than the block's layout.py
+    (or netlist, or the shared layout helpers) is stale, a newer one is not."""
+    import os
+    gds, cdl = T.block_files("mixer")
+    if T.stale("mixer"):
+        T.build_block("mixer")
+    assert not T.stale("mixer")
+    src = T.block_sources("mixer")
+    assert any(p.name == "layout.py" for p in src) and any(p.name == "mixer.spice" for p in src)
+    old = min(gds.stat().st_mtime, cdl.stat().st_mtime)
+    try:
+        os.utime(gds, (old - 3600, old - 3600))
+        assert T.stale("mixer")
+    finally:
+        T.build_block("mixer")
+    assert not T.stale("mixer")

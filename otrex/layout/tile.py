@@ -84,12 +84,33 @@ def build_block(key: str) -> None:
         load_block_script("lobuf").build(gds)
 
 
+def block_sources(key: str) -> list:
+    """What a block's GDS and CDL are made from: its layout script and netlist, the shared layout helpers and, for
+    the LNA, the spiral record."""
+    src = [ROOT / "blocks" / key / "layout.py", ROOT / "blocks" / key / f"{key}.spice",
+           *sorted((ROOT / "otrex" / "layout").glob("*.py"))]
+    if key == "lna":
+        src.append(ROOT / "build" / "spirals" / "spirals.json")
+    return [p for p in src if p.is_file()]
+
+
+def stale(key: str) -> bool:
+    """True when the block's GDS or CDL is missing or older than one of its sources (as make judges a target):
+    the tile is never assembled from a block drawn by an older script."""
+    gds, cdl = block_files(key)
+    if not (gds.is_file() and cdl.is_file()):
+        return True
+    built = min(gds.stat().st_mtime, cdl.stat().st_mtime)
+    return any(p.stat().st_mtime > built for p in block_sources(key))
+
+
 def ensure_blocks(rebuild: bool = False) -> list:
-    """Build every block whose GDS or CDL is missing (all of them with rebuild=True); returns the keys built."""
+    """Build every block whose GDS or CDL is missing or older than its sources (all of them with rebuild=True);
+    returns the keys built."""
     built = []
     for key in BLOCKS:
         gds, cdl = block_files(key)
-        if rebuild or not (gds.is_file() and cdl.is_file()):
+        if rebuild or stale(key):
             build_block(key)
             built.append(key)
         if not (gds.is_file() and cdl.is_file()):
