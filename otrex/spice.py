@@ -1,12 +1,19 @@
 """The one way OTREX runs ngspice.
 
-`run()` writes a deck into build/spice/<name>/, puts the kit's .spiceinit beside it (ngspice reads the one in
-the deck's folder), runs ngspice 45 in batch with PDK=ihp-sg13g2 and returns the vectors that the deck's control
-block wrote with `write <file>.raw ...` (ASCII raw, parsed here). Any ngspice error, a failed convergence, a
-missing vector or a NaN raises SpiceError naming the deck: never a silent number.
+`run()` writes a deck into its own run folder build/spice/<name>/ (or <name>.w2, .w3 ... while another worker
+holds that one: otrex.runs.claim), puts the kit's .spiceinit beside it (ngspice reads the one in the deck's folder),
+runs ngspice 45 in batch with PDK=ihp-sg13g2 and returns the vectors that the deck's control block wrote with
+`write <file>.raw ...` (ASCII raw, parsed here before the folder is released). Any ngspice error, a failed
+convergence, a run past one of its counts, a missing vector or a NaN raises SpiceError naming the deck: never a silent
+number.
+
+Limits are counts, not seconds (ngspice's own): ITL1/ITL2/ITL4 Newton iterations, ngspice's gmin and source stepping
+(adaptive, each ends by itself when its step factor reaches its floor), and at most MAX_POINTS output points per
+analysis (ngspice `stop after`; a transient is also refused before it runs when its step and stop plan more).
 """
 from __future__ import annotations
 
+import math
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import BUILD, kit
+from . import BUILD, kit, runs
 from .corners import Corner, get as get_corner
 
 
@@ -71,6 +78,63 @@ def _unrecovered(lines: list[str]) -> list[str]:
 #: (measured here: 4 LO-buffer decks on 2 cores took 3.5 CPU-minutes each instead of 11 s). One thread per deck.
 SPICEINIT_EXTRA = "\n* OTREX (otrex/spice.py): one device-evaluation thread per deck; decks run in parallel\nset num_threads=1\n"
 
+# ---------------------------------------------------------------------------------------------- counts (not seconds)
+#: Newton iterations of one operating-point attempt before ngspice moves on to gmin stepping (ngspice default 100;
+#: 500 since the LNA bench was written, its convergence policy: kept, so every bench's result stays as measured).
+ITL1 = 500
+#: Newton iterations per point of a DC sweep (ngspice default, kept).
+ITL2 = 50
+#: Newton iterations per transient time point before ngspice cuts the step by 8 (ngspice default, kept); repeated cuts
+#: end in "timestep too small", a failure.
+ITL4 = 10
+#: gmin and source stepping: 1 selects ngspice 45's adaptive stepping (its default, kept), which stops by itself when
+#: its step factor falls to its floor; a failed search then ends in the transient operating point, which is refused.
+GMINSTEPS, SRCSTEPS = 1, 1
+#: Output points of one analysis (every point of a DC sweep, AC/SP/noise sweep or transient, counted by ngspice's
+#: `stop after`). The largest bench transient plans 14 000 points (LO buffer, 70 ns at 5 ps) and takes ~14 000 with
+#: the step control; 200 000 leaves room for a 14x refinement of it. A run that needs more is a run whose step
+#: control has collapsed (it would take hours and prove nothing): it fails, naming this count and the deck.
+MAX_POINTS = 200_000
+
+_STOPPED = re.compile(r"condition met: stop\s+after\s+(\d+)", re.I)
+_CONVERGENCE = re.compile(r"no convergence|timestep too small|iteration limit|stepping failed|transient op", re.I)
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(tok: str) -> float:
+    """A SPICE number with an optional scale suffix (1.2m, 20n, 5e-12, 3meg)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", tok.strip().lower())
+    if not m:
+        raise ValueError(f"not a SPICE number: {tok!r}")
+    return float(m.group(1)) * _SI.get(m.group(2) or "", 1.0)
+
+
+def planned_points(control: str) -> list[tuple[str, int]]:
+    """[(tran line, time steps it plans)] of every `tran tstep tstop [tstart [tmax]]` in a control block: tstop over
+    the smaller of tstep and tmax - ngspice takes at least that many steps to reach tstop, the unrecorded ones before
+    tstart included."""
+    out = []
+    for ln in control.splitlines():
+        t = ln.split()
+        if len(t) >= 3 and t[0].lower() == "tran":
+            nums = []
+            for x in t[1:]:
+                try:
+                    nums.append(spice_number(x))
+                except ValueError:
+                    break              # 'uic' and the like end the numbers
+            if len(nums) < 2:
+                continue
+            tstep, tstop = nums[0], nums[1]
+            step = min(tstep, nums[3]) if len(nums) > 3 else tstep
+            out.append((ln.strip(), int(math.ceil(tstop / step * (1 - 1e-9))) if step > 0 else 0))
+    return out
+
+
+def limits_text(max_points: int) -> str:
+    return (f"count limits of this deck: itl1={ITL1} Newton iterations per operating point, itl2={ITL2} per DC-sweep "
+            f"point, itl4={ITL4} per time point, at most {max_points} points per analysis (otrex/spice.py)")
+
 
 @dataclass
 class Result:
@@ -120,44 +184,62 @@ def parse_raw(path: Path) -> dict:
 
 
 def deck_text(title: str, netlist: str, control: str, corner: Corner, mismatch: bool = False,
-              extra_lines: tuple = ()) -> str:
+              extra_lines: tuple = (), max_points: int = MAX_POINTS) -> str:
+    """The deck: corner libraries and conditions, the count limits (ITL1 ... and `stop after`: a run that reaches
+    max_points + 1 points in one analysis is stopped there by ngspice and fails in run()), the netlist, the control."""
     lines = [f"* {title}", f"* corner {corner.name}: {corner.process} vdd={corner.vdd} temp={corner.temp}"]
     lines += corner.lib_lines(mismatch)
-    lines += [f".param vdd={corner.vdd}", f".temp {corner.temp}", ".option warn=1 itl1=500", *extra_lines, netlist.strip(),
-              ".control", "set filetype=ascii", "set wr_singlescale", control.strip(), ".endc", ".end", ""]
+    lines += [f".param vdd={corner.vdd}", f".temp {corner.temp}",
+              f".option warn=1 itl1={ITL1} itl2={ITL2} itl4={ITL4} gminsteps={GMINSTEPS} srcsteps={SRCSTEPS}",
+              *extra_lines, netlist.strip(),
+              ".control", "set filetype=ascii", "set wr_singlescale", f"stop after {max_points + 1}", control.strip(),
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, mismatch: bool = False,
-        expect: dict | None = None, allow_soa_warnings: bool = False, timeout: float = 600,
+        expect: dict | None = None, allow_soa_warnings: bool = False, max_points: int = MAX_POINTS,
         workdir: Path | None = None, extra_lines: tuple = ()) -> Result:
-    """Run one deck. `expect` maps raw-file stem -> vector names that must be there and finite."""
+    """Run one deck in its own run folder (build/spice/<name>, or `workdir`; <...>.w2 ... while another worker holds
+    it). `expect` maps raw-file stem -> vector names that must be there and finite. `max_points`: the most output
+    points of one analysis (MAX_POINTS)."""
     if isinstance(corner, str):
         corner = get_corner(corner)
     ng = kit.tool("ngspice")
-    d = Path(workdir) if workdir else BUILD / "spice" / name
-    d.mkdir(parents=True, exist_ok=True)
-    for old in d.glob("*.raw"):
-        old.unlink()
-    (d / ".spiceinit").write_text(kit.spiceinit().read_text() + SPICEINIT_EXTRA)
-    deck = d / f"{name}.spice"
-    deck.write_text(deck_text(name, netlist, control, corner, mismatch, extra_lines))
-    try:
-        p = subprocess.run([ng, "-b", deck.name], cwd=d, env=kit.spice_env(), capture_output=True, text=True,
-                           timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice did not finish in {timeout} s") from None
-    out = p.stdout + "\n" + p.stderr
-    (d / f"{name}.log").write_text(out)
-    bad = [ln for ln in out.splitlines()
-           if any(f.search(ln) for f in _FATAL) and not any(b.search(ln) for b in _BENIGN)]
-    bad += _unrecovered(out.splitlines())
-    if p.returncode != 0 or bad:
-        raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): " + " | ".join(bad[:5] or out.splitlines()[-5:]))
-    soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]
-    if soa and not allow_soa_warnings:
-        raise SOAError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
-    plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
+    base = Path(workdir) if workdir else BUILD / "spice" / name
+    for line, n in planned_points(control):
+        if n > max_points:
+            raise SpiceError(f"{base / (name + '.spice')}: '{line}' plans {n} time points, more than max_points = "
+                             f"{max_points} (otrex/spice.py MAX_POINTS): shorten the run or coarsen its step")
+    with runs.claim(base) as d:
+        for old in d.glob("*.raw"):
+            old.unlink()
+        (d / ".spiceinit").write_text(kit.spiceinit().read_text() + SPICEINIT_EXTRA)
+        deck = d / f"{name}.spice"
+        deck.write_text(deck_text(name, netlist, control, corner, mismatch, extra_lines, max_points))
+        # No wall-clock limit: ngspice's own counts bound the run (see the counts above). Where a hang stays possible:
+        # the steps of a transient before its tstart are not counted (ngspice records no point there, so `stop after`
+        # does not see them); a step control crawling just above its "timestep too small" floor there would run on.
+        p = subprocess.run([ng, "-b", deck.name], cwd=d, env=kit.spice_env(), capture_output=True, text=True)
+        out = p.stdout + "\n" + p.stderr
+        (d / f"{name}.log").write_text(out)
+        stopped = _STOPPED.search(out)
+        if stopped:
+            raise SpiceError(f"{deck}: an analysis ran past max_points = {max_points} output points (otrex/spice.py "
+                             f"MAX_POINTS; ngspice stopped it at point {stopped.group(1)}): its step control collapsed "
+                             "or the analysis plans too many points")
+        bad = [ln for ln in out.splitlines()
+               if any(f.search(ln) for f in _FATAL) and not any(b.search(ln) for b in _BENIGN)]
+        bad += _unrecovered(out.splitlines())
+        if p.returncode != 0 or bad:
+            why = " | ".join(bad[:5] or out.splitlines()[-5:])
+            if any(_CONVERGENCE.search(b) for b in bad):
+                why += f" ({limits_text(max_points)})"
+            raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): {why}")
+        soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]
+        if soa and not allow_soa_warnings:
+            raise SOAError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
+        plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
     res = Result(deck, out, plots, soa)
     for raw, names in (expect or {}).items():
         if raw not in plots:

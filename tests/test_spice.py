@@ -109,3 +109,48 @@ def test_thermal_nodeset_names_every_self_heating_node_ngspice_has(tmp_path):
     # a device that dissipates has a temperature rise: the node is the real thermal node, not a stray name
     assert r.vec("op", "v(xqtop.t)")[0].real > 0
     assert spice.thermal_nodeset(GOOD) == ""
+
+
+# ------------------------------------------------------------------------------------------------ counts, not seconds
+RC = "V1 a 0 dc 1\nR1 a b 1k\nC1 b 0 1n"
+TRAN = "tran 1n 1u 0 1n\nwrite tr.raw v(b)"
+
+
+def test_point_count_just_inside_passes_and_one_past_fails_naming_the_count_and_deck():
+    n = spice.run("t_points", RC, TRAN).vec("tr", "v(b)").size      # 1008: 1000 planned + the first small steps
+    assert n > 1000
+    assert spice.run("t_points_in", RC, TRAN, max_points=n).vec("tr", "v(b)").size == n
+    with pytest.raises(spice.SpiceError) as e:
+        spice.run("t_points_past", RC, TRAN, max_points=n - 1)
+    assert f"max_points = {n - 1}" in str(e.value) and "t_points_past.spice" in str(e.value)
+
+
+def test_a_transient_planning_more_points_than_the_count_is_refused_before_it_runs():
+    with pytest.raises(spice.SpiceError, match="plans 1000 time points, more than max_points = 999") as e:
+        spice.run("t_plan", RC, TRAN, max_points=999)
+    assert "t_plan.spice" in str(e.value)
+    assert spice.planned_points("op\n  tran 5e-12 4e-08 2.5e-08 5e-12 uic\nwrite a.raw x") == [
+        ("tran 5e-12 4e-08 2.5e-08 5e-12 uic", 8000)]      # from 0, the unrecorded steps included
+    assert spice.planned_points("tran 1u 1.2m 0 5u") == [("tran 1u 1.2m 0 5u", 1200)]
+    assert spice.planned_points("tran 20n 6u") == [("tran 20n 6u", 300)]
+
+
+@pytest.mark.parametrize("tok,val", [("20n", 20e-9), ("1.2m", 1.2e-3), ("5e-12", 5e-12), ("3meg", 3e6), ("1uF", 1e-6),
+                                     ("2", 2.0), (".5p", 0.5e-12)])
+def test_spice_numbers(tok, val):
+    assert spice.spice_number(tok) == pytest.approx(val, rel=1e-12)
+
+
+def test_every_deck_states_its_counts_and_a_convergence_failure_names_them():
+    r = spice.run("t_counts", GOOD, "op\nwrite op.raw v(b)")
+    txt = r.deck.read_text()
+    assert f"itl1={spice.ITL1} itl2={spice.ITL2} itl4={spice.ITL4}" in txt
+    assert f"stop after {spice.MAX_POINTS + 1}" in txt
+    with pytest.raises(spice.SpiceError, match=f"itl1={spice.ITL1} Newton iterations") as e:
+        spice.run("t_counts_fail", "R1 a b 1k\nR2 b a 1k\nV1 c 0 1\nR3 c 0 1k", "op\nwrite op.raw all")
+    assert "t_counts_fail.spice" in str(e.value)
+
+
+def test_no_wall_clock_limit_is_left_in_the_runner():
+    import inspect
+    assert "timeout" not in inspect.signature(spice.run).parameters

@@ -13,6 +13,7 @@ import json
 from pathlib import Path
 
 from .. import BLOCKS, BUILD
+from .. import runs as _runs
 from ..corners import Corner
 from .. import soa as _soa
 
@@ -33,17 +34,23 @@ def include(*blocks: str) -> str:
     return "\n".join(f".include {block_file(b)}" for b in blocks)
 
 
+def write_variant(folder: Path, stem: str, text: str) -> Path:
+    """A generated netlist that decks include: folder/<stem>_<sha1 of the text>.spice, published whole. The name
+    follows the content, so concurrent runs that write the same text share one file (the same bytes), and runs with
+    different texts never overwrite each other's - whatever their deck names."""
+    import hashlib
+    p = Path(folder) / f"{stem}_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
+    if not (p.is_file() and p.read_text() == text):
+        _runs.write_atomic(p, text)
+    return p
+
+
 def include_variant(block: str, text: str | None, tag: str | None = None) -> str:
-    """`.include` of a block, or of a modified copy of it (planted faults) written to build/<block>_variants/
-    under `tag` (default: a hash of the text)."""
+    """`.include` of a block, or of a modified copy of it (planted faults) written to
+    build/<block>_variants/<tag or block>_<sha1 of the text>.spice (write_variant)."""
     if text is None:
         return include(block)
-    import hashlib
-    d = BUILD / f"{block}_variants"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / f"{tag or block + '_' + hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
-    p.write_text(text)
-    return f".include {p}"
+    return f".include {write_variant(BUILD / f'{block}_variants', tag or block, text)}"
 
 
 def soa_entry(name: str, netlist: str, corner: Corner) -> dict:
@@ -71,9 +78,7 @@ def write_results(bench: str, corner_set: str, corners: list[Corner], data: dict
            "rows": data.get("rows", []), "soa": data.get("soa", []), "extra": data.get("extra", {})}
     if "stage" in data:   # "extracted": results of an extracted netlist (otrex.spec reads them for such rows)
         doc["stage"] = data["stage"]
-    p = out / f"{bench}.json"
-    p.write_text(json.dumps(doc, indent=1, default=str))
-    return p
+    return _runs.write_atomic(out / f"{bench}.json", json.dumps(doc, indent=1, default=str))
 
 
 def variant_tag(text: str | None, prefix: str = "_m") -> str:

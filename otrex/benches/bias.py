@@ -31,7 +31,7 @@ from .. import BLOCKS, BUILD, REPORTS
 from .. import corners as _corners
 from .. import spice
 from ..corners import Corner
-from . import include, soa_entry, variant_tag
+from . import include, soa_entry, variant_tag, write_variant
 
 BLOCK_DIR = BLOCKS / "bias"
 TB = BLOCK_DIR / "tb_bias.spice"
@@ -76,10 +76,7 @@ def netlist(block: str | None = None, selfheat: bool = True) -> str:
     text = BLOCK_DIR.joinpath("bias.spice").read_text() if block is None else block
     if not selfheat:
         text, tb = no_selfheat(text), no_selfheat(tb)
-    FAULT_DIR.mkdir(parents=True, exist_ok=True)
-    p = FAULT_DIR / f"bias{_tag(text)}.spice"
-    p.write_text(text)
-    return f".include {p}\n" + tb
+    return f".include {write_variant(FAULT_DIR, 'bias', text)}\n" + tb
 
 
 def _with_supply(net: str, source: str) -> str:

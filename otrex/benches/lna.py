@@ -15,6 +15,7 @@ from .. import spice
 from ..corners import Corner
 from . import bias as _bias
 from . import include, soa_entry, variant_tag
+from .. import runs as _runs
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
@@ -166,11 +167,9 @@ def iip3_from(points: list[dict]) -> tuple[float, dict]:
 def write_s2p(c: Corner, sp: dict) -> Path:
     import skrf
     out = BUILD / "lna" / f"lna_{c.name}.s2p"
-    out.parent.mkdir(parents=True, exist_ok=True)
     ntw = skrf.Network(frequency=skrf.Frequency.from_f(sp["f_wide"], unit="Hz"), s=sp["s_wide"], z0=50,
                        name=f"lna_{c.name}")
-    ntw.write_touchstone(str(out.with_suffix("")))
-    return out
+    return _runs.write_atomic(out, ntw.write_touchstone(return_string=True))   # whole, beside concurrent runs
 
 
 def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) -> tuple[list[dict], dict]:

@@ -43,7 +43,6 @@ MIN_SWITCH = 0.05          # V: below this differential swing the output is not 
 SETTLE_TOL = 5e-3          # V: VDD_LO drift between [T-15n, T-10n] and the window must stay below this
 MC_SHORT, MC_LONG = 20, 200
 SEED0 = 4500
-TIMEOUT = 1800             # s per transient: ~25 s alone, but the machine is shared
 LIMIT_DUTY = 5.0           # for the yield in extra only; the spec check reads spec/spec.toml
 LV_VMAX = _soa.limits()["mos_lv_vmax"]
 HV_VMAX = 3.3              # sg13_hv nominal (thick oxide): stated in extra, not part of otrex.soa
@@ -194,7 +193,7 @@ def tran_job(corner: Corner, name: str, text: str | None = None, flo: float = F_
     vecs = sorted({"v(lop)", "v(lon)", "v(xdut.vlo)", "v(xdut.xldo.gp)", "i(vdd)", "v(vdd)", "v(vss)"}
                   | {n for _, ns in lv_devices(t) for n in ns} | {n for _, ns in hv_nodes(t) for n in ns})
     ctl = f"tran {T_STEP:g} {t_stop:g} 0 {T_STEP:g}\nwrite tr.raw {' '.join(vecs)}"
-    return dict(name=name, netlist=tb_netlist(text, flo, vemf), control=ctl, corner=corner, timeout=TIMEOUT,
+    return dict(name=name, netlist=tb_netlist(text, flo, vemf), control=ctl, corner=corner,
                 expect={"tr": ["v(lop)", "v(lon)", "i(vdd)", "v(xdut.vlo)"]})
 
 
@@ -249,8 +248,7 @@ def mc_job(corner: Corner, name: str, seeds: list[int], text: str | None = None,
            f"  set kk = $&s\n  set fn = mc_{{$kk}}.raw\n  write $fn {vecs}\n  destroy all\n  let k = k + 1\nend")
     if seeds != list(range(seeds[0], seeds[0] + len(seeds))):
         raise ValueError("Monte Carlo seeds must be consecutive")
-    return dict(name=name, netlist=tb_netlist(text), control=ctl, corner=corner, mismatch=True,
-                timeout=TIMEOUT * len(seeds))
+    return dict(name=name, netlist=tb_netlist(text), control=ctl, corner=corner, mismatch=True)
 
 
 def evaluate_mc(res: spice.Result, seeds: list[int], t_stop: float = T_STOP_MC) -> list[dict]:

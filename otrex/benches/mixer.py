@@ -27,13 +27,12 @@ import numpy as np
 from .. import BLOCKS, BUILD
 from .. import spice
 from ..corners import Corner, get as get_corner
-from . import include, include_variant, soa_entry
+from . import include, include_variant, soa_entry, write_variant
 
 TB = BLOCKS / "mixer" / "tb_mixer.spice"
 F_RF, F_LO, F_IF = 5.5e9, 4.5e9, 1.0e9
 T_STEP, T_STOP, T_WIN = 4e-12, 6e-9, 2e-9
 MC_CHUNK = 10          # Monte Carlo runs per deck (decks run in parallel)
-TIMEOUT = 3600
 R_SRC, R_IF = 50.0, 2000.0
 RF_EMF = 0.02          # V amplitude: -30 dBm available from 50 ohm
 LO_VPP = 1.0           # differential LO, peak-to-peak (bench default; LO buffer spec >= 0.6 Vpp)
@@ -157,7 +156,7 @@ def mc_job(name: str, corner: Corner, runs: int, seed0: int = SEED0, **kw) -> di
     ])
     kw.setdefault("rf_emf", 0.0)
     return dict(name=name, netlist=netlist(corner, tag=name, **kw), control=ctl, corner=corner, mismatch=True,
-                expect={f"mc{k}": MC_VECS for k in range(runs)}, timeout=TIMEOUT)
+                expect={f"mc{k}": MC_VECS for k in range(runs)})
 
 
 def mc_metrics(res: spice.Result, runs: int, seed0: int = SEED0) -> list[dict]:
@@ -279,13 +278,9 @@ def mixer_nf(corner: Corner | str = "typ", *, lo_vpp: float = LO_VPP, k: int = K
     qp = np.interp(tk, t, r.vec("t", "v(xmix.qp)"))
     qn = np.interp(tk, t, r.vec("t", "v(xmix.qn)"))
     alters = [[f"VFP dc = {a:.6f}", f"VFN dc = {b:.6f}"] for a, b in zip(qp, qn)]
-    p = BUILD / "mixer_variants"
-    p.mkdir(parents=True, exist_ok=True)
-    bf = p / f"{tag}_{corner.name}_nf.spice"
-    bf.write_text(nf_block_text(block_text))
+    bf = write_variant(BUILD / "mixer_variants", f"{tag}_{corner.name}_nf", nf_block_text(block_text))
     net = "\n".join([f".include {bf}", f".param iref={i_ref(corner):.6g}", TB_NF.read_text()])
-    res = spice.run(f"{tag}_{corner.name}_frozen", net, _frozen_ctl(alters, F_RF, "v(ifp)", "ifn", "VRF"), corner,
-                    timeout=TIMEOUT)
+    res = spice.run(f"{tag}_{corner.name}_frozen", net, _frozen_ctl(alters, F_RF, "v(ifp)", "ifn", "VRF"), corner)
     m = _ltv_nf(res, k, ("v(ifp)", "v(ifn)"), None, corner.temp)
     # the LTV gain is at f_RF on both sides; the transient gain is RF -> IF: compare through the source EMF
     m["conv_gain_ltv_db"] = 20 * math.log10(m["g_ltv"])
@@ -309,9 +304,7 @@ def measure_many(corners: list[Corner | str], *, mc_runs: int = MC_SHORT, lo_vpp
     jobs, keys = [], []
     for c in cs:
         base = f"{tag}_{c.name}"
-        j = tran_job(f"{base}_tran", c, lo_vpp=lo_vpp, block_text=block_text)
-        j["timeout"] = TIMEOUT
-        jobs.append(j)
+        jobs.append(tran_job(f"{base}_tran", c, lo_vpp=lo_vpp, block_text=block_text))
         keys.append((c.name, "tran", None))
         for s0, n in (_chunks(mc_runs) if mc_runs else []):
             jobs.append(mc_job(f"{base}_mc{s0}", c, n, s0, lo_vpp=lo_vpp, block_text=block_text))

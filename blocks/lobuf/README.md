@@ -141,7 +141,9 @@ really reaches the devices).
 
 One 70 ns corner transient ≈ 7 s on one free core; a 40 ns Monte Carlo run ≈ 4.5 s; the short bench (7 corners,
 20 MC runs, 14 loop ACs, 7 SOA operating points) ≈ 1.5–2 min on 2 free cores. The shared machine here is often
-loaded 4–5× its cores, and then the same run takes 10–15 min: `TIMEOUT` in the bench is 1800 s per transient.
+loaded 4–5× its cores, and then the same run takes 10–15 min. No run is limited in seconds: ngspice's counts
+bound it (otrex/spice.py: Newton iterations per point, at most `MAX_POINTS` points per analysis; a 70 ns corner
+transient plans 14 000).
 
 ## Open points
 
