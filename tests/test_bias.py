@@ -93,7 +93,25 @@ def test_fault_startup_removed_is_caught():
     st = bias.startup([c], ok_dc, faulty)["typ"]
     assert st["pass"] == 0
     z = st["zero"]
-    assert z.get("zero_forced", True) and z.get("ilna_end_ma", 0.0) < 0.05 * ok_dc["typ"]["ilna_ma"], z
+    # caught = the zero-state deck ran, the zero state was really forced, and the cell stayed in it; a deck that
+    # crashed proves nothing and is never a caught fault
+    assert not z["crashed"] and "error" not in z, z
+    assert z["zero_forced"] and z["ilna_end_ma"] < 0.05 * ok_dc["typ"]["ilna_ma"], z
+
+
+def test_a_startup_deck_that_cannot_run_is_no_result_not_a_caught_fault():
+    """A block whose decks all fail (an unknown device): every attempt crashes, the start-up is NaN - which the spec
+    check fails as 'not a number' - and each kind is marked crashed, with the deck's error kept."""
+    broken = BLOCK.replace(".ends", "XBROKEN vdd vss nokit_device\n.ends", 1)
+    c = corners.get("typ")
+    st = bias.startup([c], bias.dc_points([c]), broken)["typ"]
+    assert st["pass"] != st["pass"]                     # NaN
+    for k in bias.STARTUP_KINDS:
+        d = st[k]
+        assert d["crashed"] and not d["pass"] and "nokit_device" in d["error"].lower(), d
+        assert d["attempts_tried"] == [a[0] for a in bias.ATTEMPTS]
+    lim = limits()["startup"]
+    assert not lim.ok(st["pass"])
 
 
 @pytest.mark.parametrize("unit", ["XMRC_0", "XMB_0", "XMPC_0"])

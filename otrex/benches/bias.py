@@ -19,6 +19,7 @@ The functions take an optional `block` (netlist text of the block) so that tests
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import threading
@@ -169,8 +170,8 @@ def _judge(kind: str, r: spice.Result, label: str, ref: dict) -> dict:
 
 
 def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
-    """{corner: {"pass": 0/1, "slow": {...}, "fast": {...}, "zero": {...}}} - every (corner, kind) retried through
-    ATTEMPTS until a run completes."""
+    """{corner: {"pass": 1/0/NaN, "slow": {...}, "fast": {...}, "zero": {...}}} - every (corner, kind) retried
+    through ATTEMPTS until a run completes; NaN when some kind's every attempt failed to run (its entry: "crashed")."""
     todo = [(i, c, k) for i, c in enumerate(cs) for k in STARTUP_KINDS]
     done: dict = {}
     tried: dict = {}
@@ -201,9 +202,14 @@ def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
         for k in STARTUP_KINDS:
             d = done[(c.name, k)]
             d["attempts_tried"] = tried[(c.name, k)]
+            d["crashed"] = "error" in d       # every attempt's deck failed: no start-up was simulated at all
             e[k] = d
             if not d["pass"]:
                 e["pass"] = 0
+        # a start-up that no deck completed is no result (NaN, which the spec check fails as such) - never a 0 that
+        # reads as "simulated, and the cell did not start" (a planted fault would count a crash as caught)
+        if any(e[k]["crashed"] for k in STARTUP_KINDS):
+            e["pass"] = math.nan
         out[c.name] = e
     return out
 
