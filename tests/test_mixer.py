@@ -19,7 +19,8 @@ BLOCK = BLOCKS / "mixer" / "mixer.spice"
 
 
 def limits() -> dict:
-    return {r.name: r for r in load_table() if r.block == "mixer"}
+    """The rows the mixer bench measures (the mixer's yield row is the Monte Carlo bench's: tests/test_montecarlo.py)."""
+    return {r.name: r for r in load_table() if r.block == "mixer" and r.bench == "mixer"}
 
 
 def failing(rows) -> set:
