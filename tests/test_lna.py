@@ -9,7 +9,7 @@ from otrex import BUILD, corners, faults, spec
 from otrex.benches import lna
 
 TYP = corners.get("typ")
-ROWS = [r for r in spec.load_table() if r.block == "lna"]
+ROWS = [r for r in spec.load_table() if r.block == "lna" and r.bench == "lna"]   # lna.yield: the Monte Carlo bench
 BLOCK = (lna.BLOCKS / "lna" / "lna.spice").read_text()
 
 
