@@ -33,11 +33,9 @@ $(STAMP): pyproject.toml
 
 setup: $(STAMP) ## create .venv and install the Python packages OTREX imports
 
-guard: setup ## stop with a clear message when the kit or a tool is missing
-	@test -f $(KIT)/libs.tech/ngspice/.spiceinit || { echo "error: IHP SG13G2 kit not found in $(KIT); set PDK_ROOT"; exit 1; }
-	@command -v ngspice >/dev/null || { echo "error: ngspice (45) is not on PATH"; exit 1; }
-	@command -v klayout >/dev/null || { echo "error: klayout is not on PATH (DRC/LVS need it)"; exit 1; }
+guard: setup ## stop with a message naming the fix when the kit or a tool is missing: kit, ngspice 45, KLayout, Magic, OpenVAF, xschem, kit Python
 	@$(PY) -c 'import numpy, scipy, skrf, gdstk, klayout.db' || { echo "error: Python packages missing; rm -rf $(VENV) && make setup"; exit 1; }
+	@$(PY) -m otrex.kit
 
 sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> reports/sizing.{md,json}
 	$(PY) -m otrex.sizing
