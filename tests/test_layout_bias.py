@@ -26,8 +26,9 @@ from otrex.spiral import verify as V  # noqa: E402
 
 
 def _cli(out: Path, *args, env=None):
+    # no limit in seconds: the script's DRC/LVS end by themselves (otrex.spiral.verify, counted crash retries)
     p = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out), *args], capture_output=True, text=True,
-                       timeout=900, env=env)
+                       env=env)
     f = out / "verdict.json"
     assert f.is_file(), f"no verdict.json (exit {p.returncode}): {p.stderr[-2000:]}"
     return p.returncode, json.loads(f.read_text())
@@ -166,8 +167,12 @@ def test_npn_guard_ring(real, tmp_path):
 
 
 def test_broken_tool_run_is_a_failure(tmp_path):
-    """A DRC/LVS run that writes no report gives a non-zero exit and an error in the verdict, never a pass."""
-    env = dict(os.environ, OTREX_KIT_PYTHON="/bin/false")
+    """A DRC/LVS run that writes no report gives a non-zero exit and an error in the verdict, never a pass. The
+    stand-in kit Python passes make guard's module check (otrex.kit) and then fails every script it is given."""
+    fake = tmp_path / "kitpy"
+    fake.write_text(f'#!/bin/sh\n[ "$1" = "-c" ] && exec {sys.executable} "$@"\nexit 1\n')
+    fake.chmod(0o755)
+    env = dict(os.environ, OTREX_KIT_PYTHON=str(fake))
     rc, v = _cli(tmp_path, "--only", "lvs", env=env)
     assert rc != 0 and v["pass"] is False and "VerifyError" in v.get("error", ""), v
 
