@@ -724,7 +724,7 @@ def via_cut_areas(vias: dict) -> dict:
 
 # ------------------------------------------------------------------------------------------------ wire C (Magic)
 def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: float = 0.001,
-               timeout: float = 900, mim=None) -> tuple[dict, list]:
+               mim=None) -> tuple[dict, list]:
     """Write the labelled wires-only copy, extract it with Magic (kit tech, style ngspice()), and return
     ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). TopMetal1 over `mim` is left out: the
     cap_cmim model carries the plate-to-plate capacitance."""
@@ -769,7 +769,9 @@ def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: 
                    "extract all\nquit -noprompt\n")
     rc = _kit.kit() / "libs.tech/magic/ihp-sg13g2.magicrc"
     cmd = [_kit.tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), str(tcl)]
-    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True, timeout=timeout, env=_kit.spice_env())
+    # no wall-clock limit: `extract all` on a finite wires-only layout ends by itself (extresist, the step that
+    # crashes on multi-port nets here, is not run); a hang could only be a fault of Magic itself, and is not cut
+    p = subprocess.run(cmd, cwd=work, capture_output=True, text=True, env=_kit.spice_env())
     (work / "magic.log").write_text(p.stdout + p.stderr)
     ext = work / "WIRES.ext"
     if p.returncode != 0 or not ext.is_file():
@@ -1046,19 +1048,24 @@ def spiral_geometries() -> dict:
 def run_block(block: str, top: str, gds: Path, cdl: Path, out_dir: Path, with_r: bool = True,
               with_c: bool = True) -> tuple[Path, Extraction]:
     """Flatten, kit LVS on the flat copy (must match - an extraction of a layout that fails LVS proves nothing),
-    extract, write out_dir/<top>_pex.spice (subcircuit named like the schematic's, pins in its order)."""
+    extract, write <run folder>/<top>_pex.spice (subcircuit named like the schematic's, pins in its order) and
+    publish it whole as out_dir.parent/<top>_pex.spice (the block's latest extraction, read by otrex.recentre).
+    The run folder is out_dir, or out_dir.w2 ... while another run holds it (otrex.runs.claim); the netlist's text
+    is in the returned Extraction (read it there: the folder is free for the next run once this returns)."""
     from . import BLOCKS
+    from . import runs as _runs
     from .spiral import verify
-    out_dir.mkdir(parents=True, exist_ok=True)
-    flat = flatten(gds, top, out_dir / f"{top}_flat.gds")
-    r = verify.lvs(flat, cdl, top, out_dir / "lvs_flat")
-    if not r.passed:
-        raise PexError(f"LVS of the flattened {block} layout fails ({'; '.join(r.detail[:4])}): fix the layout "
-                       f"before extracting (see {out_dir / 'lvs_flat'})")
-    lvsdb = sorted((out_dir / "lvs_flat").glob("*.lvsdb"))[0]
-    pins = subckt_pins((BLOCKS / block / f"{block}.spice").read_text(), top)
-    e = extract(flat, top, lvsdb, pins, top, out_dir, spirals=spiral_geometries(), with_r=with_r, with_c=with_c)
-    tag = "" if with_r and with_c else "_devices_only"
-    out = out_dir / f"{top}_pex{tag}.spice"
-    out.write_text(e.text)
+    with _runs.claim(Path(out_dir)) as work:
+        flat = flatten(gds, top, work / f"{top}_flat.gds")
+        r = verify.lvs(flat, cdl, top, work / "lvs_flat")
+        if not r.passed:
+            raise PexError(f"LVS of the flattened {block} layout fails ({'; '.join(r.detail[:4])}): fix the layout "
+                           f"before extracting (see {r.run_dir})")
+        lvsdb = sorted(r.run_dir.glob("*.lvsdb"))[0]
+        pins = subckt_pins((BLOCKS / block / f"{block}.spice").read_text(), top)
+        e = extract(flat, top, lvsdb, pins, top, work, spirals=spiral_geometries(), with_r=with_r, with_c=with_c)
+        tag = "" if with_r and with_c else "_devices_only"
+        out = work / f"{top}_pex{tag}.spice"
+        out.write_text(e.text)
+        _runs.write_atomic(Path(out_dir).parent / out.name, e.text)
     return out, e

@@ -4,7 +4,7 @@
 
 A knob is one device of blocks/lna/lna.spice whose size moves: a square MIM (w = l) or a resistor's length. The
 device is found by its size in both views - the schematic and the netlist extracted from the current layout
-(build/pex/lna/rc/otrex_lna_pex.spice, `make pex`) - and must be found exactly once in each. A candidate is measured
+(build/pex/lna/otrex_lna_pex.spice, `make pex`) - and must be found exactly once in each. A candidate is measured
 with the LNA bench (otrex.benches.lna.sp_run: the real bias cell, S-parameters and NF) at the seven short corners in
 every view; the objective is the smallest margin of the rows in MARGIN_ROWS against spec/spec.toml, maximised by
 Nelder-Mead. The extraction is held fixed while the sizes move (its wire parasitics barely depend on them), so the
@@ -25,7 +25,7 @@ from . import corners as _corners
 from . import spec as _spec
 
 SCHEMATIC = BLOCKS / "lna" / "lna.spice"
-EXTRACTED = BUILD / "pex" / "lna" / "rc" / "otrex_lna_pex.spice"
+EXTRACTED = BUILD / "pex" / "lna" / "otrex_lna_pex.spice"   # the latest extraction (otrex.pex.run_block)
 TOP = "otrex_lna"
 #: the rows the re-centring trades against each other (the per-corner LNA rows that the matching sizes move)
 MARGIN_ROWS = ("s11", "s22", "gain")

@@ -138,3 +138,24 @@ def test_variants_are_named_by_content(tmp_path):
     assert a != b and a.read_text() == "* a\n" and b.read_text() == "* b\n"
     assert write_variant(tmp_path, "mix", "* a\n") == a
     assert os.path.basename(a).startswith("mix_") and a.suffix == ".spice"
+
+
+def test_drc_beside_a_held_run_folder_runs_in_its_own_and_leaves_the_other_untouched(tmp_path):
+    """verify.drc used to wipe its run_dir first: a second DRC of the same block deleted the reports of a run still
+    going. With the folder held (as a running DRC holds it), a DRC of the same run_dir works in run_dir.w2, finds the
+    planted TopMetal2 width error, and the held folder's files are untouched."""
+    import klayout.db as kdb
+    from otrex.spiral import verify
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("T_RUNS")
+    top.shapes(ly.layer(134, 0)).insert(kdb.Box(0, 0, 1000, 20000))        # TopMetal2 1 um wide: TM2.a (2 um)
+    gds = tmp_path / "t_runs.gds"
+    ly.write(str(gds))
+    run_dir = tmp_path / "drc"
+    with runs.claim(run_dir) as held:
+        (held / "report_of_the_running_drc.lyrdb").write_text("kept")
+        r = verify.drc(gds, "T_RUNS", run_dir)
+        assert r.run_dir == tmp_path / "drc.w2" and (r.run_dir / "run_drc.stdout").is_file()
+        assert not r.passed and r.by_rule.get("TM2.a", 0) >= 1, r.by_rule
+        assert [p.name for p in held.iterdir()] == ["report_of_the_running_drc.lyrdb"]

@@ -49,10 +49,10 @@ class PostLayout:
 
     def extracted(self, devices_only: bool = False) -> tuple[str, _pex.Extraction]:
         gds, cdl = self.layout_files()
-        path, e = _pex.run_block(self.block, self.top, gds, cdl,
-                                 self.out_dir / ("devices_only" if devices_only else "rc"),
-                                 with_r=not devices_only, with_c=not devices_only)
-        return path.read_text(), e
+        _, e = _pex.run_block(self.block, self.top, gds, cdl,
+                             self.out_dir / ("devices_only" if devices_only else "rc"),
+                             with_r=not devices_only, with_c=not devices_only)
+        return e.text, e       # the text this run extracted (the run folder may already serve another run)
 
     def prove_devices_only(self, c: Corner | None = None) -> dict:
         """{row: (schematic, devices-only extraction, |diff|, within tolerance)} at one corner (typical)."""

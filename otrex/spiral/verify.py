@@ -6,12 +6,12 @@ LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from
 """
 from __future__ import annotations
 
-import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import kit as _kit
+from .. import runs as _runs
 
 
 class VerifyError(RuntimeError):
@@ -39,12 +39,18 @@ def crashed(returncode: int, output: str) -> bool:
             or "signal 11" in output or "exit status 11" in output)
 
 
-def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeout: float = 900) -> DrcResult:
+def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False) -> DrcResult:
+    """Kit DRC in run_dir - or run_dir.w2 ... while another run holds it (otrex.runs.claim: one run folder per
+    worker), emptied first; the result names the folder used."""
+    with _runs.claim(Path(run_dir), clean=True) as d:
+        return _drc(gds, topcell, d, density=density)
+
+
+# No wall-clock limit on the kit's DRC and LVS: each is a fixed sequence of geometric operations on a finite layout
+# and ends by itself; a KLayout crash is run again at most CRASH_RETRIES times (a count). A hang could only be a fault
+# of KLayout itself (none seen here); it is not cut.
+def _drc(gds: Path, topcell: str, run_dir: Path, *, density: bool) -> DrcResult:
     import klayout.rdb as rdb
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
     script = _kit.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
     cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}"]
     if not density:
@@ -55,7 +61,7 @@ def drc(gds: Path, topcell: str, run_dir: Path, *, density: bool = False, timeou
     for attempt in range(CRASH_RETRIES + 1):
         for old in run_dir.glob("*.lyrdb"):
             old.unlink()
-        p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+        p = subprocess.run(cmd, capture_output=True, text=True)
         with open(run_dir / "run_drc.stdout", "a") as fh:
             fh.write(f"--- attempt {attempt + 1}: exit {p.returncode}\n{p.stdout}\n{p.stderr}\n")
         if not crashed(p.returncode, p.stdout + p.stderr):
@@ -89,22 +95,22 @@ class LvsResult:
     run_dir: Path
 
 
-def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, timeout: float = 900,
-        run_mode: str = "deep") -> LvsResult:
+def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str = "deep") -> LvsResult:
     """Kit LVS; run_mode "deep" (hierarchical, the default) or "flat" (whole layout flattened: for a top cell whose
     sub-blocks hold spirals - the kit deck derives the inductor's substrate from the top cell's extent and so
     extracts the spirals in the top cell, not in their block; the schematic's subcircuits are then flattened too)."""
-    import klayout.db as kdb
     if run_mode not in ("deep", "flat"):
         raise ValueError(f"run_mode {run_mode!r}: 'deep' or 'flat'")
-    run_dir = Path(run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    with _runs.claim(Path(run_dir), clean=True) as d:     # one run folder per worker, as drc()
+        return _lvs(gds, netlist, topcell, d, run_mode)
+
+
+def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -> LvsResult:
+    import klayout.db as kdb
     script = _kit.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [_py(), str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
            f"--run_mode={run_mode}", f"--run_dir={run_dir}"]
-    p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(cmd, capture_output=True, text=True)
     (run_dir / "run_lvs.stdout").write_text(p.stdout + "\n" + p.stderr)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
