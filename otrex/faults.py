@@ -19,6 +19,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import BUILD, REPORTS
+from .runs import write_atomic
 from . import corners as _corners
 from . import spec as _spec
 
@@ -153,8 +154,7 @@ def main(argv=None) -> int:
     except (FaultError, _corners.UnknownCorner) as e:
         print(f"faults: {e}", file=sys.stderr)
         return 1
-    (BUILD / "results").mkdir(parents=True, exist_ok=True)
-    (BUILD / "results" / "faults.json").write_text(json.dumps(res, indent=1))
+    write_atomic(BUILD / "results" / "faults.json", json.dumps(res, indent=1))     # whole: others read results/
     text = report(res)
     (REPORTS / "faults.md").write_text(text)
     print(text)

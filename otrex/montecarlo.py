@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from . import BUILD
+from .runs import write_atomic
 from . import corners as _corners
 from . import spec as _spec
 
@@ -157,9 +158,7 @@ def main(argv=None) -> int:
     except (MonteCarloError, RuntimeError, _corners.UnknownCorner) as e:
         print(f"montecarlo: FAILED: {e}", file=sys.stderr)
         return 1
-    out = BUILD / "results" / "montecarlo.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(results_doc(res), indent=1))
+    out = write_atomic(BUILD / "results" / "montecarlo.json", json.dumps(results_doc(res), indent=1))   # whole
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(report(res))
     print(report(res))

@@ -24,6 +24,7 @@ import sys
 from pathlib import Path
 
 from .. import BUILD, REPORTS, ROOT, SEEDS
+from ..runs import write_atomic
 from .geometry import Geometry, draw, plan, validate, write_gds
 from . import model as _model, calc, verify
 
@@ -174,10 +175,9 @@ def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc:
     gds = out / f"{name}.gds"
     write_gds(d, gds)
     sub = _model.subckt(name, m, meta=f"d_out={g.d_out} w={g.w} s={g.s} n={g.n} um")
-    (out / "models").mkdir(parents=True, exist_ok=True)
-    (out / "models" / f"{name}.spice").write_text(sub)
-    cdl = out / f"{name}.cdl"
-    cdl.write_text(lvs_netlist(name, g))
+    # the models every LNA deck includes and the LVS netlist: published whole, beside benches running at once
+    write_atomic(out / "models" / f"{name}.spice", sub)
+    cdl = write_atomic(out / f"{name}.cdl", lvs_netlist(name, g))
     rec = {"name": name, "L_target": L, "geometry": g.as_dict(), "locked": locked is not None,
            "model": m.as_dict(),
            "Q_f0": sim["Q_f0"], "L_eff_f0": sim["L_eff_f0"], "srf": sim["srf"], "fmax_sim": sim["fmax"],
@@ -278,7 +278,7 @@ def main(argv=None) -> int:
             print(f"spirals: error: {e}", file=sys.stderr)
             return 2
     if a.search:
-        (out / "spirals.json").write_text(json.dumps({"spirals": recs}, indent=1, default=str))
+        write_atomic(out / "spirals.json", json.dumps({"spirals": recs}, indent=1, default=str))
         for r in recs:
             lk = locks.get(r["name"])
             print(f"  {r['name']}: search proposes {r['geometry']} Q(5.5GHz)={r['Q_f0']:.2f}; locked: "
@@ -286,7 +286,7 @@ def main(argv=None) -> int:
         print(f"spirals: search written to {out} (the locked models in {OUT} are untouched)")
         return 0
     cmp = compare_seed003()
-    (OUT / "spirals.json").write_text(json.dumps({"spirals": recs, "seed003": cmp}, indent=1, default=str))
+    write_atomic(OUT / "spirals.json", json.dumps({"spirals": recs, "seed003": cmp}, indent=1, default=str))
     rep_path = REPORTS / "spirals.md" if committed else OUT / "spirals_short.md"
     rep_path.write_text(report(recs, cmp, a.short))
     bad = [r["name"] for r in recs if not r["ring"]["passed"] or not r.get("drc", {}).get("passed", True)

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass, asdict
+from pathlib import Path
 
 import gdstk
 
@@ -325,10 +326,13 @@ def _guard_ring(c: gdstk.Cell, r_in: int, ind_box, broken: bool):
 
 
 def write_gds(drawn: Drawn, path) -> None:
+    """Write the spiral's GDS whole (otrex.runs.publish): a layout or DRC run reading it beside a spiral flow sees the
+    old file or the new one, never a part."""
+    from ..runs import publish
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(drawn.cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(path))
+    with publish(Path(path)) as tmp:
+        lib.write_gds(str(tmp))
 
 
 def centerline_segments(pl: Plan):
