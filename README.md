@@ -13,9 +13,13 @@ make test     # what CI runs (.ci/run calls exactly this): make, the sign-off, e
 ```
 
 Needs on the machine: the IHP SG13G2 open PDK in `$PDK_ROOT/ihp-sg13g2` (default `PDK_ROOT=/opt/pdk`),
-ngspice 45, KLayout, Python ≥ 3.11, and a Python with klayout, pandas, pyyaml, docopt for the kit's DRC/LVS
-scripts (`$PYTHON_EXE`, `/opt/eda/bin/python`, or set `OTREX_KIT_PYTHON`). `make guard` stops with a message
-naming what is missing. The reference documents are read from `../shared/seeds` (override: `OTREX_SEEDS`).
+ngspice 45, KLayout, Magic 8.3, OpenVAF, xschem, Python ≥ 3.11, and a Python for the kit's DRC/LVS scripts with the
+modules they import (`$OTREX_KIT_PYTHON`, `$PYTHON_EXE`, `/opt/eda/bin/python`, else the project's `.venv`). The
+modules are read from the kit's run_drc.py/run_lvs.py: this kit version imports only klayout (older ones also
+pandas, pyyaml, docopt). `make guard` (`python -m otrex.kit`) checks each, version included, and stops with a
+message naming the fix; `.ci/run` first installs every missing one that a Debian package provides in the version
+needed (Debian trixie: KLayout, xschem; its ngspice is 44.2, and Magic and OpenVAF are not packaged).
+The reference documents are read from `../shared/seeds` (override: `OTREX_SEEDS`).
 
 Python packages (installed by `make` into `.venv` from PyPI): numpy, scipy, scikit-rf, gdstk, klayout,
 matplotlib, pytest — all served under their own names; nothing is substituted.
@@ -32,7 +36,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
 | `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; fails on any DRC item or mismatch |
-| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json` |
+| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
 | `mc-short` | the CI Monte Carlo: 20 fixed-seed runs at typical → `build/results/montecarlo.json` (rows `lna.yield`, `mixer.yield`, `bias.yield`) |
@@ -141,3 +145,12 @@ see "Measured CI time" below.
   per-corner row of the block is judged on the extracted netlist as `<block> (extracted)`.
 - DRC/LVS: a tool run that wrote no readable report is a failure; KLayout crashes in the kit's extra-rules deck are
   re-run (at most twice) and logged, never passed.
+- One run folder per worker (`otrex/runs.py`): each ngspice deck, DRC/LVS run and extraction holds its folder for the
+  whole run - `build/spice/<deck>/`, or `<deck>.w2`, `.w3` ... while another run (a thread, `make -j`, a test
+  beside a flow) holds it; names are deterministic and error messages name the folder. Netlists that decks include
+  are named by their content; results, spiral models and the extracted netlist are published whole. Two processes
+  on one deck at once give the results of one after the other (`tests/test_runs.py`).
+- Limits are counts, never seconds: every deck states ngspice's Newton limits (itl1 500, itl2 50, itl4 10) and stops
+  an analysis past `MAX_POINTS` (200 000) output points; a transient planning more is refused before it runs. A run
+  past a count fails naming the count and the deck. DRC, LVS and Magic run without a time limit (each ends by itself
+  on a finite layout; a KLayout crash is retried a counted number of times).
