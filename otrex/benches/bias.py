@@ -19,6 +19,7 @@ The functions take an optional `block` (netlist text of the block) so that tests
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import threading
@@ -31,7 +32,7 @@ from .. import BLOCKS, BUILD, REPORTS
 from .. import corners as _corners
 from .. import spice
 from ..corners import Corner
-from . import include, soa_entry, variant_tag
+from . import include, soa_entry, variant_tag, write_variant
 
 BLOCK_DIR = BLOCKS / "bias"
 TB = BLOCK_DIR / "tb_bias.spice"
@@ -76,10 +77,7 @@ def netlist(block: str | None = None, selfheat: bool = True) -> str:
     text = BLOCK_DIR.joinpath("bias.spice").read_text() if block is None else block
     if not selfheat:
         text, tb = no_selfheat(text), no_selfheat(tb)
-    FAULT_DIR.mkdir(parents=True, exist_ok=True)
-    p = FAULT_DIR / f"bias{_tag(text)}.spice"
-    p.write_text(text)
-    return f".include {p}\n" + tb
+    return f".include {write_variant(FAULT_DIR, 'bias', text)}\n" + tb
 
 
 def _with_supply(net: str, source: str) -> str:
@@ -172,8 +170,8 @@ def _judge(kind: str, r: spice.Result, label: str, ref: dict) -> dict:
 
 
 def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
-    """{corner: {"pass": 0/1, "slow": {...}, "fast": {...}, "zero": {...}}} - every (corner, kind) retried through
-    ATTEMPTS until a run completes."""
+    """{corner: {"pass": 1/0/NaN, "slow": {...}, "fast": {...}, "zero": {...}}} - every (corner, kind) retried
+    through ATTEMPTS until a run completes; NaN when some kind's every attempt failed to run (its entry: "crashed")."""
     todo = [(i, c, k) for i, c in enumerate(cs) for k in STARTUP_KINDS]
     done: dict = {}
     tried: dict = {}
@@ -204,9 +202,14 @@ def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
         for k in STARTUP_KINDS:
             d = done[(c.name, k)]
             d["attempts_tried"] = tried[(c.name, k)]
+            d["crashed"] = "error" in d       # every attempt's deck failed: no start-up was simulated at all
             e[k] = d
             if not d["pass"]:
                 e["pass"] = 0
+        # a start-up that no deck completed is no result (NaN, which the spec check fails as such) - never a 0 that
+        # reads as "simulated, and the cell did not start" (a planted fault would count a crash as caught)
+        if any(e[k]["crashed"] for k in STARTUP_KINDS):
+            e["pass"] = math.nan
         out[c.name] = e
     return out
 
