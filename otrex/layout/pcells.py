@@ -27,10 +27,21 @@ def load_kit_pcells() -> None:
     for p in (py, py / "pycell4klayout-api/source/python"):
         if str(p) not in sys.path:
             sys.path.insert(0, str(p))
-    import io
     import contextlib
-    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):  # psutil warnings
-        import sg13g2_pycell_lib  # noqa: F401
+    import io
+    import shutil
+    import tempfile
+    # The kit's loader writes each preprocessed PCell module to <tempdir>/<module>_pre.py and deletes it after the
+    # import: two processes loading the library at once (two flows, a test beside a flow) delete each other's file
+    # (FileNotFoundError: /tmp/SVaricap_code_pre.py, seen here). Each load gets a private temporary folder.
+    shared, private = tempfile.tempdir, tempfile.mkdtemp(prefix="otrex_pcells_")
+    tempfile.tempdir = private
+    try:
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):  # psutil warnings
+            import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     _LOADED = True
 
 
