@@ -124,8 +124,11 @@ Sheet and via resistances are read from the kit's Magic tech file, the stack fro
   until it is removed; an entry that names an unknown row, netlist or corner is refused. `make release-check`
   refuses while the list holds an entry. Nothing else is skipped: pytest runs every test.
 
-CI time, measured on a fresh clone with an empty HOME on 2 cores (`taskset -c 0,1`, `HOME=$(mktemp -d) bash .ci/run`):
-see "Measured CI time" below.
+**Measured CI time** (fresh clone with `../shared` beside it, empty HOME, 2 cores: `HOME=$(mktemp -d) CI=true taskset
+-c 2,3 bash .ci/run`, 2026-12-16, the machine's other cores busy with other work): **31.7 min** in all, of which
+the venv and `make` (sizing, spirals, benches at typical) ~3 min, `make signoff` 14.2 min (benches at the seven
+sign-off corners 5.4 min, Monte Carlo 11 s, LNA + mixer extraction and extracted benches 7.2 min, tile DRC/LVS/rings
+1.4 min), pytest 14.1 min (369 tests). The limit is 60 min; the run leaves the committed files untouched.
 
 ## Kit LVS tolerances (what a size check can see)
 
