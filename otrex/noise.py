@@ -9,6 +9,9 @@
 
 Temperatures in kelvin; T0 = 290 K is the IEEE reference. ngspice computes noise at the circuit temperature
 (shared/KIT_NOTES.md), so callers comparing with ngspice pass that temperature as t0.
+
+* `nf_to_t0`: the one conversion of an ngspice noise figure (source noise at the circuit temperature) to the
+  standard one, referred to T0 = 290 K. Every NF the project reports goes through it.
 """
 from __future__ import annotations
 
@@ -40,6 +43,41 @@ def nfmin_eq31(j_c, *, a_e, r_be, f0, f_t, beta, n=1.0, temp=300.15):
     i_c = j_c * a_e
     f = 1.0 + n / beta + np.sqrt(2.0 * i_c / v_t * r_be * (f0**2 / f_t**2 + 1.0 / beta) + n**2 / beta)
     return f, 10.0 * np.log10(f)
+
+
+# --------------------------------------------------------------------------- NF referred to T0 = 290 K
+def kelvin(temp_c):
+    """Celsius (the corners' unit) -> kelvin."""
+    return np.asarray(temp_c, dtype=float) + 273.15
+
+
+def nf_to_t0(nf_db, temp_c, source_ratio=1.0):
+    """Noise figure referred to T0 = 290 K (IEEE), from one that ngspice computed at the circuit temperature.
+
+    ngspice's `.sp` NF and `.noise` take the source resistor's noise at the circuit temperature T (a 50-ohm series
+    resistor reads 3.0103 dB at any T; KIT_NOTES "NF reference temperature"). The standard F takes the source at T0
+    while the circuit's own noise stays that of temperature T:
+
+        F_290 = r + (F_T - r) * T / T0,     T = temp_c + 273.15 K
+
+    r (`source_ratio`) is the source's whole output noise over the part of it that is the signal band's: 1 for a
+    two-port (LNA, chain), which gives the textbook F_290 = 1 + (F_T - 1) T / T0. A mixer's source also reaches the
+    IF through its image and the other LO harmonics; by the IEEE definition of F for a multi-response transducer
+    (source at T0 in every band, only the principal response counted as input noise) that noise is source noise
+    too, so r = <|H_k|^2> / |c1|^2 of the frozen-LO transfer (otrex.benches.mixer). With r = 1 for a mixer the
+    source's own image noise would be scaled as if the circuit made it (optimistic when cold, pessimistic when hot).
+
+    nf_db: dB at the circuit temperature (arrays allowed); temp_c: circuit temperature in deg C. Returns dB at 290 K.
+    """
+    f_t = db_to_f(nf_db)
+    r = np.asarray(source_ratio, dtype=float)
+    t_k = kelvin(temp_c)
+    if np.any(t_k <= 0) or np.any(~np.isfinite(t_k)):
+        raise ValueError(f"nf_to_t0: circuit temperature {temp_c} C is not above absolute zero")
+    if np.any(r < 1.0):
+        raise ValueError(f"nf_to_t0: source_ratio {source_ratio} < 1 - the source's signal band is part of its noise")
+    out = f_to_db(r + (f_t - r) * t_k / T0)
+    return float(out) if np.ndim(out) == 0 else out
 
 
 # ------------------------------------------------------------------------------------------ small helpers

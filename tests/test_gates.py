@@ -32,6 +32,19 @@ def test_sp_and_noise_nf_agreement(gate):
     assert not lna.nf_methods_agree(math.nan, nf)
 
 
+def test_nf_agreement_compares_like_with_like_at_290k():
+    """Both methods are referred to 290 K by the bench's own conversions: the same circuit-temperature noise gives the
+    same figure through either, and a figure left at the circuit temperature beside one at 290 K is caught at 125 C
+    (1.50 dB vs 1.95 dB) - the check still sees a source at the wrong temperature."""
+    c = corners.get("wcs_lv_hot")
+    nf_t = 1.50
+    inoise = math.sqrt(10 ** (nf_t / 10) * 4 * 1.380649e-23 * (c.temp + 273.15) * 50.0)   # V/sqrt(Hz) for F_T
+    nf_sp, nf_noise = lna.sp_nf_t0(nf_t, c), lna.noise_nf_t0(inoise, c)
+    assert nf_sp == pytest.approx(1.95, abs=0.01) and nf_noise == pytest.approx(nf_sp, abs=1e-9)
+    assert lna.nf_methods_agree(nf_noise, nf_sp)
+    assert not lna.nf_methods_agree(nf_t, nf_sp) and not lna.nf_methods_agree(nf_noise, nf_t)
+
+
 def test_the_bench_stops_when_the_two_nf_methods_disagree(monkeypatch):
     sp = dict(gain=20.0, nf=1.2, s11=-12.0, idd=4.0, s22=-12.0, s12=-50.0, k_min=5.0, mu_min=1.5, nf_f0=1.2,
               nfmin_f0=1.1, gain_f0=20.0)

@@ -37,6 +37,12 @@ def test_lna_meets_its_rows_at_typical(typ_rows, tmp_path):
     assert {r.name for r in ROWS if r.corners == "each"} <= set(v)
     assert all(r["pass"] for r in v.values()), {k: (r["value"], r["status"]) for k, r in v.items()}
     assert abs(info["nf_noise_f0"] - info["nf_sp_f0"]) < 0.1
+    # every NF of the bench is referred to T0 = 290 K: ngspice's figure (source at 27 C) through the one conversion
+    from otrex.noise import nf_to_t0
+    assert info["nf_sp_f0"] == pytest.approx(nf_to_t0(info["nf_sp_f0_circuit_t"], TYP.temp), abs=1e-12)
+    assert info["nf_sp_f0"] > info["nf_sp_f0_circuit_t"]
+    assert next(r["value"] for r in rows if r["name"] == "nf") == pytest.approx(
+        nf_to_t0(info["nf_max_circuit_t"], TYP.temp), abs=1e-12)
 
 
 def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):

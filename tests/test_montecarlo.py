@@ -47,3 +47,7 @@ def test_lna_mismatch_draws_spread_and_repeat():
     assert a["i_lna_ma"][0] != pytest.approx(a["i_lna_ma"][1], rel=1e-4)      # mismatch is on
     assert b["i_lna_ma"][0] == pytest.approx(a["i_lna_ma"][0], rel=1e-9)      # same seed, same draw
     assert b["gain"][0] == pytest.approx(a["gain"][0], abs=1e-6)
+    # the NF samples are referred to T0 = 290 K by the bench's one conversion (27 C: a little above ngspice's figure)
+    from otrex.noise import nf_to_t0
+    for nf, nf_t in zip(a["nf"], a["nf_circuit_t"]):
+        assert nf == pytest.approx(nf_to_t0(nf_t, typ.temp), abs=1e-12) and nf > nf_t

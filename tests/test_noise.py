@@ -112,3 +112,63 @@ def test_x_parameters_against_ngspice_nf_at_three_source_impedances():
     for r in rows:
         assert r["nf_ieee_db"] == pytest.approx(r["nf_ngspice_db"], abs=1e-4)
         assert r["nf_x_db"] == pytest.approx(r["nf_ngspice_db"], abs=1e-4)
+
+
+# ------------------------------------------------------------------- NF referred to T0 = 290 K (issue 14, part 1)
+def test_nf_to_t0_is_the_ieee_conversion():
+    """F_290 = 1 + (F_T - 1) T/290: identity at 290 K, a noiseless two-port stays 0 dB, arrays and scalars alike."""
+    t290 = 290.0 - 273.15
+    assert noise.nf_to_t0(1.7, t290) == pytest.approx(1.7, abs=1e-12)
+    assert noise.nf_to_t0(0.0, 125.0) == pytest.approx(0.0, abs=1e-12)
+    f_t = 10 ** (1.5 / 10)
+    assert noise.nf_to_t0(1.5, 125.0) == pytest.approx(10 * np.log10(1 + (f_t - 1) * 398.15 / 290), abs=1e-12)
+    a = noise.nf_to_t0(np.array([1.0, 1.5]), 125.0)
+    assert a.shape == (2,) and a[1] == pytest.approx(noise.nf_to_t0(1.5, 125.0))
+    # the issue's figure: an LNA at 1.50 dB (circuit temperature, 125 C) is 1.95 dB at 290 K
+    assert noise.nf_to_t0(1.50, 125.0) == pytest.approx(1.95, abs=0.01)
+    # hotter than 290 K the figure rises, colder it falls
+    assert noise.nf_to_t0(1.5, 27.0) > 1.5 > noise.nf_to_t0(1.5, -40.0)
+
+
+def test_nf_to_t0_source_ratio_keeps_source_only_noise_at_its_value():
+    """A circuit whose only noise is its source (r = F_T, e.g. an ideal commutator with r = pi^2/4) has the same F at
+    every reference; r = 1 is the two-port form."""
+    r = np.pi ** 2 / 4
+    nf = 10 * np.log10(r)
+    for t in (-40.0, 27.0, 125.0):
+        assert noise.nf_to_t0(nf, t, r) == pytest.approx(nf, abs=1e-12)
+    assert noise.nf_to_t0(2.0, 125.0, 1.0) == noise.nf_to_t0(2.0, 125.0)
+    # source noise doubled by a termination as noisy as the source (circuit noise): F_290 = r (1 + T/290)
+    assert noise.nf_to_t0(10 * np.log10(2 * r), 125.0, r) == pytest.approx(10 * np.log10(r * (1 + 398.15 / 290)))
+
+
+@pytest.mark.parametrize("args,needle", [((1.0, -274.0), "absolute zero"), ((1.0, float("nan")), "absolute zero"),
+                                         ((1.0, 27.0, 0.5), "source_ratio")])
+def test_nf_to_t0_refuses_impossible_input(args, needle):
+    with pytest.raises(ValueError, match=needle):
+        noise.nf_to_t0(*args)
+
+
+RES_SP = "V1 in 0 dc 0 ac 1 portnum 1 z0 50\nR1 in out 50\nV2 out 0 dc 0 ac 1 portnum 2 z0 50"
+RES_NOISE = "VS src 0 dc 0 ac 1\nRS src in 50\nR1 in out 50\nRL out 0 50 noisy=0"
+
+
+@pytest.mark.parametrize("corner", ["wcs_hv_cold", "typ", "wcs_lv_hot"])
+def test_series_resistor_nf_through_ngspice_is_referred_to_290k(corner):
+    """A 50-ohm series resistor between 50-ohm ports: F_T = 2 at any circuit temperature T (ngspice's reference), by
+    the IEEE definition F = 1 + T/290 (10 log10(1 + T/290): 2.562 / 3.086 / 3.753 dB at -40 / 27 / 125 C). Through the
+    real ngspice path - `.sp` with donoise and `.noise` against 4kTR_s at T - and the LNA bench's own conversions."""
+    from otrex import corners, spice
+    from otrex.benches import lna
+    c = corners.get(corner)
+    want = 10 * np.log10(1 + (c.temp + 273.15) / 290.0)
+    sp = spice.run(f"t_nf290_res_sp_{c.name}", RES_SP, "sp lin 1 5.5e9 5.5e9 1\nwrite sp.raw nf\n", c,
+                   expect={"sp": ["nf"]})
+    nf_t = float(sp.vec("sp", "nf")[0].real)
+    assert nf_t == pytest.approx(3.0103, abs=1e-3)               # ngspice: source at the circuit temperature
+    assert lna.sp_nf_t0(nf_t, c) == pytest.approx(want, abs=1e-3)
+    nz = spice.run(f"t_nf290_res_noise_{c.name}", RES_NOISE,
+                   "noise v(out) VS lin 1 5.5e9 5.5e9\nsetplot noise1\nwrite n.raw inoise_spectrum\n", c,
+                   expect={"n": ["inoise_spectrum"]})
+    assert lna.noise_nf_t0(float(abs(nz.vec("n", "inoise_spectrum")[0])), c) == pytest.approx(want, abs=1e-3)
+    assert {"wcs_hv_cold": 2.562, "typ": 3.086, "wcs_lv_hot": 3.753}[corner] == pytest.approx(want, abs=5e-4)

@@ -2,6 +2,9 @@
 coherent transient FFT, supply current, SOA - at every corner of the set run.
 
 Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per corner), gain_change (across).
+
+Every NF here is referred to T0 = 290 K (otrex.noise.nf_to_t0): ngspice's `.sp` and `.noise` take the source noise at
+the circuit temperature; the values at that temperature are kept beside them as *_circuit_t.
 """
 from __future__ import annotations
 
@@ -16,6 +19,7 @@ from ..corners import Corner
 from . import bias as _bias
 from . import include, soa_entry, variant_tag
 from .. import runs as _runs
+from ..noise import K_B, kelvin, nf_to_t0
 
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
@@ -106,15 +110,17 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
         return np.stack([np.stack([r.vec(raw, "s_1_1"), r.vec(raw, "s_1_2")], -1),
                          np.stack([r.vec(raw, "s_2_1"), r.vec(raw, "s_2_2")], -1)], -2)
     fb, sb = r.vec("band", "frequency").real, S("band")
+    nf_t, nfmin_t = r.vec("band", "nf").real, r.vec("band", "nfmin").real      # circuit temperature (ngspice)
+    nf_290, nfmin_290 = sp_nf_t0(nf_t, c), sp_nf_t0(nfmin_t, c)
     fw, sw = r.vec("wide", "frequency").real, S("wide")
     k, mu = stability(sw)
     db = lambda x: 20 * np.log10(np.abs(x))
     i0 = int(np.argmin(abs(fb - F0)))
-    out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu, nf_band=r.vec("band", "nf").real,
+    out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu, nf_band=nf_290, nf_band_circuit_t=nf_t,
                gain=float(db(sb[:, 1, 0]).min()), gain_f0=float(db(sb[i0, 1, 0])),
                s11=float(db(sb[:, 0, 0]).max()), s22=float(db(sb[:, 1, 1]).max()), s12=float(db(sb[:, 0, 1]).max()),
-               nf=float(r.vec("band", "nf").real.max()), nf_f0=float(r.vec("band", "nf")[i0].real),
-               nfmin_f0=float(r.vec("band", "nfmin")[i0].real),
+               nf=float(nf_290.max()), nf_f0=float(nf_290[i0]), nfmin_f0=float(nfmin_290[i0]),
+               nf_circuit_t=float(nf_t.max()), nf_f0_circuit_t=float(nf_t[i0]), nfmin_f0_circuit_t=float(nfmin_t[i0]),
                k_min=float(k.min()), mu_min=float(mu.min()), idd=float((-r.vec("op", "i(vdd)")[0] + abs(r.vec("op", "i_lnabias")[0])) * 1e3),
                idd_lna=float(-r.vec("op", "i(vdd)")[0] * 1e3),
                idd_lna_branches_of_bias=float(abs(r.vec("op", "i_lnabias")[0]) * 1e3),
@@ -122,14 +128,26 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
     return out
 
 
+def sp_nf_t0(nf_db, c: Corner):
+    """NF (dB) that `.sp` computed at corner c (source noise at the circuit temperature) -> referred to T0 = 290 K."""
+    return nf_to_t0(nf_db, c.temp)
+
+
+def noise_nf_t0(inoise_v_rthz: float, c: Corner, r_s: float = 50.0) -> float:
+    """NF (dB, referred to T0 = 290 K) from `.noise`'s input-referred noise (V/sqrt(Hz), the source's EMF): F_T is
+    that noise over the source's own 4kTR_s at the circuit temperature (what the circuit really saw), then referred
+    to 290 K by the same conversion as the `.sp` NF - so the two methods are compared like with like."""
+    f_t = inoise_v_rthz ** 2 / (4 * K_B * float(kelvin(c.temp)) * r_s)
+    return nf_to_t0(10 * math.log10(f_t), c.temp)
+
+
 def noise_run(c: Corner, block_text: str | None = None) -> float:
-    """NF at 5.5 GHz from .noise (input-referred noise against the 50-ohm source's own), dB."""
+    """NF at 5.5 GHz from .noise (input-referred noise against the 50-ohm source's own), dB referred to 290 K."""
     ctl = f"noise v(rfout) VS lin 1 {F0:.4e} {F0:.4e}\nsetplot noise1\nwrite noise.raw inoise_spectrum\n"
     tag = variant_tag(block_text)
     r = spice.run(f"lna_noise_{c.name}{tag}", netlist(c, NOISE_PORTS, block_text), ctl, c,
                   expect={"noise": ["inoise_spectrum"]})
-    kt4r = 4 * 1.380649e-23 * (c.temp + 273.15) * 50.0
-    return float(10 * math.log10(r.vec("noise", "inoise_spectrum")[0] ** 2 / kt4r))
+    return noise_nf_t0(float(abs(r.vec("noise", "inoise_spectrum")[0])), c)
 
 
 def two_tone(c: Corner, p_dbm: float, tag: str = "", block_text: str | None = None) -> dict:
@@ -177,7 +195,8 @@ def write_s2p(c: Corner, sp: dict) -> Path:
 
 
 #: .sp and .noise compute the same NF (the load noiseless, KIT_NOTES): they agree to ~0.01 dB on this bench; 0.1 dB
-#: catches a wrong port, a noisy load or a source at the wrong temperature, and is 1/30 of the NF limit
+#: catches a wrong port, a noisy load or a source at the wrong temperature (one figure at 290 K against the other at
+#: the circuit temperature differs by 0.45 dB at 125 C), and is 1/30 of the NF limit. Both are referred to 290 K.
 NF_AGREE_DB = 0.1
 
 
@@ -193,8 +212,8 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) 
     sp = sp_run(c, block_text=block_text)
     nf_noise = noise_run(c, block_text=block_text)
     if not nf_methods_agree(nf_noise, sp["nf_f0"]):
-        raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree "
-                         f"(more than {NF_AGREE_DB} dB)")
+        raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB (both referred to "
+                         f"T0 = 290 K) disagree (more than {NF_AGREE_DB} dB)")
     try:
         pts = spice_two_tone(c, block_text=block_text)
         iip3, tt_info = iip3_from(pts)
@@ -211,7 +230,10 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) 
     rows = [{"name": n, "corner": c.name, "value": sp[n]}
             for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
     rows.append({"name": "iip3", "corner": c.name, "value": iip3})
-    info = dict(nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"], gain_f0=sp["gain_f0"],
+    info = dict(nf_reference="referred to T0 = 290 K (dB); *_circuit_t: ngspice's figure, source at the circuit "
+                "temperature", nf_sp_f0=sp["nf_f0"], nf_noise_f0=nf_noise, nfmin_f0=sp["nfmin_f0"],
+                nf_sp_f0_circuit_t=sp.get("nf_f0_circuit_t"), nf_max_circuit_t=sp.get("nf_circuit_t"),
+                gain_f0=sp["gain_f0"],
                 two_tone=tt_info, sp=sp, iip3_error=tt_info.get("iip3_error"))
     return rows, info
 
@@ -257,7 +279,8 @@ def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
 
 def monte_carlo(n: int, c: Corner, seed0: int = 1, block_text: str | None = None) -> dict:
     """n mismatch draws (kit *_mismatch sections, LNA and bias cell together; seeds seed0 .. seed0+n-1) of the
-    in-band rows: minimum gain, maximum NF, maximum |S11| and |S22| over 5.2-5.8 GHz, LNA current."""
+    in-band rows: minimum gain, maximum NF (referred to T0 = 290 K), maximum |S11| and |S22| over 5.2-5.8 GHz, LNA
+    current."""
     body = f"""op
 let mc_i = -i(vdd)
 echo MCI $&k $&mc_i
@@ -272,5 +295,7 @@ echo MCROW $&k $&mc_g $&mc_nf $&mc_s11 $&mc_s22"""
     r = spice.run(f"lna_mc_{c.name}_{seed0}_{n}{tag}", netlist(c, PORTS, block_text), ctl, c, mismatch=True,
                   expect={"mcnom": ["i(vdd)"]})
     a = np.column_stack([spice.mc_echoes(r, "MCROW", n), spice.mc_echoes(r, "MCI", n)])
-    return {"n": n, "seeds": [seed0, seed0 + n - 1], "gain": a[:, 0].tolist(), "nf": a[:, 1].tolist(),
+    # ngspice's NF is at the circuit temperature; the conversion is monotonic, so the band maximum maps to the maximum
+    return {"n": n, "seeds": [seed0, seed0 + n - 1], "gain": a[:, 0].tolist(),
+            "nf": np.atleast_1d(sp_nf_t0(a[:, 1], c)).tolist(), "nf_circuit_t": a[:, 1].tolist(),
             "s11": a[:, 2].tolist(), "s22": a[:, 3].tolist(), "i_lna_ma": (1e3 * a[:, 4]).tolist()}
