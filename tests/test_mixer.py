@@ -92,11 +92,31 @@ def test_fault_quad_size(typ):
 
 
 def test_nf_method_reproduces_ideal_switching_mixer():
+    """Source at the circuit temperature (nf_ssb_circuit_t_db): pi^2/4, +3.01 dB with a noisy termination. Referred to
+    290 K (nf_ssb_db, the figure the bench reports): still pi^2/4 (the source is the only noise, and the IEEE SSB
+    figure puts it at 290 K in every band), while the termination is circuit noise: +10 log10(1 + T/290)."""
+    pi2 = 10 * math.log10(math.pi ** 2 / 4)                                          # 3.92 dB
     hard = mixer.nf_validation(1e3, False, tag="tnfv")
-    assert hard["nf_ssb_db"] == pytest.approx(10 * math.log10(math.pi ** 2 / 4), abs=0.05)   # 3.92 dB
+    assert hard["nf_ssb_circuit_t_db"] == pytest.approx(pi2, abs=0.05)
+    assert hard["nf_ssb_db"] == pytest.approx(pi2, abs=0.05)
     noisy = mixer.nf_validation(1e3, True, tag="tnfv")
-    assert noisy["nf_ssb_db"] - hard["nf_ssb_db"] == pytest.approx(3.0103, abs=0.01)
+    assert noisy["nf_ssb_circuit_t_db"] - hard["nf_ssb_circuit_t_db"] == pytest.approx(3.0103, abs=0.01)
+    assert noisy["nf_ssb_db"] - hard["nf_ssb_db"] == pytest.approx(10 * math.log10(1 + 300.15 / 290), abs=0.01)
+    assert noisy["nf_ssb_db"] == pytest.approx(noisy["nf_analytic_db"], abs=0.05)
     soft = mixer.nf_validation(5.0, False, tag="tnfv")
     assert soft["nf_ssb_db"] == pytest.approx(soft["nf_analytic_db"], abs=0.02)
+    assert soft["nf_ssb_circuit_t_db"] == pytest.approx(soft["nf_analytic_circuit_t_db"], abs=0.02)
     tr = mixer.nf_validation_tran(5.0, tag="tnfv_tr")
     assert tr["g_tran"] == pytest.approx(tr["g_analytic"], rel=1e-3)
+
+
+def test_nf_method_at_125c_refers_circuit_noise_to_290k_and_keeps_the_source_s():
+    """At 125 C (wcs_lv_hot) the ideal commutator is still pi^2/4 at both references, and the noisy termination adds
+    3.01 dB at the circuit temperature but 10 log10(1 + 398.15/290) = 3.75 dB referred to 290 K."""
+    pi2 = 10 * math.log10(math.pi ** 2 / 4)
+    hard = mixer.nf_validation(1e3, False, tag="tnfv_hot", corner="wcs_lv_hot")
+    noisy = mixer.nf_validation(1e3, True, tag="tnfv_hot", corner="wcs_lv_hot")
+    assert hard["nf_ssb_circuit_t_db"] == pytest.approx(pi2, abs=0.05) and hard["nf_ssb_db"] == pytest.approx(pi2, abs=0.05)
+    assert noisy["nf_ssb_circuit_t_db"] - hard["nf_ssb_circuit_t_db"] == pytest.approx(3.0103, abs=0.01)
+    assert noisy["nf_ssb_db"] - hard["nf_ssb_db"] == pytest.approx(10 * math.log10(1 + 398.15 / 290), abs=0.01)
+    assert noisy["nf_ssb_db"] == pytest.approx(noisy["nf_analytic_db"], abs=0.05)

@@ -12,8 +12,19 @@ def ideal():
 
 
 def test_method_reproduces_pi2_over_4(ideal):
+    """pi^2/4 with the source at the circuit temperature (ngspice's figure) and referred to 290 K (the source is the
+    commutator's only noise, so its SSB figure is pi^2/4 at any reference)."""
     assert ideal["a_c"] == pytest.approx(1 / math.pi, rel=2e-3)
+    assert abs(ideal["nf_circuit_t_db"] - ideal["nf_analytic_db"]) < 0.05
     assert abs(ideal["nf_db"] - ideal["nf_analytic_db"]) < 0.05
+    assert ideal["source_ratio"] == pytest.approx(math.pi ** 2 / 4, rel=5e-3)
+
+
+def test_method_at_125c_still_gives_pi2_over_4_at_both_references():
+    hot = mixnoise.validate_ideal(phases=8, corner="wcs_lv_hot")
+    assert hot["temp_c"] == 125.0
+    assert abs(hot["nf_circuit_t_db"] - hot["nf_analytic_db"]) < 0.05
+    assert abs(hot["nf_db"] - hot["nf_analytic_db"]) < 0.05
 
 
 def test_a_dsb_gain_would_be_caught(ideal):

@@ -28,6 +28,7 @@ from .. import BLOCKS, BUILD
 from .. import spice
 from ..corners import Corner, get as get_corner
 from . import include, include_variant, soa_entry, write_variant
+from ..noise import K_B as K_BOLTZ, T0, kelvin, nf_to_t0
 
 TB = BLOCKS / "mixer" / "tb_mixer.spice"
 F_RF, F_LO, F_IF = 5.5e9, 4.5e9, 1.0e9
@@ -178,13 +179,18 @@ def mc_metrics(res: spice.Result, runs: int, seed0: int = SEED0) -> list[dict]:
 #   time-averaged output PSD  N = <N_k>                      (every folded sideband included)
 #   conversion gain (USB)     G = |(1/K) sum_k H_k exp(-j phi_k)|   (first Fourier coefficient of the frozen gain)
 #   F_SSB = N / (4 k T R_s G^2)                              (only the source noise of the signal band is input noise)
+# That F is at the circuit temperature T (ngspice's source noise is at T). Referred to T0 = 290 K (IEEE, for a
+# multi-response transducer: the source at T0 in every band that reaches the IF, only the signal band's response is
+# input noise) with otrex.noise.nf_to_t0 and r = <|H_k|^2> / G^2, the source's whole output noise over its signal
+# part (the source resistor's noise reaches the output through H_k, like the EMF):  F_290 = r + (F_T - r) T / T0.
 # The output network's frequency response multiplies N and G^2 alike and cancels in F, so evaluating at f_RF is
 # right for the RF-side sources (source, termination, RF pair) and neutral for the output side.
 # Reference check: an ideal hard-switched (+-1) commutating mixer driven from a noisy R_s into a noiseless load has
 # F_SSB = 1 / (2/pi)^2 = pi^2/4 = 3.92 dB (Darabi & Abidi, IEEE JSSC 35(1) 2000, "Noise in RF-CMOS mixers: a simple
-# physical model", eq. for the ideal switching mixer; Terrovitis & Meyer, JSSC 34(6) 1999).
+# physical model", eq. for the ideal switching mixer; Terrovitis & Meyer, JSSC 34(6) 1999). Its only noise is the
+# source's, so pi^2/4 holds with the source at the reference temperature: at the circuit temperature for F_T, and at
+# 290 K for F_290 (r = F_T). A noisy termination is circuit noise: F_T = 2 r, F_290 = r (1 + T/T0).
 K_PH = 32
-K_BOLTZ = 1.380649e-23
 TB_NF = BLOCKS / "mixer" / "tb_mixer_nf.spice"
 
 
@@ -217,28 +223,40 @@ def _ltv_nf(res: spice.Result, k: int, diff: tuple[str, str] | None, single: str
             h[i] = res.vec(f"ac{i}", single)[0]
         n[i] = float(np.real(res.vec(f"nz{i}", "onoise_spectrum")[0])) ** 2
     g = abs(np.mean(h * np.exp(-1j * ph)))
-    src = 4 * K_BOLTZ * (temp_c + 273.15) * r_s
-    f = float(np.mean(n)) / (src * g ** 2)
-    return {"nf_ssb_db": 10 * math.log10(f), "g_ltv": g, "noise_avg_v2hz": float(np.mean(n)),
+    src = 4 * K_BOLTZ * float(kelvin(temp_c)) * r_s
+    f = float(np.mean(n)) / (src * g ** 2)                 # source noise at the circuit temperature
+    r_src = float(np.mean(np.abs(h) ** 2)) / g ** 2       # the source's output noise over its signal-band part
+    nf_t = 10 * math.log10(f)
+    return {"nf_ssb_db": nf_to_t0(nf_t, temp_c, r_src), "nf_ssb_circuit_t_db": nf_t,
+            "nf_reference": f"nf_ssb_db referred to T0 = {T0:g} K (IEEE SSB: source at T0 in every converting band); "
+                            f"nf_ssb_circuit_t_db: source at the circuit temperature {temp_c:g} C",
+            "source_ratio": r_src, "nf_ssb_t0_source_ratio_1_db": nf_to_t0(nf_t, temp_c),
+            "temp_c": temp_c, "g_ltv": g, "noise_avg_v2hz": float(np.mean(n)),
             "noise_min_max_v2hz": [float(n.min()), float(n.max())]}
 
 
-def nf_validation(a: float = 1e3, noisy_termination: bool = False, k: int = K_PH, tag: str = "nfval") -> dict:
+def nf_validation(a: float = 1e3, noisy_termination: bool = False, k: int = K_PH, tag: str = "nfval",
+                  corner: Corner | str = "typ") -> dict:
     """The frozen-LO method on an ideal commutating mixer (B-source v(in)*tanh(a*v(lo)), 50-ohm source into a
-    50-ohm termination, noiseless load). Analytic: F_SSB = <h^2>/|c1|^2 with h = tanh(a sin phi) (pi^2/4 for a->inf);
-    a noisy termination doubles F (+3.01 dB)."""
+    50-ohm termination, noiseless load) at the corner's temperature. Analytic, source at the circuit temperature:
+    F_T = <h^2>/|c1|^2 with h = tanh(a sin phi) (pi^2/4 for a->inf); a noisy termination doubles it (+3.01 dB).
+    Referred to 290 K: r = <h^2>/|c1|^2, F_290 = r (quiet termination) or r (1 + T/T0) (noisy termination)."""
+    c = get_corner(corner) if isinstance(corner, str) else corner
     net = "\n".join(["VRF rfs 0 dc 0 ac 1", "RS rfs in 50",
                       f"RIN in 0 50{'' if noisy_termination else ' noisy=0'}",
                       "VLO lo 0 dc 0", f"BMIX out 0 V = v(in)*tanh({a:g}*v(lo))", "RL out 0 1k noisy=0"])
     alters = [[f"VLO dc = {math.sin(p):.9f}"] for p in _phases(k)]
-    res = spice.run(f"{tag}_{k}_{'n' if noisy_termination else 'q'}", net,
-                    _frozen_ctl(alters, F_RF, "v(out)", None, "VRF"), "typ")
-    m = _ltv_nf(res, k, None, "v(out)", get_corner("typ").temp)
+    res = spice.run(f"{tag}_{k}_{'n' if noisy_termination else 'q'}_{c.name}", net,
+                    _frozen_ctl(alters, F_RF, "v(out)", None, "VRF"), c)
+    m = _ltv_nf(res, k, None, "v(out)", c.temp)
     phi = np.linspace(0, 2 * np.pi, 200001)[:-1]
     hh = np.tanh(a * np.sin(phi))
     c1 = abs(np.mean(hh * np.exp(-1j * phi)))
-    f_an = np.mean(hh ** 2) / c1 ** 2 * (2 if noisy_termination else 1)
-    m.update({"a": a, "noisy_termination": noisy_termination, "nf_analytic_db": 10 * math.log10(f_an),
+    r_an = np.mean(hh ** 2) / c1 ** 2
+    f_an = r_an * (2 if noisy_termination else 1)
+    f_an_t0 = r_an * (1 + float(kelvin(c.temp)) / T0) if noisy_termination else r_an
+    m.update({"a": a, "noisy_termination": noisy_termination, "corner": c.name,
+              "nf_analytic_circuit_t_db": 10 * math.log10(f_an), "nf_analytic_db": 10 * math.log10(f_an_t0),
               "g_analytic": c1 / 2, "pi2_over_4_db": 10 * math.log10(math.pi ** 2 / 4)})
     return m
 
@@ -267,7 +285,8 @@ def nf_block_text(block_text: str | None = None) -> str:
 
 def mixer_nf(corner: Corner | str = "typ", *, lo_vpp: float = LO_VPP, k: int = K_PH, tag: str = "mixnf",
              block_text: str | None = None) -> dict:
-    """Frozen-LO SSB noise figure of the mixer at a corner (quad-base waveform from the nominal transient)."""
+    """Frozen-LO SSB noise figure of the mixer at a corner (quad-base waveform from the nominal transient):
+    nf_ssb_db referred to T0 = 290 K, nf_ssb_circuit_t_db with the source at the circuit temperature."""
     if isinstance(corner, str):
         corner = get_corner(corner)
     r = spice.run(**tran_job(f"{tag}_{corner.name}_tran", corner, lo_vpp=lo_vpp, block_text=block_text))
@@ -386,8 +405,12 @@ def run(corners: list[Corner], short: bool) -> dict:
     extra = {
         "conv_gain_at_lo_0p6vpp_db": lo_min,
         "nf_ssb_db": nf.get("nf_ssb_db"),
+        "nf_ssb_reference": "referred to T0 = 290 K (IEEE SSB); nf.nf_ssb_circuit_t_db: source at the circuit "
+                            "temperature",
         "nf": {**nf, "method": "frozen-LO linear time-varying approximation (README 'Noise figure'): K phases of "
-                              "the LO cycle, op+ac+noise at f_RF per phase, F = <N_k>/(4kTR_s |c1(H_k)|^2)",
+                              "the LO cycle, op+ac+noise at f_RF per phase, F_T = <N_k>/(4kTR_s |c1(H_k)|^2) at the "
+                              "circuit temperature T, F_290 = r + (F_T - r) T/290 with r = <|H_k|^2>/|c1(H_k)|^2 "
+                              "(otrex.noise.nf_to_t0)",
                "validation": val, "validation_tran_gain": val_tr},
         "definitions": {
             "conv_gain": "20log10(|V_IF,diff(1 GHz)| / (E_RF/2)), E_RF = 50-ohm source EMF, -30 dBm available, "

@@ -135,16 +135,34 @@ ngspice has no periodic noise analysis. Method (`mixer_nf`, bench `tb_mixer_nf.s
    G = |(1/K) Σ H_k e^{−jφ_k}|; F_SSB = ⟨N_k⟩ / (4kT R_s G²) (only the source noise of the signal band is input
    noise). The output network's frequency response multiplies N and G² alike and cancels in F, so evaluating at
    f_RF is right for the RF-side sources (source, termination, RF pair) and neutral for the output side. kT at the
-   circuit temperature (ngspice noise uses it, KIT_NOTES).
+   circuit temperature (ngspice noise uses it, KIT_NOTES): that F_T has the source at the circuit temperature.
+4. **Referred to T0 = 290 K** (the figure reported, `nf_ssb_db`; issue 14): `otrex.noise.nf_to_t0` with
+   r = ⟨|H_k|²⟩ / G², the source's whole output noise over its signal-band part (the source resistor's noise reaches
+   the IF through H_k, like the EMF): F₂₉₀ = r + (F_T − r)·T/290. This is the IEEE SSB figure of a multi-response
+   transducer - the source at 290 K in every band that converts to the IF, only the signal band's response counted
+   as input noise; for a two-port (r = 1) it is the textbook 1 + (F_T − 1)·T/290. Counting the source's own image
+   noise as circuit noise instead (r = 1 for the mixer) would move the figure by (r − 1)(T/290 − 1): +0.04 dB at
+   125 °C, −0.04 dB at −40 °C here (kept as `nf_ssb_t0_source_ratio_1_db`). The circuit-temperature figure stays as
+   `nf_ssb_circuit_t_db`.
 
 Validation (`nf_validation`, tests/test_mixer.py): the same code path on an ideal commutating mixer, a B-source
-v_out = v_in · tanh(a · v_lo) fed from a noisy 50 Ω source into a noiseless 50 Ω termination:
-- a = 1000 (hard ±1 switching): 3.908 dB vs π²/4 = 3.922 dB, the classic ideal-switching-mixer SSB NF (Darabi &
-  Abidi, "Noise in RF-CMOS mixers: a simple physical model", IEEE JSSC 35(1), 2000; Terrovitis & Meyer, "Noise in
-  current-commutating CMOS mixers", IEEE JSSC 34(6), 1999). The 0.014 dB is the K = 32 sampling of c1.
-- noisy termination: +3.010 dB exactly (6.919 vs 6.930 dB).
-- a = 5 (soft switching): 3.470 dB vs ⟨tanh²⟩/|c1|² = 3.469 dB by quadrature; the transient conversion gain of that
-  circuit equals |c1|/2 to 2·10⁻⁵.
+v_out = v_in · tanh(a · v_lo) fed from a noisy 50 Ω source into a noiseless 50 Ω termination. Which reference: the
+analytic π²/4 is the figure with the source at the reference temperature; the source is the ideal circuit's only
+noise, so it holds for F_T (source at the circuit temperature) and for F₂₉₀ (source at 290 K) alike; a noisy
+termination is circuit noise, +3.01 dB at the circuit temperature, +10 log10(1 + T/290) at 290 K. Measured at 27 °C
+(both references; tests/test_mixer.py also runs 125 °C, tests/test_mixnoise.py the transient-gain form at 27 and 125 °C):
+- a = 1000 (hard ±1 switching): 3.908 dB vs π²/4 = 3.922 dB at both references, the classic ideal-switching-mixer
+  SSB NF (Darabi & Abidi, "Noise in RF-CMOS mixers: a simple physical model", IEEE JSSC 35(1), 2000; Terrovitis &
+  Meyer, "Noise in current-commutating CMOS mixers", IEEE JSSC 34(6), 1999). The 0.014 dB is the K = 32 sampling
+  of c1.
+- noisy termination: circuit temperature +3.010 dB exactly (6.919 vs 6.930 dB); referred to 290 K 6.994 vs
+  6.930 + 0.075 = 7.005 dB at 27 °C, 7.661 vs 7.672 dB at 125 °C, 6.471 vs 6.482 dB at −40 °C.
+- a = 5 (soft switching): 3.470 dB vs ⟨tanh²⟩/|c1|² = 3.469 dB by quadrature (both references); the transient
+  conversion gain of that circuit equals |c1|/2 to 2·10⁻⁵.
+
+Result (frozen-LO, K = 32), source at the circuit temperature → **referred to 290 K**: typ 14.394 → **14.532 dB**,
+wcs 1.6 V 125 °C 14.916 → **16.211 dB**, wcs 2.0 V −40 °C 14.622 → **13.754 dB** (r = 2.19 / 2.12 / 2.19).
+The figures below this line were written before the 290 K reference (circuit temperature).
 
 Result at typ: **NF_SSB ≈ 14.4 dB** (extra["nf_ssb_db"]); 3 dB of it is the resistive input termination. Chain
 (milestone-1 Friis with this figure, LNA 1.7 dB / 15 dB worst gain): ≈ 3.7 dB against the 6 dB limit (F = 1.48 + (27.5 − 1)/31.6 = 2.32).
