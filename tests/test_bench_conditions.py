@@ -60,10 +60,10 @@ def test_chain_measures_both_band_edges_and_the_centre_of_its_rows(monkeypatch):
         return {"gain_db": 25.0, "idd_ma": 10.0}
     fb = np.linspace(*f_of("chain", "gain"), 13)
     sp = {"f_band": fb, "s_band": np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], dtype=complex), (13, 1, 1)),
-          "nf_band": np.full(13, 1.5)}
+          "nf_band": np.full(13, 1.5), "nf_band_circuit_t": np.full(13, 1.4)}
     from otrex.benches import mixer
     monkeypatch.setattr(chain, "conversion", conv)
-    monkeypatch.setattr(mixer, "mixer_nf", lambda c, tag=None: {"nf_ssb_db": 10.0})
+    monkeypatch.setattr(mixer, "mixer_nf", lambda c, tag=None: {"nf_ssb_db": 10.0, "nf_ssb_circuit_t_db": 9.9})
     monkeypatch.setattr(lna, "sp_run", lambda c, tag="": sp)
     m = chain.measure(corners.get("typ"))
     lo, hi = f_of("chain", "gain")

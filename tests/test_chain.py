@@ -29,12 +29,16 @@ def typ55():
 def test_chain_gain_current_and_nf_at_typical(typ55):
     assert LIM["gain"].ok(typ55["gain_db"]), typ55
     assert LIM["idd"].ok(typ55["idd_ma"]), typ55
-    f_mix = 10 ** (mixer.mixer_nf(TYP, tag="t_chain_mixnf")["nf_ssb_db"] / 10)
+    mix = mixer.mixer_nf(TYP, tag="t_chain_mixnf")
+    f_mix = 10 ** (mix["nf_ssb_db"] / 10)
     sp = lna.sp_run(TYP, tag="_t_chain")
     nf = chain.noise_figure(sp, 5.5e9, f_mix)
     assert LIM["nf"].ok(nf), nf
     # Friis: the chain NF lies between the LNA's own NF and the LNA's NF plus the mixer's full NF
     assert sp["nf_f0"] < nf < sp["nf_f0"] + 10 * math.log10(f_mix)
+    # both stages referred to 290 K; at 27 C each is a little above its circuit-temperature figure, so is the chain
+    nf_t = chain.noise_figure(sp, 5.5e9, 10 ** (mix["nf_ssb_circuit_t_db"] / 10), "nf_band_circuit_t")
+    assert 0 < nf - nf_t < 0.1
 
 
 def test_planted_fault_lo_on_one_phase_fails_chain_gain(typ55):

@@ -8,7 +8,9 @@ Noise figure: ngspice has no periodic noise analysis. Friis over the two stages,
 F = F_LNA + (F_mix,SSB - 1) / G_A,LNA, where F_LNA and the available gain G_A = |S21|^2 / (1 - |S22|^2) come from the
 LNA's `.sp` at the same corner and frequency, and F_mix,SSB from the frozen-LO phase average of the mixer bench
 (otrex.benches.mixer.mixer_nf; the method is validated against the analytic SSB NF of an ideal commutator, pi^2/4,
-in tests/test_mixnoise.py and tests/test_mixer.py) on the mixer in its 50-ohm bench.
+in tests/test_mixnoise.py and tests/test_mixer.py) on the mixer in its 50-ohm bench. Both factors are referred to
+T0 = 290 K (otrex.noise.nf_to_t0), so Friis over them gives the chain's NF referred to 290 K; the same Friis over
+ngspice's circuit-temperature figures is kept beside it (nf_circuit_t) for comparison.
 """
 from __future__ import annotations
 
@@ -62,17 +64,20 @@ def conversion(c: Corner, f_rf: float, top_text: str | None = None) -> dict:
     return dict(gain_db=20 * math.log10(a / (RF_EMF / 2)), idd_ma=float(-np.mean(r.vec("tt", "i(vdd)").real[sel]) * 1e3))
 
 
-def noise_figure(sp: dict, f_rf: float, f_mix_ssb: float) -> float:
-    """Friis over the LNA's .sp result `sp` (otrex.benches.lna.sp_run) and the mixer's SSB noise factor."""
+def noise_figure(sp: dict, f_rf: float, f_mix_ssb: float, nf_key: str = "nf_band") -> float:
+    """Friis over the LNA's .sp result `sp` (otrex.benches.lna.sp_run) and the mixer's SSB noise factor, dB.
+    Both at the same reference: nf_key "nf_band" (LNA referred to 290 K) with the mixer's 290 K factor (the chain
+    row), or "nf_band_circuit_t" with the mixer's circuit-temperature factor (for comparison only)."""
     i = int(np.argmin(abs(sp["f_band"] - f_rf)))
     s = sp["s_band"][i]
     g_a = abs(s[1, 0]) ** 2 / (1 - abs(s[1, 1]) ** 2)
-    f = 10 ** (float(sp["nf_band"][i]) / 10) + (f_mix_ssb - 1) / g_a
+    f = 10 ** (float(sp[nf_key][i]) / 10) + (f_mix_ssb - 1) / g_a
     return 10 * math.log10(f)
 
 
 def measure(c: Corner) -> dict:
-    """Conversion gain at 5.2/5.5/5.8 GHz, NF by Friis at the same frequencies, supply current - one corner."""
+    """Conversion gain at 5.2/5.5/5.8 GHz, NF (referred to 290 K) by Friis at the same frequencies, supply current -
+    one corner."""
     from . import mixer as _mixer
     f_lo, f_hi = FREQS_BAND
     freqs = (f_lo, (f_lo + f_hi) / 2, f_hi)       # both band edges and the centre
@@ -84,7 +89,10 @@ def measure(c: Corner) -> dict:
     f_mix = 10 ** (mix_nf["nf_ssb_db"] / 10)
     sp = _lna.sp_run(c, tag="_chain")
     nfs = {f: noise_figure(sp, f, f_mix) for f in freqs}
-    return dict(conversion=conv, nf=nfs, f_mix_ssb_db=mix_nf["nf_ssb_db"],
+    f_mix_t = 10 ** (mix_nf["nf_ssb_circuit_t_db"] / 10)
+    nfs_t = {f: noise_figure(sp, f, f_mix_t, "nf_band_circuit_t") for f in freqs}
+    return dict(conversion=conv, nf=nfs, f_mix_ssb_db=mix_nf["nf_ssb_db"], nf_circuit_t=nfs_t,
+                f_mix_ssb_circuit_t_db=mix_nf["nf_ssb_circuit_t_db"],
                 gain=min(v["gain_db"] for v in conv.values()), nf_max=max(nfs.values()), idd=conv[freqs[1]]["idd_ma"])
 
 
@@ -97,5 +105,8 @@ def run(corners: list[Corner], short: bool = True) -> dict:
         rows += [{"name": "gain", "corner": c.name, "value": m["gain"]},
                  {"name": "nf", "corner": c.name, "value": m["nf_max"]},
                  {"name": "idd", "corner": c.name, "value": m["idd"]}]
-        extra["corners"][c.name] = {k: m[k] for k in ("conversion", "nf", "f_mix_ssb_db")}
+        extra["corners"][c.name] = {k: m[k] for k in ("conversion", "nf", "f_mix_ssb_db", "nf_circuit_t",
+                                                      "f_mix_ssb_circuit_t_db")}
+        extra["corners"][c.name]["nf_reference"] = ("nf, f_mix_ssb_db referred to T0 = 290 K; *_circuit_t: source "
+                                                    "noise at the circuit temperature (ngspice's own)")
     return {"rows": rows, "soa": soa, "extra": extra}
