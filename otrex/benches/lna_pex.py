@@ -32,7 +32,8 @@ def _one(c: Corner, block_text: str | None):
         rows = [{"name": n, "corner": c.name, "value": sp[n]}
                 for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
         rows.append({"name": "iip3", "corner": c.name, "value": float("nan")})
-        return rows, {"nf_sp_f0": sp["nf_f0"], "gain_f0": sp["gain_f0"], "iip3_error": str(e)[:300]}
+        return rows, {"nf_sp_f0": sp["nf_f0"], "gain_f0": sp["gain_f0"], "iip3_error": str(e)[:300],
+                      "nf_sp_f0_circuit_t": sp["nf_f0_circuit_t"], "nf_max_circuit_t": sp["nf_circuit_t"]}
 
 
 def _measure(corners: list[Corner], block_text: str | None, with_soa: bool):
@@ -41,7 +42,9 @@ def _measure(corners: list[Corner], block_text: str | None, with_soa: bool):
     rows, soa, per = [], [], {}
     for c, (r, info) in zip(corners, measured):
         rows += r
-        per[c.name] = {"nf_f0": info["nf_sp_f0"], "gain_f0": info["gain_f0"]}
+        # NF referred to T0 = 290 K (the rows); ngspice's circuit-temperature figures beside them
+        per[c.name] = {"nf_f0": info["nf_sp_f0"], "gain_f0": info["gain_f0"],
+                       "nf_f0_circuit_t": info.get("nf_sp_f0_circuit_t"), "nf_max_circuit_t": info.get("nf_max_circuit_t")}
         if info.get("iip3_error"):
             per[c.name]["iip3_error"] = info["iip3_error"]
         if with_soa:
