@@ -6,6 +6,12 @@
    (r_b + r_e) of the model card, beside ngspice's NFmin.
 3. Pick J_C and Nx of the input device, size L_e (eq. 3.5) and L_g (eq. 3.6), verify on a degenerated input
    stage (blocks/npn_char/tb_input_stage.spice, ideal L in this bench only) and write reports/sizing.{md,json}.
+
+Every NF reported (sizing.md, sizing.json, the plot) is referred to T0 = 290 K (otrex.noise.nf_to_t0) - ngspice's
+NFmin and eq. (3.1) alike, both evaluated for the device at 27 C (the sweep's circuit temperature), so the eq. (3.1)
+comparison stays like with like. The X-parameter cross-check is a check of the arithmetic against ngspice's own
+figure and stays at ngspice's reference (the circuit temperature, 300.15 K). The search and the bench tuning rank
+figures at the circuit temperature: the conversion is monotonic at one temperature, so the choice is the same.
 """
 from __future__ import annotations
 
@@ -22,7 +28,8 @@ import numpy as np
 
 from . import BLOCKS, BUILD, REPORTS, SPEC_DIR
 from . import kit, spice
-from .noise import K_B, Q_E, f_to_db, nfmin_eq31
+from .corners import get as _corner
+from .noise import K_B, Q_E, T0, f_to_db, kelvin, nf_to_t0, nfmin_eq31
 
 TB_NOISE = BLOCKS / "npn_char" / "tb_npn_noise.spice"
 FREQS = (5.2e9, 5.5e9, 5.8e9)
@@ -30,6 +37,17 @@ F0 = 5.5e9
 #: effective emitter area of one npn13G2 emitter, 0.07 x 0.9 um^2 (SG13G2_os_process_spec.pdf, NPN13G2 rows)
 A_E_UNIT = 0.07e-6 * 0.9e-6
 VCE = 1.0
+#: every sizing deck runs at the typical corner (spice.run's default): its temperature is the devices' (27 C)
+SWEEP_CORNER = "typ"
+
+
+def sweep_temp_c() -> float:
+    return _corner(SWEEP_CORNER).temp
+
+
+def nf_290(nf_db):
+    """An NF (dB) of a sizing deck (circuit temperature sweep_temp_c()) referred to T0 = 290 K."""
+    return nf_to_t0(nf_db, sweep_temp_c())
 
 
 @dataclass
@@ -114,9 +132,11 @@ def sweep(nxs=(1, 2, 4, 6, 8, 10), n_per_decade: int = 8, i_lo=10e-6, i_hi=3e-3)
     return pts
 
 
-def eq31_db(pts: list[Point], f0: float = F0, temp: float = 300.15, card: dict | None = None) -> np.ndarray:
-    """eq. (3.1) for a list of points of one Nx, from the fT and beta those points measured."""
+def eq31_db(pts: list[Point], f0: float = F0, temp: float | None = None, card: dict | None = None) -> np.ndarray:
+    """eq. (3.1) for a list of points of one Nx, from the fT and beta those points measured. Device temperature `temp`
+    (K; default: the sweep's), the source at the same temperature - ngspice's reference; nf_290() refers it to 290 K."""
     card = card or model_card()
+    temp = float(kelvin(sweep_temp_c())) if temp is None else temp
     out = []
     for p in pts:
         _, db = nfmin_eq31(p.j_c, a_e=p.nx * A_E_UNIT, r_be=r_be(p.nx, card), f0=f0, f_t=p.f_t, beta=p.beta,
@@ -240,10 +260,11 @@ def refine(d: dict, s11_target_db: float = -14.0, vcc: float = 1.8, vcas: float 
 
 # ------------------------------------------------------------------------------------------ eq. 3.1 check
 def eq31_stats(pts: list[Point]) -> dict:
-    """How well eq. (3.1) tracks ngspice's NFmin at 5.5 GHz over one Nx sweep."""
+    """How well eq. (3.1) tracks ngspice's NFmin at 5.5 GHz over one Nx sweep; both referred to T0 = 290 K (device at
+    27 C in both, one conversion: like with like)."""
     pts = sorted(pts, key=lambda p: p.j_c)
-    ng = np.array([p.at("nfmin_db") for p in pts])
-    eq = eq31_db(pts)
+    ng = np.atleast_1d(nf_290([p.at("nfmin_db") for p in pts]))
+    eq = np.atleast_1d(nf_290(eq31_db(pts)))
     i_ng, i_eq = int(np.argmin(ng)), int(np.argmin(eq))
     d = eq - ng
     return dict(nx=pts[0].nx, n_points=len(pts), n_below_min=i_ng,
@@ -280,11 +301,11 @@ def plot_nfmin(pts: list[Point], path: Path) -> None:
     for nx in sorted({p.nx for p in pts}):
         P = sorted((p for p in pts if p.nx == nx), key=lambda p: p.j_c)
         j = [p.j_c_ma_um2 for p in P]
-        (ln,) = ax.semilogx(j, [p.at("nfmin_db") for p in P], "o-", ms=3, label=f"Nx={nx} ngspice")
-        ax.semilogx(j, eq31_db(P), "--", color=ln.get_color(), lw=1)
+        (ln,) = ax.semilogx(j, nf_290([p.at("nfmin_db") for p in P]), "o-", ms=3, label=f"Nx={nx} ngspice")
+        ax.semilogx(j, nf_290(eq31_db(P)), "--", color=ln.get_color(), lw=1)
     ax.set_xlabel("J_C (mA/um^2)")
-    ax.set_ylabel("NFmin at 5.5 GHz (dB)")
-    ax.set_title("npn13G2 NFmin vs J_C, Vce = 1 V (dashed: eq. 3.1)")
+    ax.set_ylabel(f"NFmin at 5.5 GHz (dB, referred to {T0:g} K)")
+    ax.set_title(f"npn13G2 NFmin vs J_C, Vce = 1 V, {sweep_temp_c():g} C (dashed: eq. 3.1)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -343,15 +364,20 @@ def main(argv=None) -> int:
     tuned, ver = refine(best)
     om = output_match(ver["y22_f0"].imag / (2 * np.pi * F0))
     go = tuned["gamma_opt"]
+    nf_v, nfmin_v = nf_290(ver["nf_db_f0"]), nf_290(ver["nfmin_db_f0"])
     out = dict(
         nx=best["nx"], m=best["m"], n_emitters=best["nx"] * best["m"], j_c=best["j_c"] * 1e-9,
         j_c_unit="mA/um^2", i_c=ver["i_c"], i_c_max=i_c_max, vce=VCE, f0=F0,
-        nfmin_db=best["nfmin_db"], rn=best["rn"], gamma_opt=[go.real, go.imag],
+        nf_reference=f"every NF in dB referred to T0 = {T0:g} K (device at {sweep_temp_c():g} C); *_circuit_t: "
+                     "ngspice's figure, source at the circuit temperature",
+        nfmin_db=nf_290(best["nfmin_db"]), nfmin_db_circuit_t=best["nfmin_db"], rn=best["rn"],
+        gamma_opt=[go.real, go.imag],
         c_pi=best["c_pi"], g_m=best["g_m"],
-        hand=dict(l_e=best["l_e"], l_g=best["l_g"], c_x=best["c_x"], nf_est_db=best["nf_est_db"]),
+        hand=dict(l_e=best["l_e"], l_g=best["l_g"], c_x=best["c_x"], nf_est_db=nf_290(best["nf_est_db"])),
         l_e=tuned["l_e"], l_g=tuned["l_g"], c_x=tuned["c_x"], l_d=om["l_d"], c_o1=om["c_o1"], r_p=om["r_p"],
-        verify=dict(s11_max_band_db=ver["s11_max_band_db"], nf_db=ver["nf_db_f0"], nfmin_db=ver["nfmin_db_f0"],
-                    nf_minus_nfmin_db=ver["nf_db_f0"] - ver["nfmin_db_f0"], s21_db=ver["s21_db_f0"],
+        verify=dict(s11_max_band_db=ver["s11_max_band_db"], nf_db=nf_v, nfmin_db=nfmin_v,
+                    nf_minus_nfmin_db=nf_v - nfmin_v, nf_db_circuit_t=ver["nf_db_f0"],
+                    nfmin_db_circuit_t=ver["nfmin_db_f0"], s21_db=ver["s21_db_f0"],
                     vbb=ver["vbb"], c_out=om["c_out"]),
         eq31=stats, nf_crosscheck=nf_crosscheck(), form="short" if a.short else "long")
     a.out.mkdir(parents=True, exist_ok=True)
@@ -369,8 +395,8 @@ def main(argv=None) -> int:
     for r in out["nf_crosscheck"]:
         if not (abs(r["nf_ieee_db"] - r["nf_ngspice_db"]) < 1e-3 and abs(r["nf_x_db"] - r["nf_ngspice_db"]) < 1e-3):
             bad.append(f"X-parameter cross-check off at Z_s = {r['z_s']} ohm: {r}")
-    if ver["nf_db_f0"] - ver["nfmin_db_f0"] > 0.5:
-        bad.append(f"input stage NF - NFmin = {ver['nf_db_f0'] - ver['nfmin_db_f0']:.3f} dB > 0.5 dB")
+    if not nf_v - nfmin_v <= 0.5:
+        bad.append(f"input stage NF - NFmin = {nf_v - nfmin_v:.3f} dB (referred to 290 K) > 0.5 dB")
     print((a.out / "sizing.md").read_text())
     for b in bad:
         print("sizing: FAIL", b, file=sys.stderr)
@@ -380,13 +406,20 @@ def main(argv=None) -> int:
 def sizing_md(o: dict, cands: list[dict]) -> str:
     v = o["verify"]
     L = ["# LNA input-device sizing (generated by `make sizing`)", "",
-         f"Form: {o['form']}. Device model: kit npn13G2 (hbt_typ, 27 C), Vce = {o['vce']} V, f0 = 5.5 GHz.", "",
+         f"Form: {o['form']}. Device model: kit npn13G2 (hbt_typ, {sweep_temp_c():g} C), Vce = {o['vce']} V, "
+         "f0 = 5.5 GHz.", "",
+         f"**Every NF on this page is in dB referred to T0 = {T0:g} K** (IEEE; source noise at 290 K, device at "
+         f"{sweep_temp_c():g} C), except the X-parameter cross-check at the end, which checks the arithmetic against "
+         "ngspice at ngspice's own reference (the circuit temperature). ngspice gives NF with the source at the "
+         "circuit temperature; otrex.noise.nf_to_t0 refers it: F_290 = 1 + (F_T - 1) T/290.", "",
          "## Eq. (3.1) against ngspice", "",
          "Eq. (3.1) of the LNA thesis (shared/seeds/000_6bebed5b41f6d95b.txt, near line 390) in the form "
          "F = 1 + n/beta + sqrt(2 I_C/V_T (r_b+r_e)(f0^2/f_T^2 + 1/beta) + n^2/beta), I_C = J_C A_E, with "
          "(r_b + r_e) = (rbx + rbi)(4/Nx)^0.95 + re (4/Nx) of the kit model card (sg13g2_hbt_mod.lib; the card "
          "scales base resistance with (4/Nx)^0.95, not 1/Nx), n = the card's nf, f_T = f |h21| at 5.5 GHz and "
-         "beta = I_C/I_B from the same ngspice runs. A_E = 0.07 x 0.9 um^2 per emitter (process spec).", "",
+         "beta = I_C/I_B from the same ngspice runs. A_E = 0.07 x 0.9 um^2 per emitter (process spec). Like with "
+         f"like: eq. (3.1) is evaluated with V_T at {sweep_temp_c():g} C and the source at that temperature, as "
+         "ngspice computes, then both columns are referred to 290 K by the same conversion.", "",
          "| Nx | points (below min) | J_C min ngspice | J_C min eq.3.1 | NFmin ngspice min | eq.3.1 min | "
          "ngspice at eq.3.1 min - min | RMS diff | max diff | verdict |", "|---|---|---|---|---|---|---|---|---|---|"]
     for s in o["eq31"]:
@@ -395,7 +428,8 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
                  f"{s['j_min_eq31']:.2f} | {s['nfmin_ngspice_min_db']:.3f} | {s['nfmin_eq31_min_db']:.3f} | "
                  f"{s['ngspice_at_eq31_min_minus_min_db']:.3f} | {s['rms_db']:.3f} | {s['max_abs_db']:.3f} | "
                  f"{'pass' if not bad else 'FAIL: ' + '; '.join(bad)} |")
-    L += ["", "J_C in mA/um^2, NF in dB. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB (issue 2).", "",
+    L += ["", f"J_C in mA/um^2, NF in dB referred to T0 = {T0:g} K. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB "
+          "(issue 2).", "",
           "![NFmin vs J_C](sizing_nfmin.png)", "",
           "## Input device", "",
           "The minimum of NFmin(J_C) is flat; J_C candidates are the sweep points within 0.05 dB of it. Every "
@@ -406,7 +440,8 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
           "Q = 10 in series with the source) wins.", "",
           f"- chosen: **{o['m']} x npn13G2 Nx={o['nx']}** ({o['n_emitters']} emitters), J_C = {o['j_c']:.2f} mA/um^2,"
           f" I_C = {o['i_c'] * 1e3:.2f} mA",
-          f"- at 5.5 GHz: NFmin = {o['nfmin_db']:.3f} dB, Rn = {o['rn']:.1f} ohm, Gamma_opt = "
+          f"- at 5.5 GHz: NFmin = {o['nfmin_db']:.3f} dB (290 K), Rn = {o['rn']:.1f} ohm (ngspice's, v_n^2/4kT at "
+          f"{sweep_temp_c():g} C), Gamma_opt = "
           f"{o['gamma_opt'][0]:.3f} {o['gamma_opt'][1]:+.3f}j (device alone, 50-ohm reference), "
           f"C_pi = {o['c_pi'] * 1e15:.0f} fF, g_m = {o['g_m'] * 1e3:.1f} mS",
           f"- hand values: L_e = {o['hand']['l_e'] * 1e12:.0f} pH (eq. 3.5), L_g = {o['hand']['l_g'] * 1e9:.3f} nH "
@@ -420,14 +455,15 @@ def sizing_md(o: dict, cands: list[dict]) -> str:
           "| quantity | measured | limit | verdict |", "|---|---|---|---|",
           f"| S11 max over 5.2-5.8 GHz | {v['s11_max_band_db']:.2f} dB | <= {s11_limit():g} dB | "
           f"{'pass' if v['s11_max_band_db'] <= s11_limit() else 'FAIL'} |",
-          f"| NF - NFmin at 5.5 GHz | {v['nf_minus_nfmin_db']:.3f} dB (NF {v['nf_db']:.3f}, NFmin "
+          f"| NF - NFmin at 5.5 GHz (referred to 290 K) | {v['nf_minus_nfmin_db']:.3f} dB (NF {v['nf_db']:.3f}, NFmin "
           f"{v['nfmin_db']:.3f}) | <= 0.5 dB | {'pass' if v['nf_minus_nfmin_db'] <= 0.5 else 'FAIL'} |",
           f"| S21 at 5.5 GHz (50-ohm load, information) | {v['s21_db']:.2f} dB | - | - |", "",
           f"{len(cands)} candidates were evaluated (build/sizing/candidates.json).", "",
           "## X-parameter cross-check against ngspice (npn13G2 Nx=4, I_C = 2 mA, 5.5 GHz)", "",
           "NF at real source impedances: ngspice's own NF (port z0 = Z_s), NF rebuilt from ngspice's NFmin, Rn, "
-          "SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)); "
-          "T0 = 300.15 K because ngspice's noise is at the circuit temperature.", "",
+          "SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)). A check of "
+          "the arithmetic, so at ngspice's own reference: these NFs are referred to the circuit temperature "
+          "(T0 = 300.15 K), not to 290 K.", "",
           "| Z_s (ohm) | NF ngspice (dB) | from NFmin/Rn/SOpt (dB) | via X-parameters (dB) |", "|---|---|---|---|"]
     L += [f"| {r['z_s']:.0f} | {r['nf_ngspice_db']:.6f} | {r['nf_ieee_db']:.6f} | {r['nf_x_db']:.6f} |"
           for r in o["nf_crosscheck"]]

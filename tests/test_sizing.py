@@ -57,6 +57,22 @@ def test_make_sizing_short_writes_verified_design(tmp_path):
     assert o["verify"]["nf_minus_nfmin_db"] <= 0.5
     assert 0 < o["l_e"] < 1e-9 and 0 < o["l_g"] < 10e-9
     assert (tmp_path / "sizing_nfmin.png").stat().st_size > 1000
+    # every NF reported is referred to T0 = 290 K through the one conversion (device at 27 C), and says so
+    from otrex.noise import nf_to_t0
+    assert o["nfmin_db"] == pytest.approx(nf_to_t0(o["nfmin_db_circuit_t"], 27.0), abs=1e-12)
+    assert o["verify"]["nf_db"] == pytest.approx(nf_to_t0(o["verify"]["nf_db_circuit_t"], 27.0), abs=1e-12)
+    assert "referred to T0 = 290 K" in (tmp_path / "sizing.md").read_text()
+
+
+def test_eq31_comparison_is_at_290k_like_with_like(sweep):
+    """Both columns of the eq. (3.1) check - ngspice's NFmin and eq. (3.1) with V_T at 27 C - are referred to 290 K by
+    the same conversion: the minimum reported is ngspice's 27 C figure referred to 290 K."""
+    from otrex.noise import nf_to_t0
+    pts = [p for p in sweep if p.nx == 10]
+    s = sizing.eq31_stats(pts)
+    ng_min = min(p.at("nfmin_db") for p in pts)
+    assert s["nfmin_ngspice_min_db"] == pytest.approx(nf_to_t0(ng_min, 27.0), abs=1e-12)
+    assert s["nfmin_eq31_min_db"] == pytest.approx(float(min(nf_to_t0(sizing.eq31_db(pts), 27.0))), abs=1e-12)
 
 
 def test_verification_bench_catches_a_wrong_l_g(tmp_path):

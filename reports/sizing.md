@@ -2,20 +2,22 @@
 
 Form: long. Device model: kit npn13G2 (hbt_typ, 27 C), Vce = 1.0 V, f0 = 5.5 GHz.
 
+**Every NF on this page is in dB referred to T0 = 290 K** (IEEE; source noise at 290 K, device at 27 C), except the X-parameter cross-check at the end, which checks the arithmetic against ngspice at ngspice's own reference (the circuit temperature). ngspice gives NF with the source at the circuit temperature; otrex.noise.nf_to_t0 refers it: F_290 = 1 + (F_T - 1) T/290.
+
 ## Eq. (3.1) against ngspice
 
-Eq. (3.1) of the LNA thesis (shared/seeds/000_6bebed5b41f6d95b.txt, near line 390) in the form F = 1 + n/beta + sqrt(2 I_C/V_T (r_b+r_e)(f0^2/f_T^2 + 1/beta) + n^2/beta), I_C = J_C A_E, with (r_b + r_e) = (rbx + rbi)(4/Nx)^0.95 + re (4/Nx) of the kit model card (sg13g2_hbt_mod.lib; the card scales base resistance with (4/Nx)^0.95, not 1/Nx), n = the card's nf, f_T = f |h21| at 5.5 GHz and beta = I_C/I_B from the same ngspice runs. A_E = 0.07 x 0.9 um^2 per emitter (process spec).
+Eq. (3.1) of the LNA thesis (shared/seeds/000_6bebed5b41f6d95b.txt, near line 390) in the form F = 1 + n/beta + sqrt(2 I_C/V_T (r_b+r_e)(f0^2/f_T^2 + 1/beta) + n^2/beta), I_C = J_C A_E, with (r_b + r_e) = (rbx + rbi)(4/Nx)^0.95 + re (4/Nx) of the kit model card (sg13g2_hbt_mod.lib; the card scales base resistance with (4/Nx)^0.95, not 1/Nx), n = the card's nf, f_T = f |h21| at 5.5 GHz and beta = I_C/I_B from the same ngspice runs. A_E = 0.07 x 0.9 um^2 per emitter (process spec). Like with like: eq. (3.1) is evaluated with V_T at 27 C and the source at that temperature, as ngspice computes, then both columns are referred to 290 K by the same conversion.
 
 | Nx | points (below min) | J_C min ngspice | J_C min eq.3.1 | NFmin ngspice min | eq.3.1 min | ngspice at eq.3.1 min - min | RMS diff | max diff | verdict |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 | 21 (7) | 1.17 | 2.06 | 0.297 | 0.334 | 0.012 | 0.065 | 0.143 | pass |
-| 2 | 21 (7) | 1.17 | 1.55 | 0.297 | 0.333 | 0.003 | 0.061 | 0.133 | pass |
-| 4 | 21 (7) | 1.17 | 1.55 | 0.298 | 0.337 | 0.003 | 0.064 | 0.141 | pass |
-| 6 | 21 (7) | 1.17 | 1.55 | 0.299 | 0.336 | 0.003 | 0.062 | 0.136 | pass |
-| 8 | 21 (7) | 1.17 | 1.55 | 0.299 | 0.337 | 0.003 | 0.062 | 0.135 | pass |
-| 10 | 21 (7) | 1.17 | 1.55 | 0.300 | 0.339 | 0.003 | 0.063 | 0.137 | pass |
+| 1 | 21 (7) | 1.17 | 2.06 | 0.307 | 0.345 | 0.012 | 0.067 | 0.147 | pass |
+| 2 | 21 (7) | 1.17 | 1.55 | 0.307 | 0.344 | 0.003 | 0.063 | 0.138 | pass |
+| 4 | 21 (7) | 1.17 | 1.55 | 0.308 | 0.348 | 0.003 | 0.066 | 0.146 | pass |
+| 6 | 21 (7) | 1.17 | 1.55 | 0.309 | 0.348 | 0.003 | 0.064 | 0.140 | pass |
+| 8 | 21 (7) | 1.17 | 1.55 | 0.309 | 0.348 | 0.003 | 0.064 | 0.140 | pass |
+| 10 | 21 (7) | 1.17 | 1.55 | 0.310 | 0.350 | 0.004 | 0.065 | 0.141 | pass |
 
-J_C in mA/um^2, NF in dB. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB (issue 2).
+J_C in mA/um^2, NF in dB referred to T0 = 290 K. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB (issue 2).
 
 ![NFmin vs J_C](sizing_nfmin.png)
 
@@ -24,7 +26,7 @@ J_C in mA/um^2, NF in dB. Limits: 0.05 dB, 0.1 dB, RMS 0.1 dB, max 0.3 dB (issue
 The minimum of NFmin(J_C) is flat; J_C candidates are the sweep points within 0.05 dB of it. Every (Nx, m, J_C) with I_C <= 4.0 mA (LNA limit minus 1 mA for bias and corner spread) is hand-designed: a base-emitter C_x (the thesis' added C_be, sec. 3.3.3) moves Y_opt by -j w C_x until R_opt = 50 ohm (a lossless shunt C leaves NFmin, Rn and G_opt alone), then L_e from eq. (3.5) and L_g from eq. (3.6) with C_pi + C_x. The candidate with the lowest NF estimate (L_g of Q = 10 in series with the source) wins.
 
 - chosen: **4 x npn13G2 Nx=10** (40 emitters), J_C = 1.55 mA/um^2, I_C = 3.91 mA
-- at 5.5 GHz: NFmin = 0.303 dB, Rn = 8.0 ohm, Gamma_opt = 0.585 +0.303j (device alone, 50-ohm reference), C_pi = 139 fF, g_m = 128.7 mS
+- at 5.5 GHz: NFmin = 0.313 dB (290 K), Rn = 8.0 ohm (ngspice's, v_n^2/4kT at 27 C), Gamma_opt = 0.585 +0.303j (device alone, 50-ohm reference), C_pi = 139 fF, g_m = 128.7 mS
 - hand values: L_e = 94 pH (eq. 3.5), L_g = 3.351 nH (eq. 3.6), C_x = 104 fF
 - bench-tuned (eqs. 3.5/3.6 omit C_mu, r_pi and the cascode; Nelder-Mead on the ideal-L bench for S11 <= -14 dB and NF = NFmin): **L_e = 152 pH, L_g = 2.080 nH, C_x = 134 fF**
 - output (first cut for the LNA block): C_out = 25.5 fF, R_p = 200 ohm, L_d = 3.032 nH, C_o1 = 334 fF
@@ -34,14 +36,14 @@ The minimum of NFmin(J_C) is flat; J_C candidates are the sweep points within 0.
 | quantity | measured | limit | verdict |
 |---|---|---|---|
 | S11 max over 5.2-5.8 GHz | -14.53 dB | <= -10 dB | pass |
-| NF - NFmin at 5.5 GHz | 0.000 dB (NF 0.421, NFmin 0.421) | <= 0.5 dB | pass |
+| NF - NFmin at 5.5 GHz (referred to 290 K) | 0.000 dB (NF 0.435, NFmin 0.435) | <= 0.5 dB | pass |
 | S21 at 5.5 GHz (50-ohm load, information) | 19.50 dB | - | - |
 
 105 candidates were evaluated (build/sizing/candidates.json).
 
 ## X-parameter cross-check against ngspice (npn13G2 Nx=4, I_C = 2 mA, 5.5 GHz)
 
-NF at real source impedances: ngspice's own NF (port z0 = Z_s), NF rebuilt from ngspice's NFmin, Rn, SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)); T0 = 300.15 K because ngspice's noise is at the circuit temperature.
+NF at real source impedances: ngspice's own NF (port z0 = Z_s), NF rebuilt from ngspice's NFmin, Rn, SOpt (eq. 3.3), and NF through the X-parameters of seed 004 (ieee_to_x, then T_e(Gamma_s)). A check of the arithmetic, so at ngspice's own reference: these NFs are referred to the circuit temperature (T0 = 300.15 K), not to 290 K.
 
 | Z_s (ohm) | NF ngspice (dB) | from NFmin/Rn/SOpt (dB) | via X-parameters (dB) |
 |---|---|---|---|
