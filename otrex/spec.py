@@ -364,6 +364,10 @@ def report(results: list[dict], rows: list[Row], pending: list[dict] | None = No
         lines.append(f"| {r['block']} | {r['name']} | {r['corner']} | {r.get('netlist', '-')} | {_fmt(r['value'])} | "
                      f"{r['unit']} | {kind} {_fmt(r['limit'])} | {_fmt(r['brief'])} | {_fmt(r.get('margin'))} | "
                      f"{r['status']} |")
+    ref = sorted({row.key for row in rows if "referred to T0 = 290 K" in row.what})
+    if ref:
+        lines += ["", "Reference temperature: " + ", ".join(ref) + " (noise figures) are referred to T0 = 290 K "
+                  "(IEEE), the circuit at the corner's temperature (otrex.noise.nf_to_t0)."]
     schem = sorted({f"{r['block']}.{r['name']}" for r in results if r["status"].startswith("pass (schematic")})
     if schem:
         lines += ["", "Measured on the schematic netlist only (the row is defined after extraction; no extracted "
