@@ -79,6 +79,18 @@ the LO frozen at K points of its cycle (white device noise, LPTV approximation),
 whose SSB NF is π²/4 (3.92 dB) analytically (`otrex/mixnoise.py`, `tests/test_mixnoise.py`, and the mixer's own
 validation in `tests/test_mixer.py`).
 
+Noise figures are **referred to T0 = 290 K** (IEEE; issue 14). ngspice's `.sp` and `.noise` take the source noise at
+the circuit temperature (a 50 Ω series resistor reads 3.0103 dB at any temperature; by the standard definition it is
+10 log10(1 + T/290): 2.56 / 3.09 / 3.75 dB at −40 / 27 / 125 °C). One conversion, `otrex.noise.nf_to_t0`, refers
+every NF the project reports - LNA (`.sp` NF and NFmin, `.noise`, Monte Carlo samples, so faults, re-centring and
+the post-layout proof too), mixer, chain (Friis over 290 K factors) and sizing: F₂₉₀ = 1 + (F_T − 1)·T/290 for a
+two-port, F₂₉₀ = r + (F_T − r)·T/290 for the mixer (r: the source's whole output noise over its signal-band part;
+the IEEE SSB figure with the source at 290 K in every band that converts to the IF). The circuit-temperature figures
+stay in the results as `*_circuit_t`. `tests/test_noise.py` pins it with a resistor through ngspice at −40, 27 and
+125 °C. **The committed long-form reports `reports/spec.md`, `reports/faults.md` and `reports/montecarlo.md` predate
+the 290 K reference** (their NF figures are at the circuit temperature; they need hour-long runs and are regenerated
+with the next `make spec-report`, `make faults`, `make mc`); `reports/sizing.md` is at 290 K.
+
 ## Parasitic extraction (`otrex/pex.py`)
 
 Magic 8.3.629 extracts the npn13G2 wrongly and crashes in `extresist` on multi-port nets, and klayout-pex refuses RC

@@ -3,6 +3,32 @@
 `chain.spice` holds the top level `.subckt otrex_frontend rfin loin ifp ifn vdd vss` (XBIAS, XLNA, XLOB, XMIX);
 `tb_chain.spice` / `tb_ideal_commutator.spice` are the chain benches.
 
+## Noise figure, referred to T0 = 290 K (issue 14)
+
+`otrex/benches/chain.py` `noise_figure`: Friis over the two stages, F = F_LNA + (F_mix,SSB − 1)/G_A,LNA at 5.2, 5.5
+and 5.8 GHz (the row takes the worst), F_LNA and G_A from the LNA's `.sp` at the same corner and frequency, F_mix,SSB
+from the mixer's frozen-LO bench. Both factors are referred to 290 K (`otrex.noise.nf_to_t0`; the LNA as a two-port,
+the mixer in the IEEE SSB form with the source at 290 K in every band that converts to the IF - blocks/mixer/README.md),
+so the Friis sum is the chain's NF referred to 290 K. The same sum over ngspice's circuit-temperature figures is kept
+in the results (`nf_circuit_t`, `f_mix_ssb_circuit_t_db`) as the "before".
+
+Measured (`python -m otrex.benches --corners signoff --only lna,mixer,chain`, this branch, schematic; dB, circuit
+temperature → **referred to 290 K**):
+
+| corner | chain NF, worst of 5.2/5.5/5.8 GHz (limit 6.0; 5.8 GHz everywhere) | LNA NF, max over 5.2–5.8 GHz (LNA bench) | mixer SSB NF (frozen-LO) |
+|---|---|---|---|
+| typ (1.8 V, 27 °C) | 2.056 → **2.111** | 1.232 → 1.269 | 14.394 → 14.532 |
+| wcs 1.6 V 125 °C | 2.884 → **3.592** | 1.498 → 1.947 | 14.916 → 16.211 |
+| wcs 2.0 V −40 °C | 2.151 → **1.812** | 1.295 → 1.070 | 14.622 → 13.754 |
+| bcs 1.6 V 125 °C | 2.102 → **2.671** | 1.202 → 1.577 | 14.580 → 15.866 |
+| bcs 2.0 V −40 °C | 1.651 → **1.379** | 1.088 → 0.895 | 13.931 → 13.078 |
+| typ 2.0 V 125 °C | 2.358 → **2.976** | 1.306 → 1.708 | 14.708 → 15.998 |
+| bcs 2.0 V 125 °C | 2.068 → **2.631** | 1.193 → 1.566 | 14.579 → 15.865 |
+
+Every corner still meets `chain.nf` (worst 3.59 dB at wcs 1.6 V 125 °C, margin 2.41 dB; it was 3.12 dB); nothing was
+added to the not-yet-met list. The LNA's NF is on its schematic here (the chain bench runs the schematic LNA).
+The committed `reports/spec.md` predates the 290 K reference.
+
 ## Tile layout (`make tile`; `otrex/layout/tile.py`, tests `tests/test_layout_tile.py`)
 
 The four block layouts are placed as **instances** (one GDS, cells `otrex_lna`, `otrex_bias`, `otrex_mixer`,

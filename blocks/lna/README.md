@@ -46,7 +46,41 @@ tone the kit flags the cascode at V_CE = 1.68 V (bcs, 2.0 V, −40 °C): the LNA
 npn13G2 V_CE rating, not compression.
 
 NF is taken from `.sp` (donoise) and cross-checked with `.noise` (noiseless 50 Ω load, KIT_NOTES): they agree to
-< 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB.
+< 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB. Both are referred to T0 = 290 K by the same
+conversion before they are compared (next section).
+
+### NF referred to T0 = 290 K (issue 14)
+
+ngspice's `.sp` NF and `.noise` take the source noise at the circuit temperature; the brief's NF is the standard
+one, with the source at T0 = 290 K. Every NF of the bench is now referred to 290 K by `otrex.noise.nf_to_t0`:
+F₂₉₀ = 1 + (F_T − 1)·T/290 (T in K) - `sp_run`'s `nf`, `nf_band`, `nf_f0`, `nfmin_f0`, `noise_run` (input noise
+against 4kTR_s at the circuit temperature, then the same conversion), the Monte Carlo NF samples, and so everything
+built on them (planted faults, re-centring margins, the devices-only proof, which compares two 290 K figures).
+ngspice's own figures stay in the results as `*_circuit_t`. Pinned by `tests/test_noise.py`: a 50 Ω series resistor
+through `.sp` and `.noise` at −40 / 27 / 125 °C reads 3.0103 dB in ngspice and 2.562 / 3.086 / 3.753 dB =
+10 log10(1 + T/290) after the conversion. Above 16.85 °C the figure rises, below it falls.
+
+Measured (`python -m otrex.benches --corners signoff --only lna` and `--only lna_pex`, this branch; NF in dB, maximum
+over 5.2–5.8 GHz, circuit temperature → **referred to 290 K**; NF at 5.5 GHz by `.sp` and `.noise` at 290 K agree
+to < 0.001 dB at every corner):
+
+| corner | schematic | schematic NFmin at 5.5 GHz (290 K) | extracted (`lna.nf` row, limit 3.0) |
+|---|---|---|---|
+| typ (1.8 V, 27 °C) | 1.232 → **1.269** | 1.137 | 1.395 → **1.437** |
+| wcs 1.6 V 125 °C | 1.498 → **1.947** | 1.774 | 1.720 → **2.219** |
+| wcs 2.0 V −40 °C | 1.295 → **1.070** | 0.954 | - |
+| bcs 1.6 V 125 °C | 1.202 → **1.577** | 1.422 | - |
+| bcs 2.0 V −40 °C | 1.088 → **0.895** | 0.784 | 1.229 → **1.014** |
+| typ 2.0 V 125 °C | 1.306 → **1.708** | 1.553 | - |
+| bcs 2.0 V 125 °C | 1.193 → **1.566** | 1.410 | - |
+
+The extracted LNA is run at its sign-off corners (typical and the two extremes, spec/corners.toml `[signoff]`). The
+worst extracted NF is 2.22 dB at wcs 1.6 V 125 °C: `lna.nf` still passes (margin 0.78 dB against 3.0 dB; it was
+1.28 dB), no row was added to the not-yet-met list. At the hot corners the NF margin is what the 290 K reference
+takes: +0.45 dB (schematic) / +0.50 dB (extracted) at 125 °C, +0.04 dB at 27 °C, −0.2 dB at −40 °C.
+**The NF figures elsewhere in this README and in the committed `reports/spec.md`, `reports/faults.md` and
+`reports/montecarlo.md` predate the 290 K reference** (circuit temperature); they are regenerated with the next
+long runs (`make spec-report`, `make faults`, `make mc`).
 
 Gain change over supply and temperature (typical process, 1.6/1.8/2.0 V × −40/27/125 °C): **1.94 dB** on the real
 bias cell (limit 2 dB; 1.68 dB before R_o). Every LNA row passes at the 34 corners of the long set (reports/spec.md);
