@@ -3,16 +3,19 @@
 Each planted fault is applied to the netlist text (the repository file is never touched) and must be caught:
   - start-up circuit removed          -> startup = 0 (the cell stays in its zero-current state)
   - one PMOS mirror unit doubled      -> LNA bias current out of +-10 % of the design value (reports/sizing.json)
+  - the follower-rail clamp removed   -> the SOA check fails (follower drain-bulk over the thin-oxide rating)
 """
 import re
 
 import pytest
 
-from otrex import BLOCKS, corners, spec
+from otrex import BLOCKS, corners, soa, spec
 from otrex.benches import bias
 
 BLOCK = (BLOCKS / "bias" / "bias.spice").read_text()
 STARTUP_DEVICES = ("XRS1", "XRS2A", "XRS2B", "XRS2C", "XCSU", "XCSG", "XMSE", "XRSG", "XMK", "XMS")
+#: PMOS that set no ratio: the start-up sense device (1/4 unit) and the clamp of the follower rail vdf
+NON_MIRROR_PMOS = ("XMSE", "XMDC")
 
 
 def limits() -> dict:
@@ -44,7 +47,7 @@ def test_block_holds_only_kit_devices_with_mismatch_enabled():
 
 def test_pmos_ratios_are_unit_counts():
     """Every PMOS is the same unit (ratios by counting units), so a ratio cannot hide in a size."""
-    pm = [ln for ln in BLOCK.splitlines() if "sg13_lv_pmos" in ln and not ln.startswith("XMSE")]
+    pm = [ln for ln in BLOCK.splitlines() if "sg13_lv_pmos" in ln and not ln.startswith(NON_MIRROR_PMOS)]
     assert pm and all(re.search(r"w=8e-05 l=4e-06 ng=8 m=1 ", ln) for ln in pm)
     assert len([ln for ln in pm if re.match(r"XMR[PC]_", ln)]) == 8      # LNA replica: 4 PTAT + 4 CTAT units
 
@@ -111,3 +114,19 @@ def test_fault_mirror_unit_doubled_is_caught(unit):
     band = limits()["drift"].limit / 100          # the drift row's limit, read from spec/spec.toml
     assert abs(good / target - 1) < band
     assert abs(bad / target - 1) > band, f"{unit} doubled gives {bad:.3f} mA vs {target:.3f} mA"
+
+
+def test_fault_follower_rail_clamp_removed_fails_the_soa_check():
+    """The rail vdf (XRD from vdd, clamped by XMDC at xd + |V_GS|) is what keeps the followers' drains and the
+    cascodes' gates within the thin-oxide rating at VDD = 2.0 V. At the SOA corner with the highest rail (bcs, 2.0 V,
+    -40 C) the cell passes; without XMDC the rail follows vdd through XRD and the followers' drain-bulk pair exceeds
+    spec.toml [soa] mos_lv_vmax."""
+    c = corners.get("bcs_hv_cold")
+    rows, warns = soa.check("t_bias_rail_ok", bias.netlist(), c)
+    assert soa.verdict(rows, warns), [f"{r.device} {r.quantity} {r.value:.3f}" for r in rows if not r.ok]
+    lim = soa.limits()["mos_lv_vmax"]
+    worst = max(abs(r.value) for r in rows if r.kind == "sg13_lv")
+    assert worst <= lim
+    rows_cut, _ = soa.check("t_bias_rail_cut", bias.netlist(without(BLOCK, ("XMDC",))), c)
+    bad = {(r.device.split(".")[2], r.quantity) for r in rows_cut if not r.ok}
+    assert {("xmf", "Vdb"), ("xmfm", "Vdb")} <= bad, bad

@@ -122,10 +122,15 @@ def drift(points: dict, grid: list[Corner], ref: str) -> float:
 #: small" on some of these large-signal start-ups (its thermal node receives NaN, "The temperature limiting function
 #: received NaN"; a lone npn13G2 at zero bias prints the same note). A run that fails numerically is repeated with the
 #: self-heating off (selft=0, thermal time constants play no part in whether the cell starts), then also with gear
-#: integration, then with a finer time step. Each attempt is judged against the DC point of its own deck (`op` in
-#: the same control block), so the comparison is like for like. If every attempt fails, start-up = 0.
+#: integration, then with a finer time step (10 x, then 100 x). Each attempt is judged against the DC point of its
+#: own deck (`op` in the same control block), so the comparison is like for like. If every attempt fails, start-up = 0.
+#: The 100 x rung (max step 50 ns on the 1 ms ramp): at -40 C the slow ramp crosses the cell's minimum supply near
+#: 1.29 V, where the CTAT loop snaps on (xc from ~0.6 V to the supply in < 1 us, the core with it); with the follower
+#: rail vdf (issue 13) the 10 x rung also stopped there at wcs 1.6 V -40 C (the earlier cell's first three rungs
+#: stopped at the same knee there). With the 100 x rung alone, all nine -40 C corners of the long set complete and pass,
+#: on both cells. A cell that does not start still fails: the run completes and ends at zero current.
 ATTEMPTS = [("kit", True, "", 1), ("no_selfheat", False, "", 1), ("no_selfheat_gear", False, ".option method=gear", 1),
-            ("no_selfheat_fine", False, "", 10)]
+            ("no_selfheat_fine", False, "", 10), ("no_selfheat_finer", False, "", 100)]
 STARTUP_KINDS = ("slow", "fast", "zero")
 
 

@@ -55,9 +55,10 @@ def bias_lines(c: Corner) -> tuple[str, str]:
 
 
 #: The bias cell's branches that serve the LNA alone, summed into lna.idd ("the LNA including its bias replica"):
-#: the replica's eight PMOS mirror units and its follower XMF (drain on vdd), and the cascode reference XRT (vdd to
-#: vcas) and divider XRA (vdd to xd). The shared PTAT/CTAT core, the mixer replica and vref are the bias cell's own
-#: row (bias.idd). Device currents are read from the kit models' operating-point outputs (ids; v / r_dc of rppd).
+#: the replica's eight PMOS mirror units and its follower XMF (drain on the rail vdf, fed from vdd through XRD), and
+#: the cascode reference XRT (vdd to vcas) and divider XRA (vdd to xd). The shared PTAT/CTAT core, the mixer replica,
+#: vref and the vdf clamp's own current are the bias cell's own row (bias.idd). Device currents are read from the kit
+#: models' operating-point outputs (ids; v / r_dc of rppd).
 _PM = "@n.xbias.{}.nsg13_lv_pmos[ids]"
 LNA_BIAS_BRANCHES = " + ".join(
     [f"abs({_PM.format(u)})" for u in ("xmrp_0", "xmrp_1", "xmrp_2", "xmrp_3", "xmrc_0", "xmrc_1", "xmrc_2", "xmrc_3")]
