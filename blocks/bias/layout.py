@@ -2,7 +2,7 @@
 
 Floorplan (um, origin at the lower left; rows bottom to top, a routing channel above each row; ~430 um wide):
   * trunk column on the left (x < X0): one vertical Metal4 trunk per net that spans channels or is a pin;
-  * row 0: eight horizontal rppd lines stacked at LINE_PITCH (LINES): XRY/XRPD/XRPDM/XR1/XRM end to end; XRSG;
+  * row 0: eight horizontal rppd lines stacked at LINE_PITCH (LINES): XRY/XRPD/XRPDM/XR1/XRM/XRD end to end; XRSG;
            the series string XRS2C-XRS2B-XRS2A-XRS1 (390 um each) folded as a serpentine with Metal1 bars at
            alternate ends; the LNA-replica chain XRR0..9 and XRR19..10 in two lines joined at their right ends,
            followed by the short rppd (XRC XRX XRT / XRA XRB XR2). Every free end leaves upward on a Metal2
@@ -13,7 +13,8 @@ Floorplan (um, origin at the lower left; rows bottom to top, a routing channel a
   * rows 2 and 3: the 16 PMOS mirror units (w=80u l=4u ng=8) as a 2 x 8 array, columns aligned, point-
            symmetric about its centre (PMOS_TOP / PMOS_BOT); row 2 continues with the NMOS (cascodes,
            followers, start-up; each with its own p+ tap), row 3 with XMSE. One NWell per row over the units,
-           each unit with its own n+ well tap (otrex.layout.mos).
+           each unit with its own n+ well tap (otrex.layout.mos); row 3 ends with the vdf clamp XMDC in its own
+           NWell (on vdf), NW_OWN_GAP from the vdd NWell.
 Rows 0 and 1 carry a p+ substrate-tap strip along their bottom edge, tied to vss.
 Routing: device terminals leave upward on Metal2 or downward on Metal4 to horizontal Metal3 tracks (one per net)
 in the channel above / below the row; tracks of one net in different channels meet on its Metal4 trunk.
@@ -255,6 +256,11 @@ def place_cmim(ly, top, d, name, nodes, w, l, x, y):
 PMOS_TOP = ["XMRP_0", "XMRC_0", "XMA_0", "XMMP_0", "XMX_0", "XMPC_0", "XMRC_1", "XMRP_1"]
 PMOS_BOT = ["XMRP_2", "XMRC_2", "XMMC_0", "XMV_0", "XMMP_1", "XMB_0", "XMRC_3", "XMRP_3"]
 PMOS_EXTRA = ["XMSE"]                                    # after the array in row 3
+# PMOS whose NWell is not vdd (own NWell on its source net): after row 3's vdd NWell, NW_OWN_GAP apart. XMDC clamps
+# the follower rail vdf; its NWell on vdf keeps its drain-bulk pair (drain on vss) at vdf, within the thin-oxide
+# rating, where an NWell on vdd would put VDD across it.
+PMOS_OWN_WELL = ["XMDC"]
+NW_OWN_GAP = 4.0               # vdd NWell -> own NWell (NW.b1: 1.8 um of PWell between NWells of different nets)
 NPN_CORE = ["XQ2_0", "XQ2_1", "XQ1_0", "XQ2_2", "XQ2_3", "XQ1_1", "XQ1_2", "XQ2_4", "XQ2_5", "XQ1_3", "XQ2_6",
             "XQ2_7"]
 NPN_OTHER = ["XQR_0", "XQC", "XQG", "XQM", "XQD", "XQR_1"]
@@ -266,7 +272,7 @@ CHAIN = [f"XRR{i}" for i in range(20)]
 # two lines with a vertical Metal1 bar. Every other end gets an upward strap to channel 0. The offsets stagger
 # the ends of the 390 um lines so that no two straps of different nets share an x.
 LINES = [
-    (5.0, [("XRY", False), ("XRPD", False), ("XRPDM", False), ("XR1", False), ("XRM", False)]),
+    (5.0, [("XRY", False), ("XRPD", False), ("XRPDM", False), ("XR1", False), ("XRM", False), ("XRD", False)]),
     (0.0, [("XRSG", False)]),
     (1.0, [("XRS2C", True)]),                      # vss | rs2b
     (1.0, [("XRS2B", False)]),                     # rs2a | rs2b
@@ -286,7 +292,7 @@ def _line_insts():
 
 
 def _check_all_placed(nl):
-    lists = PMOS_TOP + PMOS_BOT + PMOS_EXTRA + NPN_CORE + NPN_OTHER + NMOS_ORDER + CAPS + _line_insts()
+    lists = PMOS_TOP + PMOS_BOT + PMOS_EXTRA + PMOS_OWN_WELL + NPN_CORE + NPN_OTHER + NMOS_ORDER + CAPS + _line_insts()
     dup = sorted({n for n in lists if lists.count(n) > 1})
     placed = set(lists)
     missing, extra = set(nl) - placed, placed - set(nl)
@@ -478,6 +484,13 @@ def build(gds: Path = OUT / f"{TOP}.gds", cdl: Path | None = None, fault: str = 
         for b in boxes:
             nw += b
         c.shapes(ly.layer(31, 0)).insert(kdb.DBox(nw.left, nw.bottom, nw.right, nw.top))
+        if rname == "r3":
+            x = nw.right + NW_OWN_GAP
+            for n in PMOS_OWN_WELL:
+                nodes, model, p = nl[n]
+                t, bb = place_mos(ly, c, d, n, nodes, model, p, x, 1.0, fault)
+                r.terms += t
+                x = bb.right + NW_OWN_GAP
         if rname == "r2":
             x += NW_NMOS_GAP
             for n in NMOS_ORDER:
