@@ -34,7 +34,8 @@ def typ_rows():
 def test_lna_meets_its_rows_at_typical(typ_rows, tmp_path):
     rows, info = typ_rows
     v = _verdict(rows, tmp_path, "ok")
-    assert {r.name for r in ROWS if r.corners == "each"} <= set(v)
+    # the LNA bench's own per-corner rows (lna.yield is filled by the montecarlo bench, not by lna.measure)
+    assert {r.name for r in ROWS if r.corners == "each" and r.bench == "lna"} <= set(v)
     assert all(r["pass"] for r in v.values()), {k: (r["value"], r["status"]) for k, r in v.items()}
     assert abs(info["nf_noise_f0"] - info["nf_sp_f0"]) < 0.1
 
