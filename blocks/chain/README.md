@@ -42,12 +42,13 @@ Wiring:
 * Tile pins on the edge: rfin (TopMetal2, bottom, straight under the LNA's rfin pin), vdd (TopMetal1, bottom),
   vss (TopMetal2, top), ifp / ifn (Metal3, right), loin (Metal4, right).
 
-Measured (`python -m otrex.layout.tile --png`, LNA layout of commit 677c739; tests/test_layout_tile.py 11 passed in 2 min 48 s):
+Measured (`python -m otrex.layout.tile --png`, LNA layout of commit 677c739, bias cell with the vdf rail of issue 13;
+tests/test_layout_tile.py 11 passed in 1 min 38 s):
 
 | item | value |
 |---|---|
-| tile box | 1167.0 x 507.56 um |
-| **tile.area** | **0.5923 mm2** (limit 0.6; margin 1.3 %) -> `build/results/layout.json` |
+| tile box | 1167.0 x 512.56 um (507.56 before the bias cell grew 5 um for its vdf rail) |
+| **tile.area** | **0.5982 mm2** (limit 0.6; margin 0.3 %; 0.5923 before) -> `build/results/layout.json` |
 | kit DRC (main + extra rules) | 0 items — **without density**: the tile has no metal fill yet |
 | TM2.bR (own check, the deck's rule never fires) | 0 |
 | kit LVS | `otrex_frontend`: Match (flat, see below) |
