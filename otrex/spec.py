@@ -45,6 +45,10 @@ class Row:
     stage: str = "schematic"
     #: frequency condition in GHz: (f_lo, f_hi) band or (f,) spot; () when the row has none
     f_ghz: tuple = ()
+    #: two-tone rows: the tone spacing(s) in MHz about the spot f_ghz - the sign-off form (CI) and the datasheet form
+    #: (`--corners long`); the row's figure is the worst over the spacings of the form run. () when not a two-tone row
+    spacing_mhz: tuple = ()
+    spacing_mhz_long: tuple = ()
 
     @property
     def f_hz(self) -> tuple:
@@ -73,7 +77,9 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
             row = Row(block=r["block"], name=r["name"], what=r["what"], unit=r["unit"], kind=r["kind"],
                       limit=float(r["limit"]), brief=r["brief"], bench=r["bench"], corners=r["corners"],
                       reason=r.get("reason", ""), added=bool(r.get("added", False)),
-                      stage=r.get("stage", "schematic"), f_ghz=tuple(float(f) for f in r.get("f_ghz", ())))
+                      stage=r.get("stage", "schematic"), f_ghz=tuple(float(f) for f in r.get("f_ghz", ())),
+                      spacing_mhz=tuple(float(f) for f in r.get("spacing_mhz", ())),
+                      spacing_mhz_long=tuple(float(f) for f in r.get("spacing_mhz_long", ())))
         except (KeyError, TypeError, ValueError) as e:
             raise SpecError(f"{path}: row {r.get('block')}.{r.get('name')} is malformed ({e})") from None
         if row.kind not in ("min", "max"):
@@ -82,6 +88,16 @@ def load_table(path: Path = SPEC_FILE) -> list[Row]:
             raise SpecError(f"{path}: {row.key}: stage must be 'schematic' or 'extracted', not {row.stage!r}")
         if len(row.f_ghz) > 2 or (len(row.f_ghz) == 2 and not 0 < row.f_ghz[0] < row.f_ghz[1]):
             raise SpecError(f"{path}: {row.key}: f_ghz must be [f] or [f_lo, f_hi] with 0 < f_lo < f_hi")
+        if row.spacing_mhz or row.spacing_mhz_long:
+            if not (row.spacing_mhz and row.spacing_mhz_long) or len(row.f_ghz) != 1:
+                raise SpecError(f"{path}: {row.key}: a two-tone row needs a spot f_ghz = [f] (the centre) and both "
+                                "spacing_mhz (sign-off) and spacing_mhz_long (datasheet)")
+            if min(row.spacing_mhz + row.spacing_mhz_long) <= 0 or \
+                    max(row.spacing_mhz + row.spacing_mhz_long) >= 2e3 * row.f_ghz[0]:
+                raise SpecError(f"{path}: {row.key}: tone spacings must lie between 0 and twice the centre frequency")
+            if not set(row.spacing_mhz) <= set(row.spacing_mhz_long):
+                raise SpecError(f"{path}: {row.key}: the datasheet spacings spacing_mhz_long must hold the sign-off "
+                                "spacings spacing_mhz (the datasheet figure is never better than the sign-off's)")
         if row.corners not in ("each", "across"):
             raise SpecError(f"{path}: {row.key}: corners must be 'each' or 'across'")
         if not row.added and isinstance(row.brief, (int, float)) and float(row.brief) != row.limit and not row.reason:
@@ -462,6 +478,18 @@ def frequencies(block: str, name: str, path: Path = SPEC_FILE) -> tuple:
             if not r.f_ghz:
                 raise SpecError(f"{path}: row {block}.{name} has no f_ghz")
             return r.f_hz
+    raise SpecError(f"{path}: no row {block}.{name}")
+
+
+def tone_spacings(block: str, name: str, long: bool = False, path: Path = SPEC_FILE) -> tuple:
+    """A two-tone row's tone spacings in Hz (spec.toml spacing_mhz, or spacing_mhz_long for the datasheet form);
+    SpecError when the row has none."""
+    for r in load_table(path):
+        if r.block == block and r.name == name:
+            sp = r.spacing_mhz_long if long else r.spacing_mhz
+            if not sp:
+                raise SpecError(f"{path}: row {block}.{name} has no tone spacing (spacing_mhz, spacing_mhz_long)")
+            return tuple(f * 1e6 for f in sp)
     raise SpecError(f"{path}: no row {block}.{name}")
 
 

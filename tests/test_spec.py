@@ -169,6 +169,29 @@ def test_unknown_stage_is_rejected(tmp_path):
         spec.load_table(t)
 
 
+def test_the_two_tone_row_carries_its_tone_spacings(tmp_path):
+    """lna.iip3 states its condition: the centre (f_ghz) and the tone spacings of the sign-off and datasheet forms;
+    a malformed condition is refused with the row named."""
+    assert spec.frequencies("lna", "iip3") == (5.5e9,)
+    assert spec.tone_spacings("lna", "iip3") == (20e6,)
+    assert spec.tone_spacings("lna", "iip3", long=True) == (10e6, 20e6, 40e6, 100e6)
+    with pytest.raises(spec.SpecError, match="no tone spacing"):
+        spec.tone_spacings("lna", "gain")
+    src = spec.SPEC_FILE.read_text()
+    bad = {"datasheet spacings": src.replace("spacing_mhz_long = [10.0, 20.0, 40.0, 100.0]",
+                                             "spacing_mhz_long = [10.0, 40.0, 100.0]"),
+           "both": src.replace("spacing_mhz_long = [10.0, 20.0, 40.0, 100.0]\n", ""),
+           "between 0 and": src.replace("spacing_mhz = [20.0]", "spacing_mhz = [-20.0]"),
+           "spot f_ghz": src.replace('name = "iip3"', 'name = "iip3"\nf_ghz = [5.2, 5.8]', 1).replace(
+               "f_ghz = [5.5]\nspacing_mhz", "spacing_mhz")}
+    for match, text in bad.items():
+        assert text != src, match
+        t = tmp_path / "spec.toml"
+        t.write_text(text)
+        with pytest.raises(spec.SpecError, match=f"lna.iip3.*{match}"):
+            spec.load_table(t)
+
+
 def test_after_extraction_row_reads_the_extracted_bench_once_it_exists(tmp_path):
     d = _results(tmp_path)
 
