@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from otrex import BUILD, ROOT, corners
+from otrex import BUILD, ROOT, corners, spice
 from otrex.benches import chain, lna
 
 SPEC = tomllib.loads((ROOT / "spec" / "spec.toml").read_text())
@@ -81,3 +81,35 @@ def test_every_named_and_long_set_corner_is_the_table_s():
     longs = {(c.process, c.vdd, c.temp) for c in corners.long_set()}
     assert longs == {(p, float(v), float(t)) for p in CORN["process"] for v in CORN["sets"]["long_vdd"]
                      for t in CORN["sets"]["long_temp"]}
+
+
+def _iip3_row():
+    return next(r for r in SPEC["row"] if r["block"] == "lna" and r["name"] == "iip3")
+
+
+@pytest.mark.parametrize("corner_set", ["signoff", "long"])
+def test_lna_two_tone_decks_hold_the_iip3_row_s_centre_and_spacings(corner_set):
+    """The two-tone decks (sign-off form; datasheet form at --corners long) put their tones at the centre f_ghz of
+    lna.iip3 -/+ half of each spacing of spacing_mhz (spacing_mhz_long), with a window of whole periods of the tones
+    and IM3 products, within the runner's point count for a settling of N_TAU x 25 ns (the slowest input time constant
+    measured at the sign-off corners is 18 ns)."""
+    row = _iip3_row()
+    want = row["spacing_mhz_long" if corner_set == "long" else "spacing_mhz"]
+    spacings = lna.two_tone_form(corner_set)
+    assert [s / 1e6 for s in spacings] == pytest.approx(want)
+    c = corners.get("typ")
+    dut = lna.lna_dut(c)
+    for s in spacings:
+        plan = lna.tone_plan(s)
+        for p in lna.P_TONES_DBM:
+            d = lna.two_tone_deck(c, p, plan, lna.N_TAU * 25e-9, dut)
+            f = sorted(float(m) for m in re.findall(r"(?m)^VT\d \S+ \S+ dc 0 sin\(0 \S+ (\S+)\)$", d["netlist"]))
+            assert len(f) == 2 and (f[0] + f[1]) / 2 == pytest.approx(row["f_ghz"][0] * 1e9, rel=1e-12)
+            assert f[1] - f[0] == pytest.approx(s, rel=1e-9)
+            assert "otrex_lna" in d["netlist"] and "RS s2 rfin 50" in d["netlist"]
+            tran = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", d["control"])
+            h, t_end = float(tran.group(1)), float(tran.group(2))
+            win = t_end - d["k0"] * h
+            for fk in (f[0], f[1], 2 * f[0] - f[1], 2 * f[1] - f[0]):
+                assert fk * win == pytest.approx(round(fk * win), abs=1e-6)
+            assert max(n for _, n in spice.planned_points(d["control"])) <= spice.MAX_POINTS

@@ -39,6 +39,19 @@ def test_lna_meets_its_rows_at_typical(typ_rows, tmp_path):
     assert abs(info["nf_noise_f0"] - info["nf_sp_f0"]) < 0.1
 
 
+def test_iip3_is_the_worse_im3_product_at_the_sign_off_spacing(typ_rows):
+    """The bench's IIP3 at typical: two tones at the row's sign-off spacing, settled N_TAU input time constants, both
+    IM3 products reported and the worse one taken (issue 14)."""
+    rows, info = typ_rows
+    tt = info["two_tone"]
+    iip3 = next(r["value"] for r in rows if r["name"] == "iip3")
+    assert set(tt["spacings"]) == {f"{s / 1e6:g}" for s in lna.SPACINGS}
+    per = tt["spacings"][f"{lna.SPACINGS[0] / 1e6:g}"]
+    assert iip3 == min(per["iip3_lower"], per["iip3_upper"]) == per["iip3"]
+    # the input network's time constant is Q1's base RC (4.9 pF DC block with the ~3 kohm base feed and input)
+    assert 5e-9 < tt["tau"]["tau_s"] < 40e-9 and tt["settle_s"] == pytest.approx(lna.N_TAU * tt["tau"]["tau_s"])
+
+
 def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
     rows, _ = lna.measure(TYP, block_text=faults.lna_le_one_turn_less(BLOCK))
     v = _verdict(rows, tmp_path, "le")
@@ -120,7 +133,7 @@ def test_two_tone_past_the_kit_rating_fails_iip3_in_a_fault_run(monkeypatch):
     monkeypatch.setattr(lna, "sp_run", lambda c, block_text=None: sp)
     monkeypatch.setattr(lna, "noise_run", lambda c, block_text=None: 1.2)
 
-    def over(c, block_text=None):
+    def over(c, block_text=None, spacings=None):
         raise spice.SOAError("deck: kit safe-operating-area warning: |Vce|=1.603 has exceeded Vce_max=1.6")
     monkeypatch.setattr(lna, "spice_two_tone", over)
     with pytest.raises(spice.SOAError):

@@ -1,6 +1,7 @@
 """python -m otrex.benches --corners typ|signoff|short|long|<name,name> [--only lna,mixer] [--short]"""
 import argparse
 import importlib
+import inspect
 import sys
 import traceback
 
@@ -35,7 +36,10 @@ def main(argv=None) -> int:
             raise
         try:
             cs = sets[n]
-            data = mod.run(cs, short=a.short or a.corners != "long")
+            # a bench whose form depends on the corner set (the LNA's two-tone spacings: the datasheet form at
+            # --corners long) takes it as corner_set
+            kw = {"corner_set": a.corners} if "corner_set" in inspect.signature(mod.run).parameters else {}
+            data = mod.run(cs, short=a.short or a.corners != "long", **kw)
         except Exception:  # a failed bench proves nothing: record it and fail
             traceback.print_exc()
             failed.append(n)

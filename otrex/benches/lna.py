@@ -6,7 +6,9 @@ Spec rows filled: lna.gain, nf, s11, iip3, idd, s22, s12, k_min, mu_min (per cor
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -25,10 +27,38 @@ from ..spec import frequencies as _freq
 F_BAND = _freq("lna", "gain")
 (F0,) = _freq("lna", "gain_change")
 F_STAB = _freq("lna", "k_min")
-#: two-tone plan: tones 5.45/5.55 GHz, IM3 at 5.35/5.65 GHz, all on a 50 MHz grid; one 20 ns window after 20 ns
-DF = 50e6
-F1, F2 = 5.45e9, 5.55e9
-T_SETTLE, T_WIN, N_FFT = 20e-9, 1 / DF, 2048
+from ..spec import tone_spacings as _spacings
+# ---- two-tone IIP3 (spec row lna.iip3; see "Two-tone IIP3" in blocks/lna/README.md)
+#: the row's condition, read from spec/spec.toml (the one source): two equal tones at F_TT -/+ spacing/2; the sign-off
+#: form (CI) at SPACINGS, the datasheet form (--corners long) the worst over SPACINGS_LONG
+(F_TT,) = _freq("lna", "iip3")
+SPACINGS = _spacings("lna", "iip3")
+SPACINGS_LONG = _spacings("lna", "iip3", long=True)
+#: solver step of the two-tone transients (ngspice tmax; ~99.9 % of the steps are exactly this) and the FFT's sample
+#: step. At a fixed step h the trapezoidal rule answers as the circuit would at a frequency higher by ~(omega h)^2/12:
+#: 4 % at 20 ps, 1 % (55 MHz) at 10 ps, 0.25 % at 5 ps. Measured on the LNA at wcs 1.6 V 125 C, 20 MHz spacing,
+#: -35 dBm per tone, IIP3 of the lower / upper product: 20 ps -7.59 / -5.57 dBm, 10 ps -7.79 / -6.11, 5 ps -7.85 / -6.22
+#: (h^2 convergence: ~0.02 / 0.04 dB left at 5 ps, and on the optimistic side; at 10 ps 0.08 / 0.15 dB).
+H_TT = 5e-12
+#: settling before the FFT window, in time constants of the input's bias/DC-block network (measured at every corner,
+#: input_time_constant): after N_TAU = 6 of them e^-6 = 0.25 % of the start-up step of Q1's base is left when the window
+#: opens - were all of it in an IM3 product, 20 log10(1.0025) = 0.02 dB. Measured (wcs 1.6 V 125 C, 20 MHz, tau 11.6
+#: ns, 10 ps step), lower-product IIP3 against 9.7 tau of settling: 1.7 tau (the 20 ns of the old bench) -0.08 dB,
+#: 4.1 tau +0.02 dB, 6.9 tau -0.002 dB.
+N_TAU = 6
+#: ngspice options of the two-tone decks. The IM3 product at -45 dBm per tone is ~2.5 uV at rfout, near ngspice's
+#: default vntol (1 uV) and far below reltol x the node's DC: Newton stops before the product is resolved (measured at
+#: wcs 1.6 V 125 C, 20 MHz: the -45 dBm point read 0.23 dB high against -40/-35 dBm). reltol 1e-4, vntol 10 nV,
+#: abstol 1 fA resolve it (the three points then agree within 0.02 dB). trtol 1000 keeps the truncation-error control
+#: from cutting the step below H_TT: a step that follows the two-tone envelope modulates the integration error onto
+#: the IM3 bins (reltol 1e-5 with the default trtol: 56 % of the steps cut, the -45 dBm point 0.35 dB off).
+TT_OPTIONS = "option reltol=1e-4 vntol=1e-8 abstol=1e-15 trtol=1000"
+#: where the slowest time constant lives: Q1's base, between the input DC block (4.9 pF, in series with the 50-ohm
+#: source) and the 5.2 kohm base feed in parallel with Q1's input - the node whose impedance at the difference
+#: frequency sets how much IIP3 falls at narrow spacings (issue 14)
+TAU_PROBE = "xlna.b"
+#: the probe's AC sweep (points per decade, from, to): the dominant pole lies at 8-14 MHz at the sign-off corners
+TAU_SWEEP = (50, 1e5, 1e9)
 #: input powers per tone: below compression, and low enough that the cascode peak V_CE stays < 1.6 V at 2.0 V
 #: (at -30 dBm per tone the kit flags V_CE = 1.68 V on Q2 at bcs/2.0 V/-40 C)
 P_TONES_DBM = (-45.0, -40.0, -35.0)
@@ -132,40 +162,166 @@ def noise_run(c: Corner, block_text: str | None = None) -> float:
     return float(10 * math.log10(r.vec("noise", "inoise_spectrum")[0] ** 2 / kt4r))
 
 
-def two_tone(c: Corner, p_dbm: float, tag: str = "", block_text: str | None = None) -> dict:
-    """One two-tone transient; tone/IM3 powers (dBm into the 50-ohm load) from a coherent FFT."""
+@dataclass(frozen=True)
+class TonePlan:
+    """Two equal tones f1 < f2 about a centre, `spacing` apart; IM3 at 2 f1 - f2 (lower) and 2 f2 - f1 (upper). All
+    lie on a common grid and the FFT window is one period of that grid, n samples of step h: coherent, each tone and
+    product on its own bin."""
+    spacing: float
+    f1: float
+    f2: float
+    t_win: float
+    n: int
+    h: float
+
+    @property
+    def im3(self) -> dict:
+        return {"lower": 2 * self.f1 - self.f2, "upper": 2 * self.f2 - self.f1}
+
+    def bin(self, f: float) -> int:
+        return int(round(f * self.t_win))
+
+
+def tone_plan(spacing: float, f0: float = F_TT, h: float = H_TT) -> TonePlan:
+    """Tones at f0 -/+ spacing/2. The window is one period of their common grid, the greatest common divisor of f1
+    and f2 (whole Hz): about 5.5 GHz that is spacing/2 (20 MHz: 5.49/5.51 GHz on a 10 MHz grid, a 100 ns window)."""
+    grid = math.gcd(int(round(f0 - spacing / 2)), int(round(f0 + spacing / 2)))
+    t_win = 1 / grid
+    n = int(round(t_win / h))
+    plan = TonePlan(spacing, f0 - spacing / 2, f0 + spacing / 2, t_win, n, t_win / n)
+    for f in (plan.f1, plan.f2, *plan.im3.values()):
+        if abs(f * t_win - round(f * t_win)) > 1e-6:
+            raise BenchError(f"two-tone plan: {f / 1e9:.6f} GHz is not on the {grid / 1e6:g} MHz grid of a "
+                             f"{spacing / 1e6:g} MHz spacing about {f0 / 1e9:g} GHz: no coherent window")
+    if abs(plan.h - h) > 1e-3 * h:
+        raise BenchError(f"two-tone plan: the {t_win * 1e9:g} ns window is not a whole number of {h * 1e12:g} ps steps")
+    return plan
+
+
+@dataclass(frozen=True)
+class TwoToneDUT:
+    """What the two-tone bench drives. netlist(rf_lines) -> the deck's netlist, with the bench's lines (tone sources,
+    50-ohm source resistor into node rfin, 50-ohm load at rfout) inserted; probe: the node that holds the slowest time
+    constant (an AC current is injected there to measure it); name and tag make the deck names."""
+    name: str
+    netlist: Callable[[str], str]
+    probe: str
+    tag: str = ""
+
+
+def lna_dut(c: Corner, block_text: str | None = None) -> TwoToneDUT:
+    return TwoToneDUT("lna", lambda rf: netlist(c, rf, block_text), TAU_PROBE, variant_tag(block_text))
+
+
+#: the bench's source and load: the tone sources in series (their EMF), 50 ohm into rfin, 50 ohm at rfout
+def _rf_lines(a: float = 0.0, f1: float = 0.0, f2: float = 0.0) -> str:
+    src = (f"VT1 s1 0 dc 0 sin(0 {a:.9e} {f1:.9e})\nVT2 s2 s1 dc 0 sin(0 {a:.9e} {f2:.9e})" if a else
+           "VT1 s1 0 dc 0\nVT2 s2 s1 dc 0")
+    return src + "\nRS s2 rfin 50\nRL rfout 0 50"
+
+
+def input_time_constant(c: Corner, dut: TwoToneDUT, spacings=()) -> dict:
+    """The slowest time constant of the DUT's input network at its operating point: a 1 A AC current into the probe
+    node (tones off, the bench's 50-ohm source and load in place) gives the node's impedance Z(f); its dominant pole f_p
+    is where Z's phase passes -45 degrees (a single pole R || C: Z = R / (1 + j f / f_p)), tau = 1 / (2 pi f_p).
+    Also |Z| at each tone spacing (the difference frequency). -> {tau_s, f_pole_hz, z_dc_ohm, z_at_spacing_ohm}"""
+    per_dec, f_lo, f_hi = TAU_SWEEP
+    ctl = f"ac dec {per_dec} {f_lo:.4e} {f_hi:.4e}\nwrite tau.raw v({dut.probe})\n"
+    r = spice.run(f"{dut.name}_tt_tau_{c.name}{dut.tag}", dut.netlist(_rf_lines() + f"\nIPRB 0 {dut.probe} dc 0 ac 1"),
+                  ctl, c, expect={"tau": [f"v({dut.probe})"]})
+    f, z = r.vec("tau", "frequency").real, r.vec("tau", f"v({dut.probe})")
+    ph = np.degrees(np.unwrap(np.angle(z)))
+    below = np.nonzero(ph <= -45.0)[0]
+    if ph[0] <= -45.0 or not below.size:
+        raise BenchError(f"{r.deck}: the impedance at {dut.probe} has no dominant pole between {f_lo:g} and "
+                         f"{f_hi:g} Hz (phase {ph[0]:.1f} ... {ph[-1]:.1f} deg): no time constant to settle on")
+    i = int(below[0])
+    lf = np.log(f[i - 1 : i + 1])
+    f_p = float(np.exp(lf[0] + (lf[1] - lf[0]) * (-45.0 - ph[i - 1]) / (ph[i] - ph[i - 1])))
+    lg = np.log(f)
+    at = {f"{s / 1e6:g}": float(abs(np.interp(math.log(s), lg, z.real) + 1j * np.interp(math.log(s), lg, z.imag)))
+          for s in spacings}
+    return {"tau_s": 1 / (2 * math.pi * f_p), "f_pole_hz": f_p, "z_dc_ohm": float(abs(z[0])), "z_at_spacing_ohm": at,
+            "probe": dut.probe}
+
+
+def two_tone_deck(c: Corner, p_dbm: float, plan: TonePlan, settle: float, dut: TwoToneDUT) -> dict:
+    """The deck of one two-tone transient: `settle` seconds (rounded up to whole steps k0), then one coherent window
+    of plan.n samples. -> {name, netlist, control, k0}"""
     a = math.sqrt(8 * 50 * 1e-3 * 10 ** (p_dbm / 10))  # EMF amplitude per tone for that available power
-    rf = (f"VT1 s1 0 dc 0 sin(0 {a:.6e} {F1:.6e})\nVT2 s2 s1 dc 0 sin(0 {a:.6e} {F2:.6e})\n"
-          "RS s2 rfin 50\nRL rfout 0 50")
-    dt = T_WIN / N_FFT
-    t_end = T_SETTLE + T_WIN
-    ctl = (f"tran {dt:.6e} {t_end:.6e} 0 {dt:.6e}\n"
-           f"linearize v(rfout)\nwrite tt.raw v(rfout)\n")
-    r = spice.run(f"lna_tt_{c.name}_{int(-p_dbm)}{tag}", netlist(c, rf, block_text), ctl, c,
-                  expect={"tt": ["v(rfout)"]})
+    h = plan.h
+    k0 = int(math.ceil(settle / h - 1e-9))
+    t_end = (k0 + plan.n) * h
+    return dict(name=f"{dut.name}_tt_{c.name}_{plan.spacing / 1e6:g}_{int(-p_dbm)}{dut.tag}",
+                netlist=dut.netlist(_rf_lines(a, plan.f1, plan.f2)), k0=k0,
+                control=f"{TT_OPTIONS}\ntran {h:.12e} {t_end:.12e} 0 {h:.12e}\nlinearize v(rfout)\n"
+                        "write tt.raw v(rfout)\n")
+
+
+def two_tone(c: Corner, p_dbm: float, plan: TonePlan, settle: float, dut: TwoToneDUT) -> dict:
+    """One two-tone transient (two_tone_deck); tone and IM3 powers (dBm into the 50-ohm load) from the window's FFT."""
+    d = two_tone_deck(c, p_dbm, plan, settle, dut)
+    k0, h = d["k0"], plan.h
+    r = spice.run(d["name"], d["netlist"], d["control"], c, expect={"tt": ["v(rfout)"]})
     t, v = r.vec("tt", "time").real, r.vec("tt", "v(rfout)").real
-    sel = t >= T_SETTLE - dt / 4
-    tw, vw = t[sel][:N_FFT], v[sel][:N_FFT]
-    if len(vw) < N_FFT or abs((tw[-1] - tw[0]) - (N_FFT - 1) * dt) > dt / 2:
-        raise BenchError(f"two-tone window not uniform or too short ({len(vw)} samples) at {c.name}")
-    spec = np.fft.rfft(vw) / N_FFT * 2
-    binf = lambda f: int(round(f * T_WIN))
-    p = lambda f: 10 * math.log10(abs(spec[binf(f)]) ** 2 / (2 * 50) / 1e-3 + 1e-30)
-    return dict(p_in=p_dbm, fund=(p(F1) + p(F2)) / 2, im3=(p(2 * F1 - F2) + p(2 * F2 - F1)) / 2)
+    tw, vw = t[k0:k0 + plan.n], v[k0:k0 + plan.n]
+    if len(vw) < plan.n or abs(tw[0] - k0 * h) > h / 4 or abs((tw[-1] - tw[0]) - (plan.n - 1) * h) > h / 4:
+        raise BenchError(f"{r.deck}: two-tone window not uniform or too short ({len(vw)} of {plan.n} samples)")
+    spec = np.fft.rfft(vw) / plan.n * 2
+    p = lambda f: 10 * math.log10(abs(spec[plan.bin(f)]) ** 2 / (2 * 50) / 1e-3 + 1e-30)
+    return dict(p_in=p_dbm, f1=p(plan.f1), f2=p(plan.f2), im3_lower=p(plan.im3["lower"]),
+                im3_upper=p(plan.im3["upper"]), deck=str(r.deck))
+
+
+def slopes_of(points: list[dict]) -> list[tuple[float, float]]:
+    """(fundamental, IM3) output slope against input power between successive points of one product."""
+    pts = sorted(points, key=lambda d: d["p_in"])
+    return [((b["fund"] - a["fund"]) / (b["p_in"] - a["p_in"]), (b["im3"] - a["im3"]) / (b["p_in"] - a["p_in"]))
+            for a, b in zip(pts, pts[1:])]
 
 
 def iip3_from(points: list[dict]) -> tuple[float, dict]:
-    """IIP3 after checking the 1:1 and 3:1 slopes between successive input powers."""
+    """IIP3 of one IM3 product ({p_in, fund, im3} per input power) after checking the 1:1 and 3:1 slopes between
+    successive input powers: the mean of P_in + (P_fund - P_IM3) / 2 over the points."""
     pts = sorted(points, key=lambda d: d["p_in"])
-    slopes = []
-    for a, b in zip(pts, pts[1:]):
-        dp = b["p_in"] - a["p_in"]
-        slopes.append(((b["fund"] - a["fund"]) / dp, (b["im3"] - a["im3"]) / dp))
+    slopes = slopes_of(pts)
     ok = all(0.9 <= s1 <= 1.1 and 2.7 <= s3 <= 3.3 for s1, s3 in slopes)
     if not ok:
         raise SlopeError(f"two-tone slopes {slopes} are not 1:1 and 3:1: not below compression / above the floor")
     iip3 = [d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts]
     return float(np.mean(iip3)), dict(points=pts, slopes=slopes, iip3_each=iip3)
+
+
+#: each IM3 product is referred to the tone beside it (lower 2 f1 - f2 to f1, upper 2 f2 - f1 to f2)
+PRODUCTS = (("lower", "f1"), ("upper", "f2"))
+
+
+def iip3_products(points: list[dict]) -> tuple[float, dict]:
+    """IIP3 from the lower and the upper IM3 product apart, the worse (lower) of the two is the figure; the slope
+    check runs on that product (SlopeError when it is off the 1:1 / 3:1 lines). Both are reported."""
+    each = {}
+    for side, tone in PRODUCTS:
+        pts = [dict(p_in=d["p_in"], fund=d[tone], im3=d[f"im3_{side}"]) for d in points]
+        each[side] = dict(iip3=float(np.mean([d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts])),
+                          slopes=slopes_of(pts), points=pts)
+    worse = min(each, key=lambda k: each[k]["iip3"])
+    iip3, chk = iip3_from(each[worse]["points"])
+    each[worse].update(iip3_each=chk["iip3_each"])
+    return iip3, dict(worse=worse, iip3_lower=each["lower"]["iip3"], iip3_upper=each["upper"]["iip3"], **each)
+
+
+def iip3_over_spacings(tt: dict) -> tuple[float, dict]:
+    """The row's figure from spice_two_tone's points: per spacing the worse product, then the worst spacing.
+    SlopeError when the worse product of any spacing is off the slopes (no worst-case can be claimed then)."""
+    per = {}
+    for key, points in tt["points"].items():
+        try:
+            per[key] = iip3_products(points)
+        except SlopeError as e:
+            raise SlopeError(f"{key} MHz spacing: {e}") from None
+    worst = min(per, key=lambda k: per[k][0])
+    return per[worst][0], dict(worst_spacing_mhz=float(worst), tau=tt["tau"], settle_s=tt["settle_s"],
+                               h_s=tt["h_s"], spacings={k: dict(iip3=v[0], **v[1]) for k, v in per.items()})
 
 
 def write_s2p(c: Corner, sp: dict) -> Path:
@@ -185,8 +341,10 @@ def nf_methods_agree(nf_noise: float, nf_sp: float) -> bool:
     return abs(nf_noise - nf_sp) <= NF_AGREE_DB
 
 
-def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) -> tuple[list[dict], dict]:
-    """Every per-corner row of the LNA at one corner (optionally for a modified block netlist).
+def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True,
+            spacings=None) -> tuple[list[dict], dict]:
+    """Every per-corner row of the LNA at one corner (optionally for a modified block netlist); IIP3 at the tone
+    spacings given (default: the sign-off form SPACINGS of spec.toml).
     iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines, or a two-tone drive that takes a device
     past its kit rating (the kit's SOA warning), give iip3 = NaN - which the spec check fails as 'not a number' - and
     the reason in info['iip3_error'], instead of stopping the bench."""
@@ -196,12 +354,12 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) 
         raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB disagree "
                          f"(more than {NF_AGREE_DB} dB)")
     try:
-        pts = spice_two_tone(c, block_text=block_text)
-        iip3, tt_info = iip3_from(pts)
+        tt = spice_two_tone(c, block_text=block_text, spacings=spacings)
+        iip3, tt_info = iip3_over_spacings(tt)
     except SlopeError as e:
         if iip3_strict:
             raise
-        iip3, tt_info = float("nan"), dict(points=pts, iip3_error=str(e))
+        iip3, tt_info = float("nan"), dict(points=tt["points"], tau=tt["tau"], iip3_error=str(e))
     except spice.SOAError as e:
         # a faulted block whose two-tone drive takes a device past its kit rating has no IIP3 to report: the row
         # fails ('not a number') with the kit's warning as the reason
@@ -216,11 +374,19 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True) 
     return rows, info
 
 
-def run(corners: list[Corner], short: bool = True) -> dict:
-    rows, soa, extra = [], [], {"bias": bias_lines(corners[0])[0], "corners": {}}
+def two_tone_form(corner_set: str | None) -> tuple:
+    """The tone spacings of a run: the datasheet form (the worst of SPACINGS_LONG) for the long corner set
+    (`--corners long`), the sign-off form SPACINGS otherwise."""
+    return SPACINGS_LONG if corner_set == "long" else SPACINGS
+
+
+def run(corners: list[Corner], short: bool = True, corner_set: str | None = None) -> dict:
+    spacings = two_tone_form(corner_set)
+    rows, soa, extra = [], [], {"bias": bias_lines(corners[0])[0], "corners": {},
+                                "iip3_spacings_mhz": [s / 1e6 for s in spacings]}
     gains = {}
     for c in corners:
-        r, info = measure(c)
+        r, info = measure(c, spacings=spacings)
         rows += r
         sp = info.pop("sp")
         info["s2p"] = str(write_s2p(c, sp))
@@ -247,12 +413,23 @@ def gain_change(block_text: str | None = None) -> tuple[dict, dict]:
     return {"name": "gain_change", "corner": "across", "value": max(g.values()) - min(g.values())}, g
 
 
-def spice_two_tone(c: Corner, block_text: str | None = None) -> list[dict]:
-    tag = variant_tag(block_text)
-    jobs = [dict(c=c, p_dbm=p, block_text=block_text, tag=tag) for p in P_TONES_DBM]
+def spice_two_tone(c: Corner, block_text: str | None = None, spacings=None, dut: TwoToneDUT | None = None) -> dict:
+    """The two-tone transients of one corner: the input time constant first (input_time_constant), then for each tone
+    spacing (default: the sign-off form SPACINGS) and each input power P_TONES_DBM one deck, settling N_TAU time
+    constants before its window. -> {tau, settle_s, h_s, points: {spacing in MHz: [two_tone() per power]}}"""
     from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(len(jobs)) as ex:
-        return list(ex.map(lambda j: two_tone(**j), jobs))
+    dut = dut or lna_dut(c, block_text)
+    spacings = tuple(spacings or SPACINGS)
+    tau = input_time_constant(c, dut, spacings)
+    settle = N_TAU * tau["tau_s"]
+    plans = [tone_plan(s) for s in spacings]
+    jobs = [(pl, p) for pl in plans for p in P_TONES_DBM]
+    with ThreadPoolExecutor(len(P_TONES_DBM)) as ex:
+        got = list(ex.map(lambda j: two_tone(c, j[1], j[0], settle, dut), jobs))
+    points = {}
+    for (pl, _), d in zip(jobs, got):
+        points.setdefault(f"{pl.spacing / 1e6:g}", []).append(d)
+    return {"tau": tau, "settle_s": settle, "h_s": plans[0].h, "points": points}
 
 
 def monte_carlo(n: int, c: Corner, seed0: int = 1, block_text: str | None = None) -> dict:
