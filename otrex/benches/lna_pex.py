@@ -3,6 +3,8 @@ extracted from build/layout/lna (make layout). `python -m otrex.benches --only l
 from __future__ import annotations
 
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from functools import partial
 
 from .. import spice
 from ..corners import Corner
@@ -13,12 +15,12 @@ from .postlayout import PostLayout
 TOP = "otrex_lna"
 
 
-def _one(c: Corner, block_text: str | None):
+def _one(c: Corner, block_text: str | None, spacings=None):
     """All LNA rows at one corner; if only the two-tone transient cannot find its operating point, the other rows
     stand and iip3 is NaN with the reason (the spec check fails it: not simulated is not a pass); if no operating
     point is found at all, every row is NaN."""
     try:
-        return _lna.measure(c, block_text=block_text)
+        return _lna.measure(c, block_text=block_text, spacings=spacings)
     except spice.SpiceError as e:
         if block_text is None:
             raise
@@ -35,15 +37,17 @@ def _one(c: Corner, block_text: str | None):
         return rows, {"nf_sp_f0": sp["nf_f0"], "gain_f0": sp["gain_f0"], "iip3_error": str(e)[:300]}
 
 
-def _measure(corners: list[Corner], block_text: str | None, with_soa: bool):
+def _measure(corners: list[Corner], block_text: str | None, with_soa: bool, spacings=None):
     with ThreadPoolExecutor(min(4, len(corners))) as ex:
-        measured = list(ex.map(lambda c: _one(c, block_text), corners))
+        measured = list(ex.map(lambda c: _one(c, block_text, spacings), corners))
     rows, soa, per = [], [], {}
     for c, (r, info) in zip(corners, measured):
         rows += r
         per[c.name] = {"nf_f0": info["nf_sp_f0"], "gain_f0": info["gain_f0"]}
         if info.get("iip3_error"):
             per[c.name]["iip3_error"] = info["iip3_error"]
+        if info.get("two_tone"):   # both IM3 products per spacing, the input time constant and the settling
+            per[c.name]["two_tone"] = info["two_tone"]
         if with_soa:
             try:
                 soa.append(soa_entry("lna_pex", _lna.netlist(c, _lna.PORTS, block_text), c))
@@ -60,7 +64,22 @@ def _across(text: str):
     return [row], {"gain_f0_supply_temperature": g}
 
 
-PL = PostLayout("lna", TOP, _measure, {"gain": 0.1, "nf": 0.05, "s11": 0.5, "s22": 0.5, "idd": 0.05}, _across)
+#: rows the devices-only proof compares (|extracted - schematic| allowed)
+PROOF_TOLERANCE = {"gain": 0.1, "nf": 0.05, "s11": 0.5, "s22": 0.5, "idd": 0.05}
+
+
+def _proof_measure(corners: list[Corner], block_text: str | None, with_soa: bool):
+    """The proof's rows (PROOF_TOLERANCE) from the S-parameter bench alone: the proof compares no IIP3, and the
+    two-tone transients (N_TAU input time constants + a 100 ns window at 5 ps, three powers) are most of the LNA
+    bench's time - run twice more at typical they would add ~3 CPU-minutes to every extraction."""
+    rows = []
+    for c in corners:
+        sp = _lna.sp_run(c, block_text=block_text)
+        rows += [{"name": n, "corner": c.name, "value": sp[n]} for n in PROOF_TOLERANCE]
+    return rows, [], {}
+
+
+PL = PostLayout("lna", TOP, _measure, PROOF_TOLERANCE, _across, proof_measure=_proof_measure)
 LAYOUT = PL.layout_dir
 
 
@@ -76,5 +95,6 @@ def prove_devices_only(c: Corner | None = None) -> dict:
     return PL.prove_devices_only(c)
 
 
-def run(corners: list[Corner], short: bool = True) -> dict:
-    return PL.run(corners)
+def run(corners: list[Corner], short: bool = True, corner_set: str | None = None) -> dict:
+    """The extracted LNA at `corners`; IIP3 in the two-tone form of the corner set (the datasheet form at long)."""
+    return replace(PL, measure=partial(_measure, spacings=_lna.two_tone_form(corner_set))).run(corners)

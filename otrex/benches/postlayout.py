@@ -31,6 +31,9 @@ class PostLayout:
     tolerance: dict
     #: across-corner rows on the extracted netlist: across(text) -> (rows, extra), or None
     across: Callable | None = None
+    #: the devices-only proof's measure, same signature as `measure`, when the block has a cheaper one for the rows
+    #: the proof compares (`tolerance`); None: `measure`
+    proof_measure: Callable | None = None
 
     @property
     def layout_dir(self):
@@ -58,8 +61,9 @@ class PostLayout:
         """{row: (schematic, devices-only extraction, |diff|, within tolerance)} at one corner (typical)."""
         c = c or _corner("typ")
         text, _ = self.extracted(devices_only=True)
-        a = {r["name"]: r["value"] for r in self.measure([c], None, False)[0]}
-        b = {r["name"]: r["value"] for r in self.measure([c], text, False)[0]}
+        m = self.proof_measure or self.measure
+        a = {r["name"]: r["value"] for r in m([c], None, False)[0]}
+        b = {r["name"]: r["value"] for r in m([c], text, False)[0]}
         return self.compare(a, b)
 
     def compare(self, schematic: dict, devices_only: dict) -> dict:
