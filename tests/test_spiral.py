@@ -1,7 +1,9 @@
 """Spiral inductors: generator errors, calculator, model via ngspice, DRC/LVS/guard-ring verdicts with planted
 faults. Short form: one small spiral, DRC without density, one good and one bad LVS."""
 import dataclasses
+import json
 import math
+import re
 
 import pytest
 
@@ -77,8 +79,12 @@ def test_model_q_and_srf_from_ngspice():
 def test_model_subckt_text():
     t = model_subckt("LX", SMALL)
     assert t.count(".subckt LX a b sub") == 1 and ".ends LX" in t
-    for el in ("Rs ", "Ls ", "Cp1 ", "Cp2 ", "Rp1 ", "Rp2 "):
+    for el in ("Rs ", "Rs1 ", "Ls1 ", "Rs2 ", "Ls2 ", "Rv ", "Ls ", "Cp1 ", "Cp2 ", "Rp1 ", "Rp2 ", "Csub1 ",
+               "Csub2 "):
         assert el in t
+    # the temperature comes from the simulation: tc1 on the three ladder resistors, none on the vias
+    assert len(re.findall(r"(?m)^Rs\d? .* tc1=0\.0037\d+$", t)) == 3
+    assert not re.search(r"(?m)^Rv .*tc1", t)
 
 
 def test_flow_requires_sizing(tmp_path):
@@ -271,3 +277,188 @@ def test_drc_without_antenna_report_fails(small_gds, monkeypatch):
     with pytest.raises(verify.VerifyError, match="antenna"):
         verify.drc(p, "SP_SMALL", OUT / "drc_small_noant")
     assert seen and all(seen)
+
+
+# ------------------------------------------------------------------------- the model against hand values (issue 14)
+def _lna_models():
+    """The three locked LNA coils: (name, geometry, plan, typical model)."""
+    from otrex.spiral.flow import read_overrides
+    _, locks = read_overrides(ROOT / "blocks" / "lna" / "inductors.json")
+    out = []
+    for name, g in sorted(locks.items()):
+        d = draw(g, name, ring=False)
+        out.append((name, g, d.plan, model.values(d.plan, d.tm1_pieces)))
+    return out
+
+
+@pytest.fixture(scope="module")
+def lna_coils():
+    from otrex.spiral.flow import hand_values
+    return [(n, g, pl, m, hand_values(g, pl, m)) for n, g, pl, m in _lna_models()]
+
+
+def test_stack_under_topmetal2_is_the_itf_s():
+    """Three 1.03 um oxides (ox4..ox2), 11.23 um in all (the former model had four: 12.26 um); the plate capacitance
+    is then the kit's Magic coefficient for TopMetal2 to substrate (3.233 aF/um2)."""
+    from otrex.spiral import stack
+    st = stack.stack_below()
+    assert [n for n, t, _ in st if t == 1.03] == ["ox4", "ox3", "ox2"]
+    h, er = stack.plate(st)
+    assert h * 1e6 == pytest.approx(11.23, abs=1e-9)
+    assert stack.EPS0 * er / h * 1e6 == pytest.approx(stack.MAGIC_TM2["area"], rel=2e-3)
+    from otrex import kit
+    mt = (kit.kit() / "libs.tech/magic/ihp-sg13g2-extract.tech").read_text()
+    # the coefficients the model takes from the kit's Magic tech (nominal block: its first occurrence)
+    assert re.search(r"defaultareacap\s+allm7 metal7 3\.233", mt)
+    assert re.search(r"defaultperimeter\s+allm7 metal7 31\.175", mt)
+    assert re.search(r"defaultsidewall\s+allm7 metal7 227\.323 1\.893", mt)
+    assert re.search(r"defaultoverlap\s+allm7 metal7 allm6 metal6 12\.965", mt)
+
+
+def test_c_levels_come_from_the_spec_spreads():
+    """c_factor thins/thickens every ITF dielectric by its process-spec area-cap spread at once: +-20 % (the layers'
+    own spreads are 15-23 %); an unknown level is refused."""
+    from otrex.spiral import stack
+    assert 1.18 < stack.c_factor("max") < 1.23 and 0.77 < stack.c_factor("min") < 0.82
+    assert stack.tm1_tm2_factor("max") == pytest.approx(16 / 13) and stack.tm1_tm2_factor("min") == pytest.approx(10 / 13)
+    with pytest.raises(stack.StackError, match="unknown C level"):
+        stack.c_factor("nokit")
+
+
+def test_every_process_corner_pairs_with_an_rc_corner():
+    import tomllib
+    from otrex import corners
+    from otrex.spiral import stack
+    t = tomllib.loads((ROOT / "spec" / "corners.toml").read_text())
+    assert t["process"]["wcs"]["rc"] == "rmax_cmax" and t["process"]["bcs"]["rc"] == "rmin_cmin"
+    assert t["process"]["typ"]["rc"] == "typ"
+    assert (t["rc"]["rmax_cmax"]["r"], t["rc"]["rmax_cmax"]["c"]) == ("max", "max")
+    assert (t["rc"]["rmin_cmin"]["r"], t["rc"]["rmin_cmin"]["c"]) == ("min", "min")
+    for c in corners.corner_set("long"):
+        assert stack.rc_of(c).name == t["process"][c.process]["rc"]
+    bad = dataclasses.replace(corners.get("typ"), process="nokit")
+    with pytest.raises(stack.StackError, match="nokit"):
+        stack.rc_of(bad)
+
+
+def test_inductance_against_current_sheet_and_wheeler(lna_coils):
+    """Model L (Greenhouse, DC) within 12 % of the octagonal modified-Wheeler and current-sheet expressions for the
+    multi-turn coils (those are fits to multi-turn data, a few % typical, worse for hollow few-turn coils; a
+    multi-filament check of Greenhouse here agreed within 2 %), and within 5 % of a flat loop for the one-turn
+    L_E; the series L at f0 is below L by the internal inductance the crowding removes, at most 6 %."""
+    for name, g, pl, m, h in lna_coils:
+        if pl.npieces > 1:
+            assert abs(m.L / h["L_wheeler"] - 1) < 0.12, name
+            assert abs(m.L / h["L_current_sheet"] - 1) < 0.12, name
+        else:
+            assert abs(m.L / h["L_loop"] - 1) < 0.05, name
+        assert 0.94 * m.L < m.L_f0 < m.L, name
+
+
+def test_series_resistance_against_sheet_skin_and_crowding(lna_coils):
+    """R_dc within 6 % of the sheet resistance on n octagonal rings (the hand path has no gap, bridge or lead);
+    R(f)/R_dc of the ladder within 3 % of the cross-section solution and between the two hand bounds - the skin slab
+    without crowding (below) and the one-face crowding model (above) - at 1 GHz, f0 and 20 GHz."""
+    for name, g, pl, m, h in lna_coils:
+        assert abs(m.Rdc / h["Rdc_hand"] - 1) < 0.06, name
+        for f, q in h["R_ratio"].items():
+            assert abs(q["model"] / q["section"] - 1) < 0.03, (name, f)
+            assert q["slab"] * 0.99 <= q["model"] <= q["one_face"], (name, f, q)
+        assert h["f_crowding"] < m.f0   # crowding is active in the band for these wide TopMetal2 turns
+
+
+def test_substrate_capacitance_plate_fringe_against_sakurai(lna_coils):
+    """C to substrate (plate + fringe + gaps) within 25 % of Sakurai-Tamaru for the winding as one strip, and at
+    least 1.6 x the plate alone (the former model had the plate only: the fringe roughly doubles it); turn-to-turn
+    Cf within 15 % of the parallel-plate sidewall."""
+    for name, g, pl, m, h in lna_coils:
+        c = m.Cp1 + m.Cp2
+        assert abs(c / h["C_sub_hand"] - 1) < 0.25, name
+        assert c > 1.6 * h["C_sub_plate_only"], name
+        if pl.npieces > 1:
+            assert abs(m.Cf_turns / h["Cf_turns_hand"] - 1) < 0.15, name
+
+
+def test_substrate_rc_against_ring_electrode(lna_coils):
+    """Rp (both ends in parallel) within 20 % of a thin ring electrode's spreading resistance; Rp * Csub = rho eps_Si
+    exactly (3.0 GHz): above it the silicon is capacitive."""
+    for name, g, pl, m, h in lna_coils:
+        assert abs(h["R_sub_model_parallel"] / h["R_sub_ring"] - 1) < 0.20, name
+        assert h["f_sub_model"] == pytest.approx(h["f_sub_hand"], rel=1e-9)
+        assert 2.9e9 < h["f_sub_hand"] < 3.1e9
+
+
+def test_self_resonance_and_low_frequency_q_by_ngspice(lna_coils):
+    """ngspice's SRF within 15 % of the hand LC (the substrate's capacitance in; the former model, R only, put it
+    ~3x higher), and Q at 1 GHz within 10 % of omega L / R_hand(1 GHz) (the former model, Rs fixed at f0, was
+    ~35 % low there)."""
+    from otrex.spiral import stack
+    for name, g, pl, m, h in lna_coils:
+        sim = model.simulate(f"t_hand_{name.lower()}", model.subckt(f"t_hand_{name.lower()}", m))
+        if h["srf_hand"] < sim["fmax"]:
+            assert sim["srf"] is not None and abs(sim["srf"] / h["srf_hand"] - 1) < 0.15, (name, sim["srf"])
+        r1 = m.R_metal_dc * h["R_ratio"]["1"]["section"] + m.R_via
+        q_hand = 2 * math.pi * 1e9 * m.L / r1
+        assert abs(sim["Q_spots"]["1"] / q_hand - 1) < 0.10, (name, sim["Q_spots"]["1"], q_hand)
+        assert sim["R_dc"] == pytest.approx(m.Rdc, rel=1e-4)
+    assert stack.T0_C == 27.0
+
+
+@pytest.mark.parametrize("temp", [-40.0, 125.0])
+def test_temperature_comes_from_the_simulation(temp):
+    """One model, simulated at -40 and 125 C: R_dc = R_metal (1 + 3800e-6 (T - 27)) + R_vias (x1.37 at 125 C on
+    TopMetal2), and R at f0 scales with it - the skin and crowding rise carried by the same tc1."""
+    d = draw(Geometry(200.0, 8.0, 2.0, 3), "TC", ring=False)
+    m = model.values(d.plan, d.tm1_pieces)
+    t = model.subckt("t_tc", m)
+    cold = model.simulate("t_tc", t, temp=27.0)
+    hot = model.simulate("t_tc", t, temp=temp)
+    hand = m.R_metal_dc * (1 + m.tc1 * (temp - 27.0)) + m.R_via
+    assert hot["R_dc"] == pytest.approx(hand, rel=1e-4)
+    assert cold["R_dc"] == pytest.approx(m.Rdc, rel=1e-4)
+    k = 1 + m.tc1 * (temp - 27.0)
+    z = model.ladder_z([m.f0 / k], m.R_metal_dc, m.ladder)[0].real * k   # Z(f; kR) = k Z(f/k; R)
+    zc = model.ladder_z([m.f0], m.R_metal_dc * k,
+                        (m.ladder[0] * k, m.ladder[1], m.ladder[2] * k, m.ladder[3]))[0].real
+    assert zc == pytest.approx(z, rel=1e-9)
+    assert (hot["R_f0"] > cold["R_f0"]) == (temp > 27.0)
+
+
+def test_rc_corner_models_scale_r_and_c():
+    from otrex.spiral import stack
+    d = draw(SMALL, "RCX", ring=False)
+    rcs = stack.rc_corners()
+    typ = model.values(d.plan, d.tm1_pieces, rc=rcs["typ"])
+    hi = model.values(d.plan, d.tm1_pieces, rc=rcs["rmax_cmax"])
+    lo = model.values(d.plan, d.tm1_pieces, rc=rcs["rmin_cmin"])
+    assert hi.R_tm2_dc / typ.R_tm2_dc == pytest.approx(14.5 / 11) and lo.R_tm2_dc / typ.R_tm2_dc == pytest.approx(7.5 / 11)
+    assert hi.Cp1 / typ.Cp1 == pytest.approx(stack.c_factor("max")) and lo.Cp1 / typ.Cp1 == pytest.approx(stack.c_factor("min"))
+    assert hi.L == typ.L == lo.L
+    assert lo.Rs < typ.Rs < hi.Rs
+
+
+@pytest.mark.parametrize("err,ok", [(model.LADDER_TOL * 0.99, True), (model.LADDER_TOL * 1.01, False)])
+def test_ladder_fit_gate(gate, err, ok):
+    """The R-L ladder is refused when it follows the cross-section's R(f) worse than LADDER_TOL (3 %)."""
+    assert model.ladder_ok(err) == ok
+    if ok:
+        gate("spiral R-L ladder fit error", f"<= {model.LADDER_TOL:.0%}", f"{err:.4f}", model.ladder_ok(err),
+             f"{model.LADDER_TOL * 1.01:.4f}", model.ladder_ok(model.LADDER_TOL * 1.01))
+
+
+def test_flow_writes_one_model_per_rc_corner_with_the_validation():
+    """The short flow (what CI runs) writes build/spirals/models/<rc>/ for every RC corner of corners.toml and the
+    hand comparison into its report."""
+    from otrex.spiral import flow, stack
+    if not (BUILD / "spirals" / "spirals_short.md").is_file():
+        assert flow.main(["--short"]) == 0
+    for rc in stack.rc_corners():
+        for n in ("L_G", "L_E", "L_D"):
+            t = (BUILD / "spirals" / "models" / rc / f"{n}.spice").read_text()
+            assert f"RC corner {rc} " in t and f".subckt {n} a b sub" in t
+    rep = (BUILD / "spirals" / "spirals_short.md").read_text()
+    for head in ("## The model against hand values", "modified Wheeler", "Sakurai-Tamaru", "ring hand",
+                 "SRF hand", "## RC corners and temperature"):
+        assert head in rep
+    rec = json.loads((BUILD / "spirals" / "spirals.json").read_text())
+    assert {r["name"] for r in rec["spirals"]} == {"L_G", "L_E", "L_D"}

@@ -10,11 +10,13 @@ Greenhouse's original treatment of orthogonal segments); 45-degree diagonals cou
 from __future__ import annotations
 
 import math
+from functools import lru_cache
 
 import numpy as np
 
 MU0 = 4e-7 * math.pi
 T_TM2 = 3.0e-6  # TopMetal2 thickness, m (parasitics/itf/sg13g2_typ.itf line 25)
+EPS0 = 8.854187817e-12
 
 
 def self_l(l: float, w: float, t: float) -> float:
@@ -137,3 +139,152 @@ def _si(text: str):
         return None
     mult = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "M": 1e6, "": 1.0}[m.group(2)]
     return float(m.group(1)) * mult
+
+
+# ------------------------------------------------------------------------------------------- hand values (issue 14)
+TAN225 = math.tan(math.pi / 8)
+
+
+def octagon_perimeter(d_flats: float) -> float:
+    """Perimeter of a regular octagon of width `d_flats` across flats (same unit)."""
+    return 8 * d_flats * TAN225
+
+
+def modified_wheeler_octagon(d_out: float, d_in: float, n: float) -> float:
+    """Modified Wheeler expression with the octagonal coefficients K1 = 2.25, K2 = 3.55 (Mohan et al., IEEE JSSC
+    34(10), 1999, Table 1): L = K1 mu0 n^2 d_avg / (1 + K2 rho), rho = (d_out - d_in) / (d_out + d_in). um in, H out."""
+    davg = 0.5 * (d_out + d_in) * 1e-6
+    rho = (d_out - d_in) / (d_out + d_in)
+    return 2.25 * MU0 * n * n * davg / (1 + 3.55 * rho)
+
+
+def current_sheet_octagon(d_out: float, d_in: float, n: float) -> float:
+    """Current-sheet expression with the octagonal coefficients c1 = 1.07, c2 = 2.29, c3 = 0, c4 = 0.19 (Mohan et
+    al. 1999, Table 2): L = mu0 n^2 d_avg c1 / 2 (ln(c2/rho) + c3 rho + c4 rho^2). um in, H out."""
+    davg = 0.5 * (d_out + d_in) * 1e-6
+    rho = (d_out - d_in) / (d_out + d_in)
+    return MU0 * n * n * davg * 1.07 / 2 * (math.log(2.29 / rho) + 0.19 * rho * rho)
+
+
+def loop_inductance(d_flats_centre: float, w: float, t: float = T_TM2 * 1e6) -> float:
+    """One flat loop: a circle of the octagon's area (radius 0.5135 x the centre-line width across flats), strip of
+    geometric mean distance 0.2235 (w + t): L = mu0 R (ln(8 R / GMD) - 2). um in, H out. The hand value for a
+    one-turn coil, where the fitted multi-turn expressions above are outside their data."""
+    r = d_flats_centre * math.sqrt(2 * (math.sqrt(2) - 1) / math.pi) * 1e-6
+    gmd = 0.2235 * (w + t) * 1e-6
+    return MU0 * r * (math.log(8 * r / gmd) - 2)
+
+
+def slab_skin_ratio(f: float, rsh: float, t_um: float) -> float:
+    """R_ac / R_dc of a flat conductor of thickness t with the current on both faces (the exact one-dimensional
+    solution, a strip much wider than thick, no edge or proximity crowding): Re[(1+j) x coth((1+j) x)], x = t/2delta.
+    A lower bound for a coil's strip."""
+    from .stack import skin_depth
+    if f <= 0:
+        return 1.0
+    x = t_um * 1e-6 / (2 * skin_depth(rsh, t_um, f))
+    z = (1 + 1j) * x
+    return float(np.real(z / np.tanh(z)))
+
+
+def one_face_ratio(f: float, rsh: float, t_um: float) -> float:
+    """R_ac / R_dc with the current pushed to one face of the strip (the common spiral hand model: effective thickness
+    delta (1 - exp(-t/delta))): the current-crowding bound - the coil's own field drives the current to the face
+    nearest the neighbouring turns and the substrate. An upper bound for a coil's strip."""
+    from .stack import skin_depth
+    if f <= 0:
+        return 1.0
+    d = skin_depth(rsh, t_um, f)
+    t = t_um * 1e-6
+    return max(1.0, t / (d * (1 - math.exp(-t / d))))
+
+
+def crowding_onset(w_um: float, s_um: float, rsh: float) -> float:
+    """Frequency (Hz) above which current crowding between turns raises R (Kuhn & Ibrahim, IEEE T-MTT 49(1), 2001):
+    f_crit = 3.1 (w + s) R_sheet / (2 pi mu0 w^2)."""
+    return 3.1 * (w_um + s_um) * 1e-6 * rsh / (2 * math.pi * MU0 * (w_um * 1e-6) ** 2)
+
+
+def _graded(length: float, n: int, d0: float) -> np.ndarray:
+    """Cell edges across `length`: n cells, geometric from d0 at both faces (the skin layers) to the middle."""
+    half = max(1, n // 2)
+    if d0 * half >= length / 2:
+        cells = np.full(half, length / 2 / half)
+    else:
+        lo, hi = 1.0 + 1e-9, 4.0
+        for _ in range(80):
+            r = (lo + hi) / 2
+            if d0 * (r ** half - 1) / (r - 1) > length / 2:
+                hi = r
+            else:
+                lo = r
+        cells = d0 * r ** np.arange(half)
+        cells *= (length / 2) / cells.sum()
+    e = np.concatenate([[0.0], np.cumsum(cells)])
+    return np.concatenate([e, length - e[::-1][1:]])
+
+
+#: filaments of one strip's cross-section (across the width, through the thickness) in section_ratio
+SECTION_NX, SECTION_NY = 24, 10
+
+
+@lru_cache(maxsize=4096)
+def section_impedance(f: float, n: int, w_um: float, s_um: float, t_um: float, rsh: float) -> complex:
+    """Internal impedance of the coil's cross-section over its DC resistance: n parallel strips (w x t, spacing s) in
+    series, each carrying the same current, solved as a 2-D filament problem (each strip cut into SECTION_NX x
+    SECTION_NY filaments graded to the skin depth; per-length partial inductance -mu0/2pi ln d, self terms with the
+    rectangle's geometric mean distance; one current per strip). Gives the skin effect and the proximity (current-
+    crowding) effect of the neighbouring turns together. Returns Z/R_dc per unit length (complex; Re = R_ac/R_dc)."""
+    from .stack import skin_depth
+    rho = rsh * t_um * 1e-6
+    if f <= 0:
+        return complex(1.0, 0.0)
+    dl = skin_depth(rsh, t_um, f) * 1e6
+    ex = _graded(w_um, SECTION_NX, min(w_um / SECTION_NX, dl / 3))
+    ey = _graded(t_um, SECTION_NY, min(t_um / SECTION_NY, dl / 3))
+    cx, cw = (ex[:-1] + ex[1:]) / 2, np.diff(ex)
+    cy, ch = (ey[:-1] + ey[1:]) / 2, np.diff(ey)
+    X, Y = np.meshgrid(cx, cy, indexing="ij")
+    Wd, Hd = np.meshgrid(cw, ch, indexing="ij")
+    xs = np.concatenate([X.ravel() + k * (w_um + s_um) for k in range(n)])
+    ys = np.tile(Y.ravel(), n)
+    ws, hs = np.tile(Wd.ravel(), n), np.tile(Hd.ravel(), n)
+    strip = np.repeat(np.arange(n), X.size)
+    N = xs.size
+    d = np.hypot(xs[:, None] - xs[None, :], ys[:, None] - ys[None, :])
+    np.fill_diagonal(d, 0.2235 * (ws + hs))
+    Lm = -MU0 / (2 * math.pi) * np.log(d * 1e-6)
+    Z = 1j * 2 * math.pi * f * Lm
+    Z[np.diag_indices(N)] += rho / (ws * hs * 1e-12)
+    B = np.zeros((N, n))
+    B[np.arange(N), strip] = 1.0
+    A = np.block([[Z, -B], [B.T, np.zeros((n, n))]])
+    rhs = np.concatenate([np.zeros(N), np.ones(n)])
+    x = np.linalg.solve(A, rhs)
+    v = x[N:]                                  # voltage drop per length of each strip at 1 A
+    rdc = n * rho / (w_um * t_um * 1e-12)
+    # the constant of the log kernel cancels in R but not in the reactance: report the reactance relative to DC
+    return complex(float(np.real(v.sum())) / rdc, float(np.imag(v.sum())) / rdc)
+
+
+def section_ratio(f: float, n: int, w_um: float, s_um: float, t_um: float, rsh: float) -> float:
+    """R_ac / R_dc of the coil's cross-section (section_impedance): skin plus proximity of n turns."""
+    return section_impedance(round(f, 3), int(n), float(w_um), float(s_um), float(t_um), float(rsh)).real
+
+
+def sakurai_line_c(w_um: float, h_um: float, t_um: float, er: float) -> float:
+    """Capacitance per metre of a line over a ground plane (Sakurai & Tamaru, IEEE T-ED 30(2), 1983):
+    C = eps [1.15 (w/h) + 2.80 (t/h)^0.222] - plate and fringe together."""
+    return EPS0 * er * (1.15 * w_um / h_um + 2.80 * (t_um / h_um) ** 0.222)
+
+
+def disc_spreading(rho: float, area_m2: float) -> float:
+    """Spreading resistance of a disc electrode of this area on a half-space: rho / (4 a)."""
+    return rho / (4 * math.sqrt(area_m2 / math.pi))
+
+
+def ring_spreading(rho: float, r_mean_m: float, width_m: float) -> float:
+    """Spreading resistance of a thin ring electrode (mean radius r, width w) on a half-space: twice the full-space
+    value rho eps / C_ring with C_ring = 4 pi^2 eps r / ln(32 r / w) (thin ring, equivalent wire radius w/4):
+    R = rho ln(32 r / w) / (2 pi^2 r)."""
+    return rho * math.log(32 * r_mean_m / width_m) / (2 * math.pi ** 2 * r_mean_m)

@@ -14,9 +14,10 @@ from .geometry import Geometry, GeometryError, plan, draw
 from . import model as _model
 
 
-def _L(g: Geometry):
+def _L(g: Geometry, ladder: bool = False):
+    """Model values of a candidate (without the R-L ladder unless asked: the search needs L and R at f0 only)."""
     d = draw(g, "TMP", ring=False)
-    return _model.values(d.plan, d.tm1_pieces), d
+    return _model.values(d.plan, d.tm1_pieces, ladder=ladder), d
 
 
 def fit_diameter(L_target: float, n: int, w: float, s: float, dmax: float, f0: float):
@@ -72,6 +73,7 @@ def design(L_target: float, f0: float = 5.5e9, max_outer_diameter: float = 300.0
     cands.sort(key=lambda c: -c[0])
     best = None
     for i, (_, g, m) in enumerate(cands[:simulate_top]):
+        m, _ = _L(g, ladder=True)
         sim = _model.simulate(f"{name}_c{i}", _model.subckt(f"{name}_c{i}", m), f0)
         if sim["srf"] is not None and sim["srf"] < 2 * f0:
             continue  # usable only well below self-resonance
