@@ -16,12 +16,16 @@ this kit. So each tool does only what it does right:
   (by overlap of its metal with that net's metal).
 - Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
   infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
-  lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances are read from
-  the kit's Magic tech file (typical variant), not typed in here.
+  lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
+  and the metals' TC1 come from the process spec's table that the spiral model shares (otrex/spiral/stack.py; its
+  typical values and all but TopMetal2's corners are the kit's Magic tech file's, checked in tests/test_pex.py):
+  the grid is solved at each level and once hot, and each wire resistor is written as an expression of the deck's
+  RC corner (otrex_rc_r, rc_params) with its tc1 - the simulation's temperature sets it.
 - Wire C: Magic's extraction of the wires-only copy (kit extract style ngspice(): area, perimeter, overlap and
   sidewall coupling) - every wire net labelled so Magic's node names are ours. A net's C to substrate is split
   evenly over its port nodes and returned to the block's substrate net; coupling C sits between the first port
-  nodes of the two nets.
+  nodes of the two nets. Every capacitor is scaled by the deck's dielectric level (otrex_rc_c: the process spec's
+  area-capacitance spread through the ITF stack, otrex.spiral.stack.c_factor).
 
 The result is one ngspice subcircuit with the block's pins. `prove` helpers live in tests/test_pex.py: devices-only
 extraction reproduces the schematic; R and C of a straight wire match hand calculation.
@@ -57,18 +61,25 @@ class PexError(RuntimeError):
 
 
 # ------------------------------------------------------------------------------------------------ kit values
-def kit_resistances(tech: Path | None = None) -> tuple[list[float], list[float]]:
+#: Magic extract-tech variant blocks holding each resistance level (the kit's own R corners)
+MAGIC_R_VARIANT = {"typ": r"\(\),\(lvs\)", "max": r"\(hrhc\),\(hrlc\)", "min": r"\(lrhc\),\(lrlc\)"}
+
+
+def kit_resistances(tech: Path | None = None, level: str = "typ") -> tuple[list[float], list[float]]:
     """(sheet resistance of each metal in ohm/sq, resistance of one cut of each via in ohm) from the kit's Magic
-    extract tech file, first (typical) variant block."""
+    extract tech file: the typical variant block, or its high-R (max) / low-R (min) corner block. The extraction
+    itself takes the process spec's table (spec_resistances); this reading is its cross-check."""
     tech = tech or _kit.kit() / "libs.tech/magic/ihp-sg13g2-extract.tech"
     try:
         text = tech.read_text()
     except OSError as e:
         raise PexError(f"cannot read the kit's Magic extract tech {tech}: {e}") from None
-    # the typical block: from 'variants (),(lvs)' to the next 'variants'
-    m = re.search(r"variants \(\),\(lvs\)\s*\n(.*?)\n\s*variants ", text, re.S)
+    if level not in MAGIC_R_VARIANT:
+        raise PexError(f"unknown resistance level '{level}'; use one of {sorted(MAGIC_R_VARIANT)}")
+    # the level's block: from its 'variants ...' line to the next 'variants'
+    m = re.search(rf"variants {MAGIC_R_VARIANT[level]}\s*\n(.*?)\n\s*variants ", text, re.S)
     if not m:
-        raise PexError(f"{tech}: no 'variants (),(lvs)' resistance block")
+        raise PexError(f"{tech}: no 'variants {MAGIC_R_VARIANT[level]}' resistance block")
     block = m.group(1)
     sheet, cut = [], []
     for name in MAGIC_METAL:
@@ -82,6 +93,47 @@ def kit_resistances(tech: Path | None = None) -> tuple[list[float], list[float]]
             raise PexError(f"{tech}: no contact resistance for {name}")
         cut.append(float(mm.group(1)) * 1e-3)
     return sheet, cut
+
+
+def spec_resistances(level: str = "typ") -> tuple[list[float], list[float]]:
+    """(sheet ohm/sq per metal of METALS, ohm per cut of each via of VIAS) at a level of the process spec's table
+    (otrex/spiral/stack.py, the one source the spiral model shares; its typical values are the Magic tech's)."""
+    from .spiral import stack as _st
+    if level not in _st.LEVELS:
+        raise PexError(f"unknown resistance level '{level}'; use one of {_st.LEVELS}")
+    return ([_st.sheet(n, level) for n, _ in METALS], [_st.via(n, level) for n, *_ in VIAS])
+
+
+#: temperature step (K) of the solve that gives each wire resistor's tc1 (the metals' TC1 of the process spec,
+#: linear: the step's size does not matter beyond rounding); vias carry no TC (the process spec lists none)
+TC_STEP_K = 100.0
+
+
+def resistance_sets() -> dict:
+    """{'min' | 'typ' | 'max' | 'hot': (sheet, cut)}: the three R levels and typical + TC_STEP_K."""
+    from .spiral import stack as _st
+    out = {lv: spec_resistances(lv) for lv in _st.LEVELS}
+    sheet, cut = out["typ"]
+    out["hot"] = ([r * (1 + _st.TC1[n] * TC_STEP_K) for r, (n, _) in zip(sheet, METALS)], list(cut))
+    return out
+
+
+def rc_params(corner) -> str:
+    """`.param` line that puts the extracted wires at corner's RC pair (spec/corners.toml): otrex_rc_r selects
+    the resistance level (-1 min, 0 typ, 1 max) of every wire resistor, otrex_rc_c scales every wire capacitor by
+    the dielectric level's factor (otrex.spiral.stack.c_factor). Every deck that includes an extracted netlist
+    holds it (the spiral models' include, otrex.benches.lna.spiral_includes, and the mixer's bench)."""
+    from .spiral import stack as _st
+    rc = _st.rc_of(corner)
+    return f".param otrex_rc_r={'-1' if rc.r == 'min' else '1' if rc.r == 'max' else '0'} " \
+           f"otrex_rc_c={_st.c_factor(rc.c):.6g}"
+
+
+def r_expression(r_min: float, r_typ: float, r_max: float) -> str:
+    """ngspice expression equal to r_min, r_typ, r_max at otrex_rc_r = -1, 0, 1 (a parabola through the three)."""
+    b1 = (r_max - r_min) / 2
+    b2 = (r_max + r_min) / 2 - r_typ
+    return f"{{{r_typ:.6g}+otrex_rc_r*({b1:.6g}+otrex_rc_r*({b2:.6g}))}}"
 
 
 def kit_stack(itf: Path | None = None) -> dict:
@@ -698,12 +750,29 @@ def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
 
 
 def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None) -> list:
+                   stack: dict | None = None, corners: dict | None = None) -> list:
     """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
-    two port nodes needs none."""
+    two port nodes needs none. With `corners` (resistance_sets()), each element becomes
+    (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the grid solved once per level and once hot; `sheet`,
+    `cut` are then the typical ones."""
     out = []
     for w in wires:
-        out += grid_resistors(w, sheet, cut, via_area_um2, stack)
+        base = grid_resistors(w, sheet, cut, via_area_um2, stack)
+        if corners is None:
+            out += base
+            continue
+        other = {}
+        for lv in ("min", "max", "hot"):
+            sh, ct = corners[lv]
+            other[lv] = {(a, b): r for a, b, r, _ in grid_resistors(w, sh, ct, via_area_um2, None)}
+        for a, b, r, ind in base:
+            got = {}
+            for lv, tab in other.items():
+                if (a, b) not in tab:
+                    raise PexError(f"{w.name} ({w.lvs_net}): element {a}-{b} found at typical R but not at the "
+                                   f"'{lv}' level")
+                got[lv] = tab[(a, b)]
+            out.append((a, b, r, ind, got["min"], got["max"], (got["hot"] / r - 1) / TC_STEP_K))
     return out
 
 
@@ -916,8 +985,9 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             al.join(main[hub_of[node]], node, keep=main[hub_of[node]])
     res = []
     if with_r:
-        sheet, cut = kit_resistances()
-        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None)
+        sets = resistance_sets()
+        sheet, cut = sets["typ"]
+        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets)
     else:
         for w in wires:
             for node, *_ in w.ports:
@@ -955,16 +1025,18 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             continue
         lines.append(f"X{cls[0].upper()}{nm} {conn} {form(params)}" + (f" m={m}" if m != 1 else ""))
     rlines, n_l = [], 0
-    for k, (a, b, r, ind) in enumerate(res):
+    for k, (a, b, r, ind, r_min, r_max, tc1) in enumerate(res):
         a, b = al.find(a), al.find(b)
         if a == b:
             continue
+        # the RC corner's level by otrex_rc_r (rc_params), the temperature by tc1 about TNOM = 27 C
+        val = f"{r_expression(max(r_min, 1e-4), max(r, 1e-4), max(r_max, 1e-4))} tc1={tc1:.6g}"
         if ind > 1e-15:   # the path's partial inductance in series with its resistance
-            rlines.append(f"RP{k} {a} lp{k} {max(r, 1e-4):.6g}")
+            rlines.append(f"RP{k} {a} lp{k} {val}")
             rlines.append(f"LP{k} lp{k} {b} {ind:.6g}")
             n_l += 1
         else:
-            rlines.append(f"RP{k} {a} {b} {max(r, 1e-4):.6g}")
+            rlines.append(f"RP{k} {a} {b} {val}")
     clines, c_total = [], 0.0
     if with_c:
         csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu, mim=mim)
@@ -981,18 +1053,19 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             c_total += c
             for node in nodes:
                 if node != sub_node:
-                    clines.append(f"CP{len(clines)} {node} {sub_node} {c / len(nodes):.6g}")
+                    clines.append(f"CP{len(clines)} {node} {sub_node} {{{c / len(nodes):.6g}*otrex_rc_c}}")
         first = {w.name: al.find(w.ports[0][0]) for w in wires if w.ports}
         for a, b, c in coup:
             if a in first and b in first and first[a] != first[b]:
                 c_total += c
-                clines.append(f"CP{len(clines)} {first[a]} {first[b]} {c:.6g}")
+                clines.append(f"CP{len(clines)} {first[a]} {first[b]} {{{c:.6g}*otrex_rc_c}}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
             "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
             f"* {len(lines)} devices, {len(res)} wire resistors ({n_l} with their partial inductance), "
             f"{len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),
+            "* wire R and C at the deck's RC corner (otrex_rc_r, otrex_rc_c: otrex.pex.rc_params) and temperature (tc1)",
             *[f"* note: {n}" for n in notes],
             f".subckt {subckt} {' '.join(pins)}"]
     text = "\n".join(head + lines + rlines + clines + [f".ends {subckt}", ""])

@@ -24,7 +24,7 @@ def f_of(block, name):
 
 @pytest.fixture(scope="module", autouse=True)
 def spiral_models():
-    if not all((BUILD / "spirals" / "models" / f"{n}.spice").is_file() for n in lna.SPIRALS):
+    if not all((BUILD / "spirals" / "models" / rc / f"{n}.spice").is_file() for n in lna.SPIRALS for rc in CORN["rc"]):
         from otrex.spiral import flow
         assert flow.main(["--short"]) == 0
 
@@ -39,6 +39,9 @@ def test_lna_deck_holds_the_corner_and_the_bands_of_the_spec_files(name):
         assert re.search(rf"(?m)^\.lib {re.escape(lib)} {proc.get(fam, proc['mos'])}$", deck), (fam, lib)
     assert re.search(rf"(?m)^\.param vdd={float(c['vdd'])}$", deck)
     assert re.search(rf"(?m)^\.temp {float(c['temp'])}$", deck)
+    # the spiral models and the extracted wires' level come from the corner's RC pair in corners.toml
+    rc = proc["rc"]
+    _assert_rc_pair(deck, rc)
     band = re.search(r"(?m)^sp lin \d+ (\S+) (\S+) 1$", deck)
     assert band and [float(band.group(1)), float(band.group(2))] == pytest.approx(f_of("lna", "gain"))
     wide = re.search(r"(?m)^sp dec \d+ (\S+) (\S+) 0$", deck)
@@ -46,6 +49,41 @@ def test_lna_deck_holds_the_corner_and_the_bands_of_the_spec_files(name):
     # the in-band rows the bench reports are taken over exactly that band
     assert sp["f_band"][0] == pytest.approx(f_of("lna", "s11")[0]) and sp["f_band"][-1] == pytest.approx(
         f_of("lna", "s11")[1])
+
+
+def _assert_rc_pair(deck: str, rc: str):
+    """The deck includes every LNA spiral model from build/spirals/models/<rc>/ (and from no other RC corner), those
+    files are that RC corner's models, and the extracted-wire level is the pair's."""
+    inc = re.findall(r"(?m)^\.include (\S*/spirals/models/\S+)$", deck)
+    assert sorted(Path(p).name for p in inc) == sorted(f"{n}.spice" for n in lna.SPIRALS), inc
+    assert {Path(p).parent.name for p in inc} == {rc}, inc
+    lv = CORN["rc"][rc]
+    for p in inc:
+        assert f"RC corner {rc} (metal R {lv['r']}, dielectric C {lv['c']})" in Path(p).read_text()
+    sel = {"min": -1, "typ": 0, "max": 1}[lv["r"]]
+    m = re.search(r"(?m)^\.param otrex_rc_r=(-?\d) otrex_rc_c=(\S+)$", deck)
+    assert m and int(m.group(1)) == sel
+    assert (float(m.group(2)) > 1) == (lv["c"] == "max") and (float(m.group(2)) < 1) == (lv["c"] == "min")
+
+
+@pytest.mark.parametrize("name", sorted(CORN["corner"]))
+def test_every_corner_s_spiral_models_are_its_rc_pair(name):
+    """Each named corner's LNA deck (and so the chain's and the extracted LNA's, which include the same spiral
+    models) takes the spiral models of its process's RC pair in corners.toml; a process without a pair is refused."""
+    c = corners.get(name)
+    rc = CORN["process"][CORN["corner"][name]["process"]]["rc"]
+    _assert_rc_pair(lna.netlist(c, lna.PORTS), rc)
+    from otrex.benches import mixer
+    assert mixer.netlist(c).count(".param otrex_rc_r=") == 1
+
+
+def test_a_process_without_an_rc_pair_is_refused(monkeypatch):
+    import dataclasses
+    from otrex.spiral import stack
+    t = {**corners._table(), "process": {**corners._table()["process"], "nopair": {"hbt": "hbt_typ"}}}
+    monkeypatch.setattr(corners, "_table", lambda path=None: t)
+    with pytest.raises(stack.StackError, match="names no rc corner"):
+        lna.spiral_includes(dataclasses.replace(corners.get("typ"), process="nopair"))
 
 
 def test_lna_spot_frequency_is_the_gain_change_row_s():

@@ -44,6 +44,49 @@ def _rtotal(res, a, b):
     return v[keep.index(ix[a])]
 
 
+def _r_at(line: str, sel: int) -> float:
+    """Value of an extracted wire resistor line at RC level sel (-1 min, 0 typ, 1 max): its expression evaluated."""
+    m = re.search(r"\{([^}]*)\}", line)
+    assert m, line
+    return float(eval(m.group(1).replace("otrex_rc_r", str(sel)), {}))  # noqa: S307 - our own numeric expression
+
+
+def test_spec_resistance_table_is_the_kit_s_magic_tech():
+    """The process-spec table the extraction and the spiral model share (otrex/spiral/stack.py) against the kit's
+    Magic tech: the typical values are equal, and so are the R corners (hrhc / lrlc blocks) except TopMetal2, where
+    the spec reads 14.5 / 7.5 mOhm/sq and Magic 15 / 7 (the spec is taken: its SNAKETM2 line confirms it)."""
+    for lv in ("min", "typ", "max"):
+        sheet, cut = pex.spec_resistances(lv)
+        ksheet, kcut = pex.kit_resistances(level=lv)
+        assert cut == pytest.approx(kcut, rel=1e-9), lv
+        assert sheet[:6] == pytest.approx(ksheet[:6], rel=1e-9), lv
+        assert sheet[6] == pytest.approx(ksheet[6], rel=0 if lv == "typ" else 0.08), lv
+    sets = pex.resistance_sets()
+    assert sets["hot"][0][6] / sets["typ"][0][6] == pytest.approx(1 + 3800e-6 * pex.TC_STEP_K)
+    with pytest.raises(pex.PexError, match="unknown resistance level"):
+        pex.spec_resistances("nokit")
+
+
+def test_r_expression_gives_each_level_and_rc_params_name_the_pair():
+    from otrex import corners
+    line = "RP0 a b " + pex.r_expression(0.8, 1.1, 1.6) + " tc1=0.0038"
+    assert [_r_at(line, k) for k in (-1, 0, 1)] == pytest.approx([0.8, 1.1, 1.6])
+    assert pex.rc_params(corners.get("typ")) == ".param otrex_rc_r=0 otrex_rc_c=1"
+    assert pex.rc_params(corners.get("wcs_lv_hot")).startswith(".param otrex_rc_r=1 otrex_rc_c=1.2")
+    assert pex.rc_params(corners.get("bcs_hv_cold")).startswith(".param otrex_rc_r=-1 otrex_rc_c=0.79")
+
+
+def test_wire_resistor_corners_and_tc_follow_the_sheet_table():
+    """A 100 x 2 um Metal2 wire: its resistor at min / max is the sheet ratio times typical, its tc1 Metal2's."""
+    import klayout.db as kdb
+    sets = pex.resistance_sets()
+    w = pex.WireNet("w0", {1: _box_region(0, 0, 100, 2)})
+    w.ports = [("A", "vertex", 1, kdb.Point(0, 1000)), ("B", "vertex", 1, kdb.Point(100000, 1000))]
+    (a, b, r, ind, r_min, r_max, tc1), = pex.wire_resistors([w], *sets["typ"], {}, corners=sets)
+    assert r_min / r == pytest.approx(73 / 88, rel=1e-6) and r_max / r == pytest.approx(103 / 88, rel=1e-6)
+    assert tc1 == pytest.approx(3500e-6, rel=1e-6)
+
+
 def test_kit_sheet_and_via_resistances_come_from_the_kit():
     sheet, cut = pex.kit_resistances()
     assert len(sheet) == 7 and len(cut) == 6 and all(v > 0 for v in sheet + cut)
@@ -117,7 +160,7 @@ def test_extracted_cell_has_the_schematic_devices_and_hand_checked_wire_r(cell):
     models = sorted(next(t for t in l.split() if t in ("npn13G2", "rppd", "cap_cmim")) for l in dev)
     assert models == ["cap_cmim", "npn13G2", "rppd"]
     assert any("npn13G2 Nx=2" in l for l in dev) and any("rppd w=1e-6 l=10e-6" in l for l in dev)
-    res = [(l.split()[1], l.split()[2], float(l.split()[3])) for l in e.text.splitlines() if l.startswith("RP")]
+    res = [(l.split()[1], l.split()[2], _r_at(l, 0)) for l in e.text.splitlines() if l.startswith("RP")]
     res += [(l.split()[1], l.split()[2], 1e-9) for l in e.text.splitlines() if l.startswith("LP")]  # DC: shorts
     emitter_node = next(l.split()[3] for l in dev if "npn13G2" in l)
     sheet, cut = pex.kit_resistances()

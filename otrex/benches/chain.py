@@ -41,7 +41,7 @@ def netlist(c: Corner, f_rf: float, rf_emf: float = RF_EMF, top_text: str | None
     The operating point starts as the LNA bench's does: the bias cell from its own solution (xfe.xbias) and every
     self-heating kit device at ambient - without them ngspice lost the chain's op at bcs/2.0 V/125 C ("Transient op
     failed ... trouble with xfe.xbias.xq1_0")."""
-    deck = "\n".join([_lna.spiral_includes(), include("bias", "lna", "lobuf", "mixer"),
+    deck = "\n".join([_lna.spiral_includes(c), include("bias", "lna", "lobuf", "mixer"),
                       include_variant("chain", top_text),
                       TB.read_text().format(rf_a=f"{rf_emf:.6g}", f_rf=f"{f_rf:.6e}", lo_a=f"{LO_EMF:.6g}",
                                             f_lo=f"{f_rf - F_IF:.6e}")])

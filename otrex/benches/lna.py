@@ -42,12 +42,16 @@ class SlopeError(BenchError):
     """The two-tone points are not on 1:1 / 3:1 lines: no IIP3 can be extrapolated from them."""
 
 
-def spiral_includes() -> str:
-    d = BUILD / "spirals" / "models"
+def spiral_includes(c: Corner) -> str:
+    """The spiral models of corner c's RC pair (spec/corners.toml: [process.<p>] rc -> build/spirals/models/<rc>/)
+    and the same pair's level for extracted wires (otrex.pex.rc_params)."""
+    from ..pex import rc_params
+    from ..spiral.stack import rc_of
+    d = BUILD / "spirals" / "models" / rc_of(c).name
     missing = [n for n in SPIRALS if not (d / f"{n}.spice").is_file()]
     if missing:
         raise BenchError(f"spiral models {missing} not in {d}: run `make spirals` first")
-    return "\n".join(f".include {d / n}.spice" for n in SPIRALS)
+    return "\n".join([rc_params(c)] + [f".include {d / n}.spice" for n in SPIRALS])
 
 
 def bias_lines(c: Corner) -> tuple[str, str]:
@@ -73,7 +77,7 @@ LNA_BIAS_BRANCHES = " + ".join(
 def netlist(c: Corner, rf_lines: str, block_text: str | None = None) -> str:
     mode, lines = bias_lines(c)
     blk = block_text if block_text is not None else include("lna")
-    deck = "\n".join([spiral_includes(), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
+    deck = "\n".join([spiral_includes(c), blk, TB.read_text().format(bias_mode=mode, bias_lines=lines,
                                                                     rf_lines=rf_lines)])
     # every self-heating kit device starts at ambient (its thermal node): without it the op was lost near 2.0 V / 125 C
     return deck + "\n" + spice.thermal_nodeset(deck)

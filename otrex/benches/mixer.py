@@ -60,7 +60,8 @@ def block_include(block_text: str | None, tag: str) -> str:
 
 def netlist(corner: Corner, *, rf_emf: float = RF_EMF, lo_vpp: float = LO_VPP, block_text: str | None = None,
             tag: str = "mixer") -> str:
-    return "\n".join([block_include(block_text, tag),
+    from ..pex import rc_params   # the RC pair's level for an extracted netlist's wire R and C (spec/corners.toml)
+    return "\n".join([block_include(block_text, tag), rc_params(corner),
                       f".param rf_a={rf_emf:.6g} lo_a={lo_vpp / 4:.6g} iref={i_ref(corner):.6g}",
                       TB.read_text()])
 
