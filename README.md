@@ -29,7 +29,7 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | target | what it does |
 |---|---|
 | `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
-| `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
+| `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model - R(f) as an R-L ladder fitted to a cross-section solution (skin + crowding), the metals' TC1 as tc1 (the simulation's temperature sets R), plate + fringe C over the ITF stack, substrate R ∥ C - one model per RC corner of `spec/corners.toml` (`build/spirals/models/<rc>/`), each part against a hand value (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
 | `benches` | block benches at typical (bias, LNA, LO buffer, mixer, chain) → `build/results/<block>.json` |
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
@@ -99,7 +99,9 @@ position:
   cap_cmim model carries it).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
-Sheet and via resistances are read from the kit's Magic tech file, the stack from its ITF file.
+Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is solved at each resistance level and once hot: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
+
+**RC corners** (issue 14): `spec/corners.toml` `[rc.*]` names the metal-R and dielectric-C levels (process spec min/target/max: sheet and via resistance, area capacitances) and each process corner names its pair (`rc`): wcs with R max, C max; bcs with R min, C min; typ with typ - for the LNA that pairing was measured the worse of the crossed alternatives (the reasons are written beside it). The benches include the pair's spiral models (`build/spirals/models/<rc>/`) and set the extracted wires' level (`otrex.pex.rc_params`); `tests/test_bench_conditions.py` holds every named corner's deck to its pair. Temperature is no part of an RC corner: spiral models and extracted wires carry tc1 and take the simulation's temperature.
 
 ## Sign-off in CI and the not-yet-met list
 

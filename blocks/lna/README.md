@@ -180,6 +180,62 @@ current; its noise enters after the gain.
 - The margins are thin: S11 0.12 dB, gain 0.26 dB, S22 0.63 dB after extraction at the worst short corners. The
   S11 window is now the limit (wcs hot: real part low; bcs: input resonance high).
 
+## Spiral model of issue 14: temperature, RC corners, fringe and substrate C, R(f) (measured 2026-12-16)
+
+The spiral model (`otrex/spiral/model.py`, validated against hand values in reports/spirals.md) now carries the
+TopMetal2/TopMetal1 TC1 (tc1 on its R-L ladder: R x1.37 at 125 C, x0.75 at -40 C), R(f) from DC to 20 GHz (skin and
+crowding), the ITF stack (11.23 um), the fringe and turn-to-turn capacitance and a capacitive substrate; each process
+corner includes the model of its RC pair (spec/corners.toml: wcs - R max, C max; bcs - R min, C min), and the
+extracted wires take the same levels and TCs (`otrex/pex.py`). The locked geometries are unchanged and still give
+their targets (L at DC = Greenhouse, the lock's 2 %); what moved is the coils' behaviour in band:
+
+| coil | L_eff(5.5 GHz) nH former -> new | SRF GHz former -> new | Q(5.5 GHz) typ 27 C | Q(5.5 GHz) rmax_cmax 125 C | Q(1 GHz) former -> new |
+|---|---|---|---|---|---|
+| L_G | 2.109 -> 2.207 | 80 -> 19.2 | 14.2 -> 16.0 | 11.2 | 4.4 -> 6.5 |
+| L_E | 0.152 -> 0.147 | > 100 -> > 100 | 9.5 -> 10.5 | 6.7 | 1.7 -> 2.6 |
+| L_D | 3.546 -> 3.782 | 54 -> 16.9 | 11.3 -> 13.0 | 9.1 | 3.8 -> 5.7 |
+
+(The former model's Q did not move with temperature or corner: 14.2 / 9.5 / 11.3 everywhere.)
+
+LNA at the sign-off corners, before (former model, `b30671f`) -> after; `python -m otrex.benches --corners signoff
+--only lna` (schematic) and `--only lna_pex` after `python -m otrex.layout.lna --only layout` (extracted). NF at the
+circuit temperature (the 290 K reference is another part of issue 14).
+
+| netlist | corner | gain dB (>= 15) | NF dB | S11 dB (<= -10) | S22 dB (<= -10) | IIP3 dBm | idd mA |
+|---|---|---|---|---|---|---|---|
+| schematic | typ | 19.63 -> 19.79 | 1.23 -> 1.10 | -14.00 -> -13.55 | -14.06 -> -12.89 | -4.00 -> -5.57 | 4.09 -> 4.15 |
+| schematic | wcs 1.6 V 125 C | 17.16 -> 16.53 | 1.50 -> 1.56 | -13.33 -> -12.81 | -10.90 -> -10.65 | -3.85 -> -4.10 | 3.91 -> 3.90 |
+| schematic | wcs 2.0 V -40 C | 19.50 -> 19.46 | 1.30 -> 1.20 | -17.55 -> -16.70 | -11.76 -> -10.97 | -1.23 -> -3.89 | 3.64 -> 3.68 |
+| schematic | bcs 1.6 V 125 C | 19.53 -> 19.95 | 1.20 -> 1.02 | -11.08 -> -10.60 | -16.75 -> -15.86 | -4.75 -> -5.97 | 4.68 -> 4.76 |
+| schematic | bcs 2.0 V -40 C | 21.21 -> 22.07 | 1.09 -> 0.83 | -10.63 -> -10.87 | -17.72 -> -17.08 | -1.97 -> -5.46 | 4.31 -> 4.51 |
+| schematic | typ 2.0 V 125 C | 18.67 -> 18.54 | 1.31 -> 1.24 | -12.85 -> -12.28 | -13.32 -> -12.54 | -4.36 -> -5.20 | 4.34 -> 4.36 |
+| schematic | bcs 2.0 V 125 C | 19.67 -> 20.10 | 1.19 -> 1.01 | -10.69 -> -10.28 | -16.58 -> -15.84 | -4.41 -> -5.71 | 4.77 -> 4.85 |
+| extracted | typ | 17.77 -> 17.80 | 1.40 -> 1.28 | -12.41 -> -11.82 | -13.54 -> -12.18 | -4.94 -> -5.31 | 4.03 -> 4.08 |
+| extracted | wcs 1.6 V 125 C | 15.26 -> **14.01** | 1.72 -> 1.92 | -10.24 -> -10.09 | -10.63 -> **-9.77** | -3.80 -> -3.39 | 3.88 -> 3.84 |
+| extracted | bcs 2.0 V -40 C | 19.52 -> 20.59 | 1.23 -> 0.94 | -10.30 -> **-9.75** | -18.54 -> -17.11 | -6.18 -> -6.49 | 4.19 -> 4.44 |
+
+Gain change over supply and temperature (typical process, limit 2.0 dB): schematic 1.94 -> **2.50 dB**, extracted
+1.95 -> **2.64 dB**. K and mu stay above 1 (K >= 3.09, mu >= 1.556 extracted).
+
+- Band-minimum gain at wcs 1.6 V 125 C: -0.62 dB on the schematic (the issue estimated -0.95), -1.25 dB extracted;
+  NF there +0.07 dB schematic, +0.20 dB extracted (the issue's +0.16...+0.47 dB is at 290 K). Split of the extracted
+  -1.25 dB (same corner): spirals at rmax_cmax with the wires at typ 14.50 dB, wires at rmax_cmax with typical
+  spirals 14.41 dB - the metal corner of the wires (vias up to 2.2x, dielectric C +20 %) costs as much as the coils'.
+- Typical and bcs NF improved: the new R(f) is lower in band than the former fixed skin factor (L_G R(5.5 GHz) 2.83
+  against 2.98 ohm) and cold/R min lower still; the DC R of L_E/L_D is now the DC value (0.35/3.52 ohm, was 0.55/5.63
+  at DC too), which moves idd up ~1 %.
+- IIP3 moved by up to -3.5 dBm (wcs/bcs 2.0 V -40 C): the coils' impedance off the band changed most (SRF 80/54 ->
+  19/17 GHz, i.e. at the second harmonic and at low frequency); every corner still meets -8 dBm here. The tone
+  spacing of the IIP3 row is another part of issue 14.
+- Failing now (spec/not_yet_met.toml, closed by issue 19's re-centring - no limit moved, the LNA is not re-designed
+  here): lna.gain_change (schematic and extracted), lna.gain and lna.s22 extracted at wcs 1.6 V 125 C, lna.s11
+  extracted at bcs 2.0 V -40 C.
+- RC pairing checked for this block: at wcs 1.6 V 125 C R max C max gives the least gain (16.53 dB against 16.80 with
+  C min, 16.66 with C typ); at bcs the R min C min pair gives the most gain and the worst S11 (bcs 2.0 V -40 C
+  22.07 dB / -10.87 dB against 21.85 / -11.35 with C max) - the reasons are written in spec/corners.toml.
+- The extracted mixer (no spirals; wires only) at its sign-off corners still meets every row: conversion gain at
+  wcs 1.6 V 125 C 7.90 -> 7.18 dB (limit 6).
+
 ## After extraction (`make pex`, `make pex-long`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
 
 The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
