@@ -43,8 +43,9 @@ sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> repor
 spirals: guard ## generate the spirals, their models, DRC/LVS -> reports/spirals.md
 	$(PY) -m otrex.spiral.flow
 
-# the spiral models every LNA bench and layout includes: built once by the full spiral flow when missing
-$(SPIRAL_MODELS): | guard
+# the spiral models every LNA bench and layout includes: built by the full spiral flow when missing or older than
+# the spiral generator, its model or the locked geometries
+$(SPIRAL_MODELS): $(wildcard otrex/spiral/*.py) blocks/lna/inductors.json spec/corners.toml | guard
 	$(PY) -m otrex.spiral.flow
 
 # a bench's results at typical, when none exist yet (make corners / signoff write other sets into the same files)
