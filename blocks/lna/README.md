@@ -40,8 +40,9 @@ of rsil 1.76 dB, 12 squares 1.52 dB; S22 moved by < 1 dB.
 
 ## Measurements (`make corners`, schematic, 34 corners of the long set) — see build/results/lna.json
 
-Two-tone IIP3: tones 5.45/5.55 GHz on a 50 MHz grid, 20 ns settling then a 20 ns coherent window of 2048 samples
-(`linearize`), −45/−40/−35 dBm per tone, slopes checked 1:1 and 3:1 before the intercept is taken. At −30 dBm per
+Two-tone IIP3: see "Two-tone IIP3 at the channel spacing" below (issue 14). The IIP3 figures elsewhere in this file
+that predate it were measured with the old plan - tones 5.45/5.55 GHz (100 MHz apart), 20 ns of settling, one 20 ns
+window, the dB average of the two IM3 products - and read 1-5 dB better than the bench now does. At −30 dBm per
 tone the kit flags the cascode at V_CE = 1.68 V (bcs, 2.0 V, −40 °C): the LNA's large-signal limit at 2.0 V is the
 npn13G2 V_CE rating, not compression.
 
@@ -58,6 +59,83 @@ floorplan holds now, so it needs a re-placement and a new extraction. A second l
 (2 x 62 µm, same resistance at 27 °C) - gain change 1.47 dB, but S22 at wcs/1.6 V/125 °C −10.9 → −10.1 dB on the
 schematic (R_o rises with temperature), which the extraction's ~0.3 dB would take past −10: it needs a re-centring
 with R_o partly in rsil (`make recentre`) and a new layout.
+
+## Two-tone IIP3 at the channel spacing (issue 14; `otrex/benches/lna.py`, `tests/test_iip3.py`)
+
+**Condition** (spec/spec.toml, row lna.iip3 - the one source the bench reads): two equal tones at f_ghz ∓ spacing/2
+about 5.5 GHz, −45/−40/−35 dBm available per tone from 50 Ω, a 50 Ω load. Sign-off form (CI, `make signoff`, every
+run but `--corners long`): **20 MHz**, the 802.11a channel spacing. Datasheet form (`--corners long`: `make corners`,
+`make pex-long`): **the worst of 10, 20, 40 and 100 MHz**.
+
+**Why the spacing matters.** Q1's base sits between the input DC block (XCIN 4.9 pF, in series with the 50 Ω source)
+and the 5.2 kΩ base feed XRB in parallel with Q1's own input: at the tones' difference frequency it is a high
+impedance (|Z_b| 1.6-2.5 kΩ at 10 MHz, 0.26-0.33 kΩ at 100 MHz). The second-order current at the difference
+frequency develops a base voltage there that mixes with the tones into IM3, so IIP3 falls 0.4-2.3 dB per halving
+of the spacing below 40 MHz. Issue 14 measured the lever: a 100× DC block brought wcs 1.6 V 125 °C at 40 MHz from
+−5.3 to −3.8 dBm; the cascode base bypass does not act on it.
+
+**Method** (per corner):
+1. *Input time constant*: a 1 A AC current into Q1's base (`xlna.b`; the extracted netlist keeps the node name `B`)
+   with the tones off and the bench's 50 Ω source and load in place gives Z_b(f), 0.1 MHz-1 GHz; its dominant pole
+   f_p is where Z_b's phase passes −45°, τ = 1/(2π f_p): 11.6-18.1 ns at the sign-off corners (schematic),
+   12.4-19.0 ns (extracted). A probe at a node the netlist does not have finds no pole and stops the bench.
+2. *Settling*: N_TAU = 6 time constants before the window (70-114 ns): e^−6 = 0.25 % of the start-up step of the
+   base is left, ≤ 0.02 dB were all of it in the IM3 product. Measured (wcs 1.6 V 125 °C, 20 MHz, lower product,
+   against 9.7 τ): 1.7 τ (the old bench's 20 ns) −0.08 dB, 4.1 τ +0.02 dB, 6.9 τ −0.002 dB.
+3. *Coherent window*: one period of the tones' common grid (gcd of f1 and f2): 200 / 100 / 25 / 20 ns for
+   10 / 20 / 40 / 100 MHz; every tone and IM3 product on its own FFT bin, no other product of order ≤ 3 on an IM3
+   bin (tested). Samples at the solver's step, 5 ps (ngspice tmax; trtol 1000 keeps the truncation-error control
+   from cutting it, so the step does not follow the two-tone envelope), `linearize`, FFT.
+4. *Numerics* (measured at wcs 1.6 V 125 °C, 20 MHz; lower / upper product, dBm): the trapezoidal rule at a fixed
+   step answers as the circuit would at a frequency (ωh)²/12 higher - step 10 ps −7.82 / −6.19, 7.5 ps −7.85 / −6.27,
+   **5 ps −7.87 / −6.30**, 2.5 ps −7.87 / −6.34. Newton tolerances reltol 1e-4, vntol 10 nV, abstol 1 fA: the IM3
+   product at −45 dBm per tone is ~2.5 µV at rfout, and with ngspice's defaults (vntol 1 µV) that point read 0.23 dB
+   high against −40/−35 dBm; now the three points agree within 0.02-0.08 dB (0.16 dB at bcs 2.0 V −40 °C,
+   where the IM3 slope between −40 and −35 dBm is 3.05: higher-order growth, not numerics).
+5. *Products*: the lower product 2f1−f2 referred to f1, the upper 2f2−f1 to f2, each IIP3 the mean over the three
+   powers of P_in + (P_tone − P_IM3)/2, both reported; **the worse (lower IIP3) is the figure** (they differ by
+   0.1-9 dB here), and the 1:1 (0.9-1.1) / 3:1 (2.7-3.3) slope check runs on it - off the lines the bench stops (a
+   planted fault reports NaN, which fails). Datasheet form: the worst spacing.
+
+**Check of the instrument** (`tests/test_iip3.py`): the same code on a known cubic behind an RC input like the LNA's
+(`tests/cases/cubic_two_tone.spice`, a behavioural source i = g1 v + g2 v² + g3 v³): both products within 0.002 dB of
+the closed form, τ within 2 % of C(R_T + 50 Ω), |Z| at 20 MHz within 1 %; cubics whose closed-form reading is
+0.05 dB inside / past −8 dBm pass / fail the spec check (a gate of reports/gates.md).
+
+**Measured, schematic, sign-off corners** (IIP3 of the lower / upper product in dBm; bold: the figure of the form):
+
+| corner | τ (ns) | \|Z_b\| at 10 / 20 / 40 / 100 MHz (Ω) | 10 MHz | 20 MHz (sign-off) | 40 MHz | 100 MHz | datasheet (worst) |
+|---|---|---|---|---|---|---|---|
+| typ | 15.7 | 2106 / 1328 / 722 / 299 | −7.52 / −6.74 | **−6.32** / −5.17 | −5.10 / −3.98 | −4.23 / −3.60 | **−7.52** |
+| wcs 1.6 V 125 °C | 11.6 | 1611 / 1113 / 637 / 269 | −8.93 / −8.06 | **−7.87** / −6.30 | −6.39 / −4.08 | −4.85 / −2.99 | **−8.93** (fails) |
+| wcs 2.0 V −40 °C | 18.1 | 2038 / 1235 / 661 / 273 | −8.24 / −7.73 | **−6.32** / −5.35 | −4.02 / −2.46 | −1.62 / −0.47 | **−8.24** (fails) |
+| bcs 1.6 V 125 °C | 14.4 | 2255 / 1459 / 803 / 333 | −6.47 / −4.05 | **−6.07** / −3.62 | −5.53 / −3.95 | −5.09 / −4.31 | **−6.47** |
+| bcs 2.0 V −40 °C | 17.7 | 2479 / 1512 / 809 / 333 | −4.16 / −3.51 | **−3.10** / −2.47 | −2.07 / −1.79 | −1.43 / −1.57 | **−4.16** |
+| typ 2.0 V 125 °C | 13.5 | 1951 / 1286 / 716 / 299 | −7.59 / −6.99 | **−6.55** / −5.65 | −5.44 / −4.52 | −4.68 / −4.04 | **−7.59** |
+| bcs 2.0 V 125 °C | 14.4 | 2257 / 1459 / 803 / 333 | −6.02 / −4.93 | **−5.50** / −4.34 | −4.94 / −4.12 | −4.59 / −4.06 | **−6.02** |
+
+The old bench (100 MHz, 20 ns, the dB average) read −4.00 / −3.85 / −1.23 / −4.75 / −1.97 / −4.36 / −4.40 dBm at
+these corners.
+
+**Measured, extracted** (`make layout`, `--corners signoff --only lna_pex`: typical and the two extremes):
+
+| corner | τ (ns) | \|Z_b\| at 10 / 20 / 40 / 100 MHz (Ω) | 10 MHz | 20 MHz (sign-off) | 40 MHz | 100 MHz | datasheet (worst) |
+|---|---|---|---|---|---|---|---|
+| typ | 16.9 | 2070 / 1279 / 689 / 285 | −8.46 / −4.87 | **−7.51** / −1.35 | −6.40 / −2.72 | −5.36 / −4.40 | **−8.46** (fails) |
+| wcs 1.6 V 125 °C | 12.4 | 1601 / 1084 / 612 / 257 | −8.80 / −6.66 | **−7.92** / −3.45 | −6.62 / +2.07 | −5.15 / −2.09 | **−8.80** (fails) |
+| bcs 2.0 V −40 °C | 19.0 | 2413 / 1445 / 767 / 315 | −7.75 / −5.03 | **−7.05** / −5.09 | −6.44 / −5.78 | −5.98 / −6.32 | **−7.75** |
+
+The sign-off form passes at every sign-off corner, thinnest on the extracted netlist at wcs 1.6 V 125 °C (0.08 dB)
+and on the schematic there (0.13 dB). The datasheet form fails at 10 MHz at the four corners marked: they stand on
+spec/not_yet_met.toml (long-set names wcs_1.6V_125C, wcs_2.0V_-40C; extracted typ_1.8V_27C, wcs_1.6V_125C) with
+the base impedance as the lever; the re-design is issue 19. The other long-set corners have not been run in the
+datasheet form yet (`make corners`, `make pex-long`). No limit was moved.
+
+**Time** (2 cores, `taskset -c 6,7`, on the shared machine): the LNA sign-off bench (schematic, 7 corners) 2 min 04 s
+→ **11 min 33 s** (801 CPU-s; the 21 two-tone decks of 34-42 k steps are ~85 % of it); the extracted LNA
+(`--only lna_pex`: extraction, devices-only proof, 3 corners, gain change) **8 min 59 s** (611 CPU-s; the proof no
+longer runs the two-tone decks, it compares no IIP3). The datasheet form costs 4-10 min per corner (the 10 MHz
+window is 200 ns).
 
 ## Planted faults (otrex/faults.py, tests/test_lna.py, `make faults` -> reports/faults.md)
 
