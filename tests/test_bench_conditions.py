@@ -113,3 +113,23 @@ def test_lna_two_tone_decks_hold_the_iip3_row_s_centre_and_spacings(corner_set):
             for fk in (f[0], f[1], 2 * f[0] - f[1], 2 * f[1] - f[0]):
                 assert fk * win == pytest.approx(round(fk * win), abs=1e-6)
             assert max(n for _, n in spice.planned_points(d["control"])) <= spice.MAX_POINTS
+
+
+def test_the_benches_command_gives_the_lna_benches_their_corner_set(monkeypatch):
+    """`python -m otrex.benches --corners long` runs the LNA (and the extracted LNA) in the datasheet form: the
+    command passes the corner set to a bench whose run() takes it (the results writer is held off here)."""
+    import inspect
+    from otrex.benches import __main__ as bm, lna_pex
+    for mod in (lna, lna_pex):
+        assert "corner_set" in inspect.signature(mod.run).parameters
+    seen = []
+
+    def run(cs, short=True, corner_set=None):
+        seen.append((len(cs), short, corner_set))
+        return {"rows": []}
+    monkeypatch.setattr(lna, "run", run)
+    monkeypatch.setattr(bm, "write_results", lambda *a, **k: "(not written)")
+    assert bm.main(["--corners", "long", "--only", "lna", "--short"]) == 0
+    assert bm.main(["--corners", "signoff", "--only", "lna"]) == 0
+    assert seen == [(len(corners.corner_set("long")), True, "long"), (len(CORN["sets"]["signoff"]), True, "signoff")]
+    assert lna.two_tone_form("long") == lna.SPACINGS_LONG and lna.two_tone_form("signoff") == lna.SPACINGS
