@@ -22,13 +22,13 @@ from .. import runs as _runs
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
 from ..spec import frequencies as _freq
-#: the band of the in-band rows, the spot frequency of gain_change (and of NF by .noise, two-tone centre), and the
+#: the band of the in-band rows, the spot frequency of gain_change (and of NF by .noise), and the
 #: stability sweep - read from spec/spec.toml (f_ghz), the one source
 F_BAND = _freq("lna", "gain")
 (F0,) = _freq("lna", "gain_change")
 F_STAB = _freq("lna", "k_min")
 from ..spec import tone_spacings as _spacings
-# ---- two-tone IIP3 (spec row lna.iip3; see "Two-tone IIP3" in blocks/lna/README.md)
+# ---- two-tone IIP3 (spec row lna.iip3; blocks/lna/README.md, "Two-tone IIP3 at the channel spacing")
 #: the row's condition, read from spec/spec.toml (the one source): two equal tones at F_TT -/+ spacing/2; the sign-off
 #: form (CI) at SPACINGS, the datasheet form (--corners long) the worst over SPACINGS_LONG
 (F_TT,) = _freq("lna", "iip3")
