@@ -19,8 +19,9 @@ this kit. So each tool does only what it does right:
   lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
   and the metals' TC1 come from the process spec's table that the spiral model shares (otrex/spiral/stack.py; its
   typical values and all but TopMetal2's corners are the kit's Magic tech file's, checked in tests/test_pex.py):
-  the grid is solved at each level and once hot, and each wire resistor is written as an expression of the deck's
-  RC corner (otrex_rc_r, rc_params) with its tc1 - the simulation's temperature sets it.
+  the grid is reduced at each level (and gives each element's first-order tc1 from the typical solution), and
+  each wire resistor is written as an expression of the deck's RC corner (otrex_rc_r, rc_params) with its tc1 -
+  the simulation's temperature sets it.
 - Wire C: Magic's extraction of the wires-only copy (kit extract style ngspice(): area, perimeter, overlap and
   sidewall coupling) - every wire net labelled so Magic's node names are ours. A net's C to substrate is split
   evenly over its port nodes and returned to the block's substrate net; coupling C sits between the first port
@@ -104,17 +105,12 @@ def spec_resistances(level: str = "typ") -> tuple[list[float], list[float]]:
     return ([_st.sheet(n, level) for n, _ in METALS], [_st.via(n, level) for n, *_ in VIAS])
 
 
-#: temperature step (K) of the solve that gives each wire resistor's tc1 (the metals' TC1 of the process spec,
-#: linear: the step's size does not matter beyond rounding); vias carry no TC (the process spec lists none)
-TC_STEP_K = 100.0
-
-
 def resistance_sets() -> dict:
-    """{'min' | 'typ' | 'max' | 'hot': (sheet, cut)}: the three R levels and typical + TC_STEP_K."""
+    """{'min' | 'typ' | 'max': (sheet, cut), 'tc1': [TC1 of each metal, 1/K]} (vias carry no TC: the process spec
+    lists none)."""
     from .spiral import stack as _st
     out = {lv: spec_resistances(lv) for lv in _st.LEVELS}
-    sheet, cut = out["typ"]
-    out["hot"] = ([r * (1 + _st.TC1[n] * TC_STEP_K) for r, (n, _) in zip(sheet, METALS)], list(cut))
+    out["tc1"] = [_st.TC1[n] for n, _ in METALS]
     return out
 
 
@@ -493,7 +489,7 @@ CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_
 
 
 def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None) -> list:
+                   stack: dict | None = None, levels: list | None = None, tc: list | None = None):
     """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
     own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
     via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
@@ -502,7 +498,14 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     no metal, or ports the grid does not connect are errors naming the net.
 
     With `stack` (kit_stack()), each element also gets the partial self-inductance of the current path between its
-    two ports (partial_inductance): returned as (a, b, R, L); without, (a, b, R, 0.0)."""
+    two ports (partial_inductance): returned as (a, b, R, L); without, (a, b, R, 0.0).
+
+    With `levels` ([(sheet, cut), ...]: other resistance levels), the same grid is reduced again with each level's
+    conductances (only the values change: one more LU each); with `tc` (each metal's TC1, 1/K, vias 0), each
+    element's first-order temperature coefficient from the same solution (the Kron reduction is stationary, so
+    dY = Phi^T dG Phi with the port potential fields Phi: tc1 = sum_i TC1_i (Phi^T G_i Phi)_ab / Y_ab, exact to
+    first order). The return is then (elements, [{(a, b): R} per level], {(a, b): tc1}) for the element pairs
+    found at `sheet`, `cut`."""
     import numpy as np
     import scipy.sparse as sp
     import scipy.sparse.csgraph as csg
@@ -514,7 +517,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         if node not in nodes:
             nodes.append(node)
     if len(nodes) < 2:
-        return []
+        return ([], [{} for _ in levels or []], {}) if (levels is not None or tc is not None) else []
     P = len(nodes)
     port_regions = {}
     for node, kind, i, shape in w.ports:
@@ -547,12 +550,13 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         n += int(m.sum())
         grids[i] = dict(h=h, x0=bb.left, y0=bb.bottom, nx=nx, ny=ny, idx=idx)
     N = n + P   # unknowns: metal cells, then one per port node
-    rows, cols, vals = [], [], []
+    rows, cols, vals, grp = [], [], [], []   # grp: the layer (metal i) or VIA_BASE + via j of each entry
 
-    def add(a, b, g):
+    def add(a, b, g, group):
         rows.extend([a, b, a, b])
         cols.extend([a, b, b, a])
         vals.extend([g, g, -g, -g])
+        grp.extend([group] * 4)
 
     edges = []   # (layer, cells a, cells b, direction 0 = +x / 1 = +y)
     for i, gr in grids.items():
@@ -567,6 +571,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             rows.extend(np.concatenate([a[ok], b[ok], a[ok], b[ok]]).tolist())
             cols.extend(np.concatenate([a[ok], b[ok], b[ok], a[ok]]).tolist())
             vals.extend([g] * (2 * k) + [-g] * (2 * k))
+            grp.extend([i] * (4 * k))
 
     def cell(i, x, y, reach: int = 1):
         """Unknown of layer i at (x, y): its port node if a port polygon holds the point, else the metal cell there
@@ -601,7 +606,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
                                "lands on no metal cell")
             if a != c:
                 area = p.area() * 1e-6
-                add(a, c, area / (cut[j] * (area1 or area)))
+                add(a, c, area / (cut[j] * (area1 or area)), VIA_BASE + j)
     # ports: the cells whose centres lie in a port polygon belong to its node
     port_of = -np.ones(N, dtype=np.int64)
     port_of[n:] = np.arange(P)
@@ -648,19 +653,43 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             groups.setdefault(int(lab[m + k]), []).append(nodes[k])
         raise PexError(f"{w.name} ({w.lvs_net}): ports not connected on the grid: {list(groups.values())}")
     keep = np.nonzero(lab[:m] == lab[m])[0]   # interior cells of the ports' piece (drop islands)
-    Gc = Gr.tocsc()
-    Gii = Gc[keep][:, keep]
-    Gip = Gc[keep][:, m:]
-    Gpi = Gc[m:][:, keep]
-    Gpp = Gc[m:, m:].toarray()
-    if len(keep):
-        X = spl.splu(Gii.tocsc()).solve(Gip.toarray())
-        Y = Gpp - (Gpi @ X)
-    else:
-        Y = Gpp
+
+    def reduce(Gr):
+        """Port admittance matrix of the grid (Kron reduction onto the port nodes) and its blocks."""
+        Gc = Gr.tocsc()
+        Gii = Gc[keep][:, keep]
+        Gip = Gc[keep][:, m:]
+        Gpi = Gc[m:][:, keep]
+        Gpp = Gc[m:, m:].toarray()
+        if len(keep):
+            X = spl.splu(Gii.tocsc()).solve(Gip.toarray())
+            return Gpp - (Gpi @ X), Gii, Gip, X
+        return Gpp, Gii, Gip, np.zeros((0, P))
+    Y, Gii, Gip, X0 = reduce(Gr)
     pairs = [(a, b) for a in range(P) for b in range(a + 1, P) if Y[a, b] < -1e-12 * abs(Y[a, a])]
+    other, tcs = [], {}
+    extended = levels is not None or tc is not None
+    if extended:   # the same entries, other values: arrays once, each entry's layer by index
+        vals_a, rows_a, cols_a = np.asarray(vals), np.asarray(rows), np.asarray(cols)
+        uniq, at = np.unique(np.asarray(grp), return_inverse=True)
+    if tc is not None:
+        # port potential fields on the kept interior cells and the ports; the temperature's change of conductance
+        idx = np.concatenate([keep, m + np.arange(P)])
+        phi = np.vstack([-X0, np.eye(P)])
+        a_of = np.array([tc[g] if g < VIA_BASE else 0.0 for g in uniq])[at]
+        dG = (Mmap.T @ sp.csr_matrix((vals_a * a_of, (rows_a, cols_a)), shape=(N, N)) @ Mmap).tocsr()
+        dY = phi.T @ (dG[idx][:, idx] @ phi)
+        tcs = {(nodes[a], nodes[b]): float(dY[a, b] / Y[a, b]) for a, b in pairs}
+    if levels:
+        for sh, ct in levels:
+            # each entry's conductance scales with its layer's typical / level value
+            scale = np.array([sheet[g] / sh[g] if g < VIA_BASE else cut[g - VIA_BASE] / ct[g - VIA_BASE] for g in uniq])
+            Gl = sp.csr_matrix((vals_a * scale[at], (rows_a, cols_a)), shape=(N, N))
+            Yl = reduce((Mmap.T @ Gl @ Mmap).tocsr())[0]
+            other.append({(nodes[a], nodes[b]): -1.0 / Yl[a, b] for a, b in pairs})
     if stack is None:
-        return [(nodes[a], nodes[b], -1.0 / Y[a, b], 0.0) for a, b in pairs]
+        base = [(nodes[a], nodes[b], -1.0 / Y[a, b], 0.0) for a, b in pairs]
+        return (base, other, tcs) if extended else base
     # cell centres (um) for the current field
     cx = np.zeros(N)
     cy = np.zeros(N)
@@ -688,7 +717,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
             phi[interior[keep]] = -lu.solve(Gip @ vp)
         out.append((nodes[a], nodes[b], -1.0 / Y[a, b],
                     partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack)))
-    return out
+    return (out, other, tcs) if extended else out
 
 
 #: coarse block (um) over which the grid's edge currents are summed for the inductance double sum
@@ -753,26 +782,19 @@ def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], v
                    stack: dict | None = None, corners: dict | None = None) -> list:
     """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
     two port nodes needs none. With `corners` (resistance_sets()), each element becomes
-    (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the grid solved once per level and once hot; `sheet`,
-    `cut` are then the typical ones."""
+    (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the same grid reduced once per level, tc1 from the
+    typical solution; `sheet`, `cut` are then the typical ones."""
     out = []
+    names = ("min", "max")
     for w in wires:
-        base = grid_resistors(w, sheet, cut, via_area_um2, stack)
         if corners is None:
-            out += base
+            out += grid_resistors(w, sheet, cut, via_area_um2, stack)
             continue
-        other = {}
-        for lv in ("min", "max", "hot"):
-            sh, ct = corners[lv]
-            other[lv] = {(a, b): r for a, b, r, _ in grid_resistors(w, sh, ct, via_area_um2, None)}
+        base, tabs, tcs = grid_resistors(w, sheet, cut, via_area_um2, stack, levels=[corners[lv] for lv in names],
+                                         tc=corners["tc1"])
         for a, b, r, ind in base:
-            got = {}
-            for lv, tab in other.items():
-                if (a, b) not in tab:
-                    raise PexError(f"{w.name} ({w.lvs_net}): element {a}-{b} found at typical R but not at the "
-                                   f"'{lv}' level")
-                got[lv] = tab[(a, b)]
-            out.append((a, b, r, ind, got["min"], got["max"], (got["hot"] / r - 1) / TC_STEP_K))
+            lo, hi = (tab[(a, b)] for tab in tabs)
+            out.append((a, b, r, ind, lo, hi, tcs[(a, b)]))
     return out
 
 

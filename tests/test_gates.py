@@ -74,3 +74,12 @@ def test_tile_area_as_the_tile_flow_writes_it(gate, tmp_path):
         verdicts[side] = (area, res[0]["pass"])
     gate("tile area (mm2, spec row tile.area)", row.limit, verdicts["inside"][0], verdicts["inside"][1],
          verdicts["past"][0], verdicts["past"][1])
+
+
+def test_spiral_ladder_fit_gate(gate):
+    """The spiral model's R-L ladder is refused when it follows the coil's cross-section R(f) worse than LADDER_TOL
+    (3 %) anywhere from 0.1 to 20 GHz (otrex/spiral/model.py, issue 14)."""
+    from otrex.spiral import model
+    t = model.LADDER_TOL
+    gate("spiral R-L ladder fit error (fraction, 0.1-20 GHz)", t, f"{t - 1e-4:g}", model.ladder_ok(t - 1e-4),
+         f"{t + 1e-4:g}", model.ladder_ok(t + 1e-4))

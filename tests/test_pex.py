@@ -62,7 +62,7 @@ def test_spec_resistance_table_is_the_kit_s_magic_tech():
         assert sheet[:6] == pytest.approx(ksheet[:6], rel=1e-9), lv
         assert sheet[6] == pytest.approx(ksheet[6], rel=0 if lv == "typ" else 0.08), lv
     sets = pex.resistance_sets()
-    assert sets["hot"][0][6] / sets["typ"][0][6] == pytest.approx(1 + 3800e-6 * pex.TC_STEP_K)
+    assert sets["tc1"][6] == pytest.approx(3800e-6) and sets["tc1"][0] == pytest.approx(3400e-6)
     with pytest.raises(pex.PexError, match="unknown resistance level"):
         pex.spec_resistances("nokit")
 
@@ -85,6 +85,27 @@ def test_wire_resistor_corners_and_tc_follow_the_sheet_table():
     (a, b, r, ind, r_min, r_max, tc1), = pex.wire_resistors([w], *sets["typ"], {}, corners=sets)
     assert r_min / r == pytest.approx(73 / 88, rel=1e-6) and r_max / r == pytest.approx(103 / 88, rel=1e-6)
     assert tc1 == pytest.approx(3500e-6, rel=1e-6)
+
+
+def test_wire_resistor_tc_of_metal_and_via_in_series():
+    """A 100 x 2 um Metal2 wire ending in one Via1 cut on a Metal1 pad: the element's tc1 (first order, from the
+    typical solution) equals the finite difference of two solves 1 K apart, and lies below Metal2's TC by the via's
+    share (the vias carry none); its max level takes the via's 20 ohm."""
+    import klayout.db as kdb
+    sets = pex.resistance_sets()
+    layers = {1: _box_region(0, 0, 100, 2), 0: _box_region(98, 0, 100, 2),
+              pex.VIA_BASE: _box_region(99.0, 0.905, 99.19, 1.095)}
+    w = pex.WireNet("w0", layers)
+    w.ports = [("A", "vertex", 1, kdb.Point(0, 1000)), ("B", "poly", 0, _box_region(98, 0, 100, 2)[0])]
+    areas = pex.via_cut_areas({0: layers[pex.VIA_BASE]})
+    (a, b, r, ind, r_min, r_max, tc1), = pex.wire_resistors([w], *sets["typ"], areas, corners=sets)
+    sheet, cut = sets["typ"]
+    warm = [x * (1 + t) for x, t in zip(sheet, sets["tc1"])]
+    (_, _, r_warm, _), = pex.wire_resistors([w], warm, cut, areas)
+    assert tc1 == pytest.approx(r_warm / r - 1, rel=2e-3)
+    r_via = cut[0]
+    assert tc1 == pytest.approx(3500e-6 * (r - r_via) / r, rel=0.03)
+    assert r_max - r == pytest.approx((20.0 - 9.0) + (r - r_via) * (103 / 88 - 1), rel=0.03)
 
 
 def test_kit_sheet_and_via_resistances_come_from_the_kit():

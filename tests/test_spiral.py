@@ -437,15 +437,6 @@ def test_rc_corner_models_scale_r_and_c():
     assert lo.Rs < typ.Rs < hi.Rs
 
 
-@pytest.mark.parametrize("err,ok", [(model.LADDER_TOL * 0.99, True), (model.LADDER_TOL * 1.01, False)])
-def test_ladder_fit_gate(gate, err, ok):
-    """The R-L ladder is refused when it follows the cross-section's R(f) worse than LADDER_TOL (3 %)."""
-    assert model.ladder_ok(err) == ok
-    if ok:
-        gate("spiral R-L ladder fit error", f"<= {model.LADDER_TOL:.0%}", f"{err:.4f}", model.ladder_ok(err),
-             f"{model.LADDER_TOL * 1.01:.4f}", model.ladder_ok(model.LADDER_TOL * 1.01))
-
-
 def test_flow_writes_one_model_per_rc_corner_with_the_validation():
     """The short flow (what CI runs) writes build/spirals/models/<rc>/ for every RC corner of corners.toml and the
     hand comparison into its report."""

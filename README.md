@@ -99,7 +99,7 @@ position:
   cap_cmim model carries it).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
-Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is solved at each resistance level and once hot: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
+Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is reduced at each resistance level, and each element's first-order tc1 comes from the typical solution: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
 
 **RC corners** (issue 14): `spec/corners.toml` `[rc.*]` names the metal-R and dielectric-C levels (process spec min/target/max: sheet and via resistance, area capacitances) and each process corner names its pair (`rc`): wcs with R max, C max; bcs with R min, C min; typ with typ - for the LNA that pairing was measured the worse of the crossed alternatives (the reasons are written beside it). The benches include the pair's spiral models (`build/spirals/models/<rc>/`) and set the extracted wires' level (`otrex.pex.rc_params`); `tests/test_bench_conditions.py` holds every named corner's deck to its pair. Temperature is no part of an RC corner: spiral models and extracted wires carry tc1 and take the simulation's temperature.
 
