@@ -19,7 +19,8 @@ Sources - the process spec is $PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_proces
   * substrate resistivity RSBLK 37.5/50/62.5 ohm cm, section 2.13 (page 14).
 The kit's Magic extract tech file (libs.tech/magic/ihp-sg13g2-extract.tech) holds the same typical R and, in its
 (hrhc)/(lrlc) variants, R corners equal to these except TopMetal2 (15 / 7 mOhm/sq there); its C corners are
-narrower (TopMetal2 area cap 3.543 / 2.922 aF/um2 around 3.233, +-10 %). tests/test_spiral.py compares them.
+narrower (TopMetal2 area cap 3.543 / 2.922 aF/um2 around 3.233, +-10 %) and are not used: the brief takes the
+dielectric spread from the process spec. tests/test_pex.py compares the resistances with the Magic file.
 """
 from __future__ import annotations
 

@@ -234,7 +234,7 @@ Gain change over supply and temperature (typical process, limit 2.0 dB): schemat
   C min, 16.66 with C typ); at bcs the R min C min pair gives the most gain and the worst S11 (bcs 2.0 V -40 C
   22.07 dB / -10.87 dB against 21.85 / -11.35 with C max) - the reasons are written in spec/corners.toml.
 - The extracted mixer (no spirals; wires only) at its sign-off corners still meets every row: conversion gain at
-  wcs 1.6 V 125 C 7.90 -> 7.18 dB (limit 6).
+  wcs 1.6 V 125 C 7.90 -> 7.19 dB (limit 6).
 
 ## After extraction (`make pex`, `make pex-long`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
 
