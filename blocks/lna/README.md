@@ -324,7 +324,7 @@ circuit temperature (the 290 K reference is another part of issue 14).
 | schematic | bcs 2.0 V 125 C | 19.67 -> 20.10 | 1.19 -> 1.01 | -10.69 -> -10.28 | -16.58 -> -15.84 | -4.41 -> -5.71 | 4.77 -> 4.85 |
 | extracted | typ | 17.77 -> 17.80 | 1.40 -> 1.28 | -12.41 -> -11.82 | -13.54 -> -12.18 | -4.94 -> -5.31 | 4.03 -> 4.08 |
 | extracted | wcs 1.6 V 125 C | 15.26 -> **14.01** | 1.72 -> 1.92 | -10.24 -> -10.09 | -10.63 -> **-9.77** | -3.80 -> -3.39 | 3.88 -> 3.84 |
-| extracted | bcs 2.0 V -40 C | 19.52 -> 20.59 | 1.23 -> 0.94 | -10.30 -> **-9.75** | -18.54 -> -17.11 | -6.18 -> -6.49 | 4.19 -> 4.44 |
+| extracted | bcs 2.0 V -40 C | 19.52 -> 20.59 | 1.23 -> 0.94 | -10.30 -> **-9.74** | -18.54 -> -17.11 | -6.18 -> -6.49 | 4.19 -> 4.44 |
 
 Gain change over supply and temperature (typical process, limit 2.0 dB): schematic 1.94 -> **2.50 dB**, extracted
 1.95 -> **2.64 dB**. K and mu stay above 1 (K >= 3.09, mu >= 1.556 extracted).
@@ -346,7 +346,7 @@ Gain change over supply and temperature (typical process, limit 2.0 dB): schemat
   C min, 16.66 with C typ); at bcs the R min C min pair gives the most gain and the worst S11 (bcs 2.0 V -40 C
   22.07 dB / -10.87 dB against 21.85 / -11.35 with C max) - the reasons are written in spec/corners.toml.
 - The extracted mixer (no spirals; wires only) at its sign-off corners still meets every row: conversion gain at
-  wcs 1.6 V 125 C 7.90 -> 7.18 dB (limit 6).
+  wcs 1.6 V 125 C 7.90 -> 7.19 dB (limit 6).
 
 ## After extraction (`make pex`, `make pex-long`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
 
