@@ -139,10 +139,14 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   refuses while the list holds an entry. Nothing else is skipped: pytest runs every test.
 
 **Measured CI time** (fresh clone with `../shared` beside it, empty HOME, 2 cores: `HOME=$(mktemp -d) CI=true taskset
--c 2,3 bash .ci/run`, 2026-12-16, the machine's other cores busy with other work): **31.7 min** in all, of which
-the venv and `make` (sizing, spirals, benches at typical) ~3 min, `make signoff` 14.2 min (benches at the seven
-sign-off corners 5.4 min, Monte Carlo 11 s, LNA + mixer extraction and extracted benches 7.2 min, tile DRC/LVS/rings
-1.4 min), pytest 14.1 min (369 tests). The limit is 60 min; the run leaves the committed files untouched.
+-c 2,3 bash .ci/run`, 2026-12-17, the machine's other cores busy with a second CI run and tests): **54.1 min**
+in all - the venv and `make` ~4 min, `make signoff` 32.1 min (benches at the seven sign-off corners 17.8 min, of which
+the LNA's 20 MHz two-tone IIP3 is most; Monte Carlo 12 s; LNA + mixer extraction and extracted benches 12.8 min; tile
+DRC/LVS/rings 1.3 min), pytest 17.1 min (426 tests). Before the 20 MHz two-tone (issue 14) it was 32.5 min.
+**This is close to the 60-minute budget** (a run on a busier machine took 57.2 min): cutting it is the first item for
+the next session (the two-tone levers measured:
+tones on a 20 MHz grid -25 % of its decks, 5 tau settling -8 %; the pytest suite re-runs bench work the sign-off has
+already done). The run leaves the committed files untouched.
 
 ## Kit LVS tolerances (what a size check can see)
 
