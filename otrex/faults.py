@@ -84,7 +84,8 @@ def verdicts(rows: list[dict], corner: str, table=None) -> dict:
 def _measure(c, block_text):
     from .benches import lna
     try:
-        return lna.measure(c, block_text=block_text, iip3_strict=False)[0]
+        # the three input powers of the datasheet form (two slopes), at the sign-off tone spacing
+        return lna.measure(c, block_text=block_text, iip3_strict=False, powers=lna.P_TONES_DBM)[0]
     except Exception as e:  # noqa: BLE001 - re-raised with the corner named
         raise FaultError(f"{c.name}: LNA bench failed ({e}); a crashed run cannot show a fault") from e
 

@@ -13,7 +13,6 @@ from __future__ import annotations
 import argparse
 import json
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,6 +22,7 @@ import numpy as np
 from . import BUILD
 from .runs import write_atomic
 from . import corners as _corners
+from . import runs as _runs
 from . import spec as _spec
 
 #: which spec rows each block's Monte Carlo samples are judged against (sample name -> spec row name)
@@ -67,7 +67,7 @@ def yields(block: str, samples: dict, table: list | None = None) -> dict:
 def _lna(c, runs: int) -> dict:
     from .benches import lna
     chunks = [(s0, min(CHUNK, runs - (s0 - 1))) for s0 in range(1, runs + 1, CHUNK)]
-    with ThreadPoolExecutor(max(1, min(len(chunks), os.cpu_count() or 1))) as ex:
+    with ThreadPoolExecutor(max(1, min(len(chunks), _runs.cores()))) as ex:
         parts = list(ex.map(lambda a: lna.monte_carlo(a[1], c, a[0]), chunks))
     return {k: sum((p[k] for p in parts), []) for k in ("gain", "nf", "s11", "s22", "i_lna_ma")}
 

@@ -28,6 +28,25 @@ from pathlib import Path
 MAX_WORKERS = 16
 
 
+#: Environment variable that sets how many tool processes (ngspice decks, kit DRC workers) run at once; unset: cores().
+JOBS_ENV = "OTREX_JOBS"
+
+
+def cores() -> int:
+    """How many tool processes run at once: $OTREX_JOBS when set (a whole number >= 1), else the cores this process may
+    run on - its CPU affinity (`taskset -c 0,1` gives 2), not os.cpu_count(), which counts the machine's cores and
+    would put four decks on each of two cores."""
+    v = os.environ.get(JOBS_ENV, "").strip()
+    if v:
+        if not v.isdigit() or int(v) < 1:
+            raise ValueError(f"{JOBS_ENV}={v!r}: give a whole number >= 1 (how many tool processes at once), or unset it")
+        return int(v)
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no affinity call on this platform
+        return max(1, os.cpu_count() or 1)
+
+
 class RunFolderBusy(RuntimeError):
     """Every folder of a name's sequence is held by another worker."""
 

@@ -7,15 +7,25 @@ runs ngspice 45 in batch with PDK=ihp-sg13g2 and returns the vectors that the de
 convergence, a run past one of its counts, a missing vector or a NaN raises SpiceError naming the deck: never a silent
 number.
 
+Results are cached by content (build/spice_cache/, see `cache_key`): ngspice is deterministic, so a deck whose text,
+included files, kit model files, .spiceinit and ngspice binary are all unchanged gives the output it gave before -
+the sign-off, the tests and the main job run many of the same decks. A cached output goes through the same checks
+as a fresh one; only clean runs are stored; OTREX_SPICE_CACHE=0 turns the cache off.
+
 Limits are counts, not seconds (ngspice's own): ITL1/ITL2/ITL4 Newton iterations, ngspice's gmin and source stepping
 (adaptive, each ends by itself when its step factor reaches its floor), and at most MAX_POINTS output points per
 analysis (ngspice `stop after`; a transient is also refused before it runs when its step and stop plan more).
 """
 from __future__ import annotations
 
+import functools
+import hashlib
 import math
+import os
+import pickle
 import re
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -136,12 +146,127 @@ def limits_text(max_points: int) -> str:
             f"point, itl4={ITL4} per time point, at most {max_points} points per analysis (otrex/spice.py)")
 
 
+# ---------------------------------------------------------------------------------------------- one deck per core
+_SLOTS: threading.BoundedSemaphore | None = None
+_SLOTS_LOCK = threading.Lock()
+
+
+def slots() -> threading.BoundedSemaphore:
+    """The process-wide limit on ngspice runs at once: runs.cores() (the CPU affinity, or $OTREX_JOBS). Benches nest
+    thread pools (corners x tone powers x ...) freely; a thread past the limit waits here for a free core instead of
+    starting one more ngspice on a busy one."""
+    global _SLOTS
+    with _SLOTS_LOCK:
+        if _SLOTS is None:
+            _SLOTS = threading.BoundedSemaphore(runs.cores())
+        return _SLOTS
+
+
+# ---------------------------------------------------------------------------------------------- result cache
+#: Where clean runs are kept, one file per cache key (build/ is never committed).
+CACHE = BUILD / "spice_cache"
+#: "0" turns the cache off (every deck runs ngspice); anything else or unset: on.
+CACHE_ENV = "OTREX_SPICE_CACHE"
+#: Bump when what a cache file holds changes.
+CACHE_FORMAT = 1
+#: Control commands with an effect outside the deck (a shell command, a script read at run time): never cached.
+_UNCACHEABLE = re.compile(r"(?im)^\s*(shell|source|load)\b")
+_INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))")
+
+
+def cache_enabled() -> bool:
+    return os.environ.get(CACHE_ENV, "1") != "0"
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_fingerprint(ng: str) -> str:
+    """Path, size and modification time of every file of the kit's ngspice folder (model cards, OSDI libraries,
+    .spiceinit) and of the ngspice binary: a changed kit or ngspice is a new key."""
+    h = hashlib.sha256()
+    root = kit.kit() / "libs.tech" / "ngspice"
+    for dp, dns, fns in sorted(os.walk(root)):
+        dns.sort()
+        for f in sorted(fns):
+            st = os.stat(os.path.join(dp, f))
+            h.update(f"{os.path.relpath(os.path.join(dp, f), root)}|{st.st_size}|{st.st_mtime_ns}\n".encode())
+    st = os.stat(ng)
+    h.update(f"ngspice|{ng}|{st.st_size}|{st.st_mtime_ns}".encode())
+    return h.hexdigest()
+
+
+@functools.lru_cache(maxsize=4096)
+def _file_digest(path: str, size: int, mtime_ns: int) -> str:
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
+    """The key of a deck: its text, the .spiceinit beside it, the kit and ngspice (_kit_fingerprint) and the content of
+    every file it includes, followed through included files. None (not cacheable) when an included file cannot be
+    found or the control has an outside effect (_UNCACHEABLE)."""
+    if _UNCACHEABLE.search(deck.split(".control", 1)[-1] if ".control" in deck else ""):
+        return None
+    kit_models = kit.kit() / "libs.tech" / "ngspice"
+    h = hashlib.sha256(f"otrex-spice-cache {CACHE_FORMAT}\n".encode())
+    for part in (deck, spiceinit, _kit_fingerprint(ng)):
+        h.update(part.encode())
+        h.update(b"\0")
+    todo, seen = [(deck, Path(folder))], set()
+    while todo:
+        text, here = todo.pop()
+        for m in _INCLUDE.finditer(text):
+            name = next(g for g in m.groups() if g)
+            p = Path(os.path.expandvars(name))
+            p = p if p.is_absolute() else here / p
+            if not p.is_file():
+                if not Path(name).is_absolute() and any(kit_models.rglob(Path(name).name)):
+                    continue                        # a kit model file found through sourcepath: in the fingerprint
+                return None
+            p = p.resolve()
+            if p in seen:
+                continue
+            seen.add(p)
+            if kit_models in p.parents:
+                continue                            # in the kit fingerprint
+            st = p.stat()
+            h.update(f"{p}|{_file_digest(str(p), st.st_size, st.st_mtime_ns)}\n".encode())
+            if st.st_size < 50_000_000:
+                todo.append((p.read_text(errors="replace"), p.parent))
+    return h.hexdigest()
+
+
+def _cache_file(key: str) -> Path:
+    return CACHE / key[:2] / f"{key}.pkl"
+
+
+def _cache_get(key: str | None):
+    if key is None or not cache_enabled():
+        return None
+    f = _cache_file(key)
+    try:
+        with open(f, "rb") as fh:
+            doc = pickle.load(fh)
+    except (OSError, EOFError, pickle.UnpicklingError, AttributeError, ValueError):
+        return None
+    if not isinstance(doc, dict) or doc.get("format") != CACHE_FORMAT:
+        return None
+    return doc
+
+
+def _cache_put(key: str | None, returncode: int, out: str, plots: dict) -> None:
+    if key is None or not cache_enabled():
+        return
+    runs.write_atomic(_cache_file(key), pickle.dumps(
+        {"format": CACHE_FORMAT, "returncode": returncode, "out": out, "plots": plots},
+        protocol=pickle.HIGHEST_PROTOCOL))
+
+
 @dataclass
 class Result:
     deck: Path
     stdout: str
     plots: dict = field(default_factory=dict)  # raw-file stem -> {vector name (lower case): ndarray}
     soa_warnings: list = field(default_factory=list)
+    cached: bool = False                       # the output came from the result cache (the same deck ran before)
 
     def vec(self, raw: str, name: str) -> np.ndarray:
         """A vector written to <raw>.raw; SpiceError if missing."""
@@ -214,15 +339,26 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
     with runs.claim(base) as d:
         for old in d.glob("*.raw"):
             old.unlink()
-        (d / ".spiceinit").write_text(kit.spiceinit().read_text() + SPICEINIT_EXTRA)
+        init = kit.spiceinit().read_text() + SPICEINIT_EXTRA
+        (d / ".spiceinit").write_text(init)
         deck = d / f"{name}.spice"
-        deck.write_text(deck_text(name, netlist, control, corner, mismatch, extra_lines, max_points))
-        # No wall-clock limit: ngspice's own counts bound the run (see the counts above). Where a hang stays possible:
-        # the steps of a transient before its tstart are not counted (ngspice records no point there, so `stop after`
-        # does not see them); a step control crawling just above its "timestep too small" floor there would run on.
-        p = subprocess.run([ng, "-b", deck.name], cwd=d, env=kit.spice_env(), capture_output=True, text=True)
-        out = p.stdout + "\n" + p.stderr
-        (d / f"{name}.log").write_text(out)
+        text = deck_text(name, netlist, control, corner, mismatch, extra_lines, max_points)
+        deck.write_text(text)
+        key = cache_key(text, init, d, ng) if cache_enabled() else None
+        hit = _cache_get(key)
+        if hit is not None:
+            returncode, out, plots = hit["returncode"], hit["out"], hit["plots"]
+            (d / f"{name}.log").write_text(f"* otrex: output from the result cache {_cache_file(key)}\n" + out)
+        else:
+            # No wall-clock limit: ngspice's own counts bound the run (see the counts above). Where a hang stays
+            # possible: the steps of a transient before its tstart are not counted (ngspice records no point there, so
+            # `stop after` does not see them); a step control crawling just above its "timestep too small" floor there
+            # would run on.
+            with slots():
+                p = subprocess.run([ng, "-b", deck.name], cwd=d, env=kit.spice_env(), capture_output=True, text=True)
+            returncode, out = p.returncode, p.stdout + "\n" + p.stderr
+            (d / f"{name}.log").write_text(out)
+            plots = None
         stopped = _STOPPED.search(out)
         if stopped:
             raise SpiceError(f"{deck}: an analysis ran past max_points = {max_points} output points (otrex/spice.py "
@@ -231,16 +367,18 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
         bad = [ln for ln in out.splitlines()
                if any(f.search(ln) for f in _FATAL) and not any(b.search(ln) for b in _BENIGN)]
         bad += _unrecovered(out.splitlines())
-        if p.returncode != 0 or bad:
+        if returncode != 0 or bad:
             why = " | ".join(bad[:5] or out.splitlines()[-5:])
             if any(_CONVERGENCE.search(b) for b in bad):
                 why += f" ({limits_text(max_points)})"
-            raise SpiceError(f"{deck}: ngspice failed (exit {p.returncode}): {why}")
+            raise SpiceError(f"{deck}: ngspice failed (exit {returncode}): {why}")
+        if plots is None:
+            plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
+            _cache_put(key, returncode, out, plots)
         soa = [ln.strip() for ln in out.splitlines() if SOA_WARNING.search(ln)]
         if soa and not allow_soa_warnings:
             raise SOAError(f"{deck}: kit safe-operating-area warning: {soa[0]}")
-        plots = {r.stem: parse_raw(r) for r in sorted(d.glob("*.raw"))}
-    res = Result(deck, out, plots, soa)
+    res = Result(deck, out, plots, soa, cached=hit is not None)
     for raw, names in (expect or {}).items():
         if raw not in plots:
             raise SpiceError(f"{deck}: expected {raw}.raw was not written (check the deck's write commands)")
@@ -257,8 +395,7 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
 
 def run_many(jobs: list[dict], workers: int | None = None) -> list[Result]:
     """Run several decks in parallel (each job: keyword arguments of run())."""
-    import os
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), runs.cores()))
     with ThreadPoolExecutor(workers) as ex:
         return list(ex.map(lambda j: run(**j), jobs))
 

@@ -139,7 +139,7 @@ def test_lna_two_tone_decks_hold_the_iip3_row_s_centre_and_spacings(corner_set):
     dut = lna.lna_dut(c)
     for s in spacings:
         plan = lna.tone_plan(s)
-        for p in lna.P_TONES_DBM:
+        for p in lna.tone_powers(corner_set):
             d = lna.two_tone_deck(c, p, plan, lna.N_TAU * 25e-9, dut)
             f = sorted(float(m) for m in re.findall(r"(?m)^VT\d \S+ \S+ dc 0 sin\(0 \S+ (\S+)\)$", d["netlist"]))
             assert len(f) == 2 and (f[0] + f[1]) / 2 == pytest.approx(row["f_ghz"][0] * 1e9, rel=1e-12)
@@ -171,3 +171,4 @@ def test_the_benches_command_gives_the_lna_benches_their_corner_set(monkeypatch)
     assert bm.main(["--corners", "signoff", "--only", "lna"]) == 0
     assert seen == [(len(corners.corner_set("long")), True, "long"), (len(CORN["sets"]["signoff"]), True, "signoff")]
     assert lna.two_tone_form("long") == lna.SPACINGS_LONG and lna.two_tone_form("signoff") == lna.SPACINGS
+    assert lna.tone_powers("long") == lna.P_TONES_DBM and lna.tone_powers("signoff") == lna.P_TONES_SIGNOFF_DBM

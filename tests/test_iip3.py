@@ -34,12 +34,12 @@ def g3_for(iip3_dbm, f1, f2):
     return -G1 / (0.75 * abs(h_in(f1)) * abs(h_in(f2)) * a2)
 
 
-def expected(g3, plan):
-    """What the bench must read, in closed form: per input power, the output at each tone (g1 A + g3 (3/4 A^3 +
+def expected(g3, plan, powers=lna.P_TONES_SIGNOFF_DBM):
+    """What the bench must read, in closed form: per input power (default: the sign-off form's), the output at each tone (g1 A + g3 (3/4 A^3 +
     3/2 A B^2)) and at each IM3 product ((3/4) g3 A^2 B) of the memoryless cubic; the IIP3 of each product referred to
     the tone beside it, averaged over the powers. -> {lower, upper} in dBm."""
     out = {"lower": [], "upper": []}
-    for p in lna.P_TONES_DBM:
+    for p in powers:
         a = math.sqrt(8 * 50 * 1e-3 * 10 ** (p / 10))
         A1, A2 = abs(h_in(plan.f1)) * a, abs(h_in(plan.f2)) * a
         fund1 = abs(G1 * A1 + g3 * (0.75 * A1 ** 3 + 1.5 * A1 * A2 ** 2))
@@ -54,8 +54,8 @@ def cubic(g3, tag):
     return lna.TwoToneDUT(f"cubic_{tag}", lambda rf: text + "\n" + rf, "x")
 
 
-def measure(g3, tag):
-    tt = lna.spice_two_tone(TYP, spacings=(SPACING,), dut=cubic(g3, tag))
+def measure(g3, tag, powers=None):
+    tt = lna.spice_two_tone(TYP, spacings=(SPACING,), dut=cubic(g3, tag), powers=powers)
     return tt, lna.iip3_over_spacings(tt)
 
 
@@ -79,9 +79,10 @@ def test_the_input_time_constant_is_the_rc_of_the_case(at_minus_ten):
 
 
 def test_a_known_cubic_reads_its_closed_form_iip3(at_minus_ten):
-    """20 MHz spacing, the bench's three powers: both products within 0.05 dB of the closed form (incl. the tones'
-    compression by g3), and within 0.5 dB of the textbook small-signal IIP3 (-10 dBm)."""
+    """20 MHz spacing, the sign-off form's two powers: both products within 0.05 dB of the closed form (incl. the
+    tones' compression by g3), and within 0.5 dB of the textbook small-signal IIP3 (-10 dBm)."""
     plan, g3, (tt, (iip3, info)) = at_minus_ten
+    assert tt["powers_dbm"] == list(lna.P_TONES_SIGNOFF_DBM)
     want = expected(g3, plan)
     got = info["spacings"]["20"]
     assert got["iip3_lower"] == pytest.approx(want["lower"], abs=0.05)
@@ -90,6 +91,27 @@ def test_a_known_cubic_reads_its_closed_form_iip3(at_minus_ten):
     assert iip3 == min(got["iip3_lower"], got["iip3_upper"])
     # the slopes of the worse product are 1:1 and 3:1
     assert all(abs(s1 - 1) < 0.02 and abs(s3 - 3) < 0.02 for s1, s3 in got[got["worse"]]["slopes"])
+
+
+def test_the_datasheet_form_s_three_powers_read_the_same_cubic(at_minus_ten):
+    """The datasheet form (--corners long, make faults) runs all three powers (two slopes checked): the same cubic
+    reads its closed form for those powers, and the two forms agree within 0.05 dB."""
+    plan, g3, (_, (iip3_signoff, _)) = at_minus_ten
+    tt, (iip3, info) = measure(g3, "m10_long", powers=lna.tone_powers("long"))
+    assert tt["powers_dbm"] == list(lna.P_TONES_DBM) and len(lna.P_TONES_DBM) == 3
+    want = expected(g3, plan, lna.P_TONES_DBM)
+    got = info["spacings"]["20"]
+    assert got["iip3_lower"] == pytest.approx(want["lower"], abs=0.05)
+    assert got["iip3_upper"] == pytest.approx(want["upper"], abs=0.05)
+    assert len(got[got["worse"]]["slopes"]) == 2 and iip3 == pytest.approx(iip3_signoff, abs=0.05)
+    assert lna.tone_powers("signoff") == lna.P_TONES_SIGNOFF_DBM and lna.tone_powers(None) == lna.P_TONES_SIGNOFF_DBM
+
+
+def test_the_two_tone_needs_two_powers_at_least():
+    plan = lna.tone_plan(SPACING)
+    with pytest.raises(lna.BenchError, match="two or more"):
+        lna.spice_two_tone(TYP, spacings=(SPACING,), dut=cubic(g3_for(-10.0, plan.f1, plan.f2), "one"),
+                           powers=(-40.0,))
 
 
 def test_the_spec_check_passes_a_cubic_just_inside_the_limit_and_fails_it_just_past(gate):

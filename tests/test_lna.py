@@ -140,7 +140,7 @@ def test_two_tone_past_the_kit_rating_fails_iip3_in_a_fault_run(monkeypatch):
     monkeypatch.setattr(lna, "sp_run", lambda c, block_text=None: sp)
     monkeypatch.setattr(lna, "noise_run", lambda c, block_text=None: 1.2)
 
-    def over(c, block_text=None, spacings=None):
+    def over(c, block_text=None, spacings=None, powers=None):
         raise spice.SOAError("deck: kit safe-operating-area warning: |Vce|=1.603 has exceeded Vce_max=1.6")
     monkeypatch.setattr(lna, "spice_two_tone", over)
     with pytest.raises(spice.SOAError):

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import json
 import math
-import os
 import re
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +29,7 @@ import numpy as np
 
 from .. import BLOCKS, BUILD, REPORTS
 from .. import corners as _corners
+from .. import runs as _runs
 from .. import spice
 from ..corners import Corner
 from . import include, soa_entry, variant_tag, write_variant
@@ -190,7 +190,7 @@ def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
                 return spice.run(**j)
             except spice.SpiceError as e:
                 return e
-        with ThreadPoolExecutor(max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+        with ThreadPoolExecutor(max(1, min(len(jobs), _runs.cores()))) as ex:
             res = list(ex.map(one, jobs))
         left = []
         for (i, c, k), r in zip(todo, res):

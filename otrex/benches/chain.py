@@ -15,7 +15,6 @@ ngspice's circuit-temperature figures is kept beside it (nf_circuit_t) for compa
 from __future__ import annotations
 
 import math
-import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -98,7 +97,7 @@ def measure(c: Corner) -> dict:
 
 def run(corners: list[Corner], short: bool = True) -> dict:
     rows, extra = [], {"corners": {}}
-    with ThreadPoolExecutor(max(1, min(len(corners), (os.cpu_count() or 2) // 2))) as ex:
+    with ThreadPoolExecutor(max(1, len(corners))) as ex:
         ms = list(ex.map(measure, corners))
         soa = list(ex.map(lambda c: soa_entry("chain", netlist(c, sum(FREQS_BAND) / 2), c), corners))
     for c, m in zip(corners, ms):

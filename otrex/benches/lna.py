@@ -64,8 +64,15 @@ TAU_PROBE = "xlna.b"
 #: the probe's AC sweep (points per decade, from, to): the dominant pole lies at 8-14 MHz at the sign-off corners
 TAU_SWEEP = (50, 1e5, 1e9)
 #: input powers per tone: below compression, and low enough that the cascode peak V_CE stays < 1.6 V at 2.0 V
-#: (at -30 dBm per tone the kit flags V_CE = 1.68 V on Q2 at bcs/2.0 V/-40 C)
+#: (at -30 dBm per tone the kit flags V_CE = 1.68 V on Q2 at bcs/2.0 V/-40 C). The datasheet form (--corners long,
+#: make faults) runs all three: two slopes are checked.
 P_TONES_DBM = (-45.0, -40.0, -35.0)
+#: the sign-off form (CI, and the default of measure()): the two ends of the same range, one 3:1 slope over 10 dB. The
+#: bias cell is ~88 % of each two-tone deck's time (measured at typical: 7.2 s for 20 ns with it, 0.85 s with the LNA
+#: alone), and the bench keeps the real cell (its output impedance at the difference frequency is part of Q1's base
+#: network), so the count of decks is the lever: two per corner instead of three. The middle point changes the mean by
+#: <= 0.02 dB (the three points agree within 0.02 dB once Newton resolves the -45 dBm product, TT_OPTIONS).
+P_TONES_SIGNOFF_DBM = (-45.0, -35.0)
 
 
 class BenchError(RuntimeError):
@@ -366,9 +373,9 @@ def nf_methods_agree(nf_noise: float, nf_sp: float) -> bool:
 
 
 def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True,
-            spacings=None) -> tuple[list[dict], dict]:
+            spacings=None, powers=None) -> tuple[list[dict], dict]:
     """Every per-corner row of the LNA at one corner (optionally for a modified block netlist); IIP3 at the tone
-    spacings given (default: the sign-off form SPACINGS of spec.toml).
+    spacings and input powers given (default: the sign-off form, SPACINGS of spec.toml and P_TONES_SIGNOFF_DBM).
     iip3_strict=False (planted faults): two-tone points off the 1:1/3:1 lines, or a two-tone drive that takes a device
     past its kit rating (the kit's SOA warning), give iip3 = NaN - which the spec check fails as 'not a number' - and
     the reason in info['iip3_error'], instead of stopping the bench."""
@@ -378,7 +385,7 @@ def measure(c: Corner, block_text: str | None = None, iip3_strict: bool = True,
         raise BenchError(f"{c.name}: .noise NF {nf_noise:.3f} dB and .sp NF {sp['nf_f0']:.3f} dB (both referred to "
                          f"T0 = 290 K) disagree (more than {NF_AGREE_DB} dB)")
     try:
-        tt = spice_two_tone(c, block_text=block_text, spacings=spacings)
+        tt = spice_two_tone(c, block_text=block_text, spacings=spacings, powers=powers)
         iip3, tt_info = iip3_over_spacings(tt)
     except SlopeError as e:
         if iip3_strict:
@@ -407,13 +414,23 @@ def two_tone_form(corner_set: str | None) -> tuple:
     return SPACINGS_LONG if corner_set == "long" else SPACINGS
 
 
+def tone_powers(corner_set: str | None) -> tuple:
+    """The input powers per tone of a run: all three (P_TONES_DBM) in the datasheet form (`--corners long`), the two
+    ends (P_TONES_SIGNOFF_DBM) otherwise."""
+    return P_TONES_DBM if corner_set == "long" else P_TONES_SIGNOFF_DBM
+
+
 def run(corners: list[Corner], short: bool = True, corner_set: str | None = None) -> dict:
-    spacings = two_tone_form(corner_set)
+    spacings, powers = two_tone_form(corner_set), tone_powers(corner_set)
     rows, soa, extra = [], [], {"bias": bias_lines(corners[0])[0], "corners": {},
-                                "iip3_spacings_mhz": [s / 1e6 for s in spacings]}
+                                "iip3_spacings_mhz": [s / 1e6 for s in spacings], "iip3_powers_dbm": list(powers)}
     gains = {}
-    for c in corners:
-        r, info = measure(c, spacings=spacings)
+    from concurrent.futures import ThreadPoolExecutor
+    # every corner at once: otrex.spice.slots() holds ngspice to one deck per core (the datasheet form's twelve
+    # two-tone decks of a corner no longer wait behind the corner before)
+    with ThreadPoolExecutor(max(1, len(corners))) as ex:
+        measured = list(ex.map(lambda c: measure(c, spacings=spacings, powers=powers), corners))
+    for c, (r, info) in zip(corners, measured):
         rows += r
         sp = info.pop("sp")
         info["s2p"] = str(write_s2p(c, sp))
@@ -434,29 +451,34 @@ def gain_change(block_text: str | None = None) -> tuple[dict, dict]:
     from ..corners import long_set
     vt = [c for c in long_set() if c.process == "typ"]
     tag = "_vt" + variant_tag(block_text)
-    with ThreadPoolExecutor(4) as ex:
+    with ThreadPoolExecutor(len(vt)) as ex:
         g = dict(zip([c.name for c in vt],
                      ex.map(lambda c: sp_run(c, tag=tag, block_text=block_text)["gain_f0"], vt)))
     return {"name": "gain_change", "corner": "across", "value": max(g.values()) - min(g.values())}, g
 
 
-def spice_two_tone(c: Corner, block_text: str | None = None, spacings=None, dut: TwoToneDUT | None = None) -> dict:
+def spice_two_tone(c: Corner, block_text: str | None = None, spacings=None, dut: TwoToneDUT | None = None,
+                   powers=None) -> dict:
     """The two-tone transients of one corner: the input time constant first (input_time_constant), then for each tone
-    spacing (default: the sign-off form SPACINGS) and each input power P_TONES_DBM one deck, settling N_TAU time
-    constants before its window. -> {tau, settle_s, h_s, points: {spacing in MHz: [two_tone() per power]}}"""
+    spacing (default: the sign-off form SPACINGS) and each input power (default: P_TONES_SIGNOFF_DBM) one deck,
+    settling N_TAU time constants before its window.
+    -> {tau, settle_s, h_s, powers_dbm, points: {spacing in MHz: [two_tone() per power]}}"""
     from concurrent.futures import ThreadPoolExecutor
     dut = dut or lna_dut(c, block_text)
     spacings = tuple(spacings or SPACINGS)
+    powers = tuple(powers or P_TONES_SIGNOFF_DBM)
+    if len(powers) < 2:
+        raise BenchError(f"two-tone: {len(powers)} input power(s) given; the 3:1 slope needs two or more")
     tau = input_time_constant(c, dut, spacings)
     settle = N_TAU * tau["tau_s"]
     plans = [tone_plan(s) for s in spacings]
-    jobs = [(pl, p) for pl in plans for p in P_TONES_DBM]
-    with ThreadPoolExecutor(len(P_TONES_DBM)) as ex:
+    jobs = [(pl, p) for pl in plans for p in powers]
+    with ThreadPoolExecutor(len(jobs)) as ex:          # otrex.spice.slots() bounds the decks running at once
         got = list(ex.map(lambda j: two_tone(c, j[1], j[0], settle, dut), jobs))
     points = {}
     for (pl, _), d in zip(jobs, got):
         points.setdefault(f"{pl.spacing / 1e6:g}", []).append(d)
-    return {"tau": tau, "settle_s": settle, "h_s": plans[0].h, "points": points}
+    return {"tau": tau, "settle_s": settle, "h_s": plans[0].h, "powers_dbm": list(powers), "points": points}
 
 
 def monte_carlo(n: int, c: Corner, seed0: int = 1, block_text: str | None = None) -> dict:

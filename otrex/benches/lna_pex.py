@@ -15,12 +15,12 @@ from .postlayout import PostLayout
 TOP = "otrex_lna"
 
 
-def _one(c: Corner, block_text: str | None, spacings=None):
+def _one(c: Corner, block_text: str | None, spacings=None, powers=None):
     """All LNA rows at one corner; if only the two-tone transient cannot find its operating point, the other rows
     stand and iip3 is NaN with the reason (the spec check fails it: not simulated is not a pass); if no operating
     point is found at all, every row is NaN."""
     try:
-        return _lna.measure(c, block_text=block_text, spacings=spacings)
+        return _lna.measure(c, block_text=block_text, spacings=spacings, powers=powers)
     except spice.SpiceError as e:
         if block_text is None:
             raise
@@ -38,9 +38,9 @@ def _one(c: Corner, block_text: str | None, spacings=None):
                       "nf_sp_f0_circuit_t": sp["nf_f0_circuit_t"], "nf_max_circuit_t": sp["nf_circuit_t"]}
 
 
-def _measure(corners: list[Corner], block_text: str | None, with_soa: bool, spacings=None):
-    with ThreadPoolExecutor(min(4, len(corners))) as ex:
-        measured = list(ex.map(lambda c: _one(c, block_text, spacings), corners))
+def _measure(corners: list[Corner], block_text: str | None, with_soa: bool, spacings=None, powers=None):
+    with ThreadPoolExecutor(max(1, len(corners))) as ex:   # otrex.spice.slots() bounds ngspice runs
+        measured = list(ex.map(lambda c: _one(c, block_text, spacings, powers), corners))
     rows, soa, per = [], [], {}
     for c, (r, info) in zip(corners, measured):
         rows += r
@@ -99,5 +99,7 @@ def prove_devices_only(c: Corner | None = None) -> dict:
 
 
 def run(corners: list[Corner], short: bool = True, corner_set: str | None = None) -> dict:
-    """The extracted LNA at `corners`; IIP3 in the two-tone form of the corner set (the datasheet form at long)."""
-    return replace(PL, measure=partial(_measure, spacings=_lna.two_tone_form(corner_set))).run(corners)
+    """The extracted LNA at `corners`; IIP3 in the two-tone form of the corner set (the datasheet form at long: its
+    spacings and input powers)."""
+    return replace(PL, measure=partial(_measure, spacings=_lna.two_tone_form(corner_set),
+                                       powers=_lna.tone_powers(corner_set))).run(corners)

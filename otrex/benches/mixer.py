@@ -18,13 +18,13 @@ Definitions (blocks/mixer/README.md):
 from __future__ import annotations
 
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from .. import BLOCKS, BUILD
+from .. import runs as _runs
 from .. import spice
 from ..corners import Corner, get as get_corner
 from . import include, include_variant, soa_entry, write_variant
@@ -329,7 +329,7 @@ def measure_many(corners: list[Corner | str], *, mc_runs: int = MC_SHORT, lo_vpp
         for s0, n in (_chunks(mc_runs) if mc_runs else []):
             jobs.append(mc_job(f"{base}_mc{s0}", c, n, s0, lo_vpp=lo_vpp, block_text=block_text))
             keys.append((c.name, "mc", (s0, n)))
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), _runs.cores()))
 
     def one(i):
         if i < len(jobs):

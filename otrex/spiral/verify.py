@@ -64,7 +64,10 @@ def _drc(gds: Path, topcell: str, run_dir: Path, *, density: bool) -> DrcResult:
     import klayout.rdb as rdb
     script = _kit.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
     # --antenna: the antenna rules (Ant.a-i) are off in the kit's default run; every DRC here runs them
-    cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--antenna"]
+    # --mp / --density_thr: the kit's script starts os.cpu_count() rule-deck processes of as many threads each (64 on
+    # this 8-core machine, whatever cores the run may use); here one process per core we may use, one thread each
+    cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--antenna",
+           f"--mp={_runs.cores()}", "--density_thr=1"]
     if not density:
         cmd.append("--no_density")
     # the kit's extra-rules deck crashes KLayout now and then (signal 11): the main deck's report may already be
