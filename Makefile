@@ -5,6 +5,12 @@ PYTHON_SYS ?= python3
 VENV       := .venv
 PY         := $(VENV)/bin/python
 export PDK_ROOT ?= /opt/pdk
+# One thread per process for the numeric libraries (OpenBLAS / OpenMP under numpy and scipy): the flow already runs
+# one tool process per core (otrex.runs.cores: ngspice decks, kit DRC workers); a BLAS pool of every machine core in
+# the extraction's grid solver would spin against the decks beside it.
+export OPENBLAS_NUM_THREADS ?= 1
+export OMP_NUM_THREADS ?= 1
+export MKL_NUM_THREADS ?= 1
 KIT        := $(PDK_ROOT)/ihp-sg13g2
 STAMP      := $(VENV)/.installed
 MC_RUNS    ?= 200

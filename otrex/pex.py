@@ -949,6 +949,7 @@ class Extraction:
     wires: int
     notes: list
     n_ind: int = 0
+    cached: bool = False     # served by the extraction cache (run_block): the same inputs were extracted before
 
 
 def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work: Path,
@@ -1140,17 +1141,99 @@ def spiral_geometries() -> dict:
     return out
 
 
+# ---------------------------------------------------------------------------------------------- extraction cache
+#: Where extractions are kept by key (build/ is never committed); OTREX_PEX_CACHE=0 turns the cache off.
+PEX_CACHE_ENV = "OTREX_PEX_CACHE"
+PEX_CACHE_FORMAT = 1
+
+
+def _pex_cache_dir() -> Path:
+    from . import BUILD
+    return BUILD / "pex_cache"
+
+
+def _tree_fingerprint(root: Path) -> str:
+    """Path, size and modification time of every file below root (a kit folder): a changed kit is a new key."""
+    import hashlib
+    import os
+    h = hashlib.sha256()
+    for dp, dns, fns in sorted(os.walk(root)):
+        dns.sort()
+        for f in sorted(fns):
+            st = os.stat(os.path.join(dp, f))
+            h.update(f"{os.path.relpath(os.path.join(dp, f), root)}|{st.st_size}|{st.st_mtime_ns}\n".encode())
+    return h.hexdigest()
+
+
+def extraction_key(block: str, top: str, gds: Path, cdl: Path, with_r: bool, with_c: bool) -> str:
+    """What an extraction is a function of: the layout and LVS schematic (bytes), the block's netlist (its pins), the
+    spiral geometries in force, this extractor's code and the spiral stack it reads (otrex/pex.py, otrex/spiral/*.py),
+    the kit's LVS deck and Magic set-up and the tools (KLayout, Magic, the kit Python) - and the form asked for."""
+    import hashlib
+    import shutil
+    from . import BLOCKS
+    h = hashlib.sha256(f"otrex-pex-cache {PEX_CACHE_FORMAT} {block} {top} r={with_r} c={with_c}\n".encode())
+    for f in (Path(gds), Path(cdl), BLOCKS / block / f"{block}.spice", Path(__file__),
+              *sorted((Path(__file__).parent / "spiral").glob("*.py"))):
+        h.update(f"{f.name}|".encode() + hashlib.sha256(f.read_bytes()).digest())
+    h.update(repr(sorted(spiral_geometries().items())).encode())
+    k = _kit.kit()
+    for sub in ("libs.tech/klayout/tech/lvs", "libs.tech/magic"):
+        h.update(_tree_fingerprint(k / sub).encode())
+    for tool in ("klayout", "magic"):
+        p = shutil.which(tool)
+        st = Path(p).stat() if p else None
+        h.update(f"{tool}|{p}|{st.st_size if st else 0}|{st.st_mtime_ns if st else 0}\n".encode())
+    h.update(f"kitpy|{_kit.kit_python()}\n".encode())
+    return h.hexdigest()
+
+
+def _pex_cache_get(key: str) -> Extraction | None:
+    import os
+    import pickle
+    if os.environ.get(PEX_CACHE_ENV, "1") == "0":
+        return None
+    try:
+        with open(_pex_cache_dir() / f"{key}.pkl", "rb") as fh:
+            doc = pickle.load(fh)
+    except (OSError, EOFError, pickle.UnpicklingError, AttributeError, ValueError, TypeError):
+        return None
+    if not isinstance(doc, dict) or doc.get("format") != PEX_CACHE_FORMAT:
+        return None
+    return Extraction(**doc["extraction"], cached=True)
+
+
+def _pex_cache_put(key: str, e: Extraction) -> None:
+    import dataclasses
+    import os
+    import pickle
+    from . import runs as _runs
+    if os.environ.get(PEX_CACHE_ENV, "1") == "0":
+        return
+    d = {k: v for k, v in dataclasses.asdict(e).items() if k != "cached"}
+    _runs.write_atomic(_pex_cache_dir() / f"{key}.pkl", pickle.dumps({"format": PEX_CACHE_FORMAT, "extraction": d}))
+
+
 def run_block(block: str, top: str, gds: Path, cdl: Path, out_dir: Path, with_r: bool = True,
               with_c: bool = True) -> tuple[Path, Extraction]:
     """Flatten, kit LVS on the flat copy (must match - an extraction of a layout that fails LVS proves nothing),
-    extract, write <run folder>/<top>_pex.spice (subcircuit named like the schematic's, pins in its order) and
+    extract (or take the extraction of the same inputs from the cache, extraction_key: only extractions whose LVS
+    matched are stored), write <run folder>/<top>_pex.spice (subcircuit named like the schematic's, pins in its order) and
     publish it whole as out_dir.parent/<top>_pex.spice (the block's latest extraction, read by otrex.recentre).
     The run folder is out_dir, or out_dir.w2 ... while another run holds it (otrex.runs.claim); the netlist's text
     is in the returned Extraction (read it there: the folder is free for the next run once this returns)."""
     from . import BLOCKS
     from . import runs as _runs
     from .spiral import verify
+    key = extraction_key(block, top, gds, cdl, with_r, with_c)
     with _runs.claim(Path(out_dir)) as work:
+        tag = "" if with_r and with_c else "_devices_only"
+        out = work / f"{top}_pex{tag}.spice"
+        e = _pex_cache_get(key)
+        if e is not None:      # extracted before from the same inputs (its LVS matched then): the same netlist
+            out.write_text(e.text)
+            _runs.write_atomic(Path(out_dir).parent / out.name, e.text)
+            return out, e
         flat = flatten(gds, top, work / f"{top}_flat.gds")
         r = verify.lvs(flat, cdl, top, work / "lvs_flat")
         if not r.passed:
@@ -1159,8 +1242,7 @@ def run_block(block: str, top: str, gds: Path, cdl: Path, out_dir: Path, with_r:
         lvsdb = sorted(r.run_dir.glob("*.lvsdb"))[0]
         pins = subckt_pins((BLOCKS / block / f"{block}.spice").read_text(), top)
         e = extract(flat, top, lvsdb, pins, top, work, spirals=spiral_geometries(), with_r=with_r, with_c=with_c)
-        tag = "" if with_r and with_c else "_devices_only"
-        out = work / f"{top}_pex{tag}.spice"
         out.write_text(e.text)
         _runs.write_atomic(Path(out_dir).parent / out.name, e.text)
+        _pex_cache_put(key, e)
     return out, e

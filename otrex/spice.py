@@ -344,7 +344,9 @@ def run(name: str, netlist: str, control: str, corner: Corner | str = "typ", *, 
         deck = d / f"{name}.spice"
         text = deck_text(name, netlist, control, corner, mismatch, extra_lines, max_points)
         deck.write_text(text)
-        key = cache_key(text, init, d, ng) if cache_enabled() else None
+        # the key leaves out the title line (the deck's name, a comment): decks that differ only in their name - a
+        # test's own tag, the chain's copy of the LNA's S-parameter deck - are one simulation
+        key = cache_key(text.split("\n", 1)[1], init, d, ng) if cache_enabled() else None
         hit = _cache_get(key)
         if hit is not None:
             returncode, out, plots = hit["returncode"], hit["out"], hit["plots"]

@@ -72,3 +72,23 @@ def test_mixer_extraction_keeps_schematic_node_names(mixer_layout):
     npn = [l for l in text.splitlines() if "npn13G2" in l]
     # the quad's emitters sit on the RF pair's collectors c1/c2, named as in blocks/mixer/mixer.spice
     assert sum(1 for l in npn if l.split()[3].lower() in ("c1", "c2")) == 4
+
+
+def test_the_extraction_cache_serves_the_same_inputs_only(layout, tmp_path):
+    """A second extraction of the same layout is the cached one (the same netlist, LVS matched when it was stored);
+    any change of the layout's bytes, the form asked for or the schematic is another key (extracted again)."""
+    import shutil
+    text1, e1 = lna_pex.extracted()
+    text2, e2 = lna_pex.extracted()
+    assert e2.cached and text2 == text1 and (e2.n_res, e2.n_cap, e2.n_ind) == (e1.n_res, e1.n_cap, e1.n_ind)
+    gds, cdl = layout
+    k = pex.extraction_key("lna", lna_pex.TOP, gds, cdl, True, True)
+    assert k != pex.extraction_key("lna", lna_pex.TOP, gds, cdl, False, False)
+    other = tmp_path / "other.gds"
+    shutil.copy(gds, other)
+    with open(other, "ab") as fh:     # one byte more: another file, another key
+        fh.write(b"\0")
+    assert k != pex.extraction_key("lna", lna_pex.TOP, other, cdl, True, True)
+    cdl2 = tmp_path / "other.cdl"
+    cdl2.write_text(cdl.read_text() + "\n* changed\n")
+    assert k != pex.extraction_key("lna", lna_pex.TOP, gds, cdl2, True, True)

@@ -38,6 +38,14 @@ def test_the_same_deck_again_comes_from_the_cache_with_the_same_vectors(tmp_path
     assert not c.cached and _vb(c) == pytest.approx(1.5, rel=1e-9)
 
 
+def test_decks_that_differ_only_in_their_name_are_one_simulation():
+    net = NET.format(v=1.1)
+    a = spice.run("t_cache_name_a", net, CTL)
+    b = spice.run("t_cache_name_b", net, CTL)
+    assert not a.cached and b.cached and _vb(b) == _vb(a)
+    assert b.deck.name == "t_cache_name_b.spice" and b.deck.read_text().startswith("* t_cache_name_b")
+
+
 def test_a_changed_included_file_is_a_new_key_even_through_a_second_include(tmp_path):
     inner, outer = tmp_path / "inner.spice", tmp_path / "outer.spice"
     inner.write_text(".subckt div a b\nR1 a b 1k\nR2 b 0 3k\n.ends\n")

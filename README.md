@@ -185,6 +185,19 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
   beside a flow) holds it; names are deterministic and error messages name the folder. Netlists that decks include
   are named by their content; results, spiral models and the extracted netlist are published whole. Two processes
   on one deck at once give the results of one after the other (`tests/test_runs.py`).
+- One tool process per core: `otrex.runs.cores()` is the CPU affinity (`taskset -c 0,1` gives 2; `OTREX_JOBS=N`
+  overrides), not the machine's core count. Benches nest thread pools freely (corners × tone powers × ...); the
+  runner lets at most that many ngspice decks run at once (`otrex.spice.slots()`), and the kit's DRC gets
+  `--mp=<cores> --density_thr=1` (its own default starts one rule-deck process per machine core with as many threads
+  each). `tests/test_spice_cache.py` runs three decks on one slot and checks that none overlap.
+- Results are cached by content, never by name: ngspice is deterministic, so a deck whose text (less its title
+  line), every file it includes (followed through includes), the kit's model folder, the `.spiceinit` and the
+  ngspice binary are unchanged gives the output it gave before (`build/spice_cache/`); the cached output goes through
+  the same checks as a fresh one (errors, SOA warnings, NaN, expected vectors). Only clean runs are stored; a deck
+  whose control runs a shell command is never cached. An extraction is cached the same way (`build/pex_cache/`: the
+  GDS and CDL bytes, the block netlist, the spiral geometries, the extractor's code, the kit's LVS and Magic set-up,
+  the tools); only extractions whose LVS matched are stored. `OTREX_SPICE_CACHE=0` / `OTREX_PEX_CACHE=0` turn them off.
+  This is what lets `make test` run the main job, the sign-off and the tests without simulating a deck twice.
 - Limits are counts, never seconds: every deck states ngspice's Newton limits (itl1 500, itl2 50, itl4 10) and stops
   an analysis past `MAX_POINTS` (200 000) output points; a transient planning more is refused before it runs. A run
   past a count fails naming the count and the deck. DRC, LVS and Magic run without a time limit (each ends by itself
