@@ -118,8 +118,12 @@ FLOW_TARGETS = {"layout": "make tile", "montecarlo": "make mc-short"}
 
 
 def bench_exists(bench: str) -> bool:
-    """A bench exists once its block folder holds a tb_*.spice."""
-    return any((BLOCKS / bench).glob("tb_*.spice")) if (BLOCKS / bench).is_dir() else False
+    """A bench exists once a block folder gives its driver (blocks/<block>/bench.py or bench_<x>.py, otrex.blocks)."""
+    from .blocks import BlockError, bench_files
+    try:
+        return bench in bench_files(BLOCKS)
+    except BlockError as e:
+        raise SpecError(str(e)) from None
 
 
 def _results(cache: dict, results_dir: Path, src: str, extracted: bool):
@@ -417,6 +421,7 @@ def main(argv=None) -> int:
     ap.add_argument("--datasheet", action="store_true",
                     help="the datasheet check: every bench must hold every corner of the long set (spec/corners.toml "
                          "[datasheet] for the exceptions), extracted benches included")
+    ap.add_argument("--block", default="", help="judge only the rows of this block (make spec BLOCK=<block>)")
     ap.add_argument("--list-pending", action="store_true", help="print the not-yet-met list and exit")
     ap.add_argument("--release-check", action="store_true",
                     help="print the not-yet-met list; exit 1 while it holds an entry (no release)")
@@ -431,6 +436,11 @@ def main(argv=None) -> int:
                 print(f"release-check: {len(pend)} figure(s) not yet met: no release", file=sys.stderr)
                 return 1
             return 0
+        if a.block:   # the list is checked against the whole table, then holds the block's entries only
+            rows = [r for r in rows if r.block == a.block]
+            pend = [p for p in pend if p.row.split(".")[0] == a.block]
+            if not rows:
+                raise SpecError(f"{a.table}: no row of block '{a.block}' (each [[row]] names its block)")
         required = None
         if a.signoff or a.datasheet:
             from .corners import required_corners

@@ -1,4 +1,4 @@
-"""Bias block (blocks/bias, otrex/benches/bias.py): conventions, the unfaulted block at typ, and planted faults.
+"""Bias block (blocks/bias, blocks/bias/bench.py): conventions, the unfaulted block at typ, and planted faults.
 
 Each planted fault is applied to the netlist text (the repository file is never touched) and must be caught:
   - start-up circuit removed          -> startup = 0 (the cell stays in its zero-current state)

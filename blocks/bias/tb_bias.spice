@@ -1,4 +1,4 @@
-* tb_bias: bench body for otrex_bias (otrex/benches/bias.py adds the .include of the block, replaces the VDD line
+* tb_bias: bench body for otrex_bias (blocks/bias/bench.py adds the .include of the block, replaces the VDD line
 * for the start-up ramps and adds .ic lines for the forced zero-current start). Ideal sources here only.
 * The loads copy what the blocks connect to each port (blocks/lna/lna.spice, blocks/mixer/mixer.spice):
 *  vbl : LNA input device 4 x npn13G2 Nx=10 (40 emitters), base fed through the LNA's 5.2 kOhm rppd (w=1u l=20u),

@@ -1,4 +1,4 @@
-* tb_mixer: deck body for the Gilbert mixer bench (otrex/benches/mixer.py fills the .param lines:
+* tb_mixer: deck body for the Gilbert mixer bench (blocks/mixer/bench.py fills the .param lines:
 *   rf_a  RF source EMF amplitude (V), 5.5 GHz, 50-ohm source  (available voltage at a matched port = rf_a/2)
 *   lo_a  LO amplitude per side (V); differential LO = 4*lo_a Vpp, 4.5 GHz sine, 25-ohm source per side
 *   iref  bias-block model current into the vbm replica (A); rdc_feed = 2x the block's base feed resistor

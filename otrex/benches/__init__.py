@@ -1,4 +1,9 @@
-"""Block benches over corners. Each block module here has
+"""Block benches over corners. Each block's bench driver is a file of its folder (otrex/blocks.py):
+blocks/<block>/bench.py is the module otrex.benches.<block>, blocks/<block>/bench_<x>.py is otrex.benches.<block>_<x>
+(bench_pex.py: the block after extraction). This package resolves those names to the files (a meta-path finder
+installed below), so `from otrex.benches import lna`, `importlib.import_module("otrex.benches.lna")` and the
+drivers' own relative imports (`from . import include`, `from .. import spice`) work as for modules of the package.
+Each driver has
 
     run(corners: list[Corner], short: bool) -> dict(rows=[{name, corner, value}], soa=[{corner, pass, worst}],
                                                     extra={...})
@@ -9,17 +14,40 @@ fails them (a run that failed proves nothing).
 """
 from __future__ import annotations
 
+import importlib.abc
+import importlib.util
 import json
+import sys
 from pathlib import Path
 
 from .. import BLOCKS, BUILD
+from .. import blocks as _blocks
 from .. import runs as _runs
 from ..corners import Corner
 from .. import soa as _soa
 
 RESULTS = BUILD / "results"
-#: bench name -> module name under otrex.benches (in the order the flow runs them)
-BENCHES = ["bias", "lna", "lobuf", "mixer", "chain"]
+
+
+class _BlockBenchFinder(importlib.abc.MetaPathFinder):
+    """otrex.benches.<bench> -> the bench file of its block folder (otrex.blocks: bench.py, bench_<x>.py)."""
+
+    def find_spec(self, fullname, path=None, target=None):
+        pkg, _, bench = fullname.rpartition(".")
+        if pkg != __name__ or not bench:
+            return None
+        f = _blocks.bench_files().get(bench)
+        return importlib.util.spec_from_file_location(fullname, f) if f else None
+
+
+if not any(isinstance(f, _BlockBenchFinder) for f in sys.meta_path):
+    sys.meta_path.insert(0, _BlockBenchFinder())
+
+
+def bench_names() -> list[str]:
+    """The blocks' own benches (blocks/<block>/bench.py), in name order: what `python -m otrex.benches` runs
+    without --only. Further benches of a block (bench_pex.py -> <block>_pex) run when named (make pex, signoff)."""
+    return [b.name for b in _blocks.discover()]
 
 
 def block_file(block: str) -> Path:

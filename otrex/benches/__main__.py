@@ -5,8 +5,9 @@ import inspect
 import sys
 import traceback
 
-from . import BENCHES, RESULTS, write_results
+from . import RESULTS, bench_names, write_results
 from .. import corners as _corners
+from ..blocks import BlockError
 
 
 def main(argv=None) -> int:
@@ -18,11 +19,11 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         cs_all = _corners.corner_set(a.corners)
-        names = [n for n in (a.only.split(",") if a.only else BENCHES) if n]
+        names = [n for n in (a.only.split(",") if a.only else bench_names()) if n]
         # the sign-off set: each bench at its own sign-off corners (spec/corners.toml [signoff], else sets.signoff)
         sets = {n: ([_corners.get(c) for c in _corners.signoff_corners(n)] if a.corners == "signoff" else cs_all)
                 for n in names}
-    except _corners.UnknownCorner as e:
+    except (_corners.UnknownCorner, BlockError) as e:
         print(f"benches: {e}", file=sys.stderr)
         return 2
     failed = []
@@ -31,7 +32,8 @@ def main(argv=None) -> int:
             mod = importlib.import_module(f"otrex.benches.{n}")
         except ModuleNotFoundError as e:
             if e.name == f"otrex.benches.{n}":
-                print(f"benches: {n}: no bench module yet (its spec rows stay 'missing')")
+                print(f"benches: {n}: no bench module yet (no blocks/<block>/bench*.py gives it; its spec rows stay "
+                      "'missing')")
                 continue
             raise
         try:

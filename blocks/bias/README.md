@@ -2,7 +2,7 @@
 
 Netlist `bias.spice` (one subcircuit, kit devices only, `mm_ok=1` on every instance), bench body `tb_bias.spice`
 with the vbm load `tb_load_vbm.spice` (the mixer's RF pair, also used by the LNA bench), driver
-`otrex/benches/bias.py`, tests `tests/test_bias.py`.
+`blocks/bias/bench.py`, tests `tests/test_bias.py`.
 
 ## What it does
 

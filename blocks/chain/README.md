@@ -5,7 +5,7 @@
 
 ## Noise figure, referred to T0 = 290 K (issue 14)
 
-`otrex/benches/chain.py` `noise_figure`: Friis over the two stages, F = F_LNA + (F_mix,SSB − 1)/G_A,LNA at 5.2, 5.5
+`blocks/chain/bench.py` `noise_figure`: Friis over the two stages, F = F_LNA + (F_mix,SSB − 1)/G_A,LNA at 5.2, 5.5
 and 5.8 GHz (the row takes the worst), F_LNA and G_A from the LNA's `.sp` at the same corner and frequency, F_mix,SSB
 from the mixer's frozen-LO bench. Both factors are referred to 290 K (`otrex.noise.nf_to_t0`; the LNA as a two-port,
 the mixer in the IEEE SSB form with the source at 290 K in every band that converts to the IF - blocks/mixer/README.md),

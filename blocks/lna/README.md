@@ -1,7 +1,7 @@
 # otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz
 
 Netlist `lna.spice` (one subcircuit, kit devices and our spiral models only), bench deck `tb_lna.spice` with the
-real bias cell (`blocks/bias`), bench driver `otrex/benches/lna.py`, tests `tests/test_lna.py`.
+real bias cell (`blocks/bias`), bench driver `blocks/lna/bench.py`, tests `tests/test_lna.py`.
 
 ## Topology and sizing
 
@@ -94,7 +94,7 @@ floorplan holds now, so it needs a re-placement and a new extraction. A second l
 schematic (R_o rises with temperature), which the extraction's ~0.3 dB would take past −10: it needs a re-centring
 with R_o partly in rsil (`make recentre`) and a new layout.
 
-## Two-tone IIP3 at the channel spacing (issue 14; `otrex/benches/lna.py`, `tests/test_iip3.py`)
+## Two-tone IIP3 at the channel spacing (issue 14; `blocks/lna/bench.py`, `tests/test_iip3.py`)
 
 **Condition** (spec/spec.toml, row lna.iip3 - the one source the bench reads): two equal tones at f_ghz ∓ spacing/2
 about 5.5 GHz, −45/−40/−35 dBm available per tone from 50 Ω, a 50 Ω load. Sign-off form (CI, `make signoff`, every
@@ -231,7 +231,7 @@ Picture: `reports/lna_layout.png`.
   -4.94 dBm, gain change 1.949 / 1.949 dB; the devices-only proof equals the schematic.
 - **Verdict (kit decks, run here):** DRC main + extra + antenna rules, no density: **0 items**; LVS (deep): **match**;
   TM2.bR (5 um beside > 5 um wide TopMetal2 over > 50 um; the kit deck's version never fires because it measures
-  TopMetal2 against its own overlapping wide part) checked by `otrex.layout.lna.tm2_wide_space`: **0**.
+  TopMetal2 against its own overlapping wide part) checked by `otrex.layout.tm2_wide_space`: **0**.
 - **Extracted (`otrex.benches.lna_pex`, typical; devices-only proof equals the schematic), schematic / old layout /
   this layout with wire R + C + L / this layout with the wire L taken out of the netlist (RC only):**
 
@@ -257,7 +257,7 @@ Picture: `reports/lna_layout.png`.
   TopVia2 patch up to its IND edge, so the spiral's own underpass stub outside the marker is not a loose piece.
 - **Run:** `make layout` (all: GDS, CDL, PNG, DRC, TM2.bR, LVS, guard rings, `build/layout/lna/verdict.json`, exits
   non-zero on any DRC item, LVS mismatch, missing or open ring, or missing report), `make drc`, `make lvs`
-  (`python -m otrex.layout.lna --only rings`: the ring check alone). Tests: `tests/test_layout_lna.py` (real
+  (`python -m otrex.flow layout lna --only rings`: the ring check alone). Tests: `tests/test_layout_lna.py` (real
   cell clean, RF route limits met; planted Q1A base open, b-e short and XCX drawn 2 um smaller each way
   (`xcx_w`: LVS `CX: MatchWithWarning`) fail LVS; a 1 um TopMetal2 gap fails DRC
   with TM2.b; a 6 um line 3 um from rfin over 60 um fails the own TM2.bR check).
@@ -310,7 +310,7 @@ their targets (L at DC = Greenhouse, the lock's 2 %); what moved is the coils' b
 (The former model's Q did not move with temperature or corner: 14.2 / 9.5 / 11.3 everywhere.)
 
 LNA at the sign-off corners, before (former model, `b30671f`) -> after; `python -m otrex.benches --corners signoff
---only lna` (schematic) and `--only lna_pex` after `python -m otrex.layout.lna --only layout` (extracted). NF at the
+--only lna` (schematic) and `--only lna_pex` after `python -m otrex.flow layout lna --only layout` (extracted). NF at the
 circuit temperature (the 290 K reference is another part of issue 14).
 
 | netlist | corner | gain dB (>= 15) | NF dB | S11 dB (<= -10) | S22 dB (<= -10) | IIP3 dBm | idd mA |
@@ -348,7 +348,7 @@ Gain change over supply and temperature (typical process, limit 2.0 dB): schemat
 - The extracted mixer (no spirals; wires only) at its sign-off corners still meets every row: conversion gain at
   wcs 1.6 V 125 C 7.90 -> 7.19 dB (limit 6).
 
-## After extraction (`make pex`, `make pex-long`, `otrex/benches/lna_pex.py`; reports/spec.md, "lna (extracted)")
+## After extraction (`make pex`, `make pex-long`, `blocks/lna/bench_pex.py`; reports/spec.md, "lna (extracted)")
 
 The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
 1e-7 dB / mA). The full extraction (wire R, partial L and C) meets every LNA row at the seven short corners (figures

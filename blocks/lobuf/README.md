@@ -1,7 +1,7 @@
 # otrex_lobuf — LO buffer with its own regulated 1.2 V rail
 
 Files: `lobuf.spice` (the `.subckt`s, kit devices only), `tb_lobuf.spice` (transient bench body),
-`tb_lobuf_loop.spice` (regulator loop-gain bench body), bench code `otrex/benches/lobuf.py`, tests
+`tb_lobuf_loop.spice` (regulator loop-gain bench body), bench code `blocks/lobuf/bench.py`, tests
 `tests/test_lobuf.py`.
 
 ```
@@ -75,7 +75,7 @@ Files: `lobuf.spice` (the `.subckt`s, kit devices only), `tb_lobuf.spice` (trans
 | loop | UGF ≈ g_m,eff/(2π C_C) with g_m,eff ≈ 1/(R_S + 1/g_m) ≈ 0.2 mS, C_C 0.39 pF → ≈ 80 MHz (halved by the pass stage's loading of the Miller node) | UGF 18–47 MHz, PM 58–80° |
 | dropout | 1.6 V − 1.2 V = 0.4 V across XMP at 3 mA | VDD_LO 1.205 V at wcs_lv_hot |
 
-## Bench and definitions (otrex/benches/lobuf.py)
+## Bench and definitions (blocks/lobuf/bench.py)
 
 - LO: 4.5 GHz sine, 50 Ω source, EMF 0.632 V amplitude (0 dBm available). vref: ideal 1.2 V.
 - Mixer load emulated per output: 2 × (cap_cmim 14 × 14 µm ≈ 0.30 pF in series into 60 fF ‖ 2 kΩ to an ideal

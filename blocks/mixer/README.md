@@ -1,7 +1,7 @@
 # otrex_mixer — Gilbert-cell down-converter (npn13G2 quad)
 
 Files: `mixer.spice` (the `.subckt`, kit devices only), `tb_mixer.spice` (transient bench body),
-`tb_mixer_nf.spice` (frozen-LO noise bench body), bench code `otrex/benches/mixer.py`, tests `tests/test_mixer.py`.
+`tb_mixer_nf.spice` (frozen-LO noise bench body), bench code `blocks/mixer/bench.py`, tests `tests/test_mixer.py`.
 
 ```
 .subckt otrex_mixer rfin lop lon ifp ifn vdd vss vbm
@@ -79,7 +79,7 @@ gain is 11.3 dB at wcs/bcs/typ 1.6 V / −40 °C (checked, long-set names).
 - Gain = (2/π) · g_m · |Z| ≈ 0.637 · 0.034 · 152 = 3.3 → 10.3 dB (node-referred); measured 9.8 dB node-referred,
   10.4 dB available-voltage-referred (S11 −12.9 dB: the node sees slightly more than E/2).
 
-## Bench and definitions (otrex/benches/mixer.py)
+## Bench and definitions (blocks/mixer/bench.py)
 
 - RF: 50 Ω source, EMF E = 20 mV amplitude (−30 dBm available), 5.5 GHz. LO: ideal differential sine 4.5 GHz,
   1.0 Vpp differential (0.25 V per side), 25 Ω output resistance per side, DC-free. IF load: 2 kΩ differential
@@ -243,15 +243,15 @@ npn13G2 model takes its substrate at vss). Real cell: 25 items, 0 flagged. A 2 �
 (`--fault quad_ring_open`) leaves the quad with only the outer ring ~40 µm away: 4 HBTs flagged, exit 1.
 
 ```
-.venv/bin/python -m otrex.layout.mixer               # build + DRC + LVS -> build/layout/mixer/verdict.json
-.venv/bin/python -m otrex.layout.mixer --only drc    # or lvs / rings / layout (GDS + CDL only); same as blocks/mixer/layout.py
+.venv/bin/python -m otrex.flow layout mixer          # build + DRC + LVS -> build/layout/mixer/verdict.json
+.venv/bin/python -m otrex.flow layout mixer --only drc  # or lvs / rings / layout (GDS + CDL only); same as blocks/mixer/layout.py
 .venv/bin/python -m pytest -q tests/test_layout_mixer.py   # 4 kit runs on 2 workers: ~2 min idle, ~3 min loaded
 ```
 Exit status: 0 clean, 1 DRC items, LVS mismatch or a ring missing/open, 2 a kit run left no readable report (never
 a pass).
 Not done: no density fill (a block, not a tile). Extraction: next section.
 
-## After extraction (`make pex`: short corners; `make pex-long`: all 34; `otrex/benches/mixer_pex.py`)
+## After extraction (`make pex`: short corners; `make pex-long`: all 34; `blocks/mixer/bench_pex.py`)
 
 Devices-only extraction = schematic at typical (conversion gain, LO feedthrough, current within 1e-8). On the full
 extraction (wire R, partial L, C; quad mismatch Monte Carlo, 20 fixed-seed runs per corner) every mixer row holds
