@@ -11,11 +11,16 @@ MC_RUNS    ?= 200
 
 .DEFAULT_GOAL := all
 SPIRAL_MODELS := build/spirals/spirals.json
-BENCH_NAMES   := bias lna lobuf mixer chain
-BENCH_RESULTS := $(foreach b,$(BENCH_NAMES),build/results/$(b).json)
+# The blocks are the folders of blocks/ (otrex/blocks.py): each holds <block>.spice, bench.py, README.md and, when it
+# is laid out by itself, layout.py. Nothing lists them by hand: a new folder is a new block for every target.
+# BLOCK=<block> runs a block-wise target for that block only (make layout BLOCK=lna); empty: every block.
+BLOCK      ?=
+FLOW       := $(PY) -m otrex.flow
+BENCH_NAMES   := $(patsubst blocks/%/bench.py,%,$(wildcard blocks/*/bench.py))
+BENCH_RESULTS := $(foreach b,$(or $(BLOCK),$(BENCH_NAMES)),build/results/$(b).json)
 LNA_LAYOUT    := build/layout/lna/otrex_lna.gds
 
-.PHONY: all help setup guard sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff gates \
+.PHONY: all help setup guard blocks sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff gates \
         release-check layout drc lvs tile pex pex-long recentre test clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, spirals, benches at typical, spec check
@@ -37,6 +42,9 @@ guard: setup ## stop with a message naming the fix when the kit or a tool is mis
 	@$(PY) -c 'import numpy, scipy, skrf, gdstk, klayout.db' || { echo "error: Python packages missing; rm -rf $(VENV) && make setup"; exit 1; }
 	@$(PY) -m otrex.kit
 
+blocks: ## the blocks found in blocks/ and their parts (a folder missing a part: an error naming it)
+	@$(PYTHON_SYS) -m otrex.flow blocks $(BLOCK)
+
 sizing: guard ## npn13G2 NFmin/J_C sweep, eq. 3.1 check, L_e/L_g sizing -> reports/sizing.{md,json}
 	$(PY) -m otrex.sizing
 
@@ -53,16 +61,16 @@ build/results/%.json: | guard $(SPIRAL_MODELS)
 	$(PY) -m otrex.benches --corners typ --only $*
 
 $(LNA_LAYOUT): | guard $(SPIRAL_MODELS)
-	$(PY) -m otrex.layout.lna --only layout
+	$(FLOW) layout lna --only layout
 
-benches: guard $(SPIRAL_MODELS) ## block benches at typical (short forms) -> build/results/*.json
-	$(PY) -m otrex.benches --corners typ
+benches: guard $(SPIRAL_MODELS) ## block benches at typical (short forms) -> build/results/<block>.json [BLOCK=<block>]
+	$(FLOW) benches $(BLOCK)
 
-corners-short: guard $(SPIRAL_MODELS) ## block benches at typical and the four extremes + SOA stress corners (CI form)
-	$(PY) -m otrex.benches --corners short --short
+corners-short: guard $(SPIRAL_MODELS) ## block benches at typical and the four extremes + SOA stress corners (CI form) [BLOCK=]
+	$(FLOW) corners-short $(BLOCK)
 
-corners: guard $(SPIRAL_MODELS) ## block benches at every corner of the long set, 20-run Monte Carlo per corner (datasheet form; 200 runs: make mc)
-	$(PY) -m otrex.benches --corners long --short
+corners: guard $(SPIRAL_MODELS) ## block benches at every corner of the long set, 20-run Monte Carlo per corner (datasheet form; 200 runs: make mc) [BLOCK=]
+	$(FLOW) corners $(BLOCK)
 
 mc: guard $(SPIRAL_MODELS) ## long-form Monte Carlo (200 runs at typ): LNA, mixer, bias, yield vs the spec table -> reports/montecarlo.md
 	$(PY) -m otrex.montecarlo --runs $(MC_RUNS) --report reports/montecarlo.md
@@ -73,8 +81,8 @@ mc-short: guard $(SPIRAL_MODELS) ## CI Monte Carlo (20 fixed-seed runs at typ) -
 faults: guard $(SPIRAL_MODELS) ## planted LNA faults (input device halved, L_e one turn less) over the long corner set -> reports/faults.md
 	$(PY) -m otrex.faults --corners long
 
-spec: guard $(BENCH_RESULTS) ## spec table check of the results in build/results: measured / limit / brief / margin per row and corner -> build/spec/spec.md
-	$(PY) -m otrex.spec
+spec: guard $(BENCH_RESULTS) ## spec table check of the results in build/results: measured / limit / brief / margin per row and corner -> build/spec/spec.md [BLOCK=: its rows only]
+	$(FLOW) spec $(BLOCK)
 
 # the datasheet run (~1.5 h on 8 cores): every bench over the long set, both extractions, 200-run Monte Carlo, tile
 DATASHEET_STAMP := build/results/datasheet.stamp
@@ -95,36 +103,23 @@ gates: guard $(SPIRAL_MODELS) ## every gate just inside (passes) and just past (
 release-check: guard ## refuses while spec/not_yet_met.toml holds an entry (no release until every figure is met)
 	$(PY) -m otrex.spec --release-check
 
-layout: guard $(SPIRAL_MODELS) ## block layouts (LNA, bias, mixer, LO buffer): GDS + LVS schematic -> build/layout/<block>/, kit DRC + LVS -> verdict.json
-	$(PY) -m otrex.layout.lna
-	$(PY) blocks/bias/layout.py
-	$(PY) -m otrex.layout.mixer
-	$(PY) blocks/lobuf/layout.py
+layout: guard $(SPIRAL_MODELS) ## block layouts (every blocks/<block>/layout.py): GDS + LVS schematic -> build/layout/<block>/, kit DRC + LVS -> verdict.json [BLOCK=]
+	$(FLOW) layout $(BLOCK)
 
-drc: guard $(SPIRAL_MODELS) ## block layouts: kit DRC only (main + extra + antenna rules, no density); fails on any item
-	$(PY) -m otrex.layout.lna --only drc
-	$(PY) blocks/bias/layout.py --only drc
-	$(PY) -m otrex.layout.mixer --only drc
-	$(PY) blocks/lobuf/layout.py --only drc
+drc: guard $(SPIRAL_MODELS) ## block layouts: kit DRC only (main + extra + antenna rules, no density); fails on any item [BLOCK=]
+	$(FLOW) drc $(BLOCK)
 
-lvs: guard $(SPIRAL_MODELS) ## block layouts: kit LVS only (deep mode) against the CDL written from each block's netlist
-	$(PY) -m otrex.layout.lna --only lvs
-	$(PY) blocks/bias/layout.py --only lvs
-	$(PY) -m otrex.layout.mixer --only lvs
-	$(PY) blocks/lobuf/layout.py --only lvs
+lvs: guard $(SPIRAL_MODELS) ## block layouts: kit LVS only (deep mode) against the CDL written from each block's netlist [BLOCK=]
+	$(FLOW) lvs $(BLOCK)
 
 tile: guard $(SPIRAL_MODELS) ## front-end tile otrex_frontend: the four block layouts placed and wired, kit DRC (no density) + LVS, area -> build/layout/tile/verdict.json, build/results/layout.json
 	$(PY) -m otrex.layout.tile --png
 
-pex: guard $(SPIRAL_MODELS) ## LNA and mixer after extraction: layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/*_pex.json
-	$(PY) -m otrex.layout.lna --only layout
-	$(PY) -m otrex.layout.mixer --only layout
-	$(PY) -m otrex.benches --corners short --short --only lna_pex,mixer_pex
+pex: guard $(SPIRAL_MODELS) ## blocks with a bench after extraction (bench_pex.py: LNA, mixer): layout -> kit LVS (flat) -> devices + wire R, L (grid) + wire C (Magic); devices-only proof, then the block benches on the extracted netlists (short corners) -> build/results/<block>_pex.json [BLOCK=]
+	$(FLOW) pex $(BLOCK)
 
-pex-long: guard $(SPIRAL_MODELS) ## as pex, over the 34 corners of the long set (datasheet form, ~35 min here)
-	$(PY) -m otrex.layout.lna --only layout
-	$(PY) -m otrex.layout.mixer --only layout
-	$(PY) -m otrex.benches --corners long --short --only lna_pex,mixer_pex
+pex-long: guard $(SPIRAL_MODELS) ## as pex, over the 34 corners of the long set (datasheet form, ~35 min here) [BLOCK=]
+	$(FLOW) pex-long $(BLOCK)
 
 recentre: guard $(SPIRAL_MODELS) $(LNA_LAYOUT) ## LNA matching sizes (C_x, C_o1, tank shunt, R_o) re-centred on schematic + extraction at the short corners: a proposal, changes no file (extracts the LNA layout itself)
 	$(PY) -m otrex.recentre

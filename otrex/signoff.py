@@ -6,8 +6,9 @@ extraction, with the not-yet-met list printed.
 Steps (each a flow command of its own, run in this order; the corners come from spec/corners.toml):
   benches     every block bench at sets.signoff (typical, wcs 1.6 V 125 C, bcs 2.0 V -40 C, the SOA stress corners)
   montecarlo  short fixed-seed Monte Carlo (20 runs at typical): the yield rows
-  layout      the LNA and mixer layouts (inputs of the extraction)
-  extracted   the LNA and the mixer on their extracted netlists at the corners of [signoff] (lna_pex, mixer_pex)
+  layout      the layouts of the blocks with a bench after extraction (blocks/<block>/bench_pex.py: the LNA, the
+              mixer), the inputs of the extraction
+  extracted   those blocks on their extracted netlists at the corners of [signoff] (lna_pex, mixer_pex)
   tile        the front-end tile: kit DRC + LVS, the area row
   spec        the spec check with --signoff: a row missing at a sign-off corner fails; the not-yet-met list is printed
 
@@ -23,17 +24,25 @@ import sys
 import time
 
 from . import ROOT
+from . import blocks as _blocks
 
 MC_RUNS = 20
 
-STEPS = [
-    ("benches", ["-m", "otrex.benches", "--corners", "signoff", "--short"]),
-    ("montecarlo", ["-m", "otrex.montecarlo", "--runs", str(MC_RUNS)]),
-    ("layout", ["-m", "otrex.layout.lna", "--only", "layout"]),
-    ("layout", ["-m", "otrex.layout.mixer", "--only", "layout"]),
-    ("extracted", ["-m", "otrex.benches", "--corners", "signoff", "--only", "lna_pex,mixer_pex"]),
-    ("tile", ["-m", "otrex.layout.tile"]),
-]
+
+def steps() -> list[tuple[str, list[str]]]:
+    """The sign-off's steps; the extracted blocks are the block folders with a bench_pex.py (otrex.blocks)."""
+    pex = [b for b in _blocks.discover() if b.pex_benches]
+    return [
+        ("benches", ["-m", "otrex.benches", "--corners", "signoff", "--short"]),
+        ("montecarlo", ["-m", "otrex.montecarlo", "--runs", str(MC_RUNS)]),
+        *[("layout", ["-m", "otrex.flow", "layout", b.name, "--only", "layout"]) for b in pex],
+        ("extracted", ["-m", "otrex.benches", "--corners", "signoff", "--only",
+                       ",".join(n for b in pex for n in b.pex_benches)]),
+        ("tile", ["-m", "otrex.layout.tile"]),
+    ]
+
+
+STEPS = steps()
 SPEC = ("spec", ["-m", "otrex.spec", "--signoff"])
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from otrex.layout import lna
+from otrex.layout import load_block_script
 from otrex.spiral import verify
 
+lna = load_block_script("lna")   # blocks/lna/layout.py
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -85,7 +86,7 @@ def test_drc_catches_planted_spacing_fault(tmp_path):
 
 
 def test_own_tm2_wide_space_check_catches_planted_fault(tmp_path):
-    """TM2.bR (5 um beside a > 5 um wide line over > 50 um) is checked by otrex.layout.lna itself, as the kit deck's
+    """TM2.bR (5 um beside a > 5 um wide line over > 50 um) is checked by the LNA layout command itself (blocks/lna/layout.py check), as the kit deck's
     version never fires: clean on the real cell (fixture), one violation for a 6 um line 3 um from rfin over 60 um."""
     info = lna.generate(tmp_path, fault="tm2_wide_space")
     bad = lna.tm2_wide_space(Path(info["gds"]), info["topcell"])

@@ -136,7 +136,7 @@ def runs(real, tmp_path_factory):
 
 
 def test_tile_drc_clean(runs, real):
-    from otrex.layout.lna import tm2_wide_space
+    from otrex.layout import tm2_wide_space
     r = runs["drc"]
     assert r.passed and r.count == 0, r.by_rule
     assert tm2_wide_space(Path(real["gds"]), T.TOP) == []

@@ -1,6 +1,6 @@
 """Post-layout: the LNA's and the mixer's extractions.
 
-The LNA's extraction (otrex.pex on the layout of otrex.layout.lna) is electrically right: its devices-only form
+The LNA's extraction (otrex.pex on the layout of blocks/lna/layout.py) is electrically right: its devices-only form
 gives back the schematic's rows at typical; the RC form is a different circuit (it must move the rows) and holds
 every wire net's R and C. A planted open in the layout stops the extraction (LVS of the flat copy fails)."""
 import pytest
@@ -11,7 +11,8 @@ from otrex.benches import lna_pex
 
 @pytest.fixture(scope="module")
 def layout():
-    from otrex.layout import lna as lay
+    from otrex.layout import load_block_script
+    lay = load_block_script("lna")
     gds, cdl = lna_pex.LAYOUT / f"{lna_pex.TOP}.gds", lna_pex.LAYOUT / f"{lna_pex.TOP}.cdl"
     if not (gds.is_file() and cdl.is_file()):
         assert lay.main(["--only", "layout"]) == 0
@@ -57,7 +58,8 @@ def mixer_layout():
     from otrex.benches import mixer_pex
     gds, cdl = mixer_pex.PL.layout_dir / f"{mixer_pex.TOP}.gds", mixer_pex.PL.layout_dir / f"{mixer_pex.TOP}.cdl"
     if not (gds.is_file() and cdl.is_file()):
-        from otrex.layout import mixer as lay
+        from otrex.layout import load_block_script
+        lay = load_block_script("mixer")
         assert lay.main(["--only", "layout"]) == 0
     return mixer_pex.PL
 

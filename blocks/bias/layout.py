@@ -716,13 +716,14 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="otrex_bias layout: build, kit DRC and LVS, verdict.json")
     ap.add_argument("--out", type=Path, default=OUT)
     ap.add_argument("--fault", default="none", choices=FAULTS)
-    ap.add_argument("--only", choices=("drc", "lvs", "rings"),
-                    help="run one check (the verdict then covers only it; the guard-ring check runs in every mode)")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS + CDL only (as --build-only); drc / lvs / rings: run one check (the verdict then "
+                         "covers only it; the guard-ring check runs in every mode)")
     ap.add_argument("--build-only", action="store_true")
     ap.add_argument("--png", action="store_true", help=f"after a pass, draw {PNG.relative_to(ROOT)}")
     a = ap.parse_args(argv)
-    checks = (a.only,) if a.only else ("drc", "lvs")
-    if a.build_only:
+    checks = (a.only,) if a.only in ("drc", "lvs", "rings") else ("drc", "lvs")
+    if a.build_only or a.only == "layout":
         print(json.dumps(build(a.out / f"{TOP}.gds", fault=a.fault), indent=1))
         return 0
     try:

@@ -15,12 +15,14 @@ vss: L_E's ground lead goes straight up on its own TopMetal2/TopMetal1 strap (26
 edge; a second strap between the coils (over and tied to both guard rings) brings the bottom band (TopMetal1 +
 TopMetal2: XCBC and XCDD bottom plates, L_D ring) up and meets the first only at the pin.
 Pins: vss (TopMetal2) on the top edge; rfin, rfout, vdd (TopMetal2), vbl, vcas (Metal3) on the bottom edge.
-TopMetal2 wider than 5 um keeps 5 um to its neighbours over runs > 50 um (TM2.bR, checked by otrex.layout.lna).
+TopMetal2 wider than 5 um keeps 5 um to its neighbours over runs > 50 um (TM2.bR, checked by check() below).
 
-`build()` writes the GDS (and returns the cell size); `fault=` plants a known defect for the tests.
+`build()` writes the GDS (and returns the cell size), `generate()` the GDS and the CDL; `fault=` plants a known defect for
+the tests. `main()` is the block's layout command (otrex.flow): build, kit DRC and LVS, guard rings, verdict.json.
 """
 from __future__ import annotations
 
+import argparse
 import json
 import math
 import sys
@@ -33,8 +35,12 @@ if str(ROOT) not in sys.path:
 
 import klayout.db as kdb  # noqa: E402
 
+from otrex import kit as _kit  # noqa: E402
 from otrex.layout import pcells as P  # noqa: E402
+from otrex.layout import report_verdict, ring_verdict, tm2_wide_space  # noqa: E402,F401
+from otrex.layout.cdl import write_cdl  # noqa: E402
 from otrex.layout.route import Drawer  # noqa: E402
+from otrex.spiral import verify  # noqa: E402
 from otrex.spiral.geometry import Geometry, draw, write_gds  # noqa: E402
 
 TOP = "otrex_lna"
@@ -528,7 +534,145 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
             "core_ring_um": {k: [round(v, 3) for v in b] for k, b in ring_segs.items()},
             "fault": fault}
 
+# ------------------------------------------------------------------------------ the block's command (otrex.flow)
+# `python -m otrex.flow layout lna` (make layout BLOCK=lna), or `python blocks/lna/layout.py`: GDS + CDL, kit DRC and
+# LVS, verdict.json, PNG. Writes into build/layout/lna/ (git-ignored): otrex_lna.gds, otrex_lna.cdl, drc/, lvs/,
+# verdict.json; and the small picture reports/lna_layout.png. Exit status 0 only when DRC has zero items AND LVS
+# matches AND every spiral and LNA device sits in a closed, contacted guard ring (RINGS); a tool run without a
+# readable report is a failure (exit 2), never a pass.
+OUT = ROOT / "build/layout/lna"
+PNG = ROOT / "reports/lna_layout.png"
+
+
+def generate(out_dir: Path = OUT, fault: str = "none") -> dict:
+    """GDS + CDL; returns the layout info. The CDL is always the real schematic (faults are layout-only)."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{TOP}.gds"
+    cdl = out_dir / f"{TOP}.cdl"
+    info = build(gds, fault=fault)
+    write_cdl(SPICE, TOP, spiral_geometries(), cdl)
+    info["cdl"] = str(cdl)
+    return info
+
+
+def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
+    """Run the kit DRC (main + extra + antenna rules, no density) and LVS (deep); verdict dict (never raises on a
+    mismatch; a tool failure is recorded as an error and fails the verdict)."""
+    out_dir = Path(out_dir)
+    gds, cdl, top = Path(info["gds"]), Path(info["cdl"]), info["topcell"]
+    v = {"topcell": top, "gds": str(gds), "cdl": str(cdl), "fault": info.get("fault", "none"),
+         "cell_um": [info["width_um"], info["height_um"]], "tile_area_mm2": info["area_mm2"],
+         "tile_area_note": "bounding box of the LNA cell only (spec row tile.area is the whole front end)"}
+    errors = []
+    from concurrent.futures import ThreadPoolExecutor
+    pool = ThreadPoolExecutor(max_workers=2)   # DRC and LVS side by side (two kit runs at most)
+    fd = pool.submit(verify.drc, gds, top, out_dir / "drc") if do_drc else None
+    fl = pool.submit(verify.lvs, gds, cdl, top, out_dir / "lvs") if do_lvs else None
+    if do_drc:
+        try:
+            r = fd.result()
+            v["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule, "run_dir": str(r.run_dir)}
+        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
+            v["drc"] = {"passed": False, "error": str(e)}
+            errors.append(f"DRC: {e}")
+    if do_lvs:
+        try:
+            r = fl.result()
+            v["lvs"] = {"passed": r.passed, "detail": r.detail[:60], "run_dir": str(r.run_dir)}
+        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
+            v["lvs"] = {"passed": False, "error": str(e)}
+            errors.append(f"LVS: {e}")
+    pool.shutdown()
+    if do_drc:
+        try:
+            bad = tm2_wide_space(gds, top)
+            v["tm2_bR"] = {"passed": not bad, "count": len(bad), "where_um": bad[:20]}
+            if bad:
+                v["drc"]["passed"] = False
+        except (RuntimeError, OSError) as e:
+            v["tm2_bR"] = {"passed": False, "error": str(e)}
+            errors.append(f"TM2.bR: {e}")
+    # guard rings (every mode: pure geometry, seconds): each spiral and every LNA device in a closed, contacted ring
+    v["rings"] = ring_verdict(gds, top, tuple(RINGS))
+    if "error" in v["rings"]:
+        errors.append(f"guard rings: {v['rings']['error']}")
+    v["errors"] = errors
+    v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"]
+                       and v["rings"]["passed"])
+    return v
+
+
+def png(gds: Path, top: str, path: Path = PNG) -> None:
+    """Small overview picture of the main metal layers (<= 200 kB)."""
+    import klayout.db as kdb
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+    from otrex.layout.picture import layer_polygons, save
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    layers = [((1, 0), "#8fbf8f", "Activ / guard rings"), ((36, 0), "#c080c0", "MIM"),
+              ((126, 0), "#4060c0", "TopMetal1"), ((134, 0), "#d4a017", "TopMetal2"),
+              ((8, 0), "#30a030", "Metal1"), ((30, 0), "#a03030", "Metal3"), ((27, 0), "none", "IND")]
+    fig, ax = plt.subplots(figsize=(7.5, 4.6), dpi=100)
+    for (l, dt), col, lab in layers:
+        polys = layer_polygons(ly, cell, (l, dt))
+        if not polys:
+            continue
+        if col == "none":
+            pc = PolyCollection(polys, facecolors="none", edgecolors="r", linewidths=0.5, linestyles="--", label=lab)
+        else:
+            pc = PolyCollection(polys, facecolors=col, edgecolors="none", alpha=0.75, label=lab)
+        ax.add_collection(pc)
+    bb = cell.dbbox()
+    for t in ("rfin", "rfout", "vdd", "vss", "vbl", "vcas"):
+        for li in ly.layer_indexes():
+            if ly.get_info(li).datatype != 25:
+                continue
+            for it in cell.begin_shapes_rec(li).each():
+                if it.shape().is_text() and it.shape().text_string == t:
+                    p = it.shape().dtext.trans.disp
+                    low = p.y < bb.center().y
+                    ax.annotate(t, (p.x, p.y), fontsize=6, ha="center", va="top" if low else "bottom",
+                                xytext=(0, -4 if low else 4), textcoords="offset points")
+    ax.set_xlim(bb.left - 5, bb.right + 5)
+    ax.set_ylim(bb.bottom - 15, bb.top + 15)
+    ax.set_aspect("equal")
+    ax.set_title(f"{top}: {bb.width():.0f} x {bb.height():.0f} um", fontsize=9)
+    ax.set_xlabel("um", fontsize=8)
+    ax.tick_params(labelsize=7)
+    ax.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0))
+    save(fig, path)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="otrex_lna layout: GDS + CDL, kit DRC and LVS, guard rings, verdict.json")
+    ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS+CDL+PNG only; drc / lvs / rings: one check (the verdict then says not passed; "
+                         "the guard-ring check runs in every mode)")
+    ap.add_argument("--fault", default="none", help="plant a layout fault (tests): see FAULTS")
+    a = ap.parse_args(argv)
+    try:
+        info = generate(a.out, a.fault)
+    except Exception as e:  # noqa: BLE001 - any build failure is reported with its message
+        print(f"error: layout generation failed: {e}", file=sys.stderr)
+        return 2
+    print(f"wrote {info['gds']} and {info['cdl']}: {info['width_um']} x {info['height_um']} um "
+          f"= {info['area_mm2']} mm2")
+    if a.fault == "none" and a.out == OUT:
+        png(Path(info["gds"]), info["topcell"])
+        print(f"wrote {PNG}")
+    if a.only == "layout":
+        return 0
+    v = check(info, a.out, do_drc=a.only in ("all", "drc"), do_lvs=a.only in ("all", "lvs"))
+    vf = Path(a.out) / "verdict.json"
+    vf.write_text(json.dumps(v, indent=1))
+    return report_verdict(v, a.only, vf, 20)
+
 
 if __name__ == "__main__":
-    out = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/layout/lna/otrex_lna.gds"
-    print(json.dumps(build(out), indent=1))
+    sys.exit(main())

@@ -561,9 +561,14 @@ def main(argv=None) -> int:
     ap.add_argument("--fault", default="none", choices=FAULTS)
     ap.add_argument("--out", default=str(OUT))
     ap.add_argument("--no-verify", action="store_true")
-    ap.add_argument("--only", choices=("drc", "lvs", "rings"),
-                    help="run one check only (verdict_<check>.json; the guard-ring check runs in every mode)")
+    ap.add_argument("--only", choices=("all", "layout", "drc", "lvs", "rings"), default="all",
+                    help="layout: GDS + CDL only (as --no-verify); drc / lvs / rings: run one check only "
+                         "(verdict_<check>.json; the guard-ring check runs in every mode)")
     a = ap.parse_args(argv)
+    if a.only == "layout":
+        a.no_verify = True
+    if a.only in ("all", "layout"):
+        a.only = None
     out = Path(a.out)
     tag = "" if a.fault == "none" else f"_{a.fault}"
     info = build(out / f"{TOP}{tag}.gds", a.fault)

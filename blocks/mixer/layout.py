@@ -20,7 +20,7 @@ rfin / lop / lon leads. Pins: rfin (TopMetal2, left), lop / lon (TopMetal2, bott
 vdd (Metal3, top), vbm (Metal4, top), vss (Metal2, bottom).
 
 `build()` writes the GDS and the CDL; `fault=` plants a known defect for the tests.
-CLI: `python blocks/mixer/layout.py` or `python -m otrex.layout.mixer` [--out DIR] [--fault F] [--only all|layout|drc|lvs]
+CLI: `python blocks/mixer/layout.py` or `python -m otrex.flow layout mixer` [--out DIR] [--fault F] [--only all|layout|drc|lvs]
 builds, runs the kit DRC and LVS and the guard-ring check (RINGS), writes verdict.json; exit 0 clean, 1 DRC items /
 LVS mismatch / a ring missing or open, 2 no readable report.
 """

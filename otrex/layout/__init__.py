@@ -72,3 +72,40 @@ def ring_verdict(gds: Path, top: str, guarded: tuple) -> dict:
         return {"passed": False, "guarded": list(guarded), "error": str(e)}
     return {"passed": r.passed, "guarded": list(guarded), "checked": len(r.checked), "flagged": r.flagged[:60],
             "items": r.checked[:200]}
+
+
+#: TM2.bR (sg13g2_tech_default.json TM2_bR, TM2_bR_w, TM2_bR_cr): 5 um space between TopMetal2 lines when one of
+#: them is wider than 5 um over a parallel run of more than 50 um. The kit deck's check of it never fires
+#: (../shared/KIT_NOTES.md), so it is checked here with the deck's own construction (the LNA's layout check and the
+#: tile's use it).
+TM2_BR = (5.0, 5.0, 50.0)
+
+
+def tm2_wide_space(gds: Path, top: str) -> list:
+    """TM2.bR violations of the cell as (x0, y0, x1, y1) um boxes; the metal inside IND (the spirals) is exempt,
+    as in the kit's rule. A GDS that cannot be read raises (a failure, never a pass)."""
+    import klayout.db as kdb
+    space, wide, run = TM2_BR
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(top)
+    if cell is None:
+        raise RuntimeError(f"{gds}: no cell {top}")
+    um = 1 / ly.dbu
+
+    def region(l, d):
+        li = ly.find_layer(l, d)
+        return kdb.Region(cell.begin_shapes_rec(li)) if li is not None else kdb.Region()
+    tm2 = region(134, 0).merged()
+    tm2 = tm2 - region(27, 0)
+    # the deck's construction (TopMetal2 separation to its own wide part) reports nothing where the two overlap,
+    # which is why it never fires; here: every space < 5 um with > 50 um projection, kept where one of the two
+    # facing edges runs along a wide (> 5 um) part of TopMetal2 for more than 50 um
+    wide_edges = (tm2.sized(-int(wide / 2 * um)).sized(int(wide / 2 * um)) & tm2).edges()
+    pairs = tm2.space_check(int(space * um), False, kdb.Metrics.Projection, None, int(run * um) + 1)
+    out = []
+    for ep in pairs.each():
+        if any((kdb.Edges([e]) & wide_edges).length() > run * um for e in (ep.first, ep.second)):
+            b = ep.bbox()
+            out.append((b.left / um, b.bottom / um, b.right / um, b.top / um))
+    return out

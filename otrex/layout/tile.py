@@ -73,11 +73,9 @@ def build_block(key: str) -> None:
     """Generate one block's GDS + CDL with its own build function (same as the block's --only layout)."""
     gds, _ = block_files(key)
     if key == "lna":
-        from . import lna
-        lna.generate(gds.parent)
+        load_block_script("lna").generate(gds.parent)
     elif key == "mixer":
-        from . import mixer
-        mixer.load_block().build(gds.parent)
+        load_block_script("mixer").build(gds.parent)
     elif key == "bias":
         load_block_script("bias").build(gds)
     elif key == "lobuf":
@@ -210,8 +208,7 @@ def build(out_dir: Path = OUT, fault: str = "none", rebuild: bool = False) -> di
     ensure_blocks(rebuild)
     block_gds = {key: block_files(key)[0] for key in BLOCKS}
     if fault == "mixer_re1_w":   # planted mis-size: the mixer drawn with its fault re1_w (RE1 9 um wide, CDL 10 um)
-        from . import mixer
-        block_gds["mixer"] = Path(mixer.load_block().build(Path(out_dir) / "mixer_re1_w", "re1_w")["gds"])
+        block_gds["mixer"] = Path(load_block_script("mixer").build(Path(out_dir) / "mixer_re1_w", "re1_w")["gds"])
     ly = new_layout()
     top = ly.create_cell(TOP)
     src, cells, pins, bbox = {}, {}, {}, {}
@@ -492,7 +489,7 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
     from concurrent.futures import ThreadPoolExecutor
     from .. import kit as K
     from ..spiral import verify as V
-    from .lna import tm2_wide_space
+    from . import tm2_wide_space
     out_dir = Path(out_dir)
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
