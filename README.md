@@ -5,6 +5,18 @@ degeneration, a Gilbert-cell mixer on an npn13G2 quad, a CMOS LO buffer, and our
 hold its figures from 1.6 to 2.0 V and −40 to 125 °C. Sizing, generators, benches and checks are Python driving
 ngspice, KLayout and Magic.
 
+## The data path
+
+Every figure flows one way; nothing downstream writes back upstream (a proposal such as `make recentre` is drawn
+into the netlist by hand, and the path is run again):
+
+```
+ sizing ──▶ netlist ──▶ bench ──▶ spec ──▶ layout ──▶ LVS ──▶ extraction ──▶ re-bench ──▶ views
+ reports/   blocks/<b>/ blocks/<b>/ spec/    blocks/<b>/ kit LVS  otrex/pex.py   blocks/<b>/    blocks/<b>/README.md,
+ sizing.json <b>.spice  bench.py,  spec.toml layout.py  (verdict               bench_pex.py   reports/ (spec.md,
+ (+ spirals)            tb_*.spice  + results          .json)                (<b>_pex)      layouts, pictures)
+```
+
 ## Set-up and use — two commands
 
 ```
@@ -30,13 +42,14 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 |---|---|
 | `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
 | `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model - R(f) as an R-L ladder fitted to a cross-section solution (skin + crowding), the metals' TC1 as tc1 (the simulation's temperature sets R), plate + fringe C over the ITF stack, substrate R ∥ C - one model per RC corner of `spec/corners.toml` (`build/spirals/models/<rc>/`), each part against a hand value (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
-| `benches` | block benches at typical (bias, LNA, LO buffer, mixer, chain) → `build/results/<block>.json` |
+| `blocks` | the blocks found in `blocks/` and their parts; a folder missing a part stops here with an error naming it |
+| `benches` | block benches at typical (every `blocks/<block>/bench.py`) → `build/results/<block>.json` |
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
-| `layout` / `drc` / `lvs` | block layouts (LNA, bias, mixer, LO buffer: KLayout Python with kit PCells and our spirals, `otrex/layout/`, `blocks/<block>/layout.py`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; fails on any DRC item, mismatch, or missing or open ring |
-| `pex` | LNA and mixer after extraction (`otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
+| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; fails on any DRC item, mismatch, or missing or open ring |
+| `pex` | the blocks with a bench after extraction (`blocks/<block>/bench_pex.py`: LNA, mixer; `otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
 | `mc-short` | the CI Monte Carlo: 20 fixed-seed runs at typical → `build/results/montecarlo.json` (rows `lna.yield`, `mixer.yield`, `bias.yield`) |
@@ -47,32 +60,52 @@ matplotlib, pytest — all served under their own names; nothing is substituted.
 | `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
 | `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), then the not-yet-met list again |
 
+**One command shape for every block**: the block-wise targets (`benches`, `corners-short`, `corners`, `spec`,
+`layout`, `drc`, `lvs`, `pex`, `pex-long`) take `BLOCK=<block>` - `make layout BLOCK=lna` - and are
+`python -m otrex.flow <target> [<block>] [options]` underneath (`python -m otrex.flow layout lna --only rings`);
+without `BLOCK` they run for every block. The list of blocks is never typed: `otrex/blocks.py` reads it from the
+folders, and make, the bench runner, the sign-off's extracted benches, the spec checker and the block table below
+use it. A new block is one folder and its rows in `spec/spec.toml` (`tests/test_block_folder.py` adds a toy
+divider that way in a scratch copy and takes it through bench, spec, layout, DRC and LVS).
+
 Generated files (decks, raw files, GDS, DRC/LVS databases) go to the ignored `build/`; only sources, small
 reports and PNGs are committed.
 
 ## Layout of the repository
 
 ```
-Makefile            the flow; `make help`
-otrex/              Python package: kit (tool guard), spice (ngspice runner), corners, soa, noise, sizing, spec, spiral/,
-                    benches/ (incl. postlayout, lna_pex, mixer_pex), montecarlo, faults (planted faults), mixnoise,
-                    layout/ (kit PCells, routing, CDL writer, block and tile commands), pex (parasitic extraction)
+Makefile            the flow; `make help`; block-wise targets take BLOCK=<block>
+blocks/<block>/     everything of one block: <block>.spice (its netlist, one block per file), tb_*.spice (bench
+                    decks), bench.py (bench driver; bench_pex.py: after extraction), layout.py (layout script),
+                    README.md (what it is, its measured figures); found by otrex/blocks.py, nothing lists them
+blocks/npn_char/    device decks of the sizing (not a block: no netlist, bench or layout of its own)
+otrex/              what the blocks share: blocks (the block registry), flow (the one command shape), kit (tool
+                    guard), spice (ngspice runner), runs, corners, spec, soa, noise, sizing, spiral/, benches/
+                    (bench runner and helpers, postlayout; otrex.benches.<bench> is the block's bench file),
+                    montecarlo, faults (planted faults), mixnoise, recentre, signoff, layout/ (kit PCells,
+                    routing, CDL writer, shared checks, the tile), pex (parasitic extraction)
 spec/corners.toml   the one source of truth for corners (typ, four extremes, SOA stress, long set)
 spec/spec.toml      the one source of truth for the spec table (brief figure beside every limit)
-blocks/<block>/     netlists (one block per file), tb_*.spice benches, layout.py (the block's layout); blocks/npn_char: device benches
 reports/            generated short reports: sizing, spirals, milestone1, spec, montecarlo, faults
 tests/              pytest; tests/cases (inputs we write), tests/fixtures (inputs taken from elsewhere)
 ```
 
 ## Blocks
 
-| block | netlist | bench | notes |
-|---|---|---|---|
-| bias | `blocks/bias/bias.spice` | `otrex/benches/bias.py` | PTAT/bandgap-referenced cell with start-up |
-| lna | `blocks/lna/lna.spice` | `otrex/benches/lna.py` | cascode npn13G2, L_g/L_e/L_d spirals, output L-match with the de-Q split between the tank shunt and R_o at rfout (holds S22 over the MIM corner and after layout), biased by the real bias cell; S-parameters, K/μ, NF (.sp and .noise), coherent two-tone IIP3, Monte Carlo |
-| lobuf | `blocks/lobuf/lobuf.spice` | `otrex/benches/lobuf.py` | CMOS LO buffer on its own regulated 1.2 V rail (hv PMOS pass device) |
-| mixer | `blocks/mixer/mixer.spice` | `otrex/benches/mixer.py` | Gilbert cell on an npn13G2 quad; LO feedthrough under Monte Carlo; frozen-LO noise figure |
-| chain | `blocks/chain/chain.spice` | `otrex/benches/chain.py` | RF-to-IF conversion gain (coherent transient), NF by Friis over LNA `.sp` and the mixer's frozen-LO NF |
+Generated from the folders (`python -m otrex.flow readme`; `tests/test_block_folder.py` holds it equal): the title
+line of each block's README, its netlist, bench decks, bench drivers and layout script. The measured figures are in
+each block's README and in `reports/spec.md`. The chain has no layout script of its own: its layout is the
+front-end tile (`make tile`, `otrex/layout/tile.py`), assembled from the block layouts.
+
+<!-- block table: generated by `python -m otrex.flow readme` from blocks/*/ - do not edit by hand -->
+| block | top cell — summary (its README) | netlist | bench decks | bench drivers | layout |
+|---|---|---|---|---|---|
+| [bias](blocks/bias/README.md) | otrex_bias — PTAT/bandgap-referenced bias cell | `blocks/bias/bias.spice` | `tb_bias.spice`, `tb_load_vbm.spice` | `bench.py` (bias) | `layout.py` |
+| [chain](blocks/chain/README.md) | otrex_frontend — RF-to-IF chain (bias, LNA, LO buffer, Gilbert mixer) | `blocks/chain/chain.spice` | `tb_chain.spice`, `tb_ideal_commutator.spice` | `bench.py` (chain) | - |
+| [lna](blocks/lna/README.md) | otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz | `blocks/lna/lna.spice` | `tb_lna.spice` | `bench.py` (lna), `bench_pex.py` (lna_pex) | `layout.py` |
+| [lobuf](blocks/lobuf/README.md) | otrex_lobuf — LO buffer with its own regulated 1.2 V rail | `blocks/lobuf/lobuf.spice` | `tb_lobuf.spice`, `tb_lobuf_loop.spice` | `bench.py` (lobuf) | `layout.py` |
+| [mixer](blocks/mixer/README.md) | otrex_mixer — Gilbert-cell down-converter (npn13G2 quad) | `blocks/mixer/mixer.spice` | `tb_mixer.spice`, `tb_mixer_nf.spice` | `bench.py` (mixer), `bench_pex.py` (mixer_pex) | `layout.py` |
+<!-- end of the block table -->
 
 Mixer noise: ngspice has no periodic noise analysis. The mixer's SSB NF is the phase average of `.noise` runs with
 the LO frozen at K points of its cycle (white device noise, LPTV approximation), validated on an ideal commutator
