@@ -179,7 +179,10 @@ DRC/LVS/rings 1.3 min), pytest 17.1 min (426 tests). Before the 20 MHz two-tone 
 **This is close to the 60-minute budget** (a run on a busier machine took 57.2 min): cutting it is the first item for
 the next session (the two-tone levers measured:
 tones on a 20 MHz grid -25 % of its decks, 5 tau settling -8 %; the pytest suite re-runs bench work the sign-off has
-already done). The run leaves the committed files untouched.
+already done). The run leaves the committed files untouched. Issue 12 (blocks as folders) changed no step of the flow (the same
+commands, decks and checks, reached through `otrex.flow`); it adds `tests/test_block_folder.py`, 113 s on 3 cores
+here, nearly all of it the kit DRC of the toy cell (its ~35 rule tables each start KLayout: ~110 s for a 4 x 28 um
+cell).
 
 ## Kit LVS tolerances (what a size check can see)
 
