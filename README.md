@@ -11,10 +11,17 @@ Every figure flows one way; nothing downstream writes back upstream (a proposal 
 into the netlist by hand, and the path is run again):
 
 ```
- sizing ──▶ netlist ──▶ bench ──▶ spec ──▶ layout ──▶ LVS ──▶ extraction ──▶ re-bench ──▶ views
- reports/   blocks/<b>/ blocks/<b>/ spec/    blocks/<b>/ kit LVS  otrex/pex.py   blocks/<b>/    blocks/<b>/README.md,
- sizing.json <b>.spice  bench.py,  spec.toml layout.py  (verdict               bench_pex.py   reports/ (spec.md,
- (+ spirals)            tb_*.spice  + results          .json)                (<b>_pex)      layouts, pictures)
+sizing ──▶ netlist ──▶ bench ──▶ spec ──▶ layout ──▶ LVS ──▶ extraction ──▶ re-bench ──▶ views
+
+sizing      otrex/sizing.py, otrex/spiral/    -> reports/sizing.json, build/spirals/ (models per RC corner)
+netlist     blocks/<b>/<b>.spice              drawn from the sizing, one block per file
+bench       blocks/<b>/bench.py + tb_*.spice  -> build/results/<b>.json
+spec        spec/spec.toml, otrex/spec.py     -> build/spec/ (reports/spec.md: the datasheet form)
+layout      blocks/<b>/layout.py              -> build/layout/<b>/ GDS + CDL, kit DRC
+LVS         kit LVS of that GDS against the CDL written from the netlist -> verdict.json
+extraction  otrex/pex.py                      -> build/pex/<b>/
+re-bench    blocks/<b>/bench_pex.py           -> build/results/<b>_pex.json, judged again by the spec check
+views       blocks/<b>/README.md (measured figures), reports/ (spec, layout pictures)
 ```
 
 ## Set-up and use — two commands
