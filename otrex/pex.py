@@ -662,10 +662,11 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         Gpi = Gc[m:][:, keep]
         Gpp = Gc[m:, m:].toarray()
         if len(keep):
-            X = spl.splu(Gii.tocsc()).solve(Gip.toarray())
-            return Gpp - (Gpi @ X), Gii, Gip, X
-        return Gpp, Gii, Gip, np.zeros((0, P))
-    Y, Gii, Gip, X0 = reduce(Gr)
+            lu = spl.splu(Gii.tocsc())
+            X = lu.solve(Gip.toarray())
+            return Gpp - (Gpi @ X), Gii, Gip, X, lu
+        return Gpp, Gii, Gip, np.zeros((0, P)), None
+    Y, Gii, Gip, X0, lu = reduce(Gr)
     pairs = [(a, b) for a in range(P) for b in range(a + 1, P) if Y[a, b] < -1e-12 * abs(Y[a, a])]
     other, tcs = [], {}
     extended = levels is not None or tc is not None
@@ -700,8 +701,7 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         cx[ids] = (gr["x0"] + (cc + 0.5) * gr["h"]) * 1e-3
         cy[ids] = (gr["y0"] + (rr + 0.5) * gr["h"]) * 1e-3
         cl[ids] = i
-    lu = spl.splu(Gii.tocsc()) if len(keep) else None
-    out = []
+    out = []      # the current fields below reuse the typical grid's factorisation (lu, from reduce above)
     for a, b in pairs:
         # 1 A in at port a, out at port b, the other ports open: port potentials from the reduced matrix
         others = [k for k in range(P) if k != b]
@@ -755,8 +755,14 @@ def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
     MX, MY = np.concatenate(MX), np.concatenate(MY)
     B = L_BLOCK_UM
     while True:   # coarser blocks for a large net: the double sum is O(blocks^2)
-        keys, inv = np.unique(np.stack([L_, np.floor(EX / B).astype(np.int64), np.floor(EY / B).astype(np.int64)],
-                                       axis=1), axis=0, return_inverse=True)
+        ix, iy = np.floor(EX / B).astype(np.int64), np.floor(EY / B).astype(np.int64)
+        # the blocks (layer, ix, iy) as one integer, layer first, then ix, then iy: the same lexicographic order as
+        # np.unique(..., axis=0) on the rows gives, at a 1-D sort's cost (the row-wise unique sorted a void dtype and
+        # took ~4 of the LNA extraction's ~7.5 CPU-minutes)
+        x0, y0 = ix.min(), iy.min()
+        nx, ny = int(ix.max() - x0) + 1, int(iy.max() - y0) + 1
+        flat, inv = np.unique((L_.astype(np.int64) * nx + (ix - x0)) * ny + (iy - y0), return_inverse=True)
+        keys = np.stack([flat // (nx * ny), (flat // ny) % nx + x0, flat % ny + y0], axis=1)
         if len(keys) <= L_MAX_BLOCKS:
             break
         B *= 1.5
