@@ -64,10 +64,12 @@ def _drc(gds: Path, topcell: str, run_dir: Path, *, density: bool) -> DrcResult:
     import klayout.rdb as rdb
     script = _kit.kit() / "libs.tech/klayout/tech/drc/run_drc.py"
     # --antenna: the antenna rules (Ant.a-i) are off in the kit's default run; every DRC here runs them
-    # --mp / --density_thr: the kit's script starts os.cpu_count() rule-deck processes of as many threads each (64 on
-    # this 8-core machine, whatever cores the run may use); here one process per core we may use, one thread each
+    # --mp=1: the whole deck in one KLayout process (the script's own default). Split per rule table (--mp=N) every
+    # table is a KLayout process that loads the layout and the deck again: measured on 2 cores, a 100 um spiral cell
+    # took 95 s wall / 172 CPU-s at --mp=2 against 30 s / 28 CPU-s in one process, the LNA 57 s either way.
+    # --density_thr: the deck's tiling threads, the cores this run may use (the script's default is every machine core)
     cmd = [_py(), str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}", "--antenna",
-           f"--mp={_runs.cores()}", "--density_thr=1"]
+           "--mp=1", f"--density_thr={_runs.cores()}"]
     if not density:
         cmd.append("--no_density")
     # the kit's extra-rules deck crashes KLayout now and then (signal 11): the main deck's report may already be

@@ -230,9 +230,10 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
   on one deck at once give the results of one after the other (`tests/test_runs.py`).
 - One tool process per core: `otrex.runs.cores()` is the CPU affinity (`taskset -c 0,1` gives 2; `OTREX_JOBS=N`
   overrides), not the machine's core count. Benches nest thread pools freely (corners × tone powers × ...); the
-  runner lets at most that many ngspice decks run at once (`otrex.spice.slots()`), and the kit's DRC gets
-  `--mp=<cores> --density_thr=1` (its own default starts one rule-deck process per machine core with as many threads
-  each). `tests/test_spice_cache.py` runs three decks on one slot and checks that none overlap.
+  runner lets at most that many ngspice decks run at once (`otrex.spice.slots()`), and the kit's DRC runs its whole
+  deck in one KLayout process with that many tiling threads (`--mp=1 --density_thr=<cores>`; split per rule table
+  it costs 6x the CPU on a small cell). `tests/test_spice_cache.py` runs three decks on one slot and checks that none
+  overlap.
 - Results are cached by content, never by name: ngspice is deterministic, so a deck whose text (less its title
   line), every file it includes (followed through includes), the kit's model folder, the `.spiceinit` and the
   ngspice binary are unchanged gives the output it gave before (`build/spice_cache/`); the cached output goes through
