@@ -73,7 +73,7 @@ PROOF_TOLERANCE = {"gain": 0.1, "nf": 0.05, "s11": 0.5, "s22": 0.5, "idd": 0.05}
 
 def _proof_measure(corners: list[Corner], block_text: str | None, with_soa: bool):
     """The proof's rows (PROOF_TOLERANCE) from the S-parameter bench alone: the proof compares no IIP3, and the
-    two-tone transients (N_TAU input time constants + a 100 ns window at 5 ps, three powers) are most of the LNA
+    two-tone transients (N_TAU input time constants + a 100 ns window at 5 ps, two or three powers) are most of the LNA
     bench's time - run twice more at typical they would add ~3 CPU-minutes to every extraction."""
     rows = []
     for c in corners:

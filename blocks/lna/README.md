@@ -97,9 +97,12 @@ with R_o partly in rsil (`make recentre`) and a new layout.
 ## Two-tone IIP3 at the channel spacing (issue 14; `blocks/lna/bench.py`, `tests/test_iip3.py`)
 
 **Condition** (spec/spec.toml, row lna.iip3 - the one source the bench reads): two equal tones at f_ghz ∓ spacing/2
-about 5.5 GHz, −45/−40/−35 dBm available per tone from 50 Ω, a 50 Ω load. Sign-off form (CI, `make signoff`, every
-run but `--corners long`): **20 MHz**, the 802.11a channel spacing. Datasheet form (`--corners long`: `make corners`,
-`make pex-long`): **the worst of 10, 20, 40 and 100 MHz**.
+about 5.5 GHz, available power per tone from 50 Ω, a 50 Ω load. Sign-off form (CI, `make signoff`, every
+run but `--corners long`): **20 MHz**, the 802.11a channel spacing, at −45 and −35 dBm per tone (one 3:1 slope over
+10 dB). Datasheet form (`--corners long`: `make corners`, `make pex-long`; and `make faults`): **the worst of 10, 20,
+40 and 100 MHz** at −45/−40/−35 dBm (two slopes). Why two powers in CI: the real bias cell is ~88 % of each two-tone
+deck's time (typical, 20 ns: 7.2 s with it, 0.85 s with the LNA alone) and it stays in the bench - its output
+impedance at the difference frequency is part of Q1's base network - so the count of decks is the lever.
 
 **Why the spacing matters.** Q1's base sits between the input DC block (XCIN 4.9 pF, in series with the 50 Ω source)
 and the 5.2 kΩ base feed XRB in parallel with Q1's own input: at the tones' difference frequency it is a high
@@ -126,7 +129,7 @@ of the spacing below 40 MHz. Issue 14 measured the lever: a 100× DC block broug
    product at −45 dBm per tone is ~2.5 µV at rfout, and with ngspice's defaults (vntol 1 µV) that point read 0.23 dB
    high against −40/−35 dBm; now the three points agree within 0.02-0.08 dB (0.16 dB at bcs 2.0 V −40 °C,
    where the IM3 slope between −40 and −35 dBm is 3.05: higher-order growth, not numerics).
-5. *Products*: the lower product 2f1−f2 referred to f1, the upper 2f2−f1 to f2, each IIP3 the mean over the three
+5. *Products*: the lower product 2f1−f2 referred to f1, the upper 2f2−f1 to f2, each IIP3 the mean over the form's
    powers of P_in + (P_tone − P_IM3)/2, both reported; **the worse (lower IIP3) is the figure** (they differ by
    0.1-9 dB here), and the 1:1 (0.9-1.1) / 3:1 (2.7-3.3) slope check runs on it - off the lines the bench stops (a
    planted fault reports NaN, which fails). Datasheet form: the worst spacing.
@@ -136,7 +139,9 @@ of the spacing below 40 MHz. Issue 14 measured the lever: a 100× DC block broug
 the closed form, τ within 2 % of C(R_T + 50 Ω), |Z| at 20 MHz within 1 %; cubics whose closed-form reading is
 0.05 dB inside / past −8 dBm pass / fail the spec check (a gate of reports/gates.md).
 
-**Measured, schematic, sign-off corners** (IIP3 of the lower / upper product in dBm; bold: the figure of the form):
+**Measured, schematic, sign-off corners** (IIP3 of the lower / upper product in dBm; bold: the figure of the form;
+three powers in every column - the sign-off form's two powers read within the agreement of the three points given in
+step 4, see the sign-off run's `build/results/lna.json` for its own figures):
 
 | corner | τ (ns) | \|Z_b\| at 10 / 20 / 40 / 100 MHz (Ω) | 10 MHz | 20 MHz (sign-off) | 40 MHz | 100 MHz | datasheet (worst) |
 |---|---|---|---|---|---|---|---|
