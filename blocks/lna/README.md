@@ -139,19 +139,24 @@ of the spacing below 40 MHz. Issue 14 measured the lever: a 100× DC block broug
 the closed form, τ within 2 % of C(R_T + 50 Ω), |Z| at 20 MHz within 1 %; cubics whose closed-form reading is
 0.05 dB inside / past −8 dBm pass / fail the spec check (a gate of reports/gates.md).
 
-**Measured, schematic, sign-off corners** (IIP3 of the lower / upper product in dBm; bold: the figure of the form;
-three powers in every column - the sign-off form's two powers read within the agreement of the three points given in
-step 4, see the sign-off run's `build/results/lna.json` for its own figures):
+**Measured, schematic, sign-off corners** (IIP3 of the lower / upper product in dBm; bold: the figure of the form).
+Datasheet form, three powers per spacing: `make corners` on commit dc4ea42 (the design and spiral model of this
+README; its long-set run, corners named by process, supply and temperature). The sign-off form's two powers
+read the 20 MHz figure within 0.009 dB of the three at all seven sign-off corners (measured on the same commit:
+typ −7.292 against −7.298 dBm, wcs 1.6 V 125 °C −7.880 / −7.886, bcs 2.0 V −40 °C −5.901 / −5.906). Over the 34
+corners of the long set the datasheet form fails at 12 of the 27 process × supply × temperature points (every wcs
+point; typ at 1.6 V 27/125 °C and 1.8 V 27 °C), always at 10 MHz, worst **−9.24 dBm at wcs 1.6 V 27 °C** - on the
+not-yet-met list. Every other LNA row passes at all 34 corners on the schematic (gain change apart):
 
 | corner | τ (ns) | \|Z_b\| at 10 / 20 / 40 / 100 MHz (Ω) | 10 MHz | 20 MHz (sign-off) | 40 MHz | 100 MHz | datasheet (worst) |
 |---|---|---|---|---|---|---|---|
-| typ | 15.7 | 2106 / 1328 / 722 / 299 | −7.52 / −6.74 | **−6.32** / −5.17 | −5.10 / −3.98 | −4.23 / −3.60 | **−7.52** |
-| wcs 1.6 V 125 °C | 11.6 | 1611 / 1113 / 637 / 269 | −8.93 / −8.06 | **−7.87** / −6.30 | −6.39 / −4.08 | −4.85 / −2.99 | **−8.93** (fails) |
-| wcs 2.0 V −40 °C | 18.1 | 2038 / 1235 / 661 / 273 | −8.24 / −7.73 | **−6.32** / −5.35 | −4.02 / −2.46 | −1.62 / −0.47 | **−8.24** (fails) |
-| bcs 1.6 V 125 °C | 14.4 | 2255 / 1459 / 803 / 333 | −6.47 / −4.05 | **−6.07** / −3.62 | −5.53 / −3.95 | −5.09 / −4.31 | **−6.47** |
-| bcs 2.0 V −40 °C | 17.7 | 2479 / 1512 / 809 / 333 | −4.16 / −3.51 | **−3.10** / −2.47 | −2.07 / −1.79 | −1.43 / −1.57 | **−4.16** |
-| typ 2.0 V 125 °C | 13.5 | 1951 / 1286 / 716 / 299 | −7.59 / −6.99 | **−6.55** / −5.65 | −5.44 / −4.52 | −4.68 / −4.04 | **−7.59** |
-| bcs 2.0 V 125 °C | 14.4 | 2257 / 1459 / 803 / 333 | −6.02 / −4.93 | **−5.50** / −4.34 | −4.94 / −4.12 | −4.59 / −4.06 | **−6.02** |
+| typ | 15.7 | 2074 / 1309 / 712 / 295 | −8.07 / −6.45 | **−7.30** / −5.34 | −6.48 / −5.03 | −5.85 / −5.17 | **−8.07** (fails) |
+| wcs 1.6 V 125 °C | 11.8 | 1607 / 1104 / 629 / 265 | −8.89 / −7.79 | **−7.89** / −5.93 | −6.50 / −3.77 | −5.08 / −3.17 | **−8.89** (fails) |
+| wcs 2.0 V −40 °C | 18.2 | 2006 / 1216 / 650 / 268 | −8.72 / −7.33 | **−7.25** / −4.91 | −5.65 / −3.11 | −4.21 / −3.20 | **−8.72** (fails) |
+| bcs 1.6 V 125 °C | 14.3 | 2223 / 1442 / 795 / 329 | −7.12 / −3.82 | **−7.00** / −4.38 | −6.64 / −5.15 | −6.31 / −5.56 | **−7.12** |
+| bcs 2.0 V −40 °C | 17.5 | 2436 / 1491 / 799 / 329 | −5.91 / −3.77 | **−5.91** / −4.83 | −5.53 / −5.13 | −5.20 / −5.15 | **−5.91** |
+| typ 2.0 V 125 °C | 13.6 | 1932 / 1272 / 708 / 295 | −7.84 / −6.76 | **−7.06** / −5.61 | −6.20 / −4.94 | −5.58 / −4.85 | **−7.84** |
+| bcs 2.0 V 125 °C | 14.3 | 2229 / 1444 / 796 / 330 | −6.71 / −4.84 | **−6.56** / −5.00 | −6.23 / −5.28 | −5.97 / −5.41 | **−6.71** |
 
 The old bench (100 MHz, 20 ns, the dB average) read −4.00 / −3.85 / −1.23 / −4.75 / −1.97 / −4.36 / −4.40 dBm at
 these corners.
