@@ -178,18 +178,23 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   until it is removed; an entry that names an unknown row, netlist or corner is refused. `make release-check`
   refuses while the list holds an entry. Nothing else is skipped: pytest runs every test.
 
-**Measured CI time** (fresh clone with `../shared` beside it, empty HOME, 2 cores: `HOME=$(mktemp -d) CI=true taskset
--c 2,3 bash .ci/run`, 2026-12-17, the machine's other cores busy with a second CI run and tests): **54.1 min**
-in all - the venv and `make` ~4 min, `make signoff` 32.1 min (benches at the seven sign-off corners 17.8 min, of which
-the LNA's 20 MHz two-tone IIP3 is most; Monte Carlo 12 s; LNA + mixer extraction and extracted benches 12.8 min; tile
-DRC/LVS/rings 1.3 min), pytest 17.1 min (426 tests). Before the 20 MHz two-tone (issue 14) it was 32.5 min.
-**This is close to the 60-minute budget** (a run on a busier machine took 57.2 min): cutting it is the first item for
-the next session (the two-tone levers measured:
-tones on a 20 MHz grid -25 % of its decks, 5 tau settling -8 %; the pytest suite re-runs bench work the sign-off has
-already done). The run leaves the committed files untouched. Issue 12 (blocks as folders) changed no step of the flow (the same
-commands, decks and checks, reached through `otrex.flow`); it adds `tests/test_block_folder.py`, 113 s on 3 cores
-here, nearly all of it the kit DRC of the toy cell (its ~35 rule tables each start KLayout: ~110 s for a 4 x 28 um
-cell).
+**Measured CI time** (fresh clone with `../shared` beside it, empty HOME, `HOME=$(mktemp -d) CI=true taskset -c 0,1
+bash .ci/run`, 2026-12-17, commit 04f0cdb; the machine's other six cores ran a datasheet run for the first 60 min):
+**72.3 min on 2 cores, 105 CPU-minutes** (`/usr/bin/time`: 6064 s user + 216 s system, 144 % CPU), 445 tests passed -
+the venv and `make` 9.3 min (venv 2, sizing 1.7, spirals 2.7, benches at typical 2.6), `make signoff` 30.5 min
+(benches at the seven sign-off corners 15.3 min: the LNA 9.0, the chain 4.0; Monte Carlo 3 s; the LNA and mixer
+extraction with the extracted benches 12.2 min; tile 2.8 min), pytest 32.0 min. **That is over the brief's 60 min on
+2 cores**; on this 8-core machine (where CI runs) the benches run a deck per core. What cut it this session
+(each measured): the two-tone sign-off form at two powers (one third of the LNA's two-tone decks; the same figure
+within 0.009 dB), the result caches (no deck or extraction simulated twice in one run: the main job's typical corner,
+the tests' copies of sign-off decks, the tests' extractions), the extraction 3x faster (the LNA's RC extraction 7.5
+-> 2.5 CPU-min, the same netlist), the kit DRC in one process (split per rule table it cost 6x the CPU). What is
+left, largest first (pytest durations of that run): the kit DRC/LVS of every block's real layout and planted faults
+(each DRC 30-60 s whatever the cell's size; the tile's 155 s) - about 15 of pytest's 32 min; the LNA fault tests
+(178 s + 83 s, two-tone decks at a corner the sign-off does not run); the spiral flow test (100 s); the LO buffer's
+CLI exit-code test (121 s). The next levers: a DRC/LVS result cache keyed by the layout's geometry (the GDS bytes
+carry a timestamp), the fault tests at sign-off corners (their unfaulted rows then come from the cache), pytest on
+more than one core (the run folders already allow it). The run leaves the committed files untouched.
 
 ## Kit LVS tolerances (what a size check can see)
 
