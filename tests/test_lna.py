@@ -60,19 +60,23 @@ def test_iip3_is_the_worse_im3_product_at_the_sign_off_spacing(typ_rows):
 
 
 def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
-    rows, _ = lna.measure(TYP, block_text=faults.lna_le_one_turn_less(BLOCK))
+    # the fault is caught through S11: the S-parameter bench's rows (its two-tone decks would add ~80 s and no verdict)
+    sp = lna.sp_run(TYP, block_text=faults.lna_le_one_turn_less(BLOCK))
+    rows = [{"name": n, "corner": TYP.name, "value": sp[n]}
+            for n in ("gain", "nf", "s11", "idd", "s22", "s12", "k_min", "mu_min")]
     v = _verdict(rows, tmp_path, "le")
     assert v["s11"]["status"] == "FAIL"
     good = _verdict(typ_rows[0], tmp_path, "le_ref")
     assert good["s11"]["pass"]
 
 
-# The corner where the half-size input device comes nearest to the IIP3 limit (rppd-fast, HBT-fast: the most gain
-# ahead of the same output swing). Found by running the fault over all 34 long-set corners (make faults ->
-# reports/faults.md). With the R_o output match the fault's IIP3 there is -7.6 dBm, inside -8 dBm: the fault fails the
-# spec check through S11 (a brief row) at every corner; NF and IIP3 get worse but stay inside their limits - issue 4
-# expected NF and IIP3 to fail, this design's margins are wider than the fault (reported, no limit moved).
-HALF_CORNER = "bcs_1.6V_27C"
+# The half-size input device fails the spec check through S11 (a brief row) at every corner of the long set; NF and
+# IIP3 get worse (reports/faults.md: the fault came nearest to the IIP3 limit at bcs 1.6 V 27 C, -7.6 dBm, on the
+# former spiral model and 100 MHz tones) - issue 4 expected NF and IIP3 to fail, this design's margins are wider than
+# the fault (reported, no limit moved). Run at the sign-off corner of the same process and supply, bcs 1.6 V 125 C:
+# its unfaulted rows are the sign-off bench's own decks (served by the result cache in make test), so only the faulted
+# block is simulated here (measured there: S11 fails, NF and IIP3 worse, IIP3 by more than 1 dB).
+HALF_CORNER = "bcs_lv_hot"
 
 
 def test_planted_fault_half_the_emitters_fails_the_spec_check(tmp_path):
