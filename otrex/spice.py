@@ -199,6 +199,13 @@ def _file_digest(path: str, size: int, mtime_ns: int) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+@functools.lru_cache(maxsize=None)
+def _kit_model_named(kit_models: str, name: str) -> bool:
+    """A file of that name in the kit's ngspice folder (a `.lib cornerHBT.lib ...` found through sourcepath): walked
+    once per name and process, not once per deck."""
+    return any(Path(kit_models).rglob(name))
+
+
 def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
     """The key of a deck: its text, the .spiceinit beside it, the kit and ngspice (_kit_fingerprint) and the content of
     every file it includes, followed through included files. None (not cacheable) when an included file cannot be
@@ -218,7 +225,7 @@ def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
             p = Path(os.path.expandvars(name))
             p = p if p.is_absolute() else here / p
             if not p.is_file():
-                if not Path(name).is_absolute() and any(kit_models.rglob(Path(name).name)):
+                if not Path(name).is_absolute() and _kit_model_named(str(kit_models), Path(name).name):
                     continue                        # a kit model file found through sourcepath: in the fingerprint
                 return None
             p = p.resolve()
