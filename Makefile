@@ -133,7 +133,7 @@ recentre: guard $(SPIRAL_MODELS) $(LNA_LAYOUT) ## LNA matching sizes (C_x, C_o1,
 test: all ## what CI runs: the main job (make), the sign-off (make signoff), every test (pytest), the not-yet-met list
 	@rc=0; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
-	$(PY) -m pytest -q || rc=1; \
+	$(PY) -m pytest -q -n "$$($(PY) -c 'from otrex.runs import cores; print(cores())')" --dist loadfile || rc=1; \
 	$(PY) -m otrex.spec --list-pending || rc=1; \
 	exit $$rc
 

@@ -1150,25 +1150,12 @@ def spiral_geometries() -> dict:
 # ---------------------------------------------------------------------------------------------- extraction cache
 #: Where extractions are kept by key (build/ is never committed); OTREX_PEX_CACHE=0 turns the cache off.
 PEX_CACHE_ENV = "OTREX_PEX_CACHE"
-PEX_CACHE_FORMAT = 1
+PEX_CACHE_FORMAT = 2
 
 
 def _pex_cache_dir() -> Path:
     from . import BUILD
     return BUILD / "pex_cache"
-
-
-def _tree_fingerprint(root: Path) -> str:
-    """Path, size and modification time of every file below root (a kit folder): a changed kit is a new key."""
-    import hashlib
-    import os
-    h = hashlib.sha256()
-    for dp, dns, fns in sorted(os.walk(root)):
-        dns.sort()
-        for f in sorted(fns):
-            st = os.stat(os.path.join(dp, f))
-            h.update(f"{os.path.relpath(os.path.join(dp, f), root)}|{st.st_size}|{st.st_mtime_ns}\n".encode())
-    return h.hexdigest()
 
 
 def extraction_key(block: str, top: str, gds: Path, cdl: Path, with_r: bool, with_c: bool) -> str:
@@ -1179,7 +1166,9 @@ def extraction_key(block: str, top: str, gds: Path, cdl: Path, with_r: bool, wit
     import shutil
     from . import BLOCKS
     h = hashlib.sha256(f"otrex-pex-cache {PEX_CACHE_FORMAT} {block} {top} r={with_r} c={with_c}\n".encode())
-    for f in (Path(gds), Path(cdl), BLOCKS / block / f"{block}.spice", Path(__file__),
+    from .spiral.verify import _tree_fingerprint, gds_digest
+    h.update(b"gds|" + gds_digest(gds).encode())       # the geometry, not the time stamps of the GDS writer
+    for f in (Path(cdl), BLOCKS / block / f"{block}.spice", Path(__file__),
               *sorted((Path(__file__).parent / "spiral").glob("*.py"))):
         h.update(f"{f.name}|".encode() + hashlib.sha256(f.read_bytes()).digest())
     h.update(repr(sorted(spiral_geometries().items())).encode())

@@ -274,6 +274,7 @@ def test_drc_without_antenna_report_fails(small_gds, monkeypatch):
         seen.append("--antenna" in cmd)
         return real([c for c in cmd if c != "--antenna"], *a, **k)
     monkeypatch.setattr(subprocess, "run", no_antenna)
+    monkeypatch.setenv(verify.VERIFY_CACHE_ENV, "0")     # the kit must run (test_drc_clean stored this cell's reports)
     with pytest.raises(verify.VerifyError, match="antenna"):
         verify.drc(p, "SP_SMALL", OUT / "drc_small_noant")
     assert seen and all(seen)

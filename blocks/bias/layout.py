@@ -650,9 +650,8 @@ def _check_straps(ts, row, up):
 def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> dict:
     """Build, then the kit DRC and LVS (in parallel, two jobs); returns the verdict. A run that gives no readable
     report raises otrex.spiral.verify.VerifyError."""
-    from concurrent.futures import ThreadPoolExecutor
     from otrex.spiral import verify as V
-    from otrex.layout import ring_verdict
+    from otrex.layout import kit_checks, ring_verdict
     bad = set(checks) - {"drc", "lvs", "rings"}
     if bad or not checks:
         raise LayoutError(f"checks {checks}: choose from drc, lvs, rings")
@@ -661,15 +660,14 @@ def verify(out_dir: Path = OUT, fault: str = "none", checks=("drc", "lvs")) -> d
     v = {"topcell": TOP, "fault": fault, "checks": list(checks), "cell_um": [info["width_um"], info["height_um"]],
          "area_mm2": info["area_mm2"], **size_check(info["width_um"], info["height_um"])}
     v["rings"] = ring_verdict(Path(info["gds"]), TOP, tuple(RINGS))    # every mode: geometry, seconds
-    with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(V.drc, Path(info["gds"]), TOP, out_dir / "drc") if "drc" in checks else None
-        fl = ex.submit(V.lvs, Path(info["gds"]), Path(info["cdl"]), TOP, out_dir / "lvs") if "lvs" in checks else None
-        if fd is not None:
-            r = fd.result()
-            v["drc_count"], v["drc_by_rule"] = r.count, r.by_rule
-        if fl is not None:
-            r = fl.result()
-            v["lvs_pass"], v["lvs_detail"] = r.passed, r.detail[:40]
+    d, lv, err = kit_checks(Path(info["gds"]), Path(info["cdl"]), TOP, out_dir, drc="drc" in checks,
+                            lvs="lvs" in checks)
+    if err:
+        raise V.VerifyError("; ".join(f"{k}: {m}" for k, m in err.items()))
+    if d is not None:
+        v["drc_count"], v["drc_by_rule"] = d.count, d.by_rule
+    if lv is not None:
+        v["lvs_pass"], v["lvs_detail"] = lv.passed, lv.detail[:40]
     return v
 
 

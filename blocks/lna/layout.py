@@ -37,7 +37,7 @@ import klayout.db as kdb  # noqa: E402
 
 from otrex import kit as _kit  # noqa: E402
 from otrex.layout import pcells as P  # noqa: E402
-from otrex.layout import report_verdict, ring_verdict, tm2_wide_space  # noqa: E402,F401
+from otrex.layout import kit_checks, report_verdict, ring_verdict, tm2_wide_space  # noqa: E402,F401
 from otrex.layout.cdl import write_cdl  # noqa: E402
 from otrex.layout.route import Drawer  # noqa: E402
 from otrex.spiral import verify  # noqa: E402
@@ -564,26 +564,14 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
     v = {"topcell": top, "gds": str(gds), "cdl": str(cdl), "fault": info.get("fault", "none"),
          "cell_um": [info["width_um"], info["height_um"]], "tile_area_mm2": info["area_mm2"],
          "tile_area_note": "bounding box of the LNA cell only (spec row tile.area is the whole front end)"}
-    errors = []
-    from concurrent.futures import ThreadPoolExecutor
-    pool = ThreadPoolExecutor(max_workers=2)   # DRC and LVS side by side (two kit runs at most)
-    fd = pool.submit(verify.drc, gds, top, out_dir / "drc") if do_drc else None
-    fl = pool.submit(verify.lvs, gds, cdl, top, out_dir / "lvs") if do_lvs else None
+    d, lv, err = kit_checks(gds, cdl, top, out_dir, drc=do_drc, lvs=do_lvs)
+    errors = [f"{k}: {m}" for k, m in err.items()]
     if do_drc:
-        try:
-            r = fd.result()
-            v["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule, "run_dir": str(r.run_dir)}
-        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
-            v["drc"] = {"passed": False, "error": str(e)}
-            errors.append(f"DRC: {e}")
+        v["drc"] = ({"passed": d.passed, "count": d.count, "by_rule": d.by_rule, "run_dir": str(d.run_dir)} if d
+                    else {"passed": False, "error": err["DRC"]})
     if do_lvs:
-        try:
-            r = fl.result()
-            v["lvs"] = {"passed": r.passed, "detail": r.detail[:60], "run_dir": str(r.run_dir)}
-        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
-            v["lvs"] = {"passed": False, "error": str(e)}
-            errors.append(f"LVS: {e}")
-    pool.shutdown()
+        v["lvs"] = ({"passed": lv.passed, "detail": lv.detail[:60], "run_dir": str(lv.run_dir)} if lv
+                    else {"passed": False, "error": err["LVS"]})
     if do_drc:
         try:
             bad = tm2_wide_space(gds, top)

@@ -29,7 +29,6 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -376,30 +375,18 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
 def verify(info: dict, out_dir: Path, do_drc: bool = True, do_lvs: bool = True) -> dict:
     """Kit DRC (main + extra + antenna rules, no density) and LVS (deep), side by side (two kit runs at most) -> verdict.
     A run without a readable report (VerifyError, missing tool) is recorded under "errors" and fails the verdict."""
-    from otrex import kit as K
-    from otrex.spiral import verify as V
+    from otrex.layout import kit_checks
     out_dir = Path(out_dir)
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
          "cell_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"]}
-    errors = []
-    with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(V.drc, gds, TOP, out_dir / "drc") if do_drc else None
-        fl = ex.submit(V.lvs, gds, cdl, TOP, out_dir / "lvs") if do_lvs else None
-        if fd is not None:
-            try:
-                r = fd.result()
-                v.update(drc_count=r.count, drc_by_rule=r.by_rule, drc_pass=r.passed)
-            except (V.VerifyError, K.ToolMissing, OSError) as e:
-                v.update(drc_count=None, drc_pass=False)
-                errors.append(f"DRC: {e}")
-        if fl is not None:
-            try:
-                r = fl.result()
-                v.update(lvs_pass=r.passed, lvs_detail=r.detail[:40])
-            except (V.VerifyError, K.ToolMissing, OSError) as e:
-                v.update(lvs_pass=False)
-                errors.append(f"LVS: {e}")
+    d, lv, err = kit_checks(gds, cdl, TOP, out_dir, drc=do_drc, lvs=do_lvs)
+    errors = [f"{k}: {m}" for k, m in err.items()]
+    if do_drc:
+        v.update(drc_count=d.count, drc_by_rule=d.by_rule, drc_pass=d.passed) if d else \
+            v.update(drc_count=None, drc_pass=False)
+    if do_lvs:
+        v.update(lvs_pass=lv.passed, lvs_detail=lv.detail[:40]) if lv else v.update(lvs_pass=False)
     # guard rings (every mode: geometry, seconds)
     from otrex.layout import ring_verdict
     v["rings"] = ring_verdict(gds, TOP, tuple(RINGS))

@@ -62,6 +62,31 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     return 0 if v["passed"] else 1
 
 
+def kit_checks(gds: Path, cdl: Path, top: str, out_dir: Path, *, drc: bool = True, lvs: bool = True,
+               lvs_mode: str = "deep"):
+    """The kit DRC (main + extra + antenna rules, no density) and LVS of one layout, side by side (two kit runs at
+    most), in out_dir/drc and out_dir/lvs. Returns (drc result, lvs result, errors): a check not asked for is None;
+    one that gave no readable report (VerifyError), or whose tool is missing, is None with its message in
+    errors["DRC"] / errors["LVS"] - a failure of the verdict, never a pass."""
+    from concurrent.futures import ThreadPoolExecutor
+    from .. import kit as _kit
+    from ..spiral import verify
+    out_dir = Path(out_dir)
+    results, errors = {}, {}
+    with ThreadPoolExecutor(2) as ex:
+        jobs = {}
+        if drc:
+            jobs["DRC"] = ex.submit(verify.drc, Path(gds), top, out_dir / "drc")
+        if lvs:
+            jobs["LVS"] = ex.submit(verify.lvs, Path(gds), Path(cdl), top, out_dir / "lvs", run_mode=lvs_mode)
+        for name, job in jobs.items():
+            try:
+                results[name] = job.result()
+            except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
+                errors[name] = str(e)
+    return results.get("DRC"), results.get("LVS"), errors
+
+
 def ring_verdict(gds: Path, top: str, guarded: tuple) -> dict:
     """The guard-ring check (otrex.spiral.verify.check_guard_rings) as a verdict entry: every IND marker and every
     device of the `guarded` cells inside a closed, contacted p+ ring. A GDS that cannot be read is an error."""

@@ -486,34 +486,20 @@ def write_cdl(path: Path) -> None:
 # ------------------------------------------------------------------------------------------------ checks
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
     """Kit DRC (main + extra, no density) and LVS (flat) side by side, TM2.bR own check, guard rings -> verdict."""
-    from concurrent.futures import ThreadPoolExecutor
-    from .. import kit as K
-    from ..spiral import verify as V
-    from . import tm2_wide_space
+    from . import kit_checks, tm2_wide_space
     out_dir = Path(out_dir)
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
          "tile_um": [info["width_um"], info["height_um"]], "area_mm2": info["area_mm2"],
          "blocks": info["blocks"], "routes_um": info["routes_um"],
          "drc_note": "kit DRC main + extra + antenna rules without density: the tile has no metal fill yet"}
-    errors = []
-    with ThreadPoolExecutor(2) as ex:
-        fd = ex.submit(V.drc, Path(gds), TOP, out_dir / "drc") if do_drc else None
-        fl = ex.submit(V.lvs, gds, cdl, TOP, out_dir / "lvs", run_mode=LVS_MODE) if do_lvs else None
-        if fd is not None:
-            try:
-                r = fd.result()
-                v["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule}
-            except (V.VerifyError, K.ToolMissing, OSError) as e:
-                v["drc"] = {"passed": False, "error": str(e)}
-                errors.append(f"DRC: {e}")
-        if fl is not None:
-            try:
-                r = fl.result()
-                v["lvs"] = {"passed": r.passed, "detail": r.detail[:60]}
-            except (V.VerifyError, K.ToolMissing, OSError) as e:
-                v["lvs"] = {"passed": False, "error": str(e)}
-                errors.append(f"LVS: {e}")
+    d, lv, err = kit_checks(gds, cdl, TOP, out_dir, drc=do_drc, lvs=do_lvs, lvs_mode=LVS_MODE)
+    errors = [f"{k}: {m}" for k, m in err.items()]
+    if do_drc:
+        v["drc"] = ({"passed": d.passed, "count": d.count, "by_rule": d.by_rule} if d else
+                    {"passed": False, "error": err["DRC"]})
+    if do_lvs:
+        v["lvs"] = {"passed": lv.passed, "detail": lv.detail[:60]} if lv else {"passed": False, "error": err["LVS"]}
     if do_drc:
         try:
             bad = tm2_wide_space(gds, TOP)

@@ -4,13 +4,25 @@ DRC: the kit's run_drc.py (main + extra + antenna rules; --no_density unless the
 the number of items in the .lyrdb files, antenna items included (zero is the pass; a missing/unreadable lyrdb, or a
 report without the antenna deck's rules, is a failure).
 LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from the .lvsdb.
+
+Both are cached by content (build/verify_cache/, see `verify_key`): the kit decks are deterministic, so a layout whose
+geometry, top cell and options (and, for LVS, schematic) are those of an earlier run, checked by the same kit deck
+and KLayout, gives that run's reports. The sign-off and the tests draw the same real layouts again and again; each
+planted fault is a geometry of its own and runs the kit. A cached run's reports are copied into the run folder and
+read by the same code as a fresh run's; only readable runs are stored; OTREX_VERIFY_CACHE=0 turns the cache off.
 """
 from __future__ import annotations
 
+import functools
+import hashlib
+import os
+import pickle
+import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import BUILD as _BUILD
 from .. import kit as _kit
 from .. import runs as _runs
 
@@ -24,6 +36,115 @@ CRASH_RETRIES = 2
 
 def _py() -> str:
     return _kit.kit_python()
+
+
+# ---------------------------------------------------------------------------------------------- result cache
+#: "0" turns the DRC/LVS cache off (every run calls the kit deck); anything else or unset: on.
+VERIFY_CACHE_ENV = "OTREX_VERIFY_CACHE"
+#: Where readable runs are kept, one file per key (build/ is never committed).
+CACHE_DIR = _BUILD / "verify_cache"
+#: Bump when what a cache file holds, or how a key is made, changes.
+VERIFY_CACHE_FORMAT = 1
+#: GDSII record types whose data is a modification/access time (BGNLIB, BGNSTR: twelve 2-byte integers): KLayout
+#: writes the clock into them, so two writes of one geometry differ there and nowhere else.
+_GDS_TIMESTAMPED = (0x01, 0x05)
+
+
+class GdsError(VerifyError, ValueError):
+    """A layout file that is missing or not a readable GDSII stream (a failed check, never a pass)."""
+
+
+def gds_digest(gds: Path) -> str:
+    """SHA-256 of a GDSII file with the time stamps of BGNLIB/BGNSTR zeroed: equal for equal layouts (the same
+    records: cells, shapes, names, units) whenever they were written."""
+    try:
+        data = bytearray(Path(gds).read_bytes())
+    except OSError as e:
+        raise GdsError(f"layout {gds} cannot be read ({e.strerror}); build it first (make layout)") from None
+    i, n = 0, len(data)
+    while i + 4 <= n:
+        size = int.from_bytes(data[i:i + 2], "big")
+        if size < 4 or i + size > n:
+            if size == 0 and not any(data[i:]):       # zero padding after ENDLIB (tape-block writers)
+                break
+            raise GdsError(f"{gds}: not a readable GDSII stream (record of {size} bytes at offset {i}); "
+                           "write it again with the layout script")
+        if data[i + 2] in _GDS_TIMESTAMPED:
+            data[i + 4:i + size] = bytes(size - 4)
+        i += size
+    return hashlib.sha256(bytes(data)).hexdigest()
+
+
+def _tree_fingerprint(root: Path) -> str:
+    """Path, size and modification time of every file below root (a kit deck folder): a changed deck is a new key."""
+    h = hashlib.sha256()
+    for dp, dns, fns in sorted(os.walk(root)):
+        dns.sort()
+        for f in sorted(fns):
+            st = os.stat(os.path.join(dp, f))
+            h.update(f"{os.path.relpath(os.path.join(dp, f), root)}|{st.st_size}|{st.st_mtime_ns}\n".encode())
+    return h.hexdigest()
+
+
+def _tool_fingerprint(kind: str) -> str:
+    return _tool_fingerprint_of(kind, str(_kit.kit()), _py())
+
+
+@functools.lru_cache(maxsize=None)
+def _tool_fingerprint_of(kind: str, kit: str, py: str) -> str:
+    """The kit's deck folder (drc or lvs, with the scripts it runs), KLayout's binary and the kit Python."""
+    h = hashlib.sha256(_tree_fingerprint(Path(kit) / "libs.tech/klayout/tech" / kind).encode())
+    for tool in ("klayout", py):
+        p = shutil.which(tool) or tool
+        try:
+            st = Path(p).stat()
+            h.update(f"{tool}|{p}|{st.st_size}|{st.st_mtime_ns}\n".encode())
+        except OSError:
+            h.update(f"{tool}|missing\n".encode())
+    return h.hexdigest()
+
+
+def verify_key(kind: str, gds: Path, topcell: str, options: list[str], netlist: Path | None = None) -> str:
+    """What a kit DRC/LVS verdict is a function of: the layout's geometry (gds_digest), the top cell, the deck's
+    options (density, run mode), the LVS schematic's bytes, the kit deck and the tools."""
+    h = hashlib.sha256(f"otrex-verify-cache {VERIFY_CACHE_FORMAT} {kind} {topcell} {' '.join(options)}\n".encode())
+    h.update(gds_digest(gds).encode())
+    if netlist is not None:
+        h.update(b"netlist|" + hashlib.sha256(Path(netlist).read_bytes()).digest())
+    h.update(_tool_fingerprint(kind).encode())
+    return h.hexdigest()
+
+
+def cache_enabled() -> bool:
+    return os.environ.get(VERIFY_CACHE_ENV, "1") != "0"
+
+
+def _cache_file(key: str) -> Path:
+    return CACHE_DIR / f"{key}.pkl"
+
+
+def _cache_get(key: str, run_dir: Path) -> int | None:
+    """On a hit, write the stored run's reports into run_dir and return its exit code; None on a miss."""
+    if not cache_enabled():
+        return None
+    try:
+        with open(_cache_file(key), "rb") as fh:
+            doc = pickle.load(fh)
+    except (OSError, EOFError, pickle.UnpicklingError, AttributeError, ValueError, TypeError):
+        return None
+    if not isinstance(doc, dict) or doc.get("format") != VERIFY_CACHE_FORMAT:
+        return None
+    for name, data in doc["files"].items():
+        (run_dir / name).write_bytes(data)
+    return doc["returncode"]
+
+
+def _cache_put(key: str, run_dir: Path, patterns: tuple, returncode: int) -> None:
+    if not cache_enabled():
+        return
+    files = {f.name: f.read_bytes() for pat in patterns for f in sorted(run_dir.glob(pat)) if f.is_file()}
+    _runs.write_atomic(_cache_file(key), pickle.dumps({"format": VERIFY_CACHE_FORMAT, "returncode": returncode,
+                                                      "files": files}))
 
 
 @dataclass
@@ -72,20 +193,15 @@ def _drc(gds: Path, topcell: str, run_dir: Path, *, density: bool) -> DrcResult:
            "--mp=1", f"--density_thr={_runs.cores()}"]
     if not density:
         cmd.append("--no_density")
-    # the kit's extra-rules deck crashes KLayout now and then (signal 11): the main deck's report may already be
-    # written, the extra rules' is not - such a run proves nothing and is run again from scratch, at most
-    # CRASH_RETRIES times; every attempt is logged in run_drc.stdout. After the last crash the error below stands.
-    for attempt in range(CRASH_RETRIES + 1):
-        for old in run_dir.glob("*.lyrdb"):
-            old.unlink()
-        p = subprocess.run(cmd, capture_output=True, text=True)
-        with open(run_dir / "run_drc.stdout", "a") as fh:
-            fh.write(f"--- attempt {attempt + 1}: exit {p.returncode}\n{p.stdout}\n{p.stderr}\n")
-        if not crashed(p.returncode, p.stdout + p.stderr):
-            break
+    key = verify_key("drc", gds, topcell, ["--antenna", "" if density else "--no_density"])
+    returncode = _cache_get(key, run_dir)
+    if returncode is not None:
+        (run_dir / "run_drc.stdout").write_text(f"otrex: reports from the DRC cache {_cache_file(key)}\n")
+    else:
+        returncode = _run_drc(cmd, run_dir)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise VerifyError(f"DRC of {gds}: no .lyrdb in {run_dir} (exit {p.returncode}); see run_drc.stdout")
+        raise VerifyError(f"DRC of {gds}: no .lyrdb in {run_dir} (exit {returncode}); see run_drc.stdout")
     count, by_rule, cats = 0, {}, set()
     for f in dbs:
         db = rdb.ReportDatabase("")
@@ -105,10 +221,27 @@ def _drc(gds: Path, topcell: str, run_dir: Path, *, density: bool) -> DrcResult:
                           f"{', '.join(missing[:4])}{' ...' if len(missing) > 4 else ''}); see run_drc.stdout - "
                           "run_drc.py must be called with --antenna")
     antenna = sum(n for r, n in by_rule.items() if r.startswith("Ant."))
-    passed = count == 0 and p.returncode == 0
-    if count == 0 and p.returncode != 0:
-        raise VerifyError(f"DRC of {gds}: exit {p.returncode} with zero items - see {run_dir}/run_drc.stdout")
+    passed = count == 0 and returncode == 0
+    if count == 0 and returncode != 0:
+        raise VerifyError(f"DRC of {gds}: exit {returncode} with zero items - see {run_dir}/run_drc.stdout")
+    _cache_put(key, run_dir, ("*.lyrdb",), returncode)     # a readable verdict (errors above are never stored)
     return DrcResult(passed, count, by_rule, run_dir, antenna)
+
+
+def _run_drc(cmd: list[str], run_dir: Path) -> int:
+    """The kit deck itself; its exit code. The kit's extra-rules deck crashes KLayout now and then (signal 11): the
+    main deck's report may already be written, the extra rules' is not - such a run proves nothing and is run again
+    from scratch, at most CRASH_RETRIES times; every attempt is logged in run_drc.stdout. After the last crash the
+    missing report stands (an error)."""
+    for attempt in range(CRASH_RETRIES + 1):
+        for old in run_dir.glob("*.lyrdb"):
+            old.unlink()
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        with open(run_dir / "run_drc.stdout", "a") as fh:
+            fh.write(f"--- attempt {attempt + 1}: exit {p.returncode}\n{p.stdout}\n{p.stderr}\n")
+        if not crashed(p.returncode, p.stdout + p.stderr):
+            break
+    return p.returncode
 
 
 @dataclass
@@ -134,11 +267,17 @@ def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -
     script = _kit.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [_py(), str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
            f"--run_mode={run_mode}", f"--run_dir={run_dir}"]
-    p = subprocess.run(cmd, capture_output=True, text=True)
-    (run_dir / "run_lvs.stdout").write_text(p.stdout + "\n" + p.stderr)
+    key = verify_key("lvs", gds, topcell, [f"--run_mode={run_mode}"], netlist)
+    returncode = _cache_get(key, run_dir)
+    if returncode is not None:
+        (run_dir / "run_lvs.stdout").write_text(f"otrex: reports from the LVS cache {_cache_file(key)}\n")
+    else:
+        p = subprocess.run(cmd, capture_output=True, text=True)
+        (run_dir / "run_lvs.stdout").write_text(p.stdout + "\n" + p.stderr)
+        returncode = p.returncode
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise VerifyError(f"LVS of {gds}: no .lvsdb in {run_dir} (exit {p.returncode}); see run_lvs.stdout")
+        raise VerifyError(f"LVS of {gds}: no .lvsdb in {run_dir} (exit {returncode}); see run_lvs.stdout")
     lvsdb = kdb.LayoutVsSchematic()
     try:
         lvsdb.read(str(dbs[0]))
@@ -167,6 +306,7 @@ def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -
         passed = False
         detail.append("no circuit pairs in the LVS database")
     ext = sorted(run_dir.glob("*_extracted.cir"))
+    _cache_put(key, run_dir, ("*.lvsdb", "*_extracted.cir"), returncode)   # a readable verdict, match or not
     return LvsResult(passed, detail, ext[0].read_text() if ext else "", run_dir)
 
 

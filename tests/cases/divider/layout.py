@@ -23,7 +23,7 @@ import klayout.db as kdb  # noqa: E402
 
 from otrex import kit as _kit  # noqa: E402
 from otrex.layout import pcells as P  # noqa: E402
-from otrex.layout import report_verdict  # noqa: E402
+from otrex.layout import kit_checks, report_verdict  # noqa: E402
 from otrex.layout.cdl import write_cdl  # noqa: E402
 from otrex.layout.route import Drawer  # noqa: E402
 from otrex.spiral import verify  # noqa: E402
@@ -79,25 +79,13 @@ def build(out_dir: Path = OUT, fault: str = "none") -> dict:
 def check(info: dict, out_dir: Path, do_drc: bool = True, do_lvs: bool = True) -> dict:
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"]}
-    errors = []
-    from concurrent.futures import ThreadPoolExecutor
-    with ThreadPoolExecutor(max_workers=2) as pool:   # DRC and LVS side by side, as the LNA's check
-        fd = pool.submit(verify.drc, gds, TOP, Path(out_dir) / "drc") if do_drc else None
-        fl = pool.submit(verify.lvs, gds, cdl, TOP, Path(out_dir) / "lvs") if do_lvs else None
-    if fd is not None:
-        try:
-            r = fd.result()
-            v["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule}
-        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
-            v["drc"] = {"passed": False, "error": str(e)}
-            errors.append(f"DRC: {e}")
-    if fl is not None:
-        try:
-            r = fl.result()
-            v["lvs"] = {"passed": r.passed, "detail": r.detail[:40]}
-        except (verify.VerifyError, _kit.ToolMissing, OSError) as e:
-            v["lvs"] = {"passed": False, "error": str(e)}
-            errors.append(f"LVS: {e}")
+    d, lv, err = kit_checks(gds, cdl, TOP, out_dir, drc=do_drc, lvs=do_lvs)
+    errors = [f"{k}: {m}" for k, m in err.items()]
+    if do_drc:
+        v["drc"] = {"passed": d.passed, "count": d.count, "by_rule": d.by_rule} if d else \
+            {"passed": False, "error": err["DRC"]}
+    if do_lvs:
+        v["lvs"] = {"passed": lv.passed, "detail": lv.detail[:40]} if lv else {"passed": False, "error": err["LVS"]}
     v["errors"] = errors
     v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"])
     return v

@@ -41,7 +41,8 @@ needed (Debian trixie: KLayout, xschem; its ngspice is 44.2, and Magic and OpenV
 The reference documents are read from `../shared/seeds` (override: `OTREX_SEEDS`).
 
 Python packages (installed by `make` into `.venv` from PyPI): numpy, scipy, scikit-rf, gdstk, klayout,
-matplotlib, pytest — all served under their own names; nothing is substituted.
+matplotlib, pytest, pytest-xdist (`make test` runs the tests on one worker per core) — all served under their own
+names; nothing is substituted.
 
 ## The flow (`make help`)
 
@@ -244,9 +245,15 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
   ngspice binary are unchanged gives the output it gave before (`build/spice_cache/`); the cached output goes through
   the same checks as a fresh one (errors, SOA warnings, NaN, expected vectors). Only clean runs are stored; a deck
   whose control runs a shell command is never cached. An extraction is cached the same way (`build/pex_cache/`: the
-  GDS and CDL bytes, the block netlist, the spiral geometries, the extractor's code, the kit's LVS and Magic set-up,
-  the tools); only extractions whose LVS matched are stored. `OTREX_SPICE_CACHE=0` / `OTREX_PEX_CACHE=0` turn them off.
-  This is what lets `make test` run the main job, the sign-off and the tests without simulating a deck twice.
+  layout's geometry, the CDL bytes, the block netlist, the spiral geometries, the extractor's code, the kit's LVS and
+  Magic set-up, the tools); only extractions whose LVS matched are stored. So are the kit's DRC and LVS
+  (`build/verify_cache/`, `otrex/spiral/verify.py`): the layout's geometry (the GDS with its BGNLIB/BGNSTR time
+  stamps zeroed - two writes of one layout differ only there), the top cell, the deck options, the LVS schematic, the
+  kit's deck folder, KLayout and the kit Python; the stored reports are copied into the run folder and read as a
+  fresh run's; a run without a readable report is never stored; a planted fault is a geometry of its own and runs the
+  kit (`tests/test_verify_cache.py`). `OTREX_SPICE_CACHE=0` / `OTREX_PEX_CACHE=0` / `OTREX_VERIFY_CACHE=0` turn them
+  off. This is what lets `make test` run the main job, the sign-off and the tests without simulating a deck or
+  checking a layout twice.
 - Limits are counts, never seconds: every deck states ngspice's Newton limits (itl1 500, itl2 50, itl4 10) and stops
   an analysis past `MAX_POINTS` (200 000) output points; a transient planning more is refused before it runs. A run
   past a count fails naming the count and the deck. DRC, LVS and Magic run without a time limit (each ends by itself
