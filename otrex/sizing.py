@@ -343,6 +343,23 @@ def output_match(c_out: float, w: float = 2 * np.pi * F0) -> dict:
     return dict(c_out=c_out, c_o1=c_o1, l_d=1 / (w * w * (c_out + c_par)), r_p=R_P_OUT)
 
 
+
+#: significant digits of the floats in the committed sizing.json: the solver's last bits move with the summation
+#: order (BLAS threads, CPU), which would rewrite the committed report on every run; 12 digits keep every figure
+#: far beyond what any check reads (the spirals and benches take L_e, L_g, C_x in pH/fF to 4-5 digits)
+REPORT_DIGITS = 12
+
+
+def settled(obj):
+    """obj with every float rounded to REPORT_DIGITS significant digits (dicts, lists, tuples followed)."""
+    if isinstance(obj, float):
+        return float(f"{obj:.{REPORT_DIGITS}g}")
+    if isinstance(obj, dict):
+        return {k: settled(v) for k, v in obj.items()}
+    if isinstance(obj, (list, tuple)):
+        return [settled(v) for v in obj]
+    return obj
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="npn13G2 sweep, eq. 3.1 check and LNA input sizing")
     ap.add_argument("--short", action="store_true", help="CI form: fewer Nx, J_C points and candidates")
@@ -381,7 +398,7 @@ def main(argv=None) -> int:
                     vbb=ver["vbb"], c_out=om["c_out"]),
         eq31=stats, nf_crosscheck=nf_crosscheck(), form="short" if a.short else "long")
     a.out.mkdir(parents=True, exist_ok=True)
-    (a.out / "sizing.json").write_text(json.dumps(out, indent=1))
+    (a.out / "sizing.json").write_text(json.dumps(settled(out), indent=1))
     plot_nfmin(pts, a.out / "sizing_nfmin.png")
     (BUILD / "sizing").mkdir(parents=True, exist_ok=True)
     (BUILD / "sizing" / "sweep.json").write_text(json.dumps([asdict(p) for p in pts]))

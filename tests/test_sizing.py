@@ -82,3 +82,15 @@ def test_verification_bench_catches_a_wrong_l_g(tmp_path):
     d = {**c, "l_e": o["l_e"], "l_g": 2 * o["l_g"], "c_x": o["c_x"]}
     v = sizing.verify_stage(d, name="stage_fault")
     assert v["s11_max_band_db"] > sizing.s11_limit()
+
+
+def test_the_committed_report_does_not_move_with_the_last_bits():
+    """reports/sizing.json is committed: two solutions that differ in the last bits (summation order) write the same
+    text, while a change in the 12th significant digit still shows."""
+    import json
+    from otrex.sizing import REPORT_DIGITS, settled
+    a = {"rms_db": 0.0666269598896832, "m": [0.1398161725256476, {"x": 1}], "n": "s"}
+    b = {"rms_db": 0.06662695988968319, "m": [0.13981617252564765, {"x": 1}], "n": "s"}
+    assert json.dumps(settled(a)) == json.dumps(settled(b))
+    assert settled(1.23456789012e-3) != settled(1.23456789013e-3)
+    assert REPORT_DIGITS >= 10

@@ -180,22 +180,27 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   refuses while the list holds an entry. Nothing else is skipped: pytest runs every test.
 
 **Measured CI time** (fresh clone with `../shared` beside it, empty HOME, `HOME=$(mktemp -d) CI=true taskset -c 0,1
-bash .ci/run`, 2026-12-17, commit 04f0cdb; the machine's other six cores ran a datasheet run for the first 60 min):
-**72.3 min on 2 cores, 105 CPU-minutes** (`/usr/bin/time`: 6064 s user + 216 s system, 144 % CPU), 445 tests passed -
-the venv and `make` 9.3 min (venv 2, sizing 1.7, spirals 2.7, benches at typical 2.6), `make signoff` 30.5 min
-(benches at the seven sign-off corners 15.3 min: the LNA 9.0, the chain 4.0; Monte Carlo 3 s; the LNA and mixer
-extraction with the extracted benches 12.2 min; tile 2.8 min), pytest 32.0 min. **That is over the brief's 60 min on
-2 cores**; on this 8-core machine (where CI runs) the benches run a deck per core. What cut it this session
-(each measured): the two-tone sign-off form at two powers (one third of the LNA's two-tone decks; the same figure
-within 0.009 dB), the result caches (no deck or extraction simulated twice in one run: the main job's typical corner,
-the tests' copies of sign-off decks, the tests' extractions), the extraction 3x faster (the LNA's RC extraction 7.5
--> 2.5 CPU-min, the same netlist), the kit DRC in one process (split per rule table it cost 6x the CPU). What is
-left, largest first (pytest durations of that run): the kit DRC/LVS of every block's real layout and planted faults
-(each DRC 30-60 s whatever the cell's size; the tile's 155 s) - about 15 of pytest's 32 min; the LNA fault tests
-(178 s + 83 s, two-tone decks at a corner the sign-off does not run); the spiral flow test (100 s); the LO buffer's
-CLI exit-code test (121 s). The next levers: a DRC/LVS result cache keyed by the layout's geometry (the GDS bytes
-carry a timestamp), the fault tests at sign-off corners (their unfaulted rows then come from the cache), pytest on
-more than one core (the run folders already allow it). The run leaves the committed files untouched.
+bash .ci/run`, `/usr/bin/time -v`), within the brief's 60 min on 2 cores:
+
+| commit | wall | CPU (user + sys) | venv + `make` | `make signoff` (benches / extracted / tile) | pytest | tests |
+|---|---|---|---|---|---|---|
+| 35534ff (pytest on 2 workers, DRC/LVS cache) | **43.4 min** | 62.6 min | 7.1 min | 24.8 min (15.7 / 6.7 / 2.3) | 11.5 min | 450 passed |
+| a474614 (pytest on one core) | **46.2 min** | 63.4 min | 5.8 min | 20.8 min (10.5 / 7.9 / 2.2) | 19.6 min | 445 passed |
+| 04f0cdb (before the result caches) | 72.3 min | 104.7 min | 9.3 min | 30.5 min (15.3 / 12.2 / 2.8) | 32.0 min | 445 passed |
+
+All three ran while the machine's other six cores were busy (a datasheet run; for 35534ff also three extraction
+jobs, one of which ran on core 0 for ~10 min of the sign-off - its benches took 941 s against 631 s on a474614): the
+figures are upper bounds. What cut it, each measured: the two-tone sign-off form at two powers (one third of the
+LNA's two-tone decks; the same figure within 0.009 dB), the ngspice and extraction result caches (no deck or
+extraction simulated twice in one run), the extraction 3x faster (the LNA's RC extraction 7.5 -> 2.5 CPU-min, the
+same netlist), the kit DRC in one process (split per rule table it cost 6x the CPU), the kit DRC/LVS cache (a real
+layout the sign-off checked is not checked again by the tests: the tile's DRC 100 -> 34 s, the LO buffer's CLI test
+87 -> 11 s) and pytest on one worker per core (`-n <cores> --dist loadfile`: the tests of one file stay on one
+worker, so a module's layout is drawn and checked once; the gate table is merged from the workers). What is left,
+largest first: the LNA's two-tone decks (its bias cell is ~88 % of each deck's time), the kit DRC of each block's own
+real layout and planted faults in the tests (30-100 s each), the LNA half-emitter fault (95 s). `.ci/run` fails
+when the run changed a committed file (both runs above had rewritten reports/sizing.json in the floats' last bits,
+which move with the summation order; the report now holds 12 significant digits).
 
 ## Kit LVS tolerances (what a size check can see)
 
