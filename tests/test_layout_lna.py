@@ -170,3 +170,15 @@ def test_ring_fault_fails_the_verdict(tmp_path, fault):
         assert not any(f.startswith("IND marker") or "npn13G2" in f for f in fl), fl  # coil rings still closed
     if fault == "core_ring_nocont":
         assert all("without contacts" in f for f in fl), fl
+
+
+def test_an_open_spiral_fails_the_verdict(tmp_path):
+    """L_G drawn without its underpass vias (lead B open inside its IND marker, where the kit's LVS cuts the metal):
+    the spiral continuity check, which runs in every mode, fails the LNA verdict with exit 1 and names L_G; the
+    real cell's three spirals are continuous."""
+    rc, _ = _ring_cli(tmp_path / "ok", "none")
+    v = json.loads((tmp_path / "ok" / "verdict.json").read_text())["spirals"]
+    assert rc == 0 and v["passed"] and v["checked"] == 3, v
+    rc, _ = _ring_cli(tmp_path / "open", "lg_lead_b_open")
+    v = json.loads((tmp_path / "open" / "verdict.json").read_text())["spirals"]
+    assert rc == 1 and v["passed"] is False and len(v["flagged"]) == 1 and "open" in v["flagged"][0], v

@@ -119,6 +119,35 @@ def test_guard_ring_check(small_gds):
     assert not verify.check_guard_rings(p_br, "SP_BROKEN", ()).passed
 
 
+@pytest.mark.parametrize("g", [SMALL, Geometry(100.0, 12.0, 2.0, 1), Geometry(193.8, 8.0, 2.0, 4),
+                               Geometry(150.0, 8.0, 2.0, 2.5)], ids=["2turns", "1turn", "4turns", "2.5turns"])
+def test_the_drawn_metal_joins_la_to_lb_and_an_open_underpass_is_caught(tmp_path, g):
+    """The kit's LVS cuts the metal inside IND and the extraction puts the spiral model there, so neither sees an
+    open winding: the continuity check follows TopMetal2/TopMetal1 through TopVia2 from LA to LB. Every spiral was
+    drawn with lead B's underpass vias left out until this check found it; that drawing must fail, as must a
+    bridge without its vias."""
+    import gdstk
+    for fault in ("none", "lead_b_vias", "bridge_vias"):
+        d = draw(g, "SP_C", drop_lead_b_vias=fault == "lead_b_vias")
+        if fault == "bridge_vias":
+            if not any(p.layer == 133 for p in d.cell.polygons):
+                continue            # a one-turn coil has no bridge
+            x0, y0, x1, y1 = (v / 1000 for v in d.tm1_pieces[0])      # the first bridge's TopMetal1 (um)
+            polys = d.cell.polygons
+            cuts = [p for p in polys if p.layer == 133 and x0 <= p.points[0][0] <= x1 and y0 <= p.points[0][1] <= y1]
+            assert cuts
+            d.cell.remove(*cuts)
+        f = tmp_path / f"{fault}.gds"
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(d.cell)
+        lib.write_gds(str(f))
+        r = verify.check_spiral_continuity(f, "SP_C")
+        assert len(r.checked) == 1
+        assert r.passed == (fault == "none"), (fault, r.flagged)
+        if fault != "none":
+            assert "open" in r.flagged[0]
+
+
 def test_lvs_pass_and_turns_fault(small_gds):
     _, p = small_gds
     net = OUT / "SP_SMALL.cdl"

@@ -37,7 +37,7 @@ import klayout.db as kdb  # noqa: E402
 
 from otrex import kit as _kit  # noqa: E402
 from otrex.layout import pcells as P  # noqa: E402
-from otrex.layout import kit_checks, report_verdict, ring_verdict, tm2_wide_space  # noqa: E402,F401
+from otrex.layout import kit_checks, report_verdict, ring_verdict, spiral_verdict, tm2_wide_space  # noqa: E402,F401
 from otrex.layout.cdl import write_cdl  # noqa: E402
 from otrex.layout.route import Drawer  # noqa: E402
 from otrex.spiral import verify  # noqa: E402
@@ -65,12 +65,13 @@ def spiral_geometries(path: Path = SPIRALS_JSON) -> dict:
     return g
 
 
-def _spiral_cells(ly, geoms: dict) -> dict:
-    """Draw each spiral with gdstk (otrex.spiral.geometry) and read it into the layout."""
+def _spiral_cells(ly, geoms: dict, open_lead_b: tuple = ()) -> dict:
+    """Draw each spiral with gdstk (otrex.spiral.geometry) and read it into the layout; the spirals named in
+    open_lead_b are drawn without their underpass vias (a planted fault: lead B open inside the IND marker)."""
     out = {}
     with tempfile.TemporaryDirectory() as td:
         for name, g in geoms.items():
-            dr = draw(g, name)
+            dr = draw(g, name, drop_lead_b_vias=name in open_lead_b)
             f = Path(td) / f"{name}.gds"
             write_gds(dr, f)
             ly.read(str(f))
@@ -194,6 +195,9 @@ RINGS = {TOP: "every LNA device in a closed vss ring: Q1/XCX in L_E's, Q2 in L_D
 #: side, the core ring's right side drawn without contacts (a floating stretch of p+)
 RING_FAULTS = ("ring_le_removed", "core_ring_gap", "core_ring_nocont")
 FAULTS = FAULTS + RING_FAULTS
+#: planted spiral fault (tests): L_G drawn without its underpass vias - lead B open inside the IND marker, where the
+#: kit's LVS does not look; the spiral continuity check must fail it
+FAULTS = FAULTS + ("lg_lead_b_open",)
 CORE_RING_Y0 = 0.3        # core ring Activ above the cell's bottom edge: its pSD (0.3 um enclosure) ends on the edge
 
 
@@ -246,7 +250,7 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
     ly = P.new_layout()
     top = ly.create_cell(TOP)
     d = Drawer(ly, top)
-    sp = _spiral_cells(ly, geoms)
+    sp = _spiral_cells(ly, geoms, ("L_G",) if fault == "lg_lead_b_open" else ())
 
     # ------------------------------------------------------------------ floorplan (see the module docstring)
     hG, hE, hD = sp["L_G"]["half"], sp["L_E"]["half"], sp["L_D"]["half"]
@@ -585,9 +589,13 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
     v["rings"] = ring_verdict(gds, top, tuple(RINGS))
     if "error" in v["rings"]:
         errors.append(f"guard rings: {v['rings']['error']}")
+    # spiral continuity (every mode: geometry): the kit's LVS does not look inside a spiral's IND marker
+    v["spirals"] = spiral_verdict(gds, top)
+    if "error" in v["spirals"]:
+        errors.append(f"spiral continuity: {v['spirals']['error']}")
     v["errors"] = errors
     v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["lvs"]["passed"]
-                       and v["rings"]["passed"])
+                       and v["rings"]["passed"] and v["spirals"]["passed"])
     return v
 
 

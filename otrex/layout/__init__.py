@@ -43,6 +43,12 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
               f"{rg['checked']} items checked, {len(rg['flagged'])} without a closed, contacted ring")
         for ln in rg.get("flagged", [])[:detail_lines]:
             print("   ", ln)
+    if "spirals" in v:
+        sp = v["spirals"]
+        print("spiral continuity:", "error: " + sp["error"] if "error" in sp else
+              f"{sp['checked']} spirals checked, {len(sp['flagged'])} open")
+        for ln in sp.get("flagged", [])[:detail_lines]:
+            print("   ", ln)
     if "lvs" in v:
         lv = v["lvs"]
         print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
@@ -52,6 +58,8 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     if v["errors"]:
         return 2
     if not v.get("rings", {"passed": True})["passed"]:   # the ring check runs in every mode (geometry, seconds)
+        return 1
+    if not v.get("spirals", {"passed": True})["passed"]:  # so does the spiral continuity check
         return 1
     if only == "rings":
         return 0
@@ -97,6 +105,18 @@ def ring_verdict(gds: Path, top: str, guarded: tuple) -> dict:
         return {"passed": False, "guarded": list(guarded), "error": str(e)}
     return {"passed": r.passed, "guarded": list(guarded), "checked": len(r.checked), "flagged": r.flagged[:60],
             "items": r.checked[:200]}
+
+
+def spiral_verdict(gds: Path, top: str) -> dict:
+    """The spiral continuity check (otrex.spiral.verify.check_spiral_continuity) as a verdict entry: every spiral's
+    drawn metal joins LA to LB (the kit's LVS cannot see inside its IND marker). A GDS that cannot be read is an
+    error."""
+    from ..spiral import verify
+    try:
+        r = verify.check_spiral_continuity(Path(gds), top)
+    except (verify.VerifyError, OSError, RuntimeError) as e:
+        return {"passed": False, "error": str(e)}
+    return {"passed": r.passed, "checked": len(r.checked), "flagged": r.flagged[:20]}
 
 
 #: TM2.bR (sg13g2_tech_default.json TM2_bR, TM2_bR_w, TM2_bR_cr): 5 um space between TopMetal2 lines when one of

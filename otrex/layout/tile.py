@@ -486,7 +486,7 @@ def write_cdl(path: Path) -> None:
 # ------------------------------------------------------------------------------------------------ checks
 def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = True) -> dict:
     """Kit DRC (main + extra, no density) and LVS (flat) side by side, TM2.bR own check, guard rings -> verdict."""
-    from . import kit_checks, tm2_wide_space
+    from . import kit_checks, spiral_verdict, tm2_wide_space
     out_dir = Path(out_dir)
     gds, cdl = Path(info["gds"]), Path(info["cdl"])
     v = {"topcell": TOP, "gds": str(gds), "cdl": str(cdl), "fault": info["fault"],
@@ -511,9 +511,12 @@ def check(info: dict, out_dir: Path = OUT, do_drc: bool = True, do_lvs: bool = T
     v["rings"] = ring_verdict(gds, TOP, ring_guarded())
     if "error" in v["rings"]:
         errors.append(f"guard rings: {v['rings']['error']}")
+    v["spirals"] = spiral_verdict(gds, TOP)          # every spiral's metal joins LA to LB (geometry)
+    if "error" in v["spirals"]:
+        errors.append(f"spiral continuity: {v['spirals']['error']}")
     v["errors"] = errors
     v["passed"] = bool(do_drc and do_lvs and not errors and v["drc"]["passed"] and v["tm2_bR"]["passed"]
-                       and v["lvs"]["passed"] and v["rings"]["passed"])
+                       and v["lvs"]["passed"] and v["rings"]["passed"] and v["spirals"]["passed"])
     return v
 
 

@@ -270,6 +270,8 @@ def build_one(name: str, L: float, f0: float, max_d: float, quick: bool, do_drc:
         rec["kit_pcell"] = {"error": str(e)}
     ring = verify.check_guard_rings(gds, name, guarded_cells=())   # a lone spiral: its IND marker only
     rec["ring"] = {"passed": ring.passed, "flagged": ring.flagged}
+    cont = verify.check_spiral_continuity(gds, name)              # LA to LB through the drawn metal
+    rec["continuity"] = {"passed": cont.passed, "flagged": cont.flagged}
     if do_drc:
         r = verify.drc(gds, name, out / f"drc_{name}")
         rec["drc"] = {"passed": r.passed, "count": r.count, "by_rule": r.by_rule}
@@ -404,8 +406,8 @@ def report(recs: list, cmp: list, short: bool) -> str:
          "of the flow draws the same coils (`python -m otrex.spiral.flow --search` proposes new ones into build/).",
          "",
          "| spiral | locked | target nH | d_out um | w um | s um | turns | L calc nH | L eq.3.7 nH | R_dc ohm | "
-         "R(f0) ohm | Cp1=Cp2 fF | Cf fF | Rp ohm | Csub fF | Q(5.5 GHz) | SRF GHz | DRC items | LVS | ring |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "R(f0) ohm | Cp1=Cp2 fF | Cf fF | Rp ohm | Csub fF | Q(5.5 GHz) | SRF GHz | DRC items | LVS | ring | LA-LB metal |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in recs:
         g, m = r["geometry"], r["model"]
         srf = f"{r['srf'] / 1e9:.1f}" if r["srf"] else f"> {r['fmax_sim'] / 1e9:.0f}"
@@ -415,7 +417,8 @@ def report(recs: list, cmp: list, short: bool) -> str:
                  f"{g['w']} | {g['s']} | {g['n']} | {m['L'] * 1e9:.3f} | {r['L_current_sheet'] * 1e9:.3f} | "
                  f"{m['Rdc']:.2f} | {m['Rs']:.2f} | {m['Cp1'] * 1e15:.1f} | {m['Cf'] * 1e15:.2f} | {m['Rp1']:.0f} | "
                  f"{m['Csub1'] * 1e15:.1f} | {r['Q_f0']:.1f} | {srf} | {drc} | {lvs} | "
-                 f"{'closed' if r['ring']['passed'] else 'FLAGGED'} |")
+                 f"{'closed' if r['ring']['passed'] else 'FLAGGED'} | "
+                 f"{'continuous' if r['continuity']['passed'] else 'OPEN'} |")
     L += [""] + validation(recs)
     L += ["", "Layouts: " + ", ".join(f"![{r['name']}](spirals/{r['name']}.png)" for r in recs), "",
           "Kit inductor2 PCell estimate (instantiated with the same w, s, d, turns; its `lEstim` field): " +
@@ -482,10 +485,11 @@ def main(argv=None) -> int:
     rep_path = REPORTS / "spirals.md" if committed else OUT / "spirals_short.md"
     rep_path.write_text(report(recs, cmp, a.short))
     bad = [r["name"] for r in recs if not r["ring"]["passed"] or not r.get("drc", {}).get("passed", True)
-           or not r.get("lvs", {}).get("passed", True)]
+           or not r.get("lvs", {}).get("passed", True) or not r["continuity"]["passed"]]
     for r in recs:
         print(f"  {r['name']}: {r['geometry']} Q(5.5GHz)={r['Q_f0']:.2f} SRF={r['srf']} "
-              f"DRC={r.get('drc', {}).get('count')} LVS={r.get('lvs', {}).get('passed')} ring={r['ring']['passed']}")
+              f"DRC={r.get('drc', {}).get('count')} LVS={r.get('lvs', {}).get('passed')} ring={r['ring']['passed']} "
+              f"continuous={r['continuity']['passed']}")
     if bad:
         print(f"spirals: FAILED checks for {bad}", file=sys.stderr)
         return 1

@@ -195,8 +195,9 @@ class Drawn:
 
 
 def draw(g: Geometry, name: str = "SPIRAL", *, unchecked: bool = False, ring: bool = True,
-         break_ring: bool = False) -> Drawn:
-    """Draw the spiral (+ guard ring) as a gdstk cell. break_ring plants a gap in the ring (test fault)."""
+         break_ring: bool = False, drop_lead_b_vias: bool = False) -> Drawn:
+    """Draw the spiral (+ guard ring) as a gdstk cell. break_ring plants a gap in the ring, drop_lead_b_vias leaves
+    the underpass' TopVia2 out (lead B open: the drawing of every spiral before this was caught; test faults)."""
     pl = plan(g, unchecked)
     w, s = pl.w, pl.s
     c = gdstk.Cell(name)
@@ -234,7 +235,8 @@ def draw(g: Geometry, name: str = "SPIRAL", *, unchecked: bool = False, ring: bo
         ym = -(pl.A_o[0] + s + margin)  # IND bottom edge
         ytop = pl.A_o[0] + margin
         tm1.append((xb0, ym - ext, xb1, -pl.A_i[last]))
-        vias = _via_array(xb0, -pl.A_o[last], xb1, -pl.A_i[last]) + _via_array(xb0, ym - ext, xb1, ym - ext + w)
+        # landings: on the last turn's bottom side, and under lead B's TopMetal2 pad (outside the marker only)
+        vias = _via_array(xb0, -pl.A_o[last], xb1, -pl.A_i[last]) + _via_array(xb0, ym - ext, xb1, ym)
         leadB = (xb0, ym - ext, xb1, ym)
         pinB_edge = ym
     else:
@@ -242,13 +244,16 @@ def draw(g: Geometry, name: str = "SPIRAL", *, unchecked: bool = False, ring: bo
         ytop = pl.A_o[0] + s + margin
         ym = -(pl.A_o[0] + s + margin)
         tm1.append((xb0, pl.A_i[last], xb1, ytop + ext))
-        vias = _via_array(xb0, pl.A_i[last], xb1, pl.A_o[last]) + _via_array(xb0, ytop + ext - w, xb1, ytop + ext)
+        vias = _via_array(xb0, pl.A_i[last], xb1, pl.A_o[last]) + _via_array(xb0, ytop, xb1, ytop + ext)
         leadB = (xb0, ytop, xb1, ytop + ext)
         pinB_edge = ytop
     xa0, xa1 = pl.gR[0], pl.gR[0] + w
     leadA = (xa0, ym - ext, xa1, -pl.A_i[0])
     for bx in tm1:
         c.add(gdstk.Polygon(_um(_box(*bx)), **lay("tm1")))
+    if not drop_lead_b_vias:      # the underpass' TopVia2 landings: on the last turn and under lead B's pad
+        for v in vias:
+            c.add(gdstk.Polygon(_um(v), **lay("tv2")))
     for bx in (leadA, leadB):
         c.add(gdstk.Polygon(_um(_box(*bx)), **lay("tm2")))
     xm = pl.A_o[0] + margin

@@ -427,3 +427,95 @@ def check_guard_rings(gds: Path, topcell: str, guarded_cells: tuple = (LNA_CELL,
     if not items:
         flagged.append("no IND marker and no guarded cell found: nothing to check is a failure")
     return RingCheck(not flagged, flagged, [f"{w} at {b.to_dtype(um)}" for w, _, b in items])
+
+
+# ------------------------------------------------------------------------------------------ spiral continuity
+#: the spiral's layers (GDS layer, datatype): IND marker, its pin shapes and their texts, the conductors
+IND_LAYER, INDPIN_LAYER, INDTXT_LAYER = (27, 0), (27, 2), (27, 25)
+TM2_LAYER, TM1_LAYER, TV2_LAYER = (134, 0), (126, 0), (133, 0)
+#: how far (um) beyond its IND marker a spiral's metal is followed: the leads leave the marker by 4 um
+#: (otrex.spiral.geometry, ext) and land on their pads there
+LEAD_REACH_UM = 6.0
+
+
+@dataclass
+class ContinuityCheck:
+    passed: bool
+    flagged: list                                   # an open spiral (or a spiral whose leads cannot be found)
+    checked: list = field(default_factory=list)     # every spiral checked, by its marker's box
+
+
+def check_spiral_continuity(gds: Path, topcell: str) -> ContinuityCheck:
+    """Every spiral's drawn metal joins its lead LA to its lead LB: TopMetal2 and TopMetal1 pieces joined through
+    TopVia2 cuts, from the TopMetal2 at the LA pin to the TopMetal2 at the LB pin (the pins straddle the IND marker's
+    edge, otrex.spiral.geometry). The kit's LVS takes a spiral as a device from its IND marker and cuts the metal
+    inside it, and the extraction replaces it by the spiral model, so neither sees an open winding, a missing
+    underpass via or a broken bridge; this check does. Every IND marker of the layout (any level of the hierarchy)
+    is checked in a window of its marker grown by LEAD_REACH_UM. A layout that cannot be read raises VerifyError."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:  # noqa: BLE001
+        raise VerifyError(f"{gds} unreadable: {e}") from None
+    top = ly.cell(topcell)
+    if top is None:
+        raise VerifyError(f"{gds}: no cell {topcell}")
+
+    def layer(ld):
+        li = ly.find_layer(*ld)
+        return kdb.Region(top.begin_shapes_rec(li)) if li is not None else kdb.Region()
+    inds = layer(IND_LAYER).merged()
+    tm2, tm1, tv2, pins = layer(TM2_LAYER), layer(TM1_LAYER), layer(TV2_LAYER), layer(INDPIN_LAYER)
+    texts = {}
+    li = ly.find_layer(*INDTXT_LAYER)
+    if li is not None:
+        it = top.begin_shapes_rec(li)
+        while not it.at_end():
+            sh = it.shape()
+            if sh.is_text():
+                t = sh.text.transformed(it.trans())
+                texts.setdefault(t.string, []).append(kdb.Point(t.x, t.y))
+            it.next()
+    reach = int(round(LEAD_REACH_UM / ly.dbu))
+    flagged, checked = [], []
+    for ind in inds.each():
+        box = ind.bbox()
+        where = f"spiral at {box.to_dtype(ly.dbu)}"
+        checked.append(where)
+        win = kdb.Region(box.enlarged(reach, reach))
+        m2 = (tm2 & win).merged()
+        m1 = (tm1 & win).merged()
+        cuts = tv2 & win
+        lead = {}
+        for name in ("LA", "LB"):
+            pts = [p for p in texts.get(name, []) if box.enlarged(1, 1).contains(p)]
+            pin = [pp for pp in pins.each() if pts and any(pp.bbox().enlarged(1, 1).contains(p) for p in pts)]
+            if not pin:
+                flagged.append(f"{where}: no pin {name} (IND pin shape with its text) on the marker's edge")
+                continue
+            lead[name] = kdb.Region(pin[0])
+        if len(lead) < 2:
+            continue
+        # union-find over the TopMetal2 and TopMetal1 pieces, joined where a TopVia2 cut lands on both
+        pieces = [("TopMetal2", kdb.Region(p)) for p in m2.each()] + [("TopMetal1", kdb.Region(p)) for p in m1.each()]
+        parent = list(range(len(pieces)))
+
+        def find(i):
+            while parent[i] != i:
+                parent[i] = parent[parent[i]]
+                i = parent[i]
+            return i
+        for cut in cuts.each():
+            c = kdb.Region(cut)
+            on = [i for i, (_, r) in enumerate(pieces) if not (r & c).is_empty()]
+            for i in on[1:]:
+                parent[find(i)] = find(on[0])
+        ends = {}
+        for name, pin in lead.items():
+            ends[name] = {find(i) for i, (lay, r) in enumerate(pieces) if lay == "TopMetal2" and not (r & pin).is_empty()}
+            if not ends[name]:
+                flagged.append(f"{where}: no TopMetal2 at its pin {name}")
+        if ends.get("LA") and ends.get("LB") and not (ends["LA"] & ends["LB"]):
+            flagged.append(f"{where}: open - the metal from LA does not reach LB (TopMetal2/TopMetal1 through TopVia2)")
+    return ContinuityCheck(not flagged and bool(checked), flagged, checked)

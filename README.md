@@ -49,14 +49,14 @@ names; nothing is substituted.
 | target | what it does |
 |---|---|
 | `sizing` | npn13G2 NFmin/J_C sweep (Nx 1…10, `.sp` donoise), eq. (3.1) of the LNA thesis against ngspice, X-parameter cross-check, choice of J_C/Nx, L_e (eq. 3.5) and L_g (eq. 3.6), verified on the input-stage bench → `reports/sizing.{md,json}` |
-| `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model - R(f) as an R-L ladder fitted to a cross-section solution (skin + crowding), the metals' TC1 as tc1 (the simulation's temperature sets R), plate + fringe C over the ITF stack, substrate R ∥ C - one model per RC corner of `spec/corners.toml` (`build/spirals/models/<rc>/`), each part against a hand value (ngspice Q and SRF), guard ring, kit DRC and LVS → `reports/spirals.md` |
+| `spirals` | octagonal TopMetal2 spirals for the inductances of `sizing.json` / `blocks/lna/inductors.json`, drawn with the geometries locked there (every form of the flow draws the same coils; `python -m otrex.spiral.flow --search` proposes new ones into build/): geometry (gdstk), Greenhouse/Grover inductance, lumped model - R(f) as an R-L ladder fitted to a cross-section solution (skin + crowding), the metals' TC1 as tc1 (the simulation's temperature sets R), plate + fringe C over the ITF stack, substrate R ∥ C - one model per RC corner of `spec/corners.toml` (`build/spirals/models/<rc>/`), each part against a hand value (ngspice Q and SRF), guard ring, kit DRC and LVS, and the drawn metal followed from lead LA to lead LB (the kit's LVS takes a spiral from its IND marker and cuts the metal inside it, so it cannot see an open coil: every spiral was drawn with its underpass vias missing until this check) → `reports/spirals.md` |
 | `blocks` | the blocks found in `blocks/` and their parts; a folder missing a part stops here with an error naming it |
 | `benches` | block benches at typical (every `blocks/<block>/bench.py`) → `build/results/<block>.json` |
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
-| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; fails on any DRC item, mismatch, or missing or open ring |
+| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, missing or open ring, or open spiral |
 | `pex` | the blocks with a bench after extraction (`blocks/<block>/bench_pex.py`: LNA, mixer; `otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |

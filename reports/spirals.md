@@ -2,11 +2,11 @@
 
 Generator, calculator and model: `otrex/spiral/`. Octagonal TopMetal2 spiral, TopMetal1 bridges and underpass through TopVia2, p+ guard ring at 4 line widths (seed 000 sec. 3.5, `shared/seeds/000_6bebed5b41f6d95b.txt` line 515). Sheet and via resistance min/typ/max and their temperature coefficients from the process spec (`SG13G2_os_process_spec.pdf` sections 2.13-2.14: TopMetal2 7.5/11/14.5 mOhm/sq, +3800 ppm/K; TopMetal1 15/18/21, +3700 ppm/K; TopVia2 0.5/1.1/2.2 ohm), thicknesses and the dielectric stack from the kit's ITF (`libs.tech/parasitics/itf/sg13g2_typ.itf`: 11.23 um under TopMetal2, eps_r 4.10), fringe and sidewall coefficients from the kit's Magic extract tech; substrate 50 ohm*cm (process spec) as R || C. `otrex/spiral/stack.py` cites each figure. Each geometry was chosen by the design search for the highest ngspice Q at 5.5 GHz with an outer diameter of at most 300 um; the LNA's three are locked in `blocks/lna/inductors.json` (the LNA was tuned, laid out and extracted with them), so every form of the flow draws the same coils (`python -m otrex.spiral.flow --search` proposes new ones into build/).
 
-| spiral | locked | target nH | d_out um | w um | s um | turns | L calc nH | L eq.3.7 nH | R_dc ohm | R(f0) ohm | Cp1=Cp2 fF | Cf fF | Rp ohm | Csub fF | Q(5.5 GHz) | SRF GHz | DRC items | LVS | ring |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| L_G | yes | 2.080 | 292.42 | 12.0 | 2.0 | 2 | 2.080 | 2.471 | 1.79 | 2.83 | 63.7 | 16.62 | 2177 | 24.2 | 16.0 | 19.2 | 0 | pass | closed |
-| L_E | yes | 0.152 | 101.53 | 12.0 | 2.0 | 1 | 0.152 | 0.192 | 0.35 | 0.48 | 14.7 | 0.00 | 5380 | 9.8 | 10.5 | > 100 | 0 | pass | closed |
-| L_D | yes | 3.460 | 193.8 | 8.0 | 2.0 | 4 | 3.460 | 4.387 | 3.52 | 5.48 | 46.7 | 11.88 | 2476 | 21.3 | 13.0 | 16.9 | 0 | pass | closed |
+| spiral | locked | target nH | d_out um | w um | s um | turns | L calc nH | L eq.3.7 nH | R_dc ohm | R(f0) ohm | Cp1=Cp2 fF | Cf fF | Rp ohm | Csub fF | Q(5.5 GHz) | SRF GHz | DRC items | LVS | ring | LA-LB metal |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| L_G | yes | 2.080 | 292.42 | 12.0 | 2.0 | 2 | 2.080 | 2.471 | 1.79 | 2.83 | 63.7 | 16.62 | 2177 | 24.2 | 16.0 | 19.2 | 0 | pass | closed | continuous |
+| L_E | yes | 0.152 | 101.53 | 12.0 | 2.0 | 1 | 0.152 | 0.192 | 0.35 | 0.48 | 14.7 | 0.00 | 5380 | 9.8 | 10.5 | > 100 | 0 | pass | closed | continuous |
+| L_D | yes | 3.460 | 193.8 | 8.0 | 2.0 | 4 | 3.460 | 4.387 | 3.52 | 5.48 | 46.7 | 11.88 | 2476 | 21.3 | 13.0 | 16.9 | 0 | pass | closed | continuous |
 
 ## The model against hand values (typical RC corner, 27 C)
 
