@@ -489,7 +489,8 @@ CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_
 
 
 def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None, levels: list | None = None, tc: list | None = None):
+                   stack: dict | None = None, levels: list | None = None, tc: list | None = None,
+                   inductance: list | None = None):
     """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
     own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
     via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
@@ -497,8 +498,11 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     the reduced conductance matrix written as resistors between port nodes. A via with no metal under it, a port on
     no metal, or ports the grid does not connect are errors naming the net.
 
-    With `stack` (kit_stack()), each element also gets the partial self-inductance of the current path between its
-    two ports (partial_inductance): returned as (a, b, R, L); without, (a, b, R, 0.0).
+    With `stack` (kit_stack()), the net's partial inductance is found from the same grid (port_fields_inductance:
+    the P - 1 port fields gathered into filaments) and appended to `inductance` (a NetInductance) when a list is
+    given; each element is then returned as (a, b, R, L) with L the path inductance between its two ports (the
+    field 'in at a, out at b, the others open' - what the netlist's port branches give between a and b; for
+    reading, the netlist writes the net's NetInductance, not these); without, (a, b, R, 0.0).
 
     With `levels` ([(sheet, cut), ...]: other resistance levels), the same grid is reduced again with each level's
     conductances (only the values change: one more LU each); with `tc` (each metal's TC1, 1/K, vias 0), each
@@ -694,35 +698,46 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     # cell centres (um) for the current field
     cx = np.zeros(N)
     cy = np.zeros(N)
-    cl = np.zeros(N, dtype=np.int64)
     for i, gr in grids.items():
         rr, cc = np.nonzero(gr["idx"] >= 0)
         ids = gr["idx"][rr, cc]
         cx[ids] = (gr["x0"] + (cc + 0.5) * gr["h"]) * 1e-3
         cy[ids] = (gr["y0"] + (rr + 0.5) * gr["h"]) * 1e-3
-        cl[ids] = i
-    out = []      # the current fields below reuse the typical grid's factorisation (lu, from reduce above)
-    for a, b in pairs:
-        # 1 A in at port a, out at port b, the other ports open: port potentials from the reduced matrix
-        others = [k for k in range(P) if k != b]
-        Yr = Y[np.ix_(others, others)]
-        I = np.zeros(len(others))
-        I[others.index(a)] = 1.0
-        vp = np.zeros(P)
-        vp[others] = np.linalg.solve(Yr, I)
-        phi = np.zeros(N)
-        pc = port_of >= 0
-        phi[pc] = vp[port_of[pc]]
-        if lu is not None:
-            phi[interior[keep]] = -lu.solve(Gip @ vp)
-        out.append((nodes[a], nodes[b], -1.0 / Y[a, b],
-                    partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack)))
+    # the port fields 'unit current in at port k, out at port 0' (the others open), k = 1 .. P-1: every pair's field
+    # is a difference of two of them, so P - 1 solves give every pair's path (they reuse the typical grid's
+    # factorisation, lu, from reduce above)
+    pc = port_of >= 0
+    Zr = np.linalg.inv(Y[1:, 1:])
+
+    def fields():
+        for k in range(1, P):
+            vp = np.zeros(P)
+            vp[1:] = Zr[:, k - 1]
+            phi = np.zeros(N)
+            phi[pc] = vp[port_of[pc]]
+            if lu is not None:
+                phi[interior[keep]] = -lu.solve(Gip @ vp)
+            yield k, phi
+    net_l = port_fields_inductance(edges, grids, fields(), cx, cy, sheet, stack, w.name, nodes)
+    if inductance is not None:
+        inductance.append(net_l)
+    out = [(nodes[a], nodes[b], -1.0 / Y[a, b], net_l.pair(a, b)) for a, b in pairs]
     return (out, other, tcs) if extended else out
 
 
-#: coarse block (um) over which the grid's edge currents are summed for the inductance double sum
+#: block (um) over which the grid's edge currents are gathered into current filaments for the inductance sums, and
+#: the most blocks of one net (a larger net takes coarser blocks: the kernel is O(filaments^2))
 L_BLOCK_UM = 4.0
 L_MAX_BLOCKS = 3000
+#: the coarser filaments of a net for the mutual inductance between nets (one kernel per pair of nets)
+L_MAX_BLOCKS_MUTUAL = 600
+#: mutual inductance between nets is written (a K line) where |k| = M / sqrt(L1 L2) reaches K_MIN: the issue's stated
+#: fraction; below it the coupling moves a loop's inductance by less than 2 k of the smaller branch's
+K_MIN = 0.02
+#: couplings inside one net below this |k| are left out: a pair's path L then moves by less than 0.2 %
+K_MIN_NET = 1e-3
+#: a port branch inductance below this is left out (its port joins the R mesh directly)
+L_MIN_H = 1e-15
 MU0 = 4e-7 * math.pi
 
 
@@ -732,76 +747,336 @@ def bar_inductance(length_um: float, width_um: float, thick_um: float) -> float:
     return MU0 * l / (2 * math.pi) * (math.log(2 * l / wt) + 0.5 + 0.2235 * wt / l)
 
 
-def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
-    """Partial inductance (H) of a unit current's path through a wire net: the grid's edge currents are summed
-    into L_BLOCK_UM blocks per layer as current moments (A m); L = sum_ij mu0/(4 pi) m_i . m_j / d_ij between
-    blocks (Neumann) plus each block's own bar inductance. Vias (vertical, short) carry no inductance here; the
-    return path is not part of it (partial, not loop, inductance; mutual coupling between nets is not extracted)."""
+@dataclass
+class Filaments:
+    """Straight current filaments of a wire net's port current fields: the grid's edge currents gathered per block,
+    layer and direction. Each filament has its current-weighted centroid, its length and width from the weighted
+    spread of its edges along and across the current (a uniform ribbon of width w has variance w^2 / 12), its layer's
+    thickness, and one current moment (A um) per port field (columns of `mom`)."""
+    d: object        # 0: current along x, 1: along y
+    x: object        # centroid (um)
+    y: object
+    z: object        # layer mid-height (um)
+    t: object        # layer thickness (um)
+    wgt: object      # sum of |I| h over the port fields (the centroid's weight; A um)
+    s_al: object     # weighted variance along the current (um^2)
+    s_ac: object     # weighted variance across it, in plane (um^2)
+    mom: object      # (filaments, fields) current moments, A um
+
+    @property
+    def length(self):
+        import numpy as np
+        return np.sqrt(12 * self.s_al)
+
+    @property
+    def width(self):
+        import numpy as np
+        return np.sqrt(12 * self.s_ac)
+
+    def coarsened(self, max_n: int, block_um: float):
+        """The same current in fewer, longer filaments (moments added; centroid and spreads combined by the parallel
+        axis rule), blocks growing by 1.5 until at most max_n remain."""
+        import numpy as np
+        if len(self.d) <= max_n:
+            return self
+        B = block_um
+        lay = np.round(self.z * 1000).astype(np.int64)
+        while True:
+            B *= 1.5
+            ix, iy = np.floor(self.x / B).astype(np.int64), np.floor(self.y / B).astype(np.int64)
+            key = np.stack([self.d, lay, ix - ix.min(), iy - iy.min()], axis=1)
+            uniq, inv = np.unique(key, axis=0, return_inverse=True)
+            if len(uniq) <= max_n:
+                break
+        inv = inv.ravel()
+        n = len(uniq)
+        W = np.bincount(inv, weights=self.wgt, minlength=n)
+        Ws = np.where(W > 0, W, 1.0)
+        x = np.bincount(inv, weights=self.wgt * self.x, minlength=n) / Ws
+        y = np.bincount(inv, weights=self.wgt * self.y, minlength=n) / Ws
+        al = np.where(self.d == 0, self.x - x[inv], self.y - y[inv])
+        ac = np.where(self.d == 0, self.y - y[inv], self.x - x[inv])
+        s_al = np.bincount(inv, weights=self.wgt * (self.s_al + al ** 2), minlength=n) / Ws
+        s_ac = np.bincount(inv, weights=self.wgt * (self.s_ac + ac ** 2), minlength=n) / Ws
+        first = np.zeros(n, dtype=np.int64)
+        first[inv[::-1]] = np.arange(len(inv))[::-1]
+        mom = np.zeros((n, self.mom.shape[1]))
+        np.add.at(mom, inv, self.mom)
+        return Filaments(uniq[:, 0], x, y, self.z[first], self.t[first], W, s_al, s_ac, mom)
+
+
+def _g2(u, rho):
+    """Second antiderivative of 1 / sqrt(u^2 + rho^2) in u."""
     import numpy as np
-    L_, EX, EY, MX, MY = [], [], [], [], []
-    for (i, A, Bc, direction) in edges:
-        if not len(A):
+    return u * np.arcsinh(u / rho) - np.sqrt(u * u + rho * rho)
+
+
+def filament_kernel(fa: Filaments, fb: Filaments, chunk: int = 400):
+    """(na, nb) matrix K (H per (A um)^2) with M = mom_a^T K mom_b the mutual partial inductance of the two current
+    distributions. Filaments in x couple to filaments in x, y to y (Neumann: orthogonal segments do not couple). The
+    double integral of 1/r over two parallel segments is taken in closed form (Grover's parallel-filament form: the
+    second antiderivative _g2 at the four end offsets), at the lateral distance sqrt(dq^2 + dz^2 + g_a g_b) where g is
+    the geometric mean distance of a filament's rectangular section from itself (0.2235 (w + t)): for a filament with
+    itself that is Grover's bar formula, and a line cut into collinear blocks sums to the whole line's value (the
+    integral is additive); far apart it is m_a m_b / d."""
+    import numpy as np
+    K = np.zeros((len(fa.d), len(fb.d)))
+    la, lb = fa.length, fb.length
+    ga, gb = 0.2235 * (fa.width + fa.t), 0.2235 * (fb.width + fb.t)
+    for d in (0, 1):
+        ia, ib = np.nonzero(fa.d == d)[0], np.nonzero(fb.d == d)[0]
+        if not len(ia) or not len(ib):
             continue
+        pa, qa = (fa.x, fa.y) if d == 0 else (fa.y, fa.x)
+        pb, qb = (fb.x, fb.y) if d == 0 else (fb.y, fb.x)
+        for s0 in range(0, len(ia), chunk):
+            r = ia[s0:s0 + chunk]
+            rho = np.sqrt((qa[r, None] - qb[None, ib]) ** 2 + (fa.z[r, None] - fb.z[None, ib]) ** 2
+                          + ga[r, None] * gb[None, ib])
+            s = pb[None, ib] - pa[r, None]
+            h1, h2 = la[r, None] / 2, lb[None, ib] / 2
+            di = _g2(s + h1 + h2, rho) - _g2(s + h1 - h2, rho) - _g2(s - h1 + h2, rho) + _g2(s - h1 - h2, rho)
+            K[np.ix_(r, ib)] = 1e-7 * 1e-6 * di / (la[r, None] * lb[None, ib])
+    return K
+
+
+@dataclass
+class NetInductance:
+    """The partial inductance of one wire net, referred to one of its ports (`ref`): L[a, b] (P x P, H; row and
+    column `ref` zero) = the mutual partial inductance of the current fields 'unit current in at port a, out at ref'
+    and 'in at b, out at ref' (the other ports open). The path inductance between any two ports is
+    (e_a - e_b)^T L (e_a - e_b) (fields superpose). `fil` holds the fields' filaments (columns: ports, the ref's zero)
+    for the coupling to other nets; `elements` the indices of the net's R elements in wire_resistors' list."""
+    net: str
+    nodes: list
+    ref: int
+    L: object
+    fil: Filaments | None = None
+    elements: list = field(default_factory=list)
+
+    def pair(self, a: int, b: int) -> float:
+        return float(self.L[a, a] + self.L[b, b] - 2 * self.L[a, b])
+
+
+def port_fields_inductance(edges, grids, fields, cx, cy, sheet, stack, name="", nodes=()):
+    """NetInductance of a net from its grid edges and the potential fields (a generator of (port index, phi) for every
+    port but port 0, unit current in at that port and out at port 0)."""
+    import numpy as np
+    groups = [(i, A, Bc, direction) for (i, A, Bc, direction) in edges if len(A)]
+    P = len(nodes)
+    if not groups:
+        return NetInductance(name, list(nodes), 0, np.zeros((P, P)))
+    EX, EY, LAY, DIR, H = [], [], [], [], []
+    for (i, A, Bc, direction) in groups:
         h_um = grids[i]["h"] * 1e-3
-        mom = (phi[A] - phi[Bc]) / sheet[i] * h_um * 1e-6   # current moment of each edge (A m), +x / +y
-        L_.append(np.full(len(A), i))
         EX.append(0.5 * (cx[A] + cx[Bc]))
         EY.append(0.5 * (cy[A] + cy[Bc]))
-        MX.append(mom if direction == 0 else np.zeros(len(A)))
-        MY.append(mom if direction == 1 else np.zeros(len(A)))
-    if not L_:
-        return 0.0
-    L_, EX, EY = np.concatenate(L_), np.concatenate(EX), np.concatenate(EY)
-    MX, MY = np.concatenate(MX), np.concatenate(MY)
+        LAY.append(np.full(len(A), i))
+        DIR.append(np.full(len(A), direction))
+        H.append(np.full(len(A), h_um))
+    EX, EY, LAY, DIR, H = (np.concatenate(v) for v in (EX, EY, LAY, DIR, H))
     B = L_BLOCK_UM
-    while True:   # coarser blocks for a large net: the double sum is O(blocks^2)
+    while True:   # coarser blocks for a large net
         ix, iy = np.floor(EX / B).astype(np.int64), np.floor(EY / B).astype(np.int64)
-        # the blocks (layer, ix, iy) as one integer, layer first, then ix, then iy: the same lexicographic order as
-        # np.unique(..., axis=0) on the rows gives, at a 1-D sort's cost (the row-wise unique sorted a void dtype and
-        # took ~4 of the LNA extraction's ~7.5 CPU-minutes)
         x0, y0 = ix.min(), iy.min()
         nx, ny = int(ix.max() - x0) + 1, int(iy.max() - y0) + 1
-        flat, inv = np.unique((L_.astype(np.int64) * nx + (ix - x0)) * ny + (iy - y0), return_inverse=True)
-        keys = np.stack([flat // (nx * ny), (flat // ny) % nx + x0, flat % ny + y0], axis=1)
-        if len(keys) <= L_MAX_BLOCKS:
+        flat, inv = np.unique((LAY.astype(np.int64) * nx + (ix - x0)) * ny + (iy - y0), return_inverse=True)
+        if len(flat) <= L_MAX_BLOCKS:
             break
         B *= 1.5
-    inv = inv.ravel()
-    mx = np.bincount(inv, weights=MX, minlength=len(keys))
-    my = np.bincount(inv, weights=MY, minlength=len(keys))
-    px, py = (keys[:, 1] + 0.5) * B, (keys[:, 2] + 0.5) * B
-    pz = np.array([stack[int(i)][0] + stack[int(i)][1] / 2 for i in keys[:, 0]])
-    tk = np.array([stack[int(i)][1] for i in keys[:, 0]])
-    keep = np.hypot(mx, my) > 1e-6 * np.abs(np.hypot(mx, my)).max()
-    mx, my, px, py, pz, tk = mx[keep], my[keep], px[keep], py[keep], pz[keep], tk[keep]
-    d = np.sqrt((px[:, None] - px[None, :]) ** 2 + (py[:, None] - py[None, :]) ** 2
-                + (pz[:, None] - pz[None, :]) ** 2) * 1e-6
-    np.fill_diagonal(d, np.inf)
-    mutual = MU0 / (4 * math.pi) * ((mx[:, None] * mx[None, :] + my[:, None] * my[None, :]) / d).sum()
-    # self term: a block carrying current I over length B is a bar B long, B wide: L_bar * I^2, I = |m| / B
-    cur = np.hypot(mx, my) / (B * 1e-6)
-    selfs = sum(bar_inductance(B, B, t) * c * c for t, c in zip(tk, cur))
-    return float(mutual + selfs)
+    fid = 2 * inv.ravel() + DIR
+    nf = 2 * len(flat)
+    mom = np.zeros((nf, P))
+    wgt_e = np.zeros(len(EX))
+    for k, phi in fields:
+        cur = []
+        for (i, A, Bc, direction) in groups:
+            cur.append((phi[A] - phi[Bc]) / sheet[i])
+        cur = np.concatenate(cur) * H          # A um per edge
+        mom[:, k] = np.bincount(fid, weights=cur, minlength=nf)
+        wgt_e += np.abs(cur)
+    W = np.bincount(fid, weights=wgt_e, minlength=nf)
+    live = W > 1e-9 * W.max() if W.max() > 0 else W > 0
+    Ws = np.where(W > 0, W, 1.0)
+    x = np.bincount(fid, weights=wgt_e * EX, minlength=nf) / Ws
+    y = np.bincount(fid, weights=wgt_e * EY, minlength=nf) / Ws
+    al = np.where(DIR == 0, EX - x[fid], EY - y[fid])
+    ac = np.where(DIR == 0, EY - y[fid], EX - x[fid])
+    # each edge stands for a segment h long (cell centre to cell centre) and a strip h wide
+    s_al = np.bincount(fid, weights=wgt_e * (al ** 2 + H ** 2 / 12), minlength=nf) / Ws
+    s_ac = np.bincount(fid, weights=wgt_e * (ac ** 2 + H ** 2 / 12), minlength=nf) / Ws
+    lay_f = np.zeros(nf, dtype=np.int64)
+    lay_f[fid] = LAY
+    z = np.array([stack[int(i)][0] + stack[int(i)][1] / 2 for i in lay_f])
+    t = np.array([stack[int(i)][1] for i in lay_f])
+    dirs = np.arange(nf) % 2
+    fil = Filaments(dirs[live], x[live], y[live], z[live], t[live], W[live], s_al[live], s_ac[live], mom[live])
+    K = filament_kernel(fil, fil)
+    Lm = fil.mom.T @ K @ fil.mom
+    Lm = 0.5 * (Lm + Lm.T)
+    # a Gram matrix of independent fields is positive definite; the lumped kernel may leave round-off below zero
+    ev, V = np.linalg.eigh(Lm[1:, 1:]) if P > 1 else (np.zeros(0), np.zeros((0, 0)))
+    if len(ev) and ev.min() < 0:
+        ev = np.clip(ev, 0, None)
+        Lm[1:, 1:] = (V * ev) @ V.T
+    # the reference: the port whose branches are shortest in all (sum of the ports' path L to it)
+    diag = np.diag(Lm)
+    cost = diag.sum() - 2 * Lm.sum(axis=0) + P * diag
+    r = int(np.argmin(cost))
+    T = np.eye(P)
+    T[:, r] -= 1.0                      # column a of T^T: e_a - e_r
+    Lr = T @ Lm @ T.T
+    Lr[r, :] = 0.0
+    Lr[:, r] = 0.0
+    fil.mom = fil.mom @ T.T
+    return NetInductance(name, list(nodes), r, Lr, fil)
+
+
+def net_mutuals(nets: list, k_min: float = K_MIN) -> list:
+    """[(net index a, port a, net index b, port b, M in H)] between the port branches of different nets whose
+    coupling coefficient |M| / sqrt(L_a L_b) reaches k_min, from each net's coarsened filaments. A pair of nets
+    whose point-current bound |M| <= 1e-7 sum|m_a| sum|m_b| / gap cannot reach k_min is not computed."""
+    import numpy as np
+    coarse = []
+    for n in nets:
+        if n.fil is None or len(n.fil.d) == 0:
+            coarse.append(None)
+            continue
+        c = n.fil.coarsened(L_MAX_BLOCKS_MUTUAL, L_BLOCK_UM)
+        half = np.maximum(c.length, c.width) / 2
+        box = (np.min(c.x - half), np.min(c.y - half), np.max(c.x + half), np.max(c.y + half))
+        coarse.append((c, box, np.abs(c.mom).sum(axis=0)))
+    out = []
+    for qa in range(len(nets)):
+        for qb in range(qa + 1, len(nets)):
+            if coarse[qa] is None or coarse[qb] is None:
+                continue
+            (ca, ba, sa), (cb, bb, sb) = coarse[qa], coarse[qb]
+            La, Lb = np.diag(nets[qa].L), np.diag(nets[qb].L)
+            pa = [k for k in range(len(La)) if La[k] > L_MIN_H]
+            pb = [k for k in range(len(Lb)) if Lb[k] > L_MIN_H]
+            if not pa or not pb:
+                continue
+            gap = max(ba[0] - bb[2], bb[0] - ba[2], ba[1] - bb[3], bb[1] - ba[3], 0.0)
+            if gap > 0:
+                bound = 1e-7 * 1e-6 * np.outer(sa[pa], sb[pb]) / gap
+                if np.all(bound < k_min * np.sqrt(np.outer(La[pa], Lb[pb]))):
+                    continue
+            M = ca.mom[:, pa].T @ filament_kernel(ca, cb) @ cb.mom[:, pb]
+            k = M / np.sqrt(np.outer(La[pa], Lb[pb]))
+            for i, j in zip(*np.nonzero(np.abs(k) >= k_min)):
+                out.append((qa, pa[i], qb, pb[j], float(M[i, j])))
+    return out
 
 
 def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None, corners: dict | None = None) -> list:
+                   stack: dict | None = None, corners: dict | None = None, inductance: list | None = None) -> list:
     """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
     two port nodes needs none. With `corners` (resistance_sets()), each element becomes
     (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the same grid reduced once per level, tc1 from the
-    typical solution; `sheet`, `cut` are then the typical ones."""
+    typical solution; `sheet`, `cut` are then the typical ones. With `stack` and an `inductance` list, each net's
+    NetInductance is appended to it, its `elements` the indices of the net's elements in the returned list."""
     out = []
     names = ("min", "max")
     for w in wires:
+        first, held = len(out), [] if inductance is not None else None
         if corners is None:
-            out += grid_resistors(w, sheet, cut, via_area_um2, stack)
-            continue
-        base, tabs, tcs = grid_resistors(w, sheet, cut, via_area_um2, stack, levels=[corners[lv] for lv in names],
-                                         tc=corners["tc1"])
-        for a, b, r, ind in base:
-            lo, hi = (tab[(a, b)] for tab in tabs)
-            out.append((a, b, r, ind, lo, hi, tcs[(a, b)]))
+            out += grid_resistors(w, sheet, cut, via_area_um2, stack, inductance=held)
+        else:
+            base, tabs, tcs = grid_resistors(w, sheet, cut, via_area_um2, stack,
+                                             levels=[corners[lv] for lv in names], tc=corners["tc1"], inductance=held)
+            for a, b, r, ind in base:
+                lo, hi = (tab[(a, b)] for tab in tabs)
+                out.append((a, b, r, ind, lo, hi, tcs[(a, b)]))
+        for nl in held or []:
+            nl.elements = list(range(first, len(out)))
+            inductance.append(nl)
     return out
+
+
+def inductor_lines(res: list, nets: list, find=lambda n: n, mutuals: list | None = None):
+    """(R lines' node map, inductor and K lines, notes) of the nets' partial inductance (NetInductance list, from
+    wire_resistors) - the consistent assembly of a multi-port net (see the module docstring):
+
+    - each port a other than the net's reference port gets a branch inductor LP (L[a, a]: its path inductance to the
+      reference) from its node to an inner node; the net's Kron-reduced R mesh joins the inner nodes (the reference's
+      own node stands for its inner one);
+    - the branches of one net are coupled by K lines (k = L[a, b] / sqrt(L[a, a] L[b, b])): between ports a and b the
+      network's impedance is then R_ab + j w (L[a, a] + L[b, b] - 2 L[a, b]) at every frequency - the Kron
+      resistance and the path inductance of the grid's current field for that pair, exactly (the port currents flow
+      through their own branches whatever the R mesh does with them);
+    - `mutuals` (net_mutuals) couple branches of different nets: K lines with k = M / sqrt(L_a L_b).
+
+    Returns ({(net index, port node): inner node}, lines, notes); `find` maps a node to its alias in the netlist. The
+    inductance matrix of all the branches written is checked positive semi-definite (a non-passive set of K lines
+    would be a source of energy): if the couplings between nets break it they are scaled down until it holds, and
+    that is noted."""
+    import numpy as np
+    inner, names, lines, notes = {}, {}, [], []
+    vals = []
+    for q, nl in enumerate(nets):
+        for k, node in enumerate(nl.nodes):
+            if k == nl.ref or nl.L[k, k] <= L_MIN_H:
+                continue
+            name = f"LP{len(vals)}"
+            inner[(q, node)] = f"lp{len(vals)}"
+            names[(q, k)] = (name, len(vals))
+            vals.append(float(nl.L[k, k]))
+            lines.append(f"{name} {find(node)} {inner[(q, node)]} {nl.L[k, k]:.9g}")
+    n = len(vals)
+    Lmat = np.diag(vals) if n else np.zeros((0, 0))
+    pairs_in, pairs_out = [], []
+    for q, nl in enumerate(nets):
+        ks = [k for k in range(len(nl.nodes)) if (q, k) in names]
+        for i, a in enumerate(ks):
+            for b in ks[i + 1:]:
+                c = nl.L[a, b] / math.sqrt(nl.L[a, a] * nl.L[b, b])
+                if abs(c) >= K_MIN_NET:
+                    pairs_in.append((names[(q, a)], names[(q, b)], float(nl.L[a, b])))
+    for qa, a, qb, b, m in mutuals or []:
+        if (qa, a) in names and (qb, b) in names:
+            pairs_out.append((names[(qa, a)], names[(qb, b)], m))
+    for (_, i), (_, j), m in pairs_in:
+        Lmat[i, j] = Lmat[j, i] = m
+    scale = 1.0
+    for _ in range(40):
+        Lt = Lmat.copy()
+        for (_, i), (_, j), m in pairs_out:
+            Lt[i, j] = Lt[j, i] = scale * m
+        d = np.sqrt(np.diag(Lt)) if n else np.zeros(0)
+        if not n or np.linalg.eigvalsh(Lt / np.outer(d, d)).min() >= -1e-9:
+            break
+        scale *= 0.8
+    else:
+        scale = 0.0
+    if pairs_out and scale < 1.0:
+        notes.append(f"couplings between nets scaled by {scale:.3g} to keep the inductance matrix passive")
+    for (na, i), (nb, j), m in pairs_in + [(a, b, scale * m) for a, b, m in pairs_out]:
+        c = max(-0.999999, min(0.999999, m / math.sqrt(vals[i] * vals[j])))
+        if c != 0.0:
+            # 9 digits: a pair's path L is a difference of branch terms (La + Lb - 2 k sqrt(La Lb))
+            lines.append(f"K{na[1:]}_{nb[2:]} {na} {nb} {c:.9g}")
+    return inner, lines, notes
+
+
+def rl_lines(res: list, nets: list, find=lambda n: n, mutuals: list | None = None):
+    """(lines, inductors, K lines, notes): the wire resistors of `res` (wire_resistors with corners) - each at the
+    deck's RC level (otrex_rc_r, rc_params) and with its tc1 about TNOM = 27 C - between the inner nodes of their
+    net's port branches, then the branch inductors and their K lines (inductor_lines). Elements whose two ends are
+    one node (find) are left out."""
+    inner, llines, notes = inductor_lines(res, nets, find, mutuals)
+    net_of = {e: q for q, nl in enumerate(nets) for e in nl.elements}
+    lines = []
+    for k, (a, b, r, ind, r_min, r_max, tc1) in enumerate(res):
+        if find(a) == find(b):
+            continue
+        q = net_of.get(k)
+        a, b = inner.get((q, a), find(a)), inner.get((q, b), find(b))
+        val = f"{r_expression(max(r_min, 1e-4), max(r, 1e-4), max(r_max, 1e-4))} tc1={tc1:.6g}"
+        lines.append(f"RP{k} {a} {b} {val}")
+    n_l = sum(1 for ln in llines if ln.startswith("L"))
+    n_k = sum(1 for ln in llines if ln.startswith("K"))
+    return lines + llines, n_l, n_k, notes
 
 
 def via_cut_areas(vias: dict) -> dict:
@@ -955,6 +1230,7 @@ class Extraction:
     wires: int
     notes: list
     n_ind: int = 0
+    n_k: int = 0             # K lines: couplings of the port branch inductors (within and between nets)
     cached: bool = False     # served by the extraction cache (run_block): the same inputs were extracted before
 
 
@@ -1012,11 +1288,12 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     for (dev, term), node in tports.items():
         if node in hub_of:
             al.join(main[hub_of[node]], node, keep=main[hub_of[node]])
-    res = []
+    res, inds = [], []
     if with_r:
         sets = resistance_sets()
         sheet, cut = sets["typ"]
-        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets)
+        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets,
+                             inductance=inds)
     else:
         for w in wires:
             for node, *_ in w.ports:
@@ -1053,19 +1330,8 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             lines += [f"X{cls[0].upper()}{nm}_{i} {conn} {form(params)}" for i in range(m)]
             continue
         lines.append(f"X{cls[0].upper()}{nm} {conn} {form(params)}" + (f" m={m}" if m != 1 else ""))
-    rlines, n_l = [], 0
-    for k, (a, b, r, ind, r_min, r_max, tc1) in enumerate(res):
-        a, b = al.find(a), al.find(b)
-        if a == b:
-            continue
-        # the RC corner's level by otrex_rc_r (rc_params), the temperature by tc1 about TNOM = 27 C
-        val = f"{r_expression(max(r_min, 1e-4), max(r, 1e-4), max(r_max, 1e-4))} tc1={tc1:.6g}"
-        if ind > 1e-15:   # the path's partial inductance in series with its resistance
-            rlines.append(f"RP{k} {a} lp{k} {val}")
-            rlines.append(f"LP{k} lp{k} {b} {ind:.6g}")
-            n_l += 1
-        else:
-            rlines.append(f"RP{k} {a} {b} {val}")
+    rlines, n_l, n_k, lnotes = rl_lines(res, inds, al.find, net_mutuals(inds) if inds else [])
+    notes += lnotes
     clines, c_total = [], 0.0
     if with_c:
         csub, coup = magic_caps(metals, vias, wires, work / "magic", dbu, mim=mim)
@@ -1090,7 +1356,8 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
                 clines.append(f"CP{len(clines)} {first[a]} {first[b]} {{{c:.6g}*otrex_rc_c}}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
             "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
-            f"* {len(lines)} devices, {len(res)} wire resistors ({n_l} with their partial inductance), "
+            f"* {len(lines)} devices, {len(res)} wire resistors, {n_l} port branch inductors and {n_k} couplings (K) of "
+            "the nets' partial inductance, "
             f"{len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),
@@ -1098,7 +1365,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             *[f"* note: {n}" for n in notes],
             f".subckt {subckt} {' '.join(pins)}"]
     text = "\n".join(head + lines + rlines + clines + [f".ends {subckt}", ""])
-    return Extraction(text, len(res), len(clines), c_total, len(wires), notes, n_l)
+    return Extraction(text, len(res), len(clines), c_total, len(wires), notes, n_l, n_k=n_k)
 
 
 # ------------------------------------------------------------------------------------------------ block flow

@@ -1,7 +1,9 @@
 """Parasitic extraction (otrex.pex) proven on structures whose R and C are known by hand, and on a small cell of
 kit devices (tests/cases/pex_cell.py) whose extraction must give back its schematic's devices; planted faults."""
+import math
 import re
 
+import numpy as np
 import pytest
 
 from otrex import kit, pex
@@ -240,3 +242,253 @@ def test_partial_inductance_sees_the_path_shape():
     hair = (_box_region(0, 0, 200, 10) + _box_region(0, 24, 200, 34) + _box_region(190, 0, 200, 34)).merged()
     _, l_hair = _two_port_l({6: hair}, (0, 0, 0.5, 10), (0, 24, 0.5, 34), 6)
     assert l_hair < 0.8 * legs
+
+
+# ------------------------------------------------------------------------------------------------ partial inductance
+# Known answers for the nets' partial inductance (issue 15): Grover's closed forms, and a brute-force solve of the
+# whole grid - every edge a filament with its R and every pair of parallel edges their Neumann mutual, the complete
+# R + jwL network solved at the frequency (no blocks, no Kron reduction, no port branches).
+F0 = 5.5e9
+
+
+def _grover_mutual(l_um: float, d_um: float) -> float:
+    """Mutual inductance (H) of two parallel filaments of length l, d apart, side by side (Grover)."""
+    l, d = l_um * 1e-6, d_um * 1e-6
+    return 2e-7 * l * (math.log(l / d + math.sqrt(1 + (l / d) ** 2)) - math.sqrt(1 + (d / l) ** 2) + d / l)
+
+
+def _filament_m(l1, l2, s, rho):
+    """Neumann integral (um) of two parallel segments [0, l1] and [s, s + l2], rho apart: Grover's four-term form."""
+    def f(u):
+        return u * np.log(u / rho + np.sqrt(1 + (u / rho) ** 2)) - np.sqrt(u * u + rho * rho)
+    return f(s + l2) - f(s) - f(s + l2 - l1) + f(s - l1)
+
+
+def _brute_force(conductors, ports, layer, h_um, freqs, shorts=()):
+    """{(port a, port b): Z at each frequency} between every two ports (a in, b out, the others open) of the
+    conductors {net: [(x0, y0, x1, y1), ...]} on one layer: the union rasterised on cells of pitch h_um, each pair of
+    neighbouring cells an edge filament (R = sheet, self L = Grover's bar of h x h x t), every two parallel edges
+    coupled by their Neumann mutual (side by side at their centre distance, collinear at the section's GMD), ports
+    the cells inside their box {name: (x0, y0, x1, y1)} at one node, `shorts` pairs of ports joined."""
+    sheet, _ = pex.kit_resistances()
+    t = pex.kit_stack()[layer][1]
+    cells = {}
+    for net, rects in conductors.items():
+        for x0, y0, x1, y1 in rects:
+            for i in range(int(round(x0 / h_um)), int(round(x1 / h_um))):
+                for j in range(int(round(y0 / h_um)), int(round(y1 / h_um))):
+                    cells[(i, j)] = net
+    node = {}
+    for c in cells:
+        x, y = (c[0] + 0.5) * h_um, (c[1] + 0.5) * h_um
+        hit = [p for p, (x0, y0, x1, y1) in ports.items() if x0 <= x <= x1 and y0 <= y <= y1]
+        node[c] = hit[0] if hit else c
+    alias = {a: a for a in ports}
+    for a, b in shorts:
+        alias[b] = a
+    node = {c: alias.get(n, n) if isinstance(n, str) else n for c, n in node.items()}
+    edges = []
+    for (i, j) in cells:
+        for d, (di, dj) in enumerate(((1, 0), (0, 1))):
+            o = (i + di, j + dj)
+            if o in cells and cells[o] == cells[(i, j)] and node[o] != node[(i, j)]:
+                edges.append((node[(i, j)], node[o], d, (i + 0.5 + di / 2) * h_um, (j + 0.5 + dj / 2) * h_um))
+    names = sorted({e[0] for e in edges} | {e[1] for e in edges}, key=str)
+    ix = {n: k for k, n in enumerate(names)}
+    E = len(edges)
+    A = np.zeros((E, len(names)))
+    for k, (a, b, *_) in enumerate(edges):
+        A[k, ix[a]], A[k, ix[b]] = 1.0, -1.0
+    Lm = np.zeros((E, E))
+    g = 0.2235 * (h_um + t)
+    for d in (0, 1):
+        ks = [k for k, e in enumerate(edges) if e[2] == d]
+        p = np.array([edges[k][3 + d] for k in ks])          # along
+        q = np.array([edges[k][4 - d] for k in ks])          # across
+        rho = np.abs(q[:, None] - q[None, :])
+        rho = np.where(rho < 1e-9, g, rho)
+        s = p[None, :] - p[:, None] - h_um / 2 + h_um / 2    # start of segment 2 minus start of segment 1
+        Lm[np.ix_(ks, ks)] = 1e-13 * _filament_m(h_um, h_um, s, rho)
+    out = {}
+    pnames = [p for p in ports if alias[p] == p]
+    for f in freqs:
+        Zb = np.diag(np.full(E, sheet[layer])) + 2j * math.pi * f * Lm
+        Y = A.T @ np.linalg.solve(Zb, A)
+        for a in pnames:
+            for b in pnames:
+                if a == b:
+                    continue
+                keep = [k for k in range(len(names)) if k != ix[b]]
+                I = np.zeros(len(keep), dtype=complex)
+                I[keep.index(ix[a])] = 1.0
+                v = np.linalg.solve(Y[np.ix_(keep, keep)], I)
+                out.setdefault((a, b), []).append(v[keep.index(ix[a])])
+    return out
+
+
+def _netlist_z(lines, a, b, f):
+    """Impedance between nodes a and b (1 A in at a, out at b) of R, L and K lines at frequency f, by nodal analysis
+    with the inductor currents as unknowns (R values at the typical level)."""
+    rs, ls, ks = [], {}, []
+    for ln in lines:
+        t = ln.split()
+        if t[0].startswith("R"):
+            rs.append((t[1], t[2], _r_at(ln, 0)))
+        elif t[0].startswith("L"):
+            ls[t[0]] = (t[1], t[2], float(t[3]))
+        elif t[0].startswith("K"):
+            ks.append((t[1], t[2], float(t[3])))
+    nodes = sorted({n for x, y, _ in rs for n in (x, y)} | {n for x, y, _ in ls.values() for n in (x, y)})
+    ix = {n: k for k, n in enumerate(nodes)}
+    lk = {n: k for k, n in enumerate(ls)}
+    N, M = len(nodes), len(ls)
+    S = np.zeros((N + M, N + M), dtype=complex)
+    w = 2 * math.pi * f
+    for x, y, r in rs:
+        for p, q, s in ((x, x, 1), (y, y, 1), (x, y, -1), (y, x, -1)):
+            S[ix[p], ix[q]] += s / r
+    for name, (x, y, val) in ls.items():
+        k = N + lk[name]
+        S[ix[x], k] += 1
+        S[ix[y], k] -= 1
+        S[k, ix[x]] += 1
+        S[k, ix[y]] -= 1
+        S[k, k] -= 1j * w * val
+    for l1, l2, c in ks:
+        m = c * math.sqrt(ls[l1][2] * ls[l2][2])
+        S[N + lk[l1], N + lk[l2]] -= 1j * w * m
+        S[N + lk[l2], N + lk[l1]] -= 1j * w * m
+    keep = [k for k in range(N + M) if k != ix[b]]
+    I = np.zeros(N + M, dtype=complex)
+    I[ix[a]] = 1.0
+    v = np.linalg.solve(S[np.ix_(keep, keep)], I[keep])
+    return v[keep.index(ix[a])]
+
+
+def _extract_rl(conductors, ports, layer, with_mutual=True):
+    """(netlist lines, NetInductance list) of conductors {net: [boxes]} with ports {name: (net, box)} through the
+    extraction's own assembly (wire_resistors -> rl_lines), at the typical level."""
+    sets = pex.resistance_sets()
+    ws = []
+    for net, rects in conductors.items():
+        reg = _box_region(*rects[0])
+        for r in rects[1:]:
+            reg += _box_region(*r)
+        w = pex.WireNet(net, {layer: reg.merged()})
+        w.ports = [(p, "poly", layer, _box_region(*bx)[0]) for p, (n, bx) in ports.items() if n == net]
+        ws.append(w)
+    inds = []
+    res = pex.wire_resistors(ws, *sets["typ"], {}, pex.kit_stack(), corners=sets, inductance=inds)
+    lines, *_ = pex.rl_lines(res, inds, mutuals=pex.net_mutuals(inds) if with_mutual else [])
+    return lines, inds, res
+
+
+def _pairs_checked(lines, inds, res, brute, tol_l, tol_r):
+    """Every port pair of every net: the netlist's impedance at 5.5 GHz against (1) the grid's own pair values
+    (Kron R + j w path L: the assembly is exact) and (2) the brute-force solve (tol_l on L, tol_r on R)."""
+    w = 2 * math.pi * F0
+    worst = 0.0
+    for nl in inds:
+        for a in range(len(nl.nodes)):
+            for b in range(a + 1, len(nl.nodes)):
+                na, nb = nl.nodes[a], nl.nodes[b]
+                z = _netlist_z(lines, na, nb, F0)
+                r_grid = _rtotal([r[:3] for r in res], na, nb)
+                assert z.real == pytest.approx(r_grid, rel=1e-5)       # R written to 6 digits
+                assert z.imag / w == pytest.approx(nl.pair(a, b), rel=1e-5)
+                zb = brute[(na, nb)]
+                assert z.imag / w == pytest.approx(zb[-1].imag / w, rel=tol_l), (na, nb)
+                assert z.real == pytest.approx(zb[0].real, rel=tol_r), (na, nb)
+                worst = max(worst, abs(z.imag / zb[-1].imag - 1))
+    return worst
+
+
+def test_a_t_junction_s_three_ports_match_grover_and_the_brute_force_solve():
+    """A T of 2 um Metal2 bars (a 100 um crossbar, a 50 um stem from its middle), a port at each end: between any two
+    ends the netlist's impedance at 5.5 GHz is the grid's Kron R + j w path L exactly, within 3 % of a brute-force
+    solve of the whole grid at 5.5 GHz; the crossbar's ends see Grover's straight bar, an end and the stem's foot the
+    two legs in series (orthogonal legs do not couple). Planted fault: each mesh branch carrying its own pair's full
+    path L in series (the former assembly, issue 15) misses the brute force by more than 10 %."""
+    bars = {"t": [(0, 0, 100, 2), (49, -50, 51, 0)]}
+    ports = {"A": ("t", (0, 0, 0.5, 2)), "B": ("t", (99.5, 0, 100, 2)), "C": ("t", (49, -50, 51, -49.5))}
+    lines, inds, res = _extract_rl(bars, ports, 1)
+    brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [1e3, F0])
+    # R within 10 %: the R grid's raster error (a 2 um line is 6 or 7 cells of 0.33 um by its alignment: up to
+    # 1 / CELLS_ACROSS), not the assembly's (the netlist's R is the grid's Kron R to 1e-6)
+    _pairs_checked(lines, inds, res, brute, 0.03, 0.10)
+    t = pex.kit_stack()[1][1]
+    w = 2 * math.pi * F0
+    assert _netlist_z(lines, "A", "B", F0).imag / w == pytest.approx(pex.bar_inductance(99.5, 2, t), rel=0.03)
+    legs = pex.bar_inductance(49.5, 2, t) + pex.bar_inductance(49.5, 2, t)
+    assert _netlist_z(lines, "A", "C", F0).imag / w == pytest.approx(legs, rel=0.06)
+    # the former assembly: each element (R_ab in series with the pair's path L, uncoupled)
+    old = []
+    for k, (a, b, r, ind, *_rest) in enumerate(res):
+        old += [f"RP{k} {a} m{k} {{{r:.9g}}}", f"LP{k} m{k} {b} {ind:.9g}"]
+    errs = [abs(_netlist_z(old, a, b, F0).imag / brute[(a, b)][-1].imag - 1) for a, b in (("A", "B"), ("A", "C"))]
+    assert max(errs) > 0.10, errs
+
+
+def test_a_comb_s_ports_match_the_brute_force_solve():
+    """A comb: a 44 um Metal2 spine with three 30 um fingers (2 um wide, 16 um pitch), a port at the spine's left end
+    and at each finger's tip - six port pairs, each within 3 % (L at 5.5 GHz) of the brute-force solve and exact
+    against the grid's own pair values."""
+    fingers = [(10 + 16 * k, 2, 12 + 16 * k, 32) for k in range(3)]
+    bars = {"c": [(0, 0, 44, 2)] + fingers}
+    ports = {"S": ("c", (0, 0, 0.5, 2))}
+    ports.update({f"F{k}": ("c", (x0, 31.5, x1, 32)) for k, (x0, _, x1, _) in enumerate(fingers)})
+    lines, inds, res = _extract_rl(bars, ports, 1)
+    brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [1e3, F0])
+    _pairs_checked(lines, inds, res, brute, 0.03, 0.10)
+
+
+def test_two_parallel_bars_of_two_nets_couple_by_grover_s_mutual_inductance():
+    """Two 200 um Metal2 bars, 2 um wide, 6 um apart (centres), on two nets: the K line between their branches gives
+    M = k sqrt(L1 L2) within 3 % of Grover's mutual inductance of two filaments 200 um long, 6 um apart; bars 1000 um
+    apart (Grover: k = 1.6 %, below K_MIN) get none."""
+    bars = {"a": [(0, 0, 200, 2)], "b": [(0, 6, 200, 8)]}
+    ports = {"A1": ("a", (0, 0, 0.5, 2)), "A2": ("a", (199.5, 0, 200, 2)),
+             "B1": ("b", (0, 6, 0.5, 8)), "B2": ("b", (199.5, 6, 200, 8))}
+    lines, inds, res = _extract_rl(bars, ports, 1)
+    ls = {ln.split()[0]: (ln.split()[1], float(ln.split()[3])) for ln in lines if ln.startswith("L")}
+    ks = [ln.split() for ln in lines if ln.startswith("K")]
+    assert len(ls) == 2 and len(ks) == 1
+    _, l1, l2, c = ks[0]
+    m = float(c) * math.sqrt(ls[l1][1] * ls[l2][1])
+    assert abs(m) == pytest.approx(_grover_mutual(199.5, 6.0), rel=0.03)
+    far = {"a": [(0, 0, 200, 2)], "b": [(0, 1000, 200, 1002)]}
+    fports = {"A1": ("a", (0, 0, 0.5, 2)), "A2": ("a", (199.5, 0, 200, 2)),
+              "B1": ("b", (0, 1000, 0.5, 1002)), "B2": ("b", (199.5, 1000, 200, 1002))}
+    flines, *_ = _extract_rl(far, fports, 1)
+    assert not any(ln.startswith("K") for ln in flines)
+
+
+def test_an_l_shaped_return_path_s_loop_inductance_is_the_brute_force_s():
+    """A 100 um Metal2 signal bar and its return on another net: an L (a bar parallel to it, 10 um away, and a leg
+    down to the signal's far end), the two joined there: the loop's impedance from the netlist (branches of both nets
+    and the K lines between them) within 4 % of the brute-force solve of both conductors together at 5.5 GHz; the
+    same netlist without the couplings between nets reads more than 20 % high."""
+    bars = {"s": [(0, 0, 100, 2)], "g": [(0, 10, 104, 12), (102, 3, 104, 10)]}
+    ports = {"S1": ("s", (0, 0, 0.5, 2)), "S2": ("s", (99.5, 0, 100, 2)),
+             "G1": ("g", (0, 10, 0.5, 12)), "G2": ("g", (102, 3, 104, 3.5))}
+    lines, inds, res = _extract_rl(bars, ports, 1)
+    short = ["RSHORT S2 G2 {1e-6}"]
+    # the loop: in at S1, along the signal, across the short, back along the return to G1
+    loop = lambda ls: _netlist_z([*ls, *short], "S1", "G1", F0)  # noqa: E731
+    brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [F0], shorts=[("S2", "G2")])
+    w = 2 * math.pi * F0
+    zb = brute[("S1", "G1")][0]
+    assert loop(lines).imag / w == pytest.approx(zb.imag / w, rel=0.04)
+    net_of = {ln.split()[0]: ports[ln.split()[1]][0] for ln in lines if ln.startswith("L")}
+    uncoupled = [ln for ln in lines if not (ln.startswith("K") and net_of[ln.split()[1]] != net_of[ln.split()[2]])]
+    assert len(uncoupled) < len(lines)
+    assert loop(uncoupled).imag > 1.2 * zb.imag
+
+
+def test_the_self_term_of_1_and_2_um_lines_is_grover_s():
+    """100 um lines 1 um (Metal1) and 2 um (Metal2) wide: path L within 2 % of Grover's bar (the filaments take each
+    block's own width from its current's spread; 4 um blocks of the line's width read 9-24 % low before)."""
+    stack = pex.kit_stack()
+    for layer, wd in ((0, 1.0), (1, 2.0), (1, 1.0)):
+        _, ind = _two_port_l({layer: _box_region(0, 0, 100, wd)}, (0, 0, 0.5, wd), (99.5, 0, 100, wd), layer)
+        assert ind == pytest.approx(pex.bar_inductance(99.5, wd, stack[layer][1]), rel=0.02), (layer, wd)
