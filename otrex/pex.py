@@ -22,6 +22,31 @@ this kit. So each tool does only what it does right:
   the grid is reduced at each level (and gives each element's first-order tc1 from the typical solution), and
   each wire resistor is written as an expression of the deck's RC corner (otrex_rc_r, rc_params) with its tc1 -
   the simulation's temperature sets it.
+- Wire L (partial inductance, issue 15): from the same grid. For each port a of a net (other than port 0) the
+  current field 'unit current in at a, out at port 0, the other ports open' (one solve of the factorised grid); the
+  edge currents are gathered per block, layer and direction into straight filaments, each with its current-weighted
+  centroid and its own length and width (from the spread of its current: a 1 um line in a 4 um block is a 1 um
+  filament - the 4 um block taken as a 4 um-wide bar read 1-2 um lines 15-27 % low), and the fields' mutual
+  partial inductances follow from one filament kernel (Grover's parallel-filament form; a filament with itself is
+  Grover's bar). That gives the net's port inductance matrix L (referred to the port whose branches are shortest in
+  all): L[a, b] is the mutual inductance of the fields a and b, and the path inductance between any two ports is
+  (e_a - e_b)^T L (e_a - e_b), since the pair's field is a difference of two of them.
+  Assembly - why a coupled star and not an inductor per R element: between two ports the grid's current field gives
+  one R (the Kron reduction's) and one L (the pair field's partial inductance). A mesh of R elements each with its own
+  pair's path L in series splits the current by R at DC and by L at RF through a network that is none of the grid's:
+  it loses inductance (parallel paths) and inflates the RF resistance (tests/test_pex.py's T: the former assembly
+  misses the brute-force L by more than 10 %). Instead each non-reference port gets one branch inductor L[a, a] from its node to an inner
+  node, the net's Kron R mesh joins the inner nodes, and the branches are coupled by K lines with the off-diagonal
+  terms. Every port current then flows through its own branch whatever the mesh does, so the impedance between any
+  two ports is R_ab + j w L_path(a, b) at every frequency - exactly the grid's pair values, at DC and at 5.5 GHz
+  (inductor_lines; proven in tests/test_pex.py against a brute-force solve of the whole grid: a T, a comb, an
+  L-shaped return path). The star needs no extra node per element, and couplings inside a net below K_MIN_NET are
+  dropped (a pair's L moves < 0.2 %).
+- Mutual inductance between nets: the same kernel between two nets' (coarsened) filaments gives the mutual of every
+  pair of their branches; it is written as a K line where |k| >= K_MIN (2 %). The whole branch matrix is checked
+  positive semi-definite (scaled down and noted if not). Coils are not coupled yet: the spiral model's inductors sit
+  inside its subcircuit, where this netlist's K lines cannot reach them (an ngspice K line inside a subcircuit
+  names only that subcircuit's own inductors).
 - Wire C: Magic's extraction of the wires-only copy (kit extract style ngspice(): area, perimeter, overlap and
   sidewall coupling) - every wire net labelled so Magic's node names are ours. A net's C to substrate is split
   evenly over its port nodes and returned to the block's substrate net; coupling C sits between the first port

@@ -404,22 +404,20 @@ def _pairs_checked(lines, inds, res, brute, tol_l, tol_r):
 
 
 def test_a_t_junction_s_three_ports_match_grover_and_the_brute_force_solve():
-    """A T of 2 um Metal2 bars (a 100 um crossbar, a 50 um stem from its middle), a port at each end: between any two
+    """A T of 2 um Metal2 bars (a 60 um crossbar, a 30 um stem from its middle), a port at each end: between any two
     ends the netlist's impedance at 5.5 GHz is the grid's Kron R + j w path L exactly, within 3 % of a brute-force
     solve of the whole grid at 5.5 GHz; the crossbar's ends see Grover's straight bar, an end and the stem's foot the
     two legs in series (orthogonal legs do not couple). Planted fault: each mesh branch carrying its own pair's full
     path L in series (the former assembly, issue 15) misses the brute force by more than 10 %."""
-    bars = {"t": [(0, 0, 100, 2), (49, -50, 51, 0)]}
-    ports = {"A": ("t", (0, 0, 0.5, 2)), "B": ("t", (99.5, 0, 100, 2)), "C": ("t", (49, -50, 51, -49.5))}
+    bars = {"t": [(0, 0, 60, 2), (29, -30, 31, 0)]}
+    ports = {"A": ("t", (0, 0, 0.5, 2)), "B": ("t", (59.5, 0, 60, 2)), "C": ("t", (29, -30, 31, -29.5))}
     lines, inds, res = _extract_rl(bars, ports, 1)
     brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [1e3, F0])
-    # R within 10 %: the R grid's raster error (a 2 um line is 6 or 7 cells of 0.33 um by its alignment: up to
-    # 1 / CELLS_ACROSS), not the assembly's (the netlist's R is the grid's Kron R to 1e-6)
-    _pairs_checked(lines, inds, res, brute, 0.03, 0.10)
+    _pairs_checked(lines, inds, res, brute, 0.03, 0.03)
     t = pex.kit_stack()[1][1]
     w = 2 * math.pi * F0
-    assert _netlist_z(lines, "A", "B", F0).imag / w == pytest.approx(pex.bar_inductance(99.5, 2, t), rel=0.03)
-    legs = pex.bar_inductance(49.5, 2, t) + pex.bar_inductance(49.5, 2, t)
+    assert _netlist_z(lines, "A", "B", F0).imag / w == pytest.approx(pex.bar_inductance(59.5, 2, t), rel=0.03)
+    legs = pex.bar_inductance(29.5, 2, t) + pex.bar_inductance(29.5, 2, t)
     assert _netlist_z(lines, "A", "C", F0).imag / w == pytest.approx(legs, rel=0.06)
     # the former assembly: each element (R_ab in series with the pair's path L, uncoupled)
     old = []
@@ -430,22 +428,22 @@ def test_a_t_junction_s_three_ports_match_grover_and_the_brute_force_solve():
 
 
 def test_a_comb_s_ports_match_the_brute_force_solve():
-    """A comb: a 44 um Metal2 spine with three 30 um fingers (2 um wide, 16 um pitch), a port at the spine's left end
+    """A comb: a 34 um Metal2 spine with three 20 um fingers (2 um wide, 12 um pitch), a port at the spine's left end
     and at each finger's tip - six port pairs, each within 3 % (L at 5.5 GHz) of the brute-force solve and exact
     against the grid's own pair values."""
-    fingers = [(10 + 16 * k, 2, 12 + 16 * k, 32) for k in range(3)]
-    bars = {"c": [(0, 0, 44, 2)] + fingers}
+    fingers = [(8 + 12 * k, 2, 10 + 12 * k, 22) for k in range(3)]
+    bars = {"c": [(0, 0, 34, 2)] + fingers}
     ports = {"S": ("c", (0, 0, 0.5, 2))}
-    ports.update({f"F{k}": ("c", (x0, 31.5, x1, 32)) for k, (x0, _, x1, _) in enumerate(fingers)})
+    ports.update({f"F{k}": ("c", (x0, 21.5, x1, 22)) for k, (x0, _, x1, _) in enumerate(fingers)})
     lines, inds, res = _extract_rl(bars, ports, 1)
     brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [1e3, F0])
-    _pairs_checked(lines, inds, res, brute, 0.03, 0.10)
+    _pairs_checked(lines, inds, res, brute, 0.03, 0.03)
 
 
 def test_two_parallel_bars_of_two_nets_couple_by_grover_s_mutual_inductance():
     """Two 200 um Metal2 bars, 2 um wide, 6 um apart (centres), on two nets: the K line between their branches gives
     M = k sqrt(L1 L2) within 3 % of Grover's mutual inductance of two filaments 200 um long, 6 um apart; bars 1000 um
-    apart (Grover: k = 1.6 %, below K_MIN) get none."""
+    apart (Grover: k = 1.8 %, below K_MIN) get none."""
     bars = {"a": [(0, 0, 200, 2)], "b": [(0, 6, 200, 8)]}
     ports = {"A1": ("a", (0, 0, 0.5, 2)), "A2": ("a", (199.5, 0, 200, 2)),
              "B1": ("b", (0, 6, 0.5, 8)), "B2": ("b", (199.5, 6, 200, 8))}
@@ -464,13 +462,13 @@ def test_two_parallel_bars_of_two_nets_couple_by_grover_s_mutual_inductance():
 
 
 def test_an_l_shaped_return_path_s_loop_inductance_is_the_brute_force_s():
-    """A 100 um Metal2 signal bar and its return on another net: an L (a bar parallel to it, 10 um away, and a leg
+    """A 60 um Metal2 signal bar and its return on another net: an L (a bar parallel to it, 10 um away, and a leg
     down to the signal's far end), the two joined there: the loop's impedance from the netlist (branches of both nets
     and the K lines between them) within 4 % of the brute-force solve of both conductors together at 5.5 GHz; the
     same netlist without the couplings between nets reads more than 20 % high."""
-    bars = {"s": [(0, 0, 100, 2)], "g": [(0, 10, 104, 12), (102, 3, 104, 10)]}
-    ports = {"S1": ("s", (0, 0, 0.5, 2)), "S2": ("s", (99.5, 0, 100, 2)),
-             "G1": ("g", (0, 10, 0.5, 12)), "G2": ("g", (102, 3, 104, 3.5))}
+    bars = {"s": [(0, 0, 60, 2)], "g": [(0, 10, 64, 12), (62, 3, 64, 10)]}
+    ports = {"S1": ("s", (0, 0, 0.5, 2)), "S2": ("s", (59.5, 0, 60, 2)),
+             "G1": ("g", (0, 10, 0.5, 12)), "G2": ("g", (62, 3, 64, 3.5))}
     lines, inds, res = _extract_rl(bars, ports, 1)
     short = ["RSHORT S2 G2 {1e-6}"]
     # the loop: in at S1, along the signal, across the short, back along the return to G1
@@ -487,8 +485,27 @@ def test_an_l_shaped_return_path_s_loop_inductance_is_the_brute_force_s():
 
 def test_the_self_term_of_1_and_2_um_lines_is_grover_s():
     """100 um lines 1 um (Metal1) and 2 um (Metal2) wide: path L within 2 % of Grover's bar (the filaments take each
-    block's own width from its current's spread; 4 um blocks of the line's width read 9-24 % low before)."""
+    block's own width from its current's spread; 4 um blocks taken as 4 um-wide bars read these 15-24 % low)."""
     stack = pex.kit_stack()
     for layer, wd in ((0, 1.0), (1, 2.0), (1, 1.0)):
         _, ind = _two_port_l({layer: _box_region(0, 0, 100, wd)}, (0, 0, 0.5, wd), (99.5, 0, 100, wd), layer)
         assert ind == pytest.approx(pex.bar_inductance(99.5, wd, stack[layer][1]), rel=0.02), (layer, wd)
+
+
+def test_ngspice_reads_the_branch_inductors_and_k_lines_as_written(tmp_path):
+    """The T's extracted R, L and K lines in an ngspice deck (1 A AC into one end, another end grounded, the third
+    open): ngspice's impedance at 5.5 GHz equals this file's own nodal solve of the same lines (1e-4) - the K lines'
+    sense and syntax are ngspice's."""
+    from otrex import spice
+    bars = {"t": [(0, 0, 60, 2), (29, -30, 31, 0)]}
+    ports = {"A": ("t", (0, 0, 0.5, 2)), "B": ("t", (59.5, 0, 60, 2)), "C": ("t", (29, -30, 31, -29.5))}
+    lines, *_ = _extract_rl(bars, ports, 1)
+    assert any(ln.startswith("K") for ln in lines)
+    for a, b in (("A", "C"), ("B", "A")):
+        deck = [".param otrex_rc_r=0 otrex_rc_c=1", *lines, f"VGND {b} 0 dc 0", f"IIN 0 {a} dc 0 ac 1"]
+        r = spice.run(f"pex_k_{a}{b}", "\n".join(deck),
+                      f"ac lin 1 {F0:g} {F0:g}\nlet zr = real(v({a}))\nlet zi = imag(v({a}))\nwrite zk.raw zr zi",
+                      workdir=tmp_path / f"{a}{b}")
+        z = complex(r.vec("zk", "v(zr)")[0].real, r.vec("zk", "v(zi)")[0].real)   # real vectors of an AC plot
+        zp = _netlist_z(lines, a, b, F0)
+        assert abs(z - zp) <= 1e-4 * abs(zp), (a, b, z, zp)

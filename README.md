@@ -145,9 +145,19 @@ position:
   resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
   `RNetExtractor` was tried first: its tesselation gave negative and infinite elements and square counting +14 %
   on a simple T junction (tests/test_pex.py holds the cases);
-- wire partial inductance: the grid's current field for each port pair, summed in 4 µm blocks (Neumann) with
-  Grover's bar formula for the self terms, layer heights from the kit's ITF stack - in series with the path's R
-  (mutual coupling between nets is not extracted);
+- wire partial inductance (issue 15): from the same grid, one current field per port ('in at the port, out at port
+  0'), gathered into straight filaments per 4 µm block, layer and direction, each with its own length and width from
+  its current's spread (Grover's parallel-filament form between filaments; with itself Grover's bar), layer heights
+  from the kit's ITF stack. A multi-port net is written as a coupled star: one branch inductor per port (its path
+  L to the net's reference port) between the port and the Kron R mesh, the branches coupled by K lines - so the
+  impedance between any two ports is the grid's Kron R + jω (the pair field's partial L) at every frequency. An
+  inductor per R element (the former form) splits the current through a network that is none of the grid's and
+  loses inductance. Tests: a T, a comb and an L-shaped return path against a brute-force solve of the whole grid at
+  5.5 GHz, two parallel bars against Grover's mutual inductance, 1–2 µm lines against Grover's bar, ngspice reading
+  the K lines;
+- mutual inductance between nets: K lines between the branches of two nets where |k| ≥ 2 % (the branch matrix
+  checked passive); coils are not coupled to routes yet (the spiral model's inductors are inside its subcircuit,
+  out of reach of the extracted netlist's K lines);
 - wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (TopMetal1 over MIM left out - the
   cap_cmim model carries it).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
