@@ -32,6 +32,11 @@ def test_rc_extraction_has_wire_parasitics(layout):
     assert len(npn) == 5 and not any(" m=" in l for l in npn)
     assert text.count(" L_G") == 1 and text.count(" L_E") == 1
     assert text.count(" L_D") == 1
+    # the nets' partial inductance (issue 15): port branch inductors, each K line between two of them with |k| < 1
+    inductors = {l.split()[0] for l in text.splitlines() if l.startswith("LP")}
+    ks = [l.split() for l in text.splitlines() if l.startswith("K")]
+    assert e.n_ind == len(inductors) > 5 and e.n_k == len(ks) > 0
+    assert all(k[1] in inductors and k[2] in inductors and 0 < abs(float(k[3])) < 1 for k in ks)
 
 
 def test_a_layout_that_fails_lvs_is_not_extracted(layout, tmp_path):
