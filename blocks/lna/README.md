@@ -371,6 +371,32 @@ gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, S11 <= -10.12 dB (bcs/2.0 V/1
   `otrex.pex` writes a merged HBT back as m separate instances, as drawn and as in the schematic, and the bench
   starts every self-heating device at ambient (`.nodeset` of the thermal nodes, `otrex.spice.thermal_nodeset`).
 
+### Consistent multi-port inductance (issue 15 part A, measured 2026-12-17)
+
+Each wire net's partial inductance is now a coupled star (otrex/pex.py, module docstring): every port pair of a net
+sees the grid's Kron R and its path L, and nets couple by K lines (|k| >= 2 %). The former form (an L per R element)
+gave, between two ports at 5.5 GHz, vss pin - L_E's ground end 68.8 pH (now 84.1 pH, the path's), vss pin - the vdd
+bypass XC_12's ground 116.1 pH (now 510.3 pH) with 1.17 ohm (now 0.35 ohm, the DC value), rfout pin - output cap
+140.7 pH / 2.09 ohm (now 180.1 pH / 0.92 ohm). `--corners signoff --only lna_pex`, same layout, before -> after:
+
+| row | typ | wcs 1.6 V 125 °C | bcs 2.0 V −40 °C |
+|---|---|---|---|
+| gain (dB) | 17.80 → 17.03 | 14.01 → **13.61** | 20.61 → 19.41 |
+| NF (dB) | 1.31 → 1.27 | 2.46 → 2.43 | 0.76 → 0.72 |
+| S11 (dB) | −11.83 → −16.35 | −10.08 → −13.05 | −9.76 → −12.00 |
+| S22 (dB) | −12.18 → −12.07 | −9.77 → **−9.85** | −17.12 → −16.07 |
+| S12 (dB) | −48.5 → −55.1 | −49.7 → −54.1 | −46.3 → −55.1 |
+| K min | 6.47 → **−1.85** | 10.27 → **−1.34** | 3.07 → **−2.28** |
+| mu min | 1.61 → **−1.57** | 1.56 → **−1.48** | 1.68 → **−1.56** |
+| IIP3, 20 MHz (dBm) | −7.83 → −6.01 | −7.35 → −6.26 | −7.55 → −4.63 |
+| idd (mA) | 4.08 → 4.08 | 3.83 → 3.83 | 4.46 → 4.46 |
+
+gain_change (across) 2.66 → 2.32 dB. The extracted LNA is now potentially unstable: |S11| 1.21 at 2.51 GHz (typ),
+Re(Zin) −94 ohm at 2.25 GHz by an AC run with a 50-ohm load (−18 ohm wcs, −302 ohm bcs). At typ, the same netlist
+with the vss net's branch inductors shorted gives mu_min 1.62; with XC_12's bottom plate tied to the vss pin 1.62,
+with XC_10's (cascode base bypass) tied there 1.20: the bypass caps' return along the vss strap to the one vss pin
+is the cause. spec/not_yet_met.toml holds k_min and mu_min (extracted); the layout fix is issue 19's.
+
 ### Before R_o: extracted figures of the previous design (L-match only; superseded)
 
 Seven short corners: S22 -8.43 dB (wcs/1.6 V/125 C) and -9.34 dB (wcs/2.0 V/-40 C), S11 -9.49 dB (wcs/1.6 V/125 C);

@@ -259,6 +259,11 @@ at the seven short corners: conversion gain 7.5-10.0 dB (schematic 8.8-11.3; >= 
 (schematic -66.3; <= -40), worst LO->IF -43.4 dBm (<= -30), 2.87-3.39 mA; SOA clean. The layout costs ~1.3 dB of
 conversion gain and 3-7 dB of LO->RF isolation (the LO lines' coupling to the RF side is not extracted: mutual
 C between nets is, mutual L is not).
+Since issue 15 part A the nets' partial inductance is a coupled star with K lines inside and between nets (|k| >= 2 %;
+otrex/pex.py): 43 branch inductors, 703 K lines. `--corners signoff --only mixer_pex`, before -> after (2026-12-17):
+conversion gain 9.13 -> 9.18 / 7.19 -> 7.22 / 10.51 -> 10.59 dB (typ / wcs 1.6 V 125 C / bcs 2.0 V -40 C), worst
+LO->RF -65.7 -> -61.6 / -62.9 -> -60.2 / -68.6 -> -62.6 dBm (the inductance now extracted, within and between nets,
+costs 2.7-6.1 dB of it; limit -40), LO->IF -45.6 -> -45.5 / -45.6 -> -45.5 / -45.9 -> -45.7 dBm, idd unchanged.
 Over the 34 corners of the long set (`make pex-long`, 2026-12-16) every row still holds: conversion gain
 7.53 dB (bcs/1.6 V/125 C) to 10.1 dB, LO->RF <= -63.5 dBm, LO->IF <= -43.4 dBm, 2.81-3.39 mA, SOA clean. The wire
 R grid of vss (guard rings and ties on Metal1) once refined to 6.2 million cells (~20 GB); the refinement now keeps
