@@ -87,6 +87,6 @@ class PostLayout:
             rows, extra = rows + a_rows, {**extra, **a_extra}
         return {"rows": rows, "soa": soa, "stage": "extracted",
                 "extra": {**extra, "devices_only_proof": {k: list(v) for k, v in proof.items()},
-                          "extraction": {"wire_resistors": e.n_res, "with_inductance": e.n_ind,
+                          "extraction": {"wire_resistors": e.n_res, "with_inductance": e.n_ind, "k_lines": e.n_k,
                                          "wire_capacitors": e.n_cap, "wire_c_total_fF": e.c_total * 1e15,
                                          "wire_nets": e.wires, "notes": e.notes}}}
