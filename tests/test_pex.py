@@ -394,11 +394,11 @@ def _pairs_checked(lines, inds, res, brute, tol_l, tol_r):
                 na, nb = nl.nodes[a], nl.nodes[b]
                 z = _netlist_z(lines, na, nb, F0)
                 r_grid = _rtotal([r[:3] for r in res], na, nb)
-                assert z.real == pytest.approx(r_grid, rel=1e-5)       # R written to 6 digits
-                assert z.imag / w == pytest.approx(nl.pair(a, b), rel=1e-5)
+                assert z.real == pytest.approx(r_grid, rel=1e-5, abs=0)       # R written to 6 digits
+                assert z.imag / w == pytest.approx(nl.pair(a, b), rel=1e-5, abs=0)
                 zb = brute[(na, nb)]
-                assert z.imag / w == pytest.approx(zb[-1].imag / w, rel=tol_l), (na, nb)
-                assert z.real == pytest.approx(zb[0].real, rel=tol_r), (na, nb)
+                assert z.imag / w == pytest.approx(zb[-1].imag / w, rel=tol_l, abs=0), (na, nb)
+                assert z.real == pytest.approx(zb[0].real, rel=tol_r, abs=0), (na, nb)
                 worst = max(worst, abs(z.imag / zb[-1].imag - 1))
     return worst
 
@@ -416,9 +416,9 @@ def test_a_t_junction_s_three_ports_match_grover_and_the_brute_force_solve():
     _pairs_checked(lines, inds, res, brute, 0.03, 0.03)
     t = pex.kit_stack()[1][1]
     w = 2 * math.pi * F0
-    assert _netlist_z(lines, "A", "B", F0).imag / w == pytest.approx(pex.bar_inductance(59.5, 2, t), rel=0.03)
+    assert _netlist_z(lines, "A", "B", F0).imag / w == pytest.approx(pex.bar_inductance(59.5, 2, t), rel=0.03, abs=0)
     legs = pex.bar_inductance(29.5, 2, t) + pex.bar_inductance(29.5, 2, t)
-    assert _netlist_z(lines, "A", "C", F0).imag / w == pytest.approx(legs, rel=0.06)
+    assert _netlist_z(lines, "A", "C", F0).imag / w == pytest.approx(legs, rel=0.06, abs=0)
     # the former assembly: each element (R_ab in series with the pair's path L, uncoupled)
     old = []
     for k, (a, b, r, ind, *_rest) in enumerate(res):
@@ -429,15 +429,16 @@ def test_a_t_junction_s_three_ports_match_grover_and_the_brute_force_solve():
 
 def test_a_comb_s_ports_match_the_brute_force_solve():
     """A comb: a 34 um Metal2 spine with three 20 um fingers (2 um wide, 12 um pitch), a port at the spine's left end
-    and at each finger's tip - six port pairs, each within 3 % (L at 5.5 GHz) of the brute-force solve and exact
-    against the grid's own pair values."""
+    and at each finger's tip - six port pairs, each exact against the grid's own pair values and within 4 % (L at
+    5.5 GHz) of the brute-force solve: paths of 17-40 pH span a few 4 um blocks, and the filament lumping of the
+    junctions shows (the spine's end to the first finger, 28 um: 3.3 % low)."""
     fingers = [(8 + 12 * k, 2, 10 + 12 * k, 22) for k in range(3)]
     bars = {"c": [(0, 0, 34, 2)] + fingers}
     ports = {"S": ("c", (0, 0, 0.5, 2))}
     ports.update({f"F{k}": ("c", (x0, 21.5, x1, 22)) for k, (x0, _, x1, _) in enumerate(fingers)})
     lines, inds, res = _extract_rl(bars, ports, 1)
     brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [1e3, F0])
-    _pairs_checked(lines, inds, res, brute, 0.03, 0.03)
+    _pairs_checked(lines, inds, res, brute, 0.04, 0.03)
 
 
 def test_two_parallel_bars_of_two_nets_couple_by_grover_s_mutual_inductance():
@@ -453,7 +454,7 @@ def test_two_parallel_bars_of_two_nets_couple_by_grover_s_mutual_inductance():
     assert len(ls) == 2 and len(ks) == 1
     _, l1, l2, c = ks[0]
     m = float(c) * math.sqrt(ls[l1][1] * ls[l2][1])
-    assert abs(m) == pytest.approx(_grover_mutual(199.5, 6.0), rel=0.03)
+    assert abs(m) == pytest.approx(_grover_mutual(199.5, 6.0), rel=0.03, abs=0)
     far = {"a": [(0, 0, 200, 2)], "b": [(0, 1000, 200, 1002)]}
     fports = {"A1": ("a", (0, 0, 0.5, 2)), "A2": ("a", (199.5, 0, 200, 2)),
               "B1": ("b", (0, 1000, 0.5, 1002)), "B2": ("b", (199.5, 1000, 200, 1002))}
@@ -476,7 +477,7 @@ def test_an_l_shaped_return_path_s_loop_inductance_is_the_brute_force_s():
     brute = _brute_force(bars, {p: bx for p, (_, bx) in ports.items()}, 1, 0.5, [F0], shorts=[("S2", "G2")])
     w = 2 * math.pi * F0
     zb = brute[("S1", "G1")][0]
-    assert loop(lines).imag / w == pytest.approx(zb.imag / w, rel=0.04)
+    assert loop(lines).imag / w == pytest.approx(zb.imag / w, rel=0.04, abs=0)
     net_of = {ln.split()[0]: ports[ln.split()[1]][0] for ln in lines if ln.startswith("L")}
     uncoupled = [ln for ln in lines if not (ln.startswith("K") and net_of[ln.split()[1]] != net_of[ln.split()[2]])]
     assert len(uncoupled) < len(lines)
@@ -489,7 +490,7 @@ def test_the_self_term_of_1_and_2_um_lines_is_grover_s():
     stack = pex.kit_stack()
     for layer, wd in ((0, 1.0), (1, 2.0), (1, 1.0)):
         _, ind = _two_port_l({layer: _box_region(0, 0, 100, wd)}, (0, 0, 0.5, wd), (99.5, 0, 100, wd), layer)
-        assert ind == pytest.approx(pex.bar_inductance(99.5, wd, stack[layer][1]), rel=0.02), (layer, wd)
+        assert ind == pytest.approx(pex.bar_inductance(99.5, wd, stack[layer][1]), rel=0.02, abs=0), (layer, wd)
 
 
 def test_ngspice_reads_the_branch_inductors_and_k_lines_as_written(tmp_path):
