@@ -46,7 +46,12 @@ from otrex.spiral.geometry import Geometry, draw, write_gds  # noqa: E402
 TOP = "otrex_lna"
 SPICE = ROOT / "blocks/lna/lna.spice"
 SPIRALS_JSON = ROOT / "build/spirals/spirals.json"
-FAULTS = ("none", "q1a_base_open", "short_b_e", "tm2_space", "tm2_wide_space", "xcx_w")
+FAULTS = ("none", "q1a_base_open", "short_b_e", "tm2_space", "tm2_wide_space", "xcx_w", "rfin_stub")
+#: the planted C fault "rfin_stub" (tests/test_pex_c.py): an extra TopMetal2 stub of this size (w x l, um) on rfin, drawn
+#: below the cell's bottom edge on bare substrate (no metal within the kit's 8 um side halo but the rfin line it hangs
+#: from), so its C is plate + fringe over the substrate alone; STUB_GAP below the edge (TM2.bR: 5 um from the vss band)
+STUB_UM = (20.0, 100.0)
+STUB_GAP_UM = 5.0
 
 
 class LayoutError(RuntimeError):
@@ -517,6 +522,11 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
         d.rect("tm2", rfx[1] + 1.0, 40, rfx[1] + 4.0, 50)
     if fault == "tm2_wide_space":   # a 6 um wide, 60 um long TopMetal2 line 3 um from the rfin line (TM2.bR: 5 um)
         d.rect("tm2", rfx[1] + 3.0, 35, rfx[1] + 9.0, 95)
+    if fault == "rfin_stub":        # an extra TopMetal2 stub on rfin: the rfin line goes on down past the cell's edge
+        sw, sl = STUB_UM
+        xm = (rfx[0] + rfx[1]) / 2
+        d.rect("tm2", rfx[0], -STUB_GAP_UM, rfx[1], 0)
+        d.rect("tm2", xm - sw / 2, -STUB_GAP_UM - sl, xm + sw / 2, -STUB_GAP_UM)
 
     gds = Path(gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
@@ -532,6 +542,14 @@ def build(gds: Path, fault: str = "none", spirals_json: Path = SPIRALS_JSON) -> 
                           "c2 (Q2 collector stack -> L_D lead)": round(c2_route, 2),
                           "vss (L_E ground lead -> vss pin, centre line)": round(vss_route, 2)},
             "core_ring_um": {k: [round(v, 3) for v in b] for k, b in ring_segs.items()},
+            # a point on each inner RF net's own metal (metal index of otrex.pex.METALS, x, y in um): names the wire
+            # nets of the hand-value C check (otrex.pexcheck; the pins are found by their labels)
+            "net_probes_um": {"g1": (6, (gx[0] + gx[1]) / 2, (yg1[0] + yg1[1]) / 2),
+                              "b": (6, (b_lead.right + X - 1.7) / 2, b_lead.center().y),
+                              "e": (6, (ep[0] + ep[2]) / 2, (ep[1] + ep[3]) / 2),
+                              "c1": (6, (c1x[1] + X2 - 5.0) / 2, (c1y[0] + c1y[1]) / 2),
+                              "c2": (6, X2 + 13.0, Q2y + 5.0),
+                              "bc": (5, (cbo[0] + X2 + 16) / 2, (ybc[0] + ybc[1]) / 2)},
             "fault": fault}
 
 # ------------------------------------------------------------------------------ the block's command (otrex.flow)
