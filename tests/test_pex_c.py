@@ -2,9 +2,9 @@
 geometry, ITF plates and the kit's fringe table) against the extraction (Magic through otrex.pex) on the LNA's RF nets,
 and a planted TopMetal2 stub on rfin that must move rfin's extracted C to ground by its plate + fringe.
 
-Runtime on 2 cores (taskset -c 2-7, OTREX_JOBS=2): the RF-net comparison ~5 s when the sign-off's extraction of the
-LNA is cached (otrex.pex.run_block; ~100 s when it is not), the stub ~20 s (its layout is new: kit LVS of the flat
-copy and Magic, C-only form), the known-answer cases and gates < 1 s each.
+Runtime on 2 cores (taskset -c 2,3, OTREX_JOBS=2), the whole file 19 s: the RF-net comparison 2.6 s when the
+sign-off's extraction of the LNA is cached (otrex.pex.run_block; its RC extraction ~105 s when it is not), the stub
+15.9 s (a new layout: kit LVS of the flat copy and Magic, C-only form, no LVS cache), the rest < 0.1 s each.
 """
 from __future__ import annotations
 

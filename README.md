@@ -152,6 +152,25 @@ position:
   cap_cmim model carries it).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
+
+**Wire C cross-check** (issue 15 C, `otrex/pexcheck.py`, `tests/test_pex_c.py`): our own hand model of every net's C
+from the layout geometry, by another code path than Magic: area to the first metal below (or the substrate) as
+parallel plates through the kit's ITF stack; each edge's fringe into a strip as wide as its height (at most the kit's
+8 µm side halo), landing on the metal below it or on the substrate, with the kit's per-layer fringe coefficients
+(Magic extract tech, nominal block); sidewall coupling; MIM top plates kept as shields and left to cap_cmim. Each RF
+net's C to ground (substrate + vss) must agree with the extracted netlist's within **25 %**. That limit is above the
+model's measured spread on the nets that agree and catches a factor of 2 either way. On 2 cores the check takes 2.6 s
+when the sign-off's extraction is cached (the stub test 15.9 s, the file 19 s). Measured on the LNA (hand / extracted, fF):
+rfin 26.13 / 55.08 (**+110.8 %: fails**), g1 61.85 / 61.62 (−0.4 %), b 53.76 / 53.68 (−0.1 %), e 17.44 / 19.05
+(+9.2 %), c1 73.59 / 73.26 (−0.4 %), c2 16.79 / 19.48 (+16.0 %), rfout 36.94 / 37.34 (+1.1 %). The rfin failure is
+the finding: Magic's copy keeps the TopVia2 array on XCIN's top plate with the TopMetal1 removed. That puts 41.05 fF of
+rfin to substrate where the hand model has 10.85, and 130.75 fF of rfin–g1 coupling (vdd–vss 270 fF at XCDD; c2's
++16 % is the same effect at XCO). With TopVia2 over MIM also left out of Magic's copy, rfin reads 23.00 fF (−12 %).
+That run was ours, not part of the test. A planted fault, `rfin_stub` (20 × 100 µm TopMetal2 hung from rfin below
+the cell's edge, on bare substrate; LVS still matches), must move rfin's extracted C to ground by the stub's
+plate + fringe within **10 %**. Hand value 13.95 fF; extracted step 14.08 fF (+0.9 %); the hand model on the two
+layouts gives a 14.01 fF step. klayout-pex's 2.5D mode was not used: it needs its own Python 3.12 venv from PyPI in
+CI, against seconds for the hand model.
 Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is reduced at each resistance level, and each element's first-order tc1 comes from the typical solution: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
 
 **RC corners** (issue 14): `spec/corners.toml` `[rc.*]` names the metal-R and dielectric-C levels (process spec min/target/max: sheet and via resistance, area capacitances) and each process corner names its pair (`rc`): wcs with R max, C max; bcs with R min, C min; typ with typ - for the LNA that pairing was measured the worse of the crossed alternatives (the reasons are written beside it). The benches include the pair's spiral models (`build/spirals/models/<rc>/`) and set the extracted wires' level (`otrex.pex.rc_params`); `tests/test_bench_conditions.py` holds every named corner's deck to its pair. Temperature is no part of an RC corner: spiral models and extracted wires carry tc1 and take the simulation's temperature.
