@@ -124,6 +124,23 @@ def test_mim_top_plate_is_the_device_s_not_a_wire_s(table):
     assert h.to(bot, pc.SUB) > 0
 
 
+def test_extracted_caps_are_summed_per_net_across_its_port_nodes():
+    """A net of an extracted netlist is its nodes joined by wire R / partial L (RP/LP lines), named by its pin or
+    schematic-name node; every CP between two nets adds up, a CP inside one net is no C of the net."""
+    text = "\n".join([".subckt t a vss", "RP0 a lp0 {1}", "LP0 lp0 net_n1__y_t 1e-12", "RP2 a net_n1__x_t {1}",
+                      "RP1 vss net_n2__z_t {1}", "CP0 a vss {1e-15*otrex_rc_c}",
+                      "CP1 net_n1__y_t net_n2__z_t {2e-15*otrex_rc_c}", "CP2 net_n1__x_t vss {4e-15*otrex_rc_c}",
+                      "CP3 a net_n1__y_t {8e-15*otrex_rc_c}", ".ends t"])
+    node_net, caps = pc.netlist_caps(text)
+    assert node_net["net_n1__y_t"] == "a" and node_net["net_n2__z_t"] == "vss"
+    assert pc.extracted_to(caps, "A", "vss") == pytest.approx(7e-15, rel=1e-12)
+    assert set(caps) == {("a", "vss")}
+    with pytest.raises(pc.PexCheckError, match="two named nodes"):
+        pc.netlist_caps(text + "\nRP9 a b {1}\nCP9 b vss {1e-15*otrex_rc_c}")
+    with pytest.raises(pc.PexCheckError, match="not understood"):
+        pc.netlist_caps("CP0 a vss 1e-15")
+
+
 # ------------------------------------------------------------------------------------------------ gates
 def test_net_and_stub_tolerance_gates(gate):
     """The judge (pc.within) just inside and just past each tolerance, on each side; a NaN or a missing value fails."""
