@@ -398,7 +398,8 @@ def main(argv=None) -> int:
     print(f"{'net':6s} {'hand fF':>9s} {'extracted fF':>13s} {'diff':>7s}  (C to substrate + vss; tolerance "
           f"{NET_TOL:.0%})")
     for net, (hv, ev, d) in rows.items():
-        print(f"{net:6s} {hv * 1e15:9.2f} {ev * 1e15:13.2f} {d:+7.1%}  {'ok' if within(hv, ev, NET_TOL) else 'DIFFERS'}")
+        verdict = "ok" if within(hv, ev, NET_TOL) else "DIFFERS"
+        print(f"{net:6s} {hv * 1e15:9.2f} {ev * 1e15:13.2f} {d:+7.1%}  {verdict}")
     return 0
 
 

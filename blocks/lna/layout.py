@@ -47,9 +47,10 @@ TOP = "otrex_lna"
 SPICE = ROOT / "blocks/lna/lna.spice"
 SPIRALS_JSON = ROOT / "build/spirals/spirals.json"
 FAULTS = ("none", "q1a_base_open", "short_b_e", "tm2_space", "tm2_wide_space", "xcx_w", "rfin_stub")
-#: the planted C fault "rfin_stub" (tests/test_pex_c.py): an extra TopMetal2 stub of this size (w x l, um) on rfin, drawn
-#: below the cell's bottom edge on bare substrate (no metal within the kit's 8 um side halo but the rfin line it hangs
-#: from), so its C is plate + fringe over the substrate alone; STUB_GAP below the edge (TM2.bR: 5 um from the vss band)
+#: the planted C fault "rfin_stub" (tests/test_pex_c.py): an extra TopMetal2 stub of this size (w x l, um) on rfin,
+#: drawn below the cell's bottom edge on bare substrate (no metal within the kit's 8 um side halo but the rfin line it
+#: hangs from), so its C is plate + fringe over the substrate alone; STUB_GAP below the edge (TM2.bR: 5 um from the
+#: vss band)
 STUB_UM = (20.0, 100.0)
 STUB_GAP_UM = 5.0
 
