@@ -11,8 +11,9 @@ this kit. So each tool does only what it does right:
   extracted devices keep their extracted parameters; spirals (extracted as `inductor`) are replaced by our own
   spiral model subcircuit whose drawn geometry (w, s, d, turns) matches (`spiral_models`).
 - Wires: a flat, wires-only copy of the layout (Metal1..TopMetal2 and the vias between them; metal inside IND
-  markers removed - the spiral model carries it; TopMetal1 over MIM removed - the cap_cmim model carries the
-  plate-to-plate capacitance). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
+  markers removed - the spiral model carries it; for C the top-plate stack of every MIM is left out - TopMetal1 and
+  TopVia2 over MIM, and the plate net's own TopMetal2 over it (cap_copy): the cap_cmim model carries the
+  plate-to-plate capacitance, the plate shields the rest). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
   (by overlap of its metal with that net's metal).
 - Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
   infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
@@ -820,28 +821,52 @@ def via_cut_areas(vias: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ wire C (Magic)
+def cap_copy(metals: dict, vias: dict, wires: list[WireNet], mim=None) -> tuple[dict, dict]:
+    """The wires-only copy that Magic extracts for C ({metal index: Region}, {via index: Region}): the wiring less
+    the top-plate stack of every MIM, whose capacitance the cap_cmim model carries or which the plate shields -
+
+    * TopMetal1 over MIM (the top plate's own metal: its area over the Metal5 bottom plate is the cap itself);
+    * every TopVia2 cut over MIM (Magic's via6 is a contact that counts as TopMetal1 too: a via array on the plate
+      put the plate's TopMetal1 back cut by cut, with the fringe of every cut's edges to the bottom plate);
+    * TopMetal2 over a MIM whose top plate is of the TopMetal2's own wire net (a finger on its plate): the plate and
+      its TopMetal1 (same net, left out above) lie between it and the Metal5 bottom plate, so it couples to no other
+      conductor below; left in, Magic would see it straight over the bottom plate (TopMetal2-Metal5 overlap).
+    TopMetal2 of another net crossing a MIM stays (it couples to the plate)."""
+    import klayout.db as kdb
+    tm1, tm2 = (next(k for k, (n, _) in enumerate(METALS) if n == nm) for nm in ("TopMetal1", "TopMetal2"))
+    tv2 = next(j for j, (n, *_) in enumerate(VIAS) if n == "TopVia2")
+    mim = mim if mim is not None else kdb.Region()
+    shielded = kdb.Region()
+    for w in wires:
+        if tm1 in w.layers and tm2 in w.layers:
+            plates = mim.interacting(w.layers[tm1])   # the MIMs whose top plate is this net's
+            if not plates.is_empty():
+                shielded += w.layers[tm2] & plates
+    cmetals = {i: (r - mim if i == tm1 else r - shielded if i == tm2 else r) for i, r in metals.items()}
+    cvias = {j: (r.not_overlapping(mim) if j == tv2 else r) for j, r in vias.items()}
+    return cmetals, cvias
+
+
 def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: float = 0.001,
                mim=None) -> tuple[dict, list]:
     """Write the labelled wires-only copy, extract it with Magic (kit tech, style ngspice()), and return
-    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). TopMetal1 over `mim` is left out: the
-    cap_cmim model carries the plate-to-plate capacitance."""
+    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). The top-plate stack of every MIM in `mim`
+    is left out (cap_copy): the cap_cmim model carries the plate-to-plate capacitance."""
     import klayout.db as kdb
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = dbu
     top = ly.create_cell("WIRES")
-    tm1 = [k for k, (n, _) in enumerate(METALS) if n == "TopMetal1"][0]
-    cut = mim if mim is not None else kdb.Region()
+    cmetals, cvias = cap_copy(metals, vias, wires, mim)
     for i, (_, lt) in enumerate(METALS):
-        top.shapes(ly.layer(*lt)).insert(metals[i] - cut if i == tm1 else metals[i])
+        top.shapes(ly.layer(*lt)).insert(cmetals[i])
     for j, (_, lt, _, _) in enumerate(VIAS):
-        top.shapes(ly.layer(*lt)).insert(vias[j])
-    # every connected piece of this copy gets a label naming its wire net (TopMetal1 over MIM is gone here, so a
+        top.shapes(ly.layer(*lt)).insert(cvias[j])
+    # every connected piece of this copy gets a label naming its wire net (the plate stacks are gone here, so a
     # wire net may fall into several pieces); Magic names each node by its label
-    cmetals = {i: (metals[i] - cut if i == tm1 else metals[i]) for i in metals}
     names = {}
-    for k, piece in enumerate(wire_nets(cmetals, vias)):
+    for k, piece in enumerate(wire_nets(cmetals, cvias)):
         owner = None
         for w in wires:
             if any(not (piece.layers[i] & w.layers[i]).is_empty() for i in piece.layers

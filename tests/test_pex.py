@@ -10,6 +10,7 @@ from tests.conftest import CASES
 import sys
 sys.path.insert(0, str(CASES))
 import pex_cell  # noqa: E402
+import pex_mim  # noqa: E402
 
 
 def _box_region(x0, y0, x1, y1):
@@ -155,6 +156,34 @@ def test_magic_plate_capacitance_is_area_plus_fringe(tmp_path):
     ca, cp = _kit_cap("metal2")
     assert csub[wires[0].name] == pytest.approx(2500 * ca + 200 * cp, rel=0.05)
     assert coup == []
+
+
+def test_mim_top_plate_stack_is_left_out_of_wire_c(tmp_path):
+    """A cap_cmim with a TopMetal2 finger on a TopVia2 array on its top plate and a 98 x 4 um TopMetal2 wire leaving
+    it over bare field (tests/cases/pex_mim.py): all the C the top plate's net gets (to substrate and to the bottom
+    plate) is the wire's own hand value from the MIM's edge on - area and perimeter with the kit's TopMetal2
+    coefficients - within 3 % (the one extra edge where the copy cuts the wire at the MIM is 2 %); the cap_cmim model
+    carries the plate. Planted fault: the copy with only TopMetal1 over MIM left out - the finger and its via array
+    kept (Magic counts each via6 cut as TopMetal1 on the bottom plate) - gives more than twice that."""
+    gds = pex_mim.draw(tmp_path / "PEXM.gds")
+    metals, vias, dbu, labels, mim = pex.wires_only(gds, "PEXM")
+    wires = pex.wire_nets(metals, vias)
+    assert len(wires) == 2
+    top = next(w for w in wires if 6 in w.layers)
+    ca, cp = _kit_cap("metal7")
+    w = pex_mim.WIRE
+    length, width = w["x1"] - pex_mim.MIM_UM, w["y1"] - w["y0"]
+    hand = length * width * ca + 2 * (length + width) * cp
+
+    def c_of_top(csub, coup):
+        return csub.get(top.name, 0.0) + sum(c for a, b, c in coup if top.name in (a, b))
+    c = c_of_top(*pex.magic_caps(metals, vias, wires, tmp_path / "c", mim=mim))
+    assert c == pytest.approx(hand, rel=0.03)
+    cmetals, cvias = pex.cap_copy(metals, vias, wires, mim)
+    assert cvias[5].is_empty() and (cmetals[5] & mim).is_empty() and (cmetals[6] & mim).is_empty()
+    faulty = dict(metals)
+    faulty[5] = metals[5] - mim
+    assert c_of_top(*pex.magic_caps(faulty, vias, wires, tmp_path / "f")) > 2 * hand
 
 
 def test_unlabelled_magic_node_is_an_error_not_a_drop():
