@@ -353,13 +353,18 @@ def _terminal_shapes(view: LvsView, d, t):
     return reg
 
 
-def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> tuple[dict, list]:
+def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5,
+                   spiral_metal: str = "TopMetal2") -> tuple[dict, list]:
     """({(device name, terminal name): node}, [(node, node it is merged into)]).
 
     A terminal's port is where its region meets the lowest metal of a wire net of the terminal's own LVS net. The
     region is the device's extent grown by grow_um (contact heads at a body's edge inside; all emitter stripes of
     an npn13G2 one node) - except a spiral's two ends, whose region is KLayout's own terminal shape at the IND marker
-    edge (the spiral's extent also holds its guard ring, on another terminal). Port pieces of two terminals that
+    edge (the spiral's extent also holds its guard ring, on another terminal), and whose port is on the metal
+    `spiral_metal` (the lead's TopMetal2) if the net has it there: the spiral model ends at the marker on its
+    TopMetal2 lead, and counts the TopVia2 landing where its TopMetal1 underpass rises to lead B; a port on the
+    TopMetal1 stub a layout puts under a lead would force the lead's current through that stub's TopVia2 cuts.
+    (spiral_metal="lowest": the lowest metal, as for other devices.) Port pieces of two terminals that
     overlap on the same metal are one node (the second is merged into the first). A terminal whose net has no metal
     there gets the net's hub node."""
     import klayout.db as kdb
@@ -376,11 +381,17 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) ->
             if n is None:
                 continue
             reg = box
+            order = list(range(len(METALS)))
             if d.device_class().name == "inductor" and not t.name.lower().endswith("sub"):
                 reg = _terminal_shapes(view, d, t).sized(1000)
+                if spiral_metal != "lowest":
+                    top = [k for k, (nm, _) in enumerate(METALS) if nm == spiral_metal]
+                    if not top:
+                        raise PexError(f"spiral_metal '{spiral_metal}' is no metal of {[nm for nm, _ in METALS]}")
+                    order = top + [k for k in order if k != top[0]]
             node = _node(net_key(n), f"{d.expanded_name()}_{t.name}")
             placed = False
-            for i in range(len(METALS)):
+            for i in order:
                 hits = [(w, w.layers[i] & reg) for w in by_net.get(net_key(n), []) if i in w.layers]
                 hits = [(w, h) for w, h in hits if not h.is_empty()]
                 if not hits:

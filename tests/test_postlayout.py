@@ -94,3 +94,53 @@ def test_the_extraction_cache_serves_the_same_inputs_only(layout, tmp_path):
     cdl2 = tmp_path / "other.cdl"
     cdl2.write_text(cdl.read_text() + "\n* changed\n")
     assert k != pex.extraction_key("lna", lna_pex.TOP, gds, cdl2, True, True)
+
+
+def test_spiral_ports_sit_on_the_lead_s_topmetal2(layout, tmp_path):
+    """Every spiral end's port lies on TopMetal2 (the lead the spiral model ends on), not on the TopMetal1 stub the
+    layout puts under each lead (blocks/lna/layout.py _lead_tm1). L_G's end A (net g1: L_G to XCIN's bottom plate,
+    no other port): the series R from the spiral's port to XCIN falls by the stub's TopVia2 array - its cuts in
+    parallel, 1.1 ohm / n (process spec RTV2 typical) - within 15 %, which the former TopMetal1 port forced the
+    lead's current through."""
+    import klayout.db as kdb
+    from otrex.spiral import verify
+    from tests.test_pex import _rtotal
+    gds, cdl = layout
+    flat = pex.flatten(gds, lna_pex.TOP, tmp_path / "flat.gds")
+    r = verify.lvs(flat, cdl, lna_pex.TOP, tmp_path / "lvs")
+    assert r.passed, r.detail
+    view = pex.lvs_view(sorted(r.run_dir.glob("*.lvsdb"))[0], flat, lna_pex.TOP)
+    metals, vias, dbu, labels, mim = pex.wires_only(flat, lna_pex.TOP)
+    sheet, cut = pex.resistance_sets()["typ"]
+    areas = pex.via_cut_areas(vias)
+    tm2 = next(k for k, (n, _) in enumerate(pex.METALS) if n == "TopMetal2")
+    tv2 = next(j for j, (n, *_) in enumerate(pex.VIAS) if n == "TopVia2")
+    r_end = {}
+    for form in ("TopMetal2", "lowest"):
+        wires = pex.wire_nets(metals, vias)
+        pex.assign_lvs_nets(view, wires)
+        ports, _ = pex.terminal_ports(view, wires, spiral_metal=form)
+        ends = {(d.expanded_name(), t.name): d for d in view.circuit.each_device() if d.device_class().name == "inductor"
+                for t in d.device_class().terminal_definitions() if not t.name.lower().endswith("sub")}
+        assert len(ends) == 6
+        layers = {k: {i for w in wires for nd, _, i, _ in w.ports if nd == ports[k]} for k in ends}
+        if form == "TopMetal2":
+            assert all(v == {tm2} for v in layers.values()), layers
+        else:
+            assert all(tm2 not in v for v in layers.values()), layers
+        lg = next(d for d in view.circuit.each_device() if d.device_class().name == "inductor"
+                  and pex.spiral_match({p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()},
+                                       pex.spiral_geometries()) == "L_G")
+        t_a = next(t for t in lg.device_class().terminal_definitions() if t.name.endswith("_1"))
+        node = ports[(lg.expanded_name(), t_a.name)]
+        w = next(w for w in wires if any(nd == node for nd, *_ in w.ports))
+        others = {nd for nd, *_ in w.ports} - {node}
+        assert len(others) == 1 and "mim" in next(iter(others)), others
+        res = pex.grid_resistors(w, sheet, cut, areas)
+        r_end[form] = _rtotal(res, node, next(iter(others)))
+        stub = kdb.Region()
+        for p_ in pex._terminal_shapes(view, lg, t_a).each():
+            stub.insert(p_)
+        n_cuts = vias[tv2].interacting(w.layers[5] & stub.sized(6000)).count()
+    assert n_cuts >= 4
+    assert r_end["lowest"] - r_end["TopMetal2"] == pytest.approx(cut[tv2] / n_cuts, rel=0.15)
