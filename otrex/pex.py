@@ -15,6 +15,10 @@ this kit. So each tool does only what it does right:
   TopVia2 over MIM, and the plate net's own TopMetal2 over it (cap_copy): the cap_cmim model carries the
   plate-to-plate capacitance, the plate shields the rest). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
   (by overlap of its metal with that net's metal).
+- Wire R at RF: each wire element's R(f) from the same grid (skin_rise: every grid edge's local strip - metal
+  thickness, local width - raised by the spiral model's 2-D skin/crowding solution of one strip), written as the
+  spiral model's R-L ladder in series (skin_ladder, skin_lines: fitted from DC to 20 GHz, its R at the RC corner's
+  level and with the element's tc1, so k Z(f / k) follows resistivity as the spiral's does).
 - Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
   infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
   lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
@@ -501,7 +505,8 @@ CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_
 
 
 def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None, levels: list | None = None, tc: list | None = None):
+                   stack: dict | None = None, levels: list | None = None, tc: list | None = None,
+                   skin: dict | None = None):
     """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
     own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
     via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
@@ -517,7 +522,10 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     element's first-order temperature coefficient from the same solution (the Kron reduction is stationary, so
     dY = Phi^T dG Phi with the port potential fields Phi: tc1 = sum_i TC1_i (Phi^T G_i Phi)_ab / Y_ab, exact to
     first order). The return is then (elements, [{(a, b): R} per level], {(a, b): tc1}) for the element pairs
-    found at `sheet`, `cut`."""
+    found at `sheet`, `cut`.
+
+    With `skin` (a dict, filled here), each element's R(f) / R(DC) at SKIN_F from the same solution (skin_rise):
+    {(a, b): array}."""
     import numpy as np
     import scipy.sparse as sp
     import scipy.sparse.csgraph as csg
@@ -693,6 +701,9 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         dG = (Mmap.T @ sp.csr_matrix((vals_a * a_of, (rows_a, cols_a)), shape=(N, N)) @ Mmap).tocsr()
         dY = phi.T @ (dG[idx][:, idx] @ phi)
         tcs = {(nodes[a], nodes[b]): float(dY[a, b] / Y[a, b]) for a, b in pairs}
+    if skin is not None and pairs:
+        skin.update(skin_rise(edges, grids, sheet, Mmap, np.concatenate([keep, m + np.arange(P)]),
+                              np.vstack([-X0, np.eye(P)]), Y, pairs, nodes))
     if levels:
         for sh, ct in levels:
             # each entry's conductance scales with its layer's typical / level value
@@ -730,6 +741,120 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         out.append((nodes[a], nodes[b], -1.0 / Y[a, b],
                     partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack)))
     return (out, other, tcs) if extended else out
+
+
+# ------------------------------------------------------------------------------------------------ wire R at RF
+#: frequencies (Hz) of a wire element's R(f): the spiral model's ladder-fit set (0.1 to 20 GHz) and its f0
+SKIN_F0 = 5.5e9
+#: local strip widths (um) at which each metal's R_ac / R_dc is solved (interpolated in log w between them)
+SKIN_W_UM = tuple(0.1 * 4000.0 ** (k / 32) for k in range(33))
+#: an element whose R rises less than this by the top frequency keeps a plain resistor (its ladder would be noise)
+SKIN_MIN_RISE = 0.005
+
+
+def skin_freqs() -> list[float]:
+    """The frequencies of skin_rise: the spiral model's FIT_F and SKIN_F0 (so fit_ladder sees them all)."""
+    from .spiral import model as _m
+    return sorted(set(_m.FIT_F) | {SKIN_F0})
+
+
+def strip_ratio(f: float, w_um: float, layer: int, sheet: list[float], thick: dict) -> float:
+    """R_ac / R_dc of an isolated strip of metal `layer`, w_um wide, at f: the spiral model's 2-D filament solution of
+    one strip (otrex.spiral.calc.section_ratio with n = 1: skin effect and the current's crowding to the strip's
+    edges), thickness from the kit's ITF (kit_stack), resistivity = sheet x thickness."""
+    from .spiral import calc
+    return calc.section_ratio(f, 1, float(w_um), 1.0, float(thick[layer]), float(sheet[layer]))
+
+
+def _run_lengths(mask, axis: int):
+    """Length (cells) of the run of True cells along `axis` through each cell of a 2-D mask (0 outside)."""
+    import numpy as np
+    m = mask if axis == 0 else mask.T
+    prev = np.vstack([np.zeros((1, m.shape[1]), dtype=bool), m[:-1]])
+    rid = np.cumsum((m & ~prev).ravel(order="F")).reshape(m.shape, order="F")   # one id per run, column by column
+    rid[~m] = 0
+    out = np.bincount(rid.ravel())[rid]
+    out[~m] = 0
+    return out if axis == 0 else out.T
+
+
+def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, thick: dict | None = None) -> dict:
+    """{(a, b): R_ab(f) / R_ab(DC) at freqs (default skin_freqs())} of a reduced grid. Each grid edge's resistance
+    rises by its local strip's ratio (strip_ratio: its layer's thickness, and as width the shorter of the two runs of
+    metal, along x and along y, through the edge's two cells - a wire's width whichever way the current turns in it,
+    a plane's extent); the element's change is
+    the first-order one of the Kron reduction, dY = Phi^T dG Phi (as for tc1), exact where one ratio holds for the
+    whole path. Vias keep their DC value. Current shared between parallel layers keeps its DC split (the proximity of
+    one layer to another, and of a wire to other nets, is not modelled: each strip is isolated)."""
+    import numpy as np
+    import scipy.sparse as sp
+    freqs = skin_freqs() if freqs is None else list(freqs)
+    thick = thick or {i: t for i, (_, t) in kit_stack().items()}
+    N = Mmap.shape[0]
+    width = {}
+    for i, gr in grids.items():   # the strip's width at each cell: the shorter of its vertical and horizontal runs
+        ids = gr["idx"]
+        m = ids >= 0
+        wc = np.zeros(N)
+        wc[ids[m]] = np.minimum(_run_lengths(m, 0), _run_lengths(m, 1))[m] * gr["h"] * 1e-3
+        width[i] = wc
+    lw = np.log(SKIN_W_UM)
+    out = {(nodes[a], nodes[b]): np.ones(len(freqs)) for a, b in pairs}
+    for k, f in enumerate(freqs):
+        rows, cols, vals = [], [], []
+        for (i, A, B, direction) in edges:
+            if not len(A):
+                continue
+            we = np.clip(0.5 * (width[i][A] + width[i][B]), SKIN_W_UM[0], SKIN_W_UM[-1])
+            tab = [strip_ratio(f, w, i, sheet, thick) for w in SKIN_W_UM]
+            g = (np.interp(np.log(we), lw, tab) - 1.0) / sheet[i]
+            rows += [A, B, A, B]
+            cols += [A, B, B, A]
+            vals += [g, g, -g, -g]
+        if not rows:
+            continue
+        dG = sp.csr_matrix((np.concatenate(vals), (np.concatenate(rows), np.concatenate(cols))), shape=(N, N))
+        dG = (Mmap.T @ dG @ Mmap).tocsr()
+        dY = phi.T @ (dG[idx][:, idx] @ phi)
+        for a, b in pairs:
+            out[(nodes[a], nodes[b])][k] = 1.0 + float(dY[a, b] / Y[a, b])
+    return out
+
+
+def skin_ladder(rise, f0: float = SKIN_F0):
+    """(R1, L1, R2, L2) per ohm of DC resistance - the spiral model's R-L ladder form (otrex.spiral.model.fit_ladder:
+    Rdc + (R1 || L1) + (R2 || L2)) fitted to an element's R(f) / R(DC) at skin_freqs() - or None when R rises less
+    than SKIN_MIN_RISE by the top frequency. A fit off by more than the spiral model's LADDER_TOL is an error."""
+    import numpy as np
+    from .spiral import model as _m
+    rise = np.asarray(rise, dtype=float)
+    if not np.all(np.isfinite(rise)) or np.any(rise < 1 - 1e-6):
+        raise PexError(f"wire R(f) / R(DC) {rise} is not a rise from DC")
+    if rise.max() - 1.0 < SKIN_MIN_RISE:
+        return None
+    F = skin_freqs()
+    lad, err = _m.fit_ladder(lambda f: float(np.interp(f, F, rise)), 1.0, f0)
+    if not _m.ladder_ok(err):
+        raise PexError(f"the R-L ladder follows a wire's R(f) only within {err:.1%} (> {_m.LADDER_TOL:.0%})")
+    return lad
+
+
+def skin_lines(k: int, a: str, lad, r: float, r_min: float, r_max: float, tc1: float) -> tuple[list, str, float]:
+    """Netlist lines of element k's skin ladder from node a ((R1 || L1) + (R2 || L2), per ohm values of skin_ladder
+    times the element's DC R), the node it ends on, and its internal inductance L1 + L2 (to be taken from the series
+    partial inductance, which is the DC value). Its resistors follow the RC corner and the temperature as the DC
+    resistor does (each scaled by the element's level ratio, its tc1): all R scaled by k with the L fixed gives
+    k Z(f / k), as a conductor's internal impedance scales with its resistivity. No ladder: ([], a, 0)."""
+    if lad is None:
+        return [], a, 0.0
+    R1, L1, R2, L2 = (v * r for v in lad)
+    lines, node = [], a
+    for s, (R, L) in enumerate(((R1, L1), (R2, L2))):
+        nxt = f"sk{k}_{s}"
+        rx = r_expression(R * max(r_min, 1e-4) / max(r, 1e-4), R, R * max(r_max, 1e-4) / max(r, 1e-4))
+        lines += [f"RS{k}_{s} {node} {nxt} {rx} tc1={tc1:.6g}", f"LS{k}_{s} {node} {nxt} {L:.6g}"]
+        node = nxt
+    return lines, node, L1 + L2
 
 
 #: coarse block (um) over which the grid's edge currents are summed for the inductance double sum
@@ -797,11 +922,12 @@ def partial_inductance(edges, grids, phi, cx, cy, cl, sheet, stack) -> float:
 
 
 def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None, corners: dict | None = None) -> list:
+                   stack: dict | None = None, corners: dict | None = None, skin: dict | None = None) -> list:
     """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
     two port nodes needs none. With `corners` (resistance_sets()), each element becomes
     (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the same grid reduced once per level, tc1 from the
-    typical solution; `sheet`, `cut` are then the typical ones."""
+    typical solution; `sheet`, `cut` are then the typical ones. With `skin` (a dict, with `corners`), it is filled
+    with each element's R(f) / R(DC) (grid_resistors, skin_rise)."""
     out = []
     names = ("min", "max")
     for w in wires:
@@ -809,7 +935,7 @@ def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], v
             out += grid_resistors(w, sheet, cut, via_area_um2, stack)
             continue
         base, tabs, tcs = grid_resistors(w, sheet, cut, via_area_um2, stack, levels=[corners[lv] for lv in names],
-                                         tc=corners["tc1"])
+                                         tc=corners["tc1"], skin=skin)
         for a, b, r, ind in base:
             lo, hi = (tab[(a, b)] for tab in tabs)
             out.append((a, b, r, ind, lo, hi, tcs[(a, b)]))
@@ -1048,11 +1174,14 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     for (dev, term), node in tports.items():
         if node in hub_of:
             al.join(main[hub_of[node]], node, keep=main[hub_of[node]])
-    res = []
+    res, ladders = [], {}
     if with_r:
         sets = resistance_sets()
         sheet, cut = sets["typ"]
-        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets)
+        rises = {}
+        res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets,
+                             skin=rises)
+        ladders = {ab: skin_ladder(v) for ab, v in rises.items()}
     else:
         for w in wires:
             for node, *_ in w.ports:
@@ -1089,11 +1218,16 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             lines += [f"X{cls[0].upper()}{nm}_{i} {conn} {form(params)}" for i in range(m)]
             continue
         lines.append(f"X{cls[0].upper()}{nm} {conn} {form(params)}" + (f" m={m}" if m != 1 else ""))
-    rlines, n_l = [], 0
-    for k, (a, b, r, ind, r_min, r_max, tc1) in enumerate(res):
-        a, b = al.find(a), al.find(b)
+    rlines, n_l, n_skin = [], 0, 0
+    for k, (a0, b0, r, ind, r_min, r_max, tc1) in enumerate(res):
+        a, b = al.find(a0), al.find(b0)
         if a == b:
             continue
+        # R at RF: the skin ladder (skin_lines) in series, its internal inductance taken from the partial L
+        sk, a, l_int = skin_lines(k, a, ladders.get((a0, b0)), r, r_min, r_max, tc1)
+        rlines += sk
+        n_skin += bool(sk)
+        ind = max(ind - l_int, 0.0)
         # the RC corner's level by otrex_rc_r (rc_params), the temperature by tc1 about TNOM = 27 C
         val = f"{r_expression(max(r_min, 1e-4), max(r, 1e-4), max(r_max, 1e-4))} tc1={tc1:.6g}"
         if ind > 1e-15:   # the path's partial inductance in series with its resistance
@@ -1126,7 +1260,8 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
                 clines.append(f"CP{len(clines)} {first[a]} {first[b]} {{{c:.6g}*otrex_rc_c}}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
             "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
-            f"* {len(lines)} devices, {len(res)} wire resistors ({n_l} with their partial inductance), "
+            f"* {len(lines)} devices, {len(res)} wire resistors ({n_l} with their partial inductance, "
+            f"{n_skin} with a skin/crowding ladder: otrex.pex.skin_ladder), "
             f"{len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),

@@ -269,3 +269,106 @@ def test_partial_inductance_sees_the_path_shape():
     hair = (_box_region(0, 0, 200, 10) + _box_region(0, 24, 200, 34) + _box_region(190, 0, 200, 34)).merged()
     _, l_hair = _two_port_l({6: hair}, (0, 0, 0.5, 10), (0, 24, 0.5, 34), 6)
     assert l_hair < 0.8 * legs
+
+
+# ------------------------------------------------------------------------------------------------ wire R at RF
+def _bar_skin(layer, width, length=100.0, port=2.0):
+    """A straight bar of `layer` fed across its whole end faces: (DC element (a, b, r, ind, r_min, r_max, tc1), its
+    R(f) / R(DC) at pex.skin_freqs())."""
+    sets = pex.resistance_sets()
+    w = pex.WireNet("w0", {layer: _box_region(0, 0, length, width)})
+    w.ports = [("A", "poly", layer, _box_region(0, 0, port, width)[0]),
+               ("B", "poly", layer, _box_region(length - port, 0, length, width)[0])]
+    rises = {}
+    (el,) = pex.wire_resistors([w], *sets["typ"], {}, corners=sets, skin=rises)
+    return el, rises[("A", "B")]
+
+
+def _round_wire_ratio(radius_um, delta_um):
+    """R_ac / R_dc of a round wire (exact: (k a / 2) J0(k a) / J1(k a), k = (1 - j) / delta)."""
+    from scipy.special import jv
+    z = (1 - 1j) / delta_um * radius_um
+    return float((z / 2 * jv(0, z) / jv(1, z)).real)
+
+
+def test_wire_r_at_5p5ghz_of_a_square_topmetal2_bar_is_the_round_wire_s():
+    """A 100 x 3 um TopMetal2 bar (3 um thick in the kit's ITF: a square section). DC: 32 squares x 11 mOhm/sq. At
+    5.5 GHz the skin depth is sqrt(rho / (pi f mu0)) = 1.23 um with rho = R_sheet x t; the bar's R_ac / R_dc lies
+    between the exact values of the round wires of equal area (no corners: the lower bound) and of equal perimeter
+    (the upper one), and within 2 % of the equal-area one; from 0.1 to 20 GHz the element's R(f) is the 2-D section
+    solution of one strip within the raster's width error (2 %), and its R-L ladder follows it within the spiral
+    model's LADDER_TOL (3 %), with R at DC exact."""
+    import math
+    import numpy as np
+    from otrex.spiral import model
+    thick = pex.kit_stack()[6][1]
+    assert thick == pytest.approx(3.0)
+    (a, b, r, ind, r_min, r_max, tc1), rise = _bar_skin(6, 3.0)
+    rsh = pex.resistance_sets()["typ"][0][6]
+    assert r == pytest.approx(96 / 3 * rsh, rel=0.03)
+    f = pex.SKIN_F0
+    delta = math.sqrt(rsh * thick * 1e-6 / (math.pi * f * 4e-7 * math.pi)) * 1e6
+    assert delta == pytest.approx(1.233, abs=0.002)
+    F = pex.skin_freqs()
+    k = F.index(f)
+    lo, hi = _round_wire_ratio(3.0 / math.sqrt(math.pi), delta), _round_wire_ratio(2 * 3.0 / math.pi, delta)
+    print(f"TopMetal2 3 x 3 um bar at 5.5 GHz: delta {delta:.4f} um, R_ac / R_dc {rise[k]:.4f}; round wire of equal "
+          f"area {lo:.4f}, of equal perimeter {hi:.4f}; R_dc {r:.5g} ohm (hand {96 / 3 * rsh:.5g})")
+    assert lo < rise[k] < hi
+    assert rise[k] == pytest.approx(lo, rel=0.02)
+    strip = [pex.strip_ratio(fq, 3.0, 6, pex.resistance_sets()["typ"][0], {6: thick}) for fq in F]
+    assert rise == pytest.approx(strip, rel=0.02)
+    lad = pex.skin_ladder(rise)
+    z = model.ladder_z(F, 1.0, lad).real
+    assert np.max(np.abs(z / rise - 1)) <= model.LADDER_TOL
+    assert model.ladder_z([1.0], 1.0, lad)[0].real == pytest.approx(1.0, rel=1e-6)
+
+
+def test_wire_r_at_rf_follows_width_and_thickness():
+    """At 5.5 GHz: a 20 um TopMetal2 route's R rises far more than a 3 um one (current crowding to the strip's
+    edges: the issue-15 audit's 35-40 % on the LNA's wide top-metal routes), a 20 um TopMetal1 one less (2 um
+    thick), and a 20 um Metal2 one (0.49 um, thinner than the skin depth) least; a 1 um Metal1 wire keeps a plain
+    resistor (no ladder: its R rises < 0.5 % by 20 GHz)."""
+    k = pex.skin_freqs().index(pex.SKIN_F0)
+    r = {(lay, w): _bar_skin(lay, w)[1] for lay, w in ((6, 3.0), (6, 20.0), (5, 20.0), (1, 20.0))}
+    assert r[(6, 20.0)][k] > 1.3 and r[(6, 20.0)][k] > r[(6, 3.0)][k] + 0.25
+    assert r[(6, 20.0)][k] > r[(5, 20.0)][k] > r[(1, 20.0)][k] > 1.0
+    assert pex.skin_ladder(_bar_skin(0, 1.0)[1]) is None
+
+
+def test_wire_skin_ladder_in_ngspice_keeps_dc_corners_and_temperature():
+    """The written element (skin_lines + the DC resistor) of a 100 x 20 um TopMetal2 bar simulated by ngspice: at typ
+    27 C its R at DC is the grid's and at 5.5 GHz the grid's R(f); at wcs_lv_hot (RC level max, 125 C) every R of
+    the ladder scales by k = R_dc(hot) / R_dc(typ), and the ladder's R at 5.5 GHz is then the 2-D section solution
+    at the scaled resistivity (the skin depth grows as sqrt(rho): R_ac / R_dc falls) within 3 %."""
+    import math
+    from otrex import corners, spice
+    from otrex.spiral import model, stack
+    (a, b, r, ind, r_min, r_max, tc1), rise = _bar_skin(6, 20.0)
+    lad = pex.skin_ladder(rise)
+    lines, end, l_int = pex.skin_lines(0, "a", lad, r, r_min, r_max, tc1)
+    assert len(lines) == 4 and end != "a" and l_int > 0
+    rdc = f"RP0 {end} 0 {pex.r_expression(r_min, r, r_max)} tc1={tc1:.6g}"
+    k0 = pex.skin_freqs().index(pex.SKIN_F0)
+    sheet = pex.resistance_sets()["typ"][0]
+    for cname in ("typ", "wcs_lv_hot"):
+        c = corners.get(cname)
+        net = "\n".join([pex.rc_params(c), *lines, rdc, "I1 0 a dc 1 ac 1"])
+        ctl = "\n".join([f"ac lin 1 {pex.SKIN_F0:g} {pex.SKIN_F0:g}", "let zr = real(v(a))", "write zac.raw zr",
+                         "op", "write zdc.raw v(a)", "quit"])
+        res = spice.run(f"pex_skin_{cname}", net, ctl, c, expect={"zac": ["v(zr)"], "zdc": ["v(a)"]})
+        zac = float(res.vec("zac", "v(zr)").real[0])
+        zdc = float(res.vec("zdc", "v(a)").real[0])
+        level = {"min": r_min, "typ": r, "max": r_max}[stack.rc_of(c).r]
+        hot = level * (1 + tc1 * (c.temp - 27.0))
+        assert zdc == pytest.approx(hot, rel=1e-3), cname
+        if cname == "typ":
+            print(f"skin ladder in ngspice, typ: R_dc {zdc:.5g} ohm, R(5.5 GHz) / R_dc {zac / zdc:.4f}, grid {rise[k0]:.4f}")
+            assert zac / zdc == pytest.approx(rise[k0], rel=model.LADDER_TOL)
+        else:
+            kk = hot / r
+            scaled = pex.strip_ratio(pex.SKIN_F0, 20.0, 6, [s * kk for s in sheet], {6: pex.kit_stack()[6][1]})
+            assert zac / zdc < rise[k0]
+            print(f"skin ladder in ngspice, {cname}: R_dc {zdc:.5g} ohm, R(5.5 GHz) / R_dc {zac / zdc:.4f}, "
+                  f"2-D section at rho x {kk:.3f}: {scaled:.4f}, at typ {rise[k0]:.4f}")
+            assert zac / zdc == pytest.approx(scaled, rel=0.03)
