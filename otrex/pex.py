@@ -782,9 +782,11 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
     """{(a, b): R_ab(f) / R_ab(DC) at freqs (default skin_freqs())} of a reduced grid. Each grid edge's resistance
     rises by its local strip's ratio (strip_ratio: its layer's thickness, and as width the shorter of the two runs of
     metal, along x and along y, through the edge's two cells - a wire's width whichever way the current turns in it,
-    a plane's extent); the element's change is
-    the first-order one of the Kron reduction, dY = Phi^T dG Phi (as for tc1), exact where one ratio holds for the
-    whole path. Vias keep their DC value. Current shared between parallel layers keeps its DC split (the proximity of
+    a plane's extent). The element's rise is that of its own path: 1 A in at port a, out at port b, the other ports
+    open (as the partial inductance's current field), to first order in the edges' change (Tellegen: dR = sum of
+    I_e^2 dR_e over the edges, from dY = Phi^T dG Phi of the same Kron reduction as tc1's) - exact where one ratio
+    holds for the whole path, and never below 1 (a reduced multi-port element's own -1/dY_ab can fall with
+    frequency: a shape of the reduction, not a resistance a ladder can carry). Vias keep their DC value. Current shared between parallel layers keeps its DC split (the proximity of
     one layer to another, and of a wire to other nets, is not modelled: each strip is isolated)."""
     import numpy as np
     import scipy.sparse as sp
@@ -800,6 +802,15 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
         width[i] = wc
     lw = np.log(SKIN_W_UM)
     out = {(nodes[a], nodes[b]): np.ones(len(freqs)) for a, b in pairs}
+    P = Y.shape[0]
+    drive = {}
+    for a, b in pairs:   # port potentials of 1 A from a to b, the other ports open (b at 0)
+        others = [q for q in range(P) if q != b]
+        rhs = np.zeros(len(others))
+        rhs[others.index(a)] = 1.0
+        vp = np.zeros(P)
+        vp[others] = np.linalg.solve(Y[np.ix_(others, others)], rhs)
+        drive[(a, b)] = vp
     for k, f in enumerate(freqs):
         rows, cols, vals = [], [], []
         for (i, A, B, direction) in edges:
@@ -817,7 +828,8 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
         dG = (Mmap.T @ dG @ Mmap).tocsr()
         dY = phi.T @ (dG[idx][:, idx] @ phi)
         for a, b in pairs:
-            out[(nodes[a], nodes[b])][k] = 1.0 + float(dY[a, b] / Y[a, b])
+            vp = drive[(a, b)]
+            out[(nodes[a], nodes[b])][k] = 1.0 + float(vp @ dY @ vp) / float(vp[a] - vp[b])
     return out
 
 

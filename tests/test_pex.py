@@ -211,7 +211,8 @@ def test_extracted_cell_has_the_schematic_devices_and_hand_checked_wire_r(cell):
     assert models == ["cap_cmim", "npn13G2", "rppd"]
     assert any("npn13G2 Nx=2" in l for l in dev) and any("rppd w=1e-6 l=10e-6" in l for l in dev)
     res = [(l.split()[1], l.split()[2], _r_at(l, 0)) for l in e.text.splitlines() if l.startswith("RP")]
-    res += [(l.split()[1], l.split()[2], 1e-9) for l in e.text.splitlines() if l.startswith("LP")]  # DC: shorts
+    # DC: the partial L and the skin ladders' L (LS, across their RS) are shorts
+    res += [(l.split()[1], l.split()[2], 1e-9) for l in e.text.splitlines() if l.startswith(("LP", "LS"))]
     emitter_node = next(l.split()[3] for l in dev if "npn13G2" in l)
     sheet, cut = pex.kit_resistances()
     w = pex_cell.E_WIRE
@@ -372,3 +373,26 @@ def test_wire_skin_ladder_in_ngspice_keeps_dc_corners_and_temperature():
             print(f"skin ladder in ngspice, {cname}: R_dc {zdc:.5g} ohm, R(5.5 GHz) / R_dc {zac / zdc:.4f}, "
                   f"2-D section at rho x {kk:.3f}: {scaled:.4f}, at typ {rise[k0]:.4f}")
             assert zac / zdc == pytest.approx(scaled, rel=0.03)
+
+
+def test_wire_r_at_rf_of_a_three_port_net_rises_along_each_path():
+    """A TopMetal2 T: a 100 x 20 um bar with a 3 um arm 60 um long from its middle, a port at each end. Each
+    element's R(f) is its own path's (1 A from one port to the other, the third open): it rises with frequency from
+    DC on (a reduced multi-port element's own -1/dY_ab may fall: on the LNA one did), the path along the bar as
+    the 20 um strip does, the arm's paths less; every element gets a ladder."""
+    sets = pex.resistance_sets()
+    t = (_box_region(0, 0, 100, 20) + _box_region(48.5, 20, 51.5, 80)).merged()
+    w = pex.WireNet("w0", {6: t})
+    w.ports = [("A", "poly", 6, _box_region(0, 0, 2, 20)[0]), ("B", "poly", 6, _box_region(98, 0, 100, 20)[0]),
+               ("C", "poly", 6, _box_region(48.5, 78, 51.5, 80)[0])]
+    rises = {}
+    els = pex.wire_resistors([w], *sets["typ"], {}, corners=sets, skin=rises)
+    assert len(els) == 3 and set(rises) == {(a, b) for a, b, *_ in els}
+    k = pex.skin_freqs().index(pex.SKIN_F0)
+    for v in rises.values():
+        assert min(v) >= 1.0 and all(b >= a - 1e-9 for a, b in zip(v, v[1:]))
+        assert pex.skin_ladder(v) is not None
+    bar = _bar_skin(6, 20.0)[1][k]
+    ab = rises[("A", "B")][k]
+    assert ab == pytest.approx(bar, rel=0.05)
+    assert rises[("A", "C")][k] < ab and rises[("B", "C")][k] < ab
