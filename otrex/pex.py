@@ -811,22 +811,35 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
         vp = np.zeros(P)
         vp[others] = np.linalg.solve(Y[np.ix_(others, others)], rhs)
         drive[(a, b)] = vp
-    for k, f in enumerate(freqs):
-        rows, cols, vals = [], [], []
-        for (i, A, B, direction) in edges:
-            if not len(A):
-                continue
-            we = np.clip(0.5 * (width[i][A] + width[i][B]), SKIN_W_UM[0], SKIN_W_UM[-1])
-            tab = [strip_ratio(f, w, i, sheet, thick) for w in SKIN_W_UM]
-            g = (np.interp(np.log(we), lw, tab) - 1.0) / sheet[i]
-            rows += [A, B, A, B]
-            cols += [A, B, B, A]
-            vals += [g, g, -g, -g]
-        if not rows:
+    # the ratio is interpolated linearly in log w between the nodes of SKIN_W_UM (evenly spaced in log w), so each
+    # edge is shared between two nodes: dY(f) = sum over (layer, node) of (ratio(f, node) - 1) M[layer, node], with
+    # M = Phi^T dG Phi of that node's edges at unit weight - one reduction per node in use, not per frequency
+    step = lw[1] - lw[0]
+    parts = {}
+    for (i, A, B, direction) in edges:
+        if not len(A):
             continue
-        dG = sp.csr_matrix((np.concatenate(vals), (np.concatenate(rows), np.concatenate(cols))), shape=(N, N))
+        u = (np.log(np.clip(0.5 * (width[i][A] + width[i][B]), SKIN_W_UM[0], SKIN_W_UM[-1])) - lw[0]) / step
+        j = np.minimum(np.floor(u).astype(np.int64), len(SKIN_W_UM) - 2)
+        t = u - j
+        for jj, wt in ((j, 1.0 - t), (j + 1, t)):
+            for node in np.unique(jj):
+                sel = (jj == node) & (wt > 0)
+                if sel.any():
+                    parts.setdefault((i, int(node)), []).append((A[sel], B[sel], wt[sel] / sheet[i]))
+    M = {}
+    for key, items in parts.items():
+        A = np.concatenate([x[0] for x in items])
+        B = np.concatenate([x[1] for x in items])
+        g = np.concatenate([x[2] for x in items])
+        dG = sp.csr_matrix((np.concatenate([g, g, -g, -g]), (np.concatenate([A, B, A, B]), np.concatenate([A, B, B, A]))),
+                           shape=(N, N))
         dG = (Mmap.T @ dG @ Mmap).tocsr()
-        dY = phi.T @ (dG[idx][:, idx] @ phi)
+        M[key] = phi.T @ (dG[idx][:, idx] @ phi)
+    for k, f in enumerate(freqs):
+        if not M:
+            break
+        dY = sum((strip_ratio(f, SKIN_W_UM[j], i, sheet, thick) - 1.0) * Mk for (i, j), Mk in M.items())
         for a, b in pairs:
             vp = drive[(a, b)]
             out[(nodes[a], nodes[b])][k] = 1.0 + float(vp @ dY @ vp) / float(vp[a] - vp[b])
