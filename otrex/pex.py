@@ -13,15 +13,15 @@ this kit. So each tool does only what it does right:
 - Wires: a flat, wires-only copy of the layout (Metal1..TopMetal2 and the vias between them; metal inside IND
   markers removed - the spiral model carries it; for C the top-plate stack of every MIM is left out - TopMetal1 and
   TopVia2 over MIM, and the plate net's own TopMetal2 over it (cap_copy): the cap_cmim model carries the
-  plate-to-plate capacitance, the plate shields the rest). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
-  (by overlap of its metal with that net's metal).
+  plate-to-plate capacitance, the plate shields the rest). Its connected pieces are the wire nets. Each wire net
+  belongs to one LVS net (by overlap of its metal with that net's metal).
 - Wire R at RF: each wire element's R(f) from the same grid (skin_rise: every grid edge's local strip - metal
   thickness, local width - raised by the spiral model's 2-D skin/crowding solution of one strip), written as the
   spiral model's R-L ladder in series (skin_ladder, skin_lines: fitted from DC to 20 GHz, its R at the RC corner's
   level and with the element's tc1, so k Z(f / k) follows resistivity as the spiral's does).
 - Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
   infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
-  lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
+  lowest metal of its net (a spiral's ends: on the lead's TopMetal2), and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
   and the metals' TC1 come from the process spec's table that the spiral model shares (otrex/spiral/stack.py; its
   typical values and all but TopMetal2's corners are the kit's Magic tech file's, checked in tests/test_pex.py):
   the grid is reduced at each level (and gives each element's first-order tc1 from the typical solution), and
@@ -786,8 +786,9 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
     open (as the partial inductance's current field), to first order in the edges' change (Tellegen: dR = sum of
     I_e^2 dR_e over the edges, from dY = Phi^T dG Phi of the same Kron reduction as tc1's) - exact where one ratio
     holds for the whole path, and never below 1 (a reduced multi-port element's own -1/dY_ab can fall with
-    frequency: a shape of the reduction, not a resistance a ladder can carry). Vias keep their DC value. Current shared between parallel layers keeps its DC split (the proximity of
-    one layer to another, and of a wire to other nets, is not modelled: each strip is isolated)."""
+    frequency: a shape of the reduction, not a resistance a ladder can carry). Vias keep their DC value. Current
+    shared between parallel layers keeps its DC split (the proximity of one layer to another, and of a wire to other
+    nets, is not modelled: each strip is isolated)."""
     import numpy as np
     import scipy.sparse as sp
     freqs = skin_freqs() if freqs is None else list(freqs)
@@ -832,8 +833,8 @@ def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, 
         A = np.concatenate([x[0] for x in items])
         B = np.concatenate([x[1] for x in items])
         g = np.concatenate([x[2] for x in items])
-        dG = sp.csr_matrix((np.concatenate([g, g, -g, -g]), (np.concatenate([A, B, A, B]), np.concatenate([A, B, B, A]))),
-                           shape=(N, N))
+        rc = (np.concatenate([A, B, A, B]), np.concatenate([A, B, B, A]))
+        dG = sp.csr_matrix((np.concatenate([g, g, -g, -g]), rc), shape=(N, N))
         dG = (Mmap.T @ dG @ Mmap).tocsr()
         M[key] = phi.T @ (dG[idx][:, idx] @ phi)
     for k, f in enumerate(freqs):

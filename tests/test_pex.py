@@ -364,7 +364,8 @@ def test_wire_skin_ladder_in_ngspice_keeps_dc_corners_and_temperature():
         hot = level * (1 + tc1 * (c.temp - 27.0))
         assert zdc == pytest.approx(hot, rel=1e-3), cname
         if cname == "typ":
-            print(f"skin ladder in ngspice, typ: R_dc {zdc:.5g} ohm, R(5.5 GHz) / R_dc {zac / zdc:.4f}, grid {rise[k0]:.4f}")
+            print(f"skin ladder in ngspice, typ: R_dc {zdc:.5g} ohm, R(5.5 GHz) / R_dc {zac / zdc:.4f}, "
+                  f"grid {rise[k0]:.4f}")
             assert zac / zdc == pytest.approx(rise[k0], rel=model.LADDER_TOL)
         else:
             kk = hot / r

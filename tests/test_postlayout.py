@@ -120,7 +120,8 @@ def test_spiral_ports_sit_on_the_lead_s_topmetal2(layout, tmp_path):
         wires = pex.wire_nets(metals, vias)
         pex.assign_lvs_nets(view, wires)
         ports, _ = pex.terminal_ports(view, wires, spiral_metal=form)
-        ends = {(d.expanded_name(), t.name): d for d in view.circuit.each_device() if d.device_class().name == "inductor"
+        ends = {(d.expanded_name(), t.name): d for d in view.circuit.each_device()
+                if d.device_class().name == "inductor"
                 for t in d.device_class().terminal_definitions() if not t.name.lower().endswith("sub")}
         assert len(ends) == 6
         layers = {k: {i for w in wires for nd, _, i, _ in w.ports if nd == ports[k]} for k in ends}
