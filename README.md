@@ -142,14 +142,18 @@ position:
   one device with m are written back as m instances (with m on the VBIC ngspice lost the LNA's operating point);
 - wire R: our finite-volume grid on each wire net (per-layer pitch, CELLS_ACROSS cells across the narrowest wire,
   refined where the raster would cut a polygon, within a per-layer cell budget; via cuts at the kit's per-cut
-  resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
+  resistance), reduced exactly onto the device-terminal and pin ports (a spiral's ends on its lead's TopMetal2, where
+  the spiral model ends). KLayout's
   `RNetExtractor` was tried first: its tesselation gave negative and infinite elements and square counting +14 %
   on a simple T junction (tests/test_pex.py holds the cases);
 - wire partial inductance: the grid's current field for each port pair, summed in 4 µm blocks (Neumann) with
   Grover's bar formula for the self terms, layer heights from the kit's ITF stack - in series with the path's R
   (mutual coupling between nets is not extracted);
-- wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (TopMetal1 over MIM left out - the
-  cap_cmim model carries it).
+- wire R at RF: each element's R(f) from the same grid, every edge raised by the spiral model's 2-D skin/crowding
+  solution of one strip (its metal's thickness, its local width), written as the spiral model's R-L ladder in
+  series (fitted 0.1-20 GHz; RC level and tc1 as the DC resistor's);
+- wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (each MIM's top-plate stack left out:
+  TopMetal1 and TopVia2 over MIM and the plate net's TopMetal2 over it - the cap_cmim model carries the plate).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
 Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is reduced at each resistance level, and each element's first-order tc1 comes from the typical solution: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
