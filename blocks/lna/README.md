@@ -402,3 +402,31 @@ Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unl
 Conclusion then: with the L-match alone the MIM spread and the layout's c2 C together used up the S22 window, so the
 extracted S11/S22 could not be re-centred by component values. The topology step taken is R_o (section "Output match
 with R_o"), which needs neither a fourth coil nor more area.
+
+### Extraction of issue 15 part B (measured; the design is unchanged)
+
+What changed in `otrex/pex.py`: spiral ports on the lead's TopMetal2 (not the TopMetal1 stub under it: L_G end A to
+XCIN 0.312 → 0.220 Ω, L_G end B to Q1's base 0.312 → 0.181 Ω, L_E end A to the emitter 0.235 → 0.103 Ω at DC), each
+MIM's top-plate stack out of the wire C (rfin to vss 55.1 → 17.3 fF, rfin to g1 across XCIN 130.8 → 0.4 fF, b–e
+22.4 → 21.0 fF, the rest of b–e being Q1's Metal1 base rails under its emitter plate; vdd to vss across XCDD
+270 → 18 fF; all wire C 1765 → 1281 fF), and wire R with its skin/crowding ladder (the TopMetal routes ×1.3–1.9 at
+5.5 GHz: rfin pin to XCIN 0.110 → 0.163 Ω, g1 0.220 → 0.304 Ω). `python -m otrex.benches --corners signoff --only
+lna_pex,mixer_pex`, before on 35534ff, after on 1726c54 (rows as spec/spec.toml):
+
+| lna_pex row | typ | wcs_lv_hot | bcs_hv_cold |
+|---|---|---|---|
+| gain (dB) | 17.80 → **18.29** | 14.01 → **14.29** | 20.61 → **21.41** |
+| nf (dB, 290 K) | 1.31 → **1.31** | 2.46 → **2.43** | 0.76 → **0.77** |
+| s11 (dB) | -11.83 → **-10.73** | -10.08 → **-8.21** | -9.76 → **-9.12** |
+| s22 (dB) | -12.18 → **-11.99** | -9.77 → **-9.79** | -17.12 → **-15.28** |
+| s12 (dB) | -48.46 → **-46.69** | -49.70 → **-48.25** | -46.32 → **-44.75** |
+| k_min | 6.47 → **10.16** | 10.27 → **16.52** | 3.07 → **6.79** |
+| mu_min | 1.61 → **1.61** | 1.56 → **1.55** | 1.68 → **1.68** |
+| idd (mA) | 4.08 → **4.11** | 3.83 → **3.85** | 4.46 → **4.48** |
+| iip3 (dBm, 20 MHz) | -7.83 → **-8.49** | -7.35 → **-7.71** | -7.55 → **-8.45** |
+| gain_change (dB, across) | 2.66 → **2.92** | | |
+
+One change undone at a time (S-parameter bench, S11 in dB at typ / wcs_lv_hot / bcs_hv_cold): ports back on the
+stubs -11.31 / -9.42 / -7.74, the former C copy -10.61 / -8.90 / -8.77, no skin ladders -10.51 / -8.12 / -8.14; the
+gain rise is mostly the ports' (+0.41 dB at typ). New not-yet-met entries: s11 at wcs_lv_hot, iip3 at typ and
+bcs_hv_cold (extracted); the input match is to be re-centred on this extraction (issue 19).

@@ -263,3 +263,12 @@ Over the 34 corners of the long set (`make pex-long`, 2026-12-16) every row stil
 7.53 dB (bcs/1.6 V/125 C) to 10.1 dB, LO->RF <= -63.5 dBm, LO->IF <= -43.4 dBm, 2.81-3.39 mA, SOA clean. The wire
 R grid of vss (guard rings and ties on Metal1) once refined to 6.2 million cells (~20 GB); the refinement now keeps
 within its cell budget and the extraction takes ~4 min.
+
+### Extraction of issue 15 part B (measured; the design is unchanged)
+
+MIM top-plate stacks out of the wire C (all wire C 1240 → 670 fF: E1–E2 181 → 30 fF, b2 to vss 136 → 1.4 fF, b1 to
+rfin 53 → 0.3 fF, the LO lines to their DC blocks' far plates 30 → 0.3 fF each), spiral-free, wire skin ladders on
+69 of 88 wire resistors. `--corners signoff --only mixer_pex` (typ / wcs_lv_hot / bcs_hv_cold), 35534ff → 1726c54:
+conv_gain 9.13 / 7.19 / 10.51 → 9.13 / 7.19 / 10.50 dB, lo_to_rf -64.45 / -61.32 / -67.53 → -65.82 / -62.94 /
+-68.74 dBm, lo_to_if -45.59 / -45.57 / -45.87 → -48.32 / -48.22 / -48.59 dBm, idd unchanged (3.07 / 3.21 / 2.94 mA);
+every row passes.
