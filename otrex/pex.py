@@ -11,12 +11,17 @@ this kit. So each tool does only what it does right:
   extracted devices keep their extracted parameters; spirals (extracted as `inductor`) are replaced by our own
   spiral model subcircuit whose drawn geometry (w, s, d, turns) matches (`spiral_models`).
 - Wires: a flat, wires-only copy of the layout (Metal1..TopMetal2 and the vias between them; metal inside IND
-  markers removed - the spiral model carries it; TopMetal1 over MIM removed - the cap_cmim model carries the
-  plate-to-plate capacitance). Its connected pieces are the wire nets. Each wire net belongs to one LVS net
-  (by overlap of its metal with that net's metal).
+  markers removed - the spiral model carries it; for C the top-plate stack of every MIM is left out - TopMetal1 and
+  TopVia2 over MIM, and the plate net's own TopMetal2 over it (cap_copy): the cap_cmim model carries the
+  plate-to-plate capacitance, the plate shields the rest). Its connected pieces are the wire nets. Each wire net
+  belongs to one LVS net (by overlap of its metal with that net's metal).
+- Wire R at RF: each wire element's R(f) from the same grid (skin_rise: every grid edge's local strip - metal
+  thickness, local width - raised by the spiral model's 2-D skin/crowding solution of one strip), written as the
+  spiral model's R-L ladder in series (skin_ladder, skin_lines: fitted from DC to 20 GHz, its R at the RC corner's
+  level and with the element's tc1, so k Z(f / k) follows resistivity as the spiral's does).
 - Wire R: our finite-volume grid per wire net (grid_resistors; KLayout's RNetExtractor gave negative and
   infinite elements with its tesselation and ~14 % error by square counting on a simple T junction), with a polygon port where each device terminal meets the
-  lowest metal of its net, and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
+  lowest metal of its net (a spiral's ends: on the lead's TopMetal2), and an area port at each top-level pin label. Sheet and via resistances at min/typ/max
   and the metals' TC1 come from the process spec's table that the spiral model shares (otrex/spiral/stack.py; its
   typical values and all but TopMetal2's corners are the kit's Magic tech file's, checked in tests/test_pex.py):
   the grid is reduced at each level (and gives each element's first-order tc1 from the typical solution), and
@@ -377,13 +382,18 @@ def _terminal_shapes(view: LvsView, d, t):
     return reg
 
 
-def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) -> tuple[dict, list]:
+def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5,
+                   spiral_metal: str = "TopMetal2") -> tuple[dict, list]:
     """({(device name, terminal name): node}, [(node, node it is merged into)]).
 
     A terminal's port is where its region meets the lowest metal of a wire net of the terminal's own LVS net. The
     region is the device's extent grown by grow_um (contact heads at a body's edge inside; all emitter stripes of
     an npn13G2 one node) - except a spiral's two ends, whose region is KLayout's own terminal shape at the IND marker
-    edge (the spiral's extent also holds its guard ring, on another terminal). Port pieces of two terminals that
+    edge (the spiral's extent also holds its guard ring, on another terminal), and whose port is on the metal
+    `spiral_metal` (the lead's TopMetal2) if the net has it there: the spiral model ends at the marker on its
+    TopMetal2 lead, and counts the TopVia2 landing where its TopMetal1 underpass rises to lead B; a port on the
+    TopMetal1 stub a layout puts under a lead would force the lead's current through that stub's TopVia2 cuts.
+    (spiral_metal="lowest": the lowest metal, as for other devices.) Port pieces of two terminals that
     overlap on the same metal are one node (the second is merged into the first). A terminal whose net has no metal
     there gets the net's hub node."""
     import klayout.db as kdb
@@ -400,11 +410,17 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5) ->
             if n is None:
                 continue
             reg = box
+            order = list(range(len(METALS)))
             if d.device_class().name == "inductor" and not t.name.lower().endswith("sub"):
                 reg = _terminal_shapes(view, d, t).sized(1000)
+                if spiral_metal != "lowest":
+                    top = [k for k, (nm, _) in enumerate(METALS) if nm == spiral_metal]
+                    if not top:
+                        raise PexError(f"spiral_metal '{spiral_metal}' is no metal of {[nm for nm, _ in METALS]}")
+                    order = top + [k for k in order if k != top[0]]
             node = _node(net_key(n), f"{d.expanded_name()}_{t.name}")
             placed = False
-            for i in range(len(METALS)):
+            for i in order:
                 hits = [(w, w.layers[i] & reg) for w in by_net.get(net_key(n), []) if i in w.layers]
                 hits = [(w, h) for w, h in hits if not h.is_empty()]
                 if not hits:
@@ -515,7 +531,7 @@ CELLS_ACROSS, PITCH_MIN_UM, PITCH_MAX_UM, CELLS_PER_LAYER = 6, 0.05, 2.0, 1_500_
 
 def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um2: dict,
                    stack: dict | None = None, levels: list | None = None, tc: list | None = None,
-                   inductance: list | None = None):
+                   inductance: list | None = None, skin: dict | None = None):
     """Multi-port resistance of one wire net by a finite-volume grid: each metal rasterised on square cells of its
     own pitch (CELLS_ACROSS across its narrowest wire outside the ports; cell-to-cell conductance 1/R_sheet), each
     via cut a conductance 1/R_cut between the layers (to the port node directly where the cut lies in a port), each
@@ -534,7 +550,10 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
     element's first-order temperature coefficient from the same solution (the Kron reduction is stationary, so
     dY = Phi^T dG Phi with the port potential fields Phi: tc1 = sum_i TC1_i (Phi^T G_i Phi)_ab / Y_ab, exact to
     first order). The return is then (elements, [{(a, b): R} per level], {(a, b): tc1}) for the element pairs
-    found at `sheet`, `cut`."""
+    found at `sheet`, `cut`.
+
+    With `skin` (a dict, filled here), each element's R(f) / R(DC) at SKIN_F from the same solution (skin_rise):
+    {(a, b): array}."""
     import numpy as np
     import scipy.sparse as sp
     import scipy.sparse.csgraph as csg
@@ -710,6 +729,9 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         dG = (Mmap.T @ sp.csr_matrix((vals_a * a_of, (rows_a, cols_a)), shape=(N, N)) @ Mmap).tocsr()
         dY = phi.T @ (dG[idx][:, idx] @ phi)
         tcs = {(nodes[a], nodes[b]): float(dY[a, b] / Y[a, b]) for a, b in pairs}
+    if skin is not None and pairs:
+        skin.update(skin_rise(edges, grids, sheet, Mmap, np.concatenate([keep, m + np.arange(P)]),
+                              np.vstack([-X0, np.eye(P)]), Y, pairs, nodes))
     if levels:
         for sh, ct in levels:
             # each entry's conductance scales with its layer's typical / level value
@@ -748,6 +770,146 @@ def grid_resistors(w: WireNet, sheet: list[float], cut: list[float], via_area_um
         inductance.append(net_l)
     out = [(nodes[a], nodes[b], -1.0 / Y[a, b], net_l.pair(a, b)) for a, b in pairs]
     return (out, other, tcs) if extended else out
+
+
+# ------------------------------------------------------------------------------------------------ wire R at RF
+#: frequencies (Hz) of a wire element's R(f): the spiral model's ladder-fit set (0.1 to 20 GHz) and its f0
+SKIN_F0 = 5.5e9
+#: local strip widths (um) at which each metal's R_ac / R_dc is solved (interpolated in log w between them)
+SKIN_W_UM = tuple(0.1 * 4000.0 ** (k / 32) for k in range(33))
+#: an element whose R rises less than this by the top frequency keeps a plain resistor (its ladder would be noise)
+SKIN_MIN_RISE = 0.005
+
+
+def skin_freqs() -> list[float]:
+    """The frequencies of skin_rise: the spiral model's FIT_F and SKIN_F0 (so fit_ladder sees them all)."""
+    from .spiral import model as _m
+    return sorted(set(_m.FIT_F) | {SKIN_F0})
+
+
+def strip_ratio(f: float, w_um: float, layer: int, sheet: list[float], thick: dict) -> float:
+    """R_ac / R_dc of an isolated strip of metal `layer`, w_um wide, at f: the spiral model's 2-D filament solution of
+    one strip (otrex.spiral.calc.section_ratio with n = 1: skin effect and the current's crowding to the strip's
+    edges), thickness from the kit's ITF (kit_stack), resistivity = sheet x thickness."""
+    from .spiral import calc
+    return calc.section_ratio(f, 1, float(w_um), 1.0, float(thick[layer]), float(sheet[layer]))
+
+
+def _run_lengths(mask, axis: int):
+    """Length (cells) of the run of True cells along `axis` through each cell of a 2-D mask (0 outside)."""
+    import numpy as np
+    m = mask if axis == 0 else mask.T
+    prev = np.vstack([np.zeros((1, m.shape[1]), dtype=bool), m[:-1]])
+    rid = np.cumsum((m & ~prev).ravel(order="F")).reshape(m.shape, order="F")   # one id per run, column by column
+    rid[~m] = 0
+    out = np.bincount(rid.ravel())[rid]
+    out[~m] = 0
+    return out if axis == 0 else out.T
+
+
+def skin_rise(edges, grids, sheet, Mmap, idx, phi, Y, pairs, nodes, freqs=None, thick: dict | None = None) -> dict:
+    """{(a, b): R_ab(f) / R_ab(DC) at freqs (default skin_freqs())} of a reduced grid. Each grid edge's resistance
+    rises by its local strip's ratio (strip_ratio: its layer's thickness, and as width the shorter of the two runs of
+    metal, along x and along y, through the edge's two cells - a wire's width whichever way the current turns in it,
+    a plane's extent). The element's rise is that of its own path: 1 A in at port a, out at port b, the other ports
+    open (as the partial inductance's current field), to first order in the edges' change (Tellegen: dR = sum of
+    I_e^2 dR_e over the edges, from dY = Phi^T dG Phi of the same Kron reduction as tc1's) - exact where one ratio
+    holds for the whole path, and never below 1 (a reduced multi-port element's own -1/dY_ab can fall with
+    frequency: a shape of the reduction, not a resistance a ladder can carry). Vias keep their DC value. Current
+    shared between parallel layers keeps its DC split (the proximity of one layer to another, and of a wire to other
+    nets, is not modelled: each strip is isolated)."""
+    import numpy as np
+    import scipy.sparse as sp
+    freqs = skin_freqs() if freqs is None else list(freqs)
+    thick = thick or {i: t for i, (_, t) in kit_stack().items()}
+    N = Mmap.shape[0]
+    width = {}
+    for i, gr in grids.items():   # the strip's width at each cell: the shorter of its vertical and horizontal runs
+        ids = gr["idx"]
+        m = ids >= 0
+        wc = np.zeros(N)
+        wc[ids[m]] = np.minimum(_run_lengths(m, 0), _run_lengths(m, 1))[m] * gr["h"] * 1e-3
+        width[i] = wc
+    lw = np.log(SKIN_W_UM)
+    out = {(nodes[a], nodes[b]): np.ones(len(freqs)) for a, b in pairs}
+    P = Y.shape[0]
+    drive = {}
+    for a, b in pairs:   # port potentials of 1 A from a to b, the other ports open (b at 0)
+        others = [q for q in range(P) if q != b]
+        rhs = np.zeros(len(others))
+        rhs[others.index(a)] = 1.0
+        vp = np.zeros(P)
+        vp[others] = np.linalg.solve(Y[np.ix_(others, others)], rhs)
+        drive[(a, b)] = vp
+    # the ratio is interpolated linearly in log w between the nodes of SKIN_W_UM (evenly spaced in log w), so each
+    # edge is shared between two nodes: dY(f) = sum over (layer, node) of (ratio(f, node) - 1) M[layer, node], with
+    # M = Phi^T dG Phi of that node's edges at unit weight - one reduction per node in use, not per frequency
+    step = lw[1] - lw[0]
+    parts = {}
+    for (i, A, B, direction) in edges:
+        if not len(A):
+            continue
+        u = (np.log(np.clip(0.5 * (width[i][A] + width[i][B]), SKIN_W_UM[0], SKIN_W_UM[-1])) - lw[0]) / step
+        j = np.minimum(np.floor(u).astype(np.int64), len(SKIN_W_UM) - 2)
+        t = u - j
+        for jj, wt in ((j, 1.0 - t), (j + 1, t)):
+            for node in np.unique(jj):
+                sel = (jj == node) & (wt > 0)
+                if sel.any():
+                    parts.setdefault((i, int(node)), []).append((A[sel], B[sel], wt[sel] / sheet[i]))
+    M = {}
+    for key, items in parts.items():
+        A = np.concatenate([x[0] for x in items])
+        B = np.concatenate([x[1] for x in items])
+        g = np.concatenate([x[2] for x in items])
+        rc = (np.concatenate([A, B, A, B]), np.concatenate([A, B, B, A]))
+        dG = sp.csr_matrix((np.concatenate([g, g, -g, -g]), rc), shape=(N, N))
+        dG = (Mmap.T @ dG @ Mmap).tocsr()
+        M[key] = phi.T @ (dG[idx][:, idx] @ phi)
+    for k, f in enumerate(freqs):
+        if not M:
+            break
+        dY = sum((strip_ratio(f, SKIN_W_UM[j], i, sheet, thick) - 1.0) * Mk for (i, j), Mk in M.items())
+        for a, b in pairs:
+            vp = drive[(a, b)]
+            out[(nodes[a], nodes[b])][k] = 1.0 + float(vp @ dY @ vp) / float(vp[a] - vp[b])
+    return out
+
+
+def skin_ladder(rise, f0: float = SKIN_F0):
+    """(R1, L1, R2, L2) per ohm of DC resistance - the spiral model's R-L ladder form (otrex.spiral.model.fit_ladder:
+    Rdc + (R1 || L1) + (R2 || L2)) fitted to an element's R(f) / R(DC) at skin_freqs() - or None when R rises less
+    than SKIN_MIN_RISE by the top frequency. A fit off by more than the spiral model's LADDER_TOL is an error."""
+    import numpy as np
+    from .spiral import model as _m
+    rise = np.asarray(rise, dtype=float)
+    if not np.all(np.isfinite(rise)) or np.any(rise < 1 - 1e-6):
+        raise PexError(f"wire R(f) / R(DC) {rise} is not a rise from DC")
+    if rise.max() - 1.0 < SKIN_MIN_RISE:
+        return None
+    F = skin_freqs()
+    lad, err = _m.fit_ladder(lambda f: float(np.interp(f, F, rise)), 1.0, f0)
+    if not _m.ladder_ok(err):
+        raise PexError(f"the R-L ladder follows a wire's R(f) only within {err:.1%} (> {_m.LADDER_TOL:.0%})")
+    return lad
+
+
+def skin_lines(k: int, a: str, lad, r: float, r_min: float, r_max: float, tc1: float) -> tuple[list, str, float]:
+    """Netlist lines of element k's skin ladder from node a ((R1 || L1) + (R2 || L2), per ohm values of skin_ladder
+    times the element's DC R), the node it ends on, and its internal inductance L1 + L2 (to be taken from the series
+    partial inductance, which is the DC value). Its resistors follow the RC corner and the temperature as the DC
+    resistor does (each scaled by the element's level ratio, its tc1): all R scaled by k with the L fixed gives
+    k Z(f / k), as a conductor's internal impedance scales with its resistivity. No ladder: ([], a, 0)."""
+    if lad is None:
+        return [], a, 0.0
+    R1, L1, R2, L2 = (v * r for v in lad)
+    lines, node = [], a
+    for s, (R, L) in enumerate(((R1, L1), (R2, L2))):
+        nxt = f"sk{k}_{s}"
+        rx = r_expression(R * max(r_min, 1e-4) / max(r, 1e-4), R, R * max(r_max, 1e-4) / max(r, 1e-4))
+        lines += [f"RS{k}_{s} {node} {nxt} {rx} tc1={tc1:.6g}", f"LS{k}_{s} {node} {nxt} {L:.6g}"]
+        node = nxt
+    return lines, node, L1 + L2
 
 
 #: block (um) over which the grid's edge currents are gathered into current filaments for the inductance sums, and
@@ -995,12 +1157,14 @@ def net_mutuals(nets: list, k_min: float = K_MIN) -> list:
 
 
 def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], via_area_um2: dict,
-                   stack: dict | None = None, corners: dict | None = None, inductance: list | None = None) -> list:
+                   stack: dict | None = None, corners: dict | None = None, inductance: list | None = None,
+                   skin: dict | None = None) -> list:
     """[(node a, node b, ohm, henry)] of every wire net (grid_resistors between its ports); a net with fewer than
     two port nodes needs none. With `corners` (resistance_sets()), each element becomes
     (a, b, ohm at typ, henry, ohm at min, ohm at max, tc1): the same grid reduced once per level, tc1 from the
     typical solution; `sheet`, `cut` are then the typical ones. With `stack` and an `inductance` list, each net's
-    NetInductance is appended to it, its `elements` the indices of the net's elements in the returned list."""
+    NetInductance is appended to it, its `elements` the indices of the net's elements in the returned list. With
+    `skin` (a dict, with `corners`), it is filled with each element's R(f) / R(DC) (grid_resistors, skin_rise)."""
     out = []
     names = ("min", "max")
     for w in wires:
@@ -1009,7 +1173,8 @@ def wire_resistors(wires: list[WireNet], sheet: list[float], cut: list[float], v
             out += grid_resistors(w, sheet, cut, via_area_um2, stack, inductance=held)
         else:
             base, tabs, tcs = grid_resistors(w, sheet, cut, via_area_um2, stack,
-                                             levels=[corners[lv] for lv in names], tc=corners["tc1"], inductance=held)
+                                             levels=[corners[lv] for lv in names], tc=corners["tc1"], inductance=held,
+                                             skin=skin)
             for a, b, r, ind in base:
                 lo, hi = (tab[(a, b)] for tab in tabs)
                 out.append((a, b, r, ind, lo, hi, tcs[(a, b)]))
@@ -1084,24 +1249,34 @@ def inductor_lines(res: list, nets: list, find=lambda n: n, mutuals: list | None
     return inner, lines, notes
 
 
-def rl_lines(res: list, nets: list, find=lambda n: n, mutuals: list | None = None):
-    """(lines, inductors, K lines, notes): the wire resistors of `res` (wire_resistors with corners) - each at the
-    deck's RC level (otrex_rc_r, rc_params) and with its tc1 about TNOM = 27 C - between the inner nodes of their
-    net's port branches, then the branch inductors and their K lines (inductor_lines). Elements whose two ends are
-    one node (find) are left out."""
+def rl_lines(res: list, nets: list, find=lambda n: n, mutuals: list | None = None, ladders: dict | None = None):
+    """(lines, inductors, K lines, skin ladders, notes): the wire resistors of `res` (wire_resistors with corners) -
+    each at the deck's RC level (otrex_rc_r, rc_params) and with its tc1 about TNOM = 27 C - between the inner nodes
+    of their net's port branches, each with its skin/crowding ladder in series where `ladders` holds one
+    (skin_ladder, keyed by the element's two port nodes), then the branch inductors and their K lines
+    (inductor_lines). Elements whose two ends are one node (find) are left out.
+
+    The ladder's internal inductance (its L1 + L2, the DC internal inductance of the element's path) is also in the
+    filaments' self terms of the port branches (Grover's bar formula holds the internal part at uniform current):
+    with the coupled-star assembly it cannot be taken out of one element's path, so it is counted twice on laddered
+    elements - at most the uniform-current internal inductance, mu0 l / (8 pi) (50 pH per mm of line), a few per cent
+    of a route's partial inductance (README, extraction accuracy)."""
     inner, llines, notes = inductor_lines(res, nets, find, mutuals)
     net_of = {e: q for q, nl in enumerate(nets) for e in nl.elements}
-    lines = []
-    for k, (a, b, r, ind, r_min, r_max, tc1) in enumerate(res):
-        if find(a) == find(b):
+    lines, n_skin = [], 0
+    for k, (a0, b0, r, ind, r_min, r_max, tc1) in enumerate(res):
+        if find(a0) == find(b0):
             continue
         q = net_of.get(k)
-        a, b = inner.get((q, a), find(a)), inner.get((q, b), find(b))
+        a, b = inner.get((q, a0), find(a0)), inner.get((q, b0), find(b0))
+        sk, a, _ = skin_lines(k, a, (ladders or {}).get((a0, b0)), r, r_min, r_max, tc1)
+        lines += sk
+        n_skin += bool(sk)
         val = f"{r_expression(max(r_min, 1e-4), max(r, 1e-4), max(r_max, 1e-4))} tc1={tc1:.6g}"
         lines.append(f"RP{k} {a} {b} {val}")
     n_l = sum(1 for ln in llines if ln.startswith("L"))
     n_k = sum(1 for ln in llines if ln.startswith("K"))
-    return lines + llines, n_l, n_k, notes
+    return lines + llines, n_l, n_k, n_skin, notes
 
 
 def via_cut_areas(vias: dict) -> dict:
@@ -1120,28 +1295,52 @@ def via_cut_areas(vias: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ wire C (Magic)
+def cap_copy(metals: dict, vias: dict, wires: list[WireNet], mim=None) -> tuple[dict, dict]:
+    """The wires-only copy that Magic extracts for C ({metal index: Region}, {via index: Region}): the wiring less
+    the top-plate stack of every MIM, whose capacitance the cap_cmim model carries or which the plate shields -
+
+    * TopMetal1 over MIM (the top plate's own metal: its area over the Metal5 bottom plate is the cap itself);
+    * every TopVia2 cut over MIM (Magic's via6 is a contact that counts as TopMetal1 too: a via array on the plate
+      put the plate's TopMetal1 back cut by cut, with the fringe of every cut's edges to the bottom plate);
+    * TopMetal2 over a MIM whose top plate is of the TopMetal2's own wire net (a finger on its plate): the plate and
+      its TopMetal1 (same net, left out above) lie between it and the Metal5 bottom plate, so it couples to no other
+      conductor below; left in, Magic would see it straight over the bottom plate (TopMetal2-Metal5 overlap).
+    TopMetal2 of another net crossing a MIM stays (it couples to the plate)."""
+    import klayout.db as kdb
+    tm1, tm2 = (next(k for k, (n, _) in enumerate(METALS) if n == nm) for nm in ("TopMetal1", "TopMetal2"))
+    tv2 = next(j for j, (n, *_) in enumerate(VIAS) if n == "TopVia2")
+    mim = mim if mim is not None else kdb.Region()
+    shielded = kdb.Region()
+    for w in wires:
+        if tm1 in w.layers and tm2 in w.layers:
+            plates = mim.interacting(w.layers[tm1])   # the MIMs whose top plate is this net's
+            if not plates.is_empty():
+                shielded += w.layers[tm2] & plates
+    cmetals = {i: (r - mim if i == tm1 else r - shielded if i == tm2 else r) for i, r in metals.items()}
+    cvias = {j: (r.not_overlapping(mim) if j == tv2 else r) for j, r in vias.items()}
+    return cmetals, cvias
+
+
 def magic_caps(metals: dict, vias: dict, wires: list[WireNet], work: Path, dbu: float = 0.001,
                mim=None) -> tuple[dict, list]:
     """Write the labelled wires-only copy, extract it with Magic (kit tech, style ngspice()), and return
-    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). TopMetal1 over `mim` is left out: the
-    cap_cmim model carries the plate-to-plate capacitance."""
+    ({wire net name: C to substrate in F}, [(wire a, wire b, C in F)]). The top-plate stack of every MIM in `mim`
+    is left out (cap_copy): the cap_cmim model carries the plate-to-plate capacitance."""
     import klayout.db as kdb
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     ly = kdb.Layout()
     ly.dbu = dbu
     top = ly.create_cell("WIRES")
-    tm1 = [k for k, (n, _) in enumerate(METALS) if n == "TopMetal1"][0]
-    cut = mim if mim is not None else kdb.Region()
+    cmetals, cvias = cap_copy(metals, vias, wires, mim)
     for i, (_, lt) in enumerate(METALS):
-        top.shapes(ly.layer(*lt)).insert(metals[i] - cut if i == tm1 else metals[i])
+        top.shapes(ly.layer(*lt)).insert(cmetals[i])
     for j, (_, lt, _, _) in enumerate(VIAS):
-        top.shapes(ly.layer(*lt)).insert(vias[j])
-    # every connected piece of this copy gets a label naming its wire net (TopMetal1 over MIM is gone here, so a
+        top.shapes(ly.layer(*lt)).insert(cvias[j])
+    # every connected piece of this copy gets a label naming its wire net (the plate stacks are gone here, so a
     # wire net may fall into several pieces); Magic names each node by its label
-    cmetals = {i: (metals[i] - cut if i == tm1 else metals[i]) for i in metals}
     names = {}
-    for k, piece in enumerate(wire_nets(cmetals, vias)):
+    for k, piece in enumerate(wire_nets(cmetals, cvias)):
         owner = None
         for w in wires:
             if any(not (piece.layers[i] & w.layers[i]).is_empty() for i in piece.layers
@@ -1313,12 +1512,14 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
     for (dev, term), node in tports.items():
         if node in hub_of:
             al.join(main[hub_of[node]], node, keep=main[hub_of[node]])
-    res, inds = [], []
+    res, inds, ladders = [], [], {}
     if with_r:
         sets = resistance_sets()
         sheet, cut = sets["typ"]
+        rises = {}
         res = wire_resistors(wires, sheet, cut, via_cut_areas(vias), kit_stack() if with_l else None, corners=sets,
-                             inductance=inds)
+                             inductance=inds, skin=rises)
+        ladders = {ab: skin_ladder(v) for ab, v in rises.items()}
     else:
         for w in wires:
             for node, *_ in w.ports:
@@ -1355,7 +1556,7 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
             lines += [f"X{cls[0].upper()}{nm}_{i} {conn} {form(params)}" for i in range(m)]
             continue
         lines.append(f"X{cls[0].upper()}{nm} {conn} {form(params)}" + (f" m={m}" if m != 1 else ""))
-    rlines, n_l, n_k, lnotes = rl_lines(res, inds, al.find, net_mutuals(inds) if inds else [])
+    rlines, n_l, n_k, n_skin, lnotes = rl_lines(res, inds, al.find, net_mutuals(inds) if inds else [], ladders)
     notes += lnotes
     clines, c_total = [], 0.0
     if with_c:
@@ -1381,8 +1582,9 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
                 clines.append(f"CP{len(clines)} {first[a]} {first[b]} {{{c:.6g}*otrex_rc_c}}")
     head = [f"* {subckt}: extracted from {Path(gds).name} (top {top}) by otrex.pex - kit devices from KLayout LVS,",
             "* wire R from a finite-volume grid (otrex.pex.grid_resistors), wire C from Magic (kit tech, style ngspice()).",
-            f"* {len(lines)} devices, {len(res)} wire resistors, {n_l} port branch inductors and {n_k} couplings (K) of "
-            "the nets' partial inductance, "
+            f"* {len(lines)} devices, {len(res)} wire resistors ({n_skin} with a skin/crowding ladder: "
+            f"otrex.pex.skin_ladder), {n_l} port branch inductors and {n_k} couplings (K) of the nets' partial "
+            "inductance, "
             f"{len(clines)} wire capacitors "
             f"({c_total * 1e15:.1f} fF in all)" + ("" if with_r and with_c else
                                                    f"; devices-only form (R {with_r}, C {with_c})"),

@@ -142,7 +142,8 @@ position:
   one device with m are written back as m instances (with m on the VBIC ngspice lost the LNA's operating point);
 - wire R: our finite-volume grid on each wire net (per-layer pitch, CELLS_ACROSS cells across the narrowest wire,
   refined where the raster would cut a polygon, within a per-layer cell budget; via cuts at the kit's per-cut
-  resistance), reduced exactly onto the device-terminal and pin ports. KLayout's
+  resistance), reduced exactly onto the device-terminal and pin ports (a spiral's ends on its lead's TopMetal2, where
+  the spiral model ends). KLayout's
   `RNetExtractor` was tried first: its tesselation gave negative and infinite elements and square counting +14 %
   on a simple T junction (tests/test_pex.py holds the cases);
 - wire partial inductance (issue 15): from the same grid, one current field per port ('in at the port, out at port
@@ -158,8 +159,13 @@ position:
 - mutual inductance between nets: K lines between the branches of two nets where |k| ≥ 2 % (the branch matrix
   checked passive); coils are not coupled to routes yet (the spiral model's inductors are inside its subcircuit,
   out of reach of the extracted netlist's K lines);
-- wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (TopMetal1 over MIM left out - the
-  cap_cmim model carries it).
+- wire R at RF: each element's R(f) from the same grid, every edge raised by the spiral model's 2-D skin/crowding
+  solution of one strip (its metal's thickness, its local width), written as the spiral model's R-L ladder in
+  series with the element between the inner nodes of the coupled star (fitted 0.1-20 GHz; RC level and tc1 as the
+  DC resistor's). Its internal inductance is also in the filaments' self terms, so on laddered elements it is
+  counted twice - at most the uniform-current internal part, mu0 l / (8 pi), 50 pH per mm of line;
+- wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (each MIM's top-plate stack left out:
+  TopMetal1 and TopVia2 over MIM and the plate net's TopMetal2 over it - the cap_cmim model carries the plate).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
 
