@@ -1295,6 +1295,12 @@ def via_cut_areas(vias: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ wire C (Magic)
+#: the same-net TopMetal2 over a MIM is left out of the C copy only this far (um) inside the plate's edge: the strip
+#: along the edge stays, so the TopMetal2's fringe out past the plate to the substrate and its neighbours is kept
+#: (left out to the edge, rfin read 34 % under the hand model of otrex/pexcheck.py)
+SHIELD_INSET_UM = 2.0
+
+
 def cap_copy(metals: dict, vias: dict, wires: list[WireNet], mim=None) -> tuple[dict, dict]:
     """The wires-only copy that Magic extracts for C ({metal index: Region}, {via index: Region}): the wiring less
     the top-plate stack of every MIM, whose capacitance the cap_cmim model carries or which the plate shields -
@@ -1304,7 +1310,8 @@ def cap_copy(metals: dict, vias: dict, wires: list[WireNet], mim=None) -> tuple[
       put the plate's TopMetal1 back cut by cut, with the fringe of every cut's edges to the bottom plate);
     * TopMetal2 over a MIM whose top plate is of the TopMetal2's own wire net (a finger on its plate): the plate and
       its TopMetal1 (same net, left out above) lie between it and the Metal5 bottom plate, so it couples to no other
-      conductor below; left in, Magic would see it straight over the bottom plate (TopMetal2-Metal5 overlap).
+      conductor below; left in, Magic would see it straight over the bottom plate (TopMetal2-Metal5 overlap). A
+      strip SHIELD_INSET_UM wide along the plate's edge stays, for its fringe out past the plate.
     TopMetal2 of another net crossing a MIM stays (it couples to the plate)."""
     import klayout.db as kdb
     tm1, tm2 = (next(k for k, (n, _) in enumerate(METALS) if n == nm) for nm in ("TopMetal1", "TopMetal2"))
@@ -1315,7 +1322,7 @@ def cap_copy(metals: dict, vias: dict, wires: list[WireNet], mim=None) -> tuple[
         if tm1 in w.layers and tm2 in w.layers:
             plates = mim.interacting(w.layers[tm1])   # the MIMs whose top plate is this net's
             if not plates.is_empty():
-                shielded += w.layers[tm2] & plates
+                shielded += w.layers[tm2] & plates.sized(-int(round(SHIELD_INSET_UM * 1000)))
     cmetals = {i: (r - mim if i == tm1 else r - shielded if i == tm2 else r) for i, r in metals.items()}
     cvias = {j: (r.not_overlapping(mim) if j == tv2 else r) for j, r in vias.items()}
     return cmetals, cvias

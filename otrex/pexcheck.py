@@ -285,8 +285,9 @@ def label_nets(nets: list, labels: list, names) -> dict:
 # ------------------------------------------------------------------------------------------------ extracted side
 def netlist_caps(text: str) -> tuple[dict, dict]:
     """(node -> net, {(net a, net b): C in F at typical}) of an otrex.pex netlist: a net is the set of nodes joined by
-    its wire resistors and partial inductances (RP/LP lines), named by its pin or schematic-name node (a node with no
-    '__' and not an inner 'lp' node); every wire capacitor (CP line, otrex_rc_c = 1) is summed per pair of nets."""
+    its wire resistors, partial inductances and skin ladders (RP/LP/RS/LS lines), named by its pin or schematic-name
+    node (a node with no '__' and not an inner 'lp' or ladder 'sk' node); every wire capacitor (CP line,
+    otrex_rc_c = 1) is summed per pair of nets."""
     parent = {}
 
     def find(a):
@@ -300,7 +301,7 @@ def netlist_caps(text: str) -> tuple[dict, dict]:
         f = ln.split()
         if not f:
             continue
-        if f[0][:2].upper() in ("RP", "LP") and len(f) >= 3:
+        if f[0][:2].upper() in ("RP", "LP", "RS", "LS") and len(f) >= 3:
             ra, rb = find(f[1]), find(f[2])
             if ra != rb:
                 parent[ra] = rb
@@ -312,7 +313,7 @@ def netlist_caps(text: str) -> tuple[dict, dict]:
     nodes = {x for a, b, _ in caps for x in (a, b)} | set(parent)
     named = {}
     for nd in nodes:
-        if "__" not in nd and not re.fullmatch(r"lp\d+", nd):
+        if "__" not in nd and not re.fullmatch(r"lp\d+|sk\d+_\d+", nd):
             r = find(nd)
             if r in named and named[r] != nd:
                 raise PexCheckError(f"extracted net holds two named nodes {named[r]} and {nd}")

@@ -1,5 +1,12 @@
+import os
 import sys
 from pathlib import Path
+
+# one thread per process for the numeric libraries, as the Makefile sets it (a pytest run outside make too): the
+# tests run beside each other (xdist workers) and beside the tools they start; a BLAS pool of every core per worker
+# spins against them (the extraction tests ran ~20x slower under load with the default pool)
+for _v in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_v, "1")
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))

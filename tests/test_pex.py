@@ -182,7 +182,9 @@ def test_mim_top_plate_stack_is_left_out_of_wire_c(tmp_path):
     c = c_of_top(*pex.magic_caps(metals, vias, wires, tmp_path / "c", mim=mim))
     assert c == pytest.approx(hand, rel=0.03)
     cmetals, cvias = pex.cap_copy(metals, vias, wires, mim)
-    assert cvias[5].is_empty() and (cmetals[5] & mim).is_empty() and (cmetals[6] & mim).is_empty()
+    inner = mim.sized(-int(round(pex.SHIELD_INSET_UM * 1000)))    # the same-net TopMetal2 stays only along the edge
+    assert cvias[5].is_empty() and (cmetals[5] & mim).is_empty() and (cmetals[6] & inner).is_empty()
+    assert not (cmetals[6] & mim).is_empty()
     faulty = dict(metals)
     faulty[5] = metals[5] - mim
     assert c_of_top(*pex.magic_caps(faulty, vias, wires, tmp_path / "f")) > 2 * hand

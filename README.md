@@ -165,7 +165,8 @@ position:
   DC resistor's). Its internal inductance is also in the filaments' self terms, so on laddered elements it is
   counted twice - at most the uniform-current internal part, mu0 l / (8 pi), 50 pH per mm of line;
 - wire C: Magic (kit tech, style `ngspice()`) on a labelled wires-only copy (each MIM's top-plate stack left out:
-  TopMetal1 and TopVia2 over MIM and the plate net's TopMetal2 over it - the cap_cmim model carries the plate).
+  TopMetal1 and TopVia2 over MIM and the plate net's TopMetal2 over it but for a 2 µm strip along the plate's edge,
+  whose fringe out past the plate is real - the cap_cmim model carries the plate).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
 (`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
 
