@@ -16,11 +16,13 @@ TOP = "otrex_lna"
 
 
 def _one(c: Corner, block_text: str | None, spacings=None, powers=None):
-    """All LNA rows at one corner; if only the two-tone transient cannot find its operating point, the other rows
-    stand and iip3 is NaN with the reason (the spec check fails it: not simulated is not a pass); if no operating
-    point is found at all, every row is NaN."""
+    """All LNA rows at one corner; if only the two-tone transient cannot find its operating point, or its points
+    are off the 1:1 / 3:1 lines (no IIP3 can be extrapolated: an input that is not stable, a product at the floor),
+    the other rows stand and iip3 is NaN with the reason (the spec check fails it: not measured is not a pass); if no
+    operating point is found at all, every row is NaN."""
     try:
-        return _lna.measure(c, block_text=block_text, spacings=spacings, powers=powers)
+        return _lna.measure(c, block_text=block_text, spacings=spacings, powers=powers,
+                            iip3_strict=block_text is None)
     except spice.SpiceError as e:
         if block_text is None:
             raise
