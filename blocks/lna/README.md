@@ -371,6 +371,19 @@ gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, S11 <= -10.12 dB (bcs/2.0 V/1
   `otrex.pex` writes a merged HBT back as m separate instances, as drawn and as in the schematic, and the bench
   starts every self-heating device at ambient (`.nodeset` of the thermal nodes, `otrex.spice.thermal_nodeset`).
 
+### The issue-15 extraction as it stands (parts A and B merged, spirals' underpass vias drawn; measured 2026-12-17)
+
+The extraction in force: the coupled-star inductance of part A, part B's spiral ports on TopMetal2, MIM top-plate
+stack out of the wire C (but for a 2 µm strip along the plate's edge) and wire skin ladders, and the spirals' lead-B
+underpass vias (missing from every drawn spiral until the continuity check of `otrex/spiral/verify.py` found them).
+`python -m otrex.benches --corners signoff --only lna_pex` on that merge (typ / wcs 1.6 V 125 °C / bcs 2.0 V −40 °C):
+gain 17.05 / **13.63** / 19.43 dB, NF 1.28 / 2.41 / 0.73 dB, S11 −17.42 / −12.13 / −12.32 dB, S22 −12.13 / **−9.86** /
+−16.25 dB, S12 −54.3 / −53.4 / −54.2 dB, idd 4.11 / 3.85 / 4.48 mA, **K min −1.58 / −1.13 / −2.18, mu min −1.57 /
+−1.31 / −1.57**, IIP3 (20 MHz) **not a number** / −6.34 / **not a number** dBm (typ and bcs: the two-tone points
+off the 3:1 line, IM3 −88.1 → −69.9 dBm for −45 → −35 dBm in at typ), gain_change **2.34 dB**. The figures are part
+A's within ~0.2 dB (part B alone had moved S11 the other way, see below); the instability is part A's finding. Every
+failing row stands on spec/not_yet_met.toml. The sections below are each part measured alone on 35534ff.
+
 ### Consistent multi-port inductance (issue 15 part A, measured 2026-12-17)
 
 Each wire net's partial inductance is now a coupled star (otrex/pex.py, module docstring): every port pair of a net
@@ -395,7 +408,8 @@ gain_change (across) 2.66 → 2.32 dB. The extracted LNA is now potentially unst
 Re(Zin) −94 ohm at 2.25 GHz by an AC run with a 50-ohm load (−18 ohm wcs, −302 ohm bcs). At typ, the same netlist
 with the vss net's branch inductors shorted gives mu_min 1.62; with XC_12's bottom plate tied to the vss pin 1.62,
 with XC_10's (cascode base bypass) tied there 1.20: the bypass caps' return along the vss strap to the one vss pin
-is the cause. spec/not_yet_met.toml holds k_min and mu_min (extracted); the layout fix is issue 19's.
+is the cause. spec/not_yet_met.toml holds k_min and mu_min (extracted); the layout fix is the ground definition
+of issue 15 (vss pins where the returns are short), then issue 19's re-centring.
 
 ### Before R_o: extracted figures of the previous design (L-match only; superseded)
 
