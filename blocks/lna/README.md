@@ -361,8 +361,8 @@ Gain change over supply and temperature (typical process, limit 2.0 dB): schemat
 ## After extraction (`make pex`, `make pex-long`, `blocks/lna/bench_pex.py`; reports/spec.md, "lna (extracted)")
 
 The devices-only extraction of this layout reproduces the schematic at typical (gain, NF, S11, S22, idd within
-1e-7 dB / mA). The full extraction (wire R, partial L and C) meets every LNA row at the seven short corners (figures
-in the section above); the long set (`make pex-long`, 34 corners) too:
+1e-7 dB / mA). With the extraction before issues 14 and 15 (superseded; kept for the record) the full extraction
+(wire R, partial L and C) met every LNA row at the seven short corners; the long set (`make pex-long`, 34 corners) too:
 gain >= 15.26 dB (wcs/1.6 V/125 C), NF <= 1.72 dB, S11 <= -10.12 dB (bcs/2.0 V/125 C), S22 <= -10.62 dB
 (wcs/2.0 V/125 C), idd <= 4.70 mA, IIP3 >= -6.56 dBm, K >= 4.71, mu >= 1.56, SOA clean - reports/spec.md, "lna
 (extracted)": every row passes.
