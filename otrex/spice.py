@@ -168,7 +168,7 @@ CACHE = BUILD / "spice_cache"
 #: "0" turns the cache off (every deck runs ngspice); anything else or unset: on.
 CACHE_ENV = "OTREX_SPICE_CACHE"
 #: Bump when what a cache file holds changes.
-CACHE_FORMAT = 1
+CACHE_FORMAT = 2
 #: Control commands with an effect outside the deck (a shell command, a script read at run time): never cached.
 _UNCACHEABLE = re.compile(r"(?im)^\s*(shell|source|load)\b")
 _INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(?:\"([^\"]+)\"|'([^']+)'|(\S+))")
@@ -206,6 +206,13 @@ def _kit_model_named(kit_models: str, name: str) -> bool:
     return any(Path(kit_models).rglob(name))
 
 
+def _in_checkout(text: str) -> str:
+    """text with this checkout's root written as <ROOT>: decks include the block netlists and spiral models by absolute
+    path, so without it a second checkout (a worktree, a datasheet run beside CI) would key every deck anew although
+    each included file's content is hashed on its own."""
+    return text.replace(str(BUILD.parent), "<ROOT>")
+
+
 def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
     """The key of a deck: its text, the .spiceinit beside it, the kit and ngspice (_kit_fingerprint) and the content of
     every file it includes, followed through included files. None (not cacheable) when an included file cannot be
@@ -214,7 +221,7 @@ def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
         return None
     kit_models = kit.kit() / "libs.tech" / "ngspice"
     h = hashlib.sha256(f"otrex-spice-cache {CACHE_FORMAT}\n".encode())
-    for part in (deck, spiceinit, _kit_fingerprint(ng)):
+    for part in (_in_checkout(deck), spiceinit, _kit_fingerprint(ng)):
         h.update(part.encode())
         h.update(b"\0")
     todo, seen = [(deck, Path(folder))], set()
@@ -235,7 +242,7 @@ def cache_key(deck: str, spiceinit: str, folder: Path, ng: str) -> str | None:
             if kit_models in p.parents:
                 continue                            # in the kit fingerprint
             st = p.stat()
-            h.update(f"{p}|{_file_digest(str(p), st.st_size, st.st_mtime_ns)}\n".encode())
+            h.update(f"{_in_checkout(str(p))}|{_file_digest(str(p), st.st_size, st.st_mtime_ns)}\n".encode())
             if st.st_size < 50_000_000:
                 todo.append((p.read_text(errors="replace"), p.parent))
     return h.hexdigest()

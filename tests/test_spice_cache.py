@@ -59,6 +59,31 @@ def test_a_changed_included_file_is_a_new_key_even_through_a_second_include(tmp_
     assert not changed.cached and _vb(changed) == pytest.approx(0.25, rel=1e-9)
 
 
+def test_a_deck_of_another_checkout_has_the_same_key_when_its_files_are_the_same(tmp_path, monkeypatch):
+    """Decks include the blocks and spiral models by absolute path: the same deck written in a second checkout (a
+    worktree) keys the same when the included files' contents are the same, and anew when one differs."""
+    import shutil
+    from otrex import BUILD
+    ng = shutil.which("ngspice")
+    here, there = tmp_path / "a", tmp_path / "b"
+    for root, r2 in ((here, "3k"), (there, "3k")):
+        (root / "blocks").mkdir(parents=True)
+        (root / "blocks" / "div.spice").write_text(f".subckt div a b\nR1 a b 1k\nR2 b 0 {r2}\n.ends\n")
+    keys = []
+    for root in (here, there, here):
+        monkeypatch.setattr(spice, "BUILD", root / "build")
+        deck = f"* t\n.include {root}/blocks/div.spice\nV1 a 0 dc 1\nX1 a b div\n.end\n"
+        keys.append(spice.cache_key(deck, "", root, ng))
+        if root is there:
+            (there / "blocks" / "div.spice").write_text(".subckt div a b\nR1 a b 3k\nR2 b 0 1k\n.ends\n")
+    monkeypatch.setattr(spice, "BUILD", BUILD)
+    assert keys[0] is not None and keys[0] == keys[1]
+    monkeypatch.setattr(spice, "BUILD", there / "build")
+    changed = spice.cache_key(f"* t\n.include {there}/blocks/div.spice\nV1 a 0 dc 1\nX1 a b div\n.end\n", "",
+                              there, ng)
+    assert changed != keys[0]
+
+
 def test_a_missing_include_or_a_shell_command_is_never_cached(tmp_path):
     key = spice.cache_key(f"* t\n.include {tmp_path / 'nothere.spice'}\n.end\n", "", tmp_path, spice.kit.tool("ngspice"))
     assert key is None
