@@ -128,9 +128,11 @@ the post-layout proof too), mixer, chain (Friis over 290 K factors) and sizing: 
 two-port, F₂₉₀ = r + (F_T − r)·T/290 for the mixer (r: the source's whole output noise over its signal-band part;
 the IEEE SSB figure with the source at 290 K in every band that converts to the IF). The circuit-temperature figures
 stay in the results as `*_circuit_t`. `tests/test_noise.py` pins it with a resistor through ngspice at −40, 27 and
-125 °C. **The committed long-form reports `reports/spec.md`, `reports/faults.md` and `reports/montecarlo.md` predate
-the 290 K reference** (their NF figures are at the circuit temperature; they need hour-long runs and are regenerated
-with the next `make spec-report`, `make faults`, `make mc`); `reports/sizing.md` is at 290 K.
+125 °C. **The committed long-form reports `reports/spec.md` and `reports/faults.md` predate the 290 K reference and
+the extraction of issue 15** (their NF figures are at the circuit temperature; they need hour-long runs and are
+regenerated with the next `make spec-report`, `make faults`); `reports/sizing.md` and `reports/montecarlo.md`
+(2026-12-17) are at 290 K. After issue 15's extraction the LNA is **potentially unstable after extraction** (K and
+mu below 1 at the sign-off corners: the vss return's inductance; spec/not_yet_met.toml, blocks/lna/README.md).
 
 ## Parasitic extraction (`otrex/pex.py`)
 
