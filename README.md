@@ -222,12 +222,13 @@ bash .ci/run`, `/usr/bin/time -v`), within the brief's 60 min on 2 cores:
 
 | commit | wall | CPU (user + sys) | venv + `make` | `make signoff` (benches / extracted / tile) | pytest | tests |
 |---|---|---|---|---|---|---|
+| 038638e (issue-15 extraction: coupled-star L, K lines, skin ladders; spiral continuity) | **41.5 min** | 70.5 min | 6.4 min | 22.1 min (9.4 / 9.8 / 2.8) | 13.0 min | 479 passed |
 | cad6107 (as 35534ff; committed files checked) | **31.3 min** | 52.3 min | 6.4 min | 16.0 min (8.3 / 5.6 / 2.0) | 8.9 min | 451 passed |
 | 35534ff (pytest on 2 workers, DRC/LVS cache) | **43.4 min** | 62.6 min | 7.1 min | 24.8 min (15.7 / 6.7 / 2.3) | 11.5 min | 450 passed |
 | a474614 (pytest on one core) | **46.2 min** | 63.4 min | 5.8 min | 20.8 min (10.5 / 7.9 / 2.2) | 19.6 min | 445 passed |
 | 04f0cdb (before the result caches) | 72.3 min | 104.7 min | 9.3 min | 30.5 min (15.3 / 12.2 / 2.8) | 32.0 min | 445 passed |
 
-All four ran while the machine's other six cores were busy (a datasheet run; for 35534ff also three extraction
+All five ran while the machine's other six cores were busy (a datasheet run; for 35534ff also three extraction
 jobs, one of which ran on core 0 for ~10 min of the sign-off - its benches took 941 s against 631 s on a474614): the
 figures are upper bounds. What cut it, each measured: the two-tone sign-off form at two powers (one third of the
 LNA's two-tone decks; the same figure within 0.009 dB), the ngspice and extraction result caches (no deck or
@@ -236,7 +237,8 @@ same netlist), the kit DRC in one process (split per rule table it cost 6x the C
 layout the sign-off checked is not checked again by the tests: the tile's DRC 100 -> 34 s, the LO buffer's CLI test
 87 -> 11 s) and pytest on one worker per core (`-n <cores> --dist loadfile`: the tests of one file stay on one
 worker, so a module's layout is drawn and checked once; the gate table is merged from the workers). What is left,
-largest first: the LNA's two-tone decks (its bias cell is ~88 % of each deck's time), the kit DRC of each block's own
+largest first: the LNA's two-tone decks (its bias cell is ~88 % of each deck's time; the extracted ones
+grew ~1.7x with issue 15's K lines and skin ladders: the extracted step 336 -> 588 s), the kit DRC of each block's own
 real layout and planted faults in the tests (30-100 s each), the LNA half-emitter fault (95 s). `.ci/run` fails
 when the run changed a committed file (both runs above had rewritten reports/sizing.json in the floats' last bits,
 which move with the summation order; the report now holds 12 significant digits).
