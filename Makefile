@@ -102,8 +102,11 @@ spec-report: guard $(DATASHEET_STAMP) ## the committed reports/spec.md: every ro
 signoff: guard $(SPIRAL_MODELS) ## CI sign-off: benches at typ + extremes + SOA corners, Monte Carlo, extracted LNA/mixer, tile; every row judged, not-yet-met list printed
 	$(PY) -m otrex.signoff
 
+# the test files that record a gate (the `gate` fixture of tests/conftest.py): found, not listed, so a new gate is in
+GATE_TESTS = $(shell grep -l "gate(" tests/test_*.py)
+
 gates: guard $(SPIRAL_MODELS) ## every gate just inside (passes) and just past (fails) its limit -> reports/gates.md (the same tests run in make test)
-	$(PY) -m pytest -q tests/test_signoff.py tests/test_gates.py tests/test_soa.py tests/test_drc_gates.py tests/test_lvs_gates.py
+	$(PY) -m pytest -q -n "$$($(PY) -c 'from otrex.runs import cores; print(cores())')" --dist loadfile $(GATE_TESTS)
 	cp build/gates/gates.md reports/gates.md
 
 release-check: guard ## refuses while spec/not_yet_met.toml holds an entry (no release until every figure is met)
