@@ -227,24 +227,21 @@ def hand_caps(metals: dict, vias: dict, mim, table: CapTable | None = None) -> H
             if i == tm1 and not mimr.is_empty():
                 edges = edges.outside_part(mimr.sized(10))
             strip = edges.extended_out(d) - allm[i]        # own metal (notches) and same-layer neighbours out
-            left = strip
-            for j in range(i - 1, -1, -1):
-                if left.is_empty():
-                    break
-                for m, hit in owners(left & allm[j], j):
-                    if m != w.name:
-                        add(w.name, m, _um2(hit) / d_um * t.fringe_over[(i, j)], "over")
-                left = left - allm[j]
-            add(w.name, SUB, _um2(left) / d_um * t.fringe_sub[i], "fringe_sub")
+
+            def land(layers):
+                """The strip's parts on another net's metal, first metal met along `layers`; returns what is left."""
+                left = strip
+                for j in layers:
+                    if left.is_empty():
+                        break
+                    for m, hit in owners(left & allm[j], j):
+                        if m != w.name:
+                            add(w.name, m, _um2(hit) / d_um * t.fringe_over[(i, j)], "over")
+                    left = left - allm[j]
+                return left
+            add(w.name, SUB, _um2(land(range(i - 1, -1, -1))) / d_um * t.fringe_sub[i], "fringe_sub")
             # upward: the strip's part under another net's metal above (first metal met going up)
-            left = strip
-            for k in range(i + 1, n):
-                if left.is_empty():
-                    break
-                for m, hit in owners(left & allm[k], k):
-                    if m != w.name:
-                        add(w.name, m, _um2(hit) / d_um * t.fringe_over[(i, k)], "over")
-                left = left - allm[k]
+            land(range(i + 1, n))
             # sidewall: facing edges of other nets on this layer within the halo
             others = allm[i] - full
             if not others.is_empty():

@@ -27,6 +27,12 @@ def load_block_script(block: str):
     return mod
 
 
+#: the verdict entries of the geometry checks that run in every mode (seconds, no kit run): key, label, and how the
+#: items checked and flagged are told
+GEOMETRY_CHECKS = (("rings", "guard rings", "items checked, {n} without a closed, contacted ring"),
+                   ("spirals", "spiral continuity", "spirals checked, {n} open"))
+
+
 def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     """Print a DRC/LVS verdict (the LNA's and the tile's `check()` form) and give the exit code: 2 when a tool run
     gave no readable report, 1 on DRC items (kit deck or our TM2.bR check), an LVS mismatch, a guard ring missing
@@ -37,18 +43,13 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
         if "tm2_bR" in v:
             t = v["tm2_bR"]
             print("TM2.bR (own check):", "error: " + t["error"] if "error" in t else f"{t['count']} violations")
-    if "rings" in v:
-        rg = v["rings"]
-        print("guard rings:", "error: " + rg["error"] if "error" in rg else
-              f"{rg['checked']} items checked, {len(rg['flagged'])} without a closed, contacted ring")
-        for ln in rg.get("flagged", [])[:detail_lines]:
-            print("   ", ln)
-    if "spirals" in v:
-        sp = v["spirals"]
-        print("spiral continuity:", "error: " + sp["error"] if "error" in sp else
-              f"{sp['checked']} spirals checked, {len(sp['flagged'])} open")
-        for ln in sp.get("flagged", [])[:detail_lines]:
-            print("   ", ln)
+    for key, label, flagged_as in GEOMETRY_CHECKS:
+        if key in v:
+            e = v[key]
+            print(f"{label}:", "error: " + e["error"] if "error" in e else
+                  f"{e['checked']} {flagged_as.format(n=len(e['flagged']))}")
+            for ln in e.get("flagged", [])[:detail_lines]:
+                print("   ", ln)
     if "lvs" in v:
         lv = v["lvs"]
         print("LVS:", "error: " + lv["error"] if "error" in lv else ("match" if lv["passed"] else "MISMATCH"))
@@ -57,9 +58,7 @@ def report_verdict(v: dict, only: str, vf: Path, detail_lines: int = 20) -> int:
     print(f"verdict {'PASS' if v['passed'] else 'FAIL'} -> {vf}")
     if v["errors"]:
         return 2
-    if not v.get("rings", {"passed": True})["passed"]:   # the ring check runs in every mode (geometry, seconds)
-        return 1
-    if not v.get("spirals", {"passed": True})["passed"]:  # so does the spiral continuity check
+    if any(not v.get(key, {"passed": True})["passed"] for key, *_ in GEOMETRY_CHECKS):   # run in every mode
         return 1
     if only == "rings":
         return 0
