@@ -378,21 +378,46 @@ def compare_lna(h: HandCaps, names: dict, text: str, nets=LNA_RF_NETS) -> dict:
     return out
 
 
+def lna_extracted(out: Path, fault: str = "none", with_r: bool = True):
+    """The LNA as its layout script draws it (with a planted fault of the script), extracted (with_r: as the sign-off
+    extracts it, served by the extraction cache when the layout is the same; else the C-only form), and its hand
+    caps: -> (extraction, hand caps, {net: wire net}). The layout is written into `out`."""
+    from .layout import load_block_script
+    lay = load_block_script("lna")
+    info = lay.generate(out, fault=fault)
+    gds, cdl = Path(info["gds"]), Path(info["cdl"])
+    _, e = _pex.run_block("lna", lay.TOP, gds, cdl, out / "pex", with_r=with_r, with_c=True)
+    h, names = lna_hand(gds, lay.TOP, info["net_probes_um"])
+    return e, h, names
+
+
+def lna_rows(out: Path) -> dict:
+    """compare_lna on the LNA as the sign-off extracts it."""
+    e, h, names = lna_extracted(out)
+    return compare_lna(h, names, e.text)
+
+
+def lna_stub_step(out: Path) -> dict:
+    """The planted rfin_stub (blocks/lna/layout.py STUB_UM of TopMetal2 on rfin, on bare substrate): its hand value
+    (plate + fringe), the step of rfin's extracted C to ground and the hand model's step between the two layouts (F)."""
+    from .layout import load_block_script
+    w, l = load_block_script("lna").STUB_UM
+    e0, h0, n0 = lna_extracted(Path(out) / "none")
+    e1, h1, n1 = lna_extracted(Path(out) / "rfin_stub", "rfin_stub", with_r=False)
+    c0 = compare_lna(h0, n0, e0.text, ("rfin",))["rfin"]
+    c1 = compare_lna(h1, n1, e1.text, ("rfin",))["rfin"]
+    tm2 = [k for k, (n, _) in enumerate(_pex.METALS) if n == "TopMetal2"][0]
+    return {"hand": stub_hand_value(w, l, tm2), "extracted_step": c1[1] - c0[1], "hand_model_step": c1[0] - c0[0]}
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="hand-value C to ground of the LNA's RF nets against its extraction "
                                              "(the extraction cache serves the sign-off's when the layout is the same)")
     ap.add_argument("--out", type=Path, default=None, help="layout folder (default: a temporary one)")
     a = ap.parse_args(argv)
     import tempfile
-    from .layout import load_block_script
-    lay = load_block_script("lna")
     with tempfile.TemporaryDirectory() as td:
-        out = a.out or Path(td)
-        info = lay.generate(out)
-        gds, cdl = Path(info["gds"]), Path(info["cdl"])
-        _, e = _pex.run_block("lna", lay.TOP, gds, cdl, out / "pex")
-        h, names = lna_hand(gds, lay.TOP, info["net_probes_um"])
-    rows = compare_lna(h, names, e.text)
+        rows = lna_rows(a.out or Path(td))
     print(f"{'net':6s} {'hand fF':>9s} {'extracted fF':>13s} {'diff':>7s}  (C to substrate + vss; tolerance "
           f"{NET_TOL:.0%})")
     for net, (hv, ev, d) in rows.items():
