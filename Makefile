@@ -27,7 +27,7 @@ BENCH_RESULTS := $(foreach b,$(or $(BLOCK),$(BENCH_NAMES)),build/results/$(b).js
 LNA_LAYOUT    := build/layout/lna/otrex_lna.gds
 
 .PHONY: all help setup guard blocks sizing spirals benches corners-short corners mc mc-short faults spec spec-report signoff gates \
-        release-check layout drc lvs tile pex pex-long recentre test clean
+        release-check figures layout drc lvs tile pex pex-long recentre test clean
 
 all: setup guard sizing spirals benches spec ## the main job: install, size, spirals, benches at typical, spec check
 
@@ -109,6 +109,9 @@ gates: guard $(SPIRAL_MODELS) ## every gate just inside (passes) and just past (
 	$(PY) -m pytest -q -n "$$($(PY) -c 'from otrex.runs import cores; print(cores())')" --dist loadfile $(GATE_TESTS)
 	cp build/gates/gates.md reports/gates.md
 
+figures: signoff ## the READMEs' measured-figure tables written from the sign-off's results (commit what it rewrites; make test checks them)
+	$(PY) -m otrex.figures --write
+
 release-check: guard ## refuses while spec/not_yet_met.toml holds an entry (no release until every figure is met)
 	$(PY) -m otrex.spec --release-check
 
@@ -133,10 +136,13 @@ pex-long: guard $(SPIRAL_MODELS) ## as pex, over the 34 corners of the long set 
 recentre: guard $(SPIRAL_MODELS) $(LNA_LAYOUT) ## LNA matching sizes (C_x, C_o1, tank shunt, R_o) re-centred on schematic + extraction at the short corners: a proposal, changes no file (extracts the LNA layout itself)
 	$(PY) -m otrex.recentre
 
-test: all ## what CI runs: the main job (make), the sign-off (make signoff), every test (pytest), the not-yet-met list
+test: all ## what CI runs: the main job (make), the sign-off (make signoff), every test (pytest), the READMEs' measured figures against this run, the not-yet-met list
 	@rc=0; \
 	$(MAKE) --no-print-directory signoff || rc=1; \
 	$(PY) -m pytest -q -n "$$($(PY) -c 'from otrex.runs import cores; print(cores())')" --dist loadfile || rc=1; \
+	$(PY) -m otrex.figures --check || rc=1; \
+	cmp -s reports/gates.md build/gates/gates.md || { rc=1; echo "test: reports/gates.md is not this run's gate table (make gates writes it; commit it):"; \
+	  diff -u reports/gates.md build/gates/gates.md | head -40; }; \
 	$(PY) -m otrex.spec --list-pending || rc=1; \
 	exit $$rc
 

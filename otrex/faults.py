@@ -157,7 +157,8 @@ def main(argv=None) -> int:
         print(f"faults: {e}", file=sys.stderr)
         return 1
     write_atomic(BUILD / "results" / "faults.json", json.dumps(res, indent=1))     # whole: others read results/
-    text = report(res)
+    from .provenance import stamped
+    text = stamped(report(res), "reports/faults.md", f"python -m otrex.faults --corners {a.corners}")
     (REPORTS / "faults.md").write_text(text)
     print(text)
     return 0

@@ -223,6 +223,29 @@ def pex_stub_lna(res: Results) -> str:
                     ok(d["hand_model_step"])]])
 
 
+@dataclass(frozen=True)
+class LayoutSize:
+    """A block's cell as its layout step last wrote it (build/layout/<block>/<top>.gds; the sign-off's layout step
+    draws the LNA and the mixer): width, height and area of the top cell's bounding box."""
+    block: str
+
+    def __call__(self, res: Results) -> str:
+        from .layout import load_block_script
+        import klayout.db as kdb
+        top = load_block_script(self.block).TOP
+        gds = BUILD / "layout" / self.block / f"{top}.gds"
+        if not gds.is_file():
+            raise FiguresError(f"{gds} missing: run `make layout BLOCK={self.block}` (the sign-off draws it)")
+        ly = kdb.Layout()
+        ly.read(str(gds))
+        cell = ly.cell(top)
+        if cell is None:
+            raise FiguresError(f"{gds}: no cell {top}")
+        b = cell.dbbox()
+        return _table(["cell", "width (µm)", "height (µm)", "area (mm²)"],
+                      [[f"`{top}`", f"{b.width():.1f}", f"{b.height():.1f}", f"{b.width() * b.height() * 1e-6:.3f}"]])
+
+
 _LNA_ROWS = ("gain", "nf", "s11", "s22", "s12", "iip3", "idd", "k_min", "mu_min")
 _MIXER_ROWS = ("conv_gain", "lo_to_rf", "lo_to_if", "idd")
 
@@ -238,6 +261,8 @@ TABLES: dict[str, Callable[[Results], str]] = {
     "bias.rows": RowsTable("bias", ("startup", "idd")),
     "bias.across": AcrossTable("bias", ("drift",), ("schematic",)),
     "chain.rows": RowsTable("chain", ("gain", "nf", "idd")),
+    "layout.lna": LayoutSize("lna"),
+    "layout.mixer": LayoutSize("mixer"),
     "pex.lna_c": pex_c_lna,
     "pex.lna_stub": pex_stub_lna,
 }

@@ -161,8 +161,10 @@ def main(argv=None) -> int:
         return 1
     out = write_atomic(BUILD / "results" / "montecarlo.json", json.dumps(results_doc(res), indent=1))   # whole
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(a.report).write_text(report(res))
-    print(report(res))
+    from .provenance import stamped
+    text = stamped(report(res), "reports/montecarlo.md", f"python -m otrex.montecarlo --runs {a.runs} --corner {a.corner}")
+    Path(a.report).write_text(text)
+    print(text)
     print(f"montecarlo: yields -> {out} (judged by the spec check: rows lna.yield, mixer.yield, bias.yield)")
     joint = min(res[b]["yield"]["joint_yield"] for b in BLOCKS)
     return 0 if math.isfinite(joint) else 1

@@ -336,10 +336,45 @@ def listed(block: str, name: str, corner: str, netlist: str = "schematic") -> Pe
     return next((p for p in load_pending() if p.matches(r)), None)
 
 
+_FIG = r"([-+−]?\d+(?:\.(\d+))?)"
+
+
+def stated_figures(p: Pending) -> dict:
+    """The figures an entry's `measured` text states for the corners it lists, as (value, printed decimals):
+    'V (corner)' per corner, else one leading figure for an entry of one corner; 'not a number at ...' states NaN at
+    every corner it lists. {} when it states none that can be read that way (the long-set entries' prose)."""
+    import re
+    text = p.measured.strip()
+    if text.startswith("not a number"):
+        return {c: (math.nan, 0) for c in p.corners}
+    out = {}
+    for c in p.corners:
+        m = re.search(_FIG + r"\s*(?:[A-Za-z%]+\s*)?\(" + re.escape(c) + r"\)", text)
+        if m:
+            out[c] = (float(m.group(1).replace("−", "-")), len(m.group(2) or ""))
+    if not out and len(p.corners) == 1:
+        m = re.match(_FIG, text)
+        if m:
+            out[p.corners[0]] = (float(m.group(1).replace("−", "-")), len(m.group(2) or ""))
+    return out
+
+
+def stated_differs(stated: tuple, value) -> bool:
+    """A stated figure against the run's: NaN only equals NaN; a number must lie within one unit of its last printed
+    digit (a rounding that fell the other side is no change)."""
+    v, d = stated
+    got = value if isinstance(value, (int, float)) and not isinstance(value, bool) else math.nan
+    if math.isnan(v) or math.isnan(got):
+        return not (math.isnan(v) and math.isnan(got))
+    return abs(got - v) > 10.0 ** -d * 1.0001
+
+
 def apply_pending(results: list[dict], pending: list[Pending]) -> list[dict]:
     """Marks each failing record that an entry covers as 'not yet met' (it no longer fails the check, and is printed
     with the list). Returns one status per entry: 'still failing' (it covers a failing record), 'passes now' (every
-    record it covers passes: the entry must be removed - this fails the check) or 'not judged in this run'."""
+    record it covers passes: the entry must be removed - this fails the check), 'states another figure' (a figure
+    its `measured` text states for a corner judged in this run is not what the run measured: the entry must be
+    updated - this fails the check too) or 'not judged in this run'."""
     status = []
     for p in pending:
         hit = [r for r in results if r.get("counts") and p.matches(r)]
@@ -347,8 +382,13 @@ def apply_pending(results: list[dict], pending: list[Pending]) -> list[dict]:
         for r in failing:
             r["listed"] = True
             r["status"] += " (not yet met: listed)"
-        status.append({"entry": p, "covers": len(hit), "failing": len(failing),
-                       "state": ("still failing" if failing else "passes now" if hit else "not judged in this run")})
+        stated = stated_figures(p)
+        differ = [f"{r['corner']}: states {stated[r['corner']][0]:.{stated[r['corner']][1]}f}, measured "
+                  f"{_fmt(r['value'])}" for r in failing if r["corner"] in stated
+                  and stated_differs(stated[r["corner"]], r["value"])]
+        state = ("passes now" if hit and not failing else "states another figure" if differ
+                 else "still failing" if failing else "not judged in this run")
+        status.append({"entry": p, "covers": len(hit), "failing": len(failing), "state": state, "differs": differ})
     return status
 
 
@@ -403,7 +443,7 @@ def report(results: list[dict], rows: list[Row], pending: list[dict] | None = No
 def verdict(res: list[dict], status: list[dict]) -> tuple[list[dict], list[dict]]:
     """(failing records not on the not-yet-met list, list entries that pass now): either fails the check."""
     failing = [r for r in res if r["counts"] and not r["pass"] and not r.get("listed")]
-    stale = [s for s in status if s["state"] == "passes now"]
+    stale = [s for s in status if s["state"] in ("passes now", "states another figure")]
     return failing, stale
 
 
@@ -461,7 +501,12 @@ def main(argv=None) -> int:
               "fill them (make corners pex-long mc tile for the datasheet form)", file=sys.stderr)
         return 2
     a.report.parent.mkdir(parents=True, exist_ok=True)
-    a.report.write_text(report(res, rows, status))
+    text = report(res, rows, status)
+    if a.report.resolve().is_relative_to(REPORTS.resolve()):
+        from .provenance import stamped
+        text = stamped(text, "reports/spec.md", "python -m otrex.spec " + " ".join(argv if argv is not None
+                                                                                    else sys.argv[1:]))
+    a.report.write_text(text)
     w = max(len(f"{r['block']}.{r['name']}") for r in res)
     print(f"{'row':{w}}  {'corner':14} {'netlist':10} {'measured':>10} {'limit':>12} {'brief':>8} {'margin':>8}  "
           "verdict")
@@ -480,8 +525,10 @@ def main(argv=None) -> int:
           f"{a.out}")
     print(pending_text(status, a.pending))
     for s in stale:
+        what = ("passes now: remove it from the list" if s["state"] == "passes now" else
+                "states a measured figure this run does not reproduce (" + "; ".join(s["differs"]) + "): update it")
         print(f"spec: {a.pending}: entry {s['entry'].row} [{s['entry'].netlist}] at {', '.join(s['entry'].corners)} "
-              "passes now: remove it from the list", file=sys.stderr)
+              + what, file=sys.stderr)
     return 1 if failing or stale else 0
 
 

@@ -123,7 +123,7 @@ def test_a_failing_extracted_row_fails_and_its_list_entry_lets_it_pass(tmp_path,
     assert [(r["block"], r["name"], r["corner"], r["netlist"]) for r in bad] == \
         [("lna (extracted)", "s22", "bcs_hv_cold", "extracted")]
     # the schematic entry does not cover the extracted result
-    entry = dict(ENTRY, row="lna.s22", corners=["bcs_hv_cold"])
+    entry = dict(ENTRY, row="lna.s22", corners=["bcs_hv_cold"], measured=f"{s22.limit + 0.01:.2f} dB")
     assert _main(tmp_path, d, [entry]) == 1
     capsys.readouterr()
     assert _main(tmp_path, d, [dict(entry, netlist="extracted")]) == 0
@@ -145,6 +145,30 @@ def test_a_listed_row_that_passes_again_fails_until_it_is_removed(tmp_path, caps
     d = _signoff_results(tmp_path / "res")
     assert _main(tmp_path, d, [ENTRY]) == 1
     assert "passes now: remove it" in capsys.readouterr().err
+
+
+def test_a_list_entry_that_states_another_figure_than_the_run_fails_until_it_is_updated(tmp_path, capsys, gate):
+    """Issue 29: the list's `measured` text is a stated figure too; where the run judges the entry's corner, the
+    figure it states must be the run's, within one unit of its last printed digit."""
+    d = _signoff_results(tmp_path / "res", _set("lna", "gain", EXTREME, GAIN.limit - 0.0149))   # prints 14.99
+    inside = _main(tmp_path, d, [ENTRY])
+    d2 = _signoff_results(tmp_path / "res2", _set("lna", "gain", EXTREME, GAIN.limit - 0.0301))  # prints 14.97
+    capsys.readouterr()
+    past = _main(tmp_path, d2, [ENTRY])
+    assert "states a measured figure this run does not reproduce" in capsys.readouterr().err
+    gate("not-yet-met entry's stated figure vs the run", "1 unit of the last printed digit", "14.99 vs 14.9851",
+         inside == 0, "14.99 vs 14.9699", past == 0)
+    # per corner: 'V (corner)' is read for each corner it names; NaN only matches 'not a number'
+    e2 = spec.Pending("lna.k_min", "extracted", ("typ", "wcs_lv_hot"), "-1.58 (typ), -1.13 (wcs_lv_hot) (limit 1.0; "
+                      "6.47 / 10.27 before)", "r", "c")
+    assert spec.stated_figures(e2) == {"typ": (-1.58, 2), "wcs_lv_hot": (-1.13, 2)}
+    nan = spec.Pending("lna.iip3", "extracted", ("typ",), "not a number at typ: slopes off", "r", "c")
+    assert not spec.stated_differs(spec.stated_figures(nan)["typ"], float("nan"))
+    assert spec.stated_differs(spec.stated_figures(nan)["typ"], -6.3)
+    assert spec.stated_differs((-6.34, 2), float("nan"))
+    # prose that names no figure per corner states nothing that can be compared
+    assert spec.stated_figures(spec.Pending("lna.iip3", "schematic", ("typ", "wcs_lv_hot"),
+                                            "datasheet form: fails at 12 points", "r", "c")) == {}
 
 
 def test_a_corner_not_run_is_missing_and_fails(tmp_path):

@@ -65,8 +65,9 @@ names; nothing is substituted.
 | `spec-report` | the datasheet check, written to the committed `reports/spec.md`: every row at every corner of the long set, after extraction too (runs `make corners pex-long mc tile` once when their results are missing, ~1.5 h on 8 cores); a report with a missing or unreadable result is never written over the committed one |
 | `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
 | `gates` | every gate (spec rows, Monte Carlo yield, SOA, DRC width/space, LVS sizes, size budgets, NF agreement, extraction proof, tile area) just inside its limit (passes) and just past (fails) → `reports/gates.md` (the same tests run in `make test`) |
+| `figures` | the measured-figure tables of the READMEs (`<!-- figures NAME -->` blocks, `otrex/figures.py`) written from the sign-off's results; commit what it rewrites |
 | `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
-| `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), then the not-yet-met list again |
+| `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), the READMEs' measured figures against this run (`python -m otrex.figures --check`), `reports/gates.md` against this run's gate table, then the not-yet-met list again |
 
 **One command shape for every block**: the block-wise targets (`benches`, `corners-short`, `corners`, `spec`,
 `layout`, `drc`, `lvs`, `pex`, `pex-long`) take `BLOCK=<block>` - `make layout BLOCK=lna` - and are
@@ -128,10 +129,10 @@ the post-layout proof too), mixer, chain (Friis over 290 K factors) and sizing: 
 two-port, F₂₉₀ = r + (F_T − r)·T/290 for the mixer (r: the source's whole output noise over its signal-band part;
 the IEEE SSB figure with the source at 290 K in every band that converts to the IF). The circuit-temperature figures
 stay in the results as `*_circuit_t`. `tests/test_noise.py` pins it with a resistor through ngspice at −40, 27 and
-125 °C. **The committed long-form reports `reports/spec.md` and `reports/faults.md` predate the 290 K reference and
-the extraction of issue 15** (their NF figures are at the circuit temperature; they need hour-long runs and are
-regenerated with the next `make spec-report`, `make faults`); `reports/sizing.md` and `reports/montecarlo.md`
-(2026-12-17) are at 290 K. After issue 15's extraction the LNA is **potentially unstable after extraction** (K and
+125 °C. **The committed long-form reports `reports/spec.md` and `reports/faults.md` are superseded** (each says so at
+its head, with the commit that wrote it: their NF figures are at the circuit temperature, before issues 14 and 15;
+they need hour-long runs and are regenerated with the next `make spec-report`, `make faults`); `reports/sizing.md`
+is rewritten by every run, at 290 K. After issue 15's extraction the LNA is **potentially unstable after extraction** (K and
 mu below 1 at the sign-off corners: the vss return's inductance; spec/not_yet_met.toml, blocks/lna/README.md).
 
 ## Parasitic extraction (`otrex/pex.py`)
@@ -178,17 +179,28 @@ parallel plates through the kit's ITF stack; each edge's fringe into a strip as 
 8 µm side halo), landing on the metal below it or on the substrate, with the kit's per-layer fringe coefficients
 (Magic extract tech, nominal block); sidewall coupling; MIM top plates kept as shields and left to cap_cmim. Each RF
 net's C to ground (substrate + vss) must agree with the extracted netlist's within **25 %**. That limit is above the
-model's measured spread on the nets that agree and catches a factor of 2 either way. On 2 cores the check takes 2.6 s
-when the sign-off's extraction is cached (the stub test 15.9 s, the file 19 s). Measured on the LNA (hand / extracted, fF):
-rfin 26.13 / 55.08 (**+110.8 %: fails**), g1 61.85 / 61.62 (−0.4 %), b 53.76 / 53.68 (−0.1 %), e 17.44 / 19.05
-(+9.2 %), c1 73.59 / 73.26 (−0.4 %), c2 16.79 / 19.48 (+16.0 %), rfout 36.94 / 37.34 (+1.1 %). The rfin failure is
-the finding: Magic's copy keeps the TopVia2 array on XCIN's top plate with the TopMetal1 removed. That puts 41.05 fF of
-rfin to substrate where the hand model has 10.85, and 130.75 fF of rfin–g1 coupling (vdd–vss 270 fF at XCDD; c2's
-+16 % is the same effect at XCO). With TopVia2 over MIM also left out of Magic's copy, rfin reads 23.00 fF (−12 %).
-That run was ours, not part of the test. A planted fault, `rfin_stub` (20 × 100 µm TopMetal2 hung from rfin below
-the cell's edge, on bare substrate; LVS still matches), must move rfin's extracted C to ground by the stub's
-plate + fringe within **10 %**. Hand value 13.95 fF; extracted step 14.08 fF (+0.9 %); the hand model on the two
-layouts gives a 14.01 fF step. klayout-pex's 2.5D mode was not used: it needs its own Python 3.12 venv from PyPI in
+model's spread on the nets that agree and catches a factor of 2 either way. A planted fault, `rfin_stub`
+(20 × 100 µm TopMetal2 hung from rfin below the cell's edge, on bare substrate; LVS still matches), must move rfin's
+extracted C to ground by the stub's plate + fringe within **10 %**. Both are tests (`tests/test_pex_c.py`, every CI
+run); the figures below are generated from the LNA as the sign-off extracts it (`otrex.pexcheck.lna_rows`,
+`lna_stub_step`; `make figures`) and checked against every CI run (`make test`):
+
+<!-- figures pex.lna_c: generated by `make figures` from the sign-off results; checked by `make test` - do not edit by hand -->
+<!-- end figures pex.lna_c -->
+
+<!-- figures pex.lna_stub: generated by `make figures` from the sign-off results; checked by `make test` - do not edit by hand -->
+<!-- end figures pex.lna_stub -->
+
+*History (commit `0c766db`, `python -m otrex.pexcheck` and `pytest tests/test_pex_c.py`; superseded by issue 15 part B and `3ebdb23`):*
+the check's first run found rfin at +110.8 % (hand 26.13 fF, extracted 55.08 fF) and c2 at +16.0 %: Magic's copy kept
+the TopVia2 array on XCIN's top plate with the TopMetal1 removed (41.05 fF of rfin to substrate where the hand model
+had 10.85, and 130.75 fF of rfin–g1 coupling; vdd–vss 270 fF at XCDD; c2's excess the same effect at XCO). With
+TopVia2 over MIM also left out of Magic's copy, rfin read 23.00 fF (−12 %): that variant was a local edit of
+`otrex/pex.py`'s wires-only copy, run by hand with `python -m otrex.pexcheck` and not committed - nothing in the flow
+runs it. What landed: part B leaves each MIM's top-plate stack (TopMetal1, TopVia2, the plate net's TopMetal2) out
+of Magic's copy, and `3ebdb23` keeps a 2 µm TopMetal2 strip along the plate's edge. On 2 cores the check took 2.6 s when the sign-off's extraction was cached (the stub test
+15.9 s, the file 19 s; measured at `0c766db`).
+klayout-pex's 2.5D mode was not used: it needs its own Python 3.12 venv from PyPI in
 CI, against seconds for the hand model.
 Sheet and via resistances (min/typ/max) and the metals' TC1 come from the process spec's table that the spiral model shares (`otrex/spiral/stack.py`, cited there; its typical values are the kit's Magic tech file's), the stack from the kit's ITF file. The grid is reduced at each resistance level, and each element's first-order tc1 comes from the typical solution: every wire resistor is an expression of the deck's RC corner with its tc1, every wire capacitor scales with the dielectric level.
 
@@ -268,6 +280,17 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
   `dt`); without it the first Newton steps could drive a thermal node to NaN and lose the op near 2.0 V / 125 C.
 - SOA (`otrex.soa`): every npn13G2 V_CE < 1.6 V (BVCEO margin printed), every sg13_lv terminal pair ≤ 1.65 V, at
   every corner; devices are read from ngspice's expanded listing, so subcircuits at any depth are covered.
+- **Stated figures are the run's** (issue 29): a README states a current measured figure only inside a generated
+  block (`<!-- figures NAME: ... -->` ... `<!-- end figures NAME -->`; NAME a table of `otrex/figures.py`), which
+  `make figures` fills from the sign-off's results and `make test` compares with its own run (words exactly, numbers
+  within one unit of the last printed digit; a missing or NaN result is no figure and fails). Every other figure in a
+  README is design history, under a line naming the commit and command it was measured with. The not-yet-met list's
+  `measured` text is checked the same way where the run judges the entry's corner (`otrex.spec.stated_figures`). The
+  long-form reports (`reports/spec.md`, `faults.md`, `montecarlo.md`), too long for CI, carry a provenance stamp (command,
+  commit, digest of their input files; `otrex/provenance.py`): once an input changed, `tests/test_reports.py` fails
+  until the report is regenerated or says in a `**Superseded**` line that its figures are not the code's.
+  `reports/sizing.md` and `reports/spirals.md` are rewritten by every `make` and `.ci/run` fails when that changes a
+  committed file; `reports/gates.md` is compared with the run's gate table.
 - The spec checker lists a row whose bench does not exist yet as `missing (no bench yet)`; once the bench exists,
   a missing, NaN or unreadable result fails.
 - A row defined after extraction (`stage = "extracted"`, e.g. lna.nf) is labelled `pass (schematic; extracted
