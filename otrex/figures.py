@@ -296,7 +296,7 @@ def blocks_of(path: Path, text: str | None = None) -> list[Block]:
         start = text.index("\n", m.end()) + 1 if "\n" in text[m.end():end] else m.end()
         out.append(Block(Path(path), name, start, end, text[start:end].strip()))
         pos = end
-    stray = text.count("<!-- end figures ") - len(out)
+    stray = len(re.findall(r"<!-- end figures [a-z0-9_.]+ -->", text)) - len(out)
     if stray:
         raise FiguresError(f"{path}: {stray} end marker(s) without a begin marker")
     return out
