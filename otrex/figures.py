@@ -97,6 +97,9 @@ class Results:
         """A figure of a bench's extra section, e.g. extra('lna', 'corners', 'typ', 'nfmin_f0')."""
         d = self.bench(bench).get("extra", {})
         for k in path:
+            if isinstance(d, list) and isinstance(k, int) and -len(d) <= k < len(d):   # a list's item by index
+                d = d[k]
+                continue
             if not isinstance(d, dict) or k not in d:
                 raise FiguresError(f"build/results/{bench}.json: no extra {'.'.join(map(str, path))}")
             d = d[k]
@@ -246,6 +249,156 @@ class LayoutSize:
                       [[f"`{top}`", f"{b.width():.1f}", f"{b.height():.1f}", f"{b.width() * b.height() * 1e-6:.3f}"]])
 
 
+def _key_label(key: str) -> str:
+    """A line's key as the READMEs name it: a corner name, optionally followed by a condition ('typ 1 mA')."""
+    corner, _, rest = key.partition(" ")
+    return corner_label(corner) + (f", {rest}" if rest else "")
+
+
+@dataclass(frozen=True)
+class ExtrasTable:
+    """Figures of one bench's extra section: a line per key (the bench's sign-off corners, each followed by every
+    suffix, or the keys given), a column per figure (head, path, decimals[, scale]); '{key}' in a path stands for the
+    line's key. A key or figure the results file lacks is a FiguresError, never a blank."""
+    bench: str
+    columns: tuple
+    keys: tuple = ()
+    suffixes: tuple = ("",)
+    label: str = "corner"
+
+    def __call__(self, res: Results) -> str:
+        keys = self.keys or tuple(c + s for c in signoff_corners(self.bench) for s in self.suffixes)
+        body = []
+        for k in keys:
+            line = [_key_label(k)]
+            for head, path, digits, *scale in self.columns:
+                v = res.extra(self.bench, *(x.format(key=k) for x in path))
+                line.append(fmt(v * (scale[0] if scale else 1.0), digits))
+            body.append(line)
+        return _table([self.label, *(c[0] for c in self.columns)], body)
+
+
+@dataclass(frozen=True)
+class ListTable:
+    """Single figures of one bench's extra section, a line each: (what, path, decimals, unit[, scale])."""
+    bench: str
+    items: tuple
+
+    def __call__(self, res: Results) -> str:
+        body = [[what, f"{fmt(res.extra(self.bench, *path) * (scale[0] if scale else 1.0), digits)} {unit}".strip()]
+                for what, path, digits, unit, *scale in self.items]
+        return _table(["figure", "measured"], body)
+
+
+@dataclass(frozen=True)
+class SoaTable:
+    """The spec check's SOA verdict of one block at its bench's sign-off corners: pass/fail and the worst device."""
+    block: str
+    bench: str
+
+    def __call__(self, res: Results) -> str:
+        body = []
+        for c in signoff_corners(self.bench):
+            hits = [r for r in res.records if r["block"] == self.block and r["name"] == "soa" and r["corner"] == c
+                    and r.get("netlist", "schematic") == "schematic"]
+            if not hits or not isinstance(hits[0].get("value"), str) or not hits[0]["value"]:
+                raise FiguresError(f"no SOA verdict of {self.block} at {c} in {res.spec_results}")
+            r = hits[0]
+            verdict = "pass" if r.get("pass") else ("**fails** (not-yet-met list)" if r.get("listed") else "**FAILS**")
+            body.append([corner_label(c), verdict, r["value"]])
+        return _table(["corner", f"{self.block}.soa", "worst device (otrex.soa)"], body)
+
+
+def tile_area(res: Results) -> str:
+    """The front-end tile's area row (make tile, the sign-off's tile step: build/results/layout.json)."""
+    from .spec import load_table
+    row = {(r.block, r.name): r for r in load_table()}[("tile", "area")]
+    return _table(["row", "measured", "limit"],
+                  [["tile.area", _cell(res, "tile", "area", "across", "schematic", DIGITS["area"]),
+                    f"{'≥' if row.kind == 'min' else '≤'} {row.limit:g} {row.unit}"]])
+
+
+_PC = ("per_corner", "{key}")
+#: the mixer's per-corner figures beside its rows (blocks/mixer/bench.py extra.per_corner)
+_MIXER_CORNERS = ExtrasTable("mixer", (
+    ("gain, node-referred (dB)", (*_PC, "conv_gain_node_db"), 2), ("S11 (dB)", (*_PC, "s11_db"), 1),
+    ("LO→IF, no mismatch (dBm)", (*_PC, "lo_to_if_dbm"), 1),
+    ("MC LO→IF median (dBm)", (*_PC, "mc_lo_to_if_dbm", "median"), 1),
+    ("MC LO→IF σ (dB)", (*_PC, "mc_lo_to_if_dbm", "std"), 1),
+    ("MC IF DC offset σ (mV)", (*_PC, "mc_if_dc_offset_mv", "std"), 1)))
+#: the transient Vce (and the quad's V_BC) over the whole transient with LO and RF running
+_MIXER_VCE = ExtrasTable("mixer", (
+    ("Vce peak quad (V)", (*_PC, "quad_vce_peak"), 2), ("Vce peak RF pair (V)", (*_PC, "rfpair_vce_peak"), 2),
+    ("Vce min quad (V)", (*_PC, "quad_vce_min"), 2), ("Vce min RF pair (V)", (*_PC, "rfpair_vce_min"), 2),
+    ("quad V_BC peak (V)", (*_PC, "quad_vbc_peak"), 2)))
+_MIXER_EXTRA = ListTable("mixer", (
+    ("SSB NF at typ, referred to 290 K (frozen-LO estimate)", ("nf", "nf_ssb_db"), 2, "dB"),
+    ("SSB NF at typ, source at the circuit temperature", ("nf", "nf_ssb_circuit_t_db"), 2, "dB"),
+    ("source ratio r = ⟨|H_k|²⟩ / G²", ("nf", "source_ratio"), 2, ""),
+    ("conversion gain with a 0.6 Vpp LO, typ", ("conv_gain_at_lo_0p6vpp_db", "typ"), 2, "dB"),
+    ("conversion gain with a 0.6 Vpp LO, wcs 1.6 V 125 °C", ("conv_gain_at_lo_0p6vpp_db", "wcs_lv_hot"), 2, "dB"),
+    ("conversion gain with a 0.6 Vpp LO, bcs 1.6 V 125 °C", ("conv_gain_at_lo_0p6vpp_db", "bcs_lv_hot"), 2, "dB"),
+    ("Monte Carlo runs meeting both feedthrough limits, every corner", ("mc_yield",), 1, "%", 100.0)))
+
+
+def mixer_nf_validation(res: Results) -> str:
+    """The NF method on the ideal commutating mixer (blocks/mixer/bench.py nf_validation, run by the bench at 27 C):
+    measured against the analytic figure at both references."""
+    names = ("hard switching, a = 1000", "hard switching, noisy termination", "soft switching, a = 5")
+    body = []
+    for i, what in enumerate(names):
+        x = lambda k: fmt(res.extra("mixer", "nf", "validation", i, k), 3)   # noqa: E731
+        body.append([what, x("nf_ssb_db"), x("nf_analytic_db"), x("nf_ssb_circuit_t_db"),
+                     x("nf_analytic_circuit_t_db")])
+    return _table(["ideal mixer (27 °C)", "NF 290 K (dB)", "analytic 290 K (dB)", "NF circuit temperature (dB)",
+                   "analytic circuit temperature (dB)"], body)
+
+
+#: the mixer's extraction as the sign-off ran it (blocks/mixer/bench_pex.py via otrex.benches.postlayout)
+_MIXER_EXTRACTION = ListTable("mixer_pex", (
+    ("wire resistors", ("extraction", "wire_resistors"), 0, ""),
+    ("branch inductors (partial L)", ("extraction", "with_inductance"), 0, ""),
+    ("K lines", ("extraction", "k_lines"), 0, ""),
+    ("wire capacitors", ("extraction", "wire_capacitors"), 0, ""),
+    ("wire C, total", ("extraction", "wire_c_total_fF"), 0, "fF"),
+    *((f"devices-only extraction against the schematic at typ, |difference| of {k}", ("devices_only_proof", k, 2),
+       3, u) for k, u in (("conv_gain", "dB"), ("lo_to_rf", "dB"), ("lo_to_if", "dB"), ("idd", "mA")))))
+
+
+_LOBUF_CORNERS = ExtrasTable("lobuf", (
+    ("VDD_LO (V)", (*_PC, "vdd_lo"), 3), ("ripple (mVpp)", (*_PC, "vdd_lo_ripple_pp"), 0, 1e3),
+    ("XMP gate (V)", (*_PC, "gate"), 2), ("lv peak (V)", (*_PC, "lv_peak", "value"), 2),
+    ("hv peak (V)", (*_PC, "hv_peak", "value"), 2)))
+_LOBUF_LOOP = ExtrasTable("lobuf", (
+    ("DC gain (dB)", ("regulator_loop", "{key}", "dc_gain_db"), 1),
+    ("UGF (MHz)", ("regulator_loop", "{key}", "ugf_mhz"), 1),
+    ("PM (°)", ("regulator_loop", "{key}", "pm_deg"), 1)), suffixes=(" 1 mA", " 3 mA"), label="corner, load")
+_LOBUF_MC = ListTable("lobuf", tuple(
+    (w, ("monte_carlo", k), d, u, *sc) for w, k, d, u, *sc in (
+        ("Monte Carlo runs (typ)", "runs", 0, ""), ("duty cycle, mean", "duty_mean", 2, "%"),
+        ("duty cycle, σ", "duty_sigma", 2, "%"), ("worst duty error", "duty_error_max", 2, "%"),
+        ("runs with duty error ≤ 5 %", "yield_duty_error_le_limit", 1, "%", 100.0),
+        ("least swing", "swing_min", 2, "Vpp"), ("most idd", "idd_max_ma", 2, "mA"))))
+_BIAS_CORNERS = ExtrasTable("bias", (
+    ("LNA current (mA)", ("dc", "{key}", "ilna_ma"), 3), ("mixer replica current (mA)", ("dc", "{key}", "imix_ma"), 3),
+    ("vref (V)", ("dc", "{key}", "vref"), 3), ("vbl (V)", ("dc", "{key}", "vbl"), 3),
+    ("vbm (V)", ("dc", "{key}", "vbm"), 3), ("vcas (V)", ("dc", "{key}", "vcas"), 3)))
+_BIAS_EXTRA = ListTable("bias", (
+    ("LNA current at typ", ("ilna_typ_ma",), 3, "mA"), ("its design target", ("ilna_target_ma",), 3, "mA"),
+    ("LNA current at typ 1.8 V −40 °C", ("drift_grid", "typ_1.8V_-40C"), 3, "mA"),
+    ("LNA current at typ 1.8 V 125 °C", ("drift_grid", "typ_1.8V_125C"), 3, "mA"),
+    ("drift over 1.6–2.0 V × −40/27/125 °C at wcs, about wcs 1.8 V 27 °C",
+     ("drift_pct_within_process", "wcs"), 2, "%"),
+    ("the same at bcs, about bcs 1.8 V 27 °C", ("drift_pct_within_process", "bcs"), 2, "%"),
+    ("the wcs grid's worst deviation from typ 1.8 V 27 °C", ("drift_pct_by_process", "wcs"), 2, "%"),
+    ("the bcs grid's worst deviation from typ 1.8 V 27 °C", ("drift_pct_by_process", "bcs"), 2, "%"),
+    ("vref, lowest over the three grids and the sign-off corners", ("vref_range", 0), 3, "V"),
+    ("vref, highest over the same", ("vref_range", 1), 3, "V"),
+    ("Monte Carlo runs (typ)", ("monte_carlo", "n"), 0, ""),
+    ("Monte Carlo LNA current σ", ("monte_carlo", "ilna_sigma_pct"), 2, "%"),
+    ("Monte Carlo vref σ", ("monte_carlo", "vref_sigma_mv"), 1, "mV")))
+
+
 _LNA_ROWS = ("gain", "nf", "s11", "s22", "s12", "iip3", "idd", "k_min", "mu_min")
 _MIXER_ROWS = ("conv_gain", "lo_to_rf", "lo_to_if", "idd")
 
@@ -265,6 +418,22 @@ TABLES: dict[str, Callable[[Results], str]] = {
     "layout.mixer": LayoutSize("mixer"),
     "pex.lna_c": pex_c_lna,
     "pex.lna_stub": pex_stub_lna,
+    "mixer.corners": _MIXER_CORNERS,
+    "mixer.vce": _MIXER_VCE,
+    "mixer.extra": _MIXER_EXTRA,
+    "mixer.nf_validation": mixer_nf_validation,
+    "mixer.extraction": _MIXER_EXTRACTION,
+    "mixer.yield": RowsTable("mixer", ("yield",)),
+    "mixer.soa": SoaTable("mixer", "mixer"),
+    "lobuf.corners": _LOBUF_CORNERS,
+    "lobuf.loop": _LOBUF_LOOP,
+    "lobuf.mc": _LOBUF_MC,
+    "lobuf.soa": SoaTable("lobuf", "lobuf"),
+    "bias.corners": _BIAS_CORNERS,
+    "bias.extra": _BIAS_EXTRA,
+    "bias.yield": RowsTable("bias", ("yield",)),
+    "bias.soa": SoaTable("bias", "bias"),
+    "tile.area": tile_area,
 }
 
 

@@ -133,3 +133,38 @@ def test_differences_compare_words_and_numbers():
     assert figures.differences("| a | −1.25 |", "| a | 1.25 |")          # the sign is part of the figure
     assert figures.differences("| a | 1.25 |", "| b | 1.25 |")
     assert figures.differences("| a | 1.25 |\n| c | 2 |", "| a | 1.25 |")
+
+
+def test_bench_extra_tables_read_each_corner_and_fail_on_a_missing_figure(tmp_path):
+    """ExtrasTable / ListTable (a bench's extra, per sign-off corner or single figures, list items by index) and
+    SoaTable (the spec check's SOA verdicts): a missing corner or figure is a FiguresError, never a blank cell."""
+    from otrex.corners import signoff_corners
+    corners = signoff_corners("mixer")
+    rdir = tmp_path / "results"
+    rdir.mkdir()
+    pc = {c: {"s11_db": -12.0 - i, "vce": [0.5, 0.9 + i / 100]} for i, c in enumerate(corners)}
+    (rdir / "mixer.json").write_text(json.dumps({"bench": "mixer", "extra": {"per_corner": pc, "nf": 14.53}}))
+    recs = [dict(block="mixer", name="soa", corner=c, netlist="schematic", value=f"Vce {0.9 + i / 100:.3f} V (q1)",
+                 **{"pass": c != "typ"}) for i, c in enumerate(corners)]
+    (tmp_path / "results.json").write_text(json.dumps(recs))
+    res = Results(tmp_path / "results.json", rdir)
+    t = figures.ExtrasTable("mixer", (("S11 (dB)", ("per_corner", "{key}", "s11_db"), 1),
+                                      ("Vce (V)", ("per_corner", "{key}", "vce"), 2)))
+    with pytest.raises(FiguresError, match="not a figure"):      # a list is not a figure
+        t(res)
+    t = figures.ExtrasTable("mixer", (("S11 (dB)", ("per_corner", "{key}", "s11_db"), 1),))
+    text = t(res)
+    assert "| typ 1.8 V 27 °C | −12.0 |" in text and len(text.splitlines()) == 2 + len(corners)
+    lt = figures.ListTable("mixer", (("NF", ("nf",), 2, "dB"), ("Vce typ", ("per_corner", "typ", "vce", 1), 2, "V")))
+    assert "| NF | 14.53 dB |" in lt(res) and "| Vce typ | 0.90 V |" in lt(res)
+    soa = figures.SoaTable("mixer", "mixer")(res)
+    assert "| typ 1.8 V 27 °C | **FAILS** | Vce 0.900 V (q1) |" in soa
+    del pc[corners[-1]]
+    (rdir / "mixer.json").write_text(json.dumps({"bench": "mixer", "extra": {"per_corner": pc, "nf": 14.53}}))
+    with pytest.raises(FiguresError, match="no extra per_corner"):
+        t(Results(tmp_path / "results.json", rdir))
+    with pytest.raises(FiguresError, match="no extra"):
+        figures.ListTable("mixer", (("x", ("per_corner", "typ", "vce", 2), 2, "V"),))(res)
+    (tmp_path / "results.json").write_text(json.dumps(recs[1:]))
+    with pytest.raises(FiguresError, match="no SOA verdict of mixer at typ"):
+        figures.SoaTable("mixer", "mixer")(Results(tmp_path / "results.json", rdir))
