@@ -334,7 +334,7 @@ _MIXER_VCE = ExtrasTable("mixer", (
 _MIXER_EXTRA = ListTable("mixer", (
     ("SSB NF at typ, referred to 290 K (frozen-LO estimate)", ("nf", "nf_ssb_db"), 2, "dB"),
     ("SSB NF at typ, source at the circuit temperature", ("nf", "nf_ssb_circuit_t_db"), 2, "dB"),
-    ("source ratio r = ⟨|H_k|²⟩ / G²", ("nf", "source_ratio"), 2, ""),
+    ("source ratio r (the source's whole output noise over its signal-band part)", ("nf", "source_ratio"), 2, ""),
     ("conversion gain with a 0.6 Vpp LO, typ", ("conv_gain_at_lo_0p6vpp_db", "typ"), 2, "dB"),
     ("conversion gain with a 0.6 Vpp LO, wcs 1.6 V 125 °C", ("conv_gain_at_lo_0p6vpp_db", "wcs_lv_hot"), 2, "dB"),
     ("conversion gain with a 0.6 Vpp LO, bcs 1.6 V 125 °C", ("conv_gain_at_lo_0p6vpp_db", "bcs_lv_hot"), 2, "dB"),
@@ -361,8 +361,8 @@ _MIXER_EXTRACTION = ListTable("mixer_pex", (
     ("K lines", ("extraction", "k_lines"), 0, ""),
     ("wire capacitors", ("extraction", "wire_capacitors"), 0, ""),
     ("wire C, total", ("extraction", "wire_c_total_fF"), 0, "fF"),
-    *((f"devices-only extraction against the schematic at typ, |difference| of {k}", ("devices_only_proof", k, 2),
-       3, u) for k, u in (("conv_gain", "dB"), ("lo_to_rf", "dB"), ("lo_to_if", "dB"), ("idd", "mA")))))
+    *((f"devices-only extraction against the schematic at typ: absolute difference of {k}",
+       ("devices_only_proof", k, 2), 3, u) for k, u in (("conv_gain", "dB"), ("lo_to_rf", "dB"), ("lo_to_if", "dB"), ("idd", "mA")))))
 
 
 _LOBUF_CORNERS = ExtrasTable("lobuf", (
