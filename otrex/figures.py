@@ -68,18 +68,34 @@ class Results:
                     from None
         return self._records
 
-    def record(self, block: str, name: str, corner: str, netlist: str = "schematic") -> dict:
-        """The spec check's verdict record of one row at one corner on one netlist."""
+    def record(self, block: str, name: str, corner: str, netlist: str = "schematic", nan_ok: bool = False) -> dict:
+        """The spec check's verdict record of one row at one corner on one netlist. A row that the spec check judges
+        only after extraction (stage 'extracted', e.g. lna.nf) has no schematic record: its schematic figure is the
+        bench's own row, returned as a record without a verdict ('judged': False). nan_ok: a record whose value is
+        not a number is returned when the spec check failed it and the not-yet-met list holds it (a measured state,
+        printed as such), otherwise it is a FiguresError like a missing one."""
         blk = block if netlist == "schematic" else f"{block} (extracted)"
         hits = [r for r in self.records if r["name"] == name and r["corner"] == corner
                 and r.get("netlist", "schematic") == netlist and r["block"] in (block, blk)]
+        if not hits and netlist == "schematic":
+            hits = [dict(r, judged=False) for r in self._bench_rows(block, name, corner)]
         if not hits:
             raise FiguresError(f"no result of {block}.{name} at {corner} ({netlist}) in {self.spec_results}")
         r = hits[0]
         v = r.get("value")
         if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+            if nan_ok and r.get("listed") and not r.get("pass"):
+                return dict(r, value=math.nan)
             raise FiguresError(f"{block}.{name} at {corner} ({netlist}): {v!r} is not a figure ({r.get('status')})")
         return r
+
+    def _bench_rows(self, block: str, name: str, corner: str) -> list[dict]:
+        from .spec import load_table
+        rows = [r for r in load_table() if r.block == block and r.name == name and r.stage == "extracted"]
+        if not rows:
+            return []
+        return [r for r in self.bench(rows[0].bench).get("rows", []) if r.get("name") == name
+                and r.get("corner") == corner]
 
     def value(self, block: str, name: str, corner: str, netlist: str = "schematic") -> float:
         return float(self.record(block, name, corner, netlist)["value"])
@@ -118,7 +134,7 @@ def corner_label(name: str) -> str:
     """A corner as the READMEs name it: 'wcs_lv_hot' -> 'wcs 1.6 V 125 °C' (spec/corners.toml)."""
     from .corners import get
     c = get(name)
-    return f"{c.process} {c.vdd:g} V {c.temp:g} °C".replace("-", "−")
+    return f"{c.process} {c.vdd:.1f} V {c.temp:g} °C".replace("-", "−")
 
 
 def signoff_corners(bench: str) -> list[str]:
@@ -133,8 +149,11 @@ def _table(head: list[str], body: list[list[str]]) -> str:
 
 
 def _cell(res: Results, block: str, name: str, corner: str, netlist: str, digits: int) -> str:
-    r = res.record(block, name, corner, netlist)
-    s = fmt(float(r["value"]), digits)
+    r = res.record(block, name, corner, netlist, nan_ok=True)
+    v = float(r["value"])
+    if r.get("judged") is False:
+        return f"{fmt(v, digits)} (judged after extraction)"
+    s = "not a number" if math.isnan(v) else fmt(v, digits)
     if r.get("pass"):
         return s
     return f"**{s}** (fails; not-yet-met list)" if r.get("listed") else f"**{s}** (FAILS)"
@@ -160,7 +179,8 @@ class RowsTable:
         head = ["corner"]
         for n in self.names:
             row = spec[(self.block, n)]
-            head.append(f"{self.block}.{n} ({row.unit}, {'≥' if row.kind == 'min' else '≤'} {row.limit:g})")
+            unit = f"{row.unit}, " if row.unit else ""
+            head.append(f"{self.block}.{n} ({unit}{'≥' if row.kind == 'min' else '≤'} {row.limit:g})")
         body = [[corner_label(c)] + [_cell(res, self.block, n, c, self.netlist, DIGITS.get(n, self.digits))
                                      for n in self.names]
                 for c in signoff_corners(bench)]
@@ -195,7 +215,7 @@ def lna_nf(res: Results) -> str:
     for c in signoff_corners("lna"):
         ex = _cell(res, "lna", "nf", c, "extracted", 3) if c in pex else "-"
         body.append([corner_label(c), fmt(res.extra("lna", "corners", c, "nf_max_circuit_t"), 3),
-                     _cell(res, "lna", "nf", c, "schematic", 3), fmt(res.extra("lna", "corners", c, "nfmin_f0"), 3),
+                     fmt(res.value("lna", "nf", c), 3), fmt(res.extra("lna", "corners", c, "nfmin_f0"), 3),
                      ex])
     return _table(["corner", "schematic, circuit temperature (ngspice)", "schematic, 290 K",
                    "schematic NFmin at 5.5 GHz, 290 K", "extracted, 290 K (`lna.nf` row, ≤ 3)"], body)

@@ -384,7 +384,7 @@ def apply_pending(results: list[dict], pending: list[Pending]) -> list[dict]:
             r["status"] += " (not yet met: listed)"
         stated = stated_figures(p)
         differ = [f"{r['corner']}: states {stated[r['corner']][0]:.{stated[r['corner']][1]}f}, measured "
-                  f"{_fmt(r['value'])}" for r in failing if r["corner"] in stated
+                  f"{_fmt(r['value'])}" for r in failing if r["corner"] in stated and r.get("kind") != "soa"
                   and stated_differs(stated[r["corner"]], r["value"])]
         state = ("passes now" if hit and not failing else "states another figure" if differ
                  else "still failing" if failing else "not judged in this run")

@@ -32,11 +32,11 @@ Spec rows:
 |---|---|---|---|
 | typ 1.8 V 27 °C | 2.03 | 0.31 | 2.94 |
 | wcs 1.6 V 125 °C | 1.64 | 0.31 | 2.57 |
-| wcs 2 V −40 °C | 1.79 | 0.43 | 2.57 |
+| wcs 2.0 V −40 °C | 1.79 | 0.43 | 2.57 |
 | bcs 1.6 V 125 °C | 2.14 | 0.08 | 3.31 |
-| bcs 2 V −40 °C | 2.21 | 0.22 | 3.21 |
-| typ 2 V 125 °C | 1.94 | 0.18 | 2.95 |
-| bcs 2 V 125 °C | 2.12 | 0.08 | 3.28 |
+| bcs 2.0 V −40 °C | 2.21 | 0.22 | 3.21 |
+| typ 2.0 V 125 °C | 1.94 | 0.18 | 2.95 |
+| bcs 2.0 V 125 °C | 2.12 | 0.08 | 3.28 |
 <!-- end figures lobuf.rows -->
 
 Per corner (extra.per_corner: VDD_LO and its 4.5 GHz ripple over the window, the pass device's gate, the largest
@@ -47,11 +47,11 @@ transient terminal-pair peak of the sg13_lv devices against 1.65 V and of the sg
 |---|---|---|---|---|---|
 | typ 1.8 V 27 °C | 1.202 | 10 | 0.83 | 1.26 | 1.21 |
 | wcs 1.6 V 125 °C | 1.205 | 9 | 0.64 | 1.25 | 1.21 |
-| wcs 2 V −40 °C | 1.200 | 11 | 0.95 | 1.33 | 1.26 |
+| wcs 2.0 V −40 °C | 1.200 | 11 | 0.95 | 1.33 | 1.26 |
 | bcs 1.6 V 125 °C | 1.211 | 14 | 0.73 | 1.45 | 1.24 |
-| bcs 2 V −40 °C | 1.202 | 14 | 1.06 | 1.43 | 1.21 |
-| typ 2 V 125 °C | 1.202 | 9 | 1.10 | 1.44 | 1.21 |
-| bcs 2 V 125 °C | 1.203 | 14 | 1.15 | 1.28 | 1.23 |
+| bcs 2.0 V −40 °C | 1.202 | 14 | 1.06 | 1.43 | 1.21 |
+| typ 2.0 V 125 °C | 1.202 | 9 | 1.10 | 1.44 | 1.21 |
+| bcs 2.0 V 125 °C | 1.203 | 14 | 1.15 | 1.28 | 1.23 |
 <!-- end figures lobuf.corners -->
 
 Safe operating area (`otrex.soa` DC check plus the transient sg13_lv peaks above):
@@ -61,11 +61,11 @@ Safe operating area (`otrex.soa` DC check plus the transient sg13_lv peaks above
 |---|---|---|
 | typ 1.8 V 27 °C | pass | lv Vds 0.618 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.265 V (XN4) |
 | wcs 1.6 V 125 °C | pass | lv Vds 0.618 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.253 V (XN4) |
-| wcs 2 V −40 °C | pass | lv Vds 0.611 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.331 V (XNN1) |
+| wcs 2.0 V −40 °C | pass | lv Vds 0.611 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.331 V (XNN1) |
 | bcs 1.6 V 125 °C | pass | lv Vds 1.034 V (n.xdut.xnp1.nsg13_lv_nmos); lv transient peak Vgs 1.454 V (XNDN) |
-| bcs 2 V −40 °C | pass | lv Vds -1.101 V (n.xdut.xpp1.nsg13_lv_pmos); lv transient peak Vgs 1.432 V (XNDP) |
-| typ 2 V 125 °C | pass | lv Vds -1.059 V (n.xdut.xpp1.nsg13_lv_pmos); lv transient peak Vgs 1.437 V (XNDP) |
-| bcs 2 V 125 °C | pass | lv Vds 0.626 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.281 V (XN4) |
+| bcs 2.0 V −40 °C | pass | lv Vds -1.101 V (n.xdut.xpp1.nsg13_lv_pmos); lv transient peak Vgs 1.432 V (XNDP) |
+| typ 2.0 V 125 °C | pass | lv Vds -1.059 V (n.xdut.xpp1.nsg13_lv_pmos); lv transient peak Vgs 1.437 V (XNDP) |
+| bcs 2.0 V 125 °C | pass | lv Vds 0.626 V (n.xdut.xnn1.nsg13_lv_nmos); lv transient peak Vds 1.281 V (XN4) |
 <!-- end figures lobuf.soa -->
 
 Regulator loop gain (`tb_lobuf_loop.spice`, resistive load for 1 and 3 mA):
@@ -77,16 +77,16 @@ Regulator loop gain (`tb_lobuf_loop.spice`, resistive load for 1 and 3 mA):
 | typ 1.8 V 27 °C, 3 mA | 48.7 | 30.9 | 75.1 |
 | wcs 1.6 V 125 °C, 1 mA | 47.3 | 23.7 | 65.5 |
 | wcs 1.6 V 125 °C, 3 mA | 34.5 | 17.5 | 80.1 |
-| wcs 2 V −40 °C, 1 mA | 56.6 | 33.0 | 62.9 |
-| wcs 2 V −40 °C, 3 mA | 52.1 | 29.2 | 75.9 |
+| wcs 2.0 V −40 °C, 1 mA | 56.6 | 33.0 | 62.9 |
+| wcs 2.0 V −40 °C, 3 mA | 52.1 | 29.2 | 75.9 |
 | bcs 1.6 V 125 °C, 1 mA | 44.6 | 31.0 | 63.1 |
 | bcs 1.6 V 125 °C, 3 mA | 37.1 | 23.0 | 78.7 |
-| bcs 2 V −40 °C, 1 mA | 56.1 | 47.0 | 58.6 |
-| bcs 2 V −40 °C, 3 mA | 52.2 | 41.6 | 73.3 |
-| typ 2 V 125 °C, 1 mA | 51.1 | 32.5 | 60.1 |
-| typ 2 V 125 °C, 3 mA | 48.4 | 28.1 | 74.7 |
-| bcs 2 V 125 °C, 1 mA | 48.7 | 38.5 | 57.9 |
-| bcs 2 V 125 °C, 3 mA | 47.7 | 33.3 | 73.4 |
+| bcs 2.0 V −40 °C, 1 mA | 56.1 | 47.0 | 58.6 |
+| bcs 2.0 V −40 °C, 3 mA | 52.2 | 41.6 | 73.3 |
+| typ 2.0 V 125 °C, 1 mA | 51.1 | 32.5 | 60.1 |
+| typ 2.0 V 125 °C, 3 mA | 48.4 | 28.1 | 74.7 |
+| bcs 2.0 V 125 °C, 1 mA | 48.7 | 38.5 | 57.9 |
+| bcs 2.0 V 125 °C, 3 mA | 47.7 | 33.3 | 73.4 |
 <!-- end figures lobuf.loop -->
 
 Monte Carlo (typ, the bench's own fixed-seed runs, extra.monte_carlo):
