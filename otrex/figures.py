@@ -535,6 +535,10 @@ def process(files: list[Path], res: Results, write: bool) -> list[str]:
             except FiguresError as e:
                 problems.append(f"{f.relative_to(ROOT) if f.is_relative_to(ROOT) else f}: {b.name}: {e}")
                 continue
+            except Exception as e:  # noqa: BLE001 - a table whose tools failed (a layout, an extraction) is no figure
+                problems.append(f"{f.relative_to(ROOT) if f.is_relative_to(ROOT) else f}: {b.name}: the table could "
+                                f"not be made ({type(e).__name__}: {e})")
+                continue
             if write:
                 new += [text[last:b.start], table, "\n"]
                 last = b.end
