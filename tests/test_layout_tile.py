@@ -5,7 +5,8 @@ as instances), the area read from the GDS against spec row tile.area, the hierar
 Slow (kit DRC + LVS of the whole tile and four planted faults, one shared fixture on two workers): the tile is
 DRC-clean (antenna rules included) and LVS-clean; rf1 left unrouted (a net opened) -> LVS fails; lop/lon swapped
 at the mixer -> LVS fails; vbl and vcas bridged in the channel (a net shorted) -> LVS fails; the mixer drawn with
-RE1 9 um wide against 10 um (a device mis-sized) -> LVS fails on that device.
+RE1 9 um wide against 10 um (a device mis-sized) -> LVS fails on that device; the tile's schematic with its ports
+ifp and ifn exchanged (a relabelling the kit's topological compare calls a match) -> LVS fails on the names.
 """
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -123,13 +124,17 @@ def runs(real, tmp_path_factory):
     swap = T.build(base / "lo_swap", "lo_swap")
     faults = {f: T.build(base / f, f) for f in ("vbl_vcas_short", "mixer_re1_w")}
     g, c = Path(real["gds"]), Path(real["cdl"])
+    from tests.cases.net_exchange import exchange
+    names = base / "ifp_ifn_names.cdl"
+    names.write_text(exchange(c.read_text(), T.TOP, "ifp", "ifn"))
     with ThreadPoolExecutor(2) as ex:
         jobs = {"drc": ex.submit(V.drc, g, T.TOP, g.parent / "drc"),
                 "lvs": ex.submit(V.lvs, g, c, T.TOP, g.parent / "lvs", run_mode=T.LVS_MODE),
                 "no_rf1": ex.submit(V.lvs, Path(no_rf1["gds"]), Path(no_rf1["cdl"]), T.TOP, base / "no_rf1/lvs",
                                    run_mode=T.LVS_MODE),
                 "lo_swap": ex.submit(V.lvs, Path(swap["gds"]), Path(swap["cdl"]), T.TOP, base / "lo_swap/lvs",
-                                    run_mode=T.LVS_MODE)}
+                                    run_mode=T.LVS_MODE),
+                "ifp_ifn_names": ex.submit(V.lvs, g, names, T.TOP, base / "ifp_ifn_names/lvs", run_mode=T.LVS_MODE)}
         for f, i in faults.items():
             jobs[f] = ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), T.TOP, base / f / "lvs", run_mode=T.LVS_MODE)
         return {k: f.result() for k, f in jobs.items()}
@@ -156,6 +161,16 @@ def test_missing_rf1_fails_lvs(runs):
 def test_lo_swap_fails_lvs(runs):
     r = runs["lo_swap"]
     assert not r.passed and any("otrex_frontend" in ln.lower() for ln in r.detail)
+
+
+def test_port_names_exchanged_fail_lvs(runs):
+    """The tile's schematic with ifp and ifn exchanged in its top subckt (the .SUBCKT line and XMIX): the same graph,
+    so the kit's flat compare matches; the verdict fails on the names (issue 28)."""
+    r = runs["ifp_ifn_names"]
+    assert "circuit otrex_frontend/OTREX_FRONTEND: Match" in r.detail, r.detail
+    assert not r.passed
+    for a, b in (("ifp", "IFN"), ("ifn", "IFP")):
+        assert any(ln.strip().startswith(f"Pin {a} <> {b}: names differ") for ln in r.detail), r.detail
 
 
 def test_vbl_vcas_short_fails_lvs(runs):

@@ -3,7 +3,10 @@
 DRC: the kit's run_drc.py (main + extra + antenna rules; --no_density unless the cell is a finished tile); verdict is
 the number of items in the .lyrdb files, antenna items included (zero is the pass; a missing/unreadable lyrdb, or a
 report without the antenna deck's rules, is a failure).
-LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from the .lvsdb.
+LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from the .lvsdb. The kit's compare is
+topological: it pairs pins and nets by their place in the graph, not by name, so a schematic whose port names sit on
+other ports' nets (rfin and rfout exchanged) is a "Match" to it. The verdict therefore also requires the names to
+agree (`name_mismatches`): every pin pair and every net pair where both sides carry a real name.
 
 Both are cached by content (build/verify_cache/, see `verify_key`): the kit decks are deterministic, so a layout whose
 geometry, top cell and options (and, for LVS, schematic) are those of an earlier run, checked by the same kit deck
@@ -17,6 +20,7 @@ import functools
 import hashlib
 import os
 import pickle
+import re
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -305,9 +309,194 @@ def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -
     if ncirc == 0:
         passed = False
         detail.append("no circuit pairs in the LVS database")
+    # the kit's compare pairs by topology: the names of ports and labelled nets are compared here (recomputed from the
+    # .lvsdb and the schematic on every call, a cached run's too)
+    try:
+        names = name_mismatches(lvsdb, read_cdl_names(netlist))
+    except (OSError, UnicodeDecodeError) as e:
+        raise VerifyError(f"LVS of {gds}: schematic {netlist} unreadable for the name check ({e})") from None
+    if names:
+        passed = False
+        detail += names
     ext = sorted(run_dir.glob("*_extracted.cir"))
     _cache_put(key, run_dir, ("*.lvsdb", "*_extracted.cir"), returncode)   # a readable verdict, match or not
     return LvsResult(passed, detail, ext[0].read_text() if ext else "", run_dir)
+
+
+# ------------------------------------------------------------------------------------------- LVS name check
+# The kit's netlist compare (KLayout's NetlistComparer) is topological: it pairs the layout's pins and nets with the
+# schematic's by their place in the graph. Exchanging two port names in the schematic (rfin <-> rfout, vdd <-> vss)
+# is a relabelling of the same graph, so the kit pairs layout pin rfin with schematic pin RFOUT and calls it a Match.
+# The names are a block's interface: the verdict requires them to agree.
+#
+# What each side's names are (case-insensitive: the kit's reader upper-cases the schematic):
+# * layout: a net takes the texts (<metal>/25) on it, joined with "," when there are several ("LB,SUB,vss"); a net
+#   without one has a name KLayout makes up ("$12"), which names nothing. In deep mode a cell's texts name its own
+#   nets; in flat mode (the tile) every cell's texts land on the one flat net: the LNA's "rfout" and the mixer's
+#   "rfin" both on the tile's rf1, a spiral's own "LA"/"LB" on the net its lead touches.
+# * schematic: the CDL's names; a subcircuit that the compare flattened (no layout cell of its own: the blocks in the
+#   flat tile, the LO buffer's LDO) gives its internal nets "<instance>.<net>" (instance name without its X), and
+#   its pins take the outer net's name.
+# So a net's schematic names are all the names the CDL gives it down the hierarchy (`net_aliases`: RF1 of the tile is
+# also the LNA's RFOUT and the mixer's RFIN; the LNA's E is also L_E's LA), and the rule is: every text on a layout
+# net is one of the names of the schematic net it is paired with; a pin pair's schematic name is one of the texts on
+# the layout pin's net. A schematic name that cannot be traced in the CDL keeps only itself and its last part (fewer
+# names: a stricter check, never a looser one).
+#: a name KLayout makes up for a net or pin without a text: "$12"
+_GENERATED = re.compile(r"^\$\d+$")
+
+
+def _name(obj) -> str:
+    n = obj.name                  # a property on Net, a method on Pin
+    return (n() if callable(n) else n) or ""
+
+
+def layout_labels(name: str) -> set:
+    """The texts a layout net or pin carries (upper case), from its name ("LB,SUB,vss" -> {LB, SUB, VSS}); none for
+    a generated name."""
+    return {t.strip().upper() for t in name.split(",") if t.strip() and not _GENERATED.match(t.strip())}
+
+
+def read_cdl_names(cdl: Path) -> dict:
+    """{SUBCKT: (pins, instances)} of an LVS schematic, upper case; instances are (name, nodes, subckt) of its X
+    lines (the last positional token is the subckt). Only names are read (devices are the kit's business)."""
+    lines, cur = [], ""
+    for raw in Path(cdl).read_text().splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            cur += " " + s[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = s
+    if cur:
+        lines.append(cur)
+    subckts, cur_name = {}, None
+    for ln in lines:
+        tok = [t for t in ln.upper().split() if "=" not in t and t != "/"]
+        if not tok:
+            continue
+        if tok[0] == ".SUBCKT" and len(tok) > 1:
+            cur_name = tok[1]
+            subckts[cur_name] = (tok[2:], [])
+        elif tok[0].startswith(".ENDS"):
+            cur_name = None
+        elif cur_name is not None and tok[0].startswith("X") and len(tok) > 2:
+            subckts[cur_name][1].append((tok[0], tok[1:-1], tok[-1]))
+    return subckts
+
+
+def net_aliases(subckts: dict, circuit: str, net: str, _seen=None) -> set:
+    """Every name the schematic gives net `net` of subckt `circuit`: its own, and those of the subckt pins it
+    connects to, down the hierarchy."""
+    circuit, net = circuit.upper(), net.upper()
+    seen = set() if _seen is None else _seen
+    if (circuit, net) in seen:
+        return set()
+    seen.add((circuit, net))
+    names = {net}
+    for _, nodes, sub in subckts.get(circuit, ((), ()))[1]:
+        pins = subckts.get(sub, ((), ()))[0]
+        for node, pin in zip(nodes, pins):
+            if node == net:
+                names |= net_aliases(subckts, sub, pin, seen)
+    return names
+
+
+def schematic_aliases(subckts: dict, circuit: str, name: str) -> set:
+    """The names of the schematic net `name` of `circuit` as the .lvsdb gives it: a flattened subcircuit's net is
+    "<instance>.<net>" (KLayout drops the instance's X), followed down to its subckt."""
+    name, circ = name.upper(), circuit.upper()
+    parts = name.split(".")
+    if len(parts) == 1 or circ not in subckts:
+        return net_aliases(subckts, circ, name) | {name}
+    for part in parts[:-1]:
+        inst = next((i for i in subckts.get(circ, ((), ()))[1] if part in (i[0], i[0][1:])), None)
+        if inst is None or inst[2] not in subckts:
+            return {name, parts[-1]}       # not traced: only its own names (stricter)
+        circ = inst[2]
+    return net_aliases(subckts, circ, parts[-1]) | {name}
+
+
+#: the kit's two-lead spiral device class. Its extractor (custom_extractor.lvs, GeneralNTerminalExtractor) numbers the
+#: leads by the position of their port shapes (sort_polygons) and the class declares no equivalent terminals, so which
+#: lead is terminal 1 depends on how the spiral is placed: the lone L_G cell has its LB lead first, the same cell as
+#: placed in otrex_lna its LA lead. Its two lead nets are therefore paired by the kit in either order.
+INDUCTOR_CLASS = "inductor"
+
+
+def _agree(lay_net, sch_net, subckts: dict, circuit: str) -> bool:
+    lab, sn = layout_labels(_name(lay_net)), _name(sch_net)
+    if not lab or not sn or _GENERATED.match(sn):
+        return True
+    return lab <= schematic_aliases(subckts, circuit, sn)
+
+
+def _inductor_exchanges(circuit, b, partner: dict, subckts: dict) -> None:
+    """Where a spiral's two lead nets touch nothing but its leads (the lone spiral cell: the leads are the pins) and
+    their names agree only crosswise, pair them crosswise in `partner` (the kit's lead order is a placement
+    accident, INDUCTOR_CLASS). A lead net that touches anything else is paired by the kit's compare and stays."""
+    leads = {}        # inductor device id -> {lead terminal id: its net}, from the nets' terminal references
+    for n in circuit.each_net():
+        for t in n.each_terminal():
+            if t.device().device_class().name == INDUCTOR_CLASS and t.terminal_id() in (0, 1):
+                leads.setdefault(t.device().id(), {})[t.terminal_id()] = n
+    for ends in leads.values():
+        n0, n1 = ends.get(0), ends.get(1)
+        if n0 is None or n1 is None or n0.expanded_name() == n1.expanded_name():
+            continue
+        if any(n.terminal_count() != 1 or n.subcircuit_pin_count() != 0 for n in (n0, n1)):
+            continue
+        k0, k1 = n0.expanded_name(), n1.expanded_name()
+        s0, s1 = partner.get(k0), partner.get(k1)
+        if s0 is None or s1 is None:
+            continue
+        direct = _agree(n0, s0, subckts, b.name) and _agree(n1, s1, subckts, b.name)
+        if not direct and _agree(n0, s1, subckts, b.name) and _agree(n1, s0, subckts, b.name):
+            partner[k0], partner[k1] = s1, s0
+
+
+def name_mismatches(lvsdb, subckts: dict) -> list:
+    """Detail lines, one per pin pair or net pair of the LVS database's cross-reference whose names disagree (empty:
+    they agree). A pin pair: the schematic pin's name must be a text on the layout pin's net. A net pair: every text
+    on the layout net must be a name of its schematic net (schematic_aliases). A side without a real name is not
+    compared (an unlabelled internal net, a pin with no counterpart: the kit judges those). The two leads of a spiral
+    that touch nothing else may pair either way round (_inductor_exchanges).
+
+    The layout circuits are walked in lvsdb.netlist() (iterating the nets of the cross-reference's own circuit
+    objects corrupts memory in KLayout 0.30 when read from a file)."""
+    xref, bad = lvsdb.xref(), []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if a is None or b is None:
+            continue
+        circuit = lvsdb.netlist().circuit_by_name(a.name)
+        partner = {f.expanded_name(): s for f, s in ((p.first(), p.second()) for p in xref.each_net_pair(cp))
+                   if f is not None and s is not None}
+        if circuit is not None:
+            _inductor_exchanges(circuit, b, partner, subckts)
+        for pp in xref.each_pin_pair(cp):
+            f, s = pp.first(), pp.second()
+            if f is None or s is None:
+                continue
+            net = circuit.net_for_pin(f.id()) if circuit is not None else None
+            sch = partner.get(net.expanded_name()) if net is not None else None
+            sn = (_name(sch) if sch is not None and sch.pin_count() else _name(s)).upper()
+            lab = layout_labels(_name(f))
+            if lab and sn and not _GENERATED.match(sn) and sn not in lab:
+                bad.append(f"  Pin {_name(f)} <> {_name(s)}: names differ (circuit {a.name}; the kit pairs pins by "
+                           "topology, not by name)")
+        for npair in xref.each_net_pair(cp):
+            f = npair.first()
+            s = partner.get(f.expanded_name()) if f is not None else None
+            if f is None or s is None or _agree(f, s, subckts, b.name):
+                continue
+            extra = layout_labels(_name(f)) - schematic_aliases(subckts, b.name, _name(s))
+            bad.append(f"  Net {_name(f)} <> {_name(s)}: names differ ({', '.join(sorted(extra))} not a name of "
+                       f"the schematic net; circuit {a.name})")
+    return bad
 
 
 # ---------------------------------------------------------------------------------------------------- guard ring

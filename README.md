@@ -56,7 +56,7 @@ names; nothing is substituted.
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
-| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, missing or open ring, or open spiral |
+| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`; the kit pairs pins and nets by topology, so the verdict also requires the port and named-net names to agree, see Kit LVS tolerances) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, name disagreement, missing or open ring, or open spiral |
 | `pex` | the blocks with a bench after extraction (`blocks/<block>/bench_pex.py`: LNA, mixer; `otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
@@ -243,7 +243,7 @@ real layout and planted faults in the tests (30-100 s each), the LNA half-emitte
 when the run changed a committed file (both runs above had rewritten reports/sizing.json in the floats' last bits,
 which move with the summation order; the report now holds 12 significant digits).
 
-## Kit LVS tolerances (what a size check can see)
+## Kit LVS tolerances (what a size or name check can see)
 
 Measured with `tests/test_lvs_gates.py` against the kit's LVS (`run_lvs.py --run_mode=deep`): a schematic one
 5 nm grid step off in cap_cmim w or l, rppd w or l, sg13_lv MOS w or l, or one emitter off in npn13G2 Nx, fails
@@ -255,6 +255,17 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
 - diodes: area and perimeter within **1 %**;
 - MOS fingers: the deck combines parallel fingers of equal L into one device of the summed W, so `ng` and `m`
   compare as the total width w·m (`otrex/layout/mos.py`).
+- names: the kit's compare is topological. It pairs pins and nets by their place in the graph, not by name, so a
+  schematic with two port names exchanged (rfin/rfout, vbl/vcas, vdd/vss: the same graph relabelled) is a `Match`
+  to it, layout pin rfin paired with schematic pin RFOUT. The project's verdict (`otrex/spiral/verify.py`, every
+  block, the tile, the spirals, the extraction's LVS) therefore also fails when a pin pair's names differ
+  (case-insensitive) or a text on a layout net is not a name the schematic gives that net at some level of its
+  hierarchy (the flat tile joins the block cells' texts on one net: rf1 carries the LNA's `rfout` and the mixer's
+  `rfin`). Unlabelled nets are not compared. The two leads of a lone spiral may pair either way round: the kit
+  numbers them by position. In the flat tile a text no longer says which cell it came from, so a port name
+  exchanged inside one block's subcircuit of the tile's schematic is caught by that block's own LVS (the tile's
+  schematic is assembled from the block CDLs), not by the tile's (`tests/test_lvs_pin_names.py`, case
+  `c-lvs-pin-names`; the tile's ifp/ifn exchanged in `tests/test_layout_tile.py`).
 
 ## Rules the checks enforce
 
