@@ -1,11 +1,16 @@
 """LNA block at typical against the spec table, and the planted faults of issue 4:
-L_e cut by one turn -> S11 out of spec; input-device emitter count halved -> S11 out of spec (NF and IIP3 worse, inside
-their limits)."""
+L_e cut by one turn -> S11 out of spec; input-device emitter count halved (the brief: "NF and IIP3 limits fail") ->
+S11 and IIP3 out of spec at the sign-off corners in the sign-off two-tone form, NF worse but inside its limit (held to
+what it is, checked against the outside bench of the case c-half-input-device)."""
 import math
+import os
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from otrex import BUILD, corners, faults, spec
+from otrex import BUILD, ROOT, corners, faults, spec
 from otrex.benches import lna
 
 TYP = corners.get("typ")
@@ -70,28 +75,123 @@ def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
     assert good["s11"]["pass"]
 
 
-# The half-size input device fails the spec check through S11 (a brief row) at every corner of the long set; NF and
-# IIP3 get worse (reports/faults.md: the fault came nearest to the IIP3 limit at bcs 1.6 V 27 C, -7.6 dBm, on the
-# former spiral model and 100 MHz tones) - issue 4 expected NF and IIP3 to fail, this design's margins are wider than
-# the fault (reported, no limit moved). Run at the sign-off corner of the same process and supply, bcs 1.6 V 125 C:
-# its unfaulted rows are the sign-off bench's own decks (served by the result cache in make test), so only the faulted
-# block is simulated here (measured there: S11 fails, NF and IIP3 worse, IIP3 by more than 1 dB).
-HALF_CORNER = "bcs_lv_hot"
+# ---- the brief's planted fault: the input device with half its emitters (XQ1C, XQ1D removed: 40 -> 20 emitters)
+# The brief: "Emitter count of the input device halved: NF and IIP3 limits fail." Measured through the design's own
+# bench in the sign-off form (lna.measure's default: the spec's 20 MHz tone spacing, P_TONES_SIGNOFF_DBM), at the
+# corners where the outside bench of the case c-half-input-device measured IIP3 (typ, wcs_lv_hot): lna.s11 and
+# lna.iip3 fail there, lna.nf does not - NF gets worse (base resistance doubled, half the collector current, the input
+# match moved off the noise match) but by less than the design's margin to 3 dB. No limit is moved and the design is
+# not weakened to make NF fail; the README says so. At the case's two bcs corners (S11 and NF only in the case) the
+# S-parameter deck alone runs. The unfaulted rows at these sign-off corners are the sign-off bench's own decks
+# (served by the result cache in make test), so only the faulted block is simulated here.
+HALF_CORNERS = ("typ", "wcs_lv_hot")
+HALF_SP_CORNERS = ("bcs_hv_cold", "bcs_lv_hot")
+CASE_NAME = "c-half-input-device"
+HALF_FIXTURE = ROOT / "tests" / "fixtures" / CASE_NAME / "README.md"
+HALF_CASE = Path(os.environ.get("OTREX_CASES", ROOT.parent / "shared" / "cases")) / CASE_NAME / "README.md"
+#: agreement with the outside bench (own decks, own post-processing): S11 0.3 dB (port and band sampling of two
+#: S-parameter benches; the fault misses -10 dB by 3.6 dB or more), NF 0.05 dB (both referred to 290 K from the same
+#: noise sources; the faulted NF is 0.88 dB or more inside 3 dB), IIP3 0.5 dB (two coherent two-tone benches at the
+#: same spacing and powers, their own settling and step; the fault is ~1 dB past -8 dBm). Each is well under the
+#: factor-2 / sign errors the comparison is there to catch and under the distance of each figure from its limit.
+HALF_TOL = {"s11": 0.3, "nf": 0.05, "iip3": 0.5}
+HALF_COLUMNS = {"s11": "S11 worst (dB)", "nf": "NF 290 K worst (dB)", "iip3": "IIP3 20 MHz (dBm)"}
 
 
-def test_planted_fault_half_the_emitters_fails_the_spec_check(tmp_path):
-    half = faults.lna_half_input(BLOCK)
-    assert half.count("npn13G2 Nx=10") == BLOCK.count("npn13G2 Nx=10") - 2
-    c = corners.get(HALF_CORNER)
-    good_rows, _ = lna.measure(c)
-    bad_rows, _ = lna.measure(c, block_text=half)
-    good = _verdict(good_rows, tmp_path, "half_ref", c.name)
-    bad = _verdict(bad_rows, tmp_path, "half", c.name)
-    assert all(r["pass"] for r in good.values()), {k: (r["value"], r["status"]) for k, r in good.items()}
-    assert bad["s11"]["status"] == "FAIL", {k: (r["value"], r["status"]) for k, r in bad.items()}
-    # NF and IIP3 get worse with half the input device (measured, not assumed)
-    assert bad["nf"]["value"] > good["nf"]["value"]
-    assert bad["iip3"]["value"] < good["iip3"]["value"] - 1.0
+def _case_table(text: str) -> dict:
+    """{corner: {row: value or None ('not run')}} from the case's markdown table."""
+    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
+    head = [h.strip() for h in lines[0].strip("|").split("|")]
+    out = {}
+    for ln in lines[2:]:
+        cells = [x.strip() for x in ln.strip("|").split("|")]
+        rec = dict(zip(head, cells))
+        out[rec["corner"]] = {row: (None if rec[col] == "not run" else float(rec[col]))
+                              for row, col in HALF_COLUMNS.items()}
+    return out
+
+
+def test_the_half_input_fixture_is_the_case_verbatim():
+    assert HALF_CASE.is_file(), f"the case {HALF_CASE} is not there (OTREX_CASES overrides ../shared/cases)"
+    assert HALF_FIXTURE.read_bytes() == HALF_CASE.read_bytes()
+    t = _case_table(HALF_FIXTURE.read_text())
+    assert set(HALF_CORNERS) | set(HALF_SP_CORNERS) <= set(t)
+    assert all(t[c]["iip3"] is not None for c in HALF_CORNERS)
+    assert all(t[c]["s11"] is not None and t[c]["nf"] is not None for c in HALF_SP_CORNERS)
+
+
+@pytest.fixture(scope="module")
+def half():
+    """The faulted and unfaulted block at the case's corners: full bench (sign-off form) at HALF_CORNERS, the
+    S-parameter deck at HALF_SP_CORNERS. -> {corner: (faulted rows, unfaulted rows)}"""
+    text = faults.lna_half_input(BLOCK)
+    assert text.count("npn13G2 Nx=10") == BLOCK.count("npn13G2 Nx=10") - 2
+
+    def full(w):
+        c, t = corners.get(w[0]), w[1]
+        return lna.measure(c, block_text=t)[0]          # strict: an unmeasurable IIP3 stops the test, never a FAIL
+
+    def sp_only(w):
+        c, t = corners.get(w[0]), w[1]
+        sp = lna.sp_run(c, block_text=t)
+        return [{"name": n, "corner": c.name, "value": sp[n]} for n in ("gain", "nf", "s11", "idd", "s22")]
+
+    jobs = [(fn, c, t) for fn, cs in ((full, HALF_CORNERS), (sp_only, HALF_SP_CORNERS))
+            for c in cs for t in (text, None)]
+    with ThreadPoolExecutor(len(jobs)) as ex:       # otrex.spice.slots() bounds the decks running at once
+        got = list(ex.map(lambda j: j[0]((j[1], j[2])), jobs))
+    out = {}
+    for (_, c, t), rows in zip(jobs, got):
+        out.setdefault(c, [None, None])[0 if t is not None else 1] = rows
+    return {c: tuple(v) for c, v in out.items()}
+
+
+def _v(rows, name):
+    return next(r["value"] for r in rows if r["name"] == name)
+
+
+def test_planted_fault_half_the_emitters_fails_s11_and_iip3_not_nf(half, tmp_path):
+    seen = {}
+    for c in HALF_CORNERS:
+        bad_rows, good_rows = half[c]
+        good, bad = _verdict(good_rows, tmp_path, "half_ref", c), _verdict(bad_rows, tmp_path, "half", c)
+        shown = {k: (r["value"], r["status"]) for k, r in bad.items()}
+        # the unfaulted block passes every row at the corner
+        assert all(r["pass"] for r in good.values()), (c, {k: (r["value"], r["status"]) for k, r in good.items()})
+        # the rows the fault makes fail: S11 and, in the sign-off form, IIP3 - both measured numbers past the limit
+        assert bad["s11"]["status"] == "FAIL" and bad["iip3"]["status"] == "FAIL", (c, shown)
+        # the brief's NF row does not fail: held to what it is - worse than the design's, inside 3 dB
+        assert bad["nf"]["pass"] and bad["nf"]["value"] > good["nf"]["value"], (c, shown)
+        seen[c] = {n: bad[n]["value"] for n in HALF_COLUMNS}
+    for c in HALF_SP_CORNERS:
+        bad_rows, good_rows = half[c]
+        good, bad = _verdict(good_rows, tmp_path, "half_ref", c), _verdict(bad_rows, tmp_path, "half", c)
+        assert good["s11"]["pass"] and good["nf"]["pass"]
+        assert bad["s11"]["status"] == "FAIL" and bad["nf"]["pass"], (c, bad["s11"], bad["nf"])
+        assert bad["nf"]["value"] > good["nf"]["value"]
+        seen[c] = {"s11": bad["s11"]["value"], "nf": bad["nf"]["value"]}
+    # against the outside bench of the case (its table, read from the committed copy)
+    case = _case_table(HALF_FIXTURE.read_text())
+    off = {(c, n): (v, case[c][n]) for c, per in seen.items() for n, v in per.items()
+           if case[c][n] is None or abs(v - case[c][n]) > HALF_TOL[n]}
+    assert not off, f"(corner, row): (this bench, the case) beyond {HALF_TOL}: {off}"
+
+
+def test_the_faults_flow_reports_which_rows_the_half_input_fault_fails(half):
+    """The `faults` flow's judgement and report (otrex.faults.collect / report) on the measured rows: per row which
+    corners fail, and the brief's NF row named as not failing, with its worst value."""
+    measured = {}
+    for c in HALF_CORNERS:
+        measured[("lna_half_input", c)], measured[("design", c)] = half[c]
+    res = faults.collect(",".join(HALF_CORNERS), list(HALF_CORNERS), measured, lna.SPACINGS, lna.P_TONES_SIGNOFF_DBM)
+    fails = faults.failing(res, "lna_half_input")
+    assert fails["s11"] == list(HALF_CORNERS) and fails["iip3"] == list(HALF_CORNERS) and fails["nf"] == []
+    assert all(not v for v in faults.failing(res, "design").values())
+    text = faults.report(res)
+    nf_worst = max(_v(half[c][0], "nf") for c in HALF_CORNERS)
+    assert f"Rows that fail: s11 (2/2), iip3 (2/2)." in text
+    assert f"**Not failing, against the brief:** nf (worst {nf_worst:.2f} dB, limit 3)" in text
+    assert "Failing as the brief says: iip3." in text and "IIP3 at 20 MHz tone spacing" in text
 
 
 def test_iip3_slope_check_rejects_compressed_points():
