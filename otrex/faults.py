@@ -43,7 +43,8 @@ def lna_block() -> str:
 
 def lna_half_input(block: str | None = None) -> str:
     """Input device with half its emitters: two of the four npn13G2 Nx=10 removed (40 -> 20 emitters). The
-    replica-fed base voltage is unchanged, so the collector current halves with the area."""
+    replica sets the base voltage through the base feed XRB, so the current falls with the area - by less than half
+    (half the base current drops less across XRB: the LNA's supply 3.81 -> 2.55 mA at typ)."""
     block = block if block is not None else lna_block()
     out = block
     for q in ("XQ1C", "XQ1D"):

@@ -55,7 +55,7 @@ names; nothing is substituted.
 | `corners-short` | the same at typical, the four extremes and the SOA stress corners, short Monte Carlo (CI form) |
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
-| `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set → `reports/faults.md` |
+| `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set (`python -m otrex.faults --corners signoff` for the sign-off set) → `reports/faults.md`; the report names per fault which rows fail. **Input device halved: lna.s11 and lna.iip3 fail, lna.nf does not** - the brief says "NF and IIP3 limits fail". Sign-off form (20 MHz), 7 sign-off corners (`OTREX_JOBS=2 python -m otrex.faults --corners signoff --fault lna_half_input`, commit 9548f3b): S11 −3.93 to −6.37 dB, IIP3 −8.17 to −10.08 dBm, NF 0.86-2.12 dB against its 3 dB limit (+0.09 to +0.32 dB over the unfaulted block: the replica holds the current density, so the device's NFmin barely moves; the fault costs only noise match, less than the design's ≥ 0.97 dB NF margin). The design is not weakened so that NF fails; blocks/lna/README.md, "Planted faults". The committed `reports/faults.md` is superseded (commit af9da26: 100 MHz tones, NF at the circuit temperature; its header says so) until the next `make faults` |
 | `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, missing or open ring, or open spiral |
 | `pex` | the blocks with a bench after extraction (`blocks/<block>/bench_pex.py`: LNA, mixer; `otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
@@ -239,7 +239,7 @@ layout the sign-off checked is not checked again by the tests: the tile's DRC 10
 worker, so a module's layout is drawn and checked once; the gate table is merged from the workers). What is left,
 largest first: the LNA's two-tone decks (its bias cell is ~88 % of each deck's time; the extracted ones
 grew ~1.7x with issue 15's K lines and skin ladders: the extracted step 336 -> 588 s), the kit DRC of each block's own
-real layout and planted faults in the tests (30-100 s each), the LNA half-emitter fault (95 s). `.ci/run` fails
+real layout and planted faults in the tests (30-100 s each), the LNA half-emitter fault (95 s on 2 cores, 3.1 CPU-min: its faulted block at typ and wcs 1.6 V 125 °C in the sign-off form, the S-parameter deck at two bcs corners). `.ci/run` fails
 when the run changed a committed file (both runs above had rewritten reports/sizing.json in the floats' last bits,
 which move with the summation order; the report now holds 12 significant digits).
 

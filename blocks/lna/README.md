@@ -183,20 +183,51 @@ window is 200 ns).
 
 ## Planted faults (otrex/faults.py, tests/test_lna.py, `make faults` -> reports/faults.md)
 
-Both faults are run through the same bench and spec check as the design at all 34 corners of the long set.
+Both faults run through the same bench (`lna.measure`, in the two-tone form of the corner set: the sign-off form for
+`--corners signoff`/`short`/`typ`, the datasheet form for `long`) and the same spec check as the design, and the
+report names per fault which rows fail and which do not.
 
-Measured on the design with R_o (reports/faults.md):
-- L_e cut by one turn: L_E is a one-turn spiral, so one turn less is no coil — the emitter is tied to ground: S11
-  fails at 34/34 corners (−3.07 dB at typ). Without degeneration IIP3 also fails at 17 corners (8 measured below
-  −8 dBm, worst −8.87 dBm; 9 unmeasurable: the two-tone points leave the 3:1 line, or - at bcs/2.0 V/−40 °C - the
-  −35 dBm drive takes Q2 to V_CE 1.603 V, past the kit's 1.6 V; the spec check fails those).
-- Input device halved (2 × Nx=10), on the real bias cell: the replica sets V_BE, so the current drops (lna.idd
-  4.09 → 2.86 mA at typ). S11 fails at 34/34 corners (−5.28 dB at typ). NF and IIP3 get worse but stay inside
-  their limits where they can be measured: NF ≤ 1.62 dB (design 1.50), IIP3 worst −7.58 dBm at bcs/1.6 V/27 °C
-  (design −4.31 there; the corner tests/test_lna.py checks); IIP3 fails only at 4 wcs −40 °C corners where the
-  points leave the 3:1 line (unmeasurable, not a measured IIP3 below −8 dBm). Issue 4 expected NF and IIP3 to fail:
-  this design's margins are wider than the fault (with the L-match-only design IIP3 did fail at 5 bcs corners,
-  worst −8.37 dBm; R_o's design has ~0.8 dB more IIP3 there). No limit was moved to make this fault fail.
+**Input device halved** (XQ1C, XQ1D removed: 40 -> 20 emitters), on the real bias cell. The brief: "Emitter count of
+the input device halved: NF and IIP3 limits fail." **lna.s11 and lna.iip3 fail at every sign-off corner; lna.nf does
+not fail at any.** Measured in the sign-off form (20 MHz, -45/-35 dBm per tone; NF referred to 290 K) with
+`OTREX_JOBS=2 python -m otrex.faults --corners signoff --fault lna_half_input` (commit 9548f3b, 8 min 49 s on 2
+cores; build/results/faults_signoff.md), fault / unfaulted:
+
+| corner | S11 (dB, <= -10) | NF (dB, <= 3) | IIP3 (dBm, >= -8) | lna.idd (mA) |
+|---|---|---|---|---|
+| typ | **-5.10** / -13.56 | 1.33 / 1.14 | **-8.98** / -7.29 | 2.89 / 4.15 |
+| wcs 1.6 V 125 °C | **-6.37** / -12.81 | 2.12 / 2.03 | **-9.41** / -7.88 | 3.09 / 3.89 |
+| wcs 2.0 V -40 °C | **-6.11** / -16.73 | 1.14 / 0.99 | **-8.17** / -7.24 | 2.63 / 3.69 |
+| bcs 1.6 V 125 °C | **-4.01** / -10.60 | 1.65 / 1.35 | **-9.05** / -7.00 | 3.14 / 4.75 |
+| bcs 2.0 V -40 °C | **-4.31** / -10.87 | 0.86 / 0.67 | **-10.08** / -5.90 | 2.78 / 4.53 |
+| typ 2.0 V 125 °C | **-4.92** / -12.27 | 1.87 / 1.63 | **-8.63** / -7.06 | 3.18 / 4.35 |
+| bcs 2.0 V 125 °C | **-3.93** / -10.27 | 1.65 / 1.33 | **-8.87** / -6.56 | 3.22 / 4.84 |
+
+Why S11 fails: the input match is tuned to the 40-emitter device (its C_pi with C_x, L_g and L_e; reports/sizing.md);
+half the device has about half the C_pi and g_m, so the input no longer resonates to 50 ohm in band. Why IIP3 fails:
+half the device at a lower current (the LNA's supply 3.81 -> 2.55 mA at typ): IIP3 is 0.9 to 4.2 dB below the
+unfaulted block's, past -8 dBm at all seven corners (least at wcs 2.0 V -40 °C, -8.17 dBm). **Why NF does not fail:**
+an npn13G2's NFmin is set by its current density, flat near the design's J_C (reports/sizing.md), and J_C rises only
+~1.3x (the current falls by a third, not a half: half the base current drops less across the base feed XRB): the
+LNA's NFmin at 5.5 GHz moves 1.01 -> 1.09 dB (typ). What the fault costs is noise match: the half device's base
+resistance and noise resistance are about twice the design's and its optimum source impedance moves up, so the 50 ohm
+source sits further from it - NF +0.09 dB (wcs 1.6 V 125 °C) to +0.32 dB (bcs 2.0 V 125 °C), while the design's NF is
+0.97 dB or more inside 3 dB at these corners: the faulted NF is at most 2.12 dB. The brief's "NF limit fails" does not
+hold for this design; no limit is moved and the design is not weakened so that it does.
+
+Held by `tests/test_lna.py` (the same bench, sign-off form, at typ and wcs 1.6 V 125 °C - the corners where the
+checker's outside bench of case c-half-input-device measured IIP3 - and the S-parameter deck at bcs 1.6 V 125 °C and
+bcs 2.0 V -40 °C): lna.s11 and lna.iip3 FAIL, lna.nf passes and is worse than unfaulted, the unfaulted block passes;
+the faulted figures agree with the case's (tests/fixtures/c-half-input-device) within S11 0.3, NF 0.05, IIP3 0.5 dB
+(measured: within 0.02, 0.002 and 0.02 dB). The test's `faults` flow check asserts the report's words: rows that fail
+s11 and iip3, NF named as not failing against the brief with its worst value.
+
+**L_e cut by one turn** (reports/faults.md, superseded: long set at commit af9da26, IIP3 at 100 MHz spacing, NF at the
+circuit temperature): L_E is a one-turn spiral, so one turn less is no coil — the emitter is tied to ground: S11
+fails at 34/34 corners (−3.07 dB at typ). Without degeneration IIP3 also failed there at 17 corners (8 measured below
+−8 dBm, worst −8.87 dBm; 9 unmeasurable: the two-tone points leave the 3:1 line, or - at bcs/2.0 V/−40 °C - the
+−35 dBm drive takes Q2 to V_CE 1.603 V, past the kit's 1.6 V; the spec check fails those). tests/test_lna.py holds
+its S11 failure at typ.
 
 ## Layout (`make layout`; `blocks/lna/layout.py`, `otrex/layout/`)
 
