@@ -76,6 +76,12 @@ def lna_le_one_turn_less(block: str | None = None) -> str:
 
 FAULTS = {"lna_half_input": lna_half_input, "lna_le_one_turn_less": lna_le_one_turn_less}
 
+#: where CI holds the half-input-device fault (tests/test_lna.py, and the generated table of blocks/lna/README.md):
+#: the whole bench in the sign-off form at HALF_CORNERS (the corners where the checker's outside bench of case
+#: c-half-input-device measured IIP3), the S-parameter deck alone at HALF_SP_CORNERS
+HALF_CORNERS = ("typ", "wcs_lv_hot")
+HALF_SP_CORNERS = ("bcs_hv_cold", "bcs_lv_hot")
+
 #: the rows the brief says a fault makes fail, with its words ("Emitter count of the input device halved: NF and IIP3
 #: limits fail."). The report says for each of them whether it does; a fault the brief names no rows for has no entry.
 BRIEF_EXPECTS = {"lna_half_input": ("nf", "iip3")}

@@ -419,6 +419,38 @@ _BIAS_EXTRA = ListTable("bias", (
     ("Monte Carlo vref σ", ("monte_carlo", "vref_sigma_mv"), 1, "mV")))
 
 
+def lna_fault_half(res: Results) -> str:
+    """The planted half-input-device fault where CI holds it (otrex.faults.HALF_CORNERS: the whole bench in the
+    sign-off form; HALF_SP_CORNERS: the S-parameter deck), fault / unfaulted, with the spec check's verdict of the
+    faulted figure. The decks are tests/test_lna.py's own (the result cache serves them after the tests)."""
+    from . import faults as _f
+    from .benches import lna
+    from .corners import get
+    from .spec import load_table
+    text = _f.lna_half_input()
+    spec = {r.name: r for r in load_table() if r.block == "lna"}
+    names = ("s11", "nf", "iip3", "idd")
+
+    def cell(name, bad, good):
+        if bad is None:
+            return "-"
+        ok = spec[name].ok(bad)
+        return f"{'' if ok else '**'}{fmt(bad, 2)}{'' if ok else '** (fails)'} / {fmt(good, 2)}"
+    body = []
+    for c in (*_f.HALF_CORNERS, *_f.HALF_SP_CORNERS):
+        corner = get(c)
+        if c in _f.HALF_CORNERS:
+            bad = {r["name"]: r["value"] for r in lna.measure(corner, block_text=text)[0]}
+        else:
+            bad = lna.sp_run(corner, block_text=text)
+        good = {n: res.value("lna", n, c) if n != "nf" else float(res.record("lna", "nf", c)["value"])
+                for n in names}
+        body.append([corner_label(c)] + [cell(n, bad.get(n) if (n != "iip3" or c in _f.HALF_CORNERS) else None,
+                                              good[n]) for n in names])
+    return _table(["corner"] + [f"lna.{n} ({spec[n].unit}, {'≥' if spec[n].kind == 'min' else '≤'} "
+                                f"{spec[n].limit:g}): fault / design" for n in names], body)
+
+
 _LNA_ROWS = ("gain", "nf", "s11", "s22", "s12", "iip3", "idd", "k_min", "mu_min")
 _MIXER_ROWS = ("conv_gain", "lo_to_rf", "lo_to_if", "idd")
 
@@ -428,6 +460,7 @@ TABLES: dict[str, Callable[[Results], str]] = {
     "lna.rows_extracted": RowsTable("lna", _LNA_ROWS, "extracted"),
     "lna.across": AcrossTable("lna", ("gain_change",)),
     "lna.nf": lna_nf,
+    "lna.fault_half": lna_fault_half,
     "mixer.rows": RowsTable("mixer", _MIXER_ROWS),
     "mixer.rows_extracted": RowsTable("mixer", _MIXER_ROWS, "extracted"),
     "lobuf.rows": RowsTable("lobuf", ("swing", "duty_error", "idd")),

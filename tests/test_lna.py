@@ -84,8 +84,8 @@ def test_planted_fault_l_e_cut_by_one_turn_fails_s11(typ_rows, tmp_path):
 # not weakened to make NF fail; the README says so. At the case's two bcs corners (S11 and NF only in the case) the
 # S-parameter deck alone runs. The unfaulted rows at these sign-off corners are the sign-off bench's own decks
 # (served by the result cache in make test), so only the faulted block is simulated here.
-HALF_CORNERS = ("typ", "wcs_lv_hot")
-HALF_SP_CORNERS = ("bcs_hv_cold", "bcs_lv_hot")
+HALF_CORNERS = faults.HALF_CORNERS
+HALF_SP_CORNERS = faults.HALF_SP_CORNERS
 CASE_NAME = "c-half-input-device"
 HALF_FIXTURE = ROOT / "tests" / "fixtures" / CASE_NAME / "README.md"
 HALF_CASE = Path(os.environ.get("OTREX_CASES", ROOT.parent / "shared" / "cases")) / CASE_NAME / "README.md"
