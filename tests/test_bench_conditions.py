@@ -93,20 +93,35 @@ def test_lna_spot_frequency_is_the_gain_change_row_s():
 def test_chain_measures_both_band_edges_and_the_centre_of_its_rows(monkeypatch):
     seen = []
 
-    def conv(c, f, top_text=None):
-        seen.append(f)
+    def conv(c, f, top_text=None, f_lo=None):
+        seen.append((f, f - 1e9 if f_lo is None else f_lo))
         return {"gain_db": 25.0, "idd_ma": 10.0}
     fb = np.linspace(*f_of("chain", "gain"), 13)
     sp = {"f_band": fb, "s_band": np.tile(np.array([[0.1, 0.01], [5.0, 0.1]], dtype=complex), (13, 1, 1)),
           "nf_band": np.full(13, 1.5), "nf_band_circuit_t": np.full(13, 1.4)}
+    sp_seen = []
+
+    def sp_at(c, freqs, tag=""):
+        sp_seen.extend(freqs)
+        return {f: {"nf_db": 1.5, "nf_circuit_t_db": 1.4, "g_a_db": 10.0} for f in freqs}
     from otrex.benches import mixer
     monkeypatch.setattr(chain, "conversion", conv)
-    monkeypatch.setattr(mixer, "mixer_nf", lambda c, tag=None: {"nf_ssb_db": 10.0, "nf_ssb_circuit_t_db": 9.9})
+    monkeypatch.setattr(chain, "lna_sp_at", sp_at)
+    monkeypatch.setattr(mixer, "mixer_nf", lambda c, tag=None: {
+        "nf_ssb_db": 10.0, "nf_ssb_circuit_t_db": 9.9, "source_share_image": 1.0, "source_share_harmonics": 0.2,
+        "source_shares_by_harmonic": {}})
+    monkeypatch.setattr(mixer, "image_conversion", lambda c, tag=None: {"image_ratio": 0.9})
     monkeypatch.setattr(lna, "sp_run", lambda c, tag="": sp)
     m = chain.measure(corners.get("typ"))
     lo, hi = f_of("chain", "gain")
-    assert sorted(seen) == pytest.approx([lo, (lo + hi) / 2, hi])
-    assert sorted(m["nf"]) == pytest.approx([lo, (lo + hi) / 2, hi])
+    band = [lo, (lo + hi) / 2, hi]
+    # each band point with its low-side LO, and its image (f - 2 GHz) with the same LO
+    want = sorted([(f, f - 1e9) for f in band] + [(f - 2e9, f - 1e9) for f in band])
+    assert np.allclose(sorted(seen), want, rtol=0, atol=1.0), (sorted(seen), want)
+    assert sorted(m["nf"]) == pytest.approx(band)
+    # the LNA's NF at every image and at the LO's 3rd-harmonic bands
+    assert set(np.round(np.array(sp_seen) / 1e6)) >= {round((f - 2e9) / 1e6) for f in band} | \
+        {round((3 * (f - 1e9) + s * 1e9) / 1e6) for f in band for s in (-1, 1)}
     assert f_of("chain", "nf") == f_of("chain", "gain")
 
 

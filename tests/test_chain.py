@@ -1,13 +1,12 @@
-"""Chain (blocks/chain): RF-to-IF conversion gain and NF at typical against the spec table, and a planted fault.
+"""Chain (blocks/chain): RF-to-IF conversion gain and current at typical against the spec table, and a planted fault
+(the noise figure: tests/test_chain_nf.py).
 
 Planted fault: the mixer's LO inputs tied to one phase of the LO buffer (lop on both quad inputs) - the quad no
 longer commutates, so the conversion gain collapses and chain.gain fails."""
-import math
-
 import pytest
 
 from otrex import BLOCKS, BUILD, corners, spec
-from otrex.benches import chain, lna, mixer
+from otrex.benches import chain, lna
 
 TYP = corners.get("typ")
 LIM = {r.name: r for r in spec.load_table() if r.bench == "chain"}
@@ -26,19 +25,10 @@ def typ55():
     return chain.conversion(TYP, 5.5e9)
 
 
-def test_chain_gain_current_and_nf_at_typical(typ55):
+def test_chain_gain_and_current_at_typical(typ55):
+    """(The chain's NF with its image band: tests/test_chain_nf.py.)"""
     assert LIM["gain"].ok(typ55["gain_db"]), typ55
     assert LIM["idd"].ok(typ55["idd_ma"]), typ55
-    mix = mixer.mixer_nf(TYP, tag="t_chain_mixnf")
-    f_mix = 10 ** (mix["nf_ssb_db"] / 10)
-    sp = lna.sp_run(TYP, tag="_t_chain")
-    nf = chain.noise_figure(sp, 5.5e9, f_mix)
-    assert LIM["nf"].ok(nf), nf
-    # Friis: the chain NF lies between the LNA's own NF and the LNA's NF plus the mixer's full NF
-    assert sp["nf_f0"] < nf < sp["nf_f0"] + 10 * math.log10(f_mix)
-    # both stages referred to 290 K; at 27 C each is a little above its circuit-temperature figure, so is the chain
-    nf_t = chain.noise_figure(sp, 5.5e9, 10 ** (mix["nf_ssb_circuit_t_db"] / 10), "nf_band_circuit_t")
-    assert 0 < nf - nf_t < 0.1
 
 
 def test_planted_fault_lo_on_one_phase_fails_chain_gain(typ55):

@@ -60,11 +60,17 @@ def block_include(block_text: str | None, tag: str) -> str:
 
 
 def netlist(corner: Corner, *, rf_emf: float = RF_EMF, lo_vpp: float = LO_VPP, block_text: str | None = None,
-            tag: str = "mixer") -> str:
+            tag: str = "mixer", f_rf: float = F_RF) -> str:
+    """The bench deck; `f_rf` moves the RF tone (the LO stays at 4.5 GHz: 3.5 GHz is the image)."""
     from ..pex import rc_params   # the RC pair's level for an extracted netlist's wire R and C (spec/corners.toml)
+    tb = TB.read_text()
+    if f_rf != F_RF:
+        rf_line = "VRF rfs 0 dc 0 sin(0 {rf_a} 5.5g)"
+        if rf_line not in tb:
+            raise ValueError(f"{TB}: RF source line '{rf_line}' not found")
+        tb = tb.replace(rf_line, f"VRF rfs 0 dc 0 sin(0 {{rf_a}} {f_rf:.6e})")
     return "\n".join([block_include(block_text, tag), rc_params(corner),
-                      f".param rf_a={rf_emf:.6g} lo_a={lo_vpp / 4:.6g} iref={i_ref(corner):.6g}",
-                      TB.read_text()])
+                      f".param rf_a={rf_emf:.6g} lo_a={lo_vpp / 4:.6g} iref={i_ref(corner):.6g}", tb])
 
 
 # --------------------------------------------------------------------------------------------- analysis
@@ -174,6 +180,32 @@ def mc_metrics(res: spice.Result, runs: int, seed0: int = SEED0) -> list[dict]:
     return out
 
 
+def image_conversion(corner: Corner | str, tag: str = "miximg", harmonics: bool = False) -> dict:
+    """The mixer's conversion of its image (3.5 GHz, LO 4.5 GHz, IF 1 GHz) against its signal (5.5 GHz), each by
+    its own coherent transient in the 50-ohm bench: gains (dB, conv_gain's definition) and their power ratio - the
+    true image share that the frozen-LO method's source_share_image (c_-1 of the frozen transfer) stands for.
+    harmonics: also the bands of the LO's 3rd harmonic, 3 f_LO -/+ f_IF (12.5 / 14.5 GHz; source_shares_by_harmonic
+    -3 / +3)."""
+    c = get_corner(corner) if isinstance(corner, str) else corner
+    f_img = 2 * F_LO - F_RF
+    bands = [("signal", F_RF), ("image", f_img)]
+    if harmonics:
+        bands += [("lo3_minus", 3 * F_LO - F_IF), ("lo3_plus", 3 * F_LO + F_IF)]
+    out = {}
+    for key, f in bands:
+        name = f"{tag}_{c.name}_{f / 1e8:.0f}"
+        r = spice.run(name=name, netlist=netlist(c, tag=name, f_rf=f), control=_tran_ctl(TRAN_VECS), corner=c,
+                      expect={"t": TRAN_VECS})
+        g = lambda n: r.vec("t", n)  # noqa: E731
+        idx = _window(g("time"))
+        v_if = abs(phasor(g("v(ifp)") - g("v(ifn)"), idx, F_IF))
+        out[f"conv_gain_{key}_db"] = 20 * math.log10(v_if / (RF_EMF / 2))
+    for key, _ in bands[1:]:
+        out[f"{key}_ratio"] = 10 ** ((out[f"conv_gain_{key}_db"] - out["conv_gain_signal_db"]) / 10)
+    out.update(f_signal=F_RF, f_image=f_img, f_lo=F_LO)
+    return out
+
+
 # --------------------------------------------------------------------------------------------- noise figure
 # Frozen-LO (quasi-static linear time-varying) noise: the LO cycle is sampled at K phases; at each phase the circuit
 # is linearised (op + .ac + .noise at f_RF). For white noise and a circuit without memory over the LO cycle:
@@ -226,9 +258,14 @@ def _ltv_nf(res: spice.Result, k: int, diff: tuple[str, str] | None, single: str
     g = abs(np.mean(h * np.exp(-1j * ph)))
     src = 4 * K_BOLTZ * float(kelvin(temp_c)) * r_s
     f = float(np.mean(n)) / (src * g ** 2)                 # source noise at the circuit temperature
-    r_src = float(np.mean(np.abs(h) ** 2)) / g ** 2       # the source's output noise over its signal-band part
+    r_src = float(np.mean(np.abs(h) ** 2) / g ** 2)       # the source's output noise over its signal-band part
+    # the same source noise band by band (Parseval over the K phases: r_src = sum_n |c_n|^2 / |c_1|^2): c_1 is the
+    # signal's (g), c_-1 the image's, the rest (n = 0, +-2, +-3, ...) the other LO harmonics' bands
+    shares = {n: float(abs(np.mean(h * np.exp(-1j * n * ph))) ** 2 / g ** 2) for n in range(-(k // 2) + 1, k // 2 + 1)}
     nf_t = 10 * math.log10(f)
     return {"nf_ssb_db": nf_to_t0(nf_t, temp_c, r_src), "nf_ssb_circuit_t_db": nf_t,
+            "source_share_image": shares[-1], "source_share_harmonics": float(r_src - 1 - shares[-1]),
+            "source_shares_by_harmonic": {str(n): shares[n] for n in range(-3, 4)},
             "nf_reference": f"nf_ssb_db referred to T0 = {T0:g} K (IEEE SSB: source at T0 in every converting band); "
                             f"nf_ssb_circuit_t_db: source at the circuit temperature {temp_c:g} C",
             "source_ratio": r_src, "nf_ssb_t0_source_ratio_1_db": nf_to_t0(nf_t, temp_c),
