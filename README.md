@@ -124,7 +124,8 @@ Noise figures are **referred to T0 = 290 K** (IEEE; issue 14). ngspice's `.sp` a
 the circuit temperature (a 50 Ω series resistor reads 3.0103 dB at any temperature; by the standard definition it is
 10 log10(1 + T/290): 2.56 / 3.09 / 3.75 dB at −40 / 27 / 125 °C). One conversion, `otrex.noise.nf_to_t0`, refers
 every NF the project reports - LNA (`.sp` NF and NFmin, `.noise`, Monte Carlo samples, so faults, re-centring and
-the post-layout proof too), mixer, chain (Friis over 290 K factors) and sizing: F₂₉₀ = 1 + (F_T − 1)·T/290 for a
+the post-layout proof too), mixer, chain (its SSB figure summed band by band over 290 K factors, the image band
+counted: blocks/chain/README.md) and sizing: F₂₉₀ = 1 + (F_T − 1)·T/290 for a
 two-port, F₂₉₀ = r + (F_T − r)·T/290 for the mixer (r: the source's whole output noise over its signal-band part;
 the IEEE SSB figure with the source at 290 K in every band that converts to the IF). The circuit-temperature figures
 stay in the results as `*_circuit_t`. `tests/test_noise.py` pins it with a resistor through ngspice at −40, 27 and

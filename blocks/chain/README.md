@@ -3,31 +3,61 @@
 `chain.spice` holds the top level `.subckt otrex_frontend rfin loin ifp ifn vdd vss` (XBIAS, XLNA, XLOB, XMIX);
 `tb_chain.spice` / `tb_ideal_commutator.spice` are the chain benches.
 
-## Noise figure, referred to T0 = 290 K (issue 14)
+## Noise figure: the SSB figure with the image band, referred to T0 = 290 K (issues 14, 30)
 
-`blocks/chain/bench.py` `noise_figure`: Friis over the two stages, F = F_LNA + (F_mix,SSB − 1)/G_A,LNA at 5.2, 5.5
-and 5.8 GHz (the row takes the worst), F_LNA and G_A from the LNA's `.sp` at the same corner and frequency, F_mix,SSB
-from the mixer's frozen-LO bench. Both factors are referred to 290 K (`otrex.noise.nf_to_t0`; the LNA as a two-port,
-the mixer in the IEEE SSB form with the source at 290 K in every band that converts to the IF - blocks/mixer/README.md),
-so the Friis sum is the chain's NF referred to 290 K. The same sum over ngspice's circuit-temperature figures is kept
-in the results (`nf_circuit_t`, `f_mix_ssb_circuit_t_db`) as the "before".
+`chain.nf` is the IEEE SSB noise figure of a frequency converter: the source at T0 = 290 K in every band that reaches
+the IF, only the signal band's response counted as gain. ngspice has no periodic noise analysis, so
+`blocks/chain/bench.py` `noise_figure` sums the noise band by band, at 5.2, 5.5 and 5.8 GHz (low-side LO f_s − 1 GHz;
+the row takes the worst):
 
-Measured (`python -m otrex.benches --corners signoff --only lna,mixer,chain`, this branch, schematic; dB, circuit
-temperature → **referred to 290 K**):
+F = F_LNA(f_s) + G_c(f_i)/G_c(f_s) · F_LNA(f_i) + [(F_mix − 1 − ρ_i − ρ_h) + ρ_h · T_h/T0] / G_A,LNA(f_s)
 
-| corner | chain NF, worst of 5.2/5.5/5.8 GHz (limit 6.0; 5.8 GHz everywhere) | LNA NF, max over 5.2–5.8 GHz (LNA bench) | mixer SSB NF (frozen-LO) |
-|---|---|---|---|
-| typ (1.8 V, 27 °C) | 2.056 → **2.111** | 1.232 → 1.269 | 14.394 → 14.532 |
-| wcs 1.6 V 125 °C | 2.884 → **3.592** | 1.498 → 1.947 | 14.916 → 16.211 |
-| wcs 2.0 V −40 °C | 2.151 → **1.812** | 1.295 → 1.070 | 14.622 → 13.754 |
-| bcs 1.6 V 125 °C | 2.102 → **2.671** | 1.202 → 1.577 | 14.580 → 15.866 |
-| bcs 2.0 V −40 °C | 1.651 → **1.379** | 1.088 → 0.895 | 13.931 → 13.078 |
-| typ 2.0 V 125 °C | 2.358 → **2.976** | 1.306 → 1.708 | 14.708 → 15.998 |
-| bcs 2.0 V 125 °C | 2.068 → **2.631** | 1.193 → 1.566 | 14.579 → 15.865 |
+* **Signal and image band** (the first two terms): for a fixed 50 Ω source the LNA's noise is one equivalent input
+  source, so the source's and the LNA's noise in a band reach the IF as a tone in that band does. G_c(f_s) and
+  G_c(f_i) are the whole chain's conversion gains by its own coherent transients, a tone at f_s and one at the image
+  f_i = 2 f_LO − f_s = f_s − 2 GHz with the same LO (3.2 / 3.5 / 3.8 GHz); F_LNA is the LNA's `.sp` NF from 50 Ω
+  (the LNA bench's netlist, its own deck for the images) at f_s and f_i. The LNA still has 15–20 dB of available
+  gain at 3.2–3.8 GHz, so at 5.8 GHz the image converts only 0.5–4.8 dB below the signal.
+* **Mixer** (the bracket): F_mix,SSB is the frozen-LO figure of the mixer's 50 Ω bench (blocks/mixer/README.md). At
+  290 K it holds its own source's noise in every band: 1 (signal) + ρ_i (image, |c₋₁|²/|c₁|² of the frozen
+  transfer: 1.0000–1.0001 at every corner) + ρ_h (the other LO harmonics: 0.12–0.24, nearly all at 3 f_LO ∓ f_IF) +
+  its devices. Behind the LNA the signal and image bands are the two terms above, so only the devices'
+  part F_mix − 1 − ρ_i − ρ_h is referred through the LNA's available gain G_A = |S21|²/(1 − |S22|²) at f_s (Friis).
+  The harmonic bands come from the LNA's output with its available noise there, T_h/T0 = G_A·F_LNA at 3 f_LO ∓ f_IF
+  (the larger of the two bands, taken for all of ρ_h; at least T_circuit/T0): 9–20, not the kT0 of the mixer bench.
+  With kT0 there (the mixer bench's assumption) the figure would be 0.03–0.07 dB lower (`nf_harmonics_at_kt0_db`).
+* **Checks of the shares**: the mixer's own transients (`image_conversion`) give its true image conversion
+  0.89–0.95 of the signal's (3.5 against 5.5 GHz; the frozen transfer takes both bands at f_RF, which is why ρ_i is
+  what F_mix holds, not the transient ratio, that is subtracted) and its 3rd-harmonic bands (12.5 / 14.5 GHz) within
+  0.2 dB of the frozen shares (typ; `tests/test_chain_nf.py`, within 1 dB asserted).
+* **Before** (issue 14): F_LNA + (F_mix − 1)/G_A. It took the noise entering the mixer at the image as kT0, where
+  behind the LNA it is G_A(f_i)·F_LNA(f_i)·kT0; it is kept in the results (`nf_terms.<f>.nf_friis_old_db`) beside
+  every term, the lower bound F_LNA(f_s) + G_c(f_i)/G_c(f_s)·F_LNA(f_i) (no mixer noise at all) and the same sum
+  over ngspice's circuit-temperature figures (`nf_circuit_t`).
 
-Every corner still meets `chain.nf` (worst 3.59 dB at wcs 1.6 V 125 °C, margin 2.41 dB; it was 3.12 dB); nothing was
-added to the not-yet-met list. The LNA's NF is on its schematic here (the chain bench runs the schematic LNA).
-The committed `reports/spec.md` predates the 290 K reference.
+Measured (`python -m otrex.benches --corners signoff --short --only chain`, commit 5812616, schematic; 5.8 GHz is
+the worst point at every corner; terms as linear factors at that point):
+
+| corner | chain NF (dB), old sum → **with the image** (limit 6.0) | lower bound, no mixer noise (dB) | G_c signal / image (dB) | LNA NF signal / image (dB) | F = LNA+source (signal) + image + mixer's devices + harmonic bands | mixer SSB NF (dB) |
+|---|---|---|---|---|---|---|
+| typ (1.8 V, 27 °C) | 1.96 → **3.57** | 3.00 | 30.79 / 28.18 | 1.135 / 1.053 | 1.299 + 0.699 + 0.261 + 0.020 | 14.53 |
+| wcs 1.6 V 125 °C | 3.85 → **5.61** | 4.49 | 25.55 / 24.59 | 2.030 / 1.801 | 1.596 + 1.214 + 0.806 + 0.024 | 16.21 |
+| wcs 2.0 V −40 °C | 1.74 → **4.13** | 3.70 | 24.74 / 24.20 | 0.992 / 0.892 | 1.257 + 1.086 + 0.224 + 0.019 | 13.75 |
+| bcs 1.6 V 125 °C | 2.39 → **3.43** | 2.60 | 29.57 / 24.87 | 1.346 / 1.312 | 1.363 + 0.458 + 0.360 + 0.019 | 15.87 |
+| bcs 2.0 V −40 °C | 1.09 → **2.40** | 2.07 | 34.68 / 30.50 | 0.674 / 0.633 | 1.168 + 0.442 + 0.110 + 0.020 | 13.08 |
+| typ 2.0 V 125 °C | 2.94 → **4.34** | 3.42 | 28.09 / 25.25 | 1.631 / 1.536 | 1.456 + 0.739 + 0.498 + 0.020 | 16.00 |
+| bcs 2.0 V 125 °C | 2.35 → **3.37** | 2.57 | 29.93 / 25.13 | 1.334 / 1.308 | 1.360 + 0.447 + 0.347 + 0.019 | 15.87 |
+
+At 5.2 / 5.5 GHz the images (3.2 / 3.5 GHz) convert 3.5–9.7 dB below the signal: typ 2.33 / 2.83 dB, wcs 1.6 V
+125 °C 3.99 / 4.68 dB. Every corner still meets `chain.nf`, but with little margin at the worst one: **5.61 dB at
+wcs 1.6 V 125 °C, margin 0.39 dB** (it was reported as 3.59 dB with 2.41 dB of margin, leaving the image out); nothing
+was added to the not-yet-met list. The checker's case `c-chain-image-nf` (its bounds 3.01 dB typ, 4.51 dB wcs 1.6 V
+125 °C, from its own decks) is a test (`tests/test_chain_nf.py`, fixture in `tests/fixtures/c-chain-image-nf/`): the
+run's gains agree with it within 0.1 dB and the LNA NFs within 0.002 dB. The LNA's NF is on its schematic here (the
+chain bench runs the schematic LNA). The committed `reports/spec.md` predates the 290 K reference and the image band.
+
+Cost: the image transients add 3 chain decks per corner; the chain bench at the 7 sign-off corners went from 317 to
+635 CPU-s (2 min 50 s → 6 min 05 s wall with `OTREX_JOBS=2`, result cache off).
 
 ## Tile layout (`make tile`; `otrex/layout/tile.py`, tests `tests/test_layout_tile.py`)
 
