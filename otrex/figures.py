@@ -451,6 +451,40 @@ def lna_fault_half(res: Results) -> str:
                                 f"{spec[n].limit:g}): fault / design" for n in names], body)
 
 
+def chain_nf(res: Results) -> str:
+    """The chain's SSB NF (blocks/chain/bench.py noise_figure) at its three frequencies and, at the worst one, each
+    term of the band-by-band sum, the lower bound without mixer noise and the former two-stage Friis sum."""
+    body = []
+    for c in signoff_corners("chain"):
+        terms = res.bench("chain").get("extra", {}).get("corners", {}).get(c, {}).get("nf_terms")
+        if not isinstance(terms, dict) or not terms:
+            raise FiguresError(f"build/results/chain.json: no nf_terms at {c} (run the chain bench)")
+        per = sorted(((float(k), v) for k, v in terms.items()), key=lambda kv: kv[0])
+        for f, t in per:
+            for k in ("nf_db", "nf_friis_old_db", "lower_bound_db", "conv_gain_signal_db", "conv_gain_image_db",
+                      "nf_lna_signal_db", "nf_lna_image_db", "term_lna_signal", "term_image", "term_mixer_own",
+                      "term_harmonics"):
+                v = t.get(k)
+                if not isinstance(v, (int, float)) or not math.isfinite(v):
+                    raise FiguresError(f"build/results/chain.json: {c} {f / 1e9:g} GHz {k} = {v!r} is not a figure")
+        fw, tw = max(per, key=lambda kv: kv[1]["nf_db"])
+        row = res.record("chain", "nf", c)
+        if abs(row["value"] - tw["nf_db"]) > 1e-9:
+            raise FiguresError(f"chain.nf at {c}: the row {row['value']} is not the worst of its terms {tw['nf_db']}")
+        body.append([corner_label(c), " / ".join(fmt(t["nf_db"], 2) for _, t in per), f"{fw / 1e9:g}",
+                     f"{fmt(tw['nf_friis_old_db'], 2)} → {_cell(res, 'chain', 'nf', c, 'schematic', 2)}",
+                     fmt(tw["lower_bound_db"], 2),
+                     f"{fmt(tw['conv_gain_signal_db'], 2)} / {fmt(tw['conv_gain_image_db'], 2)}",
+                     f"{fmt(tw['nf_lna_signal_db'], 3)} / {fmt(tw['nf_lna_image_db'], 3)}",
+                     " + ".join(fmt(tw[k], 3) for k in ("term_lna_signal", "term_image", "term_mixer_own",
+                                                        "term_harmonics")),
+                     fmt(res.extra("chain", "corners", c, "f_mix_ssb_db"), 2)])
+    return _table(["corner", "chain NF at " + " / ".join(f"{f / 1e9:g}" for f, _ in per) + " GHz (dB)",
+                   "worst at (GHz)", "there: former Friis sum → `chain.nf` (dB, ≤ 6)", "lower bound, no mixer noise (dB)",
+                   "G_c signal / image (dB)", "LNA NF signal / image (dB, 290 K)",
+                   "F = LNA + source (signal) + image + mixer's devices + harmonic bands", "mixer SSB NF (dB)"], body)
+
+
 _LNA_ROWS = ("gain", "nf", "s11", "s22", "s12", "iip3", "idd", "k_min", "mu_min")
 _MIXER_ROWS = ("conv_gain", "lo_to_rf", "lo_to_if", "idd")
 
@@ -467,6 +501,7 @@ TABLES: dict[str, Callable[[Results], str]] = {
     "bias.rows": RowsTable("bias", ("startup", "idd")),
     "bias.across": AcrossTable("bias", ("drift",), ("schematic",)),
     "chain.rows": RowsTable("chain", ("gain", "nf", "idd")),
+    "chain.nf": chain_nf,
     "layout.lna": LayoutSize("lna"),
     "layout.mixer": LayoutSize("mixer"),
     "pex.lna_c": pex_c_lna,
