@@ -56,7 +56,7 @@ def yields(block: str, samples: dict, table: list | None = None) -> dict:
         row = rows[row_name]
         ok = v >= row.limit if row.kind == "min" else v <= row.limit
         ok_all &= ok
-        worst = float(v.min() if row.kind == "min" else v.max())
+        worst = row.worst(v)
         out[row_name] = {"limit": row.limit, "kind": row.kind, "brief": row.brief, "mean": float(v.mean()),
                          "sigma": float(v.std(ddof=1)) if len(v) > 1 else 0.0, "worst": worst,
                          "yield": float(ok.mean())}

@@ -9,6 +9,8 @@ Steps (each a flow command of its own, run in this order; the corners come from 
   layout      the layouts of the blocks with a bench after extraction (blocks/<block>/bench_pex.py: the LNA, the
               mixer), the inputs of the extraction
   extracted   those blocks on their extracted netlists at the corners of [signoff] (lna_pex, mixer_pex)
+  lnacheck    every per-corner LNA figure of lna.json and lna_pex.json against an independent simulation (its own
+              deck, analyses, grids and post-processing: otrex/lnacheck.py); a disagreement fails the sign-off
   tile        the front-end tile: kit DRC + LVS, the area row
   spec        the spec check with --signoff: a row missing at a sign-off corner fails; the not-yet-met list is printed
 
@@ -38,6 +40,7 @@ def steps() -> list[tuple[str, list[str]]]:
         *[("layout", ["-m", "otrex.flow", "layout", b.name, "--only", "layout"]) for b in pex],
         ("extracted", ["-m", "otrex.benches", "--corners", "signoff", "--only",
                        ",".join(n for b in pex for n in b.pex_benches)]),
+        ("lnacheck", ["-m", "otrex.lnacheck", "--only", "lna,lna_pex"]),
         ("tile", ["-m", "otrex.layout.tile"]),
     ]
 

@@ -17,6 +17,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import BLOCKS, BUILD, REPORTS, SPEC_DIR
 
 SPEC_FILE = SPEC_DIR / "spec.toml"
@@ -57,12 +59,43 @@ class Row:
     def ok(self, value: float) -> bool:
         return value >= self.limit if self.kind == "min" else value <= self.limit
 
+    def worst(self, values) -> float:
+        """The worst of several values of this row (over a band, draws, or results of one corner): worst()."""
+        return worst(values, self.kind)
+
     def margin(self, value: float) -> float:
         return value - self.limit if self.kind == "min" else self.limit - value
 
     @property
     def key(self) -> str:
         return f"{self.block}.{self.name}"
+
+
+def worst(values, kind: str) -> float:
+    """The worst of `values` for a row of `kind`: the least for a "min" row (value >= limit: gain, K), the greatest
+    for a "max" row (value <= limit: |S11|, NF). Every band, draw and corner reduction of a reported figure goes
+    through here. A NaN among the values gives NaN (a point that failed is never skipped); no value raises."""
+    a = np.asarray(values, dtype=float).ravel()
+    if a.size == 0:
+        raise SpecError("worst of no values")
+    if kind == "min":
+        return float(np.min(a))
+    if kind == "max":
+        return float(np.max(a))
+    raise SpecError(f"worst: kind must be 'min' or 'max', not {kind!r}")
+
+
+def spread(values) -> float:
+    """Greatest minus least of `values` (>= 0): an across-corner change such as lna.gain_change."""
+    a = np.asarray(values, dtype=float).ravel()
+    if a.size == 0:
+        raise SpecError("spread of no values")
+    return float(np.max(a) - np.min(a))
+
+
+def kinds(block: str, path: Path = SPEC_FILE) -> dict:
+    """{row name: kind} of a block's rows: the sense each bench reduction takes its worst in."""
+    return {r.name: r.kind for r in load_table(path) if r.block == block}
 
 
 def load_table(path: Path = SPEC_FILE) -> list[Row]:
@@ -155,8 +188,9 @@ def _judge(row: Row, base: dict, data: dict, c: str) -> dict:
     if not hits:
         return {**base, "corner": c, "value": None, "pass": False, "status": "missing", "counts": True,
                 "netlist": netlist}
+    # a result written more than once for the same row and corner is judged by its worst value (never the last)
     try:
-        v = float(hits[-1].get("value"))
+        v = row.worst([float(h.get("value")) for h in hits])
     except (TypeError, ValueError):
         v = float("nan")
     if not math.isfinite(v):

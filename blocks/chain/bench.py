@@ -92,7 +92,15 @@ def measure(c: Corner) -> dict:
     nfs_t = {f: noise_figure(sp, f, f_mix_t, "nf_band_circuit_t") for f in freqs}
     return dict(conversion=conv, nf=nfs, f_mix_ssb_db=mix_nf["nf_ssb_db"], nf_circuit_t=nfs_t,
                 f_mix_ssb_circuit_t_db=mix_nf["nf_ssb_circuit_t_db"],
-                gain=min(v["gain_db"] for v in conv.values()), nf_max=max(nfs.values()), idd=conv[freqs[1]]["idd_ma"])
+                **band_worst(conv, nfs), idd=conv[freqs[1]]["idd_ma"])
+
+
+def band_worst(conv: dict, nfs: dict) -> dict:
+    """The chain rows' worst over their frequencies ({f: {gain_db}}, {f: NF dB}): the least gain, the greatest NF
+    (otrex.spec.worst, the end by the row's kind)."""
+    k = _spec.kinds("chain")
+    return dict(gain=_spec.worst([v["gain_db"] for v in conv.values()], k["gain"]),
+                nf_max=_spec.worst(list(nfs.values()), k["nf"]))
 
 
 def run(corners: list[Corner], short: bool = True) -> dict:

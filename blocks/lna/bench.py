@@ -26,6 +26,10 @@ from ..noise import K_B, kelvin, nf_to_t0
 TB = BLOCKS / "lna" / "tb_lna.spice"
 SPIRALS = ("L_G", "L_E", "L_D")
 from ..spec import frequencies as _freq
+from ..spec import kinds as _kinds, spread, worst
+#: the sense of each row's worst (spec/spec.toml kind: "min" rows take the least over their band, "max" rows the
+#: greatest) - the reductions of band_figures read it here, so the band's worst end follows the row's limit
+KIND = _kinds("lna")
 #: the band of the in-band rows, the spot frequency of gain_change (and of NF by .noise), and the
 #: stability sweep - read from spec/spec.toml (f_ghz), the one source
 F_BAND = _freq("lna", "gain")
@@ -159,15 +163,24 @@ def sp_run(c: Corner, tag: str = "", block_text: str | None = None) -> dict:
     db = lambda x: 20 * np.log10(np.abs(x))
     i0 = int(np.argmin(abs(fb - F0)))
     out = dict(f_band=fb, s_band=sb, f_wide=fw, s_wide=sw, k=k, mu=mu, nf_band=nf_290, nf_band_circuit_t=nf_t,
-               gain=float(db(sb[:, 1, 0]).min()), gain_f0=float(db(sb[i0, 1, 0])),
-               s11=float(db(sb[:, 0, 0]).max()), s22=float(db(sb[:, 1, 1]).max()), s12=float(db(sb[:, 0, 1]).max()),
-               nf=float(nf_290.max()), nf_f0=float(nf_290[i0]), nfmin_f0=float(nfmin_290[i0]),
-               nf_circuit_t=float(nf_t.max()), nf_f0_circuit_t=float(nf_t[i0]), nfmin_f0_circuit_t=float(nfmin_t[i0]),
-               k_min=float(k.min()), mu_min=float(mu.min()), idd=float((-r.vec("op", "i(vdd)")[0] + abs(r.vec("op", "i_lnabias")[0])) * 1e3),
+               **band_figures(sb, nf_290, k, mu), gain_f0=float(db(sb[i0, 1, 0])),
+               nf_f0=float(nf_290[i0]), nfmin_f0=float(nfmin_290[i0]),
+               nf_circuit_t=worst(nf_t, KIND["nf"]), nf_f0_circuit_t=float(nf_t[i0]), nfmin_f0_circuit_t=float(nfmin_t[i0]),
+               idd=float((-r.vec("op", "i(vdd)")[0] + abs(r.vec("op", "i_lnabias")[0])) * 1e3),
                idd_lna=float(-r.vec("op", "i(vdd)")[0] * 1e3),
                idd_lna_branches_of_bias=float(abs(r.vec("op", "i_lnabias")[0]) * 1e3),
                idd_bias_cell=float(-r.vec("op", "i(vddb)")[0] * 1e3), deck=str(r.deck))
     return out
+
+
+def band_figures(s_band: np.ndarray, nf_band, k, mu) -> dict:
+    """The per-corner rows from the S-parameter sweeps: the worst of each over its band (spec/spec.toml f_ghz; KIND
+    gives the end) - S21 (gain), |S11|, |S22|, |S12| in dB and NF over 5.2-5.8 GHz (s_band: n x 2 x 2, nf_band dB),
+    K and mu over the stability sweep."""
+    db = lambda x: 20 * np.log10(np.abs(x))
+    return dict(gain=worst(db(s_band[:, 1, 0]), KIND["gain"]), s11=worst(db(s_band[:, 0, 0]), KIND["s11"]),
+                s22=worst(db(s_band[:, 1, 1]), KIND["s22"]), s12=worst(db(s_band[:, 0, 1]), KIND["s12"]),
+                nf=worst(nf_band, KIND["nf"]), k_min=worst(k, KIND["k_min"]), mu_min=worst(mu, KIND["mu_min"]))
 
 
 def sp_nf_t0(nf_db, c: Corner):
@@ -326,6 +339,13 @@ def iip3_from(points: list[dict]) -> tuple[float, dict]:
 PRODUCTS = (("lower", "f1"), ("upper", "f2"))
 
 
+def worst_key(values: dict, kind: str):
+    """The key of the worst value of `values` ({key: value}) for a row of `kind` (otrex.spec.worst): the IM3 product
+    and the tone spacing that give the IIP3 row its figure."""
+    w = worst(list(values.values()), kind)
+    return next(k for k, v in values.items() if v == w or (math.isnan(w) and math.isnan(v)))
+
+
 def iip3_products(points: list[dict]) -> tuple[float, dict]:
     """IIP3 from the lower and the upper IM3 product apart, the worse (lower) of the two is the figure; the slope
     check runs on that product (SlopeError when it is off the 1:1 / 3:1 lines). Both are reported."""
@@ -334,7 +354,7 @@ def iip3_products(points: list[dict]) -> tuple[float, dict]:
         pts = [dict(p_in=d["p_in"], fund=d[tone], im3=d[f"im3_{side}"]) for d in points]
         each[side] = dict(iip3=float(np.mean([d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts])),
                           slopes=slopes_of(pts), points=pts)
-    worse = min(each, key=lambda k: each[k]["iip3"])
+    worse = worst_key({k: v["iip3"] for k, v in each.items()}, KIND["iip3"])
     iip3, chk = iip3_from(each[worse]["points"])
     each[worse].update(iip3_each=chk["iip3_each"])
     return iip3, dict(worse=worse, iip3_lower=each["lower"]["iip3"], iip3_upper=each["upper"]["iip3"], **each)
@@ -349,8 +369,8 @@ def iip3_over_spacings(tt: dict) -> tuple[float, dict]:
             per[key] = iip3_products(points)
         except SlopeError as e:
             raise SlopeError(f"{key} MHz spacing: {e}") from None
-    worst = min(per, key=lambda k: per[k][0])
-    return per[worst][0], dict(worst_spacing_mhz=float(worst), tau=tt["tau"], settle_s=tt["settle_s"],
+    w = worst_key({k: v[0] for k, v in per.items()}, KIND["iip3"])
+    return per[w][0], dict(worst_spacing_mhz=float(w), tau=tt["tau"], settle_s=tt["settle_s"],
                                h_s=tt["h_s"], spacings={k: dict(iip3=v[0], **v[1]) for k, v in per.items()})
 
 
@@ -440,7 +460,7 @@ def run(corners: list[Corner], short: bool = True, corner_set: str | None = None
     row, g_vt = gain_change()
     rows.append(row)
     extra["gain_f0_supply_temperature"] = g_vt
-    extra["gain_f0_spread_all_corners_run"] = max(gains.values()) - min(gains.values())
+    extra["gain_f0_spread_all_corners_run"] = spread(list(gains.values()))
     return {"rows": rows, "soa": soa, "extra": extra}
 
 
@@ -454,7 +474,7 @@ def gain_change(block_text: str | None = None) -> tuple[dict, dict]:
     with ThreadPoolExecutor(len(vt)) as ex:
         g = dict(zip([c.name for c in vt],
                      ex.map(lambda c: sp_run(c, tag=tag, block_text=block_text)["gain_f0"], vt)))
-    return {"name": "gain_change", "corner": "across", "value": max(g.values()) - min(g.values())}, g
+    return {"name": "gain_change", "corner": "across", "value": spread(list(g.values()))}, g
 
 
 def spice_two_tone(c: Corner, block_text: str | None = None, spacings=None, dut: TwoToneDUT | None = None,
@@ -481,25 +501,42 @@ def spice_two_tone(c: Corner, block_text: str | None = None, spacings=None, dut:
     return {"tau": tau, "settle_s": settle, "h_s": plans[0].h, "powers_dbm": list(powers), "points": points}
 
 
+#: the Monte Carlo's band: points over F_BAND per draw, and the vectors each draw prints (name, ngspice expression,
+#: the spec row whose worst end its reduction takes)
+MC_BAND_POINTS = 7
+MC_BAND = (("gain", "db(s_2_1)", "gain"), ("nf_circuit_t", "real(nf)", "nf"), ("s11", "db(s_1_1)", "s11"),
+           ("s22", "db(s_2_2)", "s22"))
+
+
+def mc_draw_figures(band: np.ndarray) -> dict:
+    """Each draw's worst over the band: band is n draws x len(MC_BAND) quantities x MC_BAND_POINTS frequencies, as
+    the draws printed them -> {name: [worst of draw 1, ...]} (the end by KIND of the quantity's row)."""
+    band = np.asarray(band, dtype=float)
+    return {name: [worst(d, KIND[row]) for d in band[:, j, :]] for j, (name, _, row) in enumerate(MC_BAND)}
+
+
 def monte_carlo(n: int, c: Corner, seed0: int = 1, block_text: str | None = None) -> dict:
     """n mismatch draws (kit *_mismatch sections, LNA and bias cell together; seeds seed0 .. seed0+n-1) of the
     in-band rows: minimum gain, maximum NF (referred to T0 = 290 K), maximum |S11| and |S22| over 5.2-5.8 GHz, LNA
-    current."""
+    current. Each draw prints its band vectors; the worst over the band is taken here (mc_draw_figures)."""
+    lets = "\n".join(f"let mc_{name} = {expr}" for name, expr, _ in MC_BAND)
     body = f"""op
 let mc_i = -i(vdd)
 echo MCI $&k $&mc_i
-sp lin 7 {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1
-let mc_g = minimum(db(s_2_1))
-let mc_nf = maximum(real(nf))
-let mc_s11 = maximum(db(s_1_1))
-let mc_s22 = maximum(db(s_2_2))
-echo MCROW $&k $&mc_g $&mc_nf $&mc_s11 $&mc_s22"""
+sp lin {MC_BAND_POINTS} {F_BAND[0]:.4e} {F_BAND[1]:.4e} 1
+{lets}
+echo MCROW $&k {' '.join(f'$&mc_{name}' for name, _, _ in MC_BAND)}"""
     ctl = spice.mc_control(n, seed0, body, "op\nwrite mcnom.raw i(vdd)")
     tag = variant_tag(block_text)
     r = spice.run(f"lna_mc_{c.name}_{seed0}_{n}{tag}", netlist(c, PORTS, block_text), ctl, c, mismatch=True,
                   expect={"mcnom": ["i(vdd)"]})
-    a = np.column_stack([spice.mc_echoes(r, "MCROW", n), spice.mc_echoes(r, "MCI", n)])
+    rows = spice.mc_echoes(r, "MCROW", n)
+    if rows.shape[1] != len(MC_BAND) * MC_BAND_POINTS:
+        raise BenchError(f"{r.deck}: each Monte Carlo draw printed {rows.shape[1]} band values, not "
+                         f"{len(MC_BAND)} x {MC_BAND_POINTS}")
+    w = mc_draw_figures(rows.reshape(n, len(MC_BAND), MC_BAND_POINTS))
+    i_lna = spice.mc_echoes(r, "MCI", n)[:, 0]
     # ngspice's NF is at the circuit temperature; the conversion is monotonic, so the band maximum maps to the maximum
-    return {"n": n, "seeds": [seed0, seed0 + n - 1], "gain": a[:, 0].tolist(),
-            "nf": np.atleast_1d(sp_nf_t0(a[:, 1], c)).tolist(), "nf_circuit_t": a[:, 1].tolist(),
-            "s11": a[:, 2].tolist(), "s22": a[:, 3].tolist(), "i_lna_ma": (1e3 * a[:, 4]).tolist()}
+    return {"n": n, "seeds": [seed0, seed0 + n - 1], "gain": w["gain"],
+            "nf": np.atleast_1d(sp_nf_t0(np.asarray(w["nf_circuit_t"]), c)).tolist(), "nf_circuit_t": w["nf_circuit_t"],
+            "s11": w["s11"], "s22": w["s22"], "i_lna_ma": (1e3 * i_lna).tolist()}

@@ -9,6 +9,7 @@ which otrex.spec judges as '<block> (extracted)'.
 """
 from __future__ import annotations
 
+import hashlib
 from dataclasses import dataclass
 from typing import Callable
 
@@ -87,6 +88,8 @@ class PostLayout:
             rows, extra = rows + a_rows, {**extra, **a_extra}
         return {"rows": rows, "soa": soa, "stage": "extracted",
                 "extra": {**extra, "devices_only_proof": {k: list(v) for k, v in proof.items()},
-                          "extraction": {"wire_resistors": e.n_res, "with_inductance": e.n_ind, "k_lines": e.n_k,
+                          # the netlist these figures were measured on (otrex.lnacheck simulates the same one)
+                          "extraction": {"netlist_sha1": hashlib.sha1(text.encode()).hexdigest(),
+                                         "wire_resistors": e.n_res, "with_inductance": e.n_ind, "k_lines": e.n_k,
                                          "wire_capacitors": e.n_cap, "wire_c_total_fF": e.c_total * 1e15,
                                          "wire_nets": e.wires, "notes": e.notes}}}

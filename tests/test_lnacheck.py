@@ -1,0 +1,385 @@
+"""Issue 31: every per-corner LNA figure is compared with an independent simulation (otrex/lnacheck.py: its own deck,
+analyses, grids and post-processing), tightly enough that a reduction taking the band's other end, or a factor of 2,
+fails; and every band, draw and corner reduction is tested on unequal inputs in both orders.
+
+The independent bench is held to an outside one: the case c-lna-band-worst (tests/fixtures/c-lna-band-worst, a
+verbatim copy of ../shared/cases/c-lna-band-worst/README.md) gives the worst and best over 5.2-5.8 GHz at the seven
+sign-off corners from a bench of the checker's own."""
+import json
+import math
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from otrex import BUILD, ROOT, corners, lnacheck, montecarlo, spec
+from otrex.benches import chain
+from otrex.benches import lna
+
+CASE_NAME = "c-lna-band-worst"
+FIXTURE = ROOT / "tests" / "fixtures" / CASE_NAME / "README.md"
+CASE = Path(os.environ.get("OTREX_CASES", ROOT.parent / "shared" / "cases")) / CASE_NAME / "README.md"
+
+
+def _signoff_corners():
+    return [corners.get(n) for n in corners.signoff_corners("lna")]
+
+
+@pytest.fixture(scope="module", autouse=True)
+def spiral_models():
+    """The LNA's spiral models come from `make spirals`; a fresh checkout builds them here (short flow)."""
+    if not all((BUILD / "spirals" / "models" / f"{n}.spice").is_file() for n in lna.SPIRALS) or \
+            not (BUILD / "spirals" / "spirals.json").is_file():
+        from otrex.spiral import flow
+        assert flow.main(["--short"]) == 0
+
+
+def _both(fn):
+    """Each corner of the sign-off set through fn, decks in parallel (otrex.spice.slots bounds them)."""
+    cs = _signoff_corners()
+    with ThreadPoolExecutor(len(cs)) as ex:
+        return dict(zip([c.name for c in cs], ex.map(fn, cs)))
+
+
+@pytest.fixture(scope="module")
+def check_sims():
+    """The independent simulation at every sign-off corner (the sign-off's lnacheck step ran the same decks)."""
+    return _both(lnacheck.simulate)
+
+
+@pytest.fixture(scope="module")
+def bench_sps():
+    """The bench's S-parameter run at every sign-off corner (the sign-off's bench step ran the same decks)."""
+    return _both(lna.sp_run)
+
+
+def _reported(sp: dict) -> dict:
+    """The per-corner rows that lna.measure reports from sp_run."""
+    return {n: sp[n] for n in lnacheck.ROWS}
+
+
+# ------------------------------------------------------------------------------- the outside bench's table
+def _case_table(text: str) -> dict:
+    lines = [ln for ln in text.splitlines() if ln.startswith("| ")]
+    head = [h.strip() for h in lines[0].strip("|").split("|")]
+    out = {}
+    for ln in lines[1:]:
+        cells = [c.strip() for c in ln.strip("|").split("|")]
+        out[cells[0]] = {h: float(v) for h, v in zip(head[1:], cells[1:])}
+    return out
+
+
+def test_the_fixture_is_the_case_verbatim():
+    assert CASE.is_file(), f"the case {CASE} is not there (OTREX_CASES overrides ../shared/cases)"
+    assert FIXTURE.read_bytes() == CASE.read_bytes()
+    t = _case_table(FIXTURE.read_text())
+    assert set(t) == {c.name for c in _signoff_corners()}
+
+
+#: the case's columns -> (the check's row, which end: the row's worst or its best over the band)
+CASE_COLUMNS = {"S11 worst (dB)": ("s11", "worst"), "S11 best (dB)": ("s11", "best"),
+                "gain min (dB)": ("gain", "worst"), "gain max (dB)": ("gain", "best"),
+                "S22 worst (dB)": ("s22", "worst")}
+
+
+def test_the_independent_check_reproduces_the_outside_bench(check_sims):
+    """The case's Expected: within 0.2 dB of its worst column at every sign-off corner; and within 0.5 dB of its best
+    column, so that the two benches see the same band (the best |S11| is the bottom of a notch, -21 dB at typical,
+    where a hundredth of a dB in the match reads as a tenth: 0.18 dB apart at wcs 2.0 V -40 C)."""
+    table = _case_table(FIXTURE.read_text())
+    off = {}
+    for c, sim in check_sims.items():
+        worst, best = lnacheck.figures(sim), lnacheck.best(sim)
+        for col, (row, which) in CASE_COLUMNS.items():
+            got = (worst if which == "worst" else best)[row]
+            off[(c, col)] = (got, table[c][col], got - table[c][col])
+    tol = {"worst": 0.2, "best": 0.5}
+    bad = {k: v for k, v in off.items() if not abs(v[2]) <= tol[CASE_COLUMNS[k[1]][1]]}
+    assert not bad, bad
+    assert len(off) == 7 * len(CASE_COLUMNS)
+
+
+# ------------------------------------------------------------------------- the check against the bench
+def test_the_landed_figures_agree_with_the_independent_check(check_sims, bench_sps):
+    recs = []
+    for c in check_sims:
+        recs += lnacheck.compare(_reported(bench_sps[c]), lnacheck.figures(check_sims[c]), c, "schematic")
+    assert len(recs) == 7 * len(lnacheck.ROWS)
+    assert all(r["ok"] for r in recs), "\n".join(lnacheck.message(r) for r in recs if not r["ok"])
+
+
+def _other_end(sp: dict, row: str) -> float:
+    """The bench's own band with the reduction that takes the wrong end: the slip of issue 31 for any row."""
+    db = lambda x: 20 * np.log10(np.abs(x))   # noqa: E731
+    s = sp["s_band"]
+    vec = {"gain": db(s[:, 1, 0]), "s11": db(s[:, 0, 0]), "s22": db(s[:, 1, 1]), "s12": db(s[:, 0, 1]),
+           "nf": sp["nf_band"], "k_min": sp["k"], "mu_min": sp["mu"]}[row]
+    return float(vec.max() if lna.KIND[row] == "min" else vec.min())
+
+
+#: the rows whose worst is taken over a band or sweep
+BAND = ("gain", "s11", "s22", "s12", "nf", "k_min", "mu_min")
+
+
+@pytest.mark.parametrize("row", BAND)
+def test_a_reduction_that_takes_the_other_end_fails_the_check(check_sims, bench_sps, row):
+    """Min for max on any band row, at every sign-off corner: the check fails exactly that row, naming it, the
+    corner and both values."""
+    for c in check_sims:
+        rep = dict(_reported(bench_sps[c]), **{row: _other_end(bench_sps[c], row)})
+        recs = lnacheck.compare(rep, lnacheck.figures(check_sims[c]), c, "schematic")
+        bad = [r for r in recs if not r["ok"]]
+        assert [r["row"] for r in bad] == [f"lna.{row}"], (c, [lnacheck.message(r) for r in bad])
+        msg = lnacheck.message(bad[0])
+        assert f"lna.{row} at {c} (schematic): reported" in msg and "independent" in msg
+
+
+@pytest.mark.parametrize("row", lnacheck.ROWS)
+def test_a_factor_of_two_fails_the_check(check_sims, bench_sps, row):
+    """A factor of 2 in the linear quantity: 6.02 dB on a gain or |S| in dB, a factor 2 on NF's noise factor, K, mu
+    and the current - either way."""
+    c = "typ"
+    for up in (True, False):
+        v = bench_sps[c][row]
+        if row in ("gain", "s11", "s22", "s12"):
+            v += 6.02 if up else -6.02
+        elif row == "nf":
+            v = 10 * math.log10(10 ** (v / 10) * (2 if up else 0.5))
+        else:
+            v = v * 2 if up else v / 2
+        recs = lnacheck.compare(dict(_reported(bench_sps[c]), **{row: v}), lnacheck.figures(check_sims[c]), c,
+                                "schematic")
+        assert [r["row"] for r in recs if not r["ok"]] == [f"lna.{row}"]
+
+
+def test_the_gap_between_the_band_ends_exceeds_each_tolerance(check_sims):
+    """Why the tolerances catch a min-for-max slip: at every sign-off corner the two ends of each band row lie
+    further apart than the row's tolerance (measured on the check's own band)."""
+    for c, sim in check_sims.items():
+        worst, best = lnacheck.figures(sim), lnacheck.best(sim)
+        for row in BAND:
+            assert abs(worst[row] - best[row]) > 2 * lnacheck.TOLERANCE[row].allowed(worst[row]), (c, row, worst[row],
+                                                                                                  best[row])
+
+
+@pytest.mark.parametrize("corner", ["typ", "bcs_lv_hot"])
+@pytest.mark.parametrize("row", BAND)
+def test_the_bench_with_a_slipped_reduction_fails_the_check(check_sims, monkeypatch, row, corner):
+    """The issue's input, through the bench itself: sp_run with one row's reduction taking the other end of its band
+    (the sense of KIND flipped for that row) -> its figure no longer agrees with the independent check."""
+    flipped = {"min": "max", "max": "min"}[lna.KIND[row]]
+    monkeypatch.setitem(lna.KIND, row, flipped)
+    sp = lna.sp_run(corners.get(corner))
+    recs = lnacheck.compare(_reported(sp), lnacheck.figures(check_sims[corner]), corner, "schematic")
+    assert [r["row"] for r in recs if not r["ok"]] == [f"lna.{row}"]
+
+
+def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_path, bench_sps, capsys):
+    """`python -m otrex.lnacheck` (the sign-off step) on a results file: exit 0 on the landed rows; exit 1 with the
+    row, corner, reported and independent value when S11 is the band's least (the issue's -21.1 dB at typ)."""
+    cs = ["typ", "bcs_lv_hot"]
+
+    def write(mut=None):
+        rows = [{"name": n, "corner": c, "value": bench_sps[c][n]} for c in cs for n in lnacheck.ROWS]
+        if mut:
+            rows = [mut(r) for r in rows]
+        (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": rows}))
+    write()
+    args = ["--results", str(tmp_path), "--only", "lna", "--out", str(tmp_path / "check.json")]
+    assert lnacheck.main(args) == 0
+    least = {c: _other_end(bench_sps[c], "s11") for c in cs}
+    write(lambda r: dict(r, value=least[r["corner"]]) if r["name"] == "s11" else r)
+    capsys.readouterr()
+    assert lnacheck.main(args) == 1
+    err = capsys.readouterr().err
+    for c in cs:
+        assert f"lna.s11 at {c} (schematic): reported {least[c]:.4g}, independent" in err
+    assert least["typ"] < -19.0          # the slip reads ~-21 dB at typ against the worst's ~-13.5 dB
+    # a missing row or a NaN is a failure, not a pass
+    write(lambda r: dict(r, value=float("nan")) if r["name"] == "k_min" else r)
+    assert lnacheck.main(args) == 1
+    (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": []}))
+    assert lnacheck.main(args) == 1
+    assert lnacheck.main(["--results", str(tmp_path / "none"), "--only", "lna", "--out", str(tmp_path / "c.json")]) == 1
+
+
+# ------------------------------------------------------------------------------------- after extraction
+@pytest.fixture(scope="module")
+def extracted_text():
+    from otrex.benches import lna_pex
+    from otrex.layout import load_block_script
+    gds, cdl = lna_pex.LAYOUT / f"{lna_pex.TOP}.gds", lna_pex.LAYOUT / f"{lna_pex.TOP}.cdl"
+    if not (gds.is_file() and cdl.is_file()):
+        assert load_block_script("lna").main(["--only", "layout"]) == 0
+    return lna_pex.extracted()[0]
+
+
+def test_the_check_on_the_extracted_netlist(extracted_text):
+    """The extracted LNA at typical: the bench's figures agree with the check's on the same netlist, and the
+    other end of S11's band fails it."""
+    c = corners.get("typ")
+    sp = lna.sp_run(c, block_text=extracted_text)
+    ind = lnacheck.figures(lnacheck.simulate(c, extracted_text))
+    recs = lnacheck.compare(_reported(sp), ind, "typ", "extracted")
+    assert all(r["ok"] for r in recs), "\n".join(lnacheck.message(r) for r in recs if not r["ok"])
+    for row in ("s11", "gain"):
+        bad = lnacheck.compare(dict(_reported(sp), **{row: _other_end(sp, row)}), ind, "typ", "extracted")
+        assert [r["row"] for r in bad if not r["ok"]] == [f"lna.{row}"]
+
+
+def test_the_extracted_netlist_must_be_the_one_measured(tmp_path):
+    f = tmp_path / "x_pex.spice"
+    f.write_text("* an extracted netlist\n")
+    import hashlib
+    good = {"extra": {"extraction": {"netlist_sha1": hashlib.sha1(f.read_text().encode()).hexdigest()}}}
+    assert lnacheck.extracted_text(good, f) == f.read_text()
+    with pytest.raises(lnacheck.CheckError, match="is not the netlist"):
+        lnacheck.extracted_text({"extra": {"extraction": {"netlist_sha1": "0" * 40}}}, f)
+    with pytest.raises(lnacheck.CheckError, match="is not the netlist"):
+        lnacheck.extracted_text({"extra": {}}, f)
+    with pytest.raises(lnacheck.CheckError, match="missing"):
+        lnacheck.extracted_text(good, tmp_path / "none.spice")
+
+
+# --------------------------------------------------- every reduction, on unequal inputs in both orders
+UP = np.array([1.0, 2.5, 4.0, 3.0, 7.5])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spec_worst_takes_the_end_of_the_row_kind(order):
+    v = UP[::order]
+    assert spec.worst(v, "min") == 1.0 and spec.worst(v, "max") == 7.5
+    assert spec.spread(v) == 6.5
+    r = next(r for r in spec.load_table() if r.key == "lna.gain")
+    assert r.kind == "min" and r.worst(v) == 1.0
+    assert math.isnan(spec.worst(np.r_[v, np.nan], "max"))
+    with pytest.raises(spec.SpecError):
+        spec.worst([], "min")
+    with pytest.raises(spec.SpecError):
+        spec.worst(v, "least")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_spec_check_judges_a_result_written_twice_by_its_worse_value(order):
+    """Two results of one row and corner (in either order): the verdict is the worse one's."""
+    r = next(r for r in spec.load_table() if r.key == "lna.s11")    # max -10 dB
+    vals = [-12.0, -9.0][::order]
+    data = {"rows": [{"name": "s11", "corner": "typ", "value": v} for v in vals], "corners": ["typ"]}
+    j = spec._judge(r, {}, data, "typ")
+    assert j["value"] == -9.0 and j["status"] == "FAIL"
+
+
+def _s_band(db11, db21, db12, db22):
+    s = np.empty((len(db11), 2, 2), dtype=complex)
+    for (i, j), d in {(0, 0): db11, (1, 0): db21, (0, 1): db12, (1, 1): db22}.items():
+        s[:, i, j] = 10 ** (np.asarray(d) / 20) * np.exp(0.3j)
+    return s
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bench_band_reductions_take_the_worst_end(order):
+    """lna.band_figures (sp_run's reductions): the least gain, K and mu, the greatest |S11|, |S22|, |S12| and NF."""
+    o = slice(None, None, order)
+    db11, db21, db12, db22 = -20 + UP[o], 15 + UP[o], -40 + UP[o], -18 + UP[o]
+    nf, k, mu = (1 + UP[o] / 10), (2 + UP[o]), (1.1 + UP[o])
+    f = lna.band_figures(_s_band(db11, db21, db12, db22), nf, k, mu)
+    assert f["gain"] == pytest.approx(16.0) and f["k_min"] == 3.0 and f["mu_min"] == pytest.approx(2.1)
+    assert f["s11"] == pytest.approx(-12.5) and f["s22"] == pytest.approx(-10.5) and f["s12"] == pytest.approx(-32.5)
+    assert f["nf"] == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_check_reductions_take_the_worst_end(order):
+    o = slice(None, None, order)
+    sim = {"s_band": _s_band(-20 + UP[o], 15 + UP[o], -40 + UP[o], -18 + UP[o]), "nf_band": 1 + UP[o] / 10,
+           "k": 2 + UP[o], "mu": 1.1 + UP[o], "idd_ma": 4.0}
+    f, b = lnacheck.figures(sim), lnacheck.best(sim)
+    assert f["gain"] == pytest.approx(16.0) and b["gain"] == pytest.approx(22.5)
+    assert f["s11"] == pytest.approx(-12.5) and b["s11"] == pytest.approx(-19.0)
+    assert f["s22"] == pytest.approx(-10.5) and f["s12"] == pytest.approx(-32.5)
+    assert f["nf"] == pytest.approx(1.75) and f["k_min"] == 3.0 and f["mu_min"] == pytest.approx(2.1)
+    assert lnacheck.end(UP[o], "least") == 1.0 and lnacheck.end(UP[o], "greatest") == 7.5
+
+
+def test_the_check_s_parameters_and_noise_of_known_networks():
+    """s_from_ports on a matched thru (S21 = S12 = 1, S11 = S22 = 0) and a 50-ohm shunt to ground (S11 = -1/3,
+    S21 = 2/3); noise_figure of a noiseless unit-gain path (F = 1 at 290 K only if the output noise is the source's
+    own), K and mu of that shunt and of a matched attenuator."""
+    n = 3
+    thru = lnacheck.s_from_ports((np.full(n, 0.5), np.full(n, 0.5)), (np.full(n, 0.5), np.full(n, 0.5)))
+    assert np.allclose(thru[:, 0, 0], 0) and np.allclose(thru[:, 1, 0], 1)
+    # shunt 50 ohm across the line: 50 || 50 = 25 ohm load on a 50-ohm source -> V = 1/3
+    sh = lnacheck.s_from_ports((np.full(n, 1 / 3), np.full(n, 1 / 3)), (np.full(n, 1 / 3), np.full(n, 1 / 3)))
+    assert np.allclose(sh[:, 0, 0], -1 / 3) and np.allclose(sh[:, 1, 0], 2 / 3)
+    k, mu = lnacheck.rollett(sh)
+    assert np.allclose(k, 1) and np.allclose(mu, 1)         # one lossy element: on the boundary, analytically
+    # a matched 6 dB attenuator (S11 = S22 = 0, S21 = S12 = 1/2): K = (1 + 1/16) / (2/4) = 2.125, mu = 1 / (1/4) = 4
+    att = lnacheck.s_from_ports((np.full(n, 0.5), np.full(n, 0.25)), (np.full(n, 0.25), np.full(n, 0.5)))
+    k, mu = lnacheck.rollett(att)
+    assert np.allclose(k, 2.125) and np.allclose(mu, 4.0)
+    from otrex.noise import K_B
+    h = np.full(n, 0.5)
+    on = np.sqrt(4 * K_B * 290.0 * 50) * h            # the source's own noise through the path, nothing added
+    assert np.allclose(lnacheck.noise_figure(on, h, 290.0 - 273.15), 0.0, atol=1e-9)
+    assert np.allclose(lnacheck.noise_figure(on * math.sqrt(2), h, 290.0 - 273.15), 10 * math.log10(2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_monte_carlo_draws_take_the_worst_of_their_band(order):
+    """lna.mc_draw_figures: each draw's band printed by ngspice -> its least gain, greatest NF, |S11|, |S22|."""
+    o = slice(None, None, order)
+    pts = np.linspace(0, 1, lna.MC_BAND_POINTS)[o]
+    draw = np.stack([15 + pts, 1.2 + pts / 10, -15 + pts, -12 + pts])        # gain, nf, s11, s22
+    w = lna.mc_draw_figures(np.stack([draw, draw + 1]))
+    assert w["gain"] == [15.0, 16.0] and w["nf_circuit_t"] == pytest.approx([1.3, 2.3])
+    assert w["s11"] == [-14.0, -13.0] and w["s22"] == [-11.0, -10.0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_monte_carlo_yield_reports_the_worst_draw(order):
+    samples = {"gain": list(16 + UP[::order]), "nf": list(1 + UP[::order] / 10), "s11": list(-20 + UP[::order]),
+               "s22": list(-20 + UP[::order])}
+    y = montecarlo.yields("lna", samples)
+    assert y["gain"]["worst"] == 17.0 and y["nf"]["worst"] == pytest.approx(1.75)
+    assert y["s11"]["worst"] == -12.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_chain_takes_the_worst_of_its_three_frequencies(order):
+    fs = [5.2e9, 5.5e9, 5.8e9][::order]
+    gains, nfs = [21.0, 23.5, 22.0][::order], [4.1, 3.6, 3.9][::order]
+    w = chain.band_worst({f: {"gain_db": g} for f, g in zip(fs, gains)}, dict(zip(fs, nfs)))
+    assert w == {"gain": 21.0, "nf_max": 4.1}
+
+
+def _two_tone_points(iip3_lower, iip3_upper):
+    """Synthetic two-tone points on exact 1:1 / 3:1 lines with the given intercepts per product."""
+    out = []
+    for p in (-45.0, -35.0):
+        fund = p + 20
+        out.append(dict(p_in=p, f1=fund, f2=fund, im3_lower=fund - 2 * (iip3_lower - p),
+                        im3_upper=fund - 2 * (iip3_upper - p)))
+    return out
+
+
+@pytest.mark.parametrize("lower_worse", [True, False])
+def test_iip3_takes_the_worse_product_and_the_worst_spacing(lower_worse):
+    lo, up = (-8.0, -5.0) if lower_worse else (-5.0, -8.0)
+    iip3, info = lna.iip3_products(_two_tone_points(lo, up))
+    assert iip3 == pytest.approx(-8.0) and info["worse"] == ("lower" if lower_worse else "upper")
+    spacings = {"20": _two_tone_points(-7.0, -6.0), "100": _two_tone_points(-3.0, -4.0)}
+    if not lower_worse:
+        spacings = dict(reversed(list(spacings.items())))
+    v, inf = lna.iip3_over_spacings({"points": spacings, "tau": {}, "settle_s": 0, "h_s": 0})
+    assert v == pytest.approx(-7.0) and inf["worst_spacing_mhz"] == 20.0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_change_is_the_spread_over_supply_and_temperature(monkeypatch, order):
+    vt = [c for c in corners.long_set() if c.process == "typ"]
+    gains = dict(zip([c.name for c in vt], (20.0 + np.arange(len(vt)) * 0.25)[::order]))
+    monkeypatch.setattr(lna, "sp_run", lambda c, tag="", block_text=None: {"gain_f0": gains[c.name]})
+    row, g = lna.gain_change()
+    assert row["value"] == pytest.approx(0.25 * (len(vt) - 1)) and g == gains
