@@ -1,6 +1,6 @@
 """The LNA's independent check (issue 31): every per-corner figure the LNA bench reports - gain, |S11|, |S22|, |S12|
 and NF over 5.2-5.8 GHz, K and mu over 0.1-20 GHz, the supply current - simulated a second time, its own way, and
-compared with what the results files say.
+compared with what the results files say; and the gain change over supply and temperature (lna.gain_change).
 
     python -m otrex.lnacheck [--results build/results] [--only lna,lna_pex]
 
@@ -50,7 +50,7 @@ Z0 = 50.0
 EMF = 1.0
 #: points over a band row's f_ghz: 25 (25 MHz apart over 5.2-5.8 GHz) against the bench's 13 (50 MHz apart)
 N_BAND = 25
-#: points per decade over the stability rows' f_ghz: 50 against the bench's 25
+#: points per decade over the stability rows' f_ghz: 50 against the bench's 25 (f_lo x 10^(k/50), up to f_hi)
 PER_DECADE = 50
 #: the worst end of each row, by its physics: a gain or a stability factor is worst where least, a reflection, a
 #: leakage or a noise figure where greatest
@@ -59,6 +59,9 @@ SENSE = {"gain": "least", "s11": "greatest", "s22": "greatest", "s12": "greatest
 BAND_ROWS = ("gain", "s11", "s22", "s12", "nf")
 WIDE_ROWS = ("k_min", "mu_min")
 ROWS = BAND_ROWS + WIDE_ROWS + ("idd",)
+#: the across-corner row: S21 at its spot frequency, greatest minus least over the supply and temperature points of
+#: the long set at typical process (spec/spec.toml: "max - min over supply 1.6-2.0 V and -40..125 C")
+ACROSS = "gain_change"
 #: the extracted LNA: the results file's bench name and the netlist the sign-off extracted (otrex.pex.run_block
 #: publishes the latest as build/pex/<block>/<top>_pex.spice)
 PEX_BENCH = "lna_pex"
@@ -80,32 +83,36 @@ class Tolerance:
         return max(self.abs, self.rel * abs(independent))
 
 
-#: How far the bench and the check may differ, and why. The two simulate the same circuit by different analyses on
-#: different grids: the bench's 13 band points lie on the check's 25, its 25 points per decade on the check's 50, so
-#: the check's worst is the bench's or a point between two of them. Measured on the landed schematic at the seven
-#: sign-off corners (blocks/lna/README.md, "Independent check"): gain, |S11|, |S22| agree within 1e-4 dB, |S12|
-#: within 3e-4 dB, NF within 1e-4 dB, mu within 2e-4, K within 0.5 % (the denser grid finds a lower minimum: 0.12
-#: of 24.3 at typical), the current within 1e-4 mA.
+#: How far the bench and the check may differ, and why. The two simulate the same circuit by different analyses.
+#: Their grids nest: every other point of the check's (25 band points, 50 per decade) is the bench's (13, 25), so
+#: compare() holds the reported worst between the check's worst over those points and over all of its points. The
+#: measured agreement (blocks/lna/README.md, "Independent check"; schematic at the seven sign-off corners, extracted
+#: at its three): on the bench's points gain, |S11|, |S22|, NF, K and mu agree within 1e-6 (dB or relative), |S12|
+#: within 3e-4 dB, the current within 1e-6 mA; the check's dense grid reads no band row worse, and K, mu up to 0.5 %
+#: lower on the schematic (the minimum of a smooth curve between two points), 20 % lower after extraction (K -1.90
+#: against -1.58 at typical: a narrow dip near 2.3 GHz where the extracted input's resistance is negative).
 #: What each must catch - the band's other end (min for max), a factor of 2 - sets the upper bound: the least gap
 #: between the worst and the best over the band at a sign-off corner is gain 0.95 dB, |S11| 1.12 dB, |S22| 2.40 dB,
 #: |S12| 0.098 dB (typical: |S12| is nearly flat in band), NF 0.031 dB (bcs 2.0 V -40 C), K and mu x3 and more;
 #: a factor of 2 is 6.02 dB on |S| and gain, 3.01 dB on NF, x2 on K, mu and the current.
 TOLERANCE = {
-    "gain": Tolerance(0.1, why="0.1 dB: 1/10 of the least worst-to-best gap over the band (0.95 dB); a worst between "
-                               "two bench points 50 MHz apart on a response that moves 1-1.6 dB over the band is "
-                               "off by < 0.01 dB"),
+    "gain": Tolerance(0.1, why="0.1 dB: 1/10 of the least worst-to-best gap over the band (0.95 dB), 1000x the "
+                               "measured agreement"),
     "s11": Tolerance(0.1, why="as gain (least gap 1.12 dB)"),
     "s22": Tolerance(0.1, why="as gain (least gap 2.40 dB)"),
     "s12": Tolerance(0.03, why="0.03 dB: |S12| moves only 0.10-0.37 dB over the band, so a min-for-max slip moves "
                                "the row by no more than that; 100x the measured agreement"),
-    "nf": Tolerance(0.01, why="0.01 dB: NF moves only 0.03-0.14 dB over the band; .noise's output noise and .sp's "
-                              "noise correlation matrix agree to 1e-4 dB; a maximum between two bench points on a "
-                              "curve that moves 0.14 dB over 600 MHz is off by < 0.001 dB"),
-    "k_min": Tolerance(0.02, 0.03, why="3 % (0.02 near 0): the check's stability sweep is twice as dense; a minimum "
-                                       "between two bench points reads lower (0.5 % measured)"),
+    "nf": Tolerance(0.01, why="0.01 dB: NF moves only 0.03-0.14 dB over the band, so a min-for-max slip moves the "
+                              "row by no more than that; .noise's output noise and .sp's noise correlation matrix "
+                              "agree to 1e-5 dB"),
+    "k_min": Tolerance(0.02, 0.03, why="3 % (0.02 near 0): a factor of 2 and the sweep's other end (K > 20 where "
+                                       "the bench's minimum is; 1e5 and more at 0.1 GHz) lie far outside"),
     "mu_min": Tolerance(0.02, 0.03, why="as k_min"),
     "idd": Tolerance(0.005, 0.01, why="1 % (5 uA): the same operating point from another deck, the LNA's own supply "
                                       "and its bias branches"),
+    "gain_change": Tolerance(0.02, why="0.02 dB: S21 at one frequency, the same frequency in both, agrees to 1e-6 dB "
+                                       "at each point; the spread is 1.7-2.5 dB, so least-for-greatest (a negative "
+                                       "change) or a factor of 2 is far outside"),
 }
 
 
@@ -142,11 +149,20 @@ def netlist(c: Corner, block_text: str | None = None) -> str:
     return "\n".join([deck, _bias.nodeset(c, "xbias"), spice.thermal_nodeset(deck)])
 
 
+def wide_points() -> np.ndarray:
+    """The stability sweep: f_lo x 10^(k / PER_DECADE), k = 0, 1, ... up to f_hi (the stability rows' f_ghz)."""
+    fw = grid(WIDE_ROWS)
+    n = math.floor(math.log10(fw[1] / fw[0]) * PER_DECADE + 1e-9)
+    return fw[0] * 10 ** (np.arange(n + 1) / PER_DECADE)
+
+
 def control() -> str:
     from .benches import lna as _lna
-    fb, fw = grid(BAND_ROWS), grid(WIDE_ROWS)
+    fb, fw = grid(BAND_ROWS), wide_points()
     band = f"lin {N_BAND} {fb[0]:.6e} {fb[1]:.6e}"
-    wide = f"dec {PER_DECADE} {fw[0]:.6e} {fw[1]:.6e}"
+    # ngspice's `ac dec` spreads its points to end on the stop frequency: stopping on the grid's last point (nudged up
+    # by 1e-9, so that the point count does not round down) keeps them on f_lo x 10^(k / PER_DECADE)
+    wide = f"dec {PER_DECADE} {fw[0]:.12e} {fw[-1] * (1 + 1e-9):.12e}"
     return f"""op
 let idd_replica = {_lna.LNA_BIAS_BRANCHES}
 write op.raw i(vdd) idd_replica
@@ -210,6 +226,11 @@ def simulate(c: Corner, block_text: str | None = None, tag: str = "") -> dict:
     for a, b in (("p1band", "p2band"), ("p1wide", "p2wide"), ("p1band", "noise")):
         if f[a].shape != f[b].shape or not np.allclose(f[a], f[b], rtol=1e-9):
             raise CheckError(f"{r.deck}: the sweeps {a} and {b} are not on the same frequencies")
+    fb, fw = grid(BAND_ROWS), wide_points()
+    for name, want in (("p1band", np.linspace(fb[0], fb[1], N_BAND)), ("p1wide", fw)):
+        if f[name].shape != want.shape or not np.allclose(f[name], want, rtol=1e-6):
+            raise CheckError(f"{r.deck}: the {name} sweep has {len(f[name])} points, not the {len(want)} planned "
+                             f"({want[0]:g} ... {want[-1]:g} Hz)")
     sb = s_from_ports([r.vec("p1band", n) for n in v], [r.vec("p2band", n) for n in v])
     sw = s_from_ports([r.vec("p1wide", n) for n in v], [r.vec("p2wide", n) for n in v])
     k, mu = rollett(sw)
@@ -219,14 +240,39 @@ def simulate(c: Corner, block_text: str | None = None, tag: str = "") -> dict:
                 deck=str(r.deck))
 
 
-def figures(sim: dict) -> dict:
-    """The rows from the check's simulation: each the worst end (SENSE) over its sweep."""
+def spot_s21_db(c: Corner, f: float, block_text: str | None = None, tag: str = "") -> float:
+    """|S21| in dB at one frequency from the check's deck, port 1 driven: 20 log10 |2 V2 / E|."""
+    if block_text is not None and not tag:
+        tag = "_m" + hashlib.sha1(block_text.encode()).hexdigest()[:8]
+    r = spice.run(f"lna_check_s21_{c.name}{tag}", netlist(c, block_text),
+                  f"ac lin 1 {f:.6e} {f:.6e}\nwrite spot.raw v(rfin) v(rfout)\n", c,
+                  expect={"spot": ["v(rfin)", "v(rfout)"]})
+    got = float(r.vec("spot", "frequency").real[0])
+    if abs(got - f) > 1e-6 * f:
+        raise CheckError(f"{r.deck}: the spot sweep ran at {got:g} Hz, not {f:g} Hz")
+    return float(20 * np.log10(abs(2 * r.vec("spot", "v(rfout)")[0] / EMF)))
+
+
+def gain_change(block_text: str | None = None) -> tuple[float, dict]:
+    """The across-corner row by the check: |S21| at the row's spot frequency at every supply and temperature point
+    of the long set at typical process, greatest minus least. -> (dB, {corner: dB})."""
+    from .corners import long_set
+    (f,) = _spec.frequencies("lna", ACROSS)
+    pts = [c for c in long_set() if c.process == "typ"]
+    with ThreadPoolExecutor(len(pts)) as ex:          # otrex.spice.slots() bounds the decks running at once
+        g = dict(zip([c.name for c in pts], ex.map(lambda c: spot_s21_db(c, f, block_text), pts)))
+    return end(list(g.values()), "greatest") - end(list(g.values()), "least"), g
+
+
+def figures(sim: dict, every: int = 1) -> dict:
+    """The rows from the check's simulation: each the worst end (SENSE) over its sweep; every=2: over every other
+    point of the sweeps (from the first: the bench's grids, see compare)."""
     db = lambda x: 20 * np.log10(np.abs(x))
-    sb = sim["s_band"]
+    sb, e = sim["s_band"][::every], slice(None, None, every)
     out = {"gain": end(db(sb[:, 1, 0]), SENSE["gain"]), "s11": end(db(sb[:, 0, 0]), SENSE["s11"]),
            "s22": end(db(sb[:, 1, 1]), SENSE["s22"]), "s12": end(db(sb[:, 0, 1]), SENSE["s12"]),
-           "nf": end(sim["nf_band"], SENSE["nf"]), "k_min": end(sim["k"], SENSE["k_min"]),
-           "mu_min": end(sim["mu"], SENSE["mu_min"]), "idd": sim["idd_ma"]}
+           "nf": end(sim["nf_band"][e], SENSE["nf"]), "k_min": end(sim["k"][e], SENSE["k_min"]),
+           "mu_min": end(sim["mu"][e], SENSE["mu_min"]), "idd": sim["idd_ma"]}
     return out
 
 
@@ -241,33 +287,49 @@ def best(sim: dict) -> dict:
 
 
 # ------------------------------------------------------------------------------------------------ comparison
-def compare(reported: dict, independent: dict, corner: str, netlist_name: str) -> list[dict]:
-    """One record per row of ROWS: reported (the results file) against independent (figures()), within TOLERANCE.
+def compare(reported: dict, independent: dict, corner: str, netlist_name: str, rows=ROWS,
+            coarse: dict | None = None) -> list[dict]:
+    """One record per row of `rows`: reported (the results file) against independent (figures()), within TOLERANCE.
+    `coarse` (figures(sim, every=2)): the check's worst over every other point of its grids - the bench's grid (13 of
+    the 25 band points, 25 of the 50 per decade). A worst that falls between two of those points is read deeper on
+    the dense grid than on the coarse one; the reported figure must then lie between the two, within the tolerance.
     A row missing from either, or not a finite number, fails."""
     out = []
-    for n in ROWS:
+    for n in rows:
         a, b = reported.get(n), independent.get(n)
-        rec = dict(row=f"lna.{n}", corner=corner, netlist=netlist_name, reported=a, independent=b)
+        bc = (coarse or {}).get(n, b)
+        rec = dict(row=f"lna.{n}", corner=corner, netlist=netlist_name, reported=a, independent=b,
+                   independent_coarse=bc)
         try:
-            a, b = float(a), float(b)
+            a, b, bc = float(a), float(b), float(bc)
         except (TypeError, ValueError):
             out.append({**rec, "ok": False, "why": "missing"})
             continue
-        if not (math.isfinite(a) and math.isfinite(b)):
+        if not all(math.isfinite(x) for x in (a, b, bc)):
             out.append({**rec, "ok": False, "why": "not a number"})
             continue
         tol = TOLERANCE[n].allowed(b)
-        ok = abs(a - b) <= tol
-        out.append({**rec, "diff": a - b, "tolerance": tol, "ok": ok,
-                    "why": "" if ok else f"differs by {a - b:+.4g} (tolerance {tol:.3g})"})
+        lo, hi = min(b, bc), max(b, bc)
+        diff = a - hi if a > hi else a - lo if a < lo else 0.0
+        ok = abs(diff) <= tol
+        span = f"{b:.4g}" if lo == hi else f"{lo:.4g} ... {hi:.4g}"
+        note = ""
+        if ok and abs(b - bc) > tol:
+            note = (f"the check's dense grid reads {b:.4g} between the bench's points ({bc:.4g} on them): the bench's "
+                    "grid misses the deepest point")
+        out.append({**rec, "diff": diff, "tolerance": tol, "ok": ok, "note": note,
+                    "why": "" if ok else f"differs by {diff:+.4g} from {span} (tolerance {tol:.3g})"})
     return out
 
 
 def message(r: dict) -> str:
     def f(x):
         return f"{x:.4g}" if isinstance(x, (int, float)) else str(x)
+    grid = ""
+    if isinstance(r.get("independent_coarse"), (int, float)) and r["independent_coarse"] != r.get("independent"):
+        grid = f" ({f(r['independent_coarse'])} on the bench's grid)"
     return (f"{r['row']} at {r['corner']} ({r['netlist']}): reported {f(r['reported'])}, independent "
-            f"{f(r['independent'])}: {r['why']}")
+            f"{f(r['independent'])}{grid}: {r['why']}")
 
 
 def reported_rows(data: dict) -> dict:
@@ -275,7 +337,7 @@ def reported_rows(data: dict) -> dict:
     is given; a duplicate is judged there by its worst)."""
     out: dict = {}
     for r in data.get("rows", []):
-        if r.get("corner") in data.get("corners", []):
+        if r.get("corner") in data.get("corners", []) + ["across"]:
             out.setdefault(r["corner"], {})[r["name"]] = r.get("value")
     return out
 
@@ -316,28 +378,42 @@ def check_bench(bench: str, results_dir: Path = RESULTS) -> list[dict]:
 
     def one(name):
         try:
-            return figures(simulate(get_corner(name), text))
+            sim = simulate(get_corner(name), text)
+            return figures(sim), figures(sim, every=2)
         except (spice.SpiceError, CheckError) as e:
             return e
-    with ThreadPoolExecutor(len(corners)) as ex:      # otrex.spice.slots() bounds the decks running at once
+    def across():
+        try:
+            return gain_change(text)[0]
+        except (spice.SpiceError, CheckError) as e:
+            return e
+    with ThreadPoolExecutor(len(corners) + 1) as ex:  # otrex.spice.slots() bounds the decks running at once
+        gc = ex.submit(across)
         sims = list(ex.map(one, corners))
+        gc = gc.result()
     out = []
+    if isinstance(gc, Exception):
+        out.append(dict(row=f"lna.{ACROSS}", corner="across", netlist=netlist_name, reported=None, independent=None,
+                        ok=False, why=f"independent simulation failed: {str(gc)[:300]}"))
+    else:
+        out += compare(rep.get("across", {}), {ACROSS: gc}, "across", netlist_name, rows=(ACROSS,))
     for c, ind in zip(corners, sims):
         if isinstance(ind, Exception):
             out.append(dict(row="lna.*", corner=c, netlist=netlist_name, reported=None, independent=None, ok=False,
                             why=f"independent simulation failed: {str(ind)[:300]}"))
             continue
-        out += compare(rep.get(c, {}), ind, c, netlist_name)
+        out += compare(rep.get(c, {}), ind[0], c, netlist_name, coarse=ind[1])
     return out
 
 
 def table(records: list[dict]) -> str:
-    lines = [f"{'row':12} {'corner':12} {'netlist':10} {'reported':>10} {'independent':>12} {'diff':>9} "
-             f"{'tol':>7}  verdict"]
+    lines = [f"{'row':16} {'corner':12} {'netlist':10} {'reported':>10} {'independent':>12} {'(bench grid)':>12} "
+             f"{'diff':>9} {'tol':>7}  verdict"]
     for r in records:
         fmt = lambda x: f"{x:.4g}" if isinstance(x, float) else "-"   # noqa: E731
-        lines.append(f"{r['row']:12} {r['corner']:12} {r['netlist']:10} {fmt(r.get('reported')):>10} "
-                     f"{fmt(r.get('independent')):>12} {fmt(r.get('diff')):>9} {fmt(r.get('tolerance')):>7}  "
+        lines.append(f"{r['row']:16} {r['corner']:12} {r['netlist']:10} {fmt(r.get('reported')):>10} "
+                     f"{fmt(r.get('independent')):>12} {fmt(r.get('independent_coarse')):>12} "
+                     f"{fmt(r.get('diff')):>9} {fmt(r.get('tolerance')):>7}  "
                      f"{'agree' if r['ok'] else 'DISAGREE: ' + r['why']}")
     return "\n".join(lines)
 
@@ -361,6 +437,9 @@ def main(argv=None) -> int:
     a.out.write_text(json.dumps({"tolerance": {k: vars(v) for k, v in TOLERANCE.items()}, "records": recs},
                                 indent=1, default=str))
     bad = [r for r in recs if not r["ok"]]
+    for r in recs:
+        if r.get("note"):
+            print(f"lnacheck: note: {r['row']} at {r['corner']} ({r['netlist']}): {r['note']}")
     for r in bad:
         print("lnacheck: " + message(r), file=sys.stderr)
     print(f"lnacheck: {len(recs) - len(bad)} of {len(recs)} figures agree with the independent simulation "

@@ -105,7 +105,8 @@ def test_the_independent_check_reproduces_the_outside_bench(check_sims):
 def test_the_landed_figures_agree_with_the_independent_check(check_sims, bench_sps):
     recs = []
     for c in check_sims:
-        recs += lnacheck.compare(_reported(bench_sps[c]), lnacheck.figures(check_sims[c]), c, "schematic")
+        recs += lnacheck.compare(_reported(bench_sps[c]), lnacheck.figures(check_sims[c]), c, "schematic",
+                                 coarse=lnacheck.figures(check_sims[c], every=2))
     assert len(recs) == 7 * len(lnacheck.ROWS)
     assert all(r["ok"] for r in recs), "\n".join(lnacheck.message(r) for r in recs if not r["ok"])
 
@@ -129,7 +130,8 @@ def test_a_reduction_that_takes_the_other_end_fails_the_check(check_sims, bench_
     corner and both values."""
     for c in check_sims:
         rep = dict(_reported(bench_sps[c]), **{row: _other_end(bench_sps[c], row)})
-        recs = lnacheck.compare(rep, lnacheck.figures(check_sims[c]), c, "schematic")
+        recs = lnacheck.compare(rep, lnacheck.figures(check_sims[c]), c, "schematic",
+                                coarse=lnacheck.figures(check_sims[c], every=2))
         bad = [r for r in recs if not r["ok"]]
         assert [r["row"] for r in bad] == [f"lna.{row}"], (c, [lnacheck.message(r) for r in bad])
         msg = lnacheck.message(bad[0])
@@ -150,8 +152,18 @@ def test_a_factor_of_two_fails_the_check(check_sims, bench_sps, row):
         else:
             v = v * 2 if up else v / 2
         recs = lnacheck.compare(dict(_reported(bench_sps[c]), **{row: v}), lnacheck.figures(check_sims[c]), c,
-                                "schematic")
+                                "schematic", coarse=lnacheck.figures(check_sims[c], every=2))
         assert [r["row"] for r in recs if not r["ok"]] == [f"lna.{row}"]
+
+
+def test_every_other_point_of_the_check_is_the_bench_s(check_sims, bench_sps):
+    """The premise of compare(): the check's grids (25 band points, 50 per decade) hold the bench's (13, 25) as every
+    other point, and the check's worst on those points is the bench's figure."""
+    sim, sp = check_sims["typ"], bench_sps["typ"]
+    for k in ("f_band", "f_wide"):
+        assert len(sim[k][::2]) == len(sp[k]) and np.allclose(sim[k][::2], sp[k], rtol=1e-8), k
+    coarse = lnacheck.figures(sim, every=2)
+    assert all(coarse[n] == pytest.approx(sp[n], rel=1e-5, abs=1e-3) for n in lnacheck.ROWS), coarse
 
 
 def test_the_gap_between_the_band_ends_exceeds_each_tolerance(check_sims):
@@ -172,7 +184,8 @@ def test_the_bench_with_a_slipped_reduction_fails_the_check(check_sims, monkeypa
     flipped = {"min": "max", "max": "min"}[lna.KIND[row]]
     monkeypatch.setitem(lna.KIND, row, flipped)
     sp = lna.sp_run(corners.get(corner))
-    recs = lnacheck.compare(_reported(sp), lnacheck.figures(check_sims[corner]), corner, "schematic")
+    recs = lnacheck.compare(_reported(sp), lnacheck.figures(check_sims[corner]), corner, "schematic",
+                            coarse=lnacheck.figures(check_sims[corner], every=2))
     assert [r["row"] for r in recs if not r["ok"]] == [f"lna.{row}"]
 
 
@@ -180,9 +193,10 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
     """`python -m otrex.lnacheck` (the sign-off step) on a results file: exit 0 on the landed rows; exit 1 with the
     row, corner, reported and independent value when S11 is the band's least (the issue's -21.1 dB at typ)."""
     cs = ["typ", "bcs_lv_hot"]
+    gc = lna.gain_change()[0]
 
     def write(mut=None):
-        rows = [{"name": n, "corner": c, "value": bench_sps[c][n]} for c in cs for n in lnacheck.ROWS]
+        rows = [{"name": n, "corner": c, "value": bench_sps[c][n]} for c in cs for n in lnacheck.ROWS] + [gc]
         if mut:
             rows = [mut(r) for r in rows]
         (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": rows}))
@@ -205,6 +219,31 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
     assert lnacheck.main(["--results", str(tmp_path / "none"), "--only", "lna", "--out", str(tmp_path / "c.json")]) == 1
 
 
+def test_the_gain_change_agrees_and_its_slips_fail():
+    """lna.gain_change (greatest minus least |S21| at 5.5 GHz over supply and temperature at typical process): the
+    bench's row against the check's own spot sweeps; least-minus-greatest (the reduction's ends exchanged) and a
+    factor of 2 fail."""
+    row, g_bench = lna.gain_change()
+    ind, g = lnacheck.gain_change()
+    assert set(g) == set(g_bench) and len(g) == 9
+    ok = lnacheck.compare({"gain_change": row["value"]}, {"gain_change": ind}, "across", "schematic",
+                          rows=("gain_change",))
+    assert ok[0]["ok"], lnacheck.message(ok[0])
+    assert 1.0 < ind < 4.0
+    for slip in (-row["value"], 2 * row["value"], row["value"] / 2):
+        bad = lnacheck.compare({"gain_change": slip}, {"gain_change": ind}, "across", "schematic",
+                               rows=("gain_change",))
+        assert not bad[0]["ok"] and "lna.gain_change at across (schematic): reported" in lnacheck.message(bad[0])
+
+
+def test_the_sign_off_runs_the_check_on_both_netlists_before_the_spec_check():
+    from otrex import signoff
+    names = [n for n, _ in signoff.STEPS + [signoff.SPEC]]
+    assert names.index("extracted") < names.index("lnacheck") < names.index("spec")
+    args = dict(signoff.STEPS)["lnacheck"]
+    assert args[:2] == ["-m", "otrex.lnacheck"] and "lna,lna_pex" in args
+
+
 # ------------------------------------------------------------------------------------- after extraction
 @pytest.fixture(scope="module")
 def extracted_text():
@@ -218,14 +257,16 @@ def extracted_text():
 
 def test_the_check_on_the_extracted_netlist(extracted_text):
     """The extracted LNA at typical: the bench's figures agree with the check's on the same netlist, and the
-    other end of S11's band fails it."""
+    other end of any row's band fails it."""
     c = corners.get("typ")
     sp = lna.sp_run(c, block_text=extracted_text)
-    ind = lnacheck.figures(lnacheck.simulate(c, extracted_text))
-    recs = lnacheck.compare(_reported(sp), ind, "typ", "extracted")
+    sim = lnacheck.simulate(c, extracted_text)
+    ind, coarse = lnacheck.figures(sim), lnacheck.figures(sim, every=2)
+    recs = lnacheck.compare(_reported(sp), ind, "typ", "extracted", coarse=coarse)
     assert all(r["ok"] for r in recs), "\n".join(lnacheck.message(r) for r in recs if not r["ok"])
-    for row in ("s11", "gain"):
-        bad = lnacheck.compare(dict(_reported(sp), **{row: _other_end(sp, row)}), ind, "typ", "extracted")
+    for row in BAND:
+        bad = lnacheck.compare(dict(_reported(sp), **{row: _other_end(sp, row)}), ind, "typ", "extracted",
+                               coarse=coarse)
         assert [r["row"] for r in bad if not r["ok"]] == [f"lna.{row}"]
 
 

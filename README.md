@@ -63,7 +63,7 @@ names; nothing is substituted.
 | `mc-short` | the CI Monte Carlo: 20 fixed-seed runs at typical → `build/results/montecarlo.json` (rows `lna.yield`, `mixer.yield`, `bias.yield`) |
 | `spec` | spec table against the results in `build/results` (benches at typical are run first when none exist), per row, corner and netlist → `build/spec/{results.json,spec.md}`; exits non-zero on any failure not on the not-yet-met list |
 | `spec-report` | the datasheet check, written to the committed `reports/spec.md`: every row at every corner of the long set, after extraction too (runs `make corners pex-long mc tile` once when their results are missing, ~1.5 h on 8 cores); a report with a missing or unreadable result is never written over the committed one |
-| `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
+| `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the LNA's figures against an independent simulation (`otrex/lnacheck.py`), the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
 | `gates` | every gate (spec rows, Monte Carlo yield, SOA, DRC width/space, LVS sizes, size budgets, NF agreement, extraction proof, tile area) just inside its limit (passes) and just past (fails) → `reports/gates.md` (the same tests run in `make test`) |
 | `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
 | `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), then the not-yet-met list again |
@@ -208,6 +208,25 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
 - **After extraction**: the LNA and mixer are laid out, extracted (`otrex/pex.py`) and benched again; every per-corner
   row of the block is judged on the extracted netlist as `<block> (extracted)`, rows defined after extraction
   (`lna.nf`) only there. Each verdict line says which netlist it was measured on.
+- **Independent check of the LNA's figures** (issue 31; `otrex/lnacheck.py`, `blocks/lna/tb_lna_check.spice`, sign-off
+  step `lnacheck` after the extracted benches): every per-corner LNA row that `lna.json` and `lna_pex.json` report
+  (gain, |S11|, |S22|, |S12|, NF, K, mu, idd) and `lna.gain_change` is simulated a second time - another deck (the
+  same circuit between explicit 50 Ω Thevenin sources), other analyses (`.ac` driven from port 1, then port 2;
+  `.noise`'s output noise over the source's share for NF), its own grids (25 band points for the bench's 13, 50 per
+  decade for 25) and its own post-processing (S from the port voltages, K and mu from that S, each row's worst end
+  written in the check, not read from the spec table or the bench). Any row outside its tolerance fails the sign-off
+  with row, corner, netlist, reported and independent value. Tolerances: gain, S11, S22 0.1 dB; S12 0.03 dB; NF
+  0.01 dB; K, mu 3 %; idd 1 %; gain_change 0.02 dB - each below the least gap between a row's worst and best over
+  the band at a sign-off corner (S12 0.098 dB, NF 0.031 dB: what a min-for-max slip moves a row by) and far above
+  the measured agreement (1e-6 dB on the bench's own points, S12 3e-4 dB; the check's every other point is the
+  bench's, and the reported worst must lie between the check's worst on those points and on all of its points).
+  The check reproduces an outside bench (case c-lna-band-worst, `tests/fixtures/`) within 0.07 dB at the seven
+  corners. Every band, draw and corner reduction (the bench's band rows, Monte Carlo draws and yields, IIP3's worse
+  product and spacing, gain_change, the chain's three frequencies, a result written twice) goes through
+  `otrex.spec.worst` / `spread` and has a test on unequal inputs in both orders (`tests/test_lnacheck.py`).
+  **Not covered**: the LNA's IIP3 and the other blocks' rows have no second simulation of their own; the IIP3 and
+  mixer-NF instruments are checked on circuits with closed-form answers (`tests/test_iip3.py`,
+  `tests/test_mixnoise.py`), not on the block.
 - **Mismatch**: 20 fixed-seed Monte Carlo draws (kit `*_mismatch` sections) of the LNA with its bias cell, the mixer
   quad and RF pair, and the bias mirrors, judged as yield rows (≥ 95 % of the draws meet the block's rows; the limit
   and reason are in `spec/spec.toml`).

@@ -50,6 +50,20 @@ NF is taken from `.sp` (donoise) and cross-checked with `.noise` (noiseless 50 �
 < 0.01 dB at every corner; the bench fails if they differ by > 0.1 dB. Both are referred to T0 = 290 K by the same
 conversion before they are compared (next section).
 
+### Independent check (issue 31; `otrex/lnacheck.py`, `blocks/lna/tb_lna_check.spice`)
+
+Every per-corner row and gain_change is simulated again by the sign-off's `lnacheck` step (README, "Sign-off in
+CI") and compared with lna.json and lna_pex.json. Measured (`python -m otrex.lnacheck` on
+`python -m otrex.benches --corners signoff --short --only lna` and `--only lna_pex`, 2026-12-17): 82 of 82 agree.
+On the bench's own points every row agrees within 1e-6 (dB, relative or mA), S12 within 3e-4 dB. The check's
+dense grid reads no band row worse than the bench's 13 points at any corner (each worst lies on a band edge); K is
+up to 0.5 % lower between the bench's stability points on the schematic (24.18 against 24.30 at typical). After
+extraction K and mu have a narrow dip near 2.3 GHz (the input's negative resistance): between the bench's points the
+check reads K −1.90 at typical (−1.58 on them) and mu −1.60 at bcs 2.0 V −40 °C (−1.57); both rows fail either way
+and stand on the not-yet-met list. The check's worst over 5.2-5.8 GHz against the outside bench of case
+c-lna-band-worst (S11 worst, gain min, S22 worst): within 0.07 dB at all seven sign-off corners. Cost: 69 CPU-s,
+40 s on 2 cores with no deck cached (7 schematic and 3 extracted corners, 18 spot decks of gain_change).
+
 ### NF referred to T0 = 290 K (issue 14)
 
 ngspice's `.sp` NF and `.noise` take the source noise at the circuit temperature; the brief's NF is the standard
