@@ -9,8 +9,8 @@ What is the check's own (nothing of the bench's `.sp` deck, sweeps or reductions
              vbm, the corner's spiral models) between two explicit 50-ohm Thevenin sources (EMF + series resistor)
   analyses   `.ac` with port 1 driven (VE1 = 1 V, VE2 at rest), then port 2 (alter); `.noise` of v(rfout) against
              VE1 with the load noiseless; the operating point for the current
-  grids      N_BAND points over each band row's f_ghz (the bench: 13), PER_DECADE per decade over the stability
-             rows' f_ghz (the bench: 25)
+  grids      N_BAND points over each band row's f_ghz, PER_DECADE per decade over the stability rows' f_ghz: twice
+             the bench's density (13 points, 25 per decade), its points every other one of the check's
   post-processing (here): S from the port voltages (S11 = 2 V1/E - 1, S21 = 2 V2/E with port 1 driven; the same
              with the ports exchanged); NF from the output noise over the source's share of it (4 k T R_s |V2/E|^2
              from the .ac run), referred to T0 = 290 K (otrex.noise.nf_to_t0, pinned on a resistor in
@@ -19,7 +19,9 @@ What is the check's own (nothing of the bench's `.sp` deck, sweeps or reductions
 
 Compared with build/results/lna.json (the schematic, every corner it holds) and lna_pex.json (the extracted netlist
 build/pex/lna/otrex_lna_pex.spice, which must be the netlist those results were measured on: its SHA-1 is in the
-results). A row outside its TOLERANCE, a reported figure missing or NaN, or a simulation that fails is a failure
+results). The reported worst must lie between the check's worst on the bench's points and on all of its own, within
+the row's TOLERANCE (compare). A row outside it, a reported figure missing, written twice or NaN, or a simulation
+that fails is a failure
 (exit 1), printed with row, corner, netlist, reported and independent value. Part of the CI sign-off
 (otrex/signoff.py, step lnacheck). Writes build/lnacheck/check.json.
 """
@@ -303,7 +305,7 @@ def compare(reported: dict, independent: dict, corner: str, netlist_name: str, r
         try:
             a, b, bc = float(a), float(b), float(bc)
         except (TypeError, ValueError):
-            out.append({**rec, "ok": False, "why": "missing"})
+            out.append({**rec, "ok": False, "why": a if isinstance(a, str) else "missing"})
             continue
         if not all(math.isfinite(x) for x in (a, b, bc)):
             out.append({**rec, "ok": False, "why": "not a number"})
@@ -333,13 +335,14 @@ def message(r: dict) -> str:
 
 
 def reported_rows(data: dict) -> dict:
-    """{corner: {row: value}} of a results file's LNA rows (the last of a row written twice: what the spec check
-    is given; a duplicate is judged there by its worst)."""
-    out: dict = {}
+    """{corner: {row: value}} of a results file's LNA rows ("across" for gain_change). A row written more than once
+    at a corner is given as the text 'written N times' (compare fails it: which one is the figure is not clear)."""
+    seen: dict = {}
     for r in data.get("rows", []):
         if r.get("corner") in data.get("corners", []) + ["across"]:
-            out.setdefault(r["corner"], {})[r["name"]] = r.get("value")
-    return out
+            seen.setdefault(r["corner"], {}).setdefault(r["name"], []).append(r.get("value"))
+    return {c: {n: v[0] if len(v) == 1 else f"written {len(v)} times" for n, v in rows.items()}
+            for c, rows in seen.items()}
 
 
 def extracted_text(data: dict, path: Path = PEX_NETLIST) -> str:

@@ -198,7 +198,7 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
     def write(mut=None):
         rows = [{"name": n, "corner": c, "value": bench_sps[c][n]} for c in cs for n in lnacheck.ROWS] + [gc]
         if mut:
-            rows = [mut(r) for r in rows]
+            rows = [m for r in rows for m in (lambda x: x if isinstance(x, list) else [x])(mut(r))]
         (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": rows}))
     write()
     args = ["--results", str(tmp_path), "--only", "lna", "--out", str(tmp_path / "check.json")]
@@ -216,6 +216,10 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
     assert lnacheck.main(args) == 1
     (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": []}))
     assert lnacheck.main(args) == 1
+    # a row written twice (the right value and the slip's): which one is the figure is not clear - a failure
+    write(lambda r: [r, dict(r, value=least[r["corner"]])] if r["name"] == "s11" else [r])
+    capsys.readouterr()
+    assert lnacheck.main(args) == 1 and "lna.s11 at typ (schematic): reported written 2 times" in capsys.readouterr().err
     assert lnacheck.main(["--results", str(tmp_path / "none"), "--only", "lna", "--out", str(tmp_path / "c.json")]) == 1
 
 
