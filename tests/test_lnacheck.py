@@ -166,6 +166,25 @@ def test_every_other_point_of_the_check_is_the_bench_s(check_sims, bench_sps):
     assert all(coarse[n] == pytest.approx(sp[n], rel=1e-5, abs=1e-3) for n in lnacheck.ROWS), coarse
 
 
+@pytest.mark.parametrize("row", lnacheck.ROWS)
+@pytest.mark.parametrize("side", [1, -1])
+def test_each_tolerance_passes_just_inside_and_fails_just_past(check_sims, gate, row, side):
+    """The check's agreement gate per row, on each side of the check's value at typical: 0.9 x the tolerance away
+    passes, 1.1 x fails."""
+    sim = check_sims["typ"]
+    ind, coarse = lnacheck.figures(sim), lnacheck.figures(sim, every=2)
+    lo, hi = min(ind[row], coarse[row]), max(ind[row], coarse[row])
+    tol = lnacheck.TOLERANCE[row].allowed(ind[row])
+    edge = hi if side > 0 else lo
+    seen = {}
+    for name, k in (("inside", 0.9), ("past", 1.1)):
+        v = edge + side * k * tol
+        rec = lnacheck.compare({row: v}, ind, "typ", "schematic", rows=(row,), coarse=coarse)[0]
+        seen[name] = (f"{v:.5g}", rec["ok"])
+    gate(f"LNA independent check lna.{row} ({'above' if side > 0 else 'below'} the check's value)",
+         f"{'+' if side > 0 else '-'}{tol:.3g}", *seen["inside"], *seen["past"])
+
+
 def test_the_gap_between_the_band_ends_exceeds_each_tolerance(check_sims):
     """Why the tolerances catch a min-for-max slip: at every sign-off corner the two ends of each band row lie
     further apart than the row's tolerance (measured on the check's own band)."""
