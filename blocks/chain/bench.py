@@ -237,7 +237,15 @@ def measure(c: Corner, freqs=None) -> dict:
                                      "by_harmonic": mix_nf["source_shares_by_harmonic"],
                                      "image_ratio_tran": mix_img["image_ratio"], "image_tran": mix_img},
                 lna_image=sp_img,
-                gain=min(v["gain_db"] for v in conv.values()), nf_max=max(out_nf.values()), idd=conv[freqs[len(freqs) // 2]]["idd_ma"])
+                **band_worst(conv, out_nf), idd=conv[freqs[len(freqs) // 2]]["idd_ma"])
+
+
+def band_worst(conv: dict, nfs: dict) -> dict:
+    """The chain rows' worst over their frequencies ({f: {gain_db}}, {f: NF dB}): the least gain, the greatest NF
+    (otrex.spec.worst, the end by the row's kind)."""
+    k = _spec.kinds("chain")
+    return dict(gain=_spec.worst([v["gain_db"] for v in conv.values()], k["gain"]),
+                nf_max=_spec.worst(list(nfs.values()), k["nf"]))
 
 
 def run(corners: list[Corner], short: bool = True) -> dict:
