@@ -245,10 +245,10 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   with row, corner, netlist, reported and independent value. Tolerances: gain, S11, S22 0.1 dB; S12 0.03 dB; NF
   0.01 dB; K, mu 3 %; idd 1 %; gain_change 0.02 dB - each below the least gap between a row's worst and best over
   the band at a sign-off corner (S12 0.098 dB, NF 0.031 dB: what a min-for-max slip moves a row by) and far above
-  the measured agreement (1e-6 dB on the bench's own points, S12 3e-4 dB; the check's every other point is the
+  the agreement measured at commit `3e2a0fb` (1e-6 dB on the bench's own points, S12 3e-4 dB; the check's every other point is the
   bench's, and the reported worst must lie between the check's worst on those points and on all of its points).
-  The check reproduces an outside bench (case c-lna-band-worst, `tests/fixtures/`) within 0.07 dB at the seven
-  corners. Every band, draw and corner reduction (the bench's band rows, Monte Carlo draws and yields, IIP3's worse
+  The check reproduces an outside bench (case c-lna-band-worst, `tests/fixtures/`) within 0.2 dB at the seven
+  corners (`tests/test_lnacheck.py`; 0.07 dB at `3e2a0fb`). Every band, draw and corner reduction (the bench's band rows, Monte Carlo draws and yields, IIP3's worse
   product and spacing, gain_change, the chain's three frequencies, a result written twice) goes through
   `otrex.spec.worst` / `spread` and has a test on unequal inputs in both orders (`tests/test_lnacheck.py`).
   **Not covered**: the LNA's IIP3 and the other blocks' rows have no second simulation of their own; the IIP3 and

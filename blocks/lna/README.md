@@ -98,7 +98,8 @@ conversion before they are compared (next section).
 ### Independent check (issue 31; `otrex/lnacheck.py`, `blocks/lna/tb_lna_check.spice`)
 
 Every per-corner row and gain_change is simulated again by the sign-off's `lnacheck` step (README, "Sign-off in
-CI") and compared with lna.json and lna_pex.json. Measured (`python -m otrex.lnacheck` on
+CI") and compared with lna.json and lna_pex.json on every CI run (a disagreement fails it). *History: the figures of
+the rest of this paragraph were measured at commit `3e2a0fb`:* measured (`python -m otrex.lnacheck` on
 `python -m otrex.benches --corners signoff --short --only lna` and `--only lna_pex`, 2026-12-17): 82 of 82 agree.
 On the bench's own points every row agrees within 1e-6 (dB, relative or mA), S12 within 3e-4 dB. The check's
 dense grid reads no band row worse than the bench's 13 points at any corner (each worst lies on a band edge); K is
