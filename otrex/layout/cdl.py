@@ -44,10 +44,10 @@ def _um(v: float) -> str:
     return f"{round(v * 1e6, 4):g}u"
 
 
-def read_subckt(spice: Path, name: str):
-    """(pins, defaults, instances) of subckt `name`; instances are (iname, nodes, model, params)."""
+def logical_lines(path: Path) -> list[str]:
+    """A SPICE/CDL file's statements: '+' continuation lines joined, blank and '*' comment lines left out."""
     lines, cur = [], ""
-    for raw in Path(spice).read_text().splitlines():
+    for raw in Path(path).read_text().splitlines():
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
@@ -59,6 +59,12 @@ def read_subckt(spice: Path, name: str):
         cur = s
     if cur:
         lines.append(cur)
+    return lines
+
+
+def read_subckt(spice: Path, name: str):
+    """(pins, defaults, instances) of subckt `name`; instances are (iname, nodes, model, params)."""
+    lines = logical_lines(spice)
     pins, defaults, inst, inside = None, {}, [], False
     for ln in lines:
         tok = ln.split()

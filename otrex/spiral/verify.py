@@ -360,19 +360,8 @@ def layout_labels(name: str) -> set:
 def read_cdl_names(cdl: Path) -> dict:
     """{SUBCKT: (pins, instances)} of an LVS schematic, upper case; instances are (name, nodes, subckt) of its X
     lines (the last positional token is the subckt). Only names are read (devices are the kit's business)."""
-    lines, cur = [], ""
-    for raw in Path(cdl).read_text().splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            cur += " " + s[1:]
-            continue
-        if cur:
-            lines.append(cur)
-        cur = s
-    if cur:
-        lines.append(cur)
+    from ..layout.cdl import logical_lines
+    lines = logical_lines(cdl)
     subckts, cur_name = {}, None
     for ln in lines:
         tok = [t for t in ln.upper().split() if "=" not in t and t != "/"]
