@@ -439,6 +439,13 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5,
     return out, merged
 
 
+def _port_order(port: tuple) -> tuple:
+    """A port piece's place in its net's port list: (layer, box, outline) - its geometry, never its node's name."""
+    _, kind, i, shape = port
+    b = shape.bbox()
+    return (i, b.left, b.bottom, b.right, b.top, kind, str(shape))
+
+
 def _pin_net(view: LvsView, name: str):
     """The layout net of pin `name`. Flattening keeps the spirals' IND labels (LA/LB, needed to extract them as
     inductors), so KLayout may name a pin 'LA,vdd': the pin is found by any of its comma-separated names."""
@@ -1488,6 +1495,13 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
         for w in wires:
             w.ports = [(al.find(nd), k, i, sh) for nd, k, i, sh in w.ports]
         notes.append(f"{len(merged)} overlapping terminal ports merged (shared metal of neighbouring devices)")
+    # every net's ports in an order of their geometry alone (layer, then the piece's box and outline): KLayout's LVS
+    # gives its devices in an order (and names) that changes from run to run, and a net's port 0 is the return of
+    # its partial-inductance fields (fields, the reference's clipping, the K lines kept at K_MIN) and carries the
+    # net's coupling C - in LVS order two extractions of one layout differed by up to 0.003 in k and 0.15 dB in the
+    # mixer's LO-IF leakage
+    for w in wires:
+        w.ports.sort(key=_port_order)
     for p, node in pports.items():
         if node != p:
             notes.append(f"pin {p}: no label on metal of its net - tied to the net's hub")
