@@ -375,8 +375,8 @@ _FIG = r"([-+−]?\d+(?:\.(\d+))?)"
 
 def stated_figures(p: Pending) -> dict:
     """The figures an entry's `measured` text states for the corners it lists, as (value, printed decimals):
-    'V (corner)' per corner, else one leading figure for an entry of one corner; 'not a number at ...' states NaN at
-    every corner it lists. {} when it states none that can be read that way (the long-set entries' prose)."""
+    'V (corner)' or 'not a number (corner)' per corner, else one leading figure for an entry of one corner; a text
+    that starts 'not a number at ...' states NaN at every corner it lists. {} when it states none that can be read that way (the long-set entries' prose)."""
     import re
     text = p.measured.strip()
     if text.startswith("not a number"):
@@ -386,6 +386,8 @@ def stated_figures(p: Pending) -> dict:
         m = re.search(_FIG + r"\s*(?:[A-Za-z%]+\s*)?\(" + re.escape(c) + r"\)", text)
         if m:
             out[c] = (float(m.group(1).replace("−", "-")), len(m.group(2) or ""))
+        elif re.search(r"not a number \(" + re.escape(c) + r"\)", text):
+            out[c] = (math.nan, 0)
     if not out and len(p.corners) == 1:
         m = re.match(_FIG, text)
         if m:
