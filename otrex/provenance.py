@@ -22,8 +22,8 @@ from . import ROOT
 
 #: what the figures of the simulated reports are a function of: the blocks (netlists, bench decks and drivers,
 #: layouts, locked spiral geometries), the spec and corner tables, and the shared code that simulates, extracts and
-#: judges. READMEs and the generator of the README tables are not inputs.
-_SIM = ("blocks/**/*.spice", "blocks/**/*.py", "blocks/**/*.json", "spec/*.toml", "otrex/spice.py",
+#: judges. READMEs, the generator of the README tables and the not-yet-met list (it judges no figure) are not inputs.
+_SIM = ("blocks/**/*.spice", "blocks/**/*.py", "blocks/**/*.json", "spec/spec.toml", "spec/corners.toml", "otrex/spice.py",
         "otrex/corners.py", "otrex/noise.py", "otrex/soa.py", "otrex/runs.py", "otrex/blocks.py",
         "otrex/benches/*.py", "otrex/spiral/*.py", "otrex/mixnoise.py")
 REPORT_INPUTS = {
