@@ -439,6 +439,12 @@ def terminal_ports(view: LvsView, wires: list[WireNet], grow_um: float = 0.5,
     return out, merged
 
 
+def _device_order(view: LvsView, d) -> tuple:
+    """A device's place in the extracted netlist: its class, then its extent's box (lower left first)."""
+    b = device_box(view, d).bbox()
+    return (d.device_class().name, b.left, b.bottom, b.right, b.top)
+
+
 def _port_order(port: tuple) -> tuple:
     """A port piece's place in its net's port list: (layer, box, outline) - its geometry, never its node's name."""
     _, kind, i, shape = port
@@ -1545,13 +1551,16 @@ def extract(gds: Path, top: str, lvsdb: Path, pins: list[str], subckt: str, work
         for w in wires:
             for node, *_ in w.ports:
                 al.join(w.ports[0][0], node, keep=main.get(w.lvs_net, w.ports[0][0]))
-    # devices
+    # devices, in the order of their class and place and named by it: KLayout's LVS gives them in an order (and with
+    # names) that changes from run to run, and the kit's mismatch draws (`*_mismatch`, Monte Carlo) go to the
+    # instances in netlist order - in LVS order the extracted mixer's worst-of-Monte-Carlo LO-IF leakage moved by
+    # 0.15 dB between two extractions of one layout
     lines = []
-    for d in view.circuit.each_device():
+    for k, d in enumerate(sorted(view.circuit.each_device(), key=lambda d: _device_order(view, d))):
         cls = d.device_class().name
         params = {p.name: d.parameter(p.name) for p in d.device_class().parameter_definitions()}
         nodes = {t.name: tports.get((d.expanded_name(), t.name)) for t in d.device_class().terminal_definitions()}
-        nm = re.sub(r"[^A-Za-z0-9_]", "_", d.expanded_name())
+        nm = f"_{k + 1}"
         if cls == "inductor":
             if not spirals:
                 raise PexError("the layout holds an inductor but no spiral models were given")
