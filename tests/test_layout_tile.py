@@ -212,16 +212,33 @@ def test_a_block_older_than_its_sources_is_rebuilt(tmp_path, monkeypatch):
     """The tile is never assembled from a block drawn by an older script: a GDS older than the block's layout.py
     (or netlist, or the shared layout helpers) is stale, a newer one is not."""
     import os
+    import shutil
     gds, cdl = T.block_files("mixer")
     if T.stale("mixer"):
         T.build_block("mixer")
+    # judged on copies (mtimes kept): other test workers read and rebuild build/layout/mixer meanwhile. The copy is
+    # aged to just before the newest source (an hour back from its own time passed only where a source had been
+    # edited within the hour, as in a fresh clone)
+    g2, c2 = tmp_path / gds.name, tmp_path / cdl.name
+    shutil.copy2(gds, g2)
+    shutil.copy2(cdl, c2)
+    files = T.block_files
+    monkeypatch.setattr(T, "block_files", lambda key: (g2, c2) if key == "mixer" else files(key))
     assert not T.stale("mixer")
     src = T.block_sources("mixer")
     assert any(p.name == "layout.py" for p in src) and any(p.name == "mixer.spice" for p in src)
-    old = min(gds.stat().st_mtime, cdl.stat().st_mtime)
-    try:
-        os.utime(gds, (old - 3600, old - 3600))
-        assert T.stale("mixer")
-    finally:
-        T.build_block("mixer")
-    assert not T.stale("mixer")
+    newest = max(p.stat().st_mtime for p in src)
+    os.utime(g2, (newest - 10, newest - 10))            # drawn before its newest source was written
+    assert T.stale("mixer")
+    # ensure_blocks rebuilds it (the build is recorded here; it writes the copies anew)
+    built = []
+
+    def build(key):
+        built.append(key)
+        if key == "mixer":
+            shutil.copy2(gds, g2)
+            os.utime(g2)
+            os.utime(c2)
+    monkeypatch.setattr(T, "build_block", build)
+    T.ensure_blocks()
+    assert "mixer" in built and not T.stale("mixer")
