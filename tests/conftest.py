@@ -13,6 +13,16 @@ sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 
 
+def md_table(text: str) -> list[dict]:
+    """The first markdown table of `text` (a checker's case fixture) as one {column head: cell} per body line."""
+    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
+    if not lines:
+        raise ValueError("no markdown table in the text")
+    split = lambda ln: [c.strip() for c in ln.strip().strip("|").split("|")]   # noqa: E731
+    head = split(lines[0])
+    return [dict(zip(head, split(ln))) for ln in lines[1:] if not set(ln) <= set("|-: ")]
+
+
 # ------------------------------------------------------------------------------------------ the gate table
 # Every gate test records its limit and the value just inside (must pass) and just past (must fail) it; at the end
 # of the session the records are written to build/gates/gates.md (make gates copies it to reports/gates.md).

@@ -18,6 +18,7 @@ import pytest
 
 from otrex import BUILD, ROOT, corners, spice
 from otrex.benches import chain, lna, mixer
+from conftest import md_table
 
 CASE = "c-chain-image-nf"
 FIXTURE = ROOT / "tests" / "fixtures" / CASE / "README.md"
@@ -131,13 +132,9 @@ def test_mixer_source_shares_against_its_own_transients():
 # --------------------------------------------------------------------------------------- the checker's case
 def case_table() -> dict:
     """{quantity: {corner: value}} from the fixture's markdown table."""
-    rows = [ln for ln in FIXTURE.read_text().splitlines() if ln.startswith("|")]
-    head = [x.strip() for x in rows[0].strip("|").split("|")]
-    out = {}
-    for ln in rows[2:]:
-        cells = [x.strip() for x in ln.strip("|").split("|")]
-        out[cells[0]] = {h: float(v) for h, v in zip(head[1:], cells[1:])}
-    return out
+    rows = md_table(FIXTURE.read_text())
+    first = next(iter(rows[0]))
+    return {r[first]: {h: float(v) for h, v in r.items() if h != first} for r in rows}
 
 
 def case_value(table: dict, pattern: str, corner: str) -> float:

@@ -12,6 +12,7 @@ import pytest
 
 from otrex import BUILD, ROOT, corners, faults, spec
 from otrex.benches import lna
+from conftest import md_table
 
 TYP = corners.get("typ")
 ROWS = [r for r in spec.load_table() if r.block == "lna" and r.bench == "lna"]   # lna.yield: the Monte Carlo bench
@@ -100,15 +101,8 @@ HALF_COLUMNS = {"s11": "S11 worst (dB)", "nf": "NF 290 K worst (dB)", "iip3": "I
 
 def _case_table(text: str) -> dict:
     """{corner: {row: value or None ('not run')}} from the case's markdown table."""
-    lines = [ln for ln in text.splitlines() if ln.startswith("|")]
-    head = [h.strip() for h in lines[0].strip("|").split("|")]
-    out = {}
-    for ln in lines[2:]:
-        cells = [x.strip() for x in ln.strip("|").split("|")]
-        rec = dict(zip(head, cells))
-        out[rec["corner"]] = {row: (None if rec[col] == "not run" else float(rec[col]))
-                              for row, col in HALF_COLUMNS.items()}
-    return out
+    return {rec["corner"]: {row: (None if rec[col] == "not run" else float(rec[col]))
+                            for row, col in HALF_COLUMNS.items()} for rec in md_table(text)}
 
 
 def test_the_half_input_fixture_is_the_case_verbatim():

@@ -17,6 +17,7 @@ import pytest
 from otrex import BUILD, ROOT, corners, lnacheck, montecarlo, spec
 from otrex.benches import chain
 from otrex.benches import lna
+from conftest import md_table
 
 CASE_NAME = "c-lna-band-worst"
 FIXTURE = ROOT / "tests" / "fixtures" / CASE_NAME / "README.md"
@@ -62,13 +63,8 @@ def _reported(sp: dict) -> dict:
 
 # ------------------------------------------------------------------------------- the outside bench's table
 def _case_table(text: str) -> dict:
-    lines = [ln for ln in text.splitlines() if ln.startswith("| ")]
-    head = [h.strip() for h in lines[0].strip("|").split("|")]
-    out = {}
-    for ln in lines[1:]:
-        cells = [c.strip() for c in ln.strip("|").split("|")]
-        out[cells[0]] = {h: float(v) for h, v in zip(head[1:], cells[1:])}
-    return out
+    """{corner: {column: value}} from the case's markdown table."""
+    return {r["corner"]: {h: float(v) for h, v in r.items() if h != "corner"} for r in md_table(text)}
 
 
 def test_the_fixture_is_the_case_verbatim():
