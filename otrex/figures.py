@@ -579,11 +579,8 @@ def differences(stated: str, measured: str) -> list[str]:
             if _tokens(a)[0] != _tokens(b)[0]:
                 return [f"line {i + 1}: stated '{a.strip()}', measured '{b.strip()}'"]
         return [f"{len(sl)} lines stated, {len(ml)} measured"]
-    out = []
-    for (a, d), (b, _) in zip(ns, nm):
-        if abs(a - b) > 10.0 ** -d * 1.0001:
-            out.append(f"stated {a:.{d}f}, measured {b:.{d}f}")
-    return out
+    from .spec import stated_differs          # the one rule for a stated figure against the run's
+    return [f"stated {a:.{d}f}, measured {b:.{d}f}" for (a, d), (b, _) in zip(ns, nm) if stated_differs((a, d), b)]
 
 
 def render(name: str, res: Results) -> str:
