@@ -33,13 +33,14 @@ import json
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import BLOCKS, BUILD
+from . import crosscheck as _cc
 from . import spice
+from .crosscheck import CheckError, Tolerance, end, message, reported_rows, table  # noqa: F401 (the LNA check's names)
 from . import spec as _spec
 from .corners import Corner, get as get_corner
 from .noise import K_B, kelvin, nf_to_t0
@@ -68,21 +69,6 @@ ACROSS = "gain_change"
 #: publishes the latest as build/pex/<block>/<top>_pex.spice)
 PEX_BENCH = "lna_pex"
 PEX_NETLIST = BUILD / "pex" / "lna" / "otrex_lna_pex.spice"
-
-
-class CheckError(RuntimeError):
-    pass
-
-
-@dataclass(frozen=True)
-class Tolerance:
-    """|reported - independent| allowed: the larger of `abs` and `rel` x |independent|."""
-    abs: float
-    rel: float = 0.0
-    why: str = ""
-
-    def allowed(self, independent: float) -> float:
-        return max(self.abs, self.rel * abs(independent))
 
 
 #: How far the bench and the check may differ, and why. The two simulate the same circuit by different analyses.
@@ -119,18 +105,6 @@ TOLERANCE = {
 
 
 # ------------------------------------------------------------------------------------------------ reductions
-def end(values, sense: str) -> float:
-    """The least ('least') or the greatest ('greatest') of `values`; a NaN among them gives NaN (never skipped)."""
-    a = np.asarray(values, dtype=float).ravel()
-    if a.size == 0:
-        raise CheckError("no values to reduce")
-    if sense == "least":
-        return float(np.min(a))
-    if sense == "greatest":
-        return float(np.max(a))
-    raise CheckError(f"sense must be 'least' or 'greatest', not {sense!r}")
-
-
 def grid(rows) -> tuple:
     """The one frequency condition (Hz) of `rows` (spec/spec.toml f_ghz); CheckError when they differ."""
     b = {_spec.frequencies("lna", n) for n in rows}
@@ -291,58 +265,12 @@ def best(sim: dict) -> dict:
 # ------------------------------------------------------------------------------------------------ comparison
 def compare(reported: dict, independent: dict, corner: str, netlist_name: str, rows=ROWS,
             coarse: dict | None = None) -> list[dict]:
-    """One record per row of `rows`: reported (the results file) against independent (figures()), within TOLERANCE.
-    `coarse` (figures(sim, every=2)): the check's worst over every other point of its grids - the bench's grid (13 of
-    the 25 band points, 25 of the 50 per decade). A worst that falls between two of those points is read deeper on
-    the dense grid than on the coarse one; the reported figure must then lie between the two, within the tolerance.
-    A row missing from either, or not a finite number, fails."""
-    out = []
-    for n in rows:
-        a, b = reported.get(n), independent.get(n)
-        bc = (coarse or {}).get(n, b)
-        rec = dict(row=f"lna.{n}", corner=corner, netlist=netlist_name, reported=a, independent=b,
-                   independent_coarse=bc)
-        try:
-            a, b, bc = float(a), float(b), float(bc)
-        except (TypeError, ValueError):
-            out.append({**rec, "ok": False, "why": a if isinstance(a, str) else "missing"})
-            continue
-        if not all(math.isfinite(x) for x in (a, b, bc)):
-            out.append({**rec, "ok": False, "why": "not a number"})
-            continue
-        tol = TOLERANCE[n].allowed(b)
-        lo, hi = min(b, bc), max(b, bc)
-        diff = a - hi if a > hi else a - lo if a < lo else 0.0
-        ok = abs(diff) <= tol
-        span = f"{b:.4g}" if lo == hi else f"{lo:.4g} ... {hi:.4g}"
-        note = ""
-        if ok and abs(b - bc) > tol:
-            note = (f"the check's dense grid reads {b:.4g} between the bench's points ({bc:.4g} on them): the bench's "
-                    "grid misses the deepest point")
-        out.append({**rec, "diff": diff, "tolerance": tol, "ok": ok, "note": note,
-                    "why": "" if ok else f"differs by {diff:+.4g} from {span} (tolerance {tol:.3g})"})
-    return out
-
-
-def message(r: dict) -> str:
-    def f(x):
-        return f"{x:.4g}" if isinstance(x, (int, float)) else str(x)
-    grid = ""
-    if isinstance(r.get("independent_coarse"), (int, float)) and r["independent_coarse"] != r.get("independent"):
-        grid = f" ({f(r['independent_coarse'])} on the bench's grid)"
-    return (f"{r['row']} at {r['corner']} ({r['netlist']}): reported {f(r['reported'])}, independent "
-            f"{f(r['independent'])}{grid}: {r['why']}")
-
-
-def reported_rows(data: dict) -> dict:
-    """{corner: {row: value}} of a results file's LNA rows ("across" for gain_change). A row written more than once
-    at a corner is given as the text 'written N times' (compare fails it: which one is the figure is not clear)."""
-    seen: dict = {}
-    for r in data.get("rows", []):
-        if r.get("corner") in data.get("corners", []) + ["across"]:
-            seen.setdefault(r["corner"], {}).setdefault(r["name"], []).append(r.get("value"))
-    return {c: {n: v[0] if len(v) == 1 else f"written {len(v)} times" for n, v in rows.items()}
-            for c, rows in seen.items()}
+    """One record per LNA row of `rows` (otrex.crosscheck.compare, TOLERANCE): reported (the results file) against
+    independent (figures()). `coarse` (figures(sim, every=2)): the check's worst over every other point of its grids
+    - the bench's grid (13 of the 25 band points, 25 of the 50 per decade). A worst that falls between two of those
+    points is read deeper on the dense grid than on the coarse one; the reported figure must then lie between the
+    two, within the tolerance."""
+    return _cc.compare("lna", reported, independent, corner, netlist_name, TOLERANCE, rows, coarse)
 
 
 def extracted_text(data: dict, path: Path = PEX_NETLIST) -> str:
@@ -407,18 +335,6 @@ def check_bench(bench: str, results_dir: Path = RESULTS) -> list[dict]:
             continue
         out += compare(rep.get(c, {}), ind[0], c, netlist_name, coarse=ind[1])
     return out
-
-
-def table(records: list[dict]) -> str:
-    lines = [f"{'row':16} {'corner':12} {'netlist':10} {'reported':>10} {'independent':>12} {'(bench grid)':>12} "
-             f"{'diff':>9} {'tol':>7}  verdict"]
-    for r in records:
-        fmt = lambda x: f"{x:.4g}" if isinstance(x, float) else "-"   # noqa: E731
-        lines.append(f"{r['row']:16} {r['corner']:12} {r['netlist']:10} {fmt(r.get('reported')):>10} "
-                     f"{fmt(r.get('independent')):>12} {fmt(r.get('independent_coarse')):>12} "
-                     f"{fmt(r.get('diff')):>9} {fmt(r.get('tolerance')):>7}  "
-                     f"{'agree' if r['ok'] else 'DISAGREE: ' + r['why']}")
-    return "\n".join(lines)
 
 
 def main(argv=None) -> int:

@@ -11,6 +11,8 @@ Steps (each a flow command of its own, run in this order; the corners come from 
   extracted   those blocks on their extracted netlists at the corners of [signoff] (lna_pex, mixer_pex)
   lnacheck    every per-corner LNA figure of lna.json and lna_pex.json against an independent simulation (its own
               deck, analyses, grids and post-processing: otrex/lnacheck.py); a disagreement fails the sign-off
+  crosscheck  the same for the other blocks: every blocks/<block>/check.py against its results files
+              (otrex/crosscheck.py); a disagreement fails the sign-off
   tile        the front-end tile: kit DRC + LVS, the area row
   spec        the spec check with --signoff: a row missing at a sign-off corner fails; the not-yet-met list is printed
 
@@ -41,6 +43,7 @@ def steps() -> list[tuple[str, list[str]]]:
         ("extracted", ["-m", "otrex.benches", "--corners", "signoff", "--only",
                        ",".join(n for b in pex for n in b.pex_benches)]),
         ("lnacheck", ["-m", "otrex.lnacheck", "--only", "lna,lna_pex"]),
+        ("crosscheck", ["-m", "otrex.crosscheck"]),
         ("tile", ["-m", "otrex.layout.tile"]),
     ]
 
