@@ -18,7 +18,7 @@ MC_RUNS    ?= 200
 .DEFAULT_GOAL := all
 SPIRAL_MODELS := build/spirals/spirals.json
 # The blocks are the folders of blocks/ (otrex/blocks.py): each holds <block>.spice, bench.py, README.md and, when it
-# is laid out by itself, layout.py. Nothing lists them by hand: a new folder is a new block for every target.
+# is laid out by itself, layout.py. No list of them is kept: a new folder is a new block for every target.
 # BLOCK=<block> runs a block-wise target for that block only (make layout BLOCK=lna); empty: every block.
 BLOCK      ?=
 FLOW       := $(PY) -m otrex.flow

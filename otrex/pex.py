@@ -59,7 +59,7 @@ this kit. So each tool does only what it does right:
   area-capacitance spread through the ITF stack, otrex.spiral.stack.c_factor).
 
 The result is one ngspice subcircuit with the block's pins. `prove` helpers live in tests/test_pex.py: devices-only
-extraction reproduces the schematic; R and C of a straight wire match hand calculation.
+extraction reproduces the schematic; R and C of a straight wire match their closed-form values.
 """
 from __future__ import annotations
 

@@ -65,7 +65,7 @@ def test_a_figure_that_the_run_no_longer_produces_fails_the_check(tmp_path):
     # the run now measures the typical NF 0.134 dB lower (the README's 1.269 against 1.135 of issue 29, mirrored)
     problems = figures.process([f], _results(tmp_path, nf_typ=1.001), write=False)
     assert problems and "stated 1.135, measured 1.001" in problems[0]
-    # a README edited by hand past the measured figure fails too, either sign
+    # a README whose figure was edited past the measured figure fails too, either sign
     for stated in ("1.137", "1.133"):
         f2 = tmp_path / "b.md"
         f2.write_text(f.read_text().replace("| 1.135 |", f"| {stated} |"))

@@ -1,4 +1,4 @@
-"""Parasitic extraction (otrex.pex) proven on structures whose R and C are known by hand, and on a small cell of
+"""Parasitic extraction (otrex.pex) proven on structures whose R and C are known in closed form, and on a small cell of
 kit devices (tests/cases/pex_cell.py) whose extraction must give back its schematic's devices; planted faults."""
 import math
 import re

@@ -183,7 +183,7 @@ def real(tmp_path_factory):
 
 
 def test_rf_nets_hand_c_to_ground_matches_the_extraction(real):
-    """Every RF net's C to ground (substrate + vss) by hand and extracted agree within NET_TOL."""
+    """Every RF net's C to ground (substrate + vss) from the closed-form model and extracted agree within NET_TOL."""
     _, e, h, names = real
     rows = pc.compare_lna(h, names, e.text)
     assert set(rows) == set(pc.LNA_RF_NETS)

@@ -214,7 +214,7 @@ def hand_values(g: Geometry, pl, m) -> dict:
     out["R_sub_model_parallel"] = m.Rp1 * m.Rp2 / (m.Rp1 + m.Rp2)
     out["f_sub_hand"] = 1 / (2 * math.pi * st.RHO_SUB[1] * st.ER_SI * calc.EPS0)
     out["f_sub_model"] = 1 / (2 * math.pi * m.Rp1 * m.Csub1)
-    # self-resonance by hand: L (Wheeler; loop for one turn) with the node capacitance at b grounded, above f_sub:
+    # self-resonance in closed form: L (Wheeler; loop for one turn) with the node capacitance at b grounded, above f_sub:
     # Cf + (C_sub/2 in series with the substrate C of one end)
     r_end = 2 * out["R_sub_ring"]
     c_si_end = st.RHO_SUB[1] * st.ER_SI * calc.EPS0 / r_end
@@ -370,7 +370,7 @@ def validation(recs: list) -> list:
           "One model per RC corner of spec/corners.toml ([rc.*]: metal R level, dielectric C level; the process "
           "corners name their pair, and the benches include the pair's model from build/spirals/models/<rc>/). "
           f"The temperature is the simulation's: tc1 = {tc * 1e6:.0f} ppm/K (TopMetal2; TopMetal1 "
-          f"{st.TC1['TopMetal1'] * 1e6:.0f}) on the ladder's resistors. Hand check of the TC: R_dc(T) = "
+          f"{st.TC1['TopMetal1'] * 1e6:.0f}) on the ladder's resistors. Closed-form check of the TC: R_dc(T) = "
           "R_metal (1 + tc1 (T - 27)) + R_vias. C factors of the dielectric levels: "
           f"min {st.c_factor('min'):.3f}, max {st.c_factor('max'):.3f} (stack.c_factor); TopMetal2 sheet "
           f"{st.sheet('TopMetal2', 'min') * 1e3:g} / {st.sheet('TopMetal2') * 1e3:g} / "

@@ -92,7 +92,7 @@ class Model:
     C_gap: float = 0.0
     Cf_overlap: float = 0.0
     Cf_turns: float = 0.0
-    geo: dict = field(default_factory=dict)   # outline perimeters, gap lengths (um) for the hand checks
+    geo: dict = field(default_factory=dict)   # outline perimeters, gap lengths (um) for the closed-form checks
 
     def as_dict(self):
         return asdict(self)

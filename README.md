@@ -7,8 +7,8 @@ ngspice, KLayout and Magic.
 
 ## The data path
 
-Every figure flows one way; nothing downstream writes back upstream (a proposal such as `make recentre` is drawn
-into the netlist by hand, and the path is run again):
+Every figure flows one way; nothing downstream writes back upstream (a proposal such as `make recentre` is written
+into the netlist as an edit of the block's `.spice` file - no command writes it there - and the path is run again):
 
 ```
 sizing ──▶ netlist ──▶ bench ──▶ spec ──▶ layout ──▶ LVS ──▶ extraction ──▶ re-bench ──▶ views
@@ -172,7 +172,7 @@ position:
   TopMetal1 and TopVia2 over MIM and the plate net's TopMetal2 over it but for a 2 µm strip along the plate's edge,
   whose fringe out past the plate is real - the cap_cmim model carries the plate).
 The extraction is proven on each layout: its devices-only form reproduces the schematic's rows at typical
-(`tests/test_postlayout.py`); R, L and C are checked against hand calculation on known structures.
+(`tests/test_postlayout.py`); R, L and C are checked against closed-form values on known structures.
 
 **Wire C cross-check** (issue 15 C, `otrex/pexcheck.py`, `tests/test_pex_c.py`): our own hand model of every net's C
 from the layout geometry, by another code path than Magic: area to the first metal below (or the substrate) as
@@ -210,9 +210,9 @@ run); the figures below are generated from the LNA as the sign-off extracts it (
 the check's first run found rfin at +110.8 % (hand 26.13 fF, extracted 55.08 fF) and c2 at +16.0 %: Magic's copy kept
 the TopVia2 array on XCIN's top plate with the TopMetal1 removed (41.05 fF of rfin to substrate where the hand model
 had 10.85, and 130.75 fF of rfin–g1 coupling; vdd–vss 270 fF at XCDD; c2's excess the same effect at XCO). With
-TopVia2 over MIM also left out of Magic's copy, rfin read 23.00 fF (−12 %): that variant was a local edit of
-`otrex/pex.py`'s wires-only copy, run by hand with `python -m otrex.pexcheck` and not committed - nothing in the flow
-runs it. What landed: part B leaves each MIM's top-plate stack (TopMetal1, TopVia2, the plate net's TopMetal2) out
+TopVia2 over MIM also left out of Magic's copy, rfin read 23.00 fF (−12 %): that variant was an uncommitted edit of
+`otrex/pex.py`'s wires-only copy (TopVia2 over MIM left out), measured with `python -m otrex.pexcheck` - no flow
+command runs it. What landed: part B leaves each MIM's top-plate stack (TopMetal1, TopVia2, the plate net's TopMetal2) out
 of Magic's copy, and `3ebdb23` keeps a 2 µm TopMetal2 strip along the plate's edge. On 2 cores the check took 2.6 s when the sign-off's extraction was cached (the stub test
 15.9 s, the file 19 s; measured at `0c766db`).
 klayout-pex's 2.5D mode was not used: it needs its own Python 3.12 venv from PyPI in

@@ -54,7 +54,7 @@ Each part of the model (otrex/spiral/model.py) beside an independent hand value 
 
 ## RC corners and temperature
 
-One model per RC corner of spec/corners.toml ([rc.*]: metal R level, dielectric C level; the process corners name their pair, and the benches include the pair's model from build/spirals/models/<rc>/). The temperature is the simulation's: tc1 = 3800 ppm/K (TopMetal2; TopMetal1 3700) on the ladder's resistors. Hand check of the TC: R_dc(T) = R_metal (1 + tc1 (T - 27)) + R_vias. C factors of the dielectric levels: min 0.793, max 1.205 (stack.c_factor); TopMetal2 sheet 7.5 / 11 / 14.5 mOhm/sq.
+One model per RC corner of spec/corners.toml ([rc.*]: metal R level, dielectric C level; the process corners name their pair, and the benches include the pair's model from build/spirals/models/<rc>/). The temperature is the simulation's: tc1 = 3800 ppm/K (TopMetal2; TopMetal1 3700) on the ladder's resistors. Closed-form check of the TC: R_dc(T) = R_metal (1 + tc1 (T - 27)) + R_vias. C factors of the dielectric levels: min 0.793, max 1.205 (stack.c_factor); TopMetal2 sheet 7.5 / 11 / 14.5 mOhm/sq.
 
 | spiral | RC corner @ T | R_dc ohm (hand) | R(f0) ohm | Q(f0) | L_eff(f0) nH | SRF GHz |
 |---|---|---|---|---|---|---|

@@ -553,7 +553,7 @@ long set: S22 failed at every wcs corner, S11 at wcs/1.6 V and 1.8 V/125 C; ever
 
 ### Post-layout re-centring study of the previous design (measured on its extracted netlist; led to R_o)
 
-*History: measured at commit `a192d71` with the extracted bench (`make pex`) with one parasitic taken out of the netlist at a time, by hand (no flow command runs these variants); superseded - the current figures are the generated tables of "Measured at this commit" above.*
+*History: measured at commit `a192d71` with the extracted bench (`make pex`) on copies of the extracted netlist, each with one parasitic deleted (edited copies; no flow command runs these variants); superseded - the current figures are the generated tables of "Measured at this commit" above.*
 
 Taking one parasitic out of the extracted netlist at a time (wcs/1.6 V/125 C unless said):
 - c1 line inductance (0.18 nH, Q1 collector -> Q2 emitter, ~265 um): without it worst S11 -9.49 -> **-11.63 dB**,

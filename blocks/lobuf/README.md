@@ -355,7 +355,8 @@ Fix: the Metal5 stub from XC1's plate and the Metal5 pad on top of i1's riser st
 1.7 µm TopMetal1 strap with one TopVia1 at each end, just below the cap (`Builder.cap(..., jumper=True)`). While
 Metal1-Metal5 are etched, the gates see only their own route; the plate joins when TopMetal1 is made, and only the
 strap's TopMetal1 counts at that step. *History: measured at commit `e87e540` with the kit deck
-(`run_drc.py --antenna`, Ant.b lowered by hand to probe the ratio; not part of the flow); superseded - the current
+(`run_drc.py --antenna`, with a copy of the deck whose Ant.b limit was edited
+lower to probe the ratio; no flow command runs that copy); superseded - the current
 verdict is the table above.* i1's cumulative ratio was 11.5 through Metal5 and 13.6 through TopMetal1/TopMetal2
 (limit 200; was 204.1). DRC 0 items, LVS match; cell size unchanged then (213.9 × 72.4 µm, before the guard ring).
 

@@ -194,8 +194,8 @@ generated tables above.*
   I_REF = 1.5 mA · (T/300.15 K)^0.3 (the milestone-1 bias law). Its current is not counted in mixer.idd.
 - Transient: 6 ns, fixed 4 ps step, first 4 ns discarded (4 τ of the LO coupling, τ = 1 ns), last 2 ns
   (4 periods of 500 MHz) transformed with a rectangular window; RF, LO, IF, 2 LO all fall on exact bins. Checked
-  once, at commit `ad6b423` by hand-edited runs of the bench (not part of the flow), against 12 ns / 2 ps / 4 ns
-  windows: gain identical to 0.001 dB, feedthrough to < 0.4 dB.
+  once, at commit `ad6b423`, by runs of the bench with its transient length, step and window edited to 12 ns / 2 ps /
+  4 ns (uncommitted edits; no flow command repeats them): gain identical to 0.001 dB, feedthrough to < 0.4 dB.
 - **mixer.conv_gain** = 20 log10(|V_IF,diff(1 GHz)| / (E/2)): IF differential voltage over the voltage a matched
   50 Ω port would have (available-voltage reference, so an input mismatch costs gain only through the match).
   extra also gives the node-referred gain 20 log10(|V_IF,diff| / |V_rfin|) and S11 from the same transient.
@@ -286,8 +286,8 @@ at 27 °C (extra.nf.validation of build/results/mixer.json):
 Result (frozen-LO, K = 32): the bench computes it at typical only; the current figure at both references is in
 the generated table "mixer.extra" above (extra["nf_ssb_db"], 290 K); 3 dB of it is the resistive input termination.
 
-*History: measured at commit `8326310` with the bench's `mixer_nf` called at the three corners by hand (the bench
-runs typ only); superseded - the current typical figure is the generated table above.* Source at the circuit
+*History: measured at commit `8326310` with the bench's `mixer_nf` called at the three corners from a Python prompt (the bench
+runs typ only; no flow command repeats it); superseded - the current typical figure is the generated table above.* Source at the circuit
 temperature → referred to 290 K: typ 14.394 → 14.532 dB, wcs 1.6 V 125 °C 14.916 → 16.211 dB, wcs 2.0 V −40 °C
 14.622 → 13.754 dB (r = 2.19 / 2.12 / 2.19).
 
@@ -380,8 +380,8 @@ Floorplan (x = 0 is the symmetry axis):
   `make drc` / `python -m otrex.flow layout mixer` run the kit DRC, LVS and the ring check only). It runs on the
   front-end tile, which holds this cell as drawn here: `make tile` (also the sign-off's tile step) fails on any
   TM2.bR violation, and tests/test_layout_tile.py `test_tile_drc_clean` asserts none; at this commit it reports 0.
-  The TopMetal2 nets were drawn ≥ 6 µm apart; that spacing was checked by hand at commit `4e3f320` and no command
-  of the flow checks it beyond TM2.bR.
+  The TopMetal2 nets were drawn ≥ 6 µm apart; no command checks that spacing (at commit `4e3f320` or since) beyond
+  the kit's TM2.bR.
 
 Verdict with the kit decks (`run_drc.py` main + extra + antenna rules, no density; `run_lvs.py --run_mode=deep`):
 **DRC 0 items, LVS match** (6 npn13G2, 10 rppd, 9 cap_cmim; the parallel CB2A/B and CEA/B pairs extract as m = 2),
