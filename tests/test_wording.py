@@ -11,29 +11,32 @@ from __future__ import annotations
 
 import re
 import subprocess
+from pathlib import Path
 
 from otrex import ROOT
 
-#: phrases that say a person did something (the patterns are split so that this file does not match itself)
+#: phrases that say a person did something
 PERSON_ACTS = [
-    r"\bby " + r"hand\b",
-    r"\bmanual" + r"ly\b",
-    r"\bby " + r"eye\b",
-    r"\beye" + r"ball",
+    r"\bby hand\b",
+    r"\bmanually\b",
+    r"\bby eye\b",
+    r"\beyeball",
     r"\bhand[- ](?:edit|tun|pick|check|made|drawn|writ|copi|typ|count|enter|comput|calcul|adjust|chos|plac|select|run)",
-    r"\bhand" + r"written\b",
-    r"\bby " + r"inspection\b",
-    r"\b(?:we|I) (?:ran|checked|edited|tried|measured|tuned|looked|did|saw|verified|ran)\b",
+    r"\bhandwritten\b",
+    r"\bby inspection\b",
+    r"\b(?:we|I) (?:ran|checked|edited|tried|measured|tuned|looked|did|saw|verified)\b",
 ]
 #: a generated file's "do not edit by hand" marker is an instruction to the reader
-ALLOWED = [re.compile(r"do not edit by " + r"hand", re.I)]
+ALLOWED = [re.compile(r"do not edit by hand", re.I)]
 TEXT = (".md", ".py", ".spice", ".toml", ".tcl", ".txt", ".cfg", ".sh", ".lef", ".sym", ".sch")
 
 
 def tracked_text_files():
     out = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, check=True).stdout.decode()
     files = [ROOT / f for f in out.split("\0") if f]
-    return [f for f in files if f.suffix in TEXT or f.name in ("Makefile", "run", ".gitignore")]
+    # this file holds the phrases themselves, as inputs of the test below: it is the one file not read
+    return [f for f in files if (f.suffix in TEXT or f.name in ("Makefile", "run", ".gitignore"))
+            and f.resolve() != Path(__file__).resolve()]
 
 
 def person_acts(text: str) -> list[tuple[int, str]]:
