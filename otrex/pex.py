@@ -1754,7 +1754,7 @@ def run_block(block: str, top: str, gds: Path, cdl: Path, out_dir: Path, with_r:
             _runs.write_atomic(Path(out_dir).parent / out.name, e.text)
             return out, e
         flat = flatten(gds, top, work / f"{top}_flat.gds")
-        r = verify.lvs(flat, cdl, top, work / "lvs_flat")
+        r = verify.lvs(flat, cdl, top, work / "lvs_flat", flattened_from=gds)
         if not r.passed:
             raise PexError(f"LVS of the flattened {block} layout fails ({'; '.join(r.detail[:4])}): fix the layout "
                            f"before extracting (see {r.run_dir})")

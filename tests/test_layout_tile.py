@@ -6,7 +6,8 @@ Slow (kit DRC + LVS of the whole tile and four planted faults, one shared fixtur
 DRC-clean (antenna rules included) and LVS-clean; rf1 left unrouted (a net opened) -> LVS fails; lop/lon swapped
 at the mixer -> LVS fails; vbl and vcas bridged in the channel (a net shorted) -> LVS fails; the mixer drawn with
 RE1 9 um wide against 10 um (a device mis-sized) -> LVS fails on that device; the tile's schematic with its ports
-ifp and ifn exchanged (a relabelling the kit's topological compare calls a match) -> LVS fails on the names.
+ifp and ifn exchanged (a relabelling the kit's topological compare calls a match) -> LVS fails on the names; the
+tile's GDS without its ifn text (a port with no pin) -> LVS fails.
 """
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -127,6 +128,9 @@ def runs(real, tmp_path_factory):
     from tests.cases.net_exchange import exchange
     names = base / "ifp_ifn_names.cdl"
     names.write_text(exchange(c.read_text(), T.TOP, "ifp", "ifn"))
+    from tests.cases.drop_pin import drop_text
+    no_ifn = base / "no_ifn_pin.gds"
+    assert drop_text(g, T.TOP, "ifn", no_ifn) == 1
     with ThreadPoolExecutor(2) as ex:
         jobs = {"drc": ex.submit(V.drc, g, T.TOP, g.parent / "drc"),
                 "lvs": ex.submit(V.lvs, g, c, T.TOP, g.parent / "lvs", run_mode=T.LVS_MODE),
@@ -134,7 +138,8 @@ def runs(real, tmp_path_factory):
                                    run_mode=T.LVS_MODE),
                 "lo_swap": ex.submit(V.lvs, Path(swap["gds"]), Path(swap["cdl"]), T.TOP, base / "lo_swap/lvs",
                                     run_mode=T.LVS_MODE),
-                "ifp_ifn_names": ex.submit(V.lvs, g, names, T.TOP, base / "ifp_ifn_names/lvs", run_mode=T.LVS_MODE)}
+                "ifp_ifn_names": ex.submit(V.lvs, g, names, T.TOP, base / "ifp_ifn_names/lvs", run_mode=T.LVS_MODE),
+                "no_ifn_pin": ex.submit(V.lvs, no_ifn, c, T.TOP, base / "no_ifn_pin/lvs", run_mode=T.LVS_MODE)}
         for f, i in faults.items():
             jobs[f] = ex.submit(V.lvs, Path(i["gds"]), Path(i["cdl"]), T.TOP, base / f / "lvs", run_mode=T.LVS_MODE)
         return {k: f.result() for k, f in jobs.items()}
@@ -171,6 +176,15 @@ def test_port_names_exchanged_fail_lvs(runs):
     assert not r.passed
     for a, b in (("ifp", "IFN"), ("ifn", "IFP")):
         assert any(ln.strip().startswith(f"Pin {a} <> {b}: names differ") for ln in r.detail), r.detail
+
+
+def test_port_without_its_pin_fails_lvs(runs):
+    """The tile's GDS without its top-level ifn text (the wire still there; the mixer cell's own ifn text, flattened
+    onto that net, stays): the schematic's port IFN has no pin, which the kit's compare still calls a match; the
+    verdict fails it (issue 35)."""
+    r = runs["no_ifn_pin"]
+    assert not r.passed, r.detail
+    assert any(ln.strip().startswith("Pin (none) <> IFN:") for ln in r.detail), r.detail
 
 
 def test_vbl_vcas_short_fails_lvs(runs):

@@ -112,7 +112,7 @@ def test_spiral_ports_sit_on_the_lead_s_topmetal2(layout, tmp_path):
     from tests.test_pex import _rtotal
     gds, cdl = layout
     flat = pex.flatten(gds, lna_pex.TOP, tmp_path / "flat.gds")
-    r = verify.lvs(flat, cdl, lna_pex.TOP, tmp_path / "lvs")
+    r = verify.lvs(flat, cdl, lna_pex.TOP, tmp_path / "lvs", flattened_from=gds)
     assert r.passed, r.detail
     view = pex.lvs_view(sorted(r.run_dir.glob("*.lvsdb"))[0], flat, lna_pex.TOP)
     metals, vias, dbu, labels, mim = pex.wires_only(flat, lna_pex.TOP)

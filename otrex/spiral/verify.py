@@ -6,7 +6,9 @@ report without the antenna deck's rules, is a failure).
 LVS: the kit's run_lvs.py; it exits 0 on a mismatch, so the verdict is read from the .lvsdb. The kit's compare is
 topological: it pairs pins and nets by their place in the graph, not by name, so a schematic whose port names sit on
 other ports' nets (rfin and rfout exchanged) is a "Match" to it. The verdict therefore also requires the names to
-agree (`name_mismatches`): every pin pair and every net pair where both sides carry a real name.
+agree (`name_mismatches`): every pin pair and every net pair where both sides carry a real name; and, since the
+kit's Match needs no pin at all, every pin of either side to have a partner (`unpaired_pins`: a schematic port whose
+text is missing from the layout, a layout pin that is no port).
 
 Both are cached by content (build/verify_cache/, see `verify_key`): the kit decks are deterministic, so a layout whose
 geometry, top cell and options (and, for LVS, schematic) are those of an earlier run, checked by the same kit deck
@@ -256,17 +258,22 @@ class LvsResult:
     run_dir: Path
 
 
-def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str = "deep") -> LvsResult:
+def lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str = "deep",
+        flattened_from: Path | None = None) -> LvsResult:
     """Kit LVS; run_mode "deep" (hierarchical, the default) or "flat" (whole layout flattened: for a top cell whose
     sub-blocks hold spirals - the kit deck derives the inductor's substrate from the top cell's extent and so
-    extracts the spirals in the top cell, not in their block; the schematic's subcircuits are then flattened too)."""
+    extracts the spirals in the top cell, not in their block; the schematic's subcircuits are then flattened too).
+    flattened_from: `gds` is a flat copy of that layout (otrex.pex), whose sub-cells' texts - a spiral's LA/LB, which
+    the kit needs to find its leads - now sit in the top cell: the ports are then the texts of that layout's top
+    cell (top_text_mismatches), as in a flat run."""
     if run_mode not in ("deep", "flat"):
         raise ValueError(f"run_mode {run_mode!r}: 'deep' or 'flat'")
     with _runs.claim(Path(run_dir), clean=True) as d:     # one run folder per worker, as drc()
-        return _lvs(gds, netlist, topcell, d, run_mode)
+        return _lvs(gds, netlist, topcell, d, run_mode, flattened_from)
 
 
-def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -> LvsResult:
+def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str,
+         flattened_from: Path | None = None) -> LvsResult:
     import klayout.db as kdb
     script = _kit.kit() / "libs.tech/klayout/tech/lvs/run_lvs.py"
     cmd = [_py(), str(script), f"--layout={gds}", f"--netlist={netlist}", f"--topcell={topcell}",
@@ -312,9 +319,16 @@ def _lvs(gds: Path, netlist: Path, topcell: str, run_dir: Path, run_mode: str) -
     # the kit's compare pairs by topology: the names of ports and labelled nets are compared here (recomputed from the
     # .lvsdb and the schematic on every call, a cached run's too)
     try:
-        names = name_mismatches(lvsdb, read_cdl_names(netlist))
+        subckts = read_cdl_names(netlist)
     except (OSError, UnicodeDecodeError) as e:
         raise VerifyError(f"LVS of {gds}: schematic {netlist} unreadable for the name check ({e})") from None
+    names = name_mismatches(lvsdb, subckts)
+    # every port has its pin and every pin is a port: the kit's pin pairs in a hierarchical run; in a flat run (or
+    # on a flat copy) the schematic's side of them and the texts of the hierarchical layout's top cell
+    flat = run_mode == "flat" or flattened_from is not None
+    names += unpaired_pins(lvsdb, layout_side=not flat)
+    if flat:
+        names += top_text_mismatches(Path(flattened_from or gds), topcell, subckts)
     if names:
         passed = False
         detail += names
@@ -445,6 +459,89 @@ def _inductor_exchanges(circuit, b, partner: dict, subckts: dict) -> None:
         direct = _agree(n0, s0, subckts, b.name) and _agree(n1, s1, subckts, b.name)
         if not direct and _agree(n0, s1, subckts, b.name) and _agree(n1, s0, subckts, b.name):
             partner[k0], partner[k1] = s1, s0
+
+
+def unpaired_pins(lvsdb, layout_side: bool = True) -> list:
+    """Detail lines, one per pin of a circuit pair that has no partner on the other side: a schematic port with no
+    layout pin (its text missing from the layout: nobody can wire the block there) or (layout_side) a layout pin that
+    is no port of the schematic. The kit's compare lists such a pin pair with one side empty and still calls it a
+    Match (a pin is not needed to make the graphs alike), so the verdict judges it here. Both pin lists are read from
+    the .lvsdb's own netlists (each_pin of the layout and the schematic circuit), not only from its pin pairs, so
+    that a pin the cross-reference leaves out altogether is not lost either. layout_side=False for a flat run: there
+    every sub-cell's texts are pins of the flat top (top_text_mismatches judges the top cell's own texts)."""
+    xref, bad = lvsdb.xref(), []
+    for cp in xref.each_circuit_pair():
+        a, b = cp.first(), cp.second()
+        if a is None or b is None:
+            continue            # a circuit without a partner: the kit's status fails it
+        lay = lvsdb.netlist().circuit_by_name(a.name)
+        ref = lvsdb.reference.circuit_by_name(b.name)
+        paired_lay, paired_ref = set(), set()
+        for pp in xref.each_pin_pair(cp):
+            f, s = pp.first(), pp.second()
+            if f is not None and s is not None:
+                paired_lay.add(f.id())
+                paired_ref.add(s.id())
+        for p in (ref.each_pin() if ref is not None else ()):
+            if p.id() not in paired_ref:
+                bad.append(f"  Pin (none) <> {_name(p)}: the schematic's port {_name(p)} of {b.name} has no pin in "
+                           f"the layout {a.name} (no text of that name on its net at the top of the cell)")
+        for p in (lay.each_pin() if lay is not None and layout_side else ()):
+            if p.id() not in paired_lay:
+                bad.append(f"  Pin {_name(p)} <> (none): the layout pin {_name(p)} of {a.name} is no port of the "
+                           f"schematic {b.name}")
+    return bad
+
+
+#: the kit's label layers (layers_definitions.lvs: `labels(L, D)`): the texts its LVS reads as net names and pins
+_LABELS = re.compile(r"=\s*labels\((\d+),\s*(\d+)\)")
+
+
+@functools.lru_cache(maxsize=1)
+def label_layers() -> frozenset:
+    """{(layer, datatype)} of the kit LVS deck's label layers (read from the kit, not typed here)."""
+    f = _kit.kit() / "libs.tech/klayout/tech/lvs/rule_decks/layers_definitions.lvs"
+    try:
+        found = frozenset((int(a), int(b)) for a, b in _LABELS.findall(f.read_text()))
+    except OSError as e:
+        raise VerifyError(f"the kit's LVS layer definitions {f} unreadable ({e}): check PDK_ROOT") from None
+    if not found:
+        raise VerifyError(f"no labels(...) layer in {f}: the kit's LVS deck changed; otrex.spiral.verify reads its "
+                          "label layers from there")
+    return found
+
+
+def top_texts(gds: Path, topcell: str) -> set:
+    """The texts (upper case) on the kit's label layers in the top cell itself, not in its sub-cells."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(topcell)
+    if cell is None:
+        raise VerifyError(f"{gds} has no cell {topcell}")
+    out = set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if (info.layer, info.datatype) not in label_layers():
+            continue
+        out |= {sh.text_string.upper() for sh in cell.shapes(li).each() if sh.is_text()}
+    return out
+
+
+def top_text_mismatches(gds: Path, topcell: str, subckts: dict) -> list:
+    """Detail lines for a flat run: every port of the schematic's top subckt must be a text of the layout's top cell
+    and every text of the top cell a port. (Flattened, a sub-cell's texts land on the top's nets and become pins of
+    the flat top - the mixer's own `ifn` text keeps a pin ifn on the tile's net when the tile's text is gone - so the
+    kit's pin list cannot tell a missing top-level pin.)"""
+    ports = set(subckts.get(topcell.upper(), ((), ()))[0])
+    if not ports:
+        return [f"  Pin: the schematic has no subckt {topcell} with ports"]
+    texts = top_texts(gds, topcell)
+    bad = [f"  Pin (none) <> {p}: the schematic's port {p} of {topcell.upper()} has no text in the layout's top cell "
+           f"{topcell}" for p in sorted(ports - texts)]
+    bad += [f"  Pin {t} <> (none): the text {t} of the layout's top cell {topcell} is no port of the schematic"
+            for t in sorted(texts - ports)]
+    return bad
 
 
 def name_mismatches(lvsdb, subckts: dict) -> list:

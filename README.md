@@ -56,7 +56,7 @@ names; nothing is substituted.
 | `corners` | every corner of the long set (process × 1.6/1.8/2.0 V × −40/27/125 °C), 20-run Monte Carlo per corner |
 | `mc` | long-form Monte Carlo: 200 fixed-seed runs at typical of the LNA (with its bias cell), the mixer and the bias cell; yield against the spec table → `reports/montecarlo.md` |
 | `faults` | the LNA's planted faults (input device halved, L_e one turn less) through the same bench and spec check at every corner of the long set (`python -m otrex.faults --corners signoff` for the sign-off set) → `reports/faults.md`; the report names per fault which rows fail. **Input device halved: lna.s11 and lna.iip3 fail, lna.nf does not** (the brief says "NF and IIP3 limits fail"; measured values and why in blocks/lna/README.md, "Planted faults"; `tests/test_lna.py` holds the failing rows to failing at typ and wcs 1.6 V 125 °C on every CI run). The design is not weakened so that NF fails. The committed `reports/faults.md` is superseded (its head says so) until the next `make faults` |
-| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`; the kit pairs pins and nets by topology, so the verdict also requires the port and named-net names to agree, see Kit LVS tolerances) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, name disagreement, missing or open ring, or open spiral |
+| `layout` / `drc` / `lvs` | block layouts (every `blocks/<block>/layout.py`: LNA, bias, mixer, LO buffer; KLayout Python with kit PCells and our spirals, helpers in `otrex/layout/`) → `build/layout/<block>/`; kit DRC (main + extra + antenna rules) and kit LVS (deep; verdict read from the `.lvsdb`; the kit pairs pins and nets by topology, so the verdict also requires the port and named-net names to agree and every port to have its pin, see Kit LVS tolerances) → `verdict.json`; guard rings; spiral continuity (LNA, tile); fails on any DRC item, mismatch, name disagreement, port without its pin, missing or open ring, or open spiral |
 | `pex` | the blocks with a bench after extraction (`blocks/<block>/bench_pex.py`: LNA, mixer; `otrex/pex.py`, `otrex/benches/postlayout.py`): kit LVS of the flat layout, devices from it, wire R and partial L from our grid solver, wire C from Magic; the devices-only extraction must reproduce the schematic first; then the block benches on the extracted netlists (short corners; `pex-long`: all 34) → `build/results/*_pex.json`; the latest extracted netlist → `build/pex/<block>/<top>_pex.spice` |
 | `recentre` | the LNA's matching sizes (C_x, C_o1, tank shunt, R_o) re-centred by Nelder-Mead on the schematic and the extracted netlist together at the short corners (`otrex/recentre.py`); prints a proposal to draw, lay out and extract again, changes no file |
 | `tile` | the front-end tile `otrex_frontend` assembled from the four block layouts as `blocks/chain/chain.spice` wires them; kit DRC/LVS; tile area for the spec row `tile.area` |
@@ -314,6 +314,13 @@ LVS; the exact sizes match. The kit compares other devices with tolerances (its 
   exchanged inside one block's subcircuit of the tile's schematic is caught by that block's own LVS (the tile's
   schematic is assembled from the block CDLs), not by the tile's (`tests/test_lvs_pin_names.py`, case
   `c-lvs-pin-names`; the tile's ifp/ifn exchanged in `tests/test_layout_tile.py`).
+- pins: the kit's compare needs no pin to make the graphs alike. A schematic port whose text is missing from the
+  layout (the net's metal still there) is listed as a pin pair with no layout side and the circuit is still a
+  `Match`; so would be a layout pin that is no port of the schematic. The verdict fails every pin of either side
+  without a partner, read from both netlists' pin lists in the `.lvsdb` (`unpaired_pins`): the LNA without `vcas`
+  or `rfout`, the mixer without `ifp`, the bias cell without `vref`, the LO buffer without `lop`, the mixer's
+  schematic without its port `ifp` (`tests/test_lvs_missing_pin.py`, case `c-lvs-missing-pin`), the tile without
+  its `ifn` text (`tests/test_layout_tile.py`).
 
 ## Rules the checks enforce
 
