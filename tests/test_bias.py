@@ -5,7 +5,9 @@ Each planted fault is applied to the netlist text (the repository file is never 
   - one PMOS mirror unit doubled      -> LNA bias current out of +-10 % of the design value (reports/sizing.json)
   - the follower-rail clamp removed   -> the SOA check fails (follower drain-bulk over the thin-oxide rating)
 """
+import math
 import re
+from pathlib import Path
 
 import pytest
 
@@ -148,3 +150,116 @@ def test_fault_follower_rail_clamp_removed_fails_the_soa_check():
     rows_cut, _ = soa.check("t_bias_rail_cut", bias.netlist(without(BLOCK, ("XMDC",))), c)
     bad = {(r.device.split(".")[2], r.quantity) for r in rows_cut if not r.ok}
     assert {("xmf", "Vdb"), ("xmfm", "Vdb")} <= bad, bad
+
+
+# ------------------------------------------------------------- the rows' reductions, on unequal inputs in both orders
+# Issue 36: a min-for-max slip in a reduction of a reported figure must fail CI. The drift row is the greatest |I/I_ref
+# - 1| over the typ supply x temperature grid, the startup row the least verdict over the start-up kinds (every kind
+# must start); both go through otrex.spec.worst with the row's kind (bias.KIND, read from spec/spec.toml). These tests
+# drive bench.run and bench.startup themselves - the code path the rows take - with synthetic operating points and
+# start-up verdicts (no simulation), each in two orders.
+def _grid_points(devs: dict) -> dict:
+    """Synthetic operating points: {corner: {...}} with the LNA current 4 mA x (1 + dev/100) on the typ grid (devs:
+    corner -> % deviation), 4 mA elsewhere."""
+    pts = {}
+    for c in [*bias._typ_grid("typ"), *bias._typ_grid("wcs"), *bias._typ_grid("bcs"), *corners.corner_set("signoff")]:
+        i = 4.0 * (1 + devs.get(c.name, 0.0) / 100)
+        pts[c.name] = {"ilna_ma": i, "idd_ma": 0.5, "vref": 1.2, "vbl": 0.8, "vcas": 1.5, "vbm": 0.95, "vce1": 0.74,
+                       "imix_ma": 3.0}
+    return pts
+
+
+#: % deviations from typ 1.8 V 27 C on the grid, unequal, the largest magnitude negative (first) or positive (second)
+DEVS = ({"typ_1.6V_-40C": -7.5, "typ_1.6V_27C": -1.0, "typ_1.6V_125C": 2.0, "typ_1.8V_-40C": -3.0,
+         "typ_1.8V_125C": 4.0, "typ_2.0V_-40C": -2.5, "typ_2.0V_27C": 0.5, "typ_2.0V_125C": 6.0},
+        {"typ_1.6V_-40C": -6.0, "typ_1.6V_27C": -0.5, "typ_1.6V_125C": 2.5, "typ_1.8V_-40C": -4.0,
+         "typ_1.8V_125C": 3.0, "typ_2.0V_-40C": -2.0, "typ_2.0V_27C": 1.0, "typ_2.0V_125C": 7.5})
+
+
+def _stub_bench(monkeypatch, pts: dict, verdicts: dict, crash=()):
+    """bias.run's simulations replaced: dc_points -> pts; every start-up deck 'runs' and _judge gives
+    verdicts[(corner, kind)]; (corner, kind) in crash: every attempt of that deck fails to run."""
+    from otrex import spice as _sp
+
+    monkeypatch.setattr(bias, "dc_points", lambda cs, block=None: {c.name: pts[c.name] for c in cs})
+    monkeypatch.setattr(bias, "soa_entry", lambda name, net, c: {"corner": c.name, "pass": True, "worst": ""})
+    monkeypatch.setattr(bias, "port_loading", lambda corner=None, block=None: {})
+
+    def fake_run(name, **_):
+        c, k = next((c, k) for (c, k) in verdicts if f"bias_st_{c}_" in name and f"_{k}_" in name)
+        if (c, k) in crash:
+            raise _sp.SpiceError(f"{name}: timestep too small (stub)")
+        return _sp.Result(Path(name), "", {})
+    monkeypatch.setattr(bias.spice, "run", fake_run)
+
+    def fake_judge(kind, r, label, ref):
+        name = str(r.deck)
+        c = next(c for (c, k) in verdicts if f"bias_st_{c}_" in name and k == kind)
+        return {"attempt": label, "pass": bool(verdicts[(c, kind)])}
+    monkeypatch.setattr(bias, "_judge", fake_judge)
+
+
+@pytest.mark.parametrize("devs", DEVS, ids=["negative_end_largest", "positive_end_largest"])
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_drift_row_is_the_greatest_deviation_over_the_grid(monkeypatch, devs, order):
+    """bench.run's drift row on a grid of unequal deviations, the grid's values in either order: the greatest |dev|
+    (never the least - 0 at the reference -, the mean or a signed end)."""
+    names = [c.name for c in bias._typ_grid("typ") if c.name != "typ_1.8V_27C"]
+    vals = [devs[n] for n in names][::order]
+    devs = dict(zip(names, vals))
+    pts = _grid_points(devs)
+    cs = [corners.get("typ"), corners.get("wcs_lv_hot")]
+    _stub_bench(monkeypatch, pts, {(c.name, k): 1 for c in cs for k in bias.STARTUP_KINDS})
+    out = bias.run(cs, short=True, monte_carlo_runs=0)
+    rows = {(r["name"], r["corner"]): r["value"] for r in out["rows"]}
+    want = max(abs(v) for v in vals)
+    assert rows[("drift", "across")] == pytest.approx(want, rel=1e-9)
+    assert want > max(vals) or want > -min(vals)          # the signed ends differ from it in one of the two sets
+    assert out["extra"]["drift_pct_by_process"]["typ"] == pytest.approx(want, rel=1e-9)
+    assert bias.KIND["drift"] == "max"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drift_of_a_grid_with_a_failed_point_is_no_figure(order):
+    grid = bias._typ_grid("typ")
+    pts = _grid_points(dict(zip([c.name for c in grid], [1.0, -2.0, 3.0, 0.0, 0.0, 5.0, -1.0, 2.0, 4.0][::order])))
+    pts[grid[2].name]["ilna_ma"] = float("nan")
+    assert math.isnan(bias.drift(pts, grid, "typ_1.8V_27C"))
+
+
+#: start-up verdicts at two corners: one kind failing (in turn each of them) at the first, all passing at the second
+@pytest.mark.parametrize("failing", bias.STARTUP_KINDS)
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_startup_row_is_zero_when_any_ramp_fails(monkeypatch, failing, order):
+    """bench.startup (and the row bench.run writes from it): 0 at a corner where one kind does not start, whichever
+    kind and whichever corner comes first; 1 where every kind starts."""
+    cs = [corners.get("typ"), corners.get("wcs_lv_hot")][::order]
+    verdicts = {(c.name, k): int(not (c.name == "typ" and k == failing)) for c in cs for k in bias.STARTUP_KINDS}
+    pts = _grid_points({})
+    _stub_bench(monkeypatch, pts, verdicts)
+    st = bias.startup(cs, pts)
+    assert st["typ"]["pass"] == 0.0 and st["wcs_lv_hot"]["pass"] == 1.0
+    out = bias.run(cs, short=True, monte_carlo_runs=0)
+    rows = {(r["name"], r["corner"]): r["value"] for r in out["rows"]}
+    assert rows[("startup", "typ")] == 0.0 and rows[("startup", "wcs_lv_hot")] == 1.0
+    assert not limits()["startup"].ok(rows[("startup", "typ")])
+    assert bias.KIND["startup"] == "min"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_startup_kind_that_never_ran_makes_the_row_no_figure(monkeypatch, order):
+    """One kind's every attempt fails to run, another kind fails to start: NaN (no result), not 0 and not 1."""
+    cs = [corners.get("typ")]
+    kinds = bias.STARTUP_KINDS[::order]
+    verdicts = {("typ", k): 1 for k in kinds}
+    verdicts[("typ", kinds[0])] = 0
+    _stub_bench(monkeypatch, _grid_points({}), verdicts, crash={("typ", kinds[-1])})
+    st = bias.startup(cs, _grid_points({}))["typ"]
+    assert math.isnan(st["pass"]) and st[kinds[-1]]["crashed"] and not st[kinds[0]]["crashed"]
+
+
+@pytest.mark.parametrize("vals,want", [([1, 1, 1], 1.0), ([1, 0, 1], 0.0), ([0, 1, 1], 0.0), ([1, 1, 0], 0.0),
+                                       ([0, 0, 0], 0.0)])
+def test_startup_verdict_is_the_least_over_the_kinds(vals, want):
+    e = {k: {"pass": bool(v), "crashed": False} for k, v in zip(bias.STARTUP_KINDS, vals)}
+    assert bias.startup_verdict(e) == want

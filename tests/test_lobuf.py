@@ -4,6 +4,7 @@ machinery, and planted faults that the bench must catch.
 The simulations run in parallel (spice.run_many) once per session; each takes ~25 s alone on this machine.
 """
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -135,3 +136,113 @@ def test_fault_pass_gate_grounded_fails_soa_at_2v(sims):
     assert m["vdd_lo"] > 1.8                                           # the rail follows vdd = 2.0 V
     e = lobuf.soa_with_peaks("t_lobuf_soa_pass_on", get("typ_hv_hot"), m, PASS_ON)
     assert not e["pass"] and e["failures"], e
+
+
+# ------------------------------------------------------------- the rows' reductions, on unequal inputs in both orders
+# Issue 36: a min-for-max slip in a reduction of a reported figure must fail CI. lobuf.swing is the least over the
+# window's LO periods of the differential peak-to-peak (otrex.spec.worst, kind min); duty_error is |mean duty - 50 %|
+# (the duty cycle of the periodic wave, averaged over the window's periods); idd the mean current; the Monte Carlo
+# figures in extra are each row's worst end over the draws. These tests drive bench.run - the code path of the rows -
+# on synthetic waveforms (no simulation) whose cycles and draws are unequal, in both orders.
+def _wave(t: np.ndarray, amp, high, phase0: float = 0.3, ramp: float = 0.05) -> np.ndarray:
+    """A differential LO wave at F_LO: cycle k (between rising zero crossings) swings +-amp(k) and is high for the
+    fraction high(k) of its period; linear edges `ramp` periods wide, centred on the crossings."""
+    x = t * lobuf.F_LO + phase0
+    k = np.floor(x).astype(int)
+    p = x - k
+    a = np.array([amp(i) for i in range(k.max() + 1)])[k]
+    h = np.array([high(i) for i in range(k.max() + 1)])[k]
+    s = np.select([p < ramp, p < h - ramp, p < h + ramp, p < 1 - ramp],
+                  [p / ramp, 1.0, 1 - (p - (h - ramp)) / ramp, -1.0], -1 + (p - (1 - ramp)) / ramp)
+    return a * s
+
+
+class _Vectors(dict):
+    """Raw-file vectors of a synthetic run: the device nodes the SOA peak scan reads are at 0 V."""
+
+    def __missing__(self, name):
+        return np.zeros_like(self["time"])
+
+
+def _tran_result(name: str, t0: float, t1: float, amp, high, idd: float) -> spice.Result:
+    t = np.arange(t0, t1 + 1e-15, 1e-12)
+    d = _wave(t, amp, high)
+    v = _Vectors({"time": t, "v(lop)": 0.6 + d / 2, "v(lon)": 0.6 - d / 2, "i(vdd)": np.full_like(t, -idd),
+                  "v(xdut.vlo)": np.full_like(t, 1.2), "v(xdut.xldo.gp)": np.full_like(t, 0.9)})
+    return spice.Result(Path(name), "", {"tr": v})
+
+
+def _cycles_in_window(t_stop: float):
+    """Indices k of the synthetic cycles whose both rising crossings lie in the bench's window (phase0 0.3)."""
+    t_rise = lambda k: (k - 0.3) / lobuf.F_LO          # noqa: E731
+    return [k for k in range(int(t_stop * lobuf.F_LO) + 2)
+            if t_rise(k) >= t_stop - lobuf.T_WIN and t_rise(k + 1) <= t_stop]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_rows_and_monte_carlo_take_each_row_s_worst_end(monkeypatch, order):
+    """bench.run on synthetic waves: at each corner one weak and one strong cycle inside the window (their places
+    exchanged between the orders and between the two corners) -> swing is the weak cycle's peak-to-peak (not the
+    mean or the strong one's); duty_error is |mean duty - 50 %|; the Monte Carlo draws (unequal swings, duties and
+    currents, in either seed order) give the least swing, the greatest duty error, the greatest idd."""
+    cs = [get("typ"), get("wcs_lv_hot")]
+    ks = _cycles_in_window(lobuf.T_STOP)
+    assert len(ks) >= 15
+    weak, strong = (ks[3], ks[-4]) if order > 0 else (ks[-4], ks[3])
+    place = {"typ": (weak, strong), "wcs_lv_hot": (strong, weak)}
+    highs = {k: 0.47 + 0.01 * (i % 3) for i, k in enumerate(ks)}       # 47, 48, 49 %: mean duty ~48 %
+    n_mc = lobuf.MC_SHORT
+    seeds = list(range(lobuf.SEED0, lobuf.SEED0 + n_mc))
+    # per draw: swing amplitude, duty, current - unequal, the extremes at different draws, in either order
+    draw = {s: (1.0 + 0.01 * ((i * 7) % n_mc), 0.5 + 0.004 * ((i * 3) % n_mc - n_mc / 2), 2.5e-3 + 1e-5 * ((i * 11) % n_mc))
+            for i, s in enumerate(seeds[::order])}
+
+    def fake_run_many(jobs, workers=None):
+        out = []
+        for j in jobs:
+            n = j["name"]
+            if n.startswith("lobuf_mc_"):
+                plots = {}
+                first = int(re.search(r"let s = k \+ (\d+)", j["control"]).group(1))
+                count = int(re.search(r"while k < (\d+)", j["control"]).group(1))
+                for s in range(first, first + count):
+                    a, h, i = draw[s]
+                    r = _tran_result(n, lobuf.T_STOP_MC - 3 * lobuf.T_WIN, lobuf.T_STOP_MC, lambda k, a=a: a,
+                                     lambda k, h=h: h, i)
+                    plots[f"mc_{s}"] = r.plots["tr"]
+                out.append(spice.Result(Path(n), "", plots))
+            elif n.startswith("lobuf_tr_"):
+                w, st = place[n[len("lobuf_tr_"):]]
+                amp = lambda k, w=w, st=st: 0.8 if k == w else 1.2 if k == st else 1.0      # noqa: E731
+                out.append(_tran_result(n, lobuf.T_STOP - 3.5 * lobuf.T_WIN, lobuf.T_STOP, amp,
+                                        lambda k: highs.get(k, 0.48), 2.9e-3))
+            else:   # regulator loop: one pole
+                f = np.logspace(3, 10, 281)
+                out.append(spice.Result(Path(n), "", {"loop": {"frequency": f, "tloop": 1e3 / (1 + 1j * f / 1e4)}}))
+        return out
+    monkeypatch.setattr(lobuf.spice, "run_many", fake_run_many)
+    monkeypatch.setattr(lobuf, "soa_with_peaks", lambda name, c, tr, text=None: {"corner": c.name, "pass": True})
+    res = lobuf.run(cs, short=True)
+    rows = {(r["name"], r["corner"]): r["value"] for r in res["rows"]}
+    for c in ("typ", "wcs_lv_hot"):
+        assert rows[("swing", c)] == pytest.approx(1.6, abs=1e-6), (c, rows[("swing", c)])   # 2 x 0.8: the weak cycle
+        want = abs(100 * np.mean([highs[k] for k in ks]) - 50)
+        assert rows[("duty_error", c)] == pytest.approx(want, abs=0.02)
+        assert rows[("idd", c)] == pytest.approx(2.9, rel=1e-6)
+    mc = res["extra"]["monte_carlo"]
+    assert mc["swing_min"] == pytest.approx(2 * min(a for a, _, _ in draw.values()), abs=1e-6)
+    assert mc["duty_error_max"] == pytest.approx(max(abs(100 * h - 50) for _, h, _ in draw.values()), abs=0.02)
+    assert mc["idd_max_ma"] == pytest.approx(1e3 * max(i for _, _, i in draw.values()), rel=1e-6)
+    assert (lobuf.KIND["swing"], lobuf.KIND["duty_error"], lobuf.KIND["idd"]) == ("min", "max", "max")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_measure_window_swing_is_the_least_cycle_and_duty_the_rising_to_falling_share(order):
+    """measure_window alone: cycles of unequal swing (ascending or descending over the window) -> the least; a wave
+    high for 40 % of each period reads duty 40 % (not 60 %: the edges not exchanged), duty error 10 %."""
+    t = np.arange(0, 12 / lobuf.F_LO, 1e-13)
+    amps = np.linspace(0.7, 1.3, 14)[::order]
+    m = lobuf.measure_window(t, _wave(t, lambda k: amps[k], lambda k: 0.40))
+    full = range(1, 12)                               # the cycles between two rising crossings inside the span
+    assert m["swing"] == pytest.approx(2 * min(amps[k] for k in full), abs=1e-6)
+    assert abs(m["duty"] - 40.0) < 0.01 and abs(m["duty_error"] - 10.0) < 0.01

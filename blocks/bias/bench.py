@@ -32,6 +32,7 @@ from .. import corners as _corners
 from .. import runs as _runs
 from .. import spice
 from ..corners import Corner
+from ..spec import kinds as _kinds, worst
 from . import include, soa_entry, variant_tag, write_variant
 
 BLOCK_DIR = BLOCKS / "bias"
@@ -55,6 +56,11 @@ MC_SHORT, MC_LONG = 20, 200
 #: node voltages of the zero-current state forced by .ic ('vdd' = the supply); every self-biased node of the cell
 ZERO_STATE = {"xb.na": "vdd", "xb.pc": "vdd", "xb.n1": 0.0, "xb.e2": 0.0, "xb.c2": 0.0, "xb.xb": 0.0,
               "xb.xc": 0.0, "vref": 0.0, "xb.cr": 0.0, "xb.cm": 0.0, "vbl": 0.0, "vbm": 0.0}
+
+#: the sense of each row's worst (spec/spec.toml kind): drift (max) takes the greatest deviation over its grid,
+#: startup (min) the least verdict over its start-up kinds - every reduction of a row here goes through
+#: otrex.spec.worst with it
+KIND = _kinds("bias")
 
 OP_VECTORS = ["i(vcl)", "i(vdd)", "v(vref)", "v(vbl)", "v(vcas)", "v(vbm)", "v(ec)", "i(vcm)"]
 
@@ -109,10 +115,14 @@ def dc_points(cs: list[Corner], block: str | None = None) -> dict:
     return {c.name: dc_values(r) for c, r in zip(cs, spice.run_many(jobs))}
 
 
+def deviations_pct(points: dict, grid: list[Corner], i_ref: float) -> list[float]:
+    """|I - i_ref| / i_ref in % of the LNA current at each point of the grid."""
+    return [abs(points[c.name]["ilna_ma"] / i_ref - 1) * 100 for c in grid]
+
+
 def drift(points: dict, grid: list[Corner], ref: str) -> float:
-    """Worst |I - I_ref| / I_ref in % over the grid."""
-    i0 = points[ref]["ilna_ma"]
-    return max(abs(points[c.name]["ilna_ma"] / i0 - 1) * 100 for c in grid)
+    """The drift row: the worst (KIND["drift"]: greatest) |I - I_ref| / I_ref in % over the grid, I_ref at `ref`."""
+    return worst(deviations_pct(points, grid, points[ref]["ilna_ma"]), KIND["drift"])
 
 
 # ---------------------------------------------------------------------------------------------- start-up
@@ -203,20 +213,24 @@ def startup(cs: list[Corner], dcs: dict, block: str | None = None) -> dict:
         todo = left
     out = {}
     for c in cs:
-        e = {"pass": 1}
+        e = {}
         for k in STARTUP_KINDS:
             d = done[(c.name, k)]
             d["attempts_tried"] = tried[(c.name, k)]
             d["crashed"] = "error" in d       # every attempt's deck failed: no start-up was simulated at all
             e[k] = d
-            if not d["pass"]:
-                e["pass"] = 0
-        # a start-up that no deck completed is no result (NaN, which the spec check fails as such) - never a 0 that
-        # reads as "simulated, and the cell did not start" (a planted fault would count a crash as caught)
-        if any(e[k]["crashed"] for k in STARTUP_KINDS):
-            e["pass"] = math.nan
+        e["pass"] = startup_verdict(e)
         out[c.name] = e
     return out
+
+
+def startup_verdict(entry: dict) -> float:
+    """The startup row at one corner from its kinds' results ({kind: {"pass", "crashed"}} for every STARTUP_KINDS):
+    the worst (KIND["startup"]: least) of 1 (started) / 0 (did not) over the kinds - the cell must start on every
+    one. A kind that no deck completed is no result: NaN (which the spec check fails as such), never a 0 that reads
+    as "simulated, and the cell did not start" (a planted fault would count a crash as caught)."""
+    return float(worst([math.nan if entry[k]["crashed"] else float(bool(entry[k]["pass"])) for k in STARTUP_KINDS],
+                       KIND["startup"]))
 
 
 # ---------------------------------------------------------------------------------------------- port loading
@@ -304,7 +318,7 @@ def run(corners: list[Corner], short: bool, block: str | None = None, monte_carl
         "ilna_target_ma": target,
         "ilna_error_vs_target_pct": 100 * (i_typ / target - 1),
         "drift_grid": {c.name: pts[c.name]["ilna_ma"] for c in grid},
-        "drift_pct_by_process": {p: max(abs(pts[c.name]["ilna_ma"] / i_typ - 1) * 100 for c in g)
+        "drift_pct_by_process": {p: worst(deviations_pct(pts, g, i_typ), KIND["drift"])
                                  for p, g in {"typ": grid, **proc_grids}.items()},
         "drift_pct_within_process": {p: drift(pts, g, f"{p}_1.8V_27C") for p, g in {"typ": grid, **proc_grids}.items()},
         "vref_range": [min(p["vref"] for p in pts.values()), max(p["vref"] for p in pts.values())],

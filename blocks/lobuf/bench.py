@@ -11,9 +11,14 @@ runs T_STOP and measures over the last T_WIN; the settling of VDD_LO is checked 
 bench that has not settled raises instead of reporting a number.
 
 Definitions (blocks/lobuf/README.md):
-  swing      = mean over the window's LO periods of (max - min) of v(lop) - v(lon)          [Vpp differential]
+  swing      = the least over the window's LO periods of (max - min) of v(lop) - v(lon)      [Vpp differential]
+               (the row's worst, otrex.spec.worst with its kind: every cycle must drive the mixer's quad)
   duty_error = |mean high time / mean period of v(lop) - v(lon) (zero crossings) - 50 %|      [%]
+               (the duty cycle of the periodic wave: the average over the window's periods, not a worst-of; the
+               cycle-to-cycle spread of the periods is reported as jitter_pp)
   idd        = mean current from vdd over an integer number of LO periods (buffer + regulator) [mA]
+The Monte Carlo figures in extra (least swing, worst duty error, most idd over the draws) are the rows' worst ends,
+through otrex.spec.worst with each row's kind.
   SOA        = otrex.soa DC check at the corner, plus the transient peak of |Vgs|, |Vds|, |Vgd| of every sg13_lv
                device of the block over the whole transient (start-up included) against 1.65 V.
 """
@@ -25,7 +30,7 @@ import numpy as np
 
 from .. import BLOCKS, BUILD
 from .. import soa as _soa
-from ..spec import limit as _spec_limit
+from ..spec import kinds as _kinds, limit as _spec_limit, worst
 from .. import spice
 from ..corners import Corner, get as get_corner
 from . import include, include_variant, soa_entry
@@ -46,6 +51,8 @@ MC_SHORT, MC_LONG = 20, 200
 SEED0 = 4500
 #: the duty-error limit in force (spec/spec.toml), for the Monte Carlo yield in extra; the spec check reads the same row
 LIMIT_DUTY = _spec_limit("lobuf", "duty_error")
+#: the sense of each row's worst (spec/spec.toml kind): swing (min) the least, duty_error and idd (max) the greatest
+KIND = _kinds("lobuf")
 LV_VMAX = _soa.limits()["mos_lv_vmax"]
 HV_VMAX = 3.3              # sg13_hv nominal (thick oxide): stated in extra, not part of otrex.soa
 
@@ -155,7 +162,7 @@ def measure_window(t: np.ndarray, d: np.ndarray, idd: np.ndarray | None = None) 
     for a, b in zip(up[:-1], up[1:]):
         m = (t >= a) & (t <= b)
         swings.append(d[m].max() - d[m].min())
-    out = {"swing": float(np.mean(swings)), "duty": duty, "duty_error": abs(duty - 50.0),
+    out = {"swing": worst(swings, KIND["swing"]), "duty": duty, "duty_error": abs(duty - 50.0),
            "period": period, "freq": 1.0 / period, "jitter_pp": float(np.ptp(per)), "switching": True}
     if idd is not None:
         m = (t >= up[0]) & (t <= up[-1])
@@ -349,10 +356,10 @@ def run(corners: list[Corner], short: bool = True) -> dict:
             "corner": "typ", "runs": len(mc), "seeds": f"{seeds[0]}..{seeds[-1]}",
             "t_stop_ns": T_STOP_MC * 1e9,
             "duty_mean": float(duty.mean()), "duty_sigma": float(duty.std(ddof=1)),
-            "duty_error_max": float(de.max()), "duty_error_mean": float(de.mean()),
+            "duty_error_max": worst(de, KIND["duty_error"]), "duty_error_mean": float(de.mean()),
             "yield_duty_error_le_limit": float(np.mean(de <= LIMIT_DUTY)),
-            "swing_min": float(min(m["swing"] for m in mc)),
-            "idd_max_ma": float(max(m["idd"] for m in mc) * 1e3),
+            "swing_min": worst([m["swing"] for m in mc], KIND["swing"]),
+            "idd_max_ma": worst([m["idd"] * 1e3 for m in mc], KIND["idd"]),
             "vdd_lo_drift_max_mv": float(max(m["vdd_lo_drift"] for m in mc) * 1e3),
             "runs_detail": [{k: round(m[k], 4) for k in ("seed", "duty", "swing", "idd", "vdd_lo")} for m in mc],
         },
