@@ -71,17 +71,17 @@ CASES = {
 }
 
 #: How far the bench and the check may differ, and why. Measured agreement (blocks/bias/README.md, "Independent
-#: check"; the sign-off's seven corners): drift 4.29080 % against 4.29080 % (the .dc sweep and the bench's .op agree
-#: to 6e-7 of the current at each of the nine points; the dense grid's worst is the bench's corner point); startup
-#: 1 = 1 at every corner; idd within 0.02-0.06 % (selft=0 and the transient's settled tail against the .op with
-#: self-heating). What each must catch: the least deviation over the grid (min for max) is 0 (the reference point
+#: check"; the sign-off's seven corners): drift 4.2908 % against 4.2909 % (the .dc sweep and the bench's .op agree
+#: to 6e-7 of the current at each of the nine points; the dense grid's worst is the bench's corner 2.0 V 125 C);
+#: startup 1 = 1 at every corner; idd within 0.37 uA (0.066 %: selft=0 and the transient's settled tail against the
+#: .op with self-heating). What each must catch: the least deviation over the grid (min for max) is 0 (the reference point
 #: itself), the drift halved or doubled is 2.1 % or 8.6 % off; a start-up verdict is 0 or 1; idd x2 is 100 % off.
 TOLERANCE = {
     "drift": Tolerance(0.05, why="0.05 % of the current: 1/40 of the smallest slip to catch (a factor of 2 on a drift "
                                  "of >= 4 %: 2 %); the two analyses agree to 1e-4 %"),
     "startup": Tolerance(0.0, why="a verdict, 1 or 0: equal or not"),
     "idd": Tolerance(0.003, 0.005, why="0.5 % (3 uA): the settled transient average with the self-heating off "
-                                       "against the .op with it; measured within 0.06 %"),
+                                       "against the .op with it; measured within 0.066 %"),
 }
 
 

@@ -9,7 +9,7 @@ duty), which is what shows a swapped edge (|duty - 50 %| does not: a high time m
              crossings of v(lop) - v(lon): swing = the least over the periods between rising crossings of the
              peak-to-peak, duty = mean high time / mean period, idd = the mean current between the first and last
              rising crossing.
-  the check  its own deck (tb_lobuf_check.spice) and transient (maximum step T_STEP = 4 ps, stop T_STOP = 75 ns),
+  the check  its own deck (tb_lobuf_check.spice) and transient (maximum step T_STEP = 6 ps, stop T_STOP = 75 ns),
              and no crossing detection: the window is N_PERIODS whole periods of the LO source's own frequency
              ending at T_STOP (the buffer is driven: its output period is the source's); the waveforms are taken as
              piecewise linear between the samples, cut exactly at the window's and periods' edges:
@@ -49,7 +49,7 @@ TB = BLOCKS / "lobuf" / "tb_lobuf_check.spice"
 #: the rows' condition (spec/spec.toml lobuf.swing: "at f_LO 4.5 GHz"; 0 dBm available from 50 ohm: 0.632 V EMF)
 F_LO = 4.5e9
 A_LO = 0.632
-T_STEP = 4e-12
+T_STEP = 6e-12
 T_STOP = 75e-9
 #: the window: 45 LO periods (10 ns) ending at T_STOP, and the same length before it for the settling criterion
 N_PERIODS = 45
@@ -61,20 +61,20 @@ SETTLE_V = 4e-3
 SENSE = {"swing": "least"}
 
 #: How far the bench and the check may differ, and why. Measured agreement (blocks/lobuf/README.md, "Independent
-#: check"; the sign-off's seven corners): swing within 3.4 mV (0.2 %), duty within 0.005 % (of the period: the two
-#: step sizes place an edge within 0.01 ps of each other), duty_error the same, idd within 0.05 %. What each must
-#: catch: the duty error is 0.08-0.43 % at these corners, so a factor of 2 moves it by >= 0.04 %, and a swapped edge
-#: moves the duty by 2 x duty_error >= 0.16 %; the greatest over the cycles instead of the least moves the swing by
-#: 2-5 mV (the cycles of a settled run differ that little, the bench's figure moving with it); a factor of 2 on the
-#: swing or idd is 50 % or more.
+#: check"; the sign-off's seven corners): swing within 1.6 mV (0.09 %), duty and duty_error within 0.0042 % (of the
+#: period: 0.009 ps), idd within 1.4 uA (0.045 %). What each must catch: the duty error is 0.08-0.43 % at these
+#: corners, so a factor of 2 moves it by >= 0.04 %, and a swapped edge moves the duty by 2 x duty_error >= 0.16 %; a
+#: factor of 2 on the swing or idd is 50 % or more. The greatest swing over the window's cycles instead of the least
+#: moves the row by only 2-5 mV (the cycles of a settled run differ that little): below what two simulations on
+#: different time steps resolve, so that reduction is held by tests/test_lobuf.py on unequal synthetic cycles.
 TOLERANCE = {
-    "swing": Tolerance(0.01, why="10 mV (0.5 %): the peak-to-peak sampled on the two time grids (4 ps, 5 ps) differs by "
-                                 "up to 3.4 mV; a factor of 2 is 0.8 V or more"),
+    "swing": Tolerance(0.01, why="10 mV (0.5 %): the peak-to-peak sampled on the two time grids (6 ps, 5 ps) differs by "
+                                 "up to 1.6 mV; a factor of 2 is 0.8 V or more"),
     "duty_error": Tolerance(0.02, why="0.02 % of the period: half the least factor-of-2 change (0.04 % at bcs, duty "
-                                      "error 0.08 %); measured within 0.005 %"),
+                                      "error 0.08 %); measured within 0.0042 %"),
     "duty": Tolerance(0.02, why="as duty_error: a swapped edge moves it by 2 x duty_error >= 0.16 %"),
     "idd": Tolerance(0.005, 0.005, why="0.5 % (15 uA): the same current averaged over another window and step; "
-                                       "measured within 0.05 %"),
+                                       "measured within 0.045 %"),
 }
 
 
