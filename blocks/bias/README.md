@@ -193,6 +193,45 @@ with the bench's 200 runs); superseded - the current figures are the generated t
   2-instance replica and the input device (the kit's HBT mismatch is a per-instance sigma, not scaled with Nx). The
   long form of `make mc` (200 runs, LNA with its bias cell) is in `reports/montecarlo.md` (not rerun here).
 
+## Independent check (blocks/bias/check.py, issue 36)
+
+Every row of build/results/bias.json - drift across the grid, startup and idd at every corner it holds - is simulated
+a second time and compared (`python -m otrex.crosscheck --only bias`, a step of the CI sign-off; framework
+`otrex/crosscheck.py`). The check has its own deck `tb_bias_check.spice` (the LNA input device, cascode and mixer RF
+pair drawn again around the cell) and its own methods:
+
+- drift: one `.dc` sweep of the temperature (1 °C steps) inside a sweep of its own supply source (0.1 V steps) over
+  the span of corners.toml's long_vdd × long_temp - 830 points, the bench's nine `.op` points among them - with the
+  reference at the nominal corner's supply and temperature from the same sweep; the worst end (the greatest
+  deviation) written in the check. The reported figure must lie between the check's worst on the bench's nine
+  points and on all 830.
+- startup: its own three transients per corner - the row's two ramps (1 ms with a 0.4 ms hold at a 1 µs maximum
+  step, 10 ns with an 8 µs hold) and a dead start (supply up, only the mirror-gate rails na and pc held at the supply
+  by `.ic`) - with the npn13G2 self-heating off and gear integration in one go (no retry ladder), judged by its own
+  criterion: every sample of the last 15 % of the run within 2 % of the deck's operating point for the LNA current
+  and vref, that point the on-state; the row is the least verdict of the three. On the cell without its start-up
+  circuit it says 0 at typical, where the bench's slow ramp alone still starts (tests/test_bias_check.py uses this
+  to show that a bench taking the best case would fail the check).
+- idd: the time average of the supply current over the settled tail of its slow-ramp transient.
+
+Tolerances and their reasons: `TOLERANCE` in check.py (drift 0.05 %, startup 0, idd 0.5 %). The least deviation
+over the grid (a min-for-max slip) is 0 (the reference point), a factor of 2 on the drift is ≥ 2 % off.
+tests/test_bias_check.py: the check passes the sign-off's results and fails them with the least deviation, with the
+bench's drift reduction flipped (both grid orders), with a factor of 2 on any row, with the best start-up case, with
+a NaN, a missing row or a row written twice. The bench's own reductions (drift the greatest deviation, startup the
+least verdict over its kinds, both through `otrex.spec.worst` with the row's kind) are tested in tests/test_bias.py
+through `bench.run` and `bench.startup` on unequal synthetic inputs in both orders.
+
+*History: measured at commit `91ee86b` with `python -m otrex.benches --corners signoff --only bias`, then
+`OTREX_SPICE_CACHE=0 OTREX_JOBS=2 python -m otrex.crosscheck --only bias,lobuf` (both checks 70 CPU-s, 45 s on 2
+cores; `--only bias` alone 32 CPU-s).* Over the seven sign-off corners:
+
+| row | reported | independent | largest difference | tolerance |
+|---|---|---|---|---|
+| bias.drift (across) | 4.2908 % | 4.2909 % (the same on the bench's nine points: worst at 2.0 V 125 °C) | 9e-5 % | 0.05 % |
+| bias.startup | 1 at every corner | 1 at every corner | 0 | 0 |
+| bias.idd | 0.538–0.735 mA | 0.537–0.735 mA | 0.37 µA (0.066 %, wcs 1.6 V 125 °C) | 0.5 % |
+
 ## Planted faults (tests/test_bias.py)
 
 *History: the voltages and the +9.6 % below were measured at commits `e110c6d` / `c30f8c5` with

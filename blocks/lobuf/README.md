@@ -181,7 +181,12 @@ tables above.*
   and settles; the bench checks at every run that VDD_LO moved < 5 mV between [55, 60] ns and the window and raises
   otherwise. (History, commit `f2c8163`, one-off runs of this bench: 2 ps gave the same figures within 5 mV /
   0.01 %; the buffer's DC current was ~1 mA, and VDD_LO settled in ≈ 25 ns (typ) to ≈ 55 ns (wcs_lv_hot).)
-- `swing` = mean over the periods of (max − min) of v(lop) − v(lon), at the block outputs with the load attached.
+- `swing` = the least over the window's periods (between rising zero crossings) of (max − min) of v(lop) − v(lon),
+  at the block outputs with the load attached: the row's worst end (`otrex.spec.worst` with the row's kind, min),
+  since every cycle must drive the quad. `duty_error` below is the duty cycle of the periodic wave (the mean over
+  the window's periods), not a worst-of; the Monte Carlo figures in `extra` (least swing, worst duty error, most
+  idd over the draws) are each row's worst end through `otrex.spec.worst`. Tests: tests/test_lobuf.py drives
+  `bench.run` on synthetic waves whose cycles and draws are unequal, in both orders.
 - `duty_error` = |mean high time / mean period − 50 %| of v(lop) − v(lon) from its interpolated zero crossings.
   An output that does not switch cleanly at the LO rate (swing < 50 mV, too few crossings or more than two per
   period) reports duty_error = 50 % rather than a number that means nothing.
@@ -223,6 +228,36 @@ Regulator loop: DC gain 34–57 dB, UGF 18–47 MHz, PM 58–80° (1 mA and 3 mA
 Into the real mixer (`blocks/mixer/mixer.spice`, 1 pF MIM + 1 kΩ quad-base bias per side, one-off check, not part of
 the bench): lop − lon 2.05–2.17 Vpp, quad-base differential 2.03–2.14 Vpp, duty 49.3–49.7 % (typ, wcs_lv_hot,
 bcs_hv_cold), no kit SOA warning. The mixer's README states it is designed for 0.6–1.2 Vpp: see "Open points".
+
+## Independent check (blocks/lobuf/check.py, issue 36)
+
+Every row at every corner of build/results/lobuf.json, and the signed duty beside duty_error
+(`extra.per_corner.duty`, which shows a swapped edge: |duty − 50 %| does not), is simulated a second time and
+compared (`python -m otrex.crosscheck --only lobuf`, a step of the CI sign-off; framework `otrex/crosscheck.py`).
+The check has its own deck `tb_lobuf_check.spice` (the same LO source, mixer-load emulation and vref, drawn again
+around the block), its own transient (maximum step 6 ps against the bench's 5 ps, 75 ns against 70 ns) and no
+crossing detection: it takes a window of 45 whole periods of the source's own frequency (10 ns against 5 ns), the
+duty as the exact share of that window in which v(lop) − v(lon) > 0 (linear between samples), the swing as the least
+peak-to-peak over the window's periods, idd as the integral over the window; it fails a corner whose VDD_LO still
+moves more than 4 mV between its last two windows. Tolerances and their reasons: `TOLERANCE` in check.py (swing
+10 mV, duty and duty_error 0.02 %, idd 0.5 %): tight enough for a factor of 2 (the least duty error, 0.08 % at bcs,
+halved is 0.04 % off) and a swapped edge (the duty moves by 2 × duty_error ≥ 0.16 %). The swing's reduction over the
+window's cycles cannot be told apart by two simulations (the cycles of a settled run differ by 2–5 mV); that one is
+held by the bench's tests on unequal synthetic cycles (tests/test_lobuf.py). tests/test_lobuf_check.py: the check
+passes the sign-off's results, fails them with a factor of 2 on any row, with the duty of swapped edges (also
+produced by the bench's own code with its crossings exchanged), with a NaN, a missing row or a row written twice.
+
+*History: measured at commit `91ee86b` with `python -m otrex.benches --corners signoff --only lobuf`, then
+`OTREX_SPICE_CACHE=0 OTREX_JOBS=2 python -m otrex.crosscheck --only bias,lobuf` (both checks 70 CPU-s, 45 s on 2
+cores; `--only lobuf` alone 41 CPU-s).* Largest |reported − independent| over the seven sign-off
+corners:
+
+| row | largest difference | at | tolerance |
+|---|---|---|---|
+| lobuf.swing | 1.6 mV (0.09 %) | wcs 2.0 V −40 °C | 10 mV |
+| lobuf.duty_error | 0.0042 % | bcs 2.0 V −40 °C | 0.02 % |
+| lobuf.duty | 0.0042 % | bcs 2.0 V −40 °C | 0.02 % |
+| lobuf.idd | 1.4 µA (0.045 %) | bcs 1.6 V 125 °C | 0.5 % |
 
 ## Planted faults (tests/test_lobuf.py)
 
