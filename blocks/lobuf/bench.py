@@ -17,10 +17,10 @@ Definitions (blocks/lobuf/README.md):
                (the duty cycle of the periodic wave: the average over the window's periods, not a worst-of; the
                cycle-to-cycle spread of the periods is reported as jitter_pp)
   idd        = mean current from vdd over an integer number of LO periods (buffer + regulator) [mA]
-The Monte Carlo figures in extra (least swing, worst duty error, most idd over the draws) are the rows' worst ends,
-through otrex.spec.worst with each row's kind.
   SOA        = otrex.soa DC check at the corner, plus the transient peak of |Vgs|, |Vds|, |Vgd| of every sg13_lv
                device of the block over the whole transient (start-up included) against 1.65 V.
+The Monte Carlo figures in extra (least swing, worst duty error, most idd over the draws) are the rows' worst ends,
+through otrex.spec.worst with each row's kind.
 """
 from __future__ import annotations
 
