@@ -194,8 +194,8 @@ def test_bench_rows_and_monte_carlo_take_each_row_s_worst_end(monkeypatch, order
     n_mc = lobuf.MC_SHORT
     seeds = list(range(lobuf.SEED0, lobuf.SEED0 + n_mc))
     # per draw: swing amplitude, duty, current - unequal, the extremes at different draws, in either order
-    draw = {s: (1.0 + 0.01 * ((i * 7) % n_mc), 0.5 + 0.004 * ((i * 3) % n_mc - n_mc / 2), 2.5e-3 + 1e-5 * ((i * 11) % n_mc))
-            for i, s in enumerate(seeds[::order])}
+    draw = {s: (1.0 + 0.01 * ((i * 7) % n_mc), 0.5 + 0.004 * ((i * 3) % n_mc - n_mc / 2),
+                2.5e-3 + 1e-5 * ((i * 11) % n_mc)) for i, s in enumerate(seeds[::order])}
 
     def fake_run_many(jobs, workers=None):
         out = []

@@ -74,8 +74,8 @@ CASES = {
 #: check"; the sign-off's seven corners): drift 4.2908 % against 4.2909 % (the .dc sweep and the bench's .op agree
 #: to 6e-7 of the current at each of the nine points; the dense grid's worst is the bench's corner 2.0 V 125 C);
 #: startup 1 = 1 at every corner; idd within 0.37 uA (0.066 %: selft=0 and the transient's settled tail against the
-#: .op with self-heating). What each must catch: the least deviation over the grid (min for max) is 0 (the reference point
-#: itself), the drift halved or doubled is 2.1 % or 8.6 % off; a start-up verdict is 0 or 1; idd x2 is 100 % off.
+#: .op with self-heating). What each must catch: the least deviation over the grid (min for max) is 0 (the reference
+#: point itself), the drift halved or doubled is 2.1 % or 4.3 % off; a start-up verdict is 0 or 1; idd x2 is 100 % off.
 TOLERANCE = {
     "drift": Tolerance(0.05, why="0.05 % of the current: 1/40 of the smallest slip to catch (a factor of 2 on a drift "
                                  "of >= 4 %: 2 %); the two analyses agree to 1e-4 %"),
@@ -225,7 +225,8 @@ def check_bench(bench: str, results_dir: Path = _cc.RESULTS) -> list[dict]:
         dense, coarse, _ = fd.result()
         out += compare(rep.get("across", {}), {"drift": dense}, "across", ACROSS, {"drift": coarse})
     except (spice.SpiceError, CheckError) as e:
-        out.append(_cc.failed(f"{BLOCK}.drift", "across", "schematic", f"independent simulation failed: {str(e)[:300]}"))
+        out.append(_cc.failed(f"{BLOCK}.drift", "across", "schematic",
+                              f"independent simulation failed: {str(e)[:300]}"))
     try:
         ind = fc.result()
     except (spice.SpiceError, CheckError) as e:

@@ -68,8 +68,8 @@ SENSE = {"swing": "least"}
 #: moves the row by only 2-5 mV (the cycles of a settled run differ that little): below what two simulations on
 #: different time steps resolve, so that reduction is held by tests/test_lobuf.py on unequal synthetic cycles.
 TOLERANCE = {
-    "swing": Tolerance(0.01, why="10 mV (0.5 %): the peak-to-peak sampled on the two time grids (6 ps, 5 ps) differs by "
-                                 "up to 1.6 mV; a factor of 2 is 0.8 V or more"),
+    "swing": Tolerance(0.01, why="10 mV (0.5 %): the peak-to-peak sampled on the two time grids (6 ps, 5 ps) differs "
+                                 "by up to 1.6 mV; a factor of 2 is 0.8 V or more"),
     "duty_error": Tolerance(0.02, why="0.02 % of the period: half the least factor-of-2 change (0.04 % at bcs, duty "
                                       "error 0.08 %); measured within 0.0042 %"),
     "duty": Tolerance(0.02, why="as duty_error: a swapped edge moves it by 2 x duty_error >= 0.16 %"),
