@@ -45,9 +45,12 @@ def results():
 
 @pytest.fixture(scope="module")
 def sims():
-    """The check's own figures: drift (dense, on the bench's grid, per point) and every sign-off corner."""
-    dense, coarse, dev = check.drift_figures(check.drift_sweep())
-    return {"drift": (dense, coarse, dev), "corners": check.per_corner([corners.get(c) for c in _signoff()])}
+    """The check's own figures: drift (dense, on the bench's grid, per point; and the sweep's points) and every
+    sign-off corner."""
+    points = check.drift_sweep()
+    dense, coarse, dev = check.drift_figures(points)
+    return {"drift": (dense, coarse, dev), "points": points,
+            "corners": check.per_corner([corners.get(c) for c in _signoff()])}
 
 
 def _records(rep: dict, sims) -> list:
@@ -71,11 +74,15 @@ def test_the_sign_off_rows_agree_with_the_independent_check(results, sims):
     assert not _bad(recs), "\n".join(crosscheck.message(r) for r in recs if not r["ok"])
 
 
-def test_check_bench_and_the_crosscheck_command_agree_with_the_results(results, tmp_path, capsys):
+def test_check_bench_and_the_crosscheck_command_agree_with_the_results(results, sims, tmp_path, capsys,
+                                                                       monkeypatch):
     """check_bench on the results file, and `python -m otrex.crosscheck --only bias` (the sign-off step) on a copy:
-    exit 0; the same copy with the drift row at the least deviation instead of the greatest: exit 1 naming it."""
+    exit 0; the same copy with the drift row at the least deviation instead of the greatest: exit 1 naming it. (After
+    the first check_bench the command reuses the fixture's simulations.)"""
     recs = check.check_bench("bias", RESULTS)
     assert recs and all(r["ok"] for r in recs), "\n".join(crosscheck.message(r) for r in recs if not r["ok"])
+    monkeypatch.setattr(check, "drift_sweep", lambda: sims["points"])
+    monkeypatch.setattr(check, "per_corner", lambda cs, cell=None: {c.name: sims["corners"][c.name] for c in cs})
     (tmp_path / "bias.json").write_text(json.dumps(results))
     args = ["--results", str(tmp_path), "--only", "bias", "--out", str(tmp_path / "cc")]
     assert crosscheck.main(args) == 0

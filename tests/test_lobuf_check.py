@@ -72,13 +72,15 @@ def test_the_sign_off_rows_agree_with_the_independent_check(results, sims):
     assert not _bad(recs), "\n".join(crosscheck.message(r) for r in recs if not r["ok"])
 
 
-def test_check_bench_and_the_crosscheck_command(results, tmp_path, capsys):
+def test_check_bench_and_the_crosscheck_command(results, sims, tmp_path, capsys, monkeypatch):
     """check_bench on the results file and `python -m otrex.crosscheck --only lobuf` (the sign-off step) on a copy:
     exit 0; with the duty of swapped edges (100 % - duty) in extra: exit 1 naming lobuf.duty at each corner; a NaN,
-    a missing row or one written twice: exit 1."""
+    a missing row or one written twice: exit 1. (After the first check_bench the command reuses the fixture's
+    simulations.)"""
     recs = check.check_bench("lobuf", RESULTS)
     assert len(recs) == len(ALL) * len(_signoff()) and all(r["ok"] for r in recs), \
         "\n".join(crosscheck.message(r) for r in recs if not r["ok"])
+    monkeypatch.setattr(check, "simulate", lambda c, block_text=None: sims[c.name])
     args = ["--results", str(tmp_path), "--only", "lobuf", "--out", str(tmp_path / "cc")]
     (tmp_path / "lobuf.json").write_text(json.dumps(results))
     assert crosscheck.main(args) == 0

@@ -170,15 +170,14 @@ def check_bench(bench: str, results_dir: Path = _cc.RESULTS) -> list[dict]:
     names = list(data.get("corners", []))
     if not names:
         raise CheckError(f"{results_dir}/{bench}.json holds no corner")
-    jobs = [job(_corners.get(n)) for n in names]
 
-    def one(j):
+    def one(n):
         try:
-            return evaluate(spice.run(**j))
+            return simulate(_corners.get(n))
         except (spice.SpiceError, CheckError) as e:
             return e
-    with ThreadPoolExecutor(len(jobs)) as ex:          # otrex.spice.slots() bounds the decks running at once
-        sims = list(ex.map(one, jobs))
+    with ThreadPoolExecutor(len(names)) as ex:         # otrex.spice.slots() bounds the decks running at once
+        sims = list(ex.map(one, names))
     out = []
     for n, ind in zip(names, sims):
         if isinstance(ind, Exception):
