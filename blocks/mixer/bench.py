@@ -40,9 +40,12 @@ LO_VPP = 1.0           # differential LO, peak-to-peak (bench default; LO buffer
 I_REF0 = 1.5e-3        # bias-block model current at 27 C (per RF-pair half)
 MC_SHORT, MC_LONG = 20, 200
 SEED0 = 1000
-from ..spec import limit as _limit
+from ..spec import kinds as _kinds, limit as _limit, worst
 #: the feedthrough limits in force, from spec/spec.toml (the yield in extra counts runs against them)
 LIMIT_LO_RF, LIMIT_LO_IF = _limit("mixer", "lo_to_rf"), _limit("mixer", "lo_to_if")
+#: the sense of each row's worst (spec/spec.toml kind: a "max" row - a leakage - is worst where greatest): rows_of
+#: reduces the Monte Carlo draws of the feedthrough rows with otrex.spec.worst in this sense, read here, not written
+KIND = _kinds("mixer")
 
 TRAN_VECS = ["v(rfs)", "v(rfin)", "v(ifp)", "v(ifn)", "v(xmix.c1)", "v(xmix.c2)", "v(xmix.e1)", "v(xmix.e2)", "v(xmix.qp)",
              "v(xmix.qn)", "v(xmix.b1)", "i(vdd)"]
@@ -394,13 +397,19 @@ def measure(corner: Corner | str, **kw) -> dict:
     return measure_many([corner], **kw)[0]
 
 
+#: the Monte Carlo rows: spec row -> the per-draw figure of mc_metrics it is the worst of
+MC_ROWS = {"lo_to_rf": "lo_to_rf_dbm", "lo_to_if": "lo_to_if_dbm"}
+
+
 def rows_of(m: dict) -> list[dict]:
+    """The spec rows of one corner's measure(): conv_gain and idd from the nominal transient; lo_to_rf and lo_to_if
+    the worst of the Monte Carlo draws (otrex.spec.worst in the row's kind, KIND), the nominal transient's when no
+    draw ran (mc_runs=0: the devices-only proof and the fault tests)."""
     nom, mc, c = m["nominal"], m["mc"], m["corner"]
-    lo_rf = max([r["lo_to_rf_dbm"] for r in mc] or [nom["lo_to_rf_dbm"]])
-    lo_if = max([r["lo_to_if_dbm"] for r in mc] or [nom["lo_to_if_dbm"]])
+    fb = {n: worst([r[k] for r in mc] or [nom[k]], KIND[n]) for n, k in MC_ROWS.items()}
     return [{"name": "conv_gain", "corner": c, "value": nom["conv_gain"]},
-            {"name": "lo_to_rf", "corner": c, "value": lo_rf},
-            {"name": "lo_to_if", "corner": c, "value": lo_if},
+            {"name": "lo_to_rf", "corner": c, "value": fb["lo_to_rf"]},
+            {"name": "lo_to_if", "corner": c, "value": fb["lo_to_if"]},
             {"name": "idd", "corner": c, "value": nom["idd"]}]
 
 
