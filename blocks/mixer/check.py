@@ -8,7 +8,7 @@ What is the check's own (nothing of the bench's deck tb_mixer.spice or of its Py
   deck       blocks/mixer/tb_mixer_check.spice: the block (mixer.spice, or the extraction the results were measured
              on) between an RF Thevenin source (EMF behind 50 ohm), two antiphase LO sines behind 25 ohm each, the
              2 kohm differential IF load as two 1 kohm halves, the vbm replica of the block's interface
-  analyses   transients with a 2 ps step (the bench: 4 ps), 9 ns long, recorded from 5 ns on (tran tstart): a 4 ns
+  analyses   transients with a 5 ps step (the bench: 4 ps), 9 ns long, recorded from 5 ns on (tran tstart): a 4 ns
              window (the bench: the 2 ns after 4 ns), two periods of 500 MHz, on which every tone falls on a bin
   drive      RF 10 mV EMF (-36 dBm available; the bench: 20 mV) for the conversion gain, RF off for the feedthrough
   Monte Carlo the kit's *_mismatch sections with the draws of the bench's population: setseed 1000, 1001, ... (as
@@ -65,7 +65,9 @@ SEED0 = 1000
 #: RF EMF for the gain (V amplitude): -36 dBm available, 6 dB below the bench's drive (the gain is read at two drives:
 #: compression between them would show as a disagreement)
 RF_EMF = 0.01
-T_STEP = 2e-12
+#: the time step (fixed: tmax = step): 44 points per LO period; 2 ps (the first form of this check) agreed with the
+#: bench no better and cost 2.7x the CPU time on the extracted netlist (143 against 52 s per corner, measured)
+T_STEP = 5e-12
 #: recorded from T_START on (5 time constants of the 1 ns LO coupling), the window is the T_WIN after it
 T_START, T_WIN = 5e-9, 4e-9
 T_STOP = T_START + T_WIN
@@ -73,19 +75,23 @@ N_WIN = int(round(T_WIN / T_STEP))
 VECS = ["v(rfin)", "v(ifp)", "v(ifn)", "i(vcc)"]
 
 #: How far the bench and the check may differ, and why. The two simulate the same circuit with the same draws by
-#: different decks, drives, time steps, windows and transforms. Measured agreement, check minus bench, schematic at
-#: the seven sign-off corners (blocks/mixer/README.md, "Independent check"): conv_gain +0.009 ... +0.020 dB (the
-#: check's 10 mV drive and 2 ps step), lo_to_rf within 0.035 dB, lo_to_if within 0.007 dB, idd within 0.0011 mA
-#: (0.04 %). What each must catch sets the upper bound: the best draw for the worst (min for max) is 30.3 ... 32.3 dB
-#: off on lo_to_rf and 13.0 ... 18.6 dB on lo_to_if (the check's own draws); a factor of 2 is 6.02 dB on the gain (a
-#: voltage ratio), 3.01 dB on a feedthrough power (6.02 on its line's amplitude), x2 on the current.
+#: different decks, drives, time steps, windows and transforms. Measured agreement, bench minus check, at the seven
+#: sign-off corners of the schematic and the three of the extraction (blocks/mixer/README.md, "Independent check"):
+#: conv_gain -0.008 ... -0.020 dB (the check's 10 mV drive reads a hair more gain), lo_to_rf -0.030 ... +0.047 dB,
+#: lo_to_if +0.009 ... +0.018 dB, idd +0.0001 ... +0.0011 mA (<= 0.04 %). What each must catch sets the upper bound:
+#: the best draw for the worst (min for max) lies 30.3 ... 32.4 dB below on lo_to_rf and 12.9 ... 18.5 dB on lo_to_if
+#: (schematic), 5.2 ... 11.6 dB and 17.3 ... 34.4 dB (extracted; the check's own draws); a factor of 2 is 6.02 dB on
+#: the gain (a voltage ratio), 3.01 dB on a feedthrough power (6.02 dB on its line's amplitude), x2 on the current.
 TOLERANCE = {
-    "conv_gain": Tolerance(0.1, why="0.1 dB: 5x the measured agreement (<= 0.02 dB); a factor of 2 (6.02 dB), the "
-                                    "node-referred gain for the available-voltage one (0.65 dB at typ) lie outside"),
-    "lo_to_rf": Tolerance(0.5, why="0.5 dB: 14x the measured agreement at the worst draw (<= 0.035 dB); the best draw "
-                                   "(>= 30 dB below) and a factor of 2 in power (3.01 dB) lie far outside"),
-    "lo_to_if": Tolerance(0.5, why="0.5 dB: as lo_to_rf; measured <= 0.007 dB; the best draw lies >= 13 dB below"),
-    "idd": Tolerance(0.01, 0.01, why="1 % (10 uA at least): 25x the measured agreement (0.04 %); x2, /2 and the "
+    "conv_gain": Tolerance(0.1, why="0.1 dB: 5x the measured agreement (<= 0.020 dB); a factor of 2 (6.02 dB) and "
+                                    "the node-referred gain for the available-voltage one (0.65 dB lower at typ) lie "
+                                    "outside"),
+    "lo_to_rf": Tolerance(0.25, why="0.25 dB: 5x the measured agreement at the worst draw (<= 0.047 dB); the best "
+                                    "draw (>= 5.2 dB below, extracted at bcs 2.0 V -40 C) and a factor of 2 in power "
+                                    "(3.01 dB) lie outside"),
+    "lo_to_if": Tolerance(0.1, why="0.1 dB: 5x the measured agreement (<= 0.018 dB); the best draw (>= 12.9 dB below) "
+                                   "and a factor of 2 in power (3.01 dB) lie outside"),
+    "idd": Tolerance(0.01, 0.01, why="1 % (10 uA at least): 25x the measured agreement (<= 0.04 %); x2, /2 and the "
                                       "replica's 1.5 mA counted in lie far outside"),
 }
 
