@@ -1,7 +1,9 @@
 # otrex_mixer — Gilbert-cell down-converter (npn13G2 quad)
 
 Files: `mixer.spice` (the `.subckt`, kit devices only), `tb_mixer.spice` (transient bench body),
-`tb_mixer_nf.spice` (frozen-LO noise bench body), bench code `blocks/mixer/bench.py`, tests `tests/test_mixer.py`.
+`tb_mixer_nf.spice` (frozen-LO noise bench body), bench code `blocks/mixer/bench.py`, tests `tests/test_mixer.py`;
+the independent check `check.py` with its own deck `tb_mixer_check.spice` (tests `tests/test_mixer_check.py`,
+`tests/test_mixer_worst.py`).
 
 ```
 .subckt otrex_mixer rfin lop lon ifp ifn vdd vss vbm
@@ -201,12 +203,43 @@ generated tables above.*
   extra also gives the node-referred gain 20 log10(|V_IF,diff| / |V_rfin|) and S11 from the same transient.
 - **mixer.lo_to_rf** = LO (4.5 GHz) power delivered into the 50 Ω source resistance, RF off, worst of the MC runs.
 - **mixer.lo_to_if** = LO (4.5 GHz) power into the 2 kΩ differential IF load, |V_diff|²/(2·2 kΩ), RF off, worst MC.
+- The worst of the runs is the greatest leakage: `rows_of` (which bench_pex.py calls too) reduces the draws with
+  `otrex.spec.worst` in the rows' kind from spec/spec.toml (max); tests/test_mixer_worst.py gives it unequal draws in
+  both orders.
 - **mixer.idd** = mean vdd current over the window, LO and RF running (the replica excluded).
 - Monte Carlo: kit `*_mismatch` sections, `mm_ok=1` on every instance of the block (RF pair, quad, every rppd and
   cap_cmim), seeds 1000…1019 (short) / 1000…1199 (long), `setseed` + `reset` per run in decks of 10 runs run in
   parallel. yield in extra = fraction of runs meeting both feedthrough limits.
 - SOA: `soa_entry` at every corner (DC) plus the transient Vce peaks above (extra per corner:
   quad_vce_peak/min, rfpair_vce_peak/min, quad_vbc_peak; extra.transient_vce_peak_max).
+
+## Independent check (blocks/mixer/check.py)
+
+Every row the bench reports - conv_gain, lo_to_rf, lo_to_if, idd - is simulated a second time and compared with
+build/results/mixer.json (schematic, its seven sign-off corners) and mixer_pex.json (the extracted netlist whose
+SHA-1 the results hold, its three corners) by `python -m otrex.crosscheck --only mixer`, the sign-off's crosscheck
+step; a row outside its tolerance, missing, written twice or NaN, or a simulation that fails, fails the sign-off with
+row, corner, netlist, reported and independent value. What is the check's own: the deck `tb_mixer_check.spice` (RF
+as an EMF behind 50 Ω, the LO as two antiphase sines behind 25 Ω, the IF load as two 1 kΩ halves, the vbm replica of
+"Interface to the bias block"), a 10 mV RF EMF for the gain (the bench: 20 mV), a 5 ps step over 9 ns with the 4 ns
+after 5 ns as window (the bench: 4 ps, the 2 ns after 4 ns), numpy's FFT for the lines (the bench: its own DFT), the
+DC line of the supply current for idd, and the worst draw by the sense written in the check (the greatest leakage,
+`otrex.crosscheck.end`, not `otrex.spec.worst`). What it shares with the bench: the block netlist, the kit, the
+corners, the conditions of the rows' definitions, and the Monte Carlo draws - seeds 1000 ... 1019 with `setseed` and
+`reset`, all 20 in one ngspice run per corner; the block and the replica come first in the deck in the bench's order,
+so each seed draws the bench's parameters (tests/test_mixer_check.py compares the 20 draws one by one at typical).
+Tolerances (`TOLERANCE` in check.py, each with its reason): conv_gain 0.1 dB, lo_to_rf 0.25 dB, lo_to_if 0.1 dB,
+idd 1 %; the best draw reported for the worst (min for max) and a factor of 2 on any row fail (tests/test_mixer_check.py,
+at every corner of both files), and the sign-off's rows equal the worst draws of an outside bench (case
+c-mixer-worst-draw, tests/fixtures/) within 0.1 dB at typical, wcs 1.6 V 125 °C and bcs 2.0 V −40 °C.
+
+*History: measured at commit `1955041` with `python -m otrex.crosscheck --only mixer` (OTREX_SPICE_CACHE=0,
+OTREX_JOBS=2) on the results of `python -m otrex.benches --corners signoff --short --only mixer` and
+`--corners signoff --only mixer_pex`.* Agreement, bench minus check: conv_gain −0.008 … −0.020 dB, lo_to_rf
+−0.030 … +0.047 dB, lo_to_if +0.009 … +0.018 dB, idd +0.0001 … +0.0011 mA (≤ 0.04 %), over the seven schematic and
+three extracted corners. The best draw lies 30.3 … 32.4 dB (LO→RF) and 12.9 … 18.5 dB (LO→IF) below the worst on
+the schematic, 5.2 … 11.6 dB and 17.3 … 34.4 dB after extraction. Cost: 239 CPU-s (145 s wall on 2 slots of a
+loaded machine) for the 10 corners, 20 draws and one nominal transient each; the extracted netlist takes 3/4 of it.
 
 ## Results (short set, `python -m otrex.benches --corners short --only mixer`)
 
@@ -336,6 +369,8 @@ leaves `lo_to_if` inside its limit.
 ```
 .venv/bin/python -m otrex.benches --corners short --only mixer && .venv/bin/python -m otrex.spec
 .venv/bin/python -m pytest -q tests/test_mixer.py
+.venv/bin/python -m otrex.crosscheck --only mixer      # the independent check on mixer.json and mixer_pex.json
+.venv/bin/python -m pytest -q tests/test_mixer_check.py tests/test_mixer_worst.py
 ```
 The sign-off runs the same bench as `python -m otrex.benches --corners signoff --short --only mixer`.
 Cost (history: timed at commit `ad6b423` with the first command above): ≈ 150 transients (7 corners × (1 + 20 MC) +
