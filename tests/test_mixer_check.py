@@ -279,6 +279,9 @@ def test_check_bench_on_a_results_file(results, check_sims, tmp_path):
     assert [(r["row"], r["why"]) for r in bad] == [("mixer.lo_to_if", "written 2 times")]
     with pytest.raises(crosscheck.CheckError, match="mc_runs_per_corner"):
         run(dict(keep, extra={k: v for k, v in keep["extra"].items() if k != "mc_runs_per_corner"}))
+    # a corner the corner table does not know: a failed record naming it, not a pass
+    bad = run(dict(keep, corners=cs + ["nocorner"]))
+    assert [(r["row"], r["corner"]) for r in bad if not r["ok"]] == [("mixer.*", "nocorner")]
 
 
 def test_the_sign_off_command_fails_on_a_missing_results_file(tmp_path, capsys):

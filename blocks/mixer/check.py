@@ -35,7 +35,7 @@ from pathlib import Path
 import numpy as np
 
 from otrex import BLOCKS, BUILD, spice
-from otrex.corners import Corner, get as get_corner
+from otrex.corners import Corner, UnknownCorner, get as get_corner
 from otrex.crosscheck import CheckError, Tolerance, compare as _compare, end, read_results, reported_rows
 
 BLOCK = "mixer"
@@ -251,7 +251,7 @@ def check_bench(bench: str, results_dir: Path) -> list[dict]:
     def one(name):
         try:
             return simulate(get_corner(name), n, text)
-        except (spice.SpiceError, CheckError) as e:
+        except (spice.SpiceError, CheckError, UnknownCorner) as e:
             return e
     with ThreadPoolExecutor(len(corners)) as ex:   # otrex.spice.slots() bounds the decks running at once
         sims = list(ex.map(one, corners))
