@@ -291,6 +291,31 @@ real layout and planted faults in the tests (30-100 s each), the LNA half-emitte
 when the run changed a committed file (both runs above had rewritten reports/sizing.json in the floats' last bits,
 which move with the summation order; the report now holds 12 significant digits).
 
+## Kit DRC gates (one item on each layer the blocks draw)
+
+Measured with `tests/test_drc_layers.py` and `tests/test_drc_layers_upper.py` against the project's DRC verdict
+(`otrex/spiral/verify.py` `drc`: the kit's main + extra + antenna rules, the call every block, spiral and the tile
+use). One cell holds, for each layer below, a pair of shapes at the kit's minimum space and a shape at its minimum
+width (values read from the kit's rule table), with what the layer needs to be legal (a via's two metals, a
+contact's GatPoly and Metal1, MIM's Metal5 plate, Vmim and TopMetal1, a substrate tie beside N+ Activ). That cell
+passes with no item. Each of 54 variants moves one shape one 5 nm step past its rule, every other shape of every
+layer staying at its rule in the same run, and fails with exactly that item (the rows in `reports/gates.md`). The
+checker's case `c-drc-layer-items` runs as given (`tests/test_drc_layer_items.py`).
+- planted, width and space: Activ, GatPoly, Cont, nSD:block, pSD, SalBlock, EXTBlock, ThickGateOx, NWell (its space
+  as a notch of one NWell: NW.b is the space within one net), Metal1-Metal5, Via1-Via4, MIM, TopVia1, TopMetal1,
+  TopVia2, TopMetal2; the fixed-size cuts (Cont, the vias) also one step too large. RES: width only (Rsil.f); the
+  deck has no space rule on it.
+- drawn with no case, having no width or space rule of their own in the deck: the markers TRANS, IND, Substrate,
+  HeatTrans, HeatRes, PolyRes, TEXT and Activ:mask; EmWind (the npn13G2 emitter, sized by the device: npn13G2.a);
+  Vmim (only MIM.h); the pin, label and nofill purposes of the layers. The list and its reasons are `NOT_PLANTED` in
+  `tests/cases/drc_layers.py`; a test reads the layers the tile and the spirals draw and fails on one that is
+  neither planted nor listed.
+- how the kit counts: a via one step off on both sides is two items (the deck checks its bounding box's smaller and
+  larger side apart), so a via is planted off in one side; a contact one step too large is also a contact bar to
+  the extra deck (Cnt.a + CntB.a + CntB.a1 items).
+- not covered: a layer's other rules (enclosure, area, extension, the wide-line spaces M1.e/f and Mn.e/f, density)
+  have no single-item case here.
+
 ## Kit LVS tolerances (what a size or name check can see)
 
 Measured with `tests/test_lvs_gates.py` against the kit's LVS (`run_lvs.py --run_mode=deep`): a schematic one
