@@ -40,12 +40,19 @@ class ProvenanceError(ValueError):
     pass
 
 
+def _is_check(p: Path) -> bool:
+    """A block's independent check (blocks/<block>/check.py, tb_<block>_check.spice, otrex/crosscheck.py): it
+    compares figures after they are made and makes none of a report's."""
+    return p.name in ("check.py", "crosscheck.py", "lnacheck.py") or p.name.endswith("_check.spice")
+
+
 def input_files(report: str, root: Path = ROOT) -> list[Path]:
     globs = REPORT_INPUTS.get(report)
     if globs is None:
         raise ProvenanceError(f"{report}: no input list (otrex.provenance.REPORT_INPUTS)")
     files = sorted({p for g in globs for p in Path(root).glob(g)
-                    if p.is_file() and "__pycache__" not in p.parts and p.name != "README.md"})
+                    if p.is_file() and "__pycache__" not in p.parts and p.name != "README.md"
+                    and not _is_check(p)})
     if not files:
         raise ProvenanceError(f"{report}: its inputs match no file under {root}")
     return files
