@@ -63,8 +63,8 @@ names; nothing is substituted.
 | `mc-short` | the CI Monte Carlo: 20 fixed-seed runs at typical → `build/results/montecarlo.json` (rows `lna.yield`, `mixer.yield`, `bias.yield`) |
 | `spec` | spec table against the results in `build/results` (benches at typical are run first when none exist), per row, corner and netlist → `build/spec/{results.json,spec.md}`; exits non-zero on any failure not on the not-yet-met list |
 | `spec-report` | the datasheet check, written to the committed `reports/spec.md`: every row at every corner of the long set, after extraction too (runs `make corners pex-long mc tile` once when their results are missing, ~1.5 h on 8 cores); a report with a missing or unreadable result is never written over the committed one |
-| `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the LNA's figures against an independent simulation (`otrex/lnacheck.py`), the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
-| `gates` | every gate (spec rows, Monte Carlo yield, SOA, DRC width/space, LVS sizes, size budgets, NF agreement, extraction proof, tile area) just inside its limit (passes) and just past (fails) → `reports/gates.md` (the same tests run in `make test`) |
+| `signoff` | the CI sign-off (`otrex/signoff.py`): benches at the sign-off corners, 20-run Monte Carlo, LNA and mixer layouts, both extracted and benched at typical and the two extremes, the LNA's figures against an independent simulation (`otrex/lnacheck.py`) and every other block's (`blocks/<block>/check.py`, `otrex/crosscheck.py`), the tile; then `spec --signoff`: every row of `spec/spec.toml` must hold a result at each sign-off corner of its bench (a corner not run fails), after extraction too; prints the verdict per row, corner and netlist and the not-yet-met list |
+| `gates` | every gate (spec rows, Monte Carlo yield, SOA, DRC width and space of every layer the blocks draw (one item each, see Kit DRC gates), LVS sizes, size budgets, NF agreement, extraction proof, tile area) just inside its limit (passes) and just past (fails) → `reports/gates.md` (the same tests run in `make test`) |
 | `figures` | the measured-figure tables of the READMEs (`<!-- figures NAME -->` blocks, `otrex/figures.py`) written from the sign-off's results; commit what it rewrites |
 | `release-check` | refuses (exit 1) while `spec/not_yet_met.toml` holds an entry |
 | `test` | what CI runs: `make` (the main job), `make signoff`, pytest (every test: nothing is skipped or deselected), the READMEs' measured figures against this run (`python -m otrex.figures --check`), `reports/gates.md` against this run's gate table, then the not-yet-met list again |
@@ -314,7 +314,11 @@ checker's case `c-drc-layer-items` runs as given (`tests/test_drc_layer_items.py
   larger side apart), so a via is planted off in one side; a contact one step too large is also a contact bar to
   the extra deck (Cnt.a + CntB.a + CntB.a1 items).
 - not covered: a layer's other rules (enclosure, area, extension, the wide-line spaces M1.e/f and Mn.e/f, density)
-  have no single-item case here.
+  have no single-item case here. The wide-line spaces do not fire at all in this kit version: a scratch KLayout run
+  on branch h36d (not committed; no flow command repeats it) found no item for 0.5 µm Metal1 lines 0.20 µm apart,
+  0.5 µm Metal2 lines 0.22 µm apart or 12 µm Metal3 lines 0.40 µm apart. The flow checks its own form of one such
+  rule only, TopMetal2's TM2.bR (`otrex.layout.tm2_wide_space`); the other wide-line spaces are checked by no
+  command (that scratch run found none of them in the blocks, the tile or the spirals).
 
 ## Kit LVS tolerances (what a size or name check can see)
 
