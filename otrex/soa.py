@@ -87,4 +87,19 @@ def check(name: str, netlist: str, corner="typ", *, mismatch=False) -> tuple[lis
 
 
 def verdict(rows: list[SoaRow], warnings: list[str]) -> bool:
+    """The SOA verdict of one netlist at one corner: every row within its rating (SoaRow.ok), no kit warning, and at
+    least one device checked (no device read is no proof)."""
     return bool(rows) and all(r.ok for r in rows) and not warnings
+
+
+def worst_row(rows: list[SoaRow], kind: str | None = None) -> SoaRow | None:
+    """The row nearest its rating, or furthest past it, of `rows` (of device `kind` when given): the greatest
+    |value| over its limit, reduced by otrex.spec.worst (a "max" quantity); the first such row in `rows` when two
+    are equal. None when there is no row of that kind. What the bench's SOA entry names as the worst device."""
+    from .spec import worst
+    pick = [r for r in rows if kind is None or r.kind == kind]
+    if not pick:
+        return None
+    ratio = [abs(r.value) / r.limit for r in pick]
+    w = worst(ratio, "max")
+    return next(r for r, x in zip(pick, ratio) if x == w)

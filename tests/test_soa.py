@@ -1,5 +1,5 @@
 """Safe-operating-area check: planted over-voltages on an npn13G2 and on sg13_lv MOS are caught."""
-from otrex import soa
+from otrex import corners, soa
 
 NPN_OK = """
 .subckt stage c b e
@@ -88,3 +88,50 @@ def test_every_mos_pair_just_past_the_limit_fails_and_just_inside_passes(kind, p
         verdicts[side] = soa.verdict(rows, warns)
     gate(f"SOA sg13_lv {kind} {pair} (V)", lim, f"{sign * (lim - STEP):+.2f}", verdicts["inside"],
          f"{sign * (lim + STEP):+.2f}", verdicts["past"])
+
+
+# --------------------------- the reductions over devices, on unequal inputs in both orders (issue 36)
+def _rows(vces, mos):
+    rows = [soa.SoaRow(f"q.x{i}", "npn13G2", "Vce", v, LIM["npn_vce_max"]) for i, v in enumerate(vces)]
+    rows += [soa.SoaRow(f"n.m{i}", "sg13_lv", q, v, LIM["mos_lv_vmax"]) for i, (q, v) in enumerate(mos)]
+    return rows
+
+
+VCES = [1.21, 0.35, 1.612, -0.40, 1.05]          # one npn13G2 just past 1.6 V
+MOS = [("Vgs", 1.20), ("Vds", -1.70), ("Vgd", 0.90), ("Vbs", 1.64)]   # one pair past 1.65 V, negative (a PMOS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_device_is_the_greatest_magnitude_and_fails_the_verdict(order):
+    """soa.worst_row (what the bench's SOA entry names) takes the greatest |V| of each kind - negative pairs
+    included - and soa.verdict fails on any one device past its rating, wherever it stands in the list."""
+    rows = _rows(VCES[::order], MOS[::order])
+    assert soa.worst_row(rows, "npn13G2").value == 1.612
+    w = soa.worst_row(rows, "sg13_lv")
+    assert (w.quantity, w.value) == ("Vds", -1.70)
+    assert not soa.verdict(rows, [])
+    # the same devices all within their ratings: the verdict passes and the worst is still the greatest magnitude
+    ok = _rows([v if v != 1.612 else 1.588 for v in VCES][::order],
+               [(q, v if abs(v) < 1.65 else -1.62) for q, v in MOS][::order])
+    assert soa.verdict(ok, []) and soa.worst_row(ok, "npn13G2").value == 1.588
+    assert soa.worst_row(ok, "sg13_lv").value == 1.64
+    assert not soa.verdict(ok, ["|Vce|=1.7 has exceeded Vce_max=1.6"])     # a kit warning fails it too
+    assert not soa.verdict([], []) and soa.worst_row([], "npn13G2") is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_bench_soa_entry_names_the_worst_device_and_fails_past_a_rating(monkeypatch, order):
+    """otrex.benches.soa_entry (every bench's SOA verdict per corner) on synthetic operating points: the entry names
+    the greatest V_CE and the greatest |V| of the MOS pairs, and fails with the device past its rating listed."""
+    from otrex import benches
+    rows = _rows(VCES[::order], MOS[::order])
+    monkeypatch.setattr(soa, "check", lambda name, netlist, corner, mismatch=False: (rows, []))
+    e = benches.soa_entry("t", "* no deck", corners.get("typ"))
+    assert e["pass"] is False
+    assert "Vce 1.612 V (q.x" in e["worst"] and "lv Vds -1.700 V" in e["worst"]
+    assert sorted(e["failures"]) == sorted([f"q.x{VCES[::order].index(1.612)} Vce=1.612 V (limit 1.6)",
+                                            f"n.m{MOS[::order].index(('Vds', -1.70))} Vds=-1.700 V (limit 1.65)"])
+    ok = [r for r in rows if r.ok]
+    monkeypatch.setattr(soa, "check", lambda name, netlist, corner, mismatch=False: (ok, []))
+    e = benches.soa_entry("t", "* no deck", corners.get("typ"))
+    assert e["pass"] is True and "Vce 1.210 V" in e["worst"] and "lv Vbs 1.640 V" in e["worst"]

@@ -85,14 +85,12 @@ def soa_entry(name: str, netlist: str, corner: Corner) -> dict:
     """Run the SOA check of a bench netlist (sources included) at a corner -> {corner, pass, worst, rows}."""
     rows, warns = _soa.check(f"{name}_{corner.name}", netlist, corner)
     ok = _soa.verdict(rows, warns)
-    vce = [r for r in rows if r.quantity == "Vce"]
-    mos = [r for r in rows if r.kind == "sg13_lv"]
     parts = []
-    if vce:
-        w = max(vce, key=lambda r: abs(r.value))
+    w = _soa.worst_row(rows, "npn13G2")        # the greatest |V_CE| (otrex.spec.worst through soa.worst_row)
+    if w is not None:
         parts.append(f"Vce {w.value:.3f} V ({w.device}; {w.note})")
-    if mos:
-        w = max(mos, key=lambda r: abs(r.value))
+    w = _soa.worst_row(rows, "sg13_lv")        # the greatest |V| of any rated terminal pair of a thin-oxide MOS
+    if w is not None:
         parts.append(f"lv {w.quantity} {w.value:.3f} V ({w.device})")
     if warns:
         parts.append(f"kit warning: {warns[0]}")
