@@ -54,7 +54,9 @@ def yields(block: str, samples: dict, table: list | None = None) -> dict:
         if not np.all(np.isfinite(v)):
             raise MonteCarloError(f"{block}.{k}: Monte Carlo sample holds NaN/inf")
         row = rows[row_name]
-        ok = v >= row.limit if row.kind == "min" else v <= row.limit
+        # each draw judged by the spec check's own verdict (Row.ok: >= limit for a "min" row, <= for a "max" row):
+        # the yield counts what the spec check would pass, not a comparison written a second time
+        ok = np.array([row.ok(float(x)) for x in v], dtype=bool)
         ok_all &= ok
         worst = row.worst(v)
         out[row_name] = {"limit": row.limit, "kind": row.kind, "brief": row.brief, "mean": float(v.mean()),
@@ -62,6 +64,19 @@ def yields(block: str, samples: dict, table: list | None = None) -> dict:
                          "yield": float(ok.mean())}
     out["joint_yield"] = float(ok_all.mean())
     return out
+
+
+def bias_deviation_pct(ilna_ma) -> tuple[float, list]:
+    """The bias cell's Monte Carlo sample: each draw's LNA bias current as |deviation| in % from the median of the
+    draws (the nominal the mirrors scatter about) -> (median mA, [% per draw, in draw order]). Judged against the
+    drift row's limit (YIELD_ROWS); a NaN or a median that is not above 0 is an error."""
+    il = np.asarray(ilna_ma, dtype=float)
+    if il.size == 0 or not np.all(np.isfinite(il)):
+        raise MonteCarloError("bias: the LNA bias current sample is empty or holds NaN/inf")
+    nom = float(np.median(il))
+    if not nom > 0:
+        raise MonteCarloError(f"bias: median LNA bias current {nom} mA is not above 0")
+    return nom, (100 * np.abs(il / nom - 1)).tolist()
 
 
 def _lna(c, runs: int) -> dict:
@@ -88,9 +103,7 @@ def _bias(c, runs: int) -> dict:
 def run(runs: int, corner: str = "typ") -> dict:
     c = _corners.get(corner)
     lna_s, mix_s, bias_s = _lna(c, runs), _mixer(c, runs), _bias(c, runs)
-    il = np.asarray(bias_s["ilna_ma"])
-    nom = float(np.median(il))
-    bias_s["ilna_dev_pct"] = (100 * np.abs(il / nom - 1)).tolist()
+    nom, bias_s["ilna_dev_pct"] = bias_deviation_pct(bias_s["ilna_ma"])
     res = {
         "corner": corner, "runs": runs, "seeds": [1, runs],
         "lna": {"yield": yields("lna", lna_s), "i_lna_ma": _summary(lna_s["i_lna_ma"]), "samples": lna_s},
