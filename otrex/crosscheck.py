@@ -16,7 +16,8 @@ runs every block's check (or those named), prints one table, writes build/crossc
 when any figure disagrees, is missing, is NaN or its simulation failed. Part of the CI sign-off (step crosscheck).
 What here is shared by every check (the LNA's too): the tolerance, the check's own worst-end reduction (`end`: on
 purpose not otrex.spec.worst, so that a slip in one is not repeated by the other), the comparison record, its
-message and table, and the reader of a results file's rows.
+message and table, the reader of a results file's rows, and a reading of transients that is none of the benches'
+(`fit_tones`: least squares over a window of any length, where the benches read a coherent window by FFT).
 """
 from __future__ import annotations
 
@@ -143,6 +144,39 @@ def table(records: list[dict]) -> str:
                      f"{fmt(r.get('diff')):>9} {fmt(r.get('tolerance')):>7}  "
                      f"{'agree' if r['ok'] else 'DISAGREE: ' + r['why']}")
     return "\n".join(lines)
+
+
+def fit_tones(t, v, freqs, trend: int = 2) -> dict:
+    """The checks' own reading of a transient (no coherent window, no FFT): cosines and sines at every frequency of
+    `freqs` and a polynomial in time of degree `trend` (what is left of a slow settling), fitted to v(t) together by
+    least squares over whatever window t spans. -> {f: peak amplitude} for each f, 'mean' (the fit's non-periodic
+    part averaged over the window) and 'rms_residual'. The basis must hold every component of the signal that is not
+    negligible: what it leaves out leaks into the amplitudes (the residual shows it). Frequencies that the window
+    separates by less than half a cycle, or a window of fewer than 4 samples per basis function, are refused."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    freqs = np.asarray(sorted(float(f) for f in freqs), dtype=float)
+    span = float(t[-1] - t[0])
+    if freqs.size == 0 or freqs[0] <= 0:
+        raise CheckError("fit_tones: no frequency, or one not above 0 Hz")
+    if freqs.size > 1 and np.min(np.diff(freqs)) < 0.5 / span:
+        raise CheckError(f"fit_tones: two frequencies {np.min(np.diff(freqs)):g} Hz apart cannot be told apart in a "
+                         f"{span:g} s window")
+    if len(t) < 4 * (2 * freqs.size + trend + 1):
+        raise CheckError(f"fit_tones: {len(t)} samples for {2 * freqs.size + trend + 1} basis functions")
+    x = (t - t[0]) / span
+    cols = [x ** k for k in range(trend + 1)]
+    for f in freqs:
+        w = 2 * np.pi * f * (t - t[0])
+        cols += [np.cos(w), np.sin(w)]
+    a = np.stack(cols, axis=1)
+    coef, *_ = np.linalg.lstsq(a, v, rcond=None)
+    if not np.all(np.isfinite(coef)):
+        raise CheckError("fit_tones: the fit is not a number")
+    res = v - a @ coef
+    out = {float(f): float(np.hypot(coef[trend + 1 + 2 * i], coef[trend + 2 + 2 * i])) for i, f in enumerate(freqs)}
+    out["mean"] = float(sum(coef[k] / (k + 1) for k in range(trend + 1)))     # the polynomial's mean over x in [0, 1]
+    out["rms_residual"] = float(np.sqrt(np.mean(res ** 2)))
+    return out
 
 
 # ------------------------------------------------------------------------------------------------ the checks

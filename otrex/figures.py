@@ -329,6 +329,44 @@ class SoaTable:
         return _table(["corner", f"{self.block}.soa", "worst device (otrex.soa)"], body)
 
 
+@dataclass(frozen=True)
+class CheckTable:
+    """An independent check's records (issue 36; `python -m otrex.crosscheck`, `python -m otrex.lnacheck`, both
+    sign-off steps): for each of `rows` on `netlist` at every corner the check compared, the reported and the
+    independent figure, their difference and the tolerance; where both found no figure (the LNA's IIP3: the bench
+    reports not a number and the check finds no intercept), that. `file`: the check's output under build/ (e.g.
+    crosscheck/chain.json); a record that failed, or no record, is a FiguresError (no agreement to state)."""
+    file: str
+    rows: tuple
+    netlist: str = "schematic"
+    digits: int = 3
+
+    def __call__(self, res: Results) -> str:
+        p = res.results_dir.parent / self.file
+        try:
+            recs = json.loads(p.read_text())["records"]
+        except (OSError, ValueError, KeyError) as e:
+            raise FiguresError(f"{p} unreadable ({e}): run the sign-off first (make signoff)") from None
+        body = []
+        for row in self.rows:
+            hits = [r for r in recs if r.get("row") == row and r.get("netlist") == self.netlist]
+            if not hits:
+                raise FiguresError(f"{p}: no record of {row} ({self.netlist})")
+            for r in hits:
+                vals = [r.get(k) for k in ("reported", "independent", "diff", "tolerance")]
+                if not r.get("ok"):
+                    raise FiguresError(f"{p}: {row} at {r.get('corner')} ({self.netlist}) did not agree: "
+                                       f"{r.get('why')}")
+                if r.get("independent") is None and isinstance(r.get("reported"), float) and \
+                        math.isnan(r["reported"]):
+                    body.append([corner_label(r["corner"]), row, "not a number", "no intercept", "-", "-"])
+                    continue
+                if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in vals):
+                    raise FiguresError(f"{p}: {row} at {r.get('corner')} ({self.netlist}): {vals} is not a figure")
+                body.append([corner_label(r["corner"]), row, *(fmt(v, self.digits) for v in vals)])
+        return _table(["corner", "row", "reported", "independent", "difference", "tolerance"], body)
+
+
 def tile_area(res: Results) -> str:
     """The front-end tile's area row (make tile, the sign-off's tile step: build/results/layout.json)."""
     from .spec import load_table
@@ -502,6 +540,9 @@ TABLES: dict[str, Callable[[Results], str]] = {
     "bias.across": AcrossTable("bias", ("drift",), ("schematic",)),
     "chain.rows": RowsTable("chain", ("gain", "nf", "idd")),
     "chain.nf": chain_nf,
+    "chain.check": CheckTable("crosscheck/chain.json", ("chain.gain", "chain.idd")),
+    "lna.iip3_check": CheckTable("lnacheck/check.json", ("lna.iip3",)),
+    "lna.iip3_check_extracted": CheckTable("lnacheck/check.json", ("lna.iip3",), "extracted"),
     "layout.lna": LayoutSize("lna"),
     "layout.mixer": LayoutSize("mixer"),
     "pex.lna_c": pex_c_lna,
