@@ -1,6 +1,7 @@
 """The LNA's independent check (issue 31): every per-corner figure the LNA bench reports - gain, |S11|, |S22|, |S12|
 and NF over 5.2-5.8 GHz, K and mu over 0.1-20 GHz, the supply current - simulated a second time, its own way, and
-compared with what the results files say; and the gain change over supply and temperature (lna.gain_change).
+compared with what the results files say; the gain change over supply and temperature (lna.gain_change); and the
+two-tone IIP3 (lna.iip3, issue 36) by a deck, analysis and reading of the check's own (section "IIP3" below).
 
     python -m otrex.lnacheck [--results build/results] [--only lna,lna_pex]
 
@@ -58,10 +59,12 @@ PER_DECADE = 50
 #: the worst end of each row, by its physics: a gain or a stability factor is worst where least, a reflection, a
 #: leakage or a noise figure where greatest
 SENSE = {"gain": "least", "s11": "greatest", "s22": "greatest", "s12": "greatest", "nf": "greatest",
-         "k_min": "least", "mu_min": "least"}
+         "k_min": "least", "mu_min": "least", "iip3": "least"}
 BAND_ROWS = ("gain", "s11", "s22", "s12", "nf")
 WIDE_ROWS = ("k_min", "mu_min")
 ROWS = BAND_ROWS + WIDE_ROWS + ("idd",)
+#: the two-tone row, simulated by its own deck (iip3 below); compared beside ROWS
+TT_ROW = "iip3"
 #: the across-corner row: S21 at its spot frequency, greatest minus least over the supply and temperature points of
 #: the long set at typical process (spec/spec.toml: "max - min over supply 1.6-2.0 V and -40..125 C")
 ACROSS = "gain_change"
@@ -98,6 +101,10 @@ TOLERANCE = {
     "mu_min": Tolerance(0.02, 0.03, why="as k_min"),
     "idd": Tolerance(0.005, 0.01, why="1 % (5 uA): the same operating point from another deck, the LNA's own supply "
                                       "and its bias branches"),
+    "iip3": Tolerance(0.2, why="0.2 dB: the worse IM3 product is the figure and the two products lie 1.08 dB apart "
+                              "or more at the sign-off corners (bcs 2.0 V -40 C), so the better one (the min-for-max "
+                              "slip) is 5x the tolerance away; a factor of 2 in the figure is 3.01 dB, in the IM3 "
+                              "power it rests on 1.5 dB; measured agreement: blocks/lna/README.md"),
     "gain_change": Tolerance(0.02, why="0.02 dB: S21 at one frequency, the same frequency in both, agrees to 1e-6 dB "
                                        "at each point; the spread is 1.7-2.5 dB, so least-for-greatest (a negative "
                                        "change) or a factor of 2 is far outside"),
@@ -262,6 +269,159 @@ def best(sim: dict) -> dict:
     return {n: end(v, other[SENSE[n]]) for n, v in vec.items()}
 
 
+# ------------------------------------------------------------------------------------------------ IIP3 (issue 36)
+#: The two-tone IIP3 by the check's own deck, analysis settings and post-processing (the bench's: blocks/lna/bench.py).
+#: deck        blocks/lna/tb_lna_iip3_check.spice: the tones as a Norton source (current sources E/50 beside the
+#:             50-ohm source resistor; the bench drives an EMF in series with 50 ohm)
+#: condition   the row's (spec/spec.toml lna.iip3): two equal tones at f_ghz -/+ spacing/2, each spacing of the
+#:             run's form (sign-off or datasheet), at each input power of that form (otrex.benches.lna.tone_powers:
+#:             -45 and -35 dBm available per tone in the sign-off form). The powers are the figure's condition: where
+#:             the IM3 product does not fall exactly 3 dB per dB (the extracted LNA at typical: slope 2.84) the
+#:             figure depends on them - a single point at -40 dBm read -16.02 dBm there against the two points'
+#:             -16.44 (measured on this check; blocks/lna/README.md)
+#: analysis    a transient at a fixed step IIP3_STEP (the bench: 5 ps) to IIP3_SETTLE + 2 IIP3_WINDOW, Newton
+#:             tolerances IIP3_OPTIONS of the check's own
+#: reading     otrex.crosscheck.fit_tones: a least-squares fit of every mixing product m f1 + n f2 up to order
+#:             IIP3_ORDER (and a slow trend) to v(rfout) over each of the last two windows of IIP3_WINDOW (no
+#:             coherent window, no FFT: 30 ns is 0.6 period of the 20 MHz spacing and no whole number of periods of
+#:             the tones' 10 MHz grid); the later window gives the figure, the earlier one bounds what settling
+#:             leaves (IIP3_SETTLED)
+#: figure      per IM3 product the mean over the powers of P_in + (P_tone - P_IM3) / 2 (the lower product 2 f1 - f2
+#:             referred to f1, the upper to f2); the worse (SENSE["iip3"]: the least) of the two, then of the
+#:             spacings. No intercept (NoIntercept) where the worse product's points are off the 1:1 / 3:1 lines
+#:             (IIP3_SLOPES) or a window does not settle: the bench then reports not a number, and the check agrees
+#:             with that only then
+TB_IIP3 = BLOCKS / "lna" / "tb_lna_iip3_check.spice"
+#: a power of the check's own (the tests' instrument check; the figure's powers are the form's)
+IIP3_P_DBM = -40.0
+#: the lines the points must lie on for an intercept: fundamental 1 +/- 0.1, IM3 3 +/- 0.3 dB per dB
+IIP3_SLOPES = ((0.9, 1.1), (2.7, 3.3))
+IIP3_STEP = 7.5e-12
+IIP3_SETTLE = 60e-9
+IIP3_WINDOW = 30e-9
+IIP3_ORDER = 5
+IIP3_OPTIONS = "option reltol=5e-5 vntol=1e-9 abstol=1e-14 trtol=1000"
+#: the two windows' IIP3 must agree within this (dB): more is a start-up transient not yet settled - a failure
+IIP3_SETTLED = 0.2
+
+
+class NoIntercept(CheckError):
+    """The check's two-tone finds no intercept: a window that does not settle, or points off the 1:1 / 3:1 lines."""
+
+
+def iip3_netlist(c: Corner, p_dbm: float, f1: float, f2: float, block_text: str | None = None) -> str:
+    """The IIP3 check's deck body at corner c: the corner's spiral models, the LNA (or `block_text`), the bias cell,
+    tb_lna_iip3_check.spice with the tones; the operating-point starts of the bias cell and the thermal nodes."""
+    from .benches import bias as _bias
+    from .benches import include
+    from .benches import lna as _lna
+    i_tone = math.sqrt(8 * Z0 * 1e-3 * 10 ** (p_dbm / 10)) / Z0     # EMF for that available power, over 50 ohm
+    deck = "\n".join([_lna.spiral_includes(c), block_text if block_text is not None else include("lna"),
+                      include("bias"), TB_IIP3.read_text().format(vbm_load=_bias.TB_VBM.read_text(),
+                                                                  i_tone=f"{i_tone:.9e}", f1=f"{f1:.9e}",
+                                                                  f2=f"{f2:.9e}")])
+    return "\n".join([deck, _bias.nodeset(c, "xbias"), spice.thermal_nodeset(deck)])
+
+
+def products(f1: float, f2: float, order: int = IIP3_ORDER, f_max: float | None = None) -> np.ndarray:
+    """Every frequency |m f1 + n f2| > 0 with |m| + |n| <= order (below f_max), each once, sorted."""
+    fs = {abs(m * f1 + n * f2) for m in range(-order, order + 1) for n in range(-order, order + 1)
+          if 0 < abs(m) + abs(n) <= order}
+    fs = sorted(f for f in fs if f > 0 and (f_max is None or f < f_max))
+    return np.array(fs)
+
+
+def iip3_of(amps: dict, f1: float, f2: float, p_dbm: float) -> dict:
+    """IIP3 (dBm) of each IM3 product from the fitted amplitudes at rfout (50-ohm load): P_in + (P_tone - P_IM3)/2
+    with P = |V|^2 / (2 Z0); -> {lower, upper}."""
+    p = lambda f: 10 * math.log10(amps[f] ** 2 / (2 * Z0) / 1e-3)    # noqa: E731
+    return {"lower": p_dbm + (p(f1) - p(2 * f1 - f2)) / 2, "upper": p_dbm + (p(f2) - p(2 * f2 - f1)) / 2}
+
+
+def window_for(spacing: float) -> float:
+    """The fit's window at a tone spacing: IIP3_WINDOW, or 0.6 period of the spacing where that is longer (the fit
+    tells frequencies a spacing apart only over at least half its period: 60 ns at 10 MHz, the datasheet form's
+    least)."""
+    return max(IIP3_WINDOW, 0.6 / spacing)
+
+
+def two_tone_check(c: Corner, spacing: float, block_text: str | None = None, p_dbm: float = IIP3_P_DBM,
+                   tag: str = "") -> dict:
+    """The check's two-tone transient at one spacing -> {lower, upper, iip3 (the worse), early (the earlier window's
+    worse), windows, ...}. CheckError when the two windows differ by more than IIP3_SETTLED."""
+    if block_text is not None and not tag:
+        tag = "_m" + hashlib.sha1(block_text.encode()).hexdigest()[:8]
+    (f0,) = _spec.frequencies("lna", "iip3")
+    f1, f2 = f0 - spacing / 2, f0 + spacing / 2
+    win = window_for(spacing)
+    t_end = IIP3_SETTLE + 2 * win
+    h = IIP3_STEP
+    ctl = (f"{IIP3_OPTIONS}\ntran {h:.6e} {t_end:.6e} 0 {h:.6e}\nlinearize v(rfout)\nwrite tt.raw v(rfout)\n")
+    r = spice.run(f"lna_check_tt_{c.name}_{spacing / 1e6:g}_{-p_dbm:g}{tag}",
+                  iip3_netlist(c, p_dbm, f1, f2, block_text), ctl, c, expect={"tt": ["v(rfout)"]})
+    t, v = r.vec("tt", "time").real, r.vec("tt", "v(rfout)").real
+    if len(t) < 2 or abs(t[-1] - t_end) > h or np.max(np.abs(np.diff(t) - h)) > 1e-3 * h:
+        raise CheckError(f"{r.deck}: the two-tone run is not on a uniform {h:g} s grid to {t_end:g} s")
+    freqs = products(f1, f2, f_max=0.4 / h)
+    out = {}
+    for name, t0 in (("early", IIP3_SETTLE), ("late", IIP3_SETTLE + win)):
+        sel = (t >= t0 - h / 4) & (t < t0 + win - h / 4)
+        amps = _cc.fit_tones(t[sel], v[sel], freqs)
+        out[name] = dict(iip3_of(amps, f1, f2, p_dbm), rms_residual=amps["rms_residual"],
+                         tone_dbm={k: 10 * math.log10(amps[f] ** 2 / (2 * Z0) / 1e-3)
+                                   for k, f in (("lower", f1), ("upper", f2))})
+    late, early = out["late"], out["early"]
+    worse = end([late["lower"], late["upper"]], SENSE["iip3"])
+    worse_early = end([early["lower"], early["upper"]], SENSE["iip3"])
+    if not abs(worse - worse_early) <= IIP3_SETTLED:
+        raise NoIntercept(f"{r.deck}: IIP3 {worse_early:.3f} dBm in the window at {IIP3_SETTLE * 1e9:g} ns and "
+                         f"{worse:.3f} dBm in the next: not settled (more than {IIP3_SETTLED} dB apart)")
+    return dict(iip3=worse, lower=late["lower"], upper=late["upper"], early=worse_early, windows=out,
+                spacing_mhz=spacing / 1e6, p_dbm=p_dbm, deck=str(r.deck))
+
+
+def intercept(points: list[dict]) -> dict:
+    """One spacing's figure from the check's points (two_tone_check at each power): per product the mean IIP3 over
+    the powers, the worse product (SENSE), and its slopes between successive powers (output tone and IM3 against
+    input, from the check's own amplitudes). NoIntercept when the worse product's slopes leave IIP3_SLOPES."""
+    pts = sorted(points, key=lambda d: d["p_dbm"])
+    if len(pts) < 2:
+        raise CheckError(f"intercept: {len(pts)} input power(s); the slopes need two or more")
+    mean = {k: float(np.mean([d[k] for d in pts])) for k in ("lower", "upper")}
+    worse = end(list(mean.values()), SENSE["iip3"])
+    side = next(k for k, v in mean.items() if v == worse)
+    # P_IM3 = P_tone - 2 (IIP3 - P_in): the output tone (the one beside the product) and IM3 powers at each power
+    tone = [d["windows"]["late"]["tone_dbm"][side] for d in pts]
+    im3 = [t - 2 * (d[side] - d["p_dbm"]) for t, d in zip(tone, pts)]
+    slopes = [((tone[i + 1] - tone[i]) / (pts[i + 1]["p_dbm"] - pts[i]["p_dbm"]),
+               (im3[i + 1] - im3[i]) / (pts[i + 1]["p_dbm"] - pts[i]["p_dbm"])) for i in range(len(pts) - 1)]
+    (a1, b1), (a3, b3) = IIP3_SLOPES
+    if not all(a1 <= s1 <= b1 and a3 <= s3 <= b3 for s1, s3 in slopes):
+        raise NoIntercept(f"the {side} IM3 product's slopes {[(round(a, 3), round(b, 3)) for a, b in slopes]} "
+                          f"(output tone, IM3 per dB of input) are off the 1:1 / 3:1 lines: no intercept")
+    return dict(iip3=worse, worse=side, lower=mean["lower"], upper=mean["upper"], slopes=slopes,
+                each={f"{d['p_dbm']:g}": {k: d[k] for k in ("lower", "upper")} for d in pts})
+
+
+def iip3(c: Corner, block_text: str | None = None, spacings=None, powers=None) -> tuple[float, dict]:
+    """lna.iip3 by the check: at each spacing (default: the sign-off form, spec/spec.toml spacing_mhz) and each
+    input power (default: the sign-off form's, otrex.benches.lna.tone_powers) one two-tone transient; per spacing
+    the intercept of the worse product (intercept), the worst (SENSE) over the spacings.
+    -> (dBm, {spacing MHz: intercept()}); NoIntercept when a spacing has none."""
+    from .benches import lna as _lna
+    spacings = tuple(spacings or _spec.tone_spacings("lna", "iip3"))
+    powers = tuple(sorted(powers or _lna.tone_powers(None)))
+
+    def one_spacing(s):
+        # the powers one after the other, the least first: a window that does not settle (NoIntercept) ends the
+        # spacing there - the least power's product is the one a start-up left over drowns first
+        return intercept([two_tone_check(c, s, block_text, p) for p in powers])
+    with ThreadPoolExecutor(len(spacings)) as ex:     # otrex.spice.slots() bounds the decks running at once
+        got = list(ex.map(one_spacing, spacings))
+    each = {f"{s / 1e6:g}": g for s, g in zip(spacings, got)}
+    return end([e["iip3"] for e in each.values()], SENSE["iip3"]), each
+
+
 # ------------------------------------------------------------------------------------------------ comparison
 def compare(reported: dict, independent: dict, corner: str, netlist_name: str, rows=ROWS,
             coarse: dict | None = None) -> list[dict]:
@@ -307,12 +467,26 @@ def check_bench(bench: str, results_dir: Path = RESULTS) -> list[dict]:
         return [dict(row="lna.*", corner="-", netlist=netlist_name, reported=None, independent=None, ok=False,
                      why=f"{f} holds no corner")]
 
+    # the IIP3 in the form of the run: spec/spec.toml's sign-off spacings, or the datasheet's for --corners long, at
+    # that form's input powers (otrex.benches.lna.tone_powers: the figure's condition)
+    from .benches import lna as _lna
+    form = "long" if data.get("corner_set") == "long" else None
+    spacings, powers = _spec.tone_spacings("lna", "iip3", long=form == "long"), _lna.tone_powers(form)
+
     def one(name):
         try:
-            sim = simulate(get_corner(name), text)
-            return figures(sim), figures(sim, every=2)
+            c = get_corner(name)
+            sim = simulate(c, text)
+            fig, coarse = figures(sim), figures(sim, every=2)
         except (spice.SpiceError, CheckError) as e:
             return e
+        try:
+            fig[TT_ROW] = coarse[TT_ROW] = iip3(c, text, spacings, powers)[0]
+        except NoIntercept as e:
+            fig[TT_ROW] = coarse[TT_ROW] = e
+        except (spice.SpiceError, CheckError) as e:
+            fig[TT_ROW] = coarse[TT_ROW] = CheckError(f"independent two-tone simulation failed: {str(e)[:300]}")
+        return fig, coarse
     def across():
         try:
             return gain_change(text)[0]
@@ -333,8 +507,30 @@ def check_bench(bench: str, results_dir: Path = RESULTS) -> list[dict]:
             out.append(dict(row="lna.*", corner=c, netlist=netlist_name, reported=None, independent=None, ok=False,
                             why=f"independent simulation failed: {str(ind)[:300]}"))
             continue
-        out += compare(rep.get(c, {}), ind[0], c, netlist_name, coarse=ind[1])
+        rows = ROWS + (TT_ROW,)
+        if isinstance(ind[0][TT_ROW], Exception):
+            out.append(no_figure(rep.get(c, {}).get(TT_ROW), ind[0][TT_ROW], c, netlist_name))
+            rows = ROWS
+        out += compare(rep.get(c, {}), ind[0], c, netlist_name, rows=rows, coarse=ind[1])
     return out
+
+
+def no_figure(reported, err: Exception, corner: str, netlist_name: str) -> dict:
+    """The IIP3 record where the check's two-tone gave no figure. It agrees only when the bench reports not a number
+    (its own points off the lines) and the check finds no intercept either (NoIntercept: its windows do not settle,
+    or its points are off the lines) - both say there is no IIP3 to report; the spec check fails the row (not a
+    number) all the same. A number reported where the check finds no intercept, or a check that failed, disagrees."""
+    rec = dict(row=f"lna.{TT_ROW}", corner=corner, netlist=netlist_name, reported=reported, independent=None)
+    try:
+        nan = math.isnan(float(reported))
+    except (TypeError, ValueError):
+        nan = False
+    if nan and isinstance(err, NoIntercept):
+        return {**rec, "ok": True, "note": f"no figure in either: {str(err)[:300]}",
+                "why": f"both find no intercept (the check: {str(err)[:200]})"}
+    why = (f"the bench reports {reported!r} where the check finds no intercept: {str(err)[:300]}"
+           if isinstance(err, NoIntercept) else str(err))
+    return {**rec, "ok": False, "why": why}
 
 
 def main(argv=None) -> int:

@@ -161,6 +161,40 @@ def test_the_slope_check_runs_on_the_worse_product():
     assert iip3 == pytest.approx(-7.5)
 
 
+@pytest.mark.parametrize("lower_worse", [True, False])
+def test_a_window_not_settled_beside_the_worse_product_gives_no_figure(lower_worse):
+    """Issue 36: a window whose empty bins beside the worse IM3 product hold more than BESIDE_DB against it (a start-up
+    still ringing: the extracted LNA at typical read its -45 dBm product 0.2 dB under its neighbour) gives no figure
+    (SlopeError: the bench stops; a fault or extracted run reports NaN); just inside the limit it gives the figure; the
+    better product's neighbours do not decide it."""
+    lo, up = (-7.5, -4.5) if lower_worse else (-4.5, -7.5)
+    worse, better = ("lower", "upper") if lower_worse else ("upper", "lower")
+    seen = {}
+    for name, d in (("inside", -0.5), ("past", 0.5)):
+        pts = _points(lower=lo, upper=up)
+        for i, q in enumerate(pts):
+            q[f"im3_{worse}_beside"] = q[f"im3_{worse}"] + (lna.BESIDE_DB + d if i == 0 else -60.0)
+            q[f"im3_{better}_beside"] = q[f"im3_{better}"] + 10.0        # the better product's: never read
+        try:
+            seen[name] = lna.iip3_products(pts)[0]
+        except lna.SlopeError as e:
+            assert "not settled" in str(e)
+            seen[name] = None
+    assert seen["inside"] == pytest.approx(-7.5) and seen["past"] is None
+
+
+@pytest.mark.parametrize("spacing", sorted(set(lna.SPACINGS + lna.SPACINGS_LONG)))
+def test_the_bins_beside_each_product_are_empty(spacing):
+    """empty_beside: near each IM3 product some bins hold no mixing product of order <= 7, in every plan (the
+    spacing's own grid at 40 MHz included), and none of them is a product's."""
+    plan = lna.tone_plan(spacing)
+    taken = {plan.bin(abs(i * plan.f1 + j * plan.f2)) for i in range(-7, 8) for j in range(-7, 8)
+             if abs(i) + abs(j) <= 7}
+    for f in plan.im3.values():
+        b = lna.empty_beside(plan, f)
+        assert b and not set(b) & taken and all(abs(k - plan.bin(f)) <= 4 for k in b)
+
+
 def test_the_worst_spacing_is_the_figure_and_a_spacing_off_the_slopes_fails_it():
     tt = {"tau": {}, "settle_s": 0.0, "h_s": lna.H_TT,
           "points": {"20": _points(-7.0, -6.0), "100": _points(-4.0, -3.5)}}

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from otrex import BUILD, ROOT, corners, lnacheck, montecarlo, spec
+from otrex import BUILD, ROOT, corners, crosscheck, lnacheck, montecarlo, spec
 from otrex.benches import chain
 from otrex.benches import lna
 from conftest import md_table
@@ -204,7 +204,7 @@ def test_the_bench_with_a_slipped_reduction_fails_the_check(check_sims, monkeypa
     assert [r["row"] for r in recs if not r["ok"]] == [f"lna.{row}"]
 
 
-def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_path, bench_sps, capsys):
+def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_path, bench_sps, bench_iip3s, capsys):
     """`python -m otrex.lnacheck` (the sign-off step) on a results file: exit 0 on the landed rows; exit 1 with the
     row, corner, reported and independent value when S11 is the band's least (the issue's -21.1 dB at typ)."""
     cs = ["typ", "bcs_lv_hot"]
@@ -212,6 +212,7 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
 
     def write(mut=None):
         rows = [{"name": n, "corner": c, "value": bench_sps[c][n]} for c in cs for n in lnacheck.ROWS] + [gc]
+        rows += [{"name": "iip3", "corner": c, "value": bench_iip3s[c][0]} for c in cs]
         if mut:
             rows = [m for r in rows for m in (lambda x: x if isinstance(x, list) else [x])(mut(r))]
         (tmp_path / "lna.json").write_text(json.dumps({"bench": "lna", "corners": cs, "rows": rows}))
@@ -236,6 +237,111 @@ def test_main_fails_a_results_file_with_the_slip_and_passes_the_landed_one(tmp_p
     capsys.readouterr()
     assert lnacheck.main(args) == 1 and "lna.s11 at typ (schematic): reported written 2 times" in capsys.readouterr().err
     assert lnacheck.main(["--results", str(tmp_path / "none"), "--only", "lna", "--out", str(tmp_path / "c.json")]) == 1
+
+
+# ------------------------------------------------------------------------------- IIP3 (issue 36)
+@pytest.fixture(scope="module")
+def check_iip3s():
+    """The check's two-tone transients at every sign-off corner (the sign-off's lnacheck step ran the same decks)."""
+    return _both(lambda c: lnacheck.iip3(c))
+
+
+@pytest.fixture(scope="module")
+def bench_iip3s():
+    """The bench's IIP3 at every sign-off corner through its own path (spice_two_tone, iip3_over_spacings) ->
+    (figure, per-spacing info)."""
+    return _both(lambda c: lna.iip3_over_spacings(lna.spice_two_tone(c)))
+
+
+def _iip3_other_product(info: dict) -> float:
+    """The better of the two IM3 products at the worst spacing: what a min-for-max slip in the product reduction
+    would report."""
+    sp = info["spacings"][f"{info['worst_spacing_mhz']:g}"]
+    return max(sp["iip3_lower"], sp["iip3_upper"]) if lna.KIND["iip3"] == "min" else \
+        min(sp["iip3_lower"], sp["iip3_upper"])
+
+
+def test_the_iip3_agrees_with_the_independent_two_tone(check_iip3s, bench_iip3s):
+    """lna.iip3 at every sign-off corner against the check's own two-tone (Norton source, 7.5 ps step, least-squares
+    reading over 40 ns, at the form's powers): within 0.2 dB; both products agree as well."""
+    recs = []
+    for c, (ind, each) in check_iip3s.items():
+        recs += lnacheck.compare({"iip3": bench_iip3s[c][0]}, {"iip3": ind}, c, "schematic", rows=("iip3",))
+        b = bench_iip3s[c][1]["spacings"]["20"]
+        assert each["20"]["worse"] == b["worse"], c
+        assert each["20"]["lower"] == pytest.approx(b["iip3_lower"], abs=lnacheck.TOLERANCE["iip3"].abs), c
+        assert each["20"]["upper"] == pytest.approx(b["iip3_upper"], abs=lnacheck.TOLERANCE["iip3"].abs), c
+    assert len(recs) == 7
+    assert all(r["ok"] for r in recs), "\n".join(lnacheck.message(r) for r in recs if not r["ok"])
+
+
+def test_the_better_product_a_factor_of_two_and_the_wrong_sense_fail_the_iip3_check(check_iip3s, bench_iip3s):
+    """At every sign-off corner: the better IM3 product (the min-for-max slip), a factor of 2 either way (3.01 dB),
+    and a sign slip fail the check naming lna.iip3."""
+    for c, (ind, _) in check_iip3s.items():
+        v = bench_iip3s[c][0]
+        for slip in (_iip3_other_product(bench_iip3s[c][1]), v + 3.01, v - 3.01, -v):
+            rec = lnacheck.compare({"iip3": slip}, {"iip3": ind}, c, "schematic", rows=("iip3",))[0]
+            assert not rec["ok"] and f"lna.iip3 at {c} (schematic): reported" in lnacheck.message(rec), (c, slip)
+
+
+@pytest.mark.parametrize("corner", ["typ", "bcs_hv_cold"])
+def test_the_bench_with_a_slipped_iip3_reduction_fails_the_check(check_iip3s, monkeypatch, corner):
+    """The issue's input through the bench itself: iip3_products with the row's kind flipped (it then takes the better
+    product) -> the figure no longer agrees with the check. bcs 2.0 V -40 C: the products lie closest (1.1 dB)."""
+    monkeypatch.setitem(lna.KIND, "iip3", {"min": "max", "max": "min"}[lna.KIND["iip3"]])
+    v, _ = lna.iip3_over_spacings(lna.spice_two_tone(corners.get(corner)))
+    rec = lnacheck.compare({"iip3": v}, {"iip3": check_iip3s[corner][0]}, corner, "schematic", rows=("iip3",))[0]
+    assert not rec["ok"], lnacheck.message(rec)
+
+
+def test_the_products_lie_further_apart_than_the_iip3_tolerance(check_iip3s):
+    """Why the tolerance catches the product slip: the check's two products differ by more than twice it at every
+    sign-off corner."""
+    for c, (_, each) in check_iip3s.items():
+        g = each["20"]
+        assert abs(g["lower"] - g["upper"]) > 2 * lnacheck.TOLERANCE["iip3"].abs, (c, g["lower"], g["upper"])
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_the_iip3_tolerance_passes_just_inside_and_fails_just_past(check_iip3s, gate, side):
+    ind = check_iip3s["typ"][0]
+    tol = lnacheck.TOLERANCE["iip3"].allowed(ind)
+    seen = {}
+    for name, k in (("inside", 0.9), ("past", 1.1)):
+        v = ind + side * k * tol
+        seen[name] = (f"{v:.5g}", lnacheck.compare({"iip3": v}, {"iip3": ind}, "typ", "schematic",
+                                                   rows=("iip3",))[0]["ok"])
+    gate(f"LNA independent check lna.iip3 ({'above' if side > 0 else 'below'} the check's value)",
+         f"{'+' if side > 0 else '-'}{tol:.3g}", *seen["inside"], *seen["past"])
+
+
+@pytest.mark.parametrize("lower_worse", [True, False])
+def test_the_check_reads_a_known_two_tone_signal(lower_worse):
+    """The check's reading (products, fit_tones, iip3_of, the worse product by SENSE) on a synthetic output over
+    40 ns - no whole number of periods of the tones' 10 MHz grid: tones at -20 dBm, IM3 products set for IIP3 -7 and
+    -5 dBm at -40 dBm in, every other product of order <= 5 and a slow drift present: both IIP3 within 0.001 dB."""
+    f1, f2, p_in = 5.49e9, 5.51e9, -40.0
+    t = np.arange(0, 40e-9, lnacheck.IIP3_STEP)
+    a = lambda p: math.sqrt(2 * lnacheck.Z0 * 1e-3 * 10 ** (p / 10))          # noqa: E731
+    lo, up = (-7.0, -5.0) if lower_worse else (-5.0, -7.0)
+    amp = {f: 1e-6 for f in lnacheck.products(f1, f2, f_max=0.4 / lnacheck.IIP3_STEP)}
+    amp.update({f1: a(-20.0), f2: a(-20.0), 2 * f1 - f2: a(-20.0 - 2 * (lo - p_in)),
+                2 * f2 - f1: a(-20.0 - 2 * (up - p_in))})
+    v = 1e-4 * t / t[-1] + sum(x * np.cos(2 * np.pi * f * t + 0.1 * k) for k, (f, x) in enumerate(amp.items()))
+    fit = crosscheck.fit_tones(t, v, list(amp))
+    got = lnacheck.iip3_of(fit, f1, f2, p_in)
+    assert got["lower"] == pytest.approx(lo, abs=1e-3) and got["upper"] == pytest.approx(up, abs=1e-3)
+    assert lnacheck.end([got["lower"], got["upper"]], lnacheck.SENSE["iip3"]) == pytest.approx(-7.0, abs=1e-3)
+    assert {2 * f1 - f2, 2 * f2 - f1, 3 * f1 - 2 * f2, f1} <= set(amp)
+
+
+def test_the_check_s_tone_source_has_the_available_power():
+    """tb_lna_iip3_check's Norton current per tone: (I Z0)^2 / (8 Z0) is the available power asked for."""
+    text = lnacheck.iip3_netlist(corners.get("typ"), -40.0, 5.49e9, 5.51e9)
+    i = [float(ln.split("sin(0 ")[1].split()[0]) for ln in text.splitlines() if ln.startswith(("IT1 ", "IT2 "))]
+    assert len(i) == 2 and i[0] == i[1]
+    assert 10 * math.log10((i[0] * 50) ** 2 / (8 * 50) / 1e-3) == pytest.approx(-40.0, abs=1e-6)
 
 
 def test_the_gain_change_agrees_and_its_slips_fail():

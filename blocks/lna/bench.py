@@ -311,9 +311,39 @@ def two_tone(c: Corner, p_dbm: float, plan: TonePlan, settle: float, dut: TwoTon
     if len(vw) < plan.n or abs(tw[0] - k0 * h) > h / 4 or abs((tw[-1] - tw[0]) - (plan.n - 1) * h) > h / 4:
         raise BenchError(f"{r.deck}: two-tone window not uniform or too short ({len(vw)} of {plan.n} samples)")
     spec = np.fft.rfft(vw) / plan.n * 2
-    p = lambda f: 10 * math.log10(abs(spec[plan.bin(f)]) ** 2 / (2 * 50) / 1e-3 + 1e-30)
+    pb = lambda b: 10 * math.log10(abs(spec[b]) ** 2 / (2 * 50) / 1e-3 + 1e-30)   # noqa: E731
+    p = lambda f: pb(plan.bin(f))                                                    # noqa: E731
     return dict(p_in=p_dbm, f1=p(plan.f1), f2=p(plan.f2), im3_lower=p(plan.im3["lower"]),
-                im3_upper=p(plan.im3["upper"]), deck=str(r.deck))
+                im3_upper=p(plan.im3["upper"]),
+                **{f"im3_{k}_beside": max(pb(b) for b in empty_beside(plan, f)) for k, f in plan.im3.items()},
+                deck=str(r.deck))
+
+
+#: A settled two-tone window holds only the products m f1 + n f2 on its bins; the bins beside an IM3 product hold
+#: none of them (empty_beside), only what is left of the start-up. BESIDE_DB: each must lie at least this far below
+#: the product, else the window is no steady state and gives no figure (a component 30 dB below would move the
+#: product's reading by up to 0.28 dB). Measured (issue 36, the sign-off form, beside the worse product): 53-66 dB
+#: below on the schematic at every sign-off corner, 67-71 dB on the extracted LNA at wcs 1.6 V 125 C, 56-58 dB on the
+#: half-device fault at typ and wcs 1.6 V 125 C; 0.2 dB above it on the extracted LNA at typical at -45 dBm (its
+#: lower product read -16.89 dBm there, -15.99 at -35 dBm, a slope of 2.84: a mode of the potentially unstable
+#: extracted input still ringing - the independent check's two windows 50 ns apart read the product 1.5 dB apart),
+#: 0.5 dB above it at bcs 2.0 V -40 C.
+BESIDE_DB = -30.0
+
+
+def empty_beside(plan: TonePlan, f: float, order: int = 7, reach: int = 4) -> tuple:
+    """The FFT bins within `reach` bins of frequency f's bin that no product m f1 + n f2 of |m| + |n| <= order falls
+    on: where a settled window holds nothing above the numerical floor (at 20 MHz spacing the bins between the odd
+    ones the products take; at 40 MHz, whose grid is the spacing itself, the bins past the 7th-order products).
+    BenchError when there is none (the plan leaves no empty bin to read the floor on)."""
+    taken = {abs(plan.bin(m * plan.f1 + n * plan.f2)) for m in range(-order, order + 1)
+             for n in range(-order, order + 1) if abs(m) + abs(n) <= order}
+    b = plan.bin(f)
+    free = tuple(k for k in range(b - reach, b + reach + 1) if k not in taken)
+    if not free:
+        raise BenchError(f"two-tone plan: every bin within {reach} of {f / 1e9:.4f} GHz holds a mixing product of "
+                         f"order <= {order}: no empty bin to read the floor on")
+    return free
 
 
 def slopes_of(points: list[dict]) -> list[tuple[float, float]]:
@@ -324,13 +354,19 @@ def slopes_of(points: list[dict]) -> list[tuple[float, float]]:
 
 
 def iip3_from(points: list[dict]) -> tuple[float, dict]:
-    """IIP3 of one IM3 product ({p_in, fund, im3} per input power) after checking the 1:1 and 3:1 slopes between
-    successive input powers: the mean of P_in + (P_fund - P_IM3) / 2 over the points."""
+    """IIP3 of one IM3 product ({p_in, fund, im3[, beside]} per input power) after checking the 1:1 and 3:1 slopes
+    between successive input powers and that each window had settled (the empty bins beside the product at least
+    BESIDE_DB below it): the mean of P_in + (P_fund - P_IM3) / 2 over the points."""
     pts = sorted(points, key=lambda d: d["p_in"])
     slopes = slopes_of(pts)
     ok = all(0.9 <= s1 <= 1.1 and 2.7 <= s3 <= 3.3 for s1, s3 in slopes)
     if not ok:
         raise SlopeError(f"two-tone slopes {slopes} are not 1:1 and 3:1: not below compression / above the floor")
+    unsettled = [(d["p_in"], round(d["beside"] - d["im3"], 1)) for d in pts
+                 if "beside" in d and not d["beside"] - d["im3"] <= BESIDE_DB]
+    if unsettled:
+        raise SlopeError(f"two-tone windows not settled: the empty bins beside the IM3 product lie {unsettled} "
+                         f"(input dBm, dB against the product) - more than {BESIDE_DB:g} dB: no steady state")
     iip3 = [d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts]
     return float(np.mean(iip3)), dict(points=pts, slopes=slopes, iip3_each=iip3)
 
@@ -351,7 +387,8 @@ def iip3_products(points: list[dict]) -> tuple[float, dict]:
     check runs on that product (SlopeError when it is off the 1:1 / 3:1 lines). Both are reported."""
     each = {}
     for side, tone in PRODUCTS:
-        pts = [dict(p_in=d["p_in"], fund=d[tone], im3=d[f"im3_{side}"]) for d in points]
+        pts = [dict(p_in=d["p_in"], fund=d[tone], im3=d[f"im3_{side}"],
+                    **({"beside": d[f"im3_{side}_beside"]} if f"im3_{side}_beside" in d else {})) for d in points]
         each[side] = dict(iip3=float(np.mean([d["p_in"] + (d["fund"] - d["im3"]) / 2 for d in pts])),
                           slopes=slopes_of(pts), points=pts)
     worse = worst_key({k: v["iip3"] for k, v in each.items()}, KIND["iip3"])
