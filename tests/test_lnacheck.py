@@ -514,10 +514,12 @@ def test_monte_carlo_yield_reports_the_worst_draw(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_chain_takes_the_worst_of_its_three_frequencies(order):
+    """chain.band_worst (measure's reduction of every chain row): the least gain, the greatest NF and the greatest
+    supply current over the band points, in either order."""
     fs = [5.2e9, 5.5e9, 5.8e9][::order]
-    gains, nfs = [21.0, 23.5, 22.0][::order], [4.1, 3.6, 3.9][::order]
-    w = chain.band_worst({f: {"gain_db": g} for f, g in zip(fs, gains)}, dict(zip(fs, nfs)))
-    assert w == {"gain": 21.0, "nf_max": 4.1}
+    gains, nfs, idds = [21.0, 23.5, 22.0][::order], [4.1, 3.6, 3.9][::order], [9.8, 9.9, 10.1][::order]
+    w = chain.band_worst({f: {"gain_db": g, "idd_ma": i} for f, g, i in zip(fs, gains, idds)}, dict(zip(fs, nfs)))
+    assert w == {"gain": 21.0, "nf_max": 4.1, "idd": 10.1}
 
 
 def _two_tone_points(iip3_lower, iip3_upper):

@@ -2,7 +2,9 @@
 
 Conversion gain: coherent transient of the whole front end (real bias cell, LNA, LO buffer from a 0 dBm 50-ohm LO
 source, mixer) at RF 5.2/5.5/5.8 GHz with low-side LO f_RF - 1 GHz; gain = 20 log10(|V_IF,diff| / (E_RF/2)), the
-same available-voltage definition as the mixer bench (blocks/mixer/README.md).
+same available-voltage definition as the mixer bench (blocks/mixer/README.md), over a window that opens once the
+chain has settled (SETTLE: the LO path takes 35-60 ns); supply current: the mean over the same window. Each row is the worst over the three
+frequencies (band_worst). The independent check of both rows: blocks/chain/check.py.
 
 Noise figure (chain.nf), the IEEE SSB figure of a frequency converter: the source at T0 = 290 K in every band that
 reaches the IF, only the signal band's response counted as gain. ngspice has no periodic noise analysis, so the
@@ -52,7 +54,15 @@ FREQS_BAND = _spec.frequencies("chain", "gain")
 F_IF = 1.0e9
 RF_EMF = 2e-3          # V: -50 dBm available, well below the chain's compression
 LO_EMF = 0.632         # V: 0 dBm available from 50 ohm
-WINDOW, SETTLE, N = 10e-9, 10e-9, 2500   # 100 MHz grid: 5.2/4.2, 5.5/4.5, 5.8/4.8 GHz and 1 GHz all on it
+#: the coherent window (100 MHz grid: 5.2/4.2, 5.5/4.5, 5.8/4.8 GHz and 1 GHz all on it) and the settling before it.
+#: SETTLE (issue 36; 10 ns before): the LO starts at t = 0, and the LO path needs 35-60 ns to reach its running state -
+#: the LO buffer's AC-coupled self-biased stages and its regulated rail VDD_LO, whose loop settles in 30-70 ns
+#: (blocks/lobuf/README.md). Measured on the chain by its independent check (blocks/chain/check.py, 4 ps step, 5 ns
+#: windows; blocks/chain/README.md, "Independent check"): at wcs 2.0 V -40 C, 5.8 GHz, the conversion gain reads
+#: 20-28 dB up to 30 ns and 31.18 dB from 35 ns on - the window at 10-20 ns had reported 24.74 dB - and the supply
+#: current 8.15 mA against 8.81 mA settled; at wcs 1.6 V 125 C the gain read +0.06 dB and the current -2.1 %. From
+#: 50 ns on the gain moves by less than 0.003 dB and the current by less than 0.1 % at every sign-off corner.
+WINDOW, SETTLE, N = 10e-9, 50e-9, 2500
 
 
 def netlist(c: Corner, f_rf: float, rf_emf: float = RF_EMF, top_text: str | None = None,
@@ -76,7 +86,8 @@ def image_of(f_rf: float) -> float:
 
 
 def conversion(c: Corner, f_rf: float, top_text: str | None = None, f_lo: float | None = None) -> dict:
-    """Conversion gain (dB, available-voltage definition) of a tone at f_rf to the 1 GHz IF and the supply current.
+    """Conversion gain (dB, available-voltage definition) of a tone at f_rf to the 1 GHz IF and the supply current,
+    over the window [SETTLE, SETTLE + WINDOW] (the chain settled).
     f_lo: the LO, f_rf - 1 GHz unless given (f_lo = f_rf + 1 GHz puts the tone in the image band of f_lo + 1 GHz)."""
     if f_lo is not None and abs(abs(f_rf - f_lo) - F_IF) > 1.0:
         raise ValueError(f"tone {f_rf} Hz and LO {f_lo} Hz are not 1 GHz apart")
@@ -89,7 +100,7 @@ def conversion(c: Corner, f_rf: float, top_text: str | None = None, f_lo: float 
     t = r.vec("tt", "time").real
     vif = r.vec("tt", "v(ifp)").real - r.vec("tt", "v(ifn)").real
     a = coherent_amplitude(t, vif, F_IF, SETTLE, WINDOW)
-    sel = t >= SETTLE
+    sel = (t >= SETTLE - 1e-18) & (t < SETTLE + WINDOW - 1e-18)
     return dict(gain_db=20 * math.log10(a / (RF_EMF / 2)), idd_ma=float(-np.mean(r.vec("tt", "i(vdd)").real[sel]) * 1e3))
 
 
@@ -237,15 +248,18 @@ def measure(c: Corner, freqs=None) -> dict:
                                      "by_harmonic": mix_nf["source_shares_by_harmonic"],
                                      "image_ratio_tran": mix_img["image_ratio"], "image_tran": mix_img},
                 lna_image=sp_img,
-                **band_worst(conv, out_nf), idd=conv[freqs[len(freqs) // 2]]["idd_ma"])
+                **band_worst(conv, out_nf))
 
 
 def band_worst(conv: dict, nfs: dict) -> dict:
-    """The chain rows' worst over their frequencies ({f: {gain_db}}, {f: NF dB}): the least gain, the greatest NF
-    (otrex.spec.worst, the end by the row's kind)."""
+    """The chain rows' worst over their frequencies ({f: {gain_db, idd_ma}}, {f: NF dB}): the least gain, the
+    greatest NF and the greatest supply current (otrex.spec.worst, the end by the row's kind). The current is taken
+    at every band point (issue 36; before, the centre's alone): the LO follows the RF (f_RF - 1 GHz), and the LO
+    buffer's switching current with it."""
     k = _spec.kinds("chain")
     return dict(gain=_spec.worst([v["gain_db"] for v in conv.values()], k["gain"]),
-                nf_max=_spec.worst(list(nfs.values()), k["nf"]))
+                nf_max=_spec.worst(list(nfs.values()), k["nf"]),
+                idd=_spec.worst([v["idd_ma"] for v in conv.values()], k["idd"]))
 
 
 def run(corners: list[Corner], short: bool = True) -> dict:
