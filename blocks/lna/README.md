@@ -252,7 +252,7 @@ of the spacing below 40 MHz. Issue 14 measured the lever: a 100× DC block broug
 6. *A steady state* (issue 36): the FFT bins within 4 of each IM3 product that hold no product of order ≤ 7 carry
    only what is left of the start-up; on the worse product's every window they must lie 30 dB or more below the
    product (`BESIDE_DB`: a component 30 dB below moves the reading by ≤ 0.28 dB), else no figure (as off the lines).
-   *History: measured with this criterion's first commit (the sign-off form; the bench writes each point's
+   *History: measured at commit `9ecba4d` (the sign-off form; the bench writes each point's
    `im3_*_beside` into build/results/lna.json and lna_pex.json, and `lna.spice_two_tone` on `faults.lna_half_input`
    as tests/test_lna.py runs it):* beside the worse product 53-66 dB below it on the schematic at every sign-off
    corner, 67-71 dB on the extracted LNA at wcs 1.6 V 125 °C, 56-58 dB on the half-device fault at typ and wcs
