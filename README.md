@@ -110,8 +110,8 @@ front-end tile (`make tile`, `otrex/layout/tile.py`), assembled from the block l
 | block | top cell — summary (its README) | netlist | bench decks | bench drivers | layout |
 |---|---|---|---|---|---|
 | [bias](blocks/bias/README.md) | otrex_bias — PTAT/bandgap-referenced bias cell | `blocks/bias/bias.spice` | `tb_bias.spice`, `tb_load_vbm.spice` | `bench.py` (bias) | `layout.py` |
-| [chain](blocks/chain/README.md) | otrex_frontend — RF-to-IF chain (bias, LNA, LO buffer, Gilbert mixer) | `blocks/chain/chain.spice` | `tb_chain.spice`, `tb_ideal_commutator.spice` | `bench.py` (chain) | - |
-| [lna](blocks/lna/README.md) | otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz | `blocks/lna/lna.spice` | `tb_lna.spice`, `tb_lna_check.spice` | `bench.py` (lna), `bench_pex.py` (lna_pex) | `layout.py` |
+| [chain](blocks/chain/README.md) | otrex_frontend — RF-to-IF chain (bias, LNA, LO buffer, Gilbert mixer) | `blocks/chain/chain.spice` | `tb_chain.spice`, `tb_chain_check.spice`, `tb_ideal_commutator.spice` | `bench.py` (chain) | - |
+| [lna](blocks/lna/README.md) | otrex_lna — cascode npn13G2 LNA, 5.2–5.8 GHz | `blocks/lna/lna.spice` | `tb_lna.spice`, `tb_lna_check.spice`, `tb_lna_iip3_check.spice` | `bench.py` (lna), `bench_pex.py` (lna_pex) | `layout.py` |
 | [lobuf](blocks/lobuf/README.md) | otrex_lobuf — LO buffer with its own regulated 1.2 V rail | `blocks/lobuf/lobuf.spice` | `tb_lobuf.spice`, `tb_lobuf_loop.spice` | `bench.py` (lobuf) | `layout.py` |
 | [mixer](blocks/mixer/README.md) | otrex_mixer — Gilbert-cell down-converter (npn13G2 quad) | `blocks/mixer/mixer.spice` | `tb_mixer.spice`, `tb_mixer_nf.spice` | `bench.py` (mixer), `bench_pex.py` (mixer_pex) | `layout.py` |
 <!-- end of the block table -->
