@@ -229,8 +229,8 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   extracted LNA and mixer at typical and the two extremes, the Monte Carlo at typical, the tile's area across).
   `python -m otrex.benches --corners signoff` runs each bench at its own sign-off corners.
 - **Every row**: `python -m otrex.spec --signoff` judges every row of `spec/spec.toml` at every sign-off corner of its
-  bench; a results file not written or a corner not run is `missing` and fails. The chain's gain and NF are the
-  worst of 5.2, 5.5 and 5.8 GHz; `lna.gain_change` is measured at its own supply/temperature points (typical process,
+  bench; a results file not written or a corner not run is `missing` and fails. The chain's gain, NF and current are
+  the worst of 5.2, 5.5 and 5.8 GHz; `lna.gain_change` is measured at its own supply/temperature points (typical process,
   1.6–2.0 V × −40/27/125 °C), on the schematic and again on the extracted netlist.
 - **After extraction**: the LNA and mixer are laid out, extracted (`otrex/pex.py`) and benched again; every per-corner
   row of the block is judged on the extracted netlist as `<block> (extracted)`, rows defined after extraction
@@ -248,12 +248,32 @@ Sheet and via resistances (min/typ/max) and the metals' TC1 come from the proces
   the agreement measured at commit `3e2a0fb` (1e-6 dB on the bench's own points, S12 3e-4 dB; the check's every other point is the
   bench's, and the reported worst must lie between the check's worst on those points and on all of its points).
   The check reproduces an outside bench (case c-lna-band-worst, `tests/fixtures/`) within 0.2 dB at the seven
-  corners (`tests/test_lnacheck.py`; 0.07 dB at `3e2a0fb`). Every band, draw and corner reduction (the bench's band rows, Monte Carlo draws and yields, IIP3's worse
-  product and spacing, gain_change, the chain's three frequencies, a result written twice) goes through
-  `otrex.spec.worst` / `spread` and has a test on unequal inputs in both orders (`tests/test_lnacheck.py`).
-  **Not covered**: the LNA's IIP3 and the other blocks' rows have no second simulation of their own; the IIP3 and
-  mixer-NF instruments are checked on circuits with closed-form answers (`tests/test_iip3.py`,
-  `tests/test_mixnoise.py`), not on the block.
+  corners (`tests/test_lnacheck.py`; 0.07 dB at `3e2a0fb`). The LNA's IIP3 has a two-tone of its own in the same
+  check (`blocks/lna/tb_lna_iip3_check.spice`: Norton tones, its own step, settling and two windows read by least
+  squares; tolerance 0.2 dB; blocks/lna/README.md).
+- **Independent checks of the other blocks** (issue 36; `blocks/<block>/check.py` with its own deck
+  `tb_<block>_check.spice`, run by `otrex/crosscheck.py`, sign-off step `crosscheck`): every row the mixer, the LO
+  buffer, the bias cell and the chain report is simulated a second time by another deck, method or analysis
+  settings and post-processing of its own, each row's worst end written in the check - the mixer's conversion gain,
+  current and the worst of the same 20 seeded Monte Carlo draws of LO→RF and LO→IF (schematic and extracted); the LO
+  buffer's swing, duty error and current; the bias cell's drift (one `.dc` sweep over the supply/temperature span),
+  start-up (its own ramps, dead start and settle rule) and current; the chain's gain and current. Each block's
+  README gives the method, the tolerances and the measured agreement; `tests/test_<block>_check.py` fail the wrong
+  end (min for max), a factor of 2 and a swapped edge or sense against each. The mixer's rows equal an outside Monte
+  Carlo bench's worst draws (case c-mixer-worst-draw, `tests/test_mixer_check.py`) within 0.1 dB.
+- **Reductions**: every band, draw, corner, device and cycle reduction of a judged figure (the benches' band rows,
+  the mixer's Monte Carlo draws, the bias drift over its grid and start-up over its cases, the LO buffer's cycles,
+  the chain's three frequencies and its current, IIP3's worse product and spacing, gain_change, the SOA's worst
+  device, the yields' count of draws, a result written twice) goes through `otrex.spec.worst` / `spread` or the spec
+  row's own `ok`, with the row's kind read from `spec/spec.toml`, and has a test on unequal inputs in both orders on
+  the code path the row takes (`tests/test_lnacheck.py`, `test_mixer_worst.py`, `test_bias.py`, `test_lobuf.py`,
+  `test_chain_check.py`, `test_soa.py`, `test_montecarlo.py`).
+  **Not covered**: chain.nf has no second simulation of its own - ngspice has no periodic noise analysis; it is held
+  by `tests/test_chain_nf.py` to the formula, a lower bound from the same run's terms and an outside case at one
+  frequency and two corners. The IIP3 and mixer-NF instruments are also checked on circuits with closed-form
+  answers (`tests/test_iip3.py`, `tests/test_mixnoise.py`). The Monte Carlo yields are counts of the benches' own
+  draws, not simulated a second time. `tile.area` is a measurement of the drawn tile, not a simulation: it is read
+  a second time from the written GDS by `tests/test_layout_tile.py`.
 - **Mismatch**: 20 fixed-seed Monte Carlo draws (kit `*_mismatch` sections) of the LNA with its bias cell, the mixer
   quad and RF pair, and the bias mirrors, judged as yield rows (≥ 95 % of the draws meet the block's rows; the limit
   and reason are in `spec/spec.toml`).
