@@ -1,4 +1,4 @@
-"""Single-item DRC structures we draw ourselves, one set per layer the blocks draw (tests/test_drc_layers*.py).
+"""Single-item DRC structures we draw ourselves, one set per layer the blocks draw (tests/test_drc_layers.py).
 
 One top cell DRC_LAYERS holds, for every layer of LAYERS, a pair of shapes at the kit's minimum space and a shape at
 its minimum width (each layer in its own region, 10 um clear of the next), with the companions a layer needs to be
@@ -10,6 +10,11 @@ shape of every layer exactly at its rule, in the same cell:
 * "<layer>:width": that layer's width shape one step narrower - one item of its width rule;
 * "<layer>:space": that layer's pair one step closer - one item of its space rule;
 * "<layer>:width_max": a cut whose size is fixed (min and max: Cont, the vias) one step wider.
+
+The tests check them in one kit run (draw_combined, run_combined): every variant's cell, drawn as it is alone, is a
+region of one combined top cell, REGION_GAP apart, flattened; the run's items are attributed to the regions by their
+boxes (report_items, attribute), so each variant is still held to exactly its planted item while the other shapes of
+its cell pass. The cell at the rule also runs alone (runner).
 
 The rule values are read from the kit's rule table (sg13g2_tech_default.json), never typed here; only the rule
 names (what the kit's report calls them) and the layer numbers are. NOT_PLANTED lists the purposes and layers the
@@ -126,11 +131,6 @@ LAYERS = {layer.name: layer for layer in (
     Layer("TopMetal2", (134, 0), "TM2_a", "TM2.a", "TM2_b", "TM2.b"),
 )}
 
-#: the two halves the tests run on the two CI workers (tests/test_drc_layers.py, tests/test_drc_layers_upper.py)
-LOWER = ("Activ", "GatPoly", "Cont", "nSD:block", "pSD", "RES", "SalBlock", "NWell", "ThickGateOx", "EXTBlock",
-         "Metal1", "Via1", "Metal2", "Via2")
-UPPER = tuple(n for n in LAYERS if n not in LOWER)
-
 #: items the kit reports besides the planted rule's one (see the module's text): {variant: {rule: items}}
 ALSO_COUNTED = {"Cont:width_max": {"CntB.a": 1, "CntB.a1": 1}}
 
@@ -209,6 +209,14 @@ def _up(v: float) -> float:
 
 def draw(out: Path, kit: Path, variant: str = "at_rule") -> Path:
     """Write one variant's cell TOP to out (GDS, dbu 1 nm)."""
+    ly = layout(kit, variant)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def layout(kit: Path, variant: str = "at_rule"):
+    """One variant's cell TOP (a klayout.db.Layout, dbu 1 nm, every shape in TOP itself)."""
     import klayout.db as db
     bad, kind = split(variant) if variant != "at_rule" else ("", "")
     r = rules(kit)
@@ -232,9 +240,7 @@ def draw(out: Path, kit: Path, variant: str = "at_rule") -> Path:
         else:
             h = _draw_line(box, r, lay, y, a, b, step)
         y += h + CLEAR
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
+    return ly
 
 
 def _draw_line(box, r, lay, y, a, b, step) -> float:
@@ -316,9 +322,129 @@ def _draw_mim(box, r, y, a, b, step) -> float:
 
 
 # ----------------------------------------------------------------------------------- running the variants
+#: um between the boxes of two variants' regions in the combined cell: more than any distance over which the kit's
+#: deck relates shapes these cells draw - the largest is LU.a/LU.b's 20 um from Activ to a tie (the antenna rules
+#: are per net, and no net leaves its region; density is off) - so no item of one region sees another region
+REGION_GAP = 50.0
+#: the combined cell's name: every variant's shapes, flattened into it
+COMBINED = "DRC_LAYERS_ALL"
+
+
+def draw_combined(out: Path, kit: Path, names=None) -> tuple[Path, dict]:
+    """Every variant of `variants(names)` (the cell at the rule included), each drawn as `layout` draws it alone,
+    side by side in one top cell COMBINED: each is copied in as its own region, REGION_GAP clear of the next, at a
+    whole-um offset (on the grid), and the copies are flattened into COMBINED, so every shape, and every item the
+    kit reports, sits in the top cell in its coordinates whatever mode the deck runs in. Writes out (GDS, dbu 1 nm);
+    returns (out, {variant: its region, the box (um, top-cell coordinates) of its shapes})."""
+    import klayout.db as db
+    cells = [(v, layout(kit, v)) for v in variants(names)]
+    boxes = [src.top_cell().dbbox() for _, src in cells]
+    pitch_x = math.ceil(max(b.width() for b in boxes) + REGION_GAP)
+    pitch_y = math.ceil(max(b.height() for b in boxes) + REGION_GAP)
+    cols = max(1, round(math.sqrt(len(cells) * pitch_y / pitch_x)))      # a near-square field
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(COMBINED)
+    regions = {}
+    for i, ((variant, src), bb) in enumerate(zip(cells, boxes)):
+        # the region's lower left corner at the field's (column, row) corner, moved by whole um
+        dx = (i % cols) * pitch_x - math.floor(bb.left)
+        dy = (i // cols) * pitch_y - math.floor(bb.bottom)
+        copy = ly.create_cell(f"R{i}")
+        copy.copy_tree(src.top_cell())
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(float(dx), float(dy))))
+        regions[variant] = bb.moved(dx, dy)
+    ly.flatten(top.cell_index(), -1, True)      # every copy into the top cell; the copies deleted
+    near = [(u, v) for u, v in _pairs(list(regions)) if _clearance(regions[u], regions[v]) < REGION_GAP]
+    n_cells = sum(1 for _ in ly.each_cell())
+    if n_cells != 1 or near:
+        raise AssertionError(f"combined cell: {n_cells} cells (1 after flattening); regions nearer than "
+                             f"{REGION_GAP} um: {near[:3]}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, regions
+
+
+def _pairs(xs: list):
+    return ((a, b) for i, a in enumerate(xs) for b in xs[i + 1:])
+
+
+def _clearance(a, b) -> float:
+    """um between two boxes (the larger of the x and the y gap; negative when they overlap)."""
+    return max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)
+
+
+def report_items(run_dir: Path) -> list[tuple]:
+    """Every item of a DRC run's reports (the .lyrdb files otrex.spiral.verify.drc counts): (rule, the box of its
+    shapes in um - None for an item with no shape -, the cell it is reported in). The rule is named as the verdict's
+    by_rule names it (its category; a sub-category by its path)."""
+    import klayout.db as db
+    import klayout.rdb as rdb
+    out = []
+    files = sorted(Path(run_dir).glob("*.lyrdb"))
+    if not files:
+        raise AssertionError(f"no .lyrdb in {run_dir}")
+    for f in files:
+        rd = rdb.ReportDatabase("")
+        rd.load(str(f))
+        for it in rd.each_item():
+            cat = rd.category_by_id(it.category_id())
+            rule = cat.name() if cat.parent() is None else cat.path()
+            box = db.DBox()
+            for v in it.each_value():
+                for is_, get in ((v.is_box, v.box), (v.is_polygon, v.polygon), (v.is_edge_pair, v.edge_pair),
+                                 (v.is_edge, v.edge), (v.is_path, v.path), (v.is_text, v.text)):
+                    if is_():
+                        box += get().bbox()
+            out.append((rule, None if box.empty() else box, rd.cell_by_id(it.cell_id()).name()))
+    return out
+
+
+def attribute(items: list[tuple], regions: dict, top: str = COMBINED) -> tuple[dict, list]:
+    """({variant: {rule: items}} of the items lying wholly inside each region (every variant a key), [the items
+    that lie in no region, have no shape, or are reported in a cell other than the top cell])."""
+    found = {v: {} for v in regions}
+    stray = []
+    for rule, box, cell in items:
+        inside = [v for v, reg in regions.items()
+                  if box is not None and cell == top and reg.contains(box.p1) and reg.contains(box.p2)]
+        if len(inside) != 1:
+            stray.append((rule, box, cell))
+            continue
+        found[inside[0]][rule] = found[inside[0]].get(rule, 0) + 1
+    return found, stray
+
+
+@dataclass
+class CombinedRun:
+    result: object          # the verdict (otrex.spiral.verify.DrcResult) on the combined cell
+    regions: dict           # {variant: its region's box, um}
+    found: dict             # {variant: {rule: items}} in its region
+    stray: list             # items in no region (see attribute)
+
+    def expected_total(self) -> dict:
+        """The sum of every variant's expected() dict: what the one run's by_rule must be."""
+        total = {}
+        for v in self.regions:
+            for rule, n in expected(v).items():
+                total[rule] = total.get(rule, 0) + n
+        return total
+
+
+def run_combined(directory: Path, names=None) -> CombinedRun:
+    """The project's DRC verdict (otrex.spiral.verify.drc, the call every block and the tile use) once on the
+    combined cell of draw_combined, drawn into `directory`, and its items attributed to the variants' regions."""
+    from otrex import kit
+    from otrex.spiral import verify
+    gds, regions = draw_combined(Path(directory) / "combined.gds", kit.kit(), names)
+    r = verify.drc(gds, COMBINED, Path(directory) / "drc_combined")
+    found, stray = attribute(report_items(r.run_dir), regions)
+    return CombinedRun(r, regions, found, stray)
+
+
 def runner(directory: Path):
-    """run(variant) -> the project's DRC verdict (otrex.spiral.verify.drc, the call every block and the tile use)
-    on that variant's cell, drawn into `directory`; each variant is drawn and checked once."""
+    """run(variant) -> the project's DRC verdict on that variant's cell alone, drawn into `directory`; each
+    variant is drawn and checked once (the tests run the cell at the rule this way)."""
     from otrex import kit
     from otrex.spiral import verify
     done = {}
@@ -332,21 +458,24 @@ def runner(directory: Path):
     return run
 
 
-def check(run, variant: str) -> tuple:
-    """What every variant is held to: the cell with every shape at its rule passes with no item; the variant fails
-    with exactly its planted item in the kit's report. Returns the gate row for the `gate` fixture (tests/conftest.py):
-    name, the rule's value, the verdict on the cell at the rule, the value one step past, the verdict on it."""
+def check(at, combined: CombinedRun, variant: str) -> tuple:
+    """A variant's gate row for the `gate` fixture (tests/conftest.py), after what it is held to: the cell with
+    every shape at its rule passes alone (its own run `at`) and its region of the combined run holds no item; the
+    variant's region holds exactly its planted item(s), every other shape in the region (every other layer, at its
+    rule) none. The row: name, the rule's value, the verdict on the cell at the rule, the value one step past, and
+    the verdict on the variant's region of the combined run - "pass" only if the region held no item."""
     from otrex import kit
-    at = run("at_rule")
-    assert at.passed and at.count == 0 and at.by_rule == {}, f"at the rule: {at.by_rule} ({at.run_dir})"
-    r = run(variant)
-    want = expected(variant)
-    assert r.by_rule == want, f"{variant}: the kit's report {r.by_rule}, planted {want} ({r.run_dir})"
-    assert r.count == sum(want.values()) and not r.passed, (variant, r.count, r.passed)
+    assert at.passed and at.count == 0 and at.by_rule == {}, f"at the rule, alone: {at.by_rule} ({at.run_dir})"
+    clean = combined.found["at_rule"]
+    assert clean == {}, f"at the rule, in the combined run: {clean} ({combined.result.run_dir})"
+    got, want = combined.found[variant], expected(variant)
+    assert got == want, (f"{variant}: its region of the combined run holds {got}, planted {want} "
+                         f"(region {combined.regions[variant]}, {combined.result.run_dir})")
     name, kind = split(variant)
     limit, past = limits(kit.kit(), variant)
     what = {"width": "width", "space": "space", "width_max": "width, max side"}[kind]
-    return f"DRC {name} {what} ({planted_rule(variant)}, um)", limit, f"{limit:g}", at.passed, f"{past:g}", r.passed
+    return (f"DRC {name} {what} ({planted_rule(variant)}, um)", limit, f"{limit:g}", at.passed and not clean,
+            f"{past:g}", not got)
 
 
 # ------------------------------------------------------------------------ the checker's case c-drc-layer-items
