@@ -17,7 +17,8 @@ DRC runs here:
 
 One gate row per variant (reports/gates.md): "just inside" is the verdict on the cell at the rule (its own run, and
 its region of the combined run clean), "just past" the verdict on the variant's region of the combined run - FAIL
-when the region holds the variant's item(s), "pass" only if it held none.
+when the region holds the variant's item(s) and the verdict counts them (every item of their rules in its by_rule),
+"pass" when the region held none or the verdict left them out.
 
 What the combined run does not show - that one item alone fails the verdict by itself (a verdict that passed a
 report of one item would still fail the combined cell's 56) - the checker's case c-drc-layer-items shows with
@@ -68,7 +69,8 @@ def test_every_item_lies_in_its_variant_s_region(combined):
 
 @pytest.mark.parametrize("variant", VARIANTS)
 def test_one_item_past_its_rule_fails_in_its_region(at_rule, combined, variant, gate):
-    """The variant's gate row (drc_layers.check): just past, the verdict on its region of the combined run."""
+    """The variant's gate row (drc_layers.check): just past, the verdict on its region of the combined run (FAIL:
+    the region holds exactly its planted item(s) and the verdict counts them)."""
     gate(*L.check(at_rule, combined, variant))
 
 

@@ -422,6 +422,13 @@ class CombinedRun:
     found: dict             # {variant: {rule: items}} in its region
     stray: list             # items in no region (see attribute)
 
+    def counted(self, variant: str) -> bool:
+        """The verdict counts the items of the variant's region: it failed, and its by_rule holds every item of
+        each of their rules that the report holds, in whatever region."""
+        r = self.result
+        return not r.passed and all(
+            r.by_rule.get(rule, 0) == sum(f.get(rule, 0) for f in self.found.values()) for rule in self.found[variant])
+
     def expected_total(self) -> dict:
         """The sum of every variant's expected() dict: what the one run's by_rule must be."""
         total = {}
@@ -463,7 +470,8 @@ def check(at, combined: CombinedRun, variant: str) -> tuple:
     every shape at its rule passes alone (its own run `at`) and its region of the combined run holds no item; the
     variant's region holds exactly its planted item(s), every other shape in the region (every other layer, at its
     rule) none. The row: name, the rule's value, the verdict on the cell at the rule, the value one step past, and
-    the verdict on the variant's region of the combined run - "pass" only if the region held no item."""
+    the verdict on the variant's region of the combined run: FAIL when the region holds its item(s) and the verdict
+    counts them (CombinedRun.counted), "pass" when the region held no item or the verdict left its items out."""
     from otrex import kit
     assert at.passed and at.count == 0 and at.by_rule == {}, f"at the rule, alone: {at.by_rule} ({at.run_dir})"
     clean = combined.found["at_rule"]
@@ -475,7 +483,7 @@ def check(at, combined: CombinedRun, variant: str) -> tuple:
     limit, past = limits(kit.kit(), variant)
     what = {"width": "width", "space": "space", "width_max": "width, max side"}[kind]
     return (f"DRC {name} {what} ({planted_rule(variant)}, um)", limit, f"{limit:g}", at.passed and not clean,
-            f"{past:g}", not got)
+            f"{past:g}", not (got and combined.counted(variant)))
 
 
 # ------------------------------------------------------------------------ the checker's case c-drc-layer-items
