@@ -25,7 +25,7 @@ report of one item would still fail the combined cell's 56) - the checker's case
 single-item runs (tests/test_drc_layer_items.py: six runs, one per variant of the case). The layers the flow's GDS
 draws (the tile, which holds the four blocks, and the spirals) are each planted here or listed in
 drc_layers.NOT_PLANTED with the reason they have no width or space case: a layer drawn later without either fails
-here. Cost, measured on 2 cores with the cache off: the two runs here ~15 and ~20 CPU-s.
+here. Cost: README.md, Kit DRC gates.
 """
 import pytest
 
@@ -61,7 +61,8 @@ def test_one_run_counts_every_planted_item(combined):
 def test_every_item_lies_in_its_variant_s_region(combined):
     r = combined.result
     assert not combined.stray, f"items in no region or another cell: {combined.stray[:5]} ({r.run_dir})"
-    assert sum(n for f in combined.found.values() for n in f.values()) == r.count, r.run_dir
+    placed = sum(n for f in combined.found.values() for n in f.values())
+    assert placed == r.count, f"{placed} items placed in regions, the verdict counted {r.count} ({r.run_dir})"
     assert combined.found["at_rule"] == {}, combined.found["at_rule"]
     wrong = {v: (got, L.expected(v)) for v, got in combined.found.items() if got != L.expected(v)}
     assert not wrong, f"regions holding other items than planted {{variant: (found, planted)}}: {wrong}"
