@@ -293,14 +293,39 @@ which move with the summation order; the report now holds 12 significant digits)
 
 ## Kit DRC gates (one item on each layer the blocks draw)
 
-Measured with `tests/test_drc_layers.py` and `tests/test_drc_layers_upper.py` against the project's DRC verdict
-(`otrex/spiral/verify.py` `drc`: the kit's main + extra + antenna rules, the call every block, spiral and the tile
-use). One cell holds, for each layer below, a pair of shapes at the kit's minimum space and a shape at its minimum
-width (values read from the kit's rule table), with what the layer needs to be legal (a via's two metals, a
-contact's GatPoly and Metal1, MIM's Metal5 plate, Vmim and TopMetal1, a substrate tie beside N+ Activ). That cell
-passes with no item. Each of 54 variants moves one shape one 5 nm step past its rule, every other shape of every
-layer staying at its rule in the same run, and fails with exactly that item (the rows in `reports/gates.md`). The
-checker's case `c-drc-layer-items` runs as given (`tests/test_drc_layer_items.py`).
+Measured with `tests/test_drc_layers.py` against the project's DRC verdict (`otrex/spiral/verify.py` `drc`: the
+kit's main + extra + antenna rules, the call every block, spiral and the tile use). One cell holds, for each layer
+below, a pair of shapes at the kit's minimum space and a shape at its minimum width (values read from the kit's rule
+table), with what the layer needs to be legal (a via's two metals, a contact's GatPoly and Metal1, MIM's Metal5
+plate, Vmim and TopMetal1, a substrate tie beside N+ Activ). Each of 54 variants moves one shape one 5 nm step past
+its rule, every other shape of every layer staying at its rule. What runs (two kit runs of our cells, eight with
+the case below):
+- the cell at the rule, alone: the verdict passes with no item;
+- one run of a combined cell: the cell at the rule and all 54 variants, each drawn as it is alone, side by side as
+  regions 50 µm apart (more than any distance over which the deck relates two of these shapes: LU.a/LU.b's 20 µm;
+  antenna is per net, density off) and flattened into one top cell. The verdict fails; its per-rule count is the sum
+  of the planted items (one per variant, three for the contact one step too large) and nothing else. The test then
+  reads the run's reports (`.lyrdb`) and places each item by its box: each variant's region holds exactly its item,
+  every other shape of that region none, the region at the rule none; an item in no region or in another cell
+  fails. These are the DRC rows in `reports/gates.md`: "just past" is the verdict on the variant's region of that run
+  (FAIL: the region holds its item and the verdict counts it).
+- that a single item fails the verdict by itself (a verdict that let a report of one item pass would still fail the
+  combined cell) is shown by the checker's case `c-drc-layer-items`, run as given in `tests/test_drc_layer_items.py`:
+  six runs, the pairs at the rule (pass) and one layer's pair one step closer each (Metal2, Metal4, Metal5, TopMetal1,
+  GatPoly: fail with that one item).
+
+*History (commit `2245bdd`, `OTREX_VERIFY_CACHE=0 OTREX_JOBS=2 /usr/bin/time -v python -m pytest -q -n 2 --dist
+loadfile tests/test_drc_layers.py tests/test_drc_layer_items.py -k "not every_layer_the_flow_draws"`, on 8 cores
+shared with other runs):* 8 kit DRC runs, 101 CPU-s (91 user + 10 system), 74 s wall (118 CPU-s and 88 s in an
+earlier run of commit `37422af`, the same runs); before (commit `a5632f7`, the same command with
+`tests/test_drc_layers_upper.py` added, each variant run alone): 62 kit runs, 1122 CPU-s, 564 s wall.
+Slips planted in `_drc` of `otrex/spiral/verify.py` in scratch copies of commit `953d42b` (not committed; no flow
+command repeats them), the same command: dropping the items of the rules M4.*, M5.*, TM1.* and passing on the kit's
+non-zero exit fails the two combined-run tests, the gate rows of Metal4, Metal5 and TopMetal1 (width and space) and
+the case's under_Metal4, under_Metal5, under_TopMetal1; dropping V2.* fails the two combined-run tests and the three
+Via2 rows; `passed = count <= 1` fails the case's five single-item runs (only they can see it).
+
+The layers:
 - planted, width and space: Activ, GatPoly, Cont, nSD:block, pSD, SalBlock, EXTBlock, ThickGateOx, NWell (its space
   as a notch of one NWell: NW.b is the space within one net), Metal1-Metal5, Via1-Via4, MIM, TopVia1, TopMetal1,
   TopVia2, TopMetal2; the fixed-size cuts (Cont, the vias) also one step too large. RES: width only (Rsil.f); the
