@@ -332,7 +332,9 @@ the case below):
 - that a single item fails the verdict by itself (a verdict that let a report of one item pass would still fail the
   combined cell) is shown by the checker's case `c-drc-layer-items`, run as given in `tests/test_drc_layer_items.py`:
   six runs, the pairs at the rule (pass) and one layer's pair one step closer each (Metal2, Metal4, Metal5, TopMetal1,
-  GatPoly: fail with that one item).
+  GatPoly: fail with that one item). For the other 49 rules no lone run is made: that each of their items is counted
+  is shown by the combined run, so a verdict that treated one of those rules specially when its item stood alone
+  would not be seen.
 
 *History (commit `2245bdd`, `OTREX_VERIFY_CACHE=0 OTREX_JOBS=2 /usr/bin/time -v python -m pytest -q -n 2 --dist
 loadfile tests/test_drc_layers.py tests/test_drc_layer_items.py -k "not every_layer_the_flow_draws"`, on 8 cores
