@@ -26,6 +26,7 @@ import importlib.util
 import json
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -231,9 +232,14 @@ def main(argv=None) -> int:
     if bad:
         print(f"crosscheck: no check for {', '.join(bad)}; checks: {', '.join(known)}", file=sys.stderr)
         return 2
+    for b in blocks:          # imported one after another; their simulations then run side by side
+        load(b)
+    # the blocks' checks at once: otrex.spice.slots() bounds the decks of all of them together, so one block's last
+    # long decks do not leave the other cores idle
+    with ThreadPoolExecutor(len(blocks)) as ex:
+        per_block = list(ex.map(lambda b: run(b, a.results), blocks))
     allrecs = []
-    for b in blocks:
-        recs = run(b, a.results)
+    for b, recs in zip(blocks, per_block):
         allrecs += recs
         a.out.mkdir(parents=True, exist_ok=True)
         mod = load(b)

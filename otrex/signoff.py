@@ -25,7 +25,9 @@ from __future__ import annotations
 import argparse
 import subprocess
 import sys
+import tempfile
 import time
+from pathlib import Path
 
 from . import ROOT
 from . import blocks as _blocks
@@ -50,6 +52,11 @@ def steps() -> list[tuple[str, list[str]]]:
 
 STEPS = steps()
 SPEC = ("spec", ["-m", "otrex.spec", "--signoff"])
+#: steps that need nothing of each other, only the extracted netlists and the results before them: started together,
+#: each bounding its own tool processes by otrex.runs.cores(), so that the last long decks of one do not leave cores
+#: idle (measured on 2 cores: lnacheck 210 s, crosscheck 569 s, tile 103 s one after another). Their output is
+#: printed step by step once each ends.
+TOGETHER = ("lnacheck", "crosscheck", "tile")
 
 
 def main(argv=None) -> int:
@@ -63,13 +70,37 @@ def main(argv=None) -> int:
         return 0
     failed, times = [], []
     t_all = time.monotonic()
-    for name, args in steps:
-        print(f"\n== signoff: {name}: python {' '.join(args)}", flush=True)
-        t0 = time.monotonic()
-        rc = subprocess.run([sys.executable, *args], cwd=ROOT).returncode
-        times.append((name, " ".join(args[1:3]), time.monotonic() - t0, rc))
-        if rc != 0:
-            failed.append(f"{name} ({' '.join(args[1:])}: exit {rc})")
+    i = 0
+    while i < len(steps):
+        group = [steps[i]]
+        while steps[i][0] in TOGETHER and i + len(group) < len(steps) and steps[i + len(group)][0] in TOGETHER:
+            group.append(steps[i + len(group)])
+        i += len(group)
+        if len(group) == 1:
+            name, args = group[0]
+            print(f"\n== signoff: {name}: python {' '.join(args)}", flush=True)
+            t0 = time.monotonic()
+            rc = subprocess.run([sys.executable, *args], cwd=ROOT).returncode
+            times.append((name, " ".join(args[1:3]), time.monotonic() - t0, rc))
+        else:
+            print(f"\n== signoff: {', '.join(n for n, _ in group)} together", flush=True)
+            t0 = time.monotonic()
+            with tempfile.TemporaryDirectory() as tmp:
+                procs = []
+                for name, args in group:
+                    log = open(Path(tmp) / f"{name}.log", "w+")
+                    procs.append((name, args, log, subprocess.Popen([sys.executable, *args], cwd=ROOT, stdout=log,
+                                                                     stderr=subprocess.STDOUT)))
+                for name, args, log, p in procs:
+                    rc = p.wait()
+                    times.append((name, " ".join(args[1:3]), time.monotonic() - t0, rc))
+                    log.seek(0)
+                    print(f"\n== signoff: {name}: python {' '.join(args)}\n{log.read()}", flush=True)
+                    log.close()
+        for name, args in group:
+            rc = next(r for n, _, _, r in reversed(times) if n == name)
+            if rc != 0:
+                failed.append(f"{name} ({' '.join(args[1:])}: exit {rc})")
     print("\n== signoff: steps (wall time)")
     for name, what, dt, rc in times:
         print(f"  {name:11} {what:32} {dt:7.1f} s  {'ok' if rc == 0 else f'exit {rc}'}")
