@@ -288,6 +288,7 @@ bash .ci/run`, `/usr/bin/time -v`), within the brief's 60 min on 2 cores:
 
 | commit | wall | CPU (user + sys) | venv + `make` | `make signoff` (benches / extracted / tile) | pytest | tests |
 |---|---|---|---|---|---|---|
+| 38ec543 (as 82fcfb2; the LNA check, the other checks and the tile started together) | **51.0 min** | 93.6 min | 6.1 min | 35.4 min (13.5 / 8.4 / -; the three together 13.4) | 9.6 min | 860 passed |
 | 82fcfb2 (issues 35-38: the independent checks of every block, the chain settling 50 ns, LVS pins, DRC per layer) | **54.6 min** | 97.8 min | 6.0 min | 36.5 min (14.1 / 7.7 / 1.7; LNA check 3.5, other checks 9.5, one after another) | 11.8 min | 860 passed |
 | 69f89d7 (issues 28-32: LVS name check, chain image transients, the independent LNA check, the fault in the sign-off form, README figures checked) | **35.7 min** | 60.9 min | 6.5 min | 19.7 min (8.6 / 8.8 / 1.8; independent check 0.4) | 9.5 min | 610 passed |
 | 038638e (issue-15 extraction: coupled-star L, K lines, skin ladders; spiral continuity) | **41.5 min** | 70.5 min | 6.4 min | 22.1 min (9.4 / 9.8 / 2.8) | 13.0 min | 479 passed |
@@ -296,7 +297,7 @@ bash .ci/run`, `/usr/bin/time -v`), within the brief's 60 min on 2 cores:
 | a474614 (pytest on one core) | **46.2 min** | 63.4 min | 5.8 min | 20.8 min (10.5 / 7.9 / 2.2) | 19.6 min | 445 passed |
 | 04f0cdb (before the result caches) | 72.3 min | 104.7 min | 9.3 min | 30.5 min (15.3 / 12.2 / 2.8) | 32.0 min | 445 passed |
 
-82fcfb2 and 69f89d7 ran with the other six cores idle. After 82fcfb2 the sign-off starts its LNA check, the other
+38ec543, 82fcfb2 and 69f89d7 ran with the other six cores idle. After 82fcfb2 the sign-off starts its LNA check, the other
 blocks' checks and the tile together (`TOGETHER` in `otrex/signoff.py`) and the blocks' checks share one pool of
 decks (`otrex/crosscheck.py`), so that no step's last long decks leave a core idle. The five below ran while
 the machine's other six cores were busy (a datasheet run; for 35534ff also three extraction
